@@ -1,0 +1,48 @@
+# vanramp: one target runs the main job, one runs the tests (what CI runs).
+#   make loop    the transistor loop at the typical corner, printing its figures (the main job)
+#   make test    builds from source, runs `signoff run` whole on each configuration in signoff/,
+#                and prints signoff/pending (what .ci/run calls)
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt slow fast sf_cold fs_cold
+BUILD := build
+
+.PHONY: all loop test logic signoff pending ring-corners plots benches dev-loop clean
+
+all: logic
+
+# ---- the logic: lint, synthesis, the Icarus reset test, smoke benches, the d_cosim build ----
+include tb/Makefile.frag
+
+logic: rtl-check
+
+# ---- the main job ----
+loop:
+	signoff sim signoff/vanramp.toml loop --corner tt
+
+# ---- the tests: what CI runs ----
+test: logic signoff pending
+
+signoff:
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending: open items, each still run and printed"; cat signoff/pending
+
+# ---- longer sweeps, results recorded in docs/ ----
+ring-corners:
+	@for c in $(CORNERS); do signoff sim signoff/vanramp.toml ring --corner $$c | tee $(BUILD)/ring.$$c.txt; done
+
+benches:
+	@for b in bias bbpd prop dac ring div buf duty; do signoff sim signoff/vanramp.toml $$b --corner $(or $(CORNER),tt); done
+
+# the development deck: the loop flow around a behavioural core (never a signoff row)
+dev-loop:
+	bash bench/dev/run_behav.sh
+
+plots:
+	python3 bench/plot_ring.py
+	python3 bench/plot_lock.py
+
+clean:
+	rm -rf $(BUILD)

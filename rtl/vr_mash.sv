@@ -1,0 +1,70 @@
+// vr_mash: third-order MASH 1-1-1 for the divider modulus.
+//
+//   m[n] = N + c[n],  c = c1 + (c2 - c2[n-1]) + (c3 - 2 c3[n-1] + c3[n-2]),  c in -3..+4
+//
+// c1, c2, c3 are the carries of three cascaded WF-bit accumulators: acc1 += frac,
+// acc2 += acc1, acc3 += acc2 (each adds the previous stage's new sum). The mean of c is
+// frac / 2^WF and its error is shaped (1 - z^-1)^3. m changes just after ref rising and the
+// divider reads it half a reference cycle later (docs/blocks.md).
+//
+// With en low or frac = 0 the accumulators and delays are cleared and m = N exactly, so an
+// integer operating point carries no dither. N is 8..16 by the registers' check, so m stays
+// in 5..20. The end-of-ramp residue correction (R4) belongs to RAMP (next issue).
+module vr_mash #(
+    parameter int WF = 16                    // fraction bits: 1/65536 of f_ref = 763 Hz
+) (
+    input  logic          clk,
+    input  logic          rst_n,
+    input  logic          en,
+    input  logic [WF-1:0] frac,              // fractional part of the modulus
+    input  logic [4:0]    n,                 // integer part, 8..16
+    output logic [4:0]    m                  // divider modulus, registered
+);
+
+    logic [WF-1:0] acc1, acc2, acc3;
+    logic          c2_z, c3_z, c3_zz;        // delayed carries
+    logic [WF:0]   s1, s2, s3;               // sums with their carry bit
+    logic signed [3:0] c;                    // -3..+4
+    logic [4:0]    msum;                     // N + c, mod 32 (exact: 5..20)
+    logic          on;
+
+    always_comb begin
+        on   = en && (frac != '0);
+        s1   = {1'b0, acc1} + {1'b0, frac};
+        s2   = {1'b0, acc2} + {1'b0, s1[WF-1:0]};
+        s3   = {1'b0, acc3} + {1'b0, s2[WF-1:0]};
+        c    = $signed({3'd0, s1[WF]})
+             + $signed({3'd0, s2[WF]}) - $signed({3'd0, c2_z})
+             + $signed({3'd0, s3[WF]}) - $signed({2'd0, c3_z, 1'b0}) + $signed({3'd0, c3_zz});
+        msum = n + 5'(c);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc1  <= '0;
+            acc2  <= '0;
+            acc3  <= '0;
+            c2_z  <= 1'b0;
+            c3_z  <= 1'b0;
+            c3_zz <= 1'b0;
+            m     <= 5'd16;
+        end else if (!on) begin
+            acc1  <= '0;
+            acc2  <= '0;
+            acc3  <= '0;
+            c2_z  <= 1'b0;
+            c3_z  <= 1'b0;
+            c3_zz <= 1'b0;
+            m     <= n;
+        end else begin
+            acc1  <= s1[WF-1:0];
+            acc2  <= s2[WF-1:0];
+            acc3  <= s3[WF-1:0];
+            c2_z  <= s2[WF];
+            c3_z  <= s3[WF];
+            c3_zz <= c3_z;
+            m     <= msum;
+        end
+    end
+
+endmodule

@@ -1,0 +1,67 @@
+// vr_regs: the host's write port and its pending registers (design review R7).
+//
+// The host writes at ref (wr, addr, wdata sampled on ref rising). A write lands in a
+// pending copy only; the control takes each copy at a moment of its own choosing and a
+// one-cycle flag tells it that a copy was written. Nothing here acts on the analog.
+//
+//   addr 0  target N, bits 4:0 (taken by the control only if 8 <= N <= 16)
+//   addr 1  ramp rate, MHz/us, bits 7:0 (used by RAMP, next issue)
+//   addr 2  bit 0 standby, bit 1 manual (bring-up: no calibration, ACQ with the manual
+//           band and trim)
+//   addr 3  manual band, bits 7:5; manual trim, bits 4:0
+//
+// Reset values: target 16 (800 MHz), rate 100 MHz/us, standby 0, manual 0, band 0,
+// trim 16 (mid-range proportional step).
+module vr_regs (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       wr,
+    input  logic [1:0] addr,
+    input  logic [7:0] wdata,
+    output logic [4:0] tgt_p,     // pending target N
+    output logic [7:0] rate_p,    // pending ramp rate, MHz/us
+    output logic       stby_p,    // pending standby request
+    output logic       man_p,     // pending manual (bring-up) mode
+    output logic [2:0] band_p,    // pending manual band
+    output logic [4:0] trim_p,    // pending manual trim
+    output logic       tgt_new,   // addr 0 written at the last edge
+    output logic       rate_new,  // addr 1 written at the last edge
+    output logic       ctl_new,   // addr 2 written at the last edge
+    output logic       man_new    // addr 3 written at the last edge
+);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            tgt_p    <= 5'd16;
+            rate_p   <= 8'd100;
+            stby_p   <= 1'b0;
+            man_p    <= 1'b0;
+            band_p   <= 3'd0;
+            trim_p   <= 5'd16;
+            tgt_new  <= 1'b0;
+            rate_new <= 1'b0;
+            ctl_new  <= 1'b0;
+            man_new  <= 1'b0;
+        end else begin
+            tgt_new  <= wr && (addr == 2'd0);
+            rate_new <= wr && (addr == 2'd1);
+            ctl_new  <= wr && (addr == 2'd2);
+            man_new  <= wr && (addr == 2'd3);
+            if (wr) begin
+                case (addr)
+                    2'd0: tgt_p  <= wdata[4:0];
+                    2'd1: rate_p <= wdata;
+                    2'd2: begin
+                        stby_p <= wdata[0];
+                        man_p  <= wdata[1];
+                    end
+                    default: begin
+                        band_p <= wdata[7:5];
+                        trim_p <= wdata[4:0];
+                    end
+                endcase
+            end
+        end
+    end
+
+endmodule
