@@ -32,7 +32,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-CYCLES = int(os.environ.get("LOOP_CYCLES", "100"))   # reference cycles of the closed-loop run
+CYCLES = int(os.environ.get("LOOP_CYCLES", "50"))   # reference cycles of the closed-loop run
 LAST = 20                                             # cycles the figures are taken over
 PHASE0 = 300e-12                                      # preset phase error: fdiv late by this
 LOCK_PS = 50.0
@@ -40,13 +40,17 @@ TMAX = 25e-12                                         # >= 50 steps a ring cycle
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # Integrator and RC output nodes that the preset puts at V_diff (names in analog/vr_dac.spice).
-DAC_NODES_P = ["xcore.vcp", "xcore.xdac.intp"]
-DAC_NODES_N = ["xcore.vcn", "xcore.xdac.intn"]
-V_CM = 0.9
-# LOOP_CORE=behav swaps in the development deck's behavioural core (bench/dev/): never in a signoff row.
+# vr_dac holds its integrators' common mode at vdd/2.
+DAC_NODES_P = ["xcore.vcp", "xcore.xdac.ip"]
+DAC_NODES_N = ["xcore.vcn", "xcore.xdac.in"]
+# Development decks only, never in a signoff row (bench/dev/): LOOP_CORE=behav swaps in the
+# behavioural core; LOOP_CORE=behdiv keeps vr_core but for an XSPICE ripple divide-by-16.
 BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"
+BEHDIV = os.environ.get("LOOP_CORE") == "behdiv"
 CORE_FILE = ROOT / ("bench/dev/vr_core_behav.spice" if BEHAVIOURAL else "analog/vr_core.spice")
 CORE_NAME = "vr_core_behav" if BEHAVIOURAL else "vr_core"
+# The ring is started from a valid state in every deck whose logic holds run high at t = 0.
+RING_IC = "" if BEHAVIOURAL else ".ic v(xcore.xring.p1)=0"
 VDIFF = "v(xcore.vdf)" if BEHAVIOURAL else "v(xcore.vcp)-v(xcore.vcn)"
 
 LOGIC_OUT = (["band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0", "pen", "bst1", "bst0"]
@@ -99,11 +103,11 @@ xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
 """
 
 
-def ic_lines(vdiff):
+def ic_lines(vdiff, vdd):
     if BEHAVIOURAL:
         return f".ic v(xcore.vd)={vdiff:.6f} v(xcore.vdf)={vdiff:.6f}"
-    lines = [f"v({node})={V_CM + vdiff / 2:.6f}" for node in DAC_NODES_P]
-    lines += [f"v({node})={V_CM - vdiff / 2:.6f}" for node in DAC_NODES_N]
+    lines = [f"v({node})={vdd / 2 + vdiff / 2:.6f}" for node in DAC_NODES_P]
+    lines += [f"v({node})={vdd / 2 - vdiff / 2:.6f}" for node in DAC_NODES_N]
     return ".ic " + " ".join(lines)
 
 
@@ -118,12 +122,44 @@ class Bench:
         kit = kit_cells(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
                          "sky130_fd_sc_hd__clkinv_4"], defined)
         (self.dir / "kit_cells.spice").write_text("* kit cells used by the loop decks, copied from the kit at run time\n" + kit + "\n")
+        core = CORE_FILE
+        if BEHDIV:
+            text = CORE_FILE.read_text()
+            text = re.sub(r"(?m)^xdiv .*$", f"""* development only: an XSPICE ripple divide-by-16 in place of vr_div (Johnson count held at 0)
+.model dv_adc adc_bridge (in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1p fall_delay=1p)
+adv_in [ckp run] [dv_ck dv_run] dv_adc
+.model dv_inv d_inverter (rise_delay=1p fall_delay=1p)
+adv_rst dv_run dv_rst dv_inv
+.model dv_tff d_tff (clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
+adv_one [dv_hi] [dv_one] dv_adc
+vdv_hi dv_hi 0 {self.vdd}
+adv_ckb dv_ck dv_ckb dv_inv
+adv_t1 dv_one dv_ckb dv_zero dv_rst dv_q1 dv_q1b dv_tff
+adv_t2 dv_one dv_q1 dv_zero dv_rst dv_q2 dv_q2b dv_tff
+adv_t3 dv_one dv_q2 dv_zero dv_rst dv_q3 dv_q3b dv_tff
+adv_t4 dv_one dv_q3 dv_zero dv_rst dv_q4 dv_q4b dv_tff
+adv_zero [dv_lo] [dv_zero] dv_adc
+vdv_lo dv_lo 0 0
+.model dv_dac dac_bridge (out_low=0 out_high={self.vdd} t_rise=50p t_fall=50p)
+adv_out [dv_q4b] [fdiv] dv_dac
+rdv_j0 j0 0 1k
+rdv_j1 j1 0 1k
+rdv_j2 j2 0 1k
+rdv_j3 j3 0 1k
+rdv_j4 j4 0 1k
+rdv_j5 j5 0 1k
+rdv_j6 j6 0 1k
+rdv_j7 j7 0 1k""", text)
+            core = self.dir / "vr_core_behdiv.spice"
+            core.write_text(text)
         self.prelude = "\n".join([f'.include "{self.header}"', f'.include "{self.netlist}"',
-                                  f'.include "{self.dir / "kit_cells.spice"}"', f'.include "{CORE_FILE}"'])
+                                  f'.include "{self.dir / "kit_cells.spice"}"', f'.include "{core}"'])
 
     def ngspice(self, name, body):
         deck = self.dir / f"{name}.sp"
-        deck.write_text(f"* loop bench: {name} at {self.corner}\n{self.prelude}\n{body}\n.end\n")
+        # reltol 1e-3 (ngspice's default) here: 1e-4 tripled the run time; the time step stays
+        # under TMAX, 50 steps a ring cycle at 800 MHz.
+        deck.write_text(f"* loop bench: {name} at {self.corner}\n{self.prelude}\n.options reltol=1e-3\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
@@ -146,38 +182,101 @@ class Bench:
         lines.append(f"vrefsrc refsrc 0 0")
         return "\n".join(lines)
 
-    def ring_at(self, band, trim, vdiff, name):
-        """Frequency of the ring and fdiv's first rising edges, logic held, integrators preset."""
-        stop = 3 * N_DIV / F_TARGET + 8e-9
-        body = f"""{core_lines(self.vdd)}
+    def ring_only(self, band, trim, vdiff):
+        """The ring with the loads and neighbours that set its frequency in vr_core (vr_buf into
+        the tile's clkbuf_16, vr_div's input, vr_prop off on istv, vr_bias), its control held by
+        sources through the RC filter's 16 kOhm: a fraction of vr_core's devices, for the band
+        scan."""
+        bits = {f"band{i}": (band >> i) & 1 for i in range(3)} | {f"trim{i}": (trim >> i) & 1 for i in range(5)}
+        bits |= {f"m{i}": (N_DIV >> i) & 1 for i in range(5)} | {"pen": 0, "bst0": 0, "bst1": 0}
+        lines = [f"v{name} {name} 0 {self.vdd * value:g}" for name, value in bits.items()]
+        div = ("xdiv vdd 0 ckp run m0 m1 m2 m3 m4 fdiv j0 j1 j2 j3 j4 j5 j6 j7 vr_div" if not BEHDIV else
+               f"""* development only: an XSPICE ripple divide-by-16 in place of vr_div (Johnson count held at 0)
+.model dv_adc adc_bridge (in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1p fall_delay=1p)
+adv_in [ckp run] [dv_ck dv_run] dv_adc
+.model dv_inv d_inverter (rise_delay=1p fall_delay=1p)
+adv_rst dv_run dv_rst dv_inv
+.model dv_tff d_tff (clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
+adv_one [dv_hi] [dv_one] dv_adc
+vdv_hi dv_hi 0 {self.vdd}
+adv_ckb dv_ck dv_ckb dv_inv
+adv_t1 dv_one dv_ckb dv_zero dv_rst dv_q1 dv_q1b dv_tff
+adv_t2 dv_one dv_q1 dv_zero dv_rst dv_q2 dv_q2b dv_tff
+adv_t3 dv_one dv_q2 dv_zero dv_rst dv_q3 dv_q3b dv_tff
+adv_t4 dv_one dv_q3 dv_zero dv_rst dv_q4 dv_q4b dv_tff
+adv_zero [dv_lo] [dv_zero] dv_adc
+vdv_lo dv_lo 0 0
+.model dv_dac dac_bridge (out_low=0 out_high={self.vdd} t_rise=50p t_fall=50p)
+adv_out [dv_q4b] [fdiv] dv_dac
+rdv_j0 j0 0 1k
+rdv_j1 j1 0 1k
+rdv_j2 j2 0 1k
+rdv_j3 j3 0 1k
+rdv_j4 j4 0 1k
+rdv_j5 j5 0 1k
+rdv_j6 j6 0 1k
+rdv_j7 j7 0 1k""")
+        return "\n".join(lines) + f"""
+vdd vdd 0 {self.vdd}
+vddt vddt 0 {self.vdd}
+vrun run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)
+vvcp vcps 0 {self.vdd / 2 + vdiff / 2:.6f}
+vvcn vcns 0 {self.vdd / 2 - vdiff / 2:.6f}
+rvcp vcps vcp 16k
+rvcn vcns vcn 16k
+xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib_ring vr_bias
+* the detector's and DAC's bias inputs, as diode-connected loads of their size
+xdbb ib_bbpd ib_bbpd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xddc ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xprop vdd 0 pen pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib_prop istv vr_prop
+xring vdd 0 vcp vcn istv band0 band1 band2 run ib_ring ckp ckn vr_ring
+xbuf vdd 0 ckp ckn clk_out vr_buf
+xload clk_out 0 0 vddt vddt clk_tile sky130_fd_sc_hd__clkbuf_16
+cload clk_out 0 100f
+{div}
+"""
+
+    def ring_at(self, band, trim, vdiff, name, core=False):
+        """Frequency of the ring at a band and V_diff, logic's outputs held (pen = 0): in the
+        ring-only deck, or with core = True in vr_core itself (DAC holding, ien = 0)."""
+        stop = 40e-9
+        if BEHAVIOURAL or core:
+            body = f"""{core_lines(self.vdd)}
 {self.held(band, trim)}
-{ic_lines(vdiff)}
+{ic_lines(vdiff, self.vdd)}"""
+            node = "xcore.ckp"
+        else:
+            body = self.ring_only(band, trim, vdiff)
+            node = "ckp"
+        body += f"""
+{RING_IC if core and not BEHAVIOURAL else ""}
 .tran 10p {stop:.4g} 0 {TMAX:.3g}
 .control
 run
-wrdata {name}.txt v(xcore.ckp) v(xcore.fdiv)
+wrdata {name}.txt v({node})
 .endc
 """
         self.ngspice(name, body)
         data = np.loadtxt(self.dir / f"{name}.txt")
-        t, ck, fd = data[:, 0], data[:, 1], data[:, 3]
-        rises = crossings(t, ck, self.vdd / 2)
-        rises = rises[rises > 12e-9]
+        rises = crossings(data[:, 0], data[:, 1], self.vdd / 2)
+        rises = rises[rises > 8e-9]
         if len(rises) < 6:
             fail(f"{name}: the ring did not run (band {band}, V_diff {vdiff:+.3f} V)")
-        freq = (len(rises) - 1) / (rises[-1] - rises[0])
-        fdiv = crossings(t, fd, self.vdd / 2)
-        return freq, fdiv
+        return (len(rises) - 1) / (rises[-1] - rises[0])
 
     def preset(self, trim):
-        """Band nearest 800 MHz at V_diff = 0, then V_diff by the secant method to 0.02 %."""
+        """Band nearest 800 MHz at V_diff = 0, then V_diff by the secant method: to 0.02 % in the
+        ring-only deck, then to 0.005 % in vr_core."""
+        # The bands rise monotonically: walk from band 4 towards 800 MHz until it is passed.
         found = {}
-        for band in range(8):
-            found[band] = self.ring_at(band, trim, 0.0, f"preset_b{band}")[0]
+        band = 4
+        while 0 <= band <= 7 and band not in found:
+            found[band] = self.ring_at(band, trim, 0.0, f"preset_b{band}")
+            band += 1 if found[band] < F_TARGET else -1
         band = min(found, key=lambda b: abs(math.log(found[b] / F_TARGET)))
         v0, f0 = 0.0, found[band]
         v1 = 0.1 if f0 < F_TARGET else -0.1
-        f1, fdiv = self.ring_at(band, trim, v1, f"preset_v1")
+        f1 = self.ring_at(band, trim, v1, "preset_v1")
         for step in range(2, 6):
             if abs(f1 / F_TARGET - 1) < 2e-4:
                 break
@@ -185,8 +284,16 @@ wrdata {name}.txt v(xcore.ckp) v(xcore.fdiv)
             v2 = max(-0.4, min(0.4, v2))
             v0, f0 = v1, f1
             v1 = v2
-            f1, fdiv = self.ring_at(band, trim, v1, f"preset_v{step}")
-        return band, v1, f1, fdiv, found
+            f1 = self.ring_at(band, trim, v1, f"preset_v{step}")
+        # The ring-only deck's frequency differs from vr_core's by a few 0.1 % (the bias's other
+        # loads, the DAC's common mode): finish in vr_core itself, with the slope found above.
+        slope = (f1 - f0) / (v1 - v0)
+        for step in range(3):
+            fc = self.ring_at(band, trim, v1, f"preset_core{step}", core=True)
+            if abs(fc / F_TARGET - 1) < 5e-5 or BEHAVIOURAL:
+                break
+            v1 = max(-0.4, min(0.4, v1 + (F_TARGET - fc) / slope))
+        return band, v1, fc, found
 
     # ---- 2. the logic ----
     def build_logic(self, band, trim):
@@ -219,7 +326,10 @@ aadc [ref_l rstn_a e_l j7_l j6_l j5_l j4_l j3_l j2_l j1_l j0_l zero_a zero_a zer
 alogic [{ins}] [{outs}] cosim
 .model dacb dac_bridge (out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=1e-15 t_rise=100p t_fall=100p)
 adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGIC_OUT)}] dacb
-{ic_lines(vdiff)}
+{ic_lines(vdiff, self.vdd)}
+{RING_IC}
+* keep only what the figures use: the whole state of vr_core for 1 us is gigabytes
+.save {" ".join(re.findall(r"[iv]\([^)]*\)", vectors))}
 .tran 10p {stop:.6g} 0 {TMAX:.3g}
 .control
 run
@@ -310,14 +420,17 @@ def crossings(t, v, level):
 def main():
     bench = Bench()
     trim = int(os.environ.get("LOOP_TRIM", "16"))
-    band, vdiff, freq, fdiv, found = bench.preset(trim)
+    if os.environ.get("LOOP_PRESET"):   # development decks only: skip the band scan
+        band, vdiff = os.environ["LOOP_PRESET"].split(",")
+        band, vdiff, found = int(band), float(vdiff), {}
+        freq = bench.ring_at(band, trim, vdiff, "preset_given")
+    else:
+        band, vdiff, freq, found = bench.preset(trim)
     print(f"preset_band = {band}")
     print(f"preset_vdiff_v = {vdiff:.5f}")
     print(f"preset_fout_mhz = {freq / 1e6:.4f}")
     for b, f in found.items():
         print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
-    if len(fdiv) < 1:
-        fail("fdiv never rose in the preset run")
     so = bench.build_logic(band, trim)
     fdiv, e0 = bench.probe(so, vdiff)
     data, delay = bench.loop(so, vdiff, fdiv, e0)

@@ -1,0 +1,113 @@
+* vr_bbpd: vanramp bang-bang phase detector (SKY130, 1.8 V).
+* A sense-amplifier flip-flop: a StrongARM latch, clocked by ref rising, samples the level of
+* fdiv (as the complementary pair fd, fdb); an SR latch holds its decision q; a static
+* master-slave flop retimes q on ref falling, so e and eb change just after ref falls and hold a
+* whole reference cycle.
+*   q = 1 when fdiv rose before ref (fdiv high at the sample: the ring is fast)
+*   e = q, eb = not q (vr_prop's up = eb speeds the ring up when it is slow)
+* Sampling offset: the latch's decision instant lies ~30 ps (tt) after its clock ck crosses
+* mid-rail. The fdiv path is longer than the ref path by about that much: one more stage
+* (the transmission gate FT on the fd side, FI3 on the fdb side) of the same kind of gates, so
+* the two track over corners; the trim load MCK on ck sets the offset near 0 at tt (notes in
+* docs/notes/bbpd.md give the measured offsets at each corner).
+* fd and fdb are split from f1 by a transmission gate and an inverter of equal delay, so they
+* cross at mid-rail together: the latch's input pair then sees a symmetric differential edge,
+* which sets a far smaller and steadier aperture than fdiv against a DC level (a first cut
+* that compared fdiv with vdd/2 sampled ~90 ps late: see the notes).
+*
+* Ports: vdd vss ref fdiv ib e eb (as docs/blocks.md).
+*   ref, fdiv  in   rail-to-rail, 50 MHz, ~50 % duty; each pin loads like a kit inv_1
+*   ib         in   10 uA from vr_bias, ended in the diode-connected NMOS MIB (V(ib) ~ 0.8 V)
+*   e, eb      out  rail-to-rail; loads: the logic (e) and vr_prop's up (eb)
+* Departure from docs/blocks.md: ib is only terminated. The detector is all clocked CMOS and
+* needs neither a bias current nor a reference level (it compares fd with fdb); ib is ended in
+* its diode as the interface requires, so vr_bias's output sees the same load as elsewhere.
+* Power at tt ~ 0.04 mW (dynamic; see the bench).
+
+.subckt vr_bbpd vdd vss ref fdiv ib e eb
+
+* ---- ib termination
+XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; diode: V(ib) ~ 0.8 V at 10 uA
+
+* ---- ref path: RI1 (pin) -> rb; RI2 -> ck, the latch clock; RI3, RI4 -> c, cb, the flop clock
+XRI1P rb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 ; pin load like a kit inv_1
+XRI1N rb ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 ; pin load like a kit inv_1
+XRI2P ck rb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; ~12 fF of latch clock: a steep ck keeps the aperture short
+XRI2N ck rb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; P/N 2:1 for equal edges
+XMCK vss ck vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 nf=1 ; trim load (~7 fF): offset ~ 0 at tt
+XRI3P c rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; flop clock, not timing-critical
+XRI3N c rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; flop clock, not timing-critical
+XRI4P cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; complement for the transmission gates
+XRI4N cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; complement for the transmission gates
+
+* ---- fdiv path: FI1 (pin, as RI1) -> f1; split: FT (TG) + FI2 -> fd = fdiv, FI3 + FI4 -> fdb
+XFI1P f1 fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 ; as RI1: equal pin loads
+XFI1N f1 fdiv vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 ; as RI1: equal pin loads
+XFI0P fx f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; dummy of RI3: f1 loaded like rb's flop-clock branch
+XFI0N fx f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of RI3
+XFTN f1 vdd f1t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; always-on TG: the delay of FI3, no inversion
+XFTP f1 vss f1t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; always-on TG
+XFI2P fd f1t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; drives M1: sharp fd edge (~25 mV/ps)
+XFI2N fd f1t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; drives M1
+XFI3P f2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matches FT's delay
+XFI3N f2 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; matches FT's delay
+XFI4P fdb f2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; as FI2, drives M2
+XFI4N fdb f2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; as FI2, drives M2
+
+* ---- StrongARM latch: precharged high while ck = 0; on ck rising, sa falls if fd > fdb
+XM0 tl ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; tail: strong, for a short aperture
+XM1 xa fd tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair: Vt mismatch ~9 mV, < 1 ps at fd's slope
+XM2 xb fdb tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair
+XM3 sa sb xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cross-coupled NMOS, small: light x nodes
+XM4 sb sa xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cross-coupled NMOS
+XM5 sa sb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cross-coupled PMOS
+XM6 sb sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cross-coupled PMOS
+XM7 sa ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; precharge sa in the 10 ns of ref low
+XM8 sb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; precharge sb
+XM9 xa ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; precharge xa: no memory of the last decision; minimum
+XM10 xb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; precharge xb; minimum
+
+* ---- SR latch behind two equal inverters. sa and sb are both high (precharged) at every
+* decision, so the inverters load them alike whatever the last decision was; a NAND latch
+* straight on sa, sb loaded them by its state and gave 3 ps of hysteresis (see the notes).
+XSIAP ss sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; minimum: light, equal load on sa
+XSIAN ss sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
+XSIBP sr sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; as XSIA, on sb
+XSIBN sr sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; as XSIA, on sb
+* NOR latch: ss = 1 (sa fell: fd high) sets q = 1; sr = 1 resets; both 0 while precharged: hold
+XNA1 na sr vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.94 ps=4.94 nf=1 ; q = NOR(sr, qb): series PMOS at twice the unit
+XNA2 q qb na vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.94 ps=4.94 nf=1 ; series PMOS
+XNA3 q sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
+XNA4 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
+XNB1 nb ss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.94 ps=4.94 nf=1 ; qb = NOR(ss, q), mirror of the above
+XNB2 qb q nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.94 ps=4.94 nf=1 ; series PMOS
+XNB3 qb ss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
+XNB4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
+
+* ---- retiming flop, falling edge: master transparent while c = 1 (ref high), slave while c = 0
+* master: q -> m (TG on c = 1); mb = not m; feedback mb -> mf -> m (TG on c = 0)
+XTM1N q c m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; input TG, minimum
+XTM1P q cb m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; input TG, minimum
+XIM1P mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; master inverter
+XIM1N mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; master inverter
+XIM2P mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; master keeper, weak
+XIM2N mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; master keeper, weak
+XTM2N mf cb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; keeper TG, minimum
+XTM2P mf c m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; keeper TG, minimum
+* slave: mb -> s (TG on c = 0); sb2 = not s; feedback sb2 -> sf -> s (TG on c = 1)
+XTS1N mb cb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; slave TG, minimum
+XTS1P mb c s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; slave TG, minimum
+XIS1P sn s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; slave inverter
+XIS1N sn s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; slave inverter
+XIS2P sf sn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; slave keeper, weak
+XIS2N sf sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; slave keeper, weak
+XTS2N sf c s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; keeper TG, minimum
+XTS2P sf cb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; keeper TG, minimum
+
+* ---- outputs: s = not q, sn = q after ref falls; e = not s = q, eb = not sn = not q
+XOE1P e s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; drives a kit buffer input and ~10 fF of wire
+XOE1N e s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; drives a kit buffer input and ~10 fF of wire
+XOB1P eb sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; drives vr_prop's up input and wire
+XOB1N eb sn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; drives vr_prop's up input and wire
+
+.ends vr_bbpd

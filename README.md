@@ -1,0 +1,68 @@
+# vanramp
+
+vanramp is a per-tile clock generator IP for a many-tile accelerator, in SKY130 at 1.8 V: a
+mixed-mode bang-bang PLL that makes 400 to 800 MHz in 50 MHz operating points from a 50 MHz
+reference, ramps between points, keeps its codes in standby for a fast relock, and filters
+its loop with a type-III filter whose switchable-polarity slope estimator holds a linear
+frequency ramp and turns it at the end without the overshoot of bang-bang dynamics.
+
+The analog blocks are hand-written SPICE on the kit's devices (analog/), the logic is
+synthesisable SystemVerilog (rtl/), and the closed loop is simulated on transistors in
+ngspice with the Verilated logic co-simulated through d_cosim (bench/loop.py).
+
+## Block diagram
+
+```
+ ref 50 MHz ─┬──────────────────────────► vr_bbpd: SAFF samples fdiv at ref↑, retimed at ref↓ ──┬─ e ──┐
+             │                                 ▲ fdiv (≈50 % duty)                              │ eb    │
+             │   vanramp_logic (rtl/, clk = ref) ◄──── e, Johnson count j0..j7 ◄────────────────┼───────┘
+             │    control · loop filter (P, I, type-III slope with polarity p) · MASH 1-1-1      │ up = eb (R10)
+             │    │band │trim,pen,bst │d0..d5,fine,ien,irst │m0..m4, run                       ▼
+             │    │     └──────────────────────────► vr_prop: ±Ip(trim)·{1,4,16} ───────► istv
+             │    │   vr_dac: 6-bit diff. PMOS DAC → 2 × MIM integrator → RC → vcp, vcn     │
+             │    ▼                                                   ▼                       ▼
+             │   vr_ring: 3-stage pseudo-differential, current-starved, 8 MIM bands, stop latch ─► ckp, ckn
+             │            I_ring = I0 + gm·(vcp − vcn) + i(istv)
+             │   vr_buf ─► clk_out (tile)        vr_div: TSPC 2/3 chain + extension ─► fdiv, j0..j7
+ vr_bias (beta multiplier + start-up): one current to each block
+```
+
+vr_core (analog/vr_core.spice) wires the blocks, with kit buffers after the logic's outputs.
+The interfaces are in docs/blocks.md; the plan is the architecture document of the
+specification.
+
+## Results
+
+Every figure names the run that made it; "schematic" means the blocks' SPICE with estimated
+wire loads (nothing is drawn yet). The locked limits are signoff/vanramp.limits.toml; rows not
+met stand in signoff/pending.
+
+RESULTS_TABLE
+
+## Two commands
+
+On a fresh machine with the tools below:
+
+```
+make loop      # the main job: the transistor loop at the typical corner, printing its figures
+make test      # the tests: what CI runs (.ci/run installs what it uses, then calls this)
+```
+
+`make test` builds the logic from source (lint, synthesis, Icarus reset test, smoke benches,
+the Verilated d_cosim library), then runs `signoff run` whole on each configuration in
+signoff/, and prints signoff/pending.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
+  only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
+  pending list (signoff/pending), which CI prints.
+- ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys (read_slang), the
+  sky130A kit under $PDK_ROOT, Python 3 with NumPy (matplotlib for the plots).
+
+## Layout of the repository
+
+analog/ (one subcircuit a file), bench/ (one ngspice deck a block, the loop bench, the
+development deck in bench/dev/), rtl/ (one module a file), tb/ (logic benches and the
+d_cosim wrapper), signoff/ (configuration, locked limits, pending list), docs/ (datasheet,
+failures, review table, plots), tests/ (cases, fixtures, faults).
