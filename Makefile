@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast sf_cold fs_cold
 BUILD := build
 
-.PHONY: all loop test logic signoff pending ring-corners plots benches dev-loop clean
+.PHONY: all loop loop-full test logic signoff pending ring-corners plots benches dev-loop clean
 
 all: logic
 
@@ -19,6 +19,10 @@ logic: rtl-check
 # ---- the main job ----
 loop:
 	signoff sim signoff/vanramp.toml loop --corner tt
+
+# the single whole-transistor settling run (over 30 minutes a corner), recorded, not in CI
+loop-full:
+	LOOP_FORM=full signoff sim signoff/vanramp.toml loop --corner tt
 
 # ---- the tests: what CI runs ----
 test: logic signoff pending
@@ -41,7 +45,7 @@ dev-loop:
 	bash bench/dev/run_behav.sh
 
 plots:
-	python3 bench/plot_ring.py
+	python3 bench/plot_ring.py build/signoff/vanramp.sim.ring/spec/ring/tt/run.log docs/plots/ring_tuning.png
 	python3 bench/plot_lock.py
 
 clean:

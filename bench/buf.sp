@@ -1,4 +1,5 @@
 vanramp buf bench: vr_buf alone at 800 MHz, and the ring with vr_buf stopped and started by run
+.include div_ckload.spice
 * What it prints (buf.*):
 *   duty_pct   high time over period at clk_out of vr_buf alone, driven at 800 MHz by
 *              complementary kit-inverter chains, into a clkbuf_16 input and 100 fF; 10 cycles
@@ -47,9 +48,8 @@ xb2 b2i 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 vrun runi 0 pwl(0 0 3n 0 3.05n {vdd} {tsp} {vdd} {tsp+50p} 0 {trs} 0 {trs+50p} {vdd})
 xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xring vdd 0 vcp vcn istv band0 band1 band2 run ib ckp ckn vr_ring
-* vr_div's ck input on ckp: vr_div is being built by another helper; a kit inv_2 input stands
-* for it until the lead swaps the divider in
-xdivr ckp 0 0 vdd vdd dqr sky130_fd_sc_hd__inv_2
+* vr_div's ck input on ckp: its input stage, copied (bench/div_ckload.spice)
+xdivr vdd 0 ckp vr_div_ckload
 * wire load estimate: ckp and ckn to the buffer and the divider
 cwp ckp 0 3f
 cwn ckn 0 3f

@@ -41,7 +41,9 @@ xi2 ck1 0 0 vdd vdd ck sky130_fd_sc_hd__clkinv_4
 vrun rung 0 pwl(0 0 {trel} 0 {trel+50p} {vdd})
 xbr rung 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 
-* ---- m: one source a bit (the sequence above), each through a kit buffer like the logic's drivers
+* ---- m: one source a bit (the sequence above), each through a kit buffer like the logic's drivers.
+* A change at {(5+S)/fin+dl} follows input edge 5+S, where S is the sum of the entries before the
+* cycle that this edge starts; dl covers the divider's ck-to-fdiv delay at the slow corner.
 .param dl=0.75n trm=60p
 vmg0 mg0 0 pwl(0 0
 + {(5+0)/fin+dl} 0 {(5+0)/fin+dl+trm} {vdd}

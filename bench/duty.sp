@@ -1,4 +1,5 @@
 vanramp duty bench: the ring and vr_buf at 800 MHz, duty cycle at clk_out into its load
+.include div_ckload.spice
 * What it prints (duty.*):
 *   duty_pct    high time over period at clk_out (vr_buf into a clkbuf_16 input and 100 fF),
 *               averaged over 10 cycles after 4 cycles of settling, with the ring set to
@@ -28,9 +29,8 @@ xb2 b2i 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 vrun runi 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xring vdd 0 vcp vcn istv band0 band1 band2 run ib ckp ckn vr_ring
-* vr_div's ck input on ckp: vr_div is being built by another helper; a kit inv_2 input stands
-* for it until the lead swaps the divider in
-xdiv ckp 0 0 vdd vdd dq sky130_fd_sc_hd__inv_2
+* vr_div's ck input on ckp: its input stage, copied (bench/div_ckload.spice)
+xdiv vdd 0 ckp vr_div_ckload
 * wire load estimate: ckp and ckn to the buffer and the divider
 cwp ckp 0 3f
 cwn ckn 0 3f

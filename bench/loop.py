@@ -1,22 +1,36 @@
 #!/usr/bin/env python3
-"""Bench loop: vr_core on transistors, vanramp_logic co-simulated by d_cosim, N = 16 (800 MHz).
+"""Bench loop: vr_core with vanramp_logic co-simulated by d_cosim (Verilator), N = 16 (800 MHz).
 
-signoff runs this as a command bench once a corner: it includes $SIGNOFF_HEADER (models,
-temperature, vdd) and $SIGNOFF_NETLIST (the blocks' schematics) in every deck it writes, and
-works in $SIGNOFF_DIR. Each run measures all that it prints (benches share no results):
+signoff runs this as a command bench once a corner: every deck it writes includes
+$SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the blocks' schematics), and
+it works in $SIGNOFF_DIR. Each run measures all that it prints (benches share no results).
 
-  1. preset: the band and V_diff that put the ring at 800 MHz at this corner, from short runs
-     of vr_core with the logic's outputs held by sources (pen = 0, ien = 0), and the time of
-     fdiv's first rising edge after run rises;
-  2. the logic (rtl/, with the bench wrapper tb/vr_cosim.sv) Verilated with those presets;
-  3. the closed loop from the presets, the reference placed for a 300 ps phase error, for a
-     fixed count of reference cycles;
-  4. the specification's loop.* figures over the last 20 reference cycles.
+The whole loop on transistors (about 1,200 devices, vr_div alone 560) runs at about 20 ns of
+loop time a minute here, so settling from the preset over 50 reference cycles takes well over
+30 minutes a corner. The specification's two-run form therefore stands in its place:
 
-The reference reaches vr_core through kit clock buffers (real edges and source impedance); the
-logic's outputs leave d_cosim through dac_bridges (100 ps edges) into vr_core's kit buffers;
-vr_core's e, ref and Johnson count come back through adc_bridges. The tile's clkbuf_16 load
-and the reference's drivers are on a supply of their own, outside the power figure.
+  run A, settling: vr_core with its oscillator and divider behavioural, fitted at this corner
+    to the ring measured here (frequency, its slope against V_diff and against the current into
+    istv, istv's voltage and resistance), and every other block (bias, detector, proportional
+    path, DAC with integrators, CM loop and RC, output buffer, the kit drivers) on transistors,
+    the logic co-simulated; from the preset codes and voltages with a 300 ps phase error, for
+    CYCLES reference cycles. It gives phase_err_ps, fout_mhz and lock_time_us.
+  run B, transistors: vr_core wholly on transistors with the logic, started in lock (the
+    preset, the reference on fdiv's edge), for ten reference cycles. It shows the right count
+    (count_errors: division cycles that are not 16 ring cycles) and a correction of the right
+    sign (sign_ok: the ring runs slower in the half cycles after e = 1, ring fast, than after
+    e = 0), and gives power_mw and spur_dbc over those ten cycles.
+
+LOOP_FORM=full (make loop-full) runs the single whole-transistor settling run instead, for the
+record. The preset that both runs start from:
+  1. the band nearest 800 MHz and the V_diff that puts the ring there, by the secant method
+     in a ring-only deck (the ring with vr_buf and its load, vr_div's input stage, vr_prop off,
+     vr_bias), then finished in vr_core itself with the logic's outputs held (pen = 0, ien = 0);
+  2. the logic Verilated with the band and trim (tb/vr_cosim.sv, PRESET = 1, state ACQ).
+The reference reaches vr_core through kit clock inverters; the logic's outputs leave d_cosim
+through dac_bridges (100 ps edges) into vr_core's kit buffers; e, ref and the Johnson count come
+back through adc_bridges. The tile's clkbuf_16 and the reference drivers have a supply of their
+own, outside the power figure.
 """
 import math
 import os
@@ -32,30 +46,25 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-CYCLES = int(os.environ.get("LOOP_CYCLES", "50"))   # reference cycles of the closed-loop run
-LAST = 20                                             # cycles the figures are taken over
-PHASE0 = 300e-12                                      # preset phase error: fdiv late by this
+CYCLES = int(os.environ.get("LOOP_CYCLES", "50"))   # reference cycles of the settling run
+CYCLES_B = 11                                         # the transistor run: ten whole cycles between its first and last reference edges
+LAST = 20                                             # cycles the settling figures are taken over
+PHASE0 = 300e-12                                      # preset phase error
 LOCK_PS = 50.0
 TMAX = 25e-12                                         # >= 50 steps a ring cycle at 800 MHz
+FORM = os.environ.get("LOOP_FORM", "two-run")
+BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"  # development deck only (bench/dev/)
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
-# Integrator and RC output nodes that the preset puts at V_diff (names in analog/vr_dac.spice).
-# vr_dac holds its integrators' common mode at vdd/2.
+# vr_dac's integrators and RC outputs, preset to V_diff about vr_dac's common mode, vdd/2.
 DAC_NODES_P = ["xcore.vcp", "xcore.xdac.ip"]
 DAC_NODES_N = ["xcore.vcn", "xcore.xdac.in"]
-# Development decks only, never in a signoff row (bench/dev/): LOOP_CORE=behav swaps in the
-# behavioural core; LOOP_CORE=behdiv keeps vr_core but for an XSPICE ripple divide-by-16.
-BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"
-BEHDIV = os.environ.get("LOOP_CORE") == "behdiv"
-CORE_FILE = ROOT / ("bench/dev/vr_core_behav.spice" if BEHAVIOURAL else "analog/vr_core.spice")
-CORE_NAME = "vr_core_behav" if BEHAVIOURAL else "vr_core"
-# The ring is started from a valid state in every deck whose logic holds run high at t = 0.
-RING_IC = "" if BEHAVIOURAL else ".ic v(xcore.xring.p1)=0"
-VDIFF = "v(xcore.vdf)" if BEHAVIOURAL else "v(xcore.vcp)-v(xcore.vcn)"
 
 LOGIC_OUT = (["band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "trim0", "pen", "bst1", "bst0"]
              + [f"d{i}" for i in range(5, -1, -1)] + ["fine", "ien", "irst"]
              + [f"m{i}" for i in range(4, -1, -1)] + ["run"])
+LOGIC_IN = (["d_ref", "d_rstn", "d_e"] + [f"d_j{i}" for i in range(7, -1, -1)] + ["d_wr", "d_a1", "d_a0"]
+            + [f"d_w{i}" for i in range(7, -1, -1)])
 
 
 def fail(message):
@@ -70,45 +79,46 @@ def env(name):
     return value
 
 
+def crossings(t, v, level):
+    """Rising crossings of level, by linear interpolation."""
+    above = v >= level
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
 def kit_cells(names, defined):
-    """The kit's subcircuits that the decks use and the netlist lacks."""
+    """The kit's subcircuits that the decks use and the netlist lacks, copied at run time."""
     text = KIT_CELLS.read_text()
     out = []
     for name in names:
-        if name.lower() in defined:
-            continue
-        match = re.search(rf"(?ims)^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", text)
-        if not match:
-            fail(f"the kit has no {name}")
-        out.append(match[0])
+        if name.lower() not in defined:
+            match = re.search(rf"(?ims)^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", text)
+            if not match:
+                fail(f"the kit has no {name}")
+            out.append(match[0])
     return "\n".join(out)
 
 
-def core_lines(vdd):
-    """vr_core, its load and the reference's drivers: shared by the preset and loop decks."""
-    ports = ["l_band0 l_band1 l_band2 l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_pen l_bst0 l_bst1",
-             "l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_fine l_ien l_irst l_m0 l_m1 l_m2 l_m3 l_m4 l_run"]
+def ripple_divider(vdd, ck, run, prefix):
+    """XSPICE divide-by-16 (four toggle flops, fdiv 50 % duty) for run A; the Johnson count is
+    held at 0 (the logic does not read it in this issue)."""
     return f"""
-vdd vdd 0 {vdd}
-* the tile's side: reference drivers and the clkbuf_16 load, outside the power figure
-vddt vddt 0 {vdd}
-xcore vdd 0 ref clk_out ref_l e_l j0_l j1_l j2_l j3_l j4_l j5_l j6_l j7_l
-+ {ports[0]}
-+ {ports[1]} {CORE_NAME}
-xload clk_out 0 0 vddt vddt clk_tile sky130_fd_sc_hd__clkbuf_16
-* wire load estimate of the output route, as the specification's 100 fF
-cload clk_out 0 100f
-xrd1 refsrc 0 0 vddt vddt refb sky130_fd_sc_hd__clkinv_4
-xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
-"""
-
-
-def ic_lines(vdiff, vdd):
-    if BEHAVIOURAL:
-        return f".ic v(xcore.vd)={vdiff:.6f} v(xcore.vdf)={vdiff:.6f}"
-    lines = [f"v({node})={vdd / 2 + vdiff / 2:.6f}" for node in DAC_NODES_P]
-    lines += [f"v({node})={vdd / 2 - vdiff / 2:.6f}" for node in DAC_NODES_N]
-    return ".ic " + " ".join(lines)
+.model {prefix}adc adc_bridge (in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
+a{prefix}in [{ck} {run}] [{prefix}ck {prefix}run] {prefix}adc
+.model {prefix}inv d_inverter (rise_delay=1p fall_delay=1p)
+a{prefix}rst {prefix}run {prefix}rst {prefix}inv
+a{prefix}ckb {prefix}ck {prefix}ckb {prefix}inv
+.model {prefix}tff d_tff (clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
+v{prefix}hi {prefix}hi 0 {vdd}
+v{prefix}lo {prefix}lo 0 0
+a{prefix}one [{prefix}hi {prefix}lo] [{prefix}one {prefix}zero] {prefix}adc
+a{prefix}t1 {prefix}one {prefix}ckb {prefix}zero {prefix}rst {prefix}q1 {prefix}q1b {prefix}tff
+a{prefix}t2 {prefix}one {prefix}q1 {prefix}zero {prefix}rst {prefix}q2 {prefix}q2b {prefix}tff
+a{prefix}t3 {prefix}one {prefix}q2 {prefix}zero {prefix}rst {prefix}q3 {prefix}q3b {prefix}tff
+a{prefix}t4 {prefix}one {prefix}q3 {prefix}zero {prefix}rst {prefix}q4 {prefix}q4b {prefix}tff
+.model {prefix}dac dac_bridge (out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+a{prefix}out [{prefix}q4b] [fdiv] {prefix}dac
+""" + "\n".join(f"r{prefix}j{i} j{i} vss 1meg" for i in range(8))
 
 
 class Bench:
@@ -122,44 +132,17 @@ class Bench:
         kit = kit_cells(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
                          "sky130_fd_sc_hd__clkinv_4"], defined)
         (self.dir / "kit_cells.spice").write_text("* kit cells used by the loop decks, copied from the kit at run time\n" + kit + "\n")
-        core = CORE_FILE
-        if BEHDIV:
-            text = CORE_FILE.read_text()
-            text = re.sub(r"(?m)^xdiv .*$", f"""* development only: an XSPICE ripple divide-by-16 in place of vr_div (Johnson count held at 0)
-.model dv_adc adc_bridge (in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1p fall_delay=1p)
-adv_in [ckp run] [dv_ck dv_run] dv_adc
-.model dv_inv d_inverter (rise_delay=1p fall_delay=1p)
-adv_rst dv_run dv_rst dv_inv
-.model dv_tff d_tff (clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
-adv_one [dv_hi] [dv_one] dv_adc
-vdv_hi dv_hi 0 {self.vdd}
-adv_ckb dv_ck dv_ckb dv_inv
-adv_t1 dv_one dv_ckb dv_zero dv_rst dv_q1 dv_q1b dv_tff
-adv_t2 dv_one dv_q1 dv_zero dv_rst dv_q2 dv_q2b dv_tff
-adv_t3 dv_one dv_q2 dv_zero dv_rst dv_q3 dv_q3b dv_tff
-adv_t4 dv_one dv_q3 dv_zero dv_rst dv_q4 dv_q4b dv_tff
-adv_zero [dv_lo] [dv_zero] dv_adc
-vdv_lo dv_lo 0 0
-.model dv_dac dac_bridge (out_low=0 out_high={self.vdd} t_rise=50p t_fall=50p)
-adv_out [dv_q4b] [fdiv] dv_dac
-rdv_j0 j0 0 1k
-rdv_j1 j1 0 1k
-rdv_j2 j2 0 1k
-rdv_j3 j3 0 1k
-rdv_j4 j4 0 1k
-rdv_j5 j5 0 1k
-rdv_j6 j6 0 1k
-rdv_j7 j7 0 1k""", text)
-            core = self.dir / "vr_core_behdiv.spice"
-            core.write_text(text)
-        self.prelude = "\n".join([f'.include "{self.header}"', f'.include "{self.netlist}"',
-                                  f'.include "{self.dir / "kit_cells.spice"}"', f'.include "{core}"'])
+        self.core = {"full": ROOT / ("bench/dev/vr_core_behav.spice" if BEHAVIOURAL else "analog/vr_core.spice")}
+        self.core_name = "vr_core_behav" if BEHAVIOURAL else "vr_core"
+        self.runs = 0
 
-    def ngspice(self, name, body):
+    # ---- decks ----
+    def ngspice(self, name, body, core="full"):
         deck = self.dir / f"{name}.sp"
-        # reltol 1e-3 (ngspice's default) here: 1e-4 tripled the run time; the time step stays
-        # under TMAX, 50 steps a ring cycle at 800 MHz.
-        deck.write_text(f"* loop bench: {name} at {self.corner}\n{self.prelude}\n.options reltol=1e-3\n{body}\n.end\n")
+        includes = [self.header, self.netlist, self.dir / "kit_cells.spice", ROOT / "bench/div_ckload.spice", self.core[core]]
+        # reltol 1e-3 (ngspice's default): 1e-4 tripled the run time; the step stays under TMAX.
+        deck.write_text(f"* loop bench: {name} at {self.corner}\n" + "".join(f'.include "{p}"\n' for p in includes)
+                        + f".options reltol=1e-3\n{body}\n.end\n")
         log = self.dir / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
@@ -167,56 +150,60 @@ rdv_j7 j7 0 1k""", text)
         bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line)]
         if done.returncode != 0 or bad:
             fail(f"ngspice failed in {name} ({log}): {bad[:3] or done.returncode}")
-        return text
+        return np.loadtxt(self.dir / f"{name}.txt")
 
-    # ---- 1. preset ----
+    def tran(self, name, body, vectors, stop, core="full", ic=""):
+        saved = " ".join(dict.fromkeys(re.findall(r"[iv]\([^)]*\)", vectors)))
+        return self.ngspice(name, f"""{body}
+{ic}
+* keep only what the figures use: the whole state of vr_core for 1 us is gigabytes
+.save {saved}
+.tran 10p {stop:.6g} 0 {TMAX:.3g}
+.control
+run
+wrdata {name}.txt {vectors}
+.endc""", core)
+
+    def around_core(self):
+        """vr_core, its load and the reference's drivers."""
+        return f"""
+vdd vdd 0 {self.vdd}
+* the tile's side: reference drivers and the clkbuf_16 load, outside the power figure
+vddt vddt 0 {self.vdd}
+xcore vdd 0 ref clk_out ref_l e_l j0_l j1_l j2_l j3_l j4_l j5_l j6_l j7_l
++ l_band0 l_band1 l_band2 l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_pen l_bst0 l_bst1
++ l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_fine l_ien l_irst l_m0 l_m1 l_m2 l_m3 l_m4 l_run {self.core_name}
+xload clk_out 0 0 vddt vddt clk_tile sky130_fd_sc_hd__clkbuf_16
+* wire load estimate of the output route: the specification's 100 fF
+cload clk_out 0 100f
+xrd1 refsrc 0 0 vddt vddt refb sky130_fd_sc_hd__clkinv_4
+xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
+"""
+
+    def ic(self, vdiff, ring=True):
+        if BEHAVIOURAL:
+            return f".ic v(xcore.vd)={vdiff:.6f} v(xcore.vdf)={vdiff:.6f}"
+        lines = [f"v({n})={self.vdd / 2 + vdiff / 2:.6f}" for n in DAC_NODES_P]
+        lines += [f"v({n})={self.vdd / 2 - vdiff / 2:.6f}" for n in DAC_NODES_N]
+        # The logic holds run high from t = 0: the ring starts from a valid state.
+        return ".ic " + " ".join(lines) + ("\n.ic v(xcore.xring.p1)=0" if ring else "")
+
     def held(self, band, trim):
         """Sources holding the logic's outputs: pen = 0, ien = 0, irst = 0, fine, N = 16, run rising at 1 ns."""
         level = {"pen": 0, "bst1": 0, "bst0": 0, "fine": 1, "ien": 0, "irst": 0}
-        level |= {f"band{i}": (band >> i) & 1 for i in range(3)}
-        level |= {f"trim{i}": (trim >> i) & 1 for i in range(5)}
-        level |= {f"d{i}": 0 for i in range(6)}
-        level |= {f"m{i}": (N_DIV >> i) & 1 for i in range(5)}
+        level |= {f"band{i}": (band >> i) & 1 for i in range(3)} | {f"trim{i}": (trim >> i) & 1 for i in range(5)}
+        level |= {f"d{i}": 0 for i in range(6)} | {f"m{i}": (N_DIV >> i) & 1 for i in range(5)}
         lines = [f"vl_{name} l_{name} 0 {self.vdd * value:g}" for name, value in level.items()]
-        lines.append(f"vl_run l_run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)")
-        lines.append(f"vrefsrc refsrc 0 0")
-        return "\n".join(lines)
+        return "\n".join(lines + [f"vl_run l_run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)", "vrefsrc refsrc 0 0"])
 
-    def ring_only(self, band, trim, vdiff):
-        """The ring with the loads and neighbours that set its frequency in vr_core (vr_buf into
-        the tile's clkbuf_16, vr_div's input, vr_prop off on istv, vr_bias), its control held by
-        sources through the RC filter's 16 kOhm: a fraction of vr_core's devices, for the band
-        scan."""
+    # ---- 1. preset and the ring's fit ----
+    def ring_only(self, band, trim, vdiff, istv_ua):
+        """The ring with what sets its frequency in vr_core (vr_buf into the tile's clkbuf_16,
+        vr_div's input stage, vr_prop off on istv, vr_bias), its control held through the RC
+        filter's 16 kOhm; istv_ua pushes a test current into istv (the gain of the proportional path)."""
         bits = {f"band{i}": (band >> i) & 1 for i in range(3)} | {f"trim{i}": (trim >> i) & 1 for i in range(5)}
-        bits |= {f"m{i}": (N_DIV >> i) & 1 for i in range(5)} | {"pen": 0, "bst0": 0, "bst1": 0}
-        lines = [f"v{name} {name} 0 {self.vdd * value:g}" for name, value in bits.items()]
-        div = ("xdiv vdd 0 ckp run m0 m1 m2 m3 m4 fdiv j0 j1 j2 j3 j4 j5 j6 j7 vr_div" if not BEHDIV else
-               f"""* development only: an XSPICE ripple divide-by-16 in place of vr_div (Johnson count held at 0)
-.model dv_adc adc_bridge (in_low={self.vdd / 2} in_high={self.vdd / 2} rise_delay=1p fall_delay=1p)
-adv_in [ckp run] [dv_ck dv_run] dv_adc
-.model dv_inv d_inverter (rise_delay=1p fall_delay=1p)
-adv_rst dv_run dv_rst dv_inv
-.model dv_tff d_tff (clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
-adv_one [dv_hi] [dv_one] dv_adc
-vdv_hi dv_hi 0 {self.vdd}
-adv_ckb dv_ck dv_ckb dv_inv
-adv_t1 dv_one dv_ckb dv_zero dv_rst dv_q1 dv_q1b dv_tff
-adv_t2 dv_one dv_q1 dv_zero dv_rst dv_q2 dv_q2b dv_tff
-adv_t3 dv_one dv_q2 dv_zero dv_rst dv_q3 dv_q3b dv_tff
-adv_t4 dv_one dv_q3 dv_zero dv_rst dv_q4 dv_q4b dv_tff
-adv_zero [dv_lo] [dv_zero] dv_adc
-vdv_lo dv_lo 0 0
-.model dv_dac dac_bridge (out_low=0 out_high={self.vdd} t_rise=50p t_fall=50p)
-adv_out [dv_q4b] [fdiv] dv_dac
-rdv_j0 j0 0 1k
-rdv_j1 j1 0 1k
-rdv_j2 j2 0 1k
-rdv_j3 j3 0 1k
-rdv_j4 j4 0 1k
-rdv_j5 j5 0 1k
-rdv_j6 j6 0 1k
-rdv_j7 j7 0 1k""")
-        return "\n".join(lines) + f"""
+        bits |= {"pen": 0, "bst0": 0, "bst1": 0}
+        return "\n".join(f"v{name} {name} 0 {self.vdd * value:g}" for name, value in bits.items()) + f"""
 vdd vdd 0 {self.vdd}
 vddt vddt 0 {self.vdd}
 vrun run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)
@@ -224,8 +211,9 @@ vvcp vcps 0 {self.vdd / 2 + vdiff / 2:.6f}
 vvcn vcns 0 {self.vdd / 2 - vdiff / 2:.6f}
 rvcp vcps vcp 16k
 rvcn vcns vcn 16k
+iistv 0 istv {istv_ua}u
 xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib_ring vr_bias
-* the detector's and DAC's bias inputs, as diode-connected loads of their size
+* the detector's and DAC's bias inputs, as diode-connected loads
 xdbb ib_bbpd ib_bbpd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xddc ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xprop vdd 0 pen pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib_prop istv vr_prop
@@ -233,67 +221,60 @@ xring vdd 0 vcp vcn istv band0 band1 band2 run ib_ring ckp ckn vr_ring
 xbuf vdd 0 ckp ckn clk_out vr_buf
 xload clk_out 0 0 vddt vddt clk_tile sky130_fd_sc_hd__clkbuf_16
 cload clk_out 0 100f
-{div}
+xdivin vdd 0 ckp vr_div_ckload
 """
 
-    def ring_at(self, band, trim, vdiff, name, core=False):
-        """Frequency of the ring at a band and V_diff, logic's outputs held (pen = 0): in the
-        ring-only deck, or with core = True in vr_core itself (DAC holding, ien = 0)."""
-        stop = 40e-9
+    def ring_at(self, band, trim, vdiff, name, core=False, istv_ua=0.0):
+        """Frequency (and mean v(istv)) of the ring, the logic's outputs held (pen = 0): in the
+        ring-only deck, or with core = True in vr_core itself (the DAC holding, ien = 0)."""
         if BEHAVIOURAL or core:
-            body = f"""{core_lines(self.vdd)}
-{self.held(band, trim)}
-{ic_lines(vdiff, self.vdd)}"""
-            node = "xcore.ckp"
+            body, ck, istv = self.around_core() + self.held(band, trim), "xcore.ckp", "v(xcore.istv)"
+            ic = self.ic(vdiff, ring=False)
         else:
-            body = self.ring_only(band, trim, vdiff)
-            node = "ckp"
-        body += f"""
-{RING_IC if core and not BEHAVIOURAL else ""}
-.tran 10p {stop:.4g} 0 {TMAX:.3g}
-.control
-run
-wrdata {name}.txt v({node})
-.endc
-"""
-        self.ngspice(name, body)
-        data = np.loadtxt(self.dir / f"{name}.txt")
-        rises = crossings(data[:, 0], data[:, 1], self.vdd / 2)
+            body, ck, istv, ic = self.ring_only(band, trim, vdiff, istv_ua), "ckp", "v(istv)", ""
+        if BEHAVIOURAL:
+            istv = "v(xcore.vd)"
+        data = self.tran(name, body, f"v({ck}) {istv}", 40e-9, ic=ic)
+        t = data[:, 0]
+        rises = crossings(t, data[:, 1], self.vdd / 2)
         rises = rises[rises > 8e-9]
         if len(rises) < 6:
             fail(f"{name}: the ring did not run (band {band}, V_diff {vdiff:+.3f} V)")
-        return (len(rises) - 1) / (rises[-1] - rises[0])
+        window = (t >= rises[0]) & (t <= rises[-1])
+        return (len(rises) - 1) / (rises[-1] - rises[0]), float(np.mean(data[window, 3]))
 
     def preset(self, trim):
-        """Band nearest 800 MHz at V_diff = 0, then V_diff by the secant method: to 0.02 % in the
-        ring-only deck, then to 0.005 % in vr_core."""
-        # The bands rise monotonically: walk from band 4 towards 800 MHz until it is passed.
-        found = {}
-        band = 4
+        """Band nearest 800 MHz at V_diff = 0 (walking from band 4), V_diff by the secant method
+        to 0.02 % in the ring-only deck, then to 0.005 % in vr_core; and the ring's fit."""
+        found, band = {}, 4
         while 0 <= band <= 7 and band not in found:
-            found[band] = self.ring_at(band, trim, 0.0, f"preset_b{band}")
+            found[band] = self.ring_at(band, trim, 0.0, f"preset_b{band}")[0]
             band += 1 if found[band] < F_TARGET else -1
         band = min(found, key=lambda b: abs(math.log(found[b] / F_TARGET)))
         v0, f0 = 0.0, found[band]
         v1 = 0.1 if f0 < F_TARGET else -0.1
-        f1 = self.ring_at(band, trim, v1, "preset_v1")
+        f1 = self.ring_at(band, trim, v1, "preset_v1")[0]
         for step in range(2, 6):
             if abs(f1 / F_TARGET - 1) < 2e-4:
                 break
-            v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
-            v2 = max(-0.4, min(0.4, v2))
-            v0, f0 = v1, f1
-            v1 = v2
-            f1 = self.ring_at(band, trim, v1, f"preset_v{step}")
-        # The ring-only deck's frequency differs from vr_core's by a few 0.1 % (the bias's other
-        # loads, the DAC's common mode): finish in vr_core itself, with the slope found above.
-        slope = (f1 - f0) / (v1 - v0)
+            v0, f0, v1 = v1, f1, max(-0.4, min(0.4, v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)))
+            f1 = self.ring_at(band, trim, v1, f"preset_v{step}")[0]
+        kv = (f1 - f0) / (v1 - v0)
+        fit = {"kv_hz_v": kv}
+        if not BEHAVIOURAL:
+            # the ring's gain to the current that vr_prop pushes into istv, and istv's resistance
+            fp, vp = self.ring_at(band, trim, v1, "preset_istv_p", istv_ua=1.0)
+            fm, vm = self.ring_at(band, trim, v1, "preset_istv_m", istv_ua=-1.0)
+            fit |= {"ki_hz_a": (fp - fm) / 2e-6, "ristv_ohm": (vp - vm) / 2e-6}
+        # The ring-only deck differs from vr_core by a few 0.1 % (the bias's other loads, the
+        # DAC's common mode): finish in vr_core itself.
         for step in range(3):
-            fc = self.ring_at(band, trim, v1, f"preset_core{step}", core=True)
+            fc, vistv = self.ring_at(band, trim, v1, f"preset_core{step}", core=True)
             if abs(fc / F_TARGET - 1) < 5e-5 or BEHAVIOURAL:
                 break
-            v1 = max(-0.4, min(0.4, v1 + (F_TARGET - fc) / slope))
-        return band, v1, fc, found
+            v1 = max(-0.4, min(0.4, v1 + (F_TARGET - fc) / kv))
+        fit |= {"f0_hz": fc, "vdiff0_v": v1, "vistv_v": vistv}
+        return band, v1, fc, found, fit
 
     # ---- 2. the logic ----
     def build_logic(self, band, trim):
@@ -301,8 +282,8 @@ wrdata {name}.txt v({node})
         folder = self.dir / "logic"
         folder.mkdir(exist_ok=True)
         sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb/vr_cosim.sv")]
-        args = ["ngspice", "vlnggen", "--", "--top-module", "vr_cosim",
-                "-GPRESET=1", f"-GP_BAND={band}", f"-GP_TRIM={trim}", f"-GP_N={N_DIV}"] + os.environ.get("LOOP_VLARGS", "").split() + sources
+        args = ["ngspice", "vlnggen", "--", "--top-module", "vr_cosim", "-GPRESET=1", f"-GP_BAND={band}",
+                f"-GP_TRIM={trim}", f"-GP_N={N_DIV}"] + os.environ.get("LOOP_VLARGS", "").split() + sources
         with open(folder / "vlnggen.log", "w") as out:
             subprocess.run(args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         if not (folder / ".so").is_file():
@@ -310,134 +291,183 @@ wrdata {name}.txt v({node})
         (folder / ".so").rename(self.dir / "vr_cosim.so")
         return "vr_cosim.so"
 
-    # ---- 3. the closed loop ----
-    def loop_deck(self, so, vdiff, delay, stop, name, vectors):
-        outs = " ".join(f"o_{n}" for n in LOGIC_OUT) + " o_lock"
-        ins = "d_ref d_rstn d_e " + " ".join(f"d_j{i}" for i in range(7, -1, -1)) + " d_wr d_a1 d_a0 " + " ".join(f"d_w{i}" for i in range(7, -1, -1))
-        body = f"""{core_lines(self.vdd)}
+    # ---- 3. the behavioural oscillator and divider of run A ----
+    def behavioural_core(self, fit):
+        """vr_core with xring and xdiv replaced by a behavioural oscillator fitted at this corner
+        and an XSPICE divide-by-16; every other block stays on transistors."""
+        text = self.core["full"].read_text()
+        ring = f"""* run A (settling run of the two-run form): behavioural oscillator fitted at this corner
+*   f = run * (f0 + kv*(V_diff - V_diff0) + ki*i_prop), i_prop the current vr_prop pushes into istv
+*   istv: the ring's master diode as its voltage at the preset and its measured resistance
+*   f0 {fit['f0_hz']:.6g} Hz, kv {fit['kv_hz_v']:.6g} Hz/V, ki {fit['ki_hz_a']:.6g} Hz/A, V_diff0 {fit['vdiff0_v']:.6g} V,
+*   v(istv) {fit['vistv_v']:.6g} V, r(istv) {fit['ristv_ohm']:.6g} Ohm (ring-only and vr_core decks of this run)
+ristv istv istv_b {max(fit['ristv_ohm'], 1.0):.6g}
+vistv istv_b vss {fit['vistv_v']:.6g}
+bph vss bph i = {{(v(run) > {self.vdd / 2}) * ({fit['f0_hz']:.9g} + {fit['kv_hz_v']:.9g}*(v(vcp) - v(vcn) - {fit['vdiff0_v']:.9g}) + {fit['ki_hz_a']:.9g}*i(vistv))}}
+cph bph vss 1
+bckp ckp_b vss v = {{{self.vdd / 2} + {self.vdd / 2}*tanh(4*sin(2*pi*v(bph) - 0.3))}}
+bckn ckn_b vss v = {{{self.vdd / 2} - {self.vdd / 2}*tanh(4*sin(2*pi*v(bph) - 0.3))}}
+* the ring's output stage's source resistance
+rckp ckp_b ckp 300
+rckn ckn_b ckn 300
+xdivin vdd vss ckp vr_div_ckload
+* the ring's ib diode (its size in vr_ring) and the gate load of its V-to-I on vcp, vcn
+xibr ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+cring_vcp vcp vss 30f
+cring_vcn vcn vss 30f
+"""
+        text = re.sub(r"(?m)^xring .*$", lambda m: ring, text)
+        text = re.sub(r"(?m)^xdiv .*$", lambda m: "* run A: the divider as XSPICE toggle flops\n" + ripple_divider(self.vdd, "ckp", "run", "dv_"), text)
+        text = text.replace(".subckt vr_core ", ".subckt vr_core_a ").replace(".ends vr_core", ".ends vr_core_a")
+        path = self.dir / "vr_core_a.spice"
+        path.write_text("* vr_core for run A, written by bench/loop.py at run time\n" + text)
+        self.core["a"] = path
+
+    # ---- 4. closed-loop runs ----
+    def loop_deck(self, so, vdiff, delay, stop, name, vectors, core):
+        name_core = self.core_name if core == "full" else "vr_core_a"
+        body = self.around_core().replace(f" {self.core_name}\n", f" {name_core}\n") + f"""
 vrefsrc refsrc 0 pulse(0 {self.vdd} {delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
 * constant bus inputs of the logic: reset released, no register writes (the wrapper's presets hold)
 vrstn rstn_a 0 {self.vdd}
 vzero zero_a 0 0
 .model adcb adc_bridge (in_low={0.45 * self.vdd:.4f} in_high={0.55 * self.vdd:.4f} rise_delay=1p fall_delay=1p)
-aadc [ref_l rstn_a e_l j7_l j6_l j5_l j4_l j3_l j2_l j1_l j0_l zero_a zero_a zero_a zero_a zero_a zero_a zero_a zero_a zero_a zero_a zero_a]
-+ [{ins}] adcb
+aadc [ref_l rstn_a e_l j7_l j6_l j5_l j4_l j3_l j2_l j1_l j0_l{" zero_a" * 11}]
++ [{" ".join(LOGIC_IN)}] adcb
 .model cosim d_cosim (simulation="./{so}" delay=100p)
-alogic [{ins}] [{outs}] cosim
+alogic [{" ".join(LOGIC_IN)}] [{" ".join(f"o_{n}" for n in LOGIC_OUT)} o_lock] cosim
 .model dacb dac_bridge (out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=1e-15 t_rise=100p t_fall=100p)
 adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGIC_OUT)}] dacb
-{ic_lines(vdiff, self.vdd)}
-{RING_IC}
-* keep only what the figures use: the whole state of vr_core for 1 us is gigabytes
-.save {" ".join(re.findall(r"[iv]\([^)]*\)", vectors))}
-.tran 10p {stop:.6g} 0 {TMAX:.3g}
-.control
-run
-wrdata {name}.txt {vectors}
-.endc
 """
-        self.ngspice(name, body)
-        return np.loadtxt(self.dir / f"{name}.txt")
+        ic = self.ic(vdiff, ring=(core == "full")) + ("\n.ic v(xcore.bph)=0" if core == "a" else "")
+        return self.tran(name, body, vectors, stop, core=core, ic=ic)
 
-    def probe(self, so, vdiff):
+    def probe(self, so, vdiff, core, name):
         """The loop deck with the reference held low: fdiv's first edges and the detector's
-        power-up bit, which the logic reads at the first reference edge. Until that edge the
-        logic holds its outputs, so the closed-loop run follows this one exactly."""
-        data = self.loop_deck(so, vdiff, 1e-6, 3 * N_DIV / F_TARGET + 5e-9, "probe", "v(xcore.fdiv) v(e_l)")
+        power-up bit. Until the reference's first edge the logic holds its outputs, so a
+        closed-loop run follows this one exactly up to there."""
+        data = self.loop_deck(so, vdiff, 1e-6, 3 * N_DIV / F_TARGET + 5e-9, name, "v(xcore.fdiv) v(e_l)", core)
         fdiv = crossings(data[:, 0], data[:, 1], self.vdd / 2)
         if len(fdiv) < 2:
-            fail("fdiv rose fewer than twice in the probe run")
+            fail(f"fdiv rose fewer than twice in {name}")
         return fdiv, data[0, 3] > self.vdd / 2
 
-    def loop(self, so, vdiff, fdiv, e0):
-        # The reference's first rising edge at the detector PHASE0 away from fdiv's second rising
-        # edge, on the side that the detector's power-up bit already reports (e = 1: ring fast,
-        # fdiv early), so that the logic's first sample of e, taken before the detector has
-        # sampled once, is not a false reversal.
-        sign = -1 if e0 else 1
-        delay = fdiv[1] - sign * PHASE0
-        delay -= round((delay - 2e-9) / T_REF - 0.5) * T_REF if delay > T_REF + 2e-9 else 0
-        data = self.loop_deck(so, vdiff, delay, delay + CYCLES * T_REF + 2e-9, "loop",
-                              f"v(ref) v(xcore.fdiv) v(clk_out) i(vdd) {VDIFF} v(l_pen) v(l_bst1) v(l_bst0)")
-        return data, delay
+    def closed(self, so, vdiff, core, name, cycles, phase0, vectors):
+        fdiv, e0 = self.probe(so, vdiff, core, f"probe_{name}")
+        # The reference's first rising edge phase0 away from fdiv's second rising edge, on the side
+        # that the detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the
+        # logic's first sample of e, taken before the detector has sampled once, is no false reversal.
+        delay = fdiv[1] - (-1 if e0 else 1) * phase0
+        while delay > T_REF + 2e-9:
+            delay -= T_REF
+        data = self.loop_deck(so, vdiff, delay, delay + cycles * T_REF + 2e-9, name, vectors, core)
+        return {key: data[:, 2 * k + 1] for k, key in enumerate(vectors.split())} | {"t": data[:, 0]}, delay
 
-    # ---- 4. figures ----
-    def figures(self, data):
-        t = data[:, 0]
-        ref, fdiv, out, idd = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-        vd = data[:, 9]
-        r = crossings(t, ref, self.vdd / 2)
-        f = crossings(t, fdiv, self.vdd / 2)
-        if len(r) < LAST + 5 or len(f) < LAST + 5:
+    # ---- 5. figures ----
+    def phase_errors(self, d):
+        r = crossings(d["t"], d["v(ref)"], self.vdd / 2)
+        f = crossings(d["t"], d["v(xcore.fdiv)"], self.vdd / 2)
+        if len(r) < 3 or len(f) < 3:
             fail(f"too few edges: {len(r)} reference and {len(f)} fdiv")
-        err = []
-        for edge in r:
-            near = f[np.argmin(np.abs(f - edge))]
-            err.append(near - edge)
-        err = np.array(err)
-        last = err[-LAST:]
+        return r, np.array([f[np.argmin(np.abs(f - edge))] - edge for edge in r])
+
+    def settling(self, d, tag):
+        """phase_err_ps, fout_mhz, lock_time_us over the last LAST reference cycles."""
+        t = d["t"]
+        r, err = self.phase_errors(d)
+        if len(r) < LAST + 5:
+            fail(f"{tag}: too few reference edges ({len(r)})")
         t0, t1 = r[-LAST - 1], r[-1]
-        window = (t >= t0) & (t <= t1)
-        o = crossings(t, out, self.vdd / 2)
+        o = crossings(t, d["v(clk_out)"], self.vdd / 2)
         o = o[(o >= t0) & (o <= t1)]
-        fout = (len(o) - 1) / (o[-1] - o[0])
-        power = -self.vdd * np.trapezoid(idd[window], t[window]) / (t1 - t0)
         inside = np.abs(err) <= LOCK_PS * 1e-12
         settled = [k for k in range(len(err)) if inside[k:].all()]
-        lock_time = (r[settled[0]] - r[0]) if settled else None
-        # Spur: FFT of clk_out over the last 20 whole reference cycles, carrier and +-50 MHz sidebands.
+        np.savetxt(self.dir / f"phase_error_{tag}.csv", np.column_stack([r - r[0], err * 1e12]), delimiter=",",
+                   header="time_s,phase_error_ps (fdiv minus ref at the detector's inputs)", comments="")
+        step = max(1, len(t) // 4000)
+        vd = d[list(d)[4]]                      # the fifth vector: V_diff at the ring
+        np.savetxt(self.dir / f"vdiff_{tag}.csv", np.column_stack([t[::step], vd[::step]]), delimiter=",", header="time_s,vdiff_v", comments="")
+        return {"phase_err_ps": float(np.max(np.abs(err[-LAST:])) * 1e12), "fout_mhz": (len(o) - 1) / (o[-1] - o[0]) / 1e6,
+                "lock_time_us": (r[settled[0]] - r[0]) * 1e6 if settled else None, "phase_mean_ps": float(np.mean(err[-LAST:]) * 1e12)}
+
+    def power_spur(self, d, t0, t1):
+        t = d["t"]
+        window = (t >= t0) & (t <= t1)
+        power = -self.vdd * np.trapezoid(d["i(vdd)"][window], t[window]) / (t1 - t0)
         n = 2 ** 16
         grid = np.linspace(t0, t1, n, endpoint=False)
-        wave = np.interp(grid, t, out) - self.vdd / 2
-        spectrum = np.abs(np.fft.rfft(wave))
-        bins = np.fft.rfftfreq(n, (t1 - t0) / n)
+        spectrum = np.abs(np.fft.rfft(np.interp(grid, t, d["v(clk_out)"]) - self.vdd / 2))
+
         def peak(freq):
             k = int(round(freq * (t1 - t0)))
             return spectrum[max(k - 1, 0):k + 2].max()
-        carrier = peak(F_TARGET)
-        spur = 20 * math.log10(max(peak(F_TARGET - F_REF), peak(F_TARGET + F_REF)) / carrier)
-        np.savetxt(self.dir / "phase_error.csv", np.column_stack([r - r[0], err * 1e12]), delimiter=",",
-                   header="time_s,phase_error_ps (fdiv minus ref at the detector's inputs)", comments="")
-        step = max(1, len(t) // 4000)
-        np.savetxt(self.dir / "vdiff.csv", np.column_stack([t[::step], vd[::step]]), delimiter=",", header="time_s,vdiff_v", comments="")
-        return {
-            "phase_err_ps": float(np.max(np.abs(last)) * 1e12),
-            "fout_mhz": fout / 1e6,
-            "power_mw": power * 1e3,
-            "spur_dbc": spur,
-            "lock_time_us": None if lock_time is None else lock_time * 1e6,
-            "phase_mean_ps": float(np.mean(last) * 1e12),
-        }
 
+        spur = 20 * math.log10(max(peak(F_TARGET - F_REF), peak(F_TARGET + F_REF)) / peak(F_TARGET))
+        return power * 1e3, spur
 
-def crossings(t, v, level):
-    """Rising crossings of level, by linear interpolation."""
-    above = v >= level
-    k = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    def transistor_run_checks(self, d):
+        """Run B: the count of every division cycle and the sign of the correction."""
+        t = d["t"]
+        r, err = self.phase_errors(d)
+        ck = crossings(t, d["v(xcore.ckp)"], self.vdd / 2)
+        f = crossings(t, d["v(xcore.fdiv)"], self.vdd / 2)
+        counts = [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(f[:-1], f[1:])]
+        count_errors = sum(c != N_DIV for c in counts[1:])    # the first follows the start
+        # e after each reference edge (it changes at ref falling): the ring's frequency over the
+        # following half cycle, where up = eb acts.
+        fall = r + T_REF / 2
+        rows = []
+        for a in fall[:-1]:
+            e = np.interp(a + 2e-9, t, d["v(e_l)"]) > self.vdd / 2
+            edges = ck[(ck > a + 1e-9) & (ck < a + T_REF / 2 - 0.5e-9)]
+            if len(edges) >= 3:
+                rows.append((e, (len(edges) - 1) / (edges[-1] - edges[0])))
+        fast = [fr for e, fr in rows if e]
+        slow = [fr for e, fr in rows if not e]
+        sign_ok = int(bool(fast) and bool(slow) and np.mean(fast) < np.mean(slow))
+        step = (np.mean(slow) - np.mean(fast)) / 2 if fast and slow else float("nan")
+        return count_errors, sign_ok, step, counts, r, err
 
 
 def main():
     bench = Bench()
     trim = int(os.environ.get("LOOP_TRIM", "16"))
-    if os.environ.get("LOOP_PRESET"):   # development decks only: skip the band scan
-        band, vdiff = os.environ["LOOP_PRESET"].split(",")
-        band, vdiff, found = int(band), float(vdiff), {}
-        freq = bench.ring_at(band, trim, vdiff, "preset_given")
-    else:
-        band, vdiff, freq, found = bench.preset(trim)
+    band, vdiff, freq, found, fit = bench.preset(trim)
     print(f"preset_band = {band}")
     print(f"preset_vdiff_v = {vdiff:.5f}")
     print(f"preset_fout_mhz = {freq / 1e6:.4f}")
-    for b, f in found.items():
+    for b, f in sorted(found.items()):
         print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
+    for key, value in fit.items():
+        print(f"fit_{key} = {value:.6g}")
     so = bench.build_logic(band, trim)
-    fdiv, e0 = bench.probe(so, vdiff)
-    data, delay = bench.loop(so, vdiff, fdiv, e0)
-    fig = bench.figures(data)
+    settle_vectors = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
+    if BEHAVIOURAL:
+        settle_vectors = settle_vectors.replace("v(xcore.vcp)-v(xcore.vcn)", "v(xcore.vdf)")
+    if FORM == "full" or BEHAVIOURAL:
+        d, delay = bench.closed(so, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
+        fig = bench.settling(d, "full")
+        r, _ = bench.phase_errors(d)
+        power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
+        print("form = 1")
+    else:
+        bench.behavioural_core(fit)
+        d, delay = bench.closed(so, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
+        fig = bench.settling(d, "a")
+        vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l)"
+        db, _ = bench.closed(so, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b)
+        count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
+        power, spur = bench.power_spur(db, rb[0], rb[-1])
+        print("form = 2")
+        print(f"count_errors = {count_errors}")
+        print(f"sign_ok = {sign_ok}")
+        print(f"prop_step_mhz = {step / 1e6:.4f}")
+        print(f"b_phase_err_ps = {np.max(np.abs(errb)) * 1e12:.3f}")
     print(f"ref_delay_ns = {delay * 1e9:.4f}")
-    for name in ("phase_err_ps", "fout_mhz", "power_mw", "spur_dbc", "phase_mean_ps"):
+    for name in ("phase_err_ps", "fout_mhz", "phase_mean_ps"):
         print(f"{name} = {fig[name]:.4f}")
+    print(f"power_mw = {power:.4f}")
+    print(f"spur_dbc = {spur:.3f}")
     print("lock_time_us = " + ("failed" if fig["lock_time_us"] is None else f"{fig['lock_time_us']:.4f}"))
 
 

@@ -1,4 +1,5 @@
 vanramp ring bench: vr_ring tuning over its eight bands and the control range, with its real loads
+.include div_ckload.spice
 * What it prints (ring.*): fmin_mhz (band 0, V_diff -0.4 V), fmax_mhz (band 7, +0.4 V),
 * overlap_pct (least over the seven adjacent pairs of 100*(f(k,+0.4) - f(k+1,-0.4))/f(k+1,-0.4)),
 * fmid_mhz (band 3, V_diff 0; fast/slow speed ratio), f_bK_lo/mid/hi_mhz for K = 0..7,
@@ -43,9 +44,8 @@ xring vddr 0 vcp vcn istv band0 band1 band2 run ib ckp ckn vr_ring
 xbuf vdd 0 ckp ckn clk_out vr_buf
 xtile clk_out 0 0 vdd vdd tile sky130_fd_sc_hd__clkbuf_16
 ctile clk_out 0 100f
-* vr_div's ck input on ckp: vr_div is being built by another helper; a kit inv_2 input stands for
-* it until the lead swaps the divider in
-xdivin ckp 0 0 vdd vdd divq sky130_fd_sc_hd__inv_2
+* vr_div's ck input on ckp: its input stage, copied (bench/div_ckload.spice)
+xdivin vdd 0 ckp vr_div_ckload
 * wire load estimate: ckp and ckn routed to the buffer and the divider
 cwp ckp 0 3f
 cwn ckn 0 3f
