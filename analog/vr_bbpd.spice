@@ -5,24 +5,26 @@
 * whole reference cycle.
 *   q = 1 when fdiv rose before ref (fdiv high at the sample: the ring is fast)
 *   e = q, eb = not q (vr_prop's up = eb speeds the ring up when it is slow)
-* Sampling offset: the latch's decision instant lies ~30 ps (tt) after its clock ck crosses
-* mid-rail. The fdiv path is longer than the ref path by about that much: one more stage
-* (the transmission gate FT on the fd side, FI3 on the fdb side) of the same kind of gates, so
-* the two track over corners; the trim load MCK on ck sets the offset near 0 at tt (notes in
-* docs/notes/bbpd.md give the measured offsets at each corner).
-* fd and fdb are split from f1 by a transmission gate and an inverter of equal delay, so they
-* cross at mid-rail together: the latch's input pair then sees a symmetric differential edge,
-* which sets a far smaller and steadier aperture than fdiv against a DC level (a first cut
-* that compared fdiv with vdd/2 sampled ~90 ps late: see the notes).
+* Sampling offset: the latch decides ~30 ps (tt) after its clock ck crosses mid-rail, mostly
+* on fdb's falling edge. The fdiv path is longer than the ref path by about that much: one more
+* stage (the transmission gate FT on the fd side, FI3 on the fdb side) of the same kind of gates,
+* so the two track over corners; FT's width sets the offset near 0 at tt. Measured offsets at
+* each corner, and where tracking falls short (sf_cold), are in docs/notes/bbpd.md.
+* fd and fdb are split from f1 by a transmission gate and an inverter of about equal delay, so
+* they cross near mid-rail together (a first cut that compared fdiv with a DC vdd/2 sampled
+* ~90 ps late: see the notes).
+* Matching: the offset's spread under mismatch is set by the first stages' NMOS (RI1N, FI1N),
+* which carry the timing edges; they are 4 um wide (sigma(Vt) ~ 7 mV, ~1.8 ps of offset sigma
+* in all); the latch's own devices add < 0.3 ps.
 *
 * Ports: vdd vss ref fdiv ib e eb (as docs/blocks.md).
-*   ref, fdiv  in   rail-to-rail, 50 MHz, ~50 % duty; each pin loads like a kit inv_1
+*   ref, fdiv  in   rail-to-rail, 50 MHz, ~50 % duty; each pin ~12 fF (an inverter 4/4 um)
 *   ib         in   10 uA from vr_bias, ended in the diode-connected NMOS MIB (V(ib) ~ 0.8 V)
 *   e, eb      out  rail-to-rail; loads: the logic (e) and vr_prop's up (eb)
-* Departure from docs/blocks.md: ib is only terminated. The detector is all clocked CMOS and
-* needs neither a bias current nor a reference level (it compares fd with fdb); ib is ended in
-* its diode as the interface requires, so vr_bias's output sees the same load as elsewhere.
-* Power at tt ~ 0.04 mW (dynamic; see the bench).
+* Departure from docs/blocks.md: ib is only terminated, nothing mirrors from it. The detector is
+* all clocked CMOS and needs neither a bias current nor a reference level (it compares fd with
+* fdb); ib is ended in its diode as the interface requires, so vr_bias's output sees the same
+* load as at every other block.
 
 .subckt vr_bbpd vdd vss ref fdiv ib e eb
 
@@ -30,33 +32,32 @@
 XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; diode: V(ib) ~ 0.8 V at 10 uA
 
 * ---- ref path: RI1 (pin) -> rb; RI2 -> ck, the latch clock; RI3, RI4 -> c, cb, the flop clock
-XRI1P rb ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 ; pin load like a kit inv_1
-XRI1N rb ref vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 ; pin load like a kit inv_1
-XRI2P ck rb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; ~12 fF of latch clock: a steep ck keeps the aperture short
-XRI2N ck rb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; P/N 2:1 for equal edges
-XMCK vss ck vss vss sky130_fd_pr__nfet_01v8 w=1.55 l=0.5 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 nf=1 ; trim load (~7 fF): offset ~ 0 at tt
+XRI1P rb ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; as FI1; its edge (ref falling) does not time the sample
+XRI1N rb ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; times ref rising: 4 um for matching (0.65 um gave ~5 ps sigma)
+XRI2P ck rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; ~12 fF of latch clock: a steep ck keeps the aperture short
+XRI2N ck rb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; P/N 2:1 for equal edges
 XRI3P c rb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; flop clock, not timing-critical
 XRI3N c rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; flop clock, not timing-critical
 XRI4P cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; complement for the transmission gates
 XRI4N cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; complement for the transmission gates
 
 * ---- fdiv path: FI1 (pin, as RI1) -> f1; split: FT (TG) + FI2 -> fd = fdiv, FI3 + FI4 -> fdb
-XFI1P f1 fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 ; as RI1: equal pin loads
-XFI1N f1 fdiv vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nf=1 ; as RI1: equal pin loads
+XFI1P f1 fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; as RI1: equal pin loads
+XFI1N f1 fdiv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; times fdiv rising: 4 um for matching
 XFI0P fx f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; dummy of RI3: f1 loaded like rb's flop-clock branch
 XFI0N fx f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of RI3
-XFTN f1 vdd f1t vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; always-on TG: the delay of FI3, no inversion
-XFTP f1 vss f1t vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; always-on TG
-XFI2P fd f1t vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; drives M1: sharp fd edge (~25 mV/ps)
-XFI2N fd f1t vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; drives M1
-XFI3P f2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; matches FT's delay
-XFI3N f2 f1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; matches FT's delay
-XFI4P fdb f2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; as FI2, drives M2
-XFI4N fdb f2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; as FI2, drives M2
+XFTN f1 vdd f1t vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 nf=1 ; always-on TG, no inversion; width trims the offset (~9 ps per um)
+XFTP f1 vss f1t vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 nf=1 ; always-on TG
+XFI2P fd f1t vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; drives M1: a sharp fd edge
+XFI2N fd f1t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; drives M1
+XFI3P f2 f1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; about FT's delay; 4 um for matching (times fdb)
+XFI3N f2 f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; P/N 2:1
+XFI4P fdb f2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; as FI2, drives M2
+XFI4N fdb f2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; fdb falling times the decision
 
 * ---- StrongARM latch: precharged high while ck = 0; on ck rising, sa falls if fd > fdb
 XM0 tl ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; tail: strong, for a short aperture
-XM1 xa fd tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair: Vt mismatch ~9 mV, < 1 ps at fd's slope
+XM1 xa fd tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair: < 0.1 ps per 10 mV of Vt mismatch
 XM2 xb fdb tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair
 XM3 sa sb xa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cross-coupled NMOS, small: light x nodes
 XM4 sb sa xb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; cross-coupled NMOS

@@ -137,7 +137,7 @@ class Bench:
         self.runs = 0
 
     # ---- decks ----
-    def ngspice(self, name, body, core="full"):
+    def ngspice(self, name, body, core="full", data=True):
         deck = self.dir / f"{name}.sp"
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", ROOT / "bench/div_ckload.spice", self.core[core]]
         # reltol 1e-3 (ngspice's default): 1e-4 tripled the run time; the step stays under TMAX.
@@ -150,7 +150,7 @@ class Bench:
         bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line)]
         if done.returncode != 0 or bad:
             fail(f"ngspice failed in {name} ({log}): {bad[:3] or done.returncode}")
-        return np.loadtxt(self.dir / f"{name}.txt")
+        return np.loadtxt(self.dir / f"{name}.txt") if data else None
 
     def tran(self, name, body, vectors, stop, core="full", ic=""):
         saved = " ".join(dict.fromkeys(re.findall(r"[iv]\([^)]*\)", vectors)))
@@ -188,13 +188,50 @@ xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
         # The logic holds run high from t = 0: the ring starts from a valid state.
         return ".ic " + " ".join(lines) + ("\n.ic v(xcore.xring.p1)=0" if ring else "")
 
-    def held(self, band, trim):
-        """Sources holding the logic's outputs: pen = 0, ien = 0, irst = 0, fine, N = 16, run rising at 1 ns."""
+    def held(self, band, trim, preset=False):
+        """Sources holding the logic's outputs. For a frequency: pen = 0, ien = 0, irst = 0, fine,
+        N = 16, run rising at 1 ns. With preset: the outputs of the logic's preset (ACQ: pen on,
+        boost 16, fine range, DAC on at code 0, run high), for the closed-loop decks' start state."""
         level = {"pen": 0, "bst1": 0, "bst0": 0, "fine": 1, "ien": 0, "irst": 0}
+        if preset:
+            level |= {"pen": 1, "bst1": 1, "ien": 1, "run": 1}
         level |= {f"band{i}": (band >> i) & 1 for i in range(3)} | {f"trim{i}": (trim >> i) & 1 for i in range(5)}
         level |= {f"d{i}": 0 for i in range(6)} | {f"m{i}": (N_DIV >> i) & 1 for i in range(5)}
         lines = [f"vl_{name} l_{name} 0 {self.vdd * value:g}" for name, value in level.items()]
-        return "\n".join(lines + [f"vl_run l_run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)", "vrefsrc refsrc 0 0"])
+        if not preset:
+            lines.append(f"vl_run l_run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)")
+        return "\n".join(lines + ["vrefsrc refsrc 0 0"])
+
+    def start_state(self, band, trim, vdiff, core):
+        """The closed-loop decks' initial state: the operating point of vr_core with the logic's
+        outputs held at the preset's values and the integrators at V_diff, as .ic on every node
+        but the logic's outputs. The d_cosim outputs are all 0 at ngspice's operating point, so
+        without this the DAC's reference (about 8 pF of gates fed by 0.15 uA in the fine range),
+        its CM loop and vr_prop's trim chain would start from the all-zero codes and take
+        microseconds to reach the preset."""
+        body = self.around_core().replace(f" {self.core_name}\n", f" {self.core_name if core == 'full' else 'vr_core_a'}\n")
+        # ngspice's op ignores .ic (and the integrators have no DC solution of their own), so
+        # the start state is the initial solution of a 1 ps transient, which honours .ic and is
+        # printed in the log.
+        self.ngspice(f"op_{core}", f"""{body}
+{self.held(band, trim, preset=True)}
+{self.ic(vdiff, ring=(core == "full"))}{chr(10) + ".ic v(xcore.bph)=0" if core == "a" else ""}
+.tran 1p 2p
+.control
+run
+.endc""", core, data=False)
+        text = (self.dir / f"op_{core}.log").read_text(errors="replace")
+        if "Initial Transient Solution" not in text:
+            fail(f"op_{core} printed no initial transient solution")
+        table = text.split("Initial Transient Solution", 1)[1]
+        pairs = re.findall(r"(?m)^(\S+)\s+(-?\d[\d.]*(?:e[-+]\d+)?)\s*$", table[:400000])
+        nodes = [(n, v) for n, v in pairs if "#" not in n and not n.startswith("l_") and n not in ("refsrc",)]
+        if len(nodes) < 50:
+            fail(f"the initial solution op_{core} gave {len(nodes)} node voltages")
+        lines = [f".ic v({n})={float(v):.6g}" for n, v in nodes]
+        if core == "a":
+            lines.append(".ic v(xcore.bph)=0")
+        return "\n".join(lines)
 
     # ---- 1. preset and the ring's fit ----
     def ring_only(self, band, trim, vdiff, istv_ua):
@@ -324,7 +361,7 @@ cring_vcn vcn vss 30f
         self.core["a"] = path
 
     # ---- 4. closed-loop runs ----
-    def loop_deck(self, so, vdiff, delay, stop, name, vectors, core):
+    def loop_deck(self, so, start, delay, stop, name, vectors, core):
         name_core = self.core_name if core == "full" else "vr_core_a"
         body = self.around_core().replace(f" {self.core_name}\n", f" {name_core}\n") + f"""
 vrefsrc refsrc 0 pulse(0 {self.vdd} {delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
@@ -339,28 +376,29 @@ alogic [{" ".join(LOGIC_IN)}] [{" ".join(f"o_{n}" for n in LOGIC_OUT)} o_lock] c
 .model dacb dac_bridge (out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=1e-15 t_rise=100p t_fall=100p)
 adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGIC_OUT)}] dacb
 """
-        ic = self.ic(vdiff, ring=(core == "full")) + ("\n.ic v(xcore.bph)=0" if core == "a" else "")
-        return self.tran(name, body, vectors, stop, core=core, ic=ic)
+        return self.tran(name, body, vectors, stop, core=core, ic=start)
 
-    def probe(self, so, vdiff, core, name):
+    def probe(self, so, start, core, name):
         """The loop deck with the reference held low: fdiv's first edges and the detector's
         power-up bit. Until the reference's first edge the logic holds its outputs, so a
         closed-loop run follows this one exactly up to there."""
-        data = self.loop_deck(so, vdiff, 1e-6, 3 * N_DIV / F_TARGET + 5e-9, name, "v(xcore.fdiv) v(e_l)", core)
+        data = self.loop_deck(so, start, 1e-6, 3 * N_DIV / F_TARGET + 5e-9, name, "v(xcore.fdiv) v(e_l)", core)
         fdiv = crossings(data[:, 0], data[:, 1], self.vdd / 2)
         if len(fdiv) < 2:
             fail(f"fdiv rose fewer than twice in {name}")
         return fdiv, data[0, 3] > self.vdd / 2
 
-    def closed(self, so, vdiff, core, name, cycles, phase0, vectors):
-        fdiv, e0 = self.probe(so, vdiff, core, f"probe_{name}")
+    def closed(self, so, band, trim, vdiff, core, name, cycles, phase0, vectors):
+        # the development deck's behavioural core has no slow nodes: its .ic alone serves
+        start = self.ic(vdiff) if BEHAVIOURAL else self.start_state(band, trim, vdiff, core)
+        fdiv, e0 = self.probe(so, start, core, f"probe_{name}")
         # The reference's first rising edge phase0 away from fdiv's second rising edge, on the side
         # that the detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the
         # logic's first sample of e, taken before the detector has sampled once, is no false reversal.
         delay = fdiv[1] - (-1 if e0 else 1) * phase0
         while delay > T_REF + 2e-9:
             delay -= T_REF
-        data = self.loop_deck(so, vdiff, delay, delay + cycles * T_REF + 2e-9, name, vectors, core)
+        data = self.loop_deck(so, start, delay, delay + cycles * T_REF + 2e-9, name, vectors, core)
         return {key: data[:, 2 * k + 1] for k, key in enumerate(vectors.split())} | {"t": data[:, 0]}, delay
 
     # ---- 5. figures ----
@@ -445,17 +483,17 @@ def main():
     if BEHAVIOURAL:
         settle_vectors = settle_vectors.replace("v(xcore.vcp)-v(xcore.vcn)", "v(xcore.vdf)")
     if FORM == "full" or BEHAVIOURAL:
-        d, delay = bench.closed(so, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
+        d, delay = bench.closed(so, band, trim, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
         fig = bench.settling(d, "full")
         r, _ = bench.phase_errors(d)
         power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
         print("form = 1")
     else:
         bench.behavioural_core(fit)
-        d, delay = bench.closed(so, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
+        d, delay = bench.closed(so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
         fig = bench.settling(d, "a")
         vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l)"
-        db, _ = bench.closed(so, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b)
+        db, _ = bench.closed(so, band, trim, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b)
         count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
         power, spur = bench.power_spur(db, rb[0], rb[-1])
         print("form = 2")

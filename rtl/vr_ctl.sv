@@ -1,6 +1,6 @@
 // vr_ctl: the control of vanramp, the smallest one: RESET, manual bring-up, ACQ, LOCK.
 //
-// States (architecture.md, "Control"):
+// States (the vanramp architecture, section "Control"):
 //   RESET     analog off but bias: run 0, ien 0, irst 1 (integrator and RC output
 //             shorted), pen 0, band 0; held terms cleared. Leaves on the first edge with
 //             rst_n high: manual = 1 -> ACQ; manual = 0 -> BIAS (the calibrated start).

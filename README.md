@@ -37,7 +37,21 @@ Every figure names the run that made it; "schematic" means the blocks' SPICE wit
 wire loads (nothing is drawn yet). The locked limits are signoff/vanramp.limits.toml; rows not
 met stand in signoff/pending.
 
-RESULTS_TABLE
+| row (locked limit) | figure | status | run |
+|---|---|---|---|
+| range_low: ring.fmin_mhz ≤ 400 | 242.5 to 315.7 MHz over five corners (worst 315.7, fast) | met, schematic | CI `signoff run signoff/vanramp.toml` (ring bench, five corners) |
+| range_high: ring.fmax_mhz ≥ 800 | 1283.6 to 1676.8 MHz (worst 1283.6, sf_cold) | met, schematic | same |
+| band_overlap: ring.overlap_pct ≥ 5 | 7.94 to 37.1 % (worst 7.94, slow) | met, schematic | same |
+| duty: duty.duty_pct 46..54, mismatch | 47.65 to 50.92 % over 10 samples at five corners | met, schematic | same (duty bench) |
+| logic_reset: logic.reset_unknowns = 0 | 0 | met | same (logic bench, Icarus) |
+LOOP_ROWS
+| jitter, bandwidth, ramp_settle, ramp_overshoot, relock, agreement | the C++ loop model is not built | pending | signoff/pending |
+| logic_bench | the self-checking bench around the model is not built (the smoke bench around a small phase model: 31 passed, 0 failed) | pending | `make logic` |
+| flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
+
+Ring: fast/slow speed ratio 1.20 (band 3 at V_diff = 0: 590/490 MHz), band steps 8 to 33 %
+(`signoff sim signoff/vanramp.toml ring --corner C`, docs/datasheet.md). Tuning curves:
+docs/plots/ring_tuning.png; lock transient: docs/plots/lock_tt.png.
 
 ## Two commands
 

@@ -18,19 +18,21 @@ built is in signoff/pending.
 
 | block | what it is | key figures (tt) | run |
 |---|---|---|---|
-| vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 295 to 1496 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 21.1 %; 487 MHz/V and 7.12 MHz/µA near 800 MHz; 1.52 mW | `signoff sim signoff/vanramp.toml ring --corner tt` (docs/notes/ring.md: vr_div's input then stood in by a kit inv_2) |
+| vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 295 to 1496 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 21.1 %; 487 MHz/V and 7.12 MHz/µA near 800 MHz; 1.52 mW | `signoff sim signoff/vanramp.toml ring --corner tt` (docs/notes/ring.md) |
 | vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` |
 | vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension counting half-cycles, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right to 2.5 GHz (fails 2.8 GHz); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (docs/notes/div.md) |
 | vr_dac | 6-bit two's-complement differential PMOS DAC (64 cascoded units), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.13 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.004 LSB; compliance 1.16 V; irst leaves 0.068 mV after 1 ns; drift 0.49 mV in 100 µs (worst start) | `signoff sim signoff/vanramp.toml dac --corner tt` (docs/notes/dac.md) |
 | vr_prop | switched current into istv: trim 5 bits, 5.1 to 50.4 nA in 7.4 to 8.5 % steps; boost ×4, ×16; current steering to a followed dump node | source/sink 4.8 %; boost 3.99 and 15.9; 0.079 mW | `signoff sim signoff/vanramp.toml prop --corner tt` (docs/notes/dac.md) |
-| vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | see its notes when its bench lands | `signoff sim signoff/vanramp.toml bbpd --corner tt` |
-| vr_bias | beta multiplier with start-up, four 10 µA outputs | see its notes when its bench lands | `signoff sim signoff/vanramp.toml bias --corner tt` |
+| vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early), offset 0.14 ps, no sign error from ±1 ps to ±8 ns, ref↓ to e 338 ps, 0.024 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` |
+| vr_bias | beta multiplier with start-up, four 10 µA outputs | 10.90 µA each (slow 11.65, fast 10.86), starts on a 10 µs ramp at tt, slow and fast, 0.12 mW, 1.7 % over its output range | `signoff sim signoff/vanramp.toml bias --corner tt,slow,fast` |
 | vanramp_logic | loop filter (P gating, trim, boost; integral with first-order noise-shaped truncation and fine range; slope estimator with polarity p and feed-forward; mirror), MASH 1-1-1, registers, manual ACQ/LOCK control | Yosys: 1,076 cells, 110 flops, no latch; reset test 0 unknown outputs; smoke bench 31 passed, 0 failed | `make logic` (tb/Makefile.frag), docs/notes/rtl.md |
 
 ## Ring across corners
 
-`signoff sim signoff/vanramp.toml ring --corner C` (docs/notes/ring.md; vr_div's input then
-stood in by a kit inv_2, since swapped for a copy of vr_div's input stage):
+`signoff sim signoff/vanramp.toml ring --corner C`, the ring loaded by vr_buf into its load and
+by a copy of vr_div's input stage (bench/div_ckload.spice); run again with that load at all five
+corners (`signoff sim signoff/vanramp.toml ring --corner slow,fast,sf_cold,fs_cold`), which gave the
+same figures as the notes' runs with a kit inv_2 standing in:
 
 | corner | fmin MHz | fmax MHz | least overlap % | fmid MHz (band 3, V_diff 0) | band for 800 MHz |
 |---|---|---|---|---|---|

@@ -24,3 +24,189 @@ gathered from the notes that each block's work left (docs/notes/).
    `make dev-loop`: then locked, phase error 7.6 ps over the last 20 cycles.
 4. **`ref` does not parse as a SystemVerilog port.** Cause: `ref` is a reserved word. Fix: the
    logic's port is `refclk`.
+5. **The whole transistor loop took over 30 minutes a corner.** Cause: about 1,200 devices (vr_div
+   alone 560) at under 25 ps a step give about 20 ns of loop time a minute; the first full run
+   at tt (`signoff sim signoff/vanramp.toml loop --corner tt`, the single-run form) had not
+   finished after 60 minutes and was stopped. Fix: the specification's two-run form (a
+   settling run with the oscillator and divider behavioural, fitted at the corner, and ten
+   reference cycles on transistors from lock); reltol 1e-3 in the loop decks (1e-4 tripled
+   the run time); only the figures' vectors saved; the ring-only band scan loads the ring with
+   a copy of vr_div's input stage instead of its 560 devices.
+6. **The loop ran 0.5 % fast and the integrator rose at 120 mV/µs on a code of +4.** Cause: at
+   ngspice's operating point every d_cosim output is 0, so vr_core started with the DAC in its
+   full range, the prop's trim at 0 and the band at 0; when the preset codes arrived at t = 0+,
+   the DAC's reference (about 8 pF of cell gates fed by 0.15 µA in the fine range) needed
+   microseconds to follow, and the DAC charged in its full range meanwhile. Fix: the start
+   state is the initial solution of vr_core with the logic's outputs held at the preset's
+   values, put on every node by .ic. Run: `signoff sim signoff/vanramp.toml loop --corner tt`.
+7. **ngspice's op ignored .ic**, so the start-state operating point of run A (a behavioural
+   oscillator integrating into a capacitor, and the DAC's integrators) had no DC solution and
+   fell to source stepping. Fix: the start state is the initial solution of a 1 ps transient,
+   which honours .ic.
+8. **Two d_cosim libraries in one ngspice process crashed it** (a Verilated divide-by-16 beside
+   the Verilated logic, and then an Icarus one beside it: signal 11 at the first time step).
+   Fix: the development deck's stand-in divider is four XSPICE toggle flops.
+
+## vr_ring and vr_buf
+
+From the block's design notes (docs/notes/ring.md), where each entry names its run.
+
+1. **PMOS mirrors cut off at cold, low supply.** The bias diodes and the stage sources were
+   sky130_fd_pr__pfet_01v8 at L >= 0.5 um; that device's |Vt| is near 1 V at such lengths
+   (a diode at 20 uA in 4 um needed 1.37 V at tt). At sf_cold (1.71 V, -40 C) the pair's
+   drains sat at 0.32 V and the pair went into triode: I_ring lost most of its gm.
+   Fix: every PMOS mirror and source is pfet_01v8_lvt (L 0.35 to 1 um).
+2. **Pair tails in triode at V_diff = -0.4 V.** With the tails at W/L 4 and the pair at
+   W/L 8, the low side's source fell to 0.14 V and I_ring bent over (-28 % / +22 %).
+   Fix: tails W/L 16, lvt pair W/L 32 near weak inversion: the low source stays at 0.17 V (0.166 V at
+   sf_cold) with the tail saturated; I_ring is now -27 % / +27 % and linear over +-0.4 V.
+3. **f followed only half of I_ring.** The stage sources had 0.33 V of overdrive and slipped into
+   triode while the node slewed, and the 2/4 um switches limited the current: -17 % / +14 %
+   in f for +-23 % in I_ring. Fix: sources at about 0.15-0.2 V overdrive (NMOS W/L 72, L 0.3;
+   PMOS lvt W/L 103), switches 4/8 um: df/f = 0.82 dI/I at 800 MHz (tt, final sizing).
+4. **Stop latch too weak to hold the ring.** The first stop forced p1 and n1 through two series
+   transistors each (an AND in the stack). At sf_cold the PMOS pair (4 um each) held n1 at only
+   0.47 V against its 256 uA starved pull-down: the n ring kept oscillating while stopped
+   (bumps of 0.75 V on ckp) and the first pulse after restart was 43 % of a period.
+   Fix: stop = NOR(q, run) and stopb = NAND(q_b, runb) drive one forcing device each (NMOS 4 um
+   on p1, PMOS 10 um on n1, matched by off dummies on the other node): p1 <= 0.1 V, n1 within
+   0.15 V of vdd at every corner, no ckp movement while stopped.
+5. **The band caps' floating plates remembered the stop.** With a band switch off, the cap's
+   lower plate floats. While stopped, the plates under nodes held high leak to 0 V; the first
+   fall after the restart drives them below ground, the switch's drain junction clamps, and for
+   one transition the node sees the whole cap: the first pulse at clk_out was 43.9 % of a period
+   (band 7, tt) at the first start. A transmission gate on the upper plate instead was tried
+   and dropped: at mid-rail its resistance (10-20 kOhm) left the caps half-connected (band 4
+   moved from 784 to 1089 MHz). Fix: a minimum NMOS (gate = the band bit) ties the floating
+   plate to its node while the cap is off; the first pulse is now 48.8 % (tt), 46.7 % (fast).
+6. **Band switches too resistive at 125 C.** With 0.42/0.5/1 um switches the lower plate of an
+   "on" 20 fF cap swung -0.34 to +0.42 V at slow: the cap was only partly in, band 5 ran at
+   978 MHz against band 6's 1043 MHz and the two bands' steps were 35 % and 7 %. Fix: switches
+   1.2/1.6/3 um (R_on C <= 30 ps at slow), two fingers so that the drain junction left on the
+   plate is halved; cap sizes retuned.
+7. **Buffer duty skewed with the process.** The first output stage (P/N 10/4) gave 47.9 % at
+   sf_cold. Fix: P/N 14/5: 49.1 to 50.1 % alone (buf bench, tt, fast, sf_cold).
+8. **Bench: a failed measure voids a run.** The first duty bench ran 28 ns a step; at sf_cold one
+   mismatch sample was slower than 14 cycles in that span and its run was voided. Fix: 45 ns
+   a step (14 cycles down to 320 MHz). The buf bench's stop check measured a clk_out exactly at
+   0 V, which signoff reads as an empty window: it now measures v(clk_out) + 1 V; its
+   window had also ended before it began in band 5 (fixed: restart 5 ns after the stop).
+
+## vr_div23 and vr_div
+
+From the block's design notes (docs/notes/div.md), where each entry names its run.
+
+1. **Divider dead in the first run.** The q stage of vr_div23 drove an internal node `q`, never
+   the port `o`, so the next cell got no clock. Fix: the q stage drives `o`.
+2. **Bench twice as slow with an XSPICE sequencer** (adc_bridge, d_tff counter, d_lut for m):
+   136 time points per input period, against 75 without it. Fix: m comes from PWL sources. Each
+   change is timed from the input edge that starts a cycle (fixed input frequency), then goes
+   through the kit buffers. m_lag_min_ns checks that every change comes after fdiv rises.
+3. **fast, 2.2 GHz: the high half was off by one input period.** The program latch was copied
+   in the last input period only, and it settled about 0.2 periods late. Its input gate fought a
+   full-strength feedback, the window NOR was weak, and two buffers followed it. So the front
+   cell read a stale p0. Fix: long-channel keepers (L = 0.5 um), a stronger window gate, no
+   buffers, and p0 taken from R1 while fdiv is low (R1 has held the next cycle's m since fdiv
+   fell).
+4. **slow 1.5 GHz (and fast 2.8 GHz): 15 -> 17 gave 19.** This is the change A 7 -> 8, where the
+   third cell joins. p1 from the latch reached the second cell after that cell read it, one
+   ck-to-q after the edge. Fix: split R2. R2p (m0..m3) is copied as soon as every counting cell
+   has read its bits (window g2 = not fdiv and (m0 or no upper cell in its window)). R2en (range
+   enables) keeps the last-period window, because a cell may join or leave the chain only there.
+5. **Bench run time.** The first full bench took 16 min at tt on this shared machine (each N
+   held two cycles, plus 300, 1500 and 2200 MHz). Fix: one 17-cycle sequence at 800 MHz, and 16
+   cycles at the other frequencies.
+
+## vr_dac and vr_prop
+
+From the block's design notes (docs/notes/dac.md), where each entry names its run.
+
+1. vr_dac, first DC point had both integrators at the rail: the CM pairs' source nodes were
+   named s1..s4, the same names as the steering NANDs' outputs. Renamed q1..q4.
+2. vr_dac slope 35 % below target: the RC filter's 1 pF (and the ring's gates) ramp with the
+   integrator, so a side charges ~3.07 pF, not 2 pF. Unit current raised 1.5x (37.5 nA).
+3. vr_dac common mode 50 mV low: the current-mode CM loop's set point rests on the ratio of
+   the DAC's 32 units to the CM tails, and Vds differences (NMOS reference leg at 0.2 V
+   against its diode at 0.58 V, the pair's mirror at 0.55 against 1.05 V, DIBL in the pair)
+   made it 7 % off. Reference leg cascoded from vref (same Vds as the tails), mirror at L=8,
+   a dummy diode under the reference halves, degeneration 1 MOhm -> 500 kOhm: CM within 5 mV.
+4. vr_dac irst_mv 17 mV at slow: output transmission gate too small (tau ~0.25 ns). Made it
+   W=30 with a stronger irstb inverter: 0.85 mV.
+5. vr_dac drift 2.3 mV in 100 us at 125 C from V_diff = 0: at code 0, ip drew on one 32-unit
+   cell (two switch junctions) and in on six cells (twelve), and their junction leakage
+   differed by ~80 pA. Sign cell rebuilt as a copy of cells 0-4 plus one unit: 0.0001 mV.
+6. vr_dac drift at V_diff = +-0.4 V was half ngspice's gmin (1 pS across every junction,
+   ~20 pA between the integrators), no device's leakage. The bench runs the drift at gmin =
+   1e-15 and prints the default-gmin figures beside it (drift_gmin_*).
+7. vr_dac fine-range code 0 read 0.03 LSB: its window lay in the CM loop's settling from the
+   .ic state. A 10 us lead-in at code 0 (2 us in full range).
+8. prop bench: windowed means of i(vm) were wrong by nA: trap rings step to step (~1 uA) on
+   the ammeter's current, and interpolating inside a step picks up a part of it. Means are
+   now taken over whole simulator steps (the charge trap conserves).
+9. vr_prop source/sink mismatch 16 % and steps up to 10.3 %: Vds differences in L=2 output
+   units and L=4 chain units. Output units L=4, chain L=8: 4.7 %, steps 7.4..8.5 % at tt.
+10. prop bench power read 0.24 mW: the stand-in's 100 uA came from the DUT's supply. It has
+    its own supply now.
+11. vr_prop, with up toggling at 25 MHz, trim 0: +4..5 nA net into istv (0.2 fC a toggle, twice
+    Ip x T_ref): full-swing steering switches in triode let each gate edge's charge leave
+    through whichever switch was turning on. Low-swing gates and saturated switches: the
+    sink pairs (NMOS) gated 0..vsw, vsw = v(istv) + 0.5 V (the null of a scan).
+12. vr_prop with NMOS source pairs at that swing: source current capped at ~10 nA (an NMOS
+    whose source is istv has only ~0.5 V of Vgs). Source pairs made lvt PMOS, gated
+    vswl..vdd, their source on the leg's node.
+13. vr_prop then had a memoryless kick of -0.15 fC at each up edge (both pairs' istv-side gates
+    fall when up rises). Regular-Vt overlap dummies on istv gated by the opposite signals:
+    +0.014..+0.057 fC.
+14. Mismatch runs first gave vr_dac a code-0 offset of -0.7 LSB and DNL 1.4 LSB: an instance
+    with m=32 draws one mismatch for all 32 units (the kit scales its mismatch by the
+    subcircuit's `mult`, default 1). Every multi-unit device now carries mult= equal to m=.
+    The CM sinks and their diode went from W=2 L=8 to W=4 L=16 (a sink's mismatch is a
+    code-0 offset) and the reference legs to W=1 L=8.
+15. Moving the reference legs to W=1 L=8 (not MNB's W=0.5 L=4) raised their current ~7 % over
+    the CM tails' and the common mode 24 mV. The tails took the same geometry: CM back within
+    7 mV of vdd/2.
+
+## vanramp_logic
+
+From the block's design notes (docs/notes/rtl.md), where each entry names its run.
+
+1. **The port `ref` does not parse.**
+   - Cause: `ref` is a reserved word in SystemVerilog, so Verilator and Icarus give a syntax
+     error.
+   - Fix: the port is named `refclk`. This is the only port that departs from docs/blocks.md.
+2. **Lock was never reached in 4 of 20 seeds**, with a DAC offset of 0.1 fine LSB.
+   - Cause: the slope estimator learned only in LOCK, so in ACQ the integral term had to hold
+     the offset. That takes a mean ed of -0.4, which gives |sum| ≈ 26 over the 64-cycle window
+     against a limit of 16.
+   - Fix: s also learns in ACQ at boost 1. After the fix all 20 seeds lock.
+3. **e's half-cycle path was far too long.**
+   - Cause: e changes at ref falling, so it has 10 ns. In the first structure e went through
+     the control's next state and then through the filter's adders and saturations. The rough
+     timing check gave -14.7 ns on e.
+   - Fix, in four parts:
+     - vr_ctl and vr_lf compute their next state for e = 0 and e = 1, and e drives only the
+       final multiplexer.
+     - vr_lf takes the control's registered values. vr_lf also registers the fine pin with the
+       code, so fine and d change together.
+     - In u, Ks is folded into the e term, and the residue is taken from the low bits of v.
+     - The mirror adds the registered code, that is the charge of the cycle that has just
+       ended.
+   - Result: e +5.33 ns and flop to flop +5.82 ns.
+   - Lock times: the filter's rearrangement alone left every seed's lock time unchanged. The
+     one-edge lag of the controls moved them: -300 ps went from 93 to 153 cycles at seed
+     12345, and over 20 seeds the range went from 84..212 to 87..238 cycles. All still lock.
+   - Cost:
+     - A change of mode (range, gear, slope learning) reaches d one edge after bst, pen and
+       band. At a reversal, the first code still uses the old gear.
+     - m follows a new target one edge after the state changes.
+4. **Acquisition from a frequency error was slow.**
+   - Cause: in ACQ at boost 4 or 1, only the integral term works against a run. From -0.05 %
+     this took 259 cycles, with a largest excursion of 347 ps.
+   - Fix: a run of 16 equal e at boost 4 or 1 re-enters ACQ at boost 16. This is R1's rule, as
+     in LOCK. The same case now takes 91 cycles and 163 ps (both measured before fix 3).
+5. **A bench race.** In the stand-alone loop-filter bench, inputs changed in the same time
+   step as the clock edge, and Icarus gave a false FAIL. Fix: inputs now settle 1 ns before
+   each edge.
+6. **Stray files in the project root.** In ngspice's control language, `let x = a > 0.9`
+   redirects output to a file named `0.9`. Fix: the deck uses `gt`, `lt`, `ge` and `ne`, and I
+   deleted the files.
