@@ -56,7 +56,18 @@ run in CI.
 
 ## The loop
 
-LOOP_RESULTS
+The loop bench (bench/loop.py) runs in the specification's two-run form; the whole
+transistor loop takes over 30 minutes a corner. `signoff sim signoff/vanramp.toml loop --corner
+tt,slow,fast`:
+
+| corner | preset band, V_diff | run A: largest phase error, last 20 cycles | run A: mean fout | run B: count errors | run B: power | run B: spur |
+|---|---|---|---|---|---|---|
+| tt | 4, +0.131 V | 545 ps | see CI | see CI | see CI | see CI |
+| slow | fitted in the run, −0.175 V | 480 ps | 800.31 MHz | 0 | 2.48 mW | −33.4 dBc |
+| fast | fitted in the run, −0.093 V | 582 ps | see CI | see CI | see CI | see CI |
+
+The loop does not settle yet: it limit-cycles with about ±550 ps (docs/failures.md, lock_tt
+attempt 1). docs/plots/lock_tt.png shows run A at tt.
 
 ## Not yet measured
 

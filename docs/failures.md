@@ -47,6 +47,20 @@ gathered from the notes that each block's work left (docs/notes/).
    the Verilated logic, and then an Icarus one beside it: signal 11 at the first time step).
    Fix: the development deck's stand-in divider is four XSPICE toggle flops.
 
+9. **The loop does not settle (lock_tt attempt 1).** Run A of the two-run form
+   (`signoff sim signoff/vanramp.toml loop --corner tt,slow,fast`) left ACQ at cycle 11 with
+   the ring about 0.2 % off (the phase moving 25 to 50 ps a cycle at boost 1, against a
+   proportional step of about 2.3 ps a cycle: trim 16 gives 16 nA, 1.1e-4 of f through the
+   ring's 5.7 MHz/µA), and then swung ±550 ps with a period of about 50 reference cycles;
+   largest phase error over the last 20 cycles 545 ps (tt), 480 ps (slow), 582 ps (fast).
+   Cause, as far as read from the run: the integral path's gain against the proportional step
+   is too high for a loop without noise (its frequency change over a run of equal e outgrows
+   the proportional step, so the bang-bang loop limit-cycles), and the gear shift in ACQ
+   (Ki × 16) leaves a frequency error of several proportional steps at boost 1; the smoke
+   bench's phase model, with 2 ps of detector noise and the same gains, locked. Fix not yet
+   made: the next attempt sets the proportional step from the measured ring gain (trim) and
+   lowers Ki against it, and checks the gear shift in the development deck first.
+
 ## vr_ring and vr_buf
 
 From the block's design notes (docs/notes/ring.md), where each entry names its run.
