@@ -46,9 +46,9 @@ met stand in signoff/pending.
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | same (logic bench, Icarus) |
 | lock_tt: loop.phase_err_ps ≤ 50 at tt | 545 ps (run A, settling; the loop limit-cycles: docs/failures.md, attempt 1) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner tt,slow,fast` |
 | lock_all: the same at tt, slow, fast | 545 / 480 / 582 ps (run A) | not met, pending | same |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 800.31 MHz at slow (run A); tt and fast wander likewise | not met, pending | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −33.4 dBc at slow (run B, ten transistor cycles, not in lock) | not met, pending | same |
-| power: loop.power_mw ≤ 20 at tt | 2.48 mW at slow (run B); tt in CI | expected met; CI's run judges it | same |
+| lock_freq: loop.fout_mhz 799.2..800.8 | 801.15 MHz at tt, 800.31 at slow (run A) | not met, pending | same |
+| ref_spur: loop.spur_dbc ≤ −35 | −29.2 dBc at tt, −33.4 at slow (run B, ten transistor cycles, not in lock) | not met, pending | same |
+| power: loop.power_mw ≤ 20 at tt | 2.79 mW at tt (run B, the whole of vr_core on transistors) | met, schematic | same |
 | jitter, bandwidth, ramp_settle, ramp_overshoot, relock, agreement | the C++ loop model is not built | pending | signoff/pending |
 | logic_bench | the self-checking bench around the model is not built (the smoke bench around a small phase model: 31 passed, 0 failed) | pending | `make logic` |
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |

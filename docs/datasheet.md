@@ -62,7 +62,7 @@ tt,slow,fast`:
 
 | corner | preset band, V_diff | run A: largest phase error, last 20 cycles | run A: mean fout | run B: count errors | run B: power | run B: spur |
 |---|---|---|---|---|---|---|
-| tt | 4, +0.131 V | 545 ps | see CI | see CI | see CI | see CI |
+| tt | 4, +0.131 V | 545 ps | 801.15 MHz | 0 | 2.79 mW | −29.2 dBc |
 | slow | fitted in the run, −0.175 V | 480 ps | 800.31 MHz | 0 | 2.48 mW | −33.4 dBc |
 | fast | fitted in the run, −0.093 V | 582 ps | see CI | see CI | see CI | see CI |
 
