@@ -7,6 +7,11 @@ vr_bbpd bench: sign, offset, hysteresis, sign errors, clock-to-output delay and 
 * ib comes from vr_bias, as in the loop. Loads: e -> a kit buf_2 input (the logic); eb -> a kit
 * inv_2 input (standing for vr_prop's up input, of similar size); wire load estimates on pins
 * and outputs.
+* Time steps: at most 4.7 ps wherever a decision is within 10 ps of the flip (10 ps steps moved
+* the flip by up to 1 ps at sf_cold), 9.7 ps elsewhere; trap, as signoff sets. Steps and the
+* bisection's bracket are kept off round multiples: ngspice stopped with "timestep too small"
+* where a source's corner fell on a multiple of half the step (e.g. 5 ps steps, a corner at
+* 22.9925 ns). A run that still stops short is run once more with another step.
 * Figures:
 *   sign_convention  1 if e = 1, eb = 0 for fdiv 1 ns early (ring fast) and e = 0, eb = 1 for
 *                  fdiv 1 ns late
@@ -67,7 +72,12 @@ alterparam h1 = -1e-9
 alterparam h2 = 1e-9
 alterparam h3 = 1e-9
 reset
-tran 10p 35n 0 10p
+tran 9.7p 35n 0 9.7p
+let tend = vecmax(time)
+if tend lt 34.99e-9
+  destroy all
+  tran 8.9p 35n 0 8.9p
+end
 let vhv = vecmax(v(vdd))/2
 set vh = "$&vhv"
 meas tran trr when v(refp)=$vh rise=1 > /dev/null
@@ -89,12 +99,19 @@ foreach hist -1e-9 1e-9
   set bok = 0
   foreach w 10e-12 100e-12 1e-9
     if $bok eq 0
-      set lo = "-$w"
-      set hi = "$w"
+      let lov = -($w) - 0.0137e-12
+      let hiv = ($w) - 0.0137e-12
+      set lo = "$&lov"
+      set hi = "$&hiv"
       alterparam h2 = $lo
       alterparam h3 = $lo
       reset
-      tran 10p 35n 0 10p
+      tran 4.7p 35n 0 4.7p
+      let tend = vecmax(time)
+      if tend lt 34.99e-9
+        destroy all
+        tran 4.3p 35n 0 4.3p
+      end
       meas tran el find v(e) at=34.5n > /dev/null
       let okl = el gt $vh
       set okl = "$&okl"
@@ -102,7 +119,12 @@ foreach hist -1e-9 1e-9
       alterparam h2 = $hi
       alterparam h3 = $hi
       reset
-      tran 10p 35n 0 10p
+      tran 4.7p 35n 0 4.7p
+      let tend = vecmax(time)
+      if tend lt 34.99e-9
+        destroy all
+        tran 4.3p 35n 0 4.3p
+      end
       meas tran eh find v(e) at=34.5n > /dev/null
       let okh = eh lt $vh
       set bok = "$&okh"
@@ -121,7 +143,12 @@ foreach hist -1e-9 1e-9
       alterparam h2 = $mid
       alterparam h3 = $mid
       reset
-      tran 10p 35n 0 10p
+      tran 4.7p 35n 0 4.7p
+      let tend = vecmax(time)
+      if tend lt 34.99e-9
+        destroy all
+        tran 4.3p 35n 0 4.3p
+      end
       meas tran em find v(e) at=34.5n > /dev/null
       if em gt $vh
         set lo = "$mid"
@@ -163,7 +190,22 @@ foreach base 0 1
     alterparam h2 = $ds
     alterparam h3 = $ds
     reset
-    tran 10p 62n 0 10p
+    let dabs = abs($d)
+    if dabs lt 10e-12
+      tran 4.7p 62n 0 4.7p
+      let tend = vecmax(time)
+      if tend lt 61.99e-9
+        destroy all
+        tran 4.3p 62n 0 4.3p
+      end
+    else
+      tran 9.7p 62n 0 9.7p
+      let tend = vecmax(time)
+      if tend lt 61.99e-9
+        destroy all
+        tran 8.9p 62n 0 8.9p
+      end
+    end
     meas tran e2 find v(e) at=41.5n > /dev/null
     meas tran e3 find v(e) at=61.5n > /dev/null
     meas tran b3 find v(eb) at=61.5n > /dev/null
@@ -189,7 +231,12 @@ alterparam h1 = -5e-9
 alterparam h2 = 5e-9
 alterparam h3 = -4e-9
 reset
-tran 10p 63n 0 10p
+tran 9.7p 63n 0 9.7p
+let tend = vecmax(time)
+if tend lt 62.99e-9
+  destroy all
+  tran 8.9p 63n 0 8.9p
+end
 meas tran rf2 when v(refp)=$vh fall=2 > /dev/null
 meas tran rf3 when v(refp)=$vh fall=3 > /dev/null
 meas tran tef when v(e)=$vh fall=1 td=35n > /dev/null
