@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast sf_cold fs_cold
 BUILD := build
 
-.PHONY: all loop loop-full test logic signoff pending ring-corners plots benches dev-loop clean
+.PHONY: all loop loop-full test logic measure-tests signoff pending ring-corners plots benches dev-loop clean
 
 all: logic
 
@@ -25,7 +25,11 @@ loop-full:
 	LOOP_FORM=full signoff sim signoff/vanramp.toml loop --corner tt
 
 # ---- the tests: what CI runs ----
-test: logic signoff pending
+test: logic measure-tests signoff pending
+
+# the project's own measurement code: known signals, garbled and missing inputs
+measure-tests:
+	python3 -m unittest discover -s tests -p 'test_*.py'
 
 signoff:
 	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; exit $$status
@@ -33,7 +37,7 @@ signoff:
 pending:
 	@echo "== signoff/pending: open items, each still run and printed"; cat signoff/pending
 
-# ---- longer sweeps, results recorded in docs/ ----
+# ---- longer sweeps, results recorded in doc/ ----
 ring-corners:
 	@for c in $(CORNERS); do signoff sim signoff/vanramp.toml ring --corner $$c | tee $(BUILD)/ring.$$c.txt; done
 
@@ -45,7 +49,7 @@ dev-loop:
 	bash bench/dev/run_behav.sh
 
 plots:
-	python3 bench/plot_ring.py build/signoff/vanramp.sim.ring/spec/ring/tt/run.log docs/plots/ring_tuning.png
+	python3 bench/plot_ring.py build/signoff/vanramp.sim.ring/spec/ring/tt/run.log doc/plots/ring_tuning.png
 	python3 bench/plot_lock.py
 
 clean:

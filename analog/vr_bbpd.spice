@@ -9,7 +9,7 @@
 * on fdb's falling edge. The fdiv path is longer than the ref path by about that much: one more
 * stage (the transmission gate FT on the fd side, FI3 on the fdb side) of the same kind of gates,
 * so the two track over corners; FT's width sets the offset near 0 at tt. Measured offsets at
-* each corner, and where tracking falls short (sf_cold), are in docs/notes/bbpd.md.
+* each corner, and where tracking falls short (sf_cold), are in doc/notes/bbpd.md.
 * fd and fdb are split from f1 by a transmission gate and an inverter of about equal delay, so
 * they cross near mid-rail together (a first cut that compared fdiv with a DC vdd/2 sampled
 * ~90 ps late: see the notes).
@@ -17,11 +17,11 @@
 * which carry the timing edges; they are 4 um wide (sigma(Vt) ~ 7 mV, ~1.8 ps of offset sigma
 * in all); the latch's own devices add < 0.3 ps.
 *
-* Ports: vdd vss ref fdiv ib e eb (as docs/blocks.md).
+* Ports: vdd vss ref fdiv ib e eb (as doc/blocks.md).
 *   ref, fdiv  in   rail-to-rail, 50 MHz, ~50 % duty; each pin ~12 fF (an inverter 4/4 um)
 *   ib         in   10 uA from vr_bias, ended in the diode-connected NMOS MIB (V(ib) ~ 0.8 V)
 *   e, eb      out  rail-to-rail; loads: the logic (e) and vr_prop's up (eb)
-* Departure from docs/blocks.md: ib is only terminated, nothing mirrors from it. The detector is
+* Departure from doc/blocks.md: ib is only terminated, nothing mirrors from it. The detector is
 * all clocked CMOS and needs neither a bias current nor a reference level (it compares fd with
 * fdb); ib is ended in its diode as the interface requires, so vr_bias's output sees the same
 * load as at every other block.

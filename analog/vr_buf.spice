@@ -1,7 +1,7 @@
 * vr_buf: the vanramp output buffer. ckp, ckn to a single-ended rail-to-rail clk_out that
 * drives a sky130_fd_sc_hd__clkbuf_16 input plus 100 fF; clk_out is in phase with ckp.
 *
-* Ports (docs/blocks.md)
+* Ports (doc/blocks.md)
 *   vdd vss   supply, ground
 *   ckp ckn   the ring's complementary outputs (equal loads on both)
 *   clk_out   to the tile's clock buffer
@@ -12,7 +12,7 @@
 * single-ended edges of ckp and ckn. Only the last inverter is single-ended; its P/N ratio
 * (14/5) is set so that its rise and fall delays into the load match, and a dummy of the same
 * size on a2 gives a2 the load that b2 has.
-* Departures from docs/blocks.md: none.
+* Departures from doc/blocks.md: none.
 * Wire loads: 1 fF on each inner node (C elements marked as estimates); remove once drawn.
 .subckt vr_buf vdd vss ckp ckn clk_out
 * ---- level 1: inputs (about 4 fF on each of ckp, ckn) ----

@@ -24,7 +24,7 @@
 *            period of a division cycle, so a cell released from hold then joins the chain in step.
 *   o        divided clock out (= q), clocks the next cell
 *   mob      modulus out, active low (= not m)
-* Departures from docs/blocks.md (which names this cell a 2/3 cell): the second program bit px,
+* Departures from doc/blocks.md (which names this cell a 2/3 cell): the second program bit px,
 * the hold input hb, and active-low modulus ports (they feed NOR-form TSPC first stages
 * directly, without an inverter in the chain's tightest path).
 .subckt vr_div23 vdd vss ck p px mib hb o mob

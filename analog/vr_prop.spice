@@ -22,13 +22,13 @@
 * microseconds after each turn-off; full-swing steering in triode leaves ~0.2 fC in istv at
 * each toggle: both many times Ip x T_ref = 0.1 fC at trim 0.)
 *
-* Ports: vdd vss up pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib istv (as docs/blocks.md).
+* Ports: vdd vss up pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib istv (as doc/blocks.md).
 *   up, pen, trim0..4, bst0, bst1  in  rail-to-rail from kit buffers (up from vr_bbpd's eb)
 *   ib    in   10 uA from vr_bias into the diode-connected NMOS MNB (V(ib) ~ 0.6 V)
 *   istv  out  current into the ring's master diode, v(istv) 0.5 .. 1.0 V; the block loads it
 *              with gates and switch channels only
 * Multi-unit devices carry m= and mult= alike: mult scales the kit's mismatch with the count.
-* Departure from docs/blocks.md: none in function. bst0 and bst1 together give x19 (the
+* Departure from doc/blocks.md: none in function. bst0 and bst1 together give x19 (the
 * logic never sets both).
 
 .subckt vr_prop vdd vss up pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib istv

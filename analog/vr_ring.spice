@@ -1,7 +1,7 @@
 * vr_ring: the vanramp oscillator. Three-stage pseudo-differential current-starved ring with
 * eight switched MIM-capacitor bands and a stop latch.
 *
-* Ports (docs/blocks.md)
+* Ports (doc/blocks.md)
 *   vdd vss        supply, ground
 *   vcp vcn        control (gates only): I_ring rises with v(vcp) - v(vcn); common mode 0.9 V,
 *                  usable V_diff +-0.4 V
@@ -34,7 +34,7 @@
 *   after a whole last pulse. run = 1 releases both forcing devices at once (runb, run), so the
 *   ring restarts from the frozen state with a whole first pulse.
 *
-* Departures from docs/blocks.md
+* Departures from doc/blocks.md
 * - I_ring at V_diff = 0 is 94 uA (tt) for the "about 100 uA" start; V(istv) = 0.80 V.
 * - Band steps are 8 % to 33 %, not an even 22 % (three binary switches, see above); the
 *   span and overlaps are those that the blocks file asks for. 800 MHz sits in band 5 (tt).

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes docs/plots/lock_tt.png, the lock transient of the transistor loop at the typical corner.
+"""Writes doc/plots/lock_tt.png, the lock transient of the transistor loop at the typical corner.
 
 Generator of a committed file: it reads what the loop bench left in its run folder
 (phase_error_a.csv and vdiff_a.csv of the settling run, run A of the two-run form, or the
@@ -16,7 +16,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/vanramp.sim.loop/spec/loop/tt"
-OUT = ROOT / "docs/plots/lock_tt.png"
+OUT = ROOT / "doc/plots/lock_tt.png"
 
 
 def main():

@@ -2,7 +2,7 @@
 """Plot vr_ring's tuning curves (f against V_diff, one line a band) from a ring bench run.
 
 Reads the f_bK_{lo,mid,hi}_mhz figures that bench/ring.sp prints, from the run log that
-`signoff sim signoff/vanramp.toml ring --corner tt` leaves, and writes docs/plots/ring_tuning.png.
+`signoff sim signoff/vanramp.toml ring --corner tt` leaves, and writes doc/plots/ring_tuning.png.
 
     python3 bench/plot_ring.py [run.log] [out.png]
 """
@@ -15,7 +15,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 LOG = "build/signoff/vanramp.sim.ring/spec/ring/tt/run.log"
-OUT = "docs/plots/ring_tuning.png"
+OUT = "doc/plots/ring_tuning.png"
 VDIFF = {"lo": -0.4, "mid": 0.0, "hi": 0.4}
 
 

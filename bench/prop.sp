@@ -4,7 +4,7 @@ vanramp vr_prop bench: Ip per trim code, boost, source/sink match, compliance, p
 * the loop wires it in.
 * istv is loaded by a stand-in for the ring's master diode: a diode-connected kit nfet_01v8
 * W=20 L=0.5 fed 100 uA by a bench current source on its own supply, sized to sit at ~0.75 V
-* as the ring's node is assumed to (docs/blocks.md: 0.5 .. 1.0 V); the lead swaps in vr_ring
+* as the ring's node is assumed to (doc/blocks.md: 0.5 .. 1.0 V); the loop swaps in vr_ring
 * later. The current vr_prop gives istv is read by a 0 V source (an
 * ammeter of the bench, not part of the circuit) between the pin and the stand-in.
 * Runs (ngspice alters the sources between them) and the files they write for

@@ -1,7 +1,7 @@
 // vanramp_logic: the digital part of vanramp, clocked at ref (50 MHz), one clock domain,
 // asynchronous active-low reset rst_n.
 //
-// Inputs:  refclk (the reference, "ref" in docs/blocks.md), rst_n; e (the detector's
+// Inputs:  refclk (the reference, "ref" in doc/blocks.md), rst_n; e (the detector's
 //          retimed bit, 1 = ring fast, synchronous to ref: it changes just after ref
 //          falling, so it has half a reference cycle to reach the flops); j[7:0] (vr_div's
 //          Johnson count of fdiv, asynchronous: two-flop synchronisers in vr_jsync);
@@ -21,18 +21,18 @@
 // and m one edge after them: the integral path and the MASH take the control's flops, so
 // that e drives only a final multiplexer in vr_ctl and vr_lf.
 //
-// Departures from docs/blocks.md: the port ref is named refclk, since ref is a reserved
-// word of SystemVerilog; no other port differs. In this issue only the manual bring-up
+// Departures from doc/blocks.md: the port ref is named refclk, since ref is a reserved
+// word of SystemVerilog; no other port differs. Only the manual bring-up
 // path (RESET -> ACQ -> LOCK) is built; the calibrated sequencer's states are seams that
 // raise cal_fail (vr_ctl), lol and ramping are 0, and the Johnson count is synchronised
-// but not yet read (synthesis removes vr_jsync, and the MASH, disabled, until the next
-// issue).
+// but not yet read (synthesis removes vr_jsync, and the MASH, disabled, until they are
+// used).
 module vanramp_logic #(
     parameter int F  = 10,                 // loop filter: fraction bits of a fine LSB
     parameter int KI = 1 << (F - 2),       // integral gain: 1/4 fine LSB
     parameter int KS = 1 << (F - 8)        // slope gain: 1/256 fine LSB
 ) (
-    input  logic       refclk,      // "ref" of docs/blocks.md (a reserved word in SV)
+    input  logic       refclk,      // "ref" of doc/blocks.md (a reserved word in SV)
     input  logic       rst_n,
     input  logic       e,
     input  logic [7:0] j,
@@ -105,7 +105,7 @@ module vanramp_logic #(
 
     assign d = d_s;
 
-    // Read by the next issue (count, LOL, hand-over); kept visible for benches.
+    // Read by the count, LOL and hand-over once built; kept visible for benches.
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
     assign unused = ^{jpos, lf_s, lf_mff};

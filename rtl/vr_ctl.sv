@@ -12,10 +12,10 @@
 //             1, a 64-cycle window with no run over 12 and |sum of ed| <= LK_SUM -> LOCK.
 //             The slope estimator learns at boost 1 in ACQ already: a leakage that the
 //             integral term must otherwise hold leaves e unbalanced and would keep the
-//             loop out of LOCK (docs/notes/rtl.md, failure 2).
+//             loop out of LOCK (doc/notes/rtl.md, failure 2).
 //   LOCK      as ACQ at boost 1, slope learning on, lock = 1. A run of 16 equal e re-enters
 //             ACQ at boost 16: no loss of lock from run length (R1).
-// Seams of the next issue (named, entered, not built): BIAS, SEARCH, TRIM, FLL, BWCAL,
+// Seams (named, entered, not built yet): BIAS, SEARCH, TRIM, FLL, BWCAL,
 // RAMP, STANDBY, RELOCK, FAIL. Entering any of them goes on the next edge to NOTBUILT,
 // which keeps the analog as in RESET and raises cal_fail; NOTBUILT leaves for RESET when
 // the manual bit is set. Today the calibrated start (manual = 0) reaches BIAS and stops
@@ -24,13 +24,13 @@
 // Registers (R7), taken from vr_regs' pending copies:
 //   target  taken on its write, in every state, only if 8 <= N <= 16; else cal_fail is
 //           raised and the loop stays where it is. A valid target clears that cal_fail.
-//           (SEARCH's "a measured band covers it" joins this check in the next issue.)
+//           (SEARCH's "a measured band covers it" joins this check once SEARCH is built.)
 //           In manual ACQ or LOCK a valid target re-enters ACQ at once at the new N (a
 //           bring-up step; calibrated mode will ramp there instead).
 //   manual  read in RESET and NOTBUILT; written 0 in ACQ or LOCK it restarts at RESET.
 //   band, trim  taken at entry to ACQ; written in manual ACQ or LOCK they re-enter ACQ.
-//   standby taken only in LOCK (R7); rate: RAMP's (next issue).
-// lol and ramping stay 0 in this issue (loss of lock and RAMP are the next one's).
+//   standby taken only in LOCK (R7); rate: RAMP's (not built yet).
+// lol and ramping stay 0 until loss of lock and RAMP are built.
 //
 // Timing (R10): e is the detector's retimed bit, changed just after ref falling; this block
 // samples it at ref rising and changes bst (and vr_lf changes d) on that same edge. Since
@@ -95,18 +95,18 @@ module vr_ctl #(
 
     typedef enum logic [3:0] {
         S_RESET    = 4'd0,
-        S_BIAS     = 4'd1,                 // next issue: bias settles, 100 cycles
-        S_SEARCH   = 4'd2,                 // next issue: every band's centre and gain (R5)
-        S_TRIM     = 4'd3,                 // next issue: Ip from the band gain
-        S_FLL      = 4'd4,                 // next issue: DAC bursts from the count error
+        S_BIAS     = 4'd1,                 // not built yet: bias settles, 100 cycles
+        S_SEARCH   = 4'd2,                 // not built yet: every band's centre and gain (R5)
+        S_TRIM     = 4'd3,                 // not built yet: Ip from the band gain
+        S_FLL      = 4'd4,                 // not built yet: DAC bursts from the count error
         S_ACQ      = 4'd5,
-        S_BWCAL    = 4'd6,                 // next issue: loop-gain calibration (R9)
+        S_BWCAL    = 4'd6,                 // not built yet: loop-gain calibration (R9)
         S_LOCK     = 4'd7,
-        S_RAMP     = 4'd8,                 // next issue: MASH ramp, hand-overs (R2, R4)
-        S_STANDBY  = 4'd9,                 // next issue: ring stopped, DAC fed s (R8)
-        S_RELOCK   = 4'd10,                // next issue: release, first modulus N - k (R8)
-        S_FAIL     = 4'd11,                // next issue: calibration failed
-        S_NOTBUILT = 4'd15                 // seam: a state of the next issue was entered
+        S_RAMP     = 4'd8,                 // not built yet: MASH ramp, hand-overs (R2, R4)
+        S_STANDBY  = 4'd9,                 // not built yet: ring stopped, DAC fed s (R8)
+        S_RELOCK   = 4'd10,                // not built yet: release, first modulus N - k (R8)
+        S_FAIL     = 4'd11,                // not built yet: calibration failed
+        S_NOTBUILT = 4'd15                 // seam: a state not built yet was entered
     } state_t;
 
     state_t      state, st_d;
@@ -214,7 +214,7 @@ module vr_ctl #(
                         end
                     end
                 end
-                default: c_st = S_NOTBUILT;      // BIAS .. FAIL: not built in this issue
+                default: c_st = S_NOTBUILT;      // BIAS .. FAIL: not built yet
             endcase
 
             if (acq_go) begin
@@ -251,19 +251,19 @@ module vr_ctl #(
     // loop filter controls: registered here, so vr_lf's path from e is its own multiplexer
     assign lf_en     = ien;
     assign lf_fine   = fine_r;
-    assign lf_eon    = ien;                // standby (next issue) turns e terms off, DAC on
+    assign lf_eon    = ien;                // standby (not built yet) turns e terms off, DAC on
     assign lf_sen    = sen_r;
     assign lf_clr    = irst;
     assign lf_tclr   = tclr_r;
     assign lf_gear   = bst;
-    assign lf_p      = 2'sd0;              // RAMP (next issue)
-    assign lf_mld    = 1'b0;               // RAMP (next issue)
+    assign lf_p      = 2'sd0;              // RAMP (not built yet)
+    assign lf_mld    = 1'b0;               // RAMP (not built yet)
     assign mash_n    = n_a;
-    assign mash_en   = 1'b0;               // RAMP (next issue)
+    assign mash_en   = 1'b0;               // RAMP (not built yet)
     assign mash_frac = 16'd0;
 
-    assign lol     = 1'b0;                 // loss of lock: next issue
-    assign ramping = 1'b0;                 // RAMP: next issue
+    assign lol     = 1'b0;                 // loss of lock: not built yet
+    assign ramping = 1'b0;                 // RAMP: not built yet
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

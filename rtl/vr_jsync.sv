@@ -9,7 +9,7 @@
 // so pos = j7 ? 16 - popcount(j) : popcount(j), 0..15.
 //
 // Outputs: pos, the synchronised position, and cnt, the fdiv edges counted in the last
-// reference cycle (pos difference mod 16). Lock and loss-of-lock use cnt in the next issue;
+// reference cycle (pos difference mod 16). Lock and loss-of-lock will use cnt;
 // until then nothing reads it and synthesis removes this block.
 module vr_jsync (
     input  logic       clk,

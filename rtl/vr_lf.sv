@@ -37,7 +37,7 @@
 // registers the fine pin (fine_o) with the code, so the DAC never sees a code of one range
 // with the other range selected. en = 0 (ien low): d = 0, every term held. clr (irst):
 // mirror and residue cleared. tclr: s, mff, residue and mirror cleared (RESET).
-// eon = 0: e terms off (standby, next issue).
+// eon = 0: e terms off (standby, not built yet).
 //
 // Open case from the second review: the mirror also counts the leakage correction that s
 // learns, so over long times it drifts from the true V_diff (by the leakage it cancels);

@@ -5,7 +5,7 @@
 // one-cycle flag tells it that a copy was written. Nothing here acts on the analog.
 //
 //   addr 0  target N, bits 4:0 (taken by the control only if 8 <= N <= 16)
-//   addr 1  ramp rate, MHz/us, bits 7:0 (used by RAMP, next issue)
+//   addr 1  ramp rate, MHz/us, bits 7:0 (used by RAMP, not built yet)
 //   addr 2  bit 0 standby, bit 1 manual (bring-up: no calibration, ACQ with the manual
 //           band and trim)
 //   addr 3  manual band, bits 7:5; manual trim, bits 4:0

@@ -29,7 +29,7 @@ module reset_test;
         .lock, .lol, .cal_fail, .ramping
     );
 
-    // all 31 output bits, in the order of docs/blocks.md
+    // all 31 output bits, in the order of doc/blocks.md
     wire [30:0] outs = {band, trim, pen, bst, d, fine, ien, irst, m, run,
                         lock, lol, cal_fail, ramping};
 

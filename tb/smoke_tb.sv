@@ -8,7 +8,7 @@
 //   theta  += y*T/2 each half cycle (a fast ring makes fdiv early)
 //   v_diff += (L*d + DAC_OFS)*T/2 each half cycle, L = I_lsb/C_int per code
 //   v_rc   follows v_diff through the 10 MHz RC (exact first-order step)
-// Numbers of docs/blocks.md: fine LSB I_lsb/8 = 6.25 nA into C_int = 2 pF (3125 V/s a
+// Numbers of doc/blocks.md: fine LSB I_lsb/8 = 6.25 nA into C_int = 2 pF (3125 V/s a
 // code), full LSB 8x; ring gain 500 MHz/V at 800 MHz (KV = 0.625 /V); proportional step
 // DFP(trim) = 0.5e-4 * 10^(trim/31) (5 to 50 nA, about 8 % a code; trim 16: 1.64e-4);
 // boost x4, x16. The detector adds Gaussian noise of 2 ps rms (fixed seed) and the DAC an
@@ -207,7 +207,7 @@ module smoke_tb;
               !lock && !lol && !cal_fail && !ramping && bst == 2'b00 && m == 5'd16,
               "run 0, ien 0, irst 1, pen 0, band 0, d 0, bst 0, m 16, status 0");
 
-        // calibrated start: not built in this issue, stops at a seam with cal_fail
+        // calibrated start: not built yet, stops at a seam with cal_fail
         rst_n = 1'b1;
         repeat (4) step();
         check("seam_cal_fail", cal_fail && !run && irst && dut.u_ctl.state == 4'd15,

@@ -2,7 +2,7 @@
 *
 * Never in a signoff row: it closes the loop around the Verilated logic before the transistor
 * blocks exist, to check the logic, the bridges' bit order and polarity, and the loop bench's
-* figures. Same ports as vr_core. Numbers are docs/blocks.md's first-cut targets:
+* figures. Same ports as vr_core. Numbers are doc/blocks.md's first-cut targets:
 *   f = F_b(band)·(1 + 0.625·V_diff)·(1 + s_p), F_b = 800 MHz·1.22^(band − 4)
 *   s_p = ±Ip(trim)/I_ring·boost when pen, sign up = eb; Ip/I_ring = (5 + 45·trim/31)·1e-9/100e-6
 *   dV_diff/dt = d·I_lsb/C_int, I_lsb = 50 nA (/8 when fine), C_int = 2 pF; irst shorts it

@@ -1,0 +1,181 @@
+Design review table
+===================
+
+Each row is a fault found in the plan or in the first loop, with its failing case, its
+severity, the fix (or the reason for none) and the test or run that covers it. R1 to R10 come
+from the review of the first-cut plan, R11 to R15 from the review of the first closed loop,
+R16 to R20 from the review of the plan's changes, and S1 to S3 from a second review of the
+plan. "Schematic" means the blocks' SPICE with estimated wire loads. A row whose part is not
+built names that part, and the part stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 6 24 24 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - R1
+     - A loop started 300 ps off slews with one sign for over 32 cycles; a run-length loss of
+       lock then wipes the preset integrator and FLL never exits.
+     - high
+     - No loss of lock from run length; ACQ steps the boost 16, 4, 1; LOL only from the
+       count, and LOL goes to FLL without irst.
+     - loop bench run A, lock_tt from 300 ps through ACQ
+     - lock_tt: see README (run A at tt)
+   * - R2
+     - At a ramp hand-over irst shorts the integrator behind the RC, so the ring runs the new
+       band on the old control for about 16 ns.
+     - high
+     - irst shorts vcp to vcn too; band and irst leave one flop edge.
+     - dac bench irst_mv (vcp − vcn 1 ns after irst from 0.4 V); model hand-over case
+     - 0.065 mV at tt (dac bench, schematic); model not built
+   * - R3
+     - Eight bands of ±15 % span 3.6:1, short of both ends at the corners.
+     - high
+     - ±25 % a band over ±0.4 V, band steps near 22 %.
+     - ring bench range_low, range_high, band_overlap at five corners; fast/slow ratio
+     - met at five corners (CI ring bench); fast/slow 1.20
+   * - R4
+     - In a ramp the MASH residue cuts the detector's gain about 100×; one DAC gain for all
+       bands makes the slope 2× wrong by 800 MHz.
+     - high
+     - Feed-forward per band, reloaded at each hand-over; last modulus corrected at the end.
+     - model ramp_settle, ramp_overshoot; logic bench residue at a ramp's end
+     - not built (RAMP, model)
+   * - R5
+     - SEARCH measures each band's gain to ±100 %.
+     - medium
+     - Every band: centre to 0.05 %, gain from two held points to about 1 %.
+     - logic bench: every G_b within 3 %, f_b within 0.1 %
+     - not built (SEARCH, logic bench)
+   * - R6
+     - A stuck divider drives FLL to the rail; a divider too slow for the ring latches up; the
+       count aliases a ring at 3× the target.
+     - high
+     - Johnson count through synchronisers; divider faults handled in every state; divider
+       works to 1.2× the ring's maximum.
+     - div bench at that frequency; logic bench stuck divider and ring at 3×
+     - divider met (div bench, doc/notes/div.md); logic part not built
+   * - R7
+     - A target written mid-ramp is unchecked; targets outside 8..16; a rate beyond the DAC.
+     - medium
+     - Pending registers with range checks; rate clamp; re-aim from N(t); standby waits for
+       LOCK.
+     - logic bench register cases
+     - range check built (vr_regs); bench not built
+   * - R8
+     - Standby replays a wrong leakage term; the restart offset is not removed; a runt at the
+       stop; RELOCK can only succeed.
+     - high
+     - DAC on in standby fed the learned term; restart offset k measured; stop latch; RELOCK
+       times out.
+     - model relock at 125 °C; dac bench drift; buf bench narrowest pulse
+     - buf bench 48.8 % at tt; the DAC's drift figure is in doc/datasheet.md; model and
+       standby not built
+   * - R9
+     - The trim holds the proportional step, but the bandwidth moves with the detector's rms
+       input; the DAC quantum is a second bang-bang path.
+     - high
+     - BWCAL; 5 trim bits; fine DAC range in LOCK.
+     - model bandwidth at five corners; logic bench BWCAL case
+     - trim and fine range built; BWCAL and model not built
+   * - R10
+     - The proportional sign's latency and polarity were ambiguous; up = e would speed a fast
+       ring.
+     - high
+     - up = eb straight from the retiming flop.
+     - bbpd bench sign_convention; loop run B sign_ok at tt, slow, fast
+     - sign_convention 1 (bbpd bench, tt); run B: see README
+   * - R11
+     - Each change of the DAC code's sign moved the integrators' difference by about −3 mV at
+       V_diff +0.13 V (1.6 % of V_diff a change): the switched cell nodes carried charge
+       between the integrators, and run A limit-cycled at ±550 ps.
+     - high
+     - Switches moved between the unit sources and one cascode per side, so no switched node
+       sees V_diff.
+     - dac bench run 6 (code changed every 20 ns through the kit buffers, at V_diff 0 and
+       ±0.4 V), change_err_*; loop run A at tt, slow, fast
+     - see doc/datasheet.md (vr_dac) and README for the figures; the budget of 0.1 LSB-cycle
+       a change is not met yet
+   * - R12
+     - ACQ steps the boost down at each reversal, with the integrator still carrying the
+       boost-16 overshoot.
+     - medium
+     - At least 32 cycles a gear; step down on |Σed| ≤ 4 over 32 cycles; Kp/Ki ≥ 32.
+     - logic bench acquisition cases; model lock time
+     - not built (the control still steps at reversals)
+   * - R13
+     - loop.spur_dbc over ten cycles with a rectangular window measures the window's leakage.
+     - medium
+     - Run B started in lock; Blackman-Harris window over whole reference cycles.
+     - spur test on synthetic tones; ref_spur at tt, slow, fast
+     - not built (the loop bench still uses a rectangular window)
+   * - R14
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, so the drawn top band can fall
+       below 800 MHz.
+     - high
+     - drawn_top row on the extracted ring; loop re-fitted from the extracted gains.
+     - ring configuration drawn_top at five corners
+     - not built (ring layout)
+   * - R15
+     - The project's measurement code had no tests.
+     - medium
+     - Short tests on signals with a known answer, garbled and missing inputs.
+     - make measure-tests (tests/)
+     - the DAC's change-error measurement and reader are tested; the other post scripts are
+       not yet
+   * - R16
+     - A run-of-16 rule sends a locked, noisy loop back to ACQ every 5 to 12 µs.
+     - high
+     - A run of 48 steps up one gear; lock on |Σed| ≤ 16 and no run over 32 in 64 cycles.
+     - model: no gear change in 10⁵ locked cycles with noise
+     - not built (control still uses 16; model not built)
+   * - R17
+     - Relock at 125 °C judged on parameters taken at the corner's own temperature.
+     - high
+     - The model bench takes every parameter at the header's temperature.
+     - relock row's runs print their temperature
+     - not built (model)
+   * - R18
+     - The model's DAC had no charge per code change, and nothing compared the model with
+       transistors until RAMP.
+     - medium
+     - The model carries the measured charge per change; the agree bench compares lock time
+       and final phase error.
+     - agree bench at tt, slow, fast
+     - not built (model)
+   * - R19
+     - Stepping down on |Σed| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
+     - medium
+     - Step down on |Σed| ≤ 4 over the last 32 cycles.
+     - logic bench acquisition after a ramp; model gear trace
+     - not built (control, model)
+   * - R20
+     - The mirror counts pulses that never move V_diff, so LOCK hands over on a wrong reading.
+     - medium
+     - Hand-overs from V_diff estimated from the count; mirror re-zeroed at lock.
+     - model: 100 ms in lock at 125 °C with no hand-over; logic bench hand-over
+     - not built (LOCK hand-over, model)
+   * - S1
+     - The V_diff mirror counts the leakage correction, so a locked loop changes band by
+       itself after about 30 ms.
+     - medium
+     - As R20.
+     - as R20
+     - not built
+   * - S2
+     - Ramps hand over at band centres measured at start-up, which drift with temperature.
+     - medium
+     - LOCK tracks each band's present centre from the measured V_diff.
+     - model ramp after a temperature change
+     - not built (RAMP, model)
+   * - S3
+     - A ramp can end beyond LOCK's ±0.3 V hand-over, so the band changes just after settling.
+     - medium
+     - One hand-over point in RAMP and LOCK, with a margin in LOCK.
+     - model ramp that ends near a band edge
+     - not built (RAMP, LOCK hand-over)

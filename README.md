@@ -28,7 +28,7 @@ ngspice with the Verilated logic co-simulated through d_cosim (bench/loop.py).
 ```
 
 vr_core (analog/vr_core.spice) wires the blocks, with kit buffers after the logic's outputs.
-The interfaces are in docs/blocks.md; the plan is the architecture document of the
+The interfaces are in doc/blocks.md; the plan is the architecture document of the
 specification.
 
 ## Results
@@ -44,7 +44,7 @@ met stand in signoff/pending.
 | band_overlap: ring.overlap_pct ≥ 5 | 7.94 to 37.1 % (worst 7.94, slow) | met, schematic | same |
 | duty: duty.duty_pct 46..54, mismatch | 47.65 to 50.92 % over 10 samples at five corners | met, schematic | same (duty bench) |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | same (logic bench, Icarus) |
-| lock_tt: loop.phase_err_ps ≤ 50 at tt | 545 ps (run A, settling; the loop limit-cycles: docs/failures.md, attempt 1) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner tt,slow,fast` |
+| lock_tt: loop.phase_err_ps ≤ 50 at tt | 545 ps (run A, settling; the loop limit-cycles: doc/failures.md, attempt 1) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner tt,slow,fast` |
 | lock_all: the same at tt, slow, fast | 545 / 480 / 582 ps (run A) | not met, pending | same |
 | lock_freq: loop.fout_mhz 799.2..800.8 | 801.15 MHz at tt, 800.31 at slow (run A) | not met, pending | same |
 | ref_spur: loop.spur_dbc ≤ −35 | −29.2 dBc at tt, −33.4 at slow (run B, ten transistor cycles, not in lock) | not met, pending | same |
@@ -54,8 +54,8 @@ met stand in signoff/pending.
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
 
 Ring: fast/slow speed ratio 1.20 (band 3 at V_diff = 0: 590/490 MHz), band steps 8 to 33 %
-(`signoff sim signoff/vanramp.toml ring --corner C`, docs/datasheet.md). Tuning curves:
-docs/plots/ring_tuning.png; lock transient: docs/plots/lock_tt.png.
+(`signoff sim signoff/vanramp.toml ring --corner C`, doc/datasheet.md). Tuning curves:
+doc/plots/ring_tuning.png; lock transient: doc/plots/lock_tt.png.
 
 ## Two commands
 
@@ -82,5 +82,5 @@ signoff/, and prints signoff/pending.
 
 analog/ (one subcircuit a file), bench/ (one ngspice deck a block, the loop bench, the
 development deck in bench/dev/), rtl/ (one module a file), tb/ (logic benches and the
-d_cosim wrapper), signoff/ (configuration, locked limits, pending list), docs/ (datasheet,
+d_cosim wrapper), signoff/ (configuration, locked limits, pending list), doc/ (datasheet,
 failures, review table, plots), tests/ (cases, fixtures, faults).

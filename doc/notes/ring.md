@@ -1,7 +1,7 @@
-# vr_ring and vr_buf: design notes (helper "ring")
+# vr_ring and vr_buf: design notes
 
 Blocks: analog/vr_ring.spice, analog/vr_buf.spice. Benches: bench/ring.sp, bench/buf.sp,
-bench/duty.sp. Plot: bench/plot_ring.py writes docs/plots/ring_tuning.png from the ring
+bench/duty.sp. Plot: bench/plot_ring.py writes doc/plots/ring_tuning.png from the ring
 bench's tt log. Every figure below is from the schematic with estimated wire loads (no layout
 yet), the bias current from a 10 uA bench source (fixture), vr_div's ck input stood for by a
 kit inv_2.
@@ -27,7 +27,7 @@ The least overlap, 7.9 % at slow, is between bands 6 and 7 (and 9.4 % between 3 
 the row but thinner than the 37 % of R3. More gm (R1 from 140 to about 105 kOhm) should widen
 every band by about a third (an estimate, not simulated); not done in this pass.
 Band centres at tt (MHz, V_diff 0): 391, 425, 475, 525, 696, 809, 1006, 1255 (plot:
-docs/plots/ring_tuning.png, `python3 bench/plot_ring.py RUN.log docs/plots/ring_tuning.png`
+doc/plots/ring_tuning.png, `python3 bench/plot_ring.py RUN.log doc/plots/ring_tuning.png`
 with the tt run's log).
 
 Buffer and stop/start, `signoff sim signoff/vanramp.toml buf --corner C`:

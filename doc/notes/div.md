@@ -1,6 +1,6 @@
 # div: vr_div23, vr_div and bench div (designer's notes)
 
-Owner: helper div. Files: `analog/vr_div23.spice`, `analog/vr_div.spice`, `bench/div.sp`,
+Files: `analog/vr_div23.spice`, `analog/vr_div.spice`, `bench/div.sp`,
 `bench/div_post.py`, this note.
 
 ## What was built
@@ -22,7 +22,7 @@ Owner: helper div. Files: `analog/vr_div23.spice`, `analog/vr_div.spice`, `bench
   p0 comes from R1 while fdiv is low and from R2p while fdiv is high. The Johnson counter is
   made of 8 static transmission-gate flops with reset, clocked by fdiv.
 - The cycle-level logic was first checked in a Python event model of the same equations
-  (/tmp/div/model3.py, a scratch file and not committed). It divided N = 4..31 right and gave
+  (a scratch model, not committed). It divided N = 4..31 right and gave
   0 wrong cycles in 12 000 random cycles of N = 5..20.
 
 ## Timing contract (for the logic)
@@ -33,7 +33,7 @@ bits at the start of each half, while m is still moving at the start of cycle k.
 while run = 0 sets cycle 0, which starts at the first rising edge of ck after run rises. run must
 rise while ck is low, about 0.2 ns or more before the next rising edge of ck.
 
-## Departures from docs/blocks.md and the brief
+## Departures from doc/blocks.md
 
 - Three vr_div23 cells, not four: the chain counts halves (A <= 15).
 - vr_div23 has a second program bit px (so it is 2/3/4), a hold input hb, and modulus ports that
@@ -48,9 +48,9 @@ steps, duty and power, all in the post script. At 800 MHz it runs the 17-cycle s
 16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16, in which m changes every cycle. At 300 MHz and at
 each speed try (1500 MHz in the committed bench) it runs the first 16 cycles of that sequence.
 
-Command: `cd /work/main && signoff sim signoff/vanramp.toml div --corner C`. The table comes from
+Command: `signoff sim signoff/vanramp.toml div --corner C`. The table comes from
 the version of the bench that tried both 1500 and 2200 MHz. The run time is the wall time on this
-shared 8-core machine, with a load average of 4 to 13 from the other helpers' runs. That version
+shared 8-core machine, with a load average of 4 to 13 from other runs. That version
 ran over 10 minutes, so the committed bench tries only 1500 MHz (its other runs are unchanged,
 and they stop one or two input periods sooner). With the committed bench, tt and slow gave the
 same figures except fmax_mhz = 1500, in 499 s and 534 s (load average about 3). The other three
@@ -66,7 +66,7 @@ corners were not run again with the committed bench.
 
 fmax_mhz is only the highest frequency tried (800, 1500 and 2200 MHz in the table). The scratch
 sweeps below
-(run from /tmp/div with the signoff header copied, one ngspice, same sequence, m changing every
+(run from a scratch folder with the signoff header copied, one ngspice, same sequence, m changing every
 cycle) bracket the block's own maximum:
 
 | corner | divides right at (MHz) | fails at (MHz) | how it fails |

@@ -1,6 +1,6 @@
-# rtl: vanramp_logic, its d_cosim wrapper and its benches (helper notes)
+# rtl: vanramp_logic, its d_cosim wrapper and its benches
 
-Built in this issue: the loop filter (vr_lf: integral, slope estimator with polarity and
+Built so far: the loop filter (vr_lf: integral, slope estimator with polarity and
 feed-forward, first-order noise-shaped truncation with a saturating residue, mirror), the
 MASH 1-1-1 (vr_mash), the pending registers (vr_regs), the Johnson-count synchroniser
 (vr_jsync), and the smallest control (vr_ctl: RESET -> manual ACQ -> LOCK, with the
@@ -19,7 +19,7 @@ The commands are in tb/Makefile.frag.
 - The library is `build/rtl/cosim_NAME/vr_cosim.so`. The smoke build is
   `build/rtl/cosim_smoke/vr_cosim.so`, made with `-GPRESET=1 -GP_BAND=5 -GP_TRIM=16 -GP_N=16`.
 - `ngspice vlnggen` names its library after the first `*.v` argument. The sources are `*.sv`,
-  so it writes a hidden file `.so`, which the rule renames. The lead's Makefile rule
+  so it writes a hidden file `.so`, which the rule renames. An earlier Makefile rule
   `$(BUILD)/logic/vr_cosim.so` looks for `*.so` and will not find it. That rule also passes no
   PRESET parameters.
 - The shim frees its VerilatedContext at the end of setup. The model still runs afterwards:
@@ -32,7 +32,7 @@ The commands are in tb/Makefile.frag.
 | command | result |
 |---|---|
 | `make rtl-lint` | Verilator -Wall: no warnings (logic, and the wrapper with PRESET=1) |
-| `make rtl-synth` (`yosys ... read_slang rtl/*.sv; synth -top vanramp_logic; select -assert-none` latches; `check -assert`) | passes; 1076 cells, 110 flops, no latch. The MASH and vr_jsync are constant or unread in this issue and are removed. |
+| `make rtl-synth` (`yosys ... read_slang rtl/*.sv; synth -top vanramp_logic; select -assert-none` latches; `check -assert`) | passes; 1076 cells, 110 flops, no latch. The MASH and vr_jsync are constant or unread so far and are removed. |
 | `make rtl-reset` (Icarus) | reset_unknowns = 0: async reset with no clock 0, after 8 cycles 0. With d's reset deleted in a scratch copy the count is 6, so the test can fail. |
 | `make rtl-smoke` (Icarus, seed 12345) | 31 passed, 0 failed |
 | `make rtl-smoke-vl` (Verilator --binary) | 31 passed, 0 failed |
@@ -77,7 +77,7 @@ Rough timing check (scratch only, not the flow):
 1. **The port `ref` does not parse.**
    - Cause: `ref` is a reserved word in SystemVerilog, so Verilator and Icarus give a syntax
      error.
-   - Fix: the port is named `refclk`. This is the only port that departs from docs/blocks.md.
+   - Fix: the port is named `refclk`. This is the only port that departs from doc/blocks.md.
 2. **Lock was never reached in 4 of 20 seeds**, with a DAC offset of 0.1 fine LSB.
    - Cause: the slope estimator learned only in LOCK, so in ACQ the integral term had to hold
      the offset. That takes a mean ed of -0.4, which gives |sum| ≈ 26 over the 64-cycle window
@@ -116,7 +116,7 @@ Rough timing check (scratch only, not the flow):
    deleted the files.
 
 ## Left undone, or not run
-- Next issue, as documented seams:
+- Not built yet, as documented seams:
   - BIAS, SEARCH, TRIM, FLL, BWCAL, RAMP, STANDBY, RELOCK and FAIL go to NOTBUILT, which
     raises cal_fail.
   - lol and ramping are 0.
@@ -131,7 +131,7 @@ Rough timing check (scratch only, not the flow):
   Verilator.
 - Per-corner loop builds (P_BAND and P_TRIM for each corner) are not made: those numbers
   come from the ring and prop benches.
-- The OpenROAD flow and the logic bench against the C++ model were not run; they belong to
-  other helpers.
+- The OpenROAD flow and the logic bench against the C++ model were not run; they are not built
+  yet.
 - The d_cosim output delay in the smoke deck is 100 ps, my estimate of a flop's
   clock-to-output.

@@ -1,7 +1,7 @@
-# Notes of helper dac: vr_dac and vr_prop, benches dac and prop
+# vr_dac and vr_prop: design notes
 
 Schematics of kit devices only (no layout, no extraction). Every figure below names the run
-that made it; all runs are `signoff sim` from /work/main, one bench and one corner at a time,
+that made it; all runs are `signoff sim` from the project root, one bench and one corner at a time,
 unless said otherwise.
 
 ## Files
@@ -56,7 +56,7 @@ drift_z_mv -71..-7 (the code-0 offset integrating: the logic's learned leakage t
 carry it, R8), hold_mv_per_us -4.5..-1.0.
 
 V(ib): 0.58 / 0.54 / 0.60 V at tt / slow / fast (0.59 sf_cold, 0.67 fs_cold), from an op
-of the block alone in /tmp/dac (not a signoff run).
+of the block alone in a scratch folder (not a signoff run).
 
 `signoff sim signoff/vanramp.toml prop --corner tt|slow|fast` (about 3.5 min a corner):
 
@@ -86,9 +86,9 @@ boost4 3.90..4.15 (worst 3.87..4.21), boost16 15.6..16.3 (worst 15.4..17.3),
 mismatch_pct 5.8..12.5 (one sample over 10 %), pump_t0_na 0.14..0.58, kick_t0_fc 0.03..0.05.
 
 V(ib) of vr_prop: 0.64 / 0.62 / 0.65 V at tt / slow / fast; vsw - v(istv) 0.50 / 0.47 /
-0.49 V and v(istv) - vswl 0.48 / 0.47 / 0.44 V (op of the block alone in /tmp/dac).
+0.49 V and v(istv) - vswl 0.48 / 0.47 / 0.44 V (op of the block alone in a scratch folder).
 
-For the ring helper and the lead: vr_prop loads istv with the gate of its OTA input (lvt
+For the ring and the loop: vr_prop loads istv with the gate of its OTA input (lvt
 PMOS W=20 L=1, ~0.17 pF) and the steering switches; no DC current. The stand-in for the
 ring's master diode is an nfet W=20 L=0.5 at 100 uA (0.74 V at tt); vr_ring's draft diode
 (W=4 L=0.5) sits at 0.94 V, inside the tested 0.5..1.0 V.

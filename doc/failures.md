@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
 Each entry: what failed, its cause, the fix, and the run that showed it. Block entries were
-gathered from the notes that each block's work left (docs/notes/).
+gathered from the notes that each block's work left (doc/notes/).
 
 ## Loop and logic
 
@@ -63,7 +63,7 @@ gathered from the notes that each block's work left (docs/notes/).
 
 ## vr_ring and vr_buf
 
-From the block's design notes (docs/notes/ring.md), where each entry names its run.
+From the block's design notes (doc/notes/ring.md), where each entry names its run.
 
 1. **PMOS mirrors cut off at cold, low supply.** The bias diodes and the stage sources were
    sky130_fd_pr__pfet_01v8 at L >= 0.5 um; that device's |Vt| is near 1 V at such lengths
@@ -108,7 +108,7 @@ From the block's design notes (docs/notes/ring.md), where each entry names its r
 
 ## vr_div23 and vr_div
 
-From the block's design notes (docs/notes/div.md), where each entry names its run.
+From the block's design notes (doc/notes/div.md), where each entry names its run.
 
 1. **Divider dead in the first run.** The q stage of vr_div23 drove an internal node `q`, never
    the port `o`, so the next cell got no clock. Fix: the q stage drives `o`.
@@ -133,7 +133,7 @@ From the block's design notes (docs/notes/div.md), where each entry names its ru
 
 ## vr_dac and vr_prop
 
-From the block's design notes (docs/notes/dac.md), where each entry names its run.
+From the block's design notes (doc/notes/dac.md), where each entry names its run.
 
 1. vr_dac, first DC point had both integrators at the rail: the CM pairs' source nodes were
    named s1..s4, the same names as the steering NANDs' outputs. Renamed q1..q4.
@@ -182,12 +182,12 @@ From the block's design notes (docs/notes/dac.md), where each entry names its ru
 
 ## vanramp_logic
 
-From the block's design notes (docs/notes/rtl.md), where each entry names its run.
+From the block's design notes (doc/notes/rtl.md), where each entry names its run.
 
 1. **The port `ref` does not parse.**
    - Cause: `ref` is a reserved word in SystemVerilog, so Verilator and Icarus give a syntax
      error.
-   - Fix: the port is named `refclk`. This is the only port that departs from docs/blocks.md.
+   - Fix: the port is named `refclk`. This is the only port that departs from doc/blocks.md.
 2. **Lock was never reached in 4 of 20 seeds**, with a DAC offset of 0.1 fine LSB.
    - Cause: the slope estimator learned only in LOCK, so in ACQ the integral term had to hold
      the offset. That takes a mean ed of -0.4, which gives |sum| ≈ 26 over the 64-cycle window
