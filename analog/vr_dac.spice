@@ -4,35 +4,25 @@
 * integrators' common mode at vdd/2; an RC anti-aliasing filter (16 kOhm, 1 pF, ~10 MHz) on
 * each side drives vcp, vcn. irst shorts the integrators and also vcp to vcn.
 *
-* DAC: offset binary inside (b5 = not d5, b4..b0 = d4..d0). Cell k (2^k units) goes to ip
-* when b_k = 1, else to in; one extra unit always goes to in. With 64 units in all and the
-* CM loop sinking 32 units from each side: I(ip) - I(in) = 2*d*I_u, so
+* Offset binary inside (b5 = not d5, b4..b0 = d4..d0). Cell k (2^k units) is steered to the ip
+* bus when b_k = 1, else to the in bus; one extra unit always goes to in. 64 units in all and
+* the CM loop sinking 32 units a side give I(ip) - I(in) = 2*d*I_u, so
 *   dV_diff/dt = 2*d*I_u/C,  V_diff = v(ip) - v(in),
-* C being all that a side's ramp charges: C_int (2 pF) plus the RC's 1 pF and the ring's
-* gates (~0.07 pF), ~3.07 pF. I_u = 37.5 nA full range (fine = 0), 4.7 nA fine range
-* (fine = 1): LSB ~25 mV/us full (+31 = 0.77 V/us), ~3.1 mV/us fine (tt).
-* (In docs/blocks.md terms I_lsb = 2*I_u = 75 nA full, 9.4 nA fine, with C_int = 2 pF: the
-* filter's capacitor, charged at the same slope, needs the 1.5x.)
-* Multi-unit devices carry m= and mult= alike: mult scales the kit's mismatch with the count.
-* Every unit is a cascoded long PMOS (and each CM sink a cascoded long NMOS), so that the
-* integrators leak little at V_diff != 0. The sign cell is built as a copy of cells 0-4 plus
-* one unit, so that at code 0 ip and in draw on mirror images of each other: the same
-* devices, junctions and junction leakage (at 125 C a leakage difference of ~80 pA drifted
-* V_diff by 2.3 mV in 100 us when the sign cell was one 32-unit device).
+* C being all that a side's ramp charges: C_int (2 pF), the RC's 1 pF and the ring's gates,
+* ~3.07 pF. I_u = 37.5 nA full range (fine = 0), 4.7 nA fine range (fine = 1): LSB ~25 mV/us
+* full, ~3.1 mV/us fine (tt).
 *
-* Ports: vdd vss d0 d1 d2 d3 d4 d5 fine ien irst ib vcp vcn (as docs/blocks.md).
-*   d0..d5   in   code d, two's complement, d5 the sign; rail-to-rail from kit buffers
-*   fine     in   1: unit current / 8 (the reference current is cut from 1.2 uA to 0.15 uA
-*                 and the CM sink mirror divided by 8 with it)
-*   ien      in   1: DAC steered by d; 0: the internal code is forced to zero (balanced)
-*   irst     in   1: ip shorted to in and vcp to vcn (two transmission gates)
-*   ib       in   10 uA from vr_bias into the diode-connected NMOS MNB (V(ib) ~ 0.6 V)
-*   vcp, vcn out  to the ring's control gates (no DC load); common mode ~ vdd/2
-* Departure from docs/blocks.md: ien = 0 does not switch the cells off; it forces the
-* steering to code 0 (32 units to each side, no differential current), so the integrators
-* hold while the CM loop keeps running. Switching the cells to a dump would swing every
-* cell node to a rail and kick the integrators by fC at each ien edge, and stop the CM
-* sinks' current, which the CM loop would then have to reacquire.
+* The switches sit between the unit sources and one cascode per side (cpb, cnb), never on the
+* integrators. With the switches at the integrators, each cell's switched node sat at v(ip) or
+* v(in) by turns, so every code change carried C_node*V_diff from one integrator to the other:
+* 1.6 % of V_diff a change, a switched-capacitor resistor across the integrators that broke
+* the loop's lock. The bus cascodes carry 32 +- d units and never turn off, so the buses sit
+* within a few mV of each other at any V_diff.
+* Multi-unit devices carry m= and mult= alike: mult scales the kit's mismatch with the count.
+* The sign cell is a copy of cells 0-4 plus one unit, so that at code 0 the two buses draw on
+* mirror images of each other (same devices, junctions and junction leakage).
+* ien = 0 forces the steering to code 0 (32 units a side) and keeps every cell running:
+* switching the cells off would swing their nodes to a rail and kick the integrators.
 
 .subckt vr_dac vdd vss d0 d1 d2 d3 d4 d5 fine ien irst ib vcp vcn
 
@@ -46,29 +36,26 @@ XMRFC a vref rfc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1
 XMRF1 rfc ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 0.15 uA = 32 units of 4.7 nA (fine); W/L of MNB's unit, 4x its area: the 1:8 ratio under mismatch
 XMRF7 rf7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=21 mult=21 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; +1.05 uA: 32 units of 37.5 nA (full)
 XMSRF rfc fineb rf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; on in full range; 1 uA x ~5 kOhm is a few mV
-* cascode bias: PMOS diode at the cascodes' current density, then 1.2 uA x 208 kOhm
-XMBD y2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1.2 uA / 32 = 37.5 nA, as a full-range cascode unit
+* cascode bias: PMOS diode as a bus cascode, then 1.2 uA x 208 kOhm
+XMBD y2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; a bus cascode at its code-0 current (1.2 uA, full range)
 XRB y2 pcas vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 ; ~208 kOhm x 1.2 uA = 0.25 V: the unit sources' Vds
 XMNBB pcas ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 1.2 uA, fixed in both ranges
-XMPBB ncas y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; mirrors XMBD: 1.2 uA into the NMOS cascode bias
+XMPBB ncas y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; mirrors XMBD: 1.2 uA into the NMOS cascode bias
 XRN ncas zn vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 ; ~208 kOhm x 1.2 uA = 0.25 V: the sinks' Vds
 XMNCB zn zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; same density as a full-range sink cascode
 
 * ---- PMOS reference leg: 32 units, diode-connected across its cascode (gate line a)
 XMPR xr a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 32 units; W=2 L=8: sigma(I) ~ 4 % a unit
-XMPRC a pcas xr vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode: same Vds on reference and units
+XMPRC a pcas xr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; as a bus cascode: same Vds on reference and units
 
-* ---- DAC cells: source (gate a), cascode (gate pcas), steering pair to ip / in, and the
-* steering logic s_k = nand(ien, d_k), sb_k = not s_k. A PMOS switch is on with its gate low:
-* bits 0-4 go to ip when s_k = 0 (d_k = 1); the sign cell goes to ip when sb5 = 0 (d5 = 0).
-* ien = 0 gives s_k = 1 for every k: offset binary 100000, code 0. The p switch of bits 0-4
-* turns on one inverter delay before the n switch turns off (make before break); the other
-* way the cell node floats for ~30 ps, a negligible charge at 37.5 nA.
+* ---- DAC cells: source (gate a) and a steering pair to the ip and in buses, with the steering
+* logic s_k = nand(ien, d_k), sb_k = not s_k. A PMOS switch is on with its gate low: bits 0-4
+* go to the ip bus when s_k = 0 (d_k = 1); the sign cell when sb5 = 0 (d5 = 0). ien = 0 gives
+* s_k = 1 for every k: offset binary 100000, code 0.
 * cell 0: 1 unit
 XMS0 x0 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 x the unit source
-XMC0 c0 pcas x0 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP0 ip s0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN0 in sb0 c0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP0 cpb s0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN0 cnb sb0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XNA0 s0 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s0 = not(ien and d0), minimum
 XNB0 s0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
 XNC0 s0 ien t0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
@@ -77,9 +64,8 @@ XNE0 sb0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF0 sb0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 * cell 1: 2 units
 XMS1 x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 2 x the unit source
-XMC1 c1 pcas x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP1 ip s1 c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN1 in sb1 c1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP1 cpb s1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN1 cnb sb1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XNA1 s1 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s1 = not(ien and d1), minimum
 XNB1 s1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
 XNC1 s1 ien t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
@@ -88,9 +74,8 @@ XNE1 sb1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF1 sb1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 * cell 2: 4 units
 XMS2 x2 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 4 x the unit source
-XMC2 c2 pcas x2 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP2 ip s2 c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN2 in sb2 c2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP2 cpb s2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN2 cnb sb2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XNA2 s2 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s2 = not(ien and d2), minimum
 XNB2 s2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
 XNC2 s2 ien t2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
@@ -99,9 +84,8 @@ XNE2 sb2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF2 sb2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 * cell 3: 8 units
 XMS3 x3 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 8 x the unit source
-XMC3 c3 pcas x3 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP3 ip s3 c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN3 in sb3 c3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP3 cpb s3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN3 cnb sb3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XNA3 s3 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s3 = not(ien and d3), minimum
 XNB3 s3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
 XNC3 s3 ien t3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
@@ -110,9 +94,8 @@ XNE3 sb3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF3 sb3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 * cell 4: 16 units
 XMS4 x4 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 16 x the unit source
-XMC4 c4 pcas x4 vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP4 ip s4 c4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN4 in sb4 c4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP4 cpb s4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN4 cnb sb4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XNA4 s4 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s4 = not(ien and d4), minimum
 XNB4 s4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
 XNC4 s4 ien t4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
@@ -122,29 +105,23 @@ XNF4 sb4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * sign cell (32 units): a copy of cells 0-4 and the extra unit, all steered by b5 = not d5,
 * so that at code 0 ip and in draw on mirror images (the same cells, junctions and leakage)
 XMS5a x5a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
-XMC5a c5a pcas x5a vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP5a ip sb5 c5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN5a in s5 c5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP5a cpb sb5 x5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN5a cnb s5 x5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XMS5b x5b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 2 units of the sign cell
-XMC5b c5b pcas x5b vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP5b ip sb5 c5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN5b in s5 c5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP5b cpb sb5 x5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN5b cnb s5 x5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XMS5c x5c a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 4 units of the sign cell
-XMC5c c5c pcas x5c vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP5c ip sb5 c5c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN5c in s5 c5c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP5c cpb sb5 x5c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN5c cnb s5 x5c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XMS5d x5d a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 8 units of the sign cell
-XMC5d c5d pcas x5d vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP5d ip sb5 c5d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN5d in s5 c5d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP5d cpb sb5 x5d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN5d cnb s5 x5d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XMS5e x5e a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 16 units of the sign cell
-XMC5e c5e pcas x5e vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP5e ip sb5 c5e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN5e in s5 c5e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP5e cpb sb5 x5e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN5e cnb s5 x5e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XMS5f x5f a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
-XMC5f c5f pcas x5f vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSP5f ip sb5 c5f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to ip: least charge on ip
-XSN5f in s5 c5f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to in
+XSP5f cpb sb5 x5f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
+XSN5f cnb s5 x5f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
 XNA5 s5 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s5 = not(ien and d5), minimum
 XNB5 s5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
 XNC5 s5 ien t5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
@@ -153,9 +130,12 @@ XNE5 sb5 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF5 sb5 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 * extra unit, always to in: code 0 gives 32 units to each side
 XMSX xX a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit
-XMCX cX pcas xX vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode, same count; L=8 for rout
-XSPX ip vdd cX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy, always off: ip and in see the same devices
-XSNX in vss cX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; always on
+XSPX cpb vdd xX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy, always off: both buses see the same devices
+XSNX cnb vss xX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; always on
+
+* ---- bus cascodes: 0.6 to 2.4 uA (full); short L keeps the bus node small and fast
+XCPB ip pcas cpb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; ip bus: V_diff reaches the switches divided by its gain
+XCNB in pcas cnb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; in bus, matched
 
 * ---- integrators: 2 pF MIM a side (2 fF/um2 on (w+0.15) x (l+0.15))
 XCIP ip vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF: +31 full range = 0.78 V/us

@@ -19,6 +19,8 @@ vanramp vr_dac bench: slope per code (fine and full), compliance, irst, drift, p
 *   5 drift  fine = 1, code 0, 110 us, from V_diff = +0.4 V (.ic),
 *            0 (irst) and -0.4 V (code -31 for 4.1 us first), at the
 *            default gmin (0) and at gmin = 1e-15 (1)                  dac_drift_p0.txt, _z0, _m0, _p1 ...
+*   6 steps  fine = 1; the code changed every 20 ns, at V_diff +0.4 V,
+*            0 and -0.4 V (gmin = 1e-15)                               dac_steps_0, _1, _2
 
 vdd vdd 0 {vdd}
 vdb vdb 0 {vdd}
@@ -136,5 +138,66 @@ alter @vs0[pwl] = [ 0 0 100n 0 100.1n $&vh 4.2u $&vh 4.2001u 0 ]
 alter @vs5[pwl] = [ 0 0 100n 0 100.1n $&vh 4.2u $&vh 4.2001u 0 ]
 tran 50n 110u 0 50n
 wrdata dac_drift_m1.txt v(vcp) v(vcn) i(vdd) v(vdd)
+
+* ---- 6: the code changed every 20 ns through the kit buffers (fine range),
+* at V_diff = +0.4 V (.ic) and 0 (irst) from 1.4 us on, and at -0.4 V (irst, then -31 for
+* 4.1 us) from 4.5 us on. The range stays fine: a change of range upsets the CM loop for tens
+* of microseconds.
+* Sequence, 20 ns a code: holds of 0 and +1, 0/+1 twelve times, a hold of -1, 0/-1 and
+* -1/+1 twelve times each, holds of +4 and -4, +4/-4 twelve times, 30 codes in -4..4 (drawn
+* once with Python's random.seed(7), randint(-4, 4)), then 0. The list holds code + 4: compose
+* reads "1 -1" as one difference.
+setplot const
+compose seqp4 values 4 4 4 4 4 4 5 5 5 5 5 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 4 5 3 3 3 3 3 3 4 3 4 3 4 3 4 3 4 3 4 3 4 3 4 3 4 3 4 3 4 3 4 3 3 5 3 5 3 5 3 5 3 5 3 5 3 5 3 5 3 5 3 5 3 5 3 5 8 8 8 8 8 8 0 0 0 0 0 0 8 0 8 0 8 0 8 0 8 0 8 0 8 0 8 0 8 0 8 0 8 0 8 0 5 2 6 0 1 8 1 5 0 8 3 0 1 6 6 1 3 1 8 6 0 1 3 0 6 0 3 0 8 2 4 4
+let seq = seqp4 - 4
+let nseq = length(seq)
+echo steps_codes = $&nseq
+* 6 points of lead-in and 4 a code: 638 for the 158 codes
+let tc = 20e-9
+foreach start 0 1 2
+  let pc = -31 * ($start eq 2)
+  let u0 = pc + 64 * (pc lt 0)
+  let tp = 1.4e-6 + 3.1e-6 * ($start eq 2)
+  foreach b 0 1 2 3 4 5
+    let w = 2^$b
+    let pts = vector(638)
+    let bit = floor(u0 / w) - 2 * floor(u0 / w / 2)
+    let pts[0] = 0
+    let pts[1] = bit * vh
+    let pts[2] = tp - 0.3e-6
+    let pts[3] = bit * vh
+    let pts[4] = tp - 0.2999e-6
+    let pts[5] = 0
+    let last = 0
+    let i = 0
+    while i lt nseq
+      let c = seq[i]
+      let u = c + 64 * (c lt 0)
+      let bit = floor(u / w) - 2 * floor(u / w / 2)
+      let pts[6 + 4 * i] = tp + i * tc
+      let pts[7 + 4 * i] = last * vh
+      let pts[8 + 4 * i] = tp + i * tc + 0.1e-9
+      let pts[9 + 4 * i] = bit * vh
+      let last = bit
+      let i = i + 1
+    end
+    let bits$b = pts
+  end
+  alter @vs0[pwl] = bits0
+  alter @vs1[pwl] = bits1
+  alter @vs2[pwl] = bits2
+  alter @vs3[pwl] = bits3
+  alter @vs4[pwl] = bits4
+  alter @vs5[pwl] = bits5
+  alter @vse[pwl] = [ 0 $&vh 1 $&vh ]
+  alter @vsf[pwl] = [ 0 $&vh 1 $&vh ]
+  alter @vsr[pwl] = [ 0 0 1 0 ]
+  if $start gt 0
+    alter @vsr[pwl] = [ 0 $&vh 100n $&vh 100.1n 0 ]
+  end
+  let tstop = tp + 3.2e-6
+  tran 20p $&tstop 0 50p
+  wrdata dac_steps_$start v(xdut.ip) v(xdut.in)
+end
 .endc
 .end

@@ -16,21 +16,31 @@ Run by signoff after the deck, in the project's root, with the run's folder in $
                        default gmin as drift_gmin_*: that gmin alone adds ~20 pA at 0.4 V)
   hold_mv_per_us       slope with ien = 0 while the code is +31 (full)
   power_mw             supply power of the DAC at code 0 (fine), mean over 10..110 us
+  change_err_K_S       net charge error per code change, in fine LSB-cycles (one fine LSB
+                       held for 20 ns), on V_diff = v(ip) - v(in): K is the pair changed
+                       every 20 ns (z_p1: 0/+1, z_m1: 0/-1, m1p1: -1/+1, m4p4: +4/-4) or
+                       rand (30 codes in -4..4), S the start (p: +0.4 V, z: 0, m: -0.4 V).
+                       Ten pairs after two warm-up pairs, against the rates of the holds of
+                       the same run; change_err_max_lsb is the largest |.| of them all.
+                       The sequence starts at 1.4 us (p, z) or 4.5 us (m)
 """
 import os
 import sys
 
 
 def load(path):
+    """Columns of a wrdata file by name; a short or garbled line fails the bench."""
     with open(path) as f:
         names = f.readline().split()
         cols = [[] for _ in names]
-        for line in f:
+        for n, line in enumerate(f, 2):
             parts = line.split()
             if len(parts) != len(names):
-                continue
+                raise ValueError('%s line %d: %d columns, not %d' % (path, n, len(parts), len(names)))
             for c, p in zip(cols, parts):
                 c.append(float(p))
+    if len(names) < 2 or len(cols[0]) < 2:
+        raise ValueError('%s holds no data' % path)
     return dict(zip(names, cols))
 
 
@@ -72,6 +82,53 @@ def lsb_dnl(s):
     mono = 1 if all(x > 0 for x in steps) else 0
     dnl = max(abs(x - 1.0) for x in steps)
     return lsb, mono, dnl
+
+
+# run 6: the deck's code sequence (20 ns a code from STEP_T0), which must equal its `compose seq`
+STEP_SEQ = ([0] * 6 + [1] * 6 + [0, 1] * 12 + [-1] * 6 + [0, -1] * 12 + [-1, 1] * 12 + [4] * 6 + [-4] * 6
+            + [4, -4] * 12 + [1, -2, 2, -4, -3, 4, -3, 1, -4, 4, -1, -4, -3, 2, 2, -3, -1, -3, 4, 2, -4, -3,
+                                 -1, -4, 2, -4, -1, -4, 4, -2] + [0] * 2)
+STEP_T0, STEP_TC = 1.4e-6, 20e-9
+STEP_HOLDS = {0: 0, 1: 6, -1: 36, 4: 90, -4: 96}
+STEP_PAIRS = {'z_p1': 12, 'z_m1': 42, 'm1p1': 66, 'm4p4': 102}
+STEP_RAND = (126, 156)
+
+
+def change_errors(t, vd, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC):
+    """Net error of V_diff per code change, in LSB-cycles, for each pair and the random part.
+
+    Rates of the holds (cycles 1.5 to 5.5 of each) give the ideal: the hold rate of each code
+    for a pair, and the straight line through the five holds for the random part. V_diff is
+    read 50 ps before a change, where the previous code has acted for a whole cycle."""
+    def v(i):
+        return at(t, vd, t0 + i * tc - 50e-12)
+    if t[-1] < t0 + len(seq) * tc - tc:
+        raise ValueError('the steps run ended at %.4g s, before its sequence' % t[-1])
+    rate = {c: (v(i + 5.5) - v(i + 1.5)) / (4 * tc) for c, i in STEP_HOLDS.items()}
+    codes = sorted(rate)
+    mc = sum(codes) / len(codes)
+    mr = sum(rate[c] for c in codes) / len(codes)
+    lsb = sum((c - mc) * (rate[c] - mr) for c in codes) / sum((c - mc) ** 2 for c in codes)
+    if lsb <= 0:
+        raise ValueError('the holds give no rising slope per code (%.4g V/s)' % lsb)
+    unit = lsb * tc
+    out = {}
+    for key, i in STEP_PAIRS.items():
+        a, b = seq[i], seq[i + 1]
+        got = v(i + 24) - v(i + 4)
+        ideal = 10 * tc * (rate[a] + rate[b])
+        out[key] = (got - ideal) / 20 / unit
+    i0, i1 = STEP_RAND
+    changes = sum(1 for i in range(i0, i1) if seq[i] != seq[i - 1])
+    ideal = sum((mr + lsb * (seq[i] - mc)) * tc for i in range(i0, i1))
+    out['rand'] = (v(i1) - v(i0) - ideal) / changes / unit
+    return out, lsb
+
+
+def largest_magnitude(values):
+    if not values:
+        raise ValueError('no values to pick the largest from')
+    return max(abs(x) for x in values)
 
 
 def main():
@@ -153,6 +210,19 @@ def main():
                     q += 0.5 * (ii[j] + ii[j - 1]) * (ti[j] - ti[j - 1])
                 fig['power_mw'] = -q / 100e-6 * d['v(vdd)'][-1] * 1e3
         fig['%s_mv_100us' % pre] = max(abs(x) for x in drifts.values())
+
+    # code changes every 20 ns
+    errors = []
+    for start, tag, t0 in (('0', 'p', STEP_T0), ('1', 'z', STEP_T0), ('2', 'm', STEP_T0 + 3.1e-6)):
+        d = load(p('dac_steps_%s' % start))
+        vd = [a - b for a, b in zip(d['v(xdut.ip)'], d['v(xdut.in)'])]
+        errs, lsb = change_errors(d['time'], vd, t0=t0)
+        fig['steps_vdiff_%s_v' % tag] = at(d['time'], vd, t0)
+        fig['steps_lsb_%s_mv_per_us' % tag] = lsb * 1e-3
+        for key, e in errs.items():
+            fig['change_err_%s_%s' % (key, tag)] = e
+            errors.append(e)
+    fig['change_err_max_lsb'] = largest_magnitude(errors)
 
     for k, v in fig.items():
         print('%s = %.6g' % (k, v))

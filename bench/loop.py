@@ -99,26 +99,39 @@ def kit_cells(names, defined):
     return "\n".join(out)
 
 
-def ripple_divider(vdd, ck, run, prefix):
-    """XSPICE divide-by-16 (four toggle flops, fdiv 50 % duty) for run A; the Johnson count is
-    held at 0 (the logic does not read it in this issue)."""
-    return f"""
-.model {prefix}adc adc_bridge (in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-a{prefix}in [{ck} {run}] [{prefix}ck {prefix}run] {prefix}adc
-.model {prefix}inv d_inverter (rise_delay=1p fall_delay=1p)
-a{prefix}rst {prefix}run {prefix}rst {prefix}inv
-a{prefix}ckb {prefix}ck {prefix}ckb {prefix}inv
-.model {prefix}tff d_tff (clk_delay=5p set_delay=5p reset_delay=5p rise_delay=5p fall_delay=5p)
-v{prefix}hi {prefix}hi 0 {vdd}
-v{prefix}lo {prefix}lo 0 0
-a{prefix}one [{prefix}hi {prefix}lo] [{prefix}one {prefix}zero] {prefix}adc
-a{prefix}t1 {prefix}one {prefix}ckb {prefix}zero {prefix}rst {prefix}q1 {prefix}q1b {prefix}tff
-a{prefix}t2 {prefix}one {prefix}q1 {prefix}zero {prefix}rst {prefix}q2 {prefix}q2b {prefix}tff
-a{prefix}t3 {prefix}one {prefix}q2 {prefix}zero {prefix}rst {prefix}q3 {prefix}q3b {prefix}tff
-a{prefix}t4 {prefix}one {prefix}q3 {prefix}zero {prefix}rst {prefix}q4 {prefix}q4b {prefix}tff
-.model {prefix}dac dac_bridge (out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
-a{prefix}out [{prefix}q4b] [fdiv] {prefix}dac
-""" + "\n".join(f"r{prefix}j{i} j{i} vss 1meg" for i in range(8))
+def spur_dbc(t, v, t0, t1, carrier, offset, points=2 ** 16):
+    """The larger sideband at carrier +- offset against the carrier, in dBc, from a
+    Blackman-Harris-windowed FFT of v over [t0, t1] (a whole number of reference cycles). The
+    window's sidelobes lie below -90 dB, so a carrier off its bin does not leak into the
+    sidebands' bins as a rectangular window's would. Each line is the largest bin within +-2
+    bins of its frequency (the window's main lobe)."""
+    if t1 - t0 < 4 / offset:
+        raise ValueError("the spur window is shorter than four reference cycles")
+    grid = np.linspace(t0, t1, points, endpoint=False)
+    n = np.arange(points)
+    w = (0.35875 - 0.48829 * np.cos(2 * np.pi * n / points) + 0.14128 * np.cos(4 * np.pi * n / points)
+         - 0.01168 * np.cos(6 * np.pi * n / points))
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, t, v) * w))
+
+    def line(freq):
+        k = int(round(freq * (t1 - t0)))
+        if k + 3 > len(spectrum):
+            raise ValueError(f"{freq:.4g} Hz lies above the FFT's range")
+        return spectrum[max(k - 2, 0):k + 3].max()
+
+    return 20 * math.log10(max(line(carrier - offset), line(carrier + offset)) / line(carrier))
+
+
+def phase_divider(vdd):
+    """Run A's divide-by-16, a function of the behavioural oscillator's phase v(bph) (ring
+    cycles): fdiv rises with every 16th rising edge of ckp, 50 % duty, a 70 ps edge through
+    300 Ohm. An XSPICE divider fed by an adc_bridge moves each edge to the next time step, up to
+    25 ps of error at the detector, which is ten times the loop's proportional step. The
+    Johnson count is held at 0 (the logic does not read it yet)."""
+    return f"""* run A: the divider as a function of the oscillator's phase
+bdv fdiv_b vss v = {{{vdd / 2} + {vdd / 2}*tanh(100*sin(2*pi*(v(bph) - 0.3/(2*pi))/{N_DIV}))}}
+rdv fdiv_b fdiv 300
+""" + "\n".join(f"rdvj{i} j{i} vss 1meg" for i in range(8))
 
 
 class Bench:
@@ -354,7 +367,7 @@ cring_vcp vcp vss 30f
 cring_vcn vcn vss 30f
 """
         text = re.sub(r"(?m)^xring .*$", lambda m: ring, text)
-        text = re.sub(r"(?m)^xdiv .*$", lambda m: "* run A: the divider as XSPICE toggle flops\n" + ripple_divider(self.vdd, "ckp", "run", "dv_"), text)
+        text = re.sub(r"(?m)^xdiv .*$", lambda m: phase_divider(self.vdd), text)
         text = text.replace(".subckt vr_core ", ".subckt vr_core_a ").replace(".ends vr_core", ".ends vr_core_a")
         path = self.dir / "vr_core_a.spice"
         path.write_text("* vr_core for run A, written by bench/loop.py at run time\n" + text)
@@ -432,16 +445,7 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
         t = d["t"]
         window = (t >= t0) & (t <= t1)
         power = -self.vdd * np.trapezoid(d["i(vdd)"][window], t[window]) / (t1 - t0)
-        n = 2 ** 16
-        grid = np.linspace(t0, t1, n, endpoint=False)
-        spectrum = np.abs(np.fft.rfft(np.interp(grid, t, d["v(clk_out)"]) - self.vdd / 2))
-
-        def peak(freq):
-            k = int(round(freq * (t1 - t0)))
-            return spectrum[max(k - 1, 0):k + 2].max()
-
-        spur = 20 * math.log10(max(peak(F_TARGET - F_REF), peak(F_TARGET + F_REF)) / peak(F_TARGET))
-        return power * 1e3, spur
+        return power * 1e3, spur_dbc(t, d["v(clk_out)"] - self.vdd / 2, t0, t1, F_TARGET, F_REF)
 
     def transistor_run_checks(self, d):
         """Run B: the count of every division cycle and the sign of the correction."""

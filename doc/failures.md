@@ -53,13 +53,29 @@ gathered from the notes that each block's work left (doc/notes/).
    proportional step of about 2.3 ps a cycle: trim 16 gives 16 nA, 1.1e-4 of f through the
    ring's 5.7 MHz/µA), and then swung ±550 ps with a period of about 50 reference cycles;
    largest phase error over the last 20 cycles 545 ps (tt), 480 ps (slow), 582 ps (fast).
-   Cause, as far as read from the run: the integral path's gain against the proportional step
-   is too high for a loop without noise (its frequency change over a run of equal e outgrows
-   the proportional step, so the bang-bang loop limit-cycles), and the gear shift in ACQ
-   (Ki × 16) leaves a frequency error of several proportional steps at boost 1; the smoke
-   bench's phase model, with 2 ps of detector noise and the same gains, locked. Fix not yet
-   made: the next attempt sets the proportional step from the measured ring gain (trim) and
-   lowers Ki against it, and checks the gear shift in the development deck first.
+   The cause first read from the run (integral gain too high against the proportional step)
+   was wrong; entry 10 has the real one. Lowering Ki would not have removed it.
+10. **Each code change moved charge from one integrator to the other (lock_tt attempt 2).**
+    Rerunning run A with the DAC's code pins and integrators saved showed every change of
+    the code's sign moving ip − in by −3.0 to −3.7 mV at V_diff +0.13 V, always toward
+    V_diff = 0, against 0.0625 mV for a fine LSB held one cycle. Cause: each cell's switched
+    node (its cascode's drain and the two switches' sources, about 0.85 fF a unit) sat at
+    v(ip) or v(in) by turns, so each change carried C·V_diff across, a switched-capacitor
+    resistor of 1.6 % of V_diff a change (a scratch bench of vr_dac alone at tt, code −1/+1
+    every 20 ns: −6.4 mV a change at +0.4 V). Fix: the switches now sit between the unit
+    sources and one cascode per side (bus nodes cpb, cnb), and no switched node sees V_diff.
+    The dac bench's run 6 changes the code every 20 ns and prints the error per change
+    (change_err_*); the figures are in doc/datasheet.md.
+11. **Per-unit cascodes on each side were too slow.** The first form of that fix gave each
+    unit a cascode on each side. At 4.7 nA a unit a switched cascode's source node recovers
+    in 20 to 60 ns, and the switch gate's edge kicked it by 0.1 V: the code's effect was
+    smeared over several cycles and a code held 200 ns gave half its rate (scratch bench at
+    tt). Fix: one cascode per side for all cells. It carries 32 ± d units and never turns off,
+    so its node moves a few mV and settles within nanoseconds.
+12. **The dac bench's sequence arrived wrong.** ngspice's compose read "1 -1" as one
+    difference, and vectors made in a run's plot were gone after the next tran. Fix: the list
+    holds code + 4, is made in the const plot, and the deck prints its length (steps_codes);
+    the sequence was checked in a scratch deck against the post script's copy, code by code.
 
 ## vr_ring and vr_buf
 
