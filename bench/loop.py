@@ -49,7 +49,8 @@ F_TARGET = N_DIV * F_REF
 CYCLES = int(os.environ.get("LOOP_CYCLES", "50"))   # reference cycles of the settling run
 CYCLES_B = 11                                         # the transistor run: ten whole cycles between its first and last reference edges
 LAST = 20                                             # cycles the settling figures are taken over
-PHASE0 = 300e-12                                      # preset phase error
+PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
+PROBE_REF = 50e-9                                     # the probe's first reference edge
 LOCK_PS = 50.0
 TMAX = 25e-12                                         # >= 50 steps a ring cycle at 800 MHz
 FORM = os.environ.get("LOOP_FORM", "two-run")
@@ -392,23 +393,27 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
         return self.tran(name, body, vectors, stop, core=core, ic=start)
 
     def probe(self, so, start, core, name):
-        """The loop deck with the reference held low: fdiv's first edges and the detector's
-        power-up bit. Until the reference's first edge the logic holds its outputs, so a
+        """The loop deck with the reference's first edge late (at PROBE_REF): fdiv's first edges,
+        the detector's power-up bit, and the delay from the reference source to ref at vr_core
+        (the kit drivers). Until the reference's first edge the logic holds its outputs, so a
         closed-loop run follows this one exactly up to there."""
-        data = self.loop_deck(so, start, 1e-6, 3 * N_DIV / F_TARGET + 5e-9, name, "v(xcore.fdiv) v(e_l)", core)
+        data = self.loop_deck(so, start, PROBE_REF, 3 * N_DIV / F_TARGET + 5e-9, name, "v(xcore.fdiv) v(e_l) v(ref)", core)
         fdiv = crossings(data[:, 0], data[:, 1], self.vdd / 2)
-        if len(fdiv) < 2:
-            fail(f"fdiv rose fewer than twice in {name}")
-        return fdiv, data[0, 3] > self.vdd / 2
+        ref = crossings(data[:, 4], data[:, 5], self.vdd / 2)
+        if len(fdiv) < 2 or fdiv[1] > PROBE_REF:
+            fail(f"fdiv did not rise twice before the reference's first edge in {name}")
+        if len(ref) < 1:
+            fail(f"ref did not rise in {name}")
+        return fdiv, data[0, 3] > self.vdd / 2, ref[0] - PROBE_REF
 
     def closed(self, so, band, trim, vdiff, core, name, cycles, phase0, vectors):
         # the development deck's behavioural core has no slow nodes: its .ic alone serves
         start = self.ic(vdiff) if BEHAVIOURAL else self.start_state(band, trim, vdiff, core)
-        fdiv, e0 = self.probe(so, start, core, f"probe_{name}")
-        # The reference's first rising edge phase0 away from fdiv's second rising edge, on the side
-        # that the detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the
-        # logic's first sample of e, taken before the detector has sampled once, is no false reversal.
-        delay = fdiv[1] - (-1 if e0 else 1) * phase0
+        fdiv, e0, drive = self.probe(so, start, core, f"probe_{name}")
+        # ref at vr_core's pin phase0 away from fdiv's second rising edge, on the side that the
+        # detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the logic's
+        # first sample of e, taken before the detector has sampled once, is no false reversal.
+        delay = fdiv[1] - (-1 if e0 else 1) * phase0 - drive
         while delay > T_REF + 2e-9:
             delay -= T_REF
         data = self.loop_deck(so, start, delay, delay + cycles * T_REF + 2e-9, name, vectors, core)
