@@ -96,11 +96,13 @@ built names that part, and the part stands in signoff/pending.
        between the integrators, and run A limit-cycled at ±550 ps.
      - high
      - Switches moved between the unit sources and one cascode per side, so no switched node
-       sees V_diff.
+       sees V_diff. The part that follows V_diff fell about fifty times; an error of 0.4 to
+       2.5 fine LSB-cycles a change that follows the switches' order is left.
      - dac bench run 6 (code changed every 20 ns through the kit buffers, at V_diff 0 and
        ±0.4 V), change_err_*; loop run A at tt, slow, fast
-     - see doc/datasheet.md (vr_dac) and README for the figures; the budget of 0.1 LSB-cycle
-       a change is not met yet
+     - budget of 0.1 LSB-cycle not met: change_err_max_lsb 2.18 (tt), 1.95 (slow), 2.46
+       (fast) (dac bench); lock_tt not met, run A 59.8 ps at tt (doc/failures.md, loop
+       entry 14)
    * - R12
      - ACQ steps the boost down at each reversal, with the integrator still carrying the
        boost-16 overshoot.
@@ -111,9 +113,11 @@ built names that part, and the part stands in signoff/pending.
    * - R13
      - loop.spur_dbc over ten cycles with a rectangular window measures the window's leakage.
      - medium
-     - Run B started in lock; Blackman-Harris window over whole reference cycles.
-     - spur test on synthetic tones; ref_spur at tt, slow, fast
-     - not built (the loop bench still uses a rectangular window)
+     - Run B started with ref on fdiv's edge at vr_core's pins; Blackman-Harris window over
+       whole reference cycles.
+     - make measure-tests (tests/test_loop_measure.py: −40 dBc sidebands read within 1 dB, a
+       pure tone 0.2 bin off below −60 dBc); ref_spur at tt, slow, fast
+     - built; ref_spur: see README
    * - R14
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so the drawn top band can fall
        below 800 MHz.
@@ -126,8 +130,9 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - Short tests on signals with a known answer, garbled and missing inputs.
      - make measure-tests (tests/)
-     - the DAC's change-error measurement and reader are tested; the other post scripts are
-       not yet
+     - the DAC's change-error measurement and its reader, the loop bench's spur and edge
+       crossings are tested; the other post scripts and the loop bench's phase error and
+       power are not yet
    * - R16
      - A run-of-16 rule sends a locked, noisy loop back to ACQ every 5 to 12 µs.
      - high

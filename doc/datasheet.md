@@ -21,7 +21,7 @@ built is in signoff/pending.
 | vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 295 to 1496 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 21.1 %; 487 MHz/V and 7.12 MHz/µA near 800 MHz; 1.52 mW | `signoff sim signoff/vanramp.toml ring --corner tt` (doc/notes/ring.md) |
 | vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` |
 | vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension counting half-cycles, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right to 2.5 GHz (fails 2.8 GHz); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (doc/notes/div.md) |
-| vr_dac | 6-bit two's-complement differential PMOS DAC (64 cascoded units), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.13 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.004 LSB; compliance 1.16 V; irst leaves 0.068 mV after 1 ns; drift 0.49 mV in 100 µs (worst start) | `signoff sim signoff/vanramp.toml dac --corner tt` (doc/notes/dac.md) |
+| vr_dac | 6-bit two's-complement differential PMOS DAC (64 units steered to two bus cascodes), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.16 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.002 LSB; compliance 1.20 V; irst leaves 0.065 mV after 1 ns; drift 0.80 mV in 100 µs (worst start); error per code change up to 2.18 fine LSB-cycles (budget 0.1, not met) | `signoff sim signoff/vanramp.toml dac --corner tt` (doc/notes/dac.md) |
 | vr_prop | switched current into istv: trim 5 bits, 5.1 to 50.4 nA in 7.4 to 8.5 % steps; boost ×4, ×16; current steering to a followed dump node | source/sink 4.8 %; boost 3.99 and 15.9; 0.079 mW | `signoff sim signoff/vanramp.toml prop --corner tt` (doc/notes/dac.md) |
 | vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early), offset 0.14 ps, no sign error from ±1 ps to ±8 ns, ref↓ to e 338 ps, 0.024 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` |
 | vr_bias | beta multiplier with start-up, four 10 µA outputs | 10.90 µA each (slow 11.65, fast 10.86), starts on a 10 µs ramp at tt, slow and fast, 0.12 mW, 1.7 % over its output range | `signoff sim signoff/vanramp.toml bias --corner tt,slow,fast` |
@@ -58,16 +58,18 @@ run in CI.
 
 The loop bench (bench/loop.py) runs in the specification's two-run form; the whole
 transistor loop takes over 30 minutes a corner. `signoff sim signoff/vanramp.toml loop --corner
-tt,slow,fast`:
+C`, one corner a run:
 
-| corner | preset band, V_diff | run A: largest phase error, last 20 cycles | run A: mean fout | run B: count errors | run B: power | run B: spur |
+| corner | preset band, V_diff | run A: largest phase error, last 20 cycles | run A: mean fout | run B: count errors, sign_ok | run B: power | run B: spur |
 |---|---|---|---|---|---|---|
-| tt | 4, +0.131 V | 545 ps | 801.15 MHz | 0 | 2.79 mW | −29.2 dBc |
-| slow | fitted in the run, −0.175 V | 480 ps | 800.31 MHz | 0 | 2.48 mW | −33.4 dBc |
-| fast | fitted in the run, −0.093 V | 582 ps | see CI | see CI | see CI | see CI |
+| tt | 4, +0.131 V | 59.8 ps | 799.99 MHz | 0, 1 | 2.79 mW | −58.5 dBc |
+| slow | 5, −0.175 V | 83.1 ps | 799.93 MHz | 0, 1 | 2.48 mW | −58.7 dBc |
+| fast | see CI | 66.6 ps | 800.13 MHz | see CI | see CI | see CI |
 
-The loop does not settle yet: it limit-cycles with about ±550 ps (doc/failures.md, lock_tt
-attempt 1). doc/plots/lock_tt.png shows run A at tt.
+Run A starts 300 ps off at vr_core's ref pin. The fast run exceeded the bench's 90 minutes on a
+loaded machine during run B; its run A figures were read from the waveform with the bench's
+own functions. The loop leaves ACQ, but its phase then drifts until a run of 16 restarts ACQ
+(doc/failures.md, loop entry 14). doc/plots/lock_tt.png shows run A at tt.
 
 ## Not yet measured
 

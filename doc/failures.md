@@ -55,7 +55,7 @@ gathered from the notes that each block's work left (doc/notes/).
    largest phase error over the last 20 cycles 545 ps (tt), 480 ps (slow), 582 ps (fast).
    The cause first read from the run (integral gain too high against the proportional step)
    was wrong; entry 10 has the real one. Lowering Ki would not have removed it.
-10. **Each code change moved charge from one integrator to the other (lock_tt attempt 2).**
+10. **Each code change moved charge from one integrator to the other.**
     Rerunning run A with the DAC's code pins and integrators saved showed every change of
     the code's sign moving ip − in by −3.0 to −3.7 mV at V_diff +0.13 V, always toward
     V_diff = 0, against 0.0625 mV for a fine LSB held one cycle. Cause: each cell's switched
@@ -65,7 +65,9 @@ gathered from the notes that each block's work left (doc/notes/).
     every 20 ns: −6.4 mV a change at +0.4 V). Fix: the switches now sit between the unit
     sources and one cascode per side (bus nodes cpb, cnb), and no switched node sees V_diff.
     The dac bench's run 6 changes the code every 20 ns and prints the error per change
-    (change_err_*); the figures are in doc/datasheet.md.
+    (change_err_*); the figures are in doc/notes/dac.md. With the fix, run A at tt settled
+    inside ±50 ps when it started 180 ps off, but a start of 300 ps at vr_core's ref pin
+    (entry 13) left 59.8 ps over the last 20 cycles (entry 14).
 11. **Per-unit cascodes on each side were too slow.** The first form of that fix gave each
     unit a cascode on each side. At 4.7 nA a unit a switched cascode's source node recovers
     in 20 to 60 ns, and the switch gate's edge kicked it by 0.1 V: the code's effect was
@@ -76,6 +78,24 @@ gathered from the notes that each block's work left (doc/notes/).
     difference, and vectors made in a run's plot were gone after the next tran. Fix: the list
     holds code + 4, is made in the const plot, and the deck prints its length (steps_codes);
     the sequence was checked in a scratch deck against the post script's copy, code by code.
+13. **The preset phase error was 180 ps, not 300 ps.** The bench set the reference source's
+    delay, and the two kit inverters that drive ref added about 120 ps. Fix: the probe run
+    lets the reference rise once, late, and measures that delay, and the closed runs start
+    300 ps off at vr_core's ref pin.
+14. **What is left of the code-change error turns the integral path round (lock_tt
+    attempt 2).** Run A at tt (`signoff sim signoff/vanramp.toml loop --corner tt`) leaves
+    ACQ and then drifts 2 to 4 ps a cycle with e constant until a run of 16 restarts ACQ at
+    boost 16 (a +35 ps kick), every 20 cycles or so: 59.8 ps over the last 20 cycles at tt,
+    83.1 ps at slow. Cause: with e held, the code dithers between 0 and ±1 at Ki = 1/4, and
+    each change adds +0.4 (0 ↔ +1) to +0.75..+1.46 (0 ↔ −1, V_diff +0.4 V..0) fine
+    LSB-cycles whatever its direction (dac bench run 6 at tt), so for negative codes the DAC moves V_diff the wrong way. The
+    error follows the order in which a cell's two switches move: flipping that order (the ip
+    switch driven one inverter later) turned 0 ↔ +1 from +0.41 to −0.30 at V_diff = 0 (scratch
+    bench at tt). Three changes tried in the scratch bench made it worse, not better:
+    weak pull-ups so that every change is make-before-break (0 ↔ +1: +1.5), each cell split
+    into two halves of opposite order (+1.0), half-size dummy switches on the buses (+1.1).
+    Not fixed yet: the next step is a switch driver that moves both gates of a cell at the
+    same instant from matched stages.
 
 ## vr_ring and vr_buf
 

@@ -11,9 +11,12 @@ unless said otherwise.
   signoff/vanramp.toml)
 
 ## vr_dac: design in short
-64 cascoded PMOS units (W=2 L=8, cascode W=2 L=8): five binary cells, a sign cell built as
-a copy of them plus one unit, and one extra unit always to in (offset binary inside, code 0
-balanced). 2 pF MIM integrators, a current-mode CM loop (two degenerated lvt NMOS pairs
+64 PMOS units (W=2 L=8): five binary cells, a sign cell built as a copy of them plus one
+unit, and one extra unit always to in (offset binary inside, code 0 balanced). Each cell's
+two switches steer its units to one of two bus nodes, cpb and cnb, and one cascode per side
+(W=2 L=0.5) carries each bus into its integrator. The switches first sat below per-cell
+cascodes, directly on the integrators; that form moved 1.6 % of V_diff from one integrator to
+the other at every code change (doc/failures.md, loop entries 10 and 11). 2 pF MIM integrators, a current-mode CM loop (two degenerated lvt NMOS pairs
 against vref = vdd/2, their summed current mirrored to two cascoded NMOS sinks), 16 kOhm /
 1 pF RC to vcp/vcn, lvt transmission gates for irst. I_u = 37.5 nA (full), 4.7 nA (fine).
 
@@ -27,10 +30,44 @@ the leg's node): source pairs lvt PMOS gated vswl..vdd, sink pairs lvt NMOS gate
 with vsw ~ v(istv) + 0.5 V and vswl ~ v(istv) - 0.46 V made by followers of dump; regular-Vt
 overlap dummies on istv gated by the opposite signals.
 
-## Measured figures (schematic, nominal, no mismatch)
+## Measured figures with the bus cascodes (schematic, nominal, no mismatch)
 
-`signoff sim signoff/vanramp.toml dac --corner tt|slow|fast` (about 70 s a corner; final
-netlist):
+`signoff sim signoff/vanramp.toml dac --corner tt|slow|fast` (17 minutes a corner, most of
+it run 6):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lsb_fine_mv_per_us | 3.160 | 2.765 | 3.484 |
+| lsb_full_mv_per_us | 24.94 | 21.77 | 27.48 |
+| fs_v_per_us (+31, full) | 0.772 | 0.674 | 0.851 |
+| dnl_max_lsb (fine) | 0.0016 | 0.0104 | 0.0014 |
+| compliance_v | 1.20 | 1.05 | 1.33 |
+| irst_mv | 0.065 | 0.844 | 0.0014 |
+| drift_mv_100us (gmin 1e-15, worst start) | 0.80 | 0.62 | 1.17 |
+| hold_mv_per_us | −0.044 | −0.008 | −0.013 |
+| change_err_max_lsb (run 6) | 2.18 | 1.95 | 2.46 |
+
+Error per code change (run 6), in fine LSB-cycles, at V_diff +0.4 V / 0 / −0.4 V:
+
+| pair | tt | slow | fast |
+|---|---|---|---|
+| 0 ↔ +1 | 0.40 / 0.43 / 0.46 | 0.32 / 0.36 / 0.40 | 0.53 / 0.55 / 0.58 |
+| 0 ↔ −1 | 0.75 / 1.46 / 2.18 | 0.40 / 1.23 / 1.95 | 1.14 / 1.77 / 2.46 |
+| −1 ↔ +1 | −0.02 / 0.68 / 1.39 | −0.32 / 0.49 / 1.20 | 0.24 / 0.86 / 1.54 |
+| +4 ↔ −4 | −0.78 / −0.14 / 0.51 | −0.82 / −0.07 / 0.58 | −0.83 / −0.28 / 0.34 |
+| random, −4..4 | 0.57 / 1.08 / 1.60 | 0.28 / 0.90 / 1.44 | 0.78 / 1.21 / 1.69 |
+
+The part that follows V_diff is about −1.7 LSB-cycles per volt for −1 ↔ +1, fifty times
+less than with the switches on the integrators (−82 LSB-cycles at +0.4 V, scratch bench at
+tt). What is left does not depend on V_diff and changes sign with the polarity of a cell's
+steering: the cells whose ip switch is driven by the NAND gain about +0.4 a change and the sign
+cell loses, so the switches' gate edges, which reach the two switches of a cell through
+different paths, are the likely cause. The review's budget is 0.1 LSB-cycle a change; it is
+not met yet.
+
+## Measured figures of the first netlist (switches on the integrators)
+
+`signoff sim signoff/vanramp.toml dac --corner tt|slow|fast` (about 70 s a corner):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
