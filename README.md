@@ -47,7 +47,7 @@ met stand in signoff/pending.
 | lock_tt: loop.phase_err_ps ≤ 50 at tt | 59.8 ps (run A from 300 ps; after ACQ the phase drifts until a run of 16 restarts ACQ: doc/failures.md, loop entry 14, attempt 2) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner tt` |
 | lock_all: the same at tt, slow, fast | 59.8 / 83.1 / 66.6 ps (run A) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner C` for each corner |
 | lock_freq: loop.fout_mhz 799.2..800.8 | 799.99 / 799.93 / 800.13 MHz (run A at tt / slow / fast; the fast run timed out in run B, so its figure was read from run A's waveform with bench/loop.py's own functions) | met, schematic | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −58.5 dBc at tt, −58.7 at slow (run B, ten transistor cycles from lock, Blackman-Harris window); fast from CI | met, schematic | same |
+| ref_spur: loop.spur_dbc ≤ −35 | −58.5 / −58.7 / −69.2 dBc at tt / slow / fast (run B, ten transistor cycles from lock, Blackman-Harris window; fast from CI's `signoff run` of commit 52017e3) | met, schematic | same |
 | power: loop.power_mw ≤ 20 at tt | 2.79 mW at tt (run B, the whole of vr_core on transistors) | met, schematic | same |
 | jitter, bandwidth, ramp_settle, ramp_overshoot, relock, agreement | the C++ loop model is not built | pending | signoff/pending |
 | logic_bench | the self-checking bench around the model is not built (the smoke bench around a small phase model: 31 passed, 0 failed) | pending | `make logic` |
@@ -58,9 +58,10 @@ Ring: fast/slow speed ratio 1.20 (band 3 at V_diff = 0: 590/490 MHz), band steps
 doc/plots/ring_tuning.png; lock transient: doc/plots/lock_tt.png.
 
 Run B, the whole of vr_core on transistors for ten reference cycles from lock, counts 16 ring
-cycles in every division cycle and corrects with the right sign (sign_ok = 1) at tt and slow
-(`signoff sim signoff/vanramp.toml loop --corner tt` and `--corner slow`); the fast run
-exceeded the bench's 90 minutes on a loaded machine, so its run B figures come from CI.
+cycles in every division cycle and corrects with the right sign (sign_ok = 1) at tt, slow and
+fast (`signoff sim signoff/vanramp.toml loop --corner tt` and `--corner slow`; fast from CI's
+`signoff run` of commit 52017e3, which took 65 minutes on this 8-core machine and ended
+SIGNOFF OPEN).
 
 The DAC's error per code change, the cause of the first loop's limit cycle (review R11), is
 now 0.4 to 2.5 fine LSB-cycles against a budget of 0.1 (dac bench run 6 at tt, slow, fast;

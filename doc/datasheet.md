@@ -64,11 +64,10 @@ C`, one corner a run:
 |---|---|---|---|---|---|---|
 | tt | 4, +0.131 V | 59.8 ps | 799.99 MHz | 0, 1 | 2.79 mW | −58.5 dBc |
 | slow | 5, −0.175 V | 83.1 ps | 799.93 MHz | 0, 1 | 2.48 mW | −58.7 dBc |
-| fast | see CI | 66.6 ps | 800.13 MHz | see CI | see CI | see CI |
+| fast | 4, −0.093 V | 66.6 ps | 800.13 MHz | 0, 1 | 2.95 mW | −69.2 dBc |
 
-Run A starts 300 ps off at vr_core's ref pin. The fast run exceeded the bench's 90 minutes on a
-loaded machine during run B; its run A figures were read from the waveform with the bench's
-own functions. The loop leaves ACQ, but its phase then drifts until a run of 16 restarts ACQ
+Run A starts 300 ps off at vr_core's ref pin. The fast row comes from CI's `signoff run` of
+commit 52017e3 (the same figures as the tt and slow runs above at those corners). The loop leaves ACQ, but its phase then drifts until a run of 16 restarts ACQ
 (doc/failures.md, loop entry 14). doc/plots/lock_tt.png shows run A at tt.
 
 ## Not yet measured
