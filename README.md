@@ -46,7 +46,7 @@ met stand in signoff/pending.
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | same (logic bench, Icarus) |
 | lock_tt: loop.phase_err_ps ≤ 50 at tt | 59.8 ps (run A from 300 ps; after ACQ the phase drifts until a run of 16 restarts ACQ: doc/failures.md, loop entry 14, attempt 2) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner tt` |
 | lock_all: the same at tt, slow, fast | 59.8 / 83.1 / 66.6 ps (run A) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner C` for each corner |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 799.99 / 799.93 / 800.13 MHz (run A at tt / slow / fast; the fast run timed out in run B, so its figure was read from run A's waveform with bench/loop.py's own functions) | met, schematic | same |
+| lock_freq: loop.fout_mhz 799.2..800.8 | 799.99 / 799.93 / 800.13 MHz (run A at tt / slow / fast; fast from CI's `signoff run` of commit 52017e3) | met, schematic | same |
 | ref_spur: loop.spur_dbc ≤ −35 | −58.5 / −58.7 / −69.2 dBc at tt / slow / fast (run B, ten transistor cycles from lock, Blackman-Harris window; fast from CI's `signoff run` of commit 52017e3) | met, schematic | same |
 | power: loop.power_mw ≤ 20 at tt | 2.79 mW at tt (run B, the whole of vr_core on transistors) | met, schematic | same |
 | jitter, bandwidth, ramp_settle, ramp_overshoot, relock, agreement | the C++ loop model is not built | pending | signoff/pending |
