@@ -1,37 +1,13 @@
-* vr_bbpd: vanramp bang-bang phase detector (SKY130, 1.8 V).
-* A sense-amplifier flip-flop: a StrongARM latch, clocked by ref rising, samples the level of
-* fdiv (as the complementary pair fd, fdb); an SR latch holds its decision q; a static
-* master-slave flop retimes q on ref falling, so e and eb change just after ref falls and hold a
-* whole reference cycle.
-*   q = 1 when fdiv rose before ref (fdiv high at the sample: the ring is fast)
-*   e = q, eb = not q (vr_prop's up = eb speeds the ring up when it is slow)
-* Sampling offset: the latch decides ~30 ps (tt) after its clock ck crosses mid-rail, mostly
-* on fdb's falling edge. The fdiv path is longer than the ref path by about that much: one more
-* stage (the transmission gate FT on the fd side, FI3 on the fdb side) of the same kind of gates,
-* so the two track over corners; FT's width sets the offset near 0 at tt. Measured offsets at
-* each corner, and where tracking falls short (sf_cold), are in doc/notes/bbpd.md.
-* fd and fdb are split from f1 by a transmission gate and an inverter of about equal delay, so
-* they cross near mid-rail together (a first cut that compared fdiv with a DC vdd/2 sampled
-* ~90 ps late: see the notes).
-* Matching: the offset's spread under mismatch is set by the first stages' NMOS (RI1N, FI1N),
-* which carry the timing edges; they are 4 um wide (sigma(Vt) ~ 7 mV, ~1.8 ps of offset sigma
-* in all); the latch's own devices add < 0.3 ps.
-*
-* Ports: vdd vss ref fdiv ib e eb (as doc/blocks.md).
-*   ref, fdiv  in   rail-to-rail, 50 MHz, ~50 % duty; each pin ~12 fF (an inverter 4/4 um)
-*   ib         in   10 uA from vr_bias, ended in the diode-connected NMOS MIB (V(ib) ~ 0.8 V)
-*   e, eb      out  rail-to-rail; loads: the logic (e) and vr_prop's up (eb)
-* Departure from doc/blocks.md: ib is only terminated, nothing mirrors from it. The detector is
-* all clocked CMOS and needs neither a bias current nor a reference level (it compares fd with
-* fdb); ib is ended in its diode as the interface requires, so vr_bias's output sees the same
-* load as at every other block.
+* vr_bbpd: bang-bang phase detector
+* ib is only ended in its diode and nothing mirrors from it, so vr_bias sees the same load here
+* as at every other block.
 
 .subckt vr_bbpd vdd vss ref fdiv ib e eb
 
-* ---- ib termination
+* ib termination
 XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; diode: V(ib) ~ 0.8 V at 10 uA
 
-* ---- ref path: RI1 (pin) -> rb; RI2 -> ck, the latch clock; RI3, RI4 -> c, cb, the flop clock
+* ref path: RI1 (pin) -> rb; RI2 -> ck, the latch clock; RI3, RI4 -> c, cb, the flop clock
 XRI1P rb ref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; as FI1; its edge (ref falling) does not time the sample
 XRI1N rb ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; times ref rising: 4 um for matching (0.65 um gave ~5 ps sigma)
 XRI2P ck rb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 ; ~12 fF of latch clock: a steep ck keeps the aperture short
@@ -41,7 +17,7 @@ XRI3N c rb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XRI4P cb c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; complement for the transmission gates
 XRI4N cb c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; complement for the transmission gates
 
-* ---- fdiv path: FI1 (pin, as RI1) -> f1; split: FT (TG) + FI2 -> fd = fdiv, FI3 + FI4 -> fdb
+* fdiv path: FI1 (pin, as RI1) -> f1; split: FT (TG) + FI2 -> fd = fdiv, FI3 + FI4 -> fdb
 XFI1P f1 fdiv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; as RI1: equal pin loads
 XFI1N f1 fdiv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; times fdiv rising: 4 um for matching
 XFI0P fx f1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; dummy of RI3: f1 loaded like rb's flop-clock branch
@@ -55,7 +31,7 @@ XFI3N f2 f1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XFI4P fdb f2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; as FI2, drives M2
 XFI4N fdb f2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; fdb falling times the decision
 
-* ---- StrongARM latch: precharged high while ck = 0; on ck rising, sa falls if fd > fdb
+* StrongARM latch: precharged high while ck = 0; on ck rising, sa falls if fd > fdb
 XM0 tl ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; tail: strong, for a short aperture
 XM1 xa fd tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair: < 0.1 ps per 10 mV of Vt mismatch
 XM2 xb fdb tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; input pair
@@ -68,9 +44,9 @@ XM8 sb ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XM9 xa ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; precharge xa: no memory of the last decision; minimum
 XM10 xb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; precharge xb; minimum
 
-* ---- SR latch behind two equal inverters. sa and sb are both high (precharged) at every
-* decision, so the inverters load them alike whatever the last decision was; a NAND latch
-* straight on sa, sb loaded them by its state and gave 3 ps of hysteresis (see the notes).
+* SR latch behind two equal inverters
+* sa and sb are both precharged high at every decision, so the inverters load them alike; a
+* NAND latch straight on sa, sb loaded them by its state and gave 3 ps of hysteresis.
 XSIAP ss sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; minimum: light, equal load on sa
 XSIAN ss sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
 XSIBP sr sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; as XSIA, on sb
@@ -85,7 +61,7 @@ XNB2 qb q nb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.
 XNB3 qb ss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
 XNB4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum
 
-* ---- retiming flop, falling edge: master transparent while c = 1 (ref high), slave while c = 0
+* retiming flop, falling edge: master transparent while c = 1 (ref high), slave while c = 0
 * master: q -> m (TG on c = 1); mb = not m; feedback mb -> mf -> m (TG on c = 0)
 XTM1N q c m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; input TG, minimum
 XTM1P q cb m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; input TG, minimum
@@ -105,7 +81,7 @@ XIS2N sf sn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XTS2N sf c s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; keeper TG, minimum
 XTS2P sf cb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; keeper TG, minimum
 
-* ---- outputs: s = not q, sn = q after ref falls; e = not s = q, eb = not sn = not q
+* outputs: s = not q, sn = q after ref falls; e = not s = q, eb = not sn = not q
 XOE1P e s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; drives a kit buffer input and ~10 fF of wire
 XOE1N e s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; drives a kit buffer input and ~10 fF of wire
 XOB1P eb sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; drives vr_prop's up input and wire

@@ -1,41 +1,27 @@
-* vr_core: the analog blocks of vanramp wired together, with kit buffers after the logic.
-*
-* Not a listed cell: decks .include it (a listed parent would hide its children's layouts).
-* The logic (vanramp_logic) sits outside: its outputs come in on the l_* ports and each goes
-* through a kit buffer to its block, as the logic's own output drivers will be; the detector's
-* e, the Johnson count and the reference go back out through kit buffers, standing for the
-* logic's input pins. up = eb straight from the detector's retiming flop (R10): the
-* proportional sign never passes through the logic.
-*
-* Ports
-*   vdd vss        supply of every analog block and of the kit drivers around them
-*   ref            50 MHz reference (from the tile's clock tree)
-*   clk_out        output clock (into the tile's clkbuf_16, outside this cell)
-*   ref_l e_l      reference and detector bit to the logic (buffered)
-*   j0_l..j7_l     Johnson count of fdiv to the logic (buffered)
-*   l_*            the logic's outputs: band, trim, pen, bst, d, fine, ien, irst, m, run
+* vr_core: the analog blocks wired together
+* not a listed cell: decks .include it, since a listed parent would hide its children's layouts
 .subckt vr_core vdd vss ref clk_out ref_l e_l j0_l j1_l j2_l j3_l j4_l j5_l j6_l j7_l
 + l_band0 l_band1 l_band2 l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_pen l_bst0 l_bst1
 + l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_fine l_ien l_irst l_m0 l_m1 l_m2 l_m3 l_m4 l_run
 
-* ---- bias: always on (RESET keeps the bias running) ----
+* bias: always on (RESET keeps the bias running)
 xbias vdd vss vss ib_bbpd ib_prop ib_dac ib_ring vr_bias
 
-* ---- detector: SAFF on ref rising, retimed on ref falling ----
+* detector: SAFF on ref rising, retimed on ref falling
 xbbpd vdd vss ref fdiv ib_bbpd e eb vr_bbpd
 
-* ---- proportional path: sign straight from the retiming flop, up = eb (R10) ----
+* proportional path: up = eb straight from the retiming flop
 xprop vdd vss eb pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib_prop istv vr_prop
 
-* ---- integral path: DAC, integrators, RC, irst at both ends of the RC (R2) ----
+* integral path: irst at both ends of the RC
 xdac vdd vss d0 d1 d2 d3 d4 d5 fine ien irst ib_dac vcp vcn vr_dac
 
-* ---- oscillator and its loads ----
+* oscillator and its loads
 xring vdd vss vcp vcn istv band0 band1 band2 run ib_ring ckp ckn vr_ring
 xbuf vdd vss ckp ckn clk_out vr_buf
 xdiv vdd vss ckp run m0 m1 m2 m3 m4 fdiv j0 j1 j2 j3 j4 j5 j6 j7 vr_div
 
-* ---- kit buffers after the logic's outputs (its output drivers) ----
+* kit buffers after the logic's outputs (its output drivers)
 xlb0 l_band0 vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
 xlb1 l_band1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
 xlb2 l_band2 vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
@@ -47,7 +33,7 @@ xlt4 l_trim4 vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
 xlpe l_pen vss vss vdd vdd pen sky130_fd_sc_hd__buf_2
 xls0 l_bst0 vss vss vdd vdd bst0 sky130_fd_sc_hd__buf_2
 xls1 l_bst1 vss vss vdd vdd bst1 sky130_fd_sc_hd__buf_2
-* d, fine, ien and irst leave one flop edge through matched buffers (R2)
+* d, fine, ien and irst leave one flop edge through matched buffers
 xld0 l_d0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 xld1 l_d1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
 xld2 l_d2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
@@ -64,7 +50,7 @@ xlm3 l_m3 vss vss vdd vdd m3 sky130_fd_sc_hd__buf_2
 xlm4 l_m4 vss vss vdd vdd m4 sky130_fd_sc_hd__buf_2
 xlrn l_run vss vss vdd vdd run sky130_fd_sc_hd__buf_2
 
-* ---- kit buffers standing for the logic's input pins ----
+* kit buffers standing for the logic's input pins
 xir ref vss vss vdd vdd ref_l sky130_fd_sc_hd__buf_1
 xie e vss vss vdd vdd e_l sky130_fd_sc_hd__buf_1
 xij0 j0 vss vss vdd vdd j0_l sky130_fd_sc_hd__buf_1

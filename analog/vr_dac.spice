@@ -1,42 +1,20 @@
-* vr_dac: vanramp integral-path DAC and integrator (SKY130, 1.8 V).
-* A 6-bit two's-complement differential PMOS current DAC charges two MIM integrators (ip, in);
-* a common-mode loop of kit devices sinks the DAC's constant total current and holds the
-* integrators' common mode at vdd/2; an RC anti-aliasing filter (16 kOhm, 1 pF, ~10 MHz) on
-* each side drives vcp, vcn. irst shorts the integrators and also vcp to vcn.
-*
-* Offset binary inside (b5 = not d5, b4..b0 = d4..d0). Cell k (2^k units) is steered to the ip
-* bus when b_k = 1, else to the in bus; one extra unit always goes to in. 64 units in all and
-* the CM loop sinking 32 units a side give I(ip) - I(in) = 2*d*I_u, so
-*   dV_diff/dt = 2*d*I_u/C,  V_diff = v(ip) - v(in),
-* C being all that a side's ramp charges: C_int (2 pF), the RC's 1 pF and the ring's gates,
-* ~3.07 pF. I_u = 37.5 nA full range (fine = 0), 4.7 nA fine range (fine = 1): LSB ~25 mV/us
-* full, ~3.1 mV/us fine (tt).
-*
-* The switches sit between the unit sources and one cascode per side (cpb, cnb), never on the
-* integrators. With the switches at the integrators, each cell's switched node sat at v(ip) or
-* v(in) by turns, so every code change carried C_node*V_diff from one integrator to the other:
-* 1.6 % of V_diff a change, a switched-capacitor resistor across the integrators that broke
-* the loop's lock. The bus cascodes carry 32 +- d units and never turn off, so the buses sit
-* within a few mV of each other at any V_diff.
-* Multi-unit devices carry m= and mult= alike: mult scales the kit's mismatch with the count.
-* The sign cell is a copy of cells 0-4 plus one unit, so that at code 0 the two buses draw on
-* mirror images of each other (same devices, junctions and junction leakage).
-* ien = 0 forces the steering to code 0 (32 units a side) and keeps every cell running:
-* switching the cells off would swing their nodes to a rail and kick the integrators.
+* vr_dac: integral-path dac and integrators
+* the switches sit between the unit sources and one cascode per side, never on an integrator:
+* a switched node at v(ip) and v(in) by turns carried 1.6 % of V_diff across at each code change.
+* multi-unit devices carry mult= equal to m=, since the kit scales its mismatch by mult.
 
 .subckt vr_dac vdd vss d0 d1 d2 d3 d4 d5 fine ien irst ib vcp vcn
 
-* ---- bias from ib: diode of 200 units of 50 nA (nfet W=0.5 L=4)
+* ib diode, 200 units
 XMNB ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=200 mult=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 10 uA at 50 nA a unit, V(ib) ~ 0.6 V; long L for matching
-* reference for 32 DAC units: 0.15 uA always, +1.05 uA in full range, under one cascode whose
-* gate is vref: rfc then sits where the CM pairs' sources sit (vref - Vgs of the same lvt
-* device at the same density), so the reference legs and the CM tails XT1, XT3 see the same
-* Vds and their ratio holds over corners (the CM loop's accuracy rests on it)
+* reference for 32 units
+* its cascode from vref puts rfc where the CM pairs' sources sit, so the reference legs and the
+* CM tails see the same Vds: the common mode rests on their ratio.
 XMRFC a vref rfc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 2x XM1 at 2x its current: rfc = v(q1) at balance
 XMRF1 rfc ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 0.15 uA = 32 units of 4.7 nA (fine); W/L of MNB's unit, 4x its area: the 1:8 ratio under mismatch
 XMRF7 rf7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=21 mult=21 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; +1.05 uA: 32 units of 37.5 nA (full)
 XMSRF rfc fineb rf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; on in full range; 1 uA x ~5 kOhm is a few mV
-* cascode bias: PMOS diode as a bus cascode, then 1.2 uA x 208 kOhm
+* cascode bias
 XMBD y2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; a bus cascode at its code-0 current (1.2 uA, full range)
 XRB y2 pcas vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 ; ~208 kOhm x 1.2 uA = 0.25 V: the unit sources' Vds
 XMNBB pcas ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 1.2 uA, fixed in both ranges
@@ -44,18 +22,16 @@ XMPBB ncas y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 XRN ncas zn vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 ; ~208 kOhm x 1.2 uA = 0.25 V: the sinks' Vds
 XMNCB zn zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; same density as a full-range sink cascode
 
-* ---- PMOS reference leg: 32 units, diode-connected across its cascode (gate line a)
+* PMOS reference leg, gate line a
 XMPR xr a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 32 units; W=2 L=8: sigma(I) ~ 4 % a unit
 XMPRC a pcas xr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; as a bus cascode: same Vds on reference and units
 
-* ---- DAC cells: source (gate a) and a steering pair to the ip and in buses, with the steering
-* logic s_k = nand(ien, d_k), sb_k = not s_k. A PMOS switch is on with its gate low: bits 0-4
-* go to the ip bus when s_k = 0 (d_k = 1); the sign cell when sb5 = 0 (d5 = 0). ien = 0 gives
-* s_k = 1 for every k: offset binary 100000, code 0.
-* s_k reaches its switch through an always-on transmission gate (ds_k), about one inverter
-* delay, so that a cell's two switches move together. Driven straight from the NAND, one switch
-* of every cell always moved first, and each code change left +0.4 to +2.5 fine LSB-cycles
-* whatever its direction (dac bench run 6): enough to turn the integral path round.
+* dac cells, s_k = nand(ien, d_k)
+* s_k reaches its switch through an always-on transmission gate, so that both switches of a
+* cell move together: driven straight from the nand, each code change left up to 2.5 fine
+* LSB-cycles whatever its direction.
+* ien = 0 steers every cell to code 0 and keeps it running: a cell switched off would swing its
+* node to a rail and kick the integrators.
 * cell 0: 1 unit
 XMS0 x0 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 x the unit source
 XSP0 cpb ds0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
@@ -116,8 +92,9 @@ XNE4 sb4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF4 sb4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 XTN4 s4 vdd ds4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
 XTP4 s4 vss ds4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
-* sign cell (32 units): a copy of cells 0-4 and the extra unit, all steered by b5 = not d5,
-* so that at code 0 ip and in draw on mirror images (the same cells, junctions and leakage)
+* sign cell, 32 units, steered by not d5
+* a copy of cells 0-4 and the extra unit, so that at code 0 ip and in draw on the same junctions
+* and leakage
 XMS5a x5a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
 XSP5a cpb sb5 x5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
 XSN5a cnb ds5 x5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
@@ -149,20 +126,16 @@ XMSX xX a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=
 XSPX cpb vdd xX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy, always off: both buses see the same devices
 XSNX cnb vss xX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; always on
 
-* ---- bus cascodes: 0.6 to 2.4 uA (full); short L keeps the bus node small and fast
+* bus cascodes
+* short L keeps the bus node small and fast
 XCPB ip pcas cpb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; ip bus: V_diff reaches the switches divided by its gain
 XCNB in pcas cnb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; in bus, matched
 
-* ---- integrators: 2 pF MIM a side (2 fF/um2 on (w+0.15) x (l+0.15))
+* integrators, 2 pF a side
 XCIP ip vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF: +31 full range = 0.78 V/us
 XCIN in vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF, matched to XCIP
 
-* ---- common-mode loop. Sense: two NMOS pairs (ip vs vref, in vs vref), each degenerated by
-* 500 kOhm between split 0.6 uA tails, linear over +-0.3 V, drains of the ip and in devices
-* summed at x. At vcm = vref, I(x) = 1.2 uA for any V_diff (the pairs are odd about vref).
-* I(x) is mirrored to the cascoded diode mnd, whose gate g drives the two cascoded sinks:
-* sink = I(x) (full) or I(x)/8 (fine: seven more mnd devices switched in), i.e. 32 units.
-* The integrators close the loop (a pole at dc): unity gain ~90 kHz full, ~11 kHz fine.
+* common-mode loop
 XRV1 vdd vref vss sky130_fd_pr__res_xhigh_po_0p35 l=67.8 ; ~500 kOhm: 1.8 uA, 3 uW
 XRV2 vref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=67.8 ; equal to XRV1: vref = vdd/2
 XCV vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; ~0.2 pF: quiet vref
@@ -188,13 +161,14 @@ XMKPC ip ncas kp vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 XMKN kn g vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; sink on in, matched to XMKP
 XMKNC in ncas kn vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; cascode
 
-* ---- anti-aliasing RC to the ring: 16 kOhm x (1 pF + ring gates) ~ 10 MHz
+* anti-aliasing RC, ~10 MHz
 XRFP ip vcp vss sky130_fd_pr__res_high_po_0p35 l=15.1 ; ~16 kOhm
 XCFP vcp vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
 XRFN in vcn vss sky130_fd_pr__res_high_po_0p35 l=15.1 ; ~16 kOhm
 XCFN vcn vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF
 
-* ---- irst: transmission gates ip-in and vcp-vcn (lvt devices: low Ron at mid-rail and 1.71 V)
+* irst switches, both ends of the RC
+* lvt devices: low on-resistance at mid-rail and 1.71 V
 XIRA irstb irst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; inverter, drives the two PMOS gates (~0.15 pF) in ~50 ps
 XIRB irstb irst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; inverter
 XTIN ip irst in vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 ; integrators: tau ~ R x 1 pF < 0.2 ns
@@ -202,7 +176,7 @@ XTIP ip irstb in vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20
 XTON vcp irst vcn vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 ; RC outputs: tau ~ R x 0.53 pF < 0.15 ns at slow: 2 mV 1 ns after irst
 XTOP vcp irstb vcn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 ; PMOS half
 
-* ---- fine inverter
+* fine inverter
 XFIA fineb fine vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; minimum inverter
 XFIB fineb fine vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum inverter
 .ends vr_dac

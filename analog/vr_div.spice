@@ -1,52 +1,9 @@
-* vr_div: vanramp feedback divider. Ratio N = {m4..m0} (5..20 in use; 4..31 divide right), a new
-* ratio every division cycle, fdiv near 50 % duty, and an 8-bit Johnson count of fdiv.
-*
-* How it counts. N = 2A + m0 with A = {m4 m3 m2 m1}. A Vaucher chain of three vr_div23 cells with
-* range extension counts one half of the division cycle at a time: A input periods while fdiv is
-* high, A + m0 while it is low (the front cell swallows the odd period through its second program
-* bit, px = m0 and fdiv). In the last input period of each half the front cell's modulus window
-* is open; two TSPC flops on ck sample it, s (window and fdiv low) and r (window and fdiv high),
-* and set and reset a static SR latch whose output is fdiv. So:
-*   - fdiv rises one flop and two gates after the input edge that starts a cycle, by the same path
-*     for every N (nothing ripples through the chain on the way to fdiv);
-*   - fdiv is high for floor(N/2) and low for ceil(N/2) input periods (40 % at N = 5, 47 % at
-*     N = 15, 50 % at even N).
-* Range extension: the second cell counts only when A >= 4 (m4 or m3), the third when A >= 8 (m4).
-* A cell out of the chain is held in the state (o = 0, modulus out active) that every counting cell
-* is in during the last input period of a half, and it is held or released only there, so the
-* first cycle after a change of range is right.
-*
-* Timing contract for m. The logic changes m just after ref rises (= fdiv rising in lock). Latch R1
-* follows m while fdiv is high and holds it from the falling edge of fdiv, half a reference period
-* after the change. In the low half, once every counting cell has read its program bits, latch
-* R2p copies m0..m3 from R1; in the last input period of the low half latch R2en copies the range
-* enables (a cell joins or leaves the chain only there). R2p and R2en program the next cycle; the
-* front cell's p0 comes from R1 while fdiv is low and from R2p while it is high, so that it is
-* settled long before the front cell reads it. Hence:
-*   m written just after rising edge k of fdiv sets the length of the cycle from rising edge k+1
-*   to rising edge k+2: one cycle later than the preferred contract, because the chain reads its
-*   program bits at the start of each half, while m may still be moving at the start of cycle k.
-*   The m present while run = 0 sets cycle 0, which starts at the first rising edge of ck after
-*   run rises.
-* run = 0 holds every cell, the output flops and the SR latch (fdiv = 0, j = 0); R1 and R2p
-* follow m, R2en holds the upper cells. run must rise while ck is low (the ring's stop latch holds
-* ckp low), some 0.2 ns or more before the next rising edge of ck; fdiv first rises at that edge.
-* j0..j7: Johnson counter (twisted ring, j0 takes not j7) of static flops clocked by the rising
-* edge of fdiv: 00000000 in reset, 00000001 after the first edge, one bit changes per edge.
-*
-* Ports
-*   vdd vss   supply
-*   ck        input clock (the ring's ckp); one inverter (1.5/0.75 um) loads it
-*   run       1 counts, 0 holds in reset
-*   m0..m4    ratio N = {m4 m3 m2 m1 m0}
-*   fdiv      divided clock to the detector
-*   j0..j7    Johnson count of fdiv, to the logic's synchronisers
-* Departures from doc/blocks.md : three vr_div23 cells rather than four (the
-* chain counts halves, A = N/2 <= 15); the latency of m is one cycle more than the preferred
-* contract (above); the duty is floor(N/2)/N at odd N. Measured figures: doc/notes/div.md.
+* vr_div: feedback divider
+* m takes effect one division cycle later than the contract asks: the chain reads its program
+* bits at the start of each half, while m may still be moving at the start of the cycle.
+* run must rise while ck is low, 0.2 ns or more before the next rising edge of ck.
 .subckt vr_div vdd vss ck run m0 m1 m2 m3 m4 fdiv j0 j1 j2 j3 j4 j5 j6 j7
-* ==== input clock buffer: the ring sees one small inverter; cki drives five TSPC flops (about 30
-* fF) ====
+* input clock buffer: cki drives five tspc flops, about 30 fF
 * first inverter 1.5/0.75 um: about 4 fF on the ring output ckp
 XM1 ckn ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XM2 ckn ck vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
@@ -55,7 +12,7 @@ XM3 cki ckn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XM4 cki ckn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 * wire load estimate: cki across the front cell and the output flops
 Cwcki cki vss 5f
-* ==== run: rst = not run, runi = run buffered (hold of the front cell) ====
+* run: rst = not run, runi = run buffered
 * rst drives about 30 gates (holds, latch enables, Johnson reset) at DC: small inverter
 XM5 rst run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM6 rst run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -64,7 +21,7 @@ XM7 runi rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XM8 runi rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * wire load estimate: rst spans the whole block
 Cwrst rst vss 5f
-* ==== divider chain: three vr_div23 cells count each half of the division cycle ====
+* divider chain, one half of the division cycle at a time
 * front cell: p = m1, px = m0 and fdiv (the odd count goes into the low half), held while run = 0
 xc0 vdd vss cki p0 px0 mob1 runi o0 mob0 vr_div23
 * second cell: p = m2; held (out of the chain) unless A = {m4..m1} >= 4
@@ -73,9 +30,8 @@ xc1 vdd vss o0 r2q2 vss mob2 r2q5 o1 mob1 vr_div23
 xc2 vdd vss o1 r2q3 vss vss r2q6 o2 mob2 vr_div23
 * wire load estimate: mob0 to the output flops and the window gate
 Cwmob0 mob0 vss 2f
-* ==== output: s and r flops sample the front cell's modulus window on ck, an SR latch holds fdiv
-* ====
-* ---- s flop: s+ = m0 and not fdiv (start of the high half); forced 0 by reset ----
+* output: s and r flops sample the front cell's modulus window, an SR latch holds fdiv
+* s flop: s+ = m0 and not fdiv (start of the high half); forced 0 by reset
 * stage 1 (clocked NOR): PMOS 1.0 um in series with the clock PMOS, NMOS 0.5 um
 XM9 s_a1 mob0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM10 s_a2 fdp s_a1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -92,7 +48,7 @@ XM18 s s_y s_c1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.
 XM19 s s_y s_c2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
 XM20 s_c2 cki vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
 XM21 s rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ---- r flop: r+ = m0 and fdiv (start of the low half); forced 0 by reset ----
+* r flop: r+ = m0 and fdiv (start of the low half); forced 0 by reset
 * stage 1 (clocked NOR): PMOS 1.0 um in series with the clock PMOS, NMOS 0.5 um
 XM22 r_a1 mob0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM23 r_a2 fdn r_a1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -109,8 +65,7 @@ XM31 r r_y r_c1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.
 XM32 r r_y r_c2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
 XM33 r_c2 cki vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 nf=1
 XM34 r rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* SR latch: fdn = nor(s, fdp) (one gate from s: the rising edge of fdiv; 1.0 um pull-down), fdp =
-* nor(r, fdn, rst)
+* SR latch: fdn = nor(s, fdp), one gate from s for fdiv's rising edge; fdp = nor(r, fdn, rst)
 XM35 sr_x1 fdp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
 XM36 fdn s sr_x1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
 XM37 fdn s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -133,10 +88,10 @@ XM48 fi fdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * fib = not fdiv for the p0 mux and px0, off the SR latch node
 XM49 fib fi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM50 fib fi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== latch enables ====
-* wwin = m0 and not fdiv: the last input period of the low half, when every counting cell is in
-* its modulus window. fi falls three gates after r, mob0 rises one gate after m, so it cannot open
-* at the start of the low half
+* latch enables
+* wwin = m0 and not fdiv, the last input period of the low half
+* fi falls three gates after r and mob0 rises one gate after m, so wwin cannot open at the
+* start of the low half.
 XM51 ww_x mob0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM52 wwin fi ww_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM53 wwin mob0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -147,12 +102,9 @@ XM56 wwinb wwin vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * wire load estimate: wwin, wwinb to the two R2en latches
 Cwww wwin vss 1f
 Cwwwb wwinb vss 1f
-* g2: R2p opens in the low half once every counting cell has read its program (each modulus window
-* that
-* spans the edge where fdiv fell has closed) and stays open to the end of the half:
-* g2 = not fdiv and (m0 or not(m1 and en1) and not(m2 and en2)). A window that closes at its read
-* opens
-* again only near the end of the half, so this is at least one input period before the next read.
+* g2 = not fdiv and (m0 or not(m1 and en1) and not(m2 and en2))
+* R2p opens once every counting cell has read its program bits in the low half, at least one
+* input period before the next read.
 * a1 = m1 and en1: the second cell is in its modulus window
 XM57 a1_x mob1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM58 a1 r2b5 a1_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -176,8 +128,7 @@ XM71 g2t_x m0x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XM72 g2t rdb g2t_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM73 g2t m0x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM74 g2t rdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* fi delayed by two minimum inverters: at the start of the low half g2t must rise before fdiv
-* falls here
+* fi delayed by two minimum inverters: g2t must rise before fdiv falls here
 XM75 fid1 fi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM76 fid1 fi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM77 fid fid1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -198,7 +149,7 @@ XM88 g1b rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * g1 for the R1 transmission gates
 XM89 g1 g1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM90 g1 g1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== R1: m captured at the falling edge of fdiv (half a reference period after m changed) ====
+* R1: m held from the falling edge of fdiv
 * r1l0: latch, transparent while g1 = 1; input gate 0.6 um, output inverters 0.84/0.42 um
 XM91 r1l0_n g1 m0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 XM92 r1l0_n g1b m0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
@@ -259,7 +210,7 @@ XM137 r1l4_k1 r1b4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 XM138 r1l4_n g1 r1l4_k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM139 r1l4_n g1b r1l4_k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM140 r1l4_k2 r1b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== range extension, worked out from R1 while it holds: A = {m4 m3 m2 m1} from 2 to 15 ====
+* range extension from R1, A = {m4 m3 m2 m1}
 * e34b = not(m4 or m3): A < 4, the second cell leaves the chain
 XM141 e34_x r1q4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM142 e34b r1q3 e34_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -275,8 +226,8 @@ XM149 n2_x rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XM150 en2 r1b4 n2_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM151 en2 rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM152 en2 r1b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== R2p: m0..m3 copied from R1 in the g2 window; programs the next division cycle ====
-* In reset g2 is open (m of the front cell held high, fdiv low), so R2p follows m.
+* R2p: m0..m3 from R1 in the g2 window
+* in reset g2 is open, so R2p follows m
 * r2l0: latch, transparent while g2 = 1; its output drives the cells directly
 XM153 r2l0_n g2 r1q0 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 XM154 r2l0_n g2b r1q0 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
@@ -325,9 +276,8 @@ XM189 r2l3_k1 r2b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 XM190 r2l3_n g2 r2l3_k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM191 r2l3_n g2b r2l3_k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM192 r2l3_k2 r2b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== R2en: en1, en2 copied in the last input period of the low half only (a cell joins or leaves
-* ====
-* ==== the chain where every counting cell is in the held state); their outputs are the holds ====
+* R2en: en1, en2 copied in the last input period of the low half
+* a cell joins or leaves the chain only there, where every counting cell is in the held state
 * r2l5: latch, transparent while wwin = 1; q is the hold input (active low) of its cell
 XM193 r2l5_n wwin en1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 XM194 r2l5_n wwinb en1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
@@ -352,12 +302,9 @@ XM209 r2l6_k1 r2b6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1
 XM210 r2l6_n wwin r2l6_k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM211 r2l6_n wwinb r2l6_k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM212 r2l6_k2 r2b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== program: N = 2A + m0 ====
-* p0 (front cell) = m1, read at every toggle of fdiv: from R1 while fdiv is low (R1 then holds the
-* next
-* cycle's m since fdiv fell), from R2p while fdiv is high (R1 then follows m). So p0 is settled
-* half a
-* cycle before the read into the high half, and R2p has the same value by the time fdiv rises.
+* program bits, N = 2A + m0
+* p0 = m1 comes from R1 while fdiv is low and from R2p while it is high, so it settles half a
+* cycle before the front cell reads it.
 * transmission-gate mux, 0.6 um devices, then two inverters 0.84/0.42 um
 XM213 p0m fi r2q1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 XM214 p0m fib r2q1 vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
@@ -368,13 +315,13 @@ XM218 p0b p0m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XM219 p0 p0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM220 p0 p0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * p1 = m2 and p2 = m3 straight from R2p
-* px0 = m0 and fdiv: the odd count is swallowed in the half that starts when fdiv falls. It
-* changes only after the front cell has sampled it at that edge
+* px0 = m0 and fdiv: the odd count goes into the low half; it changes only after the front
+* cell has sampled it
 XM221 px_x r2b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM222 px0 fib px_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM223 px0 r2b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM224 px0 fib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ==== Johnson counter: eight static flops on the rising edge of fdiv, reset to 0 by run = 0 ====
+* Johnson counter on fdiv rising, cleared by run = 0
 * Johnson clock: 1.0/0.5 um inverters drive 32 transmission-gate gates (about 25 fF)
 XM225 jckb fi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM226 jckb fi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1

@@ -1,34 +1,8 @@
-* vr_div23: TSPC 2/3 divider cell, Vaucher style, for the vanramp divider chain (vr_div).
-*
-* One cell of a modular 2/3 chain. Every edge-triggered stage is a true-single-phase-clock
-* (TSPC) flip-flop: stage 1 a clocked CMOS gate (holds its high level while ck is high),
-* stage 2 precharged high while ck is low, stage 3 an n-clocked inverter; all three flops
-* fire on the rising edge of ck. Their next-state functions, with q the divided clock, m the
-* modulus-out state and e the second-swallow state:
-*   q+ = not(q or (m and (p or px)) or e)      divide by 2; held low one more period per swallow
-*   m+ = q and mi                              one ck period, once in a division cycle
-*   e+ = m and p and px                        second swallow (only when px = 1)
-* Outside its modulus window the cell divides by 2; in the window it divides by 2 + p + px.
-* Each stage-3 output is chosen so that it never stays high across an edge (q, m and e are
-* each high for single periods), which is the case where a TSPC third stage can droop.
-*
-* Ports
-*   vdd vss  supply
-*   ck       clock in (rising edge)
-*   p        program bit: adds one ck period to the cell's cycle in the modulus window
-*   px       second program bit (adds one more): makes the cell 2/3/4. The front cell of vr_div
-*            uses it for odd ratios; tie to vss elsewhere (the cell is then a plain 2/3 cell)
-*   mib      modulus in, active low (mob of the next cell; vss for the last cell)
-*   hb       hold, active low: hb = 0 forces q = 0, m = 1 (mob = 0) and e = 0 at once, ck running
-*            or not. That is the state every cell of an active chain is in during the last ck
-*            period of a division cycle, so a cell released from hold then joins the chain in step.
-*   o        divided clock out (= q), clocks the next cell
-*   mob      modulus out, active low (= not m)
-* Departures from doc/blocks.md (which names this cell a 2/3 cell): the second program bit px,
-* the hold input hb, and active-low modulus ports (they feed NOR-form TSPC first stages
-* directly, without an inverter in the chain's tightest path).
+* vr_div23: tspc 2/3/4 divider cell
+* q, m and e are each high for single ck periods, never across an edge, since a tspc third
+* stage held high droops.
 .subckt vr_div23 vdd vss ck p px mib hb o mob
-* ---- static helpers (p, px, hb change only between division cycles) ----
+* static helpers: p, px and hb change only between division cycles
 * h = not hb: gates the hold pull-downs and series cut-offs; minimum size, slow net
 XM1 h hb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM2 h hb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
@@ -45,7 +19,7 @@ XM9 nq p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XM10 nq px vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM11 nq p nq_x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XM12 nq_x px vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ---- q flop: the divide-by-2/3 loop; o clocks the next cell (about 20 fF) ----
+* q flop: o clocks the next cell, about 20 fF
 * stage 1, xq = not(q or (m and pps) or e), clocked pull-up: four PMOS in series, 1.2 um each
 * so that xq rises within the low half of a 2.5 GHz clock; NMOS 0.5 um (single pull-downs)
 XM13 q_a1 o vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 nf=1
@@ -57,13 +31,11 @@ XM18 xq o vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 XM19 xq e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XM20 xq m q_a4 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1
 XM21 q_a4 pps vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1
-* stage 2: precharge PMOS 0.6 um (has all of ck low), evaluate NMOS 1.0 um in series (fast fall of
-* yq)
+* stage 2: precharge PMOS 0.6 um (has all of ck low), evaluate NMOS 1.0 um for a fast yq fall
 XM22 yq ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1
 XM23 yq xq q_b1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM24 q_b1 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-* stage 3 drives o: PMOS 2.0 um with a 2.0 um hold cut-off in series, NMOS 1.0 um; hold pull-down
-* 0.5 um
+* stage 3 drives o: PMOS 2.0 um behind a 2.0 um hold cut-off, NMOS 1.0 um; hold pull-down 0.5 um
 XM25 q_c1 h vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM26 o yq q_c1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM27 o yq q_c2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -72,7 +44,7 @@ XM29 o h vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 
 * qb = not q for the m stage: small inverter (one NOR input)
 XM30 qb o vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM31 qb o vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-* ---- m flop: the modulus window, one ck period long ----
+* m flop: the modulus window, one ck period
 * stage 1, xm = not(qb or mib) = q and mi: PMOS 1.0 um (two in series + clock), NMOS 0.5 um
 XM32 m_a1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM33 m_a2 mib m_a1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -93,8 +65,7 @@ XM44 m hb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 * mob = not m: 1.5/0.75 um, drives the previous cell (or the output stage) within a period
 XM45 mob m vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1
 XM46 mob m vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1
-* ---- e flop: second swallow, only ever set in the front cell (px = 1); minimum-size clock
-* devices ----
+* e flop: second swallow, set only in the front cell (px = 1); minimum clock devices
 * stage 1, xe = not(mob or nq) = m and p and px
 XM47 e_a1 mob vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XM48 e_a2 nq e_a1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1

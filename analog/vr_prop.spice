@@ -1,45 +1,16 @@
-* vr_prop: vanramp proportional path (SKY130, 1.8 V).
-* A 1-bit switched current into the ring's starving node istv: +Ip(trim)*boost when up = 1,
-* -Ip(trim)*boost when up = 0, nothing when pen = 0.
-*
-* Trim: Ip = I0 * g^trim, g = 10^(1/31) = 1.0771 (7.7 % a step, 10:1 over 0..31), made by a
-* chain of five switched current mirrors, one per trim bit: bit k multiplies the chain's
-* current by g^(2^k) or by 1. Each stage is a diode of D units and an output of D units plus
-* N - D units switched in by the bit (N/D: 14/13, 29/25, 35/26, 29/16, 23/7, each within
-* 0.12 % of g^(2^k)). Every step is then the same ratio, by device counts alone, and the
-* code is monotonic by construction. The chain runs at 1.0 .. 10 uA (trim 0 .. 31); the
-* diode F (200 output units) gives Ip = I_chain/200 = 5 .. 50 nA a unit.
-* Boost: source and sink each have three legs of 1, 3 and 15 units: x1 = leg 1, x4 = legs
-* 1 + 3 (bst0), x16 = legs 1 + 15 (bst1); bst0 and bst1 both set give x19.
-* Switching: every leg runs all the time and is steered by a pair of switches either to istv
-* or to a dump node that a follower (a 5-transistor OTA) holds at v(istv), so a leg's node
-* never swings. The pairs work as current-steering cells: source legs through lvt PMOS
-* pairs gated vswl .. vdd, sink legs through lvt NMOS pairs gated 0 .. vsw, where vsw and
-* vswl (~v(istv) +0.5 V and -0.46 V) come from followers of dump; the switch that is on runs
-* saturated with its source on the leg's node. Overlap dummies on istv, gated by the
-* opposite signals, take back the switches' gate-edge charge.
-* (Switching the legs off instead leaves charge on their nodes that bleeds into istv for
-* microseconds after each turn-off; full-swing steering in triode leaves ~0.2 fC in istv at
-* each toggle: both many times Ip x T_ref = 0.1 fC at trim 0.)
-*
-* Ports: vdd vss up pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib istv (as doc/blocks.md).
-*   up, pen, trim0..4, bst0, bst1  in  rail-to-rail from kit buffers (up from vr_bbpd's eb)
-*   ib    in   10 uA from vr_bias into the diode-connected NMOS MNB (V(ib) ~ 0.6 V)
-*   istv  out  current into the ring's master diode, v(istv) 0.5 .. 1.0 V; the block loads it
-*              with gates and switch channels only
-* Multi-unit devices carry m= and mult= alike: mult scales the kit's mismatch with the count.
-* Departure from doc/blocks.md: none in function. bst0 and bst1 together give x19 (the
-* logic never sets both).
+* vr_prop: proportional path
+* every leg runs all the time and is steered to istv or to a dump node held at v(istv): a leg
+* switched off leaves charge on its node that bleeds into istv for microseconds.
+* multi-unit devices carry mult= equal to m=, since the kit scales its mismatch by mult.
 
 .subckt vr_prop vdd vss up pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib istv
 
-* ---- ib: diode of 130 units of 77 nA (nfet W=0.5 L=8)
+* ib diode, 130 units
 XMNB ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=130 mult=130 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 10 uA / 130: stage 0's unit; V(ib) ~ 0.6 V
 
-* ---- trim chain. NMOS unit W=0.5 L=8, PMOS unit W=1 L=8: long, for matching and for rout
-* (each stage's output moves with the next diode's Vgs as the code changes).
-* A switched group has its switch at its drain: off, its drain falls to its source and it
-* carries nothing. Both groups of a stage drain into the same node (the same Vds).
+* trim chain, one switched mirror a bit
+* L=8 for matching and output resistance: each stage's output moves with the next diode's Vgs.
+* a switch sits at its group's drain, so both groups of a stage see the same Vds.
 * stage 0 (trim0, x14/13): NMOS, mirrors ib
 XS0A n1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=13 mult=13 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 13 units: 1.0 uA, the chain's base
 XS0B n1s ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; +1 unit: x14/13
@@ -69,8 +40,9 @@ XT1B t1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XT3A t3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
 XT3B t3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 
-* ---- output units: PMOS W=0.5 L=4 and NMOS W=0.5 L=4, 5..50 nA a unit (the diode F settles
-* in ~0.15 us at trim 0; L=4 keeps the legs' current within a few % over v(istv) 0.5..1.0 V)
+* output units, 5..50 nA each
+* L=4 holds a leg within a few % over v(istv) 0.5..1.0 V; longer units would slow F beyond
+* 0.15 us at trim 0.
 XF f f vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=200 mult=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; diode, 200 units: Ip = I_chain / 200
 XFG gn f vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 m=20 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 20 Ip into the sinks' diode
 XG gn gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=20 mult=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; diode, 20 units: Ip a unit
@@ -83,12 +55,9 @@ XK1 k1 gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=1 mult=1 ad=0.145 as=0.145
 XK3 k3 gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=3 mult=3 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 3 Ip
 XK15 k15 gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=15 mult=15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 15 Ip
 
-* ---- steering. Each pair works as the two halves of a current-steering cell: the switch that
-* is on runs in saturation with its source on the leg's node, so its channel charge goes to
-* and from the leg's node (shared with the other half) and not to istv or dump; istv sees
-* only the overlap charge, the same in and out. Source legs: lvt PMOS pairs, on with the gate
-* at vswl (~v(istv) - 0.45 V), off at vdd. Sink legs: lvt NMOS pairs, on at vsw (~v(istv) +
-* 0.5 V), off at vss. gs*, gk*: to istv; gs*b, gk*b: to dump.
+* steering pairs
+* the on-switch runs saturated with its source on the leg's node, so istv sees only overlap
+* charge; gs*, gk* steer to istv, gs*b, gk*b to dump
 XSI1 istv gs1 c1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; source leg 1 to istv
 XSD1 dump gs1b c1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; source leg 1 to dump
 XSI3 istv gs3 c3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; source leg 3 to istv
@@ -102,10 +71,9 @@ XKD3 k3 gk3b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2
 XKI15 k15 gk15 istv vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; sink leg 15 from istv
 XKD15 k15 gk15b dump vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; sink leg 15 from dump
 
-* overlap dummies on istv: each istv switch's gate edge couples its drain overlap into istv
-* (both the source and the sink switch's gates fall when up rises); a half-width device of
-* regular Vt with drain and source on istv, gated by the opposite signal, couples the same
-* charge back. Regular Vt: they stay off over the swing, so they add no channel charge.
+* overlap dummies on istv
+* gated by the opposite signals, they return the switches' gate-edge charge; regular Vt keeps
+* them off over the whole swing.
 XYS1 istv gs1b istv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of XSI1
 XYS3 istv gs3b istv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of XSI3
 XYS15 istv gs15b istv vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of XSI15
@@ -113,8 +81,7 @@ XYK1 istv gk1b istv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XYK3 istv gk3b istv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of XKI3
 XYK15 istv gk15b istv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy of XKI15
 
-* ---- dump follower: PMOS-input 5-transistor OTA in unity gain, 10 uA tail: v(dump) =
-* v(istv) within a few mV while it takes up to ~1 uA from the dumped legs (1/gm ~ 7 kOhm)
+* dump follower, unity-gain OTA
 XBN pb ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=65 mult=65 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 5 uA from ib
 XBP pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; diode for the tail
 XBT tl pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; tail, 10 uA
@@ -124,14 +91,9 @@ XOM1 oa oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 XOM2 dump oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; mirror output: the follower's output
 XCD dump vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; ~0.2 pF: holds dump through the legs' switching
 
-* ---- vsw and vswl, the steering logic's rails: the switches' gates swing 0 .. vsw (sink
-* pairs) and vswl .. vdd (source pairs), not rail to rail. With a full swing the switch that
-* is on sits in triode, its channel charge splits between istv and the leg's node, and the
-* gate edges leave a net charge of ~0.2 fC a toggle in istv (twice Ip x T_ref at trim 0).
-* With the on-level ~0.5 V from v(istv) the on-switch is in saturation and the charge in and
-* out of istv balances (a scan of the sinks' level put the null at v(istv) + 0.45 .. 0.55 V
-* at tt, slow and fast). vsw: a PMOS lvt follower of dump in its own n-well (no body
-* effect); vswl: an NMOS lvt follower of dump. Both track v(istv) and draw nothing from dump.
+* steering rails vsw and vswl
+* the switch gates stop about 0.5 V from v(istv) instead of swinging rail to rail: a full swing
+* put the on-switch in triode and left ~0.2 fC in istv at each toggle.
 XPU vsw pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 ; 5 uA pull-up (a copy of XBP)
 XPF vss dump vsw vsw sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; follower: vsw = v(dump) + |Vgs|, 0.47 .. 0.50 V at 5 uA over tt, slow, fast
 XCW vsw vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; ~1 pF: a gate edge's ~15 fC moves vsw ~15 mV
@@ -139,8 +101,8 @@ XNF vdd dump vswl vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=2
 XNK vswl ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 m=65 mult=65 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 5 uA pull-down
 XCWL vswl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; ~1 pF
 
-* ---- steering logic (minimum gates, on vsw): source leg j to istv when pen & up & en_j, sink leg j
-* when pen & not up & en_j; en_1 = 1, en_3 = bst0, en_15 = bst1
+* steering logic
+* leg j to istv when pen and en_j, source if up, sink if not; en_1 = 1, en_3 = bst0, en_15 = bst1
 XUA upb up vsw vsw sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
 XUB upb up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
 * source side, on rails vswl .. vdd: gs1 = nand(pen, up) (low: leg 1 to istv), gs1b = not gs1

@@ -21,7 +21,7 @@ vr_bbpd bench: sign, offset, hysteresis, sign errors, clock-to-output delay and 
 *   hysteresis_ps  the flip after a previous 1 less the flip after a previous 0
 *   sign_errors    wrong e or eb over dt = +-1, 2, 5, 20, 100, 500 ps and +-8 ns (about zero),
 *                  each held three cycles, the first a warm-up from the DC start (whose
-*                  decision differs: see doc/notes/bbpd.md), e read after the second and
+*                  decision differs), e read after the second and
 *                  third ref falling edges
 *   sign_errors_rel  the same for dt = offset +- 1, 2, 5 ps (the detector's resolution)
 *   clk_to_e_ps    ref falling (pin, mid-rail) to e at mid-rail, the slower of e's two edges;

@@ -15,7 +15,7 @@ div bench: vr_div ratios 5..20 with a new ratio every cycle, duty, speed range, 
 *   m_lag_min_ns   least time from a rising edge of fdiv to the next change of m at the divider's
 *                  pins (the timing contract wants m to change just after fdiv rises)
 * The ratio is reprogrammed in full at the end of every cycle, so a cycle is the same whether its
-* N is new or repeated; a scratch run with each N held for two cycles is in doc/notes/div.md.
+* N is new or repeated; a scratch run with each N held for two cycles is in doc/div.md.
 *
 * Timing contract: the m sources stand for the logic in lock (ref rising = fdiv rising). Entry k
 * of the sequence is written dl after the input edge that starts cycle k-1, so it reaches the

@@ -59,7 +59,7 @@ built names that part, and the part stands in signoff/pending.
      - Johnson count through synchronisers; divider faults handled in every state; divider
        works to 1.2× the ring's maximum.
      - div bench at that frequency; logic bench stuck divider and ring at 3×
-     - divider met (div bench, doc/notes/div.md); logic part not built
+     - divider met (div bench, doc/div.md); logic part not built
    * - R7
      - A target written mid-ramp is unchecked; targets outside 8..16; a rate beyond the DAC.
      - medium

@@ -65,7 +65,7 @@ SIGNOFF OPEN).
 
 The DAC's error per code change, the cause of the first loop's limit cycle (review R11), is
 now 0.4 to 2.5 fine LSB-cycles against a budget of 0.1 (dac bench run 6 at tt, slow, fast;
-doc/notes/dac.md). The part that followed V_diff is fifty times smaller; what is left follows
+doc/dac.md). The part that followed V_diff is fifty times smaller; what is left follows
 the order in which a cell's switches move and is the cause of lock_tt's miss.
 
 ## Two commands
@@ -94,5 +94,6 @@ signoff/, and prints signoff/pending.
 
 analog/ (one subcircuit a file), bench/ (one ngspice deck a block, the loop bench, the
 development deck in bench/dev/), rtl/ (one module a file), tb/ (logic benches and the
-d_cosim wrapper), signoff/ (configuration, locked limits, pending list), doc/ (datasheet,
-failures, review table, plots), tests/ (cases, fixtures, faults).
+d_cosim wrapper), signoff/ (configuration, locked limits, pending list), doc/ (block
+interfaces, design notes, datasheet, failures, review table, plots), tests/ (cases, fixtures,
+faults).

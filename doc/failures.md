@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
-Each entry: what failed, its cause, the fix, and the run that showed it. Block entries were
-gathered from the notes that each block's work left (doc/notes/).
+Each entry: what failed, its cause, the fix, and the run that showed it. Block entries come
+from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/ring.md).
 
 ## Loop and logic
 
@@ -65,7 +65,7 @@ gathered from the notes that each block's work left (doc/notes/).
     every 20 ns: −6.4 mV a change at +0.4 V). Fix: the switches now sit between the unit
     sources and one cascode per side (bus nodes cpb, cnb), and no switched node sees V_diff.
     The dac bench's run 6 changes the code every 20 ns and prints the error per change
-    (change_err_*); the figures are in doc/notes/dac.md. With the fix, run A at tt settled
+    (change_err_*); the figures are in doc/dac.md. With the fix, run A at tt settled
     inside ±50 ps when it started 180 ps off, but a start of 300 ps at vr_core's ref pin
     (entry 13) left 59.8 ps over the last 20 cycles (entry 14).
 11. **Per-unit cascodes on each side were too slow.** The first form of that fix gave each
@@ -142,9 +142,18 @@ From the block's design notes (doc/notes/ring.md), where each entry names its ru
    0 V, which signoff reads as an empty window: it now measures v(clk_out) + 1 V; its
    window had also ended before it began in band 5 (fixed: restart 5 ns after the stop).
 
+9. **The ring's bias chain sets its phase noise.** The ring noise estimate at tt gave 49.2 ps
+   above the loop bandwidth (40.9 ps at slow) against a 9 ps line, 99.5 % of it from the bias:
+   I_ring is an unfiltered x10 copy of the pair's 10 uA side, so vr_bias's, the ib diode's and
+   the tail's relative noise reached f in full, and the master diode's 1/f moved every NMOS
+   source. Fix tried on copies: a differential V-to-I (the tails' and their gate's noise cancel)
+   and I0 from a degenerated PMOS source behind a two-section RC: 15.0 ps at tt, now set by the
+   master diode's 1/f. Not fixed yet: the master diode, start-up (19 us with the filter) and the
+   ring and duty rows on the new bias. Details in doc/notes/ring.md, section "Bias noise".
+
 ## vr_div23 and vr_div
 
-From the block's design notes (doc/notes/div.md), where each entry names its run.
+From the blocks' design notes (doc/div.md), where each entry names its run.
 
 1. **Divider dead in the first run.** The q stage of vr_div23 drove an internal node `q`, never
    the port `o`, so the next cell got no clock. Fix: the q stage drives `o`.
@@ -169,7 +178,7 @@ From the block's design notes (doc/notes/div.md), where each entry names its run
 
 ## vr_dac and vr_prop
 
-From the block's design notes (doc/notes/dac.md), where each entry names its run.
+From the blocks' design notes (doc/dac.md), where each entry names its run.
 
 1. vr_dac, first DC point had both integrators at the rail: the CM pairs' source nodes were
    named s1..s4, the same names as the steering NANDs' outputs. Renamed q1..q4.
@@ -218,7 +227,7 @@ From the block's design notes (doc/notes/dac.md), where each entry names its run
 
 ## vanramp_logic
 
-From the block's design notes (doc/notes/rtl.md), where each entry names its run.
+The block is described in doc/rtl.md; each entry names its run.
 
 1. **The port `ref` does not parse.**
    - Cause: `ref` is a reserved word in SystemVerilog, so Verilator and Icarus give a syntax
@@ -258,5 +267,5 @@ From the block's design notes (doc/notes/rtl.md), where each entry names its run
    step as the clock edge, and Icarus gave a false FAIL. Fix: inputs now settle 1 ns before
    each edge.
 6. **Stray files in the project root.** In ngspice's control language, `let x = a > 0.9`
-   redirects output to a file named `0.9`. Fix: the deck uses `gt`, `lt`, `ge` and `ne`, and I
-   deleted the files.
+   redirects output to a file named `0.9`. Fix: the deck uses `gt`, `lt`, `ge` and `ne`, and
+   the stray files were deleted.

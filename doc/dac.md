@@ -1,36 +1,133 @@
 # vr_dac and vr_prop: design notes
 
-Schematics of kit devices only (no layout, no extraction). Every figure below names the run
-that made it; all runs are `signoff sim` from the project root, one bench and one corner at a time,
-unless said otherwise.
+Both blocks are schematics of kit devices, not yet drawn or extracted. Their benches are
+bench/dac.sp and bench/prop.sp; signoff/vanramp.toml runs bench/dac_post.py and
+bench/prop_post.py after them to print the figures. Every figure below names the run that made
+it; all runs are `signoff sim` from the project root, one bench and one corner at a time,
+unless said otherwise. The pins are in doc/blocks.md.
 
-## Files
-- analog/vr_dac.spice, analog/vr_prop.spice (blocks)
-- bench/dac.sp + bench/dac_post.py, bench/prop.sp + bench/prop_post.py (decks and the post
-  scripts that print the figures; `post = ...` added to both [[bench]] blocks in
-  signoff/vanramp.toml)
+## vr_dac
 
-## vr_dac: design in short
-64 PMOS units (W=2 L=8): five binary cells, a sign cell built as a copy of them plus one
-unit, and one extra unit always to in (offset binary inside, code 0 balanced). Each cell's
-two switches steer its units to one of two bus nodes, cpb and cnb, and one cascode per side
-(W=2 L=0.5) carries each bus into its integrator. The switches first sat below per-cell
-cascodes, directly on the integrators; that form moved 1.6 % of V_diff from one integrator to
-the other at every code change (doc/failures.md, loop entries 10 and 11). 2 pF MIM integrators, a current-mode CM loop (two degenerated lvt NMOS pairs
-against vref = vdd/2, their summed current mirrored to two cascoded NMOS sinks), 16 kOhm /
-1 pF RC to vcp/vcn, lvt transmission gates for irst. I_u = 37.5 nA (full), 4.7 nA (fine).
+### Transfer
 
-## vr_prop: design in short
-Trim: Ip = I0 * g^trim, g = 10^(1/31), from a chain of five switched mirrors (one per trim
-bit, ratios 14/13, 29/25, 35/26, 29/16, 23/7) at 1..10 uA, divided by 200 into the output
-units. Boost: legs of 1, 3 and 15 units on each side. Every leg runs all the time and is
-steered to istv or to a dump node that a 5-transistor OTA follower holds at v(istv).
-Steering pairs work as current-steering cells (switch on = saturated, its channel charge on
-the leg's node): source pairs lvt PMOS gated vswl..vdd, sink pairs lvt NMOS gated 0..vsw,
-with vsw ~ v(istv) + 0.5 V and vswl ~ v(istv) - 0.46 V made by followers of dump; regular-Vt
-overlap dummies on istv gated by the opposite signals.
+The code d is turned into offset binary inside the block (b5 = not d5, b4..b0 = d4..d0). Cell k
+holds 2^k PMOS units (W=2 L=8) and is steered to the ip bus when b_k = 1, else to the in bus;
+one extra unit always goes to in. With 64 units in all and the common-mode loop sinking 32
+units a side, I(ip) − I(in) = 2·d·I_u, so
+
+dV_diff/dt = 2·d·I_u / C, with V_diff = v(ip) − v(in),
+
+where C is everything that a side's ramp charges: the 2 pF integrator, the RC's 1 pF and the
+ring's gates, about 3.07 pF. I_u is 37.5 nA in the full range (fine = 0) and 4.7 nA in the fine
+range (fine = 1), which gives an LSB of about 25 mV/µs full and 3.1 mV/µs fine at tt.
+
+### Cells and switches
+
+Each cell's two PMOS switches steer its units to one of two bus nodes, cpb and cnb, and one
+cascode per side (W=2 L=0.5) carries each bus into its integrator. The switches never sit on the
+integrators: there, each cell's switched node sat at v(ip) and v(in) by turns, and every code
+change carried that node's charge, C_node·V_diff, from one integrator to the other. That was
+1.6 % of V_diff a change, a switched-capacitor resistor across the integrators that broke the
+loop's lock (doc/failures.md, loop entries 10 and 11). The bus cascodes carry 32 ± d units and
+never turn off, so the buses stay within a few mV of each other at any V_diff.
+
+The steering logic of cell k is s_k = nand(ien, d_k) and sb_k = not s_k; a switch is on with its
+gate low. s_k reaches its switch through an always-on transmission gate, about one inverter's
+delay, so that both switches of a cell move together. Driven straight from the NAND, one switch
+of every cell always moved first, and each code change left +0.4 to +2.5 fine LSB-cycles
+whatever its direction (dac bench run 6), enough to turn the integral path round. ien = 0 gives
+s_k = 1 in every cell, offset binary 100000, which is code 0 with every cell still running:
+switching the cells off would swing their nodes to a rail and kick the integrators.
+
+The sign cell is a copy of cells 0 to 4 plus one unit, so that at code 0 the two buses draw on
+mirror images of each other, with the same devices, junctions and junction leakage (failure 5
+below). Every multi-unit device carries mult= equal to m=, because the kit scales its mismatch
+by the subcircuit's mult (failure 14).
+
+### Bias and common mode
+
+ib ends in a diode of 200 units of 50 nA. The reference for 32 DAC units takes 0.15 µA always
+and 1.05 µA more in the full range, under one cascode whose gate is vref. Its source node then
+sits where the common-mode pairs' sources sit (vref less the Vgs of the same lvt device at the
+same density), so the reference legs and the common-mode tails see the same Vds and their ratio
+holds over corners; the loop's accuracy rests on that ratio. The cascode bias is a PMOS diode
+sized as a bus cascode at 1.2 µA, followed by 208 kΩ, which leaves 0.25 V across the unit
+sources.
+
+The common-mode loop senses with two lvt NMOS pairs, ip against vref and in against vref, each
+degenerated by 500 kΩ between split 0.6 µA tails and linear over ±0.3 V. The drains of the ip
+and in devices are summed at node x; at a common mode of vref, I(x) = 1.2 µA for any V_diff,
+since the pairs are odd about vref. I(x) is mirrored into the cascoded diode mnd, whose gate
+drives the two cascoded sinks: each sinks I(x) in the full range and I(x)/8 in the fine range
+(seven more mnd devices switched in), that is 32 units. The integrators close the loop with a
+pole at DC; its unity gain is about 90 kHz in the full range and 11 kHz in the fine range.
+
+The RC to the ring is 16 kΩ into 1 pF plus the ring's gates, about 10 MHz. irst closes lvt
+transmission gates across ip–in and across vcp–vcn, lvt for a low on-resistance at mid-rail
+and at 1.71 V.
+
+## vr_prop
+
+### Trim
+
+Ip = I0·g^trim with g = 10^(1/31) = 1.0771: 7.7 % a step and 10:1 over trim 0..31. A chain of
+five switched current mirrors, one per trim bit, makes it: bit k multiplies the chain's current
+by g^(2^k) or by 1. Each stage is a diode of D units and an output of D units, plus N − D units
+switched in by the bit.
+
+| bit | N/D | NMOS or PMOS stage |
+|---|---|---|
+| trim0 | 14/13 | NMOS, mirrors ib |
+| trim1 | 29/25 | PMOS |
+| trim2 | 35/26 | NMOS |
+| trim3 | 29/16 | PMOS |
+| trim4 | 23/7 | NMOS, into the PMOS diode F |
+
+Each ratio is within 0.12 % of its g^(2^k), so every step is the same ratio by device counts
+alone and the code is monotonic by construction. A switched group has its switch at its drain:
+off, the drain falls to the source and the group carries nothing, and both groups of a stage
+drain into the same node at the same Vds. The chain's units are long (NMOS W=0.5 L=8, PMOS W=1
+L=8) for matching and output resistance, since each stage's output moves with the next diode's
+Vgs as the code changes. The chain runs at 1.0 to 10 µA (trim 0 to 31), and the diode F, of 200
+output units, gives Ip = I_chain/200 = 5 to 50 nA a unit.
+
+### Boost and output units
+
+Source and sink each have three legs of 1, 3 and 15 units: ×1 is leg 1, ×4 (bst0) legs 1 and 3,
+×16 (bst1) legs 1 and 15; bst0 and bst1 together give ×19. The output units are W=0.5 L=4,
+which holds a leg's current within a few % over v(istv) 0.5 to 1.0 V while the diode F still
+settles in about 0.15 µs at trim 0.
+
+### Steering
+
+Every leg runs all the time and is steered by a pair of switches either to istv or to a dump
+node, which a follower holds at v(istv), so a leg's node never swings. The follower is a
+PMOS-input five-transistor OTA in unity gain with a 10 µA tail; it holds v(dump) within a few mV
+of v(istv) while taking up to about 1 µA from the dumped legs (1/gm ≈ 7 kΩ).
+
+The pairs work as current-steering cells. The switch that is on runs in saturation with its
+source on the leg's node, so its channel charge goes to and from the leg's node and not to istv
+or dump, and istv sees only the overlap charge, the same in and out. Source legs use lvt PMOS
+pairs, on with the gate at vswl and off at vdd; sink legs use lvt NMOS pairs, on at vsw and off
+at vss. vsw, about v(istv) + 0.5 V, comes from a PMOS lvt follower of dump in its own n-well (no
+body effect); vswl, about v(istv) − 0.46 V, from an NMOS lvt follower of dump. Both track
+v(istv) and draw nothing from dump. A scan of the sink switches' on-level put the null of the
+charge into istv at v(istv) + 0.45 to 0.55 V at tt, slow and fast.
+
+Both the source and the sink switch's gates fall when up rises, and each couples its drain
+overlap into istv. Overlap dummies give it back: half-width devices of regular Vt with drain
+and source on istv, gated by the opposite signals. Regular Vt keeps them off over the whole
+swing, so they add no channel charge.
+
+Two simpler forms were rejected. Switching a leg off leaves charge on its node that bleeds into
+istv for microseconds after each turn-off. Full-swing steering with the switches in triode
+splits each switch's channel charge between istv and the leg's node and leaves about 0.2 fC in
+istv at each toggle. Both are many times Ip·T_ref = 0.1 fC at trim 0.
 
 ## Measured figures with the bus cascodes (schematic, nominal, no mismatch)
+
+These figures are those of the netlist before the transmission gates went into the switch
+drivers; the netlist with them has no figures in these notes yet.
 
 `signoff sim signoff/vanramp.toml dac --corner tt|slow|fast` (17 minutes a corner, most of
 it run 6):
@@ -62,8 +159,8 @@ less than with the switches on the integrators (−82 LSB-cycles at +0.4 V, scra
 tt). What is left does not depend on V_diff and changes sign with the polarity of a cell's
 steering: the cells whose ip switch is driven by the NAND gain about +0.4 a change and the sign
 cell loses, so the switches' gate edges, which reach the two switches of a cell through
-different paths, are the likely cause. The review's budget is 0.1 LSB-cycle a change; it is
-not met yet.
+different paths, are the likely cause; the transmission gates in the drivers were added for
+it. The review's budget is 0.1 LSB-cycle a change, not met by the figures above.
 
 ## Measured figures of the first netlist (switches on the integrators)
 
@@ -184,6 +281,7 @@ ring's master diode is an nfet W=20 L=0.5 at 100 uA (0.74 V at tt); vr_ring's dr
   6.5 %). The x1 legs are single W=0.5 L=4 devices; W=1 L=8 output units (and F, G with
   them) would halve it, at 4x the diode F's settling time (~0.6 us at trim 0), which the
   bench's 2 us half windows would then have to follow. Not done.
+- vr_dac with the transmission-gate switch drivers has no recorded dac bench figures here.
 - Mismatch runs are 3 samples at tt only.
 - Neither block is drawn; no wire-load estimates were added (no C elements in either block).
 - vr_dac's power excludes the 10 uA ib (spent in vr_bias); vr_prop's likewise.

@@ -1,0 +1,156 @@
+# vr_div23 and vr_div: design notes
+
+Both blocks are schematics of kit devices, not yet drawn. Their bench is bench/div.sp, and
+signoff/vanramp.toml runs bench/div_post.py after it to print the figures. The pins, and where
+the blocks depart from the contract, are in doc/blocks.md.
+
+## vr_div23
+
+The cell is one stage of a modular 2/3 chain in the Vaucher style. It has three flops on the
+rising edge of ck, each a true-single-phase-clock (TSPC) flop: stage 1 is a clocked CMOS gate
+that holds its high level while ck is high, stage 2 is precharged high while ck is low, and
+stage 3 is an n-clocked inverter. With q the divided clock (port o), m the modulus-out state
+(port mob, active low) and e the second-swallow state, the next states are:
+
+| flop | next state | role |
+|---|---|---|
+| q | not(q or (m and (p or px)) or e) | divides by 2; held low one more period per swallow |
+| m | q and mi | the modulus window: one ck period, once in a division cycle |
+| e | m and p and px | the second swallow, set only when px = 1 |
+
+Outside its modulus window the cell divides by 2; in the window it divides by 2 + p + px. Each
+stage-3 output is chosen so that it is never high across an edge (q, m and e are each high for
+single periods), since a TSPC third stage held high droops. The hold input hb forces o = 0,
+m = 1 and e = 0 whether ck runs or not. That is the state every counting cell is in during the
+last input period of a half, so a cell released from hold joins the chain in step.
+
+## vr_div
+
+### Counting
+
+N = 2A + m0 with A = {m4 m3 m2 m1}. A chain of three vr_div23 cells with range extension counts
+one half of the division cycle at a time: A input periods while fdiv is high and A + m0 while
+it is low. The front cell swallows the odd period through its second program bit,
+px = m0 and fdiv. In the last input period of each half the front cell's modulus window is
+open; two TSPC flops on ck sample it, s (window and fdiv low) and r (window and fdiv high), and
+set and reset a static SR latch whose output is fdiv. Hence:
+
+- fdiv rises one flop and two gates after the input edge that starts a cycle, by the same path
+  for every N; nothing ripples through the chain on the way to fdiv.
+- fdiv is high for ⌊N/2⌋ and low for ⌈N/2⌉ input periods: 40 % at N = 5, 47 % at N = 15 and
+  50 % at even N.
+
+The second cell counts only when A ≥ 4 (m4 or m3) and the third only when A ≥ 8 (m4). A cell out
+of the chain is held in the state that every counting cell is in during the last input period
+of a half (o = 0, modulus out active), and it is held or released only there, so the first
+cycle after a change of range is right.
+
+### Program latches and the timing of m
+
+The logic changes m just after ref rises, which is fdiv rising in lock. Latch R1 follows m
+while fdiv is high and holds it from the falling edge of fdiv, half a reference period after
+the change. In the low half, once every counting cell has read its program bits, latch R2p
+copies m0..m3 from R1; in the last input period of the low half, latch R2en copies the range
+enables, since a cell may join or leave the chain only there. R2p and R2en program the next
+cycle. The front cell's p0 comes from R1 while fdiv is low and from R2p while it is high, so it
+has settled long before the front cell reads it.
+
+So m written just after rising edge k of fdiv sets the length of the cycle from rising edge
+k+1 to rising edge k+2. This is one cycle later than the contract asks, because the chain reads
+its program bits at the start of each half, while m may still be moving at the start of cycle
+k. The m present while run = 0 sets cycle 0, which starts at the first rising edge of ck after
+run rises.
+
+### Reset and start
+
+run = 0 holds every cell, the output flops and the SR latch (fdiv = 0, j = 0); R1 and R2p follow
+m, and R2en holds the upper cells. run must rise while ck is low (the ring's stop latch holds
+ckp low), 0.2 ns or more before the next rising edge of ck; fdiv first rises at that edge.
+
+### Johnson count
+
+j0..j7 form a twisted ring (j0 takes not j7) of static transmission-gate flops with reset,
+clocked by the rising edge of fdiv: 00000000 in reset, 00000001 after the first edge, and one
+bit changes per edge.
+
+### Verification of the counting scheme
+
+The cycle-level logic was first checked in a Python event model of the same equations, which
+is not part of the project. It divided N = 4..31 right and gave no wrong cycle in 12 000 random
+cycles of N = 5..20.
+
+## Measured
+
+The bench checks the cycle lengths (each must equal its N within 0.25 input period), the Johnson
+steps, duty and power, all in the post script. At 800 MHz it runs the 17-cycle sequence
+16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16, in which m changes every cycle. At 300 MHz and at
+each speed try (1500 MHz in the committed bench) it runs the first 16 cycles of that sequence.
+
+Command: `signoff sim signoff/vanramp.toml div --corner C`. The table comes from the version
+of the bench that tried both 1500 and 2200 MHz. The run time is the wall time on a shared
+8-core machine, with a load average of 4 to 13 from other runs. That version ran over 10 minutes, so the committed bench tries only 1500 MHz (its other runs are unchanged,
+and they stop one or two input periods sooner). With the committed bench, tt and slow gave the
+same figures except fmax_mhz = 1500, in 499 s and 534 s (load average about 3). The other three
+corners were not run again with the committed bench.
+
+| corner | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 50.754 | 2200 | 1 | 0 | 0.2321 | 0.451 | 644 s |
+| slow | 0 | 0 | 50.953 | 1500 | 1 | 0 | 0.2156 | 0.336 | 610 s |
+| fast | 0 | 0 | 50.590 | 2200 | 1 | 0 | 0.2521 | 0.533 | 695 s |
+| sf_cold | 0 | 0 | 50.946 | 1500 | 1 | 0 | 0.1968 | 0.407 | 657 s |
+| fs_cold | 0 | 0 | 50.820 | 2200 | 1 | 0 | 0.2039 | 0.389 | 740 s |
+
+fmax_mhz is only the highest frequency tried (800, 1500 and 2200 MHz in the table). The
+scratch sweeps below (one ngspice run each with the signoff header copied, the same sequence, m
+changing every cycle) bracket the block's own maximum:
+
+| corner | divides right at (MHz) | fails at (MHz) | how it fails |
+|---|---|---|---|
+| tt | 2200 (bench), 2500 | 2800 | no fdiv edge |
+| slow | 1500, 1800 | 2100 | the front cell's o0 no longer swings to the rails (0.1 to 1.5 V); no fdiv edge |
+| fast | 2200 (bench), 2800, 3100 | 3400 (circuit before failure 4's fix, which changed only the program latches) | no fdiv edge |
+| sf_cold | 1500 (bench), 1800 | 2200 (bench) | not examined |
+| fs_cold | 2200 (bench) | 2800 | no fdiv edge |
+
+Before failure 4 was fixed, the same sweeps gave 1200 ok and 1500 wrong at slow, and 2200 ok
+and 2800 wrong at fast (one cycle, 15 -> 17 gave 19).
+
+An earlier version of the bench held each N in 5..20 for two cycles (steady ratios) after the
+16-cycle sequence. With the present circuit, `signoff sim signoff/vanramp.toml div --corner tt`
+gave ratio_errors = 0 on the steady cycles, dyn_errors = 0, duty16_pct = 50.752, fmax_mhz = 2200,
+fmin_ok = 1, johnson_errors = 0, power_mw = 0.2332 and m_lag_min_ns = 0.451. It took 16 min, and
+was cut down for run time (see failure 5).
+
+## Failures (cause, fix)
+
+1. **Divider dead in the first run.** The q stage of vr_div23 drove an internal node `q`, never
+   the port `o`, so the next cell got no clock. Fix: the q stage drives `o`.
+2. **Bench twice as slow with an XSPICE sequencer** (adc_bridge, d_tff counter, d_lut for m):
+   136 time points per input period, against 75 without it. Fix: m comes from PWL sources. Each
+   change is timed from the input edge that starts a cycle (fixed input frequency), then goes
+   through the kit buffers. m_lag_min_ns checks that every change comes after fdiv rises.
+3. **fast, 2.2 GHz: the high half was off by one input period.** The program latch was copied
+   in the last input period only, and it settled about 0.2 periods late. Its input gate fought a
+   full-strength feedback, the window NOR was weak, and two buffers followed it. So the front
+   cell read a stale p0. Fix: long-channel keepers (L = 0.5 um), a stronger window gate, no
+   buffers, and p0 taken from R1 while fdiv is low (R1 has held the next cycle's m since fdiv
+   fell).
+4. **slow 1.5 GHz (and fast 2.8 GHz): 15 -> 17 gave 19.** This is the change A 7 -> 8, where the
+   third cell joins. p1 from the latch reached the second cell after that cell read it, one
+   ck-to-q after the edge. Fix: split R2. R2p (m0..m3) is copied as soon as every counting cell
+   has read its bits (window g2 = not fdiv and (m0 or no upper cell in its window)). R2en (range
+   enables) keeps the last-period window, because a cell may join or leave the chain only there.
+5. **Bench run time.** The first full bench took 16 min at tt on a shared machine (each N
+   held two cycles, plus 300, 1500 and 2200 MHz). Fix: one 17-cycle sequence at 800 MHz, and 16
+   cycles at the other frequencies.
+
+## Left undone
+
+- The ring's absolute maximum is not known yet. Each corner's maximum has been bracketed only
+  by scratch sweeps (above), not by the bench.
+- The bench's 10-minute budget: the committed bench took 499 s (tt) and 534 s (slow) at a load
+  average of about 3. Adding a speed try adds about 20 %.
+- There is no mismatch run (the bench has no `samples`) and no layout.
+- The input load on ck, one inverter of 1.5/0.75 µm (about 4 fF), is estimated, not measured.
+- The ratios outside 5..20 (4 and 21..31) were checked only in the Python model.
