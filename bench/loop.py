@@ -46,7 +46,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-CYCLES = int(os.environ.get("LOOP_CYCLES", "50"))   # reference cycles of the settling run
+CYCLES = int(os.environ.get("LOOP_CYCLES", "70"))   # reference cycles of the settling run
 CYCLES_B = 11                                         # the transistor run: ten whole cycles between its first and last reference edges
 LAST = 20                                             # cycles the settling figures are taken over
 PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
@@ -128,11 +128,21 @@ def phase_divider(vdd):
     cycles): fdiv rises with every 16th rising edge of ckp, 50 % duty, a 70 ps edge through
     300 Ohm. An XSPICE divider fed by an adc_bridge moves each edge to the next time step, up to
     25 ps of error at the detector, which is ten times the loop's proportional step. The
-    Johnson count is held at 0 (the logic does not read it yet)."""
+    Johnson count is an XSPICE counter on fdiv, reset while run is low, as vr_div's is: its
+    edges may move by a time step, which the count window does not see."""
     return f"""* run A: the divider as a function of the oscillator's phase
 bdv fdiv_b vss v = {{{vdd / 2} + {vdd / 2}*tanh(100*sin(2*pi*(v(bph) - 0.3/(2*pi))/{N_DIV}))}}
 rdv fdiv_b fdiv 300
-""" + "\n".join(f"rdvj{i} j{i} vss 1meg" for i in range(8))
+.model jadc adc_bridge (in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1p fall_delay=1p)
+.model jdff d_dff (clk_delay=50p set_delay=50p reset_delay=50p rise_delay=50p fall_delay=50p)
+.model jinv d_inverter (rise_delay=10p fall_delay=10p)
+.model jdac dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise=100p t_fall=100p)
+ajadc [fdiv run] [jclk jrun] jadc
+ajrst jrun jrst jinv
+ajinv jq7 jq7b jinv
+""" + "\n".join(f"ajq{i} {'jq7b' if i == 0 else f'jq{i - 1}'} jclk null jrst jq{i} null jdff" for i in range(8)) + f"""
+ajdac [{" ".join(f"jq{i}" for i in range(8))}] [{" ".join(f"j{i}" for i in range(8))}] jdac
+"""
 
 
 class Bench:

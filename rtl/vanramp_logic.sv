@@ -1,38 +1,9 @@
-// vanramp_logic: the digital part of vanramp, clocked at ref (50 MHz), one clock domain,
-// asynchronous active-low reset rst_n.
-//
-// Inputs:  refclk (the reference, "ref" in doc/blocks.md), rst_n; e (the detector's
-//          retimed bit, 1 = ring fast, synchronous to ref: it changes just after ref
-//          falling, so it has half a reference cycle to reach the flops); j[7:0] (vr_div's
-//          Johnson count of fdiv, asynchronous: two-flop synchronisers in vr_jsync);
-//          wr, addr[1:0], wdata[7:0] (host write port at ref, vr_regs).
-// Outputs to the analog, each from a flop: band[2:0], trim[4:0], pen, bst[1:0] (bst0 x4,
-//          bst1 x16), d[5:0] (DAC code, two's complement), fine, ien, irst, m[4:0]
-//          (divider modulus), run.
-// Status:  lock, lol, cal_fail, ramping.
-//
-// Blocks: vr_regs (pending registers), vr_ctl (state machine), vr_lf (loop filter: integral,
-// slope, noise shaper, mirror; it drives d and fine), vr_mash (MASH 1-1-1, drives m),
-// vr_jsync (Johnson count synchroniser). The proportional sign does not pass through here
-// (up = eb at vr_prop, R10).
-//
-// Latencies (R10): the edge that samples e also changes d and bst. A change of state
-// (range, gear, slope learning, divider N) reaches d one edge after vr_ctl's own outputs
-// and m one edge after them: the integral path and the MASH take the control's flops, so
-// that e drives only a final multiplexer in vr_ctl and vr_lf.
-//
-// Departures from doc/blocks.md: the port ref is named refclk, since ref is a reserved
-// word of SystemVerilog; no other port differs. Only the manual bring-up
-// path (RESET -> ACQ -> LOCK) is built; the calibrated sequencer's states are seams that
-// raise cal_fail (vr_ctl), lol and ramping are 0, and the Johnson count is synchronised
-// but not yet read (synthesis removes vr_jsync, and the MASH, disabled, until they are
-// used).
 module vanramp_logic #(
     parameter int F  = 10,                 // loop filter: fraction bits of a fine LSB
-    parameter int KI = 1 << (F - 2),       // integral gain: 1/4 fine LSB
+    parameter int KI = 1 << (F - 4),       // integral gain at x1: 1/16 fine LSB
     parameter int KS = 1 << (F - 8)        // slope gain: 1/256 fine LSB
 ) (
-    input  logic       refclk,      // "ref" of doc/blocks.md (a reserved word in SV)
+    input  logic       refclk,             // ref (a reserved word of SystemVerilog)
     input  logic       rst_n,
     input  logic       e,
     input  logic [7:0] j,
@@ -52,24 +23,15 @@ module vanramp_logic #(
     output logic       lock,
     output logic       lol,
     output logic       cal_fail,
-    output logic       ramping
+    output logic       ramping,
+    output logic       trim_end
 );
 
+    // registers
     logic [4:0]  tgt_p, trim_p;
     logic [7:0]  rate_p;
     logic [2:0]  band_p;
     logic        stby_p, man_p, tgt_new, rate_new, ctl_new, man_new;
-    logic [3:0]  jpos, fcnt;
-    logic [4:0]  mash_n;
-    logic        mash_en;
-    logic [15:0] mash_frac;
-    logic        lf_en, lf_fine, lf_eon, lf_sen, lf_clr, lf_tclr, lf_mld;
-    logic [1:0]  lf_gear;
-    logic signed [1:0]     lf_p;
-    logic signed [15:0]    mirror;
-    logic signed [F+6:0]   lf_s;
-    logic signed [F+8:0]   lf_mff;
-    logic signed [5:0]     d_s;
 
     vr_regs u_regs (
         .clk(refclk), .rst_n,
@@ -78,34 +40,97 @@ module vanramp_logic #(
         .tgt_new, .rate_new, .ctl_new, .man_new
     );
 
+    // fdiv count
+    logic [3:0] jpos, fcnt;
+    logic       lol_restart, lol_live, lol_expect, lol_hit, dead_hit, in_bound;
+
     vr_jsync u_jsync (
         .clk(refclk), .rst_n, .j, .pos(jpos), .cnt(fcnt)
     );
 
-    vr_ctl u_ctl (
-        .clk(refclk), .rst_n, .e,
-        .tgt_p, .tgt_new, .stby_p, .man_p, .ctl_new, .band_p, .trim_p, .man_new,
-        .rate_p, .rate_new, .fcnt, .mirror,
-        .band, .trim, .pen, .bst, .ien, .irst, .run,
-        .lock, .lol, .cal_fail, .ramping,
-        .mash_n, .mash_en, .mash_frac,
-        .lf_en, .lf_fine, .lf_eon, .lf_sen, .lf_clr, .lf_tclr, .lf_gear, .lf_p, .lf_mld
+    vr_lol u_lol (
+        .clk(refclk), .rst_n, .cnt(fcnt), .restart(lol_restart), .live(lol_live),
+        .expect_one(lol_expect), .lol_hit, .dead_hit, .in_bound
     );
+
+    // gear and lock detector
+    logic gear_active, gear_start, lock_ok, run_up;
+
+    vr_gear u_gear (
+        .clk(refclk), .rst_n, .e, .active(gear_active), .start(gear_start),
+        .start_gear(2'b10), .gear(bst), .lock_ok, .run_up
+    );
+
+    // band table, counts, search
+    logic [16:0]        count;
+    logic               count_done, fll_go, s_start, s_on, sel_go, sel_done, sel_ok;
+    logic [4:0]         sel_n, n_active;
+    logic [2:0]         sel_band, s_band;
+    logic signed [15:0] sel_est, est, s_goal, mirror;
+    logic               est_in, s_busy, s_valid, s_fault, s_irst, s_ien, s_seek;
+    logic [15:0]        k_cur;
+    logic signed [5:0]  d_s;
+
+    vr_search u_search (
+        .clk(refclk), .rst_n, .start(s_start), .on(s_on), .cnt(fcnt), .mirror, .d(d_s),
+        .fll_go, .count, .count_done,
+        .sel_go, .sel_n, .sel_done, .sel_ok, .sel_band, .sel_est,
+        .est_n(n_active), .est_band(band), .est, .est_in, .k_cur,
+        .busy(s_busy), .valid(s_valid), .fault(s_fault),
+        .s_band, .s_irst, .s_ien, .s_seek, .s_goal
+    );
+
+    // trim seed and loop-gain calibration
+    logic              seed_go, seed_done, cal_go, cal_on, cal_done;
+    logic [4:0]        bw_trim;
+    logic signed [1:0] probe;
+
+    vr_bwcal u_bwcal (
+        .clk(refclk), .rst_n, .e, .seed_go, .k(k_cur), .n(n_active), .seed_done,
+        .cal_go, .cal_on, .trim_in(trim), .trim(bw_trim), .probe, .cal_done, .trim_end
+    );
+
+    // sequencer
+    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_seek, lf_zld;
+    logic signed [15:0] lf_goal, lf_zval;
+    logic [4:0]         modulus;
+
+    vr_ctl u_ctl (
+        .clk(refclk), .rst_n,
+        .tgt_p, .tgt_new, .stby_p, .man_p, .ctl_new, .band_p, .trim_p, .man_new,
+        .rate_p, .rate_new,
+        .gear(bst), .lock_ok, .run_up, .gear_active, .gear_start,
+        .lol_hit, .dead_hit, .in_bound, .lol_restart, .lol_live, .lol_expect,
+        .count, .count_done, .sel_done, .sel_ok, .sel_band, .sel_est, .est, .est_in, .k_cur,
+        .s_busy, .s_valid, .s_fault, .s_band, .s_irst, .s_ien, .s_seek, .s_goal,
+        .s_start, .s_on, .fll_go, .sel_go, .sel_n,
+        .seed_done, .cal_done, .bw_trim, .seed_go, .cal_go, .cal_on,
+        .d(d_s), .mirror,
+        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_seek, .lf_goal, .lf_zld, .lf_zval,
+        .band, .trim, .pen, .ien, .irst, .run, .modulus, .n_active,
+        .lock, .lol, .cal_fail
+    );
+
+    // loop filter
+    logic signed [F+6:0] lf_s;
+    logic signed [F+8:0] lf_mff;
 
     vr_lf #(.F(F), .KI(KI), .KS(KS)) u_lf (
         .clk(refclk), .rst_n, .e,
-        .en(lf_en), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(lf_clr),
-        .tclr(lf_tclr), .gear(lf_gear), .p(lf_p), .mld(lf_mld), .mff_in('0),
+        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr),
+        .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),
+        .seek(lf_seek), .goal(lf_goal), .probe, .zld(lf_zld), .zval(lf_zval),
         .d(d_s), .fine_o(fine), .mirror, .s(lf_s), .mff(lf_mff)
     );
 
+    // divider modulus; the MASH stays off until RAMP is built
     vr_mash #(.WF(16)) u_mash (
-        .clk(refclk), .rst_n, .en(mash_en), .frac(mash_frac), .n(mash_n), .m
+        .clk(refclk), .rst_n, .en(1'b0), .frac(16'd0), .n(modulus), .m
     );
 
-    assign d = d_s;
+    assign d       = d_s;
+    assign ramping = 1'b0;
 
-    // Read by the count, LOL and hand-over once built; kept visible for benches.
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
     assign unused = ^{jpos, lf_s, lf_mff};

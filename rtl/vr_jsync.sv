@@ -1,16 +1,3 @@
-// vr_jsync: the divider's Johnson count of fdiv, brought into the ref domain (R6).
-//
-// j[7:0] comes from vr_div, asynchronous to ref. Only one bit changes per fdiv edge, so a
-// two-flop synchroniser on each bit always yields a valid Johnson state (the bit in flight
-// resolves to its old or its new value, both valid), unambiguous up to 7 edges a cycle.
-//
-// Assumed counter order (vr_div's to confirm): j0 fills first, q <= {q[6:0], ~q[7]}:
-//   0000_0000, 0000_0001, 0000_0011, ... 1111_1111, 1111_1110, ... 1000_0000
-// so pos = j7 ? 16 - popcount(j) : popcount(j), 0..15.
-//
-// Outputs: pos, the synchronised position, and cnt, the fdiv edges counted in the last
-// reference cycle (pos difference mod 16). Lock and loss-of-lock will use cnt;
-// until then nothing reads it and synthesis removes this block.
 module vr_jsync (
     input  logic       clk,
     input  logic       rst_n,

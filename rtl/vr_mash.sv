@@ -1,15 +1,3 @@
-// vr_mash: third-order MASH 1-1-1 for the divider modulus.
-//
-//   m[n] = N + c[n],  c = c1 + (c2 - c2[n-1]) + (c3 - 2 c3[n-1] + c3[n-2]),  c in -3..+4
-//
-// c1, c2, c3 are the carries of three cascaded WF-bit accumulators: acc1 += frac,
-// acc2 += acc1, acc3 += acc2 (each adds the previous stage's new sum). The mean of c is
-// frac / 2^WF and its error is shaped (1 - z^-1)^3. m changes just after ref rising and the
-// divider reads it half a reference cycle later (doc/blocks.md).
-//
-// With en low or frac = 0 the accumulators and delays are cleared and m = N exactly, so an
-// integer operating point carries no dither. N is 8..16 by the registers' check, so m stays
-// in 5..20. The end-of-ramp residue correction (R4) belongs to RAMP (not built yet).
 module vr_mash #(
     parameter int WF = 16                    // fraction bits: 1/65536 of f_ref = 763 Hz
 ) (

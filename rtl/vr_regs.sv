@@ -1,17 +1,3 @@
-// vr_regs: the host's write port and its pending registers (design review R7).
-//
-// The host writes at ref (wr, addr, wdata sampled on ref rising). A write lands in a
-// pending copy only; the control takes each copy at a moment of its own choosing and a
-// one-cycle flag tells it that a copy was written. Nothing here acts on the analog.
-//
-//   addr 0  target N, bits 4:0 (taken by the control only if 8 <= N <= 16)
-//   addr 1  ramp rate, MHz/us, bits 7:0 (used by RAMP, not built yet)
-//   addr 2  bit 0 standby, bit 1 manual (bring-up: no calibration, ACQ with the manual
-//           band and trim)
-//   addr 3  manual band, bits 7:5; manual trim, bits 4:0
-//
-// Reset values: target 16 (800 MHz), rate 100 MHz/us, standby 0, manual 0, band 0,
-// trim 16 (mid-range proportional step).
 module vr_regs (
     input  logic       clk,
     input  logic       rst_n,

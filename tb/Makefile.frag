@@ -65,3 +65,31 @@ cosim-smoke: cosim-smoke-so
 	@grep -E '^[a-z_0-9]+ = |passed' $(RTL_BUILD)/cosim_smoke.log
 
 rtl-check: rtl-lint rtl-synth rtl-reset rtl-smoke rtl-smoke-vl cosim-smoke
+
+# ---- the logic's self-checking bench around the C++ loop model ----
+#   make logic-tb        build/logic_tb_work/logic_tb (links the model's library)
+#   make logic-bench     runs tb/logic_bench.sh: reset_unknowns, smoke_failures, failures
+
+LOGIC_TB_WORK := build/logic_tb_work
+LOGIC_TB_SRC  := $(sort $(wildcard tb/logic_*.cpp))
+LOGIC_TB_OBJ  := $(patsubst tb/%.cpp,$(LOGIC_TB_WORK)/obj/%.o,$(LOGIC_TB_SRC))
+
+# this file is read before model/Makefile.frag: its build folder is named here for the
+# prerequisites below, with the same default
+MODEL_BUILD ?= build/model
+
+.PHONY: logic-tb logic-bench
+
+$(LOGIC_TB_WORK)/obj/%.o: tb/%.cpp $(MODEL_BUILD)/vl/libVvanramp_logic.a
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -Itb -c -o $@ $<
+
+$(LOGIC_TB_WORK)/logic_tb: $(LOGIC_TB_OBJ) $(MODEL_BUILD)/libvanramp_model.a $(MODEL_BUILD)/vl/libVvanramp_logic.a
+	$(CXX) -O2 -o $@ $(LOGIC_TB_OBJ) $(MODEL_LIBS)
+
+logic-tb: $(LOGIC_TB_WORK)/logic_tb
+
+logic-bench:
+	bash tb/logic_bench.sh
+
+-include $(wildcard $(LOGIC_TB_WORK)/obj/*.d)

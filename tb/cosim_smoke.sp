@@ -1,35 +1,42 @@
 vanramp: d_cosim smoke check of tb/vr_cosim.sv (PRESET = 1, band 5, trim 16, N 16)
-* Run from the project root after `make cosim-smoke-so` (tb/Makefile.frag), which builds
-* build/rtl/cosim_smoke/vr_cosim.so with -GPRESET=1 -GP_BAND=5 -GP_TRIM=16 -GP_N=16.
-* Checks the wrapper's bit order and preset: run, ien, pen on and irst off from t = 0,
-* band 5, trim 16, m 16, a DAC code that moves, boost 16 -> 4 -> 1 at the first two
-* reversals of e, lock after a balanced window, and back to ACQ at boost 16 after a run
-* of 16 equal e. Prints `name = number` lines and, last, `N passed, M failed`.
-*
-* Stimulus (a wrapper check, no analog block): ref 50 MHz, rising at 5 ns + k*20 ns, with
-* 100 ps edges; rst_n high from t = 0 (the preset needs no reset); e changes 1 ns after
-* ref falling, as the detector's retiming flop does: 1 for cycles 0..4, 0 for 5..8,
-* 1 for 9..12, then alternating each cycle (a bang-bang limit cycle) until 1.796 us,
-* then 1 to the end (a run that must re-enter ACQ). j, wr, addr, wdata held at 0.
-* Bridges: threshold 0.9 V, 10 ps delays; d_cosim output delay 100 ps (a flop's
-* clock-to-output); outputs back to analog through dac_bridge for sampling.
+* Run from the project root after `make cosim-smoke-so` (tb/Makefile.frag).
+* A wrapper check with no analog block: the bit order, the preset, and the gear rule seen
+* through d_cosim's vectors. e changes 1 ns after ref falling, as the retiming flop does:
+* 1 for cycles 0..4, 0 for 5..8, 1 for 9..12, then alternating (a bang-bang limit cycle)
+* until 4.496 us, then 1 to the end, a run that must send LOCK back to ACQ one gear up.
+* fdiv rises 10 ns after each ref edge through an XSPICE Johnson counter, so the count
+* window sees one edge a cycle, as at N = 16 in lock.
 
 .model dut d_cosim simulation="build/rtl/cosim_smoke/vr_cosim.so" delay=100p
 .model adcm adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 .model dacm dac_bridge out_low=0 out_high=1.8 t_rise=50p t_fall=50p
+.model dff d_dff clk_delay=50p set_delay=50p reset_delay=50p rise_delay=50p fall_delay=50p
+.model inv d_inverter rise_delay=10p fall_delay=10p
 
 vref ref_a 0 PULSE(0 1.8 5n 0.1n 0.1n 9.9n 20n)
 vrst rst_a 0 1.8
 * e: the first three runs, then the alternating limit cycle repeated from 256 ns
 ve1 e1_a 0 PWL(0 1.8 96n 1.8 96.1n 0 176n 0 176.1n 1.8 256n 1.8 256.1n 0 276n 0
 + 276.1n 1.8 296n 1.8) r=256n
-* from 1.7961 us e stays 1: a run of equal e
-be e_a 0 V = time < 1.7961u ? v(e1_a) : 1.8
+* from 4.4961 us e stays 1
+be e_a 0 V = time < 4.4961u ? v(e1_a) : 1.8
 rl1 e1_a 0 100k
 rl2 e_a 0 100k
 
-aadc [ref_a rst_a e_a 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
-+ [ref rst_n e j7 j6 j5 j4 j3 j2 j1 j0 wr a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] adcm
+vfdiv fdiv_a 0 PULSE(0 1.8 15n 0.1n 0.1n 9.9n 20n)
+aadc [ref_a rst_a e_a fdiv_a 0 0 0 0 0 0 0 0 0 0 0]
++ [ref rst_n e fdiv wr a1 a0 w7 w6 w5 w4 w3 w2 w1 w0] adcm
+
+* johnson count of fdiv
+ainv j7 j7b inv
+aj0 j7b fdiv ~rst_n null j0 null dff
+aj1 j0 fdiv ~rst_n null j1 null dff
+aj2 j1 fdiv ~rst_n null j2 null dff
+aj3 j2 fdiv ~rst_n null j3 null dff
+aj4 j3 fdiv ~rst_n null j4 null dff
+aj5 j4 fdiv ~rst_n null j5 null dff
+aj6 j5 fdiv ~rst_n null j6 null dff
+aj7 j6 fdiv ~rst_n null j7 null dff
 adut [ref rst_n e j7 j6 j5 j4 j3 j2 j1 j0 wr a1 a0 w7 w6 w5 w4 w3 w2 w1 w0]
 + [band2 band1 band0 trim4 trim3 trim2 trim1 trim0 pen bst1 bst0
 +  d5 d4 d3 d2 d1 d0 fine ien irst m4 m3 m2 m1 m0 run lock] dut
@@ -41,10 +48,10 @@ adac [band2 band1 band0 trim4 trim3 trim2 trim1 trim0 pen bst1 bst0
 
 .control
 set num_threads=1
-tran 0.1n 2.4u
+tran 0.1n 6.0u
 linearize
 * sample each output 5 ns after ref rising (the logic's outputs leave just after it)
-let ncyc = 119
+let ncyc = 299
 let k = 0
 let bad_on = 0
 let bad_set = 0
@@ -57,6 +64,7 @@ let to1 = -1
 let bad16 = 0
 let lockc = -1
 let relock16 = -1
+let late16 = 0
 let lockoff = -1
 while k lt ncyc
   let i = floor((10n + k*20n)/0.1n + 0.5)
@@ -94,8 +102,11 @@ while k lt ncyc
   if dd gt dmax
     let dmax = dd
   end
-  if k lt 5 & boost ne 16
+  if k lt 31 & boost ne 16
     let bad16 = bad16 + 1
+  end
+  if lockc ge 0 & boost = 16
+    let late16 = late16 + 1
   end
   if to4 lt 0 & boost = 4
     let to4 = k
@@ -109,7 +120,7 @@ while k lt ncyc
   if lockc ge 0 & lockoff lt 0 & lk = 0
     let lockoff = k
   end
-  if lockc ge 0 & relock16 lt 0 & boost = 16
+  if lockc ge 0 & relock16 lt 0 & boost = 4
     let relock16 = k
   end
   echo "cyc $&k run $&ron ien $&ion pen $&pon irst $&xon fine $&fon boost $&boost d $&dd band $&bnd trim $&trm m $&mm lock $&lk"
@@ -125,9 +136,11 @@ echo "cycle_boost4 = $&to4"
 echo "cycle_boost1 = $&to1"
 echo "cycle_lock = $&lockc"
 echo "cycle_unlock = $&lockoff"
-echo "cycle_reacq16 = $&relock16"
-* expected: first reversal seen at cycle 5, second at 9; a run of 16 from cycle 90 ends
-* at cycle 105 (e is 1 from the fall before cycle 90; the run counts the edges that see it)
+echo "cycle_reacq4 = $&relock16"
+echo "boost16_after_lock = $&late16"
+* expected: x16 for the first 32 edges (sample k follows edge k + 1), x4 for 32 at least;
+* e is 1 from the fall before sample 225 (and was 1 at 224), so the run reaches 48 at
+* sample 271 and the lock flag follows the gear within a cycle
 let npass = 0
 let nfail = 0
 if bad_on = 0
@@ -145,17 +158,17 @@ if nchg ge 10
 else
   let nfail = nfail + 1
 end
-if bad16 = 0 & to4 = 5 & to1 = 9
+if bad16 = 0 & to4 ge 31 & to1 ge to4 + 32
   let npass = npass + 1
 else
   let nfail = nfail + 1
 end
-if lockc gt 9 & lockc lt 90
+if lockc gt to1 & lockc lt 225
   let npass = npass + 1
 else
   let nfail = nfail + 1
 end
-if lockoff gt 90 & relock16 = lockoff
+if relock16 ge 271 & relock16 le 272 & lockoff ge relock16 & lockoff le relock16 + 1 & late16 = 0
   let npass = npass + 1
 else
   let nfail = nfail + 1

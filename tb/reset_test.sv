@@ -1,12 +1,3 @@
-// reset_test: Icarus reset test of vanramp_logic (the figure logic.reset_unknowns).
-// iverilog -g2012 -s reset_test -o build/rtl/reset_test.vvp rtl/*.sv tb/reset_test.sv
-//
-// Every flop starts unknown (four-state). rst_n falls with no clock running: the
-// asynchronous reset alone must clear every output (count 1). Then ref runs at 50 MHz with
-// rst_n low for 3 cycles, rst_n rises 1 ns after a ref falling edge, and after 8 more
-// cycles every output is counted again (count 2). Inputs are held at known values (e = 0,
-// j = 0, no write). Prints one line per unknown output bit, then
-// `reset_unknowns = N`, N the sum of both counts (0 to pass).
 `timescale 1ns / 1ps
 module reset_test;
 
@@ -21,22 +12,22 @@ module reset_test;
     logic [4:0] trim, m;
     logic [1:0] bst;
     logic [5:0] d;
-    logic       pen, fine, ien, irst, run, lock, lol, cal_fail, ramping;
+    logic       pen, fine, ien, irst, run, lock, lol, cal_fail, ramping, trim_end;
 
     vanramp_logic dut (
         .refclk, .rst_n, .e, .j, .wr, .addr, .wdata,
         .band, .trim, .pen, .bst, .d, .fine, .ien, .irst, .m, .run,
-        .lock, .lol, .cal_fail, .ramping
+        .lock, .lol, .cal_fail, .ramping, .trim_end
     );
 
-    // all 31 output bits, in the order of doc/blocks.md
-    wire [30:0] outs = {band, trim, pen, bst, d, fine, ien, irst, m, run,
-                        lock, lol, cal_fail, ramping};
+    // every output bit, in the order of doc/blocks.md, then trim_end
+    wire [31:0] outs = {band, trim, pen, bst, d, fine, ien, irst, m, run,
+                        lock, lol, cal_fail, ramping, trim_end};
 
     function automatic integer unknowns(input string when);
         integer n;
         n = 0;
-        for (int i = 0; i < 31; i++) begin
+        for (int i = 0; i < 32; i++) begin
             if (outs[i] === 1'bx || outs[i] === 1'bz) begin
                 n++;
                 $display("unknown: output bit %0d %s", i, when);

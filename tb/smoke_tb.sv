@@ -1,41 +1,18 @@
-// smoke_tb: smoke bench of vanramp_logic around a tiny behavioural phase model.
-// Icarus: iverilog -g2012 -s smoke_tb (tb/Makefile.frag, target rtl-smoke).
-//
-// The phase model (real numbers, one update each half reference cycle):
-//   theta   time by which fdiv leads ref at the detector (> 0: ring fast, e = 1)
-//   y       fractional frequency error of the ring:
-//           y = y0 + KV*v_rc + pen*(up ? +1 : -1)*DFP(trim)*boost,   up = eb = !e
-//   theta  += y*T/2 each half cycle (a fast ring makes fdiv early)
-//   v_diff += (L*d + DAC_OFS)*T/2 each half cycle, L = I_lsb/C_int per code
-//   v_rc   follows v_diff through the 10 MHz RC (exact first-order step)
-// Numbers of doc/blocks.md: fine LSB I_lsb/8 = 6.25 nA into C_int = 2 pF (3125 V/s a
-// code), full LSB 8x; ring gain 500 MHz/V at 800 MHz (KV = 0.625 /V); proportional step
-// DFP(trim) = 0.5e-4 * 10^(trim/31) (5 to 50 nA, about 8 % a code; trim 16: 1.64e-4);
-// boost x4, x16. The detector adds Gaussian noise of 2 ps rms (fixed seed) and the DAC an
-// offset of 0.1 fine LSB at every code (a leakage for the slope estimator to learn).
-// Latencies (R10): the detector samples theta at ref rising; e (and up = eb, straight to
-// the proportional path) change at ref falling; the logic samples e at the next ref rising
-// and changes d and bst just after it.
-//
-// Cases: reset values; the calibrated start stops at a seam with cal_fail; manual bring-up
-// to ACQ; lock from +-300 ps phase error and from +-0.05 % frequency error (boost 16 -> 4
-// -> 1, lock, phase held, lock kept, leakage learned); targets 7 and 17 refused with
-// cal_fail, the loop undisturbed; a valid target clears cal_fail; loop filter in the full
-// range and with a saturated code (the residue saturates); MASH 1-1-1 mean, range, and
-// m = N with enable low or frac 0. Last line: `N passed, M failed`.
 `timescale 1ns / 1ps
 module smoke_tb;
 
-    // ---- model constants -----------------------------------------------------------
-    localparam real T       = 20.0e-9;              // reference period
-    localparam real LSB_F   = 6.25e-9 / 2.0e-12;    // fine code: V/s into the integrator
-    localparam real KV      = 500.0e6 / 800.0e6;    // ring: fractional gain per volt
+    // loop numbers at tt, band 4, 800 MHz
+    localparam real T       = 20.0e-9;
+    localparam real LSB_F   = 6.25e-9 / 2.0e-12;    // fine code, V/s into the integrator
     localparam real TAU_RC  = 1.0 / (6.2831853 * 10.0e6);
-    localparam real SIG_DET = 2.0e-12;              // detector noise, rms
+    localparam real F_BAND4 = 752.0e6;              // band 4 at V_diff = 0
+    localparam real STEP    = 1.22;                 // band to band
+    localparam real GAIN    = 368.0e6 / 752.0e6;    // ring gain per volt over band centre
+    localparam real GM      = 64.0e-6;              // ring current per volt of V_diff
     parameter  real OFS_LSB = 0.1;                  // DAC offset, fine LSB
-    localparam real DAC_OFS = OFS_LSB * LSB_F;      // DAC offset, V/s
+    parameter  int  SEED    = 12345;
 
-    // ---- DUT -----------------------------------------------------------------------
+    // ---- DUT ----
     logic       refclk = 1'b0, rst_n = 1'b0, e = 1'b0, wr = 1'b0;
     logic [1:0] addr = 2'd0;
     logic [7:0] wdata = 8'd0, j = 8'd0;
@@ -43,59 +20,87 @@ module smoke_tb;
     logic [4:0] trim, m;
     logic [1:0] bst;
     logic signed [5:0] d;
-    logic       pen, fine, ien, irst, run, lock, lol, cal_fail, ramping;
+    logic       pen, fine, ien, irst, run, lock, lol, cal_fail, ramping, trim_end;
 
     vanramp_logic dut (
         .refclk, .rst_n, .e, .j, .wr, .addr, .wdata,
         .band, .trim, .pen, .bst, .d, .fine, .ien, .irst, .m, .run,
-        .lock, .lol, .cal_fail, .ramping
+        .lock, .lol, .cal_fail, .ramping, .trim_end
     );
 
-    // ---- model state ---------------------------------------------------------------
-    real    theta, y0, vdiff, vrc;
-    parameter int SEED = 12345;                       // detector noise seed (fixed)
+    // ---- behavioural loop ----
+    real    vdiff, vrc, rc, sigma, scale, fshift;
+    integer jpos;
+    bit     dead;
     integer seed = SEED;
     integer npass = 0, nfail = 0;
-    integer cyc = 0;                                  // reference cycles since time 0
+    integer cyc = 0;
 
-    // ---- bookkeeping ---------------------------------------------------------------
-    task automatic check(input string name, input bit ok, input string info);
-        if (ok) npass++;
-        else    nfail++;
-        $display("%s %-34s %s", ok ? "PASS" : "FAIL", name, info);
-    endtask
+    function automatic real band_centre(input integer b);
+        return scale * F_BAND4 * (STEP ** (real'(b) - 4.0)) * (1.0 + 0.01 * real'(b % 3));
+    endfunction
+
+    // gain per volt, a few percent apart from band to band
+    function automatic real band_gain(input integer b);
+        return scale * GAIN * F_BAND4 * (STEP ** (real'(b) - 4.0)) * (1.0 - 0.02 * real'(b % 4));
+    endfunction
+
+    function automatic real ip(input integer t);
+        return 5.0e-9 * (10.0 ** (real'(t) / 31.0));
+    endfunction
 
     function automatic real boostf();
         return bst[1] ? 16.0 : (bst[0] ? 4.0 : 1.0);
     endfunction
 
-    function automatic real dfp();
-        return 0.5e-4 * (10.0 ** (real'(trim) / 31.0));
+    function automatic real fring();
+        real f;
+        f = band_centre(band) + band_gain(band) * vrc + fshift;
+        if (pen) f = f + (e ? -1.0 : 1.0) * ip(trim) * boostf() * band_gain(band) / GM;
+        return f;
     endfunction
 
-    // one half reference cycle of the analog
+    // time by which fdiv leads ref (> 0: ring fast)
+    function automatic real theta();
+        real f;
+        f = fring();
+        return (rc < real'(m) / 2.0) ? rc / f : (rc - real'(m)) / f;
+    endfunction
+
+    function automatic logic [7:0] johnson(input integer p);
+        return (p <= 8) ? 8'((16'd1 << p) - 16'd1) : 8'(8'hff << (p - 8));
+    endfunction
+
     task automatic half();
-        real y, a;
+        real f, a;
         if (irst) begin
             vdiff = 0.0;
             vrc   = 0.0;
         end else if (ien) begin
-            vdiff = vdiff + (real'(d) * LSB_F * (fine ? 1.0 : 8.0) + DAC_OFS) * (T / 2.0);
+            vdiff = vdiff + (real'(d) * LSB_F * (fine ? 1.0 : 8.0) + OFS_LSB * LSB_F) * (T / 2.0);
         end
         a   = 1.0 - $exp(-(T / 2.0) / TAU_RC);
         vrc = vrc + (vdiff - vrc) * a;
         if (run) begin
-            y = y0 + KV * vrc;
-            if (pen) y = y + (e ? -1.0 : 1.0) * dfp() * boostf();
-            theta = theta + y * (T / 2.0);
+            f  = fring();
+            rc = rc + f * (T / 2.0);
+            while (rc >= real'(m)) begin
+                rc = rc - real'(m);
+                if (!dead) jpos = (jpos + 1) % 16;
+            end
+        end else begin
+            rc   = 0.0;
+            jpos = 0;
         end
+        j = johnson(jpos);
     endtask
 
-    // one reference cycle: ref rising (detector samples, logic steps), half, ref falling
-    // (e and up change), half
+    // ref rising: the detector samples, the logic steps; ref falling: e and up change
     task automatic step();
-        bit q;
-        q = (theta + SIG_DET * real'($dist_normal(seed, 0, 1000)) / 1000.0) > 0.0;
+        bit  q;
+        real th;
+        th = theta() + sigma * real'($dist_normal(seed, 0, 1000)) / 1000.0;
+        q  = run && !dead && th > 0.0;
         refclk = 1'b1;
         #1;
         half();
@@ -114,50 +119,140 @@ module smoke_tb;
         wr = 1'b0;
     endtask
 
-    // ---- a locking run ------------------------------------------------------------
-    // Start from ACQ entry with the given phase and frequency error; run ncyc cycles.
-    task automatic lock_case(input string name, input real th0, input real fy0,
-                             input integer ncyc);
-        integer c, c4, c1, clock, ndrop, nboost, bprev, bcur;
-        real    tmax, thmax_end;
+    task automatic check(input string name, input bit ok, input string info);
+        if (ok) npass++;
+        else    nfail++;
+        $display("%s %-26s %s", ok ? "PASS" : "FAIL", name, info);
+    endtask
+
+    function automatic real absr(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
+    // the model set to f at the current band, with the DAC's charge for it
+    task automatic place(input real f, input real th0);
+        vdiff = (f - band_centre(band) - fshift) / band_gain(band);
+        vrc   = vdiff;
+        rc    = (th0 >= 0.0) ? th0 * f : real'(m) + th0 * f;
+    endtask
+
+    // ---- acquisition from the manual bring-up, entered at x16 ----
+    task automatic acq_case(input string name, input real th0, input real dfrac,
+                            input integer ncyc);
+        integer c, c4, c1, clock, ndrop, nchange, bprev, bcur, w;
+        real    win [4], tmax, tend;
         string  s;
-        theta = th0;
-        y0    = fy0;
-        // re-enter ACQ by rewriting the manual band and trim (band 5, trim 16)
-        write(2'd3, {3'd5, 5'd16});
-        c4 = -1; c1 = -1; clock = -1; ndrop = 0; nboost = 0; thmax_end = 0.0; tmax = 0.0;
-        bprev = 16;
+        write(2'd3, {3'd4, 5'd16});
+        place(800.0e6 * (1.0 + dfrac), th0);
+        c4 = -1; c1 = -1; clock = -1; ndrop = 0; nchange = 0; bprev = 16;
+        tmax = 0.0; tend = 0.0;
+        for (w = 0; w < 4; w++) win[w] = 0.0;
         for (c = 0; c < ncyc; c++) begin
+            for (w = 0; w < 4; w++)
+                if (c >= 30 + 10 * w && c < 50 + 10 * w && absr(theta()) > win[w])
+                    win[w] = absr(theta());
+            if (absr(theta()) > tmax) tmax = absr(theta());
+            if (c >= ncyc - 200 && absr(theta()) > tend) tend = absr(theta());
             step();
             bcur = int'(boostf());
-            if (bcur != bprev) nboost++;
+            if (bcur != bprev) nchange++;
             if (c4 < 0 && bcur == 4) c4 = c;
             if (c1 < 0 && bcur == 1) c1 = c;
             if (clock < 0 && lock) clock = c;
             if (clock >= 0 && !lock) ndrop++;
             bprev = bcur;
-            if (theta > tmax || -theta > tmax) tmax = (theta > 0.0) ? theta : -theta;
-            if (c >= ncyc - 200) begin
-                if (theta > thmax_end || -theta > thmax_end)
-                    thmax_end = (theta > 0.0) ? theta : -theta;
-            end
         end
-        $sformat(s, "boost4 at %0d, boost1 at %0d, %0d gear changes, lock at %0d (%0.2f us)",
-                 c4, c1, nboost, clock, real'(clock) * T * 1.0e6);
-        check({name, "_gears"}, c4 >= 0 && c1 > c4 && bcur == 1 && nboost <= 8, s);
-        check({name, "_lock"}, clock > 0 && clock < ncyc - 400, s);
-        $sformat(s, "lock dropped %0d cycles after lock", ndrop);
-        check({name, "_held"}, ndrop == 0, s);
-        $sformat(s, "max |theta| over the last 200 cycles %0.1f ps (largest %0.1f ps)",
-                 thmax_end * 1.0e12, tmax * 1.0e12);
-        check({name, "_phase"}, thmax_end < 25.0e-12, s);
-        $sformat(s, "s = %0.4f fine LSB, DAC offset %0.4f", real'(dut.u_lf.s) / 1024.0,
-                 DAC_OFS / LSB_F);
-        check({name, "_leak"}, (real'(dut.u_lf.s) / 1024.0 + DAC_OFS / LSB_F) < 0.03 &&
-                               (real'(dut.u_lf.s) / 1024.0 + DAC_OFS / LSB_F) > -0.03, s);
+        $sformat(s, "x4 at %0d, x1 at %0d, %0d gear changes, lock at %0d (%0.2f us)",
+                 c4, c1, nchange, clock, real'(clock) * T * 1.0e6);
+        check({name, "_gears"}, c4 >= 32 && c1 >= c4 + 32 && bcur == 1 && nchange == 2, s);
+        $sformat(s, "max |phase| %0.1f / %0.1f / %0.1f / %0.1f ps over 30..50 / 40..60 / 50..70 / 60..80",
+                 win[0] * 1.0e12, win[1] * 1.0e12, win[2] * 1.0e12, win[3] * 1.0e12);
+        check({name, "_settle"}, win[3] < 50.0e-12, s);
+        check({name, "_lock"}, clock > 0 && clock < ncyc - 400 && ndrop == 0 && !lol, "lock held, no lol");
+        $sformat(s, "max |phase| over the last 200 cycles %0.1f ps (largest %0.1f ps)",
+                 tend * 1.0e12, tmax * 1.0e12);
+        check({name, "_phase"}, tend < 25.0e-12, s);
+        $sformat(s, "s = %0.4f fine LSB, DAC offset %0.4f", real'(dut.u_lf.s) / 1024.0, OFS_LSB);
+        check({name, "_leak"}, absr(real'(dut.u_lf.s) / 1024.0 + OFS_LSB) < 0.03, s);
     endtask
 
-    // ---- loop filter and MASH alone ------------------------------------------------
+    // ---- cycles until a condition, bounded ----
+    integer waited;
+    task automatic run_until_state(input logic [3:0] st, input integer limit);
+        waited = 0;
+        while (dut.u_ctl.state != st && waited < limit) begin
+            step();
+            waited++;
+        end
+    endtask
+
+    // ---- a calibrated start from the present state, target n written ----
+    integer t_bias, t_search, t_trim, t_fll, t_acq, t_bwcal, t_lock;
+    real    worst_c, worst_g;
+
+    task automatic calibrated(input string name, input logic [7:0] n);
+        integer b, c, ring_on;
+        real    f_meas, g_meas, err_c, err_g;
+        string  s;
+        write(2'd0, n);
+        run_until_state(4'd1, 4);
+        t_bias = cyc;
+        c = 0; ring_on = 0;
+        while (dut.u_ctl.state == 4'd1 && c < 200) begin
+            if (run) ring_on++;
+            step(); c++;
+        end
+        check({name, "_bias"}, c >= 100 && c < 110 && ring_on == 0 && dut.u_ctl.state == 4'd2,
+              $sformatf("BIAS held %0d cycles, ring stopped", c));
+        t_search = cyc;
+        run_until_state(4'd3, 90000);
+        t_trim = cyc;
+        worst_c = 0.0; worst_g = 0.0;
+        for (b = 0; b < 8; b++) begin
+            f_meas = real'(dut.u_search.centre[b]) / 1024.0 * 50.0e6;
+            g_meas = (50.0e6 / 1024.0) / (real'(dut.u_search.gain_k[b]) / 4096.0 * 62.5e-6);
+            err_c  = (f_meas - band_centre(b)) / band_centre(b);
+            err_g  = (g_meas - band_gain(b)) / band_gain(b);
+            $display("- band %0d: f_b %0.2f MHz (model %0.2f), G_b %0.1f MHz/V (model %0.1f)",
+                     b, f_meas / 1.0e6, band_centre(b) / 1.0e6, g_meas / 1.0e6, band_gain(b) / 1.0e6);
+            if (absr(err_c) > worst_c) worst_c = absr(err_c);
+            if (absr(err_g) > worst_g) worst_g = absr(err_g);
+        end
+        $sformat(s, "SEARCH %0d cycles; worst f_b %0.3f %%, worst G_b %0.2f %%",
+                 t_trim - t_search, worst_c * 100.0, worst_g * 100.0);
+        check({name, "_table"}, worst_c < 1.0e-3 && worst_g < 0.03 && dut.u_search.valid, s);
+    endtask
+
+    task automatic to_lock(input string name, input integer band_want);
+        real   f_meas, v_est, ratio;
+        string s;
+        run_until_state(4'd4, 400);
+        t_fll = cyc;
+        $sformat(s, "band %0d, trim seed %0d", band, trim);
+        check({name, "_trim_seed"}, band == 3'(band_want) && trim >= 5'd15 && trim <= 5'd17, s);
+        run_until_state(4'd5, 40000);
+        t_acq = cyc;
+        f_meas = band_centre(band) + band_gain(band) * vrc;
+        ratio  = f_meas / (50.0e6 * real'(dut.u_ctl.n_active)) - 1.0;
+        $sformat(s, "FLL %0d cycles, %0d iterations, leaves %0.4f %% from target",
+                 t_acq - t_fll, dut.u_ctl.fiter, ratio * 100.0);
+        check({name, "_fll"}, dut.u_ctl.state == 4'd5 && absr(ratio) < 1.0e-3, s);
+        run_until_state(4'd6, 20000);
+        t_bwcal = cyc;
+        run_until_state(4'd7, 40000);
+        t_lock = cyc;
+        $sformat(s, "ACQ %0d cycles, BWCAL and ACQ %0d cycles, trim %0d, trim_end %0d",
+                 t_bwcal - t_acq, t_lock - t_bwcal, trim, trim_end);
+        check({name, "_lock"}, lock && !cal_fail && !lol && dut.u_ctl.calibrated, s);
+        step();
+        v_est = real'(dut.u_lf.mirror) * 62.5e-6;
+        $sformat(s, "mirror %0.4f V at lock, model V_diff %0.4f V", v_est, vdiff);
+        check({name, "_mirror"}, absr(v_est - vdiff) < 0.01, s);
+        $display("- %s: BIAS at %0d, SEARCH %0d, TRIM %0d, FLL %0d, ACQ %0d, BWCAL %0d, LOCK %0d",
+                 name, t_bias, t_search, t_trim, t_fll, t_acq, t_bwcal, t_lock);
+    endtask
+
+    // ---- loop filter and MASH alone ----
     logic       lf_clk = 1'b0, lf_e = 1'b0, lf_fine = 1'b0, lf_mld = 1'b0;
     logic [1:0] lf_gear = 2'b10;
     logic signed [1:0]  lf_p = 2'sd0;
@@ -167,10 +262,13 @@ module smoke_tb;
     logic signed [15:0] lf_mir;
     logic signed [16:0] lf_s;
     logic signed [18:0] lf_mff;
+    logic               lf_seek = 1'b0;
+    logic signed [15:0] lf_goal = '0;
 
-    vr_lf u_lf (
+    vr_lf #(.KI(256)) u_lf (
         .clk(lf_clk), .rst_n, .e(lf_e), .en(1'b1), .fine(lf_fine), .eon(1'b1), .sen(1'b0),
         .clr(1'b0), .tclr(1'b0), .gear(lf_gear), .p(lf_p), .mld(lf_mld), .mff_in(lf_mff_in),
+        .seek(lf_seek), .goal(lf_goal), .probe(2'sd0), .zld(1'b0), .zval(16'sd0),
         .d(lf_d), .fine_o(lf_fine_o), .mirror(lf_mir), .s(lf_s), .mff(lf_mff)
     );
 
@@ -182,7 +280,6 @@ module smoke_tb;
         .clk(mh_clk), .rst_n, .en(mh_en), .frac(mh_frac), .n(mh_n), .m(mh_m)
     );
 
-    // inputs settle 1 ns before each rising edge
     task automatic lf_tick();
         #1; lf_clk = 1'b1; #1; lf_clk = 1'b0;
     endtask
@@ -191,44 +288,98 @@ module smoke_tb;
         #1; mh_clk = 1'b1; #1; mh_clk = 1'b0;
     endtask
 
-    // ---- the cases -----------------------------------------------------------------
     initial begin : main
-        integer i, sum, mn, mx, nbad, dmax_after;
+        integer i, sum, mn, mx, nbad, dmax_after, n16, c, g4;
         real    mean;
         string  s;
 
-        theta = 0.0; y0 = 0.0; vdiff = 0.0; vrc = 0.0;
+        vdiff = 0.0; vrc = 0.0; rc = 0.0; jpos = 0; dead = 1'b0; sigma = 2.0e-12;
+        scale = 1.0; fshift = 0.0;
 
         // reset
         rst_n = 1'b0;
         repeat (3) step();
-        repeat (2) begin lf_tick(); mh_tick(); end     // the blocks alone take their reset too
+        repeat (2) begin lf_tick(); mh_tick(); end
         check("reset_outputs", !run && !ien && irst && !pen && band == 3'd0 && d == 6'sd0 &&
-              !lock && !lol && !cal_fail && !ramping && bst == 2'b00 && m == 5'd16,
+              !lock && !lol && !cal_fail && !ramping && !trim_end && bst == 2'b00 && m == 5'd16,
               "run 0, ien 0, irst 1, pen 0, band 0, d 0, bst 0, m 16, status 0");
 
-        // calibrated start: not built yet, stops at a seam with cal_fail
+        // calibrated start with a dead divider: three tries, then FAIL
+        dead  = 1'b1;
         rst_n = 1'b1;
-        repeat (4) step();
-        check("seam_cal_fail", cal_fail && !run && irst && dut.u_ctl.state == 4'd15,
-              "manual = 0: RESET -> BIAS -> NOTBUILT, cal_fail 1, analog off");
+        step();
+        run_until_state(4'd11, 3000);
+        check("dead_divider_fail", dut.u_ctl.state == 4'd11 && dut.u_ctl.tries == 2'd3 &&
+              cal_fail && band == 3'd0,
+              $sformatf("FAIL after %0d cycles, three tries, band %0d", cyc, band));
 
-        // manual bring-up: target 16, band 5, trim 16, manual
+        // calibrated start at the tt numbers, target 16
+        dead  = 1'b0;
+        sigma = 7.25e-12;
+        calibrated("cal_tt", 8'd16);
+        to_lock("cal_tt", 4);
+        check("cal_tt_bwcal", trim >= 5'd14 && trim <= 5'd18 && !trim_end,
+              $sformatf("BWCAL trim %0d for the 2.1 MHz goal, set at trim 16 and 7.25 ps", trim));
+        write(2'd0, 8'd17);
+        repeat (20) step();
+        check("cal_target_17", cal_fail && lock, "refused: cal_fail 1, lock kept");
+        write(2'd0, 8'd12);
+        repeat (20) step();
+        check("cal_target_12_ramp", cal_fail && !lock && dut.u_ctl.state == 4'd15,
+              "covered: RAMP, not built, raises cal_fail");
+
+        // a ring 1.5 times fast: no band reaches 400 MHz, so target 8 fails
+        scale = 1.5;
+        rst_n = 1'b0;
+        repeat (3) step();
+        rst_n = 1'b1;
+        calibrated("cal_fast", 8'd8);
+        run_until_state(4'd11, 400);
+        repeat (200) step();
+        check("cal_fast_fail_8", dut.u_ctl.state == 4'd11 && cal_fail && band == 3'd0 && run &&
+              vdiff < -0.38,
+              $sformatf("FAIL: band %0d, V_diff %0.3f V, cal_fail %0d", band, vdiff, cal_fail));
         write(2'd0, 8'd16);
-        write(2'd3, {3'd5, 5'd16});
+        to_lock("cal_fast", 2);
+        write(2'd0, 8'd8);
+        repeat (20) step();
+        check("cal_fast_target_8", cal_fail && lock && m == 5'd16,
+              "outside every band: refused, cal_fail 1, lock kept");
+
+        // manual bring-up: band 4, trim 16, target 16
+        scale = 1.0;
+        sigma = 2.0e-12;
+        rst_n = 1'b0;
+        repeat (3) step();
+        rst_n = 1'b1;
+        write(2'd0, 8'd16);
+        write(2'd3, {3'd4, 5'd16});
         write(2'd2, 8'h02);
         repeat (3) step();
-        check("bringup_acq", run && ien && !irst && pen && fine && band == 3'd5 &&
+        check("bringup_acq", run && ien && !irst && pen && fine && band == 3'd4 &&
               trim == 5'd16 && m == 5'd16 && !cal_fail && dut.u_ctl.state == 4'd5,
-              "manual = 1: ACQ, band 5, trim 16, m 16, run, ien, pen, fine");
+              "manual: ACQ, band 4, trim 16, m 16, run, ien, pen, fine");
 
-        // locking runs (each re-enters ACQ at boost 16)
-        lock_case("ph_p300ps", 300.0e-12, 0.0, 3000);
-        lock_case("ph_m300ps", -300.0e-12, 0.0, 3000);
-        lock_case("fr_p0p05pct", 0.0, 5.0e-4, 3000);
-        lock_case("fr_m0p05pct", 0.0, -5.0e-4, 3000);
+        acq_case("ph_p300ps", 300.0e-12, 0.0, 3000);
+        acq_case("ph_m300ps", -300.0e-12, 0.0, 3000);
+        acq_case("fr_p0p05pct", 0.0, 5.0e-4, 3000);
+        acq_case("fr_m0p05pct", 0.0, -5.0e-4, 3000);
 
-        // targets outside 8..16: refused with cal_fail, loop undisturbed
+        // a run of 48 in LOCK: ACQ one gear up, no loss of lock
+        fshift = 240.0e3;
+        n16 = 0; g4 = -1;
+        for (c = 0; c < 600; c++) begin
+            step();
+            if (bst == 2'b10) n16++;
+            if (g4 < 0 && bst == 2'b01) g4 = c;
+        end
+        check("run48_gear_up", g4 > 40 && n16 == 0 && !lol,
+              $sformatf("x4 at %0d, cycles at x16 %0d, lol %0d", g4, n16, lol));
+        fshift = 0.0;
+        run_until_state(4'd7, 3000);
+        check("run48_relock", lock && !lol, $sformatf("lock again after %0d cycles", waited));
+
+        // targets outside 8..16
         write(2'd0, 8'd7);
         repeat (20) step();
         check("target_7", cal_fail && lock && m == 5'd16, "cal_fail 1, lock kept, m 16");
@@ -238,7 +389,29 @@ module smoke_tb;
         write(2'd0, 8'd16);
         repeat (2) step();
         check("target_16_clears", !cal_fail && m == 5'd16 && bst == 2'b10,
-              "cal_fail 0, ACQ at boost 16");
+              "cal_fail 0, ACQ at x16");
+        run_until_state(4'd7, 3000);
+
+        // a ring three times too fast: loss of lock from the count
+        scale = 3.0;
+        c = 0;
+        while (!lol && c < 400) begin step(); c++; end
+        check("lol_3x", lol && !lock && dut.u_ctl.state == 4'd4,
+              $sformatf("lol after %0d cycles, FLL", c));
+        scale = 1.0;
+        write(2'd3, {3'd4, 5'd16});
+        place(800.0e6, 0.0);
+        run_until_state(4'd7, 3000);
+
+        // a divider that stops in LOCK: all off, then three tries and FAIL
+        dead = 1'b1;
+        c = 0;
+        while (run && c < 400) begin step(); c++; end
+        check("dead_in_lock", !run && band == 3'd0 && irst && dut.u_ctl.state == 4'd1,
+              $sformatf("ring and divider off after %0d cycles, band 0", c));
+        run_until_state(4'd11, 2000);
+        check("dead_three_tries", dut.u_ctl.state == 4'd11 && cal_fail, "FAIL, cal_fail 1");
+        dead = 1'b0;
 
         // loop filter alone, full range: u = +4 fine LSB (Ki x16) -> mean d = 0.5
         lf_fine = 1'b0; lf_gear = 2'b10; lf_e = 1'b0;

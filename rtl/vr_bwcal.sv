@@ -1,0 +1,198 @@
+module vr_bwcal #(
+    parameter int TRIM_GOAL = 1583,        // Ip code * 2^20 / (N * k) for the loop's step
+    parameter int BW_GOAL   = 59000,       // correlation * Ip code at 2.1 MHz
+    parameter int MEASURE   = 4096,
+    parameter int SETTLE    = 64,          // cycles after a trim change before measuring
+    parameter int LAG       = 4,           // edges from the doublet's flop to its first e
+    parameter int SPAN      = 2            // e samples summed after each doublet
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              e,
+    input  logic              seed_go,
+    input  logic [15:0]       k,
+    input  logic [4:0]        n,
+    output logic              seed_done,
+    input  logic              cal_go,
+    input  logic              cal_on,
+    input  logic [4:0]        trim_in,
+    output logic [4:0]        trim,
+    output logic signed [1:0] probe,
+    output logic              cal_done,
+    output logic              trim_end
+);
+
+    // Ip(trim) in units of Ip(0): 10^(trim/31)
+    function automatic logic [9:0] ip_code(input logic [4:0] t);
+        logic [9:0] table_ip [32] = '{
+            10'd64,  10'd69,  10'd74,  10'd80,  10'd86,  10'd93,  10'd100, 10'd108,
+            10'd116, 10'd125, 10'd135, 10'd145, 10'd156, 10'd168, 10'd181, 10'd195,
+            10'd210, 10'd226, 10'd244, 10'd262, 10'd283, 10'd305, 10'd328, 10'd353,
+            10'd381, 10'd410, 10'd441, 10'd475, 10'd512, 10'd552, 10'd594, 10'd640};
+        return table_ip[t];
+    endfunction
+
+    // trim seed: the smallest trim within half a step of Ip = goal * N * k
+    logic        seeding;
+    logic [9:0]  ip_goal;
+    logic [41:0] seed_prod;
+    logic [21:0] seed_high, seed_q;
+
+    assign seed_prod = 42'(TRIM_GOAL) * 42'(n) * 42'(k);
+    assign seed_high = 22'(seed_prod >> 20);
+
+    // calibration
+    typedef enum logic [2:0] {IDLE, SETTLING, MEASURING, PRODUCT, DECIDE} step_t;
+
+    step_t              step;
+    logic [12:0]        timer;
+    logic [14:0]        prbs;
+    logic               phase;
+    localparam int HW = LAG + SPAN - 1;
+
+    logic [HW-1:0]      sign_hist, start_hist;
+    logic signed [14:0] acc;
+    logic               first, went_up;
+    logic [24:0]        q, q_prev, product;
+    logic [4:0]         trim_prev;
+    logic               below;
+    logic [24:0]        err, err_prev;
+
+    // the product gets a cycle of its own, for the slow corner
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) q <= '0;
+        else        q <= product;
+    end
+
+    always_comb begin
+        product  = acc[14] ? '0 : 25'(acc) * 25'(ip_code(trim));
+        below    = q < 25'(BW_GOAL);
+        err      = below ? 25'(BW_GOAL) - q : q - 25'(BW_GOAL);
+        err_prev = (q_prev < 25'(BW_GOAL)) ? 25'(BW_GOAL) - q_prev : q_prev - 25'(BW_GOAL);
+    end
+
+    // correlation of e with the doublets sent LAG .. LAG + SPAN - 1 edges earlier; e drives
+    // only the final multiplexer
+    logic signed [3:0]  agree, differ;
+    logic signed [14:0] acc_cand [2];
+
+    always_comb begin
+        agree  = '0;
+        differ = '0;
+        for (int i = LAG - 1; i < HW; i++) begin
+            if (start_hist[i] && sign_hist[i])  agree  = agree + 4'sd1;
+            if (start_hist[i] && !sign_hist[i]) differ = differ + 4'sd1;
+        end
+    end
+
+    for (genvar g = 0; g < 2; g++) begin : cand
+        assign acc_cand[g] = (step != MEASURING) ? acc :
+                             (g == 1) ? acc + 15'(agree) - 15'(differ) : acc - 15'(agree) + 15'(differ);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            seeding    <= 1'b0;
+            seed_done  <= 1'b0;
+            seed_q     <= '0;
+            ip_goal    <= '0;
+            trim       <= 5'd16;
+            step       <= IDLE;
+            timer      <= '0;
+            prbs       <= 15'h7fff;
+            phase      <= 1'b0;
+            sign_hist  <= '0;
+            start_hist <= '0;
+            probe      <= '0;
+            acc        <= '0;
+            first      <= 1'b1;
+            went_up    <= 1'b0;
+            q_prev     <= '0;
+            trim_prev  <= '0;
+            cal_done   <= 1'b0;
+            trim_end   <= 1'b0;
+        end else begin
+            seed_done <= 1'b0;
+            cal_done  <= 1'b0;
+            seed_q    <= seed_high;
+
+            if (seed_go) begin
+                seeding <= 1'b1;
+                trim    <= '0;
+                ip_goal <= (seed_q > 22'd1023) ? 10'd1023 : seed_q[9:0];
+            end else if (seeding) begin
+                if (27 * 32'(ip_code(trim)) >= 26 * 32'(ip_goal) || trim == 5'd31) begin
+                    seeding   <= 1'b0;
+                    seed_done <= 1'b1;
+                end else begin
+                    trim <= trim + 5'd1;
+                end
+            end
+
+            // doublets: +-PROBE, then its opposite, the sign from the PRBS
+            if (step != IDLE) begin
+                phase <= !phase;
+                if (!phase) begin
+                    prbs  <= {prbs[13:0], prbs[14] ^ prbs[13]};
+                    probe <= prbs[0] ? 2'sd1 : -2'sd1;
+                end else begin
+                    probe <= -probe;
+                end
+                sign_hist  <= {sign_hist[HW-2:0], prbs[0]};
+                start_hist <= {start_hist[HW-2:0], !phase};
+            end else begin
+                phase      <= 1'b0;
+                probe      <= '0;
+                sign_hist  <= '0;
+                start_hist <= '0;
+            end
+            acc <= e ? acc_cand[1] : acc_cand[0];
+
+            case (step)
+                IDLE: if (cal_go) begin
+                    step     <= SETTLING;
+                    timer    <= '0;
+                    trim     <= trim_in;
+                    first    <= 1'b1;
+                    trim_end <= 1'b0;
+                end
+                SETTLING: begin
+                    timer <= timer + 13'd1;
+                    if (timer == 13'(SETTLE - 1)) begin
+                        step  <= MEASURING;
+                        timer <= '0;
+                        acc   <= '0;
+                    end
+                end
+                MEASURING: begin
+                    timer <= timer + 13'd1;
+                    if (timer == 13'(MEASURE - 1)) step <= PRODUCT;
+                end
+                PRODUCT: step <= DECIDE;
+                default: begin
+                    timer     <= '0;
+                    q_prev    <= q;
+                    trim_prev <= trim;
+                    first     <= 1'b0;
+                    if (first) went_up <= below;
+                    if (first || below == went_up) begin
+                        if ((below && trim == 5'd31) || (!below && trim == 5'd0)) begin
+                            trim_end <= 1'b1;
+                            cal_done <= 1'b1;
+                            step     <= IDLE;
+                        end else begin
+                            trim <= below ? trim + 5'd1 : trim - 5'd1;
+                            step <= SETTLING;
+                        end
+                    end else begin
+                        if (err_prev < err) trim <= trim_prev;
+                        cal_done <= 1'b1;
+                        step     <= IDLE;
+                    end
+                end
+            endcase
+            if (!cal_on) step <= IDLE;
+        end
+    end
+
+endmodule

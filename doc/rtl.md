@@ -1,0 +1,236 @@
+# vanramp_logic
+
+vanramp_logic is the digital part of vanramp. It runs on the reference clock (50 MHz) in one
+clock domain with an asynchronous active-low reset. It sequences the calibrated start, runs
+the loop filter, sets the divider modulus and the proportional path's trim and boost, and
+watches the divider's count for loss of lock. Every output to the analog leaves a flop.
+
+The blocks are one a file in rtl/:
+
+| block | function |
+|---|---|
+| vr_regs | host write port and pending registers |
+| vr_ctl | sequencer (RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK, FAIL and the seams) |
+| vr_gear | ACQ's gear (x16, x4, x1) and the lock detector |
+| vr_search | band search, band table, count engine, band selection and the V_diff estimate |
+| vr_bwcal | trim seed from the band gain, and the loop-gain calibration |
+| vr_lol | count window: loss of lock and divider fault |
+| vr_jsync | synchroniser of vr_div's Johnson count |
+| vr_lf | integral and slope terms, noise-shaped truncation, mirror, DAC seek |
+| vr_mash | MASH 1-1-1 for the modulus (held off until RAMP is built) |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| refclk | in | 1 | reference clock; named refclk because ref is a reserved word of SystemVerilog (the only departure from doc/blocks.md) |
+| rst_n | in | 1 | asynchronous reset, active low |
+| e | in | 1 | detector's retimed bit, 1 when the ring is fast; changes just after ref falls |
+| j | in | 8 | vr_div's Johnson count of fdiv, asynchronous |
+| wr, addr, wdata | in | 1, 2, 8 | host write port, sampled on ref rising |
+| band | out | 3 | ring band, 0 slowest |
+| trim | out | 5 | proportional current, Ip = 5 nA·10^(trim/31) |
+| pen | out | 1 | proportional path on |
+| bst | out | 2 | boost: 10 is x16, 01 is x4, 00 is x1 |
+| d | out | 6 | DAC code, two's complement, -31..+31 |
+| fine | out | 1 | DAC range: 1 is I_lsb/8 |
+| ien | out | 1 | DAC steering on |
+| irst | out | 1 | integrator and RC output shorted |
+| m | out | 5 | divider modulus |
+| run | out | 1 | ring and divider running |
+| lock | out | 1 | LOCK state |
+| lol | out | 1 | loss of lock seen since the last lock |
+| cal_fail | out | 1 | refused target, FAIL, or a state that is not built |
+| ramping | out | 1 | RAMP (0, not built) |
+| trim_end | out | 1 | BWCAL ended with the trim at an end; a status output added to the ports of doc/blocks.md |
+
+## Registers
+
+A write lands in a pending copy. The sequencer takes each copy when its state allows.
+
+| addr | bits | register | reset |
+|---|---|---|---|
+| 0 | 4:0 | target N | 16 |
+| 1 | 7:0 | ramp rate, MHz/µs (read by RAMP, not built) | 100 |
+| 2 | 0 | standby request (taken in LOCK only) | 0 |
+| 2 | 1 | manual bring-up mode | 0 |
+| 3 | 7:5, 4:0 | manual band, manual trim | 0, 16 |
+
+A target is taken only if 8 ≤ N ≤ 16. Once SEARCH has filled the band table, a band must
+also cover it, that is, the V_diff estimate (N·f_ref − f_b)/G_b of some band must lie within
+±0.3 V. A refused target raises cal_fail and the loop stays where it is. A taken target
+clears cal_fail. In ACQ, BWCAL or LOCK a covered target goes to RAMP, which is a seam today.
+In FAIL, FLL or TRIM it goes to TRIM.
+
+Manual mode is the bring-up path. Reset leads straight to ACQ with the manual band and trim,
+and no table or BWCAL is used. A manual target re-enters ACQ at x16 at the new N. A write of
+the manual band and trim re-enters ACQ with them. Writing the manual bit to a new value
+restarts at RESET.
+
+## Sequence
+
+| state | analog | leaves |
+|---|---|---|
+| RESET | all off, irst, band 0 | manual: ACQ; else BIAS |
+| BIAS | all off, irst, band 0, ring and divider stopped | after 100 cycles: SEARCH (manual after a divider fault: ACQ) |
+| SEARCH | run, modulus 5, DAC in the full range | table filled: TRIM |
+| TRIM | run, DAC off | band and trim set: FLL; no band covers N: FAIL |
+| FLL | run, modulus 5, DAC bursts in the full range | \|Δf\|/f below 1e-3: ACQ; 24 iterations or a band end: FAIL |
+| ACQ | loop on, fine range, modulus N | lock detector passes: BWCAL the first time after start-up, else LOCK |
+| BWCAL | as LOCK, with probe doublets | trim settled or at an end: ACQ |
+| LOCK | loop on, slope learning | new target, standby, run of 48, loss of lock, hand-over |
+| FAIL | run, band 0, integrator held at -0.4 V, cal_fail | a target that is taken |
+| RAMP, STANDBY, RELOCK | not built: the state is left at once for NOTBUILT | |
+| NOTBUILT | all off, cal_fail | manual bit written 1 |
+
+SEARCH measures every band. The band's centre is counted at V_diff = 0 over 5120 cycles at
+modulus 5, which gives f_b/f_ref in Q.10 (about 0.025 % a count at 200 MHz). The two gain
+points are set through the DAC in the full range with the mirror as the target (±4800 fine
+LSB-cycles, ±0.3 V at 62.5 µV), and each is counted over 1280 cycles with the DAC off. The
+table keeps, for each band, f_b and k_b = ΔM·2^12/Δf in flops, where ΔM is the mirror's span
+and Δf the count difference in Q.10. k_b is found by a restoring division of 29 cycles. A
+window with no count at all is a divider fault.
+
+TRIM selects the band with the smallest |V_diff| estimate for N and seeds the trim with the
+smallest code whose Ip(trim) reaches TRIM_GOAL·N·k_b/2^20 within half a step. Ip·G_b then
+gives the loop's proportional step, 95 kHz at 800 MHz with the tt gains (trim 16 in band 4).
+
+FLL starts from the table's V_diff estimate, after irst. Each iteration seeks the goal with
+the DAC, holds with the DAC off, counts 2560 cycles at modulus 5 and moves the goal by the
+count error times k_b. When the goal passes ±0.4 V the next band is taken from its centre.
+Without a table (manual mode) k_b is the parameter K_NOM. In the smoke bench one iteration
+suffices from the table.
+
+## ACQ gears and lock
+
+vr_gear holds the gear. Each gear holds at least 32 cycles. It steps down when
+|Σed| ≤ 4 over its last 32 cycles (ed = +1 for e = 0). A run of 48 equal e steps up one
+gear, after the same 32-cycle hold, and never straight to x16. In LOCK a run of 48 therefore
+re-enters ACQ at x4. A run of 48 at x1 means an error beyond x1's hold range of about
+95 kHz, and x4 holds four times that with a step of 9.6 ps. Jumping to x16 would throw away
+the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches x16.
+
+The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so
+Kp/Ki is the same at every gear. At tt in band 4 the proportional step is 95 kHz and a fine
+LSB held a cycle is 23 kHz, so Kp/Ki = 95/(23·Ki) = 66 at Ki = 1/16. The ratio moves by up
+to 2x across corners, which leaves 33 at the worst corner. Ki = 1/8 (33 at tt) would fall to
+about 16 there. The slope estimator (Ks = 1/256) learns in LOCK, BWCAL and ACQ at x4 and x1.
+At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
+|Σed| above 4 and the gear from stepping down.
+
+Lock is declared when a 64-cycle window at x1 has |Σed| ≤ 16 and no run over 32, and the
+last count window of vr_lol is in bound. At lock the mirror is loaded with the V_diff
+estimate of the band in use. In LOCK, when the estimate leaves ±0.3 V, the band is handed
+over through TRIM and FLL. In LOCK at fixed N this can only happen at entry, since f is
+held at N·f_ref.
+
+## Loss of lock
+
+vr_lol sums vr_jsync's fdiv edges per cycle over 128-cycle windows, skipping 6 cycles after
+each state or modulus change. In ACQ, BWCAL and LOCK a window outside 128 ± 2 is loss of
+lock, and the loop goes to FLL from where the integrator is, without irst. A window with no
+count in any state where the ring runs is a divider fault. The ring and divider are stopped
+(the divider is held in reset by run = 0) and band 0 is set through BIAS, then SEARCH runs
+again. The third fault goes to FAIL. A run of 48 equal e is handled by the gears and is not
+a loss of lock.
+
+## Loop filter
+
+Each reference cycle n:
+
+| term | equation |
+|---|---|
+| slope | s[n] = s[n−1] + Ks·ed[n] |
+| DAC input | u[n] = Ki·G·ed[n] + s[n] + p·mff[n] + probe[n]·PROBE, G = 1, 4, 16 |
+| code | d[n] = sat31(floor(v[n]/L)), v[n] = u[n] + r[n−1], L = 1 (fine) or 8 |
+| residue | r[n] = v[n] − L·d[n], saturated at ±8 fine LSB |
+| mirror | M[n] = M[n−1] + L·d[n−1] |
+
+Every term is held in fine LSB with 10 fraction bits in both ranges, so a range change loses
+no charge. In seek mode the code is the full-range code that brings M + L·d to a goal,
+rounded to one full LSB. The mirror also counts the slope estimator's leakage correction, so
+it drifts in lock; it is reloaded from the count-based estimate when lock is declared.
+
+## Timing
+
+e changes just after ref falls and has half a cycle. vr_gear, vr_lf and vr_bwcal compute
+their next state for e = 0 and e = 1, and e drives only the final multiplexer. Everything
+else in the sequencer reacts to registered pulses one edge later. The band table read, each
+multiplier and its compare have a cycle each.
+
+A rough check was run outside the flow: Yosys with abc on sky130_fd_sc_hd__ss_100C_1v60 and
+OpenSTA, with an unsized netlist, an ideal clock, a 20 ns period and 11 ns of input delay on
+e. The path from e to the flops has +4.07 ns of slack and the worst flop-to-flop path
++0.89 ns (vr_bwcal's trim). Yosys' generic synthesis gives 12902 cells and 1127 flops.
+
+## d_cosim wrapper
+
+tb/vr_cosim.sv presents the logic to ngspice's d_cosim as one input vector and one output
+vector, since Verilator reorders scalar ports. The shim maps the first node of a port list
+to the vector's MSB.
+
+| vector | bits, MSB first |
+|---|---|
+| din[21:0] | ref, rst_n, e, j7..j0, wr, a1, a0, w7..w0 |
+| dout[26:0] | band2..0, trim4..0, pen, bst1, bst0, d5..d0, fine, ien, irst, m4..m0, run, lock |
+
+The parameters PRESET, P_BAND, P_TRIM and P_N are fixed at build time with -G, one build per
+preset. With PRESET = 1 the logic starts in manual ACQ at x16 with its gear counters at 0,
+the given band, trim and N, the fine range, the analog on and every integrator term at 0.
+`ngspice vlnggen` names its library after the first *.v argument, so with *.sv sources it
+writes a file named .so, which the Makefile renames. The shim frees its VerilatedContext at
+the end of setup. The generated code reads that context only under VL_DEBUG or on an
+over-width input.
+
+## Benches and results
+
+The smoke bench (tb/smoke_tb.sv) closes the loop around a behavioural model: eight bands
+22 % apart (band 4 at 752 MHz, 368 MHz/V, the gains a few percent apart from band to band),
+the proportional step Ip(trim)·G_b/64 µA/V, the DAC at 3.125 mV/µs a fine LSB with an offset
+of 0.1 LSB, a 10 MHz RC, a divider with a Johnson count that can be stopped, and a ring
+scale factor. The detector noise is 2 ps rms in the manual cases and 7.25 ps in the
+calibrated ones, which puts 2.1 MHz at trim 16.
+
+| command | result |
+|---|---|
+| make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
+| make rtl-synth | no latch, check passes, 12902 cells |
+| make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
+| make rtl-smoke (Icarus) | 52 passed, 1 failed (cal_tt_bwcal) |
+| make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (cal_tt_bwcal) |
+| make cosim-smoke | 3 passed, 3 failed (the deck checks the earlier gear rule) |
+
+Acquisition from the manual bring-up at x16 (band 4, trim 16, 800 MHz, Icarus, seed 12345),
+with the cycles counted from ACQ entry and the phase taken at each reference edge:
+
+| case | x4 at | x1 at | lock at | max \|phase\| 30..50 | 40..60 | 50..70 | 60..80 |
+|---|---|---|---|---|---|---|---|
+| +300 ps | 35 | 67 | 196 | 37.9 ps | 10.4 ps | 11.1 ps | 11.1 ps |
+| −300 ps | 32 | 71 | 136 | 18.4 ps | 10.3 ps | 10.3 ps | 9.6 ps |
+| +0.05 % | 42 | 108 | 173 | 31.2 ps | 31.2 ps | 15.0 ps | 15.1 ps |
+| −0.05 % | 49 | 112 | 177 | 37.1 ps | 36.8 ps | 13.8 ps | 15.0 ps |
+
+With this model the loop bench's settling run would meet 50 ps over its last 20 cycles at 50
+cycles, with 12 ps to spare from +300 ps. From 70 cycles on the figure no longer includes x16.
+That run has no detector noise and its DAC carries the code-change error of the dac bench,
+so 70 cycles is the safer length.
+
+Calibrated start (Icarus, target 16): BIAS 100 cycles, SEARCH 62458 cycles with every f_b
+within 0.005 % and every G_b within 0.18 % of the model, trim seed 16 in band 4, one FLL
+iteration leaving 0.003 % from 800 MHz, and lock about 17,000 cycles after ACQ, most of it
+BWCAL. The mirror at lock equals the model's V_diff within 0.1 mV. With the ring 1.5 times
+fast, target 8 is covered by no band and ends in FAIL at band 0 with V_diff at −0.398 V.
+Target 16 then locks in band 2, and target 8 written in LOCK is refused with the lock kept.
+
+## Known weaknesses
+
+- BWCAL's estimate scatters. The correlation of e with 2-LSB doublets over 4096 cycles has a
+  signal-to-noise ratio of about 4, and its dependence on the trim is weak, so the trim lands
+  3 to 5 codes from the goal's trim 16 (13 and 11 in the two simulators). BW_GOAL (59000) was
+  taken from this bench and is a stand-in until the model supplies the 2.1 MHz value.
+- The doublet is 2 fine LSB, not one. A full-range LSB (about 4.6 ps a doublet) makes a phase
+  random walk that x1 cannot follow, and one fine LSB gives a signal-to-noise ratio of about 2.
+- FLL and LOL count at modulus 5 and N only, with the MASH off.
+- RAMP, STANDBY, RELOCK and SEARCH's restart-offset trial are not built, nor is the rate clamp.
+- The band-table multiplier path is the slowest in the rough check and has not been through
+  the kit's flow.
