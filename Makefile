@@ -1,7 +1,3 @@
-# vanramp: one target runs the main job, one runs the tests (what CI runs).
-#   make loop    the transistor loop at the typical corner, printing its figures (the main job)
-#   make test    builds from source, runs `signoff run` whole on each configuration in signoff/,
-#                and prints signoff/pending (what .ci/run calls)
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast sf_cold fs_cold
@@ -9,14 +5,17 @@ BUILD := build
 
 .PHONY: all loop loop-full test logic measure-tests signoff pending ring-corners plots benches dev-loop clean
 
-all: logic
+all: logic model
 
-# ---- the logic: lint, synthesis, the Icarus reset test, smoke benches, the d_cosim build ----
+# the logic: lint, synthesis, the Icarus reset test, smoke benches, the d_cosim build
 include tb/Makefile.frag
+
+# the C++ loop model around the Verilated logic
+include model/Makefile.frag
 
 logic: rtl-check
 
-# ---- the main job ----
+# the main job
 loop:
 	signoff sim signoff/vanramp.toml loop --corner tt
 
@@ -24,8 +23,8 @@ loop:
 loop-full:
 	LOOP_FORM=full signoff sim signoff/vanramp.toml loop --corner tt
 
-# ---- the tests: what CI runs ----
-test: logic measure-tests signoff pending
+# the tests: what CI runs
+test: logic model model-test measure-tests signoff pending
 
 # the project's own measurement code: known signals, garbled and missing inputs
 measure-tests:
@@ -37,7 +36,7 @@ signoff:
 pending:
 	@echo "== signoff/pending: open items, each still run and printed"; cat signoff/pending
 
-# ---- longer sweeps, results recorded in doc/ ----
+# longer sweeps, results recorded in doc/
 ring-corners:
 	@for c in $(CORNERS); do signoff sim signoff/vanramp.toml ring --corner $$c | tee $(BUILD)/ring.$$c.txt; done
 

@@ -1,0 +1,349 @@
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "cases.h"
+#include "measure.h"
+
+using namespace vanramp;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, bool ok, const std::string& info = "") {
+    (ok ? passed : failed)++;
+    std::printf("%s %-36s %s\n", ok ? "PASS" : "FAIL", name.c_str(), info.c_str());
+}
+
+bool throws(const std::function<void()>& f) {
+    try {
+        f();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+std::string num(double v) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%.6g", v);
+    return b;
+}
+
+// a corner set built from round figures: straight tuning lines, 800 MHz at V_diff 0 in band 4
+std::string corner_text() {
+    std::ostringstream s;
+    s << "corner = tt  # test set\ntemp_c = 27\nvdd_v = 1.8\nf_ref_hz = 50e6\n";
+    s << "ring_vdiff_v = -0.4 -0.2 0 0.2 0.4\n";
+    for (int b = 0; b < 8; ++b) {
+        double f0 = 800e6 * std::pow(1.22, b - 4);
+        s << "ring_f_hz_" << b << " =";
+        for (double v : {-0.4, -0.2, 0.0, 0.2, 0.4}) s << ' ' << f0 * (1 + 0.5 * v);
+        s << '\n';
+    }
+    s << "ring_kistv_hz_per_a = 6e12 6e12 6e12 6e12 6e12 6e12 6e12 6e12\n";
+    s << "ring_restart_s = 0.8e-9\nring_restart_phase = 0\n";
+    s << "prop_ip_a =";
+    for (int t = 0; t < 32; ++t) s << ' ' << 5e-9 * std::pow(10.0, t / 31.0);
+    s << "\nprop_boost = 1 4 16\nprop_mismatch = 0\n";
+    s << "dac_fine_vps = 3125\ndac_full_vps = 25000\ndac_leak_vps = 0\ndac_leak_slope_per_s = 0\n";
+    s << "dac_change_lsb = 0 0\ndac_vdiff_max_v = 0.6\nrc_tau_s = 16e-9\nirst_residue_v = 0.1e-3\n";
+    s << "bbpd_offset_s = 0\nbbpd_sigma_s = 2e-12\nref_jitter_s = 0.5e-12\n";
+    s << "ring_white_c_s = 2e-16\nring_flicker_corner_hz = 1e6\nnoise_source_ring_ps = 4.1 # report only\n";
+    return s.str();
+}
+
+std::string without(const std::string& text, const std::string& name) {
+    std::istringstream in(text);
+    std::string out;
+    for (std::string line; std::getline(in, line);)
+        if (line.rfind(name + " ", 0) != 0) out += line + "\n";
+    return out;
+}
+
+void test_params() {
+    std::string text = corner_text();
+    check("params_parse", !throws([&] { Params::parse(text, "t"); }));
+    Params p = Params::parse(text, "t");
+    check("params_values", p.corner() == "tt" && p.get("rc_tau_s") == 16e-9 && p.at("prop_boost", 2) == 16);
+    check("params_missing", throws([&] { Params::parse(without(text, "rc_tau_s"), "t"); }));
+    check("params_missing_corner", throws([&] { Params::parse(without(text, "corner"), "t"); }));
+    check("params_unknown", throws([&] { Params::parse(text + "rc_pole_hz = 1e7\n", "t"); }));
+    check("params_garbled", throws([&] { Params::parse(without(text, "rc_tau_s") + "rc_tau_s = 16n\n", "t"); }));
+    check("params_no_equals", throws([&] { Params::parse(text + "rc_tau_s 16e-9\n", "t"); }));
+    check("params_count", throws([&] { Params::parse(without(text, "prop_boost") + "prop_boost = 1 4\n", "t"); }));
+    check("params_twice", throws([&] { Params::parse(text + "rc_tau_s = 1e-9\n", "t"); }));
+    check("params_descending", throws([&] {
+              Params::parse(without(text, "ring_vdiff_v") + "ring_vdiff_v = 0.4 0.2 0 -0.2 -0.4\n", "t");
+          }));
+    check("params_no_file", throws([&] { Params::load("/nonexistent/model.params"); }));
+    bool refused = throws([&] { p.set("prop_boost", {1, 4}); });
+    check("params_set_refused", refused && p.list("prop_boost").size() == 3);
+    p.set_text("prop_boost=1,3.9,15.8");
+    check("params_set", p.at("prop_boost", 1) == 3.9);
+}
+
+void test_blocks() {
+    Params p = Params::parse(corner_text(), "t");
+    Gauss g(1);
+
+    Ring ring;
+    ring.configure(p, 2.5e-9, g);
+    double f4 = ring.band_frequency(4, 0.13);
+    check("ring_curve", std::fabs(f4 - 800e6 * 1.065) < 1, num(f4));
+    double v = ring.solve_vdiff(5, 976e6 * 1.1);
+    check("ring_solve", std::fabs(v - 0.2) < 1e-6, num(v));
+
+    Dac dac;
+    dac.configure(p, 20e-9);
+    dac.set_pins(0, true, true, false);
+    dac.set_pins(1, true, true, false);
+    Dac::Step s = dac.predict(1e-6);
+    check("dac_fine_lsb", std::fabs(s.v - 3125e-6) < 1e-9, num(s.v));
+    dac.set_pins(-2, false, true, false);
+    s = dac.predict(1e-6);
+    check("dac_full_lsb_sign", std::fabs(s.v + 2 * 25000e-6) < 1e-9, num(s.v));
+    dac.set_pins(0, true, true, false);
+    dac.preset(0);
+    dac.v = 0.1;
+    s = dac.predict(16e-9);
+    check("dac_rc_pole", std::fabs(s.v_ring - 0.1 * (1 - std::exp(-1.0))) < 1e-6, num(s.v_ring));
+    dac.preset(0.3);
+    dac.set_pins(0, true, true, true);
+    s = dac.predict(1e-9);
+    check("dac_irst_residue", std::fabs(s.v - 0.1e-3) < 1e-9 && std::fabs(s.v_ring - 0.1e-3) < 1e-9, num(s.v));
+    dac.set_pins(0, true, true, false);
+    dac.preset(0.2);
+    dac.v = 0.595;
+    dac.set_pins(31, false, true, false);
+    double t_limit = dac.time_to_limit();
+    check("dac_compliance", std::fabs(t_limit - 0.005 / (31 * 25000.0)) < 1e-15, num(t_limit));
+
+    Params q = p;
+    q.set("dac_change_lsb", {0.5, -2});
+    dac.configure(q, 20e-9);
+    dac.set_pins(0, true, true, false);
+    dac.preset(0.1);
+    dac.set_pins(1, true, true, false);
+    double step = dac.v - 0.1;
+    check("dac_change_charge", std::fabs(step - (0.5 - 0.2) * 3125 * 20e-9) < 1e-12, num(step));
+
+    Prop prop;
+    prop.configure(p);
+    double up = prop.current(true, true, 31, 2), down = prop.current(true, false, 31, 0);
+    check("prop_sign_boost", std::fabs(up - 50e-9 * 16) < 1e-12 && std::fabs(down + 50e-9) < 1e-12,
+          num(up) + " " + num(down));
+    check("prop_both_legs", std::fabs(prop.current(true, true, 0, 3) - 5e-9 * 19) < 1e-15);
+    check("prop_off", prop.current(false, true, 31, 2) == 0);
+
+    Divider div;
+    div.reset();
+    div.latch(11);
+    div.start_cycle(100);
+    double fall = div.next_edge();
+    div.edge();
+    double rise = div.next_edge();
+    check("divider_halves", fall == 105 && rise == 111, num(fall) + " " + num(rise));
+    for (int i = 0; i < 7; ++i) {
+        div.edge();
+        div.edge();
+    }
+    check("divider_johnson", div.johnson == 0xff, num(div.johnson));
+    div.edge();
+    div.edge();
+    check("divider_johnson_wraps", div.johnson == 0xfe, num(div.johnson));
+}
+
+// white FM: var(t_k - k*T) = c*k*T; flicker FM: one-sided density 2*c*fc/f of the timing rate
+void test_ring_noise() {
+    Params p = Params::parse(corner_text(), "t");
+    const double h = 2.5e-9, c = 2e-16, fc = 1e6, f0 = 800e6;
+    Gauss g(3), white(4), flicker(5);
+    Ring ring;
+    ring.configure(p, h, g);
+    ring.band = 4;
+    double sum2 = 0;
+    const int trials = 2000, steps = 400;
+    for (int i = 0; i < trials; ++i) {
+        double timing = 0;
+        for (int k = 0; k < steps; ++k) {
+            ring.draw_noise(h, f0, &white, nullptr);
+            timing += (ring.frequency(0, 0) - f0) * h / f0;
+        }
+        sum2 += timing * timing;
+    }
+    double ratio = sum2 / trials / (c * steps * h);
+    check("ring_white_fm", std::fabs(ratio - 1) < 0.1, num(ratio));
+
+    std::vector<double> rate(1 << 20);
+    for (auto& r : rate) {
+        ring.draw_noise(h, f0, nullptr, &flicker);
+        r = (ring.frequency(0, 0) - f0) / f0;
+    }
+    double band = integrate(psd(rate, 1 / h, 1 << 16), 0.5e6, 2e6);
+    ratio = band / (2 * c * fc * std::log(4.0));
+    check("ring_flicker_fm", std::fabs(ratio - 1) < 0.15, num(ratio));
+}
+
+void test_loop() {
+    Params p = Params::parse(corner_text(), "t");
+    Loop loop(p, 1);
+    manual_start(loop, 16, 4, 16);
+    const auto& h = loop.history();
+    const Cycle& first = h.back();
+    check("restart_first_edge", std::fabs(first.phase_error - 0.8e-9) < 1e-13, num(first.phase_error));
+
+    // ring late by 300 ps: e = 0, so up = eb sources current and the error shrinks
+    loop.preset(0.0, 300e-12);
+    check("preset_sign", loop.prop_current() > 0 && !loop.e(), num(loop.prop_current()));
+    loop.history().clear();
+    loop.run(6);
+    double e0 = loop.history()[0].phase_error, e5 = loop.history()[5].phase_error;
+    check("loop_corrects_late", std::fabs(e0 - 300e-12) < 1e-12 && e5 < e0 - 100e-12, num(e0) + " -> " + num(e5));
+
+    manual_start(loop, 16, 4, 16);
+    loop.preset(0.0, -300e-12);
+    check("preset_sign_early", loop.prop_current() < 0 && loop.e(), num(loop.prop_current()));
+    loop.history().clear();
+    loop.run(6);
+    e0 = loop.history()[0].phase_error;
+    e5 = loop.history()[5].phase_error;
+    check("loop_corrects_early", std::fabs(e0 + 300e-12) < 1e-12 && e5 > e0 + 100e-12, num(e0) + " -> " + num(e5));
+
+    uint8_t j = loop.johnson();
+    loop.run(4);
+    check("johnson_one_step_a_cycle", loop.johnson() != j);
+    loop.history().clear();
+    loop.run(2000);
+    const Cycle& last = loop.history().back();
+    check("settled_frequency", std::fabs(last.fout - 800e6) < 0.5e6 && std::fabs(last.phase_error) < 20e-12,
+          num(last.fout) + " " + num(last.phase_error));
+
+    // the logic's inner signals: read, signed, and vr_bwcal started from its two inputs
+    Logic& logic = loop.logic();
+    check("signal_state", logic.signal("u_ctl.state") == loop.state(), num(logic.signal("u_ctl.state")));
+    check("signal_trim", logic.signal("u_bwcal.trim") == 16 && logic.signal("trim") == 16);
+    check("signal_unknown", throws([&] { logic.signal("u_ctl.no_such_flop"); }) && throws([&] { logic.signal("u_nowhere.state"); }));
+    logic.force("u_ctl.cal_go", 1);
+    logic.force("u_ctl.cal_on", 1);
+    loop.run(1);
+    logic.force("u_ctl.cal_on", 1);
+    loop.run(1);
+    long probe = logic.signal("probe");
+    check("force_starts_bwcal", logic.signal("u_bwcal.step") == 1 && (probe == 1 || probe == -1), num(probe));
+    loop.run(1);
+    bool idle = logic.signal("u_bwcal.step") == 0;
+    loop.run(1);
+    check("force_released", idle && logic.signal("probe") == 0);
+}
+
+void test_measure() {
+    std::vector<double> e(40, 0);
+    for (int k = 0; k < 40; ++k) e[k] = 300e-12 * std::exp(-k / 4.0);
+    e[35] = 60e-12;
+    Settling s = settling(e, 0, 20e-9);
+    check("settling_lock_time", std::fabs(s.lock_time_us - 36 * 0.02) < 1e-9, num(s.lock_time_us));
+    check("settling_worst_late", std::fabs(s.phase_err_ps - 60) < 1e-9, num(s.phase_err_ps));
+    e[35] = 0;
+    e[22] = -45e-12;
+    s = settling(e, 5e-12, 20e-9);
+    check("settling_worst_early_offset", std::fabs(s.phase_err_ps - 50) < 1e-9, num(s.phase_err_ps));
+    e.back() = 80e-12;
+    check("settling_never", settling(e, 0, 20e-9).lock_time_us < 0);
+    e[30] = std::nan("");
+    check("settling_nan", throws([&] { settling(e, 0, 20e-9); }));
+    check("settling_short", throws([&] { settling(std::vector<double>(10, 0), 0, 20e-9); }));
+
+    double fs = 400e6, a = 3e-12;
+    std::vector<double> x(1 << 18);
+    for (size_t i = 0; i < x.size(); ++i) x[i] = a * std::sin(2 * M_PI * 1.3e6 * double(i) / fs);
+    double in_band = integrate(psd(x, fs, 1 << 15), 10e3, 25e6);
+    check("psd_tone_in_band", std::fabs(in_band / (a * a / 2) - 1) < 0.02, num(std::sqrt(in_band)));
+    for (size_t i = 0; i < x.size(); ++i) x[i] = a * std::sin(2 * M_PI * 41.3e6 * double(i) / fs);
+    double out_band = integrate(psd(x, fs, 1 << 15), 10e3, 25e6);
+    check("psd_tone_out_of_band", out_band < 0.01 * a * a / 2, num(std::sqrt(out_band)));
+    Gauss g(7);
+    for (auto& v : x) v = a * g();
+    double white = integrate(psd(x, fs, 1 << 15), 10e3, 25e6);
+    double expect = a * a * (25e6 - 10e3) / (fs / 2);
+    check("psd_white", std::fabs(white / expect - 1) < 0.05, num(white / expect));
+    check("psd_garbled", throws([&] { psd(std::vector<double>(100, 0), fs, 1000); }));
+    check("psd_past_nyquist", throws([&] { integrate(psd(x, fs, 1 << 10), 1e6, 300e6); }));
+
+    // tones: two whole-period tones on a sloped line, read back in amplitude and phase
+    double fs_ref = 50e6;
+    size_t n = 1 << 16;
+    auto tones = snap_tones({200e3, 1.3e6}, n, fs_ref);
+    std::vector<double> two(n);
+    for (size_t i = 0; i < n; ++i) {
+        double t = double(i) / fs_ref;
+        two[i] = 3e-12 * std::cos(2 * M_PI * tones[0] * t + 0.7) + 1e-12 * std::cos(2 * M_PI * tones[1] * t - 0.7) +
+                 5e-9 * t;
+    }
+    auto ph = phasors(two, fs_ref, tones);
+    check("phasor_amplitude", std::fabs(std::abs(ph[0]) - 3e-12) < 3e-15 && std::fabs(std::abs(ph[1]) - 1e-12) < 3e-15,
+          num(std::abs(ph[0])) + " " + num(std::abs(ph[1])));
+    check("phasor_phase_sign", std::fabs(std::arg(ph[0]) - 0.7) < 1e-3 && std::fabs(std::arg(ph[1]) + 0.7) < 1e-3,
+          num(std::arg(ph[0])) + " " + num(std::arg(ph[1])));
+    check("phasor_not_whole", throws([&] { phasors(two, fs_ref, {tones[0] + 100.0}); }));
+    two[77] = std::nan("");
+    check("phasor_garbled", throws([&] { phasors(two, fs_ref, tones); }));
+    check("tones_spaced", tone_grid(1e3, 10e6, 3, 1 << 18, fs_ref).size() == 13);
+    check("tones_past_nyquist", throws([&] { snap_tones({1e6, 30e6}, n, fs_ref); }));
+
+    // a first-order low-pass with a known -3 dB point, driven by a multisine
+    double pole = std::exp(-2 * M_PI * 2e6 / fs_ref);
+    double c = (1 + pole * pole - 2 * (1 - pole) * (1 - pole)) / (2 * pole);
+    double f_exact = std::acos(c) / (2 * M_PI) * fs_ref;
+    auto grid = tone_grid(50e3, 10e6, 12, n, fs_ref);
+    std::vector<double> in(n), out(n);
+    double y = 0;
+    for (size_t i = 0; i < n; ++i) {
+        for (size_t k = 0; k < grid.size(); ++k) in[i] += std::cos(2 * M_PI * grid[k] * double(i) / fs_ref + 1.3 * k);
+        y = pole * y + (1 - pole) * in[i];
+        out[i] = y;
+    }
+    auto gain = [&](const std::vector<double>& a, const std::vector<double>& b) {
+        auto x = phasors(a, fs_ref, grid), z = phasors(b, fs_ref, grid);
+        std::vector<double> m;
+        for (size_t k = 0; k < grid.size(); ++k) m.push_back(std::abs(z[k] / x[k]));
+        return m;
+    };
+    ToneBandwidth tb = tone_bandwidth(grid, gain(in, out), 100e3);
+    check("tone_lowpass", std::fabs(tb.f_3db / f_exact - 1) < 0.02 && std::fabs(tb.reference - 1) < 0.01,
+          num(tb.f_3db) + " for " + num(f_exact));
+    check("tone_swapped", throws([&] { tone_bandwidth(grid, gain(out, in), 100e3); }));
+
+    // the crossing by hand: 4 and 8 at -0.92 and -6.02 dB give 4 * 2^(2.095/5.105)
+    std::vector<double> f5 = {1, 2, 4, 8, 16}, m5 = {1, 1, 0.9, 0.5, 0.2};
+    double hand = 4 * std::pow(2.0, (20 * std::log10(0.9) + 3.0103) / (20 * std::log10(0.9) - 20 * std::log10(0.5)));
+    check("tone_crossing", std::fabs(tone_bandwidth(f5, m5, 1.5).f_3db - hand) < 1e-3, num(tone_bandwidth(f5, m5, 1.5).f_3db));
+    std::vector<double> half = {0.5, 0.5, 0.45, 0.25, 0.1};
+    ToneBandwidth scaled = tone_bandwidth(f5, half, 1.5);
+    check("tone_reference_level", std::fabs(scaled.f_3db - hand) < 1e-3 && scaled.reference == 0.5, num(scaled.reference));
+    check("tone_first_fall", tone_bandwidth(f5, {1, 1, 0.6, 0.8, 0.3}, 1.5).f_3db < 4);
+    check("tone_first_fall_late", tone_bandwidth(f5, {1, 1, 0.8, 0.6, 0.3}, 1.5).f_3db > 4);
+    check("tone_starts_low", throws([&] { tone_bandwidth(f5, {1, 0.6, 0.5, 0.4, 0.2}, 1.5); }));
+    check("tone_never_falls", throws([&] { tone_bandwidth(f5, {1, 1, 0.9, 0.8, 0.75}, 1.5); }));
+    check("tone_no_reference", throws([&] { tone_bandwidth(f5, m5, 0.5); }));
+    check("tone_order", throws([&] { tone_bandwidth({1, 2, 8, 4, 16}, m5, 1.5); }));
+    check("tone_garbled", throws([&] { tone_bandwidth(f5, {1, 1, std::nan(""), 0.5, 0.2}, 1.5); }));
+    check("tone_sizes", throws([&] { tone_bandwidth(f5, {1, 1, 0.9}, 1.5); }));
+    std::vector<std::complex<double>> odd(12);
+    check("fft_length", throws([&] { fft(odd); }));
+}
+
+}
+
+int main() {
+    test_params();
+    test_blocks();
+    test_ring_noise();
+    test_loop();
+    test_measure();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

@@ -1,0 +1,305 @@
+# vanramp loop model
+
+The model is an event-driven simulator of the whole loop. vanramp_logic runs as the C++ that
+Verilator makes from rtl/*.sv and is linked in. The analog blocks are C++ models, one source
+file a block, whose parameters all come from one parameter file measured at a corner. Between
+two events every analog state moves in closed form, so the only approximations are the ones
+stated below.
+
+## Events
+
+| event | time | what happens |
+|---|---|---|
+| reference rising | k·T_ref | the logic is clocked with e and the Johnson count; its outputs act at once |
+| detector sample | t_ref,k + offset − noise | q takes fdiv's level |
+| reference falling | k·T_ref + T_ref/2 | e = q (retiming), so up = eb changes the proportional sign; the divider latches m; the next reference edge is drawn |
+| divider edge | when the ring phase reaches the next count | fdiv rises (a new division cycle, one Johnson step) or falls |
+| ring restart | restart delay after run rises | the first ckp edge starts division cycle 0 |
+| compliance | when V_diff reaches its limit | the integrator stops at the rail |
+| noise grid | every T_ref/8 (noise or sampling on) | ring noise is drawn for the next step; the output phase is sampled |
+
+The reference edge at the detector carries its jitter and, in the bandwidth case, the probe.
+The logic's clock is the ideal k·T_ref.
+
+## Equations
+
+**Ring** (ring.cpp). The phase φ counts ring cycles, and ckp rises at whole values of φ.
+
+dφ/dt = f_b(V_ring) + K_istv,b · i_prop + f_n(t)
+
+f_b is a monotone cubic (Fritsch–Carlson) through the band's measured points, extended by
+straight lines beyond them, so its gain never turns negative between points. K_istv,b is the
+band's gain for the current into istv. Over an interval f_b is taken along its secant between
+the interval's end voltages, and the integral of V_ring is exact, so the phase is exact for
+straight pieces and second order otherwise. run = 0 stops the ring at once. When run rises,
+the first ckp edge comes ring_restart_s later, with the phase at ring_restart_phase into its
+cycle.
+
+**Noise** (noise.cpp, ring.cpp). White FM gives var(t_k − k·T) = c·k·T. It is drawn as a
+timing increment of variance c·h on each grid step h. Flicker FM is a bank of
+Ornstein–Uhlenbeck rates, two poles a decade from 1 kHz to the grid's Nyquist rate. With each
+pole's variance 2·c·f_c·ln r (r the pole ratio), the summed rate has the two-sided density
+c·f_c/f, so the phase noise turns from 1/f² to 1/f³ at f_c. Each pole's value and its integral
+are drawn jointly and exactly for any step. The excess frequency is held over each grid step.
+The reference jitter is white, one draw an edge. The detector's noise is one draw a decision.
+Each source has its own seeded stream, so that switching one off leaves the others' draws
+unchanged. The noise figures are those of the parameter file, taken at 800 MHz for every band,
+and every jitter figure is an estimate.
+
+**Divider** (divider.h). A division cycle of m ring edges starts at the edge that raises fdiv,
+which is high for ⌊m/2⌋ edges. m is the modulus that the divider latched at the reference's
+falling edge, half a T_ref after the logic changed it. A cycle takes the latched value at its
+first edge, so the m set at reference edge k counts the cycle that starts at fdiv edge k + 1,
+which is vr_div's own timing. The Johnson count shifts on every fdiv rise, with j0 taking the
+inverse of j7. run = 0 resets it and holds fdiv low. The divider's fixed delay from the ring
+edge to fdiv is left out.
+
+**Detector** (detector.h). q = 1 when t_fdiv − t_ref − offset + noise < 0, that is when fdiv
+rose first and the ring is fast. The level of fdiv is sampled, as the sense amplifier does, so
+the sign is right for errors up to half a T_ref.
+
+**Proportional path** (prop.h). i_prop = +Ip(trim)·B·(1 + μ) while up = 1 and
+−Ip(trim)·B·(1 − μ) while up = 0, with pen = 1. B is 1, B4 with bst0, B16 with bst1, and
+B4 + B16 − 1 with both. μ is prop_mismatch.
+
+**DAC, integrators and RC** (dac.cpp).
+
+dV_diff/dt = d·LSB(fine) + dac_leak_vps + dac_leak_slope_per_s · V_diff   (ien = 1)
+
+With ien = 0 only the drift terms act. Each change of d, with the DAC on, moves V_diff at once
+by (c0 + c1·V_diff) fine LSB-cycles, where one fine LSB-cycle is dac_fine_vps · T_ref. V_diff
+is held within ±dac_vdiff_max_v. The ring sees V_ring through the RC pole,
+dV_ring/dt = (V_diff − V_ring)/rc_tau_s. The drift is evaluated at the interval's start
+because its time constant is milliseconds against intervals of nanoseconds. While irst is high,
+both ends decay with one time constant, the one that takes 0.3 V to irst_residue_v in 1 ns.
+
+## Parameter file
+
+One text file, `model.params`, is written by the model bench at each corner. Lines read
+`name = value [value ...]` in SI units, and `#` starts a comment. A missing, unknown, repeated
+or unparsable name, a wrong number of values, a descending V_diff axis or a value out of its
+range stops the model with an error.
+
+| name | values | use |
+|---|---|---|
+| corner | 1 word | printed with the figures |
+| temp_c, vdd_v | 1 each | printed with the figures |
+| f_ref_hz | 1 | T_ref = 1/f_ref |
+| ring_vdiff_v | K ≥ 5, ascending | the V_diff axis of the tuning curves |
+| ring_f_hz_0 .. ring_f_hz_7 | K each | f_b at each V_diff, istv neutral |
+| ring_kistv_hz_per_a | 8 | K_istv,b |
+| ring_restart_s | 1 | run rising at the ring to the first ckp rise |
+| ring_restart_phase | 1 | phase into its cycle at that first edge (0..1) |
+| prop_ip_a | 32 | Ip per trim code at ×1, mean of source and sink |
+| prop_boost | 3 | B1, B4, B16 |
+| prop_mismatch | 1 | μ = (source − sink)/(source + sink) |
+| dac_fine_vps, dac_full_vps | 1 each | dV_diff/dt per LSB, fine = 1 and fine = 0 |
+| dac_leak_vps | 1 | dV_diff/dt at code 0, DAC on, V_diff = 0 |
+| dac_leak_slope_per_s | 1 | its slope against V_diff |
+| dac_change_lsb | 2 | c0, c1 |
+| dac_vdiff_max_v | 1 | compliance limit of \|V_diff\| |
+| rc_tau_s | 1 | RC time constant to vcp − vcn |
+| irst_residue_v | 1 | vcp − vcn 1 ns after irst rises from 0.3 V |
+| bbpd_offset_s, bbpd_sigma_s | 1 each | detector offset and rms input noise |
+| ref_jitter_s | 1 | rms reference jitter at the detector |
+| ring_white_c_s | 1 | c of the white FM at 800 MHz |
+| ring_flicker_corner_hz | 1 | f_c, the 1/f³ corner at 800 MHz |
+| noise_source_* | any | accepted and not used (for the bench's report) |
+
+The sign of the drift follows the parameter file: dac_leak_vps is the measured dV_diff/dt, so
+it is added, not subtracted.
+
+## Library
+
+The model is built as build/model/libvanramp_model.a with the Verilated logic beside it
+(MODEL_CXXFLAGS and MODEL_LIBS in model/Makefile.frag). The class Loop (loop.h) is the
+interface for benches.
+
+| member | does |
+|---|---|
+| `Loop(params, seed)`, `set(name, values)`, `params()` | load a corner, override a parameter (taken at the next reset) |
+| `set_noise(NoiseSources)`, `set_seed(n)` | noise sources on or off, seed |
+| `reset(cycles)` | analog state to its start, rst_n low for the given cycles |
+| `write(addr, data)` | one reference cycle with wr high |
+| `run(n)` | n reference cycles |
+| `preset(v_diff, phase_error)` | integrators and RC at v_diff, ring running, the next fdiv edge phase_error from its reference edge |
+| `set_ref_offset(s)` | shift of the following reference edges at the detector |
+| `outputs()`, `state()`, `state_name()` | the logic's pins and its control state |
+| `history()` | per cycle: phase error at the detector, reference shift, ring phase, mean output frequency, V_diff, V_ring, code, gear, band, m, e, lock |
+| `sample_every(n)`, `samples()` | ring phase n times a cycle |
+| `v_diff()`, `v_ring()`, `ring_frequency()`, `prop_current()`, `johnson()`, `e()` | the analog state now |
+| `logic()` | the Verilated logic: `signal("u_bwcal.q")` reads an inner signal by its instance path, `force(path, value)` writes a flop between edges |
+
+## Driver
+
+`build/model/vanramp_model PARAMS CASE [options]` prints the corner in a comment line and then
+one `name = number` line a figure. The options are `--seed N` (1), `--cycles N`, `--warmup N`
+(5000), `--n N` (16), `--band B` (the band nearest N·f_ref at V_diff = 0), `--trim T`,
+`--phase0 PS` (300, fdiv late), `--vdiff V` (the V_diff that puts the band at N·f_ref),
+`--noise LIST` (all, none, ring, ring_white, ring_flicker, ref, det), `--probe-ratio R` (0.5),
+`--segment N`, `--start-cycles N` (200,000), `--seeds N` (4), `--measurements N` (8),
+`--set NAME=V[,V...]` and `--trace FILE.csv`. Each `--set` is echoed in a comment line.
+
+bw, jitter and bwcal first run the calibrated start from reset with the case's noise, for up
+to `--start-cycles`. If the logic reaches LOCK after BWCAL, they take its band and trim
+(trim_source = 2). If it does not, they take the band and trim of the first ACQ, which are
+TRIM's band and seed (trim_source = 1), and say so in a comment line. `--trim` overrides both
+(trim_source = 0), with the band from `--band`. The measurement itself runs in manual mode at
+that band and trim.
+
+| case | what it runs | figures |
+|---|---|---|
+| settle | reset, target, band and trim (16) through the register port, manual mode; at the edge that raises run, V_diff preset and the fdiv edge 300 ps from its reference edge; 70 cycles, noise off | phase_err_ps, phase_mean_ps and fout_mhz over the last 20 cycles, lock_time_us, settled, lock_flag_us, gear_changes, dac_code_changes |
+| start | reset, then the calibrated start as the logic has it, every noise source on, up to 200,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1 |
+| bw | per seed: manual start and preset, 5,000 cycles, 16,384 cycles to measure the detector's input jitter, then the tones | bw_mhz, bw_seed_min_mhz, bw_seed_max_mhz, bw_spread_pct, bw_h0, bw_peak_db, bw_coarse_mhz, bw_probe_ps, bw_input_jitter_ps, lock_fraction, x1_fraction, gear_changes |
+| jitter | manual start and preset, 5,000 cycles, then 65,536 cycles sampled 8 times a cycle; seven runs: all sources, ring, ring white, ring flicker, reference, detector, none | jitter_ps, jitter_ring_ps, jitter_ring_white_ps, jitter_ring_flicker_ps, jitter_ref_ps, jitter_det_ps, jitter_quiet_ps, jitter_rss_ps, lock_fraction, x1_fraction |
+| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, dropped |
+| speed | the settle case over 5,000 cycles, timed | wall_s_per_us, speed_ratio against the transistor loop's minute per 20 ns |
+
+Settling figures follow the loop bench: the phase error of a reference cycle is the nearest
+fdiv rise minus the reference edge at the detector, less the detector's offset.
+phase_err_ps is the largest magnitude over the last 20 cycles and lock_time_us the time from
+the first cycle to the first one after which every error lies within ±50 ps. lock_time_us is
+printed only when that happens (settled = 1).
+
+Bandwidth. The reference edges at the detector carry a sum of equal sine tones with seeded
+phases, each a whole number of periods of the record, whose rms is half the rms phase error
+that the detector sees without them. The output phase is the time of the ring's phase against
+N·f_ref at each reference edge. A tone's complex gain is the ratio of its amplitudes in output
+and input, each read by a Hann-windowed DFT after a straight-line trend is removed. A coarse
+pass (one seed, 2^18 cycles, three tones a decade from 1 kHz to 10 MHz) finds the crossing
+roughly. The fine pass runs 4 seeds of 2^19 cycles with six reference tones a half octave
+apart from 1/64 to 1/11 of that crossing, and thirteen tones a quarter octave apart within
+±1.5 octaves of it. bw_h0 is the mean gain of the reference tones, and bw_mhz the first fall
+of the seeds' mean gain through bw_h0/√2, interpolated in dB against log f. Each seed gives
+its own figure, and bw_spread_pct is their range over bw_mhz. The case prints no figure and
+stops with an error when bw_h0 is more than 25 % from 1 (a loop passes the reference's phase
+at low frequency), when the seeds differ by more than 40 %, or when a pass finds no fall
+within its tones. Tones replace the earlier white binary probe, whose power was spread to
+25 MHz and left a coherence near 0.01 at crossings of a few hundred kHz.
+
+Jitter. The output phase in time is sampled eight times a reference cycle (400 MHz), so ring
+noise up to 200 MHz is resolved and the 1/f² tail above that folds in only weakly. Its
+spectrum is a Welch estimate with Hann windows of 2^17 samples (3.05 kHz bins) overlapped by
+half. jitter_ps is the square root of its integral from 10 kHz to 25 MHz, with partly covered
+bins counted by their share. The per-source runs are separate runs of the whole loop, so they
+do not add exactly.
+
+BWCAL's correlation. The logic runs BWCAL only in its calibrated start. The bwcal case runs the
+loop in manual mode at the trim and starts vr_bwcal by writing the two sequencer flops that
+drive it (cal_go for one edge, cal_on before every edge). vr_bwcal's own doublets then reach
+the DAC through vr_lf and its own correlator runs, while the sequencer keeps the trim. At the
+end of each measurement the case reads q, the product of the correlation and Ip's code that
+vr_bwcal compares with BW_GOAL, and restarts it at the same trim. A measurement during which
+the gear left x1 is dropped, since a run of 48 ends BWCAL in the logic, and the case fails
+when more than four times the wanted count are dropped.
+
+## Figures with the measured parameter files
+
+The parameter files are those that the model bench wrote at tt (27 °C), slow (125 °C) and
+fast at 125 °C. The logic is rtl/ as it stands, with Ki = 1/16 at x1 and BW_GOAL = 59000.
+"Ring noise 1/5" is the ring's noise amplitude divided by 5, that is ring_white_c_s divided by
+25 with `--set` (3.7743e-15 s at tt, 4.8312e-15 s at slow); the flicker follows, since its
+level is c·f_c. All runs use seed 1.
+
+### Calibrated start (`vanramp_model P start`)
+
+| file | states (cycle from reset) | band, seed trim | BWCAL | lock |
+|---|---|---|---|---|
+| tt | BIAS 1, SEARCH 101, TRIM 62,559, FLL 62,594, ACQ 67,757, BWCAL 78,729, then 41 BWCAL entries | 4, 14 | entered 41 times, left each time on a run of 48 equal e after at most 169 cycles; never done | none in 200,000 cycles |
+| tt, ring noise 1/5 | the same to ACQ 67,757, BWCAL 68,850 | 4, 14 | 128 entries, all left on a run of 48, longest 621 cycles | none |
+| tt, ring noise 1/20 | the same to ACQ | 4, 14 | 102 entries, 101 left on a run of 48, longest 6,182 | none |
+| tt, no noise | the same to ACQ 67,757, BWCAL 68,140, ACQ 130,572 | 4, 14 | done after 62,432 cycles at trim 0, trim_end = 1 | LOCK at 130,732 (2.61 ms) |
+| slow | BIAS 1, SEARCH 101, TRIM 62,559, FLL 62,598, ACQ 67,765, BWCAL 69,745, then 46 entries | 5, 18 | never done | none |
+
+A BWCAL step needs 64 + 4096 cycles without a run of 48 equal e. With the tt file the rms
+phase error at the detector at x1 is 532 ps (94 ps at ring noise 1/5, 10 ps at 1/20), since
+the ring's white FM alone moves the phase by √(c·T_ref) = 43 ps rms a reference cycle against
+a proportional step of about 2 ps at x1. Runs of 48 then come every few hundred cycles, and
+even at 1/20 of the noise every 2,000 or so. With the DAC's error per code change set to zero
+the picture is the same. In the run without noise, q stays above the stand-in BW_GOAL at every
+trim, so BWCAL walks the trim down to 0.
+
+### Bandwidth (`vanramp_model P bw [--set ring_white_c_s=C]`)
+
+The trim is TRIM's seed in every row (trim_source = 1), since BWCAL never finishes.
+
+| file | band, trim | bw_mhz | seeds (MHz) | bw_h0 | peak (dB) | input jitter (ps) | share at x1 |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 14 | 0.236 | 0.233 to 0.237 | 1.04 | 3.9 | 778 | 0.15 |
+| slow | 5, 18 | 0.232 | 0.206 to 0.244 | 1.04 | 2.5 | 651 | 0.23 |
+| tt, ring noise 1/5 | 4, 14 | 0.372 | spread 5.2 % | 1.01 | 5.8 | 101 | 0.50 |
+| slow, ring noise 1/5 | 5, 18 | 0.386 | spread 14 % | 1.01 | 3.2 | 74 | 0.60 |
+
+The loop is noise dominated: the gear spends most of these runs at x4 after runs of 48 at x1,
+so these figures describe a loop that changes gear some 9,000 times in 2^19 cycles, not a loop
+at x1. Each run takes about 56 s.
+
+### Jitter at tt (`vanramp_model tt.params jitter [--set ring_white_c_s=3.7742523e-15]`)
+
+| sources | present file (ps) | ring noise 1/5 (ps) |
+|---|---|---|
+| all (jitter_ps) | 789 | 106 |
+| ring | 843 | 110 |
+| ring, white | 409 | 55 |
+| ring, flicker | 602 | 60 |
+| reference | 1.60 | 1.60 |
+| detector | 1.59 | 1.59 |
+| none | 1.59 | 1.59 |
+
+Reference and detector add nothing measurable to the loop's own 1.6 ps without noise. The
+figure falls seven-fold for a five-fold cut in the ring's noise, as a bang-bang loop's phase
+error grows with the square of the noise that its step has to follow.
+
+### Settling, run A's form (`vanramp_model P settle`)
+
+| file | preset | phase_err_ps | fout_mhz | lock_time_us | gears |
+|---|---|---|---|---|---|
+| tt | band 4, +0.1305 V, trim 16 | 16.3 | 800.034 | 0.12 | x16 to x4 at cycle 32 |
+| slow | band 5, −0.1767 V, trim 16 | 10.1 | 800.002 | 0.12 | x16 to x4 at cycle 32 |
+
+At x16 the model's phase falls by 42 to 45 ps a cycle from +300 ps. The stored transistor run
+A at tt (the earlier logic, 51 cycles) falls by 41 to 49 ps a cycle over its first five
+cycles, from +213 ps at the detector, and its last 20 cycles lie within 15.7 ps. A transistor
+run with the present logic was not available to compare.
+
+### BWCAL's correlation at 2.1 MHz (`vanramp_model tt.params bwcal|bw --trim T --set ring_white_c_s=2.35891e-16`)
+
+At the present noise, and at 1/5 of it, the bandwidth at the seed trim is 0.24 and 0.37 MHz,
+and BWCAL cannot run. At 1/20 of the ring's noise amplitude (c/400):
+
+| trim | bwcal_q (kept of run) | bw_mhz |
+|---|---|---|
+| 6 | no figure: the gear left x1 in most measurements | 0.512 (seeds within 3.6 %) |
+| 10, 12 | no figure: the same | not run |
+| 14 | 111,500 ± 10,800 (8 of 29) | 2.71 (seeds 2.11 to 2.85) |
+| 22 | 179,800 ± 16,100 (8 of 8) | no figure: no fall below 10 MHz |
+| 30 | 186,500 ± 30,700 (8 of 8) | no figure: no fall below 10 MHz |
+
+The bandwidth passes 2.1 MHz near trim 14, where q reads about 1.1·10^5, twice the
+stand-in BW_GOAL of 59000. The figure is weak: the measurements kept at trim 14 are the ones
+without a gear change, and q does not follow the bandwidth in proportion (from trim 14 to 22
+q rises by 1.6 while the bandwidth passes 10 MHz), so a single goal does not give 2.1 MHz at
+other noise levels.
+
+## Tests
+
+`make model-test` builds build/model/test_model and runs 71 checks: the parameter file
+(missing, unknown, repeated and garbled names, wrong counts, a missing file), each block
+against a known answer (tuning curve and its inverse, fine and full LSB, RC pole, irst residue,
+compliance time, charge per code change, proportional sign and boost, divider halves and
+Johnson order, white and flicker FM against c and f_c), the closed loop (first edge after
+the restart delay, the sign of the correction from +300 ps and −300 ps, frequency after
+settling), the logic's inner signals (the state read two ways, an unknown name, vr_bwcal
+started and released through its two inputs) and the measurements. Those are the settling
+figures with the worst first and last, offset, a missing edge; a tone in and out of band and
+white noise through the jitter integral; two tones on a sloped line read back in amplitude
+(a factor of 2 fails) and in phase (a swapped sign fails), a tone off the record's periods and
+a record with a NaN, which must fail; a first-order low-pass read by a multisine to within 2 %
+of its −3 dB point, and its input and output swapped, which must fail; a crossing worked by
+hand, the same gains halved (the reference level), a dip that must be taken as the first fall
+whichever of two unequal values comes first, and a transfer that starts low, never falls, has
+no reference tone, is out of order, holds a NaN or has unequal lengths, each of which must
+fail. Before the tone checks were added, a copy of the model with up = e in place of up = eb
+failed five checks and one with the divider's high half rounded up failed divider_halves;
+those copies were not run again.
