@@ -1,0 +1,548 @@
+#!/usr/bin/env python3
+"""Bench model: the blocks measured at the header's corner and temperature, written as
+model.params in $SIGNOFF_DIR, and the C++ loop model run on them (doc/model_bench.md)."""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_measure as mm  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build/model/vanramp_model"
+F_REF = 50e6
+KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+
+# ring
+VDIFF = (-0.4, -0.2, 0.0, 0.2, 0.4)
+ZERO = VDIFF.index(0.0)
+RUN_AT = 0.1e-9
+SKIP, COUNT = 3, 3
+ISTV_STEP = 2e-6
+BAND0_HZ = (180e6, 500e6)
+PROP_ISTV_LOAD = 0.17e-12
+BOOST_CODES = (3, 10, 17, 24, 31)
+
+# integral path
+CODE_EDGE = 0.1e-9
+TC = 1 / F_REF
+HOLD = 4
+CHANGES = ([0] * HOLD + [1] * HOLD + [0, 1] * 4 + [1] * HOLD + [-1] * HOLD + [0, -1] * 4 + [-1] * HOLD
+           + [0] * 2)
+CHANGE_HOLDS = {0: 0, 1: 16, -1: 32}
+CHANGE_WINDOWS = {"0_p1": (8, 20), "0_m1": (24, 36)}
+CHANGE_FROM = 0.3
+LEAK_VDIFF = (-0.4, 0.0, 0.4)
+LEAK_STOP = 24e-6
+
+# detector
+BBPD_BRACKETS = (8e-12, 64e-12, 1e-9)
+BBPD_HALVINGS = 6
+BBPD_STEP = 4.7e-12
+BBPD_TIMES = (0.5e-9, 2e-9, 3.5e-9, 5e-9, 5.8e-9)
+
+
+def fail(message):
+    print(f"model bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        fail(f"${name} is not set: signoff sets it for a command bench")
+    return value
+
+
+def pwl(points):
+    """A PWL source's points, four pairs a line."""
+    pairs = [f"{t:.6g} {v:.6g}" for t, v in points]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)) + ")"
+
+
+def code_bits(schedule, vdd):
+    """Six PWL sources' points for two's-complement codes, each (time, code) from its time on,
+    code 0 before the first."""
+    bits = []
+    for k in range(6):
+        level, points = 0, [(0, 0)]
+        for when, code in schedule:
+            new = ((code & 63) >> k) & 1
+            if new != level:
+                points += [(when, level * vdd), (when + CODE_EDGE, new * vdd)]
+                level = new
+        bits.append(points)
+    return bits
+
+
+class Bench:
+    def __init__(self):
+        self.dir = Path(env("SIGNOFF_DIR"))
+        self.header = Path(env("SIGNOFF_HEADER"))
+        self.netlist = Path(env("SIGNOFF_NETLIST"))
+        self.corner = env("SIGNOFF_CORNER")
+        text = self.header.read_text()
+        try:
+            self.temp = mm.header_temperature(text)
+            self.vdd = mm.header_vdd(text)
+        except ValueError as error:
+            fail(f"{self.header}: {error}")
+        for name, value in (("SIGNOFF_TEMP", self.temp), ("SIGNOFF_VDD", self.vdd)):
+            if name in os.environ and abs(float(os.environ[name]) - value) > 1e-9:
+                fail(f"${name} = {os.environ[name]}, but the header gives {value:g}")
+        self.half = self.vdd / 2
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text().lower()))
+        library = Path(env("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+        cells = []
+        for name in KIT_CELLS:
+            if name not in defined:
+                match = re.search(rf"(?ims)^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", library)
+                if not match:
+                    fail(f"the kit has no {name}")
+                cells.append(match[0])
+        (self.dir / "kit_cells.spice").write_text("* kit cells used by the model bench's decks\n" + "\n".join(cells) + "\n")
+        try:
+            stage, self.ring_ports = mm.input_stage(self.netlist.read_text(), "vr_ring", ["vcp", "vcn"], "vr_ring_input")
+        except ValueError as error:
+            fail(str(error))
+        (self.dir / "ring_input.spice").write_text("* vr_ring's control input stage, copied from the netlist: the DAC decks' load\n" + stage)
+
+    def ngspice(self, name, body, options=""):
+        deck = self.dir / f"{name}.sp"
+        includes = [self.header, self.netlist, self.dir / "kit_cells.spice", self.dir / "ring_input.spice",
+                    ROOT / "bench/div_ckload.spice"]
+        deck.write_text(f"* model bench: {name} at {self.corner}, {self.temp:g} C\n"
+                        + "".join(f'.include "{p}"\n' for p in includes) + options + body + "\n.end\n")
+        log = self.dir / f"{name}.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        bad = [line for line in text.split("\n")
+               if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", line)]
+        if done.returncode != 0 or bad:
+            raise ValueError(f"ngspice failed in {name} ({log}): {bad[:3] or done.returncode}")
+        return text
+
+    def supplies(self):
+        """vdd, and vr_bias feeding every block's ib, as in vr_core: the blocks that a deck
+        leaves out end their ib in a diode."""
+        return f"""vdd vdd 0 {self.vdd}
+xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib_ring vr_bias
+"""
+
+    @staticmethod
+    def ib_loads(names):
+        return "".join(f"xd{n} {n} {n} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58\n"
+                       for n in names)
+
+    # ring: bands, istv's gain, restart
+    def ring(self):
+        vdd = self.vdd
+        circuit = self.supplies() + self.ib_loads(["ib_bbpd", "ib_prop", "ib_dac"]) + f"""
+* band bits held: they do not move in a run
+vb0 band0 0 0
+vb1 band1 0 0
+vb2 band2 0 0
+vrun runi 0 pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 50e-12:g} {vdd})
+xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+* control through the RC filter's 16 kOhm
+vcp vcpd 0 {self.half}
+vcn vcnd 0 {self.half}
+xrcp vcpd vcp 0 sky130_fd_pr__res_high_po_0p35 l=15.1
+xrcn vcnd vcn 0 sky130_fd_pr__res_high_po_0p35 l=15.1
+iistv 0 istv pwl(0 0 1 0)
+* vr_prop at pen = 0 draws nothing from istv and loads it with its follower's input gate;
+* with the block itself in its place the frequency moved by less than 0.01 % at tt
+cprop istv 0 {PROP_ISTV_LOAD:g}
+xring vdd 0 vcp vcn istv band0 band1 band2 run ib_ring ckp ckn vr_ring
+xbuf vdd 0 ckp ckn clk_out vr_buf
+* the tile's clkbuf_16 behind vr_buf moved the frequency by less than 0.01 % at tt: its
+* 100 fF alone stays
+cload clk_out 0 100f
+xdivin vdd 0 ckp vr_div_ckload
+"""
+        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        for b in range(8):
+            lines += [f"alter vb{k} dc = {vdd * ((b >> k) & 1):g}" for k in range(3)]
+            for k, vd in enumerate(VDIFF):
+                # a lower bound of this point's frequency (bands and V_diff points ascend) sets
+                # the run's length, an upper one its time step; a point above it runs again
+                # and the restart delay of a slower point bounds this one's
+                if k > 0:
+                    low, high, delay = f"$f_{b}_{k - 1}", f"1.2*$f_{b}_{k - 1}", f"$r_{b}_{k - 1}"
+                elif b > 0:
+                    low, high, delay = f"$f_{b - 1}_0", f"1.45*$f_{b - 1}_0", f"$r_{b - 1}_0"
+                else:
+                    low, high, delay = f"{BAND0_HZ[0]:g}", f"{BAND0_HZ[1]:g}", "2e-9"
+                lines += [f"* band {b}, V_diff {vd:+.1f} V",
+                          f"alter vcp dc = {self.half + vd / 2:.6g}",
+                          f"alter vcn dc = {self.half - vd / 2:.6g}",
+                          f"let flo = {low}", f"let fup = {high}",
+                          f"let tmx = 1/({mm.STEPS_PER_CYCLE}*fup)",
+                          f"let tst = {RUN_AT + 0.1e-9:g} + 1.1*{delay} + {SKIP + COUNT + 0.5}/flo"]
+                if k == ZERO:
+                    lines += ["let tsp = tst", f"let tst = tsp + {SKIP + COUNT + 1}/flo", "let tsq = tsp + 10e-12",
+                              f"alter @iistv[pwl] = [ 0 0 $&tsp 0 $&tsq {ISTV_STEP:g} ]",
+                              f"echo step_{b} = $&tsp"]
+                else:
+                    lines += ["alter @iistv[pwl] = [ 0 0 1 0 ]"]
+                measure = ["let ta = 0", "let tb = 0", "let tr = 0", "let te = 0",
+                           f"meas tran tr when v(run)={self.half:g} rise=1",
+                           f"meas tran te when v(ckp)={self.half:g} rise=1",
+                           "let rs = 2e-9", "if te > tr", "  let rs = te - tr", "end",
+                           f"meas tran ta when v(ckp)={self.half:g} rise={SKIP + 1}",
+                           f"meas tran tb when v(ckp)={self.half:g} rise={SKIP + COUNT + 1}",
+                           "let fm = flo", "if tb > ta", f"  let fm = {COUNT}/(tb - ta)", "end"]
+                lines += ["tran $&tmx $&tst 0 $&tmx"] + measure
+                lines += ["if fm > fup", f"  let tmx = 1/({mm.STEPS_PER_CYCLE * 1.1:g}*fm)",
+                          "  tran $&tmx $&tst 0 $&tmx"] + ["  " + m for m in measure] + ["end"]
+                lines += [f"wrdata ring_{b}_{k}.txt v(ckp) v(run) v(istv)",
+                          f"set f_{b}_{k} = \"$&fm\"", f"set r_{b}_{k} = \"$&rs\"", "destroy all"]
+        lines += [".endc"]
+        # reltol 1e-3: the frequency needs no more, and 1e-4 doubles the run time
+        log = self.ngspice("ring", circuit + "\n".join(lines), options=".options reltol=1e-3\n")
+        steps = mm.logged_values(log, [f"step_{b}" for b in range(8)])
+
+        curves, kistv, restarts, vistv = [], [], [], []
+        for b in range(8):
+            curve = []
+            for k in range(len(VDIFF)):
+                d = mm.load_table(self.dir / f"ring_{b}_{k}.txt")
+                t = d["time"]
+                edges = mm.rising_edges(t, d["v(ckp)"], self.half)
+                start = mm.rising_edges(t, d["v(run)"], self.half)
+                if len(start) != 1:
+                    raise ValueError(f"ring_{b}_{k}: run rises {len(start)} times")
+                stop = steps[f"step_{b}"] if k == ZERO else np.inf
+                f = mm.ring_frequency(edges, start[0], stop, SKIP, COUNT)
+                used = edges[edges > start[0]]
+                mm.check_steps(t, used[SKIP], used[SKIP + COUNT], f)
+                curve.append(f)
+                if k == ZERO:
+                    early = edges[edges < stop]
+                    restarts.append(mm.restart(t, d["v(run)"], early, self.half))
+                    window = (t >= used[SKIP]) & (t <= used[SKIP + COUNT])
+                    vistv.append(float(np.mean(d["v(istv)"][window])))
+                    f1 = mm.ring_frequency(edges, stop, np.inf, SKIP, COUNT)
+                    after = edges[edges > stop]
+                    mm.check_steps(t, after[SKIP], after[SKIP + COUNT], f1)
+                    kistv.append((f1 - f) / ISTV_STEP)
+            curves.append(curve)
+        band = mm.band_for(mm.TARGET_HZ, VDIFF, curves)
+        return {"curves": curves, "kistv": kistv, "restarts": restarts, "vistv": vistv, "band": band,
+                "vdiff800": mm.vdiff_for(mm.TARGET_HZ, VDIFF, curves[band])}
+
+    # proportional path
+    def prop(self, vistv):
+        vdd = self.vdd
+        decode = "".join(f"bt{k} t{k} 0 v = {vdd}*(floor((v(code)+0.5)/{2 ** k}) - 2*floor((v(code)+0.5)/{2 ** (k + 1)}))\n"
+                         f"xbt{k} t{k} 0 0 vdd vdd trim{k} sky130_fd_sc_hd__buf_2\n" for k in range(5))
+        circuit = self.supplies() + self.ib_loads(["ib_bbpd", "ib_dac", "ib_ring"]) + f"""
+* trim code from one swept source, decoded to the five bits
+vcode code 0 0
+{decode}vup su 0 {vdd}
+xbup su 0 0 vdd vdd up sky130_fd_sc_hd__buf_2
+vpen sp 0 {vdd}
+xbpe sp 0 0 vdd vdd pen sky130_fd_sc_hd__buf_2
+vb0 s0 0 0
+xbb0 s0 0 0 vdd vdd bst0 sky130_fd_sc_hd__buf_2
+vb1 s1 0 0
+xbb1 s1 0 0 vdd vdd bst1 sky130_fd_sc_hd__buf_2
+xdut vdd 0 up pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib_prop istv vr_prop
+* istv held at the ring's operating voltage; its current is what vr_prop gives the ring
+vistv istv 0 {vistv:.6g}
+"""
+        lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+        first, step = BOOST_CODES[0], BOOST_CODES[1] - BOOST_CODES[0]
+        for boost, (b0, b1) in ((1, (0, 0)), (4, (1, 0)), (16, (0, 1))):
+            sweep = "dc vcode 0 31 1" if boost == 1 else f"dc vcode {first} {BOOST_CODES[-1]} {step}"
+            lines += [f"alter vb0 dc = {b0 * vdd:g}", f"alter vb1 dc = {b1 * vdd:g}"]
+            for up in (1, 0):
+                lines += [f"alter vup dc = {up * vdd:g}", sweep, f"wrdata prop_{boost}_{up}.txt i(vistv)", "destroy all"]
+        lines += [".endc"]
+        # each sweep point steps a trim bit and, with the kit's settings, ngspice falls back to
+        # gmin stepping on most of them: the boosts are read at five codes, not 32
+        self.ngspice("prop", circuit + "\n".join(lines), options=".options itl2=300\n")
+        currents = {}
+        for boost in (1, 4, 16):
+            currents[boost] = {}
+            for up in (1, 0):
+                d = mm.load_table(self.dir / f"prop_{boost}_{up}.txt")
+                current = [v for k, v in d.items() if k.lower() == "i(vistv)"]
+                if len(current) != 1:
+                    raise ValueError(f"prop_{boost}_{up}.txt holds no i(vistv)")
+                # the source's current flows from istv through it: what vr_prop pushes into istv
+                currents[boost][up] = current[0]
+        return mm.prop_figures(currents[1], currents, list(BOOST_CODES))
+
+    # integral path
+    def dac_circuit(self, tag, vdiff, bits, fine, ien, irst, buffered=True):
+        """vr_dac with its control pins from sources (through kit buffers where they move), the
+        ring's control input stage as its load, and its integrators and RC output at vdiff."""
+        vdd = self.vdd
+        out = []
+        pins = [f"d{k}" for k in range(6)] + ["fine", "ien", "irst"]
+        levels = bits + [fine, ien, irst]
+        for pin, level in zip(pins, levels):
+            source = pwl(level) if isinstance(level, list) else f"{level * vdd:g}"
+            if buffered:
+                out += [f"vs{pin}{tag} s{pin}{tag} 0 {source}",
+                        f"xb{pin}{tag} s{pin}{tag} 0 0 vdd vdd {pin}{tag} sky130_fd_sc_hd__buf_2"]
+            else:
+                out += [f"vs{pin}{tag} {pin}{tag} 0 {source}"]
+        out += [f"xdut{tag} vdd 0 " + " ".join(f"{p}{tag}" for p in pins) + f" ib_dac{tag} vcp{tag} vcn{tag} vr_dac",
+                f"xrin{tag} " + " ".join({"vss": "0", "ib": f"ib_ring{tag}"}.get(n, f"{n}{tag}" if n != "vdd" else n)
+                                         for n in self.ring_ports) + " vr_ring_input",
+                f".ic v(xdut{tag}.ip)={self.half + vdiff / 2:.6g} v(xdut{tag}.in)={self.half - vdiff / 2:.6g}"
+                f" v(vcp{tag})={self.half + vdiff / 2:.6g} v(vcn{tag})={self.half - vdiff / 2:.6g}"]
+        return "\n".join(out) + "\n"
+
+    def dac_bias(self, tags):
+        text = ""
+        for tag in tags:
+            text += f"xbias{tag} vdd 0 0 ib_bbpd{tag} ib_prop{tag} ib_dac{tag} ib_ring{tag} vr_bias\n"
+            text += self.ib_loads([f"ib_bbpd{tag}", f"ib_prop{tag}"])
+        return f"vdd vdd 0 {self.vdd}\n" + text
+
+    def dac_ramps(self):
+        """Full range, +31 from V_diff = 0 to the top, then -31 to the bottom: the full LSB near
+        0, the compliance, and the RC's lag behind the integrators."""
+        up, down, stop = 20e-9, 1.8e-6, 5.4e-6
+        bits = code_bits([(up, 31), (down, -31)], self.vdd)
+        body = self.dac_bias([""]) + self.dac_circuit("", 0.0, bits, 0, 1, 0) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n {stop:g} 0 2n
+wrdata dac_ramps.txt v(xdut.ip)-v(xdut.in) v(vcp)-v(vcn)
+.endc"""
+        self.ngspice("dac_ramps", body)
+        d = mm.load_table(self.dir / "dac_ramps.txt")
+        t, vint, vrc = d["time"], d["v(xdut.ip)-v(xdut.in)"], d["v(vcp)-v(vcn)"]
+        rising = mm.slope(t, vint, up + 40e-9, down, -0.15, 0.15)
+        falling = mm.slope(t, vint, down + 100e-9, stop, -0.15, 0.15)
+        limit = mm.compliance(t, vint, [(up + 100e-9, down), (down + 100e-9, stop)])
+        lag = [mm.rc_lag(t, vint, vrc, up + 100e-9, down, 0.1, 0.4),
+               mm.rc_lag(t, vint, vrc, down + 100e-9, stop, -0.4, -0.1)]
+        return {"full": (rising - falling) / 62, "limit": limit, "tau": float(np.mean(lag)), "taus": lag}
+
+    def dac_changes(self):
+        """Fine range, the code changed every reference cycle through the kit buffers, from
+        V_diff = +0.3 V and then from 0; between them irst from +0.3 V."""
+        first, irst_at, second = 100e-9, 0.9e-6, 1.1e-6
+        codes = CHANGES + [0] * round((second - first) / TC - len(CHANGES)) + CHANGES
+        if first + len(CHANGES) * TC > irst_at:
+            raise ValueError("the first code sequence runs into irst")
+        bits = code_bits([(first + i * TC, code) for i, code in enumerate(codes)], self.vdd)
+        irst = [(0, 0), (irst_at, 0), (irst_at + CODE_EDGE, self.vdd), (irst_at + 100e-9, self.vdd),
+                (irst_at + 100e-9 + CODE_EDGE, 0)]
+        stop = second + len(CHANGES) * TC + 1e-9
+        body = self.dac_bias([""]) + self.dac_circuit("", CHANGE_FROM, bits, 1, 1, irst) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:g} 0 2n
+wrdata dac_changes.txt v(xdut.ip)-v(xdut.in) v(vcp)-v(vcn) v(irst)
+.endc"""
+        # chgtol 1e-16: at ngspice's 10 fC the step control never sees the 0.6 fC that a change
+        # moves for some 10 ns, and the 0 <-> -1 errors moved by up to 0.2 LSB-cycle with the time
+        # step; at 1e-16 and 1e-17 they agree to 0.002 with steps of 0.5 and 2 ns
+        self.ngspice("dac_changes", body, options=".options chgtol=1e-16\n")
+        d = mm.load_table(self.dir / "dac_changes.txt")
+        t, vint = d["time"], d["v(xdut.ip)-v(xdut.in)"]
+        out = {"residue": mm.irst_residue(t, d["v(vcp)-v(vcn)"], d["v(irst)"], self.half)}
+        for name, start in (("from", first), ("zero", second)):
+            errors, lsb, rates = mm.change_errors(t, vint, CHANGES, start, TC, CHANGE_HOLDS, CHANGE_WINDOWS, HOLD)
+            middle = [mm.value_at(t, vint, start + (a + b) / 2 * TC) for a, b in CHANGE_WINDOWS.values()]
+            out[name] = {"errors": errors, "lsb": lsb, "rate0": rates[0], "vdiff": float(np.mean(middle))}
+        return out
+
+    def dac_leak(self):
+        """Fine range, code 0, DAC on, from three V_diff at once; gmin 1e-15, since ngspice's
+        default puts 1 pS across every junction, some 20 pA between the integrators at 0.4 V,
+        which no device leaks."""
+        tags = [f"l{k}" for k in range(len(LEAK_VDIFF))]
+        body = self.dac_bias(tags) + "".join(self.dac_circuit(tag, vd, [0] * 6, 1, 1, 0, buffered=False)
+                                             for tag, vd in zip(tags, LEAK_VDIFF))
+        vectors = " ".join(f"v(xdut{tag}.ip)-v(xdut{tag}.in)" for tag in tags)
+        body += f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 100n {LEAK_STOP:g} 0 100n
+wrdata dac_leak.txt {vectors}
+.endc"""
+        self.ngspice("dac_leak", body, options=".options gmin=1e-15\n")
+        d = mm.load_table(self.dir / "dac_leak.txt")
+        rates = [mm.slope(d["time"], d[f"v(xdut{tag}.ip)-v(xdut{tag}.in)"], LEAK_STOP / 2, LEAK_STOP) for tag in tags]
+        starts = [mm.value_at(d["time"], d[f"v(xdut{tag}.ip)-v(xdut{tag}.in)"], LEAK_STOP * 0.75) for tag in tags]
+        leak, gradient, residual = mm.line(starts, rates)
+        return {"leak": leak, "slope": gradient, "residual": residual, "rates": rates}
+
+    # detector
+    def bbpd(self):
+        """Offset at the pins (fdiv minus ref where e flips), by bisection, after a previous
+        decision of 1 and of 0; their mean. The reference's cycle is cut to 3 ns around the
+        two decisions, a quarter of the time steps of the 50 MHz cycle; at tt the flip moved
+        from +0.43 to -0.31 ps with it, against a scatter of 0.25 ps between step grids."""
+        vdd = self.vdd
+        rise, fall, again, last, read = BBPD_TIMES
+        refs = [(0, 0), (rise, 0), (rise + 0.1e-9, vdd), (fall, vdd), (fall + 0.1e-9, 0), (again, 0),
+                (again + 0.1e-9, vdd), (last, vdd), (last + 0.1e-9, 0)]
+        body = self.supplies() + self.ib_loads(["ib_prop", "ib_dac", "ib_ring"]) + f"""
+vrs rs 0 {pwl(refs)}
+vfs fs 0 pwl(0 0 1 0)
+* ref and fdiv each through a kit inv_1 and inv_2, as the detector's own bench drives them
+xr1 rs 0 0 vdd vdd r1 sky130_fd_sc_hd__inv_1
+xr2 r1 0 0 vdd vdd refp sky130_fd_sc_hd__inv_2
+xf1 fs 0 0 vdd vdd f1 sky130_fd_sc_hd__inv_1
+xf2 f1 0 0 vdd vdd fdivp sky130_fd_sc_hd__inv_2
+cwr refp 0 5f
+cwf fdivp 0 5f
+xd vdd 0 refp fdivp ib_bbpd e eb vr_bbpd
+* e into the logic (a kit buf_2), eb into vr_prop's up (a kit inv_2)
+xle e 0 0 vdd vdd le sky130_fd_sc_hd__buf_2
+xlb eb 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2
+cwe e 0 10f
+cwb eb 0 10f
+"""
+        lines = [".control", "set num_threads=1"]
+        for prior, history in ((1, -1e-9), (0, 1e-9)):
+            fixed = [0, 0, rise + history, 0, rise + history + 0.1e-9, vdd, fall + history, vdd,
+                     fall + history + 0.1e-9, 0]
+            lines += [f"set done_{prior} = 0"]
+            for width in BBPD_BRACKETS:
+                # bracket ends kept off round multiples of the time step
+                lines += [f"if $done_{prior} eq 0",
+                          f"let lo = {-width:g} - 0.0137e-12", f"let hi = {width:g} - 0.0137e-12",
+                          f"repeat {BBPD_HALVINGS}",
+                          "let mid = (lo + hi)/2",
+                          "let pv = vector(16)"]
+                lines += [f"let pv[{i}] = {x:g}" for i, x in enumerate(fixed)]
+                lines += [f"let pv[10] = {again:g} + mid", "let pv[11] = 0",
+                          f"let pv[12] = {again + 0.1e-9:g} + mid", f"let pv[13] = {vdd:g}",
+                          "let pv[14] = 1", f"let pv[15] = {vdd:g}",
+                          "alter @vfs[pwl] = pv",
+                          f"tran {BBPD_STEP:g} {read + 0.1e-9:g} 0 {BBPD_STEP:g}",
+                          "let ev = 0",
+                          f"meas tran ev find v(e) at={read:g}",
+                          "let tr = 0", "let tf = 0",
+                          f"meas tran tr when v(refp)={self.half:g} rise=2",
+                          f"meas tran tf when v(fdivp)={self.half:g} rise=2",
+                          "let pin = tf - tr - mid",
+                          "set pinv = \"$&pin\"",
+                          f"if ev > {self.half:g}", "  let lo = mid", "else", "  let hi = mid", "end",
+                          "set lov = \"$&lo\"", "set hiv = \"$&hi\"", "destroy all",
+                          "let lo = $lov", "let hi = $hiv",
+                          "end",
+                          f"if lo > {-width:g}", f"  if hi < {width - 0.03e-12:g}",
+                          f"    set done_{prior} = 1",
+                          f"    let flip_{prior} = (lo + hi)/2 + $pinv",
+                          f"    print flip_{prior}",
+                          "  end", "end",
+                          "end"]
+        lines += [".endc"]
+        log = self.ngspice("bbpd", body + "\n".join(lines))
+        flips = mm.logged_values(log, ["flip_1", "flip_0"])
+        return (flips["flip_1"] + flips["flip_0"]) / 2, flips
+
+    # noise and the model
+    def noise(self, band, vdiff):
+        try:
+            from ring_noise import measure_noise
+        except ImportError as error:
+            fail(f"no noise estimate: bench/ring_noise.py does not give measure_noise ({error})")
+        folder = self.dir / "noise"
+        folder.mkdir(exist_ok=True)
+        return mm.check_noise(measure_noise(folder, str(self.header), str(self.netlist), band, vdiff))
+
+    def model(self, mode):
+        if not MODEL.is_file():
+            fail(f"{MODEL.relative_to(ROOT)} is missing: build it with make model")
+        done = subprocess.run([str(MODEL), "model.params", mode], cwd=self.dir, capture_output=True, text=True)
+        (self.dir / f"model_{mode}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            fail(f"the model ({mode}) exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
+        return mm.model_figures(done.stdout)
+
+
+def timed(label, work, clock):
+    start = time.monotonic()
+    try:
+        result = work()
+    except (ValueError, RuntimeError) as error:
+        fail(f"{label}: {error}")
+    took = time.monotonic() - start
+    clock[label] = took
+    print(f"{label}: {took:.1f} s wall")
+    return result
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    bench = Bench()
+    clock = {}
+    ring = timed("ring bands", bench.ring, clock)
+    band = ring["band"]
+    prop = timed("proportional path", lambda: bench.prop(ring["vistv"][band]), clock)
+    ramps = timed("dac ramps", bench.dac_ramps, clock)
+    changes = timed("dac code changes", bench.dac_changes, clock)
+    leak = timed("dac leakage", bench.dac_leak, clock)
+    offset, flips = timed("detector offset", bench.bbpd, clock)
+    print(f"block measurements: {sum(clock.values()):.1f} s wall")
+
+    ip, boost, mismatch = prop
+    zero, high = changes["zero"], changes["from"]
+    at_zero = float(np.mean(list(zero["errors"].values())))
+    at_high = float(np.mean(list(high["errors"].values())))
+    c1 = (at_high - at_zero) / (high["vdiff"] - zero["vdiff"])
+    delay, phase = ring["restarts"][band]
+    values = {"corner": bench.corner, "temp_c": bench.temp, "vdd_v": bench.vdd, "f_ref_hz": F_REF,
+              "ring_vdiff_v": list(VDIFF), "ring_kistv_hz_per_a": ring["kistv"],
+              "ring_restart_s": delay, "ring_restart_phase": phase,
+              "prop_ip_a": ip, "prop_boost": boost, "prop_mismatch": mismatch,
+              "dac_fine_vps": zero["lsb"], "dac_full_vps": ramps["full"],
+              "dac_leak_vps": leak["leak"], "dac_leak_slope_per_s": leak["slope"],
+              "dac_change_lsb": [at_zero - c1 * zero["vdiff"], c1], "dac_vdiff_max_v": ramps["limit"],
+              "rc_tau_s": ramps["tau"], "irst_residue_v": changes["residue"], "bbpd_offset_s": offset}
+    values |= {f"ring_f_hz_{b}": ring["curves"][b] for b in range(8)}
+    comments = [f"measured by bench/model.py at {bench.corner}, {bench.temp:g} C, vdd {bench.vdd:g} V",
+                f"band for 800 MHz: {band}, at V_diff {ring['vdiff800']:+.4f} V; v(istv) there {ring['vistv'][band]:.4f} V",
+                "restart delay (s) and phase by band: " + ", ".join(f"{d:.4g} {p:.3f}" for d, p in ring["restarts"]),
+                f"change error (fine LSB-cycles) at V_diff {zero['vdiff']:+.4f} V: "
+                + ", ".join(f"{k} {v:+.3f}" for k, v in zero["errors"].items())
+                + f"; at {high['vdiff']:+.4f} V: " + ", ".join(f"{k} {v:+.3f}" for k, v in high["errors"].items()),
+                f"code 0 in the change runs: {zero['rate0']:.4g} V/s at 0, {high['rate0']:.4g} V/s at {high['vdiff']:+.3f} V",
+                "leakage (V/s) from V_diff " + ", ".join(f"{v:+.1f}: {r:.4g}" for v, r in zip(LEAK_VDIFF, leak["rates"]))
+                + f"; largest residual of the line {leak['residual']:.3g} V/s",
+                f"RC lag on the rising and falling ramps: {ramps['taus'][0]:.4g} s, {ramps['taus'][1]:.4g} s",
+                f"detector flip after a 1: {flips['flip_1']:.4g} s, after a 0: {flips['flip_0']:.4g} s"]
+    blocks = {k: v for k, v in values.items() if k not in mm.NOISE_NAMES}
+    (bench.dir / "blocks.params").write_text("".join(f"# {c}\n" for c in comments) + "".join(
+        f"{k} = {' '.join(f'{x:.9g}' for x in np.atleast_1d(v)) if k != 'corner' else v}\n" for k, v in blocks.items()))
+
+    noise = timed("noise estimate", lambda: bench.noise(band, ring["vdiff800"]), clock)
+    values |= noise
+    try:
+        text = mm.params_text(values, comments)
+    except ValueError as error:
+        fail(f"model.params: {error}")
+    (bench.dir / "model.params").write_text(text)
+    print(f"measurement: {sum(clock.values()):.1f} s wall")
+
+    print(f"param_temp_c = {bench.temp:g}")
+    for mode in ("bw", "jitter"):
+        for name, value in timed(f"model {mode}", lambda: bench.model(mode), clock):
+            print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,111 @@
+# The model bench
+
+## Block measurements
+
+`bench/model.py` is signoff's command bench `model`. At each corner it measures, through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and in `$SIGNOFF_DIR`, every block parameter that the
+C++ loop model reads, writes them with the noise estimate (`bench/ring_noise.py`) as
+`model.params` in the same folder, and runs `build/model/vanramp_model model.params bw` and
+`... jitter`. It prints the model's `name = number` lines and `param_temp_c`, the header's
+`.temp`, which every deck ran at. Nothing is cached or read from another bench's folder. The
+functions that turn waveforms and tables into parameters are in `bench/model_measure.py`, and
+`tests/test_model_bench.py` tests them (`make measure-tests`).
+
+The blocks are fed by vr_bias, as in vr_core, with the outputs that a deck does not use ended
+in diode loads. The pins that move are driven through kit buffers (`sky130_fd_sc_hd__buf_2`).
+
+| parameters | deck | method |
+|---|---|---|
+| ring_f_hz_0..7, ring_kistv_hz_per_a, ring_restart_s, ring_restart_phase | `ring` | vr_ring with vr_buf into 100 fF and vr_div's input stage (`bench/div_ckload.spice`), vcp and vcn through 16 kΩ kit resistors. One run for each band and V_diff in −0.4, −0.2, 0, +0.2, +0.4 V: run released at 0.1 ns, 3 periods left out, 3 measured. The V_diff = 0 run then steps 2 µA into istv and measures 3 more periods after 3. At least 50 steps a measured period, which is checked. The restart delay and phase are those of the band nearest 800 MHz. |
+| prop_ip_a, prop_boost, prop_mismatch | `prop` | vr_prop with istv held by a source at the ring's mean v(istv) there; DC sweeps of the trim code (all 32 at ×1, codes 3, 10, 17, 24, 31 at ×4 and ×16), up = 1 and 0 |
+| dac_full_vps, dac_vdiff_max_v, rc_tau_s | `dac_ramps` | full range from V_diff = 0: +31 for 1.8 µs, then −31 for 3.6 µs. The LSB is from the two slopes where \|V_diff\| < 0.15 V. Compliance is where the slope leaves ±10 % of its value near 0. τ is the RC output's lag behind the integrators on both ramps. |
+| dac_fine_vps, dac_change_lsb, irst_residue_v | `dac_changes` | fine range, the code changed every 20 ns: holds of 0, +1, −1 and eight changes each of 0 ↔ +1 and 0 ↔ −1, from V_diff = +0.3 V, then irst, then the same from 0. Each window of changes opens and closes on a hold of one code, so that the integrators lead the RC's capacitors by the same charge at both ends. |
+| dac_leak_vps, dac_leak_slope_per_s | `dac_leak` | fine range, code 0, DAC on, three instances from V_diff −0.4, 0 and +0.4 V, 24 µs, slope over the second half, a line through the three |
+| bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does, on a shortened reference cycle |
+
+Stand-ins and short cuts, each checked once at tt:
+
+- The ring decks carry no vr_prop. With pen = 0 it draws nothing from istv, and a 0.17 pF
+  capacitor stands for its follower's input gate. The tile's clkbuf_16 behind vr_buf is left
+  out too. With either part put back, band 5's frequency moved by less than 0.01 %, which is
+  the scatter from period to period. The two parts cost 40 % and 12 % of the ring's run time.
+- The DAC decks load vcp and vcn with the ring's control input stage. It is copied at run time
+  from the netlist: the devices within two nets of vcp and vcn, and the diodes that end the
+  nets they reach. The copy fails if a net is left open.
+- The detector's reference cycle is cut to 3 ns (1.5 ns high, 1.5 ns low). The full 50 MHz
+  cycle gave +0.43 ps where the short one gives −0.31 ps at tt. Runs with other steps and
+  cycles scatter by about ±0.25 ps, the bisection's resolution.
+- `dac_changes` runs with chgtol = 1e-16. At ngspice's default (10 fC) the step control does
+  not see the 0.6 fC that a change moves for some 10 ns. The 0 ↔ −1 error then moved from
+  0.08 to 0.27 LSB-cycle between time steps of 2 ns and 50 ps. At 1e-16 and 1e-17, steps of
+  0.5 and 2 ns agree to 0.002.
+- The DC sweeps of `prop` run with itl2 = 300. Even so, most points fall back to gmin
+  stepping under the kit's settings (ngbehavior = hsa), which is why ×4 and ×16 are read at
+  five codes.
+- The leakage keeps settling through the run: in a 40 µs trial its rate at ±0.4 V fell from
+  9.9 V/s over the first 2 µs to 8.4 V/s at the end. The slope over 12 to 24 µs reads 2 to 3 %
+  high.
+
+### Definitions
+
+- ring_restart_phase: a line is fitted to the rising edges from the fifth after the restart on.
+  The phase is how late the first edge lies on that line, in periods (0 when it lies on it).
+  The model's ring keeps that steady train after its first edge. A first edge that comes early
+  on the train cannot be put in the model, and the bench then fails.
+- dac_change_lsb: c0 and c1 come from the mean of the 0 ↔ +1 and 0 ↔ −1 errors at the two
+  V_diff. The pairs differ, and the comment lines of `model.params` list each.
+- dac_leak_vps and dac_leak_slope_per_s are dV_diff/dt itself: the model adds
+  leak + slope·V_diff to d·LSB.
+
+### Results
+
+Command: `python3 bench/model.py` with the environment that `signoff sim` gives a command bench
+(a header and netlist from `signoff sim signoff/vanramp.toml loop --corner tt|slow`). The two
+corners ran side by side on the shared machine.
+
+| parameter | tt (27 °C) | slow (125 °C) |
+|---|---|---|
+| band for 800 MHz, V_diff there | 4, +0.132 V | 5, −0.175 V |
+| band 4 at −0.4 / 0 / +0.4 V (MHz) | 585.1 / 751.0 / 894.9 | 601.2 / 724.2 / 820.7 |
+| band 5 at −0.4 / 0 / +0.4 V (MHz) | 681.2 / 872.4 / 1037.0 | 713.5 / 856.8 / 968.5 |
+| ring_kistv_hz_per_a, band 4 (MHz/µA) | 5.84 | 4.57 |
+| ring_restart_s, ring_restart_phase | 0.825 ns, 0.026 | 0.777 ns (band 5), 0.038 |
+| prop_ip_a, trim 0 / 16 / 31 (nA) | 5.74 / 18.6 / 55.6 | 6.21 / 20.1 / 59.7 |
+| prop_boost | 3.994, 15.91 | 3.993, 15.90 |
+| prop_mismatch | −0.0165 | −0.0187 |
+| dac_fine_vps, dac_full_vps (V/s) | 3524, 27620 | 3320, 25867 |
+| dac_leak_vps, dac_leak_slope_per_s | −3.6e-6 V/s, −21.5 /s | −9.0e-8 V/s, −19.2 /s |
+| dac_change_lsb (c0, c1) | 0.252, −0.953 /V | 0.205, −1.139 /V |
+| dac_vdiff_max_v | 1.30 V | 1.11 V |
+| rc_tau_s | 16.7 ns | 21.9 ns |
+| irst_residue_v | −5.4 µV | +0.36 mV |
+| bbpd_offset_s | −0.31 ps | +1.68 ps |
+
+The preset that the loop bench finds by its own search lies at the same band and V_diff at
+both corners (band 4 at +0.131 V, band 5 at −0.175 V). Frequencies are about 8 % above the ring
+bench's, whose bias is a 10 µA source where vr_bias gives about 10.9 µA.
+
+Wall time of the block measurements: 194 s (tt) and 173 s (slow), of which the ring takes
+101 to 107 s. The noise estimate took another 149 to 178 s. The machine was shared, with a
+load of about 6.
+
+### Seen in these runs
+
+- A code change's transient lasts some 50 ns. After 0 → +1, V_diff first moves the wrong way
+  at about −3.4 LSB for 5 ns, and the rate is within 1 % of its hold value only 2.5 reference
+  cycles later. vr_dac's budget asks that the peak settle within 2 ns. The net errors above
+  are what remains once that transient has ended.
+- The ring's frequency follows a step of V_diff (0 to +0.2 V, band 5, tt, through the 16 kΩ)
+  with a time constant of about 3 ns, a pole near 55 MHz beyond the RC's. The likely node is
+  the V-to-I's diode, which carries the gate of its ×10 mirror. The model carries only the RC's
+  pole. For the same reason every ring point starts from its own operating point: a staircase
+  of V_diff would need some 20 ns a step to settle to 0.05 %.
+- With the fast corner's header at 125 °C, as the relock row runs the bench, the whole
+  measurement ran through (327 s, noise included). Currents there are 57 to 73 % above tt's:
+  Ip 10.0 to 88.7 nA, a fine LSB of 5542 V/s. Band 0 spans 688 to 909 MHz, so 800 MHz falls in
+  band 0, and band 7 reaches 2.47 GHz. That is the ring's absolute maximum at that point, and
+  the divider was never run at 125 °C with ff devices. vr_bias's own bench covers only the five
+  corners, where fast is at −40 °C.
+- A second run at tt gave a parameter file identical to the first.
+- The model exits at `bw` at every corner run ("the transfer starts below its -3 dB level"), so no
+  model figures were printed and the bench exits with 1.

@@ -1,0 +1,191 @@
+# Random noise of the ring, reference and detector (an estimate)
+
+`bench/ring_noise.py` estimates the random noise parameters of the loop model at one corner:
+the ring's white-FM constant and 1/f³ corner, the reference drivers' jitter and the detector's
+input-referred noise. The model bench calls `measure_noise(folder, header, netlist, band, vdiff)`
+with the corner's `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` and the band and V_diff that put the
+ring near 800 MHz. Every figure here is an estimate from .noise and the ring's impulse
+sensitivity function (ISF), not a transient noise simulation of the loop.
+
+## Returned parameters
+
+| name | unit | meaning |
+|---|---|---|
+| ring_white_c_s | s | c in var(t_k − kT) = c·kT, every white source of the ring |
+| ring_flicker_corner_hz | Hz | offset where the ring's 1/f³ and 1/f² phase noise are equal |
+| ref_jitter_s | s | rms edge jitter of the two kit clkinv_4 reference drivers (a bound) |
+| bbpd_sigma_s | s | rms input-referred timing noise of vr_bbpd (a bound) |
+| noise_source_ring_pn_1mhz_dbc_hz | dBc/Hz | the free-running ring's L(1 MHz) |
+| noise_source_ring_above_bw_s | s | the ring's phase noise integrated from 2.1 MHz to 25 MHz, loop as an ideal high-pass |
+| noise_source_ring_stages_above_bw_s | s | the same from the ring stages' own devices alone |
+| noise_source_share_GROUP_KIND | 1 | each group's share of L(1 MHz) (groups below) |
+
+Groups: `stage` is the devices of the six ring nodes (switches, starving sources, couplers,
+band switches); `bias` is the ring's V-to-I and mirrors (master diode on istv, PMOS bias, tails,
+pair, its resistor) and vr_bias; `control` is the two 16 kΩ resistors that feed vcp and vcn.
+KIND is `white` or `flicker`.
+
+## Method
+
+### Circuit
+
+The ring deck is `bench/ring.sp`'s: vr_ring with vr_buf, vr_div's input stage
+(`bench/div_ckload.spice`) and the 3 fF wire estimates on ckp and ckn, vcp and vcn fed through
+16 kΩ at V_diff about vdd/2. The bias comes from vr_bias, as in the loop deck, with its other
+outputs ended in diode loads. Two parts are left out to keep the transients within the time
+budget: vr_prop (pen = 0, no current into istv) and the tile's clkbuf_16 behind vr_buf, whose
+7 fF input is a capacitor beside the 100 fF load.
+
+### Impulse sensitivity function
+
+1. A free run of about 100 ns at 200 steps a cycle (trap) gives the period, ckp's crossings and
+   the rising crossing of each ring node.
+2. Thirty kicks of 2 fC (a 10 ps triangle of current into the node), five into each of p1..p3
+   and n1..n3, go into one transient. Node j is kicked at phases (j + 6i + 0.5)/30 of its own
+   cycle, i = 0..4, so that the 30 kicks spread evenly over a cycle when each node is read
+   against its own rising crossing. Kicks are at least 2.4 cycles apart.
+3. Each kick's phase step is read from ckp's rising and falling crossings against the free run's,
+   at the last crossing before the next kick (at least 1.8 cycles after the kick). A kick's step
+   lands 93 % in the first period and 6 % in the second (a trial at tt), so 1.8 cycles leave about 1 % unread.
+4. The same deck is run again over the first eight kicks at 1 fC. The halved steps must match
+   within 5 % of the largest or the measurement fails.
+5. h(x) = Δφ/Δq in rad/C. All 30 samples, each read against its node's own crossing, form one
+   composite h(x) for the combination; Γ = h·q_max, with q_max = C_node·vdd and C_node from an
+   .ac at the pinned bias points.
+
+### Device noise at the cycle's bias points
+
+Twelve points spread over one cycle of the free run. At each, the six ring nodes are pinned by
+voltage sources at their voltages at that instant, and istv and the PMOS bias node are pinned at
+their mean values. A .noise at 1 MHz on the current of each node's pin gives the noise that the
+devices at that node push into it, split per device into white and 1/f parts. With the bias
+nodes pinned, their own noise stays out of these currents.
+
+The bias chain is handled apart. With the bias nodes pinned, a 1 mV step on each of them gives
+each node's current change, and the ISF turns those into K_istv and K_vbp (rad/s per V). With
+the bias nodes free, three .noise runs give each device's noise at istv, at the PMOS bias node
+and at their sum, so each device's contribution K_istv·v_istv + K_vbp·v_vbp is found with the
+correlation between the two nodes.
+
+### Combination
+
+This is the Hajimiri-Lee model with cyclostationary sources ("A General Theory of Phase Noise in
+Electrical Oscillators", sections on the ISF and on cyclostationary noise). The current noise at
+node n is taken as h_n(x) times the noise at bias point x, averaged over the cycle:
+
+- white: S_ω = Σ_n mean_x[h_n(x)² S_n(x)], single-sided in rad²/s²/Hz, and c = S_ω/(2ω0²);
+- flicker: each device's 1/f current is one slow process. Its amplitude is signed (PMOS into
+  the node +, NMOS −), so A = Σ_devices (mean_x[h_n(x) β_d(x)])² with S_ω = A/f. In a
+  stationary source this reduces to the familiar corner f_1/f · (Γ_dc/Γ_rms)²;
+- the bias chain adds its white and 1/f parts through K_istv and K_vbp.
+
+L(f) = (S_ω + A/f)/(2(2πf)²), and the 1/f³ corner is A/S_ω.
+
+### Reference drivers and detector
+
+Each inverting stage on the path of the reference's rising edge (the two kit clkinv_4 drivers;
+in vr_bbpd, RI1 and RI2 to the latch clock, FI1 and FT with FI2 to fd, and FI3 and FI4 to fdb) is
+held at its switching point: the output is pinned at vdd/2 and the input is pinned at the rail
+that drives the edge. The pin gives the drive current I, .noise gives the white current noise S
+and an .ac gives the node capacitance C. The edge's rms jitter is √(S/2 · t_w)/I, where
+t_w = 0.8·vdd·C/I is the 10–90 % time. The noise is taken at its switching-point value for the
+whole edge, so this is a bound. The detector's figure adds the clock path, the common FI1 and
+half of each data path, where fd and fdb cross. To that it adds a 1 mV bound on the latch's
+input-referred noise over the fd − fdb slope.
+
+### Run time
+
+One thread. Wall time of the function at tt, on a machine with a load of 8 to 12 on 8 cores:
+free run 72 s, kicked and half-charge runs 80 s, bias points 31 s, edges 2 s, 186 s in all.
+At slow the total was 145 s. Each part's time is printed.
+
+## Results
+
+Runs: a small driver set `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` to the header and cells that
+`signoff sim signoff/vanramp.toml loop --corner CORNER` writes, and called the function at tt
+and at slow. tt used band 4 at V_diff +0.13 V, the loop bench's preset. At slow, the driver found
+band 4 at +0.304 V by a secant search with short free runs.
+
+| figure | tt (27 °C, 1.80 V) | slow (125 °C, 1.71 V) |
+|---|---|---|
+| f0 (MHz) | 800.8 | 799.9 |
+| ring_white_c_s | 9.55e-14 | 6.84e-14 |
+| ring_flicker_corner_hz | 649 k | 448 k |
+| L(1 MHz), free-running (dBc/Hz) | −70.0 | −72.0 |
+| ring above the bandwidth (ps rms) | 49.6 | 41.1 |
+| the same, ring stages alone (ps rms) | 2.7 | 2.2 |
+| ref_jitter_s | 26 fs | 49 fs |
+| bbpd_sigma_s | 41 fs | 62 fs |
+| linearity (halved kicks) | 1.6 % | 0.7 % |
+| Γ_rms, Γ_dc (composite) | 0.77, −0.057 | 0.75, −0.020 |
+| Γ_rms over the six nodes | 0.69 to 0.86 | 0.68 to 0.82 |
+| q_max (fC) | 127 to 142 | 130 to 146 |
+
+Share of L(1 MHz):
+
+| group | tt | slow |
+|---|---|---|
+| bias, white | 60.5 % | 68.9 % |
+| bias, 1/f | 39.0 % | 30.6 % |
+| stages, 1/f | 0.40 % | 0.31 % |
+| stages, white | 0.10 % | 0.14 % |
+| control resistors, white | 0.04 % | 0.03 % |
+
+The largest single devices at tt, as rad²/s²/Hz at 1 MHz: vr_bias's MN1 (1.8e6), the ring's
+master diode MN0 (1.4e6, nearly all 1/f), the ring's ib diode MIB (1.1e6) and tail MT1 (1.0e6),
+vr_bias's MN2 and MP4 (0.66e6 each) and its resistor (0.47e6). The stage devices total 8.0e3
+white.
+
+### Against the budget
+
+The architecture budgets the ring above the loop bandwidth at 9 ps and everything at 12 ps rms
+(10 kHz to 25 MHz). With the loop taken as an ideal high-pass at 2.1 MHz, the ring alone gives
+about 50 ps at tt and 41 ps at slow, four to five times over its line and over the whole. Nearly
+all of it is the bias. The whole starving current is a ×10 copy of vr_bias's 10 µA, passed
+through the tails, the pair and the PMOS mirror with no filtering, and f follows I_ring at 0.82.
+Each 10 µA device's relative noise (about 1e-7 /√Hz) reaches f in full. The stage devices alone
+give 2.7 ps, well inside 9 ps. The reference drivers and the detector, at tens of fs, are far
+inside their 4 ps line.
+
+The model computes model.jitter_ps from these parameters with the loop's real transfer, and
+that figure decides the row. The estimate here says that the row will not be met until the
+ring's bias is quieter.
+
+## Cross-checks (tt, run once, not part of the timed function)
+
+`estimate(..., cross_check=True)`, called by the same driver at tt, took 318 s:
+
+| check | from the ISF | transient | |
+|---|---|---|---|
+| df/dI into istv (MHz/µA) | 5.85 | 5.72 (±1 µA, 20 ns each) | 2 % apart |
+| c with a known white current into p1 (s) | 7.2e-17 (composite h), 6.9e-17 (p1's own five kicks) | 5.0e-17 (161 periods) | 30 % apart |
+
+The current-gain check tests the ISF's scale and sign and the bias-point transconductances
+together. The loop bench's own fit gave 5.71 MHz/µA in band 4. The white-noise check used a
+seeded PWL current (10 ps samples, single-sided density chosen for about 0.3 ps of period
+jitter) instead of trnoise, which cannot be seeded. c is read from the periods' variance plus
+their covariances at lags 1 and 2, since a step lands over two periods (the plain variance reads
+13 % low). With 161 periods this estimate has a standard error of about 20 %, so the 30 % gap is
+about 1.5 standard errors. A run long enough to settle it was not made.
+
+Not cross-checked: the .noise levels at the pinned points against a transient with the devices'
+own noise, the bias chain's noise against a transient, and the edge-jitter bounds against a
+transient. slow was not cross-checked.
+
+## Limits
+
+- The device noise is quasi-static: each bias point is an operating point with the ring nodes
+  pinned. The internal source nodes' dynamics while a switch is off are not modelled.
+- The noise is taken at 1 MHz. The white part is assumed flat up to the harmonics that the ISF
+  folds down, and the bias chain's noise is taken at baseband.
+- Left out: vr_prop's noise (pen = 0 here; about 17 nA of Ip in lock); vr_dac's integrators,
+  current sources and CM loop, whose noise reaches vcp and vcn (only the two 16 kΩ resistors are
+  in); the divider's jitter on fdiv; the reference's own phase noise ahead of its drivers.
+- The composite ISF assumes that the six nodes have one shape. The per-node Γ_rms from each
+  node's own five kicks spans 0.69 to 0.86 at tt.
+- Schematic with the wire estimates of the ring and buffer files; no layout.
+
+## Plot
+
+`doc/plots/phase_noise.png`: L(f) of the free-running ring at tt by source group, 10 kHz to
+100 MHz, from the tt run's parameters.
