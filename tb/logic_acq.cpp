@@ -1,0 +1,241 @@
+#include <cmath>
+
+#include "cases.h"
+#include "logic_tb.h"
+
+namespace logic_tb {
+
+namespace {
+
+const uint64_t seed = 7;
+const int band = 4;             // the tt band for 800 MHz
+const long acq_bound = 1000;    // cycles from a step to LOCK
+const char* gear_name[] = {"x1", "x4", "x16", "x4+x16"};
+
+// manual bring-up at N = 16, the integrators preset where the band gives 800 MHz
+void manual_lock_start(Loop& loop) {
+    double v = loop.ring().solve_vdiff(band, 800e6);
+    vanramp::manual_start(loop, 16, band, 16);
+    loop.preset(v, 0.0);
+}
+
+double vdiff_step(const Loop& loop, double ratio) {
+    double f = 800e6;
+    return loop.ring().solve_vdiff(band, f * (1 + ratio)) - loop.ring().solve_vdiff(band, f);
+}
+
+struct Step {
+    std::string name;
+    double phase_s;    // fdiv late by this much against the reference
+    double ratio;      // ring frequency error
+};
+
+// a step at the first cycle of a gear (or of LOCK); then no loss of lock, one gear at a time,
+// LOCK within the bound, and the frequency right after it
+void acquisition(Bench& bench, const Params& tt, const Step& step, const std::string& point, RingNoise noise) {
+    bench.run_case("acq_" + step.name + "_at_" + point + suffix(noise), [&](const std::string& c) {
+        Loop loop(with_ring_noise(tt, noise), seed);
+        loop.set_noise(sources(noise));
+        manual_lock_start(loop);
+        Watch w(loop);
+        bool reached = w.run_until(20000, [&] {
+            const auto o = w.loop.outputs();
+            if (point == "lock") return o.lock;
+            int want = point == "x16" ? 2 : point == "x4" ? 1 : 0;
+            return w.loop.state_name() == "ACQ" && o.bst == want;
+        });
+        if (!reached) {
+            bench.check(c + "/reached", false, point + " not reached: " + w.snapshot());
+            return;
+        }
+
+        long at = w.loop.cycle();
+        bool locked_at_step = w.loop.outputs().lock;
+        if (step.ratio != 0) loop.preset(loop.v_diff() + vdiff_step(loop, step.ratio), 0.0);
+        if (step.phase_s != 0) loop.set_ref_offset(-step.phase_s);
+
+        Watch after(loop);
+        std::string gears = gear_name[loop.outputs().bst];
+        bool one_at_a_time = true;
+        int last = loop.outputs().bst;
+        long lock_at = -1;
+        bool dropped = false;
+        for (long i = 0; i < acq_bound; ++i) {
+            after.step();
+            int g = loop.outputs().bst;
+            if (g != last) {
+                if ((last == 0 && g == 2) || g == 3) one_at_a_time = false;
+                gears += " " + std::string(gear_name[g]) + "@" + std::to_string(after.since(at));
+                last = g;
+            }
+            bool lock = loop.outputs().lock;
+            if (!lock) dropped = true;
+            if (lock && lock_at < 0 && (dropped || !locked_at_step)) lock_at = loop.cycle();
+        }
+        bool held = locked_at_step && !dropped;
+
+        bool lol = after.first_lol >= 0 || after.visited("FLL") || after.visited("BIAS");
+        bench.check(c + "/no_lol", !lol, lol ? "loss of lock: " + after.path() : "no lol, " + after.path(4));
+        bench.check(c + "/gears", one_at_a_time, gears + (one_at_a_time ? "" : " (a step of more than one gear)"));
+        bool locked = held || lock_at >= 0;
+        bench.check(c + "/lock", locked,
+                    (held ? std::string("LOCK held through the step")
+                          : locked ? "LOCK " + std::to_string(lock_at - at) + " cycles after the step"
+                                   : "no LOCK in " + std::to_string(acq_bound) + " cycles") +
+                        "; at the end " + after.snapshot());
+        if (!locked) return;
+        after.phases.clear();
+        after.recording = true;
+        after.run(1025);
+        double worst = worst_window_error(after.phases, loop.t_ref(), 128, 800e6);
+        bench.check(c + "/fout", worst <= fout_tolerance,
+                    "largest 128-cycle error " + fmt(worst * 100, 3) + " % over 1024 cycles");
+    });
+}
+
+}
+
+void acquisition_cases(Bench& bench, const Params& tt) {
+    std::vector<Step> steps = {{"p300ps", 300e-12, 0}, {"m300ps", -300e-12, 0}, {"p0.2pct", 0, 2e-3}, {"m0.2pct", 0, -2e-3}};
+    for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off})
+        for (const auto& s : steps)
+            for (const char* point : {"x16", "x4", "x1", "lock"}) acquisition(bench, tt, s, point, noise);
+}
+
+namespace {
+
+// R16: locked, every noise source on, no gear change and no exit for 1e5 cycles
+void long_lock(Bench& bench, const Params& tt, RingNoise noise) {
+    bench.run_case("locked_1e5" + suffix(noise), [&](const std::string& c) {
+        Loop loop(with_ring_noise(tt, noise), seed);
+        loop.set_noise(sources(noise));
+        manual_lock_start(loop);
+        Watch w(loop);
+        if (!w.run_until(20000, [&] { return w.loop.outputs().lock; })) {
+            bench.check(c + "/lock", false, "no LOCK in 20000 cycles: " + w.snapshot());
+            return;
+        }
+        long from = loop.cycle();
+        Watch locked(loop);
+        long first_exit = -1;
+        for (long i = 0; i < 100000; ++i) {
+            locked.step();
+            if (first_exit < 0 && !loop.outputs().lock) first_exit = loop.cycle();
+        }
+        bench.check(c + "/no_gear_change", locked.gear_changes == 0,
+                    std::to_string(locked.gear_changes) + " gear changes in 100000 cycles from LOCK at cycle " +
+                        std::to_string(from));
+        bench.check(c + "/lock_held", first_exit < 0,
+                    first_exit < 0 ? "LOCK held" : std::to_string(locked.lock_drops) + " exits from LOCK, the first at cycle " +
+                                                       std::to_string(first_exit) + "; at the end " + locked.snapshot());
+        bench.check(c + "/no_lol", locked.first_lol < 0,
+                    locked.first_lol < 0 ? "no lol" : "lol at cycle " + std::to_string(locked.first_lol));
+    });
+}
+
+// The model's Logic hangs in its destructor when another Loop was made and dropped while it
+// lived, so no two Loops here ever live at once.
+double band_vdiff(const Params& tt) {
+    Loop probe(tt, seed);
+    return probe.ring().solve_vdiff(band, 800e6);
+}
+
+// R20: 30 ms of calibrated lock with the DAC's drift at its budget (10 V/s, 1 mV in 100 us) at
+// the band's V_diff; the mirror's count of the slope's corrections passes 0.3 V within the run,
+// and no hand-over may follow from it
+void handover(Bench& bench, const Params& tt, RingNoise noise) {
+    bench.run_case("handover_long_lock" + suffix(noise), [&](const std::string& c) {
+        double v = band_vdiff(tt);
+        double drift = std::fabs(tt.get("dac_leak_vps") + tt.get("dac_leak_slope_per_s") * v);
+        Loop loop(with_ring_noise(leaky_dac(tt, 10.0 / drift), noise), seed);
+        loop.set_noise(sources(noise));
+        loop.reset();
+        Watch w(loop);
+        bool locked = w.run_until(start_bound, [&] { return w.loop.outputs().lock; });
+        bench.check(c + "/lock", locked,
+                    locked ? "LOCK at cycle " + std::to_string(loop.cycle())
+                           : "no LOCK in " + std::to_string(start_bound) + " cycles: " + w.path() + "; " + w.snapshot());
+        if (!locked) return;
+
+        int band_locked = loop.outputs().band;
+        Watch held(loop);
+        held.recording = true;
+        held.run(1500000);
+        bool same_band = true;
+        bool stayed = held.entries.size() == 1 && held.lock_drops == 0;
+        if (loop.outputs().band != band_locked) same_band = false;
+        bench.check(c + "/no_handover", stayed && same_band && !held.visited("TRIM"),
+                    (stayed ? "LOCK held 1500000 cycles in band " + std::to_string(band_locked)
+                            : "left LOCK: " + held.path()) +
+                        ", V_diff " + fmt(loop.v_diff()) + " V at the end");
+        double worst = worst_window_error(held.phases, loop.t_ref(), 128, 800e6);
+        bench.check(c + "/fout", worst <= fout_tolerance, "largest 128-cycle error " + fmt(worst * 100, 3) + " %");
+    });
+}
+
+// the count leaves its window (ring 3 % off): lol, FLL without irst; at 0.5 % it stays in
+void lol_window(Bench& bench, const Params& tt, double ratio, RingNoise noise) {
+    char name[64];
+    std::snprintf(name, sizeof name, "lol_window_%s%gpct%s", ratio > 0 ? "p" : "m", std::fabs(ratio) * 100,
+                  suffix(noise).c_str());
+    bench.run_case(name, [&](const std::string& c) {
+        Loop loop(with_ring_noise(tt, noise), seed);
+        loop.set_noise(sources(noise));
+        manual_lock_start(loop);
+        Watch w(loop);
+        if (!w.run_until(20000, [&] { return w.loop.outputs().lock; })) {
+            bench.check(c + "/lock", false, "no LOCK in 20000 cycles: " + w.snapshot());
+            return;
+        }
+        w.run(200);
+        loop.preset(loop.v_diff() + vdiff_step(loop, ratio), 0.0);
+        long at = loop.cycle();
+
+        Watch after(loop);
+        after.recording = true;
+        after.step();
+        long out_at = -1, lol_at = -1, irst_at = -1;
+        double count_far = 0;
+        for (long i = 0; i < 2000; ++i) {
+            after.step();
+            if (after.phases.size() > 129) {
+                double n = window_count(after.phases, 128, 16);
+                count_far = std::max(count_far, std::fabs(n - 128));
+                if (out_at < 0 && std::fabs(n - 128) > 3) out_at = loop.cycle();
+            }
+            if (lol_at < 0 && loop.outputs().lol) lol_at = loop.cycle();
+            if (lol_at >= 0 && loop.cycle() - lol_at < 50 && loop.outputs().irst && irst_at < 0) irst_at = loop.cycle();
+        }
+
+        bool leaves = std::fabs(ratio) > 2.0 / 128;
+        if (leaves) {
+            bench.check(c + "/count_out", out_at >= 0,
+                        out_at >= 0 ? "count outside 128 +- 3 from cycle " + std::to_string(out_at - at) + " after the step"
+                                    : "count never left 128 +- 3 (farthest " + fmt(count_far) + ")");
+            bool in_time = out_at >= 0 && lol_at >= 0 && lol_at - out_at <= 2 * 128 + 6 + 8;
+            bench.check(c + "/lol", in_time,
+                        lol_at >= 0 ? "lol " + std::to_string(lol_at - at) + " cycles after the step" +
+                                          (out_at >= 0 ? ", the bench's count out at " + std::to_string(out_at - at) : "")
+                                    : "no lol in 2000 cycles: " + after.snapshot());
+            long fll = after.entered("FLL");
+            bench.check(c + "/fll", fll >= 0 && lol_at >= 0 && std::labs(fll - lol_at) <= 1,
+                        "FLL at " + std::to_string(fll) + ", lol at " + std::to_string(lol_at) + ": " + after.path(6));
+            bench.check(c + "/no_irst", lol_at >= 0 && irst_at < 0,
+                        irst_at < 0 ? "irst low for 50 cycles after lol" : "irst at cycle " + std::to_string(irst_at));
+        } else {
+            bench.check(c + "/no_lol", lol_at < 0 && !after.visited("FLL"),
+                        "count within 128 +- " + fmt(count_far, 3) + "; " +
+                            (lol_at < 0 ? "no lol" : "lol at cycle " + std::to_string(lol_at)) + ": " + after.path(6));
+        }
+    });
+}
+
+}
+
+void lock_cases(Bench& bench, const Params& tt) {
+    for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off}) long_lock(bench, tt, noise);
+    for (RingNoise noise : {RingNoise::measured, RingNoise::off}) handover(bench, tt, noise);
+    for (double ratio : {0.03, -0.03, 0.005, -0.005}) lol_window(bench, tt, ratio, RingNoise::measured);
+}
+
+}
