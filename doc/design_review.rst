@@ -51,7 +51,8 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - Every band: centre to 0.05 %, gain from two held points to about 1 %.
      - logic bench: every G_b within 3 %, f_b within 0.1 %
-     - not built (SEARCH, logic bench)
+     - SEARCH built; the logic bench's cold starts pass SEARCH, TRIM and FLL at every N, but
+       the table is not yet compared with the model's bands (doc/logic_bench.md)
    * - R6
      - A stuck divider drives FLL to the rail; a divider too slow for the ring latches up; the
        count aliases a ring at 3× the target.
@@ -59,14 +60,17 @@ built names that part, and the part stands in signoff/pending.
      - Johnson count through synchronisers; divider faults handled in every state; divider
        works to 1.2× the ring's maximum.
      - div bench at that frequency; logic bench stuck divider and ring at 3×
-     - divider met (div bench, doc/div.md); logic part not built
+     - divider met (div bench, doc/div.md); logic bench: dead divider, dead ring and ring ×3
+       end in FAIL after three tries with no false lock, but FAIL drives V_diff to −0.44 V
+       (doc/logic_bench.md)
    * - R7
      - A target written mid-ramp is unchecked; targets outside 8..16; a rate beyond the DAC.
      - medium
      - Pending registers with range checks; rate clamp; re-aim from N(t); standby waits for
        LOCK.
      - logic bench register cases
-     - range check built (vr_regs); bench not built
+     - logic bench: 7, 17 and uncovered targets refused in every state, storms pass; RAMP
+       and the rate clamp not built
    * - R8
      - Standby replays a wrong leakage term; the restart offset is not removed; a runt at the
        stop; RELOCK can only succeed.
@@ -82,7 +86,8 @@ built names that part, and the part stands in signoff/pending.
      - high
      - BWCAL; 5 trim bits; fine DAC range in LOCK.
      - model bandwidth at five corners; logic bench BWCAL case
-     - trim and fine range built; BWCAL and model not built
+     - BWCAL built; it ends at a trim end or never (logic bench); model bandwidth 0.24 MHz at
+       tt under the measured ring noise (model bench), not met
    * - R10
      - The proportional sign's latency and polarity were ambiguous; up = e would speed a fast
        ring.
@@ -109,7 +114,9 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - At least 32 cycles a gear; step down on |Σed| ≤ 4 over 32 cycles; Kp/Ki ≥ 32.
      - logic bench acquisition cases; model lock time
-     - not built (the control still steps at reversals)
+     - built (vr_gear, Ki 1/16); the logic bench's steps from ±300 ps and ±0.2 % never lose
+       lock and move one gear at a time, but LOCK is late in 9 of 16 under the measured
+       noise (doc/logic_bench.md)
    * - R13
      - loop.spur_dbc over ten cycles with a rectangular window measures the window's leakage.
      - medium
@@ -138,13 +145,14 @@ built names that part, and the part stands in signoff/pending.
      - high
      - A run of 48 steps up one gear; lock on |Σed| ≤ 16 and no run over 32 in 64 cycles.
      - model: no gear change in 10⁵ locked cycles with noise
-     - not built (control still uses 16; model not built)
+     - built; not met: 1770 gear changes in 10⁵ cycles under the measured ring noise, 1318
+       with the ring at its budget, none with it off (logic bench)
    * - R17
      - Relock at 125 °C judged on parameters taken at the corner's own temperature.
      - high
      - The model bench takes every parameter at the header's temperature.
      - relock row's runs print their temperature
-     - not built (model)
+     - model bench built: it prints param_temp_c; relock not built (STANDBY)
    * - R18
      - The model's DAC had no charge per code change, and nothing compared the model with
        transistors until RAMP.
@@ -152,26 +160,28 @@ built names that part, and the part stands in signoff/pending.
      - The model carries the measured charge per change; the agree bench compares lock time
        and final phase error.
      - agree bench at tt, slow, fast
-     - not built (model)
+     - the model carries c0 + c1·V_diff per change from the model bench; agree bench not
+       built
    * - R19
      - Stepping down on |Σed| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
      - medium
      - Step down on |Σed| ≤ 4 over the last 32 cycles.
      - logic bench acquisition after a ramp; model gear trace
-     - not built (control, model)
+     - built (vr_gear); the after-a-ramp case waits for RAMP
    * - R20
      - The mirror counts pulses that never move V_diff, so LOCK hands over on a wrong reading.
      - medium
      - Hand-overs from V_diff estimated from the count; mirror re-zeroed at lock.
      - model: 100 ms in lock at 125 °C with no hand-over; logic bench hand-over
-     - not built (LOCK hand-over, model)
+     - built; logic bench: 30 ms in LOCK at the drift budget held band 4 with the ring noise
+       off; with the measured noise the start never reaches LOCK
    * - S1
      - The V_diff mirror counts the leakage correction, so a locked loop changes band by
        itself after about 30 ms.
      - medium
      - As R20.
      - as R20
-     - not built
+     - as R20
    * - S2
      - Ramps hand over at band centres measured at start-up, which drift with temperature.
      - medium

@@ -96,6 +96,16 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/
     into two halves of opposite order (+1.0), half-size dummy switches on the buses (+1.1).
     Not fixed yet: the next step is a switch driver that moves both gates of a cell at the
     same instant from matched stages.
+15. **Both switches of a cell now move together (lock_tt attempt 3, met).** Each cell's
+    first-moving switch gate is driven through an always-on transmission gate (W 0.42, L 0.35)
+    that matches the other gate's inverter delay, so the two switches change at the same
+    instant. dac bench run 7 at tt (`signoff sim signoff/vanramp.toml dac --corner tt`): the
+    error per change at V_diff 0 is +0.26 (0 ↔ +1), +0.12 (0 ↔ −1), −0.02 (−1 ↔ +1) and −0.15
+    (+4 ↔ −4) fine LSB-cycles, now of either sign; at ±0.4 V a part that follows V_diff is back
+    (−0.60 to +0.84) and the largest is 1.03 (random sequence at −0.4 V), so the block budget
+    of 0.1 is still missed. The loop no longer drifts after ACQ: CI's `signoff run` of commit
+    9bf3fd5 gave run A 40.8 ps at tt, 47.3 ps at slow and 6.6 ps at fast over the last 20
+    cycles, so lock_tt and lock_all are met on the noiseless transient loop.
 
 ## vr_ring and vr_buf
 
@@ -269,3 +279,18 @@ The block is described in doc/rtl.md; each entry names its run.
 6. **Stray files in the project root.** In ngspice's control language, `let x = a > 0.9`
    redirects output to a file named `0.9`. Fix: the deck uses `gt`, `lt`, `ge` and `ne`, and
    the stray files were deleted.
+7. **The sequencer's first timing was too slow.** With SEARCH, TRIM and BWCAL in, the band
+   table's read and the two multipliers with their compares sat in one cycle. Fix: each has a
+   cycle of its own; the rough check (Yosys and OpenSTA, ss 100 C 1.60 V, unsized) gives
+   +0.89 ns flop to flop and +4.07 ns from e.
+8. **The calibrated start never reaches LOCK in the model (open).** With the parameters that
+   the model bench measured at tt, BWCAL is left for ACQ on a run of 48 and starts again,
+   without end, at every N (logic bench, doc/logic_bench.md). Under the measured ring noise the
+   phase at the detector is 532 ps rms at x1; with the ring at its budget the cycle still
+   repeats, and with the ring's noise off N = 8 and 14 still fail and BWCAL ends at trim 0.
+   BWCAL's correlation scatters (a signal-to-noise ratio of about 4 over 4096 cycles) and its
+   goal (59000) is a stand-in: the model gives about 1.1e5 at 2.1 MHz with the ring noise at
+   1/20 (doc/model.md). Not fixed yet.
+9. **FAIL and FLL run past the integrator's range (open).** The range end EDGE = 6400 fine
+   LSB-cycles assumes 62.5 uV a fine LSB; the tt DAC gives 70.5 uV, so FAIL leaves V_diff at
+   −0.44 V (logic bench, uncovered-target and ring ×3 cases). Not fixed yet.

@@ -198,7 +198,7 @@ calibrated ones, which puts 2.1 MHz at trim 16.
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
 | make rtl-smoke (Icarus) | 52 passed, 1 failed (cal_tt_bwcal) |
 | make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (cal_tt_bwcal) |
-| make cosim-smoke | 3 passed, 3 failed (the deck checks the earlier gear rule) |
+| make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 from LOCK back to ACQ at x4 (sample 271), never x16 |
 
 Acquisition from the manual bring-up at x16 (band 4, trim 16, 800 MHz, Icarus, seed 12345),
 with the cycles counted from ACQ entry and the phase taken at each reference edge:
