@@ -45,11 +45,12 @@ def load(path):
 
 
 def at(t, y, tq):
-    """Linear interpolation of y(t) at tq (t ascending)."""
+    """Linear interpolation of y(t) at tq (t ascending); a time outside the record fails, as a
+    run cut short would otherwise read its last value."""
     lo, hi = 0, len(t) - 1
-    if tq <= t[0]:
-        return y[0]
-    if tq >= t[-1]:
+    if tq < t[0] or tq > t[-1]:
+        raise ValueError('no data at %.6g s: the record spans %.6g to %.6g s' % (tq, t[0], t[-1]))
+    if tq == t[-1]:
         return y[-1]
     while hi - lo > 1:
         mid = (lo + hi) // 2

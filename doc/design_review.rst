@@ -137,9 +137,9 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - Short tests on signals with a known answer, garbled and missing inputs.
      - make measure-tests (tests/)
-     - the DAC's change-error measurement and its reader, the loop bench's spur and edge
-       crossings are tested; the other post scripts and the loop bench's phase error and
-       power are not yet
+     - the post scripts of the prop, div and dac benches and the loop bench's phase error,
+       frequency, lock time, power, spur and run B checks are tested (make measure-tests, 117
+       tests); a listed miss: the loop bench subtracts no detector offset from its phase error
    * - R16
      - A run-of-16 rule sends a locked, noisy loop back to ACQ every 5 to 12 µs.
      - high
