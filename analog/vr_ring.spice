@@ -43,30 +43,55 @@
 * Wire loads: 3 fF on each ring node (C elements marked as estimates); remove once drawn.
 .subckt vr_ring vdd vss vcp vcn istv band0 band1 band2 run ib ckp ckn
 
-* ---- bias: ib diode and the pair's tails (10 uA each, 1:1) ----
-XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ W/L 16, L 2 for matching to the tails
-XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ tail 10 uA; W/L 16 keeps Vdsat near 0.1 V for the low source at V_diff -0.4 V
-XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ tail 10 uA, as MT1
-* ---- V-to-I: degenerated lvt pair ----
-XM1 d1 vcp s1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ lvt, near weak inversion: Vgs 0.45 V leaves the tail headroom at vcp 0.7 V
-XM2 d2 vcn s2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as M1
-XR1 s1 s2 vss sky130_fd_pr__res_xhigh_po_0p35 l=19 $ 140 kOhm: 2.7 uA a side at 0.4 V, +-27 % of I_ring
-XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt diode (the 01v8 PMOS has |Vt| near 1 V at L >= 0.5); L 1 for flicker
-XMPD2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ dummy diode: keeps M2's drain at M1's
-XMPO istv d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1 $ x10 into istv: I_ring = 10 I(M1)
+* ---- bias: ib diode, the pair's tails and the replica's sink ----
+XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ W/L 5, L 2 for matching to the tails
+XMT1 s1 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ tail 20 uA; its gate's noise is common to both sides and cancels in i(M1) - i(M2)
+XMT2 s2 ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ tail 20 uA, as MT1
+XMNQ dq ib vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=2 ad=6.815 as=6.815 pd=47.58 ps=47.58 nf=1 $ 23.5 uA into the replica, a quarter of I0: enough to slew the filter in about 1 us
+* ---- V-to-I: degenerated lvt pair, differential out: i(istv) = i(M1) - i(M2) ----
+XM1 d1 vcp s1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ lvt near weak inversion: headroom for the tail at vcp 0.7 V
+XM2 istv vcn s2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ sinks straight from istv
+XR1 s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 kOhm: 69 uS, +-28 % of I_ring over +-0.4 V; high_po, whose noise the kit models
+XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ lvt diode; L 1 for flicker
+XMPO istv d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1:1 into istv
+* ---- I0: degenerated PMOS copy of a replica, its gate filtered ----
+XRQD vdd sqd vss sky130_fd_pr__res_high_po_0p35 l=17.3 $ about 18 kOhm, 4x RQ
+XMPQD dq dq sqd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ replica, 1:4 of MPQ
+XRF1 dq vq1 vss sky130_fd_pr__res_high_po_0p35 l=189 $ about 190 kOhm
+XCF1a vq1 vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ caps to vdd: MPQ's gate moves with vdd
+XCF1b vq1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRF2 vq1 vqf vss sky130_fd_pr__res_high_po_0p35 l=47 $ about 48 kOhm
+XCF2a vqf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2b vqf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2c vqf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2d vqf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2e vqf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCF2f vqf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRQ vdd sq vss sky130_fd_pr__res_high_po_0p35 l=3.6 $ about 4.5 kOhm: 0.45 V of degeneration cuts MPQ's own noise
+XMPQ istv vqf sq vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 $ I0 94 uA at ib 10 uA
+* ---- start-up: the filter's resistors shorted until the replica has settled ----
+XMPU tmr ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak: holds tmr high while ib is off
+XCT tmr vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF to vdd, so that tmr starts high as vdd ramps
+XMNT tmr ib vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nf=1 $ below 1 uA: tmr crosses vdd/2 3 to 6 us after ib is up, after I_ring has settled
+XMXP byn tmr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMXN byn tmr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XMYP by byn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMYN by byn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+XMBY1 dq by vq1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ NMOS: the filter sits near 0.55 V, too low for a PMOS switch
+XMBY2 vq1 by vqf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 * ---- master diode on istv and the PMOS bias ----
-XMN0 istv istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1 $ W/L 24: V(istv) 0.81 V at 94 uA, Vov 0.15 V; L 2x min (flicker)
-XMNB vbp istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1 $ copies I_ring into the PMOS diode
+XMN0 istv istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1 $ lvt: a fifth of the 01v8's 1/f voltage in the kit model; W/L 24, 1/gm 960 Ohm at 94 uA
+XMNB vbp istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1 $ copies I_ring into the PMOS diode
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ lvt diode, W/L 34, L the lvt minimum
 * ---- stage node p1 = !p3, coupled to n1 ----
 XMPS_p1 vp_p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1 $ x3 I_ring, lvt, Vov 0.2 V: saturated while the node slews
 XMPW_p1 p1 p3 vp_p1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ switch 2x the NMOS's W: strong beside the source so f follows I
 XMNW_p1 p1 p3 vn_p1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ switch: minimum L for speed
-XMNS_p1 vn_p1 istv vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1 $ x3 I_ring; L 2x min (flicker)
+XMNS_p1 vn_p1 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1 $ x3 I_ring; L 2x min (flicker), lvt as MN0
 XMPCS_p1 cp_p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1 $ coupler source x1 I_ring: a third of the stage's
 XMPC_p1 p1 n1 cp_p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ weak coupler switch
 XMNC_p1 p1 n1 cn_p1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ weak coupler switch
-XMNCS_p1 cn_p1 istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1 $ coupler source x1 I_ring
+XMNCS_p1 cn_p1 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1 $ coupler source x1 I_ring, lvt as MN0
 C_p1 p1 vss 3f $ wire load estimate
 XC0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98 $ band bit 0: 9 fF
 XMS0_p1 b0_p1 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=0.58 ps=2.36 nf=2 $ grounds the cap when band0 = 0: R_on C <= 30 ps at slow; 2 fingers halve the drain
@@ -81,11 +106,11 @@ XMY2_p1 b2_p1 band2 p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPS_p2 vp_p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
 XMPW_p2 p2 p1 vp_p2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMNW_p2 p2 p1 vn_p2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMNS_p2 vn_p2 istv vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
+XMNS_p2 vn_p2 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
 XMPCS_p2 cp_p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XMPC_p2 p2 n2 cp_p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMNC_p2 p2 n2 cn_p2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XMNCS_p2 cn_p2 istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
+XMNCS_p2 cn_p2 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
 C_p2 p2 vss 3f $ wire load estimate
 XC0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XMS0_p2 b0_p2 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=0.58 ps=2.36 nf=2
@@ -100,11 +125,11 @@ XMY2_p2 b2_p2 band2 p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPS_p3 vp_p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
 XMPW_p3 p3 p2 vp_p3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMNW_p3 p3 p2 vn_p3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMNS_p3 vn_p3 istv vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
+XMNS_p3 vn_p3 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
 XMPCS_p3 cp_p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XMPC_p3 p3 n3 cp_p3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMNC_p3 p3 n3 cn_p3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XMNCS_p3 cn_p3 istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
+XMNCS_p3 cn_p3 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
 C_p3 p3 vss 3f $ wire load estimate
 XC0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XMS0_p3 b0_p3 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=0.58 ps=2.36 nf=2
@@ -119,11 +144,11 @@ XMY2_p3 b2_p3 band2 p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPS_n1 vp_n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
 XMPW_n1 n1 n3 vp_n1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMNW_n1 n1 n3 vn_n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMNS_n1 vn_n1 istv vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
+XMNS_n1 vn_n1 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
 XMPCS_n1 cp_n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XMPC_n1 n1 p1 cp_n1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMNC_n1 n1 p1 cn_n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XMNCS_n1 cn_n1 istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
+XMNCS_n1 cn_n1 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
 C_n1 n1 vss 3f $ wire load estimate
 XC0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XMS0_n1 b0_n1 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=0.58 ps=2.36 nf=2
@@ -138,11 +163,11 @@ XMY2_n1 b2_n1 band2 n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPS_n2 vp_n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
 XMPW_n2 n2 n1 vp_n2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMNW_n2 n2 n1 vn_n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMNS_n2 vn_n2 istv vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
+XMNS_n2 vn_n2 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
 XMPCS_n2 cp_n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XMPC_n2 n2 p2 cp_n2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMNC_n2 n2 p2 cn_n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XMNCS_n2 cn_n2 istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
+XMNCS_n2 cn_n2 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
 C_n2 n2 vss 3f $ wire load estimate
 XC0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XMS0_n2 b0_n2 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=0.58 ps=2.36 nf=2
@@ -157,11 +182,11 @@ XMY2_n2 b2_n2 band2 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMPS_n3 vp_n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=1
 XMPW_n3 n3 n2 vp_n3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMNW_n3 n3 n2 vn_n3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMNS_n3 vn_n3 istv vss vss sky130_fd_pr__nfet_01v8 w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
+XMNS_n3 vn_n3 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3 ad=6.264 as=6.264 pd=43.78 ps=43.78 nf=1
 XMPCS_n3 cp_n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XMPC_n3 n3 p3 cp_n3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMNC_n3 n3 p3 cn_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-XMNCS_n3 cn_n3 istv vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
+XMNCS_n3 cn_n3 istv vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.3 ad=2.088 as=2.088 pd=14.98 ps=14.98 nf=1
 C_n3 n3 vss 3f $ wire load estimate
 XC0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.98 l=1.98
 XMS0_n3 b0_n3 bb0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.174 as=0.348 pd=0.58 ps=2.36 nf=2
