@@ -8,7 +8,10 @@ frequency ramp and turns it at the end without the overshoot of bang-bang dynami
 
 The analog blocks are hand-written SPICE on the kit's devices (analog/), the logic is
 synthesisable SystemVerilog (rtl/), and the closed loop is simulated on transistors in
-ngspice with the Verilated logic co-simulated through d_cosim (bench/loop.py).
+ngspice with the Verilated logic co-simulated through d_cosim (bench/loop.py). An
+event-driven C++ model of the loop around the same Verilated logic (model/) runs on block
+parameters that the model bench measures at each corner (bench/model.py), and the logic's
+self-checking bench closes its loops around that model (tb/).
 
 ## Block diagram
 
@@ -78,8 +81,8 @@ make test      # the tests: what CI runs (.ci/run installs what it uses, then ca
 ```
 
 `make test` builds the logic from source (lint, synthesis, Icarus reset test, smoke benches,
-the Verilated d_cosim library), runs the tests of the project's measurement code (tests/),
-then runs `signoff run` whole on each configuration in
+the Verilated d_cosim library) and the C++ loop model with its tests, runs the tests of the
+project's measurement code (tests/), then runs `signoff run` whole on each configuration in
 signoff/, and prints signoff/pending.
 
 ## Tools the project needs
@@ -87,13 +90,13 @@ signoff/, and prints signoff/pending.
 - `signoff`, the project's sign-off command (`signoff help`). Its last line is the verdict:
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list (signoff/pending), which CI prints.
-- ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys (read_slang), the
-  sky130A kit under $PDK_ROOT, Python 3 with NumPy (matplotlib for the plots).
+- ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys (read_slang), a C++17
+  compiler, the sky130A kit under $PDK_ROOT, Python 3 with NumPy (matplotlib for the plots).
 
 ## Layout of the repository
 
-analog/ (one subcircuit a file), bench/ (one ngspice deck a block, the loop bench, the
-development deck in bench/dev/), rtl/ (one module a file), tb/ (logic benches and the
-d_cosim wrapper), signoff/ (configuration, locked limits, pending list), doc/ (block
+analog/ (one subcircuit a file), bench/ (one ngspice deck a block, the loop and model benches,
+the development deck in bench/dev/), rtl/ (one module a file), model/ (the C++ loop model, one
+file a block), tb/ (logic benches and the d_cosim wrapper), signoff/ (configuration, locked limits, pending list), doc/ (block
 interfaces, design notes, datasheet, failures, review table, plots), tests/ (cases, fixtures,
 faults).

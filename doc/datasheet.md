@@ -21,11 +21,11 @@ built is in signoff/pending.
 | vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 295 to 1496 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 21.1 %; 487 MHz/V and 7.12 MHz/µA near 800 MHz; 1.52 mW | `signoff sim signoff/vanramp.toml ring --corner tt` (doc/notes/ring.md) |
 | vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` |
 | vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension counting half-cycles, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right to 2.5 GHz (fails 2.8 GHz); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (doc/div.md) |
-| vr_dac | 6-bit two's-complement differential PMOS DAC (64 units steered to two bus cascodes), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.16 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.002 LSB; compliance 1.20 V; irst leaves 0.065 mV after 1 ns; drift 0.80 mV in 100 µs (worst start); error per code change up to 2.18 fine LSB-cycles (budget 0.1, not met) | `signoff sim signoff/vanramp.toml dac --corner tt` (doc/dac.md) |
+| vr_dac | 6-bit two's-complement differential PMOS DAC (64 units steered to two bus cascodes; each cell's first-moving switch gate driven through a transmission gate so that both switches move together), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.16 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.002 LSB; compliance 1.20 V; irst leaves 0.065 mV after 1 ns; drift 0.80 mV in 100 µs (worst start); error per code change up to 1.03 fine LSB-cycles (budget 0.1, not met) | `signoff sim signoff/vanramp.toml dac --corner tt`, dac bench run 7 (doc/dac.md) |
 | vr_prop | switched current into istv: trim 5 bits, 5.1 to 50.4 nA in 7.4 to 8.5 % steps; boost ×4, ×16; current steering to a followed dump node | source/sink 4.8 %; boost 3.99 and 15.9; 0.079 mW | `signoff sim signoff/vanramp.toml prop --corner tt` (doc/dac.md) |
 | vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early), offset 0.14 ps, no sign error from ±1 ps to ±8 ns, ref↓ to e 338 ps, 0.024 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md) |
 | vr_bias | beta multiplier with start-up, four 10 µA outputs | 10.90 µA each (slow 11.65, fast 10.86), starts on a 10 µs ramp at tt, slow and fast, 0.12 mW, 1.7 % over its output range | `signoff sim signoff/vanramp.toml bias --corner tt,slow,fast` |
-| vanramp_logic | loop filter (P gating, trim, boost; integral with first-order noise-shaped truncation and fine range; slope estimator with polarity p and feed-forward; mirror), MASH 1-1-1, registers, manual ACQ/LOCK control | Yosys: 1,076 cells, 110 flops, no latch; reset test 0 unknown outputs; smoke bench 31 passed, 0 failed | `make logic` (tb/Makefile.frag), doc/rtl.md |
+| vanramp_logic | calibrated start (BIAS, SEARCH over every band, TRIM, FLL), ACQ gears ×16, ×4, ×1 by the review's rule, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral Ki 1/16 with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 12,902 cells, 1,127 flops, no latch; rough timing +0.89 ns flop to flop (ss, 100 °C, unsized); reset test 0 unknown outputs; smoke bench 52 passed, 1 failed (BWCAL); logic bench 71 of 427 checks failed | `make logic`; `signoff sim signoff/vanramp.toml logic --corner tt` (doc/rtl.md, doc/logic_bench.md) |
 
 ## Ring across corners
 
@@ -70,7 +70,32 @@ Run A starts 300 ps off at vr_core's ref pin. The fast row comes from CI's `sign
 commit 52017e3 (the same figures as the tt and slow runs above at those corners). The loop leaves ACQ, but its phase then drifts until a run of 16 restarts ACQ
 (doc/failures.md, loop entry 14). doc/plots/lock_tt.png shows run A at tt.
 
+## Noise and the loop model
+
+The ring's noise is an estimate from .noise at points of its cycle and its impulse sensitivity
+function (bench/ring_noise.py, called by the model bench; doc/noise.md). At tt, band 4 near
+800 MHz: white-FM constant c = 9.4·10⁻¹⁴ s, 1/f³ corner 650 kHz, L(1 MHz) −70.0 dBc/Hz
+free running, 49 ps rms above a 2.1 MHz bandwidth against the 9 ps budget. 99.5 % of it comes
+from the ring's bias chain and vr_bias: the starving current is an unfiltered ×10 copy of
+vr_bias's output. doc/plots/phase_noise.png shows it by source. The ring's stage devices alone
+give 2.6 ps.
+
+The C++ loop model (model/, doc/model.md) runs on the parameters that the model bench measures
+at its corner. `signoff sim signoff/vanramp.toml model --corner tt`:
+
+| figure | tt, 27 °C | tt, 125 °C |
+|---|---|---|
+| bandwidth (bw_mhz) | 0.236 MHz | 0.268 MHz |
+| integrated jitter, 10 kHz to 25 MHz (jitter_ps, an estimate) | 789 ps | 561 ps |
+| of which the ring, reference, detector | 843, 1.6, 1.6 ps | 515, 1.7, 1.7 ps |
+| time at ×1 during the measurement | 15 to 20 % | 21 to 25 % |
+
+Under this noise the loop spends most of its time out of LOCK and changing gear, so neither
+figure describes a settled loop (doc/failures.md). `build/model/vanramp_model
+tests/cases/model_tt.params speed` runs the loop bench's settling case at 0.93 ms a simulated
+microsecond, 3.2·10⁶ times the transistor run's minute per 20 ns.
+
 ## Not yet measured
 
-Random jitter and phase noise (the model, .noise and the ring's ISF), loop bandwidth, ramps,
-standby and relock, and everything of a drawn layout: see signoff/pending.
+Ramps, standby and relock, the agree bench, and everything of a drawn layout: see
+signoff/pending.

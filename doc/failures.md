@@ -156,10 +156,20 @@ From the block's design notes (doc/notes/ring.md), where each entry names its ru
    above the loop bandwidth (40.9 ps at slow) against a 9 ps line, 99.5 % of it from the bias:
    I_ring is an unfiltered x10 copy of the pair's 10 uA side, so vr_bias's, the ib diode's and
    the tail's relative noise reached f in full, and the master diode's 1/f moved every NMOS
-   source. Fix tried on copies: a differential V-to-I (the tails' and their gate's noise cancel)
-   and I0 from a degenerated PMOS source behind a two-section RC: 15.0 ps at tt, now set by the
-   master diode's 1/f. Not fixed yet: the master diode, start-up (19 us with the filter) and the
-   ring and duty rows on the new bias. Details in doc/notes/ring.md, section "Bias noise".
+   source. First attempt, on copies: a differential V-to-I (the tails' gate noise cancels) and
+   I0 from a degenerated PMOS source behind a two-section RC: 15.0 ps at tt, then set by the
+   master diode's 1/f; the filter made the bias start in 19 us, and longer NMOS sources moved
+   istv's gain by 30 %. Second attempt, kept on the branch ring-quiet until the loop bench has
+   run with it: the same V-to-I and I0, with MN0, MNB and the twelve NMOS sources as
+   nfet_01v8_lvt at the old sizes (in the kit's models the lvt diode has a fifth of the 01v8's
+   noise voltage at 1 MHz and the same gm, so istv keeps its 900 Ohm and its gain), and the
+   filter's resistors shorted by a timer until the bias has settled. Figures: 7.0 ps above the
+   bandwidth at tt and 6.0 ps at slow (c 2.0e-15 s, 1/f^3 corner 409 kHz at tt); istv 904 Ohm
+   and df/dI within 2 % of before, V_diff gain +7 %, ring power +4 to +7 %; I_ring within 1 %
+   1.9 to 3.4 us after the bias starts. The ring and duty rows are met at all five corners. The
+   netlist on main keeps the old bias, so the jitter row still sees 49 ps from the ring. Runs:
+   bench/ring_noise.py's estimate at tt and slow (band 4 near 800 MHz), and `signoff sim
+   signoff/vanramp.toml ring --corner C` and `duty --corner C` at the five corners on the candidate.
 
 ## vr_div23 and vr_div
 
