@@ -1,0 +1,282 @@
+# vanramp corner crossings
+
+The five named corners pair each process with one end of the supply, temperature and passives
+ranges: ss with 1.71 V, 125 °C and high passives, ff with 1.89 V, −40 °C and low passives. The
+crossings are the other ends that the specification's ranges allow. Each block's own bench
+was run once at the crossings below, outside CI, on the schematics, and what was not run is
+listed at the end. Where a figure misses its row or its block budget, the miss is recorded
+with its figure and the likely cause. No circuit or bench was changed for these runs.
+
+## Crossings
+
+| crossing | process | supply | temperature | passives | how it is set |
+|---|---|---|---|---|---|
+| slow_cold | ss | 1.71 V | −40 °C | res, cap high | the slow corner, `--at temp=-40` |
+| fast_hot_low | ff | 1.71 V | 125 °C | res, cap low | the fast corner, `--at vdd=1.71 --at temp=125` |
+| ss_lowrc | ss | 1.71 V | 125 °C | res, cap low | a corner of its own |
+| ff_highrc | ff | 1.89 V | −40 °C | res, cap high | a corner of its own |
+
+`signoff sim --at` sets only the supply, the temperature and the parameters that a deck uses
+as `{name}`. Repeated `--at` options combine, and commas inside one make a sweep. It refuses
+process, res and cap (for example `--at res=low` on the bias bench stops with "the deck of bench
+bias never uses {res}"). The two passives crossings are therefore corners of a small
+configuration, build/crossings_work/crossings.toml, which includes signoff/vanramp.toml and adds
+ss_lowrc and ff_highrc with the values in the table. bench/crossings.mk writes it.
+
+## Runs
+
+bench/crossings.mk holds every run below, one signoff run to a folder of build/crossings_work.
+`make -j2 crossings` makes those whose log is missing and prints them all. Two runs at most
+were active at a time, each with `-j 1`. The times are wall-clock on a shared machine.
+
+| run | command | time |
+|---|---|---|
+| blocks_slow_cold | `signoff sim signoff/vanramp.toml bias bbpd prop ring buf --corner slow --at temp=-40 -j 1 --out build/crossings_work/blocks_slow_cold` | 23 min |
+| duty_slow_cold | `signoff sim signoff/vanramp.toml duty --samples 2 --corner slow --at temp=-40 -j 1 --out build/crossings_work/duty_slow_cold` | 3 min |
+| blocks_fast_hot_low | `signoff sim signoff/vanramp.toml bias bbpd prop ring buf --corner fast --at vdd=1.71 --at temp=125 -j 1 --out build/crossings_work/blocks_fast_hot_low` | 21 min |
+| duty_fast_hot_low | `signoff sim signoff/vanramp.toml duty --samples 2 --corner fast --at vdd=1.71 --at temp=125 -j 1 --out build/crossings_work/duty_fast_hot_low` | 4 min |
+| blocks_ss_lowrc | `signoff sim build/crossings_work/crossings.toml bias bbpd prop ring buf --corner ss_lowrc -j 1 --out build/crossings_work/blocks_ss_lowrc` | 20 min |
+| duty_ss_lowrc | `signoff sim build/crossings_work/crossings.toml duty --samples 2 --corner ss_lowrc -j 1 --out build/crossings_work/duty_ss_lowrc` | 2 min |
+| bias_ff_highrc | `signoff sim build/crossings_work/crossings.toml bias --corner ff_highrc -j 1 --out build/crossings_work/bias_ff_highrc` | 5 s |
+| div_ss_lowrc | `signoff sim build/crossings_work/crossings.toml div --corner ss_lowrc -j 1 --out build/crossings_work/div_ss_lowrc` | 13 min |
+| dac_fast_hot_low | `signoff sim signoff/vanramp.toml dac --corner fast --at vdd=1.71 --at temp=125 -j 1 --out build/crossings_work/dac_fast_hot_low` | 20 min |
+| ring_slow_cold | `signoff sim signoff/vanramp.toml ring --corner slow --at temp=-40 -j 1 --out build/crossings_work/ring_slow_cold` | 5 min |
+| buf_slow_cold | `signoff sim signoff/vanramp.toml buf --corner slow --at temp=-40 -j 1 --out build/crossings_work/buf_slow_cold` | 3 min |
+
+The ring and buffer benches of blocks_slow_cold read a vr_ring netlist that was not the
+committed one (the working tree held an edit of the ring's bias at the time). Both benches
+were run again at slow_cold with the committed netlist, as ring_slow_cold and buf_slow_cold,
+and only those figures are given below. Every other run read the committed netlists.
+
+Only the duty row is run under mismatch. One sample is enough for a crossing, but signoff
+accepts 0 samples or 2 and more, and with `--samples` it draws samples for every bench without
+rows as well. Duty therefore runs on its own with two samples (seeds 1 and 2), and the other
+blocks run without mismatch, as at the named corners in doc/datasheet.md.
+
+The divider and the DAC were run at one crossing each:
+
+- vr_div at ss_lowrc. The divider's transistors are ss at the low supply, its slowest process
+  and supply, while the ring's band capacitors are at their smallest and vr_bias gives its
+  largest current (19.3 µA, below). That crossing puts the ring's top highest against the
+  slowest divider, which is the case of the divider's speed budget (R6).
+- vr_dac at fast_hot_low. The drift budget is held at 125 °C, and junction leakage on the
+  integrators is largest at ff and 125 °C. The compliance is least at the low supply.
+
+## Misses
+
+| block | crossing | figure | limit | likely cause |
+|---|---|---|---|---|
+| vr_bias | fast_hot_low | 16.86 µA each output | 10 µA ± 25 % | see vr_bias below |
+| vr_bias | ss_lowrc | 19.34 µA each output | 10 µA ± 25 % | see vr_bias below |
+| vr_bias | ff_highrc | 7.06 µA each output | 10 µA ± 25 % | see vr_bias below |
+| vr_bbpd | slow_cold | offset −5.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
+| vr_bbpd | fast_hot_low | offset +8.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
+| vr_bbpd | ss_lowrc | 2 sign errors (offset +3.47 ps) | none from 1 ps | see vr_bbpd below |
+| vr_prop | fast_hot_low | steps 2.2 to 21.0 % | ≤ 8 % | see vr_prop below |
+| vr_prop | slow_cold, ss_lowrc | largest step 8.36 %, 9.20 % | ≤ 8 % | as at tt (8.54 %) and slow (9.20 %) |
+| vr_prop | fast_hot_low | 5.72 nA at trim 0 | 5 nA (Δf_p/f 0.5e-4) | likely leakage added to the trim-0 current (5.11 nA at tt) |
+| vr_ring | fast_hot_low | bottom 389.4 MHz | ≤ 340 MHz at fast | see vr_ring below |
+| duty bench | fast_hot_low | sample 1 measured at 691.7 MHz | duty at 800 MHz | see duty below |
+| vr_dac | fast_hot_low | 1.58 fine LSB-cycles a code change | ≤ 0.1 | the known miss of R11, also at tt, slow and fast |
+
+## vr_bias
+
+bench/bias.sp, vr_bias alone with its four outputs into diode loads.
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | bias_ff_highrc |
+| i_bbpd_ua = i_prop_ua = i_dac_ua = i_ring_ua | 7.5 to 12.5 | 7.507 | **16.86** | **19.34** | **7.060** |
+| started | 1 | 1 | 1 | 1 | 1 |
+| restarted | 1 | 1 | 1 | 1 | 1 |
+| power_mw | ≤ 0.3 | 0.079 | 0.175 | 0.200 | 0.084 |
+| v_ib_v | | 0.802 | 0.813 | 0.882 | 0.757 |
+| compliance_pct | | 2.29 | 2.36 | 2.27 | 1.94 |
+| pd_off_na | | 0.11 | 64.9 | 2.80 | 0.098 |
+
+The output current follows 1/(μCox·R²) of the beta multiplier. The named corners pair high
+resistance with 125 °C and low resistance with −40 °C, so the resistor's corner offsets the
+mobility's temperature dependence there (10.86 to 11.65 µA). The crossings add the two
+instead: low resistance with low mobility at 125 °C raises the current by 77 % over tt, and
+high resistance with high mobility at −40 °C lowers it by 35 %. Over the crossings the output
+spans 7.06 to 19.34 µA, 2.7:1. slow_cold meets the lower end by 0.1 %.
+
+The ring, duty, buffer, proportional path and DAC benches feed `ib` from a 10 µA bench
+source. Only bench/bbpd.sp takes its current from vr_bias, and the detector mirrors nothing
+from it. The figures below therefore do not include this spread. In the loop, the ring's
+current, the proportional current and the DAC's LSB all scale with it.
+
+## vr_bbpd
+
+bench/bbpd.sp, the detector fed by vr_bias.
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
+|---|---|---|---|---|
+| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
+| sign_convention | 1 | 1 | 1 | 1 |
+| offset_ps | \|μ\| ≤ 5 | **−5.563** | **+8.557** | +3.474 |
+| sign_errors (±1 ps to ±8 ns) | 0 | **3** | **3** | **2** |
+| sign_errors_rel (offset ± 1, 2, 5 ps) | | 0 | 0 | 0 |
+| hysteresis_ps | | 0 | 0 | 0 |
+| chain_mismatch_ps | | 0.193 | 0.407 | 0.246 |
+| clk_to_e_ps | | 426.2 | 278.5 | 406.5 |
+| clk_to_eb_ps | | 535.9 | 338.0 | 505.1 |
+| e_held | 1 | 1 | 1 | 1 |
+| power_mw | ≤ 0.5 | 0.029 | 0.039 | 0.031 |
+
+The offset follows temperature: −5.6 ps at −40 °C, +3.5 and +8.6 ps at 125 °C (0.14 ps at tt).
+The fdiv path is lengthened by one gate stage to match the latch's decision time (about 30 ps
+at tt), and at 1.71 V the two part with temperature and process together: cold moves the
+offset negative, hot and fast devices move it positive. The named corners pair ss with hot and
+ff with cold, where the two shifts partly cancel.
+The sign errors are the ±1, 2 and 5 ps steps that lie inside the offset, since the detector's
+own resolution around its offset is clean (sign_errors_rel 0). The offset's spread under
+mismatch (σ ≤ 5 ps) was not run at the crossings.
+
+## vr_prop
+
+bench/prop.sp, a 10 µA bench source into `ib` and a stand-in for the ring's master diode.
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
+|---|---|---|---|---|
+| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
+| ip_min_na (trim 0, source) | 5 | 4.918 | **5.723** | 5.149 |
+| ip_max_na (trim 31, source) | 50 | 48.73 | 50.89 | 50.68 |
+| ip_min_sink_na, ip_max_sink_na | | 5.195, 49.63 | 6.063, 51.53 | 5.496, 51.50 |
+| step_max_pct | ≤ 8 | **8.364** | **21.02** | **9.201** |
+| step_min_pct | | 7.478 | 2.233 | 7.088 |
+| monotonic | 1 | 1 | 1 | 1 |
+| boost4 (mean; worst) | 4 | 3.995; 3.990 | 3.991; 3.966 | 3.992; 3.970 |
+| boost16 (mean; worst) | 16 | 15.92; 15.85 | 15.89; 15.68 | 15.90; 15.72 |
+| mismatch_pct | | 5.49 | 5.76 | 6.52 |
+| off_na | | 0.064 | 0.080 | 0.122 |
+| pump_t0_na | | 0.866 | 0.168 | 0.223 |
+| kick_t0_fc | | 0.059 | −0.034 | 0.013 |
+| dyn_src_err_pct, dyn_snk_err_pct (trim 0) | | 77.5, 40.0 | −26.7, −30.7 | 17.2, 8.0 |
+| comp_err_pct | | 4.42 | 4.11 | 4.53 |
+| istv_lo_v, istv_hi_v | | 0.589, 1.026 | 0.404, 1.022 | 0.436, 1.066 |
+| power_mw | ≤ 0.2 | 0.071 | 0.076 | 0.075 |
+
+At fast_hot_low the trim steps follow the binary carries: 2.3 % at every carry into bit 1,
+13.0 and 13.7 % into bit 2, 10.1 % into bit 3 and 21.0 % into bit 4 (trim 15 to 16), with
+about 7 % elsewhere. The bits' own ratios are off, not a single unit. The trim chain carries a
+few nA in its lower bits, and at ff, 125 °C and 1.71 V the off-state leakage of the fast
+devices is of that order, which is the likely cause. It was not traced further.
+
+At slow_cold, toggling the up input adds 0.87 nA net into istv at trim 0 (0.20 nA at tt), and
+the charge per half cycle there is 77 % over the static current's. The block budget has no
+figure for it, but the loop's integral path has to carry it as an offset.
+
+## vr_ring
+
+bench/ring.sp, the ring with its buffer and divider loads, a 10 µA bench source into `ib`.
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
+|---|---|---|---|---|
+| run | | ring_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
+| fmin_mhz (range_low) | ≤ 400 | 219.3 | 389.4 | 335.9 |
+| fmin_mhz (budget, bottom at fast) | ≤ 340 | | **389.4** | |
+| fmax_mhz (range_high) | ≥ 800 | 1186.3 | 1792.9 | 1443.9 |
+| fmax_mhz (budget, top at slow) | ≥ 1000 | 1186.3 | | 1443.9 |
+| overlap_pct (band_overlap) | ≥ 5 | 17.68 | 24.81 | 21.87 |
+| fmid_mhz (band 3, V_diff 0) | | 394.8 | 683.9 | 582.9 |
+| band800 | | 6 | 4 | 4 |
+| vd800_v | | 0.056 | −0.174 | 0.096 |
+| gain_mhz_v | | 365.4 | 573.7 | 378.2 |
+| kistv_mhz_ua | | 6.54 | 7.99 | 5.68 |
+| vistv_v | | 0.852 | 0.742 | 0.802 |
+| power_mw | ≤ 6 | 1.15 | 1.70 | 1.38 |
+
+The rows hold at every crossing. The bottom of the range at fast_hot_low is 389.4 MHz, within
+the row's 400 MHz but over the 340 MHz that the block budget sets at fast (316 MHz at the fast
+corner). The passives and the bench current are the fast corner's. A starved stage's delay
+goes with C·V/I, so the supply of 1.71 V instead of 1.89 V accounts for about 10 % (to 349 MHz);
+the rest comes with 125 °C and was not traced. In the loop the bench source is replaced
+by vr_bias, which gives 16.9 µA here, so the loop's range sits higher still.
+
+## vr_buf
+
+bench/buf.sp, vr_buf alone at 800 MHz into a clkbuf_16 input and 100 fF, then with the ring.
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
+|---|---|---|---|---|
+| run | | buf_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
+| duty_pct | 48 to 52 | 49.48 | 50.55 | 50.56 |
+| runt_pct | ≥ 45 | 48.73 | 49.15 | 49.91 |
+| stop_v | low | 0.0017 | 0.0003 | 0.00001 |
+| power_mw | ≤ 4 | 0.552 | 0.607 | 0.583 |
+
+## Duty under mismatch
+
+bench/duty.sp, the ring and vr_buf tuned to 800 MHz by the bench's band search, two samples.
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
+|---|---|---|---|---|
+| run | | duty_slow_cold | duty_fast_hot_low | duty_ss_lowrc |
+| duty_pct, sample 1 | 46 to 54 | 49.91 | **50.66 at 691.7 MHz** | 50.93 |
+| duty_pct, sample 2 | 46 to 54 | 48.47 | 49.56 | 49.72 |
+| fout_mhz, samples 1 and 2 | 800 | 799.97, 799.36 | **691.71**, 800.09 | 799.91, 799.39 |
+| band, samples 1 and 2 | | 6, 6 | 4, 4 | 4, 4 |
+| vdiff_v, samples 1 and 2 | | 0.040, 0.215 | 0, −0.099 | 0.071, 0.185 |
+
+signoff reported the duty row met at all three crossings, but sample 1 at fast_hot_low never
+reached 800 MHz, so its duty is not the row's figure. The bench searches bands at V_diff = 0
+and turns to V_diff only when a band's centre is within 12 % of 800 MHz. At this crossing
+band 3 runs at 691.7 MHz and band 4 at 910.7 MHz in that sample (a 32 % step), both just
+outside that window, so the search alternated between them until its 12-step limit and printed
+the last measurement, taken in band 3 (the band it prints is the next try's). Sample 2's
+mismatch moved band 4 within the window, and it tuned to 800 MHz. The bench does not fail when
+the frequency it ends on is not 800 MHz.
+
+## vr_div
+
+bench/div.sp, run at ss_lowrc only.
+
+| figure | limit | ss_lowrc (div_ss_lowrc) |
+|---|---|---|
+| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 |
+| dyn_errors (m changing every cycle) | 0 | 0 |
+| johnson_errors | 0 | 0 |
+| fmin_ok (300 MHz) | 1 | 1 |
+| fmax_mhz (highest try that divides right) | ≥ 1.2 × ring top | 1500 |
+| duty16_pct | ≈ 50 | 50.95 |
+| m_lag_min_ns | > 0 | 0.336 |
+| power_mw | ≤ 2 | 0.216 |
+
+The divider works at every try. The bench tries 800, 300 and 1500 MHz only, so it cannot show
+the speed budget at this crossing: 1.2 × the ring bench's top here is 1733 MHz, and the ring's
+top in the loop, with vr_bias at 19.3 µA and the control at the rail, is higher again. The
+speed budget at this crossing stays unshown.
+
+## vr_dac
+
+bench/dac.sp, run at fast_hot_low only, with a 10 µA bench source into `ib`.
+
+| figure | limit | fast_hot_low (dac_fast_hot_low) |
+|---|---|---|
+| monotonic, monotonic_full | 1 | 1, 1 |
+| dnl_max_lsb (fine), dnl_full_max_lsb | | 0.0114, 0.0676 |
+| lsb_fine_mv_per_us, lsb_full_mv_per_us | | 3.119, 24.24 |
+| fs_v_per_us, fs_neg_v_per_us | | 0.750, −0.753 |
+| full scale in the weakest band (band 0, 316 MHz/V from blocks_fast_hot_low) | ≥ 150 MHz/µs at slow | 237 MHz/µs |
+| compliance_v | ≥ 0.4 | 1.132 |
+| irst_mv | ≤ 2 | 0.058 |
+| drift_mv_100us (gmin 1e-15, worst start) | ≤ 1 | 0.986 |
+| drift_gmin_mv_100us (ngspice's default gmin) | | 1.078 |
+| hold_mv_per_us | | −0.011 |
+| cm_v | vdd/2 = 0.855 | 0.846 |
+| change_err_max_lsb | ≤ 0.1 | **1.58** |
+| power_mw | ≤ 1 | 0.015 |
+
+The drift meets its budget by 1.4 %, and the figure under ngspice's default gmin is over it.
+The error per code change is the open R11 miss that tt (2.18), slow (1.95) and fast (2.46)
+share, not a new one. The common mode follows vdd/2 and sits 9 mV under it, as at the slow
+corner.
+
+## Not run
+
+- Every bench at ff_highrc except vr_bias. The crossing is defined in crossings.toml, but
+  vr_bbpd, vr_prop, vr_ring, vr_buf and duty were not run there, for time.
+- vr_div at any crossing but ss_lowrc, and vr_dac at any crossing but fast_hot_low.
+- Mismatch for every bench but duty, including the detector's offset spread.
+- The divider's speed against the ring's top at ss_lowrc, beyond the bench's 1500 MHz try.
