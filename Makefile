@@ -13,6 +13,9 @@ include tb/Makefile.frag
 # the C++ loop model around the Verilated logic
 include model/Makefile.frag
 
+# corner crossings, outside CI
+include bench/crossings.mk
+
 logic: rtl-check
 
 # the main job
