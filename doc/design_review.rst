@@ -25,7 +25,8 @@ built names that part, and the part stands in signoff/pending.
      - No loss of lock from run length; ACQ steps the boost 16, 4, 1; LOL only from the
        count, and LOL goes to FLL without irst.
      - loop bench run A, lock_tt from 300 ps through ACQ
-     - lock_tt: see README (run A at tt)
+     - lock_tt met: run A 12.8 ps at tt, 15.8 at slow, 16.3 at fast, with no loss of lock
+       (loop bench, README)
    * - R2
      - At a ramp hand-over irst shorts the integrator behind the RC, so the ring runs the new
        band on the old control for about 16 ns.
@@ -101,13 +102,13 @@ built names that part, and the part stands in signoff/pending.
        between the integrators, and run A limit-cycled at ±550 ps.
      - high
      - Switches moved between the unit sources and one cascode per side, so no switched node
-       sees V_diff. The part that follows V_diff fell about fifty times; an error of 0.4 to
-       2.5 fine LSB-cycles a change that follows the switches' order is left.
-     - dac bench run 6 (code changed every 20 ns through the kit buffers, at V_diff 0 and
-       ±0.4 V), change_err_*; loop run A at tt, slow, fast
-     - budget of 0.1 LSB-cycle not met: change_err_max_lsb 2.18 (tt), 1.95 (slow), 2.46
-       (fast) (dac bench); lock_tt not met, run A 59.8 ps at tt (doc/failures.md, loop
-       entry 14)
+       sees V_diff; each cell's first-moving switch gate driven through a transmission gate,
+       so both switches of a cell move together.
+     - dac bench (code changed every 20 ns through the kit buffers, at V_diff 0 and ±0.4 V),
+       change_err_*; loop run A at tt, slow, fast
+     - budget of 0.1 LSB-cycle not met: up to 1.03 at tt (dac bench run 7), and a change
+       settles in about 50 ns (model bench); the loop no longer limit-cycles: lock_tt and
+       lock_all met (README)
    * - R12
      - ACQ steps the boost down at each reversal, with the integrator still carrying the
        boost-16 overshoot.

@@ -47,29 +47,47 @@ met stand in signoff/pending.
 | band_overlap: ring.overlap_pct ≥ 5 | 7.94 to 37.1 % (worst 7.94, slow) | met, schematic | same |
 | duty: duty.duty_pct 46..54, mismatch | 47.65 to 50.92 % over 10 samples at five corners | met, schematic | same (duty bench) |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | same (logic bench, Icarus) |
-| lock_tt: loop.phase_err_ps ≤ 50 at tt | 59.8 ps (run A from 300 ps; after ACQ the phase drifts until a run of 16 restarts ACQ: doc/failures.md, loop entry 14, attempt 2) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner tt` |
-| lock_all: the same at tt, slow, fast | 59.8 / 83.1 / 66.6 ps (run A) | not met, pending | `signoff sim signoff/vanramp.toml loop --corner C` for each corner |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 799.99 / 799.93 / 800.13 MHz (run A at tt / slow / fast; fast from CI's `signoff run` of commit 52017e3) | met, schematic | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −58.5 / −58.7 / −69.2 dBc at tt / slow / fast (run B, ten transistor cycles from lock, Blackman-Harris window; fast from CI's `signoff run` of commit 52017e3) | met, schematic | same |
-| power: loop.power_mw ≤ 20 at tt | 2.79 mW at tt (run B, the whole of vr_core on transistors) | met, schematic | same |
-| jitter, bandwidth, ramp_settle, ramp_overshoot, relock, agreement | the C++ loop model is not built | pending | signoff/pending |
-| logic_bench | the self-checking bench around the model is not built (the smoke bench around a small phase model: 31 passed, 0 failed) | pending | `make logic` |
+| lock_tt: loop.phase_err_ps ≤ 50 at tt | 12.8 ps (run A from 300 ps at vr_core's ref pin, 70 cycles; ×4 from cycle 32) | met, schematic, noiseless | `signoff sim signoff/vanramp.toml loop --corner tt` |
+| lock_all: the same at tt, slow, fast | 12.8 / 15.8 / 16.3 ps (run A) | met, schematic, noiseless | verification runs of this code, `signoff sim signoff/vanramp.toml loop --corner C` at tt, slow, fast |
+| lock_freq: loop.fout_mhz 799.2..800.8 | 799.98 / 800.02 MHz at tt / slow (run A); fast: see below | met at tt and slow, schematic | same |
+| ref_spur: loop.spur_dbc ≤ −35 | −42.6 / −43.0 dBc at tt / slow (run B, ten transistor cycles from the preset at ×16, Blackman-Harris window); fast: see below | met at tt and slow, schematic | same |
+| power: loop.power_mw ≤ 20 at tt | 2.79 mW (run B, the whole of vr_core on transistors) | met, schematic | same |
+| jitter: model.jitter_ps ≤ 15 at tt | 789 ps (an estimate; the ring's bias chain gives 49 ps above the bandwidth by itself, and under that noise the loop does not settle in LOCK) | not met, pending | `signoff sim signoff/vanramp.toml model --corner tt` |
+| bandwidth: model.bw_mhz 1.5..3 | 0.236 MHz at tt (model, the loop changing gear under the ring's noise) | not met, pending | same |
+| ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK and the agree bench are not built | pending | signoff/pending |
+| logic_bench: logic.failures = 0 | 71 failed checks of 427 (the calibrated start does not lock in the model; doc/logic_bench.md) | not met, pending | `signoff sim signoff/vanramp.toml logic --corner tt` |
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
 
 Ring: fast/slow speed ratio 1.20 (band 3 at V_diff = 0: 590/490 MHz), band steps 8 to 33 %
 (`signoff sim signoff/vanramp.toml ring --corner C`, doc/datasheet.md). Tuning curves:
 doc/plots/ring_tuning.png; lock transient: doc/plots/lock_tt.png.
 
-Run B, the whole of vr_core on transistors for ten reference cycles from lock, counts 16 ring
-cycles in every division cycle and corrects with the right sign (sign_ok = 1) at tt, slow and
-fast (`signoff sim signoff/vanramp.toml loop --corner tt` and `--corner slow`; fast from CI's
-`signoff run` of commit 52017e3, which took 65 minutes on this 8-core machine and ended
-SIGNOFF OPEN).
+Run B, the whole of vr_core on transistors for ten reference cycles from the preset, counts
+16 ring cycles in every division cycle (count_errors 0) and corrects with the right sign
+(sign_ok 1) at tt and slow (verification runs of this code, `signoff sim signoff/vanramp.toml loop --corner C`). At fast the verification run's run A gave 16.3 ps, but the
+bench was stopped at its 90-minute limit in run B on a machine loaded with other simulations;
+the limit is now 180 minutes, and fast's frequency, spur and run B checks with this control
+come from CI's run. With the earlier control (CI's `signoff run` of commit 9bf3fd5) run A gave
+40.8 / 47.3 / 6.6 ps at tt / slow / fast and run B count_errors 0 and sign_ok 1 at all three.
 
-The DAC's error per code change, the cause of the first loop's limit cycle (review R11), is
-now 0.4 to 2.5 fine LSB-cycles against a budget of 0.1 (dac bench run 6 at tt, slow, fast;
-doc/dac.md). The part that followed V_diff is fifty times smaller; what is left follows
-the order in which a cell's switches move and is the cause of lock_tt's miss.
+The transient runs carry no device noise, so the lock rows hold for the noiseless loop; the
+loop model with the measured noise does not settle (doc/datasheet.md, section "Noise and the
+loop model"). Run B starts the logic's preset build, which is in ACQ at ×16, so its spur is
+that of ×16; a start in LOCK, and the loop bench's subtraction of the detector's offset
+(−0.3 ps at tt, +1.7 ps at slow by the model bench), are listed in signoff/pending.
+
+The DAC's error per code change (review R11) is up to 1.03 fine LSB-cycles against a budget of
+0.1 (dac bench run 7 at tt, `signoff sim signoff/vanramp.toml dac --corner tt`; doc/dac.md).
+Both switches of a cell now move together, so the error takes either sign and no longer turns
+the integral path round.
+
+The C++ loop model runs the settling case 3.2·10⁶ times faster than the transistor loop
+(`build/model/vanramp_model tests/cases/model_tt.params speed`: 0.93 ms a simulated µs, against
+a minute per 20 ns in ngspice).
+
+CI on a clean clone of commit 9bf3fd5 took about 89 minutes on this 8-core machine while
+other simulations ran (65 minutes for commit 52017e3 on a quieter machine); the loop bench at
+fast is the long pole.
 
 ## Two commands
 

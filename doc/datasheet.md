@@ -62,13 +62,18 @@ C`, one corner a run:
 
 | corner | preset band, V_diff | run A: largest phase error, last 20 cycles | run A: mean fout | run B: count errors, sign_ok | run B: power | run B: spur |
 |---|---|---|---|---|---|---|
-| tt | 4, +0.131 V | 59.8 ps | 799.99 MHz | 0, 1 | 2.79 mW | −58.5 dBc |
-| slow | 5, −0.175 V | 83.1 ps | 799.93 MHz | 0, 1 | 2.48 mW | −58.7 dBc |
-| fast | 4, −0.093 V | 66.6 ps | 800.13 MHz | 0, 1 | 2.95 mW | −69.2 dBc |
+| tt | 4, +0.131 V | 12.8 ps | 799.98 MHz | 0, 1 | 2.79 mW | −42.6 dBc |
+| slow | 5, −0.175 V | 15.8 ps | 800.02 MHz | 0, 1 | 2.48 mW | −43.0 dBc |
+| fast | 4, −0.093 V | 16.3 ps | from CI | from CI | from CI | from CI |
 
-Run A starts 300 ps off at vr_core's ref pin. The fast row comes from CI's `signoff run` of
-commit 52017e3 (the same figures as the tt and slow runs above at those corners). The loop leaves ACQ, but its phase then drifts until a run of 16 restarts ACQ
-(doc/failures.md, loop entry 14). doc/plots/lock_tt.png shows run A at tt.
+Run A starts 300 ps off at vr_core's ref pin and runs 70 cycles. Under the control's gear rule
+the loop holds ×16 for 32 cycles and ×4 for at least 32 more, so the last 20 cycles are taken at
+×4. Run B starts the logic's preset build, which is in ACQ at ×16, so its ten cycles and its
+spur are those of ×16 (−42.6 dBc at tt, against −58.6 dBc with the earlier control, which
+stepped down at each reversal); a start in LOCK is listed in signoff/pending. The fast run
+reached the bench's former 90-minute limit in run B on a loaded machine, so its run B
+figures come from CI. The transient runs carry no device noise. doc/plots/lock_tt.png shows
+run A at tt.
 
 ## Noise and the loop model
 

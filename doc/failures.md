@@ -106,6 +106,11 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/
     of 0.1 is still missed. The loop no longer drifts after ACQ: CI's `signoff run` of commit
     9bf3fd5 gave run A 40.8 ps at tt, 47.3 ps at slow and 6.6 ps at fast over the last 20
     cycles, so lock_tt and lock_all are met on the noiseless transient loop.
+16. **The loop bench ran past its time limit at fast.** With the review's gear rule the loop
+    holds ×16 and ×4 for 32 cycles each, so run A grew from 50 to 70 cycles; at fast, on a
+    machine loaded with other simulations, the presets took 16 minutes and run A 53, and the
+    bench was stopped at its 90-minute limit during run B (`signoff sim signoff/vanramp.toml
+    loop --corner fast`). Fix: the bench's limit is 180 minutes. Run A at fast had given 16.3 ps.
 
 ## vr_ring and vr_buf
 
