@@ -49,8 +49,8 @@ met stand in signoff/pending.
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | same (logic bench, Icarus) |
 | lock_tt: loop.phase_err_ps ≤ 50 at tt | 12.8 ps (run A from 300 ps at vr_core's ref pin, 70 cycles; ×4 from cycle 32) | met, schematic, noiseless | `signoff sim signoff/vanramp.toml loop --corner tt` |
 | lock_all: the same at tt, slow, fast | 12.8 / 15.8 / 16.3 ps (run A) | met, schematic, noiseless | verification runs of this code, `signoff sim signoff/vanramp.toml loop --corner C` at tt, slow, fast |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 799.98 / 800.02 MHz at tt / slow (run A); fast: see below | met at tt and slow, schematic | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −42.6 / −43.0 dBc at tt / slow (run B, ten transistor cycles from the preset at ×16, Blackman-Harris window); fast: see below | met at tt and slow, schematic | same |
+| lock_freq: loop.fout_mhz 799.2..800.8 | 799.98 / 800.02 / 799.99 MHz (run A; fast from CI's `signoff run` of commit 312850e) | met, schematic | same |
+| ref_spur: loop.spur_dbc ≤ −35 | −42.6 / −43.0 / −40.6 dBc (run B, ten transistor cycles from the preset at ×16, Blackman-Harris window; fast from CI's `signoff run` of commit 312850e) | met, schematic | same |
 | power: loop.power_mw ≤ 20 at tt | 2.79 mW (run B, the whole of vr_core on transistors) | met, schematic | same |
 | jitter: model.jitter_ps ≤ 15 at tt | 789 ps (an estimate; the ring's bias chain gives 49 ps above the bandwidth by itself, and under that noise the loop does not settle in LOCK) | not met, pending | `signoff sim signoff/vanramp.toml model --corner tt` |
 | bandwidth: model.bw_mhz 1.5..3 | 0.236 MHz at tt (model, the loop changing gear under the ring's noise) | not met, pending | same |
@@ -66,8 +66,8 @@ Run B, the whole of vr_core on transistors for ten reference cycles from the pre
 16 ring cycles in every division cycle (count_errors 0) and corrects with the right sign
 (sign_ok 1) at tt and slow (verification runs of this code, `signoff sim signoff/vanramp.toml loop --corner C`). At fast the verification run's run A gave 16.3 ps, but the
 bench was stopped at its 90-minute limit in run B on a machine loaded with other simulations;
-the limit is now 180 minutes, and fast's frequency, spur and run B checks with this control
-come from CI's run. With the earlier control (CI's `signoff run` of commit 9bf3fd5) run A gave
+the limit is now 180 minutes. CI's `signoff run` of commit 312850e then gave at fast 16.3 ps,
+799.99 MHz, count_errors 0, sign_ok 1 and −40.6 dBc, and the same tt and slow figures. With the earlier control (CI's `signoff run` of commit 9bf3fd5) run A gave
 40.8 / 47.3 / 6.6 ps at tt / slow / fast and run B count_errors 0 and sign_ok 1 at all three.
 
 The transient runs carry no device noise, so the lock rows hold for the noiseless loop; the

@@ -64,15 +64,15 @@ C`, one corner a run:
 |---|---|---|---|---|---|---|
 | tt | 4, +0.131 V | 12.8 ps | 799.98 MHz | 0, 1 | 2.79 mW | −42.6 dBc |
 | slow | 5, −0.175 V | 15.8 ps | 800.02 MHz | 0, 1 | 2.48 mW | −43.0 dBc |
-| fast | 4, −0.093 V | 16.3 ps | from CI | from CI | from CI | from CI |
+| fast | 4, −0.093 V | 16.3 ps | 799.99 MHz | 0, 1 | 2.95 mW | −40.6 dBc |
 
 Run A starts 300 ps off at vr_core's ref pin and runs 70 cycles. Under the control's gear rule
 the loop holds ×16 for 32 cycles and ×4 for at least 32 more, so the last 20 cycles are taken at
 ×4. Run B starts the logic's preset build, which is in ACQ at ×16, so its ten cycles and its
 spur are those of ×16 (−42.6 dBc at tt, against −58.6 dBc with the earlier control, which
 stepped down at each reversal); a start in LOCK is listed in signoff/pending. The fast run
-reached the bench's former 90-minute limit in run B on a loaded machine, so its run B
-figures come from CI. The transient runs carry no device noise. doc/plots/lock_tt.png shows
+reached the bench's former 90-minute limit in run B on a loaded machine; its row comes from
+CI's `signoff run` of commit 312850e, which also repeated the tt and slow rows exactly. The transient runs carry no device noise. doc/plots/lock_tt.png shows
 run A at tt.
 
 ## Noise and the loop model
