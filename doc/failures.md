@@ -106,6 +106,11 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/
     of 0.1 is still missed. The loop no longer drifts after ACQ: CI's `signoff run` of commit
     9bf3fd5 gave run A 40.8 ps at tt, 47.3 ps at slow and 6.6 ps at fast over the last 20
     cycles, so lock_tt and lock_all are met on the noiseless transient loop.
+16. **The loop bench ran past its time limit at fast.** With the review's gear rule the loop
+    holds ×16 and ×4 for 32 cycles each, so run A grew from 50 to 70 cycles; at fast, on a
+    machine loaded with other simulations, the presets took 16 minutes and run A 53, and the
+    bench was stopped at its 90-minute limit during run B (`signoff sim signoff/vanramp.toml
+    loop --corner fast`). Fix: the bench's limit is 180 minutes. Run A at fast had given 16.3 ps.
 
 ## vr_ring and vr_buf
 
@@ -159,15 +164,15 @@ From the block's design notes (doc/notes/ring.md), where each entry names its ru
    source. First attempt, on copies: a differential V-to-I (the tails' gate noise cancels) and
    I0 from a degenerated PMOS source behind a two-section RC: 15.0 ps at tt, then set by the
    master diode's 1/f; the filter made the bias start in 19 us, and longer NMOS sources moved
-   istv's gain by 30 %. Second attempt, now in the netlist: the same V-to-I and I0, with MN0,
-   MNB and the twelve NMOS sources as nfet_01v8_lvt at the old sizes (in the kit's models the
-   lvt diode has a fifth of the 01v8's noise voltage at 1 MHz and the same gm, so istv keeps its
-   900 Ohm and its gain), and the filter's resistors shorted by a timer until the bias has
-   settled. Figures: 7.0 ps above the bandwidth at tt and 6.0 ps at slow (c 2.0e-15 s, 1/f^3
-   corner 409 kHz at tt); istv 904 Ohm
+   istv's gain by 30 %. Second attempt, now in vr_ring's netlist: the same V-to-I and I0, with MN0, MNB and the twelve NMOS sources as
+   nfet_01v8_lvt at the old sizes (in the kit's models the lvt diode has a fifth of the 01v8's
+   noise voltage at 1 MHz and the same gm, so istv keeps its 900 Ohm and its gain), and the
+   filter's resistors shorted by a timer until the bias has settled. Figures: 7.0 ps above the
+   bandwidth at tt and 6.0 ps at slow (c 2.0e-15 s, 1/f^3 corner 409 kHz at tt); istv 904 Ohm
    and df/dI within 2 % of before, V_diff gain +7 %, ring power +4 to +7 %; I_ring within 1 %
-   1.9 to 3.4 us after the bias starts. The ring and duty rows are met at all five corners.
-   Details in doc/notes/ring.md, section "Bias noise".
+   1.9 to 3.4 us after the bias starts. The ring and duty rows are met at all five corners. Runs:
+   bench/ring_noise.py's estimate at tt and slow (band 4 near 800 MHz), and `signoff sim
+   signoff/vanramp.toml ring --corner C` and `duty --corner C` at the five corners on the candidate.
 
 ## vr_div23 and vr_div
 
