@@ -178,7 +178,8 @@ def device_nets(words):
 
 def input_stage(netlist, cell, inputs, name, depth=2, supplies=("vdd", "vss")):
     """A bench copy of what a cell presents at its inputs: its devices within `depth` nets of
-    them, and those whose every net is then reached (the diodes that end the reached ports).
+    them, walking through no other port, and those whose every net is then reached (the diodes
+    that end the reached ports).
     Returns the copy as a subcircuit and its ports, in the cell's order."""
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends\b", netlist)
     if not match:
@@ -187,9 +188,12 @@ def input_stage(netlist, cell, inputs, name, depth=2, supplies=("vdd", "vss")):
     body = re.sub(r"\n\+", " ", match[2])
     devices = [line.split() for line in body.split("\n") if line.strip() and line.strip()[0].lower() in "xmrcl"]
     nets = [device_nets(d) for d in devices]
-    reached = set(inputs)
+    reached, frontier = set(inputs), set(inputs)
     for _ in range(depth):
-        reached |= {n for ns in nets if set(ns) & reached for n in ns} - set(supplies)
+        # the cell's other ports end the walk: what lies behind them is the cell's inside
+        frontier = {n for ns in nets if set(ns) & frontier for n in ns} - set(supplies) - reached
+        reached |= frontier
+        frontier -= set(ports)
     known = reached | set(supplies)
     kept = [(d, ns) for d, ns in zip(devices, nets) if set(ns) <= known]
     for net in reached - set(ports):

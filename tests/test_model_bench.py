@@ -353,6 +353,15 @@ class InputStage(unittest.TestCase):
         self.assertIn('XMPO istv d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1', text)
         self.assertTrue(text.startswith('.subckt ring_input vdd vss vcp vcn istv ib\n'))
 
+    def test_walk_stops_at_ports(self):
+        # the drain of the vcn side on istv itself: the walk must not go on through istv
+        quiet = RING.replace('XM2 d2 vcn', 'XM2 istv vcn').replace('XMPD2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1\n', '')
+        quiet = quiet.replace('.ends ring', 'XMNS vn istv vss vss sky130_fd_pr__nfet_01v8_lvt w=21.6 l=0.3\nXMNW p1 p3 vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\n.ends ring')
+        text, ports = mm.input_stage(quiet, 'ring', ['vcp', 'vcn'], 'ring_input')
+        names = [line.split()[0] for line in text.splitlines()[1:-1]]
+        self.assertEqual(names, ['XMIB', 'XMT1', 'XMT2', 'XM1', 'XM2', 'XR1', 'XMPD1', 'XMPO', 'XMN0'])
+        self.assertEqual(ports, ['vdd', 'vss', 'vcp', 'vcn', 'istv', 'ib'])
+
     def test_open_or_missing_fails(self):
         with self.assertRaises(ValueError):
             mm.input_stage(RING.replace('XMPD1 d1 d1', 'XMPD1 d1 dx'), 'ring', ['vcp', 'vcn'], 'ring_input')
