@@ -7,7 +7,7 @@ in doc/datasheet.md, each with the run that made it.
 
 How each block works and how it was sized is in its design notes: doc/bbpd.md (vr_bbpd),
 doc/dac.md (vr_dac and vr_prop), doc/div.md (vr_div23 and vr_div), doc/buf.md (vr_buf) and
-doc/notes/ring.md (vr_ring, with the buffer's measured figures).
+doc/ring.md (vr_ring, with the buffer's measured figures).
 
 ## Common rules
 

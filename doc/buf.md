@@ -1,7 +1,7 @@
 # vr_buf: design notes
 
 The block is a schematic of kit devices, not yet drawn. Its bench is bench/buf.sp; its measured
-figures, and the failure that set its output stage, are in doc/notes/ring.md. The pins are in
+figures, and the failure that set its output stage, are in doc/ring.md. The pins are in
 doc/blocks.md.
 
 ## Structure

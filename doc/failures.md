@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
 Each entry: what failed, its cause, the fix, and the run that showed it. Block entries come
-from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/ring.md).
+from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.md).
 
 ## Loop and logic
 
@@ -114,7 +114,7 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/
 
 ## vr_ring and vr_buf
 
-From the block's design notes (doc/notes/ring.md), where each entry names its run.
+From the block's design notes (doc/ring.md), where each entry names its run.
 
 1. **PMOS mirrors cut off at cold, low supply.** The bias diodes and the stage sources were
    sky130_fd_pr__pfet_01v8 at L >= 0.5 um; that device's |Vt| is near 1 V at such lengths

@@ -69,7 +69,7 @@ At tt, in band 5 at V_diff = -0.019 V (the bench's band800 point):
 The ring noise estimate (`bench/ring_noise.py`, method in doc/noise.md) on this netlist at tt,
 band 4, V_diff +0.130 V (800.2 MHz): c = 9.4e-14 s, 1/f^3 corner 650 kHz, 49.2 ps above the loop
 bandwidth (2.1 to 25 MHz), of which the bias chain gives 99.5 % of L(1 MHz). At slow (band 4,
-+0.315 V): c = 6.8e-14 s, corner 449 kHz, 40.9 ps. The ring's stage devices alone give 2.6 ps.
++0.315 V): c = 6.8e-14 s, corner 449 kHz, 40.9 ps. In the same estimate the ring's stage devices alone give 2.6 ps.
 
 | device (tt, rad^2/s^2/Hz at 1 MHz) | white | 1/f |
 |---|---|---|
