@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import shutil
 import sys
@@ -10,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'bench'))
 import dac_post as dp  # noqa: E402
+from postrun import write  # noqa: E402
+import postrun  # noqa: E402
 
 LSB = 3.1e3          # V/s per code, about the fine LSB
 OFFSET = 0.02e3      # V/s at code 0
@@ -100,11 +100,6 @@ LSB_FULL = 25.0e3
 SWING = 1.0e6        # V/s at code +-31, full range, inside compliance
 KNEE_WIDTH = 0.3     # V from the knee to where the slope reaches 0
 VDD = 1.8
-
-
-def write(folder, name, t, columns):
-    table = np.column_stack([t] + list(columns.values()))
-    np.savetxt(os.path.join(folder, name), table, fmt='%.10e', header='time ' + ' '.join(columns), comments=' ')
 
 
 def pair(vd, cm=0.9):
@@ -215,19 +210,7 @@ def step_runs():
 
 
 def figures(folder):
-    out = io.StringIO()
-    argv = sys.argv
-    sys.argv = ['dac_post.py', folder]
-    try:
-        with contextlib.redirect_stdout(out):
-            dp.main()
-    finally:
-        sys.argv = argv
-    fig = {}
-    for line in out.getvalue().splitlines():
-        name, value = line.split(' = ')
-        fig[name] = float(value)
-    return fig
+    return postrun.figures(dp, folder)
 
 
 class Figures(unittest.TestCase):

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import os
 import shutil
 import sys
@@ -8,6 +6,8 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'bench'))
 import prop_post  # noqa: E402
+from postrun import write  # noqa: E402
+import postrun  # noqa: E402
 
 VDD = 1.8
 I0 = 100e-9          # source current at trim 0, x1
@@ -24,13 +24,6 @@ def staircase(segments, step):
             t.append(a + (b - a) * k / n)
             y.append(v)
     return t, y
-
-
-def write(folder, name, t, columns):
-    with open(os.path.join(folder, name), 'w') as f:
-        f.write(' time ' + ' '.join(columns) + '\n')
-        for k in range(len(t)):
-            f.write(' %.10e ' % t[k] + ' '.join('%.10e' % columns[c][k] for c in columns) + '\n')
 
 
 class Case:
@@ -94,19 +87,7 @@ class Case:
 
 
 def run(folder):
-    out = io.StringIO()
-    argv = sys.argv
-    sys.argv = ['prop_post.py', folder]
-    try:
-        with contextlib.redirect_stdout(out):
-            prop_post.main()
-    finally:
-        sys.argv = argv
-    fig = {}
-    for line in out.getvalue().splitlines():
-        name, value = line.split(' = ')
-        fig[name] = float(value)
-    return fig
+    return postrun.figures(prop_post, folder)
 
 
 class Figures(unittest.TestCase):
