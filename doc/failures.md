@@ -173,6 +173,9 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    1.9 to 3.4 us after the bias starts. The ring and duty rows are met at all five corners. Runs:
    bench/ring_noise.py's estimate at tt and slow (band 4 near 800 MHz), and `signoff sim
    signoff/vanramp.toml ring --corner C` and `duty --corner C` at the five corners on the candidate.
+   In the loop (`signoff sim signoff/vanramp.toml loop --corner tt` on this netlist): run A
+   9.2 ps over its last 20 cycles (12.8 ps with the old bias), fout 800.001 MHz, run B count
+   errors 0 and sign_ok 1, power 2.88 mW.
 
 ## vr_div23 and vr_div
 
