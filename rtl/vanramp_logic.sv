@@ -1,7 +1,7 @@
 module vanramp_logic #(
     parameter int F  = 10,                 // loop filter: fraction bits of a fine LSB
     parameter int KI = 1 << (F - 4),       // integral gain at x1: 1/16 fine LSB
-    parameter int KS = 1 << (F - 8)        // slope gain: 1/256 fine LSB
+    parameter int KS = 4                   // slope gain in 2^-(F+4) fine LSB: 1/4096
 ) (
     input  logic       refclk,             // ref (a reserved word of SystemVerilog)
     input  logic       rst_n,
@@ -26,6 +26,8 @@ module vanramp_logic #(
     output logic       ramping,
     output logic       trim_end
 );
+
+    localparam int PROBE = 2;              // BWCAL's doublet, fine LSB
 
     // registers
     logic [4:0]  tgt_p, trim_p;
@@ -85,9 +87,10 @@ module vanramp_logic #(
     logic [4:0]        bw_trim;
     logic signed [1:0] probe;
 
-    vr_bwcal u_bwcal (
+    vr_bwcal #(.PROBE(PROBE)) u_bwcal (
         .clk(refclk), .rst_n, .e, .seed_go, .k(k_cur), .n(n_active), .seed_done,
-        .cal_go, .cal_on, .trim_in(trim), .trim(bw_trim), .probe, .cal_done, .trim_end
+        .cal_go, .cal_on, .hold(bst != 2'b00), .trim_in(trim), .trim(bw_trim), .probe, .cal_done,
+        .trim_end
     );
 
     // sequencer
@@ -112,10 +115,10 @@ module vanramp_logic #(
     );
 
     // loop filter
-    logic signed [F+6:0] lf_s;
+    logic signed [F+10:0] lf_s;
     logic signed [F+8:0] lf_mff;
 
-    vr_lf #(.F(F), .KI(KI), .KS(KS)) u_lf (
+    vr_lf #(.F(F), .KI(KI), .KS(KS), .PROBE(PROBE)) u_lf (
         .clk(refclk), .rst_n, .e,
         .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr),
         .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),

@@ -1,10 +1,13 @@
 module vr_bwcal #(
-    parameter int TRIM_GOAL = 1583,        // Ip code * 2^20 / (N * k) for the loop's step
-    parameter int BW_GOAL   = 59000,       // correlation * Ip code at 2.1 MHz
+    parameter int TRIM_GOAL = 2297,        // Ip code * 2^20 / (N * k): a step of 3.2 ps
+    parameter int PROBE     = 2,           // doublet, fine LSB (vr_lf's)
+    parameter int GOAL_LSB  = 40895,       // correlation * Ip code at 2.1 MHz, per probe LSB
     parameter int MEASURE   = 4096,
-    parameter int SETTLE    = 64,          // cycles after a trim change before measuring
+    parameter int SETTLE    = 64,          // quiet cycles at x1 before measuring
     parameter int LAG       = 4,           // edges from the doublet's flop to its first e
-    parameter int SPAN      = 2            // e samples summed after each doublet
+    parameter int SPAN      = 2,           // e samples summed after each doublet
+    parameter int COARSE    = 2,           // trim step until the first reversal
+    parameter int AVERAGE   = 8            // unit steps after it, averaged
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -15,6 +18,7 @@ module vr_bwcal #(
     output logic              seed_done,
     input  logic              cal_go,
     input  logic              cal_on,
+    input  logic              hold,
     input  logic [4:0]        trim_in,
     output logic [4:0]        trim,
     output logic signed [1:0] probe,
@@ -44,19 +48,24 @@ module vr_bwcal #(
     // calibration
     typedef enum logic [2:0] {IDLE, SETTLING, MEASURING, PRODUCT, DECIDE} step_t;
 
+    localparam int BW_GOAL = PROBE * GOAL_LSB;
+    localparam int HW      = LAG + SPAN - 1;
+    localparam int AW      = $clog2(AVERAGE);
+
     step_t              step;
     logic [12:0]        timer;
+    logic [6:0]         quiet;
+    logic               live;
     logic [14:0]        prbs;
     logic               phase;
-    localparam int HW = LAG + SPAN - 1;
-
     logic [HW-1:0]      sign_hist, start_hist;
     logic signed [14:0] acc;
-    logic               first, went_up;
-    logic [24:0]        q, q_prev, product;
-    logic [4:0]         trim_prev;
+    logic               first, went_up, fine_steps;
+    logic [AW-1:0]      steps_left;
+    logic [AW+4:0]      trim_sum;
+    logic [24:0]        q, product;
     logic               below;
-    logic [24:0]        err, err_prev;
+    logic [5:0]         trim_up, trim_down;
 
     // the product gets a cycle of its own, for the slow corner
     always_ff @(posedge clk or negedge rst_n) begin
@@ -65,11 +74,17 @@ module vr_bwcal #(
     end
 
     always_comb begin
-        product  = acc[14] ? '0 : 25'(acc) * 25'(ip_code(trim));
-        below    = q < 25'(BW_GOAL);
-        err      = below ? 25'(BW_GOAL) - q : q - 25'(BW_GOAL);
-        err_prev = (q_prev < 25'(BW_GOAL)) ? 25'(BW_GOAL) - q_prev : q_prev - 25'(BW_GOAL);
+        product   = acc[14] ? '0 : 25'(acc) * 25'(ip_code(trim));
+        below     = q < 25'(BW_GOAL);
+        trim_up   = {1'b0, trim} + 6'(fine_steps ? 1 : COARSE);
+        trim_down = {1'b0, trim} - 6'(fine_steps ? 1 : COARSE);
+        if (trim_up > 6'd31)  trim_up = 6'd31;
+        if (trim_down[5])     trim_down = '0;
     end
+
+    // a gear above x1, or the sequencer out of BWCAL, pauses the measurement; it resumes after
+    // SETTLE quiet cycles, so that a run of 48 costs the measurement nothing
+    assign live = cal_on && !hold && quiet == 7'(SETTLE);
 
     // correlation of e with the doublets sent LAG .. LAG + SPAN - 1 edges earlier; e drives
     // only the final multiplexer
@@ -86,7 +101,7 @@ module vr_bwcal #(
     end
 
     for (genvar g = 0; g < 2; g++) begin : cand
-        assign acc_cand[g] = (step != MEASURING) ? acc :
+        assign acc_cand[g] = (step != MEASURING || !live) ? acc :
                              (g == 1) ? acc + 15'(agree) - 15'(differ) : acc - 15'(agree) + 15'(differ);
     end
 
@@ -99,6 +114,7 @@ module vr_bwcal #(
             trim       <= 5'd16;
             step       <= IDLE;
             timer      <= '0;
+            quiet      <= '0;
             prbs       <= 15'h7fff;
             phase      <= 1'b0;
             sign_hist  <= '0;
@@ -107,8 +123,9 @@ module vr_bwcal #(
             acc        <= '0;
             first      <= 1'b1;
             went_up    <= 1'b0;
-            q_prev     <= '0;
-            trim_prev  <= '0;
+            fine_steps <= 1'b0;
+            steps_left <= '0;
+            trim_sum   <= '0;
             cal_done   <= 1'b0;
             trim_end   <= 1'b0;
         end else begin
@@ -130,7 +147,7 @@ module vr_bwcal #(
             end
 
             // doublets: +-PROBE, then its opposite, the sign from the PRBS
-            if (step != IDLE) begin
+            if (step != IDLE && cal_on) begin
                 phase <= !phase;
                 if (!phase) begin
                     prbs  <= {prbs[13:0], prbs[14] ^ prbs[13]};
@@ -148,50 +165,62 @@ module vr_bwcal #(
             end
             acc <= e ? acc_cand[1] : acc_cand[0];
 
+            if (!cal_on || hold)          quiet <= '0;
+            else if (quiet != 7'(SETTLE)) quiet <= quiet + 7'd1;
+
             case (step)
-                IDLE: if (cal_go) begin
-                    step     <= SETTLING;
-                    timer    <= '0;
-                    trim     <= trim_in;
-                    first    <= 1'b1;
-                    trim_end <= 1'b0;
+                IDLE: ;
+                SETTLING: if (live) begin
+                    step  <= MEASURING;
+                    timer <= '0;
+                    acc   <= '0;
                 end
-                SETTLING: begin
-                    timer <= timer + 13'd1;
-                    if (timer == 13'(SETTLE - 1)) begin
-                        step  <= MEASURING;
-                        timer <= '0;
-                        acc   <= '0;
-                    end
-                end
-                MEASURING: begin
+                MEASURING: if (live) begin
                     timer <= timer + 13'd1;
                     if (timer == 13'(MEASURE - 1)) step <= PRODUCT;
                 end
                 PRODUCT: step <= DECIDE;
                 default: begin
-                    timer     <= '0;
-                    q_prev    <= q;
-                    trim_prev <= trim;
-                    first     <= 1'b0;
+                    first <= 1'b0;
+                    step  <= SETTLING;
+                    quiet <= '0;
                     if (first) went_up <= below;
-                    if (first || below == went_up) begin
+                    if (fine_steps) begin
+                        // unit steps about the goal; the trim is their mean
+                        trim_sum   <= trim_sum + (AW+5)'(trim);
+                        steps_left <= steps_left - 1'b1;
+                        trim       <= below ? trim_up[4:0] : trim_down[4:0];
+                        if (steps_left == '0) begin
+                            trim     <= 5'((trim_sum + (AW+5)'(trim) + (AW+5)'(AVERAGE / 2)) >> AW);
+                            trim_end <= (trim == 5'd31 && below) || (trim == 5'd0 && !below);
+                            cal_done <= 1'b1;
+                            step     <= IDLE;
+                        end
+                    end else if (first || below == went_up) begin
                         if ((below && trim == 5'd31) || (!below && trim == 5'd0)) begin
                             trim_end <= 1'b1;
                             cal_done <= 1'b1;
                             step     <= IDLE;
                         end else begin
-                            trim <= below ? trim + 5'd1 : trim - 5'd1;
-                            step <= SETTLING;
+                            trim <= below ? trim_up[4:0] : trim_down[4:0];
                         end
                     end else begin
-                        if (err_prev < err) trim <= trim_prev;
-                        cal_done <= 1'b1;
-                        step     <= IDLE;
+                        fine_steps <= 1'b1;
+                        steps_left <= AW'(AVERAGE - 1);
+                        trim_sum   <= '0;
+                        trim       <= below ? trim + 5'd1 : trim - 5'd1;
                     end
                 end
             endcase
-            if (!cal_on) step <= IDLE;
+
+            if (cal_go) begin
+                step       <= SETTLING;
+                quiet      <= '0;
+                trim       <= trim_in;
+                first      <= 1'b1;
+                fine_steps <= 1'b0;
+                trim_end   <= 1'b0;
+            end
         end
     end
 

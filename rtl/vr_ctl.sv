@@ -116,6 +116,7 @@ module vr_ctl #(
     logic               cft, cft_d;
     logic [1:0]         tries, tries_d;
     logic               calibrated, calibrated_d;
+    logic               cal_started, cal_started_d;
     logic               check, check_d;
     logic [4:0]         check_n, check_n_d;
     logic signed [15:0] goal, goal_d;
@@ -168,6 +169,7 @@ module vr_ctl #(
         cft_d        = cft;
         tries_d      = tries;
         calibrated_d = calibrated;
+        cal_started_d = cal_started;
         check_d      = check;
         check_n_d    = check_n;
         goal_d       = goal;
@@ -300,8 +302,10 @@ module vr_ctl #(
             S_ACQ: begin
                 if (lock_ok && in_bound) begin
                     if (!man && !calibrated) begin
-                        st_d     = S_BWCAL;
-                        cal_go_d = 1'b1;
+                        // BWCAL runs once: a return after loss of lock resumes it
+                        st_d          = S_BWCAL;
+                        cal_go_d      = !cal_started;
+                        cal_started_d = 1'b1;
                     end else begin
                         st_d    = S_LOCK;
                         lol_d   = 1'b0;
@@ -311,13 +315,12 @@ module vr_ctl #(
                 end
             end
 
+            // a run of 48 raises the gear here as in ACQ, and vr_bwcal holds its measurement
             S_BWCAL: begin
                 if (!cal_go) trim_d = bw_trim;
                 if (cal_done) begin
                     calibrated_d = 1'b1;
                     st_d         = S_ACQ;
-                end else if (run_up) begin
-                    st_d = S_ACQ;
                 end
             end
 
@@ -435,6 +438,7 @@ module vr_ctl #(
             cft         <= 1'b0;
             tries       <= '0;
             calibrated  <= 1'b0;
+            cal_started <= 1'b0;
             check       <= 1'b0;
             check_n     <= '0;
             goal        <= '0;
@@ -478,6 +482,7 @@ module vr_ctl #(
             cft        <= cft_d;
             tries      <= tries_d;
             calibrated <= calibrated_d;
+            cal_started <= cal_started_d;
             check      <= check_d;
             check_n    <= check_n_d;
             goal       <= goal_d;

@@ -1,9 +1,11 @@
 module vr_lf #(
     parameter int F     = 10,               // fraction bits of a fine LSB
     parameter int KI    = 1 << (F - 4),     // integral gain at x1: 1/16 fine LSB
-    parameter int KS    = 1 << (F - 8),     // slope gain: 1/256 fine LSB
+    parameter int SF    = 4,                // fraction bits of the slope beyond F
+    parameter int KS    = 1 << (F + SF - 12), // slope gain: 1/4096 fine LSB
+    parameter int KM    = 1 << (F - 8),     // ramp feed-forward gain: 1/256 fine LSB
     parameter int PROBE = 2,                // calibration doublet, fine LSB
-    parameter int SW    = F + 7,            // s: +-64 fine LSB
+    parameter int SW    = F + SF + 7,       // s: +-64 fine LSB
     parameter int MW    = F + 9,            // mff: +-256 fine LSB, a full-scale ramp
     parameter int MRW   = 16                // mirror: +-2 V at 62.5 uV a fine LSB-cycle
 ) (
@@ -60,10 +62,10 @@ module vr_lf #(
         endcase
         s_on = en && eon && sen && !tclr;
         m_on = en && eon && (p != 0) && !mld && !tclr;
-        ke   = (eon ? kig : '0) + (s_on ? UW'(KS) : '0) + (m_on ? UW'(KS) : '0);
+        ke   = (eon ? kig : '0) + (m_on ? UW'(KM) : '0);
         m_u  = mld ? mff_in : mff;
         m_x  = (p > 0) ? UW'(m_u) : (p < 0) ? -UW'(m_u) : '0;
-        base = tclr ? '0 : (UW'(s) + m_x + r + UW'(probe) * UW'(PROBE << F));
+        base = tclr ? '0 : (UW'(s >>> SF) + m_x + r + UW'(probe) * UW'(PROBE << F));
     end
 
     // seek: full-range codes that bring the mirror to goal, rounded to a full LSB
@@ -99,7 +101,7 @@ module vr_lf #(
             else if (!s_on)                   c_s = s;
 
             // ramp feed-forward
-            m_sum = {mff[MW-1], mff} + ((eg ^ (p < 0)) ? -(MW+1)'(KS) : (MW+1)'(KS));
+            m_sum = {mff[MW-1], mff} + ((eg ^ (p < 0)) ? -(MW+1)'(KM) : (MW+1)'(KM));
             if (m_sum > (MW+1)'(MMAX))       c_m = MMAX;
             else if (m_sum < -(MW+1)'(MMAX)) c_m = -MMAX;
             else                              c_m = m_sum[MW-1:0];

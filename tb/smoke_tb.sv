@@ -172,8 +172,8 @@ module smoke_tb;
         $sformat(s, "max |phase| over the last 200 cycles %0.1f ps (largest %0.1f ps)",
                  tend * 1.0e12, tmax * 1.0e12);
         check({name, "_phase"}, tend < 25.0e-12, s);
-        $sformat(s, "s = %0.4f fine LSB, DAC offset %0.4f", real'(dut.u_lf.s) / 1024.0, OFS_LSB);
-        check({name, "_leak"}, absr(real'(dut.u_lf.s) / 1024.0 + OFS_LSB) < 0.03, s);
+        $sformat(s, "s = %0.4f fine LSB, DAC offset %0.4f", real'(dut.u_lf.s) / 16384.0, OFS_LSB);
+        check({name, "_leak"}, absr(real'(dut.u_lf.s) / 16384.0 + OFS_LSB) < 0.03, s);
     endtask
 
     // ---- cycles until a condition, bounded ----
