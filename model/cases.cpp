@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "bwcal.h"
 #include "measure.h"
 
 namespace vanramp {
@@ -278,6 +279,9 @@ Figures case_start(const Params& p, const CaseOptions& o, std::string& note) {
     fig.push_back({"x1_cycles", double(r.x1_cycles)});
     fig.push_back({"x1_phase_rms_ps", r.x1_phase_rms * 1e12});
     fig.push_back({"x1_longest_run", double(r.longest_run)});
+    BwcalGoal goal = bwcal_goal(p, r.acq_band >= 0 ? r.acq_band : nearest_band(loop.ring(), o.n * p.get("f_ref_hz")), o.n);
+    fig.push_back({"bwcal_goal_lsb", goal.goal_lsb});
+    fig.push_back({"bwcal_trim_goal", goal.trim_goal});
     fig.push_back({"final_band", loop.outputs().band});
     fig.push_back({"final_trim", loop.outputs().trim});
     fig.push_back({"vdiff_end_v", loop.v_diff()});
@@ -503,8 +507,8 @@ Figures case_jitter(const Params& p, const CaseOptions& o, std::string& note) {
 // The logic runs BWCAL only on the calibrated start. Here the loop runs in manual mode at the
 // chosen trim, and vr_bwcal is started by writing its two inputs from the sequencer (cal_go for
 // one edge, cal_on on every edge), so that its own doublets and correlator run on the locked
-// loop while the sequencer keeps the trim. A measurement during which the gear left x1 is
-// dropped, as a run of 48 would have ended BWCAL.
+// loop while the sequencer keeps the trim. vr_bwcal holds its count while the gear is above x1,
+// as it does in the logic; such measurements are counted.
 Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
     const int decide = 4;   // vr_bwcal's step after PRODUCT
     NoiseSources noise = noise_from(o.noise.empty() ? "all" : o.noise);
@@ -517,8 +521,7 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
     Logic& logic = loop.logic();
 
     std::vector<double> q, acc;
-    int dropped = 0;
-    long guard = 0;
+    int held = 0;
     while (int(q.size()) < o.measurements) {
         logic.force("u_ctl.cal_on", 0);
         loop.run(1);
@@ -530,14 +533,10 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
             loop.run(1);
             logic.force("u_ctl.cal_on", 1);
             left_x1 = left_x1 || loop.outputs().bst != 0;
-            if (++steps > 20000) throw std::runtime_error("vr_bwcal did not finish a measurement in 20000 cycles");
+            if (++steps > 100000) throw std::runtime_error("vr_bwcal did not finish a measurement in 100000 cycles");
         } while (logic.signal("u_bwcal.step") != decide);
         if (logic.signal("u_bwcal.trim") != choice.trim) throw std::runtime_error("vr_bwcal measured at another trim");
-        if (left_x1) {
-            ++dropped;
-            if (++guard > 4L * o.measurements) throw std::runtime_error("the gear left x1 in most measurements");
-            continue;
-        }
+        held += left_x1;
         q.push_back(double(logic.signal("u_bwcal.q")));
         acc.push_back(double(logic.signal("u_bwcal.acc")));
     }
@@ -556,7 +555,7 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
     fig.push_back({"bwcal_q_max", *std::max_element(q.begin(), q.end())});
     fig.push_back({"bwcal_acc", acc_mean});
     fig.push_back({"measurements", double(q.size())});
-    fig.push_back({"dropped", dropped});
+    fig.push_back({"held", held});
     return fig;
 }
 

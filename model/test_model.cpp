@@ -4,6 +4,7 @@
 #include <sstream>
 #include <string>
 
+#include "bwcal.h"
 #include "cases.h"
 #include "measure.h"
 
@@ -235,9 +236,49 @@ void test_loop() {
     long probe = logic.signal("probe");
     check("force_starts_bwcal", logic.signal("u_bwcal.step") == 1 && (probe == 1 || probe == -1), num(probe));
     loop.run(1);
-    bool idle = logic.signal("u_bwcal.step") == 0;
+    bool held = logic.signal("u_bwcal.step") == 1;
     loop.run(1);
-    check("force_released", idle && logic.signal("probe") == 0);
+    check("force_released_holds", held && logic.signal("u_bwcal.step") == 1 && logic.signal("probe") == 0);
+}
+
+void test_bwcal() {
+    // no RC: the step is half done at the first sample after the doublet's first cycle and whole
+    // at the next, so samples 3 and 4 leave 1 - g/4 and 1 - g + g^2/8
+    double g = 0.264;
+    double hand = 2 - 1.25 * g + 0.125 * g * g;
+    check("probe_window_no_rc", std::fabs(probe_window(g, 0, 3, 2) - hand) < 1e-3, num(probe_window(g, 0, 3, 2)));
+    check("probe_window_open", std::fabs(probe_window(0, 0, 3, 2) - 2) < 1e-3 && std::fabs(probe_window(0, 0, 2, 1) - 0.5) < 1e-3);
+    double slow = probe_window(g, 0.9, 3, 2), fast = probe_window(2 * g, 0.9, 3, 2);
+    check("probe_window_gain_order", slow > fast && fast > 0.5 * slow, num(slow) + " " + num(fast));
+    check("probe_window_rc_delays", probe_window(g, 0.9, 3, 2) < hand, num(probe_window(g, 0.9, 3, 2)));
+    check("probe_window_bad", throws([] { probe_window(-0.1, 0.9, 3, 2); }) && throws([] { probe_window(0.2, -1, 3, 2); }) &&
+                                  throws([] { probe_window(std::nan(""), 0.9, 3, 2); }) && throws([] { probe_window(0.2, 0.9, 0, 2); }) &&
+                                  throws([] { probe_window(0.2, 0.9, 3, 0); }));
+
+    // the test set: rho = 6e12 / 400e6, 62.5 uV a fine LSB-cycle, Ip(0)/64 = 78.125 pA
+    Params p = Params::parse(corner_text(), "t");
+    BwcalGoal goal = bwcal_goal(p, 4, 16);
+    double expect = 2 * M_PI * 2.1e6 * 20e-9 * 2048 * probe_window(2 * M_PI * 2.1e6 * 20e-9, 0.8, 3, 2) * 62.5e-6 /
+                    (78.125e-12 * 15e3);
+    check("bwcal_goal_known", std::fabs(goal.rho_ohm - 15e3) < 1 && std::fabs(goal.goal_lsb / expect - 1) < 1e-6, num(goal.goal_lsb));
+    double trim_expect = std::ldexp(3.2e-12 / 20e-9 * 62.5e-6 / (4 * 15e3 * 78.125e-12), 20);
+    check("bwcal_trim_goal_known", std::fabs(goal.trim_goal / trim_expect - 1) < 1e-9, num(goal.trim_goal));
+    check("bwcal_goal_bad", throws([&] { bwcal_goal(p, 8, 16); }) && throws([&] { bwcal_goal(p, 4, 16, 0); }));
+
+    // the logic's constants against the ones derived from the committed tt set
+    bool ran = false;
+    std::string info;
+    try {
+        Params tt = Params::load("tests/cases/model_tt.params");
+        BwcalGoal at = bwcal_goal(tt, 4, 16);
+        Loop loop(tt, 1);
+        double logic_goal = double(loop.logic().signal("u_bwcal.goal")) / 2;
+        ran = std::fabs(logic_goal / at.goal_lsb - 1) < 0.01;
+        info = num(logic_goal) + " against " + num(at.goal_lsb);
+    } catch (const std::exception& e) {
+        info = e.what();
+    }
+    check("bwcal_goal_logic_tt", ran, info);
 }
 
 void test_measure() {
@@ -343,6 +384,7 @@ int main() {
     test_blocks();
     test_ring_noise();
     test_loop();
+    test_bwcal();
     test_measure();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

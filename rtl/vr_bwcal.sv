@@ -1,7 +1,7 @@
 module vr_bwcal #(
-    parameter int TRIM_GOAL = 2297,        // Ip code * 2^20 / (N * k): a step of 3.2 ps
+    parameter int TRIM_GOAL = 2315,        // Ip code * 2^20 / (N * k): a step of 3.2 ps
     parameter int PROBE     = 2,           // doublet, fine LSB (vr_lf's)
-    parameter int GOAL_LSB  = 40895,       // correlation * Ip code at 2.1 MHz, per probe LSB
+    parameter int GOAL_LSB  = 41227,       // correlation * Ip code at 2.1 MHz, per probe LSB
     parameter int MEASURE   = 4096,
     parameter int SETTLE    = 64,          // quiet cycles at x1 before measuring
     parameter int LAG       = 4,           // edges from the doublet's flop to its first e
@@ -63,9 +63,11 @@ module vr_bwcal #(
     logic               first, went_up, fine_steps;
     logic [AW-1:0]      steps_left;
     logic [AW+4:0]      trim_sum;
-    logic [24:0]        q, product;
+    logic [24:0]        q, product, goal;
     logic               below;
     logic [5:0]         trim_up, trim_down;
+
+    assign goal = 25'(BW_GOAL);
 
     // the product gets a cycle of its own, for the slow corner
     always_ff @(posedge clk or negedge rst_n) begin
@@ -75,7 +77,7 @@ module vr_bwcal #(
 
     always_comb begin
         product   = acc[14] ? '0 : 25'(acc) * 25'(ip_code(trim));
-        below     = q < 25'(BW_GOAL);
+        below     = q < goal;
         trim_up   = {1'b0, trim} + 6'(fine_steps ? 1 : COARSE);
         trim_down = {1'b0, trim} - 6'(fine_steps ? 1 : COARSE);
         if (trim_up > 6'd31)  trim_up = 6'd31;

@@ -1,0 +1,24 @@
+#pragma once
+
+#include "params.h"
+
+namespace vanramp {
+
+// Share of a doublet's phase step left at the detector, summed over the samples that vr_bwcal
+// correlates. The doublet's code acts over the two cycles after its flop, through the RC pole
+// of tau_over_t reference periods; each decision moves the phase by g times the error, half of
+// it by the next sample (up = eb from the falling edge), the rest by the one after.
+double probe_window(double g, double tau_over_t, int first_sample, int span);
+
+struct BwcalGoal {
+    double loop_gain;     // K_BB * delta at 2.1 MHz
+    double window;        // probe_window at that gain
+    double rho_ohm;       // K_istv / G_b at the band's V_diff for N * f_ref
+    double goal_lsb;      // vr_bwcal's q at 2.1 MHz, per fine LSB of probe
+    double trim_goal;     // vr_bwcal's TRIM_GOAL for a proportional step of step_s
+};
+
+// the goals of vr_bwcal from a corner's blocks, for band and N, 2048 doublets a measurement
+BwcalGoal bwcal_goal(const Params& p, int band, int n, double step_s = 3.2e-12);
+
+}
