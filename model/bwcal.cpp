@@ -57,8 +57,9 @@ BwcalGoal bwcal_goal(const Params& p, int band, int n, double step_s) {
     BwcalGoal r;
     r.loop_gain = 2 * M_PI * 2.1e6 * t_ref;
     r.window = probe_window(r.loop_gain, p.get("rc_tau_s") / t_ref, 3, 2);
+    r.beta = i_unit * kistv / f_out;
     r.rho_ohm = kistv / gain;
-    r.goal_lsb = r.loop_gain * 2048 * r.window * v_lsb / (i_unit * r.rho_ohm);
+    r.goal_lsb = r.loop_gain * 4 * 2048 * r.window / (r.beta * 4096);
     r.trim_goal = std::ldexp(step_s / t_ref * v_lsb / (4 * r.rho_ohm * i_unit), 20);
     return r;
 }

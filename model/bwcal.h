@@ -12,9 +12,10 @@ double probe_window(double g, double tau_over_t, int first_sample, int span);
 
 struct BwcalGoal {
     double loop_gain;     // K_BB * delta at 2.1 MHz
-    double window;        // probe_window at that gain
+    double window;        // probe_window at that gain, samples 3 and 4
+    double beta;          // Ip(0)/64 * K_istv / (N * f_ref): the step a cycle per Ip code, in T_ref
     double rho_ohm;       // K_istv / G_b at the band's V_diff for N * f_ref
-    double goal_lsb;      // vr_bwcal's q at 2.1 MHz, per fine LSB of probe
+    double goal_lsb;      // vr_bwcal's GOAL_LSB: acc * Ip code * N * k / 2^12 at 2.1 MHz, per probe LSB
     double trim_goal;     // vr_bwcal's TRIM_GOAL for a proportional step of step_s
 };
 

@@ -510,7 +510,7 @@ Figures case_jitter(const Params& p, const CaseOptions& o, std::string& note) {
 // loop while the sequencer keeps the trim. vr_bwcal holds its count while the gear is above x1,
 // as it does in the logic; such measurements are counted.
 Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
-    const int decide = 4;   // vr_bwcal's step after PRODUCT
+    const int decide = 5;   // vr_bwcal's step after SCALE
     NoiseSources noise = noise_from(o.noise.empty() ? "all" : o.noise);
     Choice choice = startup_choice(p, o, noise);
     note = choice.note;
@@ -537,7 +537,7 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
         } while (logic.signal("u_bwcal.step") != decide);
         if (logic.signal("u_bwcal.trim") != choice.trim) throw std::runtime_error("vr_bwcal measured at another trim");
         held += left_x1;
-        q.push_back(double(logic.signal("u_bwcal.q")));
+        q.push_back(double(logic.signal("u_bwcal.qnk")));
         acc.push_back(double(logic.signal("u_bwcal.acc")));
     }
     logic.force("u_ctl.cal_on", 0);

@@ -255,12 +255,13 @@ void test_bwcal() {
                                   throws([] { probe_window(std::nan(""), 0.9, 3, 2); }) && throws([] { probe_window(0.2, 0.9, 0, 2); }) &&
                                   throws([] { probe_window(0.2, 0.9, 3, 0); }));
 
-    // the test set: rho = 6e12 / 400e6, 62.5 uV a fine LSB-cycle, Ip(0)/64 = 78.125 pA
+    // the test set: beta = 78.125 pA * 6e12 / 800 MHz, rho = 6e12 / 400e6
     Params p = Params::parse(corner_text(), "t");
     BwcalGoal goal = bwcal_goal(p, 4, 16);
-    double expect = 2 * M_PI * 2.1e6 * 20e-9 * 2048 * probe_window(2 * M_PI * 2.1e6 * 20e-9, 0.8, 3, 2) * 62.5e-6 /
-                    (78.125e-12 * 15e3);
-    check("bwcal_goal_known", std::fabs(goal.rho_ohm - 15e3) < 1 && std::fabs(goal.goal_lsb / expect - 1) < 1e-6, num(goal.goal_lsb));
+    double g_star = 2 * M_PI * 2.1e6 * 20e-9, beta = 78.125e-12 * 6e12 / 800e6;
+    double expect = g_star * 4 * 2048 * probe_window(g_star, 0.8, 3, 2) / (beta * 4096);
+    check("bwcal_goal_known", std::fabs(goal.rho_ohm - 15e3) < 1 && std::fabs(goal.beta / beta - 1) < 1e-9 &&
+                                  std::fabs(goal.goal_lsb / expect - 1) < 1e-9, num(goal.goal_lsb));
     double trim_expect = std::ldexp(3.2e-12 / 20e-9 * 62.5e-6 / (4 * 15e3 * 78.125e-12), 20);
     check("bwcal_trim_goal_known", std::fabs(goal.trim_goal / trim_expect - 1) < 1e-9, num(goal.trim_goal));
     check("bwcal_goal_bad", throws([&] { bwcal_goal(p, 8, 16); }) && throws([&] { bwcal_goal(p, 4, 16, 0); }));

@@ -1,13 +1,14 @@
 module vr_bwcal #(
     parameter int TRIM_GOAL = 2315,        // Ip code * 2^20 / (N * k): a step of 3.2 ps
     parameter int PROBE     = 2,           // doublet, fine LSB (vr_lf's)
-    parameter int GOAL_LSB  = 41227,       // correlation * Ip code at 2.1 MHz, per probe LSB
+    parameter int GOAL_LSB  = 1121140,     // correlation * Ip code * N * k / 2^12 at 2.1 MHz, a probe LSB
     parameter int MEASURE   = 4096,
     parameter int SETTLE    = 64,          // quiet cycles at x1 before measuring
     parameter int LAG       = 4,           // edges from the doublet's flop to its first e
     parameter int SPAN      = 2,           // e samples summed after each doublet
     parameter int COARSE    = 2,           // trim step until the first reversal
-    parameter int AVERAGE   = 8            // unit steps after it, averaged
+    parameter int BURN      = 4,           // unit steps after it, not averaged
+    parameter int AVERAGE   = 8            // unit steps after those, averaged
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -46,11 +47,12 @@ module vr_bwcal #(
     assign seed_high = 22'(seed_prod >> 20);
 
     // calibration
-    typedef enum logic [2:0] {IDLE, SETTLING, MEASURING, PRODUCT, DECIDE} step_t;
+    typedef enum logic [2:0] {IDLE, SETTLING, MEASURING, PRODUCT, SCALE, DECIDE} step_t;
 
     localparam int BW_GOAL = PROBE * GOAL_LSB;
     localparam int HW      = LAG + SPAN - 1;
     localparam int AW      = $clog2(AVERAGE);
+    localparam int SW      = $clog2(BURN + AVERAGE);
 
     step_t              step;
     logic [12:0]        timer;
@@ -61,23 +63,33 @@ module vr_bwcal #(
     logic [HW-1:0]      sign_hist, start_hist;
     logic signed [14:0] acc;
     logic               first, went_up, fine_steps;
-    logic [AW-1:0]      steps_left;
+    logic [SW-1:0]      steps_left;
     logic [AW+4:0]      trim_sum;
-    logic [24:0]        q, product, goal;
+    logic [24:0]        q, product;
+    logic [20:0]        nk;
+    logic [33:0]        qnk;
+    logic [33:0]        goal;
     logic               below;
     logic [5:0]         trim_up, trim_down;
 
-    assign goal = 25'(BW_GOAL);
+    assign goal = 34'(BW_GOAL);
 
-    // the product gets a cycle of its own, for the slow corner
+    // each product gets a cycle of its own, for the slow corner
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) q <= '0;
-        else        q <= product;
+        if (!rst_n) begin
+            q   <= '0;
+            nk  <= '0;
+            qnk <= '0;
+        end else begin
+            q   <= product;
+            nk  <= 21'(n) * 21'(k);
+            qnk <= 34'((46'(q) * 46'(nk)) >> 12);
+        end
     end
 
     always_comb begin
         product   = acc[14] ? '0 : 25'(acc) * 25'(ip_code(trim));
-        below     = q < goal;
+        below     = qnk < goal;
         trim_up   = {1'b0, trim} + 6'(fine_steps ? 1 : COARSE);
         trim_down = {1'b0, trim} - 6'(fine_steps ? 1 : COARSE);
         if (trim_up > 6'd31)  trim_up = 6'd31;
@@ -181,15 +193,16 @@ module vr_bwcal #(
                     timer <= timer + 13'd1;
                     if (timer == 13'(MEASURE - 1)) step <= PRODUCT;
                 end
-                PRODUCT: step <= DECIDE;
+                PRODUCT: step <= SCALE;
+                SCALE:   step <= DECIDE;
                 default: begin
                     first <= 1'b0;
                     step  <= SETTLING;
                     quiet <= '0;
                     if (first) went_up <= below;
                     if (fine_steps) begin
-                        // unit steps about the goal; the trim is their mean
-                        trim_sum   <= trim_sum + (AW+5)'(trim);
+                        // unit steps about the goal; the trim is the mean of the last ones
+                        if (steps_left < SW'(AVERAGE)) trim_sum <= trim_sum + (AW+5)'(trim);
                         steps_left <= steps_left - 1'b1;
                         trim       <= below ? trim_up[4:0] : trim_down[4:0];
                         if (steps_left == '0) begin
@@ -208,7 +221,7 @@ module vr_bwcal #(
                         end
                     end else begin
                         fine_steps <= 1'b1;
-                        steps_left <= AW'(AVERAGE - 1);
+                        steps_left <= SW'(BURN + AVERAGE - 1);
                         trim_sum   <= '0;
                         trim       <= below ? trim + 5'd1 : trim - 5'd1;
                     end

@@ -2,7 +2,9 @@ module vr_ctl #(
     parameter int BIAS_WAIT = 100,
     parameter int SETTLE    = 8,
     parameter int FLL_MAX   = 24,          // FLL iterations before FAIL
-    parameter int EDGE      = 6400,        // range end of the integrator, +-0.4 V
+    // the integrator's range end in mirror units, set by the largest DAC step of the corners
+    // (fast: 74.5 uV a unit) so that no corner passes 0.4 V; 0.36 V at tt
+    parameter int EDGE      = 5300,
     parameter int SEARCH_M  = 5            // divider modulus while counting
 ) (
     input  logic               clk,

@@ -337,7 +337,7 @@ module smoke_tb;
         run_until_state(4'd11, 400);
         repeat (200) step();
         check("cal_fast_fail_8", dut.u_ctl.state == 4'd11 && cal_fail && band == 3'd0 && run &&
-              vdiff < -0.38,
+              absr(vdiff + real'(dut.u_ctl.EDGE) * 62.5e-6) < 5.0e-3,
               $sformatf("FAIL: band %0d, V_diff %0.3f V, cal_fail %0d", band, vdiff, cal_fail));
         write(2'd0, 8'd16);
         to_lock("cal_fast", 2);
