@@ -133,6 +133,37 @@ void long_lock(Bench& bench, const Params& tt, RingNoise noise) {
     });
 }
 
+// R16 on the calibrated loop: the start from reset with every noise source on, BWCAL's trim,
+// then 1e5 cycles from LOCK
+void calibrated_long_lock(Bench& bench, const Params& tt) {
+    bench.run_case("locked_1e5_calibrated", [&](const std::string& c) {
+        Loop loop(tt, seed);
+        loop.set_noise(sources(RingNoise::measured));
+        loop.reset();
+        Watch w(loop);
+        if (!w.run_until(start_bound, [&] { return w.loop.outputs().lock; })) {
+            bench.check(c + "/lock", false, "no LOCK in " + std::to_string(start_bound) + " cycles: " + w.snapshot());
+            return;
+        }
+        long from = loop.cycle();
+        int trim = loop.outputs().trim;
+        Watch locked(loop);
+        long first_exit = -1;
+        for (long i = 0; i < 100000; ++i) {
+            locked.step();
+            if (first_exit < 0 && !loop.outputs().lock) first_exit = loop.cycle();
+        }
+        bench.check(c + "/no_gear_change", locked.gear_changes == 0,
+                    std::to_string(locked.gear_changes) + " gear changes in 100000 cycles from LOCK at cycle " +
+                        std::to_string(from) + ", trim " + std::to_string(trim));
+        bench.check(c + "/lock_held", first_exit < 0,
+                    first_exit < 0 ? "LOCK held" : std::to_string(locked.lock_drops) + " exits from LOCK, the first at cycle " +
+                                                       std::to_string(first_exit) + "; at the end " + locked.snapshot());
+        bench.check(c + "/no_lol", locked.first_lol < 0,
+                    locked.first_lol < 0 ? "no lol" : "lol at cycle " + std::to_string(locked.first_lol));
+    });
+}
+
 // The model's Logic hangs in its destructor when another Loop was made and dropped while it
 // lived, so no two Loops here ever live at once.
 double band_vdiff(const Params& tt) {
@@ -234,6 +265,7 @@ void lol_window(Bench& bench, const Params& tt, double ratio, RingNoise noise) {
 
 void lock_cases(Bench& bench, const Params& tt) {
     for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off}) long_lock(bench, tt, noise);
+    calibrated_long_lock(bench, tt);
     for (RingNoise noise : {RingNoise::measured, RingNoise::off}) handover(bench, tt, noise);
     for (double ratio : {0.03, -0.03, 0.005, -0.005}) lol_window(bench, tt, ratio, RingNoise::measured);
 }

@@ -229,7 +229,8 @@ module smoke_tb;
         run_until_state(4'd4, 400);
         t_fll = cyc;
         $sformat(s, "band %0d, trim seed %0d", band, trim);
-        check({name, "_trim_seed"}, band == 3'(band_want) && trim >= 5'd15 && trim <= 5'd17, s);
+        // TRIM_GOAL's 3.2 ps at the tt blocks is 3.45 ps with this model's gains: trim 21
+        check({name, "_trim_seed"}, band == 3'(band_want) && trim >= 5'd20 && trim <= 5'd22, s);
         run_until_state(4'd5, 40000);
         t_acq = cyc;
         f_meas = band_centre(band) + band_gain(band) * vrc;
@@ -239,7 +240,8 @@ module smoke_tb;
         check({name, "_fll"}, dut.u_ctl.state == 4'd5 && absr(ratio) < 1.0e-3, s);
         run_until_state(4'd6, 20000);
         t_bwcal = cyc;
-        run_until_state(4'd7, 40000);
+        // BWCAL's longest path: 16 steps of 2 and 12 of 1, 4163 cycles each
+        run_until_state(4'd7, 120000);
         t_lock = cyc;
         $sformat(s, "ACQ %0d cycles, BWCAL and ACQ %0d cycles, trim %0d, trim_end %0d",
                  t_bwcal - t_acq, t_lock - t_bwcal, trim, trim_end);

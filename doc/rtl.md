@@ -77,27 +77,40 @@ restarts at RESET.
 | TRIM | run, DAC off | band and trim set: FLL; no band covers N: FAIL |
 | FLL | run, modulus 5, DAC bursts in the full range | \|Δf\|/f below 1e-3: ACQ; 24 iterations or a band end: FAIL |
 | ACQ | loop on, fine range, modulus N | lock detector passes: BWCAL the first time after start-up, else LOCK |
-| BWCAL | as LOCK, with probe doublets | trim settled or at an end: ACQ |
+| BWCAL | as LOCK, with probe doublets; a run of 48 raises the gear in place | trim settled or at an end: ACQ |
 | LOCK | loop on, slope learning | new target, standby, run of 48, loss of lock, hand-over |
-| FAIL | run, band 0, integrator held at -0.4 V, cal_fail | a target that is taken |
+| FAIL | run, band 0, integrator held at the range end, −EDGE, cal_fail | a target that is taken |
 | RAMP, STANDBY, RELOCK | not built: the state is left at once for NOTBUILT | |
 | NOTBUILT | all off, cal_fail | manual bit written 1 |
 
 SEARCH measures every band. The band's centre is counted at V_diff = 0 over 5120 cycles at
 modulus 5, which gives f_b/f_ref in Q.10 (about 0.025 % a count at 200 MHz). The two gain
 points are set through the DAC in the full range with the mirror as the target (±4800 fine
-LSB-cycles, ±0.3 V at 62.5 µV), and each is counted over 1280 cycles with the DAC off. The
+LSB-cycles, 0.33 V at tt and 0.36 V at fast), and each is counted over 1280 cycles with the DAC off. The
 table keeps, for each band, f_b and k_b = ΔM·2^12/Δf in flops, where ΔM is the mirror's span
 and Δf the count difference in Q.10. k_b is found by a restoring division of 29 cycles. A
 window with no count at all is a divider fault.
 
 TRIM selects the band with the smallest |V_diff| estimate for N and seeds the trim with the
-smallest code whose Ip(trim) reaches TRIM_GOAL·N·k_b/2^20 within half a step. Ip·G_b then
-gives the loop's proportional step, 95 kHz at 800 MHz with the tt gains (trim 16 in band 4).
+smallest code whose Ip(trim) reaches TRIM_GOAL·N·k_b/2^20 within half a step. TRIM_GOAL is
+set for a proportional step δ of 3.2 ps (see BWCAL below), which is trim 18 in band 4 at tt.
 
 FLL starts from the table's V_diff estimate, after irst. Each iteration seeks the goal with
 the DAC, holds with the DAC off, counts 2560 cycles at modulus 5 and moves the goal by the
-count error times k_b. When the goal passes ±0.4 V the next band is taken from its centre.
+count error times k_b. When the goal passes ±EDGE the next band is taken from its centre.
+
+EDGE, the integrator's range end, is 5300 mirror units. The mirror counts fine LSB-cycles,
+and a full LSB is taken as 8 of them, so a unit is one eighth of the DAC's full LSB-cycle.
+The logic cannot measure that step in volts, so EDGE is set by the largest step of the
+corners and is nowhere past 0.4 V:
+
+| corner | full LSB-cycle (model bench) | mirror unit | EDGE |
+|---|---|---|---|
+| tt | 544 µV | 68.0 µV | 0.361 V |
+| slow | 510 µV | 63.8 µV | 0.338 V |
+| fast | 596 µV | 74.5 µV | 0.395 V |
+| fs_cold | 552 µV | 69.0 µV | 0.366 V |
+| sf_cold | not measured: the model bench stops in its ring step there | | |
 Without a table (manual mode) k_b is the parameter K_NOM. In the smoke bench one iteration
 suffices from the table.
 
@@ -118,11 +131,62 @@ about 16 there. The slope estimator (Ks = 1/256) learns in LOCK, BWCAL and ACQ a
 At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
 |Σed| above 4 and the gear from stepping down.
 
+In BWCAL a run of 48 raises the gear in place, without a change of state, and vr_bwcal holds
+its measurement until the gear is back at x1 (see BWCAL below).
+
 Lock is declared when a 64-cycle window at x1 has |Σed| ≤ 16 and no run over 32, and the
 last count window of vr_lol is in bound. At lock the mirror is loaded with the V_diff
 estimate of the band in use. In LOCK, when the estimate leaves ±0.3 V, the band is handed
 over through TRIM and FLL. In LOCK at fixed N this can only happen at entry, since f is
 held at N·f_ref.
+
+## BWCAL
+
+BWCAL sets the trim so that the loop gain K_BB·δ a reference cycle gives 2.1 MHz, where
+BW = K_BB·δ/(2π·T_ref), that is K_BB·δ = g* = 0.2639. It runs once after start-up, from the
+first lock of ACQ.
+
+vr_bwcal adds doublets to the DAC input: PROBE = 2 fine LSB for one cycle and its opposite for
+the next, the sign from a PRBS. A doublet moves V_diff by a triangle of height PROBE·V_lsb over
+two cycles (V_lsb is the fine LSB-cycle), and so steps the output phase by
+p = PROBE·V_lsb·G_b·T_ref/f. The proportional path moves the phase by δ = Ip·K_istv·T_ref/f
+a cycle. SEARCH measures G_b·V_lsb = 4·f_ref/k_b, and the ring's gain for istv is close to its
+frequency over its starving current, K_istv = f/I_ring, with Ip and I_ring from one bias. With
+β = I_u·K_istv/f, where Ip = ip_code·I_u,
+
+δ/p = ip_code·β·N·k_b/(4·PROBE).
+
+The correlator sums e against the doublet's sign at the detector's samples 3 and 4 after the
+doublet's flop, over D = MEASURE/2 doublets. Each sample's mean is K_BB times the part of p
+still uncorrected there, so E[acc] = D·K_BB·p·W, where W is the sum of those parts. The step
+reaches the detector through the RC pole, and each decision corrects g times the error, half
+by the next sample and the rest by the one after:
+
+r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_3 + r_4,
+
+with S_k the share of the step done by sample k. At g* and τ = 0.89 T_ref, W = 1.38, and
+within 10 % of that for τ from 0.68 to 1.16 T_ref. Then K_BB·δ = acc·ip_code·N·k_b·β/(4·PROBE·D·W),
+and vr_bwcal compares acc·ip_code·N·k_b/2^12 against
+
+PROBE·GOAL_LSB, GOAL_LSB = 4·g*·D·W/(2^12·β).
+
+With the tt blocks (I_u = Ip(0)/64 = 88.9 pA, K_istv = 5.85 THz/A in band 4, f = 800 MHz,
+β = 6.5·10^-7) GOAL_LSB is 1,121,140. The model computes the same figures from a corner's
+parameter file (model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB
+to the tt set within 1 %. TRIM_GOAL, the seed, is set for δ = 3.2 ps from the same tt blocks
+with ρ = K_istv/G_b = 14.3 kΩ: 2^20·δ·f_ref·V_lsb/(4·ρ·I_u) = 2315.
+
+The products take a cycle each (acc·ip_code, then by N·k_b). Each measurement settles 64
+cycles, then counts MEASURE = 4096 cycles. The trim moves by 2 a measurement toward the goal
+until the comparison first reverses, then by 1 a measurement for 12 more, and ends at the
+mean of the last 8 trims, rounded. A trim pushed past 0 or 31 ends BWCAL with trim_end. The
+count runs only while the gear is at x1, the sequencer is in BWCAL and 64 quiet cycles have
+passed since either last changed, so a run of 48 costs the measurement only the cycles away
+from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same measurement.
+
+The goal holds β at its tt value. The model's figures for the corners' own goals are 1,054,090
+at slow (6 % below tt) and 980,172 at fast (13 % below), so both land a little above 2.1 MHz
+by this reckoning. The measured landings are in doc/model.md.
 
 ## Loss of lock
 
@@ -140,14 +204,26 @@ Each reference cycle n:
 
 | term | equation |
 |---|---|
-| slope | s[n] = s[n−1] + Ks·ed[n] |
-| DAC input | u[n] = Ki·G·ed[n] + s[n] + p·mff[n] + probe[n]·PROBE, G = 1, 4, 16 |
+| slope | s[n] = s[n−1] + Ks·ed[n], Ks = 1/4096 |
+| DAC input | u[n] = Ki·G·ed[n] + s[n−1] + p·mff[n] + probe[n]·PROBE, G = 1, 4, 16 |
 | code | d[n] = sat31(floor(v[n]/L)), v[n] = u[n] + r[n−1], L = 1 (fine) or 8 |
 | residue | r[n] = v[n] − L·d[n], saturated at ±8 fine LSB |
 | mirror | M[n] = M[n−1] + L·d[n−1] |
 
 Every term is held in fine LSB with 10 fraction bits in both ranges, so a range change loses
-no charge. In seek mode the code is the full-range code that brings M + L·d to a goal,
+no charge. The slope has four more fraction bits, and the DAC input takes it truncated to 10.
+
+Ks is small because the slope makes the loop type III, which is stable only while its gain
+stays well above the pair of zeros that the integral and the slope put in the open loop. At
+trim 23 in band 4 at tt, Ks = 1/256 puts them at 0.025 rad a cycle (200 kHz) with a damping
+of 0.2, and Ks = 1/4096 at 0.006 rad a cycle (50 kHz) with a damping of 0.8. The detector's
+gain K_BB falls as the phase error grows, and the quiet ring's white FM alone moves the phase
+by 6.4 ps rms a reference cycle at tt. With Ks = 1/256 and the gear held at x1, the tt set
+slipped cycles within 10^5 cycles at trims 14, 20, 24 and 28, and held at 31. With
+Ks = 1/4096 it held at trims 14, 18, 22, 26 and 30. Both were development runs of the model with Ks set as a Verilator
+parameter. The slope takes 16 times longer than at 1/256 to learn the DAC's drift.
+
+In seek mode the code is the full-range code that brings M + L·d to a goal,
 rounded to one full LSB. The mirror also counts the slope estimator's leakage correction, so
 it drifts in lock; it is reloaded from the count-based estimate when lock is declared.
 
@@ -224,12 +300,11 @@ Target 16 then locks in band 2, and target 8 written in LOCK is refused with the
 
 ## Known weaknesses
 
-- BWCAL's estimate scatters. The correlation of e with 2-LSB doublets over 4096 cycles has a
-  signal-to-noise ratio of about 4, and its dependence on the trim is weak, so the trim lands
-  3 to 5 codes from the goal's trim 16 (13 and 11 in the two simulators). BW_GOAL (59000) was
-  taken from this bench and is a stand-in until the model supplies the 2.1 MHz value.
-- The doublet is 2 fine LSB, not one. A full-range LSB (about 4.6 ps a doublet) makes a phase
-  random walk that x1 cannot follow, and one fine LSB gives a signal-to-noise ratio of about 2.
+- BWCAL's correlation scatters by 33 % (tt) to 55 % (slow) from one measurement to the next,
+  so the averaged trim still moves by up to 4 codes from seed to seed at slow.
+- Under the ring's noise the bandwidth rises by about 20 % a trim code near the goal, and
+  below about trim 23 at fast and fs_cold the loop leaves x1 often, where the goal's linear
+  reckoning no longer holds.
 - FLL and LOL count at modulus 5 and N only, with the MASH off.
 - RAMP, STANDBY, RELOCK and SEARCH's restart-offset trial are not built, nor is the rate clamp.
 - The band-table multiplier path is the slowest in the rough check and has not been through
