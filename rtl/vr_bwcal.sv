@@ -147,6 +147,7 @@ module vr_bwcal #(
             cal_done  <= 1'b0;
             seed_q    <= seed_high;
 
+            // a new seed drops a calibration in progress: its band and trim are gone
             if (seed_go) begin
                 seeding <= 1'b1;
                 trim    <= '0;
@@ -228,6 +229,7 @@ module vr_bwcal #(
                 end
             endcase
 
+            if (seed_go) step <= IDLE;
             if (cal_go) begin
                 step       <= SETTLING;
                 quiet      <= '0;

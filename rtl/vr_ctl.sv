@@ -248,6 +248,7 @@ module vr_ctl #(
                     3'd2: if (timer == 8'd3) begin
                         seed_go_d = 1'b1;
                         sub_d     = 3'd3;
+                        if (!calibrated) cal_started_d = 1'b0;
                     end
                     default: if (seed_done) begin
                         trim_d  = bw_trim;

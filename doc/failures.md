@@ -296,14 +296,40 @@ The block is described in doc/rtl.md; each entry names its run.
    table's read and the two multipliers with their compares sat in one cycle. Fix: each has a
    cycle of its own; the rough check (Yosys and OpenSTA, ss 100 C 1.60 V, unsized) gives
    +0.89 ns flop to flop and +4.07 ns from e.
-8. **The calibrated start never reaches LOCK in the model (open).** With the parameters that
-   the model bench measured at tt, BWCAL is left for ACQ on a run of 48 and starts again,
-   without end, at every N (logic bench, doc/logic_bench.md). Under the measured ring noise the
-   phase at the detector is 532 ps rms at x1; with the ring at its budget the cycle still
-   repeats, and with the ring's noise off N = 8 and 14 still fail and BWCAL ends at trim 0.
-   BWCAL's correlation scatters (a signal-to-noise ratio of about 4 over 4096 cycles) and its
-   goal (59000) is a stand-in: the model gives about 1.1e5 at 2.1 MHz with the ring noise at
-   1/20 (doc/model.md). Not fixed yet.
-9. **FAIL and FLL run past the integrator's range (open).** The range end EDGE = 6400 fine
-   LSB-cycles assumes 62.5 uV a fine LSB; the tt DAC gives 70.5 uV, so FAIL leaves V_diff at
-   −0.44 V (logic bench, uncovered-target and ring ×3 cases). Not fixed yet.
+8. **The calibrated start never reached LOCK in the model.** With the parameters that the
+   model bench measured at tt, BWCAL was left for ACQ on a run of 48 and started again,
+   without end, at every N, and with the ring's noise off it ended at trim 0.
+   - Cause: a run of 48 in BWCAL sent the loop to ACQ with `calibrated` clear, so the next lock
+     started BWCAL from its first step and threw its measurement away. Its goal (59000) was a
+     stand-in taken from a bench, and its seed left the loop at 0.4 MHz under the quiet ring.
+   - Fix: a run of 48 in BWCAL raises the gear in place and vr_bwcal holds its count until
+     the gear is back at x1, a return after loss of lock resumes BWCAL, and BWCAL runs once.
+     Its goal and seed are derived from the loop's equations (doc/rtl.md, BWCAL), and its search
+     takes steps of 2, then averages 8 unit steps. With the ring's noise off BWCAL still ends
+     at trim 0, since a loop without noise reads a detector gain far above the goal.
+   - Run: `bash tb/logic_bench.sh`, every cold start locks (doc/logic_bench.md).
+9. **FAIL and FLL ran past the integrator's range.** The range end EDGE = 6400 fine LSB-cycles
+   assumed 62.5 µV a unit. The tt DAC gives 68.0 µV a unit (a full LSB-cycle over 8), so FAIL
+   left V_diff at −0.4417 V.
+   - Fix: EDGE = 5300, set by the largest step of the corners (fast, 74.5 µV), which is 0.395 V
+     there and 0.361 V at tt. The logic cannot measure the step in volts, so no corner gets
+     its own value.
+   - Run: the logic bench's uncovered and ring ×3 cases (V_diff −0.360 V in FAIL).
+10. **The loop slipped cycles at x1 under the quiet ring.** With the gear held at x1, the tt
+    set slipped within 10^5 cycles at trims 14 to 28.
+    - Cause: the slope (Ks = 1/256) makes the loop type III with a lightly damped pair of
+      zeros (0.025 rad a cycle, damping 0.2 at trim 23). The ring's white FM lowers the
+      detector's gain until the loop's crossover falls toward the zeros, and the loop is then
+      unstable.
+    - Fix: Ks = 1/4096 (zeros at 0.006 rad a cycle, damping 0.8), held with four more fraction
+      bits. The loop then held at every trim tried from 14 to 30.
+    - Run: development runs of the model with Ks as a Verilator parameter (doc/rtl.md).
+11. **BWCAL's first derived goal left the fast corner at 0.63 MHz.** The goal held
+    V_lsb/(I_u·ρ), the DAC step against the proportional step through the ring's V-to-I, at its
+    tt value, and that ratio is 32 % higher at fast, so BWCAL stopped at trim 20.
+    - Fix: the measurement is scaled by N·k_b, so the goal holds β = I_u·K_istv/f, the
+      proportional current against the ring's own, which moves by −4 % at slow and +24 % at
+      fast. The correlated samples stay 3 and 4, where the probe's response is closest to the
+      linear reckoning: summed over samples 4 to 6 the tt correlation was 1.15 times that over
+      3 and 4, against 1.39 by the reckoning, and a goal on samples 4 to 6 put tt at trim 27.
+    - Run: `signoff sim signoff/vanramp.toml model --corner fast` (doc/model.md).

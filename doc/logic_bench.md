@@ -30,11 +30,11 @@ its comment lines. The hostile sets are derived from it in code (tb/logic_tb.cpp
 | dead ring | ring_restart_s = 1 s: no ring edge ever follows run |
 | drift at budget | dac_leak_vps and dac_leak_slope_per_s scaled so that the drift at band 4's V_diff for 800 MHz is 10 V/s (the DAC's budget of 1 mV in 100 µs) |
 
-The ring's measured noise at tt is 49 ps above the bandwidth against a budget of 9 ps. Cases
-that fail with it run again as separate cases: `_ring_budget` scales ring_white_c_s by
-(9 ps / noise_source_ring_above_bw_s)², about 1/30, with the flicker corner kept, and
-`_ring_off` turns the ring's white and flicker noise off. The reference and detector noise
-stay on in every case.
+The set is from the ring with the quiet bias, whose noise at tt is 7.0 ps above the
+bandwidth against a budget of 9 ps. Every case with the ring's noise also runs as two more:
+`_ring_budget` scales ring_white_c_s by (9 ps / noise_source_ring_above_bw_s)², 1.64 with this
+set, with the flicker corner kept, and `_ring_off` turns the ring's white and flicker noise
+off. The reference and detector noise stay on in every case.
 
 ## Cases
 
@@ -49,7 +49,8 @@ stay on in every case.
 | dead_ring | the dead-ring set | the same |
 | ring_x3_n8, _n16, _n16_manual | the ring three times fast, calibrated or manual at band 0 | no LOCK, or none off frequency; FAIL or lol within 200,000 cycles; \|V_diff\| ≤ 0.405 V |
 | acq_STEP_at_POINT | manual start at 800 MHz (band 4, trim 16); at the first cycle of ×16, ×4 or ×1 in ACQ, or of LOCK, a step: the reference phase by ±300 ps, or V_diff by the amount that moves the ring ±0.2 % | no lol and no FLL; the gear moves one step at a time; LOCK within 1000 cycles of the step; 128-cycle frequency within 0.1 % over 1024 cycles |
-| locked_1e5 | manual lock, then 100,000 cycles with every noise source on | no gear change, no exit from LOCK, no lol |
+| locked_1e5 | manual lock (trim 16), then 100,000 cycles with every noise source on | no gear change, no exit from LOCK, no lol |
+| locked_1e5_calibrated | calibrated start from reset with the measured noise, then 100,000 cycles from LOCK at BWCAL's trim | the same |
 | handover_long_lock | calibrated start with the drift at budget, then 1,500,000 cycles (30 ms) in LOCK, long enough for the mirror's count of the slope's corrections to pass 0.3 V | LOCK reached; LOCK held in its band with no TRIM; frequency within 0.1 % |
 | lol_window_p3pct, _m3pct | manual lock, then V_diff stepped for ±3 % (count 128 ± 3.8) | the bench's count leaves 128 ± 3; lol within 270 cycles of it; FLL with lol; no irst |
 | lol_window_p0.5pct, _m0.5pct | the same at ±0.5 % (count within 128 ± 1) | no lol, no FLL |
@@ -57,9 +58,11 @@ stay on in every case.
 | storm_x_seed21, _seed22 | Icarus: 10,000 cycles of random e and writes, the ring at 800 MHz behind the divider | no x or z on any output or on the control state after reset |
 | reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK, NOTBUILT or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK, 50 into NOTBUILT), reset | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and NOTBUILT, 70,000 for FAIL) |
 
-The lock bound of the cold start, 200,000 cycles (4 ms), is the sequence's own longest
-path: 100 cycles of BIAS, 62,458 of SEARCH, up to 24 FLL iterations of about 2,600 cycles
-and up to 17 BWCAL steps of 4,162 cycles. Verilator is two-state, so the model bench cannot
+The lock bound of the cold start is 200,000 cycles (4 ms). The sequence's longest path is
+now longer than that: 100 cycles of BIAS, 62,458 of SEARCH, up to 24 FLL iterations of about
+2,600 cycles and up to 28 BWCAL measurements of 4,163 cycles (16 steps of 2 from trim 0 to 31,
+then 12 of 1), 241,500 cycles in all. The bound was kept, and a start that takes a path that
+long fails it. Verilator is two-state, so the model bench cannot
 see x; the Icarus storm does. LOCK and NOTBUILT are reset with the ring's noise off and FAIL
 in the ring ×1.5 set, since those states are reached only there.
 

@@ -130,6 +130,11 @@ interface for benches.
 | `v_diff()`, `v_ring()`, `ring_frequency()`, `prop_current()`, `johnson()`, `e()` | the analog state now |
 | `logic()` | the Verilated logic: `signal("u_bwcal.q")` reads an inner signal by its instance path, `force(path, value)` writes a flop between edges |
 
+bwcal.h holds the derivation of vr_bwcal's constants (doc/rtl.md, BWCAL). `probe_window(g, τ/T_ref,
+first, span)` is the share of a doublet's phase step that the correlated samples see, and
+`bwcal_goal(params, band, N)` gives the loop gain for 2.1 MHz, that window, β, ρ, GOAL_LSB and
+TRIM_GOAL from a corner's parameter file.
+
 ## Driver
 
 `build/model/vanramp_model PARAMS CASE [options]` prints the corner in a comment line and then
@@ -150,10 +155,10 @@ that band and trim.
 | case | what it runs | figures |
 |---|---|---|
 | settle | reset, target, band and trim (16) through the register port, manual mode; at the edge that raises run, V_diff preset and the fdiv edge 300 ps from its reference edge; 70 cycles, noise off | phase_err_ps, phase_mean_ps and fout_mhz over the last 20 cycles, lock_time_us, settled, lock_flag_us, gear_changes, dac_code_changes |
-| start | reset, then the calibrated start as the logic has it, every noise source on, up to 200,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1 |
+| start | reset, then the calibrated start as the logic has it, every noise source on, up to 200,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_goal_lsb and bwcal_trim_goal, the corner's own GOAL_LSB and TRIM_GOAL for the band of the first ACQ |
 | bw | per seed: manual start and preset, 5,000 cycles, 16,384 cycles to measure the detector's input jitter, then the tones | bw_mhz, bw_seed_min_mhz, bw_seed_max_mhz, bw_spread_pct, bw_h0, bw_peak_db, bw_coarse_mhz, bw_probe_ps, bw_input_jitter_ps, lock_fraction, x1_fraction, gear_changes |
 | jitter | manual start and preset, 5,000 cycles, then 65,536 cycles sampled 8 times a cycle; seven runs: all sources, ring, ring white, ring flicker, reference, detector, none | jitter_ps, jitter_ring_ps, jitter_ring_white_ps, jitter_ring_flicker_ps, jitter_ref_ps, jitter_det_ps, jitter_quiet_ps, jitter_rss_ps, lock_fraction, x1_fraction |
-| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, dropped |
+| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, held |
 | speed | the settle case over 5,000 cycles, timed | wall_s_per_us, speed_ratio against the transistor loop's minute per 20 ns |
 
 Settling figures follow the loop bench: the phase error of a reference cycle is the nearest
@@ -189,10 +194,10 @@ BWCAL's correlation. The logic runs BWCAL only in its calibrated start. The bwca
 loop in manual mode at the trim and starts vr_bwcal by writing the two sequencer flops that
 drive it (cal_go for one edge, cal_on before every edge). vr_bwcal's own doublets then reach
 the DAC through vr_lf and its own correlator runs, while the sequencer keeps the trim. At the
-end of each measurement the case reads q, the product of the correlation and Ip's code that
-vr_bwcal compares with BW_GOAL, and restarts it at the same trim. A measurement during which
-the gear left x1 is dropped, since a run of 48 ends BWCAL in the logic, and the case fails
-when more than four times the wanted count are dropped.
+end of each measurement the case reads qnk, the figure that vr_bwcal compares with
+PROBE·GOAL_LSB (the correlation times Ip's code, N and k_b, over 2^12), and restarts it at the
+same trim. vr_bwcal holds its count while the gear is above x1, as in the logic, and held
+counts the measurements during which that happened.
 
 ## Figures with the measured parameter files
 
@@ -284,14 +289,19 @@ other noise levels.
 
 ## Tests
 
-`make model-test` builds build/model/test_model and runs 71 checks: the parameter file
+`make model-test` builds build/model/test_model and runs 80 checks: the parameter file
 (missing, unknown, repeated and garbled names, wrong counts, a missing file), each block
 against a known answer (tuning curve and its inverse, fine and full LSB, RC pole, irst residue,
 compliance time, charge per code change, proportional sign and boost, divider halves and
 Johnson order, white and flicker FM against c and f_c), the closed loop (first edge after
 the restart delay, the sign of the correction from +300 ps and −300 ps, frequency after
 settling), the logic's inner signals (the state read two ways, an unknown name, vr_bwcal
-started and released through its two inputs) and the measurements. Those are the settling
+started through its two inputs and held when released), BWCAL's goals and the measurements.
+The goals are the probe window without an RC pole against its hand value (1 − g/4 and
+1 − g + g²/8 at samples 3 and 4), the open loop, a gain twice as high that must read lower
+but not half, the RC's delay, five bad arguments that must fail, GOAL_LSB and TRIM_GOAL of the
+round-figure test set worked by hand, a bad band and step, and the logic's GOAL_LSB against
+the one derived from tests/cases/model_tt.params, within 1 % (a missing file fails). Those are the settling
 figures with the worst first and last, offset, a missing edge; a tone in and out of band and
 white noise through the jitter integral; two tones on a sloped line read back in amplitude
 (a factor of 2 fails) and in phase (a swapped sign fails), a tone off the record's periods and
