@@ -69,64 +69,62 @@ in the ring ×1.5 set, since those states are reached only there.
 ## Results
 
 Run at tt with the logic of rtl/ and the model of model/ as they stand, by
-`signoff sim signoff/vanramp.toml logic --corner tt`.
+`signoff sim signoff/vanramp.toml logic --corner tt --out build/logicdev/final_logic`.
 
 | figure | value |
 |---|---|
 | reset_unknowns | 0 |
-| smoke_failures | 1 (cal_tt_bwcal, the smoke bench's own) |
-| checks (model bench, plus 2 Icarus storm checks) | 425 + 2 |
-| failures (logic.failures) | 71 |
-| model bench run time | 142 s on one thread; the whole bench 211 s |
+| smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears, the smoke bench's own) |
+| checks (model bench, plus 2 Icarus storm checks) | 455 + 2 |
+| failures (logic.failures) | 7 |
+| whole bench run time | 257 s on one thread |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
 | measure | 1 | 0 | |
-| cold_start, measured noise | 9 | 18 | no LOCK at any N: BWCAL is left for ACQ on a run of 48 and starts again, without end |
-| cold_start_ring_budget | 9 | 18 | the same |
-| cold_start_ring_off | 9 | 4 | N = 8 and 14: the same BWCAL and ACQ cycle; N = 9..13, 15, 16 lock in 118,434 to 138,151 cycles |
-| uncovered | 4 | 6 | V_diff reaches −0.4417 V in FAIL (all four); the relock after the covered target fails with the measured noise (BWCAL, as above) |
+| cold_start, measured noise | 9 | 0 | LOCK at every N in 131,519 to 141,585 cycles |
+| cold_start_ring_budget | 9 | 0 | LOCK in 136,759 to 153,533 cycles |
+| cold_start_ring_off | 9 | 0 | LOCK in 108,979 to 114,396 cycles; BWCAL ends at trim 0 |
+| uncovered | 4 | 0 | FAIL at band 0 with V_diff −0.357 V, the largest \|V_diff\| 0.360 V; the covered target locks |
 | refuse_in_start, refuse_in_manual_lock | 2 | 0 | |
-| dead_divider, dead_ring | 3 | 0 | FAIL at cycle 708 (713 with the model's reset cycles), after three searches |
-| ring_x3 | 3 | 3 | no false lock and FAIL in each; V_diff reaches −0.4417 V (−0.4414 V manual) |
-| acq, measured noise | 16 | 9 | LOCK not reached within 1000 cycles of the step (the gear chatters between ×4 and ×16) |
-| acq_ring_budget | 16 | 6 | the same |
-| acq_ring_off | 16 | 2 | −0.2 % at ×1 and at LOCK: held at ×16 for over 800 cycles |
-| locked_1e5 | 3 | 4 | measured noise: 1770 gear changes and 29 exits from LOCK; budget: 1318 and 131; ring off: none |
-| handover_long_lock | 2 | 1 | measured noise: no LOCK (BWCAL); ring off: LOCK held 30 ms in band 4, no hand-over |
-| lol_window | 4 | 0 | ±3 %: lol 87 and 267 cycles after the step, FLL at once, no irst; ±0.5 %: no lol |
-| storm | 2 + 2 | 0 | 205 and 196 refused targets each raised cal_fail; LOCK 9236 and 11,439 cycles after the bring-up writes; no x or z in Icarus |
+| dead_divider, dead_ring | 3 | 0 | FAIL after three searches |
+| ring_x3 | 3 | 0 | no false lock, FAIL in each |
+| acq, every noise set | 48 | 0 | LOCK 118 to 875 cycles after the step, no lol, one gear at a time |
+| locked_1e5 (trim 16) | 3 | 4 | measured noise: 426 gear changes and 141 exits from LOCK; budget: 744 and 166; ring off: none |
+| locked_1e5_calibrated | 1 | 2 | BWCAL's trim 21: 80 gear changes and 38 exits from LOCK, no lol |
+| handover_long_lock | 2 | 1 | measured noise: LOCK at cycle 132,429 in band 4, then left for ACQ on runs of 48 and back, no hand-over; ring off: LOCK held 30 ms |
+| lol_window | 4 | 0 | |
+| storm | 2 + 2 | 0 | |
 | reset_in | 10 | 0 | every restart equals a start from power-up |
 
-No failure was removed by a change of a check, the logic or the model.
+No failure was removed by a change of a check. The smoke bench's seed check (trim 20 to 22)
+and its BWCAL bound (120,000 cycles) follow the new TRIM_GOAL and BWCAL's longest path, and its
+FAIL check now asks for V_diff within 5 mV of −EDGE.
 
 ## Misses
 
 Each miss below is a finding for the logic; the bench's output gives the cycle, state and pins.
 
-- **The calibrated start does not lock at tt.** With the measured ring noise, and with it
-  scaled to its budget, every N ends its 200,000 cycles cycling between BWCAL and ACQ (for
-  N = 16: ACQ at cycle 67,761, then BWCAL and ACQ alternating every few hundred to few
-  thousand cycles). A run of 48 equal e in BWCAL sends the loop to ACQ, and `calibrated` is
-  still clear, so the next lock starts BWCAL again from its first step. With the ring's noise
-  off the same happens at N = 8 and 14; the others lock, but BWCAL ends with the trim at 0
-  (reset_in_LOCK_ring_off shows trim 0), since a nearly noiseless detector reads a very large
-  gain. The hand-over case, both uncovered relocks and the cold starts share this cause.
-- **FAIL and FLL overshoot the integrator's range by 10 %.** FAIL seeks −EDGE (6400 fine LSB,
-  0.4 V at 62.5 µV a fine LSB-cycle), and V_diff settles at −0.4417 V. The tt DAC gives
-  70.5 µV a fine LSB-cycle (dac_fine_vps) and 552 µV a full one (dac_full_vps), so the
-  mirror's 0.4 V is 0.4 × 552/500 = 0.4417 V. FLL's range ends at ±EDGE use the same scale.
-- **Acquisition under noise takes longer than 1000 cycles** (20 µs) in 9 of 16 steps with the
-  measured noise and 6 of 16 at budget; the gear moves between ×4 and ×16 for the whole run.
-  No loss of lock and no step of two gears was seen in any of the 48 runs.
-- **−0.2 % at ×1 or in LOCK with the ring's noise off leaves the loop at ×16.** The ×16 limit
-  cycle keeps e mostly at 1: each code change adds c0 + c1·V_diff = +0.13 fine LSB-cycle,
-  so |Σed| stays above 4 and the gear does not step down; the slope estimator, which would
-  cancel it, is off at ×16. This is the first loop's limit cycle (design review R11) at ×16.
-- **No gear change in 10⁵ locked cycles (R16) holds only with the ring's noise off.** With
-  the measured noise the gear changes 1770 times; at budget, 1318 times.
+- **No gear change in 10^5 locked cycles (R16) holds only with the ring's noise off.** At the
+  manual trim 16 the loop's bandwidth is about 0.5 MHz under the quiet ring, and runs of 48
+  come every few hundred cycles. At BWCAL's trim (21 in this case, 23 at seed 1) they come
+  every 1,000 to 4,000 cycles: a run of 48 at x1 means the ring's flicker has moved its
+  frequency past the proportional step for 48 cycles, faster than Ki = 1/16 follows. With the
+  gear rule active, the model at trim 23 changed gear 30 times in 10^5 cycles with all noise
+  on, 4 times with the ring's flicker alone and never with its white FM alone. Ki = 1/8 cut
+  the 30 to 4, but breaks Kp/Ki ≥ 32 at the fast corner's seed trim. The rule's run of 48 is
+  kept, and at the quiet ring's noise it does not give R16 at 2.1 MHz.
+- **handover_long_lock leaves LOCK** for ACQ on runs of 48 (the same cause), though it never
+  hands over and stays within 0.005 % of 800 MHz.
+- **The smoke bench's BWCAL lands at trim 13**, below its 14 to 18. Its behavioural loop has
+  β = 5.6·10^-7 (its proportional step Ip·G_b/64 µA/V at 800 MHz), 14 % below the tt blocks',
+  and white detector noise in place of the ring's, so the tt goal lands it about two codes low.
+- **ph_p300ps_gears in the smoke bench** sees four gear changes before lock at 932 cycles
+  rather than two. With Ks = 1/4096 the slope learns the smoke model's DAC offset of 0.1 fine
+  LSB 16 times more slowly, and x1 returns to x4 before it has.
 
 Not covered: RAMP, STANDBY and RELOCK are not built, so ramps, a reversal mid-ramp, a rate
 too high, standby mid-ramp and a LOCK hand-over that does happen (at fixed N the count-based
 estimate cannot leave ±0.3 V in LOCK) have no case. SEARCH's table is not compared with the
-ring's bands (R5): the model's Loop does not expose it.
+ring's bands (R5): the model's Loop does not expose it. The bench runs the tt set alone, so
+BWCAL's landing at the other corners is shown only by the model bench (doc/model.md).

@@ -201,91 +201,58 @@ counts the measurements during which that happened.
 
 ## Figures with the measured parameter files
 
-The parameter files are those that the model bench wrote at tt (27 °C), slow (125 °C) and
-fast at 125 °C. The logic is rtl/ as it stands, with Ki = 1/16 at x1 and BW_GOAL = 59000.
-"Ring noise 1/5" is the ring's noise amplitude divided by 5, that is ring_white_c_s divided by
-25 with `--set` (3.7743e-15 s at tt, 4.8312e-15 s at slow); the flicker follows, since its
-level is c·f_c. All runs use seed 1.
+The parameter files are those that the model bench wrote from the quiet ring's netlists, each
+at its corner's own temperature (tt 27 °C, slow 125 °C, fast −40 °C, fs_cold −40 °C). The
+logic is rtl/ as it stands: Ki = 1/16 at x1, Ks = 1/4096, BWCAL's derived goals. All runs use
+seed 1. CORNER_ROWS
 
 ### Calibrated start (`vanramp_model P start`)
 
-| file | states (cycle from reset) | band, seed trim | BWCAL | lock |
+| file | band, seed trim | BWCAL's trim, seeds 1, 2, 3 | LOCK (seed 1) | corner's own GOAL_LSB |
 |---|---|---|---|---|
-| tt | BIAS 1, SEARCH 101, TRIM 62,559, FLL 62,594, ACQ 67,757, BWCAL 78,729, then 41 BWCAL entries | 4, 14 | entered 41 times, left each time on a run of 48 equal e after at most 169 cycles; never done | none in 200,000 cycles |
-| tt, ring noise 1/5 | the same to ACQ 67,757, BWCAL 68,850 | 4, 14 | 128 entries, all left on a run of 48, longest 621 cycles | none |
-| tt, ring noise 1/20 | the same to ACQ | 4, 14 | 102 entries, 101 left on a run of 48, longest 6,182 | none |
-| tt, no noise | the same to ACQ 67,757, BWCAL 68,140, ACQ 130,572 | 4, 14 | done after 62,432 cycles at trim 0, trim_end = 1 | LOCK at 130,732 (2.61 ms) |
-| slow | BIAS 1, SEARCH 101, TRIM 62,559, FLL 62,598, ACQ 67,765, BWCAL 69,745, then 46 entries | 5, 18 | never done | none |
+| tt | 4, 18 | 23, 23, 23 | 136,216 cycles (2.72 ms) | 1,121,140 |
+| slow | 5, 22 | 22, 28, 24 | 135,174 cycles | 1,054,090 |
+| fast | 4, 12 | 23, 22, 22 | 159,972 cycles | 980,172 |
+| fs_cold | 6, 14 | 24, 23, 24 | 155,782 cycles | 1,059,370 |
 
-A BWCAL step needs 64 + 4096 cycles without a run of 48 equal e. With the tt file the rms
-phase error at the detector at x1 is 532 ps (94 ps at ring noise 1/5, 10 ps at 1/20), since
-the ring's white FM alone moves the phase by √(c·T_ref) = 43 ps rms a reference cycle against
-a proportional step of about 2 ps at x1. Runs of 48 then come every few hundred cycles, and
-even at 1/20 of the noise every 2,000 or so. With the DAC's error per code change set to zero
-the picture is the same. In the run without noise, q stays above the stand-in BW_GOAL at every
-trim, so BWCAL walks the trim down to 0.
+BWCAL takes 62,000 to 89,000 cycles, most of them in its 12 unit steps. With every noise
+source off but the reference's and the detector's, BWCAL ends at trim 0 with trim_end, since
+the detector then reads a gain far above the goal at every trim.
 
-### Bandwidth (`vanramp_model P bw [--set ring_white_c_s=C]`)
+### Bandwidth against the trim (`vanramp_model P bw --trim T --band B`)
 
-The trim is TRIM's seed in every row (trim_source = 1), since BWCAL never finishes.
+| file | trim | bw_mhz | input jitter (ps) | share at x1 |
+|---|---|---|---|---|
+| tt | 14 | 0.41 (Ks = 1/256) | 59.7 | 0.64 |
+| tt | 22 | 1.65 | 15.3 | 0.99 |
+| tt | 23 | 1.88 (BWCAL's trim) | 14.1 | 0.99 |
+| tt | 26 | 3.83 | 11.7 | 1.00 |
+| fast | 23 | no figure: one seed's transfer falls below −3 dB at once | | |
+| fast | 24 | 2.01 | 23.8 | 0.85 |
 
-| file | band, trim | bw_mhz | seeds (MHz) | bw_h0 | peak (dB) | input jitter (ps) | share at x1 |
-|---|---|---|---|---|---|---|---|
-| tt | 4, 14 | 0.236 | 0.233 to 0.237 | 1.04 | 3.9 | 778 | 0.15 |
-| slow | 5, 18 | 0.232 | 0.206 to 0.244 | 1.04 | 2.5 | 651 | 0.23 |
-| tt, ring noise 1/5 | 4, 14 | 0.372 | spread 5.2 % | 1.01 | 5.8 | 101 | 0.50 |
-| slow, ring noise 1/5 | 5, 18 | 0.386 | spread 14 % | 1.01 | 3.2 | 74 | 0.60 |
+Near the goal the bandwidth rises by about 20 % a trim code. The rows at 22 and 26 were run
+with Ks = 1/4096 set as a Verilator parameter before it became the logic's own value; the row
+at 14 is the earlier logic.
 
-The loop is noise dominated: the gear spends most of these runs at x4 after runs of 48 at x1,
-so these figures describe a loop that changes gear some 9,000 times in 2^19 cycles, not a loop
-at x1. Each run takes about 56 s.
+### Jitter at tt (`vanramp_model tt.params jitter`, BWCAL's trim 23)
 
-### Jitter at tt (`vanramp_model tt.params jitter [--set ring_white_c_s=3.7742523e-15]`)
+| sources | jitter (ps) |
+|---|---|
+| all (jitter_ps) | 13.32 |
+| ring | 13.32 |
+| ring, white | 10.05 |
+| ring, flicker | 3.90 |
+| reference | 2.93 |
+| detector | 2.94 |
+| none | 2.94 |
 
-| sources | present file (ps) | ring noise 1/5 (ps) |
-|---|---|---|
-| all (jitter_ps) | 789 | 106 |
-| ring | 843 | 110 |
-| ring, white | 409 | 55 |
-| ring, flicker | 602 | 60 |
-| reference | 1.60 | 1.60 |
-| detector | 1.59 | 1.59 |
-| none | 1.59 | 1.59 |
+Without noise the loop's own limit cycle gives 2.94 ps, larger than the earlier 1.6 ps since
+the proportional step at trim 23 is 1.8 times the one at trim 16.
 
-Reference and detector add nothing measurable to the loop's own 1.6 ps without noise. The
-figure falls seven-fold for a five-fold cut in the ring's noise, as a bang-bang loop's phase
-error grows with the square of the noise that its step has to follow.
+### Settling, run A's form (`vanramp_model tt.params settle`)
 
-### Settling, run A's form (`vanramp_model P settle`)
-
-| file | preset | phase_err_ps | fout_mhz | lock_time_us | gears |
-|---|---|---|---|---|---|
-| tt | band 4, +0.1305 V, trim 16 | 16.3 | 800.034 | 0.12 | x16 to x4 at cycle 32 |
-| slow | band 5, −0.1767 V, trim 16 | 10.1 | 800.002 | 0.12 | x16 to x4 at cycle 32 |
-
-At x16 the model's phase falls by 42 to 45 ps a cycle from +300 ps. The stored transistor run
-A at tt (the earlier logic, 51 cycles) falls by 41 to 49 ps a cycle over its first five
-cycles, from +213 ps at the detector, and its last 20 cycles lie within 15.7 ps. A transistor
-run with the present logic was not available to compare.
-
-### BWCAL's correlation at 2.1 MHz (`vanramp_model tt.params bwcal|bw --trim T --set ring_white_c_s=2.35891e-16`)
-
-At the present noise, and at 1/5 of it, the bandwidth at the seed trim is 0.24 and 0.37 MHz,
-and BWCAL cannot run. At 1/20 of the ring's noise amplitude (c/400):
-
-| trim | bwcal_q (kept of run) | bw_mhz |
-|---|---|---|
-| 6 | no figure: the gear left x1 in most measurements | 0.512 (seeds within 3.6 %) |
-| 10, 12 | no figure: the same | not run |
-| 14 | 111,500 ± 10,800 (8 of 29) | 2.71 (seeds 2.11 to 2.85) |
-| 22 | 179,800 ± 16,100 (8 of 8) | no figure: no fall below 10 MHz |
-| 30 | 186,500 ± 30,700 (8 of 8) | no figure: no fall below 10 MHz |
-
-The bandwidth passes 2.1 MHz near trim 14, where q reads about 1.1·10^5, twice the
-stand-in BW_GOAL of 59000. The figure is weak: the measurements kept at trim 14 are the ones
-without a gear change, and q does not follow the bandwidth in proportion (from trim 14 to 22
-q rises by 1.6 while the bandwidth passes 10 MHz), so a single goal does not give 2.1 MHz at
-other noise levels.
+From band 4 at +0.0909 V and trim 16, 300 ps late: phase_err_ps 17.1 over the last 20 cycles,
+fout 799.999 MHz, lock_time_us 0.12, one gear change (x16 to x4 at cycle 32).
 
 ## Tests
 

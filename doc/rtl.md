@@ -184,9 +184,15 @@ count runs only while the gear is at x1, the sequencer is in BWCAL and 64 quiet 
 passed since either last changed, so a run of 48 costs the measurement only the cycles away
 from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same measurement.
 
-The goal holds β at its tt value. The model's figures for the corners' own goals are 1,054,090
-at slow (6 % below tt) and 980,172 at fast (13 % below), so both land a little above 2.1 MHz
-by this reckoning. The measured landings are in doc/model.md.
+The goal holds β at its tt value. The corners' own goals from the model are 6 % (slow and
+fs_cold) and 13 % (fast) below the tt goal, so by this reckoning those corners land a little
+above 2.1 MHz. The model does not bear that out. At tt BWCAL lands at trim 23 and the model's
+bandwidth is 1.88 MHz, but at slow, fast and fs_cold it lands at trims 22 to 24, where the
+bandwidth is below 1.5 MHz or too unsteady to measure, and those corners need about trim 24
+to 26 (doc/model.md). A likely cause, not yet shown, is that the 1.4 ps probe reads the
+detector's gain at the centre of the phase error's distribution, which under the stronger
+ring noise of those corners stands above the gain that the bandwidth's tones (half the rms
+phase error) see.
 
 ## Loss of lock
 
