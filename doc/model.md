@@ -204,7 +204,21 @@ counts the measurements during which that happened.
 The parameter files are those that the model bench wrote from the quiet ring's netlists, each
 at its corner's own temperature (tt 27 °C, slow 125 °C, fast −40 °C, fs_cold −40 °C). The
 logic is rtl/ as it stands: Ki = 1/16 at x1, Ks = 1/4096, BWCAL's derived goals. All runs use
-seed 1. CORNER_ROWS
+seed 1. The model bench's figures, each with its run folder under build/logicdev/ (not kept):
+
+| corner | run | band, BWCAL's trim | bw_mhz (seeds) | input jitter (ps) | jitter_ps |
+|---|---|---|---|---|---|
+| tt | final_model_tt | 4, 23 | 1.880 (1.78 to 2.09) | 14.1 | 13.32 |
+| slow | final_model_slow | 5, 22 | no figure: the coarse crossing is too low for the fine pass's record | | |
+| fast | final_model_fast | 4, 23 | no figure: one seed's transfer falls below −3 dB at once | | |
+| fs_cold | final_model_fs_cold | 6, 24 | 1.740 (1.20 to 1.76) | 19.1 | 17.85 |
+| sf_cold | model_sf_cold | | no figure: the bench stops in its ring step (49.2 time steps a cycle at 292.6 MHz, under 50) | | |
+
+At slow and fast BWCAL stops one to four codes below the trim that the bandwidth needs. The
+best figures on this branch are 2.41 MHz at slow (trim 27, from an earlier state of BWCAL
+whose goal held V_lsb/(I_u·ρ) at its tt value, run model_slow, jitter 17.4 ps) and 2.01 MHz at
+fast with the trim set to 24 (`bw --trim 24 --band 4`). At trim 22 at slow, with tones of a
+fifth of the input jitter, the four seeds read 0.47 to 1.59 MHz.
 
 ### Calibrated start (`vanramp_model P start`)
 

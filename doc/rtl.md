@@ -187,9 +187,9 @@ from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same m
 The goal holds β at its tt value. The corners' own goals from the model are 6 % (slow and
 fs_cold) and 13 % (fast) below the tt goal, so by this reckoning those corners land a little
 above 2.1 MHz. The model does not bear that out. At tt BWCAL lands at trim 23 and the model's
-bandwidth is 1.88 MHz, but at slow, fast and fs_cold it lands at trims 22 to 24, where the
-bandwidth is below 1.5 MHz or too unsteady to measure, and those corners need about trim 24
-to 26 (doc/model.md). A likely cause, not yet shown, is that the 1.4 ps probe reads the
+bandwidth is 1.88 MHz, and at fs_cold trim 24 gives 1.74 MHz, but at slow and fast it lands
+at trims 22 and 23, where the bandwidth is below 1.5 MHz or too unsteady to measure, and those
+corners need about trim 24 to 26 (doc/model.md). A likely cause, not yet shown, is that the 1.4 ps probe reads the
 detector's gain at the centre of the phase error's distribution, which under the stronger
 ring noise of those corners stands above the gain that the bandwidth's tones (half the rms
 phase error) see.
@@ -243,7 +243,9 @@ multiplier and its compare have a cycle each.
 A rough check was run outside the flow: Yosys with abc on sky130_fd_sc_hd__ss_100C_1v60 and
 OpenSTA, with an unsized netlist, an ideal clock, a 20 ns period and 11 ns of input delay on
 e. The path from e to the flops has +4.07 ns of slack and the worst flop-to-flop path
-+0.89 ns (vr_bwcal's trim). Yosys' generic synthesis gives 12902 cells and 1127 flops.
++0.89 ns (vr_bwcal's trim). That check was not run again after BWCAL's second product (25 by
+21 bits, a cycle of its own) was added. Yosys' generic synthesis now gives 16314 cells and
+1202 flops.
 
 ## d_cosim wrapper
 
@@ -276,10 +278,10 @@ calibrated ones, which puts 2.1 MHz at trim 16.
 | command | result |
 |---|---|
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
-| make rtl-synth | no latch, check passes, 12902 cells |
+| make rtl-synth | no latch, check passes, 16314 cells |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
-| make rtl-smoke (Icarus) | 52 passed, 1 failed (cal_tt_bwcal) |
-| make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (cal_tt_bwcal) |
+| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 13 against 14 to 18; ph_p300ps_gears: four gear changes before lock at 932 cycles) |
+| make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (ph_p300ps_gears: four gear changes before lock at 958 cycles) |
 | make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 from LOCK back to ACQ at x4 (sample 271), never x16 |
 
 Acquisition from the manual bring-up at x16 (band 4, trim 16, 800 MHz, Icarus, seed 12345),
@@ -298,10 +300,11 @@ That run has no detector noise and its DAC carries the code-change error of the 
 so 70 cycles is the safer length.
 
 Calibrated start (Icarus, target 16): BIAS 100 cycles, SEARCH 62458 cycles with every f_b
-within 0.005 % and every G_b within 0.18 % of the model, trim seed 16 in band 4, one FLL
-iteration leaving 0.003 % from 800 MHz, and lock about 17,000 cycles after ACQ, most of it
-BWCAL. The mirror at lock equals the model's V_diff within 0.1 mV. With the ring 1.5 times
-fast, target 8 is covered by no band and ends in FAIL at band 0 with V_diff at −0.398 V.
+within 0.005 % and every G_b within 0.18 % of the model, trim seed 21 in band 4, one FLL
+iteration leaving 0.003 % from 800 MHz, and lock 71,873 cycles after ACQ, most of it BWCAL,
+which ends at trim 13. The mirror at lock equals the model's V_diff within 0.1 mV. With the
+ring 1.5 times fast, target 8 is covered by no band and ends in FAIL at band 0 with V_diff at
+−0.329 V (EDGE at this model's 62.5 µV a unit).
 Target 16 then locks in band 2, and target 8 written in LOCK is refused with the lock kept.
 
 ## Known weaknesses
