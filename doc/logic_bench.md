@@ -112,7 +112,7 @@ Each miss below is a finding for the logic; the bench's output gives the cycle, 
   frequency past the proportional step for 48 cycles, faster than Ki = 1/16 follows. With the
   gear rule active, the model at trim 23 changed gear 30 times in 10^5 cycles with all noise
   on, 4 times with the ring's flicker alone and never with its white FM alone. Ki = 1/8 cut
-  the 30 to 4, but breaks Kp/Ki ≥ 32 at the fast corner's seed trim. The rule's run of 48 is
+  the 30 to 4, but gives Kp/Ki = 17 at the fast corner's seed trim, against the rule's 32. The rule's run of 48 is
   kept, and at the quiet ring's noise it does not give R16 at 2.1 MHz.
 - **handover_long_lock leaves LOCK** for ACQ on runs of 48 (the same cause), though it never
   hands over and stays within 0.005 % of 800 MHz.

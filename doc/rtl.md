@@ -124,10 +124,11 @@ re-enters ACQ at x4. A run of 48 at x1 means an error beyond x1's hold range of 
 the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches x16.
 
 The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so
-Kp/Ki is the same at every gear. At tt in band 4 the proportional step is 95 kHz and a fine
-LSB held a cycle is 23 kHz, so Kp/Ki = 95/(23·Ki) = 66 at Ki = 1/16. The ratio moves by up
-to 2x across corners, which leaves 33 at the worst corner. Ki = 1/8 (33 at tt) would fall to
-about 16 there. The slope estimator (Ks = 1/256) learns in LOCK, BWCAL and ACQ at x4 and x1.
+Kp/Ki is the same at every gear. With the quiet ring's sets at Ki = 1/16, Kp/Ki is 70 at tt's
+seed trim 18 in band 4 (a 125 kHz step against 28.5 kHz for a fine LSB held a cycle) and 101
+at its calibrated trim 23. The lowest is at the seed trims of fast (34, trim 12) and fs_cold
+(36, trim 14), where Ki = 1/8 would give 17 and 18. The slope estimator (Ks = 1/4096) learns
+in LOCK, BWCAL and ACQ at x4 and x1.
 At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
 |Σed| above 4 and the gear from stepping down.
 
