@@ -2,7 +2,9 @@ module vr_ctl #(
     parameter int BIAS_WAIT = 100,
     parameter int SETTLE    = 8,
     parameter int FLL_MAX   = 24,          // FLL iterations before FAIL
-    parameter int EDGE      = 6400,        // range end of the integrator, +-0.4 V
+    // the integrator's range end in mirror units, set by the largest DAC step of the corners
+    // (fast: 74.5 uV a unit) so that no corner passes 0.4 V; 0.36 V at tt
+    parameter int EDGE      = 5300,
     parameter int SEARCH_M  = 5            // divider modulus while counting
 ) (
     input  logic               clk,
@@ -116,6 +118,7 @@ module vr_ctl #(
     logic               cft, cft_d;
     logic [1:0]         tries, tries_d;
     logic               calibrated, calibrated_d;
+    logic               cal_started, cal_started_d;
     logic               check, check_d;
     logic [4:0]         check_n, check_n_d;
     logic signed [15:0] goal, goal_d;
@@ -168,6 +171,7 @@ module vr_ctl #(
         cft_d        = cft;
         tries_d      = tries;
         calibrated_d = calibrated;
+        cal_started_d = cal_started;
         check_d      = check;
         check_n_d    = check_n;
         goal_d       = goal;
@@ -244,6 +248,7 @@ module vr_ctl #(
                     3'd2: if (timer == 8'd3) begin
                         seed_go_d = 1'b1;
                         sub_d     = 3'd3;
+                        if (!calibrated) cal_started_d = 1'b0;
                     end
                     default: if (seed_done) begin
                         trim_d  = bw_trim;
@@ -300,8 +305,10 @@ module vr_ctl #(
             S_ACQ: begin
                 if (lock_ok && in_bound) begin
                     if (!man && !calibrated) begin
-                        st_d     = S_BWCAL;
-                        cal_go_d = 1'b1;
+                        // BWCAL runs once: a return after loss of lock resumes it
+                        st_d          = S_BWCAL;
+                        cal_go_d      = !cal_started;
+                        cal_started_d = 1'b1;
                     end else begin
                         st_d    = S_LOCK;
                         lol_d   = 1'b0;
@@ -311,13 +318,12 @@ module vr_ctl #(
                 end
             end
 
+            // a run of 48 raises the gear here as in ACQ, and vr_bwcal holds its measurement
             S_BWCAL: begin
                 if (!cal_go) trim_d = bw_trim;
                 if (cal_done) begin
                     calibrated_d = 1'b1;
                     st_d         = S_ACQ;
-                end else if (run_up) begin
-                    st_d = S_ACQ;
                 end
             end
 
@@ -435,6 +441,7 @@ module vr_ctl #(
             cft         <= 1'b0;
             tries       <= '0;
             calibrated  <= 1'b0;
+            cal_started <= 1'b0;
             check       <= 1'b0;
             check_n     <= '0;
             goal        <= '0;
@@ -478,6 +485,7 @@ module vr_ctl #(
             cft        <= cft_d;
             tries      <= tries_d;
             calibrated <= calibrated_d;
+            cal_started <= cal_started_d;
             check      <= check_d;
             check_n    <= check_n_d;
             goal       <= goal_d;

@@ -172,8 +172,8 @@ module smoke_tb;
         $sformat(s, "max |phase| over the last 200 cycles %0.1f ps (largest %0.1f ps)",
                  tend * 1.0e12, tmax * 1.0e12);
         check({name, "_phase"}, tend < 25.0e-12, s);
-        $sformat(s, "s = %0.4f fine LSB, DAC offset %0.4f", real'(dut.u_lf.s) / 1024.0, OFS_LSB);
-        check({name, "_leak"}, absr(real'(dut.u_lf.s) / 1024.0 + OFS_LSB) < 0.03, s);
+        $sformat(s, "s = %0.4f fine LSB, DAC offset %0.4f", real'(dut.u_lf.s) / 16384.0, OFS_LSB);
+        check({name, "_leak"}, absr(real'(dut.u_lf.s) / 16384.0 + OFS_LSB) < 0.03, s);
     endtask
 
     // ---- cycles until a condition, bounded ----
@@ -229,7 +229,8 @@ module smoke_tb;
         run_until_state(4'd4, 400);
         t_fll = cyc;
         $sformat(s, "band %0d, trim seed %0d", band, trim);
-        check({name, "_trim_seed"}, band == 3'(band_want) && trim >= 5'd15 && trim <= 5'd17, s);
+        // TRIM_GOAL's 3.2 ps at the tt blocks is 3.45 ps with this model's gains: trim 21
+        check({name, "_trim_seed"}, band == 3'(band_want) && trim >= 5'd20 && trim <= 5'd22, s);
         run_until_state(4'd5, 40000);
         t_acq = cyc;
         f_meas = band_centre(band) + band_gain(band) * vrc;
@@ -239,7 +240,8 @@ module smoke_tb;
         check({name, "_fll"}, dut.u_ctl.state == 4'd5 && absr(ratio) < 1.0e-3, s);
         run_until_state(4'd6, 20000);
         t_bwcal = cyc;
-        run_until_state(4'd7, 40000);
+        // BWCAL's longest path: 16 steps of 2 and 12 of 1, 4163 cycles each
+        run_until_state(4'd7, 120000);
         t_lock = cyc;
         $sformat(s, "ACQ %0d cycles, BWCAL and ACQ %0d cycles, trim %0d, trim_end %0d",
                  t_bwcal - t_acq, t_lock - t_bwcal, trim, trim_end);
@@ -337,7 +339,7 @@ module smoke_tb;
         run_until_state(4'd11, 400);
         repeat (200) step();
         check("cal_fast_fail_8", dut.u_ctl.state == 4'd11 && cal_fail && band == 3'd0 && run &&
-              vdiff < -0.38,
+              absr(vdiff + real'(dut.u_ctl.EDGE) * 62.5e-6) < 5.0e-3,
               $sformatf("FAIL: band %0d, V_diff %0.3f V, cal_fail %0d", band, vdiff, cal_fail));
         write(2'd0, 8'd16);
         to_lock("cal_fast", 2);
