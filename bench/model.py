@@ -172,7 +172,8 @@ xdivin vdd 0 ckp vr_div_ckload
             for k, vd in enumerate(VDIFF):
                 # a lower bound of this point's frequency (bands and V_diff points ascend) sets
                 # the run's length, an upper one its time step; a point above it runs again
-                # and the restart delay of a slower point bounds this one's
+                # and the restart delay of a slower point bounds this one's. The step aims 10 %
+                # under the limit: aimed at it, sf_cold came out at 49.2 steps a cycle at 292.6 MHz
                 if k > 0:
                     low, high, delay = f"$f_{b}_{k - 1}", f"1.2*$f_{b}_{k - 1}", f"$r_{b}_{k - 1}"
                 elif b > 0:
@@ -183,7 +184,7 @@ xdivin vdd 0 ckp vr_div_ckload
                           f"alter vcp dc = {self.half + vd / 2:.6g}",
                           f"alter vcn dc = {self.half - vd / 2:.6g}",
                           f"let flo = {low}", f"let fup = {high}",
-                          f"let tmx = 1/({mm.STEPS_PER_CYCLE}*fup)",
+                          f"let tmx = 1/({mm.STEPS_PER_CYCLE * 1.1:g}*fup)",
                           f"let tst = {RUN_AT + 0.1e-9:g} + 1.1*{delay} + {SKIP + COUNT + 0.5}/flo"]
                 if k == ZERO:
                     lines += ["let tsp = tst", f"let tst = tsp + {SKIP + COUNT + 1}/flo", "let tsq = tsp + 10e-12",
@@ -199,7 +200,7 @@ xdivin vdd 0 ckp vr_div_ckload
                            f"meas tran tb when v(ckp)={self.half:g} rise={SKIP + COUNT + 1}",
                            "let fm = flo", "if tb > ta", f"  let fm = {COUNT}/(tb - ta)", "end"]
                 lines += ["tran $&tmx $&tst 0 $&tmx"] + measure
-                lines += ["if fm > fup", f"  let tmx = 1/({mm.STEPS_PER_CYCLE * 1.1:g}*fm)",
+                lines += ["if fm > fup", f"  let tmx = 1/({mm.STEPS_PER_CYCLE * 1.2:g}*fm)",
                           "  tran $&tmx $&tst 0 $&tmx"] + ["  " + m for m in measure] + ["end"]
                 lines += [f"wrdata ring_{b}_{k}.txt v(ckp) v(run) v(istv)",
                           f"set f_{b}_{k} = \"$&fm\"", f"set r_{b}_{k} = \"$&rs\"", "destroy all"]
