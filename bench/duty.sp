@@ -4,15 +4,20 @@ vanramp duty bench: the ring and vr_buf at 800 MHz, duty cycle at clk_out into i
 *   duty_pct    high time over period at clk_out (vr_buf into a clkbuf_16 input and 100 fF),
 *               averaged over 10 cycles after 4 cycles of settling, with the ring set to
 *               800 MHz +-0.5 % by the search below
-*   fout_mhz    the frequency that the search reached (same 10 cycles, from clk_out)
-*   band, vdiff_v  where it reached it
-* The search (inside one run, so one mismatch sample throughout): start in band 4 at V_diff 0;
-* step the band while the frequency at V_diff 0 is more than 12 % off 800 MHz; then secant
-* steps on V_diff (clamped to +-0.45 V) until within 0.3 %. Each step is a new transient from
-* the stopped ring (run rises at 1 ns).
-.param b0v=0 b1v=0 b2v=1.8 vdf=0
+*   fout_mhz    the frequency at which it was measured (same 10 cycles, from clk_out)
+*   band, vdiff_v  where the ring was set
+* The search (inside one run, so one mismatch sample throughout) starts in band 4 at V_diff 0
+* and steps the band while the frequency is more than 12 % off. Where two adjacent bands lie on
+* either side of the target, beyond 12 % each, it tunes the nearer one. It then takes secant
+* steps on V_diff (clamped to +-0.45 V) until within 0.3 %, and a band whose clamp cannot reach
+* the target hands over to the next. Each step is a new transient from the stopped ring (run
+* rises at 1 ns). The figures are those of the step nearest the target; if that step is more
+* than 0.5 % off, the deck prints no figure and exits with an error.
+.param b0v=0 b1v=0 b2v=1.8 vdf=0 ftarget=800e6
 
 vdd vdd 0 {vdd}
+* target frequency, read by the search
+vset fset 0 {ftarget}
 vcp vcpd 0 {0.9+vdf/2}
 vcn vcnd 0 {0.9-vdf/2}
 * control through 16 kOhm kit resistors (the RC filter's resistor as source impedance)
@@ -46,19 +51,38 @@ let vhalf = v(vdd)/2
 set vh = "$&vhalf"
 let vsup = v(vdd)
 set vs = "$&vsup"
+let ftgt = v(fset)
+set fts = "$&ftgt"
 setplot new
 set res = $curplot
+let ft = $fts
+let vmax = 0.45
 let bnd = 4
 let vd = 0
-let fprev = 0
-let vprev = 0
-let gain = 500e6
 let phase = 0
 let nstep = 0
+let done = 0
 let fnow = 0
 let dnow = 0
-let done = 0
-* at most 12 transients
+
+* last band of the band search, for bracketing
+let lastband = -1
+let lasterr = 0
+let lastf = 0
+
+* secant state; fresh = 1 while the band has no measured point yet
+let fprev = 0
+let vprev = 0
+let gain = 0
+let fresh = 1
+
+* the step nearest the target
+let berr = 1e9
+let bduty = 0
+let bf = 0
+let bband = -1
+let bvd = 0
+
 while done = 0
   setplot $res
   let b0x = (bnd - 2*floor(bnd/2))*$vs
@@ -94,65 +118,108 @@ while done = 0
   let fnow = $fs
   let dnow = $dcs
   let nstep = nstep + 1
-  let err = fnow/800e6 - 1
-  if phase = 0
-    * band search at V_diff = 0
-    if err > 0.12
-      if bnd > 0
-        let bnd = bnd - 1
-      else
-        let phase = 1
-      end
+  let err = fnow/ft - 1
+
+  if abs(err) < berr
+    let berr = abs(err)
+    let bduty = dnow
+    let bf = fnow
+    let bband = bnd
+    let bvd = vd
+  end
+  if abs(err) < 0.003
+    let done = 1
+  end
+
+  * band search at V_diff = 0
+  if done = 0 & phase = 0
+    let bstep = 0
+    if err > 0.12 & bnd > 0
+      let bstep = -1
+    end
+    if err < -0.12 & bnd < 7
+      let bstep = 1
+    end
+    if bstep = 0
+      let phase = 1
+      let fresh = 1
     else
-      if err < -0.12
-        if bnd < 7
-          let bnd = bnd + 1
-        else
-          let phase = 1
+      if lasterr*err < 0
+        * the target lies between this band and the last one: tune the nearer
+        let phase = 1
+        let fresh = 1
+        if abs(lasterr) < abs(err)
+          let bnd = lastband
+          let err = lasterr
+          let fnow = lastf
         end
       else
-        let phase = 1
+        let lastband = bnd
+        let lasterr = err
+        let lastf = fnow
+        let bnd = bnd + bstep
       end
     end
     if phase = 1
-      let fprev = fnow
-      let vprev = vd
-      let vd = vd - err*800e6/gain
+      let gain = 0.6*fnow
     end
-  else
-    if abs(err) < 0.003
-      let done = 1
-    else
-      if abs(vd - vprev) > 1e-3
-        let g = (fnow - fprev)/(vd - vprev)
-        if g > 100e6
-          let gain = g
-        end
+  end
+
+  * secant steps on V_diff
+  if done = 0 & phase = 1
+    if fresh = 0 & abs(vd - vprev) > 1e-3
+      let g = (fnow - fprev)/(vd - vprev)
+      if g > 0.1*ft
+        let gain = g
       end
-      let fprev = fnow
-      let vprev = vd
-      let vd = vd - err*800e6/gain
+    end
+    let fresh = 0
+    let fprev = fnow
+    let vprev = vd
+    let vd = vd - err*ft/gain
+    if vd > vmax
+      let vd = vmax
+    end
+    if vd < -vmax
+      let vd = -vmax
+    end
+
+    * this band cannot reach the target at the clamp: hand over to the next
+    if abs(vprev) = vmax & vd = vprev
+      let bstep = 0
+      if err < 0 & bnd < 7
+        let bstep = 1
+      end
+      if err > 0 & bnd > 0
+        let bstep = -1
+      end
+      if bstep = 0
+        let done = 1
+      else
+        let bnd = bnd + bstep
+        let vd = 0
+        let fresh = 1
+      end
     end
   end
-  if vd > 0.45
-    let vd = 0.45
-  end
-  if vd < -0.45
-    let vd = -0.45
-  end
+
+  * at most 12 transients
   if nstep >= 12
     let done = 1
   end
 end
+
 setplot $res
-let fmhz = fnow/1e6
-let vdl = vprev
-if abs(fnow/800e6 - 1) < 0.003
-  let vdl = vd
+if berr > 0.005
+  let fbm = bf/1e6
+  let ftm = ft/1e6
+  echo "duty bench error: the ring came no nearer than $&fbm MHz to $&ftm MHz (band $&bband, V_diff $&bvd V) in $&nstep steps, so no duty is measured"
+  quit 1
 end
-echo "duty_pct = $&dnow"
+let fmhz = bf/1e6
+echo "duty_pct = $&bduty"
 echo "fout_mhz = $&fmhz"
-echo "band = $&bnd"
-echo "vdiff_v = $&vdl"
+echo "band = $&bband"
+echo "vdiff_v = $&bvd"
 .endc
 .end
