@@ -5,10 +5,11 @@ div bench: vr_div ratios 5..20 with a new ratio every cycle, duty, speed range, 
 *   dyn_errors     wrong cycles at 800 MHz in, in a 17-cycle sequence that changes m every cycle
 *                  and holds every N in 5..20: 16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16
 *   duty16_pct     fdiv high time over period in the last cycle (N = 16), 800 MHz in
-*   fmax_mhz       highest input frequency tried at which the first 16 cycles (every N once, m
-*                  changing every cycle) divide right: 800 MHz and the tries in the control part
-*                  (one try keeps the run under 10 minutes; add tries there when the ring's
-*                  maximum is known)
+*   fmax_mhz       highest input frequency of 800 MHz and the speed tries, 1800 and 2200 MHz, up
+*                  to which the first 16 cycles (every N once, m changing every cycle) divide right
+*                  at every one. 2200 MHz is over 1.2 x the ring bench's top band at every corner
+*                  and crossing (1793 MHz at ff, 1.71 V, 125 C), and the deck cannot tell its corner,
+*                  so every corner runs both tries.
 *   fmin_ok        1 when the first 16 cycles divide right at 300 MHz in
 *   johnson_errors Johnson count steps (one per rising edge of fdiv) that are not the next state
 *   power_mw       the divider's supply power over the last cycle (N = 16), 800 MHz in
@@ -126,8 +127,8 @@ set wr_vecnames
 * One run an input frequency, at least 50 time steps an input period: at 800 MHz the whole
 * sequence (17 cycles, 216 input periods), at the others its first 16 cycles (200). The run
 * ends just after the rising edge of fdiv that closes the last cycle checked. Frequencies after
-* 800e6 and 300e6 are speed tries.
-foreach f 800e6 300e6 1500e6
+* 800e6 and 300e6 are speed tries, listed again in bench/div_post.py.
+foreach f 800e6 300e6 1800e6 2200e6
   alterparam fin=$f
   reset
   if $f = 800e6

@@ -6,7 +6,6 @@ source), and cycle k must equal entry k of the deck's table: the m present while
 cycle 0, the m written after the rising edge that starts cycle k-1 sets cycle k.
 """
 import os
-import re
 import sys
 
 import numpy as np
@@ -14,6 +13,7 @@ import numpy as np
 TABLE = [16, 15, 17, 20, 5, 19, 8, 7, 12, 6, 18, 9, 14, 10, 13, 11, 16]
 SPEED = 16                        # cycles checked at the other frequencies (every N once)
 FULL, FMIN = 800e6, 300e6
+TRIES = [1800e6, 2200e6]          # speed tries, as in the deck
 
 
 def load(folder, f):
@@ -77,16 +77,17 @@ def main():
             if len(before):
                 lags.append(tm - before[-1])
     m_lag = min(lags) * 1e9 if lags else float("nan")
-    # speed: the first 16 cycles (every N once) at each frequency tried
-    passed = [FULL] if not any(k < SPEED for k in bad) else []
-    tries = sorted(float(name[4:]) for name in os.listdir(folder) if re.fullmatch(r"div_\d+e6", name))
-    for f in tries:
-        if f in (FULL, FMIN):
-            continue
+    # speed: the first 16 cycles (every N once) at 800 MHz and at each try; fmax is the last of
+    # these before the first that divides wrong, so a try above a failing one does not count
+    right = [not any(k < SPEED for k in bad)]
+    for f in TRIES:
         v = load(folder, f)
-        if not wrong(crossings(v["time"], v["v(fdiv)"], half, True), f, SPEED):
-            passed.append(f)
-    fmax = max(passed) / 1e6 if passed else 0.0
+        right.append(not wrong(crossings(v["time"], v["v(fdiv)"], half, True), f, SPEED))
+    fmax = 0.0
+    for f, ok in zip([FULL] + TRIES, right):
+        if not ok:
+            break
+        fmax = f / 1e6
     v = load(folder, FMIN)
     fmin_ok = 0 if wrong(crossings(v["time"], v["v(fdiv)"], half, True), FMIN, SPEED) else 1
     print(f"ratio_errors = {ratio_errors}")

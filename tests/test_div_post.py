@@ -130,7 +130,7 @@ class Figures(unittest.TestCase):
         return path
 
     def runs(self):
-        return {f: Run(f) for f in (800e6, 300e6, 1500e6)}
+        return {f: Run(f) for f in [800e6, 300e6] + div_post.TRIES}
 
     def test_right_divider(self):
         runs = self.runs()
@@ -139,7 +139,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(fig['ratio_errors'], 0)
         self.assertEqual(fig['dyn_errors'], 0)
         self.assertAlmostEqual(fig['duty16_pct'], 100 * 8 / 16, delta=0.01)
-        self.assertEqual(fig['fmax_mhz'], 1500)
+        self.assertEqual(fig['fmax_mhz'], 2200)
         self.assertEqual(fig['fmin_ok'], 1)
         self.assertEqual(fig['johnson_errors'], 0)
         self.assertAlmostEqual(fig['power_mw'], POWER_MW, delta=0.005 * POWER_MW)
@@ -154,22 +154,35 @@ class Figures(unittest.TestCase):
         self.assertEqual(fig['dyn_errors'], 3)
         self.assertEqual(fig['ratio_errors'], 2)
         self.assertAlmostEqual(fig['duty16_pct'], 100 * 7 / 15, delta=0.01)
-        self.assertEqual(fig['fmax_mhz'], 1500)
+        self.assertEqual(fig['fmax_mhz'], 0)
         self.assertEqual(fig['fmin_ok'], 1)
 
     def test_speed_and_slow_limits(self):
         runs = self.runs()
-        runs[1500e6].lengths[15] = 12
+        runs[2200e6].lengths[15] = 12
         runs[300e6].lengths[3] = 21
         runs[800e6].lengths[16] = 17
         fig = figures(self.folder(runs.values()))
         self.assertEqual(fig['dyn_errors'], 1)
-        self.assertEqual(fig['fmax_mhz'], 800)
+        self.assertEqual(fig['fmax_mhz'], 1800)
         self.assertEqual(fig['fmin_ok'], 0)
 
         runs[800e6].lengths[16] = 16
         runs[800e6].lengths[2] = 16
         self.assertEqual(figures(self.folder(runs.values()))['fmax_mhz'], 0)
+
+    def test_try_above_a_failing_one_does_not_count(self):
+        runs = self.runs()
+        runs[1800e6].lengths[7] = 8
+        self.assertEqual(figures(self.folder(runs.values()))['fmax_mhz'], 800)
+
+        runs = self.runs()
+        runs[2200e6].lengths[7] = 8
+        self.assertEqual(figures(self.folder(runs.values()))['fmax_mhz'], 1800)
+
+    def test_tries_cover_the_ring(self):
+        # 1.2 x the ring bench's highest top band over the corners and crossings (1793 MHz)
+        self.assertGreaterEqual(max(div_post.TRIES), 1.2 * 1793e6)
 
     def test_duty_not_its_complement(self):
         runs = self.runs()
@@ -207,7 +220,7 @@ class BadInput(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
         cls.good = tempfile.mkdtemp()
-        for f in (800e6, 300e6, 1500e6):
+        for f in [800e6, 300e6] + div_post.TRIES:
             Run(f).write(cls.good)
 
     @classmethod
@@ -228,7 +241,7 @@ class BadInput(unittest.TestCase):
             f.writelines(change(lines))
 
     def test_missing_run_fails(self):
-        for name in ('div_800e6', 'div_300e6'):
+        for name in ('div_800e6', 'div_300e6', 'div_1800e6', 'div_2200e6'):
             path = self.copy()
             os.unlink(os.path.join(path, name))
             with self.assertRaises(OSError, msg=name):
@@ -236,7 +249,7 @@ class BadInput(unittest.TestCase):
 
     def test_short_line_fails(self):
         path = self.copy()
-        self.edit(os.path.join(path, 'div_1500e6'),
+        self.edit(os.path.join(path, 'div_2200e6'),
                   lambda lines: lines[:300] + [' '.join(lines[300].split()[:-2]) + '\n'] + lines[301:])
         with self.assertRaises(ValueError):
             figures(path)
