@@ -16,7 +16,7 @@ vanramp duty bench: the ring and vr_buf at 800 MHz, duty cycle at clk_out into i
 .param b0v=0 b1v=0 b2v=1.8 vdf=0 ftarget=800e6
 
 vdd vdd 0 {vdd}
-* target frequency, read by the search
+* target frequency for the search; a target out of reach (--at ftarget=3e9) ends in the error
 vset fset 0 {ftarget}
 vcp vcpd 0 {0.9+vdf/2}
 vcn vcnd 0 {0.9-vdf/2}

@@ -5,7 +5,11 @@ ranges: ss with 1.71 V, 125 °C and high passives, ff with 1.89 V, −40 °C and
 crossings are the other ends that the specification's ranges allow. Each block's own bench
 was run once at the crossings below, outside CI, on the schematics, and what was not run is
 listed at the end. Where a figure misses its row or its block budget, the miss is recorded
-with its figure and the likely cause. No circuit or bench was changed for these runs.
+with its figure and the likely cause. No circuit or bench was changed for these runs. Two
+benches were mended afterwards, because of what the crossings showed: the duty bench now fails
+when it cannot set the ring to 800 MHz, and the div bench tries the divider above 1.2 × the
+ring's top at every corner and crossing. Their later runs are listed under "Runs after the bench
+repairs".
 
 ## Crossings
 
@@ -62,6 +66,26 @@ The divider and the DAC were run at one crossing each:
 - vr_dac at fast_hot_low. The drift budget is held at 125 °C, and junction leakage on the
   integrators is largest at ff and 125 °C. The compliance is least at the low supply.
 
+## Runs after the bench repairs
+
+These runs were made by hand, one signoff run to a folder of build/benchdev, at most two at a
+time, each with `-j 1`. build/benchdev/crossings.toml has the same content as the configuration
+that bench/crossings.mk writes. `--at ftarget=3e9` sets the duty bench's target frequency to
+3 GHz, which no band reaches, to show that the bench then ends with an error.
+
+| run | command | time |
+|---|---|---|
+| ring_ff_highrc | `signoff sim build/benchdev/crossings.toml ring --corner ff_highrc -j 1 --out build/benchdev/ring_ff_highrc` | 6 min |
+| duty_fast_hot_low_1 | `signoff sim signoff/vanramp.toml duty --samples 2 --corner fast --at vdd=1.71 --at temp=125 -j 1 --out build/benchdev/duty_fast_hot_low_1` | 2 min |
+| duty_fast_hot_low_unreachable | `signoff sim signoff/vanramp.toml duty --samples 2 --corner fast --at vdd=1.71 --at temp=125 --at ftarget=3e9 -j 1 --out build/benchdev/duty_fast_hot_low_unreachable` | 3 min |
+| duty_tt_1 | `signoff sim signoff/vanramp.toml duty --samples 2 --corner tt -j 1 --out build/benchdev/duty_tt_1` | 2 min |
+| duty_tt_unreachable | `signoff sim signoff/vanramp.toml duty --samples 2 --corner tt --at ftarget=3e9 -j 1 --out build/benchdev/duty_tt_unreachable` | 4 min |
+| duty_sf_cold_1 | `signoff sim signoff/vanramp.toml duty --samples 2 --corner sf_cold -j 1 --out build/benchdev/duty_sf_cold_1` | 4 min |
+| bias_row_clean | `signoff sim build/benchdev/proposed.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1 --out build/benchdev/bias_row_clean` | 30 s |
+| bias_row_fault | in a copy of the project with tests/faults/bias_mn2_units_twice.patch applied (`patch -p1`): `signoff sim proposed.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1 --out build/benchdev/bias_row_fault` | 30 s |
+| div_ss_lowrc | `signoff sim build/benchdev/crossings.toml div --corner ss_lowrc -j 1 --out build/benchdev/div_ss_lowrc` | 18 min |
+| div_tt, div_slow, div_fast | `signoff sim signoff/vanramp.toml div --corner C -j 1 --out build/benchdev/div_C`, C = tt, slow, fast (doc/div.md) | 16 to 25 min |
+
 ## Misses
 
 | block | crossing | figure | limit | likely cause |
@@ -76,8 +100,11 @@ The divider and the DAC were run at one crossing each:
 | vr_prop | slow_cold, ss_lowrc | largest step 8.36 %, 9.20 % | ≤ 8 % | as at tt (8.54 %) and slow (9.20 %) |
 | vr_prop | fast_hot_low | 5.72 nA at trim 0 | 5 nA (Δf_p/f 0.5e-4) | likely leakage added to the trim-0 current (5.11 nA at tt) |
 | vr_ring | fast_hot_low | bottom 389.4 MHz | ≤ 340 MHz at fast | see vr_ring below |
-| duty bench | fast_hot_low | sample 1 measured at 691.7 MHz | duty at 800 MHz | see duty below |
 | vr_dac | fast_hot_low | 1.58 fine LSB-cycles a code change | ≤ 0.1 | the known miss of R11, also at tt, slow and fast |
+
+Two misses of the benches themselves are mended. The duty bench ended one sample at
+fast_hot_low at 691.7 MHz and still printed a duty, and the div bench's fastest try was below
+1.2 × the ring's top at ss_lowrc. Both are described with their new runs below.
 
 ## vr_bias
 
@@ -105,6 +132,17 @@ The ring, duty, buffer, proportional path and DAC benches feed `ib` from a 10 µ
 source. Only bench/bbpd.sp takes its current from vr_bias, and the detector mirrors nothing
 from it. The figures below therefore do not include this spread. In the loop, the ring's
 current, the proportional current and the DAC's LSB all scale with it.
+
+At the five named corners the bias bench gives 10.90 µA (tt), 11.65 (slow), 10.86 (fast), 8.57
+(sf_cold) and 8.85 (fs_cold), all within the budget's 7.5 to 12.5 µA (run bias_row_clean). The
+budget also catches a sizing slip in the beta multiplier. tests/faults/bias_mn2_units_twice.patch
+writes MN2 as w=16 with m=4, which makes it 16 units of MN1 in place of 4. With the patch applied
+to a copy of the project, vr_bias still starts and restarts at every corner, but each output
+gives 25.5 µA (tt), 27.7 (slow), 24.8 (fast), 19.8 (sf_cold) and 20.6 (fs_cold) (run
+bias_row_fault). Both runs used build/benchdev/proposed.toml, which includes
+signoff/vanramp.toml and adds a row, bias_current, on bias.i_ring_ua from 7.5 to 12.5 µA at the
+five named corners. signoff reported that row met on the design and missed at all five corners
+with the patch.
 
 ## vr_bbpd
 
@@ -171,21 +209,21 @@ figure for it, but the loop's integral path has to carry it as an offset.
 
 bench/ring.sp, the ring with its buffer and divider loads, a 10 µA bench source into `ib`.
 
-| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
-|---|---|---|---|---|
-| run | | ring_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
-| fmin_mhz (range_low) | ≤ 400 | 219.3 | 389.4 | 335.9 |
-| fmin_mhz (budget, bottom at fast) | ≤ 340 | | **389.4** | |
-| fmax_mhz (range_high) | ≥ 800 | 1186.3 | 1792.9 | 1443.9 |
-| fmax_mhz (budget, top at slow) | ≥ 1000 | 1186.3 | | 1443.9 |
-| overlap_pct (band_overlap) | ≥ 5 | 17.68 | 24.81 | 21.87 |
-| fmid_mhz (band 3, V_diff 0) | | 394.8 | 683.9 | 582.9 |
-| band800 | | 6 | 4 | 4 |
-| vd800_v | | 0.056 | −0.174 | 0.096 |
-| gain_mhz_v | | 365.4 | 573.7 | 378.2 |
-| kistv_mhz_ua | | 6.54 | 7.99 | 5.68 |
-| vistv_v | | 0.852 | 0.742 | 0.802 |
-| power_mw | ≤ 6 | 1.15 | 1.70 | 1.38 |
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | ring_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | ring_ff_highrc |
+| fmin_mhz (range_low) | ≤ 400 | 219.3 | 389.4 | 335.9 | 272.6 |
+| fmin_mhz (budget, bottom at fast) | ≤ 340 | | **389.4** | | |
+| fmax_mhz (range_high) | ≥ 800 | 1186.3 | 1792.9 | 1443.9 | 1631.5 |
+| fmax_mhz (budget, top at slow) | ≥ 1000 | 1186.3 | | 1443.9 | |
+| overlap_pct (band_overlap) | ≥ 5 | 17.68 | 24.81 | 21.87 | 21.86 |
+| fmid_mhz (band 3, V_diff 0) | | 394.8 | 683.9 | 582.9 | 498.2 |
+| band800 | | 6 | 4 | 4 | 5 |
+| vd800_v | | 0.056 | −0.174 | 0.096 | 0.017 |
+| gain_mhz_v | | 365.4 | 573.7 | 378.2 | 458.5 |
+| kistv_mhz_ua | | 6.54 | 7.99 | 5.68 | 7.42 |
+| vistv_v | | 0.852 | 0.742 | 0.802 | 0.691 |
+| power_mw | ≤ 6 | 1.15 | 1.70 | 1.38 | 1.83 |
 
 The rows hold at every crossing. The bottom of the range at fast_hot_low is 389.4 MHz, within
 the row's 400 MHz but over the 340 MHz that the block budget sets at fast (316 MHz at the fast
@@ -193,6 +231,10 @@ corner). The passives and the bench current are the fast corner's. A starved sta
 goes with C·V/I, so the supply of 1.71 V instead of 1.89 V accounts for about 10 % (to 349 MHz);
 the rest comes with 125 °C and was not traced. In the loop the bench source is replaced
 by vr_bias, which gives 16.9 µA here, so the loop's range sits higher still.
+
+At ff_highrc the top band reaches 1631.5 MHz, below the fast corner's 1709 MHz. Over the five
+corners and the four crossings, the ring bench's highest top is therefore 1792.9 MHz, at
+fast_hot_low, and 1.2 × that is 2152 MHz.
 
 ## vr_buf
 
@@ -220,33 +262,72 @@ bench/duty.sp, the ring and vr_buf tuned to 800 MHz by the bench's band search, 
 | vdiff_v, samples 1 and 2 | | 0.040, 0.215 | 0, −0.099 | 0.071, 0.185 |
 
 signoff reported the duty row met at all three crossings, but sample 1 at fast_hot_low never
-reached 800 MHz, so its duty is not the row's figure. The bench searches bands at V_diff = 0
-and turns to V_diff only when a band's centre is within 12 % of 800 MHz. At this crossing
+reached 800 MHz, so its duty is not the row's figure. The bench searched bands at V_diff = 0
+and turned to V_diff only when a band's centre was within 12 % of 800 MHz. At this crossing
 band 3 runs at 691.7 MHz and band 4 at 910.7 MHz in that sample (a 32 % step), both just
 outside that window, so the search alternated between them until its 12-step limit and printed
-the last measurement, taken in band 3 (the band it prints is the next try's). Sample 2's
-mismatch moved band 4 within the window, and it tuned to 800 MHz. The bench does not fail when
-the frequency it ends on is not 800 MHz.
+the last measurement, taken in band 3 (the band it printed was the next try's). Sample 2's
+mismatch moved band 4 within the window, and it tuned to 800 MHz. The bench did not fail when
+the frequency it ended on was not 800 MHz.
+
+### The mended bench
+
+The band search now stops as soon as two adjacent bands lie on either side of 800 MHz and
+tunes V_diff in the nearer of them. A band that cannot reach 800 MHz at the V_diff clamp
+(±0.45 V) hands over to the next band. The bench prints the figures of the step nearest to
+800 MHz, with the band and V_diff of that step. If that step is more than 0.5 % off, it prints
+no figure, names the nearest frequency it reached, and exits with an error, so the sample
+gives the row no value and signoff reports the row as not measured.
+
+| run | sample | duty_pct | fout_mhz | band | vdiff_v | transients |
+|---|---|---|---|---|---|---|
+| duty_fast_hot_low_1 | 1 | 50.68 | 799.48 | 3 | +0.266 | 4 |
+| duty_fast_hot_low_1 | 2 | 50.17 | 798.54 | 4 | −0.180 | 3 |
+| duty_tt_1 | 1 | 50.39 | 799.68 | 5 | −0.029 | 3 |
+| duty_tt_1 | 2 | 49.86 | 800.15 | 5 | +0.007 | 3 |
+| duty_sf_cold_1 | 1 | 49.43 | 800.00 | 6 | −0.035 | 5 |
+| duty_sf_cold_1 | 2 | 48.85 | 799.32 | 6 | −0.009 | 4 |
+
+At fast_hot_low, sample 1 measured band 4 at 913.8 MHz and band 3 at 696.1 MHz, and tuned
+band 3 to 799.5 MHz. The mismatch draws are not those of the first run: at V_diff = 0, band 4
+of sample 1 ran at 913.8 MHz against 910.5 MHz before, and band 4 of sample 2 at 896.7 MHz
+against 853.5 MHz. The cause was not traced. In sample 2, band 4 was 12.1 % fast and band 3
+14.7 % slow, so the search went back to band 4 and tuned it in one step.
+
+At sf_cold, where 800 MHz lies in band 6, both samples stepped up from band 4 and tuned to
+within 0.1 % of 800 MHz, in 5 and 4 transients.
+
+With the target set to 3 GHz, each of the four samples (duty_tt_unreachable and
+duty_fast_hot_low_unreachable) climbed to band 7 and V_diff +0.45 V in 5 transients, stopped
+there, and ended with ngspice's exit code 1. The nearest frequencies were 1539.4 and
+1512.7 MHz at tt, and 1823.3 and 1795.4 MHz at fast_hot_low. signoff printed "row duty, not
+measured: 2 of 2 runs gave no value" for both runs.
 
 ## vr_div
 
-bench/div.sp, run at ss_lowrc only.
+bench/div.sp, run at ss_lowrc only. The first run (div_ss_lowrc in build/crossings_work) was
+made with the bench that tried 800, 300 and 1500 MHz, and the second (div_ss_lowrc in
+build/benchdev) with the bench that tries 1800 and 2200 MHz in place of 1500 MHz.
 
-| figure | limit | ss_lowrc (div_ss_lowrc) |
-|---|---|---|
-| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 |
-| dyn_errors (m changing every cycle) | 0 | 0 |
-| johnson_errors | 0 | 0 |
-| fmin_ok (300 MHz) | 1 | 1 |
-| fmax_mhz (highest try that divides right) | ≥ 1.2 × ring top | 1500 |
-| duty16_pct | ≈ 50 | 50.95 |
-| m_lag_min_ns | > 0 | 0.336 |
-| power_mw | ≤ 2 | 0.216 |
+| figure | limit | ss_lowrc, first run | ss_lowrc, after the repair |
+|---|---|---|---|
+| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 | 0 |
+| dyn_errors (m changing every cycle) | 0 | 0 | 0 |
+| johnson_errors | 0 | 0 | 0 |
+| fmin_ok (300 MHz) | 1 | 1 | 1 |
+| fmax_mhz (last try before the first that divides wrong) | ≥ 1.2 × ring top = 1733 | **1500** | 1800 |
+| duty16_pct | ≈ 50 | 50.95 | 50.95 |
+| m_lag_min_ns | > 0 | 0.336 | 0.336 |
+| power_mw | ≤ 2 | 0.216 | 0.216 |
 
-The divider works at every try. The bench tries 800, 300 and 1500 MHz only, so it cannot show
-the speed budget at this crossing: 1.2 × the ring bench's top here is 1733 MHz, and the ring's
-top in the loop, with vr_bias at 19.3 µA and the control at the rail, is higher again. The
-speed budget at this crossing stays unshown.
+The first bench could not show the speed budget here, since its one speed try was below
+1.2 × the ring bench's top (1443.9 MHz). The repaired bench shows the divider right at
+1800 MHz, 1.25 × that top. At 2200 MHz it gives one rising edge of fdiv and then none, as at
+the slow corner, whose figures it repeats exactly (the divider holds no kit resistor or
+capacitor). 2200 MHz is the try for the fast corners and crossings: 1.2 × the ring's top is
+2152 MHz at fast_hot_low and 1958 MHz at ff_highrc. The ring's top in the loop, with vr_bias at
+19.3 µA and the control at the rail, is higher than the ring bench's and was not measured, so
+the divider against it stays unshown.
 
 ## vr_dac
 
@@ -275,8 +356,10 @@ corner.
 
 ## Not run
 
-- Every bench at ff_highrc except vr_bias. The crossing is defined in crossings.toml, but
-  vr_bbpd, vr_prop, vr_ring, vr_buf and duty were not run there, for time.
+- Every bench at ff_highrc except vr_bias and vr_ring. The crossing is defined in
+  crossings.toml, but vr_bbpd, vr_prop, vr_buf and duty were not run there, for time.
 - vr_div at any crossing but ss_lowrc, and vr_dac at any crossing but fast_hot_low.
 - Mismatch for every bench but duty, including the detector's offset spread.
-- The divider's speed against the ring's top at ss_lowrc, beyond the bench's 1500 MHz try.
+- The divider against the ring's top in the loop (vr_bias's current, the control at the rail).
+- The repaired duty bench at slow_cold and ss_lowrc, and at the named corners other than tt
+  and sf_cold.

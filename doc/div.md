@@ -84,14 +84,40 @@ cycles of N = 5..20.
 The bench checks the cycle lengths (each must equal its N within 0.25 input period), the Johnson
 steps, duty and power, all in the post script. At 800 MHz it runs the 17-cycle sequence
 16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16, in which m changes every cycle. At 300 MHz and at
-each speed try (1500 MHz in the committed bench) it runs the first 16 cycles of that sequence.
+each speed try (1800 and 2200 MHz) it runs the first 16 cycles of that sequence. fmax_mhz is
+the last of 800 MHz and the speed tries before the first one that divides wrong.
 
-Command: `signoff sim signoff/vanramp.toml div --corner C`. The table comes from the version
-of the bench that tried both 1500 and 2200 MHz. The run time is the wall time on a shared
-8-core machine, with a load average of 4 to 13 from other runs. That version ran over 10 minutes, so the committed bench tries only 1500 MHz (its other runs are unchanged,
-and they stop one or two input periods sooner). With the committed bench, tt and slow gave the
-same figures except fmax_mhz = 1500, in 499 s and 534 s (load average about 3). The other three
-corners were not run again with the committed bench.
+The divider must count right up to 1.2 × the ring's top at every corner (R6). The deck cannot
+tell which corner it runs at, so every corner runs the same tries. 2200 MHz is above 1.2 × the
+ring bench's highest top band over the five corners and the four crossings, 1792.9 MHz at ff,
+1.71 V and 125 °C (doc/corners.md). 1800 MHz covers the corners where the divider cannot reach
+2200 MHz: slow, sf_cold, ss with low passives and their cold crossing.
+
+| corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1840 | 0 | 0 | 50.754 | 2200 | 1 | 0 | 0.2321 | 0.451 | 18 min |
+| slow | 1708 | 0 | 0 | 50.953 | 1800 | 1 | 0 | 0.2156 | 0.336 | 16 min |
+| fast | 2051 | 0 | 0 | 50.590 | 2200 | 1 | 0 | 0.2521 | 0.533 | 25 min |
+| ss_lowrc (ss, 1.71 V, 125 °C, res and cap low) | 1733 | 0 | 0 | 50.953 | 1800 | 1 | 0 | 0.2156 | 0.336 | 18 min |
+
+Commands: `signoff sim signoff/vanramp.toml div --corner C -j 1 --out build/benchdev/div_C` for
+tt, slow and fast, and `signoff sim build/benchdev/crossings.toml div --corner ss_lowrc -j 1
+--out build/benchdev/div_ss_lowrc` (the crossings configuration of doc/corners.md). Two ran at a
+time, on a shared 8-core machine with a load average of 7 to 9 from other runs. The ring tops
+are the ring bench's fmax_mhz at each corner (doc/notes/ring.md, doc/corners.md).
+
+At slow and ss_lowrc the 2200 MHz try gives a single rising edge of fdiv and then none, as in
+the scratch sweeps below, so fmax_mhz is 1800 there, above 1.2 × the ring's top. The divider
+has no resistor or capacitor of the kit, so ss_lowrc repeats slow's figures exactly. sf_cold,
+fs_cold and the other crossings were not run with this bench. The scratch sweeps below put
+sf_cold at 1800 MHz right (1.2 × its ring top is 1553 MHz) and fs_cold at 2200 MHz right
+(1734 MHz).
+
+An earlier version of the bench tried 1500 and 2200 MHz. It gave the table below, with the run
+time as the wall time on a shared 8-core machine at a load average of 4 to 13. It ran over
+10 minutes, so a later version tried only 1500 MHz, which is below 1.2 × the ring's top at
+every corner (failure 6). That version gave the same figures at tt and slow except
+fmax_mhz = 1500, in 499 s and 534 s at a load average of about 3.
 
 | corner | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
 |---|---|---|---|---|---|---|---|---|---|
@@ -101,8 +127,8 @@ corners were not run again with the committed bench.
 | sf_cold | 0 | 0 | 50.946 | 1500 | 1 | 0 | 0.1968 | 0.407 | 657 s |
 | fs_cold | 0 | 0 | 50.820 | 2200 | 1 | 0 | 0.2039 | 0.389 | 740 s |
 
-fmax_mhz is only the highest frequency tried (800, 1500 and 2200 MHz in the table). The
-scratch sweeps below (one ngspice run each with the signoff header copied, the same sequence, m
+In that table fmax_mhz is the highest frequency tried that divided right (800, 1500 and
+2200 MHz). The scratch sweeps below (one ngspice run each with the signoff header copied, the same sequence, m
 changing every cycle) bracket the block's own maximum:
 
 | corner | divides right at (MHz) | fails at (MHz) | how it fails |
@@ -144,13 +170,21 @@ was cut down for run time (see failure 5).
 5. **Bench run time.** The first full bench took 16 min at tt on a shared machine (each N
    held two cycles, plus 300, 1500 and 2200 MHz). Fix: one 17-cycle sequence at 800 MHz, and 16
    cycles at the other frequencies.
+6. **The speed try was below the ring's top.** After failure 5 the bench tried 1500 MHz only,
+   under 1.2 × the ring bench's top band at every corner (1553 MHz at sf_cold to 2051 MHz at
+   fast), and fmax_mhz took the highest try that divided right, even above one that failed.
+   Fix: tries at 1800 and 2200 MHz, and fmax_mhz stops at the first try that divides wrong.
+   The bench now takes 16 to 25 minutes a corner at a load average of 7 to 9.
 
 ## Left undone
 
-- The ring's absolute maximum is not known yet. Each corner's maximum has been bracketed only
-  by scratch sweeps (above), not by the bench.
-- The bench's 10-minute budget: the committed bench took 499 s (tt) and 534 s (slow) at a load
-  average of about 3. Adding a speed try adds about 20 %.
+- The tries cover the ring bench's top, with the control at +0.4 V and a 10 µA bench source.
+  The ring's absolute maximum, with the control at the rail and vr_bias's current (up to
+  19.3 µA at the crossings), is not measured, and neither is the divider against it.
+- The block's own maximum at each corner has been bracketed only by scratch sweeps (above),
+  not by the bench.
+- The bench runs four transients, each about a quarter of its time. It took 16 to 25 minutes
+  a corner at a load average of 7 to 9, which is near signoff's 30-minute limit for a run.
 - There is no mismatch run (the bench has no `samples`) and no layout.
 - The input load on ck, one inverter of 1.5/0.75 µm (about 4 fF), is estimated, not measured.
 - The ratios outside 5..20 (4 and 21..31) were checked only in the Python model.

@@ -173,6 +173,16 @@ From the block's design notes (doc/notes/ring.md), where each entry names its ru
    1.9 to 3.4 us after the bias starts. The ring and duty rows are met at all five corners. Runs:
    bench/ring_noise.py's estimate at tt and slow (band 4 near 800 MHz), and `signoff sim
    signoff/vanramp.toml ring --corner C` and `duty --corner C` at the five corners on the candidate.
+10. **The duty bench passed without reaching 800 MHz.** At ff, 1.71 V and 125 °C one mismatch
+   sample was measured at 691.7 MHz and the duty row was reported met. Cause: the band search
+   turned to V_diff only when a band was within 12 % of 800 MHz, and bands 3 and 4 lay at
+   691.7 and 910.7 MHz there (a 32 % step). The search alternated between them until its step
+   limit and printed the last measurement whatever its frequency. Fix: two adjacent bands on
+   either side of 800 MHz end the band search, and V_diff is tuned in the nearer. A band that
+   cannot reach 800 MHz within the ±0.45 V clamp hands over to the next. The bench prints the
+   step nearest 800 MHz, and exits with an error, printing no figure, when that step is more
+   than 0.5 % off. Runs: doc/corners.md, "The mended bench" (799.5 and 798.5 MHz at that
+   crossing, and an error at tt and there with the target set to 3 GHz).
 
 ## vr_div23 and vr_div
 
@@ -198,6 +208,14 @@ From the blocks' design notes (doc/div.md), where each entry names its run.
 5. **Bench run time.** The first full bench took 16 min at tt on this shared machine (each N
    held two cycles, plus 300, 1500 and 2200 MHz). Fix: one 17-cycle sequence at 800 MHz, and 16
    cycles at the other frequencies.
+6. **The bench's speed try was below the ring's top.** Entry 5 left one speed try, 1500 MHz,
+   under 1.2 × the ring bench's top band at every named corner (1553 MHz at sf_cold to
+   2051 MHz at fast) and at three of the four crossings (up to 2152 MHz at fast_hot_low), so
+   the bench could not show that the divider counts right wherever the ring can run. fmax_mhz also took the highest
+   try that divided right, even above one that failed. Fix: speed tries at 1800 and 2200 MHz,
+   the higher over 1.2 × the ring's top at every corner and crossing, and fmax_mhz is the last
+   try before the first that divides wrong. Runs (doc/div.md): fmax_mhz 2200 at tt and fast,
+   1800 at slow and at ss with low passives, each above 1.2 × the ring's top there.
 
 ## vr_dac and vr_prop
 
