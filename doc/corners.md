@@ -61,8 +61,10 @@ The divider and the DAC were run at one crossing each:
 
 - vr_div at ss_lowrc. The divider's transistors are ss at the low supply, its slowest process
   and supply, while the ring's band capacitors are at their smallest and vr_bias gives its
-  largest current (19.3 µA, below). That crossing puts the ring's top highest against the
-  slowest divider, which is the case of the divider's speed budget (R6).
+  largest current (19.3 µA, below). Of the corners and crossings with the slowest divider, it
+  puts the ring's top highest, which is the case of the divider's speed budget (R6). The
+  ring's top over every corner and crossing is highest at fast_hot_low, where the divider
+  was run after the bench repair (vr_div below).
 - vr_dac at fast_hot_low. The drift budget is held at 125 °C, and junction leakage on the
   integrators is largest at ff and 125 °C. The compliance is least at the low supply.
 
@@ -81,6 +83,7 @@ that bench/crossings.mk writes. `--at ftarget=3e9` sets the duty bench's target 
 | duty_tt_1 | `signoff sim signoff/vanramp.toml duty --samples 2 --corner tt -j 1 --out build/benchdev/duty_tt_1` | 2 min |
 | duty_tt_unreachable | `signoff sim signoff/vanramp.toml duty --samples 2 --corner tt --at ftarget=3e9 -j 1 --out build/benchdev/duty_tt_unreachable` | 4 min |
 | duty_sf_cold_1 | `signoff sim signoff/vanramp.toml duty --samples 2 --corner sf_cold -j 1 --out build/benchdev/duty_sf_cold_1` | 4 min |
+| duty_slow_1, duty_fast_1, duty_fs_cold_1 | `signoff sim signoff/vanramp.toml duty --samples 2 --corner C -j 1 --out build/benchdev/duty_C_1`, C = slow, fast, fs_cold | 3 min each |
 | bias_row_clean | `signoff sim build/benchdev/proposed.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1 --out build/benchdev/bias_row_clean` | 30 s |
 | bias_row_fault | in a copy of the project with tests/faults/bias_mn2_units_twice.patch applied (`patch -p1`): `signoff sim proposed.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1 --out build/benchdev/bias_row_fault` | 30 s |
 | div_ss_lowrc | `signoff sim build/benchdev/crossings.toml div --corner ss_lowrc -j 1 --out build/benchdev/div_ss_lowrc` | 18 min |
@@ -287,6 +290,12 @@ gives the row no value and signoff reports the row as not measured.
 | duty_tt_1 | 2 | 49.86 | 800.15 | 5 | +0.007 | 3 |
 | duty_sf_cold_1 | 1 | 49.43 | 800.00 | 6 | −0.035 | 5 |
 | duty_sf_cold_1 | 2 | 48.85 | 799.32 | 6 | −0.009 | 4 |
+| duty_slow_1 | 1 | 50.88 | 799.88 | 5 | +0.085 | 4 |
+| duty_slow_1 | 2 | 50.34 | 799.76 | 5 | +0.119 | 4 |
+| duty_fast_1 | 1 | 49.67 | 800.01 | 4 | +0.021 | 3 |
+| duty_fast_1 | 2 | 49.15 | 800.07 | 4 | +0.058 | 3 |
+| duty_fs_cold_1 | 1 | 50.28 | 800.95 | 5 | +0.062 | 3 |
+| duty_fs_cold_1 | 2 | 49.75 | 800.05 | 5 | +0.102 | 4 |
 
 At fast_hot_low, sample 1 measured band 4 at 913.8 MHz and band 3 at 696.1 MHz, and tuned
 band 3 to 799.5 MHz. The mismatch draws are not those of the first run: at V_diff = 0, band 4
@@ -294,8 +303,9 @@ of sample 1 ran at 913.8 MHz against 910.5 MHz before, and band 4 of sample 2 at
 against 853.5 MHz. The cause was not traced. In sample 2, band 4 was 12.1 % fast and band 3
 14.7 % slow, so the search went back to band 4 and tuned it in one step.
 
-At sf_cold, where 800 MHz lies in band 6, both samples stepped up from band 4 and tuned to
-within 0.1 % of 800 MHz, in 5 and 4 transients.
+At the five named corners, two samples each, every sample tuned to within 0.12 % of 800 MHz in
+3 to 5 transients, and the duty stayed between 48.85 and 50.88 %. At sf_cold, where 800 MHz
+lies in band 6, both samples stepped up from band 4.
 
 With the target set to 3 GHz, each of the four samples (duty_tt_unreachable and
 duty_fast_hot_low_unreachable) climbed to band 7 and V_diff +0.45 V in 5 transients, stopped
@@ -361,5 +371,5 @@ corner.
 - vr_div at any crossing but ss_lowrc, and vr_dac at any crossing but fast_hot_low.
 - Mismatch for every bench but duty, including the detector's offset spread.
 - The divider against the ring's top in the loop (vr_bias's current, the control at the rail).
-- The repaired duty bench at slow_cold and ss_lowrc, and at the named corners other than tt
-  and sf_cold.
+- The repaired duty bench at slow_cold and ss_lowrc, and with the row's 10 samples at any
+  corner.
