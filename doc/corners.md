@@ -88,6 +88,8 @@ that bench/crossings.mk writes. `--at ftarget=3e9` sets the duty bench's target 
 | bias_row_fault | in a copy of the project with tests/faults/bias_mn2_units_twice.patch applied (`patch -p1`): `signoff sim proposed.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1 --out build/benchdev/bias_row_fault` | 30 s |
 | div_ss_lowrc | `signoff sim build/benchdev/crossings.toml div --corner ss_lowrc -j 1 --out build/benchdev/div_ss_lowrc` | 18 min |
 | div_tt, div_slow, div_fast | `signoff sim signoff/vanramp.toml div --corner C -j 1 --out build/benchdev/div_C`, C = tt, slow, fast (doc/div.md) | 16 to 25 min |
+| div_fast_hot_low | `signoff sim signoff/vanramp.toml div --corner fast --at vdd=1.71 --at temp=125 -j 1 --out build/benchdev/div_fast_hot_low` | 22 min |
+| div_scratch_390 | the deck that div_fast_hot_low ran (its run.sp, with its cells.spice and .spiceinit), its frequency list changed to 390e6 350e6, `ngspice -b run.sp` in build/benchdev/div_scratch_390 | 14 min |
 
 ## Misses
 
@@ -104,6 +106,7 @@ that bench/crossings.mk writes. `--at ftarget=3e9` sets the duty bench's target 
 | vr_prop | fast_hot_low | 5.72 nA at trim 0 | 5 nA (Δf_p/f 0.5e-4) | likely leakage added to the trim-0 current (5.11 nA at tt) |
 | vr_ring | fast_hot_low | bottom 389.4 MHz | ≤ 340 MHz at fast | see vr_ring below |
 | vr_dac | fast_hot_low | 1.58 fine LSB-cycles a code change | ≤ 0.1 | the known miss of R11, also at tt, slow and fast |
+| vr_div | fast_hot_low | 5 of 16 cycles wrong at 300 MHz (fmin_ok 0) | fmin_ok 1 | see vr_div below; the ring's bottom there is 389.4 MHz, where the divider is right |
 
 Two misses of the benches themselves are mended. The duty bench ended one sample at
 fast_hot_low at 691.7 MHz and still printed a duty, and the div bench's fastest try was below
@@ -315,29 +318,41 @@ measured: 2 of 2 runs gave no value" for both runs.
 
 ## vr_div
 
-bench/div.sp, run at ss_lowrc only. The first run (div_ss_lowrc in build/crossings_work) was
-made with the bench that tried 800, 300 and 1500 MHz, and the second (div_ss_lowrc in
-build/benchdev) with the bench that tries 1800 and 2200 MHz in place of 1500 MHz.
+bench/div.sp. The first run (div_ss_lowrc in build/crossings_work) was made with the bench that
+tried 800, 300 and 1500 MHz. The later runs (div_ss_lowrc in build/benchdev, and
+div_fast_hot_low) were made with the bench that tries 1800 and 2200 MHz in place of 1500 MHz.
 
-| figure | limit | ss_lowrc, first run | ss_lowrc, after the repair |
-|---|---|---|---|
-| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 | 0 |
-| dyn_errors (m changing every cycle) | 0 | 0 | 0 |
-| johnson_errors | 0 | 0 | 0 |
-| fmin_ok (300 MHz) | 1 | 1 | 1 |
-| fmax_mhz (last try before the first that divides wrong) | ≥ 1.2 × ring top = 1733 | **1500** | 1800 |
-| duty16_pct | ≈ 50 | 50.95 | 50.95 |
-| m_lag_min_ns | > 0 | 0.336 | 0.336 |
-| power_mw | ≤ 2 | 0.216 | 0.216 |
+| figure | limit | ss_lowrc, first run | ss_lowrc, after the repair | fast_hot_low |
+|---|---|---|---|---|
+| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 | 0 | 0 |
+| dyn_errors (m changing every cycle) | 0 | 0 | 0 | 0 |
+| johnson_errors | 0 | 0 | 0 | 0 |
+| fmin_ok (300 MHz) | 1 | 1 | 1 | **0** |
+| fmax_mhz (last try before the first that divides wrong) | ≥ 1.2 × ring top | **1500** (1733 asked) | 1800 (1733 asked) | 2200 (2152 asked) |
+| duty16_pct | ≈ 50 | 50.95 | 50.95 | 50.68 |
+| m_lag_min_ns | > 0 | 0.336 | 0.336 | 0.476 |
+| power_mw | ≤ 2 | 0.216 | 0.216 | 0.238 |
 
 The first bench could not show the speed budget here, since its one speed try was below
 1.2 × the ring bench's top (1443.9 MHz). The repaired bench shows the divider right at
 1800 MHz, 1.25 × that top. At 2200 MHz it gives one rising edge of fdiv and then none, as at
 the slow corner, whose figures it repeats exactly (the divider holds no kit resistor or
 capacitor). 2200 MHz is the try for the fast corners and crossings: 1.2 × the ring's top is
-2152 MHz at fast_hot_low and 1958 MHz at ff_highrc. The ring's top in the loop, with vr_bias at
-19.3 µA and the control at the rail, is higher than the ring bench's and was not measured, so
-the divider against it stays unshown.
+2152 MHz at fast_hot_low and 1958 MHz at ff_highrc. At fast_hot_low the divider is right at
+2200 MHz. The ring's top in the loop, with vr_bias's larger current at the crossings and the
+control at the rail, is higher than the ring bench's and was not measured, so the divider
+against it stays unshown.
+
+At fast_hot_low the divider miscounts at the bench's low try, 300 MHz. Five of the first 16
+cycles are wrong: entries 16, 19, 8, 7 and 18 come out as 12, 5, 23, 8 and 22 input periods.
+The same deck run at 390 MHz divides every cycle right, and at 350 MHz as well. The ring's
+bottom at this crossing is 389.4 MHz with the bench's 10 µA source, and higher in the loop,
+so the ring does not reach the failing frequencies here. The cause was not traced. The
+likely one is leakage from the TSPC stages' dynamic nodes, which hold their state for half an
+input period (1.7 ns at 300 MHz) and leak most at ff and 125 °C. Where the ring does reach
+below 300 MHz (slow, sf_cold, fs_cold, slow_cold and ff_highrc), the transistors are slow or
+cold. The bench gave fmin_ok = 1 at the five named corners (doc/div.md) and at ss_lowrc, and
+the divider was not run at slow_cold or ff_highrc.
 
 ## vr_dac
 

@@ -91,7 +91,7 @@ The divider must count right up to 1.2 × the ring's top at every corner (R6). T
 tell which corner it runs at, so every corner runs the same tries. 2200 MHz is above 1.2 × the
 ring bench's highest top band over the five corners and the four crossings, 1792.9 MHz at ff,
 1.71 V and 125 °C (doc/corners.md). 1800 MHz covers the corners where the divider cannot reach
-2200 MHz: slow, sf_cold, ss with low passives and their cold crossing.
+2200 MHz: slow, sf_cold, ss with low passives, and ss at 1.71 V and −40 °C.
 
 | corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -99,19 +99,27 @@ ring bench's highest top band over the five corners and the four crossings, 1792
 | slow | 1708 | 0 | 0 | 50.953 | 1800 | 1 | 0 | 0.2156 | 0.336 | 16 min |
 | fast | 2051 | 0 | 0 | 50.590 | 2200 | 1 | 0 | 0.2521 | 0.533 | 25 min |
 | ss_lowrc (ss, 1.71 V, 125 °C, res and cap low) | 1733 | 0 | 0 | 50.953 | 1800 | 1 | 0 | 0.2156 | 0.336 | 18 min |
+| fast_hot_low (ff, 1.71 V, 125 °C) | 2152 | 0 | 0 | 50.678 | 2200 | **0** | 0 | 0.2384 | 0.476 | 22 min |
 
 Commands: `signoff sim signoff/vanramp.toml div --corner C -j 1 --out build/benchdev/div_C` for
-tt, slow and fast, and `signoff sim build/benchdev/crossings.toml div --corner ss_lowrc -j 1
---out build/benchdev/div_ss_lowrc` (the crossings configuration of doc/corners.md). Two ran at a
-time, on a shared 8-core machine with a load average of 7 to 9 from other runs. The ring tops
-are the ring bench's fmax_mhz at each corner (doc/notes/ring.md, doc/corners.md).
+tt, slow and fast, `signoff sim build/benchdev/crossings.toml div --corner ss_lowrc -j 1
+--out build/benchdev/div_ss_lowrc` (the crossings configuration of doc/corners.md), and
+`signoff sim signoff/vanramp.toml div --corner fast --at vdd=1.71 --at temp=125 -j 1 --out
+build/benchdev/div_fast_hot_low`. Two ran at a time, on a shared 8-core machine with a load
+average of 5 to 9 from other runs. The ring tops are the ring bench's fmax_mhz at each corner
+(doc/notes/ring.md, doc/corners.md).
 
 At slow and ss_lowrc the 2200 MHz try gives a single rising edge of fdiv and then none, as in
 the scratch sweeps below, so fmax_mhz is 1800 there, above 1.2 × the ring's top. The divider
 has no resistor or capacitor of the kit, so ss_lowrc repeats slow's figures exactly. sf_cold,
-fs_cold and the other crossings were not run with this bench. The scratch sweeps below put
+fs_cold, slow_cold and ff_highrc were not run with this bench. The scratch sweeps below put
 sf_cold at 1800 MHz right (1.2 × its ring top is 1553 MHz) and fs_cold at 2200 MHz right
 (1734 MHz).
+
+At fast_hot_low the divider miscounts at 300 MHz: five of the first 16 cycles are wrong. The
+same deck run at 390 MHz, just above the ring's bottom there (389.4 MHz), divides right, and
+at 350 MHz as well. doc/corners.md has the figures. The cause is not traced yet, and
+leakage from the TSPC dynamic nodes over the long half period is the likely one.
 
 An earlier version of the bench tried 1500 and 2200 MHz. It gave the table below, with the run
 time as the wall time on a shared 8-core machine at a load average of 4 to 13. It ran over
@@ -185,6 +193,9 @@ was cut down for run time (see failure 5).
   not by the bench.
 - The bench runs four transients, each about a quarter of its time. It took 16 to 25 minutes
   a corner at a load average of 7 to 9, which is near signoff's 30-minute limit for a run.
+- The miscount at 300 MHz at ff, 1.71 V and 125 °C (fmin_ok = 0) is not traced or fixed. The
+  ring does not reach that frequency there, but the divider's margin at the ring's bottom is
+  small.
 - There is no mismatch run (the bench has no `samples`) and no layout.
 - The input load on ck, one inverter of 1.5/0.75 µm (about 4 fF), is estimated, not measured.
 - The ratios outside 5..20 (4 and 21..31) were checked only in the Python model.

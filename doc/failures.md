@@ -216,6 +216,12 @@ From the blocks' design notes (doc/div.md), where each entry names its run.
    the higher over 1.2 × the ring's top at every corner and crossing, and fmax_mhz is the last
    try before the first that divides wrong. Runs (doc/div.md): fmax_mhz 2200 at tt and fast,
    1800 at slow and at ss with low passives, each above 1.2 × the ring's top there.
+7. **The divider miscounts at 300 MHz at ff, 1.71 V and 125 °C (open).** The repaired bench at
+   that crossing gave fmin_ok = 0: five of the first 16 cycles wrong at 300 MHz, while 800,
+   1800 and 2200 MHz were right. The same deck at 390 MHz was right, and at 350 MHz as well.
+   The ring's bottom there is 389.4 MHz, so the loop does not take the divider that low. The
+   cause is not traced; leakage from the TSPC stages' dynamic nodes over the long half period is
+   the likely one. Runs: doc/corners.md, vr_div.
 
 ## vr_dac and vr_prop
 
