@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
 """Bench model: the blocks measured at the header's corner and temperature, written as
-model.params in $SIGNOFF_DIR, and the C++ loop model run on them (doc/model_bench.md)."""
+model.params in $SIGNOFF_DIR, and the C++ loop model run on them (doc/model_bench.md).
+Bench agree (`model.py agree`): the same measurements, then the model's settling run against
+the transistor settling run from the same preset."""
+import csv
+import math
 import os
 import re
 import subprocess
@@ -39,6 +43,12 @@ CHANGE_WINDOWS = {"0_p1": (8, 20), "0_m1": (24, 36)}
 CHANGE_FROM = 0.3
 LEAK_VDIFF = (-0.4, 0.0, 0.4)
 LEAK_STOP = 24e-6
+
+# agreement
+AGREE_TRIM = 16
+AGREE_VECTORS = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
+PHASE_CSV = "agree_phase.csv"
+PHASE_COLUMNS = ("cycle", "model_phase_error_ps", "transistor_phase_error_ps")
 
 # detector
 BBPD_BRACKETS = (8e-12, 64e-12, 1e-9)
@@ -464,14 +474,178 @@ cwb eb 0 10f
         folder.mkdir(exist_ok=True)
         return mm.check_noise(measure_noise(folder, str(self.header), str(self.netlist), band, vdiff))
 
-    def model(self, mode):
+    def model(self, mode, options=()):
         if not MODEL.is_file():
             fail(f"{MODEL.relative_to(ROOT)} is missing: build it with make model")
-        done = subprocess.run([str(MODEL), "model.params", mode], cwd=self.dir, capture_output=True, text=True)
+        done = subprocess.run([str(MODEL), "model.params", mode, *options], cwd=self.dir, capture_output=True, text=True)
         (self.dir / f"model_{mode}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             fail(f"the model ({mode}) exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
         return mm.model_figures(done.stdout)
+
+
+# agreement with the transistor settling run
+def trace_phase(path):
+    """phase_error_s of each cycle in the model's settle trace."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"no model trace: {error}") from None
+    if len(rows) < 2 or "phase_error_s" not in rows[0]:
+        raise ValueError(f"{path} holds no phase_error_s column")
+    column = rows[0].index("phase_error_s")
+    errors = []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(rows[0]):
+            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(rows[0])}")
+        try:
+            value = float(row[column])
+        except ValueError:
+            raise ValueError(f"{path}, line {line}: '{row[column]}' is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}, line {line}: a cycle without an fdiv edge")
+        errors.append(value)
+    return errors
+
+
+def model_settling(figures, cycles):
+    """Lock time (None when the run never settles) and phase error from the settle case's lines."""
+    found = dict(figures)
+    for name in ("cycles", "settled", "phase_err_ps"):
+        if name not in found:
+            raise ValueError(f"the settle case printed no {name}")
+    if found["cycles"] != cycles:
+        raise ValueError(f"the settle case ran {found['cycles']:g} cycles, not {cycles}")
+    if found["settled"] not in (0, 1):
+        raise ValueError(f"settled = {found['settled']:g}")
+    if found["settled"] and "lock_time_us" not in found:
+        raise ValueError("the settle case settled but printed no lock_time_us")
+    return {"lock": found["lock_time_us"] if found["settled"] else None, "phase": found["phase_err_ps"]}
+
+
+def start_phase(first_error, size):
+    """The model's preset phase error: size, on the side of the transistor run's first error,
+    which the loop bench picks from the detector's power-up bit."""
+    if not math.isfinite(first_error) or first_error == 0:
+        raise ValueError(f"the transistor run's first phase error is {first_error:g} s")
+    return math.copysign(size, first_error)
+
+
+def model_phase(errors, offset):
+    """The model's phase errors (s) in ps, less the detector offset, as the model takes them."""
+    return [(e - offset) * 1e12 for e in errors]
+
+
+def percent_error(model, spice):
+    if model is None or spice is None:
+        raise ValueError("no " + " and no ".join(n for n, v in (("model figure", model), ("transistor figure", spice))
+                                                   if v is None))
+    if not (math.isfinite(model) and math.isfinite(spice)) or model < 0 or spice <= 0:
+        raise ValueError(f"model {model:g}, transistors {spice:g}: not a pair to compare")
+    return 100 * abs(model - spice) / spice
+
+
+def agreement(model, spice):
+    """lock_err_pct and phase_err_pct where both runs give the figure, and settle_err_pct, the
+    larger, when both do; the reasons for those that are missing."""
+    errors, missing = {}, []
+    for name in ("lock", "phase"):
+        try:
+            errors[f"{name}_err_pct"] = percent_error(model[name], spice[name])
+        except ValueError as error:
+            missing.append(f"{name}: {error}")
+    if not missing:
+        errors["settle_err_pct"] = max(errors["lock_err_pct"], errors["phase_err_pct"])
+    return errors, missing
+
+
+def write_phase(path, model_ps, spice_ps):
+    if len(model_ps) != len(spice_ps):
+        raise ValueError(f"the model ran {len(model_ps)} cycles, the transistors {len(spice_ps)}")
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(PHASE_COLUMNS)
+        out.writerows([k, f"{m:.4f}", f"{s:.4f}"] for k, (m, s) in enumerate(zip(model_ps, spice_ps)))
+
+
+def read_phase(path):
+    """The cycles and the model's and the transistors' phase errors (ps) from write_phase's file."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"no phase file: {error}") from None
+    if not rows or tuple(rows[0]) != PHASE_COLUMNS:
+        raise ValueError(f"{path}: the header is not {','.join(PHASE_COLUMNS)}")
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no cycles")
+    values = []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(PHASE_COLUMNS):
+            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(PHASE_COLUMNS)}")
+        try:
+            values.append([float(x) for x in row])
+        except ValueError:
+            raise ValueError(f"{path}, line {line}: not a number in {row}") from None
+    table = np.array(values)
+    if not np.isfinite(table).all():
+        raise ValueError(f"{path}: a value that is not finite")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def agree(bench, offset, clock):
+    import loop
+
+    # the loop bench's decks get a folder of their own: both benches write kit_cells.spice
+    folder = bench.dir / "transistor"
+    folder.mkdir(exist_ok=True)
+    os.environ["SIGNOFF_DIR"] = str(folder)
+    try:
+        spice = loop.Bench()
+    finally:
+        os.environ["SIGNOFF_DIR"] = str(bench.dir)
+
+    band, vdiff, freq, _, fit = timed("transistor preset", lambda: spice.preset(AGREE_TRIM), clock)
+    print(f"preset_band = {band}")
+    print(f"preset_vdiff_v = {vdiff:.5f}")
+    print(f"preset_fout_mhz = {freq / 1e6:.4f}")
+
+    def run_a():
+        so = spice.build_logic(band, AGREE_TRIM)
+        spice.behavioural_core(fit)
+        d, _ = spice.closed(so, band, AGREE_TRIM, vdiff, "a", "run_a", loop.CYCLES, loop.PHASE0, AGREE_VECTORS)
+        return spice.settling(d, "a"), spice.phase_errors(d)[1]
+
+    spice_fig, spice_err = timed("transistor settling run", run_a, clock)
+
+    cycles = len(spice_err)
+    try:
+        phase0 = start_phase(spice_err[0], loop.PHASE0)
+    except ValueError as error:
+        fail(f"agree: {error}")
+    options = ["--band", str(band), "--trim", str(AGREE_TRIM), "--vdiff", f"{vdiff:.6f}", "--phase0",
+               f"{phase0 * 1e12:g}", "--cycles", str(cycles), "--noise", "none", "--trace", "settle_trace.csv"]
+    model_lines = timed("model settle", lambda: bench.model("settle", options), clock)
+    try:
+        model = model_settling(model_lines, cycles)
+        model_err = trace_phase(bench.dir / "settle_trace.csv")
+        write_phase(bench.dir / PHASE_CSV, model_phase(model_err, offset), spice_err * 1e12)
+    except ValueError as error:
+        fail(f"agree: {error}")
+
+    spice_figures = {"lock": spice_fig["lock_time_us"], "phase": spice_fig["phase_err_ps"]}
+    print(f"agree_cycles = {cycles}")
+    print(f"phase0_ps = {phase0 * 1e12:g}")
+    for name, unit in (("lock", "us"), ("phase", "ps")):
+        for side, figures in (("model", model), ("spice", spice_figures)):
+            if figures[name] is not None:
+                print(f"{side}_{name}_{unit} = {figures[name]:.4f}")
+    errors, missing = agreement(model, spice_figures)
+    for name, value in errors.items():
+        print(f"{name} = {value:.3f}")
+    if missing:
+        fail("agree: " + "; ".join(missing))
 
 
 def timed(label, work, clock):
@@ -488,6 +662,9 @@ def timed(label, work, clock):
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
+    mode = sys.argv[1] if len(sys.argv) > 1 else "model"
+    if len(sys.argv) > 2 or mode not in ("model", "agree"):
+        fail(f"usage: model.py [agree], not {' '.join(sys.argv[1:])}")
     bench = Bench()
     clock = {}
     ring = timed("ring bands", bench.ring, clock)
@@ -539,8 +716,11 @@ def main():
     print(f"measurement: {sum(clock.values()):.1f} s wall")
 
     print(f"param_temp_c = {bench.temp:g}")
-    for mode in ("bw", "jitter"):
-        for name, value in timed(f"model {mode}", lambda: bench.model(mode), clock):
+    if mode == "agree":
+        agree(bench, offset, clock)
+        return
+    for case in ("bw", "jitter"):
+        for name, value in timed(f"model {case}", lambda: bench.model(case), clock):
             print(f"{name} = {value:.6g}")
 
 
