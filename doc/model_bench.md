@@ -109,3 +109,38 @@ load of about 6.
 - A second run at tt gave a parameter file identical to the first.
 - The model exits at `bw` at every corner run ("the transfer starts below its -3 dB level"), so no
   model figures were printed and the bench exits with 1.
+
+## Agreement with the transistor loop
+
+`python3 bench/model.py agree` is the bench agree: the same script, run a second time as its
+own command bench. It makes the block measurements above and writes `model.params`, skips the
+model's bw and jitter cases, and then sets the model's settling run against the transistor
+settling run from the same start:
+
+1. The loop bench's preset at trim 16 (`Bench.preset` of `bench/loop.py`): the band nearest
+   800 MHz, the V_diff that puts vr_core there and the ring's fit. The loop bench's decks run
+   in the subfolder `transistor/`, since both benches write a `kit_cells.spice`.
+2. Run A of the loop bench from that preset with a 300 ps step at vr_core's ref pin, for
+   `LOOP_CYCLES` reference cycles (70 unless set), as the loop bench runs it.
+3. `vanramp_model model.params settle --band B --trim 16 --vdiff V --phase0 ±300 --cycles C
+   --noise none`, with C the number of reference edges in run A, so that both runs are
+   equally long and their last 20 cycles are the same ones. The loop bench starts run A on
+   the side that the detector's power-up bit reports, so the model's 300 ps takes the sign
+   of run A's first phase error.
+
+| figure | meaning |
+|---|---|
+| model_lock_us, spice_lock_us | time from the first reference edge until the phase error enters ±50 ps and stays there |
+| model_phase_ps, spice_phase_ps | largest \|phase error\| over the last 20 reference cycles |
+| lock_err_pct, phase_err_pct | 100 · \|model − transistors\| / transistors |
+| settle_err_pct | the larger of the two |
+| preset_band, preset_vdiff_v, phase0_ps, agree_cycles | the common start and length |
+
+The model's phase errors are less its detector offset (`bbpd_offset_s`), as the model's
+settle case takes them. The transistor run's are fdiv minus ref as the loop bench gives them,
+with no offset taken off. When either run does not settle, the bench prints the figures that it
+has and exits with 1; so it does when the model's output lacks a figure or the two runs differ
+in length. Both phase-error sequences go to `agree_phase.csv` in the run folder, and
+`python3 bench/plot_agree.py RUN_FOLDER` draws them side by side into
+`doc/plots/agree_<corner>.png`. The comparison and the files are tested in
+`tests/test_agree.py`.
