@@ -538,9 +538,9 @@ def model_phase(errors, offset):
 
 
 def percent_error(model, spice):
-    if model is None or spice is None:
-        raise ValueError("no " + " and no ".join(n for n, v in (("model figure", model), ("transistor figure", spice))
-                                                   if v is None))
+    missing = [side for side, value in (("model", model), ("transistor", spice)) if value is None]
+    if missing:
+        raise ValueError(f"no figure from the {' and the '.join(missing)} run")
     if not (math.isfinite(model) and math.isfinite(spice)) or model < 0 or spice <= 0:
         raise ValueError(f"model {model:g}, transistors {spice:g}: not a pair to compare")
     return 100 * abs(model - spice) / spice
