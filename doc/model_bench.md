@@ -144,3 +144,30 @@ in length. Both phase-error sequences go to `agree_phase.csv` in the run folder,
 `python3 bench/plot_agree.py RUN_FOLDER` draws them side by side into
 `doc/plots/agree_<corner>.png`. The comparison and the files are tested in
 `tests/test_agree.py`.
+
+### Results at tt
+
+Command: `python3 bench/model.py agree` with the environment that `signoff sim` gives a command
+bench (signoff's tt header, the worktree's schematics as the netlist, one thread for each
+ngspice run), 70 cycles of run A. The slow and fast corners were not run.
+
+| figure | model | transistors (run A) | error |
+|---|---|---|---|
+| lock time | 0.120 µs | 0.120 µs | 0.0 % |
+| largest \|phase error\|, last 20 cycles | 18.46 ps | 9.21 ps | 100.5 % |
+| settle_err_pct | | | 100.5 % |
+| gears | ×16 to ×4 at cycle 31 | ×16 to ×4 at cycle 33, ×4 to ×1 at cycle 66 | |
+| mean phase error, last 20 cycles | −6.4 ps | −0.4 ps | |
+
+Both runs started from band 4 at V_diff +0.0910 V (800.003 MHz in vr_core) and 71 reference
+edges. The two landings agree closely: both fall by 42 to 44 ps a cycle at ×16 and first
+enter ±50 ps at the same edge. After the gear change the model's ×4 cycle carries a mean of
+−6.4 ps with a slow wander of about ±12 ps, and its e is 1 in 13 of the last 20 cycles, so it
+never steps down to ×1 within the run; the transistor loop stays within ±9 ps and steps down
+at cycle 66. From its own V_diff for 800 MHz (+0.0909 V) the model gives 16.7 ps, so the
+difference does not come from the preset. The whole bench took 3776 s of wall time on the
+shared machine (load 5 to 8): 318 s of block measurements and noise estimate, 492 s of preset
+and 2964 s of run A; the model's run takes under 0.1 s. A run of 25 cycles gave 47.7 ps
+against 47.9 ps and equal lock times, since its last 20 cycles still hold the landing.
+
+![model against transistors at tt](plots/agree_tt.png)
