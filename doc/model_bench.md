@@ -160,9 +160,10 @@ ngspice run), 70 cycles of run A. The slow and fast corners were not run.
 | mean phase error, last 20 cycles | −6.4 ps | −0.4 ps | |
 
 Both runs started from band 4 at V_diff +0.0910 V (800.003 MHz in vr_core) and 71 reference
-edges. The two landings agree closely: both fall by 42 to 44 ps a cycle at ×16 and first
-enter ±50 ps at the same edge. After the gear change the model's ×4 cycle carries a mean of
-−6.4 ps with a slow wander of about ±12 ps, and its e is 1 in 13 of the last 20 cycles, so it
+edges. The two landings agree closely: over the first six cycles at ×16 the model's phase
+falls by 44 to 47 ps a cycle and the transistors' by 41 to 43 ps, and both first enter ±50 ps
+at the same edge. After the gear change the model's ×4 cycle carries a mean of −6.4 ps and
+wanders between −18.5 and +6.3 ps, and its e is 1 in 13 of the last 20 cycles, so it
 never steps down to ×1 within the run; the transistor loop stays within ±9 ps and steps down
 at cycle 66. From its own V_diff for 800 MHz (+0.0909 V) the model gives 16.7 ps, so the
 difference does not come from the preset. The whole bench took 3776 s of wall time on the
