@@ -111,6 +111,14 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/
     machine loaded with other simulations, the presets took 16 minutes and run A 53, and the
     bench was stopped at its 90-minute limit during run B (`signoff sim signoff/vanramp.toml
     loop --corner fast`). Fix: the bench's limit is 180 minutes. Run A at fast had given 16.3 ps.
+17. **The model's final phase error is twice the transistors' (agree bench at tt).** The
+    agree bench (`python3 bench/model.py agree`, 70 cycles of run A from band 4, V_diff
+    +0.0910 V, 300 ps) gave equal lock times, 0.120 µs, but 18.46 ps against 9.21 ps over
+    the last 20 cycles, settle_err_pct 100.5 against the 20 % asked. The model changes from
+    ×16 to ×4 at cycle 31 and holds ×4 to the end with a mean of −6.4 ps and e = 1 in 13 of
+    the last 20 cycles; run A changes at cycle 33, holds within ±9 ps and steps down to ×1 at
+    cycle 66. The model's own preset (+0.0909 V) gives 16.7 ps, so the start is not the cause.
+    Cause not found yet; the model's bias at ×4 is where to look. Not fixed.
 
 ## vr_ring and vr_buf
 
