@@ -1,5 +1,6 @@
 module vr_ctl #(
-    parameter int BIAS_WAIT = 100,
+    // the quiet ring's bias settles within 3.4 us and its filter is released by 5.7 us
+    parameter int BIAS_WAIT = 500,
     parameter int SETTLE    = 8,
     parameter int FLL_MAX   = 24,          // FLL iterations before FAIL
     // the integrator's range end in mirror units, set by the largest DAC step of the corners
@@ -111,7 +112,7 @@ module vr_ctl #(
     state_t             state, st_d;
     fll_t               fstep, fstep_d;
     logic [2:0]         sub, sub_d;
-    logic [7:0]         timer, timer_d;
+    logic [8:0]         timer, timer_d;
     logic [4:0]         fiter, fiter_d;
     logic [4:0]         n_d;
     logic               man, man_d;
@@ -164,7 +165,7 @@ module vr_ctl #(
         st_d         = state;
         fstep_d      = fstep;
         sub_d        = sub;
-        timer_d      = (timer == 8'hff) ? timer : timer + 8'd1;
+        timer_d      = (timer == 9'h1ff) ? timer : timer + 9'd1;
         fiter_d      = fiter;
         n_d          = n_active;
         man_d        = man;
@@ -207,7 +208,7 @@ module vr_ctl #(
             end
 
             // ring and divider stopped; a divider fault comes back through here
-            S_BIAS: if (timer == 8'(BIAS_WAIT - 1)) begin
+            S_BIAS: if (timer == 9'(BIAS_WAIT - 1)) begin
                 if (man) start_acq = 1'b1;
                 else begin
                     st_d      = S_SEARCH;
@@ -219,7 +220,7 @@ module vr_ctl #(
 
             S_SEARCH: begin
                 band_d = s_band;
-                if (timer > 8'd2 && !s_busy && s_valid) begin
+                if (timer > 9'd2 && !s_busy && s_valid) begin
                     st_d    = S_TRIM;
                     sub_d   = '0;
                     timer_d = '0;
@@ -245,7 +246,7 @@ module vr_ctl #(
                             cft_d = 1'b1;
                         end
                     end
-                    3'd2: if (timer == 8'd3) begin
+                    3'd2: if (timer == 9'd3) begin
                         seed_go_d = 1'b1;
                         sub_d     = 3'd3;
                         if (!calibrated) cal_started_d = 1'b0;
@@ -263,15 +264,15 @@ module vr_ctl #(
             S_FLL: begin
                 mod_d = 5'(SEARCH_M);
                 case (fstep)
-                    F_IRST: if (timer == 8'd1) begin
+                    F_IRST: if (timer == 9'd1) begin
                         fstep_d = F_SEEK;
                         timer_d = '0;
                     end
-                    F_SEEK: if (timer >= 8'd2 && d == 6'sd0) begin
+                    F_SEEK: if (timer >= 9'd2 && d == 6'sd0) begin
                         fstep_d = F_HOLD;
                         timer_d = '0;
                     end
-                    F_HOLD: if (timer == 8'(SETTLE)) begin
+                    F_HOLD: if (timer == 9'(SETTLE)) begin
                         fll_go_d = 1'b1;
                         fstep_d  = F_COUNT;
                     end

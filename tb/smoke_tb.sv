@@ -198,11 +198,11 @@ module smoke_tb;
         run_until_state(4'd1, 4);
         t_bias = cyc;
         c = 0; ring_on = 0;
-        while (dut.u_ctl.state == 4'd1 && c < 200) begin
+        while (dut.u_ctl.state == 4'd1 && c < 1000) begin
             if (run) ring_on++;
             step(); c++;
         end
-        check({name, "_bias"}, c >= 100 && c < 110 && ring_on == 0 && dut.u_ctl.state == 4'd2,
+        check({name, "_bias"}, c >= 500 && c < 510 && ring_on == 0 && dut.u_ctl.state == 4'd2,
               $sformatf("BIAS held %0d cycles, ring stopped", c));
         t_search = cyc;
         run_until_state(4'd3, 90000);
