@@ -370,27 +370,42 @@ Figures case_bw(const Params& p, const CaseOptions& o, std::string& note) {
     try {
         rough = tone_bandwidth(coarse_tones, magnitudes(coarse.h), coarse_tones[1]);
     } catch (const MeasureError& e) {
-        throw MeasureError(std::string("coarse pass: ") + e.what());
+        throw MeasureError(std::string("coarse pass: ") + e.what() + " (x1 for " + std::to_string(100 * coarse.x1_share) +
+                           " % of it, " + std::to_string(coarse.gear_changes) + " gear changes)");
     }
 
     // fine pass: six reference tones a half octave apart, a decade and more below the crossing,
     // then quarter octaves about it
-    long cycles = o.cycles > 0 ? o.cycles : 1 << 19;
     std::vector<double> targets;
     for (int i = 0; i < 6; ++i) targets.push_back(rough.f_3db / 64 * std::pow(2.0, i / 2.0));
     for (int i = -6; i <= 6; ++i) targets.push_back(rough.f_3db * std::pow(2.0, i / 4.0));
+
+    // a low coarse crossing takes a longer record, up to 2^22 cycles, so that its reference
+    // tones stay whole periods apart
+    const long longest = 1L << 22;
+    long cycles = o.cycles > 0 ? o.cycles : 1 << 19;
     auto tones = snap_tones(targets, size_t(cycles), f_ref);
-    double f_reference = tones[5] * 1.0001;
+    while (o.cycles <= 0 && cycles < longest && (tones.size() != targets.size() || tones[5] > rough.f_3db / 8)) {
+        cycles *= 2;
+        tones = snap_tones(targets, size_t(cycles), f_ref);
+    }
     if (tones.size() != targets.size() || tones[5] > rough.f_3db / 8)
-        throw MeasureError("the record is too short for the fine pass's reference tones");
+        throw MeasureError("the coarse pass crossed at " + std::to_string(rough.f_3db * 1e-3) + " kHz (x1 for " +
+                           std::to_string(100 * coarse.x1_share) + " % of it, " + std::to_string(coarse.gear_changes) +
+                           " gear changes), too low for the fine pass's reference tones in " +
+                           std::to_string(cycles) + " cycles");
+    double f_reference = tones[5] * 1.0001;
 
     std::vector<std::complex<double>> sum(tones.size());
     std::vector<std::vector<double>> seed_gain;
+    std::vector<std::string> seed_gears;
     double input_jitter = 0, probe = 0, locked = 0, x1 = 0;
     int changes = 0;
     for (int s = 0; s < o.seeds; ++s) {
         ToneRun run = tone_run(p, o, choice, o.seed + 1000 * uint64_t(s + 1), tones, cycles);
         seed_gain.push_back(magnitudes(run.h));
+        seed_gears.push_back(" (x1 for " + std::to_string(100 * run.x1_share) + " % of it, " +
+                             std::to_string(run.gear_changes) + " gear changes)");
         for (size_t i = 0; i < tones.size(); ++i) sum[i] += run.h[i] / double(o.seeds);
         input_jitter += run.input_jitter / o.seeds;
         probe += run.probe_rms / o.seeds;
@@ -418,7 +433,7 @@ Figures case_bw(const Params& p, const CaseOptions& o, std::string& note) {
         try {
             each.push_back(tone_bandwidth(tones, seed_gain[s], f_reference).f_3db);
         } catch (const MeasureError& e) {
-            throw MeasureError("seed " + std::to_string(o.seed + 1000 * (s + 1)) + ": " + e.what());
+            throw MeasureError("seed " + std::to_string(o.seed + 1000 * (s + 1)) + ": " + e.what() + seed_gears[s]);
         }
     }
     ToneBandwidth bw = tone_bandwidth(tones, magnitudes(sum), f_reference);
