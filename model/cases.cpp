@@ -254,7 +254,7 @@ Figures case_settle(const Params& p, const CaseOptions& o) {
 Figures case_start(const Params& p, const CaseOptions& o, std::string& note) {
     Loop loop(p, o.seed);
     loop.set_noise(noise_from(o.noise.empty() ? "all" : o.noise));
-    long limit = o.cycles > 0 ? o.cycles : 200000;
+    long limit = o.cycles > 0 ? o.cycles : 250000;
     StartRecord r = calibrated_start(loop, limit, true);
 
     double t_ref = loop.t_ref();

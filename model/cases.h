@@ -18,7 +18,7 @@ struct CaseOptions {
     int band = -1;               // -1: the band nearest N*f_ref at V_diff = 0
     int trim = 16;               // the trim register's reset value
     bool trim_set = false;       // --trim given: bw, jitter and bwcal take it, not the start-up trim
-    long start_cycles = 200000;  // limit of the calibrated start that finds the start-up trim
+    long start_cycles = 250000;  // limit of the calibrated start that finds the start-up trim
     int seeds = 4;               // bw: seeds of the fine pass
     int measurements = 8;        // bwcal: correlations averaged
     double phase0_s = 300e-12;   // fdiv late

@@ -273,7 +273,8 @@ void test_bwcal() {
         Params tt = Params::load("tests/cases/model_tt.params");
         BwcalGoal at = bwcal_goal(tt, 4, 16);
         Loop loop(tt, 1);
-        double logic_goal = double(loop.logic().signal("u_bwcal.goal")) / 2;
+        const int probe = 16;   // vanramp_logic's PROBE
+        double logic_goal = double(loop.logic().signal("u_bwcal.goal")) / probe;
         ran = std::fabs(logic_goal / at.goal_lsb - 1) < 0.01;
         info = num(logic_goal) + " against " + num(at.goal_lsb);
     } catch (const std::exception& e) {

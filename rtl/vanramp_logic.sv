@@ -27,7 +27,9 @@ module vanramp_logic #(
     output logic       trim_end
 );
 
-    localparam int PROBE = 2;              // BWCAL's doublet, fine LSB
+    // BWCAL's doublet, fine LSB: a phase step near 10 ps, about the rms of the tones by which the
+    // bandwidth is defined, so that the correlation sees the detector's gain that the loop sees
+    localparam int PROBE = 16;
 
     // registers
     logic [4:0]  tgt_p, trim_p;

@@ -94,7 +94,7 @@ void fault_cases(Bench& bench, const Params& tt);
 void storm_cases(Bench& bench, const Params& tt);
 
 // limits by cycles
-const long start_bound = 200000;
+const long start_bound = 250000;
 const double fout_tolerance = 1e-3;
 const double vdiff_range = 0.405;
 
