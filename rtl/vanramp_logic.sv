@@ -27,7 +27,7 @@ module vanramp_logic #(
     output logic       trim_end
 );
 
-    // BWCAL's doublet, fine LSB: a phase step near 10 ps, about the rms of the tones by which the
+    // BWCAL's doublet, fine LSB: a phase step near 11 ps, about the rms of the tones by which the
     // bandwidth is defined, so that the correlation sees the detector's gain that the loop sees
     localparam int PROBE = 16;
 

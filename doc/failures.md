@@ -336,3 +336,28 @@ The block is described in doc/rtl.md; each entry names its run.
       linear reckoning: summed over samples 4 to 6 the tt correlation was 1.15 times that over
       3 and 4, against 1.39 by the reckoning, and a goal on samples 4 to 6 put tt at trim 27.
     - Run: `signoff sim signoff/vanramp.toml model --corner fast` (doc/model.md).
+12. **BIAS was shorter than the quiet ring's bias start.** BIAS held run low for 100 cycles
+    (2 µs), while I_ring takes 1.9 to 3.4 µs to come within 1 % and the bias timer releases the
+    ring's filter 3.0 to 5.7 µs after the bias starts (doc/ring.md), so SEARCH's first counts
+    could begin on an unsettled ring.
+    - Fix: BIAS_WAIT = 500 cycles (10 µs), the sequencer's timer widened to 9 bits. The smoke
+      bench's BIAS check asks for 500 to 509 cycles.
+    - Run: `signoff sim signoff/vanramp.toml logic --corner tt --out build/logicdev/p16_logic`
+      (doc/logic_bench.md).
+13. **BWCAL's reading did not follow the bandwidth at slow and fast.** With a 2-LSB doublet
+    (1.4 ps) the reading scattered 33 to 55 % a measurement, and slow and fast landed at trims
+    where the tones found no figure (doc/model.md). Attempts, each with the model's bwcal case
+    (12 or 16 measurements a trim) and bw case on the model bench's parameter files of runs
+    base_slow and base_fast:
+    - Doublet of 8 LSB: scatter 7 to 8 %, but at tt the reading crosses the goal at trim 21.5,
+      where the tones give about 1.5 MHz.
+    - Doublet of 16 LSB (kept): scatter 4 to 5 %; the goal is crossed at trim 23.4 (tt), 26.2
+      (slow) and 22.2 (fast). The tones give 2.52 MHz at tt's trim 24, 1.77 and 2.41 MHz at
+      slow's 25 and 27, but at fast 2.01 MHz only from trim 24 and no figure at 23.
+    - The count not held while the gear is above x1: at fast the reading moved by under 7 %
+      and scattered 11 to 45 %. Not kept.
+    - No run-of-48 rule in BWCAL and LOCK: at fast the reading fell to 0.01 to 0.02 of the goal
+      at trims 20 to 26 and the tones' transfer fell at once at trim 22 (x1 for 99.9 % of the
+      run): without the gear the loop does not follow the fast ring's flicker at x1. Not kept.
+    - Left: the fast corner reads about 30 % high against its tones; its own goal by the
+      equations is 13 % lower still, so the linear reckoning of K_BB·δ does not hold there.

@@ -41,7 +41,7 @@ off. The reference and detector noise stay on in every case.
 | case | what it does | checks |
 |---|---|---|
 | measure | the bench's own measurements on made-up ring phases | mean frequency, worst 128-cycle window first and last, a factor of 2, the window count, six missing or garbled inputs refused |
-| cold_start_nNN | reset, target N (8..16) written in BIAS, calibrated start | reset values; BIAS, SEARCH, TRIM, FLL, ACQ in order; LOCK within 200,000 cycles; every 128-cycle mean frequency within 0.1 % of N·50 MHz over 2048 cycles after lock; cal_fail never raised |
+| cold_start_nNN | reset, target N (8..16) written in BIAS, calibrated start | reset values; BIAS, SEARCH, TRIM, FLL, ACQ in order; LOCK within 250,000 cycles; every 128-cycle mean frequency within 0.1 % of N·50 MHz over 2048 cycles after lock; cal_fail never raised |
 | uncovered_n08_ring_x1.5, uncovered_n16_ring_x0.5 | the target outside every band: 400 MHz below band 0 at −0.4 V (492 MHz), 800 MHz above band 7 at +0.4 V (788 MHz) | FAIL with cal_fail; FAIL, band 0 and cal_fail held 20,000 cycles; V_diff at the low end; \|V_diff\| ≤ 0.405 V and every output legal throughout; a covered target clears cal_fail and locks; in that lock the uncovered target, 7 and 17 are refused with band, m and the state kept |
 | refuse_in_start | 7 written in BIAS, 17 in SEARCH | cal_fail raised, the state kept, the start goes on to ACQ at m 16 |
 | refuse_in_manual_lock | manual lock at 800 MHz, then 7, 17, 0, 31, then 16 | each refused within 100 cycles with band, m and ACQ or LOCK kept 1000 cycles; 16 taken |
@@ -58,18 +58,31 @@ off. The reference and detector noise stay on in every case.
 | storm_x_seed21, _seed22 | Icarus: 10,000 cycles of random e and writes, the ring at 800 MHz behind the divider | no x or z on any output or on the control state after reset |
 | reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK, NOTBUILT or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK, 50 into NOTBUILT), reset | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and NOTBUILT, 70,000 for FAIL) |
 
-The lock bound of the cold start is 200,000 cycles (4 ms). The sequence's longest path is
-now longer than that: 100 cycles of BIAS, 62,458 of SEARCH, up to 24 FLL iterations of about
-2,600 cycles and up to 28 BWCAL measurements of 4,163 cycles (16 steps of 2 from trim 0 to 31,
-then 12 of 1), 241,500 cycles in all. The bound was kept, and a start that takes a path that
-long fails it. Verilator is two-state, so the model bench cannot
+The lock bound of the cold start is 250,000 cycles (5 ms), the sequence's longest path to
+LOCK without a gear excursion or a loss of lock, with 3 % to spare:
+
+| step | cycles |
+|---|---|
+| BIAS | 500 |
+| SEARCH, eight bands | 62,458 |
+| TRIM, the seed's search | up to 40 |
+| FLL, 24 iterations of irst, seek, hold and a 2,560-cycle count | about 62,400 |
+| ACQ to the first lock, x16 and x4 held 32 cycles each, then a 64-cycle window | about 200 |
+| BWCAL, 28 measurements of 64 + 4,096 + 3 cycles (16 steps of 2 from one end to the other, then 12 of 1) | 116,564 |
+| ACQ to LOCK after BWCAL | about 200 |
+| sum | about 242,400 |
+
+BWCAL pauses its count while the gear is above x1, so a start under noise can take longer than
+that; measured starts take at most about 160,000 cycles. The model's bw and jitter cases hold
+their calibrated start to the same 250,000 cycles. Verilator is two-state, so the model bench cannot
 see x; the Icarus storm does. LOCK and NOTBUILT are reset with the ring's noise off and FAIL
 in the ring ×1.5 set, since those states are reached only there.
 
 ## Results
 
 Run at tt with the logic of rtl/ and the model of model/ as they stand, by
-`signoff sim signoff/vanramp.toml logic --corner tt --out build/logicdev/final_logic`.
+`signoff sim signoff/vanramp.toml logic --corner tt --out build/logicdev/p16_logic` (BIAS 500
+cycles, BWCAL's doublet 16 fine LSB).
 
 | figure | value |
 |---|---|
@@ -77,22 +90,22 @@ Run at tt with the logic of rtl/ and the model of model/ as they stand, by
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears, the smoke bench's own) |
 | checks (model bench, plus 2 Icarus storm checks) | 455 + 2 |
 | failures (logic.failures) | 7 |
-| whole bench run time | 257 s on one thread |
+| whole bench run time | 308 s on one thread |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
 | measure | 1 | 0 | |
-| cold_start, measured noise | 9 | 0 | LOCK at every N in 131,519 to 141,585 cycles |
-| cold_start_ring_budget | 9 | 0 | LOCK in 136,759 to 153,533 cycles |
-| cold_start_ring_off | 9 | 0 | LOCK in 108,979 to 114,396 cycles; BWCAL ends at trim 0 |
+| cold_start, measured noise | 9 | 0 | LOCK at every N in 141,757 to 155,242 cycles |
+| cold_start_ring_budget | 9 | 0 | LOCK in 150,089 to 163,346 cycles |
+| cold_start_ring_off | 9 | 0 | LOCK in 127,590 to 138,301 cycles |
 | uncovered | 4 | 0 | FAIL at band 0 with V_diff −0.357 V, the largest \|V_diff\| 0.360 V; the covered target locks |
 | refuse_in_start, refuse_in_manual_lock | 2 | 0 | |
 | dead_divider, dead_ring | 3 | 0 | FAIL after three searches |
 | ring_x3 | 3 | 0 | no false lock, FAIL in each |
 | acq, every noise set | 48 | 0 | LOCK 118 to 875 cycles after the step, no lol, one gear at a time |
 | locked_1e5 (trim 16) | 3 | 4 | measured noise: 426 gear changes and 141 exits from LOCK; budget: 744 and 166; ring off: none |
-| locked_1e5_calibrated | 1 | 2 | BWCAL's trim 21: 80 gear changes and 38 exits from LOCK, no lol |
-| handover_long_lock | 2 | 1 | measured noise: LOCK at cycle 132,429 in band 4, then left for ACQ on runs of 48 and back, no hand-over; ring off: LOCK held 30 ms |
+| locked_1e5_calibrated | 1 | 2 | BWCAL's trim 24: 38 gear changes and 18 exits from LOCK, no lol (trim 21 before: 80 and 38) |
+| handover_long_lock | 2 | 1 | measured noise: LOCK at cycle 143,718 in band 4, then left for ACQ on runs of 48 and back, no hand-over; ring off: LOCK held 30 ms |
 | lol_window | 4 | 0 | |
 | storm | 2 + 2 | 0 | |
 | reset_in | 10 | 0 | every restart equals a start from power-up |
@@ -113,12 +126,20 @@ Each miss below is a finding for the logic; the bench's output gives the cycle, 
   gear rule active, the model at trim 23 changed gear 30 times in 10^5 cycles with all noise
   on, 4 times with the ring's flicker alone and never with its white FM alone. Ki = 1/8 cut
   the 30 to 4, but gives Kp/Ki = 17 at the fast corner's seed trim, against the rule's 32. The rule's run of 48 is
-  kept, and at the quiet ring's noise it does not give R16 at 2.1 MHz.
+  kept, and at the quiet ring's noise it does not give R16 at 2.1 MHz. The runs are not noise
+  to be filtered out: with the run rule off in BWCAL and LOCK, the model at fast (trims 20 to
+  26) stayed at x1 and no longer followed the ring (BWCAL's correlation fell to 0.01 to 0.02
+  of its goal, the tones' transfer fell at once at trim 22). The proposed change is an
+  integral gain that follows the trim at x1, Ki = (1/16)·Ip code(trim)/Ip code(12). It holds
+  Kp/Ki at every trim at the value that today's Ki has at trim 12 (34 at fast, about 45 at tt),
+  and at trims 23 to 24 it gives 2.3 to 2.4 times today's Ki, past the factor of 2 that cut
+  tt's gear changes from 30 to 4. It costs a small multiplier in vr_lf's integral term and a
+  larger integral share of the DAC's quantum. It has not been run.
 - **handover_long_lock leaves LOCK** for ACQ on runs of 48 (the same cause), though it never
   hands over and stays within 0.005 % of 800 MHz.
-- **The smoke bench's BWCAL lands at trim 13**, below its 14 to 18. Its behavioural loop has
-  β = 5.6·10^-7 (its proportional step Ip·G_b/64 µA/V at 800 MHz), 14 % below the tt blocks',
-  and white detector noise in place of the ring's, so the tt goal lands it about two codes low.
+- **The smoke bench's BWCAL lands at trim 20**, above its 14 to 18 (13 with the 2-LSB doublet).
+  Its behavioural loop has β = 5.6·10^-7, 14 % below the tt blocks', and 7.25 ps of white
+  detector noise in place of the ring's, against which the 11 ps doublet reads a lower gain.
 - **ph_p300ps_gears in the smoke bench** sees four gear changes before lock at 932 cycles
   rather than two. With Ks = 1/4096 the slope learns the smoke model's DAC offset of 0.1 fine
   LSB 16 times more slowly, and x1 returns to x4 before it has.

@@ -72,7 +72,7 @@ restarts at RESET.
 | state | analog | leaves |
 |---|---|---|
 | RESET | all off, irst, band 0 | manual: ACQ; else BIAS |
-| BIAS | all off, irst, band 0, ring and divider stopped | after 100 cycles: SEARCH (manual after a divider fault: ACQ) |
+| BIAS | all off, irst, band 0, ring and divider stopped | after 500 cycles (10 µs): SEARCH (manual after a divider fault: ACQ) |
 | SEARCH | run, modulus 5, DAC in the full range | table filled: TRIM |
 | TRIM | run, DAC off | band and trim set: FLL; no band covers N: FAIL |
 | FLL | run, modulus 5, DAC bursts in the full range | \|Δf\|/f below 1e-3: ACQ; 24 iterations or a band end: FAIL |
@@ -147,7 +147,7 @@ BWCAL sets the trim so that the loop gain K_BB·δ a reference cycle gives 2.1 M
 BW = K_BB·δ/(2π·T_ref), that is K_BB·δ = g* = 0.2639. It runs once after start-up, from the
 first lock of ACQ.
 
-vr_bwcal adds doublets to the DAC input: PROBE = 2 fine LSB for one cycle and its opposite for
+vr_bwcal adds doublets to the DAC input: PROBE = 16 fine LSB for one cycle and its opposite for
 the next, the sign from a PRBS. A doublet moves V_diff by a triangle of height PROBE·V_lsb over
 two cycles (V_lsb is the fine LSB-cycle), and so steps the output phase by
 p = PROBE·V_lsb·G_b·T_ref/f. The proportional path moves the phase by δ = Ip·K_istv·T_ref/f
@@ -186,14 +186,25 @@ passed since either last changed, so a run of 48 costs the measurement only the 
 from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same measurement.
 
 The goal holds β at its tt value. The corners' own goals from the model are 6 % (slow and
-fs_cold) and 13 % (fast) below the tt goal, so by this reckoning those corners land a little
-above 2.1 MHz. The model does not bear that out. At tt BWCAL lands at trim 23 and the model's
-bandwidth is 1.88 MHz, and at fs_cold trim 24 gives 1.74 MHz, but at slow and fast it lands
-at trims 22 and 23, where the bandwidth is below 1.5 MHz or too unsteady to measure, and those
-corners need about trim 24 to 26 (doc/model.md). A likely cause, not yet shown, is that the 1.4 ps probe reads the
-detector's gain at the centre of the phase error's distribution, which under the stronger
-ring noise of those corners stands above the gain that the bandwidth's tones (half the rms
-phase error) see.
+fs_cold) and 13 % (fast) below the tt goal.
+
+The doublet is large on purpose. It steps the phase by about 11 ps at tt (0.7 ps a fine LSB
+in band 4), which is close to the rms of the tones by which the bandwidth is defined (half the
+detector's input jitter, 13 to 26 ps at the trims of interest). The correlator then averages
+the detector's gain over the same part of its characteristic as the tones do. A doublet of
+2 LSB read the gain at the centre of the phase error's distribution, which under the ring's
+flicker stands well above the average, and it scattered 33 % (tt) to 55 % (slow) from one
+measurement to the next. With 16 LSB the scatter is 4 to 5 % a measurement (model bwcal case,
+12 to 16 measurements a trim), and the comparison's reading against the trim is:
+
+| corner, band | trim where the reading crosses the goal | bandwidth by the tones at nearby trims |
+|---|---|---|
+| tt, 4 | 23.4 | 1.88 MHz at 23, 2.52 at 24, 2.82 at 25 |
+| slow, 5 | 26.2 | 0.73 MHz at 23, 1.77 at 25, 2.41 at 27 |
+| fast, 4 | 22.2 | no figure at 23, 2.01 MHz at 24, 2.42 at 26 |
+
+At fast the reading is about 30 % high against the tones, so BWCAL lands there about two codes
+below the 1.5 MHz point. The cause is not shown (doc/failures.md, vanramp_logic 13).
 
 ## Loss of lock
 
@@ -310,8 +321,7 @@ Target 16 then locks in band 2, and target 8 written in LOCK is refused with the
 
 ## Known weaknesses
 
-- BWCAL's correlation scatters by 33 % (tt) to 55 % (slow) from one measurement to the next,
-  so the averaged trim still moves by up to 4 codes from seed to seed at slow.
+- BWCAL reads the fast corner's loop gain about 30 % high and lands two codes low there.
 - Under the ring's noise the bandwidth rises by about 20 % a trim code near the goal, and
   below about trim 23 at fast and fs_cold the loop leaves x1 often, where the goal's linear
   reckoning no longer holds.
