@@ -142,7 +142,7 @@ one `name = number` line a figure. The options are `--seed N` (1), `--cycles N`,
 (5000), `--n N` (16), `--band B` (the band nearest N·f_ref at V_diff = 0), `--trim T`,
 `--phase0 PS` (300, fdiv late), `--vdiff V` (the V_diff that puts the band at N·f_ref),
 `--noise LIST` (all, none, ring, ring_white, ring_flicker, ref, det), `--probe-ratio R` (0.5),
-`--segment N`, `--start-cycles N` (200,000), `--seeds N` (4), `--measurements N` (8),
+`--segment N`, `--start-cycles N` (250,000), `--seeds N` (4), `--measurements N` (8),
 `--set NAME=V[,V...]` and `--trace FILE.csv`. Each `--set` is echoed in a comment line.
 
 bw, jitter and bwcal first run the calibrated start from reset with the case's noise, for up
@@ -155,7 +155,7 @@ that band and trim.
 | case | what it runs | figures |
 |---|---|---|
 | settle | reset, target, band and trim (16) through the register port, manual mode; at the edge that raises run, V_diff preset and the fdiv edge 300 ps from its reference edge; 70 cycles, noise off | phase_err_ps, phase_mean_ps and fout_mhz over the last 20 cycles, lock_time_us, settled, lock_flag_us, gear_changes, dac_code_changes |
-| start | reset, then the calibrated start as the logic has it, every noise source on, up to 200,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_goal_lsb and bwcal_trim_goal, the corner's own GOAL_LSB and TRIM_GOAL for the band of the first ACQ |
+| start | reset, then the calibrated start as the logic has it, every noise source on, up to 250,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_goal_lsb and bwcal_trim_goal, the corner's own GOAL_LSB and TRIM_GOAL for the band of the first ACQ |
 | bw | per seed: manual start and preset, 5,000 cycles, 16,384 cycles to measure the detector's input jitter, then the tones | bw_mhz, bw_seed_min_mhz, bw_seed_max_mhz, bw_spread_pct, bw_h0, bw_peak_db, bw_coarse_mhz, bw_probe_ps, bw_input_jitter_ps, lock_fraction, x1_fraction, gear_changes |
 | jitter | manual start and preset, 5,000 cycles, then 65,536 cycles sampled 8 times a cycle; seven runs: all sources, ring, ring white, ring flicker, reference, detector, none | jitter_ps, jitter_ring_ps, jitter_ring_white_ps, jitter_ring_flicker_ps, jitter_ref_ps, jitter_det_ps, jitter_quiet_ps, jitter_rss_ps, lock_fraction, x1_fraction |
 | bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, held |
@@ -175,12 +175,13 @@ and input, each read by a Hann-windowed DFT after a straight-line trend is remov
 pass (one seed, 2^18 cycles, three tones a decade from 1 kHz to 10 MHz) finds the crossing
 roughly. The fine pass runs 4 seeds of 2^19 cycles with six reference tones a half octave
 apart from 1/64 to 1/11 of that crossing, and thirteen tones a quarter octave apart within
-±1.5 octaves of it. bw_h0 is the mean gain of the reference tones, and bw_mhz the first fall
+±1.5 octaves of it. When the coarse crossing is too low for those reference tones to lie whole periods apart, the record
+is doubled, up to 2^22 cycles. bw_h0 is the mean gain of the reference tones, and bw_mhz the first fall
 of the seeds' mean gain through bw_h0/√2, interpolated in dB against log f. Each seed gives
 its own figure, and bw_spread_pct is their range over bw_mhz. The case prints no figure and
 stops with an error when bw_h0 is more than 25 % from 1 (a loop passes the reference's phase
 at low frequency), when the seeds differ by more than 40 %, or when a pass finds no fall
-within its tones. Tones replace the earlier white binary probe, whose power was spread to
+within its tones; each such stop names the run's share at x1 and its gear changes. Tones replace the earlier white binary probe, whose power was spread to
 25 MHz and left a coherence near 0.01 at crossings of a few hundred kHz.
 
 Jitter. The output phase in time is sampled eight times a reference cycle (400 MHz), so ring
