@@ -13,6 +13,7 @@ void Dac::configure(const Params& p, double t_ref) {
     leak_slope_ = p.get("dac_leak_slope_per_s");
     change0_ = p.at("dac_change_lsb", 0);
     change1_ = p.at("dac_change_lsb", 1);
+    code_step_ = p.has("dac_code_step_lsb") ? p.get("dac_code_step_lsb") : 0.0;
     v_max_ = p.get("dac_vdiff_max_v");
     tau_ = p.get("rc_tau_s");
     t_ref_ = t_ref;
@@ -28,10 +29,11 @@ void Dac::configure(const Params& p, double t_ref) {
     code_changes = 0;
 }
 
-// each code change moves (c0 + c1*V_diff) fine LSB-cycles at once
+// each code change moves (c0 + c1*V_diff) fine LSB-cycles whatever its direction, and
+// step*(new - old) against it: the latter is range-independent charge, so fine LSB in both ranges
 void Dac::set_pins(int new_code, bool new_fine, bool new_ien, bool new_irst) {
     if (new_code != code && ien && new_ien && !irst && !new_irst) {
-        v += (change0_ + change1_ * v) * lsb_fine_ * t_ref_;
+        v += (change0_ + change1_ * v + code_step_ * (new_code - code)) * lsb_fine_ * t_ref_;
         v = std::clamp(v, -v_max_, v_max_);
         ++code_changes;
     }

@@ -29,7 +29,7 @@ private:
 
     double lsb_fine_ = 0, lsb_full_ = 0;
     double leak_ = 0, leak_slope_ = 0;
-    double change0_ = 0, change1_ = 0;
+    double change0_ = 0, change1_ = 0, code_step_ = 0;
     double v_max_ = 0, tau_ = 0, tau_irst_ = 0;
     double t_ref_ = 0;
 };

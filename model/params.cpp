@@ -18,6 +18,9 @@ const std::vector<std::string> scalar_names = {
     "ring_white_c_s", "ring_flicker_corner_hz",
 };
 
+// written by the model bench from its next revision; a file without it leaves the term out
+const std::vector<std::string> optional_names = {"dac_code_step_lsb"};
+
 bool is_report_only(const std::string& name) { return name.rfind("noise_source_", 0) == 0; }
 
 bool parse_number(const std::string& word, double& value) {
@@ -50,6 +53,8 @@ std::vector<std::string> required_names() {
 
 size_t Params::expected_count(const std::string& name, size_t points) {
     for (const auto& s : scalar_names)
+        if (s == name) return 1;
+    for (const auto& s : optional_names)
         if (s == name) return 1;
     if (name == "ring_kistv_hz_per_a") return 8;
     if (name == "prop_ip_a") return 32;
@@ -193,6 +198,8 @@ double Params::at(const std::string& name, size_t i) const {
     if (i >= v.size()) throw ParamError("'" + name + "' has no value " + std::to_string(i));
     return v[i];
 }
+
+bool Params::has(const std::string& name) const { return values_.count(name) > 0; }
 
 std::vector<std::string> Params::names() const {
     std::vector<std::string> n;

@@ -24,6 +24,7 @@ public:
     double get(const std::string& name) const;
     const std::vector<double>& list(const std::string& name) const;
     double at(const std::string& name, size_t i) const;
+    bool has(const std::string& name) const;
     const std::string& corner() const { return corner_; }
     std::vector<std::string> names() const;
 

@@ -132,6 +132,31 @@ void test_blocks() {
     double step = dac.v - 0.1;
     check("dac_change_charge", std::fabs(step - (0.5 - 0.2) * 3125 * 20e-9) < 1e-12, num(step));
 
+    // the code step: against the change, by its size, in fine LSB in either range
+    q.set("dac_change_lsb", {0, 0});
+    q.set("dac_code_step_lsb", -2.5);
+    dac.configure(q, 20e-9);
+    dac.set_pins(0, true, true, false);
+    dac.preset(0.1);
+    dac.set_pins(1, true, true, false);
+    double up_step = dac.v - 0.1;
+    dac.set_pins(-1, true, true, false);
+    double down_step = dac.v - 0.1 - up_step;
+    double unit = 2.5 * 3125 * 20e-9;
+    check("dac_code_step_up", std::fabs(up_step + unit) < 1e-12, num(up_step));
+    check("dac_code_step_down_two", std::fabs(down_step - 2 * unit) < 1e-12, num(down_step));
+    dac.set_pins(-1, false, true, false);
+    dac.v = 0.1;
+    dac.set_pins(3, false, true, false);
+    check("dac_code_step_full_range", std::fabs(dac.v - 0.1 + 4 * unit) < 1e-12, num(dac.v - 0.1));
+    dac.configure(p, 20e-9);
+    dac.set_pins(0, true, true, false);
+    dac.preset(0.1);
+    dac.set_pins(1, true, true, false);
+    check("dac_code_step_absent", std::fabs(dac.v - 0.1) < 1e-15, num(dac.v - 0.1));
+    check("dac_code_step_garbled", throws([&] { q.set("dac_code_step_lsb", {1, 2}); }) &&
+                                       throws([&] { q.set_text("dac_code_step_lsb=x"); }));
+
     Prop prop;
     prop.configure(p);
     double up = prop.current(true, true, 31, 2), down = prop.current(true, false, 31, 0);

@@ -118,7 +118,30 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     ×16 to ×4 at cycle 31 and holds ×4 to the end with a mean of −6.4 ps and e = 1 in 13 of
     the last 20 cycles; run A changes at cycle 33, holds within ±9 ps and steps down to ×1 at
     cycle 66. The model's own preset (+0.0909 V) gives 16.7 ps, so the start is not the cause.
-    Cause not found yet; the model's bias at ×4 is where to look. Not fixed.
+    Cause not found yet; the model's bias at ×4 is where to look. Not fixed here; entry 18
+    has the cause found since.
+18. **Each DAC code change first moves V_diff the other way (agree bench at tt).** Run A's
+    vcp − vcn at ×16, where the code is ±1 and follows e, rises for some 8 ns after every
+    +1 → −1 change and falls after every −1 → +1 change, with a peak slope of 2.5 fine LSB
+    against the 1.07 of a held code. The model bench's own dac_changes run at tt shows the same
+    in v(ip) − v(in): after 0 → +1 it falls by 0.1 mV before it rises. Fitting a single RC, the
+    fine LSB and a step k·(d_new − d_old) that lands through a pole of 12 to 15 ns to vcp − vcn
+    gives k = −2.40 (from +0.3 V) and −2.43 (from 0) fine LSB-cycles in the dac_changes run, and
+    −2.54 in run A's cycles 5 to 33 (residual 5.3 µV rms against swings of 200 µV); without k the
+    same fits leave 51 to 92 µV. The bench's change error averages changes of both directions,
+    where k cancels, so c0 and c1 never held it and the model's integral acted some 2.4 reference
+    cycles earlier than the transistors'. Fix (model): dac.cpp adds k·(d_new − d_old) fine
+    LSB-cycles at each change, from the optional parameter dac_code_step_lsb. With −2.42 set by
+    hand on run A's parameter file, the model of the present logic gives 7.28 ps against run A's
+    9.21 ps over the last 20 cycles (19.55 ps without it; the model built from run A's logic gave
+    18.46 ps), the lock time stays 0.12 µs and the rms difference from run A over cycles 32 to 70
+    falls from 8.4 to 5.5 ps. Left: the model bench must measure k (not yet done, so the agree
+    bench was not rerun); the model still sits near V_diff +0.0914 V at ×4, where run A reaches
+    +0.0907 V, and does not step down to ×1. The same fits give an RC pole of 12 to 14 ns against
+    the bench's 17.8 ns lag of vcp − vcn behind v(ip) − v(in); for two integrator capacitors of
+    2 pF behind 1 pF ones that lag is R·C_out while the pole from the integrated current is
+    R·C_int·C_out/(C_int + C_out), two thirds of it. Setting rc_tau_s to 11.9 ns by hand with k
+    gave 17.1 ps, so that change is not made until the bench measures the pole from the code.
 
 ## vr_ring and vr_buf
 

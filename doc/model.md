@@ -67,7 +67,11 @@ B4 + B16 − 1 with both. μ is prop_mismatch.
 dV_diff/dt = d·LSB(fine) + dac_leak_vps + dac_leak_slope_per_s · V_diff   (ien = 1)
 
 With ien = 0 only the drift terms act. Each change of d, with the DAC on, moves V_diff at once
-by (c0 + c1·V_diff) fine LSB-cycles, where one fine LSB-cycle is dac_fine_vps · T_ref. V_diff
+by (c0 + c1·V_diff + k·(d_new − d_old)) fine LSB-cycles, where one fine LSB-cycle is
+dac_fine_vps · T_ref and k is dac_code_step_lsb. The k term is a charge against the change's
+direction and in proportion to its size, the same in both ranges; averaged over changes of both
+directions it cancels, so c0 and c1 do not hold it. A file without dac_code_step_lsb leaves it
+out. V_diff
 is held within ±dac_vdiff_max_v. The ring sees V_ring through the RC pole,
 dV_ring/dt = (V_diff − V_ring)/rc_tau_s. The drift is evaluated at the interval's start
 because its time constant is milliseconds against intervals of nanoseconds. While irst is high,
@@ -97,6 +101,7 @@ range stops the model with an error.
 | dac_leak_vps | 1 | dV_diff/dt at code 0, DAC on, V_diff = 0 |
 | dac_leak_slope_per_s | 1 | its slope against V_diff |
 | dac_change_lsb | 2 | c0, c1 |
+| dac_code_step_lsb | 1, optional | k, fine LSB-cycles a unit of code change |
 | dac_vdiff_max_v | 1 | compliance limit of \|V_diff\| |
 | rc_tau_s | 1 | RC time constant to vcp − vcn |
 | irst_residue_v | 1 | vcp − vcn 1 ns after irst rises from 0.3 V |
