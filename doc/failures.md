@@ -131,8 +131,8 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     same fits leave 51 to 92 µV. The bench's change error averages changes of both directions,
     where k cancels, so c0 and c1 never held it and the model's integral acted some 2.4 reference
     cycles earlier than the transistors'. Fix (model): dac.cpp adds k·(d_new − d_old) fine
-    LSB-cycles at each change, from the optional parameter dac_code_step_lsb. With −2.42 set by
-    hand on run A's parameter file, the model of the present logic gives 7.28 ps against run A's
+    LSB-cycles at each change, from the optional parameter dac_code_step_lsb. With −2.42 given through
+    --set on run A's parameter file, the model of the present logic gives 7.28 ps against run A's
     9.21 ps over the last 20 cycles (19.55 ps without it; the model built from run A's logic gave
     18.46 ps), the lock time stays 0.12 µs and the rms difference from run A over cycles 32 to 70
     falls from 8.4 to 5.5 ps. Left: the model bench must measure k (not yet done, so the agree
@@ -140,7 +140,7 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     +0.0907 V, and does not step down to ×1. The same fits give an RC pole of 12 to 14 ns against
     the bench's 17.8 ns lag of vcp − vcn behind v(ip) − v(in); for two integrator capacitors of
     2 pF behind 1 pF ones that lag is R·C_out while the pole from the integrated current is
-    R·C_int·C_out/(C_int + C_out), two thirds of it. Setting rc_tau_s to 11.9 ns by hand with k
+    R·C_int·C_out/(C_int + C_out), two thirds of it. Setting rc_tau_s to 11.9 ns as well
     gave 17.1 ps, so that change is not made until the bench measures the pole from the code.
 
 ## vr_ring and vr_buf

@@ -172,7 +172,7 @@ and 2964 s of run A; the model's run takes under 0.1 s. A run of 25 cycles gave 
 against 47.9 ps and equal lock times, since its last 20 cycles still hold the landing.
 
 The model bench does not yet write dac_code_step_lsb (doc/failures.md, loop entry 18). With it
-set by hand to −2.42, the value read from the bench's own dac_changes run at tt, the model built
+given as `--set dac_code_step_lsb=-2.42`, the value read from the bench's own dac_changes run at tt, the model built
 from the present logic gives 7.28 ps against run A's 9.21 ps (21 %, the row asks 20 %) on the
 same parameter file, with the lock time unchanged at 0.12 µs; without it, 19.55 ps. The model
 still holds ×4 to the end (e = 1 in 14 of the last 20 cycles, mean −2.0 ps). The agree bench was
