@@ -372,7 +372,8 @@ wrdata dac_changes.txt v(xdut.ip)-v(xdut.in) v(vcp)-v(vcn) v(irst)
         for name, start in (("from", first), ("zero", second)):
             errors, lsb, rates = mm.change_errors(t, vint, CHANGES, start, TC, CHANGE_HOLDS, CHANGE_WINDOWS, HOLD)
             middle = [mm.value_at(t, vint, start + (a + b) / 2 * TC) for a, b in CHANGE_WINDOWS.values()]
-            out[name] = {"errors": errors, "lsb": lsb, "rate0": rates[0], "vdiff": float(np.mean(middle))}
+            out[name] = {"errors": errors, "lsb": lsb, "rate0": rates[0], "vdiff": float(np.mean(middle)),
+                         "step": mm.code_step(t, vint, CHANGES, start, TC)[0]}
         return out
 
     def dac_leak(self):
@@ -690,7 +691,8 @@ def main():
               "dac_fine_vps": zero["lsb"], "dac_full_vps": ramps["full"],
               "dac_leak_vps": leak["leak"], "dac_leak_slope_per_s": leak["slope"],
               "dac_change_lsb": [at_zero - c1 * zero["vdiff"], c1], "dac_vdiff_max_v": ramps["limit"],
-              "rc_tau_s": ramps["tau"], "irst_residue_v": changes["residue"], "bbpd_offset_s": offset}
+              "rc_tau_s": ramps["tau"], "irst_residue_v": changes["residue"],
+              "dac_code_step_lsb": (changes["from"]["step"] + changes["zero"]["step"]) / 2, "bbpd_offset_s": offset}
     values |= {f"ring_f_hz_{b}": ring["curves"][b] for b in range(8)}
     comments = [f"measured by bench/model.py at {bench.corner}, {bench.temp:g} C, vdd {bench.vdd:g} V",
                 f"band for 800 MHz: {band}, at V_diff {ring['vdiff800']:+.4f} V; v(istv) there {ring['vistv'][band]:.4f} V",

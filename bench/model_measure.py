@@ -333,6 +333,40 @@ def change_errors(t, vdiff, seq, start, period, holds, windows, hold=4, before=5
     return out, lsb, rate
 
 
+def code_step(t, vdiff, seq, start, period, taus=(4e-9, 8e-9, 13e-9, 20e-9, 30e-9)):
+    """The charge that each code change moves at once, in fine LSB-cycles per code of change:
+    k in V = v0 + integral of (r0 + lsb*code) + k*lsb*period*sum(dcode*(1 - exp(-(t - ti)/tau))),
+    fitted by least squares over the sequence (code i from start + i*period) for each tau;
+    the tau with the least residual is kept. The changes' net error (change_errors) averages
+    both directions, in which this term cancels."""
+    t, vdiff = np.asarray(t, float), np.asarray(vdiff, float)
+    stop = start + len(seq) * period
+    if t[0] > start or t[-1] < stop:
+        raise ValueError(f"the run does not hold the code sequence from {start:.4g} to {stop:.4g} s")
+    changes = [(start + i * period, seq[i] - seq[i - 1]) for i in range(1, len(seq)) if seq[i] != seq[i - 1]]
+    if not changes:
+        raise ValueError("the code sequence holds no change")
+    inside = (t >= start) & (t <= stop)
+    tt, vv = t[inside], vdiff[inside]
+    index = np.minimum(((tt - start) // period).astype(int), len(seq) - 1)
+    code = np.asarray(seq, float)[index]
+    integral = np.concatenate([[0.0], np.cumsum((code[1:] + code[:-1]) / 2 * np.diff(tt))])
+    best = None
+    for tau in taus:
+        spread = np.zeros_like(tt)
+        for when, dcode in changes:
+            after = tt > when
+            spread[after] += dcode * (1 - np.exp(-(tt[after] - when) / tau))
+        a = np.column_stack([np.ones_like(tt), tt - start, integral, spread])
+        x, *_ = np.linalg.lstsq(a, vv, rcond=None)
+        rms = float(np.sqrt(np.mean((a @ x - vv) ** 2)))
+        if x[2] <= 0:
+            raise ValueError("the fit gives no rising slope per code")
+        k = x[3] / (x[2] * period)
+        if best is None or rms < best[2]:
+            best = (float(k), tau, rms)
+    return best
+
 def line(x, y):
     """Intercept and slope of the least-squares line through the points, and the largest
     residual."""

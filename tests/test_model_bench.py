@@ -344,6 +344,39 @@ XC0 p1 b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 """
 
 
+
+def code_steps(k, tau=13e-9, lsb=3480.0, r0=-5.0, period=20e-9, start=100e-9):
+    """V_diff of a DAC whose every code change moves k*dcode fine LSB-cycles through a pole tau."""
+    seq = [0] * 4 + [1] * 4 + [0, 1] * 4 + [1] * 4 + [-1] * 4 + [0, -1] * 4 + [-1] * 4
+    t = np.arange(0, start + len(seq) * period + 5e-9, 0.05e-9)
+    index = np.clip(((t - start) // period).astype(int), 0, len(seq) - 1)
+    code = np.where(t < start, 0, np.asarray(seq)[index])
+    v = 0.3 + np.concatenate([[0], np.cumsum((r0 + lsb * code[1:]) * np.diff(t))])
+    for i in range(1, len(seq)):
+        if seq[i] != seq[i - 1]:
+            when = start + i * period
+            after = t > when
+            v[after] += k * lsb * period * (seq[i] - seq[i - 1]) * (1 - np.exp(-(t[after] - when) / tau))
+    return t, v, seq, start, period
+
+
+class CodeStep(unittest.TestCase):
+    def test_known_steps(self):
+        for k in (-2.4, 1.2, 0.0):
+            found, tau, _ = mm.code_step(*code_steps(k))
+            self.assertAlmostEqual(found, k, delta=0.01)
+        self.assertEqual(mm.code_step(*code_steps(-2.4))[1], 13e-9)
+
+    def test_factor_two_seen(self):
+        self.assertAlmostEqual(mm.code_step(*code_steps(-4.8))[0] / mm.code_step(*code_steps(-2.4))[0], 2.0, delta=0.01)
+
+    def test_short_or_changeless_fails(self):
+        t, v, seq, start, period = code_steps(-2.4)
+        with self.assertRaises(ValueError):
+            mm.code_step(t[t < start + 10 * period], v[t < start + 10 * period], seq, start, period)
+        with self.assertRaises(ValueError):
+            mm.code_step(t, v, [1] * len(seq), start, period)
+
 class InputStage(unittest.TestCase):
     def test_ring_control_inputs(self):
         text, ports = mm.input_stage(RING, 'ring', ['vcp', 'vcn'], 'ring_input')

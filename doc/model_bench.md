@@ -19,7 +19,7 @@ in diode loads. The pins that move are driven through kit buffers (`sky130_fd_sc
 | ring_f_hz_0..7, ring_kistv_hz_per_a, ring_restart_s, ring_restart_phase | `ring` | vr_ring with vr_buf into 100 fF and vr_div's input stage (`bench/div_ckload.spice`), vcp and vcn through 16 kΩ kit resistors. One run for each band and V_diff in −0.4, −0.2, 0, +0.2, +0.4 V: run released at 0.1 ns, 3 periods left out, 3 measured. The V_diff = 0 run then steps 2 µA into istv and measures 3 more periods after 3. At least 50 steps a measured period, which is checked. The restart delay and phase are those of the band nearest 800 MHz. |
 | prop_ip_a, prop_boost, prop_mismatch | `prop` | vr_prop with istv held by a source at the ring's mean v(istv) there; DC sweeps of the trim code (all 32 at ×1, codes 3, 10, 17, 24, 31 at ×4 and ×16), up = 1 and 0 |
 | dac_full_vps, dac_vdiff_max_v, rc_tau_s | `dac_ramps` | full range from V_diff = 0: +31 for 1.8 µs, then −31 for 3.6 µs. The LSB is from the two slopes where \|V_diff\| < 0.15 V. Compliance is where the slope leaves ±10 % of its value near 0. τ is the RC output's lag behind the integrators on both ramps. |
-| dac_fine_vps, dac_change_lsb, irst_residue_v | `dac_changes` | fine range, the code changed every 20 ns: holds of 0, +1, −1 and eight changes each of 0 ↔ +1 and 0 ↔ −1, from V_diff = +0.3 V, then irst, then the same from 0. Each window of changes opens and closes on a hold of one code, so that the integrators lead the RC's capacitors by the same charge at both ends. |
+| dac_fine_vps, dac_change_lsb, dac_code_step_lsb, irst_residue_v | `dac_changes` | fine range, the code changed every 20 ns: holds of 0, +1, −1 and eight changes each of 0 ↔ +1 and 0 ↔ −1, from V_diff = +0.3 V, then irst, then the same from 0. Each window of changes opens and closes on a hold of one code, so that the integrators lead the RC's capacitors by the same charge at both ends. |
 | dac_leak_vps, dac_leak_slope_per_s | `dac_leak` | fine range, code 0, DAC on, three instances from V_diff −0.4, 0 and +0.4 V, 24 µs, slope over the second half, a line through the three |
 | bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does, on a shortened reference cycle |
 
@@ -54,6 +54,11 @@ Stand-ins and short cuts, each checked once at tt:
   on the train cannot be put in the model, and the bench then fails.
 - dac_change_lsb: c0 and c1 come from the mean of the 0 ↔ +1 and 0 ↔ −1 errors at the two
   V_diff. The pairs differ, and the comment lines of `model.params` list each.
+- dac_code_step_lsb: the charge a change moves at once, per code of change, which the net
+  errors above cannot see, since it cancels between the two directions. It is k of
+  V = v0 + ∫(r0 + lsb·code) + k·lsb·T_ref·Σ Δcode·(1 − e^(−(t − t_i)/τ)), fitted by least squares
+  on each of the two sequences for τ of 4 to 30 ns (the least residual kept), and the mean of the
+  two. On the agree bench's tt run (V_diff from +0.3 V and from 0) it gives −2.41 and −2.72.
 - dac_leak_vps and dac_leak_slope_per_s are dV_diff/dt itself: the model adds
   leak + slope·V_diff to d·LSB.
 
