@@ -416,3 +416,21 @@ The block is described in doc/rtl.md; each entry names its run.
       run): without the gear the loop does not follow the fast ring's flicker at x1. Not kept.
     - Left: the fast corner reads about 30 % high against its tones; its own goal by the
       equations is 13 % lower still, so the linear reckoning of K_BB·δ does not hold there.
+    - The model bench at the five corners with the 16-LSB doublet (`signoff sim
+      signoff/vanramp.toml model --corner C`, this logic, before the DAC's code step entered the
+      model): trim 25, 2.90 MHz at tt (jitter 12.0 ps); 25, 1.77 MHz at slow; 27, 3.88 MHz at
+      fast; 28, 3.85 MHz at fs_cold; sf_cold gave no figure (the bw case stopped on a seed, and
+      at 125 °C the noise estimate's 2 fC kicks were not linear). The cold corners now read low
+      and land high.
+14. **R16: runs of 48 at x1 in lock under the quiet ring's flicker.** With Ki = 1/16 the logic
+    bench's locked_1e5 saw 426 gear changes at trim 16 and 38 at BWCAL's trim 24. Attempt, not
+    kept: Ki at x1 following the trim, (1/16)·Ip(trim)/Ip(12), which holds Kp/Ki at that of
+    trim 12 (45 in band 4 at tt). The logic bench fell from 7 to 5 failures: the calibrated
+    lock held 10⁵ cycles with no gear change at trim 25, but trim 16 still gave 372 (704 at the
+    ring's budget) and the hand-over case still left LOCK. A model driver at trim 16 gave 130
+    gear changes even at Ki = 1/4 (Kp/Ki 15), so the run of 48 and trim 16 cannot meet R16
+    together. The model's bw case at tt, BWCAL's trim 25, then gave 3.61 MHz (2.97 to 3.64 over
+    four seeds), over the bandwidth row's 3 MHz, against 2.82 MHz with Ki = 1/16, because
+    BWCAL's goal counts the proportional path alone. Not kept: R16 at trim 16 and the bandwidth
+    under 3 MHz conflict under the present gear rule; the next step is BWCAL's goal with the
+    integral path in it, or LOCK's exit decided by the count window alone.
