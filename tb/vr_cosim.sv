@@ -3,6 +3,7 @@
 // 32 bits because the shim builds its masks with 1 << bit on an int.
 module vr_cosim #(
     parameter bit PRESET = 1'b0,
+    parameter bit P_LOCKED = 1'b0,        // with PRESET: LOCK at x1 in place of ACQ at x16
     parameter int P_BAND = 0,
     parameter int P_TRIM = 16,
     parameter int P_N    = 16,
@@ -36,7 +37,7 @@ module vr_cosim #(
 
     assign dout = {band, trim, pen, bst, d, fine, ien, irst, m, run, lock};
 
-    // a simulation checkpoint: manual bring-up in ACQ at x16, integrator terms 0
+    // a simulation checkpoint: manual bring-up in ACQ at x16, or locked at x1, integrator terms 0
     initial begin
         if (PRESET) begin
             u.u_regs.man_p     = 1'b1;
@@ -45,7 +46,7 @@ module vr_cosim #(
             u.u_regs.trim_p    = 5'(P_TRIM);
             u.u_regs.tgt_p     = 5'(P_N);
 
-            u.u_ctl.state      = u.u_ctl.S_ACQ;
+            u.u_ctl.state      = P_LOCKED ? u.u_ctl.S_LOCK : u.u_ctl.S_ACQ;
             u.u_ctl.man        = 1'b1;
             u.u_ctl.n_active   = 5'(P_N);
             u.u_ctl.modulus    = 5'(P_N);
@@ -55,18 +56,18 @@ module vr_cosim #(
             u.u_ctl.ien        = 1'b1;
             u.u_ctl.irst       = 1'b0;
             u.u_ctl.run        = 1'b1;
-            u.u_ctl.lock       = 1'b0;
+            u.u_ctl.lock       = P_LOCKED;
             u.u_ctl.cal_fail   = 1'b0;
             u.u_ctl.cft        = 1'b0;
             u.u_ctl.lf_fine    = 1'b1;
             u.u_ctl.lf_eon     = 1'b1;
-            u.u_ctl.lf_sen     = 1'b0;
+            u.u_ctl.lf_sen     = P_LOCKED;
             u.u_ctl.lf_tclr    = 1'b0;
-            u.u_ctl.lol_restart = 1'b1;
+            u.u_ctl.lol_restart = !P_LOCKED;
             u.u_ctl.lol_live   = 1'b1;
             u.u_ctl.lol_expect = 1'b1;
 
-            u.u_gear.gear      = 2'b10;
+            u.u_gear.gear      = P_LOCKED ? 2'b00 : 2'b10;
             u.u_gear.hold      = '0;
             u.u_gear.run       = '0;
 
