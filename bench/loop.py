@@ -11,22 +11,29 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
 
   run A, settling: vr_core with its oscillator and divider behavioural, fitted at this corner
     to the ring measured here (frequency, its slope against V_diff and against the current into
-    istv, istv's voltage and resistance), and every other block (bias, detector, proportional
-    path, DAC with integrators, CM loop and RC, output buffer, the kit drivers) on transistors,
-    the logic co-simulated; from the preset codes and voltages with a 300 ps phase error, for
-    CYCLES reference cycles. It gives phase_err_ps, fout_mhz and lock_time_us.
-  run B, transistors: vr_core wholly on transistors with the logic, started in lock (the
-    preset, the reference on fdiv's edge), for ten reference cycles. It shows the right count
-    (count_errors: division cycles that are not 16 ring cycles) and a correction of the right
-    sign (sign_ok: the ring runs slower in the half cycles after e = 1, ring fast, than after
-    e = 0), and gives power_mw and spur_dbc over those ten cycles.
+    istv, istv's voltage and resistance), and every other block that the loop's phase passes
+    through (bias, detector, proportional path, DAC with integrators, CM loop and RC, the kit
+    drivers) on transistors, the logic co-simulated; from the preset codes and voltages with a
+    300 ps phase error, for CYCLES reference cycles. The output buffer and the ring's loads are
+    left out: they hang on the oscillator's outputs alone and carry no figure of this run. It
+    gives phase_err_ps, fout_mhz (from the oscillator's phase) and lock_time_us.
+  run B, transistors: vr_core wholly on transistors with the logic, started in lock (the logic
+    in LOCK at x1, the analog preset, the reference on fdiv's edge), for ten reference cycles.
+    It shows the right count (count_errors: division cycles that are not 16 ring cycles) and a
+    correction of the right sign (sign_ok: the ring runs slower in the half cycles after e = 1,
+    ring fast, than after e = 0), and gives power_mw and spur_dbc over those ten cycles.
+
+The two runs go side by side, one ngspice process each. The detector's own bench deck
+(bench/bbpd.sp) runs beside the preset at the same corner; its offset_ps is printed as
+bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are taken less it.
 
 LOOP_FORM=full (make loop-full) runs the single whole-transistor settling run instead, for the
 record. The preset that both runs start from:
   1. the band nearest 800 MHz and the V_diff that puts the ring there, by the secant method
      in a ring-only deck (the ring with vr_buf and its load, vr_div's input stage, vr_prop off,
      vr_bias), then finished in vr_core itself with the logic's outputs held (pen = 0, ien = 0);
-  2. the logic Verilated with the band and trim (tb/vr_cosim.sv, PRESET = 1, state ACQ).
+  2. the logic Verilated with the band and trim (tb/vr_cosim.sv, PRESET = 1), once in ACQ at
+     x16 for run A and once in LOCK at x1 (P_LOCKED = 1) for run B.
 The reference reaches vr_core through kit clock inverters; the logic's outputs leave d_cosim
 through dac_bridges (100 ps edges) into vr_core's kit buffers; e, ref and the Johnson count come
 back through adc_bridges. The tile's clkbuf_16 and the reference drivers have a supply of their
@@ -37,6 +44,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -50,9 +58,9 @@ CYCLES = int(os.environ.get("LOOP_CYCLES", "70"))   # reference cycles of the se
 CYCLES_B = 11                                         # the transistor run: ten whole cycles between its first and last reference edges
 LAST = 20                                             # cycles the settling figures are taken over
 PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
-PROBE_REF = 50e-9                                     # the probe's first reference edge
+PROBE_REF = 42e-9                                     # the probe's first reference edge: fdiv's second edge comes within two of its cycles
 LOCK_PS = 50.0
-TMAX = 25e-12                                         # >= 50 steps a ring cycle at 800 MHz
+TMAX = 25e-12                                         # >= 50 steps a ring cycle; run A's phase errors moved 4 ps at 50 ps
 FORM = os.environ.get("LOOP_FORM", "two-run")
 BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"  # development deck only (bench/dev/)
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -123,12 +131,26 @@ def spur_dbc(t, v, t0, t1, carrier, offset, points=2 ** 16):
     return 20 * math.log10(max(line(carrier - offset), line(carrier + offset)) / line(carrier))
 
 
+def printed_offset(log):
+    """offset_ps from the detector's bench log, in seconds."""
+    values = re.findall(r"(?m)^offset_ps = (\S+)\s*$", log)
+    if len(values) != 1:
+        fail(f"the detector's bench printed offset_ps {len(values)} times")
+    try:
+        value = float(values[0])
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        fail(f"the detector's bench printed offset_ps = {values[0]}")
+    return value * 1e-12
+
+
 def phase_divider(vdd):
     """Run A's divide-by-16, a function of the behavioural oscillator's phase v(bph) (ring
-    cycles): fdiv rises with every 16th rising edge of ckp, 50 % duty, a 70 ps edge through
-    300 Ohm. An XSPICE divider fed by an adc_bridge moves each edge to the next time step, up to
-    25 ps of error at the detector, which is ten times the loop's proportional step. The
-    Johnson count is an XSPICE counter on fdiv, reset while run is low, as vr_div's is: its
+    cycles): fdiv rises where the phase passes 16k + 0.3/(2 pi), 50 % duty, a 70 ps edge
+    through 300 Ohm. An XSPICE divider fed by an adc_bridge moves each edge to the next time
+    step, up to 25 ps of error at the detector, which is ten times the loop's proportional
+    step. The Johnson count is an XSPICE counter on fdiv, reset while run is low, as vr_div's is: its
     edges may move by a time step, which the count window does not see."""
     return f"""* run A: the divider as a function of the oscillator's phase
 bdv fdiv_b vss v = {{{vdd / 2} + {vdd / 2}*tanh(100*sin(2*pi*(v(bph) - 0.3/(2*pi))/{N_DIV}))}}
@@ -154,27 +176,60 @@ class Bench:
         self.corner = env("SIGNOFF_CORNER")
         defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text().lower()))
         kit = kit_cells(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
-                         "sky130_fd_sc_hd__clkinv_4"], defined)
+                         "sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"], defined)
         (self.dir / "kit_cells.spice").write_text("* kit cells used by the loop decks, copied from the kit at run time\n" + kit + "\n")
         self.core = {"full": ROOT / ("bench/dev/vr_core_behav.spice" if BEHAVIOURAL else "analog/vr_core.spice")}
         self.core_name = "vr_core_behav" if BEHAVIOURAL else "vr_core"
         self.runs = 0
+        self.running = set()
+        self.stopped = False
 
     # ---- decks ----
     def ngspice(self, name, body, core="full", data=True):
         deck = self.dir / f"{name}.sp"
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", ROOT / "bench/div_ckload.spice", self.core[core]]
         # reltol 1e-3 (ngspice's default): 1e-4 tripled the run time; the step stays under TMAX.
+        # KLU took 40 % off the whole-transistor run, whose matrix SPARSE spent a third of it on.
         deck.write_text(f"* loop bench: {name} at {self.corner}\n" + "".join(f'.include "{p}"\n' for p in includes)
-                        + f".options reltol=1e-3\n{body}\n.end\n")
+                        + f".options reltol=1e-3 klu\n{body}\n.end\n")
+        self.spice(name)
+        return np.loadtxt(self.dir / f"{name}.txt") if data else None
+
+    def spice(self, name):
+        """ngspice on NAME.sp in the run folder; its log names no error. The process is listed
+        while it runs so that a failure in the other run can stop it."""
         log = self.dir / f"{name}.log"
+        if self.stopped:
+            sys.exit(1)
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            self.running.add(process)
+            try:
+                code = process.wait()
+            finally:
+                self.running.discard(process)
+        if self.stopped:
+            sys.exit(1)
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line)]
-        if done.returncode != 0 or bad:
-            fail(f"ngspice failed in {name} ({log}): {bad[:3] or done.returncode}")
-        return np.loadtxt(self.dir / f"{name}.txt") if data else None
+        if code != 0 or bad:
+            fail(f"ngspice failed in {name} ({log}): {bad[:3] or code}")
+        return text
+
+    def stop(self):
+        self.stopped = True
+        for process in list(self.running):
+            process.kill()
+
+    def detector_offset(self):
+        """The detector's offset at this corner from its own bench, bench/bbpd.sp, run here with
+        this run's header, netlist and kit cells."""
+        text = (ROOT / "bench/bbpd.sp").read_text()
+        body = text.split("\n", 1)[1]
+        includes = [self.header, self.netlist, self.dir / "kit_cells.spice"]
+        (self.dir / "bbpd_offset.sp").write_text(f"* loop bench: the detector's bench at {self.corner}\n"
+                                                 + "".join(f'.include "{p}"\n' for p in includes) + body)
+        return printed_offset(self.spice("bbpd_offset"))
 
     def tran(self, name, body, vectors, stop, core="full", ic=""):
         saved = " ".join(dict.fromkeys(re.findall(r"[iv]\([^)]*\)", vectors)))
@@ -188,19 +243,20 @@ run
 wrdata {name}.txt {vectors}
 .endc""", core)
 
-    def around_core(self):
-        """vr_core, its load and the reference's drivers."""
+    def around_core(self, core="full"):
+        """vr_core, its load and the reference's drivers; run A's core has no output buffer to load."""
+        load = """xload clk_out 0 0 vddt vddt clk_tile sky130_fd_sc_hd__clkbuf_16
+* wire load estimate of the output route: the specification's 100 fF
+cload clk_out 0 100f
+""" if core == "full" else ""
         return f"""
 vdd vdd 0 {self.vdd}
 * the tile's side: reference drivers and the clkbuf_16 load, outside the power figure
 vddt vddt 0 {self.vdd}
 xcore vdd 0 ref clk_out ref_l e_l j0_l j1_l j2_l j3_l j4_l j5_l j6_l j7_l
 + l_band0 l_band1 l_band2 l_trim0 l_trim1 l_trim2 l_trim3 l_trim4 l_pen l_bst0 l_bst1
-+ l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_fine l_ien l_irst l_m0 l_m1 l_m2 l_m3 l_m4 l_run {self.core_name}
-xload clk_out 0 0 vddt vddt clk_tile sky130_fd_sc_hd__clkbuf_16
-* wire load estimate of the output route: the specification's 100 fF
-cload clk_out 0 100f
-xrd1 refsrc 0 0 vddt vddt refb sky130_fd_sc_hd__clkinv_4
++ l_d0 l_d1 l_d2 l_d3 l_d4 l_d5 l_fine l_ien l_irst l_m0 l_m1 l_m2 l_m3 l_m4 l_run {self.core_name if core == "full" else "vr_core_a"}
+{load}xrd1 refsrc 0 0 vddt vddt refb sky130_fd_sc_hd__clkinv_4
 xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
 """
 
@@ -212,13 +268,14 @@ xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
         # The logic holds run high from t = 0: the ring starts from a valid state.
         return ".ic " + " ".join(lines) + ("\n.ic v(xcore.xring.p1)=0" if ring else "")
 
-    def held(self, band, trim, preset=False):
+    def held(self, band, trim, preset=False, locked=False):
         """Sources holding the logic's outputs. For a frequency: pen = 0, ien = 0, irst = 0, fine,
         N = 16, run rising at 1 ns. With preset: the outputs of the logic's preset (ACQ: pen on,
-        boost 16, fine range, DAC on at code 0, run high), for the closed-loop decks' start state."""
+        boost 16, fine range, DAC on at code 0, run high; locked: boost 1), for the closed-loop
+        decks' start state."""
         level = {"pen": 0, "bst1": 0, "bst0": 0, "fine": 1, "ien": 0, "irst": 0}
         if preset:
-            level |= {"pen": 1, "bst1": 1, "ien": 1, "run": 1}
+            level |= {"pen": 1, "bst1": 0 if locked else 1, "ien": 1, "run": 1}
         level |= {f"band{i}": (band >> i) & 1 for i in range(3)} | {f"trim{i}": (trim >> i) & 1 for i in range(5)}
         level |= {f"d{i}": 0 for i in range(6)} | {f"m{i}": (N_DIV >> i) & 1 for i in range(5)}
         lines = [f"vl_{name} l_{name} 0 {self.vdd * value:g}" for name, value in level.items()]
@@ -226,19 +283,19 @@ xrd2 refb 0 0 vddt vddt ref sky130_fd_sc_hd__clkinv_4
             lines.append(f"vl_run l_run 0 pulse(0 {self.vdd} 1n 100p 100p 1 2)")
         return "\n".join(lines + ["vrefsrc refsrc 0 0"])
 
-    def start_state(self, band, trim, vdiff, core):
+    def start_state(self, band, trim, vdiff, core, locked=False):
         """The closed-loop decks' initial state: the operating point of vr_core with the logic's
         outputs held at the preset's values and the integrators at V_diff, as .ic on every node
         but the logic's outputs. The d_cosim outputs are all 0 at ngspice's operating point, so
         without this the DAC's reference (about 8 pF of gates fed by 0.15 uA in the fine range),
         its CM loop and vr_prop's trim chain would start from the all-zero codes and take
         microseconds to reach the preset."""
-        body = self.around_core().replace(f" {self.core_name}\n", f" {self.core_name if core == 'full' else 'vr_core_a'}\n")
+        body = self.around_core(core)
         # ngspice's op ignores .ic (and the integrators have no DC solution of their own), so
         # the start state is the initial solution of a 1 ps transient, which honours .ic and is
         # printed in the log.
         self.ngspice(f"op_{core}", f"""{body}
-{self.held(band, trim, preset=True)}
+{self.held(band, trim, preset=True, locked=locked)}
 {self.ic(vdiff, ring=(core == "full"))}{chr(10) + ".ic v(xcore.bph)=0" if core == "a" else ""}
 .tran 1p 2p
 .control
@@ -338,24 +395,29 @@ xdivin vdd 0 ckp vr_div_ckload
         return band, v1, fc, found, fit
 
     # ---- 2. the logic ----
-    def build_logic(self, band, trim):
-        """vlnggen names its library after the first *.v argument; with *.sv sources it writes '.so'."""
-        folder = self.dir / "logic"
+    def build_logic(self, band, trim, locked=False):
+        """The logic preset in ACQ at x16, or with locked in LOCK at x1. vlnggen names its library
+        after the first *.v argument; with *.sv sources it writes '.so'."""
+        name = "vr_cosim_lock" if locked else "vr_cosim"
+        folder = self.dir / ("logic_lock" if locked else "logic")
         folder.mkdir(exist_ok=True)
         sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb/vr_cosim.sv")]
-        args = ["ngspice", "vlnggen", "--", "--top-module", "vr_cosim", "-GPRESET=1", f"-GP_BAND={band}",
-                f"-GP_TRIM={trim}", f"-GP_N={N_DIV}"] + os.environ.get("LOOP_VLARGS", "").split() + sources
+        args = ["ngspice", "vlnggen", "--", "--top-module", "vr_cosim", "-GPRESET=1", f"-GP_LOCKED={int(locked)}",
+                f"-GP_BAND={band}", f"-GP_TRIM={trim}", f"-GP_N={N_DIV}"] + os.environ.get("LOOP_VLARGS", "").split() + sources
         with open(folder / "vlnggen.log", "w") as out:
             subprocess.run(args, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         if not (folder / ".so").is_file():
             fail(f"Verilating the logic gave no library; see {folder / 'vlnggen.log'}")
-        (folder / ".so").rename(self.dir / "vr_cosim.so")
-        return "vr_cosim.so"
+        (folder / ".so").rename(self.dir / f"{name}.so")
+        return f"{name}.so"
 
     # ---- 3. the behavioural oscillator and divider of run A ----
     def behavioural_core(self, fit):
         """vr_core with xring and xdiv replaced by a behavioural oscillator fitted at this corner
-        and an XSPICE divide-by-16; every other block stays on transistors."""
+        and a divide-by-16 of its phase; every other block stays on transistors. The output buffer
+        and the ring's loads go: they load only the oscillator's outputs, which nothing else on
+        transistors sees, and resolving them at 800 MHz took most of the run's time. fout comes
+        from the phase, v(bph)."""
         text = self.core["full"].read_text()
         ring = f"""* run A (settling run of the two-run form): behavioural oscillator fitted at this corner
 *   f = run * (f0 + kv*(V_diff - V_diff0) + ki*i_prop), i_prop the current vr_prop pushes into istv
@@ -366,12 +428,6 @@ ristv istv istv_b {max(fit['ristv_ohm'], 1.0):.6g}
 vistv istv_b vss {fit['vistv_v']:.6g}
 bph vss bph i = {{(v(run) > {self.vdd / 2}) * ({fit['f0_hz']:.9g} + {fit['kv_hz_v']:.9g}*(v(vcp) - v(vcn) - {fit['vdiff0_v']:.9g}) + {fit['ki_hz_a']:.9g}*i(vistv))}}
 cph bph vss 1
-bckp ckp_b vss v = {{{self.vdd / 2} + {self.vdd / 2}*tanh(4*sin(2*pi*v(bph) - 0.3))}}
-bckn ckn_b vss v = {{{self.vdd / 2} - {self.vdd / 2}*tanh(4*sin(2*pi*v(bph) - 0.3))}}
-* the ring's output stage's source resistance
-rckp ckp_b ckp 300
-rckn ckn_b ckn 300
-xdivin vdd vss ckp vr_div_ckload
 * the ring's ib diode (its size in vr_ring) and the gate load of its V-to-I on vcp, vcn
 xibr ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 cring_vcp vcp vss 30f
@@ -379,6 +435,7 @@ cring_vcn vcn vss 30f
 """
         text = re.sub(r"(?m)^xring .*$", lambda m: ring, text)
         text = re.sub(r"(?m)^xdiv .*$", lambda m: phase_divider(self.vdd), text)
+        text = re.sub(r"(?m)^xbuf .*$", "* no output buffer: clk_out held low\nrclk clk_out vss 1k", text)
         text = text.replace(".subckt vr_core ", ".subckt vr_core_a ").replace(".ends vr_core", ".ends vr_core_a")
         path = self.dir / "vr_core_a.spice"
         path.write_text("* vr_core for run A, written by bench/loop.py at run time\n" + text)
@@ -386,8 +443,7 @@ cring_vcn vcn vss 30f
 
     # ---- 4. closed-loop runs ----
     def loop_deck(self, so, start, delay, stop, name, vectors, core):
-        name_core = self.core_name if core == "full" else "vr_core_a"
-        body = self.around_core().replace(f" {self.core_name}\n", f" {name_core}\n") + f"""
+        body = self.around_core(core) + f"""
 vrefsrc refsrc 0 pulse(0 {self.vdd} {delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
 * constant bus inputs of the logic: reset released, no register writes (the wrapper's presets hold)
 vrstn rstn_a 0 {self.vdd}
@@ -399,6 +455,8 @@ aadc [ref_l rstn_a e_l j7_l j6_l j5_l j4_l j3_l j2_l j1_l j0_l{" zero_a" * 11}]
 alogic [{" ".join(LOGIC_IN)}] [{" ".join(f"o_{n}" for n in LOGIC_OUT)} o_lock] cosim
 .model dacb dac_bridge (out_low=0 out_high={self.vdd} out_undef={self.vdd / 2} input_load=1e-15 t_rise=100p t_fall=100p)
 adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGIC_OUT)}] dacb
+* the lock flag, watched only
+adacl [o_lock] [lock_flag] dacb
 """
         return self.tran(name, body, vectors, stop, core=core, ic=start)
 
@@ -407,7 +465,7 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
         the detector's power-up bit, and the delay from the reference source to ref at vr_core
         (the kit drivers). Until the reference's first edge the logic holds its outputs, so a
         closed-loop run follows this one exactly up to there."""
-        data = self.loop_deck(so, start, PROBE_REF, 3 * N_DIV / F_TARGET + 5e-9, name, "v(xcore.fdiv) v(e_l) v(ref)", core)
+        data = self.loop_deck(so, start, PROBE_REF, PROBE_REF + 2e-9, name, "v(xcore.fdiv) v(e_l) v(ref)", core)
         fdiv = crossings(data[:, 0], data[:, 1], self.vdd / 2)
         ref = crossings(data[:, 4], data[:, 5], self.vdd / 2)
         if len(fdiv) < 2 or fdiv[1] > PROBE_REF:
@@ -416,9 +474,9 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
             fail(f"ref did not rise in {name}")
         return fdiv, data[0, 3] > self.vdd / 2, ref[0] - PROBE_REF
 
-    def closed(self, so, band, trim, vdiff, core, name, cycles, phase0, vectors):
+    def closed(self, so, band, trim, vdiff, core, name, cycles, phase0, vectors, locked=False):
         # the development deck's behavioural core has no slow nodes: its .ic alone serves
-        start = self.ic(vdiff) if BEHAVIOURAL else self.start_state(band, trim, vdiff, core)
+        start = self.ic(vdiff) if BEHAVIOURAL else self.start_state(band, trim, vdiff, core, locked)
         fdiv, e0, drive = self.probe(so, start, core, f"probe_{name}")
         # ref at vr_core's pin phase0 away from fdiv's second rising edge, on the side that the
         # detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the logic's
@@ -437,23 +495,32 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
             fail(f"too few edges: {len(r)} reference and {len(f)} fdiv")
         return r, np.array([f[np.argmin(np.abs(f - edge))] - edge for edge in r])
 
-    def settling(self, d, tag):
-        """phase_err_ps, fout_mhz, lock_time_us over the last LAST reference cycles."""
+    def settling(self, d, tag, detector_offset=0.0):
+        """phase_err_ps, fout_mhz, lock_time_us over the last LAST reference cycles, the phase
+        error less the detector's offset (s). fout from run A's phase v(xcore.bph), in ring
+        cycles, or else from clk_out's edges."""
         t = d["t"]
-        r, err = self.phase_errors(d)
+        r, raw = self.phase_errors(d)
+        err = raw - detector_offset
         if len(r) < LAST + 5:
             fail(f"{tag}: too few reference edges ({len(r)})")
         t0, t1 = r[-LAST - 1], r[-1]
-        o = crossings(t, d["v(clk_out)"], self.vdd / 2)
-        o = o[(o >= t0) & (o <= t1)]
+        if "v(xcore.bph)" in d:
+            fout = (np.interp(t1, t, d["v(xcore.bph)"]) - np.interp(t0, t, d["v(xcore.bph)"])) / (t1 - t0)
+        else:
+            o = crossings(t, d["v(clk_out)"], self.vdd / 2)
+            o = o[(o >= t0) & (o <= t1)]
+            if len(o) < 2:
+                fail(f"{tag}: clk_out did not run over the last {LAST} reference cycles")
+            fout = (len(o) - 1) / (o[-1] - o[0])
         inside = np.abs(err) <= LOCK_PS * 1e-12
         settled = [k for k in range(len(err)) if inside[k:].all()]
-        np.savetxt(self.dir / f"phase_error_{tag}.csv", np.column_stack([r - r[0], err * 1e12]), delimiter=",",
+        np.savetxt(self.dir / f"phase_error_{tag}.csv", np.column_stack([r - r[0], raw * 1e12]), delimiter=",",
                    header="time_s,phase_error_ps (fdiv minus ref at the detector's inputs)", comments="")
         step = max(1, len(t) // 4000)
         vd = d[list(d)[4]]                      # the fifth vector: V_diff at the ring
         np.savetxt(self.dir / f"vdiff_{tag}.csv", np.column_stack([t[::step], vd[::step]]), delimiter=",", header="time_s,vdiff_v", comments="")
-        return {"phase_err_ps": float(np.max(np.abs(err[-LAST:])) * 1e12), "fout_mhz": (len(o) - 1) / (o[-1] - o[0]) / 1e6,
+        return {"phase_err_ps": float(np.max(np.abs(err[-LAST:])) * 1e12), "fout_mhz": fout / 1e6,
                 "lock_time_us": (r[settled[0]] - r[0]) * 1e6 if settled else None, "phase_mean_ps": float(np.mean(err[-LAST:]) * 1e12)}
 
     def power_spur(self, d, t0, t1):
@@ -485,41 +552,75 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
         step = (np.mean(slow) - np.mean(fast)) / 2 if fast and slow else float("nan")
         return count_errors, sign_ok, step, counts, r, err
 
+    def held_lock(self, d):
+        """1 if the lock flag stayed set and the gear at x1 from the first reference edge on."""
+        r = crossings(d["t"], d["v(ref)"], self.vdd / 2)
+        if len(r) < 1:
+            fail("run B has no reference edge")
+        after = d["t"] >= r[0]
+        high, low = self.vdd * 0.9, self.vdd * 0.1
+        return int(bool(np.all(d["v(lock_flag)"][after] > high) and np.all(d["v(l_bst1)"][after] < low)
+                        and np.all(d["v(l_bst0)"][after] < low)))
+
+
+def two_runs(bench, pool, band, trim, vdiff, fit, settle_vectors):
+    """Run A and run B side by side, one ngspice process each."""
+    so = bench.build_logic(band, trim)
+    so_lock = bench.build_logic(band, trim, locked=True)
+    bench.behavioural_core(fit)
+    vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
+    run_a = pool.submit(bench.closed, so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
+    run_b = pool.submit(bench.closed, so_lock, band, trim, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b, locked=True)
+    wait([run_a, run_b], return_when=FIRST_EXCEPTION)
+    return run_a.result(), run_b.result()[0]
+
 
 def main():
     bench = Bench()
     trim = int(os.environ.get("LOOP_TRIM", "16"))
-    band, vdiff, freq, found, fit = bench.preset(trim)
-    print(f"preset_band = {band}")
-    print(f"preset_vdiff_v = {vdiff:.5f}")
-    print(f"preset_fout_mhz = {freq / 1e6:.4f}")
-    for b, f in sorted(found.items()):
-        print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
-    for key, value in fit.items():
-        print(f"fit_{key} = {value:.6g}")
-    so = bench.build_logic(band, trim)
     settle_vectors = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
     if BEHAVIOURAL:
         settle_vectors = settle_vectors.replace("v(xcore.vcp)-v(xcore.vcn)", "v(xcore.vdf)")
+    elif FORM != "full":
+        settle_vectors = settle_vectors.replace("v(clk_out)", "v(xcore.bph)")
+    with ThreadPoolExecutor(2) as pool:
+        try:
+            # the detector's bench runs beside the preset (the development deck has no detector)
+            offset = None if BEHAVIOURAL else pool.submit(bench.detector_offset)
+            band, vdiff, freq, found, fit = bench.preset(trim)
+            print(f"preset_band = {band}")
+            print(f"preset_vdiff_v = {vdiff:.5f}")
+            print(f"preset_fout_mhz = {freq / 1e6:.4f}")
+            for b, f in sorted(found.items()):
+                print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
+            for key, value in fit.items():
+                print(f"fit_{key} = {value:.6g}", flush=True)
+            offset = 0.0 if offset is None else offset.result()
+            if FORM == "full" or BEHAVIOURAL:
+                so = bench.build_logic(band, trim)
+                d, delay = bench.closed(so, band, trim, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
+                r, _ = bench.phase_errors(d)
+                power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
+            else:
+                (d, delay), db = two_runs(bench, pool, band, trim, vdiff, fit, settle_vectors)
+                count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
+                locked = bench.held_lock(db)
+                power, spur = bench.power_spur(db, rb[0], rb[-1])
+            fig = bench.settling(d, "full" if FORM == "full" or BEHAVIOURAL else "a", offset)
+        except BaseException:
+            bench.stop()
+            raise
     if FORM == "full" or BEHAVIOURAL:
-        d, delay = bench.closed(so, band, trim, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
-        fig = bench.settling(d, "full")
-        r, _ = bench.phase_errors(d)
-        power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
         print("form = 1")
     else:
-        bench.behavioural_core(fit)
-        d, delay = bench.closed(so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
-        fig = bench.settling(d, "a")
-        vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l)"
-        db, _ = bench.closed(so, band, trim, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b)
-        count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
-        power, spur = bench.power_spur(db, rb[0], rb[-1])
         print("form = 2")
         print(f"count_errors = {count_errors}")
         print(f"sign_ok = {sign_ok}")
+        print(f"b_held_lock = {locked}")
         print(f"prop_step_mhz = {step / 1e6:.4f}")
         print(f"b_phase_err_ps = {np.max(np.abs(errb)) * 1e12:.3f}")
+    if not BEHAVIOURAL:
+        print(f"bbpd_offset_ps = {offset * 1e12:.4f}")
     print(f"ref_delay_ns = {delay * 1e9:.4f}")
     for name in ("phase_err_ps", "fout_mhz", "phase_mean_ps"):
         print(f"{name} = {fig[name]:.4f}")

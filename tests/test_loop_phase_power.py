@@ -100,12 +100,40 @@ class Settling(unittest.TestCase):
         d, _ = settling_run(SETTLE_PS + LAST_PS[:-1] + [70])
         self.assertIsNone(self.bench.settling(d, 'a')['lock_time_us'])
 
-    @unittest.expectedFailure
     def test_phase_error_less_detector_offset(self):
-        # listed miss: the loop bench measures no detector offset, so it subtracts none
-        d, _ = settling_run(SETTLE_PS + [x + 8 for x in LAST_PS])
+        d, _ = settling_run([x + 8 for x in SETTLE_PS + LAST_PS])
         fig = self.bench.settling(d, 'a', detector_offset=8e-12)
         self.assertAlmostEqual(fig['phase_err_ps'], 23.0, delta=0.05)
+        self.assertAlmostEqual(fig['phase_mean_ps'], np.mean(LAST_PS), delta=0.05)
+        self.assertAlmostEqual(fig['lock_time_us'], 7 * 0.02, delta=1e-6)
+
+        # the offset taken the wrong way round: the worst moves from -23 ps to 21 + 16 ps
+        fig = self.bench.settling(d, 'a', detector_offset=-8e-12)
+        self.assertAlmostEqual(fig['phase_err_ps'], 37.0, delta=0.05)
+
+    def test_negative_detector_offset(self):
+        d, _ = settling_run([x - 12 for x in SETTLE_PS + LAST_PS])
+        fig = self.bench.settling(d, 'a', detector_offset=-12e-12)
+        self.assertAlmostEqual(fig['phase_err_ps'], 23.0, delta=0.05)
+        self.assertAlmostEqual(fig['phase_mean_ps'], np.mean(LAST_PS), delta=0.05)
+
+    def test_frequency_from_phase(self):
+        d, rises = settling_run(SETTLE_PS + LAST_PS)
+        t = d['t']
+        start = rises[-loop.LAST - 1]
+        d['v(xcore.bph)'] = np.where(t < start - 2e-9, 790e6 * t, 790e6 * (start - 2e-9) + 800.5e6 * (t - start + 2e-9))
+        del d['v(clk_out)']
+        fig = self.bench.settling(d, 'a')
+        self.assertAlmostEqual(fig['fout_mhz'] / 800.5, 1.0, delta=1e-6)
+
+        d['v(xcore.bph)'] = 2 * d['v(xcore.bph)']
+        self.assertAlmostEqual(self.bench.settling(d, 'a')['fout_mhz'] / 1601.0, 1.0, delta=1e-6)
+
+    def test_no_output_clock_fails(self):
+        d, _ = settling_run(SETTLE_PS + LAST_PS)
+        d['v(clk_out)'] = np.zeros(len(d['t']))
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            self.bench.settling(d, 'a')
 
     def test_too_few_edges_fail(self):
         d, _ = settling_run(SETTLE_PS + LAST_PS[:12])
@@ -178,14 +206,72 @@ class TransistorRun(unittest.TestCase):
         self.assertTrue(np.isnan(step))
 
 
+class DetectorOffset(unittest.TestCase):
+    LOG = 'sign_convention = 1\nchain_mismatch_ps = 0.304\noffset_ps = {}\nhysteresis_ps = 0\n'
+
+    def test_printed_offset(self):
+        self.assertAlmostEqual(loop.printed_offset(self.LOG.format('0.407488')), 0.407488e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.printed_offset(self.LOG.format('-2.5')), -2.5e-12, delta=1e-18)
+
+    def test_missing_or_garbled_offset_fails(self):
+        for log in ('sign_convention = 1\nhysteresis_ps = 0\n', self.LOG.format('nan'), self.LOG.format('0.4ps'),
+                    self.LOG.format(''), self.LOG.format('1') + 'offset_ps = 2\n', ''):
+            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+                loop.printed_offset(log)
+
+
+class StartState(unittest.TestCase):
+    def test_locked_preset_runs_at_x1(self):
+        b, folder = bench()
+        self.addCleanup(shutil.rmtree, folder)
+
+        def levels(text):
+            return {x.split()[0][3:]: float(x.split()[3]) for x in text.splitlines() if x.startswith('vl_') and 'pulse' not in x}
+
+        acq = levels(b.held(4, 16, preset=True))
+        lock = levels(b.held(4, 16, preset=True, locked=True))
+        self.assertEqual((acq['bst1'], acq['bst0']), (VDD, 0.0))
+        self.assertEqual((lock['bst1'], lock['bst0']), (0.0, 0.0))
+        self.assertEqual({k: v for k, v in acq.items() if k != 'bst1'}, {k: v for k, v in lock.items() if k != 'bst1'})
+        self.assertEqual((lock['pen'], lock['ien'], lock['run'], lock['fine'], lock['irst']), (VDD, VDD, VDD, VDD, 0.0))
+
+
+class HeldLock(unittest.TestCase):
+    def run_b(self, lock_drop=None, bst1_rise=None):
+        t = np.arange(0.0, 60e-9, STEP)
+        d = {'t': t, 'v(ref)': pulses(t, [5e-9, 25e-9, 45e-9], 10e-9),
+             'v(lock_flag)': np.where(t < 0.1e-9, 0.0, VDD), 'v(l_bst1)': np.zeros(len(t)), 'v(l_bst0)': np.zeros(len(t))}
+        if lock_drop is not None:
+            d['v(lock_flag)'][t >= lock_drop] = 0.0
+        if bst1_rise is not None:
+            d['v(l_bst1)'][t >= bst1_rise] = VDD
+        return d
+
+    def test_lock_held_at_x1(self):
+        b, folder = bench()
+        self.addCleanup(shutil.rmtree, folder)
+        self.assertEqual(b.held_lock(self.run_b()), 1)
+        self.assertEqual(b.held_lock(self.run_b(lock_drop=30e-9)), 0)
+        self.assertEqual(b.held_lock(self.run_b(bst1_rise=50e-9)), 0)
+
+    def test_no_reference_fails(self):
+        b, folder = bench()
+        self.addCleanup(shutil.rmtree, folder)
+        d = self.run_b()
+        d['v(ref)'] = np.zeros(len(d['t']))
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            b.held_lock(d)
+
+
 class PhaseDivider(unittest.TestCase):
-    def test_fdiv_on_every_sixteenth_ckp_edge(self):
+    def test_fdiv_on_every_sixteenth_ring_cycle(self):
         b, folder = bench()
         self.addCleanup(shutil.rmtree, folder)
         b.behavioural_core({'f0_hz': 800e6, 'kv_hz_v': 1e9, 'ki_hz_a': 1e12, 'vdiff0_v': 0.1,
                             'vistv_v': 0.75, 'ristv_ohm': 2e3})
         text = b.core['a'].read_text()
-        self.assertFalse([x for x in text.splitlines() if x.startswith(('xring ', 'xdiv '))])
+        self.assertFalse([x for x in text.splitlines() if x.startswith(('xring ', 'xdiv ', 'xbuf ', 'bckp ', 'xdivin '))])
+        self.assertIn('rclk clk_out vss 1k', text.splitlines())
 
         def source(name):
             line = next(x for x in text.splitlines() if x.startswith(name + ' '))
@@ -193,11 +279,10 @@ class PhaseDivider(unittest.TestCase):
             return eval(expression, {'tanh': np.tanh, 'sin': np.sin, 'pi': np.pi, 'phase': phase})
 
         phase = np.arange(0.0, 64.0, 1e-4)
-        ckp = loop.crossings(phase, source('bckp'), VDD / 2)
         fdiv = loop.crossings(phase, source('bdv'), VDD / 2)
         fdiv_fall = loop.crossings(phase, VDD - source('bdv'), VDD / 2)
         self.assertEqual(len(fdiv), 4)
-        self.assertLess(np.max(np.abs(fdiv - ckp[::16][:4])), 1e-3)
+        self.assertLess(np.max(np.abs(fdiv - 0.3 / (2 * np.pi) - 16 * np.arange(4))), 1e-3)
         self.assertLess(np.max(np.abs(np.diff(fdiv) - 16)), 1e-3)
         self.assertLess(np.max(np.abs(fdiv_fall - fdiv[:len(fdiv_fall)] - 8)), 1e-3)
 
