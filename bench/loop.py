@@ -60,7 +60,8 @@ LAST = 20                                             # cycles the settling figu
 PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
 PROBE_REF = 42e-9                                     # the probe's first reference edge: fdiv's second edge comes within two of its cycles
 LOCK_PS = 50.0
-TMAX = 25e-12                                         # >= 50 steps a ring cycle; run A's phase errors moved 4 ps at 50 ps
+TMAX = 25e-12                                         # >= 50 steps a ring cycle
+TMAX_A = 20e-12                                       # run A: its DAC's code changes want finer steps than 25 ps without the ring's edges
 FORM = os.environ.get("LOOP_FORM", "two-run")
 BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"  # development deck only (bench/dev/)
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -237,7 +238,7 @@ class Bench:
 {ic}
 * keep only what the figures use: the whole state of vr_core for 1 us is gigabytes
 .save {saved}
-.tran 10p {stop:.6g} 0 {TMAX:.3g}
+.tran 10p {stop:.6g} 0 {TMAX_A if core == "a" else TMAX:.3g}
 .control
 run
 wrdata {name}.txt {vectors}
