@@ -564,16 +564,17 @@ adacl [o_lock] [lock_flag] dacb
                         and np.all(d["v(l_bst0)"][after] < low)))
 
 
-def two_runs(bench, pool, band, trim, vdiff, fit, settle_vectors):
-    """Run A and run B side by side, one ngspice process each."""
+def two_runs(bench, pool, offset, band, trim, vdiff, fit, settle_vectors):
+    """Run A and run B side by side, one ngspice process each: run A, the longer, takes the
+    free worker, and run B the detector bench's once that is done."""
     so = bench.build_logic(band, trim)
     so_lock = bench.build_logic(band, trim, locked=True)
     bench.behavioural_core(fit)
     vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
     run_a = pool.submit(bench.closed, so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
     run_b = pool.submit(bench.closed, so_lock, band, trim, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b, locked=True)
-    wait([run_a, run_b], return_when=FIRST_EXCEPTION)
-    return run_a.result(), run_b.result()[0]
+    wait([offset, run_a, run_b], return_when=FIRST_EXCEPTION)
+    return offset.result(), run_a.result(), run_b.result()[0]
 
 
 def main():
@@ -596,14 +597,14 @@ def main():
                 print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
             for key, value in fit.items():
                 print(f"fit_{key} = {value:.6g}", flush=True)
-            offset = 0.0 if offset is None else offset.result()
             if FORM == "full" or BEHAVIOURAL:
+                offset = 0.0 if offset is None else offset.result()
                 so = bench.build_logic(band, trim)
                 d, delay = bench.closed(so, band, trim, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
                 r, _ = bench.phase_errors(d)
                 power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
             else:
-                (d, delay), db = two_runs(bench, pool, band, trim, vdiff, fit, settle_vectors)
+                offset, (d, delay), db = two_runs(bench, pool, offset, band, trim, vdiff, fit, settle_vectors)
                 count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
                 locked = bench.held_lock(db)
                 power, spur = bench.power_spur(db, rb[0], rb[-1])
