@@ -23,9 +23,11 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
     correction of the right sign (sign_ok: the ring runs slower in the half cycles after e = 1,
     ring fast, than after e = 0), and gives power_mw and spur_dbc over those ten cycles.
 
-The two runs go side by side, one ngspice process each. The detector's own bench deck
-(bench/bbpd.sp) runs beside the preset at the same corner; its offset_ps is printed as
-bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are taken less it.
+The detector's own bench deck (bench/bbpd.sp) runs beside the preset at the same corner; its
+offset_ps is printed as bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are
+taken less it. Run A starts once the preset is done and run B once the detector's bench is, so
+that no more than two ngspice processes run at once. The whole bench took 26 minutes at tt on a
+shared machine (doc/loop_bench.md).
 
 LOOP_FORM=full (make loop-full) runs the single whole-transistor settling run instead, for the
 record. The preset that both runs start from:
