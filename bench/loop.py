@@ -25,7 +25,7 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
 
 The detector's own bench deck (bench/bbpd.sp) runs beside the preset at the same corner; its
 offset_ps is printed as bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are
-taken less it. Run A starts once the preset is done and run B once the detector's bench is, so
+taken less it. Run B starts once the preset is done and run A once the detector's bench is, so
 that no more than two ngspice processes run at once. The whole bench took 26 minutes at tt on a
 shared machine (doc/loop_bench.md).
 
@@ -192,9 +192,9 @@ class Bench:
         deck = self.dir / f"{name}.sp"
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", ROOT / "bench/div_ckload.spice", self.core[core]]
         # reltol 1e-3 (ngspice's default): 1e-4 tripled the run time; the step stays under TMAX.
-        # KLU took 40 % off the whole-transistor run, whose matrix SPARSE spent a third of it on.
+        # KLU took 40 % off run B but moved its spur by 1.6 dB, so SPARSE stays.
         deck.write_text(f"* loop bench: {name} at {self.corner}\n" + "".join(f'.include "{p}"\n' for p in includes)
-                        + f".options reltol=1e-3 klu\n{body}\n.end\n")
+                        + f".options reltol=1e-3\n{body}\n.end\n")
         self.spice(name)
         return np.loadtxt(self.dir / f"{name}.txt") if data else None
 
@@ -567,14 +567,14 @@ adacl [o_lock] [lock_flag] dacb
 
 
 def two_runs(bench, pool, offset, band, trim, vdiff, fit, settle_vectors):
-    """Run A and run B side by side, one ngspice process each: run A, the longer, takes the
-    free worker, and run B the detector bench's once that is done."""
+    """Run A and run B side by side, one ngspice process each: run B, the longer, takes the
+    free worker, and run A the detector bench's once that is done."""
     so = bench.build_logic(band, trim)
     so_lock = bench.build_logic(band, trim, locked=True)
     bench.behavioural_core(fit)
     vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
-    run_a = pool.submit(bench.closed, so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
     run_b = pool.submit(bench.closed, so_lock, band, trim, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b, locked=True)
+    run_a = pool.submit(bench.closed, so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
     wait([offset, run_a, run_b], return_when=FIRST_EXCEPTION)
     return offset.result(), run_a.result(), run_b.result()[0]
 
