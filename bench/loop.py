@@ -26,7 +26,7 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
 The detector's own bench deck (bench/bbpd.sp) runs beside the preset at the same corner; its
 offset_ps is printed as bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are
 taken less it. Run B starts once the preset is done and run A once the detector's bench is, so
-that no more than two ngspice processes run at once. The whole bench took 26 minutes at tt on a
+that no more than two ngspice processes run at once. The whole bench took 37 minutes at tt on a
 shared machine (doc/loop_bench.md).
 
 LOOP_FORM=full (make loop-full) runs the single whole-transistor settling run instead, for the

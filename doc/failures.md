@@ -113,17 +113,17 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/notes/
     loop --corner fast`). Fix: the bench's limit is 180 minutes. Run A at fast had given 16.3 ps.
 17. **The loop bench took 78 minutes at tt.** Cause: run A's behavioural oscillator drove
     vr_buf, the tile's clkbuf_16 and vr_div's input stage at 800 MHz, and their edges set
-    the time step for all 70 cycles (43 minutes); run B and its probe came after run A, on
-    SPARSE, which spent a third of run B's time factoring. Fix: run A leaves out the buffer
-    and the ring's loads and takes fout from the oscillator's phase, at 20 ps steps; the
-    decks run on KLU; the probe stops 2 ns after its reference edge; the detector's bench and
-    the two runs share two ngspice processes (doc/loop_bench.md). Run: `signoff sim
-    signoff/vanramp.toml loop --corner tt`, 25.7 minutes.
+    the time step for all 70 cycles (43 minutes), and run B and its probe came after run A.
+    Fix: run A leaves out the buffer and the ring's loads and takes fout from the
+    oscillator's phase, at 20 ps steps; the probe stops 2 ns after its reference edge; the
+    detector's bench and the two runs share two ngspice processes (doc/loop_bench.md). KLU
+    took 40 % off run B but moved its spur by 1.6 dB, and was left out. Run: `signoff sim
+    signoff/vanramp.toml loop --corner tt`, 36.7 minutes on a shared machine.
 18. **Run B showed the loop at x16, not in lock.** Cause: the logic's only preset was ACQ at
     x16, so run B's sign and spur were those of acquisition (−42.6 dBc). Fix: tb/vr_cosim.sv
     has a locked preset (P_LOCKED: LOCK, gear x1, lock flag and slope estimator on), run B
     starts from it with the held outputs at x1, and prints b_held_lock. Run: the same,
-    sign_ok = 1 on a step of 0.109 MHz, spur −74.5 dBc.
+    sign_ok = 1 on a step of 0.101 MHz, spur −71.4 dBc.
 
 ## vr_ring and vr_buf
 

@@ -56,46 +56,50 @@ buffer put it at −46.5 ps.
 
 ## Run time
 
-ngspice runs every deck of the bench on KLU. On run B's first two reference cycles it took
-3,514 time points where SPARSE took 3,515, put clk_out's edges within 0.7 ps and fdiv's within
-1.6 ps of SPARSE's, and gave the same power to 0.005 %, in 176 s of analysis against 291 s. On
-run A's first eight cycles it gave the same phase errors to 0.01 ps and no gain, since loading
-the transistor models takes most of that run's time. The probe stops 2 ns after its reference
-edge, at 44 ns.
+The probe stops 2 ns after its reference edge, at 44 ns. Times in minutes:
 
-| Stage | Earlier run at tt | `signoff sim signoff/vanramp.toml loop --corner tt` |
-|---|---|---|
-| preset | 4.8 min | 5.1 min (two steps in vr_core) |
-| detector's bench | none | 7.5 min, beside the preset |
-| logic libraries | 0.3 min | 0.8 min |
-| run A: start state, probe, run | 0.1, 2.0, 42.7 min | 0.1, 0.6, 16.7 min |
-| run B: start state, probe, run | 0.5, 6.6, 20.6 min | 0.3, 3.0, 14.1 min, beside run A |
-| whole bench | 78 min | 25.7 min |
+| Stage | Earlier run | Run on KLU | Final run |
+|---|---|---|---|
+| preset | 4.8 | 5.1 (two steps in vr_core) | 8.3 (two steps in vr_core) |
+| detector's bench, beside the preset | none | 7.5 | 6.9 |
+| logic libraries | 0.3 | 0.8 | 0.8 |
+| run A: start state, probe, run | 0.1, 2.0, 42.7 | 0.1, 0.6, 16.7 | 0.1, 0.8, 19.8 |
+| run B: start state, probe, run | 0.5, 6.6, 20.6 | 0.3, 3.0, 14.1 | 0.5, 4.6, 22.5 |
+| whole bench | 78 | 25.7 | 36.7 |
 
-The earlier run is the bench before these changes, on the ring of that time. Both runs were on
-a machine shared with other simulations (a load of about 7 during the second). In that run the two runs waited for the detector's bench; run A now starts as soon as
-the preset is done.
+The earlier run is the bench before these changes, on the ring of that time; the other two are
+`signoff sim signoff/vanramp.toml loop --corner tt` with the quiet ring. All three ran on a
+machine shared with other simulations, the last two at a load of about 7.
+
+ngspice's KLU solver was tried on every deck. Over the whole of run B it kept count_errors 0,
+sign_ok 1, b_held_lock 1 and power_mw within 0.04 % (2.8812 against 2.8824 mW on SPARSE, the
+same deck) in 14.1 minutes against 24.0, but it moved spur_dbc by 1.6 dB (−74.5 against
+−72.9 dBc), prop_step_mhz from 0.106 to 0.109 MHz and b_phase_err_ps from 15.4 to 13.8 ps. The
+bench therefore stays on SPARSE. On run A's first eight cycles KLU changed no phase error by
+0.01 ps and saved no time, since loading the transistor models takes most of that run.
 
 ## Figures at tt
 
-From `signoff sim signoff/vanramp.toml loop --corner tt`, with the quiet ring.
+From the final run, `signoff sim signoff/vanramp.toml loop --corner tt`, with the quiet ring.
 
 | Figure | Run | Value |
 |---|---|---|
 | bbpd_offset_ps | detector | 0.41 ps |
-| phase_err_ps | A | 12.74 ps |
-| phase_mean_ps | A | −5.36 ps |
-| fout_mhz | A | 799.996 MHz |
-| lock_time_us | A | 0.46 µs |
+| phase_err_ps | A | 12.26 ps |
+| phase_mean_ps | A | −0.36 ps |
+| fout_mhz | A | 799.977 MHz |
+| lock_time_us | A | 0.12 µs |
 | count_errors | B | 0 |
 | sign_ok | B | 1 |
 | b_held_lock | B | 1 |
-| prop_step_mhz | B | 0.109 MHz |
-| b_phase_err_ps | B | 13.8 ps |
+| prop_step_mhz | B | 0.101 MHz |
+| b_phase_err_ps | B | 15.8 ps |
 | power_mw | B | 2.88 mW |
-| spur_dbc | B | −74.5 dBc |
+| spur_dbc | B | −71.4 dBc |
 
-At x1 the proportional step is 0.109 MHz, about 1/15 of the 1.62 MHz that run B showed at x16
-in the earlier run, on the earlier ring. Over run B's ten cycles e was 1 after only two reference edges; the ring ran at 799.88
-and 799.89 MHz in those half cycles and between 800.06 and 800.13 MHz in the nine others, so
-sign_ok is decided, on two samples. The spur fell from −42.6 dBc at x16 to −74.5 dBc at x1.
+The run on KLU gave 12.74 ps, −5.36 ps and 0.46 µs in run A from a preset 0.3 % apart in its
+fitted slope, which shows how far run A's figures move with a few picoseconds. At x1 the
+proportional step is about 1/16 of the 1.62 MHz that run B showed at x16 in the earlier run.
+Over ten cycles e was 1 after only two reference edges in the run on KLU, so sign_ok rests on
+few samples at x1, though clearly apart (799.88 and 799.89 MHz against 800.06 to 800.13 MHz).
+The spur fell from −42.6 dBc at x16 to about −72 dBc at x1.
