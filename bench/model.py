@@ -46,7 +46,8 @@ LEAK_STOP = 24e-6
 
 # agreement
 AGREE_TRIM = 16
-AGREE_VECTORS = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
+# run A's vectors as the loop bench takes them: fout from the oscillator's phase
+AGREE_VECTORS = "v(ref) v(xcore.fdiv) v(xcore.bph) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
 PHASE_CSV = "agree_phase.csv"
 PHASE_COLUMNS = ("cycle", "model_phase_error_ps", "transistor_phase_error_ps")
 
@@ -617,7 +618,7 @@ def agree(bench, offset, clock):
         so = spice.build_logic(band, AGREE_TRIM)
         spice.behavioural_core(fit)
         d, _ = spice.closed(so, band, AGREE_TRIM, vdiff, "a", "run_a", loop.CYCLES, loop.PHASE0, AGREE_VECTORS)
-        return spice.settling(d, "a"), spice.phase_errors(d)[1]
+        return spice.settling(d, "a", detector_offset=offset), spice.phase_errors(d)[1] - offset
 
     spice_fig, spice_err = timed("transistor settling run", run_a, clock)
 
