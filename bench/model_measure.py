@@ -15,12 +15,13 @@ TARGET_HZ = 800e6
 NOISE_NAMES = ("ring_white_c_s", "ring_flicker_corner_hz", "bbpd_sigma_s", "ref_jitter_s")
 SCALARS = ("temp_c", "vdd_v", "f_ref_hz", "ring_restart_s", "ring_restart_phase", "prop_mismatch",
            "dac_fine_vps", "dac_full_vps", "dac_leak_vps", "dac_leak_slope_per_s", "dac_vdiff_max_v",
-           "rc_tau_s", "irst_residue_v", "bbpd_offset_s") + NOISE_NAMES
+           "rc_tau_s", "irst_residue_v", "dac_code_step_lsb", "bbpd_offset_s") + NOISE_NAMES
 LISTS = {"ring_kistv_hz_per_a": 8, "prop_ip_a": 32, "prop_boost": 3, "dac_change_lsb": 2}
 ORDER = (["temp_c", "vdd_v", "f_ref_hz", "ring_vdiff_v"] + [f"ring_f_hz_{b}" for b in range(8)]
          + ["ring_kistv_hz_per_a", "ring_restart_s", "ring_restart_phase", "prop_ip_a", "prop_boost",
             "prop_mismatch", "dac_fine_vps", "dac_full_vps", "dac_leak_vps", "dac_leak_slope_per_s",
-            "dac_change_lsb", "dac_vdiff_max_v", "rc_tau_s", "irst_residue_v", "bbpd_offset_s"]
+            "dac_change_lsb", "dac_vdiff_max_v", "rc_tau_s", "irst_residue_v", "dac_code_step_lsb",
+            "bbpd_offset_s"]
          + list(NOISE_NAMES))
 
 

@@ -411,7 +411,7 @@ def complete():
               'prop_boost': [1.0, 4.0, 15.9], 'prop_mismatch': -0.016, 'dac_fine_vps': 3.4e3,
               'dac_full_vps': 2.76e4, 'dac_leak_vps': 0.0, 'dac_leak_slope_per_s': -21.0,
               'dac_change_lsb': [0.23, -0.5], 'dac_vdiff_max_v': 1.3, 'rc_tau_s': 16.7e-9,
-              'irst_residue_v': -5.7e-6, 'bbpd_offset_s': -0.3e-12, 'bbpd_sigma_s': 5e-12,
+              'irst_residue_v': -5.7e-6, 'dac_code_step_lsb': -2.4, 'bbpd_offset_s': -0.3e-12, 'bbpd_sigma_s': 5e-12,
               'ref_jitter_s': 1e-12, 'ring_white_c_s': 1e-17, 'ring_flicker_corner_hz': 1e6,
               'noise_source_ring_white_ps': 3.0}
     values |= {f'ring_f_hz_{b}': [300e6 + 100e6 * b + 50e6 * k for k in range(5)] for b in range(8)}
