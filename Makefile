@@ -53,6 +53,7 @@ dev-loop:
 plots:
 	python3 bench/plot_ring.py build/signoff/vanramp.sim.ring/spec/ring/tt/run.log doc/plots/ring_tuning.png
 	python3 bench/plot_lock.py
+	python3 bench/plot_agree.py build/signoff/vanramp.sim.agree/spec/agree/tt
 
 clean:
 	rm -rf $(BUILD)
