@@ -54,8 +54,8 @@ signoff/pending.
 | power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core) | met, schematic | same |
 | bias_current (own): bias.i_ring_ua 7.5..12.5 | 8.57 to 11.65 µA over five corners | met, schematic | `signoff sim signoff/vanramp.toml bias --corner C` |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | `signoff sim signoff/vanramp.toml logic --corner tt` |
-| jitter: model.jitter_ps ≤ 15 at tt | 12.0 ps (an estimate from .noise and the ISF; ring 11.9, reference 3.4, detector 3.4 ps) | pending until CI shows it | `signoff sim signoff/vanramp.toml model --corner tt`, before the DAC's code step entered the model |
-| bandwidth: model.bw_mhz 1.5..3 | 2.90 (tt), 1.77 (slow), 3.88 (fast), 3.85 (fs_cold) MHz; no figure at sf_cold | not met, pending | `signoff sim signoff/vanramp.toml model --corner C`, same logic |
+| jitter: model.jitter_ps ≤ 15 at tt | not measured: the model bench stops in its bw case (BWCAL at trim 31, below); 12.0 ps (ring 11.9, reference 3.4, detector 3.4 ps) before the DAC's code lag entered the model | not met, pending | `signoff sim signoff/vanramp.toml model --corner tt` |
+| bandwidth: model.bw_mhz 1.5..3 | no figure at tt: BWCAL's doublet passes through the DAC's code lag and ends at trim 31 (2.47 MHz at a fixed trim 24); before the code lag entered the model 2.90 (tt), 1.77 (slow), 3.88 (fast), 3.85 (fs_cold) MHz | not met, pending | `signoff sim signoff/vanramp.toml model --corner C` (doc/failures.md, vanramp_logic 15) |
 | logic_bench: logic.failures = 0 | 7 of 455 checks (R16: runs of 48 in lock under the ring's flicker) | not met, pending | `signoff sim signoff/vanramp.toml logic --corner tt` (doc/logic_bench.md) |
 | agree_settle (own): agree.settle_err_pct ≤ 20 | 100.5 % at tt (lock times equal, 18.5 against 9.2 ps) before the DAC's code step entered the model; 21 % with it on that run's parameters | not met, pending | `python3 bench/model.py agree` at tt (doc/model_bench.md) |
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |

@@ -447,3 +447,13 @@ The block is described in doc/rtl.md; each entry names its run.
     BWCAL's goal counts the proportional path alone. Not kept: R16 at trim 16 and the bandwidth
     under 3 MHz conflict under the present gear rule; the next step is BWCAL's goal with the
     integral path in it, or LOCK's exit decided by the count window alone.
+15. **BWCAL's doublet is filtered by the DAC's code lag.** Once the model bench measured the
+    charge each code change moves at once (dac_code_step_lsb −2.56 at tt) and the model carried
+    it, the model bench at tt stopped in its bw case: BWCAL ended at trim 31 (its reading
+    1.28·10⁷ against the goal, 8 measurements), and the transfer did not fall 3 dB within the
+    tones. At a fixed trim 24 the same parameters give 2.47 MHz. Each ±16 LSB doublet is two
+    code changes a cycle apart, and a change lands over some 2.4 reference cycles, so the probe
+    that reaches the ring's phase is a fraction of the one that the goal's equations assume.
+    Runs: `signoff sim signoff/vanramp.toml model --corner tt` on this logic, then the model's
+    bw case with `--trim 24` and its bwcal case on that run's model.params. Not mended yet: the
+    goal needs the DAC's lag in its equations, or a probe held for several cycles.
