@@ -25,8 +25,9 @@ built names that part, and the part stands in signoff/pending.
      - No loss of lock from run length; ACQ steps the boost 16, 4, 1; LOL only from the
        count, and LOL goes to FLL without irst.
      - loop bench run A, lock_tt from 300 ps through ACQ
-     - lock_tt met: run A 12.8 ps at tt, 15.8 at slow, 16.3 at fast, with no loss of lock
-       (loop bench, README)
+     - lock_tt met: run A 12.26 ps at tt less the detector's 0.41 ps, with no loss of lock
+       (`signoff sim signoff/vanramp.toml loop --corner tt`, doc/loop_bench.md); slow and fast
+       in CI (README)
    * - R2
      - At a ramp hand-over irst shorts the integrator behind the RC, so the ring runs the new
        band on the old control for about 16 ns.
@@ -61,9 +62,10 @@ built names that part, and the part stands in signoff/pending.
      - Johnson count through synchronisers; divider faults handled in every state; divider
        works to 1.2× the ring's maximum.
      - div bench at that frequency; logic bench stuck divider and ring at 3×
-     - divider met (div bench, doc/div.md); logic bench: dead divider, dead ring and ring ×3
-       end in FAIL after three tries with no false lock, but FAIL drives V_diff to −0.44 V
-       (doc/logic_bench.md)
+     - div bench now tries 1800 and 2200 MHz, over 1.2× the ring bench's top at every corner
+       and crossing: right at tt, slow, fast and ss with low passives (doc/corners.md); logic
+       bench: dead divider, dead ring and ring ×3 end in FAIL after three tries with no false
+       lock, FAIL holds V_diff at −0.357 V, inside the range (doc/logic_bench.md)
    * - R7
      - A target written mid-ramp is unchecked; targets outside 8..16; a rate beyond the DAC.
      - medium
@@ -87,15 +89,19 @@ built names that part, and the part stands in signoff/pending.
      - high
      - BWCAL; 5 trim bits; fine DAC range in LOCK.
      - model bandwidth at five corners; logic bench BWCAL case
-     - BWCAL built; it ends at a trim end or never (logic bench); model bandwidth 0.24 MHz at
-       tt under the measured ring noise (model bench), not met
+     - BWCAL's goal derived from the loop equations, a ±16 LSB doublet; the model bench gave
+       2.90 (tt), 1.77 (slow), 3.88 (fast), 3.85 (fs_cold) MHz before the DAC's code lag
+       entered the model; with it BWCAL ends at trim 31 at tt; not met (doc/failures.md,
+       vanramp_logic 13 to 15)
    * - R10
      - The proportional sign's latency and polarity were ambiguous; up = e would speed a fast
        ring.
      - high
      - up = eb straight from the retiming flop.
      - bbpd bench sign_convention; loop run B sign_ok at tt, slow, fast
-     - sign_convention 1 (bbpd bench, tt); run B: see README
+     - sign_convention 1 (bbpd bench, tt); run B, started in LOCK at ×1: sign_ok 1 and
+       count_errors 0 at tt (`signoff sim signoff/vanramp.toml loop --corner tt`); slow and
+       fast in CI (README)
    * - R11
      - Each change of the DAC code's sign moved the integrators' difference by about −3 mV at
        V_diff +0.13 V (1.6 % of V_diff a change): the switched cell nodes carried charge
@@ -106,18 +112,19 @@ built names that part, and the part stands in signoff/pending.
        so both switches of a cell move together.
      - dac bench (code changed every 20 ns through the kit buffers, at V_diff 0 and ±0.4 V),
        change_err_*; loop run A at tt, slow, fast
-     - budget of 0.1 LSB-cycle not met: up to 1.03 at tt (dac bench run 7), and a change
-       settles in about 50 ns (model bench); the loop no longer limit-cycles: lock_tt and
-       lock_all met (README)
+     - budget of 0.1 LSB-cycle not met: up to 1.03 at tt (dac bench run 7), and each change
+       first moves V_diff about 2.4 fine LSB-cycles a code the other way, over some 13 ns
+       (model bench, dac_code_step_lsb; doc/failures.md, loop entry 18); the loop no longer
+       limit-cycles: lock_tt and lock_all met (README)
    * - R12
      - ACQ steps the boost down at each reversal, with the integrator still carrying the
        boost-16 overshoot.
      - medium
      - At least 32 cycles a gear; step down on |Σed| ≤ 4 over 32 cycles; Kp/Ki ≥ 32.
      - logic bench acquisition cases; model lock time
-     - built (vr_gear, Ki 1/16); the logic bench's steps from ±300 ps and ±0.2 % never lose
-       lock and move one gear at a time, but LOCK is late in 9 of 16 under the measured
-       noise (doc/logic_bench.md)
+     - built (vr_gear, Ki 1/16); the logic bench's 48 steps from ±300 ps and ±0.2 % lock
+       118 to 875 cycles after the step, never lose lock and move one gear at a time
+       (doc/logic_bench.md)
    * - R13
      - loop.spur_dbc over ten cycles with a rectangular window measures the window's leakage.
      - medium
@@ -125,7 +132,8 @@ built names that part, and the part stands in signoff/pending.
        whole reference cycles.
      - make measure-tests (tests/test_loop_measure.py: −40 dBc sidebands read within 1 dB, a
        pure tone 0.2 bin off below −60 dBc); ref_spur at tt, slow, fast
-     - built; ref_spur: see README
+     - built; run B now starts in LOCK: −71.4 dBc at tt (`signoff sim signoff/vanramp.toml loop
+       --corner tt`); slow and fast in CI (README)
    * - R14
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so the drawn top band can fall
        below 800 MHz.
@@ -138,16 +146,18 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - Short tests on signals with a known answer, garbled and missing inputs.
      - make measure-tests (tests/)
-     - the post scripts of the prop, div and dac benches and the loop bench's phase error,
-       frequency, lock time, power, spur and run B checks are tested (make measure-tests, 117
-       tests); a listed miss: the loop bench subtracts no detector offset from its phase error
+     - the post scripts of the prop, div and dac benches, the model bench's measurements, the
+       agree bench's comparison and the loop bench's phase error (less the detector's offset),
+       frequency, lock time, power, spur and run B checks are tested (make measure-tests,
+       149 tests)
    * - R16
      - A run-of-16 rule sends a locked, noisy loop back to ACQ every 5 to 12 µs.
      - high
      - A run of 48 steps up one gear; lock on |Σed| ≤ 16 and no run over 32 in 64 cycles.
      - model: no gear change in 10⁵ locked cycles with noise
-     - built; not met: 1770 gear changes in 10⁵ cycles under the measured ring noise, 1318
-       with the ring at its budget, none with it off (logic bench)
+     - built; not met: with the quiet ring, 426 gear changes in 10⁵ cycles at trim 16 and 38
+       at BWCAL's trim (logic bench); Ki following the trim was tried and not kept
+       (doc/failures.md, vanramp_logic 14)
    * - R17
      - Relock at 125 °C judged on parameters taken at the corner's own temperature.
      - high
@@ -161,8 +171,10 @@ built names that part, and the part stands in signoff/pending.
      - The model carries the measured charge per change; the agree bench compares lock time
        and final phase error.
      - agree bench at tt, slow, fast
-     - the model carries c0 + c1·V_diff per change from the model bench; agree bench not
-       built
+     - the model carries c0 + c1·V_diff per change and the code lag k·Δcode, both measured by
+       the model bench; agree bench built (`python3 bench/model.py agree`): at tt equal lock
+       times and 18.5 against 9.2 ps before the code lag, 7.3 against 9.2 ps with it on that
+       run's parameters (21 %); not met (doc/failures.md, loop entries 17 and 18)
    * - R19
      - Stepping down on |Σed| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
      - medium
@@ -174,8 +186,8 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - Hand-overs from V_diff estimated from the count; mirror re-zeroed at lock.
      - model: 100 ms in lock at 125 °C with no hand-over; logic bench hand-over
-     - built; logic bench: 30 ms in LOCK at the drift budget held band 4 with the ring noise
-       off; with the measured noise the start never reaches LOCK
+     - built; logic bench: with the ring's noise off, 30 ms in LOCK at the drift budget held
+       band 4; with the measured noise the hand-over case leaves LOCK on runs of 48 (R16)
    * - S1
      - The V_diff mirror counts the leakage correction, so a locked loop changes band by
        itself after about 30 ms.
