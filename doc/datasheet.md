@@ -18,14 +18,14 @@ built is in signoff/pending.
 
 | block | what it is | key figures (tt) | run |
 |---|---|---|---|
-| vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 295 to 1496 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 21.1 %; 487 MHz/V and 7.12 MHz/µA near 800 MHz; 1.52 mW | `signoff sim signoff/vanramp.toml ring --corner tt` (doc/ring.md) |
+| vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 301 to 1533 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 23.5 %; 513 MHz/V and 7.20 MHz/µA near 800 MHz; 1.63 mW; ring noise 7.0 ps above a 2.1 MHz bandwidth (estimate) | `signoff sim signoff/vanramp.toml ring --corner tt` (doc/ring.md) |
 | vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` |
-| vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension counting half-cycles, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right to 2.5 GHz (fails 2.8 GHz); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (doc/div.md) |
+| vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension counting half-cycles, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right at 1800 and 2200 MHz (the bench's tries); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (doc/div.md) |
 | vr_dac | 6-bit two's-complement differential PMOS DAC (64 units steered to two bus cascodes; each cell's first-moving switch gate driven through a transmission gate so that both switches move together), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.16 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.002 LSB; compliance 1.20 V; irst leaves 0.065 mV after 1 ns; drift 0.80 mV in 100 µs (worst start); error per code change up to 1.03 fine LSB-cycles (budget 0.1, not met) | `signoff sim signoff/vanramp.toml dac --corner tt`, dac bench run 7 (doc/dac.md) |
 | vr_prop | switched current into istv: trim 5 bits, 5.1 to 50.4 nA in 7.4 to 8.5 % steps; boost ×4, ×16; current steering to a followed dump node | source/sink 4.8 %; boost 3.99 and 15.9; 0.079 mW | `signoff sim signoff/vanramp.toml prop --corner tt` (doc/dac.md) |
 | vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early), offset 0.14 ps, no sign error from ±1 ps to ±8 ns, ref↓ to e 338 ps, 0.024 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md) |
 | vr_bias | beta multiplier with start-up, four 10 µA outputs | 10.90 µA each (slow 11.65, fast 10.86), starts on a 10 µs ramp at tt, slow and fast, 0.12 mW, 1.7 % over its output range | `signoff sim signoff/vanramp.toml bias --corner tt,slow,fast` |
-| vanramp_logic | calibrated start (BIAS, SEARCH over every band, TRIM, FLL), ACQ gears ×16, ×4, ×1 by the review's rule, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral Ki 1/16 with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 12,902 cells, 1,127 flops, no latch; rough timing +0.89 ns flop to flop (ss, 100 °C, unsized); reset test 0 unknown outputs; smoke bench 52 passed, 1 failed (BWCAL); logic bench 71 of 427 checks failed | `make logic`; `signoff sim signoff/vanramp.toml logic --corner tt` (doc/rtl.md, doc/logic_bench.md) |
+| vanramp_logic | calibrated start (BIAS, SEARCH over every band, TRIM, FLL), ACQ gears ×16, ×4, ×1 by the review's rule, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral Ki 1/16 with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, gain 1/4096, mirror); MASH 1-1-1; registers | Yosys: 16,314 cells, no latch; reset test 0 unknown outputs; smoke bench 52 passed, 1 failed (BWCAL); logic bench 7 of 455 checks failed | `make logic`; `signoff sim signoff/vanramp.toml logic --corner tt` (doc/rtl.md, doc/logic_bench.md) |
 
 ## Ring across corners
 
@@ -36,71 +36,76 @@ same figures as the notes' runs with a kit inv_2 standing in:
 
 | corner | fmin MHz | fmax MHz | least overlap % | fmid MHz (band 3, V_diff 0) | band for 800 MHz |
 |---|---|---|---|---|---|
-| tt | 295 | 1496 | 21.1 | 525 | 5 |
-| slow | 286 | 1396 | 7.9 | 490 | 5 |
-| fast | 316 | 1677 | 37.1 | 590 | 4 |
-| sf_cold | 242 | 1284 | 24.1 | 439 | 6 |
-| fs_cold | 279 | 1415 | 24.2 | 506 | 5 |
+| tt | 301 | 1533 | 23.5 | 539 | 5 |
+| slow | 291 | 1423 | 9.8 | 501 | 5 |
+| fast | 325 | 1709 | 37.5 | 606 | 4 |
+| sf_cold | 232 | 1294 | 31.5 | 435 | 6 |
+| fs_cold | 285 | 1445 | 25.8 | 514 | 5 |
 
-Fast/slow speed ratio (fmid): 590/490 = 1.20 (R3). The divider's tested maximum is above
-1.2 × the ring's top at every corner: slow 1.8 GHz against 1.2 × 1396 = 1675 MHz, fast
-3.1 GHz against 2012 MHz (doc/div.md).
+Fast/slow speed ratio (fmid): 606/501 = 1.21 (R3). The div bench tries 1800 and 2200 MHz,
+above 1.2 × the ring's top at every corner and crossing, and divides right at tt, slow, fast
+and ss with low passives (doc/corners.md).
 
 Tuning curves: doc/plots/ring_tuning.png (generated by bench/plot_ring.py from the tt run).
 
 ## Duty under mismatch
 
-`signoff sim signoff/vanramp.toml duty --corner tt --samples 3`: 50.57, 49.31, 49.42 %;
-sf_cold: 49.36, 47.63, 48.21 % (doc/ring.md). The row's 10 samples at five corners
-run in CI.
+The duty bench sets the ring to 800 MHz ± 0.5 % and fails when it cannot.
+`signoff sim signoff/vanramp.toml duty --samples 2 --corner C` at the five corners: each sample
+within 0.12 % of 800 MHz, duty 48.85 to 50.88 % (doc/corners.md). The row's 10 samples at five
+corners run in CI.
 
 ## The loop
 
-The loop bench (bench/loop.py) runs in the specification's two-run form; the whole
-transistor loop takes over 30 minutes a corner. `signoff sim signoff/vanramp.toml loop --corner
-C`, one corner a run:
+The loop bench (bench/loop.py, doc/loop_bench.md) runs in the specification's two-run form.
+Run A: every block on transistors but the oscillator and divider, which are behavioural and
+fitted at the corner, 70 cycles from a 300 ps step in ACQ. Run B: the whole of vr_core on
+transistors, ten cycles started in LOCK at ×1. `signoff sim signoff/vanramp.toml loop --corner tt`:
 
-| corner | preset band, V_diff | run A: largest phase error, last 20 cycles | run A: mean fout | run B: count errors, sign_ok | run B: power | run B: spur |
-|---|---|---|---|---|---|---|
-| tt | 4, +0.131 V | 12.8 ps | 799.98 MHz | 0, 1 | 2.79 mW | −42.6 dBc |
-| slow | 5, −0.175 V | 15.8 ps | 800.02 MHz | 0, 1 | 2.48 mW | −43.0 dBc |
-| fast | 4, −0.093 V | 16.3 ps | 799.99 MHz | 0, 1 | 2.95 mW | −40.6 dBc |
+| figure | tt |
+|---|---|
+| preset band, V_diff | 4, +0.091 V |
+| run A: largest phase error over the last 20 cycles, less the detector's offset (0.41 ps) | 12.26 ps |
+| run A: mean fout over the last 20 cycles | 799.977 MHz |
+| run A: lock time into ±50 ps | 0.12 µs |
+| run B: count errors, sign_ok, lock held at ×1 | 0, 1, 1 |
+| run B: proportional step | 0.101 MHz |
+| run B: power | 2.88 mW |
+| run B: spur at ±50 MHz | −71.4 dBc |
 
-Run A starts 300 ps off at vr_core's ref pin and runs 70 cycles. Under the control's gear rule
-the loop holds ×16 for 32 cycles and ×4 for at least 32 more, so the last 20 cycles are taken at
-×4. Run B starts the logic's preset build, which is in ACQ at ×16, so its ten cycles and its
-spur are those of ×16 (−42.6 dBc at tt, against −58.6 dBc with the earlier control, which
-stepped down at each reversal); a start in LOCK is listed in signoff/pending. The fast run
-reached the bench's former 90-minute limit in run B on a loaded machine; its row comes from
-CI's `signoff run` of commit 312850e, which also repeated the tt and slow rows exactly. The transient runs carry no device noise. doc/plots/lock_tt.png shows
-run A at tt.
+The bench took 36.7 minutes at tt on a shared machine. The transient runs carry no device
+noise. doc/plots/lock_tt.png shows run A at tt. The slow and fast corners run in CI (README).
 
 ## Noise and the loop model
 
 The ring's noise is an estimate from .noise at points of its cycle and its impulse sensitivity
-function (bench/ring_noise.py, called by the model bench; doc/noise.md). At tt, band 4 near
-800 MHz: white-FM constant c = 9.4·10⁻¹⁴ s, 1/f³ corner 650 kHz, L(1 MHz) −70.0 dBc/Hz
-free running, 49 ps rms above a 2.1 MHz bandwidth against the 9 ps budget. 99.5 % of it comes
-from the ring's bias chain and vr_bias: the starving current is an unfiltered ×10 copy of
-vr_bias's output. doc/plots/phase_noise.png shows it by source. The ring's stage devices alone
-give 2.6 ps in the same estimate.
+function (bench/ring_noise.py, called by the model bench; doc/noise.md). With the quiet bias at
+tt, band 4 near 800 MHz: white-FM constant c = 2.0·10⁻¹⁵ s, 1/f³ corner 409 kHz, L(1 MHz)
+−87.4 dBc/Hz free running, 7.0 ps rms above a 2.1 MHz bandwidth against the 9 ps budget
+(doc/ring.md). doc/plots/phase_noise.png shows the earlier bias's estimate by source (49 ps
+above the bandwidth) and is not yet redrawn for the quiet bias.
 
 The C++ loop model (model/, doc/model.md) runs on the parameters that the model bench measures
-at its corner. `signoff sim signoff/vanramp.toml model --corner tt`:
+at its corner. `signoff sim signoff/vanramp.toml model --corner C`, before the DAC's code lag
+entered the model:
 
-| figure | tt, 27 °C | tt, 125 °C |
-|---|---|---|
-| bandwidth (bw_mhz) | 0.236 MHz | 0.268 MHz |
-| integrated jitter, 10 kHz to 25 MHz (jitter_ps, an estimate) | 789 ps | 561 ps |
-| of which the ring, reference, detector | 843, 1.6, 1.6 ps | 515, 1.7, 1.7 ps |
-| time at ×1 during the measurement | 15 to 20 % | 21 to 25 % |
+| corner | BWCAL trim | bandwidth (bw_mhz) | integrated jitter, 10 kHz to 25 MHz (estimate) |
+|---|---|---|---|
+| tt | 25 | 2.90 MHz | 12.0 ps (ring 11.9, reference 3.4, detector 3.4) |
+| slow | 25 | 1.77 MHz | |
+| fast | 27 | 3.88 MHz | |
+| fs_cold | 28 | 3.85 MHz | |
+| sf_cold | | no figure | |
 
-Under this noise the loop spends most of its time out of LOCK and changing gear, so neither
-figure describes a settled loop (doc/failures.md). `build/model/vanramp_model
-tests/cases/model_tt.params speed` runs the loop bench's settling case at 0.93 ms a simulated
-microsecond, 3.2·10⁶ times the transistor run's minute per 20 ns.
+With the code lag measured and modelled (each code change first moves V_diff about 2.4 fine
+LSB-cycles a code the other way), BWCAL's doublet reads a low gain and ends at trim 31 at tt,
+where the bw case finds no −3 dB point; at a fixed trim 24 the model gives 2.47 MHz
+(doc/failures.md, vanramp_logic 15). `build/model/vanramp_model tests/cases/model_tt.params
+speed` runs the loop bench's settling case at 0.93 ms a simulated microsecond, 3.2·10⁶ times the
+transistor run's minute per 20 ns.
 
 ## Not yet measured
 
-Ramps, standby and relock, the agree bench, and everything of a drawn layout: see
-signoff/pending.
+Ramps, standby and relock, the logic's flow, and everything of a drawn layout: see
+signoff/pending. The agree bench runs in CI at tt, slow and fast; its tt run before the code lag
+entered the model gave equal lock times and 18.5 against 9.2 ps (doc/model_bench.md).
