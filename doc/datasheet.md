@@ -1,7 +1,8 @@
 # vanramp datasheet (first cut)
 
-Status: the first closed loop. Every block is a first-cut schematic of kit devices with
-estimated wire loads; nothing is drawn or extracted yet. Every figure names the run that made
+Status: the closed loop locks on transistors and starts by itself in the model; ramps,
+standby, the logic's flow and the drawn ring are not built. Every block is a schematic of kit
+devices with estimated wire loads; nothing is drawn or extracted yet. Every figure names the run that made
 it; the specification's rows and their status are in README.md, and what is not met or not
 built is in signoff/pending.
 

@@ -273,6 +273,8 @@ to the vector's MSB.
 The parameters PRESET, P_BAND, P_TRIM and P_N are fixed at build time with -G, one build per
 preset. With PRESET = 1 the logic starts in manual ACQ at x16 with its gear counters at 0,
 the given band, trim and N, the fine range, the analog on and every integrator term at 0.
+With P_LOCKED = 1 as well it starts in LOCK at x1 instead, with the lock flag and the slope
+estimator on (the loop bench's run B).
 `ngspice vlnggen` names its library after the first *.v argument, so with *.sv sources it
 writes a file named .so, which the Makefile renames. The shim frees its VerilatedContext at
 the end of setup. The generated code reads that context only under VL_DEBUG or on an
