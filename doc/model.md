@@ -226,6 +226,22 @@ whose goal held V_lsb/(I_u·ρ) at its tt value, run model_slow, jitter 17.4 ps)
 fast with the trim set to 24 (`bw --trim 24 --band 4`). At trim 22 at slow, with tones of a
 fifth of the input jitter, the four seeds read 0.47 to 1.59 MHz.
 
+With BWCAL's doublet at 16 LSB (the logic as it stands), `signoff sim signoff/vanramp.toml
+model --corner C` at the five corners, before the DAC's code step entered the model:
+
+| corner | band, BWCAL's trim | bw_mhz | jitter_ps |
+|---|---|---|---|
+| tt | 4, 25 | 2.898 (2.79 to 3.25) | 12.04 (ring 11.89, reference 3.42, detector 3.42) |
+| slow | 5, 25 | 1.765 | |
+| fast | 4, 27 | 3.876 | |
+| fs_cold | 6, 28 | 3.854 | |
+| sf_cold | | no figure: the bw case stopped on a seed; at 125 °C the noise estimate's 2 fC kicks were not linear | |
+
+With the code step measured by the model bench (dac_code_step_lsb −2.56 at tt) the same bench
+at tt gives no figure: BWCAL ends at trim 31 (its doublet passes through the DAC's lag of some
+2.4 cycles and reads a low gain), and there the transfer does not fall 3 dB within the tones.
+At a fixed trim 24 the model's bw case on that run's parameters gives 2.47 MHz.
+
 ### Calibrated start (`vanramp_model P start`)
 
 | file | band, seed trim | BWCAL's trim, seeds 1, 2, 3 | LOCK (seed 1) | corner's own GOAL_LSB |
