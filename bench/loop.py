@@ -60,7 +60,7 @@ CYCLES = int(os.environ.get("LOOP_CYCLES", "70"))   # reference cycles of the se
 CYCLES_B = 11                                         # the transistor run: ten whole cycles between its first and last reference edges
 LAST = 20                                             # cycles the settling figures are taken over
 PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
-PROBE_REF = 42e-9                                     # the probe's first reference edge: fdiv's second edge comes within two of its cycles
+PROBE_REF = 62e-9                                     # the probe's first reference edge: at slow the divider's first fdiv edge comes at 33 ns
 LOCK_PS = 50.0
 TMAX = 25e-12                                         # >= 50 steps a ring cycle
 TMAX_A = 20e-12                                       # run A: its DAC's code changes want finer steps than 25 ps without the ring's edges

@@ -155,6 +155,10 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     has a locked preset (P_LOCKED: LOCK, gear x1, lock flag and slope estimator on), run B
     starts from it with the held outputs at x1, and prints b_held_lock. Run: the same,
     sign_ok = 1 on a step of 0.101 MHz, spur −71.4 dBc.
+21. **Run B's probe at slow saw one fdiv edge.** With the probe's reference edge moved from
+    50 to 42 ns, CI's `signoff run` of commit 5f36cc1 stopped the loop bench at slow: in vr_core
+    on transistors the divider's first fdiv edge came at 33.3 ns, so the second came after the
+    reference edge. Fix: the probe's edge at 62 ns, three fdiv periods.
 
 ## vr_ring and vr_buf
 

@@ -56,7 +56,7 @@ buffer put it at −46.5 ps.
 
 ## Run time
 
-The probe stops 2 ns after its reference edge, at 44 ns. Times in minutes:
+The probe stops 2 ns after its reference edge, at 64 ns (at slow the divider's first fdiv edge comes at 33 ns, so a reference edge at 42 ns came before its second one; CI on commit 5f36cc1). Times in minutes, from runs with the edge at 42 ns:
 
 | Stage | Earlier run | Run on KLU | Final run |
 |---|---|---|---|
