@@ -77,7 +77,10 @@ The C++ loop model runs the settling case 3.2·10⁶ times faster than the trans
 (`build/model/vanramp_model tests/cases/model_tt.params speed`: 0.93 ms a simulated µs, against
 a minute per 20 ns in ngspice).
 
-CI_TIME_LINE
+CI's duration with the present benches is not yet recorded. A clean-clone run of commit 5f36cc1
+was stopped after 43 minutes, when its loop bench failed at slow (fixed in c7317bb); the loop
+bench alone takes 36.7 minutes at tt, and the loop and agree benches are the long poles. The
+previous record: 103 minutes for commit 312850e, with the loop bench at 70 to 90 minutes.
 
 ## Two commands
 
