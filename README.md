@@ -48,10 +48,10 @@ signoff/pending.
 | range_high: ring.fmax_mhz ≥ 800 | 1294 to 1709 MHz | met, schematic | same |
 | band_overlap: ring.overlap_pct ≥ 5 | 9.8 to 37.5 % (worst at slow) | met, schematic | same |
 | duty: duty.duty_pct 46..54 | 48.85 to 50.88 %, two mismatch samples a corner, each within 0.12 % of 800 MHz | met, schematic | `signoff sim signoff/vanramp.toml duty --samples 2 --corner C` at five corners (doc/corners.md) |
-| lock_tt, lock_all: loop.phase_err_ps ≤ 50 | 12.26 ps at tt (run A, 70 cycles from 300 ps, less the detector's 0.41 ps) | met, schematic, noiseless | `signoff sim signoff/vanramp.toml loop --corner tt` (doc/loop_bench.md) |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 799.977 MHz at tt | met, schematic | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −71.4 dBc at tt (run B, ten cycles in LOCK at ×1) | met, schematic | same |
-| power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core) | met, schematic | same |
+| lock_tt, lock_all: loop.phase_err_ps ≤ 50 | 12.71 / 19.62 / 19.15 ps at tt / slow / fast (run A, 70 cycles from 300 ps, less the detector's offset) | met, schematic, noiseless | the loop bench in CI's `signoff run` of commit c7317bb, read from its run folders (12.26 ps at tt in `signoff sim signoff/vanramp.toml loop --corner tt`, doc/loop_bench.md) |
+| lock_freq: loop.fout_mhz 799.2..800.8 | 800.002 / 799.982 / 799.973 MHz | met, schematic | same |
+| ref_spur: loop.spur_dbc ≤ −35 | −71.4 / −74.6 / −68.1 dBc (run B, ten cycles in LOCK at ×1) | met, schematic | same |
+| power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core; 2.57 at slow, 3.04 at fast) | met, schematic | same |
 | bias_current (own): bias.i_ring_ua 7.5..12.5 | 8.57 to 11.65 µA over five corners | met, schematic | `signoff sim signoff/vanramp.toml bias --corner C` |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | `signoff sim signoff/vanramp.toml logic --corner tt` |
 | jitter: model.jitter_ps ≤ 15 at tt | not measured: the model bench stops in its bw case (BWCAL at trim 31, below); 12.0 ps (ring 11.9, reference 3.4, detector 3.4 ps) before the DAC's code lag entered the model | not met, pending | `signoff sim signoff/vanramp.toml model --corner tt` |
@@ -61,10 +61,9 @@ signoff/pending.
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
 
-The same tt run of the loop bench: run B, the whole of vr_core on transistors for ten
-reference cycles started in LOCK, counts 16 ring cycles in every division cycle
-(count_errors 0), corrects with the right sign (sign_ok 1, a proportional step of 0.101 MHz)
-and holds the lock flag at ×1 (b_held_lock 1). The transient runs carry no device noise, so the
+In the same runs, run B, the whole of vr_core on transistors for ten reference cycles started
+in LOCK, counts 16 ring cycles in every division cycle (count_errors 0), corrects with the
+right sign (sign_ok 1) and holds the lock flag at ×1 (b_held_lock 1) at tt, slow and fast. The transient runs carry no device noise, so the
 lock rows hold for the noiseless loop; the noise is in the model (doc/datasheet.md, section
 "Noise and the loop model"). Ring tuning curves: doc/plots/ring_tuning.png; lock transient:
 doc/plots/lock_tt.png; model against transistors: doc/plots/agree_tt.png.

@@ -75,7 +75,10 @@ transistors, ten cycles started in LOCK at ×1. `signoff sim signoff/vanramp.tom
 | run B: spur at ±50 MHz | −71.4 dBc |
 
 The bench took 36.7 minutes at tt on a shared machine. The transient runs carry no device
-noise. doc/plots/lock_tt.png shows run A at tt. The slow and fast corners run in CI (README).
+noise. doc/plots/lock_tt.png shows run A at tt. In CI's `signoff run` of commit c7317bb (read
+from its run folders) run A gave 12.71 / 19.62 / 19.15 ps and 800.002 / 799.982 / 799.973 MHz
+at tt / slow / fast, and run B count errors 0, sign_ok 1, held lock 1, 2.88 / 2.57 / 3.04 mW
+and −71.4 / −74.6 / −68.1 dBc.
 
 ## Noise and the loop model
 
