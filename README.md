@@ -76,10 +76,12 @@ The C++ loop model runs the settling case 3.2·10⁶ times faster than the trans
 (`build/model/vanramp_model tests/cases/model_tt.params speed`: 0.93 ms a simulated µs, against
 a minute per 20 ns in ngspice).
 
-CI's duration with the present benches is not yet recorded. A clean-clone run of commit 5f36cc1
-was stopped after 43 minutes, when its loop bench failed at slow (fixed in c7317bb); the loop
-bench alone takes 36.7 minutes at tt, and the loop and agree benches are the long poles. The
-previous record: 103 minutes for commit 312850e, with the loop bench at 70 to 90 minutes.
+CI on a clean clone of commit c7317bb (`HOME= bash .ci/run`) took 79 minutes on this 8-core
+machine: exit 0, SIGNOFF OPEN, the spec stage 4241 s and the faults 218 s (both planted faults
+caught). The loop bench took about 50 minutes a corner under CI's load, and the agree bench,
+started after it, is the other long pole; issue 6's 60 minutes is not met. The same run's agree
+bench gave settle_err_pct 49.7 % at tt (13.4 against 20.1 ps, equal lock times) and 69.0 % at
+fast, and no model lock at slow.
 
 ## Two commands
 
