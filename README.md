@@ -57,7 +57,7 @@ signoff/pending.
 | jitter: model.jitter_ps ≤ 15 at tt | not measured: the model bench stops in its bw case (BWCAL at trim 31, below); 12.0 ps (ring 11.9, reference 3.4, detector 3.4 ps) before the DAC's code lag entered the model | not met, pending | `signoff sim signoff/vanramp.toml model --corner tt` |
 | bandwidth: model.bw_mhz 1.5..3 | no figure at tt: BWCAL's doublet passes through the DAC's code lag and ends at trim 31 (2.47 MHz at a fixed trim 24); before the code lag entered the model 2.90 (tt), 1.77 (slow), 3.88 (fast), 3.85 (fs_cold) MHz | not met, pending | `signoff sim signoff/vanramp.toml model --corner C` (doc/failures.md, vanramp_logic 15) |
 | logic_bench: logic.failures = 0 | 7 of 455 checks (R16: runs of 48 in lock under the ring's flicker) | not met, pending | `signoff sim signoff/vanramp.toml logic --corner tt` (doc/logic_bench.md) |
-| agree_settle (own): agree.settle_err_pct ≤ 20 | 100.5 % at tt (lock times equal, 18.5 against 9.2 ps) before the DAC's code step entered the model; 21 % with it on that run's parameters | not met, pending | `python3 bench/model.py agree` at tt (doc/model_bench.md) |
+| agree_settle (own): agree.settle_err_pct ≤ 20 | 49.7 % at tt (equal lock times, 20.1 against 13.4 ps), 69.0 % at fast, no model lock at slow | not met, pending | the agree bench in CI's `signoff run` of commit c7317bb (doc/model_bench.md) |
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
 
