@@ -104,6 +104,23 @@ void acquisition_cases(Bench& bench, const Params& tt) {
 
 namespace {
 
+// 1e5 cycles from LOCK: no gear change, no exit from LOCK, no lol
+void hold_lock(Bench& bench, const std::string& c, Loop& loop, const std::string& where) {
+    Watch locked(loop);
+    long first_exit = -1;
+    for (long i = 0; i < 100000; ++i) {
+        locked.step();
+        if (first_exit < 0 && !loop.outputs().lock) first_exit = loop.cycle();
+    }
+    bench.check(c + "/no_gear_change", locked.gear_changes == 0,
+                std::to_string(locked.gear_changes) + " gear changes in 100000 cycles from LOCK at " + where);
+    bench.check(c + "/lock_held", first_exit < 0,
+                first_exit < 0 ? "LOCK held" : std::to_string(locked.lock_drops) + " exits from LOCK, the first at cycle " +
+                                                   std::to_string(first_exit) + "; at the end " + locked.snapshot());
+    bench.check(c + "/no_lol", locked.first_lol < 0,
+                locked.first_lol < 0 ? "no lol" : "lol at cycle " + std::to_string(locked.first_lol));
+}
+
 // R16: locked, every noise source on, no gear change and no exit for 1e5 cycles
 void long_lock(Bench& bench, const Params& tt, RingNoise noise) {
     bench.run_case("locked_1e5" + suffix(noise), [&](const std::string& c) {
@@ -115,21 +132,7 @@ void long_lock(Bench& bench, const Params& tt, RingNoise noise) {
             bench.check(c + "/lock", false, "no LOCK in 20000 cycles: " + w.snapshot());
             return;
         }
-        long from = loop.cycle();
-        Watch locked(loop);
-        long first_exit = -1;
-        for (long i = 0; i < 100000; ++i) {
-            locked.step();
-            if (first_exit < 0 && !loop.outputs().lock) first_exit = loop.cycle();
-        }
-        bench.check(c + "/no_gear_change", locked.gear_changes == 0,
-                    std::to_string(locked.gear_changes) + " gear changes in 100000 cycles from LOCK at cycle " +
-                        std::to_string(from));
-        bench.check(c + "/lock_held", first_exit < 0,
-                    first_exit < 0 ? "LOCK held" : std::to_string(locked.lock_drops) + " exits from LOCK, the first at cycle " +
-                                                       std::to_string(first_exit) + "; at the end " + locked.snapshot());
-        bench.check(c + "/no_lol", locked.first_lol < 0,
-                    locked.first_lol < 0 ? "no lol" : "lol at cycle " + std::to_string(locked.first_lol));
+        hold_lock(bench, c, loop, "cycle " + std::to_string(loop.cycle()));
     });
 }
 
@@ -145,22 +148,7 @@ void calibrated_long_lock(Bench& bench, const Params& tt) {
             bench.check(c + "/lock", false, "no LOCK in " + std::to_string(start_bound) + " cycles: " + w.snapshot());
             return;
         }
-        long from = loop.cycle();
-        int trim = loop.outputs().trim;
-        Watch locked(loop);
-        long first_exit = -1;
-        for (long i = 0; i < 100000; ++i) {
-            locked.step();
-            if (first_exit < 0 && !loop.outputs().lock) first_exit = loop.cycle();
-        }
-        bench.check(c + "/no_gear_change", locked.gear_changes == 0,
-                    std::to_string(locked.gear_changes) + " gear changes in 100000 cycles from LOCK at cycle " +
-                        std::to_string(from) + ", trim " + std::to_string(trim));
-        bench.check(c + "/lock_held", first_exit < 0,
-                    first_exit < 0 ? "LOCK held" : std::to_string(locked.lock_drops) + " exits from LOCK, the first at cycle " +
-                                                       std::to_string(first_exit) + "; at the end " + locked.snapshot());
-        bench.check(c + "/no_lol", locked.first_lol < 0,
-                    locked.first_lol < 0 ? "no lol" : "lol at cycle " + std::to_string(locked.first_lol));
+        hold_lock(bench, c, loop, "cycle " + std::to_string(loop.cycle()) + ", trim " + std::to_string(loop.outputs().trim));
     });
 }
 
