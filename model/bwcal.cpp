@@ -8,11 +8,12 @@
 
 namespace vanramp {
 
-double probe_window(double g, double tau_over_t, int first_sample, int span) {
-    if (!(g >= 0 && g < 2) || !(tau_over_t >= 0) || first_sample < 1 || span < 1)
-        throw std::invalid_argument("probe_window: gain in [0, 2), tau >= 0, first sample >= 1, span >= 1");
+double probe_window(double g, double tau_over_t, double code_step, int first_sample, int span) {
+    if (!(g >= 0 && g < 2) || !(tau_over_t >= 0) || !std::isfinite(code_step) || first_sample < 1 || span < 1)
+        throw std::invalid_argument("probe_window: gain in [0, 2), tau >= 0, a finite code step, first sample >= 1, span >= 1");
 
-    // phase step at each sample, in parts of the whole: the triangle of V_diff through the RC
+    // phase step at each sample, in parts of the whole: the triangle of V_diff and the code's own
+    // step (code_step times the code, in the triangle's height) through the RC
     const int steps = 4000;
     const double dt = 1.0 / steps;
     int last = first_sample + span;
@@ -21,7 +22,7 @@ double probe_window(double g, double tau_over_t, int first_sample, int span) {
     for (int k = 2; k < last; ++k) {
         for (int i = 0; i < steps; ++i) {
             double t = (k - 2) + (i + 0.5) * dt;
-            double v = t < 1 ? t : t < 2 ? 2 - t : 0;
+            double v = t < 1 ? t + code_step : t < 2 ? 2 - t - code_step : 0;
             double next = tau_over_t > 0 ? v + (v_ring - v) * std::exp(-dt / tau_over_t) : v;
             area += 0.5 * (v_ring + next) * dt;
             v_ring = next;
@@ -56,10 +57,11 @@ BwcalGoal bwcal_goal(const Params& p, int band, int n, double step_s) {
 
     BwcalGoal r;
     r.loop_gain = 2 * M_PI * 2.1e6 * t_ref;
-    r.window = probe_window(r.loop_gain, p.get("rc_tau_s") / t_ref, 3, 2);
+    double code_step = p.has("dac_code_step_lsb") ? p.get("dac_code_step_lsb") : 0.0;
+    r.window = probe_window(r.loop_gain, p.get("rc_tau_s") / t_ref, code_step, 5, 2);
     r.beta = i_unit * kistv / f_out;
     r.rho_ohm = kistv / gain;
-    r.goal_lsb = r.loop_gain * 4 * 2048 * r.window / (r.beta * 4096);
+    r.goal_lsb = CORRELATION_READ * r.loop_gain * 4 * 2048 * r.window / (r.beta * 4096);
     r.trim_goal = std::ldexp(step_s / t_ref * v_lsb / (4 * r.rho_ohm * i_unit), 20);
     return r;
 }
