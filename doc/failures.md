@@ -461,3 +461,19 @@ The block is described in doc/rtl.md; each entry names its run.
     Runs: `signoff sim signoff/vanramp.toml model --corner tt` on this logic, then the model's
     bw case with `--trim 24` and its bwcal case on that run's model.params. Not mended yet: the
     goal needs the DAC's lag in its equations, or a probe held for several cycles.
+16. **BWCAL past the DAC's code step (bandwidth, attempt three).** The correlator moved from
+    samples 3 and 4 to samples 5 and 6 (LAG = 6), where the code step's dip is over, and the
+    goal's window carries the step (model/bwcal.cpp, probe_window). Runs: the model's start, bw
+    and bwcal cases on the five parameter files of CI's run of commit c7317bb, seed 1.
+    - Goal from the linear reckoning alone (GOAL_LSB 1,577,560): BWCAL ended at trim 28 at tt,
+      5.43 MHz.
+    - GOAL_LSB 1,250,000: trim 26 at tt, 3.82 MHz. The bwcal case at a fixed trim reads 10 to
+      15 % above the calibrated start at tt (1.92·10^7 against 1.68·10^7 at trim 24), and at
+      fast 40 % above, so the goal is taken from the start's own readings.
+    - GOAL_LSB 1,000,000 (kept, c = 0.634 against the reckoning): trim 24 at tt, 2.42 MHz, and
+      jitter 12.79 ps. slow lands at 23 (0.69 MHz), fast at 29 (5.69 MHz), fs_cold at 28
+      (3.38 MHz), and sf_cold gives no figure.
+    - Left: the reading against the bandwidth moves by a factor of 2.3 from tt to fast, far more
+      than β and W explain (−13 % and +17 %), and at slow and sf_cold the loop leaves x1 on
+      runs of 48 at the trims that the window needs (the R16 case, entry 14). The bandwidth row
+      stays open at slow, fast, fs_cold and sf_cold with these figures.

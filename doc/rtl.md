@@ -157,25 +157,33 @@ frequency over its starving current, K_istv = f/I_ring, with Ip and I_ring from 
 
 δ/p = ip_code·β·N·k_b/(4·PROBE).
 
-The correlator sums e against the doublet's sign at the detector's samples 3 and 4 after the
+The correlator sums e against the doublet's sign at the detector's samples 5 and 6 after the
 doublet's flop, over D = MEASURE/2 doublets. Each sample's mean is K_BB times the part of p
-still uncorrected there, so E[acc] = D·K_BB·p·W, where W is the sum of those parts. The step
-reaches the detector through the RC pole, and each decision corrects g times the error, half
-by the next sample and the rest by the one after:
+still uncorrected there, so E[acc] = D·K_BB·p·W, where W is the sum of those parts. The DAC
+first moves V_diff by k fine LSB-cycles against each code change (k = dac_code_step_lsb, −2.0
+to −3.4 over the corners), so the doublet's triangle carries a step of k·PROBE·V_lsb for its
+first cycle and −k·PROBE·V_lsb for its second. That shape reaches the detector through the RC
+pole, and each decision corrects g times the error, half by the next sample and the rest by the
+one after:
 
-r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_3 + r_4,
+r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_5 + r_6,
 
-with S_k the share of the step done by sample k. At g* and τ = 0.89 T_ref, W = 1.38, and
-within 10 % of that for τ from 0.68 to 1.16 T_ref. Then K_BB·δ = acc·ip_code·N·k_b·β/(4·PROBE·D·W),
+with S_k the share of the step done by sample k. Samples 3 and 4 sit in the code step's dip
+(W = 0.53 at tt against 1.38 without it), which is why a window there read a low gain and
+ended at trim 31. At g*, τ = 0.89 T_ref and k = −2.56 (tt), W = 1.95; over the corners' own τ
+and k it runs from 1.69 (slow) to 2.29 (fast). Then K_BB·δ = acc·ip_code·N·k_b·β/(4·PROBE·D·W),
 and vr_bwcal compares acc·ip_code·N·k_b/2^12 against
 
-PROBE·GOAL_LSB, GOAL_LSB = 4·g*·D·W/(2^12·β).
+PROBE·GOAL_LSB, GOAL_LSB = c·4·g*·D·W/(2^12·β).
 
-With the tt blocks (I_u = Ip(0)/64 = 88.9 pA, K_istv = 5.85 THz/A in band 4, f = 800 MHz,
-β = 6.5·10^-7) GOAL_LSB is 1,121,140. The model computes the same figures from a corner's
-parameter file (model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB
-to the tt set within 1 %. TRIM_GOAL, the seed, is set for δ = 3.2 ps from the same tt blocks
-with ρ = K_istv/G_b = 14.3 kΩ: 2^20·δ·f_ref·V_lsb/(4·ρ·I_u) = 2315.
+c = 0.634 is the reading in the calibrated start against that linear reckoning, taken at the
+tt set: there the reading crosses 1.6·10^7 (GOAL_LSB = 1,000,000) between trims 23 and 24,
+where the tones give 1.67 and 2.42 MHz. With the tt blocks (I_u = Ip(0)/64 = 88.9 pA,
+K_istv = 5.88 THz/A in band 4, f = 800 MHz, β = 6.5·10^-7) the reckoning alone gives
+1,577,560. The model computes the same figures from a corner's parameter file
+(model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB to the tt set
+within 1 %. TRIM_GOAL, the seed, is set for δ = 3.2 ps from the same tt blocks with
+ρ = K_istv/G_b = 14.3 kΩ: 2^20·δ·f_ref·V_lsb/(4·ρ·I_u) = 2315.
 
 The products take a cycle each (acc·ip_code, then by N·k_b). Each measurement settles 64
 cycles, then counts MEASURE = 4096 cycles. The trim moves by 2 a measurement toward the goal
@@ -185,8 +193,7 @@ count runs only while the gear is at x1, the sequencer is in BWCAL and 64 quiet 
 passed since either last changed, so a run of 48 costs the measurement only the cycles away
 from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same measurement.
 
-The goal holds β at its tt value. The corners' own goals from the model are 6 % (slow and
-fs_cold) and 13 % (fast) below the tt goal.
+The goal holds β at its tt value, and c at the tt set's reading.
 
 The doublet is large on purpose. It steps the phase by about 11 ps at tt (0.7 ps a fine LSB
 in band 4), which is close to the rms of the tones by which the bandwidth is defined (half the
@@ -194,17 +201,24 @@ detector's input jitter, 13 to 26 ps at the trims of interest). The correlator t
 the detector's gain over the same part of its characteristic as the tones do. A doublet of
 2 LSB read the gain at the centre of the phase error's distribution, which under the ring's
 flicker stands well above the average, and it scattered 33 % (tt) to 55 % (slow) from one
-measurement to the next. With 16 LSB the scatter is 4 to 5 % a measurement (model bwcal case,
-12 to 16 measurements a trim), and the comparison's reading against the trim is:
+measurement to the next. With 16 LSB the scatter is 3 to 5 % a measurement.
 
-| corner, band | trim where the reading crosses the goal | bandwidth by the tones at nearby trims |
-|---|---|---|
-| tt, 4 | 23.4 | 1.88 MHz at 23, 2.52 at 24, 2.82 at 25 |
-| slow, 5 | 26.2 | 0.73 MHz at 23, 1.77 at 25, 2.41 at 27 |
-| fast, 4 | 22.2 | no figure at 23, 2.01 MHz at 24, 2.42 at 26 |
+The reading in the calibrated start at each corner's parameter file from CI's run of commit
+c7317bb (the model's start case, seed 1, the qnk of each measurement), and what the model
+bench's bw case gives at the trim where BWCAL ends:
 
-At fast the reading is about 30 % high against the tones, so BWCAL lands there about two codes
-below the 1.5 MHz point. The cause is not shown (doc/failures.md, vanramp_logic 13).
+| corner, band | reading (10^7) by trim | BWCAL's trim | bw_mhz there |
+|---|---|---|---|
+| tt, 4 | 1.23 at 22, 1.68 at 24, 1.83 to 1.94 at 25, 1.92 to 2.14 at 26 | 24 | 2.42 |
+| slow, 5 | 1.30 at 22, 1.70 to 1.94 at 24, 2.00 to 2.20 at 25 | 23 | 0.69 (x1 83 % of the run) |
+| fast, 4 | 1.54 at 28, 1.82 to 1.95 at 30, 2.10 to 2.20 at 31 | 29 | 5.69 |
+| fs_cold, 6 | 1.30 at 26, 1.68 to 1.71 at 28, 1.83 to 2.00 at 29 | 28 | 3.38 |
+| sf_cold, 6 | 1.10 at 23, 1.77 at 25, 1.82 to 1.89 at 26 | | no figure (x1 79 %) |
+
+Against the loop's own bandwidth the reading is 2.3 times lower at fast than at tt, and higher
+at slow, so one goal cannot hold all five corners in the 1.5 to 3.0 MHz window; at slow and
+sf_cold the trims that the window needs also leave x1 for runs of 48 in 10 to 20 % of the run
+(doc/failures.md, vanramp_logic 16).
 
 ## Loss of lock
 
