@@ -78,11 +78,14 @@ Choice startup_choice(const Params& p, const CaseOptions& o, const NoiseSources&
                 " left on a run of equal e)"};
 }
 
-Loop& locked_loop(Loop& loop, const CaseOptions& o, int band, int trim, Figures& fig) {
+// on BWCAL's trim the logic marks the trim as calibrated, which sets the integral gain; a manual
+// start clears that mark, so it is written back here
+Loop& locked_loop(Loop& loop, const CaseOptions& o, int band, int trim, Figures& fig, bool bwcal_trim = false) {
     CaseOptions at = o;
     at.band = band;
     Preset ps = preset_for(loop, at);
     manual_start(loop, o.n, ps.band, trim);
+    if (bwcal_trim) loop.logic().force("u_ctl.trim_cal", 1);
     loop.preset(ps.vdiff, 0.0);
     loop.run(o.warmup);
     fig.push_back({"band", ps.band});
@@ -307,7 +310,7 @@ ToneRun tone_run(const Params& p, const CaseOptions& o, const Choice& choice, ui
     Loop loop(p, seed);
     loop.set_noise(noise_from(o.noise.empty() ? "all" : o.noise));
     Figures unused;
-    locked_loop(loop, o, choice.band, choice.trim, unused);
+    locked_loop(loop, o, choice.band, choice.trim, unused, choice.source == 2);
     double t_ref = loop.t_ref();
 
     // input jitter, the probe's yardstick
@@ -491,7 +494,7 @@ Figures case_jitter(const Params& p, const CaseOptions& o, std::string& note) {
         Loop loop(p, o.seed);
         loop.set_noise(noise_from(o.noise.empty() ? r.sources : o.noise));
         Figures setup;
-        locked_loop(loop, o, choice.band, choice.trim, setup);
+        locked_loop(loop, o, choice.band, choice.trim, setup, choice.source == 2);
         loop.samples().clear();
         loop.history().clear();
         loop.sample_every(per_cycle);

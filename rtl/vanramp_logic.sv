@@ -96,7 +96,7 @@ module vanramp_logic #(
     );
 
     // sequencer
-    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_seek, lf_zld;
+    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_kup, lf_seek, lf_zld;
     logic signed [15:0] lf_goal, lf_zval;
     logic [4:0]         modulus;
 
@@ -111,7 +111,7 @@ module vanramp_logic #(
         .s_start, .s_on, .fll_go, .sel_go, .sel_n,
         .seed_done, .cal_done, .bw_trim, .seed_go, .cal_go, .cal_on,
         .d(d_s), .mirror,
-        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_seek, .lf_goal, .lf_zld, .lf_zval,
+        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_kup, .lf_seek, .lf_goal, .lf_zld, .lf_zval,
         .band, .trim, .pen, .ien, .irst, .run, .modulus, .n_active,
         .lock, .lol, .cal_fail
     );
@@ -122,7 +122,7 @@ module vanramp_logic #(
 
     vr_lf #(.F(F), .KI(KI), .KS(KS), .PROBE(PROBE)) u_lf (
         .clk(refclk), .rst_n, .e,
-        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr),
+        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr), .kup(lf_kup),
         .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),
         .seek(lf_seek), .goal(lf_goal), .probe, .zld(lf_zld), .zval(lf_zval),
         .d(d_s), .fine_o(fine), .mirror, .s(lf_s), .mff(lf_mff)

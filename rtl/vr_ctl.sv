@@ -73,6 +73,7 @@ module vr_ctl #(
     output logic               lf_eon,
     output logic               lf_sen,
     output logic               lf_tclr,
+    output logic               lf_kup,
     output logic               lf_seek,
     output logic signed [15:0] lf_goal,
     output logic               lf_zld,
@@ -119,6 +120,7 @@ module vr_ctl #(
     logic               cft, cft_d;
     logic [1:0]         tries, tries_d;
     logic               calibrated, calibrated_d;
+    logic               trim_cal, trim_cal_d;
     logic               cal_started, cal_started_d;
     logic               check, check_d;
     logic [4:0]         check_n, check_n_d;
@@ -172,6 +174,7 @@ module vr_ctl #(
         cft_d        = cft;
         tries_d      = tries;
         calibrated_d = calibrated;
+        trim_cal_d   = trim_cal;
         cal_started_d = cal_started;
         check_d      = check;
         check_n_d    = check_n;
@@ -252,7 +255,8 @@ module vr_ctl #(
                         if (!calibrated) cal_started_d = 1'b0;
                     end
                     default: if (seed_done) begin
-                        trim_d  = bw_trim;
+                        trim_d     = bw_trim;
+                        trim_cal_d = 1'b0;
                         st_d    = S_FLL;
                         fstep_d = F_IRST;
                         fiter_d = '0;
@@ -324,6 +328,7 @@ module vr_ctl #(
                 if (!cal_go) trim_d = bw_trim;
                 if (cal_done) begin
                     calibrated_d = 1'b1;
+                    trim_cal_d   = 1'b1;
                     st_d         = S_ACQ;
                 end
             end
@@ -418,12 +423,14 @@ module vr_ctl #(
             st_d  = S_ACQ;
             mod_d = n_d;
             if (state == S_RESET || state == S_BIAS || state == S_FAIL || man_new) begin
-                band_d = band_p;
-                trim_d = trim_p;
+                band_d     = band_p;
+                trim_d     = trim_p;
+                trim_cal_d = 1'b0;
             end
         end
         if (st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK) mod_d = n_d;
         if (st_d == S_BIAS || st_d == S_RESET || st_d == S_NOTBUILT) band_d = '0;
+        if (st_d == S_RESET || st_d == S_NOTBUILT) trim_cal_d = 1'b0;
         if (st_d == S_FLL && fstep_d == F_IRST) irst_force = 1'b1;
     end
 
@@ -442,6 +449,7 @@ module vr_ctl #(
             cft         <= 1'b0;
             tries       <= '0;
             calibrated  <= 1'b0;
+            trim_cal    <= 1'b0;
             cal_started <= 1'b0;
             check       <= 1'b0;
             check_n     <= '0;
@@ -460,6 +468,7 @@ module vr_ctl #(
             lf_eon      <= 1'b0;
             lf_sen      <= 1'b0;
             lf_tclr     <= 1'b1;
+            lf_kup      <= 1'b0;
             lf_seek     <= 1'b0;
             lf_goal     <= '0;
             lf_zld      <= 1'b0;
@@ -486,6 +495,7 @@ module vr_ctl #(
             cft        <= cft_d;
             tries      <= tries_d;
             calibrated <= calibrated_d;
+            trim_cal   <= trim_cal_d;
             cal_started <= cal_started_d;
             check      <= check_d;
             check_n    <= check_n_d;
@@ -505,6 +515,7 @@ module vr_ctl #(
             lf_eon  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
             lf_sen  <= st_d == S_LOCK || st_d == S_BWCAL || (st_d == S_ACQ && gear != 2'b10);
             lf_tclr <= st_d == S_RESET || st_d == S_NOTBUILT;
+            lf_kup  <= trim_cal_d;
             lf_seek <= st_d == S_FAIL || (st_d == S_SEARCH && s_seek) ||
                        (st_d == S_FLL && fstep_d == F_SEEK);
             lf_goal <= (st_d == S_SEARCH) ? s_goal : goal_d;

@@ -1,6 +1,7 @@
 module vr_lf #(
     parameter int F     = 10,               // fraction bits of a fine LSB
     parameter int KI    = 1 << (F - 4),     // integral gain at x1: 1/16 fine LSB
+    parameter int KI_CAL = 3 << (F - 4),    // at x1 on BWCAL's trim: 3/16, Kp/Ki 33 or more there
     parameter int SF    = 4,                // fraction bits of the slope beyond F
     parameter int KS    = 1 << (F + SF - 12), // slope gain: 1/4096 fine LSB
     parameter int KM    = 1 << (F - 8),     // ramp feed-forward gain: 1/256 fine LSB
@@ -18,6 +19,7 @@ module vr_lf #(
     input  logic                  sen,
     input  logic                  clr,
     input  logic                  tclr,
+    input  logic                  kup,
     input  logic [1:0]            gear,
     input  logic signed [1:0]     p,
     input  logic                  mld,
@@ -55,9 +57,12 @@ module vr_lf #(
 
     // e-independent part, from flops
     always_comb begin
-        case (gear)
-            2'b10:   kig = UW'(KI * 16);
-            2'b01:   kig = UW'(KI * 4);
+        case ({kup, gear})
+            3'b010:  kig = UW'(KI * 16);
+            3'b001:  kig = UW'(KI * 4);
+            3'b110:  kig = UW'(KI_CAL * 16);
+            3'b101:  kig = UW'(KI_CAL * 4);
+            3'b100:  kig = UW'(KI_CAL);
             default: kig = UW'(KI);
         endcase
         s_on = en && eon && sen && !tclr;

@@ -477,3 +477,15 @@ The block is described in doc/rtl.md; each entry names its run.
       than β and W explain (−13 % and +17 %), and at slow and sf_cold the loop leaves x1 on
       runs of 48 at the trims that the window needs (the R16 case, entry 14). The bandwidth row
       stays open at slow, fast, fs_cold and sf_cold with these figures.
+17. **R16 on BWCAL's trim (attempt three).** With Ki = 1/16 the calibrated loop left x1 on runs
+    of 48 16, 40 and 24 times in 10^5 cycles at tt's trim 24 (the model's jitter case, seeds 1
+    to 3). The same runs with the logic's Ki raised gave 2, 8 and 6 at 1/8, 2, 2 and 2 at 3/16
+    (all in the first cycles after the preset) and 0 at 1/4, whose Kp/Ki of 27 is under R12's
+    32; a slope gain of 1/1024 gave 64. Kept: Ki = 3/16 at x1 on BWCAL's trim alone, since on
+    the seed trims it would put Kp/Ki at 11 (fast, trim 12), and with it always on, fast and
+    fs_cold never finished BWCAL in 250,000 cycles. `bash tb/logic_bench.sh`: 5 failed checks of
+    455 against 7; the calibrated lock holds 10^5 cycles with no gear change. Left:
+    locked_1e5 at the manual trim 16 (492 gear changes, and 826 at the ring's budget), where the
+    review's premise of a bandwidth in the window does not hold, and handover_long_lock, which
+    now first leaves LOCK at cycle 255,525 (141,061 before). Model at tt (bw and jitter cases on
+    the tt parameter file of CI's run of commit c7317bb): 2.31 MHz and 12.18 ps.

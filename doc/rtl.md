@@ -124,7 +124,13 @@ re-enters ACQ at x4. A run of 48 at x1 means an error beyond x1's hold range of 
 the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches x16.
 
 The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so
-Kp/Ki is the same at every gear. With the quiet ring's sets at Ki = 1/16, Kp/Ki is 70 at tt's
+Kp/Ki is the same at every gear. On BWCAL's trim (from the end of BWCAL until TRIM, a manual
+start or reset sets another) it is three times that, 3/16 at x1 (vr_ctl's trim_cal, vr_lf's
+kup): at 1/16 the calibrated loop at tt left x1 on runs of 48 some 16 to 40 times in 10^5
+cycles under the ring's flicker, and at 3/16 the logic bench's calibrated lock holds 10^5
+cycles with no gear change. Kp/Ki on BWCAL's trims is then 33 to 46 at the five corners (36 at
+tt's trim 24, 33 at fs_cold's 28); at the seed trims it would fall to 11 (fast, trim 12), so
+the higher gain waits for BWCAL. With the quiet ring's sets at Ki = 1/16, Kp/Ki is 70 at tt's
 seed trim 18 in band 4 (a 125 kHz step against 28.5 kHz for a fine LSB held a cycle) and 101
 at its calibrated trim 23. The lowest is at the seed trims of fast (34, trim 12) and fs_cold
 (36, trim 14), where Ki = 1/8 would give 17 and 18. The slope estimator (Ks = 1/4096) learns
