@@ -80,32 +80,32 @@ in the ring ×1.5 set, since those states are reached only there.
 
 ## Results
 
-Run at tt with the logic of rtl/ and the model of model/ as they stand, by
-`signoff sim signoff/vanramp.toml logic --corner tt --out build/logicdev/p16_logic` (BIAS 500
-cycles, BWCAL's doublet 16 fine LSB).
+Run at tt with the logic of rtl/ and the model of model/ as they stand (BWCAL on samples 5 and
+6, Ki = 3/16 at x1 on BWCAL's trim) and tests/cases/model_tt.params from CI's run of commit
+c7317bb, which carries the DAC's code step, by `bash tb/logic_bench.sh`.
 
 | figure | value |
 |---|---|
 | reset_unknowns | 0 |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears, the smoke bench's own) |
 | checks (model bench, plus 2 Icarus storm checks) | 455 + 2 |
-| failures (logic.failures) | 7 |
-| whole bench run time | 308 s on one thread |
+| failures (logic.failures) | 5 |
+| whole bench run time | 263 s on one thread |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
 | measure | 1 | 0 | |
-| cold_start, measured noise | 9 | 0 | LOCK at every N in 141,757 to 155,242 cycles |
-| cold_start_ring_budget | 9 | 0 | LOCK in 150,089 to 163,346 cycles |
-| cold_start_ring_off | 9 | 0 | LOCK in 127,590 to 138,301 cycles |
-| uncovered | 4 | 0 | FAIL at band 0 with V_diff −0.357 V, the largest \|V_diff\| 0.360 V; the covered target locks |
+| cold_start, measured noise | 9 | 0 | LOCK at every N in 139,767 to 156,545 cycles |
+| cold_start_ring_budget | 9 | 0 | LOCK in 146,149 to 157,360 cycles |
+| cold_start_ring_off | 9 | 0 | LOCK in 127,886 to 140,842 cycles |
+| uncovered | 4 | 0 | FAIL at band 0; the covered target locks |
 | refuse_in_start, refuse_in_manual_lock | 2 | 0 | |
 | dead_divider, dead_ring | 3 | 0 | FAIL after three searches |
 | ring_x3 | 3 | 0 | no false lock, FAIL in each |
-| acq, every noise set | 48 | 0 | LOCK 118 to 875 cycles after the step, no lol, one gear at a time |
-| locked_1e5 (trim 16) | 3 | 4 | measured noise: 426 gear changes and 141 exits from LOCK; budget: 744 and 166; ring off: none |
-| locked_1e5_calibrated | 1 | 2 | BWCAL's trim 24: 38 gear changes and 18 exits from LOCK, no lol (trim 21 before: 80 and 38) |
-| handover_long_lock | 2 | 1 | measured noise: LOCK at cycle 143,718 in band 4, then left for ACQ on runs of 48 and back, no hand-over; ring off: LOCK held 30 ms |
+| acq, every noise set | 48 | 0 | LOCK 119 to 935 cycles after the step, no lol, one gear at a time |
+| locked_1e5 (trim 16) | 3 | 4 | measured noise: 492 gear changes and 148 exits from LOCK; budget: 826 and 176; ring off: none |
+| locked_1e5_calibrated | 1 | 0 | BWCAL's trim 24: no gear change, LOCK held, no lol (38 gear changes at Ki = 1/16) |
+| handover_long_lock | 2 | 1 | measured noise: LOCK at cycle 141,140 in band 4, left for ACQ on runs of 48 from cycle 255,525 and back, no hand-over; ring off: LOCK held 1,500,000 cycles |
 | lol_window | 4 | 0 | |
 | storm | 2 + 2 | 0 | |
 | reset_in | 10 | 0 | every restart equals a start from power-up |
@@ -118,28 +118,22 @@ FAIL check now asks for V_diff within 5 mV of −EDGE.
 
 Each miss below is a finding for the logic; the bench's output gives the cycle, state and pins.
 
-- **No gear change in 10^5 locked cycles (R16) holds only with the ring's noise off.** At the
-  manual trim 16 the loop's bandwidth is about 0.5 MHz under the quiet ring, and runs of 48
-  come every few hundred cycles. At BWCAL's trim (21 in this case, 23 at seed 1) they come
-  every 1,000 to 4,000 cycles: a run of 48 at x1 means the ring's flicker has moved its
-  frequency past the proportional step for 48 cycles, faster than Ki = 1/16 follows. With the
-  gear rule active, the model at trim 23 changed gear 30 times in 10^5 cycles with all noise
-  on, 4 times with the ring's flicker alone and never with its white FM alone. Ki = 1/8 cut
-  the 30 to 4, but gives Kp/Ki = 17 at the fast corner's seed trim, against the rule's 32. The rule's run of 48 is
-  kept, and at the quiet ring's noise it does not give R16 at 2.1 MHz. The runs are not noise
-  to be filtered out: with the run rule off in BWCAL and LOCK, the model at fast (trims 20 to
-  26) stayed at x1 and no longer followed the ring (BWCAL's correlation fell to 0.01 to 0.02
-  of its goal, the tones' transfer fell at once at trim 22). The proposed change is an
-  integral gain that follows the trim at x1, Ki = (1/16)·Ip code(trim)/Ip code(12). It holds
-  Kp/Ki at every trim at the value that today's Ki has at trim 12 (34 at fast, about 45 at tt),
-  and at trims 23 to 24 it gives 2.3 to 2.4 times today's Ki, past the factor of 2 that cut
-  tt's gear changes from 30 to 4. It costs a small multiplier in vr_lf's integral term and a
-  larger integral share of the DAC's quantum. It has not been run.
-- **handover_long_lock leaves LOCK** for ACQ on runs of 48 (the same cause), though it never
-  hands over and stays within 0.005 % of 800 MHz.
-- **The smoke bench's BWCAL lands at trim 20**, above its 14 to 18 (13 with the 2-LSB doublet).
-  Its behavioural loop has β = 5.6·10^-7, 14 % below the tt blocks', and 7.25 ps of white
-  detector noise in place of the ring's, against which the 11 ps doublet reads a lower gain.
+- **No gear change in 10^5 locked cycles (R16) fails at the manual trim 16.** There the
+  loop's bandwidth is about 0.5 MHz under the quiet ring, and runs of 48 come every few hundred
+  cycles: a run of 48 at x1 means the ring's flicker has moved its frequency past the
+  proportional step for 48 cycles, faster than Ki = 1/16 follows. On BWCAL's trim the logic
+  now runs Ki = 3/16 at x1 (doc/rtl.md, Gears), and the calibrated lock holds 10^5 cycles with
+  no gear change; at trim 16 a manual loop keeps 1/16, since the higher gain would put Kp/Ki
+  under 32 at the low trims (11 at the fast corner's seed trim 12), and a model driver at
+  trim 16 gave 130 gear changes even at Ki = 1/4. The runs are not noise to be filtered out:
+  with the run rule off in BWCAL and LOCK, the model at fast (trims 20 to 26) stayed at x1 and
+  no longer followed the ring (doc/failures.md, vanramp_logic 13, 14 and 17).
+- **handover_long_lock leaves LOCK** for ACQ on runs of 48 from cycle 255,525 of its
+  1,500,000 (the same cause, rarer on BWCAL's trim), though it never hands over and stays
+  within 0.004 % of 800 MHz.
+- **The smoke bench's BWCAL lands at trim 31**, above its 14 to 18. Its behavioural loop has
+  no DAC code step, which the goal on samples 5 and 6 now assumes, β = 5.6·10^-7, 14 % below
+  the tt blocks', and 7.25 ps of white detector noise in place of the ring's.
 - **ph_p300ps_gears in the smoke bench** sees four gear changes before lock at 932 cycles
   rather than two. With Ks = 1/4096 the slope learns the smoke model's DAC offset of 0.1 fine
   LSB 16 times more slowly, and x1 returns to x4 before it has.
