@@ -122,7 +122,7 @@ Each miss below is a finding for the logic; the bench's output gives the cycle, 
   loop's bandwidth is about 0.5 MHz under the quiet ring, and runs of 48 come every few hundred
   cycles: a run of 48 at x1 means the ring's flicker has moved its frequency past the
   proportional step for 48 cycles, faster than Ki = 1/16 follows. On BWCAL's trim the logic
-  now runs Ki = 3/16 at x1 (doc/rtl.md, Gears), and the calibrated lock holds 10^5 cycles with
+  now runs Ki = 3/16 at x1 (doc/rtl.md, ACQ gears and lock), and the calibrated lock holds 10^5 cycles with
   no gear change; at trim 16 a manual loop keeps 1/16, since the higher gain would put Kp/Ki
   under 32 at the low trims (11 at the fast corner's seed trim 12), and a model driver at
   trim 16 gave 130 gear changes even at Ki = 1/4. The runs are not noise to be filtered out:

@@ -314,7 +314,7 @@ calibrated ones, which puts 2.1 MHz at trim 16.
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
 | make rtl-synth | no latch, check passes, 16314 cells |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
-| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 13 against 14 to 18; ph_p300ps_gears: four gear changes before lock at 932 cycles) |
+| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 31 against 14 to 18, since its behavioural loop has no DAC code step; ph_p300ps_gears: four gear changes before lock at 953 cycles) |
 | make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (ph_p300ps_gears: four gear changes before lock at 958 cycles) |
 | make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 from LOCK back to ACQ at x4 (sample 271), never x16 |
 
@@ -333,7 +333,7 @@ cycles, with 12 ps to spare from +300 ps. From 70 cycles on the figure no longer
 That run has no detector noise and its DAC carries the code-change error of the dac bench,
 so 70 cycles is the safer length.
 
-Calibrated start (Icarus, target 16): BIAS 100 cycles, SEARCH 62458 cycles with every f_b
+Calibrated start (Icarus, target 16), on the logic before BIAS's 500 cycles and BWCAL's present window: BIAS 100 cycles, SEARCH 62458 cycles with every f_b
 within 0.005 % and every G_b within 0.18 % of the model, trim seed 21 in band 4, one FLL
 iteration leaving 0.003 % from 800 MHz, and lock 71,873 cycles after ACQ, most of it BWCAL,
 which ends at trim 13. The mirror at lock equals the model's V_diff within 0.1 mV. With the
@@ -343,7 +343,9 @@ Target 16 then locks in band 2, and target 8 written in LOCK is refused with the
 
 ## Known weaknesses
 
-- BWCAL reads the fast corner's loop gain about 30 % high and lands two codes low there.
+- BWCAL's one goal holds tt alone: its reading against the loop's bandwidth is 2.3 times lower
+  at fast than at tt and higher at slow, so fast and fs_cold land high and slow low
+  (doc/failures.md, vanramp_logic 16).
 - Under the ring's noise the bandwidth rises by about 20 % a trim code near the goal, and
   below about trim 23 at fast and fs_cold the loop leaves x1 often, where the goal's linear
   reckoning no longer holds.
