@@ -314,7 +314,7 @@ calibrated ones, which puts 2.1 MHz at trim 16.
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
 | make rtl-synth | no latch, check passes, 16314 cells |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
-| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 31 against 14 to 18, since its behavioural loop has no DAC code step; ph_p300ps_gears: four gear changes before lock at 953 cycles) |
+| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 31 against 14 to 18, since its behavioural loop has no DAC code step; ph_p300ps_gears: four gear changes before lock at 969 cycles) |
 | make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (ph_p300ps_gears: four gear changes before lock at 958 cycles) |
 | make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 from LOCK back to ACQ at x4 (sample 271), never x16 |
 
