@@ -244,6 +244,14 @@ at tt gives no figure: BWCAL ends at trim 31 (its doublet passes through the DAC
 2.4 cycles and reads a low gain), and there the transfer does not fall 3 dB within the tones.
 At a fixed trim 24 the model's bw case on that run's parameters gives 2.47 MHz.
 
+With BWCAL on samples 5 and 6 and Ki = 3/16 on its trim (doc/rtl.md), `signoff sim
+signoff/vanramp.toml model --corner tt` gives band 4, trim 24, bw_mhz 2.305 (seeds 2.11 to
+2.44) and jitter_ps 12.18 (ring 12.13, of which white 9.99 and flicker 3.78; reference 3.14;
+detector 3.13); at 125 °C, band 3, trim 22, 2.196 MHz and 10.48 ps. The model's bw case on
+the other corners' parameter files of CI's run of commit c7317bb: slow at trim 23, seeds
+disagreeing (0.76 to 1.44 MHz); fast at trim 29, 5.27 MHz; fs_cold at trim 28, 3.11 MHz;
+sf_cold at trim 26, seeds 0.77 to 1.64 MHz.
+
 ### Calibrated start (`vanramp_model P start`)
 
 | file | band, seed trim | BWCAL's trim, seeds 1, 2, 3 | LOCK (seed 1) | corner's own GOAL_LSB |
