@@ -54,9 +54,9 @@ signoff/pending.
 | power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core; 2.57 at slow, 3.04 at fast) | met, schematic | same |
 | bias_current (own): bias.i_ring_ua 7.5..12.5 | 8.57 to 11.65 µA over five corners | met, schematic | `signoff sim signoff/vanramp.toml bias --corner C` |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | `signoff sim signoff/vanramp.toml logic --corner tt` |
-| jitter: model.jitter_ps ≤ 15 at tt | not measured: the model bench stops in its bw case (BWCAL at trim 31, below); 12.0 ps (ring 11.9, reference 3.4, detector 3.4 ps) before the DAC's code lag entered the model | not met, pending | `signoff sim signoff/vanramp.toml model --corner tt` |
-| bandwidth: model.bw_mhz 1.5..3 | no figure at tt: BWCAL's doublet passes through the DAC's code lag and ends at trim 31 (2.47 MHz at a fixed trim 24); before the code lag entered the model 2.90 (tt), 1.77 (slow), 3.88 (fast), 3.85 (fs_cold) MHz | not met, pending | `signoff sim signoff/vanramp.toml model --corner C` (doc/failures.md, vanramp_logic 15) |
-| logic_bench: logic.failures = 0 | 7 of 455 checks (R16: runs of 48 in lock under the ring's flicker) | not met, pending | `signoff sim signoff/vanramp.toml logic --corner tt` (doc/logic_bench.md) |
+| jitter: model.jitter_ps ≤ 15 at tt | 12.18 ps (ring 12.13, reference 3.14, detector 3.13 ps; an estimate), BWCAL's trim 24 | met, schematic | `signoff sim signoff/vanramp.toml model --corner tt` (doc/model.md) |
+| bandwidth: model.bw_mhz 1.5..3 | 2.31 MHz at tt (BWCAL's trim 24); the one goal misses the other corners: seeds 0.76 to 1.44 MHz at slow, 5.27 MHz at fast, 3.11 at fs_cold, seeds 0.77 to 1.64 at sf_cold | met at tt; pending at the other four | `signoff sim signoff/vanramp.toml model --corner tt`; the others from the model's bw case on CI's c7317bb parameter files (doc/failures.md, vanramp_logic 16) |
+| logic_bench: logic.failures = 0 | 5 of 455 checks (locked_1e5 at the manual trim 16 and the long hand-over case; the calibrated lock holds 10⁵ cycles) | not met, pending | `bash tb/logic_bench.sh` (doc/logic_bench.md) |
 | agree_settle (own): agree.settle_err_pct ≤ 20 | 49.7 % at tt (equal lock times, 20.1 against 13.4 ps), 69.0 % at fast, no model lock at slow | not met, pending | the agree bench in CI's `signoff run` of commit c7317bb (doc/model_bench.md) |
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
@@ -79,7 +79,7 @@ a minute per 20 ns in ngspice).
 CI on a clean clone of commit c7317bb (`HOME= bash .ci/run`) took 79 minutes on this 8-core
 machine: exit 0, SIGNOFF OPEN, the spec stage 4241 s and the faults 218 s (both planted faults
 caught). The loop bench took about 50 minutes a corner under CI's load, and the agree bench,
-started after it, is the other long pole; issue 6's 60 minutes is not met. The same run's agree
+started after it, is the other long pole; the aim of 60 minutes is not met. The same run's agree
 bench gave settle_err_pct 49.7 % at tt (13.4 against 20.1 ps, equal lock times) and 69.0 % at
 fast, and no model lock at slow.
 
