@@ -89,10 +89,10 @@ built names that part, and the part stands in signoff/pending.
      - high
      - BWCAL; 5 trim bits; fine DAC range in LOCK.
      - model bandwidth at five corners; logic bench BWCAL case
-     - BWCAL's goal derived from the loop equations, a ±16 LSB doublet; the model bench gave
-       2.90 (tt), 1.77 (slow), 3.88 (fast), 3.85 (fs_cold) MHz before the DAC's code lag
-       entered the model; with it BWCAL ends at trim 31 at tt; not met (doc/failures.md,
-       vanramp_logic 13 to 15)
+     - BWCAL's ±16 LSB doublet correlated at samples 5 and 6, past the DAC's code step, with
+       its goal from the loop equations and the tt reading; met at tt (2.31 MHz, model bench),
+       not at the other four corners, whose reading against the bandwidth differs by up to
+       2.3 times (doc/failures.md, vanramp_logic 13, 15 and 16)
    * - R10
      - The proportional sign's latency and polarity were ambiguous; up = e would speed a fast
        ring.
@@ -155,9 +155,9 @@ built names that part, and the part stands in signoff/pending.
      - high
      - A run of 48 steps up one gear; lock on |Σed| ≤ 16 and no run over 32 in 64 cycles.
      - model: no gear change in 10⁵ locked cycles with noise
-     - built; not met: with the quiet ring, 426 gear changes in 10⁵ cycles at trim 16 and 38
-       at BWCAL's trim (logic bench); Ki following the trim was tried and not kept
-       (doc/failures.md, vanramp_logic 14)
+     - built; met on BWCAL's trim with Ki = 3/16 there (no gear change in 10⁵ cycles, logic
+       bench); not met at the manual trim 16 (492 gear changes) nor over the hand-over case's
+       1.5·10⁶ cycles (doc/failures.md, vanramp_logic 14 and 17)
    * - R17
      - Relock at 125 °C judged on parameters taken at the corner's own temperature.
      - high

@@ -90,21 +90,18 @@ tt, band 4 near 800 MHz: white-FM constant c = 2.0·10⁻¹⁵ s, 1/f³ corner 4
 above the bandwidth) and is not yet redrawn for the quiet bias.
 
 The C++ loop model (model/, doc/model.md) runs on the parameters that the model bench measures
-at its corner. `signoff sim signoff/vanramp.toml model --corner C`, before the DAC's code lag
-entered the model:
+at its corner. With BWCAL on samples 5 and 6 (past the DAC's code step) and Ki = 3/16 at x1 on
+its trim, `signoff sim signoff/vanramp.toml model --corner tt` gives:
 
 | corner | BWCAL trim | bandwidth (bw_mhz) | integrated jitter, 10 kHz to 25 MHz (estimate) |
 |---|---|---|---|
-| tt | 25 | 2.90 MHz | 12.0 ps (ring 11.9, reference 3.4, detector 3.4) |
-| slow | 25 | 1.77 MHz | |
-| fast | 27 | 3.88 MHz | |
-| fs_cold | 28 | 3.85 MHz | |
-| sf_cold | | no figure | |
+| tt | 24 | 2.31 MHz (seeds 2.11 to 2.44) | 12.18 ps (ring 12.13, reference 3.14, detector 3.13) |
+| tt, 125 °C | 22 (band 3) | 2.20 MHz | 10.48 ps |
 
-With the code lag measured and modelled (each code change first moves V_diff about 2.4 fine
-LSB-cycles a code the other way), BWCAL's doublet reads a low gain and ends at trim 31 at tt,
-where the bw case finds no −3 dB point; at a fixed trim 24 the model gives 2.47 MHz
-(doc/failures.md, vanramp_logic 15). `build/model/vanramp_model tests/cases/model_tt.params
+BWCAL's one goal does not hold the other corners. The model's bw case on their parameter files
+from CI's run of commit c7317bb: slow lands at trim 23 with seeds from 0.76 to 1.44 MHz, fast at
+29 with 5.27 MHz, fs_cold at 28 with 3.11 MHz and sf_cold at 26 with seeds from 0.77 to 1.64 MHz
+(doc/failures.md, vanramp_logic 16). `build/model/vanramp_model tests/cases/model_tt.params
 speed` runs the loop bench's settling case at 0.93 ms a simulated microsecond, 3.2·10⁶ times the
 transistor run's minute per 20 ns.
 
