@@ -86,8 +86,10 @@ The ring's noise is an estimate from .noise at points of its cycle and its impul
 function (bench/ring_noise.py, called by the model bench; doc/noise.md). With the quiet bias at
 tt, band 4 near 800 MHz: white-FM constant c = 2.0·10⁻¹⁵ s, 1/f³ corner 409 kHz, L(1 MHz)
 −87.4 dBc/Hz free running, 7.0 ps rms above a 2.1 MHz bandwidth against the 9 ps budget
-(doc/ring.md). doc/plots/phase_noise.png shows the earlier bias's estimate by source (49 ps
-above the bandwidth) and is not yet redrawn for the quiet bias.
+(doc/ring.md). doc/plots/phase_noise.png shows the estimate by source group, drawn by
+bench/plot_noise.py from `signoff sim signoff/vanramp.toml model --corner tt` on the present
+netlists (L(1 MHz) −88 dBc/Hz; the bias chain's 1/f noise leads below 300 kHz and its white
+noise above).
 
 The C++ loop model (model/, doc/model.md) runs on the parameters that the model bench measures
 at its corner. With BWCAL on samples 5 and 6 (past the DAC's code step) and Ki = 3/16 at x1 on

@@ -188,4 +188,6 @@ transient. slow was not cross-checked.
 ## Plot
 
 `doc/plots/phase_noise.png`: L(f) of the free-running ring at tt by source group, 10 kHz to
-100 MHz, from the tt run's parameters.
+100 MHz, drawn by `python3 bench/plot_noise.py RUN_FOLDER` from the model bench's
+noise/ring_noise.txt (`make plots` takes the folder of `signoff sim signoff/vanramp.toml model
+--corner tt`).
