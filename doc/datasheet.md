@@ -88,7 +88,7 @@ tt, band 4 near 800 MHz: white-FM constant c = 2.0·10⁻¹⁵ s, 1/f³ corner 4
 −87.4 dBc/Hz free running, 7.0 ps rms above a 2.1 MHz bandwidth against the 9 ps budget
 (doc/ring.md). doc/plots/phase_noise.png shows the estimate by source group, drawn by
 bench/plot_noise.py from `signoff sim signoff/vanramp.toml model --corner tt` on the present
-netlists (L(1 MHz) −88 dBc/Hz; the bias chain's 1/f noise leads below 300 kHz and its white
+netlists (L(1 MHz) −88 dBc/Hz; the bias chain's 1/f noise leads below about 500 kHz and its white
 noise above).
 
 The C++ loop model (model/, doc/model.md) runs on the parameters that the model bench measures
