@@ -3,7 +3,11 @@
 CROSSINGS_DIR   := $(BUILD)/crossings_work
 CROSSINGS_EXTRA := $(CROSSINGS_DIR)/crossings.toml
 CROSSINGS_AT    := slow_cold fast_hot_low ss_lowrc
-CROSSINGS_RUNS  := dac_fast_hot_low $(foreach at,$(CROSSINGS_AT),blocks_$(at) duty_$(at)) div_ss_lowrc bias_ff_highrc ring_slow_cold buf_slow_cold
+CROSSINGS_ALL   := $(CROSSINGS_AT) ff_highrc
+CROSSINGS_DIV   := ss_lowrc slow_cold ff_highrc
+CROSSINGS_HIGH  := bias bbpd prop buf
+CROSSINGS_RUNS  := $(foreach at,$(CROSSINGS_AT),blocks_$(at)) $(foreach at,$(CROSSINGS_ALL),duty_$(at) dac_$(at)) \
+  $(foreach at,$(CROSSINGS_DIV),div_$(at)) $(foreach bench,$(CROSSINGS_HIGH),$(bench)_ff_highrc) ring_slow_cold buf_slow_cold
 
 # --at sets vdd, temp and deck parameters only, so the passives crossings are corners of a
 # configuration that adds them to the project's
@@ -23,6 +27,8 @@ CROSSINGS_BENCHES_duty   := duty --samples 2
 CROSSINGS_BENCHES_dac    := dac
 CROSSINGS_BENCHES_div    := div
 CROSSINGS_BENCHES_bias   := bias
+CROSSINGS_BENCHES_bbpd   := bbpd
+CROSSINGS_BENCHES_prop   := prop
 CROSSINGS_BENCHES_ring   := ring
 CROSSINGS_BENCHES_buf    := buf
 
@@ -45,9 +51,9 @@ $(CROSSINGS_DIR)/$(1)_$(2).log: | $(CROSSINGS_EXTRA)
 	  && mv $(CROSSINGS_DIR)/$(1)_$(2).part $$@ || (tail -20 $(CROSSINGS_DIR)/$(1)_$(2).part; false)
 endef
 
-$(foreach at,$(CROSSINGS_AT),$(eval $(call CROSSINGS_RULE,blocks,$(at)))$(eval $(call CROSSINGS_RULE,duty,$(at))))
-$(eval $(call CROSSINGS_RULE,dac,fast_hot_low))
-$(eval $(call CROSSINGS_RULE,div,ss_lowrc))
-$(eval $(call CROSSINGS_RULE,bias,ff_highrc))
+$(foreach at,$(CROSSINGS_AT),$(eval $(call CROSSINGS_RULE,blocks,$(at))))
+$(foreach at,$(CROSSINGS_ALL),$(eval $(call CROSSINGS_RULE,duty,$(at)))$(eval $(call CROSSINGS_RULE,dac,$(at))))
+$(foreach at,$(CROSSINGS_DIV),$(eval $(call CROSSINGS_RULE,div,$(at))))
+$(foreach bench,$(CROSSINGS_HIGH),$(eval $(call CROSSINGS_RULE,$(bench),ff_highrc)))
 $(eval $(call CROSSINGS_RULE,ring,slow_cold))
 $(eval $(call CROSSINGS_RULE,buf,slow_cold))
