@@ -9,7 +9,8 @@ with its figure and the likely cause. No circuit or bench was changed for these 
 benches were mended afterwards, because of what the crossings showed: the duty bench now fails
 when it cannot set the ring to 800 MHz, and the div bench tries the divider above 1.2 × the
 ring's top at every corner and crossing. Their later runs are listed under "Runs after the bench
-repairs".
+repairs". The runs that the first set left out were made later with the present benches, under
+"Runs added later".
 
 ## Crossings
 
@@ -57,7 +58,7 @@ accepts 0 samples or 2 and more, and with `--samples` it draws samples for every
 rows as well. Duty therefore runs on its own with two samples (seeds 1 and 2), and the other
 blocks run without mismatch, as at the named corners in doc/datasheet.md.
 
-The divider and the DAC were run at one crossing each:
+The divider and the DAC were first run at one crossing each, chosen as follows:
 
 - vr_div at ss_lowrc. The divider's transistors are ss at the low supply, its slowest process
   and supply, while the ring's band capacitors are at their smallest and vr_bias gives its
@@ -67,6 +68,8 @@ The divider and the DAC were run at one crossing each:
   was run after the bench repair (vr_div below).
 - vr_dac at fast_hot_low. The drift budget is held at 125 °C, and junction leakage on the
   integrators is largest at ff and 125 °C. The compliance is least at the low supply.
+
+Both were later run at the other crossings as well.
 
 ## Runs after the bench repairs
 
@@ -91,6 +94,32 @@ that bench/crossings.mk writes. `--at ftarget=3e9` sets the duty bench's target 
 | div_fast_hot_low | `signoff sim signoff/vanramp.toml div --corner fast --at vdd=1.71 --at temp=125 -j 1 --out build/benchdev/div_fast_hot_low` | 22 min |
 | div_scratch_390 | the deck that div_fast_hot_low ran (its run.sp, with its cells.spice and .spiceinit), its frequency list changed to 390e6 350e6, `ngspice -b run.sp` in build/benchdev/div_scratch_390 | 14 min |
 
+## Runs added later
+
+These runs are rules of bench/crossings.mk and read the committed netlists and benches. They
+were made with `make build/crossings_work/RUN.log`, two at a time, each with `-j 1`. The rules
+duty_slow_cold and duty_ss_lowrc are those of the first set, which were made with the duty
+bench before its repair. They now run the mended bench, and the runs below replace the first
+ones. The vr_bias and vr_ring benches at ff_highrc are bias_ff_highrc and ring_ff_highrc above.
+
+| run | command | time |
+|---|---|---|
+| bbpd_ff_highrc | `signoff sim build/crossings_work/crossings.toml bbpd --corner ff_highrc -j 1 --out build/crossings_work/bbpd_ff_highrc` | 7 min |
+| prop_ff_highrc | `signoff sim build/crossings_work/crossings.toml prop --corner ff_highrc -j 1 --out build/crossings_work/prop_ff_highrc` | 9 min |
+| buf_ff_highrc | `signoff sim build/crossings_work/crossings.toml buf --corner ff_highrc -j 1 --out build/crossings_work/buf_ff_highrc` | 4 min |
+| duty_ff_highrc | `signoff sim build/crossings_work/crossings.toml duty --samples 2 --corner ff_highrc -j 1 --out build/crossings_work/duty_ff_highrc` | 2 min |
+| duty_slow_cold | `signoff sim signoff/vanramp.toml duty --samples 2 --corner slow --at temp=-40 -j 1 --out build/crossings_work/duty_slow_cold` | 3 min |
+| duty_ss_lowrc | `signoff sim build/crossings_work/crossings.toml duty --samples 2 --corner ss_lowrc -j 1 --out build/crossings_work/duty_ss_lowrc` | 83 s |
+| div_slow_cold | `signoff sim signoff/vanramp.toml div --corner slow --at temp=-40 -j 1 --out build/crossings_work/div_slow_cold` | 20 min |
+| div_ff_highrc | `signoff sim build/crossings_work/crossings.toml div --corner ff_highrc -j 1 --out build/crossings_work/div_ff_highrc` | 23 min |
+| dac_slow_cold | `signoff sim signoff/vanramp.toml dac --corner slow --at temp=-40 -j 1 --out build/crossings_work/dac_slow_cold` | 24 min |
+| dac_ss_lowrc | `signoff sim build/crossings_work/crossings.toml dac --corner ss_lowrc -j 1 --out build/crossings_work/dac_ss_lowrc` | 23 min |
+| dac_ff_highrc | `signoff sim build/crossings_work/crossings.toml dac --corner ff_highrc -j 1 --out build/crossings_work/dac_ff_highrc` | 22 min |
+| div_scratch_slow_cold | the deck that div_slow_cold ran (its run.sp and cells.spice, with a .spiceinit of signoff's settings), its frequency list changed to 1450e6 1650e6, `ngspice -b run.sp` in build/crossings_work/div_scratch_slow_cold | 7 min |
+
+The scratch run is not a rule of bench/crossings.mk. Its cycles were read with the functions of
+bench/div_post.py, 16 cycles at each frequency, as the bench reads its speed tries.
+
 ## Misses
 
 | block | crossing | figure | limit | likely cause |
@@ -102,15 +131,21 @@ that bench/crossings.mk writes. `--at ftarget=3e9` sets the duty bench's target 
 | vr_bbpd | fast_hot_low | offset +8.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
 | vr_bbpd | ss_lowrc | 2 sign errors (offset +3.47 ps) | none from 1 ps | see vr_bbpd below |
 | vr_prop | fast_hot_low | steps 2.2 to 21.0 % | ≤ 8 % | see vr_prop below |
-| vr_prop | slow_cold, ss_lowrc | largest step 8.36 %, 9.20 % | ≤ 8 % | as at tt (8.54 %) and slow (9.20 %) |
+| vr_prop | slow_cold, ss_lowrc, ff_highrc | largest step 8.36 %, 9.20 %, 8.52 % | ≤ 8 % | as at tt (8.54 %) and slow (9.20 %) |
 | vr_prop | fast_hot_low | 5.72 nA at trim 0 | 5 nA (Δf_p/f 0.5e-4) | likely leakage added to the trim-0 current (5.11 nA at tt) |
 | vr_ring | fast_hot_low | bottom 389.4 MHz | ≤ 340 MHz at fast | see vr_ring below |
-| vr_dac | fast_hot_low | 1.58 fine LSB-cycles a code change | ≤ 0.1 | the known miss of R11, also at tt, slow and fast |
+| vr_dac | fast_hot_low, slow_cold, ss_lowrc, ff_highrc | 1.58, 1.44, 1.12, 1.07 fine LSB-cycles a code change | ≤ 0.1 | the known miss of R11, also at tt, slow and fast |
+| vr_dac | slow_cold | irst leaves 2.93 mV after 1 ns | ≤ 2 mV | see vr_dac below |
+| vr_dac | slow_cold | full scale in band 0: 130 MHz/µs | ≥ 150 MHz/µs | the ring's band 0 gain there, 159 MHz/V; see vr_dac below |
+| vr_dac | ff_highrc | full scale in band 0: 147 MHz/µs | ≥ 150 MHz/µs | likely the integrators' capacitance at its high end; see vr_dac below |
 | vr_div | fast_hot_low | 5 of 16 cycles wrong at 300 MHz (fmin_ok 0) | fmin_ok 1 | see vr_div below; the ring's bottom there is 389.4 MHz, where the divider is right |
+| vr_div | slow_cold | fmax_mhz 800, wrong at 1800 MHz | ≥ 1.2 × the ring's top, 1424 MHz | the bench tries nothing between 800 and 1800 MHz; the same deck divides right at 1450 and 1650 MHz (div_scratch_slow_cold) |
 
 Two misses of the benches themselves are mended. The duty bench ended one sample at
 fast_hot_low at 691.7 MHz and still printed a duty, and the div bench's fastest try was below
-1.2 × the ring's top at ss_lowrc. Both are described with their new runs below.
+1.2 × the ring's top at ss_lowrc. Both are described with their new runs below. A third is
+not mended: the div bench has no try between 800 and 1800 MHz, where 1.2 × the ring's top lies
+at slow_cold (vr_div below).
 
 ## vr_bias
 
@@ -154,25 +189,27 @@ with the patch.
 
 bench/bbpd.sp, the detector fed by vr_bias.
 
-| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
-|---|---|---|---|---|
-| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
-| sign_convention | 1 | 1 | 1 | 1 |
-| offset_ps | \|μ\| ≤ 5 | **−5.563** | **+8.557** | +3.474 |
-| sign_errors (±1 ps to ±8 ns) | 0 | **3** | **3** | **2** |
-| sign_errors_rel (offset ± 1, 2, 5 ps) | | 0 | 0 | 0 |
-| hysteresis_ps | | 0 | 0 | 0 |
-| chain_mismatch_ps | | 0.193 | 0.407 | 0.246 |
-| clk_to_e_ps | | 426.2 | 278.5 | 406.5 |
-| clk_to_eb_ps | | 535.9 | 338.0 | 505.1 |
-| e_held | 1 | 1 | 1 | 1 |
-| power_mw | ≤ 0.5 | 0.029 | 0.039 | 0.031 |
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | bbpd_ff_highrc |
+| sign_convention | 1 | 1 | 1 | 1 | 1 |
+| offset_ps | \|μ\| ≤ 5 | **−5.563** | **+8.557** | +3.474 | +0.591 |
+| sign_errors (±1 ps to ±8 ns) | 0 | **3** | **3** | **2** | 0 |
+| sign_errors_rel (offset ± 1, 2, 5 ps) | | 0 | 0 | 0 | 0 |
+| hysteresis_ps | | 0 | 0 | 0 | 0 |
+| chain_mismatch_ps | | 0.193 | 0.407 | 0.246 | 0.409 |
+| clk_to_e_ps | | 426.2 | 278.5 | 406.5 | 235.7 |
+| clk_to_eb_ps | | 535.9 | 338.0 | 505.1 | 295.0 |
+| e_held | 1 | 1 | 1 | 1 | 1 |
+| power_mw | ≤ 0.5 | 0.029 | 0.039 | 0.031 | 0.036 |
 
-The offset follows temperature: −5.6 ps at −40 °C, +3.5 and +8.6 ps at 125 °C (0.14 ps at tt).
+The offset follows temperature: −5.6 ps at ss and −40 °C, +3.5 and +8.6 ps at 125 °C (0.14 ps
+at tt).
 The fdiv path is lengthened by one gate stage to match the latch's decision time (about 30 ps
 at tt), and at 1.71 V the two part with temperature and process together: cold moves the
 offset negative, hot and fast devices move it positive. The named corners pair ss with hot and
-ff with cold, where the two shifts partly cancel.
+ff with cold, where the two shifts partly cancel. ff_highrc is such a pairing, and there the
+offset is +0.59 ps with every step of the right sign, on vr_bias's 7.06 µA.
 The sign errors are the ±1, 2 and 5 ps steps that lie inside the offset, since the detector's
 own resolution around its offset is clean (sign_errors_rel 0). The offset's spread under
 mismatch (σ ≤ 5 ps) was not run at the crossings.
@@ -181,25 +218,25 @@ mismatch (σ ≤ 5 ps) was not run at the crossings.
 
 bench/prop.sp, a 10 µA bench source into `ib` and a stand-in for the ring's master diode.
 
-| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
-|---|---|---|---|---|
-| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
-| ip_min_na (trim 0, source) | 5 | 4.918 | **5.723** | 5.149 |
-| ip_max_na (trim 31, source) | 50 | 48.73 | 50.89 | 50.68 |
-| ip_min_sink_na, ip_max_sink_na | | 5.195, 49.63 | 6.063, 51.53 | 5.496, 51.50 |
-| step_max_pct | ≤ 8 | **8.364** | **21.02** | **9.201** |
-| step_min_pct | | 7.478 | 2.233 | 7.088 |
-| monotonic | 1 | 1 | 1 | 1 |
-| boost4 (mean; worst) | 4 | 3.995; 3.990 | 3.991; 3.966 | 3.992; 3.970 |
-| boost16 (mean; worst) | 16 | 15.92; 15.85 | 15.89; 15.68 | 15.90; 15.72 |
-| mismatch_pct | | 5.49 | 5.76 | 6.52 |
-| off_na | | 0.064 | 0.080 | 0.122 |
-| pump_t0_na | | 0.866 | 0.168 | 0.223 |
-| kick_t0_fc | | 0.059 | −0.034 | 0.013 |
-| dyn_src_err_pct, dyn_snk_err_pct (trim 0) | | 77.5, 40.0 | −26.7, −30.7 | 17.2, 8.0 |
-| comp_err_pct | | 4.42 | 4.11 | 4.53 |
-| istv_lo_v, istv_hi_v | | 0.589, 1.026 | 0.404, 1.022 | 0.436, 1.066 |
-| power_mw | ≤ 0.2 | 0.071 | 0.076 | 0.075 |
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | prop_ff_highrc |
+| ip_min_na (trim 0, source) | 5 | 4.918 | **5.723** | 5.149 | 5.099 |
+| ip_max_na (trim 31, source) | 50 | 48.73 | 50.89 | 50.68 | 50.38 |
+| ip_min_sink_na, ip_max_sink_na | | 5.195, 49.63 | 6.063, 51.53 | 5.496, 51.50 | 5.345, 50.99 |
+| step_max_pct | ≤ 8 | **8.364** | **21.02** | **9.201** | **8.519** |
+| step_min_pct | | 7.478 | 2.233 | 7.088 | 7.438 |
+| monotonic | 1 | 1 | 1 | 1 | 1 |
+| boost4 (mean; worst) | 4 | 3.995; 3.990 | 3.991; 3.966 | 3.992; 3.970 | 3.993; 3.986 |
+| boost16 (mean; worst) | 16 | 15.92; 15.85 | 15.89; 15.68 | 15.90; 15.72 | 15.90; 15.81 |
+| mismatch_pct | | 5.49 | 5.76 | 6.52 | 4.71 |
+| off_na | | 0.064 | 0.080 | 0.122 | 0.055 |
+| pump_t0_na | | 0.866 | 0.168 | 0.223 | 0.197 |
+| kick_t0_fc | | 0.059 | −0.034 | 0.013 | 0.057 |
+| dyn_src_err_pct, dyn_snk_err_pct (trim 0) | | 77.5, 40.0 | −26.7, −30.7 | 17.2, 8.0 | 59.6, 49.5 |
+| comp_err_pct | | 4.42 | 4.11 | 4.53 | 4.16 |
+| istv_lo_v, istv_hi_v | | 0.589, 1.026 | 0.404, 1.022 | 0.436, 1.066 | 0.557, 0.986 |
+| power_mw | ≤ 0.2 | 0.071 | 0.076 | 0.075 | 0.083 |
 
 At fast_hot_low the trim steps follow the binary carries: 2.3 % at every carry into bit 1,
 13.0 and 13.7 % into bit 2, 10.1 % into bit 3 and 21.0 % into bit 4 (trim 15 to 16), with
@@ -209,7 +246,12 @@ devices is of that order, which is the likely cause. It was not traced further.
 
 At slow_cold, toggling the up input adds 0.87 nA net into istv at trim 0 (0.20 nA at tt), and
 the charge per half cycle there is 77 % over the static current's. The block budget has no
-figure for it, but the loop's integral path has to carry it as an offset.
+figure for it, but the loop's integral path has to carry it as an offset. At ff_highrc the
+charge per half cycle at trim 0 is 60 % over the static current's when sourcing and 50 % when
+sinking, while the net pump current stays at 0.20 nA.
+
+At ff_highrc the trim steps lie between 7.4 and 8.5 %, as at slow_cold (7.5 to 8.4 %), with no carry
+standing out.
 
 ## vr_ring
 
@@ -246,17 +288,20 @@ fast_hot_low, and 1.2 × that is 2152 MHz.
 
 bench/buf.sp, vr_buf alone at 800 MHz into a clkbuf_16 input and 100 fF, then with the ring.
 
-| figure | limit | slow_cold | fast_hot_low | ss_lowrc |
-|---|---|---|---|---|
-| run | | buf_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc |
-| duty_pct | 48 to 52 | 49.48 | 50.55 | 50.56 |
-| runt_pct | ≥ 45 | 48.73 | 49.15 | 49.91 |
-| stop_v | low | 0.0017 | 0.0003 | 0.00001 |
-| power_mw | ≤ 4 | 0.552 | 0.607 | 0.583 |
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | buf_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | buf_ff_highrc |
+| duty_pct | 48 to 52 | 49.48 | 50.55 | 50.56 | 49.42 |
+| runt_pct | ≥ 45 | 48.73 | 49.15 | 49.91 | 47.15 |
+| stop_v | low | 0.0017 | 0.0003 | 0.00001 | 0 |
+| power_mw | ≤ 4 | 0.552 | 0.607 | 0.583 | 0.694 |
+
+vr_buf meets its budget at all four crossings.
 
 ## Duty under mismatch
 
 bench/duty.sp, the ring and vr_buf tuned to 800 MHz by the bench's band search, two samples.
+The first runs, in the table below, were made with the bench before its repair.
 
 | figure | limit | slow_cold | fast_hot_low | ss_lowrc |
 |---|---|---|---|---|
@@ -284,6 +329,26 @@ tunes V_diff in the nearer of them. A band that cannot reach 800 MHz at the V_di
 800 MHz, with the band and V_diff of that step. If that step is more than 0.5 % off, it prints
 no figure, names the nearest frequency it reached, and exits with an error, so the sample
 gives the row no value and signoff reports the row as not measured.
+
+The mended bench at the four crossings (fast_hot_low is the run duty_fast_hot_low_1 of
+build/benchdev):
+
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | duty_slow_cold | duty_fast_hot_low_1 | duty_ss_lowrc | duty_ff_highrc |
+| duty_pct, samples 1 and 2 | 46 to 54 | 49.98, 49.46 | 50.68, 50.17 | 50.90, 50.35 | 49.65, 49.14 |
+| fout_mhz, samples 1 and 2 | 800 ± 0.5 % | 799.26, 799.96 | 799.48, 798.54 | 798.25, 797.94 | 800.54, 801.85 |
+| band, samples 1 and 2 | | 6, 6 | 3, 4 | 4, 4 | 5, 5 |
+| vdiff_v, samples 1 and 2 | | +0.096, +0.128 | +0.266, −0.180 | +0.057, +0.083 | +0.051, +0.101 |
+| transients, samples 1 and 2 | | 4, 4 | 4, 3 | 2, 2 | 3, 3 |
+
+signoff reported the duty row met at all four crossings. Every sample tuned to within 0.26 % of
+800 MHz in 2 to 4 transients, and the duty stayed between 49.14 and 50.90 %. At slow_cold and
+ss_lowrc the samples end at other V_diff than in the first runs (sample 2: +0.128 against
++0.215 V, and +0.083 against +0.185 V), so the bands ran at other frequencies than before, as
+at fast_hot_low below. The cause was not traced.
+
+The mended bench, run by hand at fast_hot_low and at the five named corners:
 
 | run | sample | duty_pct | fout_mhz | band | vdiff_v | transients |
 |---|---|---|---|---|---|---|
@@ -319,29 +384,40 @@ measured: 2 of 2 runs gave no value" for both runs.
 ## vr_div
 
 bench/div.sp. The first run (div_ss_lowrc in build/crossings_work) was made with the bench that
-tried 800, 300 and 1500 MHz. The later runs (div_ss_lowrc in build/benchdev, and
-div_fast_hot_low) were made with the bench that tries 1800 and 2200 MHz in place of 1500 MHz.
+tried 800, 300 and 1500 MHz. The later runs (div_ss_lowrc in build/benchdev, div_fast_hot_low,
+div_slow_cold and div_ff_highrc) were made with the bench that tries 1800 and 2200 MHz in place
+of 1500 MHz.
 
-| figure | limit | ss_lowrc, first run | ss_lowrc, after the repair | fast_hot_low |
-|---|---|---|---|---|
-| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 | 0 | 0 |
-| dyn_errors (m changing every cycle) | 0 | 0 | 0 | 0 |
-| johnson_errors | 0 | 0 | 0 | 0 |
-| fmin_ok (300 MHz) | 1 | 1 | 1 | **0** |
-| fmax_mhz (last try before the first that divides wrong) | ≥ 1.2 × ring top | **1500** (1733 asked) | 1800 (1733 asked) | 2200 (2152 asked) |
-| duty16_pct | ≈ 50 | 50.95 | 50.95 | 50.68 |
-| m_lag_min_ns | > 0 | 0.336 | 0.336 | 0.476 |
-| power_mw | ≤ 2 | 0.216 | 0.216 | 0.238 |
+| figure | limit | ss_lowrc, first run | ss_lowrc, after the repair | fast_hot_low | slow_cold | ff_highrc |
+|---|---|---|---|---|---|---|
+| ratio_errors (N = 5..20 at 800 MHz) | 0 | 0 | 0 | 0 | 0 | 0 |
+| dyn_errors (m changing every cycle) | 0 | 0 | 0 | 0 | 0 | 0 |
+| johnson_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| fmin_ok (300 MHz) | 1 | 1 | 1 | **0** | 1 | 1 |
+| fmax_mhz (last try before the first that divides wrong) | ≥ 1.2 × ring top | **1500** (1733 asked) | 1800 (1733 asked) | 2200 (2152 asked) | **800** (1424 asked) | 2200 (1958 asked) |
+| duty16_pct | ≈ 50 | 50.95 | 50.95 | 50.68 | 51.06 | 50.59 |
+| m_lag_min_ns | > 0 | 0.336 | 0.336 | 0.476 | 0.324 | 0.533 |
+| power_mw | ≤ 2 | 0.216 | 0.216 | 0.238 | 0.199 | 0.252 |
 
 The first bench could not show the speed budget here, since its one speed try was below
 1.2 × the ring bench's top (1443.9 MHz). The repaired bench shows the divider right at
 1800 MHz, 1.25 × that top. At 2200 MHz it gives one rising edge of fdiv and then none, as at
 the slow corner, whose figures it repeats exactly (the divider holds no kit resistor or
 capacitor). 2200 MHz is the try for the fast corners and crossings: 1.2 × the ring's top is
-2152 MHz at fast_hot_low and 1958 MHz at ff_highrc. At fast_hot_low the divider is right at
-2200 MHz. The ring's top in the loop, with vr_bias's larger current at the crossings and the
+2152 MHz at fast_hot_low and 1958 MHz at ff_highrc, and the divider is right at 2200 MHz at
+both. At ff_highrc it repeats the fast corner's figures exactly, since the two differ only in
+their passives. The ring's top in the loop, with vr_bias's larger current at the crossings and the
 control at the rail, is higher than the ring bench's and was not measured, so the divider
 against it stays unshown.
+
+At slow_cold the divider is right at 800 and 300 MHz, and at 1800 MHz, as at 2200 MHz, it gives
+one rising edge of fdiv and then none. The bench's fmax_mhz is therefore 800 MHz, below the
+1424 MHz asked (1.2 × the ring bench's top of 1186.3 MHz), and its tries cannot show the budget
+at this crossing, since none lies between 800 and 1800 MHz. The same deck with its frequency
+list changed to 1450 and 1650 MHz (div_scratch_slow_cold) gives every one of the 16 cycles the
+right length at both, so the divider reaches 1650 MHz at slow_cold, 1.39 × the ring bench's top.
+That figure comes from the scratch run, not from the bench. Against the slow corner, where
+1800 MHz divides right, −40 °C alone takes the divider's top below 1800 MHz.
 
 At fast_hot_low the divider miscounts at the bench's low try, 300 MHz. Five of the first 16
 cycles are wrong: entries 16, 19, 8, 7 and 18 come out as 12, 5, 23, 8 and 22 input periods.
@@ -351,40 +427,61 @@ so the ring does not reach the failing frequencies here. The cause was not trace
 likely one is leakage from the TSPC stages' dynamic nodes, which hold their state for half an
 input period (1.7 ns at 300 MHz) and leak most at ff and 125 °C. Where the ring does reach
 below 300 MHz (slow, sf_cold, fs_cold, slow_cold and ff_highrc), the transistors are slow or
-cold. The bench gave fmin_ok = 1 at the five named corners (doc/div.md) and at ss_lowrc, and
-the divider was not run at slow_cold or ff_highrc.
+cold. The bench gave fmin_ok = 1 at the five named corners (doc/div.md), at ss_lowrc, at
+slow_cold and at ff_highrc.
 
 ## vr_dac
 
-bench/dac.sp, run at fast_hot_low only, with a 10 µA bench source into `ib`.
+bench/dac.sp, with a 10 µA bench source into `ib`. The full scale in the weakest band is
+fs_v_per_us times the gain of band 0, the ring's weakest at every crossing, taken from the
+ring bench at the same crossing as (f_hi − f_lo) / 0.8 V over V_diff ±0.4 V.
 
-| figure | limit | fast_hot_low (dac_fast_hot_low) |
-|---|---|---|
-| monotonic, monotonic_full | 1 | 1, 1 |
-| dnl_max_lsb (fine), dnl_full_max_lsb | | 0.0114, 0.0676 |
-| lsb_fine_mv_per_us, lsb_full_mv_per_us | | 3.119, 24.24 |
-| fs_v_per_us, fs_neg_v_per_us | | 0.750, −0.753 |
-| full scale in the weakest band (band 0, 316 MHz/V from blocks_fast_hot_low) | ≥ 150 MHz/µs at slow | 237 MHz/µs |
-| compliance_v | ≥ 0.4 | 1.132 |
-| irst_mv | ≤ 2 | 0.058 |
-| drift_mv_100us (gmin 1e-15, worst start) | ≤ 1 | 0.986 |
-| drift_gmin_mv_100us (ngspice's default gmin) | | 1.078 |
-| hold_mv_per_us | | −0.011 |
-| cm_v | vdd/2 = 0.855 | 0.846 |
-| change_err_max_lsb | ≤ 0.1 | **1.58** |
-| power_mw | ≤ 1 | 0.015 |
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| run | | dac_slow_cold | dac_fast_hot_low | dac_ss_lowrc | dac_ff_highrc |
+| monotonic, monotonic_full | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| dnl_max_lsb (fine), dnl_full_max_lsb | | 0.0010, 0.0148 | 0.0114, 0.0676 | 0.0105, 0.0850 | 0.0036, 0.0096 |
+| lsb_fine_mv_per_us, lsb_full_mv_per_us | | 3.342, 26.41 | 3.119, 24.24 | 3.477, 26.72 | 2.769, 21.95 |
+| fs_v_per_us, fs_neg_v_per_us | | 0.818, −0.819 | 0.750, −0.753 | 0.827, −0.830 | 0.680, −0.681 |
+| band 0 gain, MHz/V (ring bench run) | | 159.4 (ring_slow_cold) | 315.7 (blocks_fast_hot_low) | 260.0 (blocks_ss_lowrc) | 216.4 (ring_ff_highrc) |
+| full scale in the weakest band, MHz/µs | ≥ 150 at slow | **130.4** | 236.8 | 214.9 | **147.1** |
+| compliance_v | ≥ 0.4 | 1.264 | 1.132 | 1.139 | 1.067 |
+| irst_mv | ≤ 2 | **2.926** | 0.058 | 0.525 | 0.004 |
+| drift_mv_100us (gmin 1e-15, worst start) | ≤ 1 at 125 °C | 1.036 | 0.986 | 0.901 | 0.743 |
+| drift_gmin_mv_100us (ngspice's default gmin) | | 1.113 | 1.078 | 0.994 | 0.815 |
+| hold_mv_per_us | | 0.003 | −0.011 | 0.055 | −0.002 |
+| cm_v | vdd/2 (0.855, 0.945 at ff_highrc) | 0.849 | 0.846 | 0.845 | 0.937 |
+| change_err_max_lsb | ≤ 0.1 | **1.44** | **1.58** | **1.12** | **1.07** |
+| power_mw | ≤ 1 | 0.015 | 0.015 | 0.015 | 0.015 |
 
-The drift meets its budget by 1.4 %, and the figure under ngspice's default gmin is over it.
-The error per code change is the open R11 miss that tt (2.18), slow (1.95) and fast (2.46)
-share, not a new one. The common mode follows vdd/2 and sits 9 mV under it, as at the slow
-corner.
+The budget states the full scale at slow and is held here at every crossing, as it was at
+fast_hot_low. At slow_cold the DAC's own full scale is the second largest of the four, and the
+miss comes with the ring: band 0 gives 159 MHz/V there, against 260 MHz/V at ss_lowrc with the
+same process and supply. At ff_highrc the ring's band 0 gives 216 MHz/V and the DAC's full scale
+is the least of the four. It is 20 % below the fast corner's 0.851 V/µs (doc/dac.md, from the
+netlist before the switch drivers' transmission gates), and the fast corner differs from
+ff_highrc only in its passives, so the likely cause is the integrators' MIM capacitance at its
+high end.
+
+At slow_cold irst leaves 2.93 mV of the 0.4 V after 1 ns. V_diff falls to 90 % in 0.25 ns
+after irst crosses vdd/2 and then settles with a time constant of 0.14 ns, against 0.21 ns and
+0.10 ns at ss_lowrc and 0.15 ns and 0.06 ns at fast_hot_low (read from the bench's irst
+waveform, between 50 mV and 5 mV). The later start and the slower tail both point to the irst
+switches (low-threshold transmission gates across the integrators and the RC outputs) and
+their driving inverter, with ss devices cold at 1.71 V and the capacitors at their high end. It
+was not traced further.
+
+The drift meets its budget at the two crossings at 125 °C: by 1.4 % at fast_hot_low and by 10 %
+at ss_lowrc. Under ngspice's default gmin it is over 1 mV at fast_hot_low. At slow_cold the
+drift is 1.04 mV, over 1 mV, but at −40 °C, where the budget does not hold it; the cause of a
+drift larger cold than hot was not traced. The error per code change is the open R11 miss that
+tt (2.18), slow (1.95) and fast (2.46) share, not a new one. The common mode follows vdd/2 and
+sits 6 to 10 mV under it.
 
 ## Not run
 
-- Every bench at ff_highrc except vr_bias and vr_ring. The crossing is defined in
-  crossings.toml, but vr_bbpd, vr_prop, vr_buf and duty were not run there, for time.
-- vr_div at any crossing but ss_lowrc, and vr_dac at any crossing but fast_hot_low.
 - Mismatch for every bench but duty, including the detector's offset spread.
-- The divider against the ring's top in the loop (vr_bias's current, the control at the rail).
-- The repaired duty bench at slow_cold and ss_lowrc, and with the row's 10 samples at any
-  corner.
+- The divider against the ring's top in the loop (vr_bias's current, the control at the rail),
+  and the div bench at slow_cold with a try between 1424 and 1800 MHz (only the scratch run
+  shows the divider there).
+- The duty bench with the row's 10 samples at any corner or crossing.
