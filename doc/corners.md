@@ -406,8 +406,8 @@ the slow corner, whose figures it repeats exactly (the divider holds no kit resi
 capacitor). 2200 MHz is the try for the fast corners and crossings: 1.2 × the ring's top is
 2152 MHz at fast_hot_low and 1958 MHz at ff_highrc, and the divider is right at 2200 MHz at
 both. At ff_highrc it repeats the fast corner's figures exactly, since the two differ only in
-their passives. The ring's top in the loop, with vr_bias's larger current at the crossings and the
-control at the rail, is higher than the ring bench's and was not measured, so the divider
+their passives. The ring's top in the loop, with vr_bias's larger current at the crossings and
+the control at the rail, is higher than the ring bench's and was not measured, so the divider
 against it stays unshown.
 
 At slow_cold the divider is right at 800 and 300 MHz, and at 1800 MHz, as at 2200 MHz, it gives
