@@ -63,7 +63,8 @@ built names that part, and the part stands in signoff/pending.
        works to 1.2× the ring's maximum.
      - div bench at that frequency; logic bench stuck divider and ring at 3×
      - div bench now tries 1800 and 2200 MHz, over 1.2× the ring bench's top at every corner
-       and crossing: right at tt, slow, fast and ss with low passives (doc/corners.md); logic
+       and crossing: right at tt, slow, fast, ss with low passives and ff with high passives,
+       not at ss, 1.71 V, −40 °C, where it has no try between 800 and 1800 MHz (doc/corners.md); logic
        bench: dead divider, dead ring and ring ×3 end in FAIL after three tries with no false
        lock, FAIL holds V_diff at −0.357 V, inside the range (doc/logic_bench.md)
    * - R7

@@ -91,7 +91,10 @@ The divider must count right up to 1.2 × the ring's top at every corner (R6). T
 tell which corner it runs at, so every corner runs the same tries. 2200 MHz is above 1.2 × the
 ring bench's highest top band over the five corners and the four crossings, 1792.9 MHz at ff,
 1.71 V and 125 °C (doc/corners.md). 1800 MHz covers the corners where the divider cannot reach
-2200 MHz: slow, sf_cold, ss with low passives, and ss at 1.71 V and −40 °C.
+2200 MHz: slow, sf_cold and ss with low passives. At ss, 1.71 V and −40 °C it does not: there
+both tries give one fdiv edge and then none, so fmax_mhz is 800 against 1.2 × the ring's top of
+1424 MHz, while a scratch run of the same deck at 1450 and 1650 MHz divides all 16 cycles right
+(doc/corners.md, runs added later). The bench has no try between 800 and 1800 MHz.
 
 | corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -107,12 +110,13 @@ tt, slow and fast, `signoff sim build/benchdev/crossings.toml div --corner ss_lo
 `signoff sim signoff/vanramp.toml div --corner fast --at vdd=1.71 --at temp=125 -j 1 --out
 build/benchdev/div_fast_hot_low`. Two ran at a time, on a shared 8-core machine with a load
 average of 5 to 9 from other runs. The ring tops are the ring bench's fmax_mhz at each corner
-(doc/notes/ring.md, doc/corners.md).
+(doc/ring.md, doc/corners.md).
 
 At slow and ss_lowrc the 2200 MHz try gives a single rising edge of fdiv and then none, as in
 the scratch sweeps below, so fmax_mhz is 1800 there, above 1.2 × the ring's top. The divider
-has no resistor or capacitor of the kit, so ss_lowrc repeats slow's figures exactly. sf_cold,
-fs_cold, slow_cold and ff_highrc were not run with this bench. The scratch sweeps below put
+has no resistor or capacitor of the kit, so ss_lowrc repeats slow's figures exactly. sf_cold and
+fs_cold were not run with this bench; slow_cold and ff_highrc were, later (doc/corners.md):
+ff_highrc gives the fast corner's figures, and slow_cold the miss above. The scratch sweeps below put
 sf_cold at 1800 MHz right (1.2 × its ring top is 1553 MHz) and fs_cold at 2200 MHz right
 (1734 MHz).
 
