@@ -273,6 +273,12 @@ From the blocks' design notes (doc/div.md), where each entry names its run.
    The ring's bottom there is 389.4 MHz, so the loop does not take the divider that low. The
    cause is not traced; leakage from the TSPC stages' dynamic nodes over the long half period is
    the likely one. Runs: doc/corners.md, vr_div.
+8. **The div bench has no speed try that the slow corner cold can pass (open).** At ss, 1.71 V
+   and −40 °C both 1800 and 2200 MHz give one fdiv edge and then none, so fmax_mhz is 800
+   against 1.2 × the ring's top of 1424 MHz there. A scratch run of the same deck at 1450 and
+   1650 MHz divides all 16 cycles right, so the divider holds its budget and the bench's tries
+   do not show it. Not mended: a try between 1424 and 1800 MHz. Runs: doc/corners.md, runs
+   added later (div_slow_cold, div_scratch_slow_cold).
 
 ## vr_dac and vr_prop
 
