@@ -22,7 +22,7 @@ struct Preset {
 };
 
 Preset preset_for(const Loop& loop, const CaseOptions& o) {
-    double f = o.n * loop.params().get("f_ref_hz");
+    double f = o.fpreset > 0 ? o.fpreset : o.n * loop.params().get("f_ref_hz");
     int band = o.band >= 0 ? o.band : nearest_band(loop.ring(), f);
     double vdiff = o.vdiff < 1e8 ? o.vdiff : loop.ring().solve_vdiff(band, f);
     return {band, vdiff};

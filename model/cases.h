@@ -22,7 +22,8 @@ struct CaseOptions {
     int seeds = 4;               // bw: seeds of the fine pass
     int measurements = 8;        // bwcal: correlations averaged
     double phase0_s = 300e-12;   // fdiv late
-    double vdiff = 1e9;          // 1e9: the V_diff that puts the band at N*f_ref
+    double vdiff = 1e9;          // 1e9: the V_diff that puts the band at fpreset
+    double fpreset = 0;          // 0: N*f_ref
     std::string noise;           // empty: the case's own sources
     double probe_ratio = 0.5;
     size_t segment = 0;          // 0: the case's own

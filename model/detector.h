@@ -12,7 +12,7 @@ class Detector {
 public:
     void configure(const Params& p) {
         offset_ = p.get("bbpd_offset_s");
-        sigma_ = p.get("bbpd_sigma_s");
+        sigma_ = p.has("bbpd_sigma_s") ? p.get("bbpd_sigma_s") : 0.0;
         q = e = false;
     }
 

@@ -23,8 +23,15 @@ void Loop::configure() {
     ref_noise_.reseed(seed_ * 8 + 3);
     det_noise_.reseed(seed_ * 8 + 4);
 
+    // the noise figures may be absent from a file written for the noiseless cases
+    for (auto [on, name] : {std::pair{noise_.ring_white, "ring_white_c_s"}, {noise_.ring_flicker, "ring_white_c_s"},
+                            {noise_.ring_flicker, "ring_flicker_corner_hz"}, {noise_.ref, "ref_jitter_s"},
+                            {noise_.det, "bbpd_sigma_s"}})
+        if (on && !params_.has(name))
+            throw ParamError(std::string("the noise is on, but the parameter file has no ") + name);
+
     t_ref_period_ = 1.0 / params_.get("f_ref_hz");
-    ref_sigma_ = params_.get("ref_jitter_s");
+    ref_sigma_ = params_.has("ref_jitter_s") ? params_.get("ref_jitter_s") : 0.0;
     ring_.configure(params_, t_ref_period_ / std::max(grid_per_cycle, samples_per_cycle_), flicker_);
     dac_.configure(params_, t_ref_period_);
     det_.configure(params_);

@@ -14,7 +14,7 @@ namespace {
 const char* usage =
     "usage: vanramp_model PARAMS CASE [options]\n"
     "cases: settle start bw jitter bwcal speed\n"
-    "options: --seed N --cycles N --warmup N --n N --band B --trim T --phase0 PS --vdiff V\n"
+    "options: --seed N --cycles N --warmup N --n N --band B --trim T --phase0 PS --vdiff V --fpreset HZ\n"
     "         --noise all|none|ring|ring_white|ring_flicker|ref|det[,...] --probe-ratio R\n"
     "         --segment N --start-cycles N --seeds N --measurements N\n"
     "         --set NAME=V[,V...] --trace FILE.csv\n";
@@ -60,6 +60,10 @@ int main(int argc, char** argv) {
         }
         else if (flag == "--phase0") o.phase0_s = number(value) * 1e-12;
         else if (flag == "--vdiff") o.vdiff = number(value);
+        else if (flag == "--fpreset") {
+            o.fpreset = number(value);
+            if (!(o.fpreset > 0)) fail("--fpreset needs a frequency above 0");
+        }
         else if (flag == "--noise") o.noise = value;
         else if (flag == "--probe-ratio") o.probe_ratio = number(value);
         else if (flag == "--segment") o.segment = size_t(integer(value));

@@ -14,12 +14,13 @@ namespace {
 const std::vector<std::string> scalar_names = {
     "temp_c", "vdd_v", "f_ref_hz", "ring_restart_s", "ring_restart_phase", "prop_mismatch",
     "dac_fine_vps", "dac_full_vps", "dac_leak_vps", "dac_leak_slope_per_s", "dac_vdiff_max_v",
-    "rc_tau_s", "irst_residue_v", "bbpd_offset_s", "bbpd_sigma_s", "ref_jitter_s",
-    "ring_white_c_s", "ring_flicker_corner_hz",
+    "rc_tau_s", "irst_residue_v", "bbpd_offset_s",
 };
 
-// written by the model bench from its next revision; a file without it leaves the term out
-const std::vector<std::string> optional_names = {"dac_code_step_lsb"};
+// a file without one of these leaves its term out; the noise figures are refused only by a
+// case that switches their source on
+const std::vector<std::string> optional_names = {"dac_code_step_lsb", "dac_step_tau_s", "bbpd_sigma_s", "ref_jitter_s",
+                                                 "ring_white_c_s", "ring_flicker_corner_hz"};
 
 bool is_report_only(const std::string& name) { return name.rfind("noise_source_", 0) == 0; }
 
@@ -57,6 +58,9 @@ size_t Params::expected_count(const std::string& name, size_t points) {
     for (const auto& s : optional_names)
         if (s == name) return 1;
     if (name == "ring_kistv_hz_per_a") return 8;
+    if (name == "dac_step_lsb") return 18;
+    if (name.rfind("ring_kistv_hz_per_a_", 0) == 0 && name.size() == 21 && name[20] >= '0' && name[20] <= '7')
+        return points;
     if (name == "prop_ip_a") return 32;
     if (name == "prop_boost") return 3;
     if (name == "dac_change_lsb") return 2;
@@ -139,9 +143,15 @@ void Params::check() const {
         if (!(ip >= 0)) throw ParamError("prop_ip_a has a negative current");
     for (const char* name : {"f_ref_hz", "rc_tau_s", "dac_fine_vps", "dac_full_vps", "dac_vdiff_max_v"})
         if (!(get(name) > 0)) throw ParamError(std::string(name) + " must be > 0");
-    for (const char* name : {"ring_restart_s", "bbpd_sigma_s", "ref_jitter_s", "ring_white_c_s",
-                             "ring_flicker_corner_hz"})
-        if (get(name) < 0) throw ParamError(std::string(name) + " must be >= 0");
+    if (get("ring_restart_s") < 0) throw ParamError("ring_restart_s must be >= 0");
+    for (const char* name : {"bbpd_sigma_s", "ref_jitter_s", "ring_white_c_s", "ring_flicker_corner_hz", "dac_step_tau_s"})
+        if (has(name) && get(name) < 0) throw ParamError(std::string(name) + " must be >= 0");
+    for (int b = 0; b < 8; ++b) {
+        std::string name = "ring_kistv_hz_per_a_" + std::to_string(b);
+        if (has(name))
+            for (double k : list(name))
+                if (!(k > 0)) throw ParamError(name + " has a gain <= 0");
+    }
     double phase = get("ring_restart_phase");
     if (phase < 0 || phase >= 1) throw ParamError("ring_restart_phase must lie in 0..1");
     if (std::fabs(get("irst_residue_v")) >= 0.3) throw ParamError("irst_residue_v must be below 0.3 V");

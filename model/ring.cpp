@@ -60,23 +60,41 @@ double TuningCurve::solve(double f) const {
 
 void Ring::configure(const Params& p, double grid_s, Gauss& gauss) {
     const auto& v = p.list("ring_vdiff_v");
+    kistv_v_ = v;
     for (int b = 0; b < 8; ++b) {
         curve_[b].fit(v, p.list("ring_f_hz_" + std::to_string(b)));
         kistv_[b] = p.at("ring_kistv_hz_per_a", b);
+        std::string name = "ring_kistv_hz_per_a_" + std::to_string(b);
+        kistv_curve_[b] = p.has(name) ? p.list(name) : std::vector<double>{};
     }
     restart_s_ = p.get("ring_restart_s");
     restart_phase_ = p.get("ring_restart_phase");
-    white_c_ = p.get("ring_white_c_s");
+
+    // a file without the ring's noise serves the noiseless cases; Loop refuses the noise then
+    white_c_ = p.has("ring_white_c_s") ? p.get("ring_white_c_s") : 0.0;
+    flicker_corner_ = p.has("ring_flicker_corner_hz") ? p.get("ring_flicker_corner_hz") : 0.0;
 
     // poles from 1 kHz, below the jitter band, to the noise grid's Nyquist rate
-    flicker_.setup(white_c_, p.get("ring_flicker_corner_hz"), 1e3, 0.5 / grid_s, gauss);
+    flicker_.setup(white_c_, flicker_corner_, 1e3, 0.5 / grid_s, gauss);
     excess_ = 0;
     running_ = false;
     phase = 0;
 }
 
+// K_istv,b at V_ring: straight between the measured points, held beyond the ends; the one
+// figure at V_diff = 0 when the file gives no curve
+double Ring::istv_gain(int b, double v) const {
+    const auto& k = kistv_curve_[b];
+    if (k.empty()) return kistv_[b];
+    if (v <= kistv_v_.front()) return k.front();
+    if (v >= kistv_v_.back()) return k.back();
+    size_t i = size_t(std::upper_bound(kistv_v_.begin(), kistv_v_.end(), v) - kistv_v_.begin()) - 1;
+    double s = (v - kistv_v_[i]) / (kistv_v_[i + 1] - kistv_v_[i]);
+    return k[i] + s * (k[i + 1] - k[i]);
+}
+
 double Ring::frequency(double v_ring, double i_prop) const {
-    return curve_[band].value(v_ring) + kistv_[band] * i_prop + excess_;
+    return curve_[band].value(v_ring) + istv_gain(band, v_ring) * i_prop + excess_;
 }
 
 // f = f_b(V_ring) + K_istv*i_prop + noise, integrated over dt with f_b taken along its
@@ -86,7 +104,8 @@ double Ring::phase_step(double dt, double v0, double v1, double v_integral, doub
     const TuningCurve& c = curve_[band];
     double f0 = c.value(v0);
     double g = std::fabs(v1 - v0) > 1e-9 ? (c.value(v1) - f0) / (v1 - v0) : c.slope(v0);
-    return (f0 - g * v0 + kistv_[band] * i_prop + excess_) * dt + g * v_integral;
+    double k = istv_gain(band, 0.5 * (v0 + v1));
+    return (f0 - g * v0 + k * i_prop + excess_) * dt + g * v_integral;
 }
 
 // the first ckp edge after the restart delay comes restart_phase into a cycle

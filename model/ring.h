@@ -30,6 +30,7 @@ public:
     double frequency(double v_ring, double i_prop) const;
     double phase_step(double dt, double v0, double v1, double v_integral, double i_prop) const;
     double band_frequency(int band, double v) const { return curve_[band].value(v); }
+    double istv_gain(int band, double v) const;
     double solve_vdiff(int band, double f) const { return curve_[band].solve(f); }
 
     void stop() { running_ = false; }
@@ -46,8 +47,10 @@ public:
 private:
     std::array<TuningCurve, 8> curve_;
     std::array<double, 8> kistv_{};
+    std::vector<double> kistv_v_;                    // the V_diff axis of kistv_curve_, when given
+    std::array<std::vector<double>, 8> kistv_curve_;
     double restart_s_ = 0, restart_phase_ = 0;
-    double white_c_ = 0;
+    double white_c_ = 0, flicker_corner_ = 0;
     FlickerBank flicker_;
     double excess_ = 0;
     bool running_ = false;

@@ -157,6 +157,86 @@ void test_blocks() {
     check("dac_code_step_garbled", throws([&] { q.set("dac_code_step_lsb", {1, 2}); }) &&
                                        throws([&] { q.set_text("dac_code_step_lsb=x"); }));
 
+    // the history table: each key its own entry, in the documented order
+    std::vector<int> seen;
+    for (int b = -1; b <= 1; ++b)
+        for (int prev = -1; prev <= 1; ++prev)
+            for (int c = -1; c <= 1; ++c)
+                if (c != prev) seen.push_back(Dac::step_index(b, prev, c));
+    bool ordered = seen.size() == 18;
+    for (size_t i = 0; i < seen.size(); ++i) ordered = ordered && seen[i] == int(i);
+    check("dac_step_order", ordered);
+    check("dac_step_no_key", Dac::step_index(0, 1, 1) < 0 && Dac::step_index(0, 1, 2) < 0 && Dac::step_index(-2, 0, 1) < 0);
+
+    std::vector<double> table(18);
+    for (int i = 0; i < 18; ++i) table[size_t(i)] = 0.25 * (i + 1);
+    Params h = p;
+    h.set("dac_change_lsb", {0.5, 0});
+    h.set("dac_step_lsb", table);
+    Dac hd;
+    hd.configure(h, 20e-9);
+    hd.set_pins(0, true, true, false);
+    hd.set_pins(0, true, true, false);
+    hd.preset(0.1);
+    hd.set_pins(1, true, true, false);
+    double lsb_cycle = 3125 * 20e-9;
+    double first = hd.v - 0.1;
+    hd.set_pins(-1, true, true, false);
+    double second = hd.v - 0.1 - first;
+    check("dac_step_table", std::fabs(first - table[size_t(Dac::step_index(0, 0, 1))] * lsb_cycle) < 1e-12 &&
+                                std::fabs(second - table[size_t(Dac::step_index(0, 1, -1))] * lsb_cycle) < 1e-12,
+          num(first / lsb_cycle) + " " + num(second / lsb_cycle));
+    hd.set_pins(-1, true, true, false);
+    double before = hd.v;
+    hd.set_pins(1, true, true, false);
+    check("dac_step_history", std::fabs(hd.v - before - table[size_t(Dac::step_index(-1, -1, 1))] * lsb_cycle) < 1e-12,
+          num((hd.v - before) / lsb_cycle));
+    before = hd.v;
+    hd.set_pins(3, true, true, false);
+    check("dac_step_outside_table", std::fabs(hd.v - before - 0.5 * lsb_cycle) < 1e-12, num((hd.v - before) / lsb_cycle));
+    check("dac_step_count", throws([&] { h.set("dac_step_lsb", std::vector<double>(17, 1.0)); }) &&
+                                throws([&] { h.set("dac_step_tau_s", -1e-9); }));
+
+    // the landing: closed form against small steps of the two poles
+    h.set("dac_step_tau_s", 9e-9);
+    for (double tau_s : {9e-9, 16e-9}) {
+        h.set("dac_step_tau_s", tau_s);
+        hd.configure(h, 20e-9);
+        hd.set_pins(0, true, true, false);
+        hd.set_pins(0, true, true, false);
+        hd.preset(0.1);
+        hd.set_pins(1, true, true, false);
+        double kick = hd.pending;
+        Dac::Step e = hd.predict(30e-9);
+        double v = 0.1, vr = 0.1, u = kick, area = 0, dt = 1e-13;
+        for (int i = 0; i < 300000; ++i) {
+            double land = u * dt / tau_s;
+            u -= land;
+            v += 3125 * dt + land;
+            vr += (v - vr) * dt / 16e-9;
+            area += vr * dt;
+        }
+        std::string tag = tau_s == 16e-9 ? "_equal_poles" : "";
+        check("dac_step_landing" + tag, kick > 0 && std::fabs(e.v - v) < 2e-8 && std::fabs(e.v_ring - vr) < 2e-8 &&
+                                            std::fabs(e.v_ring_integral - area) < 2e-15 && std::fabs(e.pending - u) < 2e-8,
+              num(e.v_ring - vr) + " " + num(e.v_ring_integral - area));
+    }
+
+    // istv's gain along V_diff, straight between points, held beyond them
+    Params k = p;
+    k.set("ring_kistv_hz_per_a_4", {4e12, 5e12, 6e12, 8e12, 9e12});
+    Ring kr;
+    kr.configure(k, 2.5e-9, g);
+    check("ring_istv_gain", std::fabs(kr.istv_gain(4, 0.1) - 7e12) < 1 && std::fabs(kr.istv_gain(4, -0.5) - 4e12) < 1 &&
+                                std::fabs(kr.istv_gain(3, 0.1) - 6e12) < 1,
+          num(kr.istv_gain(4, 0.1)));
+    kr.band = 4;
+    kr.force_running();
+    double kf = kr.frequency(0.1, 1e-6) - kr.frequency(0.1, 0);
+    check("ring_istv_gain_used", std::fabs(kf - 7e6) < 1, num(kf));
+    check("ring_istv_gain_bad", throws([&] { k.set("ring_kistv_hz_per_a_4", {4e12, 0, 6e12, 8e12, 9e12}); }) &&
+                                    throws([&] { k.set("ring_kistv_hz_per_a_4", {4e12, 5e12}); }));
+
     Prop prop;
     prop.configure(p);
     double up = prop.current(true, true, 31, 2), down = prop.current(true, false, 31, 0);
@@ -216,6 +296,28 @@ void test_ring_noise() {
 
 void test_loop() {
     Params p = Params::parse(corner_text(), "t");
+
+    // a file without the noise figures serves the noiseless settle case and nothing noisy
+    std::string quiet = corner_text();
+    for (const char* name : {"ring_white_c_s", "ring_flicker_corner_hz", "bbpd_sigma_s", "ref_jitter_s"}) quiet = without(quiet, name);
+    Params q = Params::parse(quiet, "t");
+    CaseOptions o;
+    o.band = 4;
+    o.cycles = 40;
+    o.fpreset = 808e6;
+    Figures f;
+    bool ran = !throws([&] { f = case_settle(q, o); });
+    double preset = -1;
+    for (const auto& [name, value] : f)
+        if (name == "preset_vdiff_v") preset = value;
+    check("settle_without_noise_figures", ran);
+    check("settle_preset_frequency", std::fabs(preset - 0.02) < 1e-9, num(preset));
+    for (const char* noise : {"ring_white", "ring_flicker", "ref", "det"}) {
+        Loop quiet_loop(q, 1);
+        quiet_loop.set_noise(noise_from(noise));
+        check(std::string("noise_needs_its_figure_") + noise, throws([&] { quiet_loop.reset(); }));
+    }
+
     Loop loop(p, 1);
     manual_start(loop, 16, 4, 16);
     const auto& h = loop.history();
