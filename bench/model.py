@@ -20,7 +20,8 @@ import model_measure as mm  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build/model/vanramp_model"
 F_REF = 50e6
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__inv_1",
+             "sky130_fd_sc_hd__inv_2"]
 
 # ring
 VDIFF = (-0.4, -0.2, 0.0, 0.2, 0.4)
@@ -42,6 +43,11 @@ CHANGE_HOLDS = {0: 0, 1: 16, -1: 32}
 CHANGE_WINDOWS = {"0_p1": (8, 20), "0_m1": (24, 36)}
 CHANGE_FROM = 0.3
 LEAK_VDIFF = (-0.4, 0.0, 0.4)
+# the code history run: every three codes of -1..+1 twice, then the loop filter's codes
+CODES_LEAD = 4
+CODES_LOOP = 160
+CODES_SEGMENT = 40
+CODES_SEED = 1
 LEAK_STOP = 24e-6
 
 # agreement
@@ -56,6 +62,8 @@ BBPD_BRACKETS = (8e-12, 64e-12, 1e-9)
 BBPD_HALVINGS = 6
 BBPD_STEP = 4.7e-12
 BBPD_TIMES = (0.5e-9, 2e-9, 3.5e-9, 5e-9, 5.8e-9)
+# run A's divider: ring cycles either side of an edge, where its tanh has settled
+BBPD_PHASE_SPAN = 0.16
 
 
 def fail(message):
@@ -89,6 +97,45 @@ def code_bits(schedule, vdd):
                 level = new
         bits.append(points)
     return bits
+
+
+def de_bruijn_codes():
+    """-1, 0, +1 in a row that holds every run of three once: the de Bruijn sequence of order 3,
+    with its first two codes again at the end."""
+    sequence, a = [], [0] * 6
+
+    def grow(t, p):
+        if t > 3:
+            if 3 % p == 0:
+                sequence.extend(a[1:p + 1])
+            return
+        a[t] = a[t - p]
+        grow(t + 1, p)
+        for j in range(a[t - p] + 1, 3):
+            a[t] = j
+            grow(t + 1, t)
+
+    grow(1, 1)
+    return [c - 1 for c in sequence + sequence[:2]]
+
+
+def loop_codes(cycles, seed, segment):
+    """Codes as vr_lf makes them from an e that flips with odds 0.45 a cycle: x16 (+-1, the sign
+    of e) and x4 (a quarter of a fine LSB a cycle, the residue carried) in turns of segment
+    cycles."""
+    rng = np.random.default_rng(seed)
+    codes, e, residue = [], 0, 0.0
+    for k in range(cycles):
+        if rng.random() < 0.45:
+            e ^= 1
+        if (k // segment) % 2 == 0:
+            codes.append(-1 if e else 1)
+            residue = 0.0
+        else:
+            value = residue + (-0.25 if e else 0.25)
+            codes.append(math.floor(value))
+            residue = value - math.floor(value)
+    return codes
 
 
 class Bench:
@@ -197,12 +244,10 @@ xdivin vdd 0 ckp vr_div_ckload
                           f"let flo = {low}", f"let fup = {high}",
                           f"let tmx = 1/({mm.STEPS_PER_CYCLE * 1.1:g}*fup)",
                           f"let tst = {RUN_AT + 0.1e-9:g} + 1.1*{delay} + {SKIP + COUNT + 0.5}/flo"]
-                if k == ZERO:
-                    lines += ["let tsp = tst", f"let tst = tsp + {SKIP + COUNT + 1}/flo", "let tsq = tsp + 10e-12",
-                              f"alter @iistv[pwl] = [ 0 0 $&tsp 0 $&tsq {ISTV_STEP:g} ]",
-                              f"echo step_{b} = $&tsp"]
-                else:
-                    lines += ["alter @iistv[pwl] = [ 0 0 1 0 ]"]
+                # istv's gain at every point: it moves by some 10 % over 0.2 V of V_diff
+                lines += ["let tsp = tst", f"let tst = tsp + {SKIP + COUNT + 1}/flo", "let tsq = tsp + 10e-12",
+                          f"alter @iistv[pwl] = [ 0 0 $&tsp 0 $&tsq {ISTV_STEP:g} ]",
+                          f"echo step_{b}_{k} = $&tsp"]
                 measure = ["let ta = 0", "let tb = 0", "let tr = 0", "let te = 0",
                            f"meas tran tr when v(run)={self.half:g} rise=1",
                            f"meas tran te when v(ckp)={self.half:g} rise=1",
@@ -218,11 +263,11 @@ xdivin vdd 0 ckp vr_div_ckload
         lines += [".endc"]
         # reltol 1e-3: the frequency needs no more, and 1e-4 doubles the run time
         log = self.ngspice("ring", circuit + "\n".join(lines), options=".options reltol=1e-3\n")
-        steps = mm.logged_values(log, [f"step_{b}" for b in range(8)])
+        steps = mm.logged_values(log, [f"step_{b}_{k}" for b in range(8) for k in range(len(VDIFF))])
 
-        curves, kistv, restarts, vistv = [], [], [], []
+        curves, gains, restarts, vistv = [], [], [], []
         for b in range(8):
-            curve = []
+            curve, gain = [], []
             for k in range(len(VDIFF)):
                 d = mm.load_table(self.dir / f"ring_{b}_{k}.txt")
                 t = d["time"]
@@ -230,7 +275,7 @@ xdivin vdd 0 ckp vr_div_ckload
                 start = mm.rising_edges(t, d["v(run)"], self.half)
                 if len(start) != 1:
                     raise ValueError(f"ring_{b}_{k}: run rises {len(start)} times")
-                stop = steps[f"step_{b}"] if k == ZERO else np.inf
+                stop = steps[f"step_{b}_{k}"]
                 f = mm.ring_frequency(edges, start[0], stop, SKIP, COUNT)
                 used = edges[edges > start[0]]
                 mm.check_steps(t, used[SKIP], used[SKIP + COUNT], f)
@@ -240,14 +285,15 @@ xdivin vdd 0 ckp vr_div_ckload
                     restarts.append(mm.restart(t, d["v(run)"], early, self.half))
                     window = (t >= used[SKIP]) & (t <= used[SKIP + COUNT])
                     vistv.append(float(np.mean(d["v(istv)"][window])))
-                    f1 = mm.ring_frequency(edges, stop, np.inf, SKIP, COUNT)
-                    after = edges[edges > stop]
-                    mm.check_steps(t, after[SKIP], after[SKIP + COUNT], f1)
-                    kistv.append((f1 - f) / ISTV_STEP)
+                f1 = mm.ring_frequency(edges, stop, np.inf, SKIP, COUNT)
+                after = edges[edges > stop]
+                mm.check_steps(t, after[SKIP], after[SKIP + COUNT], f1)
+                gain.append((f1 - f) / ISTV_STEP)
             curves.append(curve)
+            gains.append(gain)
         band = mm.band_for(mm.TARGET_HZ, VDIFF, curves)
-        return {"curves": curves, "kistv": kistv, "restarts": restarts, "vistv": vistv, "band": band,
-                "vdiff800": mm.vdiff_for(mm.TARGET_HZ, VDIFF, curves[band])}
+        return {"curves": curves, "kistv": [g[ZERO] for g in gains], "gains": gains, "restarts": restarts,
+                "vistv": vistv, "band": band, "vdiff800": mm.vdiff_for(mm.TARGET_HZ, VDIFF, curves[band])}
 
     # proportional path
     def prop(self, vistv):
@@ -377,6 +423,27 @@ wrdata dac_changes.txt v(xdut.ip)-v(xdut.in) v(vcp)-v(vcn) v(irst)
                          "step": mm.code_step(t, vint, CHANGES, start, TC)[0]}
         return out
 
+    def dac_codes(self, vdiff, lsb):
+        """Fine range from the loop's V_diff, the code changed as the loop changes it: what each
+        change moves by the codes before it (mm.history_steps)."""
+        start = 100e-9
+        sequence = [0] * CODES_LEAD + de_bruijn_codes() * 2 + loop_codes(CODES_LOOP, CODES_SEED, CODES_SEGMENT) + [0] * CODES_LEAD
+        bits = code_bits([(start + i * TC, code) for i, code in enumerate(sequence)], self.vdd)
+        stop = start + len(sequence) * TC + 1e-9
+        body = self.dac_bias([""]) + self.dac_circuit("", vdiff, bits, 1, 1, 0) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p {stop:g} 0 1n
+wrdata dac_codes.txt v(xdut.ip)-v(xdut.in)
+.endc"""
+        # chgtol as in dac_changes
+        self.ngspice("dac_codes", body, options=".options chgtol=1e-16\n")
+        d = mm.load_table(self.dir / "dac_codes.txt")
+        table, tau, rms = mm.history_steps(d["time"], d["v(xdut.ip)-v(xdut.in)"], sequence, start, TC, lsb)
+        return {"table": table, "tau": tau, "rms": rms}
+
     def dac_leak(self):
         """Fine range, code 0, DAC on, from three V_diff at once; gmin 1e-15, since ngspice's
         default puts 1 pS across every junction, some 20 pA between the integrators at 0.4 V,
@@ -401,18 +468,21 @@ wrdata dac_leak.txt {vectors}
         return {"leak": leak, "slope": gradient, "residual": residual, "rates": rates}
 
     # detector
-    def bbpd(self):
+    def bbpd(self, drive="bench"):
         """Offset at the pins (fdiv minus ref where e flips), by bisection, after a previous
         decision of 1 and of 0; their mean. The reference's cycle is cut to 3 ns around the
         two decisions, a quarter of the time steps of the 50 MHz cycle; at tt the flip moved
-        from +0.43 to -0.31 ps with it, against a scatter of 0.25 ps between step grids."""
+        from +0.43 to -0.31 ps with it, against a scatter of 0.25 ps between step grids.
+        drive "bench" feeds both pins through a kit inv_1 and inv_2, as the detector's own bench
+        does; "run_a" as the loop bench's run A does: ref through the tile's two clkinv_4 and
+        fdiv from the behavioural divider's tanh of the oscillator's phase through 300 Ohm."""
         vdd = self.vdd
         rise, fall, again, last, read = BBPD_TIMES
         refs = [(0, 0), (rise, 0), (rise + 0.1e-9, vdd), (fall, vdd), (fall + 0.1e-9, 0), (again, 0),
                 (again + 0.1e-9, vdd), (last, vdd), (last + 0.1e-9, 0)]
-        body = self.supplies() + self.ib_loads(["ib_prop", "ib_dac", "ib_ring"]) + f"""
-vrs rs 0 {pwl(refs)}
-vfs fs 0 pwl(0 0 1 0)
+        body = self.supplies() + self.ib_loads(["ib_prop", "ib_dac", "ib_ring"]) + f"vrs rs 0 {pwl(refs)}\n"
+        if drive == "bench":
+            body += f"""vfs fs 0 pwl(0 0 1 0)
 * ref and fdiv each through a kit inv_1 and inv_2, as the detector's own bench drives them
 xr1 rs 0 0 vdd vdd r1 sky130_fd_sc_hd__inv_1
 xr2 r1 0 0 vdd vdd refp sky130_fd_sc_hd__inv_2
@@ -427,36 +497,58 @@ xlb eb 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2
 cwe e 0 10f
 cwb eb 0 10f
 """
+        elif drive == "run_a":
+            import loop
+            divider = [line for line in loop.phase_divider(vdd).split("\n") if line.startswith(("bdv ", "rdv "))]
+            if len(divider) != 2:
+                raise ValueError("the loop bench's run A divider has no bdv and rdv lines")
+            divider = [re.sub(r"\bvss\b", "0", re.sub(r"\bfdiv\b", "fdivp", line)).replace("v(bph)", "v(fs)") for line in divider]
+            body += f"""vfs fs 0 pwl(0 0 1 0)
+* the oscillator's phase in ring cycles at fs, into run A's divider
+{chr(10).join(divider)}
+* ref through the tile's drivers; ref and e each into a kit buf_1 (the logic's pins in vr_core)
+xr1 rs 0 0 vdd vdd r1 sky130_fd_sc_hd__clkinv_4
+xr2 r1 0 0 vdd vdd refp sky130_fd_sc_hd__clkinv_4
+xir refp 0 0 vdd vdd rl sky130_fd_sc_hd__buf_1
+xd vdd 0 refp fdivp ib_bbpd e eb vr_bbpd
+xle e 0 0 vdd vdd le sky130_fd_sc_hd__buf_1
+xlb eb 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2
+"""
+        else:
+            raise ValueError(f"no detector drive '{drive}'")
         lines = [".control", "set num_threads=1"]
         for prior, history in ((1, -1e-9), (0, 1e-9)):
-            fixed = [0, 0, rise + history, 0, rise + history + 0.1e-9, vdd, fall + history, vdd,
-                     fall + history + 0.1e-9, 0]
-            lines += [f"set done_{prior} = 0"]
+            fixed, moved = self.fdiv_points(drive, rise + history, fall + history, again)
+            n = len(fixed) + len(moved)
+            shape = [f"let pv = vector({2 * n + 2})"]
+            for i, (when, level) in enumerate(fixed):
+                shape += [f"let pv[{2 * i}] = {when:g}", f"let pv[{2 * i + 1}] = {level:g}"]
+            for i, (when, level) in enumerate(moved, len(fixed)):
+                shape += [f"let pv[{2 * i}] = {when:g} + mid", f"let pv[{2 * i + 1}] = {level:g}"]
+            shape += [f"let pv[{2 * n}] = 1", f"let pv[{2 * n + 1}] = {moved[-1][1]:g}", "alter @vfs[pwl] = pv",
+                      f"tran {BBPD_STEP:g} {read + 0.1e-9:g} 0 {BBPD_STEP:g}",
+                      "let tr = 0", "let tf = 0",
+                      f"meas tran tr when v(refp)={self.half:g} rise=2",
+                      f"meas tran tf when v(fdivp)={self.half:g} rise=2"]
+            # the brackets open around the edges' coincidence at the pins: run A's ref passes two
+            # clkinv_4 where its fdiv has no driver, some 100 ps
+            lines += [f"set done_{prior} = 0", "let mid = 0"] + shape + ["let c0 = tr - tf", "set c0v = \"$&c0\"",
+                                                                         "destroy all", "let c0 = $c0v"]
             for width in BBPD_BRACKETS:
                 # bracket ends kept off round multiples of the time step
                 lines += [f"if $done_{prior} eq 0",
-                          f"let lo = {-width:g} - 0.0137e-12", f"let hi = {width:g} - 0.0137e-12",
+                          f"let lo = c0 - {width:g} - 0.0137e-12", f"let hi = c0 + {width:g} - 0.0137e-12",
                           f"repeat {BBPD_HALVINGS}",
-                          "let mid = (lo + hi)/2",
-                          "let pv = vector(16)"]
-                lines += [f"let pv[{i}] = {x:g}" for i, x in enumerate(fixed)]
-                lines += [f"let pv[10] = {again:g} + mid", "let pv[11] = 0",
-                          f"let pv[12] = {again + 0.1e-9:g} + mid", f"let pv[13] = {vdd:g}",
-                          "let pv[14] = 1", f"let pv[15] = {vdd:g}",
-                          "alter @vfs[pwl] = pv",
-                          f"tran {BBPD_STEP:g} {read + 0.1e-9:g} 0 {BBPD_STEP:g}",
+                          "let mid = (lo + hi)/2"] + shape + [
                           "let ev = 0",
                           f"meas tran ev find v(e) at={read:g}",
-                          "let tr = 0", "let tf = 0",
-                          f"meas tran tr when v(refp)={self.half:g} rise=2",
-                          f"meas tran tf when v(fdivp)={self.half:g} rise=2",
                           "let pin = tf - tr - mid",
                           "set pinv = \"$&pin\"",
                           f"if ev > {self.half:g}", "  let lo = mid", "else", "  let hi = mid", "end",
                           "set lov = \"$&lo\"", "set hiv = \"$&hi\"", "destroy all",
-                          "let lo = $lov", "let hi = $hiv",
+                          "let lo = $lov", "let hi = $hiv", "let c0 = $c0v",
                           "end",
-                          f"if lo > {-width:g}", f"  if hi < {width - 0.03e-12:g}",
+                          f"if lo > c0 - {width:g}", f"  if hi < c0 + {width - 0.03e-12:g}",
                           f"    set done_{prior} = 1",
                           f"    let flip_{prior} = (lo + hi)/2 + $pinv",
                           f"    print flip_{prior}",
@@ -466,6 +558,27 @@ cwb eb 0 10f
         log = self.ngspice("bbpd", body + "\n".join(lines))
         flips = mm.logged_values(log, ["flip_1", "flip_0"])
         return (flips["flip_1"] + flips["flip_0"]) / 2, flips
+
+    def fdiv_points(self, drive, first_rise, first_fall, decision):
+        """The fdiv source's PWL points before the decision edge, and those that move with it:
+        for "bench" fdiv's level, for "run_a" the oscillator's phase (ring cycles) at 800 MHz,
+        which crosses a rising edge at 0.3/(2 pi) + 16 k and a falling one 8 cycles on."""
+        vdd = self.vdd
+        if drive == "bench":
+            return ([(0, 0), (first_rise, 0), (first_rise + 0.1e-9, vdd), (first_fall, vdd), (first_fall + 0.1e-9, 0)],
+                    [(decision, 0), (decision + 0.1e-9, vdd)])
+        import loop
+        span, rate, zero = BBPD_PHASE_SPAN, loop.F_TARGET, 0.3 / (2 * math.pi)
+        half = span / rate
+        # the measurement counts fdiv's second rising edge: a first edge before t = 0 starts on
+        # the record, still ahead of the reference's first edge
+        first_rise = max(first_rise, half + 0.05e-9)
+        fixed = [(0, zero - span), (first_rise - half, zero - span), (first_rise + half, zero + span)]
+        fixed += [(first_fall - half, zero + loop.N_DIV / 2 - span), (first_fall + half, zero + loop.N_DIV / 2 + span)]
+        moved = [(decision - half, zero + loop.N_DIV - span), (decision + half, zero + loop.N_DIV + span)]
+        if fixed[-1][0] >= moved[0][0] - BBPD_BRACKETS[-2]:
+            raise ValueError("the falling and deciding fdiv edges of run A's drive overlap")
+        return fixed, moved
 
     # noise and the model
     def noise(self, band, vdiff):
@@ -627,7 +740,9 @@ def agree(bench, offset, clock):
         phase0 = start_phase(spice_err[0], loop.PHASE0)
     except ValueError as error:
         fail(f"agree: {error}")
-    options = ["--band", str(band), "--trim", str(AGREE_TRIM), "--vdiff", f"{vdiff:.6f}", "--phase0",
+    # the model starts where its own ring runs at run A's preset frequency: its ring and run A's
+    # oscillator differ by some 0.01 % at one V_diff, an offset that is no part of the settling
+    options = ["--band", str(band), "--trim", str(AGREE_TRIM), "--fpreset", f"{freq:.1f}", "--phase0",
                f"{phase0 * 1e12:g}", "--cycles", str(cycles), "--noise", "none", "--trace", "settle_trace.csv"]
     model_lines = timed("model settle", lambda: bench.model("settle", options), clock)
     try:
@@ -676,7 +791,10 @@ def main():
     ramps = timed("dac ramps", bench.dac_ramps, clock)
     changes = timed("dac code changes", bench.dac_changes, clock)
     leak = timed("dac leakage", bench.dac_leak, clock)
-    offset, flips = timed("detector offset", bench.bbpd, clock)
+    history = timed("dac code history", lambda: bench.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]), clock)
+    # the agree bench sets the model against run A, whose divider drives the detector
+    drive = "run_a" if mode == "agree" else "bench"
+    offset, flips = timed("detector offset", lambda: bench.bbpd(drive), clock)
     print(f"block measurements: {sum(clock.values()):.1f} s wall")
 
     ip, boost, mismatch = prop
@@ -693,8 +811,10 @@ def main():
               "dac_leak_vps": leak["leak"], "dac_leak_slope_per_s": leak["slope"],
               "dac_change_lsb": [at_zero - c1 * zero["vdiff"], c1], "dac_vdiff_max_v": ramps["limit"],
               "rc_tau_s": ramps["tau"], "irst_residue_v": changes["residue"],
-              "dac_code_step_lsb": (changes["from"]["step"] + changes["zero"]["step"]) / 2, "bbpd_offset_s": offset}
+              "dac_code_step_lsb": (changes["from"]["step"] + changes["zero"]["step"]) / 2, "bbpd_offset_s": offset,
+              "dac_step_lsb": history["table"], "dac_step_tau_s": history["tau"]}
     values |= {f"ring_f_hz_{b}": ring["curves"][b] for b in range(8)}
+    values |= {f"ring_kistv_hz_per_a_{b}": ring["gains"][b] for b in range(8)}
     comments = [f"measured by bench/model.py at {bench.corner}, {bench.temp:g} C, vdd {bench.vdd:g} V",
                 f"band for 800 MHz: {band}, at V_diff {ring['vdiff800']:+.4f} V; v(istv) there {ring['vistv'][band]:.4f} V",
                 "restart delay (s) and phase by band: " + ", ".join(f"{d:.4g} {p:.3f}" for d, p in ring["restarts"]),
@@ -705,15 +825,19 @@ def main():
                 "leakage (V/s) from V_diff " + ", ".join(f"{v:+.1f}: {r:.4g}" for v, r in zip(LEAK_VDIFF, leak["rates"]))
                 + f"; largest residual of the line {leak['residual']:.3g} V/s",
                 f"RC lag on the rising and falling ramps: {ramps['taus'][0]:.4g} s, {ramps['taus'][1]:.4g} s",
-                f"detector flip after a 1: {flips['flip_1']:.4g} s, after a 0: {flips['flip_0']:.4g} s"]
+                f"code history from V_diff {ring['vdiff800']:+.4f} V: rms residual {history['rms']:.3f} fine LSB-cycles a cycle",
+                f"detector flip ({drive} drive) after a 1: {flips['flip_1']:.4g} s, after a 0: {flips['flip_0']:.4g} s"]
     blocks = {k: v for k, v in values.items() if k not in mm.NOISE_NAMES}
     (bench.dir / "blocks.params").write_text("".join(f"# {c}\n" for c in comments) + "".join(
         f"{k} = {' '.join(f'{x:.9g}' for x in np.atleast_1d(v)) if k != 'corner' else v}\n" for k, v in blocks.items()))
 
-    noise = timed("noise estimate", lambda: bench.noise(band, ring["vdiff800"]), clock)
-    values |= noise
+    # the agree bench's model run is noiseless: its file goes without the noise estimate
+    if mode == "agree":
+        comments.append("no noise estimate: written for the noiseless settle case")
+    else:
+        values |= timed("noise estimate", lambda: bench.noise(band, ring["vdiff800"]), clock)
     try:
-        text = mm.params_text(values, comments)
+        text = mm.params_text(values, comments, without=mm.NOISE_NAMES if mode == "agree" else ())
     except ValueError as error:
         fail(f"model.params: {error}")
     (bench.dir / "model.params").write_text(text)

@@ -15,14 +15,16 @@ TARGET_HZ = 800e6
 NOISE_NAMES = ("ring_white_c_s", "ring_flicker_corner_hz", "bbpd_sigma_s", "ref_jitter_s")
 SCALARS = ("temp_c", "vdd_v", "f_ref_hz", "ring_restart_s", "ring_restart_phase", "prop_mismatch",
            "dac_fine_vps", "dac_full_vps", "dac_leak_vps", "dac_leak_slope_per_s", "dac_vdiff_max_v",
-           "rc_tau_s", "irst_residue_v", "dac_code_step_lsb", "bbpd_offset_s") + NOISE_NAMES
-LISTS = {"ring_kistv_hz_per_a": 8, "prop_ip_a": 32, "prop_boost": 3, "dac_change_lsb": 2}
+           "rc_tau_s", "irst_residue_v", "dac_code_step_lsb", "bbpd_offset_s", "dac_step_tau_s") + NOISE_NAMES
+LISTS = {"ring_kistv_hz_per_a": 8, "prop_ip_a": 32, "prop_boost": 3, "dac_change_lsb": 2, "dac_step_lsb": 18}
 ORDER = (["temp_c", "vdd_v", "f_ref_hz", "ring_vdiff_v"] + [f"ring_f_hz_{b}" for b in range(8)]
          + ["ring_kistv_hz_per_a", "ring_restart_s", "ring_restart_phase", "prop_ip_a", "prop_boost",
             "prop_mismatch", "dac_fine_vps", "dac_full_vps", "dac_leak_vps", "dac_leak_slope_per_s",
             "dac_change_lsb", "dac_vdiff_max_v", "rc_tau_s", "irst_residue_v", "dac_code_step_lsb",
             "bbpd_offset_s"]
          + list(NOISE_NAMES))
+# written when measured; the model leaves their terms out without them
+OPTIONAL = ("dac_step_lsb", "dac_step_tau_s") + tuple(f"ring_kistv_hz_per_a_{b}" for b in range(8))
 
 
 # files
@@ -368,6 +370,52 @@ def code_step(t, vdiff, seq, start, period, taus=(4e-9, 8e-9, 13e-9, 20e-9, 30e-
             best = (float(k), tau, rms)
     return best
 
+def step_keys():
+    """The model's order of dac_step_lsb: the codes two edges back, one edge back and now, each
+    in -1..+1, with the last two unequal; of the two codes after one, the lower first."""
+    return [(b, p, c) for b in (-1, 0, 1) for p in (-1, 0, 1) for c in (-1, 0, 1) if c != p]
+
+
+def history_steps(t, vdiff, codes, start, period, lsb, taus=tuple(np.arange(3e-9, 20.01e-9, 0.5e-9)), tail=4):
+    """The charge of each code change (fine LSB-cycles) by the codes at its edge and at the two
+    edges before, landing through one pole tau: fitted by least squares to every cycle's V_diff
+    change less lsb*code*period, code i from start + i*period, over a grid of tau; the tau
+    with the least residual is kept. Returns the table in step_keys' order, tau and the rms
+    residual per cycle. A key that the sequence never visits cannot be measured and fails."""
+    t, vdiff = np.asarray(t, float), np.asarray(vdiff, float)
+    codes = [int(c) for c in codes]
+    stop = start + len(codes) * period
+    if len(t) < 2 or t[0] > start or t[-1] < stop or not np.all(np.isfinite(vdiff)):
+        raise ValueError(f"the run does not hold the code sequence from {start:.4g} to {stop:.4g} s")
+    if not lsb > 0:
+        raise ValueError(f"the fine LSB is {lsb:g} V/s")
+    keys = step_keys()
+    edges = [k for k in range(2, len(codes)) if codes[k] != codes[k - 1]]
+    seen = {(codes[k - 2], codes[k - 1], codes[k]) for k in edges}
+    if any(c not in (-1, 0, 1) for c in codes) or set(keys) - seen:
+        raise ValueError(f"the sequence leaves out {sorted(set(keys) - seen)} or holds codes outside -1..+1")
+    # V_diff just before each change: the drivers add some 0.2 ns
+    at = np.interp(start + np.arange(len(codes) + 1) * period - 50e-12, t, vdiff)
+    unit = lsb * period
+    excess = (np.diff(at) - unit * np.asarray(codes, float)) / unit
+    best = None
+    for tau in taus:
+        landed = -math.expm1(-period / tau)
+        a = np.zeros((len(codes), len(keys) + 1))
+        a[:, -1] = 1
+        for k in edges:
+            column = keys.index((codes[k - 2], codes[k - 1], codes[k]))
+            for j in range(tail):
+                if k + j < len(codes):
+                    a[k + j, column] += landed * (1 - landed) ** j
+        rows = slice(2, len(codes))
+        x, *_ = np.linalg.lstsq(a[rows], excess[rows], rcond=None)
+        rms = float(np.sqrt(np.mean((a[rows] @ x - excess[rows]) ** 2)))
+        if best is None or rms < best[2]:
+            best = ([float(v) for v in x[:-1]], float(tau), rms)
+    return best
+
+
 def line(x, y):
     """Intercept and slope of the least-squares line through the points, and the largest
     residual."""
@@ -380,22 +428,26 @@ def line(x, y):
 
 # the parameter file and the model
 
-def params_text(values, comments=()):
-    """model.params: every name of the model's table once, lists with their counts, numbers
-    finite; comments first."""
+def params_text(values, comments=(), without=()):
+    """model.params: every name of the model's table once but those in without, the optional
+    ones when given, lists with their counts, numbers finite; comments first."""
     lines = [f"# {c}" for c in comments]
     if not isinstance(values.get("corner"), str) or not re.fullmatch(r"\w+", values["corner"]):
         raise ValueError("corner must be one word")
     lines.append(f"corner = {values['corner']}")
     extra = [n for n in values if n.startswith("noise_source_")]
-    unknown = set(values) - set(ORDER) - set(extra) - {"corner"} - {f"ring_f_hz_{b}" for b in range(8)}
+    unknown = set(values) - set(ORDER) - set(OPTIONAL) - set(extra) - {"corner"} - {f"ring_f_hz_{b}" for b in range(8)}
+    if set(without) - set(NOISE_NAMES):
+        raise ValueError(f"only the noise figures may be left out, not {sorted(set(without) - set(NOISE_NAMES))}")
     if unknown:
         raise ValueError(f"unknown parameters: {sorted(unknown)}")
     points = len(np.atleast_1d(values.get("ring_vdiff_v", [])))
     if points < 5:
         raise ValueError("ring_vdiff_v needs five points or more")
-    for name in ORDER + sorted(extra):
+    for name in ORDER + [n for n in OPTIONAL if n in values] + sorted(extra):
         if name not in values:
+            if name in without:
+                continue
             raise ValueError(f"parameter {name} is missing")
         items = np.atleast_1d(np.asarray(values[name], float))
         want = 1 if name in SCALARS or name in extra else LISTS.get(name, points)
