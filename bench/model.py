@@ -62,6 +62,8 @@ BBPD_BRACKETS = (8e-12, 64e-12, 1e-9)
 BBPD_HALVINGS = 6
 BBPD_STEP = 4.7e-12
 BBPD_TIMES = (0.5e-9, 2e-9, 3.5e-9, 5e-9, 5.8e-9)
+# run A's drive keeps the whole 50 MHz cycle: at slow the short one moved the flip by -1.8 ps
+BBPD_TIMES_RUN_A = (0.5e-9, 10.5e-9, 20.5e-9, 30.5e-9, 31.3e-9)
 # run A's divider: ring cycles either side of an edge, where its tanh has settled
 BBPD_PHASE_SPAN = 0.16
 
@@ -474,10 +476,11 @@ wrdata dac_leak.txt {vectors}
         two decisions, a quarter of the time steps of the 50 MHz cycle; at tt the flip moved
         from +0.43 to -0.31 ps with it, against a scatter of 0.25 ps between step grids.
         drive "bench" feeds both pins through a kit inv_1 and inv_2, as the detector's own bench
-        does; "run_a" as the loop bench's run A does: ref through the tile's two clkinv_4 and
-        fdiv from the behavioural divider's tanh of the oscillator's phase through 300 Ohm."""
+        does; "run_a" as the loop bench's run A does, over a whole reference cycle: ref through
+        the tile's two clkinv_4 and fdiv from the behavioural divider's tanh of the oscillator's
+        phase through 300 Ohm."""
         vdd = self.vdd
-        rise, fall, again, last, read = BBPD_TIMES
+        rise, fall, again, last, read = BBPD_TIMES_RUN_A if drive == "run_a" else BBPD_TIMES
         refs = [(0, 0), (rise, 0), (rise + 0.1e-9, vdd), (fall, vdd), (fall + 0.1e-9, 0), (again, 0),
                 (again + 0.1e-9, vdd), (last, vdd), (last + 0.1e-9, 0)]
         body = self.supplies() + self.ib_loads(["ib_prop", "ib_dac", "ib_ring"]) + f"vrs rs 0 {pwl(refs)}\n"
