@@ -159,6 +159,81 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     50 to 42 ns, CI's `signoff run` of commit 5f36cc1 stopped the loop bench at slow: in vr_core
     on transistors the divider's first fdiv edge came at 33.3 ns, so the second came after the
     reference edge. Fix: the probe's edge at 62 ns, three fdiv periods.
+22. **The agree bench took the detector's offset from another drive (agree_settle attempt 1).**
+    In run A the ring's frequency over each half cycle after a reference fall shows e: at tt
+    e = 0 at −3.84 and −4.24 ps of fdiv minus ref at the pins and e = 1 at −5.07 ps; at fast
+    the flip lies between −5.64 and −3.86 ps, at slow between +0.20 and +1.52 ps. The bench's
+    bbpd deck, which drives both pins through a kit inv_1 and inv_2, gave −0.31, +0.23 and
+    +1.68 ps (CI's agree run of c7317bb). Run A's e replayed through the Verilated logic from
+    vr_cosim's preset changes gear at cycles 33 and 65 with the flip at −4.6 ps, as run A's bst
+    pins do, and at 31 with it at −0.3 ps. Fix: the agree bench measures the offset with run
+    A's drive (ref through the tile's two clkinv_4, fdiv from run A's tanh divider through
+    300 Ω): −5.14 ps at tt, −1.13 ps at slow, −3.82 ps at fast (the bench's bbpd method on CI's
+    headers and netlists). Slow stays some 2 ps below run A's flip. The first form of that
+    drive read −6.9 ps: ref's drivers put the edges' coincidence some 100 ps off, outside the
+    ±8 and ±64 ps brackets, and the ±1 ns bracket answered in steps of 31 ps; the brackets now
+    open around that coincidence. Run A's own time step in the deck (20 ps, reltol 1e-3) gave
+    −7.4 ps at tt and +0.26 ps at slow, no closer, and was not kept. Entry 28 has the flip at
+    slow.
+23. **A code change's charge depends on the change before it (agree_settle attempt 2).** Run A's
+    codes (the replay of entry 22) fed to the model bench's vr_dac deck from run A's V_diff give
+    vcp − vcn within 27 µV of run A over 70 cycles, so the DAC on transistors is the same in
+    both; the model's equations on the same codes ended 1.1 mV above it (c0, c1 and k = −2.56
+    act on every change alike). The charge of a change, in fine LSB-cycles, differs with the
+    one before it: +1 → −1 moves +4.5 after two cycles at +1 and +5.6 after one, −1 → 0 moves
+    −3.5 after two cycles at −1, −4.0 after one and −4.5 right after +1 → −1. Tried against the
+    replay, each fitted on a separate run of the deck: one k landing through a pole (7.5
+    LSB-cycles off by the end), a table of the six changes (2.4 off, 0.33 rms a cycle), the
+    same with a gain that fades with the time since the last change (5.8 off), a second-order
+    series in the last four codes (up to 8.6 off), a table by the last four codes (3.1 off, an
+    entry the training run never met). Kept: a table by the codes at three edges in a row,
+    landing through one pole of 8 to 10.5 ns, fitted on the model bench's new dac_codes run; it
+    predicts the replay's charge per cycle to 0.10 LSB-cycle rms and 0.5 summed, and its
+    vcp − vcn stays within 36 µV of run A. The RC pole stays the ramps' lag: in the dac_changes
+    run vcp − vcn is v(ip) − v(in) through one pole of 17.0 to 17.5 ns (0.6 to 1.5 µV rms), so
+    entry 18's 11.9 ns stood in for the landing, and is not taken.
+24. **istv's gain moves with V_diff.** The model took K_istv,b at V_diff = 0: at slow, band 5,
+    5.17e12 Hz/A against 5.82e12 in run A's fit at −0.177 V. With the istv step at every point
+    the ring deck gives 5.67e12 at −0.2 V, and at tt and fast it moves by 5 to 7 % a 0.2 V
+    step. Fix: the step at every point, written as ring_kistv_hz_per_a_0..7, and K_istv,b along
+    V_ring in the model. The prop step at ×16 now reads within 1 to 2.5 % of run A's at the
+    three corners. The ring deck takes 180 to 245 s, against 100 to 110 s.
+25. **The model started 0.13 MHz fast.** At run A's preset V_diff the model's ring, from the
+    ring deck, runs 0.016 % above run A's oscillator, fitted in vr_core, at tt. Fix: the agree
+    bench gives the model run A's preset frequency (`--fpreset`), and the model solves its own
+    V_diff for it.
+26. **The agree bench measured the ring's noise for a noiseless run.** Its noise estimate took
+    114 to 131 s of the block measurements. Fix: agree mode leaves it out and writes the
+    parameter file without the four noise figures, which the model now needs only when a
+    noise source is on; the model bench proper still measures them. The new dac_codes run (76
+    to 82 s) and the ring's extra steps (the ring deck 224 to 281 s) take more than that back:
+    the agree bench's block measurements took 412 to 479 s against CI's 290 to 318 s with the
+    noise estimate, two corners running side by side (entry 27's runs).
+27. **The agree figures follow single swings of the limit cycle (agree_settle attempt 3).**
+    With entries 22 to 26, `signoff sim signoff/vanramp.toml agree --corner C --out
+    build/agreedev/final_C` gave settle_err_pct 59.8 % at tt (model 7.33 ps against run A's
+    18.25 ps over the last 20 cycles, lock times 0.14 µs both), 9.5 % at slow (16.43 against
+    15.01 ps, 0.52 µs both) and 34.5 % at fast (lock 0.38 against 0.58 µs, 17.80 against
+    14.47 ps). Over the first eight cycles the two runs now fall alike (at tt 258.8, 217.9,
+    176.8 and 135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps), both change gear within a
+    cycle of each other, and the prop step at ×16 reads within 1 to 2.5 % of run A's; then the
+    sequences of e part. Started 299 to 301 ps late in steps of 0.25 ps on the tt run's file,
+    the model's lock time is 0.14 µs seven times and 0.42 µs twice and its largest error over
+    the last 20 cycles 7.3 to 17.2 ps; on files measured by the same methods on CI's headers and
+    netlists, 21 starts from 299 to 301 ps met 20 % at none at tt, at 10 at slow and at 2 at fast. At ×16 the loop swings
+    ±45 to 55 ps around the ±50 ps band of the lock time, and a decision within a few ps of the
+    flip turns the rest of the run; the transistor run is one draw of the same kind. Open loop,
+    run A's e and codes through the model's DAC and prop path with run A's oscillator leave the
+    model's phase 7 ps behind run A's after 10 cycles at ×16 (its K_istv is 1.1 % under run A's
+    fit at tt) and 3 ps more over the next 60.
+28. **The detector's flip in a whole reference cycle (agree_settle attempt 4).** The short 3 ns
+    cycle of the bbpd deck put the flip under run A's drive at −5.14, −1.13 and −3.82 ps at tt,
+    slow and fast; with the whole 50 MHz cycle (ref edges at 0.5, 10.5, 20.5 and 30.5 ns, fdiv
+    high 10 ns) the same method gives −4.65, +0.63 and −3.35 ps, inside run A's brackets of
+    entry 22 at tt and slow and 0.5 ps above it at fast (scratch runs on CI's headers and
+    netlists). Fix: run A's drive keeps the whole cycle (119 to 139 s against 30 to 40 s).
+    Runs: `signoff sim signoff/vanramp.toml agree --corner C --out build/agreedev/final2_C`:
+    FINAL2.
 
 ## vr_ring and vr_buf
 

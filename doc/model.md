@@ -29,7 +29,9 @@ dφ/dt = f_b(V_ring) + K_istv,b · i_prop + f_n(t)
 
 f_b is a monotone cubic (Fritsch–Carlson) through the band's measured points, extended by
 straight lines beyond them, so its gain never turns negative between points. K_istv,b is the
-band's gain for the current into istv. Over an interval f_b is taken along its secant between
+band's gain for the current into istv. With ring_kistv_hz_per_a_b in the file it follows V_ring,
+straight between the measured points and held beyond them; it changes by some 10 % over 0.2 V.
+Without it, the one figure at V_diff = 0 serves. Over an interval f_b is taken along its secant between
 the interval's end voltages, and the integral of V_ring is exact, so the phase is exact for
 straight pieces and second order otherwise. run = 0 stops the ring at once. When run rises,
 the first ckp edge comes ring_restart_s later, with the phase at ring_restart_phase into its
@@ -66,13 +68,19 @@ B4 + B16 − 1 with both. μ is prop_mismatch.
 
 dV_diff/dt = d·LSB(fine) + dac_leak_vps + dac_leak_slope_per_s · V_diff   (ien = 1)
 
-With ien = 0 only the drift terms act. Each change of d, with the DAC on, moves V_diff at once
-by (c0 + c1·V_diff + k·(d_new − d_old)) fine LSB-cycles, where one fine LSB-cycle is
-dac_fine_vps · T_ref and k is dac_code_step_lsb. The k term is a charge against the change's
-direction and in proportion to its size, the same in both ranges; averaged over changes of both
-directions it cancels, so c0 and c1 do not hold it. A file without dac_code_step_lsb leaves it
-out. V_diff
-is held within ±dac_vdiff_max_v. The ring sees V_ring through the RC pole,
+With ien = 0 only the drift terms act. Each change of d, with the DAC on, moves V_diff by a
+charge s, in fine LSB-cycles of dac_fine_vps · T_ref. In the fine range, for codes of −1 to +1,
+s is read from dac_step_lsb by the code two reference edges back, the one before the change and
+the new one: a change moves more charge when the one before it was recent, so no law of the
+change alone holds (doc/failures.md, loop entry 23). Otherwise s = c0 + c1·V_diff +
+k·(d_new − d_old), with k = dac_code_step_lsb, a charge against the change's direction that
+cancels between changes of both directions. A file without dac_step_lsb or dac_code_step_lsb
+leaves that part out. The charge lands through its own pole, dac_step_tau_s:
+
+V_diff(t) = V_diff(t0) + ∫ rate + u·(1 − e^(−(t − t0)/τ_s)),   u the charge not yet landed.
+
+V_ring's response to it is closed form as well, also where τ_s equals rc_tau_s. A file without
+dac_step_tau_s moves V_diff at once. V_diff is held within ±dac_vdiff_max_v. The ring sees V_ring through the RC pole,
 dV_ring/dt = (V_diff − V_ring)/rc_tau_s. The drift is evaluated at the interval's start
 because its time constant is milliseconds against intervals of nanoseconds. While irst is high,
 both ends decay with one time constant, the one that takes 0.3 V to irst_residue_v in 1 ns.
@@ -82,7 +90,8 @@ both ends decay with one time constant, the one that takes 0.3 V to irst_residue
 One text file, `model.params`, is written by the model bench at each corner. Lines read
 `name = value [value ...]` in SI units, and `#` starts a comment. A missing, unknown, repeated
 or unparsable name, a wrong number of values, a descending V_diff axis or a value out of its
-range stops the model with an error.
+range stops the model with an error. The four noise figures may be left out of a file written
+for noiseless runs; a case that switches a noise source on then stops with an error.
 
 | name | values | use |
 |---|---|---|
@@ -91,7 +100,8 @@ range stops the model with an error.
 | f_ref_hz | 1 | T_ref = 1/f_ref |
 | ring_vdiff_v | K ≥ 5, ascending | the V_diff axis of the tuning curves |
 | ring_f_hz_0 .. ring_f_hz_7 | K each | f_b at each V_diff, istv neutral |
-| ring_kistv_hz_per_a | 8 | K_istv,b |
+| ring_kistv_hz_per_a | 8 | K_istv,b at V_diff = 0 |
+| ring_kistv_hz_per_a_0 .. _7 | K each, optional | K_istv,b at each V_diff |
 | ring_restart_s | 1 | run rising at the ring to the first ckp rise |
 | ring_restart_phase | 1 | phase into its cycle at that first edge (0..1) |
 | prop_ip_a | 32 | Ip per trim code at ×1, mean of source and sink |
@@ -102,13 +112,16 @@ range stops the model with an error.
 | dac_leak_slope_per_s | 1 | its slope against V_diff |
 | dac_change_lsb | 2 | c0, c1 |
 | dac_code_step_lsb | 1, optional | k, fine LSB-cycles a unit of code change |
+| dac_step_lsb | 18, optional | s by (d two edges back, d before, d new), each −1..+1 with the last two unequal: the first code in −1, 0, +1 order, then the second, then the new code, lower first |
+| dac_step_tau_s | 1, optional | τ_s, the pole through which s lands |
 | dac_vdiff_max_v | 1 | compliance limit of \|V_diff\| |
 | rc_tau_s | 1 | RC time constant to vcp − vcn |
 | irst_residue_v | 1 | vcp − vcn 1 ns after irst rises from 0.3 V |
-| bbpd_offset_s, bbpd_sigma_s | 1 each | detector offset and rms input noise |
-| ref_jitter_s | 1 | rms reference jitter at the detector |
-| ring_white_c_s | 1 | c of the white FM at 800 MHz |
-| ring_flicker_corner_hz | 1 | f_c, the 1/f³ corner at 800 MHz |
+| bbpd_offset_s | 1 | detector offset |
+| bbpd_sigma_s | 1, optional | detector's rms input noise |
+| ref_jitter_s | 1, optional | rms reference jitter at the detector |
+| ring_white_c_s | 1, optional | c of the white FM at 800 MHz |
+| ring_flicker_corner_hz | 1, optional | f_c, the 1/f³ corner at 800 MHz |
 | noise_source_* | any | accepted and not used (for the bench's report) |
 
 The sign of the drift follows the parameter file: dac_leak_vps is the measured dV_diff/dt, so
@@ -145,7 +158,8 @@ TRIM_GOAL from a corner's parameter file.
 `build/model/vanramp_model PARAMS CASE [options]` prints the corner in a comment line and then
 one `name = number` line a figure. The options are `--seed N` (1), `--cycles N`, `--warmup N`
 (5000), `--n N` (16), `--band B` (the band nearest N·f_ref at V_diff = 0), `--trim T`,
-`--phase0 PS` (300, fdiv late), `--vdiff V` (the V_diff that puts the band at N·f_ref),
+`--phase0 PS` (300, fdiv late), `--vdiff V` (the V_diff that puts the band at the preset
+frequency), `--fpreset HZ` (that frequency, N·f_ref unless given),
 `--noise LIST` (all, none, ring, ring_white, ring_flicker, ref, det), `--probe-ratio R` (0.5),
 `--segment N`, `--start-cycles N` (250,000), `--seeds N` (4), `--measurements N` (8),
 `--set NAME=V[,V...]` and `--trace FILE.csv`. Each `--set` is echoed in a comment line.
@@ -287,16 +301,24 @@ the proportional step at trim 23 is 1.8 times the one at trim 16.
 
 ### Settling, run A's form (`vanramp_model tt.params settle`)
 
-From band 4 at +0.0909 V and trim 16, 300 ps late: phase_err_ps 17.1 over the last 20 cycles,
-fout 799.999 MHz, lock_time_us 0.12, one gear change (x16 to x4 at cycle 32).
+On the agree bench's tt file (run build/agreedev/final_tt, with the code-history table, istv's
+gain along V_diff and the detector offset under run A's drive), from band 4 at run A's preset
+frequency (800.003 MHz, V_diff +0.0906 V in the model) and trim 16, 300 ps late: phase_err_ps
+7.33 over the last 20 cycles, lock_time_us 0.14, gear changes to x4 at cycle 32 and to x1 at
+cycle 64. doc/model_bench.md compares it with run A.
 
 ## Tests
 
-`make model-test` builds build/model/test_model and runs 80 checks: the parameter file
+`make model-test` builds build/model/test_model and runs 102 checks: the parameter file
 (missing, unknown, repeated and garbled names, wrong counts, a missing file), each block
 against a known answer (tuning curve and its inverse, fine and full LSB, RC pole, irst residue,
-compliance time, charge per code change, proportional sign and boost, divider halves and
-Johnson order, white and flicker FM against c and f_c), the closed loop (first edge after
+compliance time, charge per code change, the code-history table's order and the entries that
+two changes in a row read, a change outside it by the linear law, its landing against small
+steps of both poles and with the two poles equal, istv's gain between and beyond its points
+and in the ring's frequency, proportional sign and boost, divider halves and
+Johnson order, white and flicker FM against c and f_c), a settle run from a file without the
+noise figures and its preset by frequency, each noise source refused without its figure, the
+closed loop (first edge after
 the restart delay, the sign of the correction from +300 ps and −300 ps, frequency after
 settling), the logic's inner signals (the state read two ways, an unknown name, vr_bwcal
 started through its two inputs and held when released), BWCAL's goals and the measurements.

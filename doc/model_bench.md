@@ -16,12 +16,13 @@ in diode loads. The pins that move are driven through kit buffers (`sky130_fd_sc
 
 | parameters | deck | method |
 |---|---|---|
-| ring_f_hz_0..7, ring_kistv_hz_per_a, ring_restart_s, ring_restart_phase | `ring` | vr_ring with vr_buf into 100 fF and vr_div's input stage (`bench/div_ckload.spice`), vcp and vcn through 16 kΩ kit resistors. One run for each band and V_diff in −0.4, −0.2, 0, +0.2, +0.4 V: run released at 0.1 ns, 3 periods left out, 3 measured. The V_diff = 0 run then steps 2 µA into istv and measures 3 more periods after 3. At least 50 steps a measured period, which is checked. The restart delay and phase are those of the band nearest 800 MHz. |
+| ring_f_hz_0..7, ring_kistv_hz_per_a, ring_kistv_hz_per_a_0..7, ring_restart_s, ring_restart_phase | `ring` | vr_ring with vr_buf into 100 fF and vr_div's input stage (`bench/div_ckload.spice`), vcp and vcn through 16 kΩ kit resistors. One run for each band and V_diff in −0.4, −0.2, 0, +0.2, +0.4 V: run released at 0.1 ns, 3 periods left out, 3 measured. Each run then steps 2 µA into istv and measures 3 more periods after 3: istv's gain at each point, and at V_diff = 0 for ring_kistv_hz_per_a. At least 50 steps a measured period, which is checked. The restart delay and phase are those of the band nearest 800 MHz. |
 | prop_ip_a, prop_boost, prop_mismatch | `prop` | vr_prop with istv held by a source at the ring's mean v(istv) there; DC sweeps of the trim code (all 32 at ×1, codes 3, 10, 17, 24, 31 at ×4 and ×16), up = 1 and 0 |
 | dac_full_vps, dac_vdiff_max_v, rc_tau_s | `dac_ramps` | full range from V_diff = 0: +31 for 1.8 µs, then −31 for 3.6 µs. The LSB is from the two slopes where \|V_diff\| < 0.15 V. Compliance is where the slope leaves ±10 % of its value near 0. τ is the RC output's lag behind the integrators on both ramps. |
+| dac_step_lsb, dac_step_tau_s | `dac_codes` | fine range from the V_diff of the band nearest 800 MHz: four holds of 0, a de Bruijn sequence of −1, 0, +1 (every run of three codes once) twice, 160 codes as vr_lf makes them from an e that flips with odds 0.45 a cycle (40 at ×16, 40 at ×4, in turns, seed 1), four holds of 0; the code changed every 20 ns |
 | dac_fine_vps, dac_change_lsb, dac_code_step_lsb, irst_residue_v | `dac_changes` | fine range, the code changed every 20 ns: holds of 0, +1, −1 and eight changes each of 0 ↔ +1 and 0 ↔ −1, from V_diff = +0.3 V, then irst, then the same from 0. Each window of changes opens and closes on a hold of one code, so that the integrators lead the RC's capacitors by the same charge at both ends. |
 | dac_leak_vps, dac_leak_slope_per_s | `dac_leak` | fine range, code 0, DAC on, three instances from V_diff −0.4, 0 and +0.4 V, 24 µs, slope over the second half, a line through the three |
-| bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does, on a shortened reference cycle |
+| bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, around the delay at which the two edges cross the pins together, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does. The model bench drives both pins through a kit inv_1 and inv_2, on a shortened reference cycle; the agree bench drives them as run A does, over a whole 50 MHz cycle: ref through the tile's two clkinv_4, fdiv from run A's divider (the tanh of the oscillator's phase at 800 MHz, through 300 Ω). |
 
 Stand-ins and short cuts, each checked once at tt:
 
@@ -32,9 +33,11 @@ Stand-ins and short cuts, each checked once at tt:
 - The DAC decks load vcp and vcn with the ring's control input stage. It is copied at run time
   from the netlist: the devices within two nets of vcp and vcn, and the diodes that end the
   nets they reach. The copy fails if a net is left open.
-- The detector's reference cycle is cut to 3 ns (1.5 ns high, 1.5 ns low). The full 50 MHz
-  cycle gave +0.43 ps where the short one gives −0.31 ps at tt. Runs with other steps and
-  cycles scatter by about ±0.25 ps, the bisection's resolution.
+- The detector's reference cycle is cut to 3 ns (1.5 ns high, 1.5 ns low) under the model
+  bench's drive. The full 50 MHz cycle gave +0.43 ps where the short one gives −0.31 ps at tt.
+  Runs with other steps and cycles scatter by about ±0.25 ps, the bisection's resolution. Under
+  run A's drive the short cycle put the flip 0.5 ps low at tt and 1.8 ps low at slow, so the
+  agree bench keeps the whole cycle.
 - `dac_changes` runs with chgtol = 1e-16. At ngspice's default (10 fC) the step control does
   not see the 0.6 fC that a change moves for some 10 ns. The 0 ↔ −1 error then moved from
   0.08 to 0.27 LSB-cycle between time steps of 2 ns and 50 ps. At 1e-16 and 1e-17, steps of
@@ -59,6 +62,13 @@ Stand-ins and short cuts, each checked once at tt:
   V = v0 + ∫(r0 + lsb·code) + k·lsb·T_ref·Σ Δcode·(1 − e^(−(t − t_i)/τ)), fitted by least squares
   on each of the two sequences for τ of 4 to 30 ns (the least residual kept), and the mean of the
   two. On the agree bench's tt run (V_diff from +0.3 V and from 0) it gives −2.41 and −2.72.
+- dac_step_lsb and dac_step_tau_s: the charge that a change moves depends on the change before
+  it, so the model reads it from the codes at three edges in a row. Each cycle's change of
+  V_diff less lsb·code·T_ref is fitted by least squares as the charges of the changes at its
+  edge and at the three edges before, each landing through one pole: a share 1 − e^(−T_ref/τ)
+  in its own cycle and the rest a cycle at a time. τ is scanned from 3 to 20 ns in 0.5 ns, and
+  the one with the least residual kept. The de Bruijn part puts every entry in the sequence; a
+  sequence that leaves one out fails.
 - dac_leak_vps and dac_leak_slope_per_s are dV_diff/dt itself: the model adds
   leak + slope·V_diff to d·LSB.
 
@@ -118,18 +128,22 @@ load of about 6.
 ## Agreement with the transistor loop
 
 `python3 bench/model.py agree` is the bench agree: the same script, run a second time as its
-own command bench. It makes the block measurements above and writes `model.params`, skips the
-model's bw and jitter cases, and then sets the model's settling run against the transistor
-settling run from the same start:
+own command bench. It makes the block measurements above with the detector driven as in run A,
+leaves out the noise estimate (the model's settle case runs without noise) and writes
+`model.params` without the four noise figures, skips the model's bw and jitter cases, and then
+sets the model's settling run against the transistor settling run from the same start:
 
 1. The loop bench's preset at trim 16 (`Bench.preset` of `bench/loop.py`): the band nearest
    800 MHz, the V_diff that puts vr_core there and the ring's fit. The loop bench's decks run
    in the subfolder `transistor/`, since both benches write a `kit_cells.spice`.
 2. Run A of the loop bench from that preset with a 300 ps step at vr_core's ref pin, for
    `LOOP_CYCLES` reference cycles (70 unless set), as the loop bench runs it.
-3. `vanramp_model model.params settle --band B --trim 16 --vdiff V --phase0 ±300 --cycles C
-   --noise none`, with C the number of reference edges in run A, so that both runs are
-   equally long and their last 20 cycles are the same ones. The loop bench starts run A on
+3. `vanramp_model model.params settle --band B --trim 16 --fpreset F --phase0 ±300 --cycles C
+   --noise none`, with F the frequency of vr_core at the preset and C the number of reference
+   edges in run A, so that both runs start at the same frequency, are equally long and their
+   last 20 cycles are the same ones. At one V_diff the model's ring (from the ring deck) and
+   run A's oscillator (fitted in vr_core) differ by about 0.016 % at tt, which the integrator
+   takes up during the settling and which is no part of it. The loop bench starts run A on
    the side that the detector's power-up bit reports, so the model's 300 ps takes the sign
    of run A's first phase error.
 
@@ -141,46 +155,39 @@ settling run from the same start:
 | settle_err_pct | the larger of the two |
 | preset_band, preset_vdiff_v, phase0_ps, agree_cycles | the common start and length |
 
-The model's phase errors are less its detector offset (`bbpd_offset_s`), as the model's
-settle case takes them. The transistor run's are fdiv minus ref as the loop bench gives them,
-with no offset taken off. When either run does not settle, the bench prints the figures that it
+Both runs' phase errors are fdiv minus ref at the detector's pins less the same detector
+offset (`bbpd_offset_s`, measured with run A's drive). When either run does not settle, the bench prints the figures that it
 has and exits with 1; so it does when the model's output lacks a figure or the two runs differ
 in length. Both phase-error sequences go to `agree_phase.csv` in the run folder, and
 `python3 bench/plot_agree.py RUN_FOLDER` draws them side by side into
 `doc/plots/agree_<corner>.png`. The comparison and the files are tested in
 `tests/test_agree.py`.
 
-### Results at tt
+### Results
 
-Command: `python3 bench/model.py agree` with the environment that `signoff sim` gives a command
-bench (signoff's tt header, the worktree's schematics as the netlist, one thread for each
-ngspice run), 70 cycles of run A. The slow and fast corners were not run.
+Command: `signoff sim signoff/vanramp.toml agree --corner C --out build/agreedev/final_C` for
+C = tt, slow and fast on this tree (`python3 bench/model.py agree` under signoff's header, the
+worktree's schematics as the netlist, one thread for each ngspice run), 70 cycles of run A, two
+corners at a time on the shared machine. Both runs start 300 ps late.
 
-| figure | model | transistors (run A) | error |
-|---|---|---|---|
-| lock time | 0.120 µs | 0.120 µs | 0.0 % |
-| largest \|phase error\|, last 20 cycles | 18.46 ps | 9.21 ps | 100.5 % |
-| settle_err_pct | | | 100.5 % |
-| gears | ×16 to ×4 at cycle 31 | ×16 to ×4 at cycle 33, ×4 to ×1 at cycle 66 | |
-| mean phase error, last 20 cycles | −6.4 ps | −0.4 ps | |
+| corner | band, V_diff (vr_core) | detector offset | lock time, model / run A | largest \|error\|, last 20 cycles, model / run A | settle_err_pct |
+|---|---|---|---|---|---|
+| tt | 4, +0.0910 V | −5.14 ps | 0.14 / 0.14 µs | 7.33 / 18.25 ps | 59.8 % |
+| slow | 5, −0.1771 V | −1.13 ps | 0.52 / 0.52 µs | 16.43 / 15.01 ps | 9.5 % |
+| fast | FAST_ROW |
 
-Both runs started from band 4 at V_diff +0.0910 V (800.003 MHz in vr_core) and 71 reference
-edges. The two landings agree closely: over the first six cycles at ×16 the model's phase
-falls by 44 to 47 ps a cycle and the transistors' by 41 to 43 ps, and both first enter ±50 ps
-at the same edge. After the gear change the model's ×4 cycle carries a mean of −6.4 ps and
-wanders between −18.5 and +6.3 ps, and its e is 1 in 13 of the last 20 cycles, so it
-never steps down to ×1 within the run; the transistor loop stays within ±9 ps and steps down
-at cycle 66. From its own V_diff for 800 MHz (+0.0909 V) the model gives 16.7 ps, so the
-difference does not come from the preset. The whole bench took 3776 s of wall time on the
-shared machine (load 5 to 8): 318 s of block measurements and noise estimate, 492 s of preset
-and 2964 s of run A; the model's run takes under 0.1 s. A run of 25 cycles gave 47.7 ps
-against 47.9 ps and equal lock times, since its last 20 cycles still hold the landing.
+Over the first eight cycles at ×16 the two runs now fall alike (at tt 258.8, 217.9, 176.8 and
+135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps), both change gear within a cycle of each
+other, and the prop step at ×16 reads within 1 to 2.5 % of run A's. After the first few
+decisions at ×16 the two sequences of e part: the loop swings ±45 to 55 ps there, and a
+decision a few ps from the flip turns the rest of the run. The figures then rest on single
+swings. Started 299 to 301 ps late in steps of 0.25 ps on the tt run's parameter file, the
+model gives a lock time of 0.14 µs seven times and 0.42 µs twice, and a largest error over the
+last 20 cycles of 7.3 to 17.2 ps; on parameter files measured by the same methods on CI's
+headers, 21 start phases from 299 to 301 ps met 20 % at none of them at tt, at 10 at slow and
+at 2 at fast (doc/failures.md, loop entry 27). The transistor run is one draw of the same kind.
 
-The model bench does not yet write dac_code_step_lsb (doc/failures.md, loop entry 18). With it
-given as `--set dac_code_step_lsb=-2.42`, the value read from the bench's own dac_changes run at tt, the model built
-from the present logic gives 7.28 ps against run A's 9.21 ps (21 %, the row asks 20 %) on the
-same parameter file, with the lock time unchanged at 0.12 µs; without it, 19.55 ps. The model
-still holds ×4 to the end (e = 1 in 14 of the last 20 cycles, mean −2.0 ps). The agree bench was
-not rerun.
+Wall time at tt: 435 s of block measurements (ring 245 s, the code history 82 s; no noise
+estimate), 443 s of preset and 1360 s of run A, two corners running side by side.
 
 ![model against transistors at tt](plots/agree_tt.png)
