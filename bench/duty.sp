@@ -13,6 +13,10 @@ vanramp duty bench: the ring and vr_buf at 800 MHz, duty cycle at clk_out into i
 * the target hands over to the next. Each step is a new transient from the stopped ring (run
 * rises at 1 ns). The figures are those of the step nearest the target; if that step is more
 * than 0.5 % off, the deck prints no figure and exits with an error.
+* A step's transient ends 14 cycles after 3 ns at a frequency it expects to exceed (60 % of the
+* target first, then 90 % of the lower of the last frequency and the target); a step that finds
+* fewer than 14 rises is run again to 45 ns. Its time points up to the end are those of a 45 ns
+* transient, so the figures do not depend on where it ends.
 .param b0v=0 b1v=0 b2v=1.8 vdf=0 ftarget=800e6
 
 vdd vdd 0 {vdd}
@@ -65,6 +69,9 @@ let done = 0
 let fnow = 0
 let dnow = 0
 
+* lower bound of the next step's frequency, for its transient's length
+let flow = 0.6*ft
+
 * last band of the band search, for bracketing
 let lastband = -1
 let lasterr = 0
@@ -96,10 +103,25 @@ while done = 0
   alterparam b1v = $b1s
   alterparam b2v = $b2s
   alterparam vdf = $vds
+  let tstop = 3e-9 + 14/flow
+  if tstop > 45e-9
+    let tstop = 45e-9
+  end
+  set tss = "$&tstop"
   reset
-  * 1 ns stopped, then 14 cycles or more down to 320 MHz (below band 4 at V_diff -0.45 V at the
-  * slowest corner, where a search step may land); 60 steps a cycle at 1 GHz
-  tran 16p 45n 0 16p
+  * 60 steps a cycle at 1 GHz
+  tran 16p $tss 0 16p
+
+  * too few rises: the full length, 1 ns stopped and then 14 cycles down to 320 MHz (below
+  * band 4 at V_diff -0.45 V at the slowest corner, where a search step may land)
+  let above = v(clk_out) gt $vh
+  let last = length(above) - 1
+  let rises = mean(above[1,$&last] gt above[0,$&last - 1])*last
+  if rises < 14
+    reset
+    tran 16p 45n 0 16p
+  end
+
   meas tran tr4 when v(clk_out)=$vh rise=4
   meas tran tr14 when v(clk_out)=$vh rise=14
   let hsum = 0
@@ -117,6 +139,10 @@ while done = 0
   setplot $res
   let fnow = $fs
   let dnow = $dcs
+  let flow = 0.9*ft
+  if fnow < ft
+    let flow = 0.9*fnow
+  end
   let nstep = nstep + 1
   let err = fnow/ft - 1
 
