@@ -316,6 +316,33 @@ there, and ended with ngspice's exit code 1. The nearest frequencies were 1539.4
 1512.7 MHz at tt, and 1823.3 and 1795.4 MHz at fast_hot_low. signoff printed "row duty, not
 measured: 2 of 2 runs gave no value" for both runs.
 
+### Transient length
+
+A search step used to run 45 ns, enough for 14 cycles at 320 MHz, though every step in CI's 50
+samples reached its 14th rise between 16.5 and 26.4 ns. A step now ends 14 cycles after 3 ns at
+the lowest frequency it expects: 60 % of the target for the first step, then 90 % of the lower
+of the last frequency and the target. A step that finds fewer than 14 rises runs again to
+45 ns. ngspice places the same time points up to the end of a shorter transient, so each step
+measures what its 45 ns transient measured, and the search takes the same steps.
+
+Each pair of runs below used the same ten mismatch samples (two for the 3 GHz target), with
+`signoff sim signoff/vanramp.toml duty --corner C -j 2 --out build/citime/duty_C_before` on the
+bench before the change and `--out build/citime/duty_C_after` after it (for the 3 GHz target,
+`--samples 2 --at ftarget=3e9` into duty_tt_unreachable_before and _after). Every measure in
+every log (tr4, tr14, each high time) and every printed figure (duty_pct, fout_mhz, band,
+vdiff_v) is the same in both. The two 3 GHz samples ended with the same error, 1539.4 and
+1512.7 MHz in band 7 at +0.45 V, and their first steps were the only ones that ran again.
+
+| corner | samples | steps | transients before / after | wall time before | after |
+|---|---|---|---|---|---|
+| tt | 10 | 27 | 27 / 27 | 262.8 s | 161.6 s |
+| slow | 10 | 38 | 38 / 38 | 361.4 s | 226.5 s |
+| sf_cold | 10 | 44 | 44 / 44 | 569.6 s | 346.1 s |
+| tt, `--at ftarget=3e9` | 2 | 10 | 10 / 12 | 147.9 s | 87.9 s |
+
+The runs shared the machine with other work, so the times compare only within a row. The
+figures at tt, slow and sf_cold are also those of CI's run of the previous bench.
+
 ## vr_div
 
 bench/div.sp. The first run (div_ss_lowrc in build/crossings_work) was made with the bench that
