@@ -23,11 +23,11 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
     correction of the right sign (sign_ok: the ring runs slower in the half cycles after e = 1,
     ring fast, than after e = 0), and gives power_mw and spur_dbc over those ten cycles.
 
-The detector's own bench deck (bench/bbpd.sp) runs beside the preset at the same corner; its
-offset_ps is printed as bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are
-taken less it. Run B starts once the preset is done and run A once the detector's bench is, so
-that no more than two ngspice processes run at once. The whole bench took 37 minutes at tt on a
-shared machine (doc/loop_bench.md).
+The detector's own bench deck (bench/bbpd.sp) runs at the same corner; its offset_ps is printed
+as bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are taken less it. Two
+workers run the stages, each taking the first stage in run B's chain (preset, probe, run) or
+else in run A's whose inputs are ready, so that no more than two ngspice processes run at once
+(doc/loop_bench.md has the order and the times).
 
 LOOP_FORM=full (make loop-full) runs the single whole-transistor settling run instead, for the
 record. The preset that both runs start from:
@@ -46,7 +46,9 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -168,6 +170,71 @@ ajinv jq7 jq7b jinv
 """ + "\n".join(f"ajq{i} {'jq7b' if i == 0 else f'jq{i - 1}'} jclk null jrst jq{i} null jdff" for i in range(8)) + f"""
 ajdac [{" ".join(f"jq{i}" for i in range(8))}] [{" ".join(f"j{i}" for i in range(8))}] jdac
 """
+
+
+class Plan:
+    """Stages run by two workers. Each worker takes the first stage in the plan's order whose
+    inputs are done; a stage that fails stops the other worker's ngspice and the plan."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.stages = []
+        self.results = {}
+        self.taken = set()
+        self.running = 0
+        self.error = None
+        self.condition = threading.Condition()
+        self.origin = time.monotonic()
+
+    def add(self, name, work, *needs):
+        self.stages.append((name, work, needs))
+
+    def next_stage(self):
+        with self.condition:
+            while self.error is None:
+                for name, work, needs in self.stages:
+                    if name not in self.taken and all(n in self.results for n in needs):
+                        self.taken.add(name)
+                        self.running += 1
+                        return name, work, needs
+                if len(self.taken) == len(self.stages):
+                    return None
+                if self.running == 0:
+                    self.error = RuntimeError("the plan has stages whose inputs no stage gives")
+                    self.condition.notify_all()
+                    break
+                self.condition.wait()
+            return None
+
+    def worker(self):
+        while (stage := self.next_stage()) is not None:
+            name, work, needs = stage
+            begin = time.monotonic()
+            try:
+                result = work(*(self.results[n] for n in needs))
+            except BaseException as error:
+                with self.condition:
+                    self.error = self.error or error
+                    self.running -= 1
+                    self.condition.notify_all()
+                self.bench.stop()
+                return
+            print(f"stage {name}: {time.monotonic() - begin:.1f} s wall from {begin - self.origin:.1f} s",
+                  file=sys.stderr, flush=True)
+            with self.condition:
+                self.results[name] = result
+                self.running -= 1
+                self.condition.notify_all()
+
+    def run(self):
+        workers = [threading.Thread(target=self.worker) for _ in range(2)]
+        for worker in workers:
+            worker.start()
+        for worker in workers:
+            worker.join()
+        if self.error is not None:
+            raise self.error
+        return self.results
 
 
 class Bench:
@@ -367,6 +434,15 @@ xdivin vdd 0 ckp vr_div_ckload
     def preset(self, trim):
         """Band nearest 800 MHz at V_diff = 0 (walking from band 4), V_diff by the secant method
         to 0.02 % in the ring-only deck, then to 0.005 % in vr_core; and the ring's fit."""
+        band, v1, kv, found = self.ring_search(trim)
+        fit = {"kv_hz_v": kv}
+        if not BEHAVIOURAL:
+            fit |= self.istv_fit(band, trim, v1)
+        v1, fc, vistv = self.core_finish(band, trim, v1, kv)
+        fit |= {"f0_hz": fc, "vdiff0_v": v1, "vistv_v": vistv}
+        return band, v1, fc, found, fit
+
+    def ring_search(self, trim):
         found, band = {}, 4
         while 0 <= band <= 7 and band not in found:
             found[band] = self.ring_at(band, trim, 0.0, f"preset_b{band}")[0]
@@ -380,22 +456,23 @@ xdivin vdd 0 ckp vr_div_ckload
                 break
             v0, f0, v1 = v1, f1, max(-0.4, min(0.4, v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)))
             f1 = self.ring_at(band, trim, v1, f"preset_v{step}")[0]
-        kv = (f1 - f0) / (v1 - v0)
-        fit = {"kv_hz_v": kv}
-        if not BEHAVIOURAL:
-            # the ring's gain to the current that vr_prop pushes into istv, and istv's resistance
-            fp, vp = self.ring_at(band, trim, v1, "preset_istv_p", istv_ua=1.0)
-            fm, vm = self.ring_at(band, trim, v1, "preset_istv_m", istv_ua=-1.0)
-            fit |= {"ki_hz_a": (fp - fm) / 2e-6, "ristv_ohm": (vp - vm) / 2e-6}
-        # The ring-only deck differs from vr_core by a few 0.1 % (the bias's other loads, the
-        # DAC's common mode): finish in vr_core itself.
+        return band, v1, (f1 - f0) / (v1 - v0), found
+
+    def istv_fit(self, band, trim, vdiff):
+        """The ring's gain to the current that vr_prop pushes into istv, and istv's resistance."""
+        fp, vp = self.ring_at(band, trim, vdiff, "preset_istv_p", istv_ua=1.0)
+        fm, vm = self.ring_at(band, trim, vdiff, "preset_istv_m", istv_ua=-1.0)
+        return {"ki_hz_a": (fp - fm) / 2e-6, "ristv_ohm": (vp - vm) / 2e-6}
+
+    def core_finish(self, band, trim, vdiff, kv):
+        """The ring-only deck differs from vr_core by a few 0.1 % (the bias's other loads, the
+        DAC's common mode): finish in vr_core itself."""
         for step in range(3):
-            fc, vistv = self.ring_at(band, trim, v1, f"preset_core{step}", core=True)
+            fc, vistv = self.ring_at(band, trim, vdiff, f"preset_core{step}", core=True)
             if abs(fc / F_TARGET - 1) < 5e-5 or BEHAVIOURAL:
                 break
-            v1 = max(-0.4, min(0.4, v1 + (F_TARGET - fc) / kv))
-        fit |= {"f0_hz": fc, "vdiff0_v": v1, "vistv_v": vistv}
-        return band, v1, fc, found, fit
+            vdiff = max(-0.4, min(0.4, vdiff + (F_TARGET - fc) / kv))
+        return vdiff, fc, vistv
 
     # ---- 2. the logic ----
     def build_logic(self, band, trim, locked=False):
@@ -477,10 +554,16 @@ adacl [o_lock] [lock_flag] dacb
             fail(f"ref did not rise in {name}")
         return fdiv, data[0, 3] > self.vdd / 2, ref[0] - PROBE_REF
 
-    def closed(self, so, band, trim, vdiff, core, name, cycles, phase0, vectors, locked=False):
+    def initial(self, band, trim, vdiff, core, locked=False):
         # the development deck's behavioural core has no slow nodes: its .ic alone serves
-        start = self.ic(vdiff) if BEHAVIOURAL else self.start_state(band, trim, vdiff, core, locked)
+        return self.ic(vdiff) if BEHAVIOURAL else self.start_state(band, trim, vdiff, core, locked)
+
+    def closed(self, so, band, trim, vdiff, core, name, cycles, phase0, vectors, locked=False):
+        start = self.initial(band, trim, vdiff, core, locked)
         fdiv, e0, drive = self.probe(so, start, core, f"probe_{name}")
+        return self.run_from(so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors)
+
+    def run_from(self, so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors):
         # ref at vr_core's pin phase0 away from fdiv's second rising edge, on the side that the
         # detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the logic's
         # first sample of e, taken before the detector has sampled once, is no false reversal.
@@ -566,17 +649,55 @@ adacl [o_lock] [lock_flag] dacb
                         and np.all(d["v(l_bst0)"][after] < low)))
 
 
-def two_runs(bench, pool, offset, band, trim, vdiff, fit, settle_vectors):
-    """Run A and run B side by side, one ngspice process each: run B, the longer, takes the
-    free worker, and run A the detector bench's once that is done."""
-    so = bench.build_logic(band, trim)
-    so_lock = bench.build_logic(band, trim, locked=True)
-    bench.behavioural_core(fit)
+def two_runs(bench, trim, settle_vectors):
+    """The preset, the detector's bench and runs A and B as stages of a Plan, run B's chain
+    first."""
     vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
-    run_b = pool.submit(bench.closed, so_lock, band, trim, vdiff, "full", "run_b", CYCLES_B, 0.0, vectors_b, locked=True)
-    run_a = pool.submit(bench.closed, so, band, trim, vdiff, "a", "run_a", CYCLES, PHASE0, settle_vectors)
-    wait([offset, run_a, run_b], return_when=FIRST_EXCEPTION)
-    return offset.result(), run_a.result(), run_b.result()[0]
+
+    def fit(ring, istv, core):
+        return {"kv_hz_v": ring[2]} | istv | {"f0_hz": core[1], "vdiff0_v": core[0], "vistv_v": core[2]}
+
+    def probe_b(ring, core, so):
+        start = bench.initial(ring[0], trim, core[0], "full", locked=True)
+        return start, bench.probe(so, start, "full", "probe_run_b")
+
+    def probe_a(ring, istv, core, so):
+        bench.behavioural_core(fit(ring, istv, core))
+        start = bench.initial(ring[0], trim, core[0], "a")
+        return start, bench.probe(so, start, "a", "probe_run_a")
+
+    def run_b(so, probe):
+        start, (fdiv, e0, drive) = probe
+        return bench.run_from(so, start, fdiv, e0, drive, "full", "run_b", CYCLES_B, 0.0, vectors_b)[0]
+
+    def run_a(so, probe):
+        start, (fdiv, e0, drive) = probe
+        return bench.run_from(so, start, fdiv, e0, drive, "a", "run_a", CYCLES, PHASE0, settle_vectors)
+
+    plan = Plan(bench)
+    plan.add("ring", lambda: bench.ring_search(trim))
+    plan.add("core", lambda ring: bench.core_finish(ring[0], trim, ring[1], ring[2]), "ring")
+    plan.add("logic_lock", lambda ring: bench.build_logic(ring[0], trim, locked=True), "ring")
+    plan.add("probe_b", probe_b, "ring", "core", "logic_lock")
+    plan.add("run_b", run_b, "logic_lock", "probe_b")
+    plan.add("logic", lambda ring: bench.build_logic(ring[0], trim), "ring")
+    plan.add("istv", lambda ring: bench.istv_fit(ring[0], trim, ring[1]), "ring")
+    plan.add("probe_a", probe_a, "ring", "istv", "core", "logic")
+    plan.add("run_a", run_a, "logic", "probe_a")
+    plan.add("detector", bench.detector_offset)
+    r = plan.run()
+    ring, core = r["ring"], r["core"]
+    return (ring[0], core[0], core[1], ring[3], fit(ring, r["istv"], core)), r["detector"], r["run_a"], r["run_b"]
+
+
+def print_preset(band, vdiff, freq, found, fit):
+    print(f"preset_band = {band}")
+    print(f"preset_vdiff_v = {vdiff:.5f}")
+    print(f"preset_fout_mhz = {freq / 1e6:.4f}")
+    for b, f in sorted(found.items()):
+        print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
+    for key, value in fit.items():
+        print(f"fit_{key} = {value:.6g}", flush=True)
 
 
 def main():
@@ -587,33 +708,30 @@ def main():
         settle_vectors = settle_vectors.replace("v(xcore.vcp)-v(xcore.vcn)", "v(xcore.vdf)")
     elif FORM != "full":
         settle_vectors = settle_vectors.replace("v(clk_out)", "v(xcore.bph)")
-    with ThreadPoolExecutor(2) as pool:
-        try:
-            # the detector's bench runs beside the preset (the development deck has no detector)
-            offset = None if BEHAVIOURAL else pool.submit(bench.detector_offset)
-            band, vdiff, freq, found, fit = bench.preset(trim)
-            print(f"preset_band = {band}")
-            print(f"preset_vdiff_v = {vdiff:.5f}")
-            print(f"preset_fout_mhz = {freq / 1e6:.4f}")
-            for b, f in sorted(found.items()):
-                print(f"preset_f_b{b}_mhz = {f / 1e6:.2f}")
-            for key, value in fit.items():
-                print(f"fit_{key} = {value:.6g}", flush=True)
-            if FORM == "full" or BEHAVIOURAL:
+    if FORM == "full" or BEHAVIOURAL:
+        with ThreadPoolExecutor(2) as pool:
+            try:
+                # the detector's bench runs beside the preset (the development deck has no detector)
+                offset = None if BEHAVIOURAL else pool.submit(bench.detector_offset)
+                preset = bench.preset(trim)
+                print_preset(*preset)
+                band, vdiff = preset[:2]
                 offset = 0.0 if offset is None else offset.result()
                 so = bench.build_logic(band, trim)
                 d, delay = bench.closed(so, band, trim, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
                 r, _ = bench.phase_errors(d)
                 power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
-            else:
-                offset, (d, delay), db = two_runs(bench, pool, offset, band, trim, vdiff, fit, settle_vectors)
-                count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
-                locked = bench.held_lock(db)
-                power, spur = bench.power_spur(db, rb[0], rb[-1])
-            fig = bench.settling(d, "full" if FORM == "full" or BEHAVIOURAL else "a", offset)
-        except BaseException:
-            bench.stop()
-            raise
+                fig = bench.settling(d, "full", offset)
+            except BaseException:
+                bench.stop()
+                raise
+    else:
+        preset, offset, (d, delay), db = two_runs(bench, trim, settle_vectors)
+        print_preset(*preset)
+        count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
+        locked = bench.held_lock(db)
+        power, spur = bench.power_spur(db, rb[0], rb[-1])
+        fig = bench.settling(d, "a", offset)
     if FORM == "full" or BEHAVIOURAL:
         print("form = 1")
     else:
