@@ -234,6 +234,14 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    step nearest 800 MHz, and exits with an error, printing no figure, when that step is more
    than 0.5 % off. Runs: doc/corners.md, "The mended bench" (799.5 and 798.5 MHz at that
    crossing, and an error at tt and there with the target set to 3 GHz).
+11. **The duty bench held CI's agree bench back.** In CI's run of c7317bb the 50 duty samples
+   took 21 minutes on the five threads that the loop bench left, and the agree bench, which
+   signoff starts after them, waited and ended last, at 70.7 minutes. Cause: every search step
+   ran the 45 ns of entry 8, while each step's 14th rise came between 16.5 and 26.4 ns. Fix: a
+   step ends 14 cycles after 3 ns at the lowest frequency it expects, and runs again to 45 ns
+   when it counts fewer than 14 rises, which it does before any measure, so no measure fails.
+   Runs: doc/corners.md, "Transient length" (the same figures on the same samples, 37 to 39 %
+   less wall time at tt, slow and sf_cold).
 
 ## vr_div23 and vr_div
 
