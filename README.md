@@ -54,8 +54,8 @@ signoff/pending.
 | power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core; 2.57 at slow, 3.04 at fast) | met, schematic | same |
 | bias_current (own): bias.i_ring_ua 7.5..12.5 | 8.57 to 11.65 µA over five corners | met, schematic | `signoff sim signoff/vanramp.toml bias --corner C` |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | `signoff sim signoff/vanramp.toml logic --corner tt` |
-| jitter: model.jitter_ps ≤ 15 at tt | 12.18 ps (ring 12.13, reference 3.14, detector 3.13 ps; an estimate), BWCAL's trim 24 | met, schematic | `signoff sim signoff/vanramp.toml model --corner tt` (doc/model.md) |
-| bandwidth: model.bw_mhz 1.5..3 | 2.31 MHz at tt (BWCAL's trim 24); the one goal misses the other corners: seeds 0.76 to 1.44 MHz at slow, 5.27 MHz at fast, 3.11 at fs_cold, seeds 0.77 to 1.64 at sf_cold | met at tt; pending at the other four | `signoff sim signoff/vanramp.toml model --corner tt`; the others from the model's bw case on CI's c7317bb parameter files (doc/failures.md, vanramp_logic 16) |
+| jitter: model.jitter_ps ≤ 15 at tt | 13.45 ps (ring 13.34, reference 3.27, detector 3.27 ps; an estimate), BWCAL's trim 24 | met, schematic | `signoff sim signoff/vanramp.toml model --corner tt` (doc/model.md) |
+| bandwidth: model.bw_mhz 1.5..3 | 2.00 MHz at tt (BWCAL's trim 24); the one goal misses the other corners (model's bw case on CI's c7317bb parameter files, before the DAC's code-history table: seeds 0.76 to 1.44 MHz at slow, 5.27 MHz at fast, 3.11 at fs_cold, seeds 0.77 to 1.64 at sf_cold) | met at tt; pending at the other four | `signoff sim signoff/vanramp.toml model --corner tt` (doc/failures.md, vanramp_logic 16) |
 | logic_bench: logic.failures = 0 | 5 of 455 checks (locked_1e5 at the manual trim 16 and the long hand-over case; the calibrated lock holds 10⁵ cycles) | not met, pending | `bash tb/logic_bench.sh` (doc/logic_bench.md) |
 | agree_settle (own): agree.settle_err_pct ≤ 20 | 49.7 % at tt (equal lock times, 20.1 against 13.4 ps), 69.0 % at fast, no model lock at slow | not met, pending | the agree bench in CI's `signoff run` of commit c7317bb (doc/model_bench.md) |
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |

@@ -99,8 +99,11 @@ its trim, `signoff sim signoff/vanramp.toml model --corner tt` gives:
 
 | corner | BWCAL trim | bandwidth (bw_mhz) | integrated jitter, 10 kHz to 25 MHz (estimate) |
 |---|---|---|---|
-| tt | 24 | 2.31 MHz (seeds 2.11 to 2.44) | 12.18 ps (ring 12.13, reference 3.14, detector 3.13) |
-| tt, 125 °C | 22 (band 3) | 2.20 MHz | 10.48 ps |
+| tt | 24 | 2.00 MHz (seeds 1.87 to 2.14) | 13.45 ps (ring 13.34, reference 3.27, detector 3.27) |
+| tt, 125 °C | 21 (band 3, TRIM's seed: BWCAL did not finish in 250,000 cycles) | 1.26 MHz | 16.6 ps |
+
+These figures are from the model with the DAC's charge by the last three codes and istv's gain
+along V_diff (doc/model.md); before those, the same bench gave 2.31 MHz and 12.18 ps at tt.
 
 BWCAL's one goal does not hold the other corners. The model's bw case on their parameter files
 from CI's run of commit c7317bb: slow lands at trim 23 with seeds from 0.76 to 1.44 MHz, fast at

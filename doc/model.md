@@ -264,7 +264,10 @@ signoff/vanramp.toml model --corner tt` gives band 4, trim 24, bw_mhz 2.305 (see
 detector 3.13); at 125 °C, band 3, trim 22, 2.196 MHz and 10.48 ps. The model's bw case on
 the other corners' parameter files of CI's run of commit c7317bb: slow at trim 23, seeds
 disagreeing (0.76 to 1.44 MHz); fast at trim 29, 5.27 MHz; fs_cold at trim 28, 3.11 MHz;
-sf_cold at trim 26, seeds 0.77 to 1.64 MHz.
+sf_cold at trim 26, seeds 0.77 to 1.64 MHz. With the DAC's charge by the last three codes, istv's gain along V_diff
+and the preset by frequency (below), the same bench at tt gives trim 24, 2.005 MHz (seeds 1.87
+to 2.14) and 13.45 ps (ring 13.34, of which white 11.25 and flicker 3.94); at 125 °C BWCAL did
+not finish within 250,000 cycles, and TRIM's seed 21 in band 3 gives 1.26 MHz and 16.6 ps.
 
 ### Calibrated start (`vanramp_model P start`)
 
