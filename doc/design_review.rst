@@ -91,7 +91,7 @@ built names that part, and the part stands in signoff/pending.
      - BWCAL; 5 trim bits; fine DAC range in LOCK.
      - model bandwidth at five corners; logic bench BWCAL case
      - BWCAL's ±16 LSB doublet correlated at samples 5 and 6, past the DAC's code step, with
-       its goal from the loop equations and the tt reading; met at tt (2.31 MHz, model bench),
+       its goal from the loop equations and the tt reading; met at tt (2.00 MHz, model bench),
        not at the other four corners, whose reading against the bandwidth differs by up to
        2.3 times (doc/failures.md, vanramp_logic 13, 15 and 16)
    * - R10
@@ -172,10 +172,11 @@ built names that part, and the part stands in signoff/pending.
      - The model carries the measured charge per change; the agree bench compares lock time
        and final phase error.
      - agree bench at tt, slow, fast
-     - the model carries c0 + c1·V_diff per change and the code lag k·Δcode, both measured by
-       the model bench; agree bench built (`python3 bench/model.py agree`): at tt equal lock
-       times and 18.5 against 9.2 ps before the code lag, 7.3 against 9.2 ps with it on that
-       run's parameters (21 %); not met (doc/failures.md, loop entries 17 and 18)
+     - the model carries each change's charge by the codes at three edges in a row, landing
+       through its own pole, fitted on the model bench's dac_codes run; agree bench built
+       (`python3 bench/model.py agree`): 9.5 % at slow, met; 59.8 % at tt and 34.5 % at fast,
+       not met: the runs fall alike over the first cycles and part on single decisions near
+       the detector's flip (doc/failures.md, loop entries 17, 18 and 22 to 28)
    * - R19
      - Stepping down on |Σed| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
      - medium
