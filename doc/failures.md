@@ -159,6 +159,17 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     50 to 42 ns, CI's `signoff run` of commit 5f36cc1 stopped the loop bench at slow: in vr_core
     on transistors the divider's first fdiv edge came at 33.3 ns, so the second came after the
     reference edge. Fix: the probe's edge at 62 ns, three fdiv periods.
+22. **A .spiceinit in the loop bench's run folder moved every loop figure.** Outside signoff,
+    ngspice ran the loop decks' transistor models on two threads, so a trial bench wrote `set
+    num_threads=1` to a .spiceinit in its run folder. ngspice then read that file in place of
+    the init file that signoff gives each run, which already sets one thread and also the HSPICE
+    compatibility mode (ngbehavior=hsa) and the printed digits of the operating point. At tt the
+    ring-only deck's first frequency changed, the preset ended at V_diff 0.09266 V against
+    0.09099 V, and phase_err_ps came to 9.65 ps against 12.71 ps, fout_mhz to 799.967 against
+    800.002 MHz and spur_dbc to −69.0 against −71.4 dBc. Fix: the bench writes no .spiceinit,
+    and its decks run on one thread through signoff's file. Run: `signoff sim
+    signoff/vanramp.toml loop --corner tt --out build/citime/loop_tt_final_flawed`, against CI's
+    run of c7317bb, whose figures the bench without the file repeats exactly.
 
 ## vr_ring and vr_buf
 
