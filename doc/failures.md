@@ -233,7 +233,21 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     entry 22 at tt and slow and 0.5 ps above it at fast (scratch runs on CI's headers and
     netlists). Fix: run A's drive keeps the whole cycle (119 to 139 s against 30 to 40 s).
     Runs: `signoff sim signoff/vanramp.toml agree --corner C --out build/agreedev/final2_C`:
-    FINAL2.
+    settle_err_pct 31.4 % at tt (model 12.19 ps against run A's 17.76 ps over the last 20
+    cycles, lock 0.14 µs both), 49.0 % at slow (8.56 against 16.77 ps, lock 0.48 against
+    0.52 µs) and 34.5 % at fast (lock 0.38 against 0.58 µs, 18.29 against 14.95 ps). The row's 20 % is still missed at all three corners. Over start phases
+    of 299 to 301 ps in 0.1 ps steps the model met 20 % at none of 21 at tt, 8 at slow and none
+    at fast; at tt its largest error over the last 20 cycles stays 11.6 to 12.5 ps against run
+    A's 17.8 ps, the one offset that the sweep shows.
+29. **istv's gain is not the same for a source and a sink (tried, not kept).** A step of +1 µA
+    and one of −1 µA into istv in the ring deck give gains 3 to 15 % apart, the sink's higher
+    (tt band 4 at V_diff 0: 5.81e12 and 6.01e12 Hz/A; slow band 5: 5.01e12 and 5.74e12). Their
+    mean at the preset's V_diff is within 0.5 % of run A's fit at tt and slow (5.74e12 against
+    5.77e12, 5.81e12 against 5.82e12), where the bench's 0 to +2 µA step reads 1.1 and 3.6 %
+    low. With the mean put into the final2 files, the model's figures moved from 31.5 to
+    32.1 % at tt and from 49.0 to 76.9 % at slow (lock at 0.12 µs against 0.52 µs), none of 21
+    start phases within 20 % at either corner (model runs against the final2 runs' run A). The
+    bench was not changed; a step each way at every point would add some 80 s to the ring deck.
 
 ## vr_ring and vr_buf
 
