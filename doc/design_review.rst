@@ -174,9 +174,9 @@ built names that part, and the part stands in signoff/pending.
      - agree bench at tt, slow, fast
      - the model carries each change's charge by the codes at three edges in a row, landing
        through its own pole, fitted on the model bench's dac_codes run; agree bench built
-       (`python3 bench/model.py agree`): 9.5 % at slow, met; 59.8 % at tt and 34.5 % at fast,
+       (`python3 bench/model.py agree`): 31.4 % at tt, 49.0 % at slow and 34.5 % at fast,
        not met: the runs fall alike over the first cycles and part on single decisions near
-       the detector's flip (doc/failures.md, loop entries 17, 18 and 22 to 28)
+       the detector's flip (doc/failures.md, loop entries 17, 18 and 22 to 29)
    * - R19
      - Stepping down on |Σed| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
      - medium

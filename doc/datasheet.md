@@ -115,5 +115,7 @@ transistor run's minute per 20 ns.
 ## Not yet measured
 
 Ramps, standby and relock, the logic's flow, and everything of a drawn layout: see
-signoff/pending. The agree bench runs in CI at tt, slow and fast; its tt run before the code lag
-entered the model gave equal lock times and 18.5 against 9.2 ps (doc/model_bench.md).
+signoff/pending. The agree bench runs in CI at tt, slow and fast; `signoff sim
+signoff/vanramp.toml agree --corner C` on the present model gives settle_err_pct 31.4 % at tt
+(equal lock times, 12.19 against 17.76 ps), 49.0 % at slow and 34.5 % at fast, against the
+project's 20 % (doc/model_bench.md; plot doc/plots/agree_tt.png).
