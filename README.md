@@ -54,8 +54,8 @@ signoff/pending.
 | power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core; 2.57 at slow, 3.04 at fast) | met, schematic | same |
 | bias_current (own): bias.i_ring_ua 7.5..12.5 | 8.57 to 11.65 µA over five corners | met, schematic | `signoff sim signoff/vanramp.toml bias --corner C` |
 | logic_reset: logic.reset_unknowns = 0 | 0 | met | `signoff sim signoff/vanramp.toml logic --corner tt` |
-| jitter: model.jitter_ps ≤ 15 at tt | 13.45 ps (ring 13.34, reference 3.27, detector 3.27 ps; an estimate), BWCAL's trim 24 | met, schematic | `signoff sim signoff/vanramp.toml model --corner tt` (doc/model.md) |
-| bandwidth: model.bw_mhz 1.5..3 | 2.00 MHz at tt (BWCAL's trim 24); the one goal misses the other corners (model's bw case on CI's c7317bb parameter files, before the DAC's code-history table: seeds 0.76 to 1.44 MHz at slow, 5.27 MHz at fast, 3.11 at fs_cold, seeds 0.77 to 1.64 at sf_cold) | met at tt; pending at the other four | `signoff sim signoff/vanramp.toml model --corner tt` (doc/failures.md, vanramp_logic 16) |
+| jitter: model.jitter_ps ≤ 15 at tt | 13.45 ps (ring 13.34, reference 3.27, detector 3.27 ps; an estimate), BWCAL's trim 24 | met, schematic | the model bench in CI's `signoff run` of commit 88d6f02, and `signoff sim signoff/vanramp.toml model --corner tt` (doc/model.md) |
+| bandwidth: model.bw_mhz 1.5..3 | 2.00 / 1.84 / 4.06 / 2.69 / 1.70 MHz at tt / slow / fast / fs_cold / sf_cold (BWCAL's trims 24, 23, 28, 27, 25) | met at four corners; pending at fast | the model bench in CI's `signoff run` of commit 88d6f02, read from its run folders (doc/failures.md, vanramp_logic 16) |
 | logic_bench: logic.failures = 0 | 5 of 455 checks (locked_1e5 at the manual trim 16 and the long hand-over case; the calibrated lock holds 10⁵ cycles) | not met, pending | `bash tb/logic_bench.sh` (doc/logic_bench.md) |
 | agree_settle (own): agree.settle_err_pct ≤ 20 | 31.4 % at tt (12.19 against 17.76 ps, equal lock times), 49.0 % at slow, 34.5 % at fast; the runs fall alike over the first cycles and part on single decisions near the detector's flip | not met, pending | `signoff sim signoff/vanramp.toml agree --corner C` (doc/model_bench.md, doc/failures.md loop entries 22 to 29) |
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |

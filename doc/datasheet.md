@@ -105,9 +105,9 @@ its trim, `signoff sim signoff/vanramp.toml model --corner tt` gives:
 These figures are from the model with the DAC's charge by the last three codes and istv's gain
 along V_diff (doc/model.md); before those, the same bench gave 2.31 MHz and 12.18 ps at tt.
 
-BWCAL's one goal does not hold the other corners. The model's bw case on their parameter files
-from CI's run of commit c7317bb: slow lands at trim 23 with seeds from 0.76 to 1.44 MHz, fast at
-29 with 5.27 MHz, fs_cold at 28 with 3.11 MHz and sf_cold at 26 with seeds from 0.77 to 1.64 MHz
+The model bench at the other corners in CI's `signoff run` of commit 88d6f02: slow at trim 23,
+1.84 MHz (15.4 ps); fast at trim 28, 4.06 MHz, over the 3 MHz limit; fs_cold at trim 27,
+2.69 MHz; sf_cold at trim 25, 1.70 MHz. BWCAL's one goal reads the fast corner's loop gain low
 (doc/failures.md, vanramp_logic 16). `build/model/vanramp_model tests/cases/model_tt.params
 speed` runs the loop bench's settling case at 0.93 ms a simulated microsecond, 3.2·10⁶ times the
 transistor run's minute per 20 ns.
