@@ -91,9 +91,10 @@ built names that part, and the part stands in signoff/pending.
      - BWCAL; 5 trim bits; fine DAC range in LOCK.
      - model bandwidth at five corners; logic bench BWCAL case
      - BWCAL's ±16 LSB doublet correlated at samples 5 and 6, past the DAC's code step, with
-       its goal from the loop equations and the tt reading; met at tt (2.00 MHz, model bench),
-       not at the other four corners, whose reading against the bandwidth differs by up to
-       2.3 times (doc/failures.md, vanramp_logic 13, 15 and 16)
+       its goal from the loop equations and the tt reading; met at tt, slow, fs_cold and
+       sf_cold (2.00, 1.84, 2.69, 1.70 MHz), not at fast (4.06 MHz), where the goal reads the
+       loop gain low (model bench in CI's run of 88d6f02; doc/failures.md, vanramp_logic 13,
+       15 and 16)
    * - R10
      - The proportional sign's latency and polarity were ambiguous; up = e would speed a fast
        ring.
