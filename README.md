@@ -76,12 +76,14 @@ The C++ loop model runs the settling case 3.2·10⁶ times faster than the trans
 (`build/model/vanramp_model tests/cases/model_tt.params speed`: 0.93 ms a simulated µs, against
 a minute per 20 ns in ngspice).
 
-CI on a clean clone of commit c7317bb (`HOME= bash .ci/run`) took 79 minutes on this 8-core
-machine: exit 0, SIGNOFF OPEN, the spec stage 4241 s and the faults 218 s (both planted faults
-caught). The loop bench took about 50 minutes a corner under CI's load, and the agree bench,
-started after it, is the other long pole; the aim of 60 minutes is not met. The same run's agree
-bench gave settle_err_pct 49.7 % at tt (13.4 against 20.1 ps, equal lock times) and 69.0 % at
-fast, and no model lock at slow.
+CI on a clean clone of commit 88d6f02 (`HOME= bash .ci/run`) ran its spec stage in 5940 s (99
+minutes), on this 8-core machine shared for its first 40 minutes with two other transistor runs:
+SIGNOFF OPEN so far, with 12 of 22 spec items passed and every failing row on the open list. Its
+faults stage (three planted faults) was still running when this was written. The aim of 60
+minutes is not met: the loop bench takes 24 to 31 minutes a corner, the model bench grew to 20
+to 30 minutes under that load, and the agree bench starts only after the 50 duty samples. The
+same run's agree bench gave settle_err_pct 31.4 % at tt, 49.0 % at slow and 34.5 % at fast.
+The run of commit c7317bb took 79 minutes in all.
 
 ## Two commands
 
