@@ -78,8 +78,8 @@ a minute per 20 ns in ngspice).
 
 CI on a clean clone of commit 88d6f02 (`HOME= bash .ci/run`) ran its spec stage in 5940 s (99
 minutes), on this 8-core machine shared for its first 40 minutes with two other transistor runs:
-SIGNOFF OPEN so far, with 12 of 22 spec items passed and every failing row on the open list. Its
-faults stage (three planted faults) was still running when this was written. The aim of 60
+exit 0 after 6894 s (115 minutes), SIGNOFF OPEN, 12 of 22 spec items passed with every failing
+row on the open list, and the three planted faults caught (558 s). The aim of 60
 minutes is not met: the loop bench takes 24 to 31 minutes a corner, the model bench grew to 20
 to 30 minutes under that load, and the agree bench starts only after the 50 duty samples. The
 same run's agree bench gave settle_err_pct 31.4 % at tt, 49.0 % at slow and 34.5 % at fast.
