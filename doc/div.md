@@ -79,13 +79,51 @@ The cycle-level logic was first checked in a Python event model of the same equa
 is not part of the project. It divided N = 4..31 right and gave no wrong cycle in 12 000 random
 cycles of N = 5..20.
 
-## Measured
+## Bench
 
-The bench checks the cycle lengths (each must equal its N within 0.25 input period), the Johnson
-steps, duty and power, all in the post script. At 800 MHz it runs the 17-cycle sequence
-16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16, in which m changes every cycle. At 300 MHz and at
-each speed try (1800 and 2200 MHz) it runs the first 16 cycles of that sequence. fmax_mhz is
-the last of 800 MHz and the speed tries before the first one that divides wrong.
+The bench drives vr_div as the loop does in lock. The input clock is a sine source squared by
+two kit inverters (clkinv_2, then clkinv_4), which stand for the ring's output stage, so ck has
+real edges and a real source impedance while the source itself sets no breakpoints. Input edge n
+is the rising crossing at n/fin. run is held low for the first four input periods and released
+through a kit buf_2 in the low half of input period 4, as the ring's stop latch releases it.
+Each program bit comes from its own PWL source through a kit buf_2, like the logic's drivers.
+The divider has a supply of its own, so that its supply current gives its power, and the kit
+cells run on the bench's supply. A kit buf_2 input on fdiv stands for the detector, and kit
+buf_1 inputs on j0..j7 stand for the logic's synchronisers.
+
+At 800 MHz the bench runs the 17-cycle sequence 16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16,
+which holds every N in 5..20 and changes m every cycle. At 300 MHz and at each speed try
+(1800 and 2200 MHz) it runs the first 16 cycles of that sequence, every N once. The ratio is
+reprogrammed in full in every cycle, so a cycle is the same whether its N is new or repeated.
+Each frequency is one transient with at least 50 time steps an input period, which ends two or
+three input periods after the rising edge of fdiv that closes the last cycle checked. The speed
+tries are listed in both the deck and the post script, and must be changed in both.
+
+The m sources stand for the logic in lock, where ref rises with fdiv. Entry k of the sequence
+is written dl = 0.75 ns after the input edge that starts cycle k−1, so it reaches the divider's
+pins just after fdiv rises there. dl covers the divider's delay from ck to fdiv at the slow
+corner. The divider reads the entry at the next falling edge of fdiv, and it sets the length of
+cycle k. Entry 0 is present while run = 0 and sets cycle 0, which starts at input edge 5, the
+first after run rises. Cycle k−1 starts at input edge 5 + S, where S is the sum of the entries
+before it.
+
+A cycle runs from one rising edge of fdiv to the next, both taken at half the supply. It is
+right when its length in input periods is within 0.25 of an integer and that integer is its
+entry, and a missing cycle is wrong. bench/div_post.py prints the figures from the waveforms
+the deck writes:
+
+| figure | meaning |
+|---|---|
+| ratio_errors | the number of distinct N among the wrong cycles of the sequence at 800 MHz |
+| dyn_errors | the wrong cycles of the sequence at 800 MHz |
+| duty16_pct | fdiv's high time over its period in the last cycle of the sequence (N = 16), 800 MHz |
+| fmax_mhz | the last of 800, 1800 and 2200 MHz before the first at which the first 16 cycles do not all divide right (0 when 800 MHz fails) |
+| fmin_ok | 1 when the first 16 cycles divide right at 300 MHz |
+| johnson_errors | the Johnson states, read at the 17 falling edges of fdiv in the 800 MHz run, that are not the next state of the state before (the reset state 00000000 before the first); a missing edge counts as one |
+| power_mw | the divider's supply power averaged over the last cycle of the sequence (N = 16), 800 MHz |
+| m_lag_min_ns | the least time from the last rising edge of fdiv to a change of any m bit at the divider's pins, which the timing contract wants just after fdiv rises |
+
+## Measured
 
 The divider must count right up to 1.2 × the ring's top at every corner (R6). The deck cannot
 tell which corner it runs at, so every corner runs the same tries. 2200 MHz is above 1.2 × the
