@@ -78,14 +78,12 @@ Choice startup_choice(const Params& p, const CaseOptions& o, const NoiseSources&
                 " left on a run of equal e)"};
 }
 
-// on BWCAL's trim the logic marks the trim as calibrated, which sets the integral gain; a manual
-// start clears that mark, so it is written back here
+// on BWCAL's trim the loop runs with the integral gain that the logic gives a calibrated trim
 Loop& locked_loop(Loop& loop, const CaseOptions& o, int band, int trim, Figures& fig, bool bwcal_trim = false) {
     CaseOptions at = o;
     at.band = band;
     Preset ps = preset_for(loop, at);
-    manual_start(loop, o.n, ps.band, trim);
-    if (bwcal_trim) loop.logic().force("u_ctl.trim_cal", 1);
+    manual_start(loop, o.n, ps.band, trim, bwcal_trim);
     loop.preset(ps.vdiff, 0.0);
     loop.run(o.warmup);
     fig.push_back({"band", ps.band});
@@ -187,11 +185,11 @@ int nearest_band(const Ring& ring, double f) {
     return best;
 }
 
-void manual_start(Loop& loop, int n, int band, int trim) {
+void manual_start(Loop& loop, int n, int band, int trim, bool calibrated) {
     loop.reset();
     loop.write(0, n);
     loop.write(3, (band << 5) | trim);
-    loop.write(2, 0x02);
+    loop.write(2, calibrated ? 0x06 : 0x02);
     for (int i = 0; i < 8 && !loop.outputs().run; ++i) loop.run(1);
     if (!loop.outputs().run) throw std::runtime_error("manual mode did not start the loop (state " + loop.state_name() + ")");
 }

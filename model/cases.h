@@ -51,8 +51,9 @@ StartRecord calibrated_start(Loop& loop, long limit, bool stop_at_lock);
 NoiseSources noise_from(const std::string& list);
 int nearest_band(const Ring& ring, double f);
 
-// reset, target N, band and trim through the register port, manual mode; returns when run is up
-void manual_start(Loop& loop, int n, int band, int trim);
+// reset, target N, band and trim through the register port, manual mode; returns when run is up.
+// calibrated: the trim is taken as BWCAL's (the integral gain that goes with it)
+void manual_start(Loop& loop, int n, int band, int trim, bool calibrated = false);
 void write_trace(const std::vector<Cycle>& history, const std::string& path);
 
 Figures case_settle(const Params& p, const CaseOptions& o);

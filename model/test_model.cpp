@@ -366,6 +366,13 @@ void test_loop() {
     bool held = logic.signal("u_bwcal.step") == 1;
     loop.run(1);
     check("force_released_holds", held && logic.signal("u_bwcal.step") == 1 && logic.signal("probe") == 0);
+
+    // a manual start on a calibrated trim: the logic takes it as BWCAL's, and a plain one does not
+    manual_start(loop, 16, 4, 24, true);
+    check("manual_calibrated_trim", loop.outputs().trim == 24 && loop.logic().signal("u_ctl.trim_cal") == 1,
+          num(loop.outputs().trim));
+    manual_start(loop, 16, 4, 24);
+    check("manual_plain_trim", loop.outputs().trim == 24 && loop.logic().signal("u_ctl.trim_cal") == 0);
 }
 
 void test_bwcal() {

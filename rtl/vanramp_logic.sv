@@ -35,12 +35,12 @@ module vanramp_logic #(
     logic [4:0]  tgt_p, trim_p;
     logic [7:0]  rate_p;
     logic [2:0]  band_p;
-    logic        stby_p, man_p, tgt_new, rate_new, ctl_new, man_new;
+    logic        stby_p, man_p, mcal_p, tgt_new, rate_new, ctl_new, man_new;
 
     vr_regs u_regs (
         .clk(refclk), .rst_n,
         .wr, .addr, .wdata,
-        .tgt_p, .rate_p, .stby_p, .man_p, .band_p, .trim_p,
+        .tgt_p, .rate_p, .stby_p, .man_p, .mcal_p, .band_p, .trim_p,
         .tgt_new, .rate_new, .ctl_new, .man_new
     );
 
@@ -96,13 +96,13 @@ module vanramp_logic #(
     );
 
     // sequencer
-    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_kup, lf_seek, lf_zld;
+    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_seek, lf_zld, trim_cal;
     logic signed [15:0] lf_goal, lf_zval;
     logic [4:0]         modulus;
 
     vr_ctl u_ctl (
         .clk(refclk), .rst_n,
-        .tgt_p, .tgt_new, .stby_p, .man_p, .ctl_new, .band_p, .trim_p, .man_new,
+        .tgt_p, .tgt_new, .stby_p, .man_p, .mcal_p, .ctl_new, .band_p, .trim_p, .man_new,
         .rate_p, .rate_new,
         .gear(bst), .lock_ok, .run_up, .gear_active, .gear_start,
         .lol_hit, .dead_hit, .in_bound, .lol_restart, .lol_live, .lol_expect,
@@ -111,9 +111,9 @@ module vanramp_logic #(
         .s_start, .s_on, .fll_go, .sel_go, .sel_n,
         .seed_done, .cal_done, .bw_trim, .seed_go, .cal_go, .cal_on,
         .d(d_s), .mirror,
-        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_kup, .lf_seek, .lf_goal, .lf_zld, .lf_zval,
+        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_seek, .lf_goal, .lf_zld, .lf_zval,
         .band, .trim, .pen, .ien, .irst, .run, .modulus, .n_active,
-        .lock, .lol, .cal_fail
+        .trim_cal, .lock, .lol, .cal_fail
     );
 
     // loop filter
@@ -122,7 +122,7 @@ module vanramp_logic #(
 
     vr_lf #(.F(F), .KI(KI), .KS(KS), .PROBE(PROBE)) u_lf (
         .clk(refclk), .rst_n, .e,
-        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr), .kup(lf_kup),
+        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr), .kup(trim_cal),
         .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),
         .seek(lf_seek), .goal(lf_goal), .probe, .zld(lf_zld), .zval(lf_zval),
         .d(d_s), .fine_o(fine), .mirror, .s(lf_s), .mff(lf_mff)

@@ -13,13 +13,14 @@ module vr_ctl #(
     // pending registers
     input  logic [4:0]         tgt_p,
     input  logic               tgt_new,
-    input  logic               stby_p,
     input  logic               man_p,
+    input  logic               mcal_p,
     input  logic               ctl_new,
     input  logic [2:0]         band_p,
     input  logic [4:0]         trim_p,
     input  logic               man_new,
     /* verilator lint_off UNUSEDSIGNAL */
+    input  logic               stby_p,     // STANDBY, not built: held pending
     input  logic [7:0]         rate_p,     // RAMP, not built
     input  logic               rate_new,   // RAMP, not built
     /* verilator lint_on UNUSEDSIGNAL */
@@ -73,7 +74,6 @@ module vr_ctl #(
     output logic               lf_eon,
     output logic               lf_sen,
     output logic               lf_tclr,
-    output logic               lf_kup,
     output logic               lf_seek,
     output logic signed [15:0] lf_goal,
     output logic               lf_zld,
@@ -87,6 +87,7 @@ module vr_ctl #(
     output logic               run,
     output logic [4:0]         modulus,
     output logic [4:0]         n_active,
+    output logic               trim_cal,
     output logic               lock,
     output logic               lol,
     output logic               cal_fail
@@ -101,11 +102,7 @@ module vr_ctl #(
         S_ACQ      = 4'd5,
         S_BWCAL    = 4'd6,
         S_LOCK     = 4'd7,
-        S_RAMP     = 4'd8,                 // not built
-        S_STANDBY  = 4'd9,                 // not built
-        S_RELOCK   = 4'd10,                // not built
-        S_FAIL     = 4'd11,
-        S_NOTBUILT = 4'd15
+        S_FAIL     = 4'd11
     } state_t;
 
     typedef enum logic [2:0] {F_IRST, F_SEEK, F_HOLD, F_COUNT, F_MULT, F_SUM, F_STEP} fll_t;
@@ -120,7 +117,13 @@ module vr_ctl #(
     logic               cft, cft_d;
     logic [1:0]         tries, tries_d;
     logic               calibrated, calibrated_d;
-    logic               trim_cal, trim_cal_d;
+    logic               trim_cal_d;
+    logic [4:0]         seed, seed_d;
+    logic signed [5:0]  trim_off, trim_off_d;
+    logic signed [6:0]  trim_sum;
+    logic [4:0]         trim_kept;
+    logic               excursion, excursion_d;
+    logic               live_d, expect_d;
     logic               cal_started, cal_started_d;
     logic               check, check_d;
     logic [4:0]         check_n, check_n_d;
@@ -138,6 +141,14 @@ module vr_ctl #(
     logic signed [34:0] fstep_prod, fprod_q;
     logic signed [24:0] fgoal;
     logic               fsmall;
+
+    // BWCAL's result as an offset from the seed, applied to every later seed
+    always_comb begin
+        trim_sum = $signed({2'b00, bw_trim}) + 7'(trim_off);
+        if (trim_sum < 7'sd0)       trim_kept = '0;
+        else if (trim_sum > 7'sd31) trim_kept = 5'd31;
+        else                        trim_kept = trim_sum[4:0];
+    end
 
     // FLL: the count error at modulus 5 over 2560 cycles is in Q.9 of f_ref; the product is
     // registered, a multiplier and its compare do not fit one cycle at the slow corner
@@ -175,6 +186,8 @@ module vr_ctl #(
         tries_d      = tries;
         calibrated_d = calibrated;
         trim_cal_d   = trim_cal;
+        seed_d       = seed;
+        trim_off_d   = trim_off;
         cal_started_d = cal_started;
         check_d      = check;
         check_n_d    = check_n;
@@ -234,11 +247,11 @@ module vr_ctl #(
             // band for the target, then the trim seed from its gain
             S_TRIM: begin
                 case (sub)
-                    3'd0: begin
+                    3'd0: if (!check && !tgt_ok) begin
                         sel_go_d = 1'b1;
                         sub_d    = 3'd1;
                     end
-                    3'd1: if (sel_done) begin
+                    3'd1: if (sel_done && !check) begin
                         if (sel_ok) begin
                             band_d  = sel_band;
                             goal_d  = sel_est;
@@ -255,8 +268,9 @@ module vr_ctl #(
                         if (!calibrated) cal_started_d = 1'b0;
                     end
                     default: if (seed_done) begin
-                        trim_d     = bw_trim;
-                        trim_cal_d = 1'b0;
+                        seed_d     = bw_trim;
+                        trim_d     = calibrated ? trim_kept : bw_trim;
+                        trim_cal_d = calibrated;
                         st_d    = S_FLL;
                         fstep_d = F_IRST;
                         fiter_d = '0;
@@ -329,10 +343,12 @@ module vr_ctl #(
                 if (cal_done) begin
                     calibrated_d = 1'b1;
                     trim_cal_d   = 1'b1;
+                    trim_off_d   = $signed({1'b0, bw_trim}) - $signed({1'b0, seed});
                     st_d         = S_ACQ;
                 end
             end
 
+            // a standby request stays pending until STANDBY is built
             S_LOCK: begin
                 if (run_up) begin
                     st_d = S_ACQ;
@@ -340,8 +356,6 @@ module vr_ctl #(
                     // hand-over: the band in use no longer covers N within +-0.3 V
                     st_d  = S_TRIM;
                     sub_d = '0;
-                end else if (stby_p) begin
-                    st_d = S_STANDBY;
                 end
             end
 
@@ -350,9 +364,7 @@ module vr_ctl #(
                 goal_d = -16'(EDGE);
             end
 
-            S_NOTBUILT: ;
-
-            default: st_d = S_NOTBUILT;     // RAMP, STANDBY, RELOCK: not built
+            default: st_d = S_FAIL;
         endcase
 
         // loss of lock: FLL, without irst, from where the integrator is
@@ -381,7 +393,7 @@ module vr_ctl #(
             if (man) begin
                 n_d   = tgt_p;
                 cft_d = 1'b0;
-                if (state == S_ACQ || state == S_LOCK) start_acq = 1'b1;
+                if (state == S_ACQ || state == S_LOCK || state == S_FAIL) start_acq = 1'b1;
             end else if (!s_valid) begin
                 n_d   = tgt_p;
                 cft_d = 1'b0;
@@ -396,15 +408,16 @@ module vr_ctl #(
                 sel_go_d  = 1'b1;
             end
         end else if (check && sel_done) begin
+            // the check's sweep took the one TRIM was waiting for
             check_d = 1'b0;
+            if (state == S_TRIM) sub_d = '0;
             if (!sel_ok) begin
                 cft_d = 1'b1;
             end else begin
                 n_d   = check_n;
                 cft_d = 1'b0;
-                if (state == S_ACQ || state == S_BWCAL || state == S_LOCK) begin
-                    st_d = S_RAMP;
-                end else if (state == S_FAIL || state == S_FLL || state == S_TRIM) begin
+                if (state == S_FAIL || state == S_FLL || state == S_TRIM || state == S_ACQ ||
+                    state == S_BWCAL || state == S_LOCK) begin
                     st_d  = S_TRIM;
                     sub_d = '0;
                 end
@@ -417,7 +430,6 @@ module vr_ctl #(
             st_d      = S_RESET;
             start_acq = 1'b0;
         end
-        if (state == S_NOTBUILT && man_p) st_d = S_RESET;
 
         if (start_acq) begin
             st_d  = S_ACQ;
@@ -425,13 +437,27 @@ module vr_ctl #(
             if (state == S_RESET || state == S_BIAS || state == S_FAIL || man_new) begin
                 band_d     = band_p;
                 trim_d     = trim_p;
-                trim_cal_d = 1'b0;
+                trim_cal_d = mcal_p;
             end
         end
         if (st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK) mod_d = n_d;
-        if (st_d == S_BIAS || st_d == S_RESET || st_d == S_NOTBUILT) band_d = '0;
-        if (st_d == S_RESET || st_d == S_NOTBUILT) trim_cal_d = 1'b0;
+        if (st_d == S_BIAS || st_d == S_RESET) band_d = '0;
+
+        // calibration is dropped in RESET alone
+        if (st_d == S_RESET) begin
+            trim_cal_d    = 1'b0;
+            calibrated_d  = 1'b0;
+            cal_started_d = 1'b0;
+            trim_off_d    = '0;
+        end
         if (st_d == S_FLL && fstep_d == F_IRST) irst_force = 1'b1;
+
+        // a run of 48 in LOCK leaves the lock flag up through its ACQ
+        excursion_d = st_d == S_ACQ && !start_acq && (excursion || state == S_LOCK);
+
+        // count monitor: a count is due while the ring runs, one fdiv edge a cycle in the loop
+        live_d   = st_d == S_SEARCH || st_d == S_FLL || st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
+        expect_d = st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
     end
 
     assign gear_start  = start_acq;
@@ -450,6 +476,9 @@ module vr_ctl #(
             tries       <= '0;
             calibrated  <= 1'b0;
             trim_cal    <= 1'b0;
+            seed        <= 5'd16;
+            trim_off    <= '0;
+            excursion   <= 1'b0;
             cal_started <= 1'b0;
             check       <= 1'b0;
             check_n     <= '0;
@@ -468,7 +497,6 @@ module vr_ctl #(
             lf_eon      <= 1'b0;
             lf_sen      <= 1'b0;
             lf_tclr     <= 1'b1;
-            lf_kup      <= 1'b0;
             lf_seek     <= 1'b0;
             lf_goal     <= '0;
             lf_zld      <= 1'b0;
@@ -496,6 +524,9 @@ module vr_ctl #(
             tries      <= tries_d;
             calibrated <= calibrated_d;
             trim_cal   <= trim_cal_d;
+            seed       <= seed_d;
+            trim_off   <= trim_off_d;
+            excursion  <= excursion_d;
             cal_started <= cal_started_d;
             check      <= check_d;
             check_n    <= check_n_d;
@@ -505,31 +536,31 @@ module vr_ctl #(
             modulus    <= mod_d;
 
             // analog controls by state
-            run  <= !(st_d == S_RESET || st_d == S_BIAS || st_d == S_NOTBUILT);
+            run  <= !(st_d == S_RESET || st_d == S_BIAS);
             pen  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
-            irst <= st_d == S_RESET || st_d == S_BIAS || st_d == S_NOTBUILT || irst_force ||
+            irst <= st_d == S_RESET || st_d == S_BIAS || irst_force ||
                     (st_d == S_SEARCH && s_irst);
             ien  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK || st_d == S_FAIL ||
                     (st_d == S_SEARCH && s_ien) || (st_d == S_FLL && fstep_d == F_SEEK);
             lf_fine <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
             lf_eon  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
             lf_sen  <= st_d == S_LOCK || st_d == S_BWCAL || (st_d == S_ACQ && gear != 2'b10);
-            lf_tclr <= st_d == S_RESET || st_d == S_NOTBUILT;
-            lf_kup  <= trim_cal_d;
+            lf_tclr <= st_d == S_RESET;
             lf_seek <= st_d == S_FAIL || (st_d == S_SEARCH && s_seek) ||
                        (st_d == S_FLL && fstep_d == F_SEEK);
             lf_goal <= (st_d == S_SEARCH) ? s_goal : goal_d;
             lf_zld  <= zld_d;
             lf_zval <= est;
 
-            lock     <= st_d == S_LOCK;
+            lock     <= st_d == S_LOCK || excursion_d;
             lol      <= lol_d;
-            cal_fail <= cft_d || st_d == S_FAIL || st_d == S_NOTBUILT;
+            cal_fail <= cft_d || st_d == S_FAIL;
 
-            lol_restart <= st_d != state || mod_d != modulus;
-            lol_live    <= st_d == S_SEARCH || st_d == S_FLL || st_d == S_ACQ || st_d == S_BWCAL ||
-                           st_d == S_LOCK;
-            lol_expect  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
+            // the window runs on through state, gear and modulus changes, and restarts only
+            // when a count starts to be due or expected
+            lol_restart <= live_d != lol_live || expect_d != lol_expect;
+            lol_live    <= live_d;
+            lol_expect  <= expect_d;
 
             s_start <= s_start_d;
             fll_go  <= fll_go_d;

@@ -44,7 +44,7 @@ module vr_lf #(
     localparam int NW = SW + MW + UW + 6;
 
     logic signed [UW-1:0]  r;
-    logic signed [UW-1:0]  kig, ke, m_x, base;
+    logic signed [UW-1:0]  ki1, kig, ke, m_w, m_x, base;
     logic                  s_on, m_on;
     logic signed [SW-1:0]  s_d;
     logic signed [MW-1:0]  m_d, m_u;
@@ -57,19 +57,18 @@ module vr_lf #(
 
     // e-independent part, from flops
     always_comb begin
-        case ({kup, gear})
-            3'b010:  kig = UW'(KI * 16);
-            3'b001:  kig = UW'(KI * 4);
-            3'b110:  kig = UW'(KI_CAL * 16);
-            3'b101:  kig = UW'(KI_CAL * 4);
-            3'b100:  kig = UW'(KI_CAL);
-            default: kig = UW'(KI);
+        ki1 = kup ? UW'(KI_CAL) : UW'(KI);
+        case (gear)
+            2'b10:   kig = ki1 <<< 4;
+            2'b01:   kig = ki1 <<< 2;
+            default: kig = ki1;
         endcase
         s_on = en && eon && sen && !tclr;
         m_on = en && eon && (p != 0) && !mld && !tclr;
         ke   = (eon ? kig : '0) + (m_on ? UW'(KM) : '0);
         m_u  = mld ? mff_in : mff;
-        m_x  = (p > 0) ? UW'(m_u) : (p < 0) ? -UW'(m_u) : '0;
+        m_w  = UW'(m_u);
+        m_x  = (p > 0) ? m_w : (p < 0) ? -m_w : '0;
         base = tclr ? '0 : (UW'(s >>> SF) + m_x + r + UW'(probe) * UW'(PROBE << F));
     end
 

@@ -22,7 +22,7 @@ module vr_lol #(
     logic [AW:0]   next_total;
     logic          w_end, near;
 
-    // the first cycles after a modulus change or a divider reset carry the old count
+    // the first cycles after a restart carry the last modulus's count
     always_comb begin
         next_total = {1'b0, total} + (AW + 1)'(cnt);
         w_end      = skip == '0 && wcount == 8'(WIN - 1);

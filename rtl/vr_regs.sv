@@ -8,6 +8,7 @@ module vr_regs (
     output logic [7:0] rate_p,    // pending ramp rate, MHz/us
     output logic       stby_p,    // pending standby request
     output logic       man_p,     // pending manual (bring-up) mode
+    output logic       mcal_p,    // pending: the manual trim counts as calibrated
     output logic [2:0] band_p,    // pending manual band
     output logic [4:0] trim_p,    // pending manual trim
     output logic       tgt_new,   // addr 0 written at the last edge
@@ -22,6 +23,7 @@ module vr_regs (
             rate_p   <= 8'd100;
             stby_p   <= 1'b0;
             man_p    <= 1'b0;
+            mcal_p   <= 1'b0;
             band_p   <= 3'd0;
             trim_p   <= 5'd16;
             tgt_new  <= 1'b0;
@@ -40,6 +42,7 @@ module vr_regs (
                     2'd2: begin
                         stby_p <= wdata[0];
                         man_p  <= wdata[1];
+                        mcal_p <= wdata[2];
                     end
                     default: begin
                         band_p <= wdata[7:5];

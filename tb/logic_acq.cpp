@@ -1,4 +1,6 @@
+#include <algorithm>
 #include <cmath>
+#include <functional>
 
 #include "cases.h"
 #include "logic_tb.h"
@@ -104,19 +106,29 @@ void acquisition_cases(Bench& bench, const Params& tt) {
 
 namespace {
 
-// 1e5 cycles from LOCK: no gear change, no exit from LOCK, no lol
+// 1e5 cycles from LOCK: no gear change, no exit from LOCK, the lock flag never low, no lol
 void hold_lock(Bench& bench, const std::string& c, Loop& loop, const std::string& where) {
     Watch locked(loop);
-    long first_exit = -1;
+    long first_exit = -1, exits = 0, flag_low = 0;
+    bool in_lock = true;
     for (long i = 0; i < 100000; ++i) {
         locked.step();
-        if (first_exit < 0 && !loop.outputs().lock) first_exit = loop.cycle();
+        bool now = loop.state_name() == "LOCK";
+        if (in_lock && !now) {
+            ++exits;
+            if (first_exit < 0) first_exit = loop.cycle();
+        }
+        in_lock = now;
+        if (!loop.outputs().lock) ++flag_low;
     }
     bench.check(c + "/no_gear_change", locked.gear_changes == 0,
                 std::to_string(locked.gear_changes) + " gear changes in 100000 cycles from LOCK at " + where);
     bench.check(c + "/lock_held", first_exit < 0,
-                first_exit < 0 ? "LOCK held" : std::to_string(locked.lock_drops) + " exits from LOCK, the first at cycle " +
+                first_exit < 0 ? "LOCK held" : std::to_string(exits) + " exits from LOCK, the first at cycle " +
                                                    std::to_string(first_exit) + "; at the end " + locked.snapshot());
+    bench.check(c + "/lock_flag", flag_low == 0,
+                std::to_string(flag_low) + " cycles of 100000 with the lock flag low, " +
+                    std::to_string(locked.lock_drops) + " falls");
     bench.check(c + "/no_lol", locked.first_lol < 0,
                 locked.first_lol < 0 ? "no lol" : "lol at cycle " + std::to_string(locked.first_lol));
 }
@@ -181,14 +193,69 @@ void handover(Bench& bench, const Params& tt, RingNoise noise) {
         held.recording = true;
         held.run(1500000);
         bool same_band = true;
-        bool stayed = held.entries.size() == 1 && held.lock_drops == 0;
+        bool stayed = held.entries.size() == 1;
         if (loop.outputs().band != band_locked) same_band = false;
         bench.check(c + "/no_handover", stayed && same_band && !held.visited("TRIM"),
                     (stayed ? "LOCK held 1500000 cycles in band " + std::to_string(band_locked)
                             : "left LOCK: " + held.path()) +
                         ", V_diff " + fmt(loop.v_diff()) + " V at the end");
+        bench.check(c + "/lock_flag", held.lock_drops == 0,
+                    held.lock_drops == 0 ? "lock flag high throughout"
+                                         : std::to_string(held.lock_drops) + " falls of the lock flag");
         double worst = worst_window_error(held.phases, loop.t_ref(), 128, 800e6);
         bench.check(c + "/fout", worst <= fout_tolerance, "largest 128-cycle error " + fmt(worst * 100, 3) + " %");
+    });
+}
+
+// R26: BWCAL's trim kept as an offset from the seed through a hand-over, two new targets and a
+// divider restart, each back to LOCK without BWCAL
+void calibration_kept(Bench& bench, const Params& tt) {
+    bench.run_case("calibration_kept", [&](const std::string& c) {
+        Loop loop(tt, seed);
+        loop.set_noise(sources(RingNoise::measured));
+        loop.reset();
+        Watch w(loop);
+        const vanramp::Logic& logic = loop.logic();
+        bool locked = w.run_until(start_bound, [&] { return w.loop.outputs().lock; });
+        long offset = logic.signal("u_ctl.trim_off");
+        int cal_trim = loop.outputs().trim, cal_band = loop.outputs().band;
+        long first_seed = logic.signal("u_ctl.seed");
+        bench.check(c + "/first_lock", locked && w.visited("BWCAL") && offset == cal_trim - first_seed,
+                    locked ? "LOCK at cycle " + std::to_string(loop.cycle()) + " in band " + std::to_string(cal_band) +
+                                 ", BWCAL's trim " + std::to_string(cal_trim) + ", seed " + std::to_string(first_seed) +
+                                 ", offset " + std::to_string(offset)
+                           : "no LOCK in " + std::to_string(start_bound) + " cycles: " + w.path() + "; " + w.snapshot());
+        if (!locked) return;
+
+        // each event, then LOCK again on the seed of the band in use plus BWCAL's offset
+        auto relock = [&](const std::string& name, const std::string& via, int n, const std::function<void()>& event) {
+            Watch after(loop);
+            event();
+            bool left = after.run_until(1000, [&] { return loop.state_name() != "LOCK"; });
+            bool back = left && after.run_until(start_bound, [&] { return loop.state_name() == "LOCK"; });
+            long s = logic.signal("u_ctl.seed");
+            long want = std::min(31L, std::max(0L, s + offset));
+            vanramp::LogicOutputs o = loop.outputs();
+            bool ok = back && after.visited(via) && !after.visited("BWCAL") && o.trim == want && o.m == n &&
+                      logic.signal("u_ctl.trim_cal") == 1 && logic.signal("u_ctl.calibrated") == 1;
+            bench.check(c + "/" + name, ok,
+                        (back ? "LOCK in band " + std::to_string(o.band) + " at m " + std::to_string(o.m) + ", trim " +
+                                    std::to_string(o.trim) + " for seed " + std::to_string(s) + " + " +
+                                    std::to_string(offset) + ", trim_cal " +
+                                    std::to_string(logic.signal("u_ctl.trim_cal"))
+                              : "no LOCK in " + std::to_string(start_bound) + " cycles") +
+                            "; " + after.path(10));
+        };
+
+        // hand-over: the band in use no longer covers N (the band flop set two bands away)
+        relock("handover", "TRIM", 16, [&] { loop.logic().force("u_ctl.band", cal_band >= 2 ? cal_band - 2 : cal_band + 2); });
+        relock("target_12", "TRIM", 12, [&] { w.write(0, 12); });
+        relock("target_16", "TRIM", 16, [&] { w.write(0, 16); });
+        bench.check(c + "/same_trim", loop.outputs().trim == cal_trim && loop.outputs().band == cal_band,
+                    "back at N = 16: band " + std::to_string(loop.outputs().band) + ", trim " +
+                        std::to_string(loop.outputs().trim) + " against BWCAL's " + std::to_string(cal_trim));
+        // divider restart: a count window with no edge
+        relock("divider_restart", "SEARCH", 16, [&] { loop.logic().force("u_lol.dead_hit", 1); });
     });
 }
 
@@ -254,6 +321,7 @@ void lol_window(Bench& bench, const Params& tt, double ratio, RingNoise noise) {
 void lock_cases(Bench& bench, const Params& tt) {
     for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off}) long_lock(bench, tt, noise);
     calibrated_long_lock(bench, tt);
+    calibration_kept(bench, tt);
     for (RingNoise noise : {RingNoise::measured, RingNoise::off}) handover(bench, tt, noise);
     for (double ratio : {0.03, -0.03, 0.005, -0.005}) lol_window(bench, tt, ratio, RingNoise::measured);
 }

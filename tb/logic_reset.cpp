@@ -115,13 +115,14 @@ void group(Bench& bench, const Start& start, long length, const std::vector<std:
             }
         long into = (at >= 0 && leave > at) ? (leave - at) / 2 : 1000;
 
-        if (state == "NOTBUILT") {
-            // standby, taken in LOCK, leads to a state not built
+        if (state == "LOCK_standby") {
+            // a standby request written in LOCK is held there until STANDBY is built
             reset_in(bench, start, state, reference,
                      [](Watch& x) {
                          if (!x.run_until(start_bound, [&] { return x.loop.outputs().lock; })) return false;
                          x.write(2, 0x01);
-                         return x.run_until(10, [&] { return x.loop.state_name() == "NOTBUILT"; });
+                         x.run(10);
+                         return x.loop.state_name() == "LOCK";
                      },
                      50);
         } else if (state == "RESET") {
@@ -138,9 +139,8 @@ void reset_cases(Bench& bench, const Params& tt) {
     // the start as far as its first BWCAL, with every noise source as measured
     group(bench, {tt, RingNoise::measured, 16}, 80000, {"RESET", "BIAS", "SEARCH", "TRIM", "FLL", "ACQ", "BWCAL"});
 
-    // LOCK and the state that standby leads to need a lock, which the calibrated start
-    // reaches with the ring's noise off only (cold_start cases)
-    group(bench, {tt, RingNoise::off, 16}, 140000, {"LOCK", "NOTBUILT"});
+    // LOCK, and LOCK with a standby request held
+    group(bench, {tt, RingNoise::off, 16}, 140000, {"LOCK", "LOCK_standby"});
 
     // FAIL: a ring 1.5 times fast and target 8, covered by no band
     group(bench, {ring_scaled(tt, 1.5), RingNoise::measured, 8}, 70000, {"FAIL"});

@@ -305,6 +305,7 @@ int main(int argc, char** argv) {
         {"acquisition", [&] { acquisition_cases(bench, tt); }},
         {"lock", [&] { lock_cases(bench, tt); }},
         {"storm", [&] { storm_cases(bench, tt); }},
+        {"writes", [&] { write_cases(bench, tt); }},
         {"reset", [&] { reset_cases(bench, tt); }},
     };
     for (auto& g : groups)

@@ -10,6 +10,9 @@ module smoke_tb;
     localparam real GAIN    = 368.0e6 / 752.0e6;    // ring gain per volt over band centre
     localparam real GM      = 64.0e-6;              // ring current per volt of V_diff
     parameter  real OFS_LSB = 0.1;                  // DAC offset, fine LSB
+    // charge a code change moves at once, fine LSB-cycles a code step against its direction
+    // (the tt DAC's dac_code_step_lsb)
+    parameter  real CODE_STEP = -2.56;
     parameter  int  SEED    = 12345;
 
     // ---- DUT ----
@@ -31,6 +34,8 @@ module smoke_tb;
     // ---- behavioural loop ----
     real    vdiff, vrc, rc, sigma, scale, fshift;
     integer jpos;
+    logic signed [5:0] d_last = '0;
+    logic   ien_last = 1'b0, irst_last = 1'b1;
     bit     dead;
     integer seed = SEED;
     integer npass = 0, nfail = 0;
@@ -73,6 +78,11 @@ module smoke_tb;
 
     task automatic half();
         real f, a;
+        if (d != d_last && ien && ien_last && !irst && !irst_last)
+            vdiff = vdiff + CODE_STEP * (real'(d) - real'(d_last)) * LSB_F * T;
+        d_last    = d;
+        ien_last  = ien;
+        irst_last = irst;
         if (irst) begin
             vdiff = 0.0;
             vrc   = 0.0;
@@ -291,7 +301,7 @@ module smoke_tb;
     endtask
 
     initial begin : main
-        integer i, sum, mn, mx, nbad, dmax_after, n16, c, g4;
+        integer i, sum, mn, mx, nbad, dmax_after, n16, c, g4, nb;
         real    mean;
         string  s;
 
@@ -325,10 +335,17 @@ module smoke_tb;
         write(2'd0, 8'd17);
         repeat (20) step();
         check("cal_target_17", cal_fail && lock, "refused: cal_fail 1, lock kept");
+        // a covered target: TRIM, FLL and ACQ to LOCK on the new seed plus BWCAL's offset
         write(2'd0, 8'd12);
-        repeat (20) step();
-        check("cal_target_12_ramp", cal_fail && !lock && dut.u_ctl.state == 4'd15,
-              "covered: RAMP, not built, raises cal_fail");
+        c = 0; nb = 0;
+        while (!(lock && m == 5'd12) && c < 70000) begin
+            step(); c++;
+            if (dut.u_ctl.state == 4'd6) nb++;
+        end
+        check("cal_target_12", lock && m == 5'd12 && !cal_fail && nb == 0 &&
+              int'(trim) == int'(dut.u_ctl.seed) + int'(dut.u_ctl.trim_off),
+              $sformatf("LOCK at m %0d after %0d cycles, band %0d, trim %0d (seed %0d, offset %0d), %0d cycles in BWCAL",
+                        m, c, band, trim, dut.u_ctl.seed, dut.u_ctl.trim_off, nb));
 
         // a ring 1.5 times fast: no band reaches 400 MHz, so target 8 fails
         scale = 1.5;
