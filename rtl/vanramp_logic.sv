@@ -104,7 +104,7 @@ module vanramp_logic #(
         .clk(refclk), .rst_n,
         .tgt_p, .tgt_new, .stby_p, .man_p, .mcal_p, .ctl_new, .band_p, .trim_p, .man_new,
         .rate_p, .rate_new,
-        .gear(bst), .lock_ok, .run_up, .gear_active, .gear_start,
+        .gear(bst), .lock_ok, .gear_active, .gear_start,
         .lol_hit, .dead_hit, .in_bound, .lol_restart, .lol_live, .lol_expect,
         .count, .count_done, .sel_done, .sel_ok, .sel_band, .sel_est, .est, .est_in, .k_cur,
         .s_busy, .s_valid, .s_fault, .s_band, .s_irst, .s_ien, .s_seek, .s_goal,
@@ -138,7 +138,7 @@ module vanramp_logic #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
-    assign unused = ^{jpos, lf_s, lf_mff};
+    assign unused = ^{jpos, lf_s, lf_mff, run_up};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

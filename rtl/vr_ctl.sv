@@ -27,7 +27,6 @@ module vr_ctl #(
     // gear and lock detector
     input  logic [1:0]         gear,
     input  logic               lock_ok,
-    input  logic               run_up,
     output logic               gear_active,
     output logic               gear_start,
     // count monitor
@@ -122,7 +121,6 @@ module vr_ctl #(
     logic signed [5:0]  trim_off, trim_off_d;
     logic signed [6:0]  trim_sum;
     logic [4:0]         trim_kept;
-    logic               excursion, excursion_d;
     logic               live_d, expect_d;
     logic               cal_started, cal_started_d;
     logic               check, check_d;
@@ -348,11 +346,10 @@ module vr_ctl #(
                 end
             end
 
-            // a standby request stays pending until STANDBY is built
+            // a run of 48 raises the gear here as in BWCAL, and only the count window ends the
+            // lock; a standby request stays pending until STANDBY is built
             S_LOCK: begin
-                if (run_up) begin
-                    st_d = S_ACQ;
-                end else if (s_valid && !man && !est_in) begin
+                if (s_valid && !man && !est_in) begin
                     // hand-over: the band in use no longer covers N within +-0.3 V
                     st_d  = S_TRIM;
                     sub_d = '0;
@@ -452,9 +449,6 @@ module vr_ctl #(
         end
         if (st_d == S_FLL && fstep_d == F_IRST) irst_force = 1'b1;
 
-        // a run of 48 in LOCK leaves the lock flag up through its ACQ
-        excursion_d = st_d == S_ACQ && !start_acq && (excursion || state == S_LOCK);
-
         // count monitor: a count is due while the ring runs, one fdiv edge a cycle in the loop
         live_d   = st_d == S_SEARCH || st_d == S_FLL || st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
         expect_d = st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
@@ -478,7 +472,6 @@ module vr_ctl #(
             trim_cal    <= 1'b0;
             seed        <= 5'd16;
             trim_off    <= '0;
-            excursion   <= 1'b0;
             cal_started <= 1'b0;
             check       <= 1'b0;
             check_n     <= '0;
@@ -526,7 +519,6 @@ module vr_ctl #(
             trim_cal   <= trim_cal_d;
             seed       <= seed_d;
             trim_off   <= trim_off_d;
-            excursion  <= excursion_d;
             cal_started <= cal_started_d;
             check      <= check_d;
             check_n    <= check_n_d;
@@ -544,7 +536,7 @@ module vr_ctl #(
                     (st_d == S_SEARCH && s_ien) || (st_d == S_FLL && fstep_d == F_SEEK);
             lf_fine <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
             lf_eon  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
-            lf_sen  <= st_d == S_LOCK || st_d == S_BWCAL || (st_d == S_ACQ && gear != 2'b10);
+            lf_sen  <= st_d == S_BWCAL || ((st_d == S_ACQ || st_d == S_LOCK) && gear != 2'b10);
             lf_tclr <= st_d == S_RESET;
             lf_seek <= st_d == S_FAIL || (st_d == S_SEARCH && s_seek) ||
                        (st_d == S_FLL && fstep_d == F_SEEK);
@@ -552,7 +544,7 @@ module vr_ctl #(
             lf_zld  <= zld_d;
             lf_zval <= est;
 
-            lock     <= st_d == S_LOCK || excursion_d;
+            lock     <= st_d == S_LOCK;
             lol      <= lol_d;
             cal_fail <= cft_d || st_d == S_FAIL;
 

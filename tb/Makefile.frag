@@ -4,6 +4,7 @@
 #
 #   make rtl-lint        Verilator lint, -Wall, of the logic and of the d_cosim wrapper
 #   make rtl-synth       Yosys: synthesis, fails on any latch or check problem; prints stat
+#   make rtl-read        Yosys's own reader (read_verilog -sv) on every rtl/ file, then the hierarchy
 #   make rtl-reset       Icarus reset test: prints reset_unknowns = N
 #   make rtl-smoke       Icarus smoke bench around the phase model: last line `N passed, M failed`
 #   make rtl-smoke-vl    the same bench under Verilator (--binary --timing)
@@ -23,7 +24,7 @@ RTL_SV          := $(sort $(wildcard rtl/*.sv))
 RTL_BUILD       := build/rtl
 VR_COSIM_PARAMS ?= -GPRESET=1 -GP_BAND=5 -GP_TRIM=16 -GP_N=16
 
-.PHONY: rtl-lint rtl-synth rtl-reset rtl-smoke rtl-smoke-vl cosim-smoke-so cosim-smoke rtl-check
+.PHONY: rtl-lint rtl-synth rtl-read rtl-reset rtl-smoke rtl-smoke-vl cosim-smoke-so cosim-smoke rtl-check
 
 rtl-lint:
 	verilator --lint-only -Wall --top-module vanramp_logic $(RTL_SV)
@@ -33,6 +34,11 @@ rtl-synth:
 	@mkdir -p $(RTL_BUILD)
 	yosys -p 'read_slang $(RTL_SV); synth -top vanramp_logic; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_*; check -assert; stat' > $(RTL_BUILD)/synth.log 2>&1 || (tail -30 $(RTL_BUILD)/synth.log; false)
 	@sed -n '/Printing statistics/,$$p' $(RTL_BUILD)/synth.log | grep -E ' cells$$|DFF' | head -5
+
+# the stock flow may read the sources with Yosys's own reader in place of slang
+rtl-read:
+	@mkdir -p $(RTL_BUILD)
+	yosys -p 'read_verilog -sv $(RTL_SV); hierarchy -check -top vanramp_logic' > $(RTL_BUILD)/read.log 2>&1 || (tail -30 $(RTL_BUILD)/read.log; false)
 
 rtl-reset:
 	@mkdir -p $(RTL_BUILD)
@@ -64,7 +70,7 @@ cosim-smoke: cosim-smoke-so
 	ngspice -b tb/cosim_smoke.sp > $(RTL_BUILD)/cosim_smoke.log 2>&1 || (tail -30 $(RTL_BUILD)/cosim_smoke.log; false)
 	@grep -E '^[a-z_0-9]+ = |passed' $(RTL_BUILD)/cosim_smoke.log
 
-rtl-check: rtl-lint rtl-synth rtl-reset rtl-smoke rtl-smoke-vl cosim-smoke
+rtl-check: rtl-lint rtl-synth rtl-read rtl-reset rtl-smoke rtl-smoke-vl cosim-smoke
 
 # ---- the logic's self-checking bench around the C++ loop model ----
 #   make logic-tb        build/logic_tb_work/logic_tb (links the model's library)

@@ -3,7 +3,7 @@ vanramp: d_cosim smoke check of tb/vr_cosim.sv (PRESET = 1, band 5, trim 16, N 1
 * A wrapper check with no analog block: the bit order, the preset, and the gear rule seen
 * through d_cosim's vectors. e changes 1 ns after ref falling, as the retiming flop does:
 * 1 for cycles 0..4, 0 for 5..8, 1 for 9..12, then alternating (a bang-bang limit cycle)
-* until 4.496 us, then 1 to the end, a run that must send LOCK back to ACQ one gear up.
+* until 4.496 us, then 1 to the end, a run that must raise LOCK's gear one step in place.
 * fdiv rises 10 ns after each ref edge through an XSPICE Johnson counter, so the count
 * window sees one edge a cycle, as at N = 16 in lock.
 
@@ -140,7 +140,7 @@ echo "cycle_reacq4 = $&relock16"
 echo "boost16_after_lock = $&late16"
 * expected: x16 for the first 32 edges (sample k follows edge k + 1), x4 for 32 at least;
 * e is 1 from the fall before sample 225 (and was 1 at 224), so the run reaches 48 at
-* sample 271 and the lock flag follows the gear within a cycle
+* sample 271, and the lock flag stays high through it
 let npass = 0
 let nfail = 0
 if bad_on = 0
@@ -168,7 +168,7 @@ if lockc gt to1 & lockc lt 225
 else
   let nfail = nfail + 1
 end
-if relock16 ge 271 & relock16 le 272 & lockoff ge relock16 & lockoff le relock16 + 1 & late16 = 0
+if relock16 ge 271 & relock16 le 272 & lockoff lt 0 & late16 = 0
   let npass = npass + 1
 else
   let nfail = nfail + 1

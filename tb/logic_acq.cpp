@@ -198,7 +198,8 @@ void handover(Bench& bench, const Params& tt, RingNoise noise) {
         bench.check(c + "/no_handover", stayed && same_band && !held.visited("TRIM"),
                     (stayed ? "LOCK held 1500000 cycles in band " + std::to_string(band_locked)
                             : "left LOCK: " + held.path()) +
-                        ", V_diff " + fmt(loop.v_diff()) + " V at the end");
+                        ", " + std::to_string(held.gear_changes) + " gear changes, V_diff " + fmt(loop.v_diff()) +
+                        " V at the end");
         bench.check(c + "/lock_flag", held.lock_drops == 0,
                     held.lock_drops == 0 ? "lock flag high throughout"
                                          : std::to_string(held.lock_drops) + " falls of the lock flag");

@@ -2,7 +2,7 @@
 # Bench logic (signoff command bench, no analog corner). It prints one line a check of the
 # self-checking bench around the C++ loop model (build/logic_tb_work/logic_tb) and of the
 # Icarus storm (tb/storm_tb.sv), then reset_unknowns from the Icarus reset test,
-# smoke_failures from the Icarus smoke bench, failures (the failed checks of the first two,
+# smoke_failures from the Icarus smoke bench, failures (the failed checks of all three benches,
 # read as logic.failures) and the run time.
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic_tb_work}
@@ -48,5 +48,5 @@ done
 
 echo "$unknowns"
 echo "smoke_failures = $smoke"
-echo "failures = $((model + storm))"
+echo "failures = $((model + storm + smoke))"
 echo "run_time_s = $(($(date +%s) - begin))"
