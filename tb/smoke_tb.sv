@@ -384,7 +384,7 @@ module smoke_tb;
         acq_case("fr_p0p05pct", 0.0, 5.0e-4, 3000);
         acq_case("fr_m0p05pct", 0.0, -5.0e-4, 3000);
 
-        // a run of 48 in LOCK: ACQ one gear up, no loss of lock
+        // a run of 48 in LOCK: one gear up in place, no loss of lock
         fshift = 240.0e3;
         n16 = 0; g4 = -1;
         for (c = 0; c < 600; c++) begin
@@ -396,7 +396,7 @@ module smoke_tb;
               $sformatf("x4 at %0d, cycles at x16 %0d, lol %0d", g4, n16, lol));
         fshift = 0.0;
         run_until_state(4'd7, 3000);
-        check("run48_relock", lock && !lol, $sformatf("lock again after %0d cycles", waited));
+        check("run48_relock", lock && !lol, $sformatf("LOCK %0d cycles after the shift ends", waited));
 
         // targets outside 8..16
         write(2'd0, 8'd7);

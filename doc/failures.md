@@ -603,3 +603,65 @@ The block is described in doc/rtl.md; each entry names its run.
     review's premise of a bandwidth in the window does not hold, and handover_long_lock, which
     now first leaves LOCK at cycle 255,525 (141,061 before). Model at tt (bw and jitter cases on
     the tt parameter file of CI's run of commit c7317bb): 2.31 MHz and 12.18 ps.
+18. **R26: BWCAL's trim was lost at every return to TRIM.** TRIM re-seeded the trim and
+    cleared the calibrated gain at a hand-over, a new target, a manual toggle or a divider
+    restart, and ACQ then went to LOCK on the seed because `calibrated` stayed set.
+    - Fix: vr_ctl keeps BWCAL's result as an offset from the seed it started from, and every
+      later TRIM sets its own seed plus the offset (limited to 0..31) and marks it calibrated.
+      `calibrated`, the offset and BWCAL's start mark clear only in RESET, so BWCAL runs again
+      only after RESET. vr_lf takes the calibrated mark straight from vr_ctl's trim_cal flop
+      (the second flop lf_kup, which held the same value, is gone), and a manual start can
+      mark its trim calibrated through bit 2 of the control register, which the model's
+      bandwidth and jitter cases now use in place of writing the flop.
+    - Run: `bash tb/logic_bench.sh`, case calibration_kept: BWCAL's trim 24 (seed 18, offset 6)
+      kept through a hand-over, targets 12 and 16 and a divider restart, each back in LOCK
+      without BWCAL.
+19. **R27: a covered target or a standby request could end in a dead state.** In ACQ, BWCAL
+    or LOCK either went to a seam state that stopped the ring, shorted the integrator and
+    raised cal_fail, and no later write left it.
+    - Fix: the seam state is gone. A covered target goes to TRIM from every state after
+      SEARCH and on through FLL and ACQ to LOCK, a standby request is held until STANDBY is
+      built, and the unused state codes lead to FAIL. A manual target also leaves FAIL.
+    - Found while building the case: a target written while TRIM waited for its band
+      selection restarted the shared sweep, and a refused one then sent TRIM to FAIL. TRIM now
+      waits for a cover check in progress and starts its selection again after it.
+    - Run: `bash tb/logic_bench.sh`, the write_in cases (six writes in each of the nine
+      states), every one in LOCK or FAIL with the ring running.
+20. **R28 and R37: the count window restarted at every state and modulus change.** A return
+    from a gear excursion had to wait for a whole new window before LOCK, and a ramp, whose
+    modulus changes every cycle, would never complete one.
+    - Fix: the expected count is the number of division cycles given to the divider in the
+      window, one a reference cycle, so the window runs on through state, gear and modulus
+      changes and restarts only when a count starts to be due or expected. It is suspended
+      where no count is due (FAIL among them) and restarts when one is due again.
+    - Run: `bash tb/logic_bench.sh`, lock_flag of the locked_1e5 cases (0 low cycles in 10^5)
+      and the lol_window cases (lol 163 cycles after a 3 % step, none at 0.5 %).
+21. **R29: Yosys's own reader refused two files.** rtl/vr_bwcal.sv held its Ip table as a
+    function-local array literal, and rtl/vr_lf.sv wrote `-UW'(m_u)`, which that reader takes
+    as a cast to a negative width.
+    - Fix: the table is a case statement, and the sign change acts on a signal that holds the
+      cast. `make rtl-read` (part of `make rtl-check`) reads every file of rtl/ with
+      `read_verilog -sv` and elaborates the hierarchy; on the files before the fix it stops at
+      vr_bwcal.sv line 37.
+22. **R33: the smoke bench's failures were left out of logic.failures.** tb/logic_bench.sh
+    printed them as smoke_failures alone.
+    - Fix: failures now adds the smoke bench's failed checks to the model bench's and the
+      storm's.
+    - The smoke bench's behavioural DAC now moves V_diff at once by −2.56 fine LSB-cycles per
+      code step against each code change, as the tt DAC does. Its BWCAL then lands at trim 20
+      (31 without the step) against its window of 14 to 18, which stays. The window assumes
+      that 7.25 ps of detector noise puts 2.1 MHz at trim 16, but during BWCAL the loop's own
+      phase error is 16.5 to 19 ps rms (trims 19 to 23), so the detector sees well over
+      7.25 ps. ph_p300ps_gears sees six gear changes before lock (four without the step): x1
+      cannot hold the bench's DAC offset of 0.1 fine LSB until the slope has learned it.
+    - Run: `bash tb/logic_bench.sh` (smoke_failures = 2).
+23. **R16 at the manual trim 16 (attempt four): LOCK raised its gear in place.** Once the
+    count window runs through gear changes (entry 20), leaving LOCK for ACQ on a run of 48 only
+    dropped the lock flag and re-declared a lock that the count never lost. LOCK now raises
+    the gear in place as BWCAL does, and only the count window, a new target or a hand-over
+    ends it.
+    - Result, `bash tb/logic_bench.sh`: locked_1e5 at trim 16 holds LOCK and the lock flag
+      over 10^5 cycles with no lol, but still makes 492 gear changes (826 at the ring's budget),
+      the same loop as before, so no_gear_change stays a listed miss. handover_long_lock now
+      holds LOCK for its 1,500,000 cycles in band 4. The calibrated start and the loop's gains
+      are unchanged, and every cold start locks at the same cycle as before.

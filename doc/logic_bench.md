@@ -2,7 +2,8 @@
 
 The logic bench closes vanramp_logic's loops around the C++ loop model (doc/model.md) and
 checks the sequences that the logic owns: the calibrated start, refusals, faults,
-acquisition, lock, loss of lock, register storms and reset. It is the signoff command bench
+acquisition, lock, loss of lock, the kept calibration, every register written in every state,
+register storms and reset. It is the signoff command bench
 `logic`, run by `bash tb/logic_bench.sh`, whose figure `failures` is logic.failures.
 
 ## Running it
@@ -10,8 +11,8 @@ acquisition, lock, loss of lock, register storms and reset. It is the signoff co
 | command | does |
 |---|---|
 | `make logic-tb` | builds build/logic_tb_work/logic_tb from tb/logic_*.cpp, linked with the model's library (MODEL_CXXFLAGS, MODEL_LIBS) |
-| `build/logic_tb_work/logic_tb tests/cases/model_tt.params [--only GROUP]` | runs the cases (groups: measure, start, refusal, fault, acquisition, lock, storm, reset) |
-| `bash tb/logic_bench.sh` | the Icarus reset test and smoke bench, `make logic-tb`, the model bench, the Icarus storm (tb/storm_tb.sv, seeds 21 and 22); prints every check, then reset_unknowns, smoke_failures, failures and run_time_s |
+| `build/logic_tb_work/logic_tb tests/cases/model_tt.params [--only GROUP]` | runs the cases (groups: measure, start, refusal, fault, acquisition, lock, storm, writes, reset) |
+| `bash tb/logic_bench.sh` | the Icarus reset test and smoke bench, `make logic-tb`, the model bench, the Icarus storm (tb/storm_tb.sv, seeds 21 and 22); prints every check of the model bench and the storm, then reset_unknowns, smoke_failures, failures (the failed checks of the model bench, the storm and the smoke bench) and run_time_s |
 
 Each check prints one line, `case/check: PASS|FAIL detail`. A failing check names the cycle,
 the control state and the pins (band, trim, boost, code, modulus, run, irst, lock, lol,
@@ -49,14 +50,16 @@ off. The reference and detector noise stay on in every case.
 | dead_ring | the dead-ring set | the same |
 | ring_x3_n8, _n16, _n16_manual | the ring three times fast, calibrated or manual at band 0 | no LOCK, or none off frequency; FAIL or lol within 200,000 cycles; \|V_diff\| ≤ 0.405 V |
 | acq_STEP_at_POINT | manual start at 800 MHz (band 4, trim 16); at the first cycle of ×16, ×4 or ×1 in ACQ, or of LOCK, a step: the reference phase by ±300 ps, or V_diff by the amount that moves the ring ±0.2 % | no lol and no FLL; the gear moves one step at a time; LOCK within 1000 cycles of the step; 128-cycle frequency within 0.1 % over 1024 cycles |
-| locked_1e5 | manual lock (trim 16), then 100,000 cycles with every noise source on | no gear change, no exit from LOCK, no lol |
+| locked_1e5 | manual lock (trim 16), then 100,000 cycles with every noise source on | no gear change, no exit from LOCK, the lock flag low in no cycle, no lol |
 | locked_1e5_calibrated | calibrated start from reset with the measured noise, then 100,000 cycles from LOCK at BWCAL's trim | the same |
-| handover_long_lock | calibrated start with the drift at budget, then 1,500,000 cycles (30 ms) in LOCK, long enough for the mirror's count of the slope's corrections to pass 0.3 V | LOCK reached; LOCK held in its band with no TRIM; frequency within 0.1 % |
+| calibration_kept | calibrated start, then from LOCK in turn: a hand-over (the band flop forced two bands away, so that the band in use no longer covers N), target 12, target 16, a divider restart (a count window with no edge, forced) | first lock through BWCAL with the offset equal to BWCAL's trim less the seed; after each event LOCK again through TRIM (SEARCH for the restart), no BWCAL, the trim equal to the new seed plus the offset, marked calibrated, at the right m; back at N = 16 the first band and trim |
+| handover_long_lock | calibrated start with the drift at budget, then 1,500,000 cycles (30 ms) in LOCK, long enough for the mirror's count of the slope's corrections to pass 0.3 V | LOCK reached; LOCK held in its band with no TRIM; the lock flag never falls; frequency within 0.1 % |
 | lol_window_p3pct, _m3pct | manual lock, then V_diff stepped for ±3 % (count 128 ± 3.8) | the bench's count leaves 128 ± 3; lol within 270 cycles of it; FLL with lol; no irst |
 | lol_window_p0.5pct, _m0.5pct | the same at ±0.5 % (count within 128 ± 1) | no lol, no FLL |
 | storm_seed11, _seed12 | manual lock, then 10,000 cycles with a write in one cycle of eight (address and data random), then the bring-up writes | state in the enum, code within ±31, never both boost legs, m 5 or 8..16; each target outside 8..16 raises cal_fail; LOCK within 20,000 cycles of the bring-up writes at 800 MHz ± 0.1 % |
+| write_in_STATE_WRITE | a start from reset (the ring ×1.5 set with target 8 for FAIL); in RESET, BIAS (100 cycles in), SEARCH (30,000), TRIM (5), FLL (2000), the first ACQ (40), BWCAL (20,000), LOCK (1000) or FAIL (1000), one write: target 12 (16 in FAIL), target 7, the rate, standby, the manual band and trim, or the manual bit | the expected end reached within 250,000 cycles and held 2000 cycles: LOCK, or in the FAIL set FAIL again unless the target is covered, and LOCK or FAIL after the manual bit; a taken target at its m, a refused one with cal_fail within 100 cycles; run never falls after the write, except in the RESET that the manual bit asks for; every output legal |
 | storm_x_seed21, _seed22 | Icarus: 10,000 cycles of random e and writes, the ring at 800 MHz behind the divider | no x or z on any output or on the control state after reset |
-| reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK, NOTBUILT or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK, 50 into NOTBUILT), reset | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and NOTBUILT, 70,000 for FAIL) |
+| reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK), reset; LOCK_standby: a standby request written in LOCK, reset 50 cycles later | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and LOCK_standby, 70,000 for FAIL) |
 
 The lock bound of the cold start is 250,000 cycles (5 ms), the sequence's longest path to
 LOCK without a gear excursion or a loss of lock, with 3 % to spare:
@@ -75,8 +78,8 @@ LOCK without a gear excursion or a loss of lock, with 3 % to spare:
 BWCAL pauses its count while the gear is above x1, so a start under noise can take longer than
 that; measured starts take at most about 160,000 cycles. The model's bw and jitter cases hold
 their calibrated start to the same 250,000 cycles. Verilator is two-state, so the model bench cannot
-see x; the Icarus storm does. LOCK and NOTBUILT are reset with the ring's noise off and FAIL
-in the ring ×1.5 set, since those states are reached only there.
+see x; the Icarus storm does. LOCK and LOCK_standby are reset with the ring's noise off and
+FAIL in the ring ×1.5 set, where FAIL is reached.
 
 ## Results
 

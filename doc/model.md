@@ -169,9 +169,9 @@ to `--start-cycles`. If the logic reaches LOCK after BWCAL, they take its band a
 (trim_source = 2). If it does not, they take the band and trim of the first ACQ, which are
 TRIM's band and seed (trim_source = 1), and say so in a comment line. `--trim` overrides both
 (trim_source = 0), with the band from `--band`. The measurement itself runs in manual mode at
-that band and trim. On BWCAL's trim the case writes back the logic's mark of a calibrated trim
-(u_ctl.trim_cal), which a manual start clears, so the loop runs with the integral gain that it
-has in LOCK (3/16 at x1).
+that band and trim. On BWCAL's trim the manual start sets bit 2 of the control register, which
+marks the trim as calibrated, so the loop runs with the integral gain that it has in LOCK
+(3/16 at x1).
 
 | case | what it runs | figures |
 |---|---|---|

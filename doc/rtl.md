@@ -10,7 +10,7 @@ The blocks are one a file in rtl/:
 | block | function |
 |---|---|
 | vr_regs | host write port and pending registers |
-| vr_ctl | sequencer (RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK, FAIL and the seams) |
+| vr_ctl | sequencer (RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK, FAIL) |
 | vr_gear | ACQ's gear (x16, x4, x1) and the lock detector |
 | vr_search | band search, band table, count engine, band selection and the V_diff estimate |
 | vr_bwcal | trim seed from the band gain, and the loop-gain calibration |
@@ -40,7 +40,7 @@ The blocks are one a file in rtl/:
 | run | out | 1 | ring and divider running |
 | lock | out | 1 | LOCK state |
 | lol | out | 1 | loss of lock seen since the last lock |
-| cal_fail | out | 1 | refused target, FAIL, or a state that is not built |
+| cal_fail | out | 1 | refused target, or FAIL |
 | ramping | out | 1 | RAMP (0, not built) |
 | trim_end | out | 1 | BWCAL ended with the trim at an end; a status output added to the ports of doc/blocks.md |
 
@@ -52,20 +52,32 @@ A write lands in a pending copy. The sequencer takes each copy when its state al
 |---|---|---|---|
 | 0 | 4:0 | target N | 16 |
 | 1 | 7:0 | ramp rate, MHz/µs (read by RAMP, not built) | 100 |
-| 2 | 0 | standby request (taken in LOCK only) | 0 |
+| 2 | 0 | standby request (held, STANDBY not built) | 0 |
 | 2 | 1 | manual bring-up mode | 0 |
+| 2 | 2 | manual trim taken as a calibrated one (Ki = 3/16 at x1) | 0 |
 | 3 | 7:5, 4:0 | manual band, manual trim | 0, 16 |
 
 A target is taken only if 8 ≤ N ≤ 16. Once SEARCH has filled the band table, a band must
 also cover it, that is, the V_diff estimate (N·f_ref − f_b)/G_b of some band must lie within
 ±0.3 V. A refused target raises cal_fail and the loop stays where it is. A taken target
-clears cal_fail. In ACQ, BWCAL or LOCK a covered target goes to RAMP, which is a seam today.
-In FAIL, FLL or TRIM it goes to TRIM.
+clears cal_fail. Before the table is filled (RESET, BIAS, SEARCH) a taken target becomes the
+N of the start in progress. After it, a covered target goes to TRIM from TRIM, FLL, ACQ,
+BWCAL, LOCK and FAIL, and then through FLL and ACQ to LOCK at the new N. Until RAMP is built
+this is the only path to a new N. A cover check and TRIM's own band selection share one
+sweep of the table, so TRIM waits for a check in progress and starts its selection again
+after it.
+
+No state is a dead end: every write in every state leads to LOCK or FAIL. A standby request
+is held in its register and not acted on until STANDBY is built, and the loop stays where it
+is. The ramp rate is held for RAMP in the same way. The manual band and trim are read only
+in manual mode.
 
 Manual mode is the bring-up path. Reset leads straight to ACQ with the manual band and trim,
-and no table or BWCAL is used. A manual target re-enters ACQ at x16 at the new N. A write of
-the manual band and trim re-enters ACQ with them. Writing the manual bit to a new value
-restarts at RESET.
+and no table or BWCAL is used. A manual target re-enters ACQ at x16 at the new N, from FAIL
+as well. A write of the manual band and trim re-enters ACQ with them. With bit 2 of the
+control register set, the manual trim is taken as a calibrated one, which sets the integral
+gain of a calibrated trim (see ACQ gears and lock). The model's bandwidth and jitter cases run
+BWCAL's trim this way. Writing the manual bit to a new value restarts at RESET.
 
 ## Sequence
 
@@ -74,14 +86,15 @@ restarts at RESET.
 | RESET | all off, irst, band 0 | manual: ACQ; else BIAS |
 | BIAS | all off, irst, band 0, ring and divider stopped | after 500 cycles (10 µs): SEARCH (manual after a divider fault: ACQ) |
 | SEARCH | run, modulus 5, DAC in the full range | table filled: TRIM |
-| TRIM | run, DAC off | band and trim set: FLL; no band covers N: FAIL |
+| TRIM | run, DAC off | band and trim set (the seed, plus BWCAL's offset once calibrated): FLL; no band covers N: FAIL |
 | FLL | run, modulus 5, DAC bursts in the full range | \|Δf\|/f below 1e-3: ACQ; 24 iterations or a band end: FAIL |
 | ACQ | loop on, fine range, modulus N | lock detector passes: BWCAL the first time after start-up, else LOCK |
 | BWCAL | as LOCK, with probe doublets; a run of 48 raises the gear in place | trim settled or at an end: ACQ |
-| LOCK | loop on, slope learning | new target, standby, run of 48, loss of lock, hand-over |
+| LOCK | loop on, slope learning; a run of 48 raises the gear in place | new target, loss of lock, hand-over |
 | FAIL | run, band 0, integrator held at the range end, −EDGE, cal_fail | a target that is taken |
-| RAMP, STANDBY, RELOCK | not built: the state is left at once for NOTBUILT | |
-| NOTBUILT | all off, cal_fail | manual bit written 1 |
+
+RAMP, STANDBY and RELOCK are not built and have no state code yet. The unused codes of the
+state register lead to FAIL.
 
 SEARCH measures every band. The band's centre is counted at V_diff = 0 over 5120 cycles at
 modulus 5, which gives f_b/f_ref in Q.10 (about 0.025 % a count at 200 MHz). The two gain
@@ -118,15 +131,17 @@ suffices from the table.
 
 vr_gear holds the gear. Each gear holds at least 32 cycles. It steps down when
 |Σed| ≤ 4 over its last 32 cycles (ed = +1 for e = 0). A run of 48 equal e steps up one
-gear, after the same 32-cycle hold, and never straight to x16. In LOCK a run of 48 therefore
-re-enters ACQ at x4. A run of 48 at x1 means an error beyond x1's hold range of about
-95 kHz, and x4 holds four times that with a step of 9.6 ps. Jumping to x16 would throw away
+gear, after the same 32-cycle hold, and never straight to x16. In LOCK and BWCAL a run of 48
+raises the gear in place, without a change of state, so LOCK and the lock flag are left only
+on loss of lock (the count window), a new target or a hand-over. A run of 48 at x1 means an
+error beyond x1's hold range of about 95 kHz, and x4 holds four times that with a step of
+9.6 ps. Jumping to x16 would throw away
 the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches x16.
 
 The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so
-Kp/Ki is the same at every gear. On BWCAL's trim (from the end of BWCAL until TRIM, a manual
-start or reset sets another) it is three times that, 3/16 at x1 (vr_ctl's trim_cal, vr_lf's
-kup): at 1/16 the calibrated loop at tt left x1 on runs of 48 some 16 to 40 times in 10^5
+Kp/Ki is the same at every gear. On a calibrated trim it is three times that, 3/16 at x1
+(vr_ctl's trim_cal). A calibrated trim is BWCAL's own, every later seed plus BWCAL's offset
+(see BWCAL below), or a manual trim written with bit 2 of the control register. At 1/16 the calibrated loop at tt left x1 on runs of 48 some 16 to 40 times in 10^5
 cycles under the ring's flicker, and at 3/16 the logic bench's calibrated lock holds 10^5
 cycles with no gear change. Kp/Ki on BWCAL's trims is then 33 to 46 at the five corners (36 at
 tt's trim 24, 33 at fs_cold's 28); at the seed trims it would fall to 11 (fast, trim 12), so
@@ -134,7 +149,7 @@ the higher gain waits for BWCAL. With the quiet ring's sets at Ki = 1/16, Kp/Ki 
 seed trim 18 in band 4 (a 125 kHz step against 28.5 kHz for a fine LSB held a cycle) and 101
 at its calibrated trim 23. The lowest is at the seed trims of fast (34, trim 12) and fs_cold
 (36, trim 14), where Ki = 1/8 would give 17 and 18. The slope estimator (Ks = 1/4096) learns
-in LOCK, BWCAL and ACQ at x4 and x1.
+in BWCAL at every gear, and in ACQ and LOCK at x4 and x1.
 At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
 |Σed| above 4 and the gear from stepping down.
 
@@ -152,6 +167,15 @@ held at N·f_ref.
 BWCAL sets the trim so that the loop gain K_BB·δ a reference cycle gives 2.1 MHz, where
 BW = K_BB·δ/(2π·T_ref), that is K_BB·δ = g* = 0.2639. It runs once after start-up, from the
 first lock of ACQ.
+
+Its result is kept as an offset from TRIM's seed. At BWCAL's end vr_ctl stores the
+difference between BWCAL's trim and the seed it started from. Every later TRIM (a hand-over,
+a new target, a divider restart) sets the trim to its own seed plus that offset, limited to
+0..31, and marks it calibrated, so the loop comes back to LOCK on the calibrated gain without
+a second BWCAL. The offset and the mark clear only in RESET (power-up, rst_n, or a change of
+the manual bit), and BWCAL runs again only after RESET. A BWCAL cut short by a new target or a
+divider restart starts again from its first step at the next lock, and loss of lock only
+pauses it.
 
 vr_bwcal adds doublets to the DAC input: PROBE = 16 fine LSB for one cycle and its opposite for
 the next, the sign from a PRBS. A doublet moves V_diff by a triangle of height PROBE·V_lsb over
@@ -228,10 +252,16 @@ sf_cold the trims that the window needs also leave x1 for runs of 48 in 10 to 20
 
 ## Loss of lock
 
-vr_lol sums vr_jsync's fdiv edges per cycle over 128-cycle windows, skipping 6 cycles after
-each state or modulus change. In ACQ, BWCAL and LOCK a window outside 128 ± 2 is loss of
-lock, and the loop goes to FLL from where the integrator is, without irst. A window with no
-count in any state where the ring runs is a divider fault. The ring and divider are stopped
+vr_lol sums vr_jsync's fdiv edges per cycle over 128-cycle windows. A count is due while
+the ring runs in SEARCH, FLL, ACQ, BWCAL and LOCK, and in ACQ, BWCAL and LOCK the divider is
+given one division cycle each reference cycle, whatever its modulus, so the expected count is
+the window's 128 cycles. The windows restart only when a count starts to be due or to be
+expected, skipping 6 cycles after each restart, and run on through state, gear and modulus
+changes in between. A gear change or a new manual N therefore costs the lock detector no
+window. The monitor is suspended where no count is due (RESET, BIAS, TRIM, FAIL, and STANDBY
+once built), and restarts when a count is due again. In ACQ, BWCAL and LOCK a window outside 128 ± 2 is loss of lock, and
+the loop goes to FLL from where the integrator is, without irst. A window with no count in
+any state where a count is due is a divider fault. The ring and divider are stopped
 (the divider is held in reset by run = 0) and band 0 is set through BIAS, then SEARCH runs
 again. The third fault goes to FAIL. A run of 48 equal e is handled by the gears and is not
 a loss of lock.
@@ -305,18 +335,20 @@ over-width input.
 The smoke bench (tb/smoke_tb.sv) closes the loop around a behavioural model: eight bands
 22 % apart (band 4 at 752 MHz, 368 MHz/V, the gains a few percent apart from band to band),
 the proportional step Ip(trim)·G_b/64 µA/V, the DAC at 3.125 mV/µs a fine LSB with an offset
-of 0.1 LSB, a 10 MHz RC, a divider with a Johnson count that can be stopped, and a ring
-scale factor. The detector noise is 2 ps rms in the manual cases and 7.25 ps in the
-calibrated ones, which puts 2.1 MHz at trim 16.
+of 0.1 LSB and the tt DAC's step of −2.56 fine LSB-cycles per code against each code change, a
+10 MHz RC, a divider with a Johnson count that can be stopped, and a ring scale factor. The
+detector noise is 2 ps rms in the manual cases and 7.25 ps in the calibrated ones, which
+would put 2.1 MHz at trim 16 if the detector saw that noise alone.
 
 | command | result |
 |---|---|
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
-| make rtl-synth | no latch, check passes, 16314 cells |
+| make rtl-synth | no latch, check passes, 16391 cells |
+| make rtl-read | Yosys's own reader takes every file and elaborates vanramp_logic (warnings only for arrays turned into registers) |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
-| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 31 against 14 to 18, since its behavioural loop has no DAC code step; ph_p300ps_gears: four gear changes before lock at 969 cycles) |
-| make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (ph_p300ps_gears: four gear changes before lock at 958 cycles) |
-| make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 from LOCK back to ACQ at x4 (sample 271), never x16 |
+| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 20 against 14 to 18; ph_p300ps_gears: six gear changes before lock at 964 cycles) |
+| make rtl-smoke-vl (Verilator) | 51 passed, 2 failed (cal_tt_bwcal: trim 20; ph_p300ps_gears: four gear changes before lock at 933 cycles) |
+| make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 that raises LOCK's gear to x4 at sample 271 with the lock flag kept, never x16 |
 
 Acquisition from the manual bring-up at x16 (band 4, trim 16, 800 MHz, Icarus, seed 12345),
 with the cycles counted from ACQ entry and the phase taken at each reference edge:
@@ -333,13 +365,14 @@ cycles, with 12 ps to spare from +300 ps. From 70 cycles on the figure no longer
 That run has no detector noise and its DAC carries the code-change error of the dac bench,
 so 70 cycles is the safer length.
 
-Calibrated start (Icarus, target 16), on the logic before BIAS's 500 cycles and BWCAL's present window: BIAS 100 cycles, SEARCH 62458 cycles with every f_b
-within 0.005 % and every G_b within 0.18 % of the model, trim seed 21 in band 4, one FLL
-iteration leaving 0.003 % from 800 MHz, and lock 71,873 cycles after ACQ, most of it BWCAL,
-which ends at trim 13. The mirror at lock equals the model's V_diff within 0.1 mV. With the
-ring 1.5 times fast, target 8 is covered by no band and ends in FAIL at band 0 with V_diff at
-−0.329 V (EDGE at this model's 62.5 µV a unit).
-Target 16 then locks in band 2, and target 8 written in LOCK is refused with the lock kept.
+Calibrated start (Icarus, target 16): BIAS 500 cycles, SEARCH 62,458 cycles with every f_b
+within 0.003 % and every G_b within 0.18 % of the model, trim seed 21 in band 4, one FLL
+iteration leaving 0.003 % from 800 MHz, and lock 59,461 cycles after ACQ, most of it BWCAL,
+which ends at trim 20. The mirror at lock equals the model's V_diff within 0.1 mV. Target 12
+written in LOCK then locks in band 3 on trim 20 (its seed 21 and BWCAL's offset −1) 3073
+cycles later, without BWCAL. With the ring 1.5 times fast, target 8 is covered by no band and
+ends in FAIL at band 0 with V_diff at −0.329 V (EDGE at this model's 62.5 µV a unit). Target
+16 then locks in band 2, and target 8 written in LOCK is refused with the lock kept.
 
 ## Known weaknesses
 
@@ -351,5 +384,7 @@ Target 16 then locks in band 2, and target 8 written in LOCK is refused with the
   reckoning no longer holds.
 - FLL and LOL count at modulus 5 and N only, with the MASH off.
 - RAMP, STANDBY, RELOCK and SEARCH's restart-offset trial are not built, nor is the rate clamp.
+  A standby request and the ramp rate are held in their registers, and a new N is reached
+  through TRIM, FLL and ACQ.
 - The band-table multiplier path is the slowest in the rough check and has not been through
   the kit's flow.
