@@ -612,7 +612,13 @@ The block is described in doc/rtl.md; each entry names its run.
       only after RESET. vr_lf takes the calibrated mark straight from vr_ctl's trim_cal flop
       (the second flop lf_kup, which held the same value, is gone), and a manual start can
       mark its trim calibrated through bit 2 of the control register, which the model's
-      bandwidth and jitter cases now use in place of writing the flop.
+      bandwidth and jitter cases now use in place of writing the flop. The bit gives Ki = 3/16
+      from the first edge of the manual start, one edge before the written flop reached vr_lf,
+      so the model's bw case at tt (`build/model/vanramp_model tests/cases/model_tt.params bw`,
+      BWCAL's trim 24) gives 2.33 MHz against 2.31 MHz before. With that edge put back, the new
+      logic gives 2.305 MHz and 76 gear changes, which are the figures before the change, so
+      the loop is unchanged and the move is the bw case's own scatter (2.19 to 2.57 MHz over
+      its four seeds).
     - Run: `bash tb/logic_bench.sh`, case calibration_kept: BWCAL's trim 24 (seed 18, offset 6)
       kept through a hand-over, targets 12 and 16 and a divider restart, each back in LOCK
       without BWCAL.
@@ -663,5 +669,7 @@ The block is described in doc/rtl.md; each entry names its run.
     - Result, `bash tb/logic_bench.sh`: locked_1e5 at trim 16 holds LOCK and the lock flag
       over 10^5 cycles with no lol, but still makes 492 gear changes (826 at the ring's budget),
       the same loop as before, so no_gear_change stays a listed miss. handover_long_lock now
-      holds LOCK for its 1,500,000 cycles in band 4. The calibrated start and the loop's gains
-      are unchanged, and every cold start locks at the same cycle as before.
+      holds LOCK for its 1,500,000 cycles in band 4, with 40 gear changes in place. The loop's
+      gains and BWCAL are unchanged: 24 of the 27 cold starts lock at the same cycle as before,
+      and three with the ring's noise at its budget 128 to 395 cycles earlier, since the count
+      window no longer restarts at a change of state.

@@ -84,65 +84,76 @@ FAIL in the ring ×1.5 set, where FAIL is reached.
 ## Results
 
 Run at tt with the logic of rtl/ and the model of model/ as they stand (BWCAL on samples 5 and
-6, Ki = 3/16 at x1 on BWCAL's trim) and tests/cases/model_tt.params from CI's run of commit
-c7317bb, which carries the DAC's code step, by `bash tb/logic_bench.sh`.
+6, Ki = 3/16 at x1 on a calibrated trim, LOCK raising its gear in place) and
+tests/cases/model_tt.params from CI's run of commit c7317bb, which carries the DAC's code
+step, by `bash tb/logic_bench.sh`.
 
 | figure | value |
 |---|---|
 | reset_unknowns | 0 |
-| smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears, the smoke bench's own) |
-| checks (model bench, plus 2 Icarus storm checks) | 455 + 2 |
-| failures (logic.failures) | 5 |
-| whole bench run time | 263 s on one thread |
+| checks | 629 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
+| smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
+| failures (logic.failures) | 4: 2 of the model bench, 0 of the storm, 2 of the smoke bench |
+| whole bench run time | 422 s on one thread (317 s of it the model bench) |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
 | measure | 1 | 0 | |
 | cold_start, measured noise | 9 | 0 | LOCK at every N in 139,767 to 156,545 cycles |
-| cold_start_ring_budget | 9 | 0 | LOCK in 146,149 to 157,360 cycles |
+| cold_start_ring_budget | 9 | 0 | LOCK in 145,754 to 157,360 cycles |
 | cold_start_ring_off | 9 | 0 | LOCK in 127,886 to 140,842 cycles |
 | uncovered | 4 | 0 | FAIL at band 0; the covered target locks |
 | refuse_in_start, refuse_in_manual_lock | 2 | 0 | |
 | dead_divider, dead_ring | 3 | 0 | FAIL after three searches |
 | ring_x3 | 3 | 0 | no false lock, FAIL in each |
-| acq, every noise set | 48 | 0 | LOCK 119 to 935 cycles after the step, no lol, one gear at a time |
-| locked_1e5 (trim 16) | 3 | 4 | measured noise: 492 gear changes and 148 exits from LOCK; budget: 826 and 176; ring off: none |
-| locked_1e5_calibrated | 1 | 0 | BWCAL's trim 24: no gear change, LOCK held, no lol (38 gear changes at Ki = 1/16) |
-| handover_long_lock | 2 | 1 | measured noise: LOCK at cycle 141,140 in band 4, left for ACQ on runs of 48 from cycle 255,525 and back, no hand-over; ring off: LOCK held 1,500,000 cycles |
-| lol_window | 4 | 0 | |
+| acq, every noise set | 48 | 0 | LOCK 119 to 935 cycles after the step, or held through it (12 cases stepped in LOCK), no lol, one gear at a time |
+| locked_1e5 (trim 16) | 3 | 2 | measured noise: 492 gear changes; budget: 826; LOCK and the lock flag held in all three; ring off: no gear change |
+| locked_1e5_calibrated | 1 | 0 | BWCAL's trim 24: no gear change, LOCK and the flag held, no lol |
+| calibration_kept | 1 | 0 | BWCAL's trim 24 (seed 18, offset 6) kept through the hand-over, targets 12 and 16 and the divider restart, each back in LOCK about 3,000 cycles later (66,063 for the restart, SEARCH included) |
+| handover_long_lock | 2 | 0 | LOCK held 1,500,000 cycles in band 4, no hand-over; 40 gear changes in place with the measured noise, none with the ring off |
+| lol_window | 4 | 0 | lol 163 cycles after a 3 % step, none at 0.5 % |
 | storm | 2 + 2 | 0 | |
+| write_in | 54 | 0 | 49 end in LOCK and 5 in FAIL; the manual bit ends in LOCK in the tt set (16,000 to 22,000 cycles later, on the band that FLL finds from band 0) and in FAIL in the ring ×1.5 set |
 | reset_in | 10 | 0 | every restart equals a start from power-up |
 
-No failure was removed by a change of a check. The smoke bench's seed check (trim 20 to 22)
-and its BWCAL bound (120,000 cycles) follow the new TRIM_GOAL and BWCAL's longest path, and its
-FAIL check now asks for V_diff within 5 mV of −EDGE.
+The smoke bench (Icarus) passes 51 checks and fails two: its BWCAL lands at trim 20 against
+its window of 14 to 18, and ph_p300ps_gears sees six gear changes before lock at 964 cycles,
+where it asks for two (doc/failures.md, vanramp_logic 22). Under Verilator the same bench
+fails the same two, with four gear changes.
+
+No failure was removed by a change of a check. Three checks follow changes of the design:
+the smoke bench's covered target in LOCK now asks for LOCK at the new N on the kept trim (it
+asked for the seam state before), the cosim smoke deck asks that a run of 48 in LOCK keep the
+lock flag (it asked that the flag fall), and lock_held counts exits from the LOCK state where
+it counted falls of the lock flag, which lock_flag now counts.
 
 ## Misses
 
 Each miss below is a finding for the logic; the bench's output gives the cycle, state and pins.
 
-- **No gear change in 10^5 locked cycles (R16) fails at the manual trim 16.** There the
-  loop's bandwidth is about 0.5 MHz under the quiet ring, and runs of 48 come every few hundred
-  cycles: a run of 48 at x1 means the ring's flicker has moved its frequency past the
-  proportional step for 48 cycles, faster than Ki = 1/16 follows. On BWCAL's trim the logic
-  now runs Ki = 3/16 at x1 (doc/rtl.md, ACQ gears and lock), and the calibrated lock holds 10^5 cycles with
-  no gear change; at trim 16 a manual loop keeps 1/16, since the higher gain would put Kp/Ki
-  under 32 at the low trims (11 at the fast corner's seed trim 12), and a model driver at
-  trim 16 gave 130 gear changes even at Ki = 1/4. The runs are not noise to be filtered out:
-  with the run rule off in BWCAL and LOCK, the model at fast (trims 20 to 26) stayed at x1 and
-  no longer followed the ring (doc/failures.md, vanramp_logic 13, 14 and 17).
-- **handover_long_lock leaves LOCK** for ACQ on runs of 48 from cycle 255,525 of its
-  1,500,000 (the same cause, rarer on BWCAL's trim), though it never hands over and stays
-  within 0.004 % of 800 MHz.
-- **The smoke bench's BWCAL lands at trim 31**, above its 14 to 18. Its behavioural loop has
-  no DAC code step, which the goal on samples 5 and 6 now assumes, β = 5.6·10^-7, 14 % below
-  the tt blocks', and 7.25 ps of white detector noise in place of the ring's.
-- **ph_p300ps_gears in the smoke bench** sees four gear changes before lock at 932 cycles
-  rather than two. With Ks = 1/4096 the slope learns the smoke model's DAC offset of 0.1 fine
-  LSB 16 times more slowly, and x1 returns to x4 before it has.
+- **No gear change in 10^5 locked cycles (R16) fails at the manual trim 16**, 492 gear changes
+  with the measured noise and 826 at the ring's budget. There the loop's bandwidth is about
+  0.5 MHz under the quiet ring, and a run of 48 at x1 means that the ring's flicker has moved
+  its frequency past the proportional step for 48 cycles, faster than Ki = 1/16 follows. On
+  BWCAL's trim the logic runs Ki = 3/16 at x1 (doc/rtl.md, ACQ gears and lock), and the
+  calibrated lock holds 10^5 cycles with no gear change. At trim 16 a manual loop keeps 1/16,
+  since the higher gain would put Kp/Ki under 32 at the low trims (11 at the fast corner's seed
+  trim 12), and a model driver at trim 16 gave 130 gear changes even at Ki = 1/4. The runs are
+  not noise to be filtered out: with the run rule off in BWCAL and LOCK, the model at fast
+  (trims 20 to 26) stayed at x1 and no longer followed the ring. LOCK now raises its gear in
+  place, so these gear changes no longer leave LOCK or drop the lock flag (doc/failures.md,
+  vanramp_logic 13, 14, 17 and 23).
+- **The smoke bench's BWCAL lands at trim 20**, above its 14 to 18. Its DAC now carries the
+  code step, which moved the landing from 31. The window's premise counts only the 7.25 ps of
+  detector noise, while the loop's own phase error in BWCAL is 16.5 to 19 ps rms.
+- **ph_p300ps_gears in the smoke bench** sees six gear changes before lock rather than two.
+  x1 cannot hold the smoke model's DAC offset of 0.1 fine LSB (Ki = 1/16) until the slope
+  (Ks = 1/4096) has learned it, so x1 returns to x4 before it has.
 
 Not covered: RAMP, STANDBY and RELOCK are not built, so ramps, a reversal mid-ramp, a rate
-too high, standby mid-ramp and a LOCK hand-over that does happen (at fixed N the count-based
-estimate cannot leave ±0.3 V in LOCK) have no case. SEARCH's table is not compared with the
-ring's bands (R5): the model's Loop does not expose it. The bench runs the tt set alone, so
-BWCAL's landing at the other corners is shown only by the model bench (doc/model.md).
+too high, standby mid-ramp, loss of lock in a ramp (a ring that stops mid-ramp), a standby of
+100 µs with no divider fault and a hand-over that the estimate reaches by itself in LOCK (at
+fixed N it cannot leave ±0.3 V, so calibration_kept forces the band) have no case. SEARCH's
+table is not compared with the ring's bands (R5): the model's Loop does not expose it. The
+bench runs the tt set alone, so BWCAL's landing at the other corners is shown only by the
+model bench (doc/model.md).
