@@ -27,18 +27,15 @@ module vr_bwcal #(
     output logic              trim_end
 );
 
-    // Ip(trim) in units of Ip(0): 10^(trim/31)
+    // Ip(trim) in units of Ip(0): 10^(trim/31), trim 0 in the low bits
+    localparam logic [319:0] IP_TABLE = {
+        10'd640, 10'd594, 10'd552, 10'd512, 10'd475, 10'd441, 10'd410, 10'd381,
+        10'd353, 10'd328, 10'd305, 10'd283, 10'd262, 10'd244, 10'd226, 10'd210,
+        10'd195, 10'd181, 10'd168, 10'd156, 10'd145, 10'd135, 10'd125, 10'd116,
+        10'd108, 10'd100, 10'd93, 10'd86, 10'd80, 10'd74, 10'd69, 10'd64};
+
     function automatic logic [9:0] ip_code(input logic [4:0] t);
-        case (t)
-            5'd0: ip_code = 10'd64;     5'd1: ip_code = 10'd69;     5'd2: ip_code = 10'd74;     5'd3: ip_code = 10'd80;
-            5'd4: ip_code = 10'd86;     5'd5: ip_code = 10'd93;     5'd6: ip_code = 10'd100;    5'd7: ip_code = 10'd108;
-            5'd8: ip_code = 10'd116;    5'd9: ip_code = 10'd125;    5'd10: ip_code = 10'd135;   5'd11: ip_code = 10'd145;
-            5'd12: ip_code = 10'd156;   5'd13: ip_code = 10'd168;   5'd14: ip_code = 10'd181;   5'd15: ip_code = 10'd195;
-            5'd16: ip_code = 10'd210;   5'd17: ip_code = 10'd226;   5'd18: ip_code = 10'd244;   5'd19: ip_code = 10'd262;
-            5'd20: ip_code = 10'd283;   5'd21: ip_code = 10'd305;   5'd22: ip_code = 10'd328;   5'd23: ip_code = 10'd353;
-            5'd24: ip_code = 10'd381;   5'd25: ip_code = 10'd410;   5'd26: ip_code = 10'd441;   5'd27: ip_code = 10'd475;
-            5'd28: ip_code = 10'd512;   5'd29: ip_code = 10'd552;   5'd30: ip_code = 10'd594;   5'd31: ip_code = 10'd640;
-        endcase
+        ip_code = IP_TABLE[10 * t +: 10];
     endfunction
 
     // trim seed: the smallest trim within half a step of Ip = goal * N * k

@@ -450,7 +450,8 @@ module vr_ctl #(
         if (st_d == S_FLL && fstep_d == F_IRST) irst_force = 1'b1;
 
         // count monitor: a count is due while the ring runs, one fdiv edge a cycle in the loop
-        live_d   = st_d == S_SEARCH || st_d == S_FLL || st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
+        live_d   = st_d == S_SEARCH || st_d == S_FLL || st_d == S_ACQ || st_d == S_BWCAL ||
+                   st_d == S_LOCK;
         expect_d = st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
     end
 

@@ -129,28 +129,28 @@ suffices from the table.
 
 ## ACQ gears and lock
 
-vr_gear holds the gear. Each gear holds at least 32 cycles. It steps down when
-|Σed| ≤ 4 over its last 32 cycles (ed = +1 for e = 0). A run of 48 equal e steps up one
-gear, after the same 32-cycle hold, and never straight to x16. In LOCK and BWCAL a run of 48
-raises the gear in place, without a change of state, so LOCK and the lock flag are left only
-on loss of lock (the count window), a new target or a hand-over. A run of 48 at x1 means an
-error beyond x1's hold range of about 95 kHz, and x4 holds four times that with a step of
-9.6 ps. Jumping to x16 would throw away
-the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches x16.
+vr_gear holds the gear. Each gear holds at least 32 cycles. It steps down when |Σed| ≤ 4 over
+its last 32 cycles (ed = +1 for e = 0). A run of 48 equal e steps up one gear, after the same
+32-cycle hold, and never straight to x16. In LOCK and BWCAL a run of 48 raises the gear in
+place, without a change of state, so LOCK and the lock flag are left only on loss of lock (the
+count window), a new target or a hand-over. A run of 48 at x1 means an error beyond x1's hold
+range of about 95 kHz, and x4 holds four times that with a step of 9.6 ps. Jumping to x16 would
+throw away the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches
+x16.
 
-The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so
-Kp/Ki is the same at every gear. On a calibrated trim it is three times that, 3/16 at x1
-(vr_ctl's trim_cal). A calibrated trim is BWCAL's own, every later seed plus BWCAL's offset
-(see BWCAL below), or a manual trim written with bit 2 of the control register. At 1/16 the calibrated loop at tt left x1 on runs of 48 some 16 to 40 times in 10^5
-cycles under the ring's flicker, and at 3/16 the logic bench's calibrated lock holds 10^5
-cycles with no gear change. Kp/Ki on BWCAL's trims is then 33 to 46 at the five corners (36 at
-tt's trim 24, 33 at fs_cold's 28); at the seed trims it would fall to 11 (fast, trim 12), so
-the higher gain waits for BWCAL. With the quiet ring's sets at Ki = 1/16, Kp/Ki is 70 at tt's
-seed trim 18 in band 4 (a 125 kHz step against 28.5 kHz for a fine LSB held a cycle) and 101
-at its calibrated trim 23. The lowest is at the seed trims of fast (34, trim 12) and fs_cold
-(36, trim 14), where Ki = 1/8 would give 17 and 18. The slope estimator (Ks = 1/4096) learns
-in BWCAL at every gear, and in ACQ and LOCK at x4 and x1.
-At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
+The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so Kp/Ki
+is the same at every gear. On a calibrated trim it is three times that, 3/16 at x1 (vr_ctl's
+trim_cal). A calibrated trim is BWCAL's own, every later seed plus BWCAL's offset (see BWCAL
+below), or a manual trim written with bit 2 of the control register. At 1/16 the calibrated
+loop at tt left x1 on runs of 48 some 16 to 40 times in 10^5 cycles under the ring's flicker,
+and at 3/16 the logic bench's calibrated lock holds 10^5 cycles with no gear change. Kp/Ki on
+BWCAL's trims is then 33 to 46 at the five corners (36 at tt's trim 24, 33 at fs_cold's 28); at
+the seed trims it would fall to 11 (fast, trim 12), so the higher gain waits for BWCAL. With
+the quiet ring's sets at Ki = 1/16, Kp/Ki is 70 at tt's seed trim 18 in band 4 (a 125 kHz step
+against 28.5 kHz for a fine LSB held a cycle) and 101 at its calibrated trim 23. The lowest is
+at the seed trims of fast (34, trim 12) and fs_cold (36, trim 14), where Ki = 1/8 would give 17
+and 18. The slope estimator (Ks = 1/4096) learns in BWCAL at every gear, and in ACQ and LOCK at
+x4 and x1. At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
 |Σed| above 4 and the gear from stepping down.
 
 In BWCAL a run of 48 raises the gear in place, without a change of state, and vr_bwcal holds
@@ -252,19 +252,19 @@ sf_cold the trims that the window needs also leave x1 for runs of 48 in 10 to 20
 
 ## Loss of lock
 
-vr_lol sums vr_jsync's fdiv edges per cycle over 128-cycle windows. A count is due while
-the ring runs in SEARCH, FLL, ACQ, BWCAL and LOCK, and in ACQ, BWCAL and LOCK the divider is
-given one division cycle each reference cycle, whatever its modulus, so the expected count is
-the window's 128 cycles. The windows restart only when a count starts to be due or to be
-expected, skipping 6 cycles after each restart, and run on through state, gear and modulus
-changes in between. A gear change or a new manual N therefore costs the lock detector no
-window. The monitor is suspended where no count is due (RESET, BIAS, TRIM, FAIL, and STANDBY
-once built), and restarts when a count is due again. In ACQ, BWCAL and LOCK a window outside 128 ± 2 is loss of lock, and
-the loop goes to FLL from where the integrator is, without irst. A window with no count in
-any state where a count is due is a divider fault. The ring and divider are stopped
+vr_lol sums vr_jsync's fdiv edges per cycle over 128-cycle windows. A count is due while the
+ring runs in SEARCH, FLL, ACQ, BWCAL and LOCK, and in ACQ, BWCAL and LOCK the divider is given
+one division cycle each reference cycle, whatever its modulus, so the expected count is the
+window's 128 cycles. The windows restart only when a count starts to be due or to be expected,
+skipping 6 cycles after each restart, and run on through state, gear and modulus changes in
+between. A gear change or a new manual N therefore costs the lock detector no window. The
+monitor is suspended where no count is due (RESET, BIAS, TRIM, FAIL, and STANDBY once built),
+and restarts when a count is due again. In ACQ, BWCAL and LOCK a window outside 128 ± 2 is loss
+of lock, and the loop goes to FLL from where the integrator is, without irst. A window with no
+count in any state where a count is due is a divider fault. The ring and divider are stopped
 (the divider is held in reset by run = 0) and band 0 is set through BIAS, then SEARCH runs
-again. The third fault goes to FAIL. A run of 48 equal e is handled by the gears and is not
-a loss of lock.
+again. The third fault goes to FAIL. A run of 48 equal e is handled by the gears and is not a
+loss of lock.
 
 ## Loop filter
 
