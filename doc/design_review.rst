@@ -159,7 +159,8 @@ built names that part, and the part stands in signoff/pending.
      - model: no gear change in 10⁵ locked cycles with noise
      - built; met on BWCAL's trim with Ki = 3/16 there (no gear change in 10⁵ cycles, logic
        bench); not met at the manual trim 16 (492 gear changes) nor over the hand-over case's
-       1.5·10⁶ cycles (doc/failures.md, vanramp_logic 14 and 17)
+       1.5·10⁶ cycles (40 gear changes); LOCK now raises its gear in place, so neither leaves
+       LOCK (doc/failures.md, vanramp_logic 14, 17 and 23)
    * - R17
      - Relock at 125 °C judged on parameters taken at the corner's own temperature.
      - high
@@ -189,8 +190,8 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - Hand-overs from V_diff estimated from the count; mirror re-zeroed at lock.
      - model: 100 ms in lock at 125 °C with no hand-over; logic bench hand-over
-     - built; logic bench: with the ring's noise off, 30 ms in LOCK at the drift budget held
-       band 4; with the measured noise the hand-over case leaves LOCK on runs of 48 (R16)
+     - built; logic bench: 30 ms in LOCK at the drift budget held band 4 with the ring's
+       noise off and with the measured noise (40 gear changes in place there, R16)
    * - S1
      - The V_diff mirror counts the leakage correction, so a locked loop changes band by
        itself after about 30 ms.
