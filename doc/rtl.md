@@ -306,8 +306,8 @@ A rough check was run outside the flow: Yosys with abc on sky130_fd_sc_hd__ss_10
 OpenSTA, with an unsized netlist, an ideal clock, a 20 ns period and 11 ns of input delay on
 e. The path from e to the flops has +4.07 ns of slack and the worst flop-to-flop path
 +0.89 ns (vr_bwcal's trim). That check was not run again after BWCAL's second product (25 by
-21 bits, a cycle of its own) was added. Yosys' generic synthesis now gives 16314 cells and
-1202 flops.
+21 bits, a cycle of its own) was added, nor after the kept calibration. Yosys' generic
+synthesis now gives 16384 cells and 1211 flops.
 
 ## d_cosim wrapper
 
@@ -343,7 +343,7 @@ would put 2.1 MHz at trim 16 if the detector saw that noise alone.
 | command | result |
 |---|---|
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
-| make rtl-synth | no latch, check passes, 16391 cells |
+| make rtl-synth | no latch, check passes, 16384 cells |
 | make rtl-read | Yosys's own reader takes every file and elaborates vanramp_logic (warnings only for arrays turned into registers) |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
 | make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 20 against 14 to 18; ph_p300ps_gears: six gear changes before lock at 964 cycles) |
