@@ -618,7 +618,7 @@ The block is described in doc/rtl.md; each entry names its run.
       BWCAL's trim 24) gives 2.33 MHz against 2.31 MHz before. With that edge put back, the new
       logic gives 2.305 MHz and 76 gear changes, which are the figures before the change, so
       the loop is unchanged and the move is the bw case's own scatter (2.19 to 2.57 MHz over
-      its four seeds).
+      its four seeds). The jitter case gives 12.09 ps against 12.18 ps.
     - Run: `bash tb/logic_bench.sh`, case calibration_kept: BWCAL's trim 24 (seed 18, offset 6)
       kept through a hand-over, targets 12 and 16 and a divider restart, each back in LOCK
       without BWCAL.

@@ -94,7 +94,7 @@ step, by `bash tb/logic_bench.sh`.
 | checks | 629 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
 | failures (logic.failures) | 4: 2 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 422 s on one thread (317 s of it the model bench) |
+| whole bench run time | 412 s on one thread (289 s of it the model bench) |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
