@@ -27,14 +27,15 @@ module vr_bwcal #(
     output logic              trim_end
 );
 
-    // Ip(trim) in units of Ip(0): 10^(trim/31)
+    // Ip(trim) in units of Ip(0): 10^(trim/31), trim 0 in the low bits
+    localparam logic [319:0] IP_TABLE = {
+        10'd640, 10'd594, 10'd552, 10'd512, 10'd475, 10'd441, 10'd410, 10'd381,
+        10'd353, 10'd328, 10'd305, 10'd283, 10'd262, 10'd244, 10'd226, 10'd210,
+        10'd195, 10'd181, 10'd168, 10'd156, 10'd145, 10'd135, 10'd125, 10'd116,
+        10'd108, 10'd100, 10'd93, 10'd86, 10'd80, 10'd74, 10'd69, 10'd64};
+
     function automatic logic [9:0] ip_code(input logic [4:0] t);
-        logic [9:0] table_ip [32] = '{
-            10'd64,  10'd69,  10'd74,  10'd80,  10'd86,  10'd93,  10'd100, 10'd108,
-            10'd116, 10'd125, 10'd135, 10'd145, 10'd156, 10'd168, 10'd181, 10'd195,
-            10'd210, 10'd226, 10'd244, 10'd262, 10'd283, 10'd305, 10'd328, 10'd353,
-            10'd381, 10'd410, 10'd441, 10'd475, 10'd512, 10'd552, 10'd594, 10'd640};
-        return table_ip[t];
+        ip_code = IP_TABLE[10 * t +: 10];
     endfunction
 
     // trim seed: the smallest trim within half a step of Ip = goal * N * k
