@@ -1,29 +1,16 @@
-vr_bias bench: slow supply ramp, start-up, output currents, power-down and output compliance
-* The supply rises from 0 to {vdd} over 10 us with pd low; each output feeds a diode-connected
-* kit NMOS like the one that ends every block's ib pin. pd is driven by a kit buffer (standing
-* for the logic's driver) from a pulse with 100 ns edges: high from 25 us to 35 us.
-* Figures:
-*   i_bbpd_ua i_prop_ua i_dac_ua i_ring_ua  each output after start-up (mean 18..20 us)
-*   v_ib_v        the diode load's voltage (ib_ring) after start-up
-*   started       1 if all four outputs exceed 5 uA after start-up
-*   power_mw      the block's mean supply power after start-up (outputs included)
-*   pd_off_na     total output current with pd = 1 (mean 32..34 us)
-*   restarted     1 if all four outputs exceed 5 uA again 10 us after pd falls
-*   compliance_pct  a second copy, its ib_ring output forced from 0.5 to 1.2 V:
-*                 100 x (largest - smallest current) / current at 0.8 V
+vanramp bias bench: vr_bias start-up, outputs, power-down and output compliance
 
-* ---- supply: slow ramp; the DUT is fed through a 0 V ammeter
+* supply, slow ramp
 vsup vdd 0 pwl(0 0 10u {vdd})
 vmeas vdd vddb 0
 
-* ---- pd: pulse through a kit buffer (real edges, real source impedance)
+* pd, high from 25 to 35 us
 vpdin pdi 0 pwl(0 0 25u 0 25.1u {vdd} 35u {vdd} 35.1u 0)
 xpdbuf pdi 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2
 
-* ---- DUT
 xb vddb 0 pd nbbpd nprop ndac nring vr_bias
 
-* ---- loads: 0 V ammeters into diode-connected kit NMOS (as each block's ib termination)
+* diode loads
 va1 nbbpd lb1 0
 va2 nprop lb2 0
 va3 ndac lb3 0
@@ -33,13 +20,15 @@ XL2 lb2 lb2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 
 XL3 lb3 lb3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XL4 lb4 lb4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* ---- compliance copy: own supply, pd tied low, ib_ring into a swept source
+* compliance copy
+* ib_ring is ramped from 0.5 to 1.2 V in the transient (10 to 24 us) rather than swept in DC,
+* because a DC sweep after the transient can converge off the working state.
 vsupc vddc 0 {vdd}
 xc vddc 0 0 c1 c2 c3 cx vr_bias
 XC1 c1 c1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XC2 c2 c2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XC3 c3 c3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-vx cx 0 0.8
+vx cx 0 pwl(0 0.5 10u 0.5 24u 1.2)
 
 .control
 set num_threads=1
@@ -76,11 +65,21 @@ echo "started = $&st"
 echo "power_mw = $&pw"
 echo "pd_off_na = $&poff"
 echo "restarted = $&rs"
-dc vx 0.5 1.2 0.05
-let ic = i(vx)
-let imax = vecmax(ic)
-let imin = vecmin(ic)
-let i08 = ic[6]
+let imax = 0
+let imin = 1
+let k = 0
+while k < 15
+  let tk = 10e-6 + k*1e-6
+  meas tran ik find i(vx) at=$&tk > /dev/null
+  if ik > imax
+    let imax = ik
+  end
+  if ik < imin
+    let imin = ik
+  end
+  let k = k + 1
+end
+meas tran i08 find i(vx) at=16u > /dev/null
 let comp = 100*(imax - imin)/i08
 echo "compliance_pct = $&comp"
 .endc
