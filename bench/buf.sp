@@ -1,56 +1,47 @@
 vanramp buf bench: vr_buf alone at 800 MHz, and the ring with vr_buf stopped and started by run
 .include div_ckload.spice
-* What it prints (buf.*):
-*   duty_pct   high time over period at clk_out of vr_buf alone, driven at 800 MHz by
-*              complementary kit-inverter chains, into a clkbuf_16 input and 100 fF; 10 cycles
-*   power_mw   vr_buf's own supply power there
-*   runt_pct   the ring and vr_buf, run toggled low then high at several phases of the ring's
-*              cycle, band 7 at +0.4 V (the fastest) and band 5 at 0 V (about 800 MHz): the
-*              narrowest high pulse at clk_out from the first start on, in % of the period (R8
-*              wants none under 45 %)
-*   stop_v     the highest clk_out while the ring is stopped (it must stay low)
 .param per=1.25n
 .param tsp=10n trs=14n
 .param b0v=1.8 b1v=1.8 b2v=1.8 vdf=0.4
 
 vdd vdd 0 {vdd}
 
-* ================= vr_buf alone =================
+* vr_buf alone
 vddb vddb 0 {vdd}
-* complementary 800 MHz from two pulse sources half a period apart, each through the same
-* kit inverter chain (real edges, real source impedance)
+* 800 MHz, complementary, through kit inverters
 vsp sp 0 pulse(0 {vdd} 0 40p 40p {per/2-40p} {per})
 vsn sn 0 pulse(0 {vdd} {per/2} 40p 40p {per/2-40p} {per})
 xsp1 sp 0 0 vdd vdd spi sky130_fd_sc_hd__inv_1
 xsp2 spi 0 0 vdd vdd ckna sky130_fd_sc_hd__inv_2
 xsn1 sn 0 0 vdd vdd sni sky130_fd_sc_hd__inv_1
 xsn2 sni 0 0 vdd vdd ckpa sky130_fd_sc_hd__inv_2
-* no divider load here: this part is vr_buf alone (the ring's place below carries it)
 xbufa vddb 0 ckpa ckna clka vr_buf
-* the specified load: a clkbuf_16 input and 100 fF
 xtla clka 0 0 vdd vdd tla sky130_fd_sc_hd__clkbuf_16
 ctla clka 0 100f
 
-* ================= ring and vr_buf, stopped and started =================
+* ring and vr_buf, stopped and started
 vcp vcpd 0 {0.9+vdf/2}
 vcn vcnd 0 {0.9-vdf/2}
 xrcp vcpd vcp 0 sky130_fd_pr__res_high_po_0p35 l=15.1
 xrcn vcnd vcn 0 sky130_fd_pr__res_high_po_0p35 l=15.1
-* bias fixture: a bench current source into ib until vr_bias is wired in
-iib vdd ib 10u
+
+xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib vr_bias
+xdbbpd ib_bbpd ib_bbpd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdprop ib_prop ib_prop 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 vb0 b0i 0 {b0v}
 vb1 b1i 0 {b1v}
 vb2 b2i 0 {b2v}
 xb0 b0i 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
 xb1 b1i 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xb2 b2i 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
-* run: low (stopped) to 3 ns, high, low at tsp, high again at trs; through a kit buffer
+* run low to 3 ns, low again from tsp to trs
 vrun runi 0 pwl(0 0 3n 0 3.05n {vdd} {tsp} {vdd} {tsp+50p} 0 {trs} 0 {trs+50p} {vdd})
 xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 xring vdd 0 vcp vcn istv band0 band1 band2 run ib ckp ckn vr_ring
-* vr_div's ck input on ckp: its input stage, copied (bench/div_ckload.spice)
+
 xdivr vdd 0 ckp vr_div_ckload
-* wire load estimate: ckp and ckn to the buffer and the divider
 cwp ckp 0 3f
 cwn ckn 0 3f
 xbufr vdd 0 ckp ckn clkr vr_buf
@@ -116,7 +107,7 @@ while ncase < 2
     alterparam trs = $trss
     reset
     tran $tmax $tends 0 $tmax
-    * --- vr_buf alone: duty and power over cycles 5..14 (first run only) ---
+    * vr_buf alone, cycles 5 to 14, first run only
     let dsum = 0
     let psum = 0
     let vdone = 0
@@ -141,7 +132,7 @@ while ncase < 2
       set dcs = "$&dcy"
       set pbs = "$&pba"
     end
-    * --- ring: steady period from the 3rd to the 7th rise after the first start ---
+    * ring's steady period, rises 3 to 7 after the first start
     meas tran tq3 when v(clkr)=$vh rise=3
     meas tran tq7 when v(clkr)=$vh rise=7
     let tq = (tq7 - tq3)/4

@@ -1,34 +1,25 @@
 vanramp duty bench: the ring and vr_buf at 800 MHz, duty cycle at clk_out into its load
 .include div_ckload.spice
-* What it prints (duty.*):
-*   duty_pct    high time over period at clk_out (vr_buf into a clkbuf_16 input and 100 fF),
-*               averaged over 10 cycles after 4 cycles of settling, with the ring set to
-*               800 MHz +-0.5 % by the search below
-*   fout_mhz    the frequency at which it was measured (same 10 cycles, from clk_out)
-*   band, vdiff_v  where the ring was set
-* The search (inside one run, so one mismatch sample throughout) starts in band 4 at V_diff 0
-* and steps the band while the frequency is more than 12 % off. Where two adjacent bands lie on
-* either side of the target, beyond 12 % each, it tunes the nearer one. It then takes secant
-* steps on V_diff (clamped to +-0.45 V) until within 0.3 %, and a band whose clamp cannot reach
-* the target hands over to the next. Each step is a new transient from the stopped ring (run
-* rises at 1 ns). The figures are those of the step nearest the target; if that step is more
-* than 0.5 % off, the deck prints no figure and exits with an error.
-* A step's transient ends 14 cycles after 3 ns at a frequency it expects to exceed (60 % of the
-* target first, then 90 % of the lower of the last frequency and the target); a step that finds
-* fewer than 14 rises is run again to 45 ns. Its time points up to the end are those of a 45 ns
-* transient, so the figures do not depend on where it ends.
 .param b0v=0 b1v=0 b2v=1.8 vdf=0 ftarget=800e6
 
 vdd vdd 0 {vdd}
-* target frequency for the search; a target out of reach (--at ftarget=3e9) ends in the error
+
+* search target; one out of reach (--at ftarget=3e9) ends in an error
 vset fset 0 {ftarget}
+
+* control through 16 kOhm, the RC filter's resistor
 vcp vcpd 0 {0.9+vdf/2}
 vcn vcnd 0 {0.9-vdf/2}
-* control through 16 kOhm kit resistors (the RC filter's resistor as source impedance)
 xrcp vcpd vcp 0 sky130_fd_pr__res_high_po_0p35 l=15.1
 xrcn vcnd vcn 0 sky130_fd_pr__res_high_po_0p35 l=15.1
-* bias fixture: a bench current source into ib until vr_bias is wired in
-iib vdd ib 10u
+
+* bias
+xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib vr_bias
+xdbbpd ib_bbpd ib_bbpd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdprop ib_prop ib_prop 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* band and run bits through kit buffers
 vb0 b0i 0 {b0v}
 vb1 b1i 0 {b1v}
 vb2 b2i 0 {b2v}
@@ -37,14 +28,14 @@ xb1 b1i 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
 xb2 b2i 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 vrun runi 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+
 xring vdd 0 vcp vcn istv band0 band1 band2 run ib ckp ckn vr_ring
-* vr_div's ck input on ckp: its input stage, copied (bench/div_ckload.spice)
+
+* loads: vr_div's input stage, wiring, vr_buf into a clkbuf_16 input and 100 fF
 xdiv vdd 0 ckp vr_div_ckload
-* wire load estimate: ckp and ckn to the buffer and the divider
 cwp ckp 0 3f
 cwn ckn 0 3f
 xbuf vdd 0 ckp ckn clk_out vr_buf
-* the specified load: a clkbuf_16 input and 100 fF
 xtile clk_out 0 0 vdd vdd tile sky130_fd_sc_hd__clkbuf_16
 ctile clk_out 0 100f
 

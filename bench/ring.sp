@@ -1,29 +1,23 @@
 vanramp ring bench: vr_ring tuning over its eight bands and the control range, with its real loads
 .include div_ckload.spice
-* What it prints (ring.*): fmin_mhz (band 0, V_diff -0.4 V), fmax_mhz (band 7, +0.4 V),
-* overlap_pct (least over the seven adjacent pairs of 100*(f(k,+0.4) - f(k+1,-0.4))/f(k+1,-0.4)),
-* fmid_mhz (band 3, V_diff 0; fast/slow speed ratio), f_bK_lo/mid/hi_mhz for K = 0..7,
-* band800 (the band whose range holds 800 MHz nearest its centre), and in that band about
-* 800 MHz: vd800_v (V_diff there, interpolated), gain_mhz_v (slope of f over V_diff),
-* vistv_v (V(istv)), kistv_mhz_ua (df/dI for +-2 uA into istv, as vr_prop will push) and
-* power_mw (the ring's own supply, at the measured point nearest 800 MHz).
-* Frequency: ckp's rising crossings of vdd/2, 10 cycles averaged after 2 cycles of settling.
-* Every run starts with run = 0 (ring stopped low by its latch) and releases it at 1 ns.
 
-* ---- supplies: the ring alone on vddr so that its power is measured apart ----
+* supplies, the ring alone on vddr
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
 
-* ---- control: DC levels through 16 kOhm kit resistors (the RC filter's resistor) ----
+* control through 16 kOhm, the RC filter's resistor
 vcp vcpd 0 0.9
 vcn vcnd 0 0.9
 xrcp vcpd vcp 0 sky130_fd_pr__res_high_po_0p35 l=15.1
 xrcn vcnd vcn 0 sky130_fd_pr__res_high_po_0p35 l=15.1
 
-* ---- bias: a bench current source into ib (fixture until vr_bias is wired in) ----
-iib vdd ib 10u
+* bias
+xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib vr_bias
+xdbbpd ib_bbpd ib_bbpd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdprop ib_prop ib_prop 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xddac ib_dac ib_dac 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- band and run bits through kit buffers, as the logic's drivers will be ----
+* band and run bits through kit buffers
 vb0 b0i 0 0
 vb1 b1i 0 0
 vb2 b2i 0 0
@@ -33,20 +27,15 @@ xb2 b2i 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
 vrun runi 0 pulse(0 {vdd} 1n 50p 50p 1 2)
 xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
 
-* ---- the ring; istv is left to the ring alone (no vr_prop here) for the sweep; iinj is open
-* (0 A) but for two short runs at the end that step it by +-2 uA, as vr_prop will, for the
-* ring's current gain ----
+* ring; iinj stays at 0 A but for the two runs of the current gain at the end
 iinj vdd istv 0
 xring vddr 0 vcp vcn istv band0 band1 band2 run ib ckp ckn vr_ring
 
-* ---- its loads ----
-* vr_buf into its specified load: a clkbuf_16 input and 100 fF
+* loads: vr_buf into a clkbuf_16 input and 100 fF, vr_div's input stage, wiring
 xbuf vdd 0 ckp ckn clk_out vr_buf
 xtile clk_out 0 0 vdd vdd tile sky130_fd_sc_hd__clkbuf_16
 ctile clk_out 0 100f
-* vr_div's ck input on ckp: its input stage, copied (bench/div_ckload.spice)
 xdivin vdd 0 ckp vr_div_ckload
-* wire load estimate: ckp and ckn routed to the buffer and the divider
 cwp ckp 0 3f
 cwn ckn 0 3f
 
@@ -64,7 +53,7 @@ set res = $curplot
 let fr = vector(24)*0
 let pr = vector(24)*0
 let vi = vector(24)*0
-* a frequency below band 0's at -0.4 V at every corner (the slowest, sf_cold, is near 230 MHz)
+* first guess for band 0 at -0.4 V, below it at most corners
 let flot = 185e6
 
 let bnd = 0
@@ -79,9 +68,9 @@ while bnd < 8
   setplot $res
   let k = 0
   while k < 3
-    * time span from a frequency that this one cannot be below: band 0 at -0.4 V from the
-    * table, then the one just measured (a band's -0.4 V point lies above the band below's, and
-    * each 0.4 V step raises f by more than 5 %); time step for >= 50 steps a cycle up to 1.6 x it
+    * time span from a frequency that this one cannot be below: the first guess, then the one
+    * just measured (a band's -0.4 V point lies above the band below's, and each 0.4 V step
+    * raises f by more than 5 %); time step for >= 50 steps a cycle up to 1.6 x it
     let flo = flot
     if bnd > 0
       let flo = 0.97*fr[3*bnd - 3]
@@ -89,7 +78,7 @@ while bnd < 8
     if k > 0
       let flo = 1.05*fr[3*bnd + k - 1]
     end
-    if flo < flot
+    if flo < 100e6
       let flo = flot
     end
     let tst = 1.5e-9 + 13.5/flo
@@ -102,7 +91,27 @@ while bnd < 8
     alter vcp dc = $&vpv
     alter vcn dc = $&vnv
     set kk = "$&k"
-    tran $tmax $tstop 0 $tmax
+    set flos = "$&flo"
+    set again = 1
+    while $again = 1
+      tran $tmax $tstop 0 $tmax
+      * fewer than 13 rises: the ring is below flo, so run again for a frequency 0.6 x lower
+      let above = v(ckp) gt $vh
+      let last = length(above) - 1
+      let rises = mean(above[1,$&last] gt above[0,$&last - 1])*last
+      set again = 0
+      if rises < 13
+        let flo2 = 0.6*$flos
+        if flo2 > 50e6
+          set again = 1
+          set flos = "$&flo2"
+          let tst = 1.5e-9 + 13.5/flo2
+          let tmx = 1/(80*flo2)
+          set tstop = "$&tst"
+          set tmax = "$&tmx"
+        end
+      end
+    end
     let t4 = 0
     let t14 = 0
     meas tran t4 when v(ckp)=$vh rise=3
@@ -130,7 +139,7 @@ while bnd < 8
 end
 
 setplot $res
-* ---- figures ----
+* figures
 let fminv = fr[0]/1e6
 let fmaxv = fr[23]/1e6
 let fmidv = fr[10]/1e6
