@@ -52,7 +52,8 @@ setplot new
 set res = $curplot
 let ft = $fts
 let vmax = 0.45
-let bnd = 4
+* the search starts in band 6, which holds 800 MHz at tt
+let bnd = 6
 let vd = 0
 let phase = 0
 let nstep = 0
@@ -103,8 +104,7 @@ while done = 0
   * 60 steps a cycle at 1 GHz
   tran 16p $tss 0 16p
 
-  * too few rises: the full length, 1 ns stopped and then 14 cycles down to 320 MHz (below
-  * band 4 at V_diff -0.45 V at the slowest corner, where a search step may land)
+  * too few rises: the full length, 1 ns stopped and then 14 cycles down to 320 MHz
   let above = v(clk_out) gt $vh
   let last = length(above) - 1
   let rises = mean(above[1,$&last] gt above[0,$&last - 1])*last

@@ -124,9 +124,6 @@ bench/div_post.py, 16 cycles at each frequency, as the bench reads its speed tri
 
 | block | crossing | figure | limit | likely cause |
 |---|---|---|---|---|
-| vr_bias | fast_hot_low | 16.86 µA each output | 10 µA ± 25 % | see vr_bias below |
-| vr_bias | ss_lowrc | 19.34 µA each output | 10 µA ± 25 % | see vr_bias below |
-| vr_bias | ff_highrc | 7.06 µA each output | 10 µA ± 25 % | see vr_bias below |
 | vr_bbpd | slow_cold | offset −5.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
 | vr_bbpd | fast_hot_low | offset +8.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
 | vr_bbpd | ss_lowrc | 2 sign errors (offset +3.47 ps) | none from 1 ps | see vr_bbpd below |
@@ -149,41 +146,36 @@ at slow_cold (vr_div below).
 
 ## vr_bias
 
-bench/bias.sp, vr_bias alone with its four outputs into diode loads.
+bench/bias.sp, vr_bias alone with its four outputs into diode loads. The figures are from the
+present netlist, a beta multiplier in moderate inversion on an n+ diffusion resistor, and replace
+those of the first cut (7.06 to 19.34 µA over the crossings; Design failures met, section
+vr_bias). Runs:
+`signoff sim signoff/vanramp.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 2`,
+`signoff sim signoff/vanramp.toml bias --corner slow --at temp=-40 -j 1`,
+`signoff sim signoff/vanramp.toml bias --corner fast --at vdd=1.71 --at temp=125 -j 1` and
+`signoff sim build/crossings_work/crossings.toml bias --corner ss_lowrc,ff_highrc -j 2`.
 
-| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
-|---|---|---|---|---|---|
-| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | bias_ff_highrc |
-| i_bbpd_ua = i_prop_ua = i_dac_ua = i_ring_ua | 7.5 to 12.5 | 7.507 | **16.86** | **19.34** | **7.060** |
-| started | 1 | 1 | 1 | 1 | 1 |
-| restarted | 1 | 1 | 1 | 1 | 1 |
-| power_mw | ≤ 0.3 | 0.079 | 0.175 | 0.200 | 0.084 |
-| v_ib_v | | 0.802 | 0.813 | 0.882 | 0.757 |
-| compliance_pct | | 2.29 | 2.36 | 2.27 | 1.94 |
-| pd_off_na | | 0.11 | 64.9 | 2.80 | 0.098 |
+| figure | limit | tt | slow | fast | sf_cold | fs_cold | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| i_ring_ua (= each output) | 7.5 to 12.5 | 9.590 | 9.647 | 9.888 | 8.497 | 8.710 | 7.739 | 11.95 | 12.10 | 7.864 |
+| started, restarted | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| power_mw | ≤ 0.3 | 0.105 | 0.100 | 0.114 | 0.088 | 0.090 | 0.080 | 0.123 | 0.125 | 0.091 |
+| v_ib_v | | 0.780 | 0.776 | 0.784 | 0.760 | 0.825 | 0.804 | 0.762 | 0.807 | 0.765 |
+| compliance_pct | | 1.71 | 1.89 | 1.74 | 2.29 | 1.98 | 2.28 | 2.01 | 1.92 | 1.88 |
+| pd_off_na | | 0.17 | 2.81 | 0.10 | 0.12 | 0.10 | 0.11 | 64.9 | 2.81 | 0.10 |
 
-The output current follows 1/(μCox·R²) of the beta multiplier. The named corners pair high
-resistance with 125 °C and low resistance with −40 °C, so the resistor's corner offsets the
-mobility's temperature dependence there (10.86 to 11.65 µA). The crossings add the two
-instead: low resistance with low mobility at 125 °C raises the current by 77 % over tt, and
-high resistance with high mobility at −40 °C lowers it by 35 %. Over the crossings the output
-spans 7.06 to 19.34 µA, 2.7:1. slow_cold meets the lower end by 0.1 %.
+Row bias_current holds at all nine, with 3.2 % to spare at each end (7.74 µA at slow_cold,
+12.10 µA at ss_lowrc). In moderate inversion the current goes as about 1/R^1.15 of the
+resistor, against 1/R² for the first cut, and the n+ diffusion's corner spread (±10 %) is the
+kit's narrowest. Its TC (+1.4e-3/K) offsets most of the mobility's, and the current still rises
+about 23 % from −40 to 125 °C. The two ends are therefore the crossings that put the resistor's
+corner with the temperature that moves the current the same way (high resistance cold, low
+resistance hot). The range is centred in the budget, so tt gives 9.59 µA, 12 % under the first
+cut's 10.90 µA. Every block's current at tt moves by as much.
 
-The ring, duty, buffer, proportional path and DAC benches feed `ib` from a 10 µA bench
-source. Only bench/bbpd.sp takes its current from vr_bias, and the detector mirrors nothing
-from it. The figures below therefore do not include this spread. In the loop, the ring's
-current, the proportional current and the DAC's LSB all scale with it.
-
-At the five named corners the bias bench gives 10.90 µA (tt), 11.65 (slow), 10.86 (fast), 8.57
-(sf_cold) and 8.85 (fs_cold), all within the budget's 7.5 to 12.5 µA (run bias_row_clean). The
-budget also catches a sizing slip in the beta multiplier. tests/faults/bias_mn2_units_twice.patch
-writes MN2 as w=16 with m=4, which makes it 16 units of MN1 in place of 4. With the patch applied
-to a copy of the project, vr_bias still starts and restarts at every corner, but each output
-gives 25.5 µA (tt), 27.7 (slow), 24.8 (fast), 19.8 (sf_cold) and 20.6 (fs_cold) (run
-bias_row_fault). Both runs used build/benchdev/proposed.toml, which includes
-signoff/vanramp.toml and adds a row, bias_current, on bias.i_ring_ua from 7.5 to 12.5 µA at the
-five named corners. signoff reported that row met on the design and missed at all five corners
-with the patch.
+The fault tests/faults/bias_mn2_units_twice.patch (MN2 at w = 128 with m = 8, 64 units of MN1
+in place of 8) is still caught by bias_current: in a copy of the project with the patch applied,
+`signoff sim signoff/vanramp.toml bias --corner tt` gives 18.86 µA, and the row is missed.
 
 ## vr_bbpd
 

@@ -260,6 +260,40 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     signoff/vanramp.toml loop --corner tt --out build/citime/loop_tt_final_flawed`, against CI's
     run of c7317bb, whose figures the bench without the file repeats exactly.
 
+## vr_bias
+
+The attempts on the spread of vr_bias's output over the five corners and four crossings. Each
+figure is the output current into the bias bench's diode load, from the DC operating point of
+vr_bias at the nine conditions in a scratch deck (not committed) unless a run is named.
+
+1. **Strong inversion on a high_po resistor spread 2.7 : 1.** The first cut (MN1 W/L 2, K = 4,
+   8.2 kOhm of res_high_po_0p35) gave 7.06 µA at ff_highrc to 19.34 µA at ss_lowrc. A beta
+   multiplier in strong inversion gives 1/(µ·R²): the high_po's ±14 % corner spread alone moves
+   the current by −25/+35 %, and its TC (+0.5e-3/K) offsets little of the mobility's. Runs:
+   bias_ff_highrc and blocks_ss_lowrc (doc/corners.md).
+2. **Attempt 1, n+ diffusion in strong inversion: 8.49 to 15.13 µA (1.78 : 1).** The resistor
+   became res_generic_nd (±10 %, +1.4e-3/K, the kit's narrowest spread). The 1/R² still
+   doubled its spread. A series mix with res_iso_pw (+3.5e-3/K, but ±27 %) flattens the
+   temperature and widens the corner spread by as much, so no mix did better.
+3. **Attempt 2, moderate inversion: the start-up stayed on.** With MN1 at W/L 8 and more, nb
+   sits at 0.55 to 0.65 V. The start-up's sense device (1/1 µm) could not hold st low against
+   its 0.4/8 µm pull-up there, so the kick device kept pushing pb into nb, most at 1.89 V and
+   −40 °C (st at 1.5 V and a third more current at fast). Fix: a sense device of 10/0.5 µm and a
+   pull-up of 0.42/20 µm (about 0.1 µA); st then stays below 10 mV at all nine conditions.
+4. **Attempt 3, moderate inversion on n+ diffusion: 7.74 to 12.10 µA (1.56 : 1), met.** MN1
+   W/L 16/2, MN2 eight units of it, 9 kOhm of res_generic_nd (w = 4 µm, so that the active
+   width's corner shift stays under 1 %). The current now goes as about 1/R^1.15 and rises
+   about 23 % from −40 to 125 °C. Grids of W/L 4 to 32 and K 4 to 32 all gave 1.56 to 1.60 : 1,
+   with the resistor's spread and the temperature residue in about equal parts. tt falls from
+   10.90 to 9.59 µA, because the range must be centred in 7.5 to 12.5 µA. Runs: the bias
+   bench at the five corners and four crossings (doc/corners.md, vr_bias).
+5. **Bias bench: the compliance sweep read a false point.** With the new core, `dc vx` after
+   the transient converged to a state with pb at 0.19 V and 148 µA in the output, and
+   compliance_pct read 24 % at slow and fs_cold. A transient started from that state returns
+   to the working point within 2 µs, and a DC sweep run alone finds the working point, so the
+   state is not a stable one. Fix: the bench ramps the output from 0.5 to 1.2 V
+   in its transient (1.7 to 2.3 % at the nine conditions).
+
 ## vr_ring and vr_buf
 
 From the block's design notes (doc/ring.md), where each entry names its run.
