@@ -9,7 +9,7 @@ XMNQ dq ib vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=2 ad=6.815 as=6.815 pd=47.58
 * V-to-I, i(M1) - i(M2) into istv
 XM1 d1 vcp s1 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ lvt near weak inversion: headroom for the tail at vcp 0.7 V
 XM2 istv vcn s2 vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ sinks straight from istv
-XR1 s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=16 $ about 17 kOhm: each band spans about +-20 % (slow) to +-25 % over +-0.4 V; high_po, whose noise the kit models
+XR1 s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=16 $ about 17 kOhm: each band spans -25/+20 % (slow) to -33/+29 % (tt) over +-0.4 V; high_po, whose noise the kit models
 XMPD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ lvt diode; L 1 for flicker
 XMPO istv d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1:1 into istv
 

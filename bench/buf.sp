@@ -62,7 +62,8 @@ let stopv = 0
 let dutyv = 0
 let pbuf = 0
 
-* two ring settings: band 7 at +0.4 V (period near 0.58 ns at tt) and band 5 at 0 V (1.22 ns)
+* two ring settings: band 7 at +0.4 V (period near 0.67 ns at tt) and band 6 at 0 V (1.10 ns),
+* the band that holds 800 MHz at tt
 let ncase = 0
 while ncase < 2
   setplot $res
@@ -71,13 +72,13 @@ while ncase < 2
     set b1 = "$vs"
     set b2 = "$vs"
     set dv = 0.4
-    let tnom = 0.58e-9
+    let tnom = 0.67e-9
   else
-    set bv = "$vs"
-    set b1 = 0
+    set bv = 0
+    set b1 = "$vs"
     set b2 = "$vs"
     set dv = 0
-    let tnom = 1.22e-9
+    let tnom = 1.10e-9
   end
   let ph = 0
   while ph < 4

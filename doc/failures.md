@@ -377,6 +377,23 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    Runs: doc/corners.md, "Transient length" (the same figures on the same samples, 37 to 39 %
    less wall time at tt, slow and sf_cold).
 
+12. **The ring's bottom over 400 MHz once fed by vr_bias.** At ff, 1.71 V and 125 °C the ring
+   bench gave 389.4 MHz with its 10 µA source and 492.6 MHz fed from vr_bias (11.95 µA there),
+   on band capacitors of 9, 20 and 47 fF. First attempt: capacitors of 12, 28 and 66 fF, with
+   weights that even out the three largest steps, brought the bottom to 380.5 MHz, but the
+   steps grew to 36 % and the least overlap at slow fell to 4.6 % (bands 6 and 7), under the
+   5 % row. Fix: the pair's gain a quarter higher as well (R1 from 21 to 17 kOhm, tails from 20
+   to 26 µA), which widens every band without moving its centre: 356.0 MHz there and 15.0 %
+   at slow. Runs: `signoff sim signoff/vanramp.toml ring --corner slow` and `ring --corner fast
+   --at vdd=1.71 --at temp=125` on each candidate, then `signoff sim signoff/vanramp.toml ring
+   -j 2` on the netlist (the vr_ring design notes, section The range's two ends).
+13. **Ring bench: band 0 outran its window.** The bench sized its first transient for 185 MHz,
+   above band 0 at −0.4 V once vr_bias's low current and the larger band capacitors were in
+   (131 MHz at sf_cold, 109 MHz at ss, 1.71 V, −40 °C), so fewer than 13 rises fell in it. Fix:
+   a run that counts fewer than 13 rises of ckp runs again for a frequency 0.6 times lower.
+   Run: `signoff sim signoff/vanramp.toml ring -j 2` (one rerun each at sf_cold, fs_cold and
+   ss, 1.71 V, −40 °C).
+
 ## vr_div23 and vr_div
 
 From the blocks' design notes (doc/div.md), where each entry names its run.
