@@ -154,6 +154,13 @@ vr_bias). Runs:
 `signoff sim signoff/vanramp.toml bias --corner fast --at vdd=1.71 --at temp=125 -j 1` and
 `signoff sim build/crossings_work/crossings.toml bias --corner ss_lowrc,ff_highrc -j 1`.
 
+The supply ramps from 0 to vdd over 10 µs with pd low, and pd is high from 25 to 35 µs. Each
+output is averaged from 18 to 20 µs (i_bbpd_ua, i_prop_ua, i_dac_ua, i_ring_ua), and
+started and restarted are 1 when all four exceed 5 µA after the ramp and 10 µs after pd falls.
+power_mw is the block's supply power with its outputs, pd_off_na the four outputs' sum with pd
+high, and v_ib_v the voltage of ib_ring's diode load. compliance_pct is the spread of a second
+copy's ib_ring over 0.5 to 1.2 V, in % of its current at 0.8 V.
+
 | figure | limit | tt | slow | fast | sf_cold | fs_cold | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|---|---|---|---|
 | i_ring_ua (= each output) | 7.5 to 12.5 | 9.590 | 9.647 | 9.888 | 8.497 | 8.710 | 7.739 | 11.95 | 12.10 | 7.864 |

@@ -114,17 +114,38 @@ present netlist; the model bench gives it.
 
 ## Buffer and stop/start
 
-Buf bench, `signoff sim signoff/vanramp.toml buf --corner tt -j 1`: vr_buf alone at 800 MHz
-into a clkbuf_16 input and 100 fF, then the ring and vr_buf stopped and started by run at four
-phases of the cycle, in band 7 at +0.4 V and in band 6 at 0 V (906 MHz at tt). At tt the duty of
-vr_buf alone is 50.09 %, its power 0.632 mW, the narrowest clk_out pulse from the first start on
-49.1 % of a period, and clk_out stays at 0 V while the ring is stopped. The other corners were
-not run with the present ring.
+The buf bench drives vr_buf alone at 800 MHz from kit inverters into a clkbuf_16 input and
+100 fF, and then stops and starts the ring and vr_buf by run at four phases of the cycle, in
+band 7 at +0.4 V and in band 6 at 0 V (906 MHz at tt). Its figures:
+
+| figure | meaning |
+|---|---|
+| duty_pct | vr_buf alone: high time over period at clk_out, cycles 5 to 14 |
+| power_mw | vr_buf alone: its supply power over the same cycles |
+| runt_pct | the narrowest clk_out high pulse from the first start on, in % of the ring's period |
+| stop_v | the highest clk_out while the ring is stopped |
+
+At tt (`signoff sim signoff/vanramp.toml buf --corner tt -j 1`) duty_pct is 50.09 %, power_mw
+0.632, runt_pct 49.1 and stop_v 0. The other corners were not run with the present ring.
 
 ## Duty at 800 MHz
 
-Duty bench, `signoff sim signoff/vanramp.toml duty --corner C --samples 2 -j 1`, the ring and
-vr_buf set to 800 MHz by the bench's band search under mismatch (seeds 1 and 2):
+The duty bench sets the ring to 800 MHz within one mismatch sample and measures clk_out into
+its load. The search starts in band 6 at V_diff = 0 and steps the band while f is more than 12 %
+off. Where two adjacent bands lie on either side of 800 MHz it tunes the nearer one, with secant
+steps on V_diff clamped to ±0.45 V until f is within 0.3 %, and a band that cannot reach 800 MHz
+at the clamp hands over to the next. Each step is a transient from the stopped ring, with run
+rising at 1 ns, that ends 14 cycles after 3 ns at the lowest frequency the step expects, and is
+run again to 45 ns if it counts fewer than 14 rises. After at most 12 steps the bench reports
+the step nearest 800 MHz, and prints no figure and fails if that step is more than 0.5 % off.
+
+| figure | meaning |
+|---|---|
+| duty_pct | high time over period at clk_out, 10 cycles from the 4th rise |
+| fout_mhz | the frequency over the same cycles |
+| band, vdiff_v | where the ring was set |
+
+Duty bench, `signoff sim signoff/vanramp.toml duty --corner C --samples 2 -j 1` (seeds 1 and 2):
 
 | corner | duty_pct, samples 1 and 2 | fout_mhz | band | vdiff_v | wall time |
 |---|---|---|---|---|---|
