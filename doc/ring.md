@@ -41,9 +41,15 @@ below).
 
 Ring bench at the five corners and at the two crossings that hold the range's ends, all in one
 run: `signoff sim signoff/vanramp.toml ring -j 2` (each row at its own corners, 24 minutes on a
-shared machine). fmin is band 0 at V_diff = −0.4 V, fmax band 7 at +0.4 V, and fmid band 3 at
-0 V. band800, vd800, gain, V(istv) and power are taken in the band whose centre lies nearest
-800 MHz, at the V_diff of 800 MHz, and kistv is df/dI there for ±2 µA into istv.
+shared machine). Each frequency is taken from ckp's rising crossings of vdd/2, over 10 cycles
+after 2, in a transient from the stopped ring with run rising at 1 ns. The bench prints
+f_bK_lo_mhz, f_bK_mid_mhz and f_bK_hi_mhz for each band K at V_diff = −0.4, 0 and +0.4 V.
+fmin is band 0 at −0.4 V, fmax band 7 at +0.4 V and fmid band 3 at 0 V. overlap_pct is the
+least over the seven adjacent pairs of 100 (f(K, +0.4 V) − f(K+1, −0.4 V)) / f(K+1, −0.4 V).
+band800 is the band holding 800 MHz whose centre lies nearest it, and vd800_v, gain_mhz_v
+(the slope of f over V_diff) and vistv_v are interpolated there at 800 MHz. power_mw is the
+ring's own supply at the measured point nearest 800 MHz, and kistv_mhz_ua is df/dI there for
+±2 µA into istv.
 
 | corner | fmin_mhz | fmax_mhz | overlap_pct | fmid_mhz | band800 | vd800_v | gain_mhz_v | kistv_mhz_ua | vistv_v | power_mw |
 |---|---|---|---|---|---|---|---|---|---|---|
