@@ -147,7 +147,7 @@ at slow_cold (vr_div below).
 
 bench/bias.sp, vr_bias alone with its four outputs into diode loads. The figures are from the
 present netlist, a beta multiplier in moderate inversion on an n+ diffusion resistor, and replace
-those of the first cut (7.06 to 19.34 µA over the crossings; Design failures met, section
+those of the first cut, 7.06 to 19.34 µA over the crossings (Design failures met, section
 vr_bias). Runs:
 `signoff sim signoff/vanramp.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1`,
 `signoff sim signoff/vanramp.toml bias --corner slow --at temp=-40 -j 1`,

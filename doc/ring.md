@@ -131,8 +131,15 @@ band 7 at +0.4 V and in band 6 at 0 V (906 MHz at tt). Its figures:
 | runt_pct | the narrowest clk_out high pulse from the first start on, in % of the ring's period |
 | stop_v | the highest clk_out while the ring is stopped |
 
-At tt (`signoff sim signoff/vanramp.toml buf --corner tt -j 1`) duty_pct is 50.09 %, power_mw
-0.632, runt_pct 49.1 and stop_v 0. The other corners were not run with the present ring.
+Buf bench, `signoff sim signoff/vanramp.toml buf --corner C -j 1`:
+
+| corner | duty_pct | power_mw | runt_pct | stop_v |
+|---|---|---|---|---|
+| tt | 50.09 | 0.632 | 49.1 | 0 |
+| slow | 50.56 | 0.586 | 49.9 | 7e-6 |
+| sf_cold | 49.08 | 0.555 | 47.9 | 1.2e-5 |
+
+fast and fs_cold were not run with the present ring.
 
 ## Duty at 800 MHz
 
