@@ -165,9 +165,11 @@ Duty bench, `signoff sim signoff/vanramp.toml duty --corner C --samples 2 -j 1` 
 | tt | 50.70, 50.68 | 800.02, 800.63 | 6, 6 | −0.018, −0.147 | 1 m 15 s |
 | slow | 51.20, 51.18 | 800.16, 801.89 | 6, 6 | +0.014, −0.110 | 43 s |
 | fast | 50.02, 49.99 | 800.11, 800.11 | 6, 5 | −0.099, +0.047 | 1 m 30 s |
+| sf_cold | 49.82, 49.95 | 800.09, 800.66 | 7, 7 | +0.033, −0.112 | 2 m 22 s |
+| fs_cold | 50.62, 50.66 | 802.11, 800.00 | 6, 6 | +0.162, +0.010 | 1 m 54 s |
 
-Row duty (46 to 54 %) holds on these six samples. The row's 10 samples and sf_cold and fs_cold
-were not run on the present netlist.
+Row duty (46 to 54 %) holds on these ten samples. The row's 10 samples a corner were not run on
+the present netlist.
 
 ## Simulator tolerance and run time
 
