@@ -260,32 +260,36 @@ the range are rows of the project's own, range_low_hot_low (ring.fmin_mhz ≤ 40
 fast_hot_low) and range_high_cold (ring.fmax_mhz ≥ 800 MHz at slow_cold), and ran with the five
 corners in `signoff sim signoff/vanramp.toml ring -j 2`.
 
-| figure | limit | slow_cold | fast_hot_low |
-|---|---|---|---|
-| vr_bias's output (bias bench) | | 7.74 µA | 11.95 µA |
-| fmin_mhz | ≤ 400 | 109.0 | 356.0 |
-| fmax_mhz | ≥ 800 | 1049.5 | 1964.3 |
-| overlap_pct | ≥ 5 | 53.5 | 19.6 |
-| fmid_mhz (band 3, V_diff 0) | | 253.7 | 645.0 |
-| band800 | | 7 | 4 |
-| vd800_v | | +0.005 | −0.137 |
-| gain_mhz_v | | 631 | 549 |
-| kistv_mhz_ua | | 8.86 | 6.03 |
-| vistv_v | | 0.727 | 0.653 |
-| power_mw | ≤ 6 | 1.05 | 2.03 |
+| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| vr_bias's output (bias bench) | | 7.74 µA | 11.95 µA | 12.10 µA | 7.86 µA |
+| fmin_mhz | ≤ 400 | 109.0 | 356.0 | 301.6 | 145.4 |
+| fmax_mhz | ≥ 800 | 1049.5 | 1964.3 | 1574.4 | 1419.1 |
+| overlap_pct | ≥ 5 | 53.5 | 19.6 | 19.5 | 47.2 |
+| fmid_mhz (band 3, V_diff 0) | | 253.7 | 645.0 | 548.5 | 323.5 |
+| band800 | | 7 | 4 | 5 | 6 |
+| vd800_v | | +0.005 | −0.137 | −0.096 | +0.076 |
+| gain_mhz_v | | 631 | 549 | 532 | 633 |
+| kistv_mhz_ua | | 8.86 | 6.03 | 5.26 | 8.70 |
+| vistv_v | | 0.727 | 0.653 | 0.714 | 0.679 |
+| power_mw | ≤ 6 | 1.05 | 2.03 | 1.71 | 1.58 |
+
+ss_lowrc and ff_highrc hold no row of their own. They were run on build/rt/rtx.toml, which
+includes build/crossings_work/crossings.toml and adds bench/ring.sp as a bench ring1 without
+rows, so that only those two corners ran:
+`signoff sim build/rt/rtx.toml ring1 --corner ss_lowrc,ff_highrc -j 2` (8 minutes).
 
 Fed from vr_bias with the first band capacitors (9, 20 and 47 fF), the bottom at fast_hot_low
 was 492.6 MHz (`signoff sim signoff/vanramp.toml ring --corner fast --at vdd=1.71 --at temp=125`
-on that netlist), over the row. The capacitors were raised and the pair's gain with them (the
-vr_ring design notes, section The range's two ends), and the bottom is now 356.0 MHz.
+on that netlist), over the row. The capacitors were raised and the pair's gain with them (vr_ring
+and vr_buf, section The range's two ends), and the bottom is now 356.0 MHz.
 
 At slow_cold the schematic's top is 1049.5 MHz. The drawn ring runs at 0.45 to 0.8 of its
 schematic, so it holds 800 MHz there only if its top band keeps at least 0.76 of it. At 0.45
 the schematic would need 1778 MHz.
 
-ss_lowrc and ff_highrc were not run with the present ring and vr_bias. vr_bias gives 12.10 µA at
-ss_lowrc, close to fast_hot_low's 11.95 µA, and 7.86 µA at ff_highrc, close to slow_cold's
-7.74 µA.
+The ring bench's highest top over the five corners and the four crossings is now 1964.3 MHz, at
+fast_hot_low, and 1.2 × that is 2357 MHz.
 
 ## vr_buf
 

@@ -286,7 +286,7 @@ vr_bias at the nine conditions in a scratch deck (not committed) unless a run is
    about 23 % from −40 to 125 °C. Grids of W/L 4 to 32 and K 4 to 32 all gave 1.56 to 1.60 : 1,
    with the resistor's spread and the temperature residue in about equal parts. tt falls from
    10.90 to 9.59 µA, because the range must be centred in 7.5 to 12.5 µA. Runs: the bias
-   bench at the five corners and four crossings (doc/corners.md, vr_bias).
+   bench at the five corners and four crossings (vanramp corner crossings, section vr_bias).
 5. **Bias bench: the compliance sweep read a false point.** With the new core, `dc vx` after
    the transient converged to a state with pb at 0.19 V and 148 µA in the output, and
    compliance_pct read 24 % at slow and fs_cold. A transient started from that state returns
@@ -386,7 +386,7 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    to 26 µA), which widens every band without moving its centre: 356.0 MHz there and 15.0 %
    at slow. Runs: `signoff sim signoff/vanramp.toml ring --corner slow` and `ring --corner fast
    --at vdd=1.71 --at temp=125` on each candidate, then `signoff sim signoff/vanramp.toml ring
-   -j 2` on the netlist (the vr_ring design notes, section The range's two ends).
+   -j 2` on the netlist (vr_ring and vr_buf, section The range's two ends).
 13. **Ring bench: band 0 outran its window.** The bench sized its first transient for 185 MHz,
    above band 0 at −0.4 V once vr_bias's low current and the larger band capacitors were in
    (131 MHz at sf_cold, 109 MHz at ss, 1.71 V, −40 °C), so fewer than 13 rises fell in it. Fix:
