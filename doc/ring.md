@@ -101,7 +101,8 @@ Both are in the band that holds 800 MHz, which is band 4 to 7 over the corners a
 ## Noise
 
 The ring's phase noise is an estimate from .noise and the ring's impulse sensitivity function
-(bench/ring_noise.py, method in the noise notes), and the loop model reads it at every corner.
+(bench/ring_noise.py, method in Random noise of the ring, reference and detector), and the
+loop model reads it at every corner.
 The design choices that set it, with the estimate that led to each, at tt in band 4 near
 800 MHz on the netlist before the present band capacitors, V-to-I gain and vr_bias:
 
