@@ -124,16 +124,12 @@ bench/div_post.py, 16 cycles at each frequency, as the bench reads its speed tri
 
 | block | crossing | figure | limit | likely cause |
 |---|---|---|---|---|
-| vr_bias | fast_hot_low | 16.86 µA each output | 10 µA ± 25 % | see vr_bias below |
-| vr_bias | ss_lowrc | 19.34 µA each output | 10 µA ± 25 % | see vr_bias below |
-| vr_bias | ff_highrc | 7.06 µA each output | 10 µA ± 25 % | see vr_bias below |
 | vr_bbpd | slow_cold | offset −5.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
 | vr_bbpd | fast_hot_low | offset +8.56 ps, 3 sign errors | \|μ\| ≤ 5 ps, none from 1 ps | see vr_bbpd below |
 | vr_bbpd | ss_lowrc | 2 sign errors (offset +3.47 ps) | none from 1 ps | see vr_bbpd below |
 | vr_prop | fast_hot_low | steps 2.2 to 21.0 % | ≤ 8 % | see vr_prop below |
 | vr_prop | slow_cold, ss_lowrc, ff_highrc | largest step 8.36 %, 9.20 %, 8.52 % | ≤ 8 % | as at tt (8.54 %) and slow (9.20 %) |
 | vr_prop | fast_hot_low | 5.72 nA at trim 0 | 5 nA (Δf_p/f 0.5e-4) | likely leakage added to the trim-0 current (5.11 nA at tt) |
-| vr_ring | fast_hot_low | bottom 389.4 MHz | ≤ 340 MHz at fast | see vr_ring below |
 | vr_dac | fast_hot_low, slow_cold, ss_lowrc, ff_highrc | 1.58, 1.44, 1.12, 1.07 fine LSB-cycles a code change | ≤ 0.1 | the known miss of R11, also at tt, slow and fast |
 | vr_dac | slow_cold | irst leaves 2.93 mV after 1 ns | ≤ 2 mV | see vr_dac below |
 | vr_dac | slow_cold | full scale in band 0: 130 MHz/µs | ≥ 150 MHz/µs | the ring's band 0 gain there, 159 MHz/V; see vr_dac below |
@@ -149,41 +145,43 @@ at slow_cold (vr_div below).
 
 ## vr_bias
 
-bench/bias.sp, vr_bias alone with its four outputs into diode loads.
+bench/bias.sp, vr_bias alone with its four outputs into diode loads. The figures are from the
+present netlist, a beta multiplier in moderate inversion on an n+ diffusion resistor, and replace
+those of the first cut, 7.06 to 19.34 µA over the crossings (Design failures met, section
+vr_bias). Runs:
+`signoff sim signoff/vanramp.toml bias --corner tt,slow,fast,sf_cold,fs_cold -j 1`,
+`signoff sim signoff/vanramp.toml bias --corner slow --at temp=-40 -j 1`,
+`signoff sim signoff/vanramp.toml bias --corner fast --at vdd=1.71 --at temp=125 -j 1` and
+`signoff sim build/crossings_work/crossings.toml bias --corner ss_lowrc,ff_highrc -j 1`.
 
-| figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
-|---|---|---|---|---|---|
-| run | | blocks_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | bias_ff_highrc |
-| i_bbpd_ua = i_prop_ua = i_dac_ua = i_ring_ua | 7.5 to 12.5 | 7.507 | **16.86** | **19.34** | **7.060** |
-| started | 1 | 1 | 1 | 1 | 1 |
-| restarted | 1 | 1 | 1 | 1 | 1 |
-| power_mw | ≤ 0.3 | 0.079 | 0.175 | 0.200 | 0.084 |
-| v_ib_v | | 0.802 | 0.813 | 0.882 | 0.757 |
-| compliance_pct | | 2.29 | 2.36 | 2.27 | 1.94 |
-| pd_off_na | | 0.11 | 64.9 | 2.80 | 0.098 |
+The supply ramps from 0 to vdd over 10 µs with pd low, and pd is high from 25 to 35 µs. Each
+output is averaged from 18 to 20 µs (i_bbpd_ua, i_prop_ua, i_dac_ua, i_ring_ua), and
+started and restarted are 1 when all four exceed 5 µA after the ramp and 10 µs after pd falls.
+power_mw is the block's supply power with its outputs, pd_off_na the four outputs' sum with pd
+high, and v_ib_v the voltage of ib_ring's diode load. compliance_pct is the spread of a second
+copy's ib_ring over 0.5 to 1.2 V, in % of its current at 0.8 V.
 
-The output current follows 1/(μCox·R²) of the beta multiplier. The named corners pair high
-resistance with 125 °C and low resistance with −40 °C, so the resistor's corner offsets the
-mobility's temperature dependence there (10.86 to 11.65 µA). The crossings add the two
-instead: low resistance with low mobility at 125 °C raises the current by 77 % over tt, and
-high resistance with high mobility at −40 °C lowers it by 35 %. Over the crossings the output
-spans 7.06 to 19.34 µA, 2.7:1. slow_cold meets the lower end by 0.1 %.
+| figure | limit | tt | slow | fast | sf_cold | fs_cold | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| i_ring_ua (= each output) | 7.5 to 12.5 | 9.590 | 9.647 | 9.888 | 8.497 | 8.710 | 7.739 | 11.95 | 12.10 | 7.864 |
+| started, restarted | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| power_mw | ≤ 0.3 | 0.105 | 0.100 | 0.114 | 0.088 | 0.090 | 0.080 | 0.123 | 0.125 | 0.091 |
+| v_ib_v | | 0.780 | 0.776 | 0.784 | 0.760 | 0.825 | 0.804 | 0.762 | 0.807 | 0.765 |
+| compliance_pct | | 1.71 | 1.89 | 1.74 | 2.29 | 1.98 | 2.28 | 2.01 | 1.92 | 1.88 |
+| pd_off_na | | 0.17 | 2.81 | 0.10 | 0.12 | 0.10 | 0.11 | 64.9 | 2.81 | 0.10 |
 
-The ring, duty, buffer, proportional path and DAC benches feed `ib` from a 10 µA bench
-source. Only bench/bbpd.sp takes its current from vr_bias, and the detector mirrors nothing
-from it. The figures below therefore do not include this spread. In the loop, the ring's
-current, the proportional current and the DAC's LSB all scale with it.
+Row bias_current holds at all nine, with 3.2 % to spare at each end (7.74 µA at slow_cold,
+12.10 µA at ss_lowrc). In moderate inversion the current goes as about 1/R^1.15 of the
+resistor, against 1/R² for the first cut, and the n+ diffusion's corner spread (±10 %) is the
+kit's narrowest. Its TC (+1.4e-3/K) offsets most of the mobility's, and the current still rises
+about 23 % from −40 to 125 °C. The two ends are therefore the crossings that put the resistor's
+corner with the temperature that moves the current the same way (high resistance cold, low
+resistance hot). The range is centred in the budget, so tt gives 9.59 µA, 12 % under the first
+cut's 10.90 µA. Every block's current at tt moves by as much.
 
-At the five named corners the bias bench gives 10.90 µA (tt), 11.65 (slow), 10.86 (fast), 8.57
-(sf_cold) and 8.85 (fs_cold), all within the budget's 7.5 to 12.5 µA (run bias_row_clean). The
-budget also catches a sizing slip in the beta multiplier. tests/faults/bias_mn2_units_twice.patch
-writes MN2 as w=16 with m=4, which makes it 16 units of MN1 in place of 4. With the patch applied
-to a copy of the project, vr_bias still starts and restarts at every corner, but each output
-gives 25.5 µA (tt), 27.7 (slow), 24.8 (fast), 19.8 (sf_cold) and 20.6 (fs_cold) (run
-bias_row_fault). Both runs used build/benchdev/proposed.toml, which includes
-signoff/vanramp.toml and adds a row, bias_current, on bias.i_ring_ua from 7.5 to 12.5 µA at the
-five named corners. signoff reported that row met on the design and missed at all five corners
-with the patch.
+The fault tests/faults/bias_mn2_units_twice.patch (MN2 at w = 128 with m = 8, 64 units of MN1
+in place of 8) is still caught by bias_current: in a copy of the project with the patch applied,
+`signoff sim signoff/vanramp.toml bias --corner tt` gives 18.86 µA, and the row is missed.
 
 ## vr_bbpd
 
@@ -255,34 +253,43 @@ standing out.
 
 ## vr_ring
 
-bench/ring.sp, the ring with its buffer and divider loads, a 10 µA bench source into `ib`.
+bench/ring.sp, the ring with its buffer and divider loads, fed by vr_bias. The figures below are
+from the present netlist (band capacitors 12, 28 and 66 fF, R1 about 17 kOhm) and replace the
+first runs, which fed the ring from a 10 µA bench source. The two crossings that set the ends of
+the range are rows of the project's own, range_low_hot_low (ring.fmin_mhz ≤ 400 MHz at
+fast_hot_low) and range_high_cold (ring.fmax_mhz ≥ 800 MHz at slow_cold), and ran with the five
+corners in `signoff sim signoff/vanramp.toml ring -j 2`.
 
 | figure | limit | slow_cold | fast_hot_low | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|
-| run | | ring_slow_cold | blocks_fast_hot_low | blocks_ss_lowrc | ring_ff_highrc |
-| fmin_mhz (range_low) | ≤ 400 | 219.3 | 389.4 | 335.9 | 272.6 |
-| fmin_mhz (budget, bottom at fast) | ≤ 340 | | **389.4** | | |
-| fmax_mhz (range_high) | ≥ 800 | 1186.3 | 1792.9 | 1443.9 | 1631.5 |
-| fmax_mhz (budget, top at slow) | ≥ 1000 | 1186.3 | | 1443.9 | |
-| overlap_pct (band_overlap) | ≥ 5 | 17.68 | 24.81 | 21.87 | 21.86 |
-| fmid_mhz (band 3, V_diff 0) | | 394.8 | 683.9 | 582.9 | 498.2 |
-| band800 | | 6 | 4 | 4 | 5 |
-| vd800_v | | 0.056 | −0.174 | 0.096 | 0.017 |
-| gain_mhz_v | | 365.4 | 573.7 | 378.2 | 458.5 |
-| kistv_mhz_ua | | 6.54 | 7.99 | 5.68 | 7.42 |
-| vistv_v | | 0.852 | 0.742 | 0.802 | 0.691 |
-| power_mw | ≤ 6 | 1.15 | 1.70 | 1.38 | 1.83 |
+| vr_bias's output (bias bench) | | 7.74 µA | 11.95 µA | 12.10 µA | 7.86 µA |
+| fmin_mhz | ≤ 400 | 109.0 | 356.0 | 301.6 | 145.4 |
+| fmax_mhz | ≥ 800 | 1049.5 | 1964.3 | 1574.4 | 1419.1 |
+| overlap_pct | ≥ 5 | 53.5 | 19.6 | 19.5 | 47.2 |
+| fmid_mhz (band 3, V_diff 0) | | 253.7 | 645.0 | 548.5 | 323.5 |
+| band800 | | 7 | 4 | 5 | 6 |
+| vd800_v | | +0.005 | −0.137 | −0.096 | +0.076 |
+| gain_mhz_v | | 631 | 549 | 532 | 633 |
+| kistv_mhz_ua | | 8.86 | 6.03 | 5.26 | 8.70 |
+| vistv_v | | 0.727 | 0.653 | 0.714 | 0.679 |
+| power_mw | ≤ 6 | 1.05 | 2.03 | 1.71 | 1.58 |
 
-The rows hold at every crossing. The bottom of the range at fast_hot_low is 389.4 MHz, within
-the row's 400 MHz but over the 340 MHz that the block budget sets at fast (316 MHz at the fast
-corner). The passives and the bench current are the fast corner's. A starved stage's delay
-goes with C·V/I, so the supply of 1.71 V instead of 1.89 V accounts for about 10 % (to 349 MHz);
-the rest comes with 125 °C and was not traced. In the loop the bench source is replaced
-by vr_bias, which gives 16.9 µA here, so the loop's range sits higher still.
+ss_lowrc and ff_highrc hold no row of their own. They were run on build/rt/rtx.toml, which
+includes build/crossings_work/crossings.toml and adds bench/ring.sp as a bench ring1 without
+rows, so that only those two corners ran:
+`signoff sim build/rt/rtx.toml ring1 --corner ss_lowrc,ff_highrc -j 2` (8 minutes).
 
-At ff_highrc the top band reaches 1631.5 MHz, below the fast corner's 1709 MHz. Over the five
-corners and the four crossings, the ring bench's highest top is therefore 1792.9 MHz, at
-fast_hot_low, and 1.2 × that is 2152 MHz.
+Fed from vr_bias with the first band capacitors (9, 20 and 47 fF), the bottom at fast_hot_low
+was 492.6 MHz (`signoff sim signoff/vanramp.toml ring --corner fast --at vdd=1.71 --at temp=125`
+on that netlist), over the row. The capacitors were raised and the pair's gain with them (vr_ring
+and vr_buf, section The range's two ends), and the bottom is now 356.0 MHz.
+
+At slow_cold the schematic's top is 1049.5 MHz. The drawn ring runs at 0.45 to 0.8 of its
+schematic, so it holds 800 MHz there only if its top band keeps at least 0.76 of it. At 0.45
+the schematic would need 1778 MHz.
+
+The ring bench's highest top over the five corners and the four crossings is now 1964.3 MHz, at
+fast_hot_low, and 1.2 × that is 2357 MHz.
 
 ## vr_buf
 

@@ -260,6 +260,40 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     signoff/vanramp.toml loop --corner tt --out build/citime/loop_tt_final_flawed`, against CI's
     run of c7317bb, whose figures the bench without the file repeats exactly.
 
+## vr_bias
+
+The attempts on the spread of vr_bias's output over the five corners and four crossings. Each
+figure is the output current into the bias bench's diode load, from the DC operating point of
+vr_bias at the nine conditions in a scratch deck (not committed) unless a run is named.
+
+1. **Strong inversion on a high_po resistor spread 2.7 : 1.** The first cut (MN1 W/L 2, K = 4,
+   8.2 kOhm of res_high_po_0p35) gave 7.06 µA at ff_highrc to 19.34 µA at ss_lowrc. A beta
+   multiplier in strong inversion gives 1/(µ·R²): the high_po's ±14 % corner spread alone moves
+   the current by −25/+35 %, and its TC (+0.5e-3/K) offsets little of the mobility's. Runs:
+   bias_ff_highrc and blocks_ss_lowrc (doc/corners.md).
+2. **Attempt 1, n+ diffusion in strong inversion: 8.49 to 15.13 µA (1.78 : 1).** The resistor
+   became res_generic_nd (±10 %, +1.4e-3/K, the kit's narrowest spread). The 1/R² still
+   doubled its spread. A series mix with res_iso_pw (+3.5e-3/K, but ±27 %) flattens the
+   temperature and widens the corner spread by as much, so no mix did better.
+3. **Attempt 2, moderate inversion: the start-up stayed on.** With MN1 at W/L 8 and more, nb
+   sits at 0.55 to 0.65 V. The start-up's sense device (1/1 µm) could not hold st low against
+   its 0.4/8 µm pull-up there, so the kick device kept pushing pb into nb, most at 1.89 V and
+   −40 °C (st at 1.5 V and a third more current at fast). Fix: a sense device of 10/0.5 µm and a
+   pull-up of 0.42/20 µm (about 0.1 µA); st then stays below 10 mV at all nine conditions.
+4. **Attempt 3, moderate inversion on n+ diffusion: 7.74 to 12.10 µA (1.56 : 1), met.** MN1
+   W/L 16/2, MN2 eight units of it, 9 kOhm of res_generic_nd (w = 4 µm, so that the active
+   width's corner shift stays under 1 %). The current now goes as about 1/R^1.15 and rises
+   about 23 % from −40 to 125 °C. Grids of W/L 4 to 32 and K 4 to 32 all gave 1.56 to 1.60 : 1,
+   with the resistor's spread and the temperature residue in about equal parts. tt falls from
+   10.90 to 9.59 µA, because the range must be centred in 7.5 to 12.5 µA. Runs: the bias
+   bench at the five corners and four crossings (vanramp corner crossings, section vr_bias).
+5. **Bias bench: the compliance sweep read a false point.** With the new core, `dc vx` after
+   the transient converged to a state with pb at 0.19 V and 148 µA in the output, and
+   compliance_pct read 24 % at slow and fs_cold. A transient started from that state returns
+   to the working point within 2 µs, and a DC sweep run alone finds the working point, so the
+   state is not a stable one. Fix: the bench ramps the output from 0.5 to 1.2 V
+   in its transient (1.7 to 2.3 % at the nine conditions).
+
 ## vr_ring and vr_buf
 
 From the block's design notes (doc/ring.md), where each entry names its run.
@@ -342,6 +376,23 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    when it counts fewer than 14 rises, which it does before any measure, so no measure fails.
    Runs: doc/corners.md, "Transient length" (the same figures on the same samples, 37 to 39 %
    less wall time at tt, slow and sf_cold).
+
+12. **The ring's bottom over 400 MHz once fed by vr_bias.** At ff, 1.71 V and 125 °C the ring
+   bench gave 389.4 MHz with its 10 µA source and 492.6 MHz fed from vr_bias (11.95 µA there),
+   on band capacitors of 9, 20 and 47 fF. First attempt: capacitors of 12, 28 and 66 fF, with
+   weights that even out the three largest steps, brought the bottom to 380.5 MHz, but the
+   steps grew to 36 % and the least overlap at slow fell to 4.6 % (bands 6 and 7), under the
+   5 % row. Fix: the pair's gain a quarter higher as well (R1 from 21 to 17 kOhm, tails from 20
+   to 26 µA), which widens every band without moving its centre: 356.0 MHz there and 15.0 %
+   at slow. Runs: `signoff sim signoff/vanramp.toml ring --corner slow` and `ring --corner fast
+   --at vdd=1.71 --at temp=125` on each candidate, then `signoff sim signoff/vanramp.toml ring
+   -j 2` on the netlist (vr_ring and vr_buf, section The range's two ends).
+13. **Ring bench: band 0 outran its window.** The bench sized its first transient for 185 MHz,
+   above band 0 at −0.4 V once vr_bias's low current and the larger band capacitors were in
+   (131 MHz at sf_cold, 109 MHz at ss, 1.71 V, −40 °C), so fewer than 13 rises fell in it. Fix:
+   a run that counts fewer than 13 rises of ckp runs again for a frequency 0.6 times lower.
+   Run: `signoff sim signoff/vanramp.toml ring -j 2` (one rerun each at sf_cold, fs_cold and
+   ss, 1.71 V, −40 °C).
 
 ## vr_div23 and vr_div
 
