@@ -53,7 +53,7 @@ dev-loop:
 plots:
 	python3 bench/plot_ring.py build/signoff/vanramp.sim.ring/spec/ring/tt/run.log doc/plots/ring_tuning.png
 	python3 bench/plot_lock.py
-	python3 bench/plot_agree.py build/signoff/vanramp.sim.agree/spec/agree/tt
+	python3 bench/plot_agree.py build/signoff/vanramp.sim.loop/spec/loop/tt
 	python3 bench/plot_noise.py build/signoff/vanramp.sim.model/spec/model/tt
 
 clean:

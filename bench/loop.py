@@ -19,15 +19,18 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
     gives phase_err_ps, fout_mhz (from the oscillator's phase) and lock_time_us.
   run B, transistors: vr_core wholly on transistors with the logic, started in lock (the logic
     in LOCK at x1, the analog preset, the reference on fdiv's edge), for ten reference cycles.
-    It shows the right count (count_errors: division cycles that are not 16 ring cycles) and a
-    correction of the right sign (sign_ok: the ring runs slower in the half cycles after e = 1,
-    ring fast, than after e = 0), and gives power_mw and spur_dbc over those ten cycles.
+    It shows the right count (count_errors: division cycles that are not 16 ring cycles, plus
+    those missing from ten), a correction of the right sign (sign_ok: the ring runs slower in
+    the half cycles after e = 1, ring fast, than after e = 0) and a held lock, and gives
+    power_mw and spur_dbc over those ten cycles.
 
-The detector's own bench deck (bench/bbpd.sp) runs at the same corner; its offset_ps is printed
-as bbpd_offset_ps, and phase_err_ps, phase_mean_ps and lock_time_us are taken less it. Two
-workers run the stages, each taking the first stage in run B's chain (preset, probe, run) or
-else in run A's whose inputs are ready, so that no more than two ngspice processes run at once
-(doc/loop_bench.md has the order and the times).
+The blocks that the C++ model reads are measured here as the model bench measures them
+(bench/model.py, no noise estimate), with the detector under run A's own drive. That offset is
+taken off phase_err_ps, phase_mean_ps and lock_time_us, and the model's settle case runs from
+run A's preset and step, so the settling comparison (settle_err_pct) needs no second run A.
+Two workers run the stages, each taking the first stage in the plan whose inputs are ready, so
+that no more than two ngspice processes run at once (doc/loop_bench.md has the order and the
+times).
 
 LOOP_FORM=full (make loop-full) runs the single whole-transistor settling run instead, for the
 record. The preset that both runs start from:
@@ -41,6 +44,7 @@ through dac_bridges (100 ps edges) into vr_core's kit buffers; e, ref and the Jo
 back through adc_bridges. The tile's clkbuf_16 and the reference drivers have a supply of their
 own, outside the power figure.
 """
+import csv
 import math
 import os
 import re
@@ -53,22 +57,31 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
+import model_measure as mm  # noqa: E402
+import spice  # noqa: E402
+from spice import crossings, env, fail  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
 CYCLES = int(os.environ.get("LOOP_CYCLES", "70"))   # reference cycles of the settling run
-CYCLES_B = 11                                         # the transistor run: ten whole cycles between its first and last reference edges
+CYCLES_B = 11                                         # the transistor run's length in reference cycles
+DIVISIONS_B = 10                                      # division cycles that run B must count after the first
 LAST = 20                                             # cycles the settling figures are taken over
 PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
-PROBE_REF = 62e-9                                     # the probe's first reference edge: at slow the divider's first fdiv edge comes at 33 ns
+PROBE_REF = 62e-9                                     # the probes' first reference edge: at slow the divider's first fdiv edge comes at 33 ns
 LOCK_PS = 50.0
 TMAX = 25e-12                                         # >= 50 steps a ring cycle
 TMAX_A = 20e-12                                       # run A: its DAC's code changes want finer steps than 25 ps without the ring's edges
+TRIM = 16
 FORM = os.environ.get("LOOP_FORM", "two-run")
 BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"  # development deck only (bench/dev/)
-KIT_CELLS = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
+             "sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 
 # vr_dac's integrators and RC outputs, preset to V_diff about vr_dac's common mode, vdd/2.
 DAC_NODES_P = ["xcore.vcp", "xcore.xdac.ip"]
@@ -80,37 +93,10 @@ LOGIC_OUT = (["band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "tr
 LOGIC_IN = (["d_ref", "d_rstn", "d_e"] + [f"d_j{i}" for i in range(7, -1, -1)] + ["d_wr", "d_a1", "d_a0"]
             + [f"d_w{i}" for i in range(7, -1, -1)])
 
-
-def fail(message):
-    print(f"loop bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: run this through signoff (signoff sim signoff/vanramp.toml loop --corner tt)")
-    return value
-
-
-def crossings(t, v, level):
-    """Rising crossings of level, by linear interpolation."""
-    above = v >= level
-    k = np.nonzero(~above[:-1] & above[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
-def kit_cells(names, defined):
-    """The kit's subcircuits that the decks use and the netlist lacks, copied at run time."""
-    text = KIT_CELLS.read_text()
-    out = []
-    for name in names:
-        if name.lower() not in defined:
-            match = re.search(rf"(?ims)^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", text)
-            if not match:
-                fail(f"the kit has no {name}")
-            out.append(match[0])
-    return "\n".join(out)
+VECTORS_A = "v(ref) v(xcore.fdiv) v(xcore.bph) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
+VECTORS_B = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
+PHASE_CSV = "agree_phase.csv"
+PHASE_COLUMNS = ("cycle", "model_phase_error_ps", "transistor_phase_error_ps")
 
 
 def spur_dbc(t, v, t0, t1, carrier, offset, points=2 ** 16):
@@ -136,20 +122,6 @@ def spur_dbc(t, v, t0, t1, carrier, offset, points=2 ** 16):
     return 20 * math.log10(max(line(carrier - offset), line(carrier + offset)) / line(carrier))
 
 
-def printed_offset(log):
-    """offset_ps from the detector's bench log, in seconds."""
-    values = re.findall(r"(?m)^offset_ps = (\S+)\s*$", log)
-    if len(values) != 1:
-        fail(f"the detector's bench printed offset_ps {len(values)} times")
-    try:
-        value = float(values[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        fail(f"the detector's bench printed offset_ps = {values[0]}")
-    return value * 1e-12
-
-
 def phase_divider(vdd):
     """Run A's divide-by-16, a function of the behavioural oscillator's phase v(bph) (ring
     cycles): fdiv rises where the phase passes 16k + 0.3/(2 pi), 50 % duty, a 70 ps edge
@@ -170,6 +142,39 @@ ajinv jq7 jq7b jinv
 """ + "\n".join(f"ajq{i} {'jq7b' if i == 0 else f'jq{i - 1}'} jclk null jrst jq{i} null jdff" for i in range(8)) + f"""
 ajdac [{" ".join(f"jq{i}" for i in range(8))}] [{" ".join(f"j{i}" for i in range(8))}] jdac
 """
+
+
+def pause_bit(levels):
+    """The Johnson count bit that fdiv's first edge leaves and its second changes, and the
+    level it takes, from the count's bits j0..j7 at the start: j0 takes not j7, each other bit
+    the one below. Every one of the 256 states has such a bit."""
+    if len(levels) != 8:
+        raise ValueError(f"{len(levels)} Johnson count bits, not 8")
+
+    def step(bits):
+        return [not bits[7]] + list(bits[:7])
+
+    first = step(levels)
+    second = step(first)
+    for k in range(8):
+        if first[k] == levels[k] and second[k] != first[k]:
+            return k, second[k]
+    raise ValueError("no count bit changes at fdiv's second edge alone")
+
+
+def start_levels(start, names, vdd):
+    """Logic levels of the named nodes in a start state's .ic lines; a node between 10 % and
+    90 % of vdd, or missing, fails."""
+    found = dict(re.findall(r"v\(([^)]+)\)=(\S+)", start))
+    levels = []
+    for name in names:
+        if name not in found:
+            raise ValueError(f"the start state has no {name}")
+        value = float(found[name])
+        if 0.1 * vdd < value < 0.9 * vdd:
+            raise ValueError(f"{name} starts at {value:.3g} V, no logic level")
+        levels.append(value > vdd / 2)
+    return levels
 
 
 class Plan:
@@ -244,64 +249,31 @@ class Bench:
         self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.vdd = float(env("SIGNOFF_VDD"))
         self.corner = env("SIGNOFF_CORNER")
-        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text().lower()))
-        kit = kit_cells(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",
-                         "sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"], defined)
-        (self.dir / "kit_cells.spice").write_text("* kit cells used by the loop decks, copied from the kit at run time\n" + kit + "\n")
+        try:
+            kit = spice.kit_cells(KIT_CELLS, self.netlist.read_text())
+        except ValueError as error:
+            fail(str(error))
+        (self.dir / "kit_cells.spice").write_text("* kit cells used by the loop decks, copied from the kit at run time\n" + kit)
         self.core = {"full": ROOT / ("bench/dev/vr_core_behav.spice" if BEHAVIOURAL else "analog/vr_core.spice")}
         self.core_name = "vr_core_behav" if BEHAVIOURAL else "vr_core"
-        self.runs = 0
-        self.running = set()
-        self.stopped = False
+        self.spice = spice.Runner(self.dir)
+        self.blocks = None
 
     # ---- decks ----
-    def ngspice(self, name, body, core="full", data=True):
-        deck = self.dir / f"{name}.sp"
+    def ngspice(self, name, body, core="full", data=True, klu=False):
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", ROOT / "bench/div_ckload.spice", self.core[core]]
         # reltol 1e-3 (ngspice's default): 1e-4 tripled the run time; the step stays under TMAX.
-        # KLU took 40 % off run B but moved its spur by 1.6 dB, so SPARSE stays.
-        deck.write_text(f"* loop bench: {name} at {self.corner}\n" + "".join(f'.include "{p}"\n' for p in includes)
-                        + f".options reltol=1e-3\n{body}\n.end\n")
-        self.spice(name)
+        # KLU takes 40 % off run B, and what it moves lies within run B's own scatter.
+        options = ".options reltol=1e-3" + (" klu" if klu else "") + "\n"
+        self.spice.run(name, spice.deck_text(f"loop bench: {name} at {self.corner}", includes, options, body))
         return np.loadtxt(self.dir / f"{name}.txt") if data else None
 
-    def spice(self, name):
-        """ngspice on NAME.sp in the run folder; its log names no error. The process is listed
-        while it runs so that a failure in the other run can stop it."""
-        log = self.dir / f"{name}.log"
-        if self.stopped:
-            sys.exit(1)
-        with open(log, "w") as out:
-            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
-            self.running.add(process)
-            try:
-                code = process.wait()
-            finally:
-                self.running.discard(process)
-        if self.stopped:
-            sys.exit(1)
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n") if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line)]
-        if code != 0 or bad:
-            fail(f"ngspice failed in {name} ({log}): {bad[:3] or code}")
-        return text
-
     def stop(self):
-        self.stopped = True
-        for process in list(self.running):
-            process.kill()
+        self.spice.stop()
+        if self.blocks is not None:
+            self.blocks.spice.stop()
 
-    def detector_offset(self):
-        """The detector's offset at this corner from its own bench, bench/bbpd.sp, run here with
-        this run's header, netlist and kit cells."""
-        text = (ROOT / "bench/bbpd.sp").read_text()
-        body = text.split("\n", 1)[1]
-        includes = [self.header, self.netlist, self.dir / "kit_cells.spice"]
-        (self.dir / "bbpd_offset.sp").write_text(f"* loop bench: the detector's bench at {self.corner}\n"
-                                                 + "".join(f'.include "{p}"\n' for p in includes) + body)
-        return printed_offset(self.spice("bbpd_offset"))
-
-    def tran(self, name, body, vectors, stop, core="full", ic=""):
+    def tran(self, name, body, vectors, stop, core="full", ic="", stop_when="", klu=False):
         saved = " ".join(dict.fromkeys(re.findall(r"[iv]\([^)]*\)", vectors)))
         return self.ngspice(name, f"""{body}
 {ic}
@@ -309,9 +281,10 @@ class Bench:
 .save {saved}
 .tran 10p {stop:.6g} 0 {TMAX_A if core == "a" else TMAX:.3g}
 .control
+{stop_when}
 run
 wrdata {name}.txt {vectors}
-.endc""", core)
+.endc""", core, klu=klu)
 
     def around_core(self, core="full"):
         """vr_core, its load and the reference's drivers; run A's core has no output buffer to load."""
@@ -522,7 +495,7 @@ cring_vcn vcn vss 30f
         self.core["a"] = path
 
     # ---- 4. closed-loop runs ----
-    def loop_deck(self, so, start, delay, stop, name, vectors, core):
+    def loop_deck(self, so, start, delay, stop, name, vectors, core, stop_when="", klu=False):
         body = self.around_core(core) + f"""
 vrefsrc refsrc 0 pulse(0 {self.vdd} {delay:.6g} 100p 100p {T_REF / 2 - 100e-12:.6g} {T_REF:.6g})
 * constant bus inputs of the logic: reset released, no register writes (the wrapper's presets hold)
@@ -538,21 +511,33 @@ adac [{" ".join(f"o_{n}" for n in LOGIC_OUT)}] [{" ".join(f"l_{n}" for n in LOGI
 * the lock flag, watched only
 adacl [o_lock] [lock_flag] dacb
 """
-        return self.tran(name, body, vectors, stop, core=core, ic=start)
+        return self.tran(name, body, vectors, stop, core=core, ic=start, stop_when=stop_when, klu=klu)
 
-    def probe(self, so, start, core, name):
+    def probe(self, so, start, core, name, pause=False, klu=False):
         """The loop deck with the reference's first edge late (at PROBE_REF): fdiv's first edges,
         the detector's power-up bit, and the delay from the reference source to ref at vr_core
         (the kit drivers). Until the reference's first edge the logic holds its outputs, so a
-        closed-loop run follows this one exactly up to there."""
-        data = self.loop_deck(so, start, PROBE_REF, PROBE_REF + 2e-9, name, "v(xcore.fdiv) v(e_l) v(ref)", core)
+        closed-loop run follows this one exactly up to there. With pause the run stops once the
+        Johnson count has taken fdiv's second edge, and gives no delay."""
+        vectors = "v(xcore.fdiv) v(e_l) v(ref)"
+        stop = ""
+        if pause:
+            bit, level = pause_bit(start_levels(start, [f"xcore.j{k}" for k in range(8)], self.vdd))
+            vectors += f" v(xcore.j{bit})"
+            stop = f"stop when v(xcore.j{bit}) {'>' if level else '<'} {self.vdd / 2:g}"
+        data = self.loop_deck(so, start, PROBE_REF, PROBE_REF + 2e-9, name, vectors, core, stop_when=stop, klu=klu)
         fdiv = crossings(data[:, 0], data[:, 1], self.vdd / 2)
-        ref = crossings(data[:, 4], data[:, 5], self.vdd / 2)
         if len(fdiv) < 2 or fdiv[1] > PROBE_REF:
             fail(f"fdiv did not rise twice before the reference's first edge in {name}")
+        e0 = data[0, 3] > self.vdd / 2
+        if pause:
+            print(f"{name}: paused at {data[-1, 0] * 1e9:.2f} ns, fdiv's second edge at {fdiv[1] * 1e9:.2f} ns",
+                  file=sys.stderr, flush=True)
+            return fdiv, e0, None
+        ref = crossings(data[:, 4], data[:, 5], self.vdd / 2)
         if len(ref) < 1:
             fail(f"ref did not rise in {name}")
-        return fdiv, data[0, 3] > self.vdd / 2, ref[0] - PROBE_REF
+        return fdiv, e0, ref[0] - PROBE_REF
 
     def initial(self, band, trim, vdiff, core, locked=False):
         # the development deck's behavioural core has no slow nodes: its .ic alone serves
@@ -563,30 +548,43 @@ adacl [o_lock] [lock_flag] dacb
         fdiv, e0, drive = self.probe(so, start, core, f"probe_{name}")
         return self.run_from(so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors)
 
-    def run_from(self, so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors):
+    def run_from(self, so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors, klu=False):
         # ref at vr_core's pin phase0 away from fdiv's second rising edge, on the side that the
         # detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the logic's
         # first sample of e, taken before the detector has sampled once, is no false reversal.
         delay = fdiv[1] - (-1 if e0 else 1) * phase0 - drive
         while delay > T_REF + 2e-9:
             delay -= T_REF
-        data = self.loop_deck(so, start, delay, delay + cycles * T_REF + 2e-9, name, vectors, core)
+        data = self.loop_deck(so, start, delay, delay + cycles * T_REF + 2e-9, name, vectors, core, klu=klu)
         return {key: data[:, 2 * k + 1] for k, key in enumerate(vectors.split())} | {"t": data[:, 0]}, delay
 
     # ---- 5. figures ----
+    @staticmethod
+    def need(d, names, run):
+        missing = [n for n in names if n not in d]
+        if missing:
+            fail(f"{run} has no {', '.join(missing)}")
+
     def phase_errors(self, d):
+        """The reference edges that have an fdiv edge within half a cycle, the phase error at
+        each (fdiv less ref), and how many reference edges were left out for want of one."""
+        self.need(d, ["t", "v(ref)", "v(xcore.fdiv)"], "the run")
         r = crossings(d["t"], d["v(ref)"], self.vdd / 2)
         f = crossings(d["t"], d["v(xcore.fdiv)"], self.vdd / 2)
         if len(r) < 3 or len(f) < 3:
             fail(f"too few edges: {len(r)} reference and {len(f)} fdiv")
-        return r, np.array([f[np.argmin(np.abs(f - edge))] - edge for edge in r])
+        err = np.array([f[np.argmin(np.abs(f - edge))] - edge for edge in r])
+        kept = np.abs(err) < T_REF / 2
+        return r[kept], err[kept], int(np.sum(~kept))
 
     def settling(self, d, tag, detector_offset=0.0):
         """phase_err_ps, fout_mhz, lock_time_us over the last LAST reference cycles, the phase
         error less the detector's offset (s). fout from run A's phase v(xcore.bph), in ring
         cycles, or else from clk_out's edges."""
         t = d["t"]
-        r, raw = self.phase_errors(d)
+        r, raw, left = self.phase_errors(d)
+        if left:
+            fail(f"{tag}: {left} reference edges have no fdiv edge within half a cycle")
         err = raw - detector_offset
         if len(r) < LAST + 5:
             fail(f"{tag}: too few reference edges ({len(r)})")
@@ -616,13 +614,16 @@ adacl [o_lock] [lock_flag] dacb
         return power * 1e3, spur_dbc(t, d["v(clk_out)"] - self.vdd / 2, t0, t1, F_TARGET, F_REF)
 
     def transistor_run_checks(self, d):
-        """Run B: the count of every division cycle and the sign of the correction."""
+        """Run B: the count of every division cycle, those missing from DIVISIONS_B, and the sign
+        of the correction."""
+        self.need(d, ["t", "v(ref)", "v(xcore.fdiv)", "v(xcore.ckp)", "v(e_l)"], "run B")
         t = d["t"]
-        r, err = self.phase_errors(d)
+        r, err, left = self.phase_errors(d)
         ck = crossings(t, d["v(xcore.ckp)"], self.vdd / 2)
         f = crossings(t, d["v(xcore.fdiv)"], self.vdd / 2)
         counts = [int(np.sum((ck > a) & (ck <= b))) for a, b in zip(f[:-1], f[1:])]
-        count_errors = sum(c != N_DIV for c in counts[1:])    # the first follows the start
+        judged = counts[1:]                                   # the first follows the start
+        count_errors = sum(c != N_DIV for c in judged) + max(0, DIVISIONS_B - len(judged))
         # e after each reference edge (it changes at ref falling): the ring's frequency over the
         # following half cycle, where up = eb acts.
         fall = r + T_REF / 2
@@ -636,10 +637,12 @@ adacl [o_lock] [lock_flag] dacb
         slow = [fr for e, fr in rows if not e]
         sign_ok = int(bool(fast) and bool(slow) and np.mean(fast) < np.mean(slow))
         step = (np.mean(slow) - np.mean(fast)) / 2 if fast and slow else float("nan")
-        return count_errors, sign_ok, step, counts, r, err
+        return {"count_errors": count_errors, "sign_ok": sign_ok, "step": step, "counts": counts, "r": r,
+                "err": err, "left": left}
 
     def held_lock(self, d):
         """1 if the lock flag stayed set and the gear at x1 from the first reference edge on."""
+        self.need(d, ["t", "v(ref)", "v(lock_flag)", "v(l_bst1)", "v(l_bst0)"], "run B")
         r = crossings(d["t"], d["v(ref)"], self.vdd / 2)
         if len(r) < 1:
             fail("run B has no reference edge")
@@ -649,45 +652,195 @@ adacl [o_lock] [lock_flag] dacb
                         and np.all(d["v(l_bst0)"][after] < low)))
 
 
-def two_runs(bench, trim, settle_vectors):
-    """The preset, the detector's bench and runs A and B as stages of a Plan, run B's chain
-    first."""
-    vectors_b = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
+def trace_phase(path):
+    """phase_error_s of each cycle in the model's settle trace."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"no model trace: {error}") from None
+    if len(rows) < 2 or "phase_error_s" not in rows[0]:
+        raise ValueError(f"{path} holds no phase_error_s column")
+    column = rows[0].index("phase_error_s")
+    errors = []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(rows[0]):
+            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(rows[0])}")
+        try:
+            value = float(row[column])
+        except ValueError:
+            raise ValueError(f"{path}, line {line}: '{row[column]}' is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}, line {line}: a cycle without an fdiv edge")
+        errors.append(value)
+    return errors
+
+
+def model_settling(figures, cycles):
+    """Lock time (None when the run never settles) and phase error from the settle case's lines."""
+    found = dict(figures)
+    for name in ("cycles", "settled", "phase_err_ps"):
+        if name not in found:
+            raise ValueError(f"the settle case printed no {name}")
+    if found["cycles"] != cycles:
+        raise ValueError(f"the settle case ran {found['cycles']:g} cycles, not {cycles}")
+    if found["settled"] not in (0, 1):
+        raise ValueError(f"settled = {found['settled']:g}")
+    if found["settled"] and "lock_time_us" not in found:
+        raise ValueError("the settle case settled but printed no lock_time_us")
+    return {"lock": found["lock_time_us"] if found["settled"] else None, "phase": found["phase_err_ps"]}
+
+
+def start_phase(first_error, size):
+    """The model's preset phase error: size, on the side of the transistor run's first error,
+    which the loop bench picks from the detector's power-up bit."""
+    if not math.isfinite(first_error) or first_error == 0:
+        raise ValueError(f"the transistor run's first phase error is {first_error:g} s")
+    return math.copysign(size, first_error)
+
+
+def model_phase(errors, offset):
+    """The model's phase errors (s) in ps, less the detector offset, as the model takes them."""
+    return [(e - offset) * 1e12 for e in errors]
+
+
+def percent_error(model, transistor):
+    missing = [side for side, value in (("model", model), ("transistor", transistor)) if value is None]
+    if missing:
+        raise ValueError(f"no figure from the {' and the '.join(missing)} run")
+    if not (math.isfinite(model) and math.isfinite(transistor)) or model < 0 or transistor <= 0:
+        raise ValueError(f"model {model:g}, transistors {transistor:g}: not a pair to compare")
+    return 100 * abs(model - transistor) / transistor
+
+
+def agreement(model, transistor):
+    """lock_err_pct and phase_err_pct where both runs give the figure, and settle_err_pct, the
+    larger, when both do; the reasons for those that are missing."""
+    errors, missing = {}, []
+    for name in ("lock", "phase"):
+        try:
+            errors[f"{name}_err_pct"] = percent_error(model[name], transistor[name])
+        except ValueError as error:
+            missing.append(f"{name}: {error}")
+    if not missing:
+        errors["settle_err_pct"] = max(errors["lock_err_pct"], errors["phase_err_pct"])
+    return errors, missing
+
+
+def write_phase(path, model_ps, transistor_ps):
+    if len(model_ps) != len(transistor_ps):
+        raise ValueError(f"the model ran {len(model_ps)} cycles, the transistors {len(transistor_ps)}")
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(PHASE_COLUMNS)
+        out.writerows([k, f"{m:.4f}", f"{s:.4f}"] for k, (m, s) in enumerate(zip(model_ps, transistor_ps)))
+
+
+def read_phase(path):
+    """The cycles and the model's and the transistors' phase errors (ps) from write_phase's file."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"no phase file: {error}") from None
+    if not rows or tuple(rows[0]) != PHASE_COLUMNS:
+        raise ValueError(f"{path}: the header is not {','.join(PHASE_COLUMNS)}")
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds no cycles")
+    values = []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(PHASE_COLUMNS):
+            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(PHASE_COLUMNS)}")
+        try:
+            values.append([float(x) for x in row])
+        except ValueError:
+            raise ValueError(f"{path}, line {line}: not a number in {row}") from None
+    table = np.array(values)
+    if not np.isfinite(table).all():
+        raise ValueError(f"{path}: a value that is not finite")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def settle_comparison(blocks, band, freq, offset, errors, parameters):
+    """The model's settle case from run A's preset and step against run A's phase errors
+    (less the detector offset, s): the figures and the reasons for those missing."""
+    values, comments = parameters
+    model.write_blocks(blocks.dir, values, comments)
+    comments = comments + ["no noise estimate: written for the noiseless settle case"]
+    (blocks.dir / "model.params").write_text(mm.params_text(values, comments, without=mm.NOISE_NAMES))
+    cycles = len(errors)
+    phase0 = start_phase(errors[0], PHASE0)
+    # the model starts where its own ring runs at run A's preset frequency: its ring and run A's
+    # oscillator differ by some 0.01 % at one V_diff, an offset that is no part of the settling
+    options = ["--band", str(band), "--trim", str(TRIM), "--fpreset", f"{freq:.1f}", "--phase0",
+               f"{phase0 * 1e12:g}", "--cycles", str(cycles), "--noise", "none", "--trace", "settle_trace.csv"]
+    found = model_settling(blocks.model("settle", options), cycles)
+    write_phase(blocks.dir.parent / PHASE_CSV, model_phase(trace_phase(blocks.dir / "settle_trace.csv"), offset),
+                errors * 1e12)
+    return {"cycles": cycles, "phase0": phase0, "model": found}
+
+
+def two_runs(bench):
+    """The preset, runs A and B and the model's blocks as stages of a Plan, run B's chain first."""
+    blocks_dir = bench.dir / "blocks"
+    blocks_dir.mkdir(exist_ok=True)
+    bench.blocks = blocks = model.Bench(blocks_dir)
 
     def fit(ring, istv, core):
         return {"kv_hz_v": ring[2]} | istv | {"f0_hz": core[1], "vdiff0_v": core[0], "vistv_v": core[2]}
 
     def probe_b(ring, core, so):
-        start = bench.initial(ring[0], trim, core[0], "full", locked=True)
-        return start, bench.probe(so, start, "full", "probe_run_b")
+        start = bench.initial(ring[0], TRIM, core[0], "full", locked=True)
+        return start, bench.probe(so, start, "full", "probe_run_b", pause=True, klu=True)
 
     def probe_a(ring, istv, core, so):
         bench.behavioural_core(fit(ring, istv, core))
-        start = bench.initial(ring[0], trim, core[0], "a")
+        start = bench.initial(ring[0], TRIM, core[0], "a")
         return start, bench.probe(so, start, "a", "probe_run_a")
 
-    def run_b(so, probe):
-        start, (fdiv, e0, drive) = probe
-        return bench.run_from(so, start, fdiv, e0, drive, "full", "run_b", CYCLES_B, 0.0, vectors_b)[0]
+    def run_b(so, probe, probe_a):
+        # the paused probe never reaches a reference edge: the drivers' delay is run A's probe's,
+        # the same kit inverters into the same vr_core pin
+        start, (fdiv, e0, _) = probe
+        drive = probe_a[1][2]
+        return bench.run_from(so, start, fdiv, e0, drive, "full", "run_b", CYCLES_B, 0.0, VECTORS_B, klu=True)[0]
 
     def run_a(so, probe):
         start, (fdiv, e0, drive) = probe
-        return bench.run_from(so, start, fdiv, e0, drive, "a", "run_a", CYCLES, PHASE0, settle_vectors)
+        return bench.run_from(so, start, fdiv, e0, drive, "a", "run_a", CYCLES, PHASE0, VECTORS_A)
+
+    def settle(ring, core, run, block_ring, prop, ramps, changes, leak, history, detector):
+        d, _ = run
+        offset = detector[0]
+        parameters = model.parameters(blocks, block_ring, prop, ramps, changes, leak, history, detector, "run_a")
+        _, errors, _ = bench.phase_errors(d)
+        return settle_comparison(blocks, ring[0], core[1], offset, errors - offset, parameters)
 
     plan = Plan(bench)
-    plan.add("ring", lambda: bench.ring_search(trim))
-    plan.add("core", lambda ring: bench.core_finish(ring[0], trim, ring[1], ring[2]), "ring")
-    plan.add("logic_lock", lambda ring: bench.build_logic(ring[0], trim, locked=True), "ring")
+    plan.add("ring", lambda: bench.ring_search(TRIM))
+    plan.add("core", lambda ring: bench.core_finish(ring[0], TRIM, ring[1], ring[2]), "ring")
+    plan.add("logic_lock", lambda ring: bench.build_logic(ring[0], TRIM, locked=True), "ring")
     plan.add("probe_b", probe_b, "ring", "core", "logic_lock")
-    plan.add("run_b", run_b, "logic_lock", "probe_b")
-    plan.add("logic", lambda ring: bench.build_logic(ring[0], trim), "ring")
-    plan.add("istv", lambda ring: bench.istv_fit(ring[0], trim, ring[1]), "ring")
+    plan.add("logic", lambda ring: bench.build_logic(ring[0], TRIM), "ring")
+    plan.add("istv", lambda ring: bench.istv_fit(ring[0], TRIM, ring[1]), "ring")
     plan.add("probe_a", probe_a, "ring", "istv", "core", "logic")
+    plan.add("run_b", run_b, "logic_lock", "probe_b", "probe_a")
     plan.add("run_a", run_a, "logic", "probe_a")
-    plan.add("detector", bench.detector_offset)
+    # the model's blocks fill the workers' gaps: the ring first, while the preset runs
+    plan.add("blocks_ring", blocks.ring)
+    plan.add("blocks_prop", lambda ring: blocks.prop(ring["vistv"][ring["band"]]), "blocks_ring")
+    plan.add("blocks_ramps", blocks.dac_ramps)
+    plan.add("blocks_changes", blocks.dac_changes)
+    plan.add("blocks_leak", blocks.dac_leak)
+    plan.add("blocks_history", lambda ring, changes: blocks.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]),
+             "blocks_ring", "blocks_changes")
+    plan.add("blocks_detector", lambda: blocks.bbpd("run_a"))
+    plan.add("settle", settle, "ring", "core", "run_a", "blocks_ring", "blocks_prop", "blocks_ramps", "blocks_changes",
+             "blocks_leak", "blocks_history", "blocks_detector")
     r = plan.run()
     ring, core = r["ring"], r["core"]
-    return (ring[0], core[0], core[1], ring[3], fit(ring, r["istv"], core)), r["detector"], r["run_a"], r["run_b"]
+    preset = (ring[0], core[0], core[1], ring[3], fit(ring, r["istv"], core))
+    return preset, r["blocks_detector"][0], r["run_a"], r["run_b"], r["settle"]
 
 
 def print_preset(band, vdiff, freq, found, fit):
@@ -700,47 +853,75 @@ def print_preset(band, vdiff, freq, found, fit):
         print(f"fit_{key} = {value:.6g}", flush=True)
 
 
+def print_comparison(settle, transistor):
+    """settle_err_pct and its parts, as lock and phase of the model and of run A."""
+    print(f"agree_cycles = {settle['cycles']}")
+    print(f"phase0_ps = {settle['phase0'] * 1e12:g}")
+    for name, unit in (("lock", "us"), ("phase", "ps")):
+        for side, figures in (("model", settle["model"]), ("spice", transistor)):
+            if figures[name] is not None:
+                print(f"{side}_{name}_{unit} = {figures[name]:.4f}")
+    errors, missing = agreement(settle["model"], transistor)
+    for name, value in errors.items():
+        print(f"{name} = {value:.3f}")
+    if missing:
+        print("loop bench: no settle_err_pct: " + "; ".join(missing), file=sys.stderr)
+
+
+def single_run(bench, vectors):
+    """LOOP_FORM=full or the development deck: one settling run from the preset; the detector's
+    offset under run A's drive is measured beside the preset."""
+    with ThreadPoolExecutor(2) as pool:
+        try:
+            offset = None
+            if not BEHAVIOURAL:
+                folder = bench.dir / "blocks"
+                folder.mkdir(exist_ok=True)
+                bench.blocks = model.Bench(folder)
+                offset = pool.submit(bench.blocks.bbpd, "run_a")
+            preset = bench.preset(TRIM)
+            band, vdiff = preset[:2]
+            offset = 0.0 if offset is None else offset.result()[0]
+            so = bench.build_logic(band, TRIM)
+            d, delay = bench.closed(so, band, TRIM, vdiff, "full", "loop", CYCLES, PHASE0, vectors)
+        except BaseException:
+            bench.stop()
+            raise
+    r, _, _ = bench.phase_errors(d)
+    return preset, offset, d, delay, bench.power_spur(d, r[-LAST - 1], r[-1])
+
+
 def main():
+    spice.bench = "loop bench"
     bench = Bench()
-    trim = int(os.environ.get("LOOP_TRIM", "16"))
-    settle_vectors = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
-    if BEHAVIOURAL:
-        settle_vectors = settle_vectors.replace("v(xcore.vcp)-v(xcore.vcn)", "v(xcore.vdf)")
-    elif FORM != "full":
-        settle_vectors = settle_vectors.replace("v(clk_out)", "v(xcore.bph)")
-    if FORM == "full" or BEHAVIOURAL:
-        with ThreadPoolExecutor(2) as pool:
-            try:
-                # the detector's bench runs beside the preset (the development deck has no detector)
-                offset = None if BEHAVIOURAL else pool.submit(bench.detector_offset)
-                preset = bench.preset(trim)
-                print_preset(*preset)
-                band, vdiff = preset[:2]
-                offset = 0.0 if offset is None else offset.result()
-                so = bench.build_logic(band, trim)
-                d, delay = bench.closed(so, band, trim, vdiff, "full", "loop", CYCLES, PHASE0, settle_vectors)
-                r, _ = bench.phase_errors(d)
-                power, spur = bench.power_spur(d, r[-LAST - 1], r[-1])
-                fig = bench.settling(d, "full", offset)
-            except BaseException:
-                bench.stop()
-                raise
-    else:
-        preset, offset, (d, delay), db = two_runs(bench, trim, settle_vectors)
-        print_preset(*preset)
-        count_errors, sign_ok, step, counts, rb, errb = bench.transistor_run_checks(db)
-        locked = bench.held_lock(db)
-        power, spur = bench.power_spur(db, rb[0], rb[-1])
-        fig = bench.settling(d, "a", offset)
-    if FORM == "full" or BEHAVIOURAL:
-        print("form = 1")
-    else:
-        print("form = 2")
-        print(f"count_errors = {count_errors}")
-        print(f"sign_ok = {sign_ok}")
-        print(f"b_held_lock = {locked}")
-        print(f"prop_step_mhz = {step / 1e6:.4f}")
-        print(f"b_phase_err_ps = {np.max(np.abs(errb)) * 1e12:.3f}")
+    try:
+        if FORM == "full" or BEHAVIOURAL:
+            vectors = VECTORS_A.replace("v(xcore.bph)", "v(clk_out)")
+            if BEHAVIOURAL:
+                vectors = vectors.replace("v(xcore.vcp)-v(xcore.vcn)", "v(xcore.vdf)")
+            preset, offset, d, delay, (power, spur) = single_run(bench, vectors)
+            print_preset(*preset)
+            fig = bench.settling(d, "full", offset)
+            print("form = 1")
+        else:
+            preset, offset, (d, delay), db, settle = two_runs(bench)
+            print_preset(*preset)
+            b = bench.transistor_run_checks(db)
+            locked = bench.held_lock(db)
+            power, spur = bench.power_spur(db, b["r"][0], b["r"][-1])
+            fig = bench.settling(d, "a", offset)
+            print("form = 2")
+            print(f"count_errors = {b['count_errors']}")
+            print(f"sign_ok = {b['sign_ok']}")
+            print(f"b_held_lock = {locked}")
+            print(f"prop_step_mhz = {b['step'] / 1e6:.4f}")
+            print(f"b_phase_err_ps = {np.max(np.abs(b['err'])) * 1e12:.3f}")
+            print(f"b_edges_left = {b['left']}")
+            print("division cycles in run B (ring cycles): " + " ".join(str(c) for c in b["counts"]), file=sys.stderr)
+    except ValueError as error:
+        fail(str(error))
+    for line in bench.spice.report() + (bench.blocks.spice.report() if bench.blocks else []):
+        print(line, file=sys.stderr)
     if not BEHAVIOURAL:
         print(f"bbpd_offset_ps = {offset * 1e12:.4f}")
     print(f"ref_delay_ns = {delay * 1e9:.4f}")
@@ -749,6 +930,8 @@ def main():
     print(f"power_mw = {power:.4f}")
     print(f"spur_dbc = {spur:.3f}")
     print("lock_time_us = " + ("failed" if fig["lock_time_us"] is None else f"{fig['lock_time_us']:.4f}"))
+    if FORM != "full" and not BEHAVIOURAL:
+        print_comparison(settle, {"lock": fig["lock_time_us"], "phase": fig["phase_err_ps"]})
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
 """Bench model: the blocks measured at the header's corner and temperature, written as
 model.params in $SIGNOFF_DIR, and the C++ loop model run on them (doc/model_bench.md).
-Bench agree (`model.py agree`): the same measurements, then the model's settling run against
-the transistor settling run from the same preset."""
-import csv
+The loop bench runs the same measurements (drive "run_a" for the detector) for its settling
+comparison."""
 import math
 import os
 import re
@@ -16,6 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_measure as mm  # noqa: E402
+import spice  # noqa: E402
+from spice import env, fail  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build/model/vanramp_model"
@@ -50,13 +51,6 @@ CODES_SEGMENT = 40
 CODES_SEED = 1
 LEAK_STOP = 24e-6
 
-# agreement
-AGREE_TRIM = 16
-# run A's vectors as the loop bench takes them: fout from the oscillator's phase
-AGREE_VECTORS = "v(ref) v(xcore.fdiv) v(xcore.bph) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
-PHASE_CSV = "agree_phase.csv"
-PHASE_COLUMNS = ("cycle", "model_phase_error_ps", "transistor_phase_error_ps")
-
 # detector
 BBPD_BRACKETS = (8e-12, 64e-12, 1e-9)
 BBPD_HALVINGS = 6
@@ -66,18 +60,6 @@ BBPD_TIMES = (0.5e-9, 2e-9, 3.5e-9, 5e-9, 5.8e-9)
 BBPD_TIMES_RUN_A = (0.5e-9, 10.5e-9, 20.5e-9, 30.5e-9, 31.3e-9)
 # run A's divider: ring cycles either side of an edge, where its tanh has settled
 BBPD_PHASE_SPAN = 0.16
-
-
-def fail(message):
-    print(f"model bench: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"${name} is not set: signoff sets it for a command bench")
-    return value
 
 
 def pwl(points):
@@ -141,8 +123,8 @@ def loop_codes(cycles, seed, segment):
 
 
 class Bench:
-    def __init__(self):
-        self.dir = Path(env("SIGNOFF_DIR"))
+    def __init__(self, folder=None):
+        self.dir = Path(folder or env("SIGNOFF_DIR"))
         self.header = Path(env("SIGNOFF_HEADER"))
         self.netlist = Path(env("SIGNOFF_NETLIST"))
         self.corner = env("SIGNOFF_CORNER")
@@ -156,37 +138,21 @@ class Bench:
             if name in os.environ and abs(float(os.environ[name]) - value) > 1e-9:
                 fail(f"${name} = {os.environ[name]}, but the header gives {value:g}")
         self.half = self.vdd / 2
-        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text().lower()))
-        library = Path(env("PDK_ROOT"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-        cells = []
-        for name in KIT_CELLS:
-            if name not in defined:
-                match = re.search(rf"(?ims)^\.subckt {re.escape(name)} .*?^\.ends\b.*?$", library)
-                if not match:
-                    fail(f"the kit has no {name}")
-                cells.append(match[0])
-        (self.dir / "kit_cells.spice").write_text("* kit cells used by the model bench's decks\n" + "\n".join(cells) + "\n")
+        self.spice = spice.Runner(self.dir)
+        netlist = self.netlist.read_text()
         try:
-            stage, self.ring_ports = mm.input_stage(self.netlist.read_text(), "vr_ring", ["vcp", "vcn"], "vr_ring_input")
+            cells = spice.kit_cells(KIT_CELLS, netlist)
+            stage, self.ring_ports = mm.input_stage(netlist, "vr_ring", ["vcp", "vcn"], "vr_ring_input")
         except ValueError as error:
             fail(str(error))
+        (self.dir / "kit_cells.spice").write_text("* kit cells used by the model bench's decks\n" + cells)
         (self.dir / "ring_input.spice").write_text("* vr_ring's control input stage, copied from the netlist: the DAC decks' load\n" + stage)
 
     def ngspice(self, name, body, options=""):
-        deck = self.dir / f"{name}.sp"
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", self.dir / "ring_input.spice",
                     ROOT / "bench/div_ckload.spice"]
-        deck.write_text(f"* model bench: {name} at {self.corner}, {self.temp:g} C\n"
-                        + "".join(f'.include "{p}"\n' for p in includes) + options + body + "\n.end\n")
-        log = self.dir / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n")
-               if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector", line)]
-        if done.returncode != 0 or bad:
-            raise ValueError(f"ngspice failed in {name} ({log}): {bad[:3] or done.returncode}")
-        return text
+        return self.spice.run(name, spice.deck_text(f"model bench: {name} at {self.corner}, {self.temp:g} C",
+                                                    includes, options, body))
 
     def supplies(self):
         """vdd, and vr_bias feeding every block's ib, as in vr_core: the blocks that a deck
@@ -603,172 +569,6 @@ xlb eb 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2
         return mm.model_figures(done.stdout)
 
 
-# agreement with the transistor settling run
-def trace_phase(path):
-    """phase_error_s of each cycle in the model's settle trace."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise ValueError(f"no model trace: {error}") from None
-    if len(rows) < 2 or "phase_error_s" not in rows[0]:
-        raise ValueError(f"{path} holds no phase_error_s column")
-    column = rows[0].index("phase_error_s")
-    errors = []
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(rows[0]):
-            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(rows[0])}")
-        try:
-            value = float(row[column])
-        except ValueError:
-            raise ValueError(f"{path}, line {line}: '{row[column]}' is not a number") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}, line {line}: a cycle without an fdiv edge")
-        errors.append(value)
-    return errors
-
-
-def model_settling(figures, cycles):
-    """Lock time (None when the run never settles) and phase error from the settle case's lines."""
-    found = dict(figures)
-    for name in ("cycles", "settled", "phase_err_ps"):
-        if name not in found:
-            raise ValueError(f"the settle case printed no {name}")
-    if found["cycles"] != cycles:
-        raise ValueError(f"the settle case ran {found['cycles']:g} cycles, not {cycles}")
-    if found["settled"] not in (0, 1):
-        raise ValueError(f"settled = {found['settled']:g}")
-    if found["settled"] and "lock_time_us" not in found:
-        raise ValueError("the settle case settled but printed no lock_time_us")
-    return {"lock": found["lock_time_us"] if found["settled"] else None, "phase": found["phase_err_ps"]}
-
-
-def start_phase(first_error, size):
-    """The model's preset phase error: size, on the side of the transistor run's first error,
-    which the loop bench picks from the detector's power-up bit."""
-    if not math.isfinite(first_error) or first_error == 0:
-        raise ValueError(f"the transistor run's first phase error is {first_error:g} s")
-    return math.copysign(size, first_error)
-
-
-def model_phase(errors, offset):
-    """The model's phase errors (s) in ps, less the detector offset, as the model takes them."""
-    return [(e - offset) * 1e12 for e in errors]
-
-
-def percent_error(model, spice):
-    missing = [side for side, value in (("model", model), ("transistor", spice)) if value is None]
-    if missing:
-        raise ValueError(f"no figure from the {' and the '.join(missing)} run")
-    if not (math.isfinite(model) and math.isfinite(spice)) or model < 0 or spice <= 0:
-        raise ValueError(f"model {model:g}, transistors {spice:g}: not a pair to compare")
-    return 100 * abs(model - spice) / spice
-
-
-def agreement(model, spice):
-    """lock_err_pct and phase_err_pct where both runs give the figure, and settle_err_pct, the
-    larger, when both do; the reasons for those that are missing."""
-    errors, missing = {}, []
-    for name in ("lock", "phase"):
-        try:
-            errors[f"{name}_err_pct"] = percent_error(model[name], spice[name])
-        except ValueError as error:
-            missing.append(f"{name}: {error}")
-    if not missing:
-        errors["settle_err_pct"] = max(errors["lock_err_pct"], errors["phase_err_pct"])
-    return errors, missing
-
-
-def write_phase(path, model_ps, spice_ps):
-    if len(model_ps) != len(spice_ps):
-        raise ValueError(f"the model ran {len(model_ps)} cycles, the transistors {len(spice_ps)}")
-    with open(path, "w", newline="") as handle:
-        out = csv.writer(handle)
-        out.writerow(PHASE_COLUMNS)
-        out.writerows([k, f"{m:.4f}", f"{s:.4f}"] for k, (m, s) in enumerate(zip(model_ps, spice_ps)))
-
-
-def read_phase(path):
-    """The cycles and the model's and the transistors' phase errors (ps) from write_phase's file."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise ValueError(f"no phase file: {error}") from None
-    if not rows or tuple(rows[0]) != PHASE_COLUMNS:
-        raise ValueError(f"{path}: the header is not {','.join(PHASE_COLUMNS)}")
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds no cycles")
-    values = []
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(PHASE_COLUMNS):
-            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(PHASE_COLUMNS)}")
-        try:
-            values.append([float(x) for x in row])
-        except ValueError:
-            raise ValueError(f"{path}, line {line}: not a number in {row}") from None
-    table = np.array(values)
-    if not np.isfinite(table).all():
-        raise ValueError(f"{path}: a value that is not finite")
-    return table[:, 0], table[:, 1], table[:, 2]
-
-
-def agree(bench, offset, clock):
-    import loop
-
-    # the loop bench's decks get a folder of their own: both benches write kit_cells.spice
-    folder = bench.dir / "transistor"
-    folder.mkdir(exist_ok=True)
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    try:
-        spice = loop.Bench()
-    finally:
-        os.environ["SIGNOFF_DIR"] = str(bench.dir)
-
-    band, vdiff, freq, _, fit = timed("transistor preset", lambda: spice.preset(AGREE_TRIM), clock)
-    print(f"preset_band = {band}")
-    print(f"preset_vdiff_v = {vdiff:.5f}")
-    print(f"preset_fout_mhz = {freq / 1e6:.4f}")
-
-    def run_a():
-        so = spice.build_logic(band, AGREE_TRIM)
-        spice.behavioural_core(fit)
-        d, _ = spice.closed(so, band, AGREE_TRIM, vdiff, "a", "run_a", loop.CYCLES, loop.PHASE0, AGREE_VECTORS)
-        return spice.settling(d, "a", detector_offset=offset), spice.phase_errors(d)[1] - offset
-
-    spice_fig, spice_err = timed("transistor settling run", run_a, clock)
-
-    cycles = len(spice_err)
-    try:
-        phase0 = start_phase(spice_err[0], loop.PHASE0)
-    except ValueError as error:
-        fail(f"agree: {error}")
-    # the model starts where its own ring runs at run A's preset frequency: its ring and run A's
-    # oscillator differ by some 0.01 % at one V_diff, an offset that is no part of the settling
-    options = ["--band", str(band), "--trim", str(AGREE_TRIM), "--fpreset", f"{freq:.1f}", "--phase0",
-               f"{phase0 * 1e12:g}", "--cycles", str(cycles), "--noise", "none", "--trace", "settle_trace.csv"]
-    model_lines = timed("model settle", lambda: bench.model("settle", options), clock)
-    try:
-        model = model_settling(model_lines, cycles)
-        model_err = trace_phase(bench.dir / "settle_trace.csv")
-        write_phase(bench.dir / PHASE_CSV, model_phase(model_err, offset), spice_err * 1e12)
-    except ValueError as error:
-        fail(f"agree: {error}")
-
-    spice_figures = {"lock": spice_fig["lock_time_us"], "phase": spice_fig["phase_err_ps"]}
-    print(f"agree_cycles = {cycles}")
-    print(f"phase0_ps = {phase0 * 1e12:g}")
-    for name, unit in (("lock", "us"), ("phase", "ps")):
-        for side, figures in (("model", model), ("spice", spice_figures)):
-            if figures[name] is not None:
-                print(f"{side}_{name}_{unit} = {figures[name]:.4f}")
-    errors, missing = agreement(model, spice_figures)
-    for name, value in errors.items():
-        print(f"{name} = {value:.3f}")
-    if missing:
-        fail("agree: " + "; ".join(missing))
-
-
 def timed(label, work, clock):
     start = time.monotonic()
     try:
@@ -781,25 +581,10 @@ def timed(label, work, clock):
     return result
 
 
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
-    mode = sys.argv[1] if len(sys.argv) > 1 else "model"
-    if len(sys.argv) > 2 or mode not in ("model", "agree"):
-        fail(f"usage: model.py [agree], not {' '.join(sys.argv[1:])}")
-    bench = Bench()
-    clock = {}
-    ring = timed("ring bands", bench.ring, clock)
+def parameters(bench, ring, prop, ramps, changes, leak, history, detector, drive):
+    """The block parameters and the comment lines of model.params from the measurements."""
     band = ring["band"]
-    prop = timed("proportional path", lambda: bench.prop(ring["vistv"][band]), clock)
-    ramps = timed("dac ramps", bench.dac_ramps, clock)
-    changes = timed("dac code changes", bench.dac_changes, clock)
-    leak = timed("dac leakage", bench.dac_leak, clock)
-    history = timed("dac code history", lambda: bench.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]), clock)
-    # the agree bench sets the model against run A, whose divider drives the detector
-    drive = "run_a" if mode == "agree" else "bench"
-    offset, flips = timed("detector offset", lambda: bench.bbpd(drive), clock)
-    print(f"block measurements: {sum(clock.values()):.1f} s wall")
-
+    offset, flips = detector
     ip, boost, mismatch = prop
     zero, high = changes["zero"], changes["from"]
     at_zero = float(np.mean(list(zero["errors"].values())))
@@ -830,26 +615,64 @@ def main():
                 f"RC lag on the rising and falling ramps: {ramps['taus'][0]:.4g} s, {ramps['taus'][1]:.4g} s",
                 f"code history from V_diff {ring['vdiff800']:+.4f} V: rms residual {history['rms']:.3f} fine LSB-cycles a cycle",
                 f"detector flip ({drive} drive) after a 1: {flips['flip_1']:.4g} s, after a 0: {flips['flip_0']:.4g} s"]
+    return values, comments
+
+
+def write_blocks(folder, values, comments):
     blocks = {k: v for k, v in values.items() if k not in mm.NOISE_NAMES}
-    (bench.dir / "blocks.params").write_text("".join(f"# {c}\n" for c in comments) + "".join(
+    (folder / "blocks.params").write_text("".join(f"# {c}\n" for c in comments) + "".join(
         f"{k} = {' '.join(f'{x:.9g}' for x in np.atleast_1d(v)) if k != 'corner' else v}\n" for k, v in blocks.items()))
 
-    # the agree bench's model run is noiseless: its file goes without the noise estimate
-    if mode == "agree":
-        comments.append("no noise estimate: written for the noiseless settle case")
-    else:
-        values |= timed("noise estimate", lambda: bench.noise(band, ring["vdiff800"]), clock)
+
+def at_run(corner, folder):
+    """True for the run that a row's `at` adds at a corner. signoff gives it a folder of its
+    own, named after the corner and the values (slow_temp_125 beside slow), and the same
+    $SIGNOFF_CORNER, so slow's own run at 125 C is told from it by the folder alone."""
+    name = Path(folder).name
+    if name == corner:
+        return False
+    if name.startswith(corner + "_") and len(name) > len(corner) + 1:
+        return True
+    raise ValueError(f"the run folder {name} is named after no corner {corner}")
+
+
+def main():
+    sys.stdout.reconfigure(line_buffering=True)
+    spice.bench = "model bench"
+    if len(sys.argv) > 1:
+        fail(f"usage: model.py, not {' '.join(sys.argv[1:])}")
     try:
-        text = mm.params_text(values, comments, without=mm.NOISE_NAMES if mode == "agree" else ())
+        extra = at_run(env("SIGNOFF_CORNER"), env("SIGNOFF_DIR"))
+    except ValueError as error:
+        fail(str(error))
+    if extra:
+        # only the relock row runs the bench again (at 125 C), and relock needs STANDBY and RELOCK
+        fail(f"the run at {env('SIGNOFF_TEMP')} C is the relock row's, and STANDBY and RELOCK are not built, "
+             "so the model has no relock case")
+    bench = Bench()
+    clock = {}
+    ring = timed("ring bands", bench.ring, clock)
+    prop = timed("proportional path", lambda: bench.prop(ring["vistv"][ring["band"]]), clock)
+    ramps = timed("dac ramps", bench.dac_ramps, clock)
+    changes = timed("dac code changes", bench.dac_changes, clock)
+    leak = timed("dac leakage", bench.dac_leak, clock)
+    history = timed("dac code history", lambda: bench.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]), clock)
+    detector = timed("detector offset", lambda: bench.bbpd("bench"), clock)
+    print(f"block measurements: {sum(clock.values()):.1f} s wall")
+
+    values, comments = parameters(bench, ring, prop, ramps, changes, leak, history, detector, "bench")
+    write_blocks(bench.dir, values, comments)
+    values |= timed("noise estimate", lambda: bench.noise(ring["band"], ring["vdiff800"]), clock)
+    try:
+        text = mm.params_text(values, comments)
     except ValueError as error:
         fail(f"model.params: {error}")
     (bench.dir / "model.params").write_text(text)
     print(f"measurement: {sum(clock.values()):.1f} s wall")
-
+    for line in bench.spice.report():
+        print(line, file=sys.stderr)
+    print(f"noise estimate: {len(list((bench.dir / 'noise').glob('*.sp')))} ngspice launches", file=sys.stderr)
     print(f"param_temp_c = {bench.temp:g}")
-    if mode == "agree":
-        agree(bench, offset, clock)
-        return
     for case in ("bw", "jitter"):
         for name, value in timed(f"model {case}", lambda: bench.model(case), clock):
             print(f"{name} = {value:.6g}")

@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 import unittest
@@ -43,15 +42,40 @@ class Spur(unittest.TestCase):
             loop.spur_dbc(t, v, T0, 2 / F_REF, 800e6, F_REF)
 
 
-class Crossings(unittest.TestCase):
-    def test_rising_edges_only(self):
-        t = np.linspace(0, 10e-9, 10001)
-        v = np.sin(2 * np.pi * 1e9 * t - 0.5)
-        r = loop.crossings(t, v, 0.0)
-        expected = (0.5 / (2 * math.pi) + np.arange(10)) * 1e-9
-        expected = expected[expected < 10e-9]
-        self.assertEqual(len(r), len(expected))
-        self.assertLess(np.max(np.abs(r - expected)), 1e-13)
+
+class Johnson(unittest.TestCase):
+    def test_from_reset(self):
+        # 00000000 -> j0 = 1 -> j1 = 1: j1 is left by the first edge and set by the second
+        self.assertEqual(loop.pause_bit([False] * 8), (1, True))
+
+    def test_known_states(self):
+        full = [True] * 8
+        self.assertEqual(loop.pause_bit(full), (1, False))
+        # j0..j7 = 1 1 1 0 0 0 0 0: the first edge sets j3, the second j4
+        self.assertEqual(loop.pause_bit([True, True, True] + [False] * 5), (4, True))
+
+    def test_every_state_has_a_bit(self):
+        def step(bits):
+            return [not bits[7]] + bits[:7]
+        for state in range(256):
+            levels = [bool((state >> k) & 1) for k in range(8)]
+            bit, level = loop.pause_bit(levels)
+            first, second = step(levels), step(step(levels))
+            self.assertEqual(first[bit], levels[bit], msg=state)
+            self.assertEqual(second[bit], level, msg=state)
+            self.assertNotEqual(second[bit], first[bit], msg=state)
+
+    def test_wrong_count_fails(self):
+        with self.assertRaises(ValueError):
+            loop.pause_bit([False] * 7)
+
+    def test_levels_from_the_start_state(self):
+        start = ".ic v(xcore.j0)=1.79999\n.ic v(xcore.j1)=3.2e-07\n.ic v(xcore.fdiv)=0.9"
+        self.assertEqual(loop.start_levels(start, ["xcore.j1", "xcore.j0"], 1.8), [False, True])
+        with self.assertRaises(ValueError):
+            loop.start_levels(start, ["xcore.j2"], 1.8)
+        with self.assertRaises(ValueError):
+            loop.start_levels(start, ["xcore.fdiv"], 1.8)
 
 
 if __name__ == '__main__':

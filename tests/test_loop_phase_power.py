@@ -92,9 +92,17 @@ class Settling(unittest.TestCase):
 
     def test_fdiv_early_is_negative(self):
         d, rises = settling_run([-30.0] * 26)
-        r, err = self.bench.phase_errors(d)
+        r, err, left = self.bench.phase_errors(d)
         self.assertLess(np.max(np.abs(r - rises)), 1e-13)
         self.assertLess(np.max(np.abs(err * 1e12 + 30.0)), 0.05)
+        self.assertEqual(left, 0)
+
+    def test_reference_edge_without_fdiv_fails(self):
+        d, rises = settling_run(SETTLE_PS + LAST_PS)
+        late = d['t'] > rises[-1] - 2e-9
+        d['v(xcore.fdiv)'][late] = 0.0
+        with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+            self.bench.settling(d, 'a')
 
     def test_never_settles(self):
         d, _ = settling_run(SETTLE_PS + LAST_PS[:-1] + [70])
@@ -178,7 +186,7 @@ def transistor_run(e_bits, counts, sign=1, delta=4e6):
             'v(xcore.ckp)': ckp, 'v(e_l)': e, 't': t}
 
 
-E_BITS = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 1]
+E_BITS = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 1, 0]      # twelve reference edges, as run B has
 
 
 class TransistorRun(unittest.TestCase):
@@ -187,37 +195,69 @@ class TransistorRun(unittest.TestCase):
         self.addCleanup(shutil.rmtree, folder)
 
     def test_right_sign_and_counts(self):
-        counts = [15, 16, 16, 17, 16, 16, 16, 16, 16, 16, 16]
-        errors, sign_ok, step, found, _, _ = self.bench.transistor_run_checks(transistor_run(E_BITS, counts))
-        self.assertEqual(found[:4], [15, 16, 16, 17])
-        self.assertEqual(errors, 1)
-        self.assertEqual(sign_ok, 1)
-        self.assertAlmostEqual(step / 1e6, 4.0, delta=0.05)
+        b = self.bench.transistor_run_checks(transistor_run(E_BITS, [16] * 12))
+        self.assertEqual(b['counts'][:11], [16] * 11)
+        self.assertEqual(b['count_errors'], 0)
+        self.assertEqual(b['sign_ok'], 1)
+        self.assertEqual(b['left'], 0)
+        self.assertAlmostEqual(b['step'] / 1e6, 4.0, delta=0.05)
+
+    def test_wrong_counts(self):
+        b = self.bench.transistor_run_checks(transistor_run(E_BITS, [15, 16, 16, 17] + [16] * 8))
+        self.assertEqual(b['counts'][:4], [15, 16, 16, 17])
+        self.assertEqual(b['count_errors'], 1)     # the first division cycle follows the start
+
+    def test_divider_counting_15(self):
+        b = self.bench.transistor_run_checks(transistor_run(E_BITS, [16] * 5 + [15] + [16] * 6))
+        self.assertEqual(b['count_errors'], 1)
+        b = self.bench.transistor_run_checks(transistor_run(E_BITS, [15] * 13))
+        self.assertGreaterEqual(b['count_errors'], 10)
+
+    def test_divider_stopping_after_its_third_edge(self):
+        d = transistor_run(E_BITS, [16] * 12)
+        f = loop.crossings(d['t'], d['v(xcore.fdiv)'], VDD / 2)
+        d['v(xcore.fdiv)'][d['t'] > f[2] + 8e-9] = 0.0
+        b = self.bench.transistor_run_checks(d)
+        self.assertEqual(b['counts'], [16, 16])
+        self.assertEqual(b['count_errors'], 9)
+
+    def test_missing_vector_fails(self):
+        for name in ('v(xcore.ckp)', 'v(xcore.fdiv)', 'v(e_l)', 'v(ref)'):
+            d = transistor_run(E_BITS, [16] * 12)
+            del d[name]
+            with self.assertRaises(SystemExit, msg=name), contextlib.redirect_stderr(io.StringIO()):
+                self.bench.transistor_run_checks(d)
+
+    def test_last_reference_edge_after_the_last_fdiv_edge(self):
+        # fdiv 7 ps after each of twelve reference edges but the last, which has none
+        fdiv = (0.3 + 16 * np.arange(12)) / 800e6
+        t = np.arange(0.0, fdiv[-1] + 5e-9, STEP)
+        ckp, _ = clock(t, np.full(len(t), 800e6))
+        d = {'t': t, 'v(ref)': pulses(t, fdiv - 7e-12, 10e-9), 'v(xcore.fdiv)': pulses(t, fdiv[:11], 10e-9),
+             'v(xcore.ckp)': ckp, 'v(e_l)': np.zeros(len(t))}
+        b = self.bench.transistor_run_checks(d)
+        self.assertEqual(b['left'], 1)
+        self.assertEqual(len(b['err']), 11)
+        self.assertLess(np.max(np.abs(b['err'] * 1e12 - 7.0)), 0.05)
+        self.assertEqual(b['counts'], [16] * 10)
+        self.assertEqual(b['count_errors'], 1)      # nine division cycles after the first, not ten
+
+        # and with fdiv's first edge gone as well: a reference edge left out at each end
+        d['v(xcore.fdiv)'] = pulses(t, fdiv[1:11], 10e-9)
+        b = self.bench.transistor_run_checks(d)
+        self.assertEqual(b['left'], 2)
+        self.assertLess(np.max(np.abs(b['err'] * 1e12 - 7.0)), 0.05)
 
     def test_wrong_sign(self):
-        errors, sign_ok, step, _, _, _ = self.bench.transistor_run_checks(transistor_run(E_BITS, [16] * 11, sign=-1))
-        self.assertEqual(errors, 0)
-        self.assertEqual(sign_ok, 0)
-        self.assertAlmostEqual(step / 1e6, -4.0, delta=0.05)
+        b = self.bench.transistor_run_checks(transistor_run(E_BITS, [16] * 12, sign=-1))
+        self.assertEqual(b['count_errors'], 0)
+        self.assertEqual(b['sign_ok'], 0)
+        self.assertAlmostEqual(b['step'] / 1e6, -4.0, delta=0.05)
 
     def test_e_never_moves(self):
-        _, sign_ok, step, _, _, _ = self.bench.transistor_run_checks(transistor_run([1] * 11, [16] * 11))
-        self.assertEqual(sign_ok, 0)
-        self.assertTrue(np.isnan(step))
-
-
-class DetectorOffset(unittest.TestCase):
-    LOG = 'sign_convention = 1\nchain_mismatch_ps = 0.304\noffset_ps = {}\nhysteresis_ps = 0\n'
-
-    def test_printed_offset(self):
-        self.assertAlmostEqual(loop.printed_offset(self.LOG.format('0.407488')), 0.407488e-12, delta=1e-18)
-        self.assertAlmostEqual(loop.printed_offset(self.LOG.format('-2.5')), -2.5e-12, delta=1e-18)
-
-    def test_missing_or_garbled_offset_fails(self):
-        for log in ('sign_convention = 1\nhysteresis_ps = 0\n', self.LOG.format('nan'), self.LOG.format('0.4ps'),
-                    self.LOG.format(''), self.LOG.format('1') + 'offset_ps = 2\n', ''):
-            with self.assertRaises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
-                loop.printed_offset(log)
+        b = self.bench.transistor_run_checks(transistor_run([1] * 12, [16] * 12))
+        self.assertEqual(b['sign_ok'], 0)
+        self.assertTrue(np.isnan(b['step']))
 
 
 class StartState(unittest.TestCase):

@@ -344,7 +344,6 @@ XC0 p1 b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 """
 
 
-
 def code_steps(k, tau=13e-9, lsb=3480.0, r0=-5.0, period=20e-9, start=100e-9):
     """V_diff of a DAC whose every code change moves k*dcode fine LSB-cycles through a pole tau."""
     seq = [0] * 4 + [1] * 4 + [0, 1] * 4 + [1] * 4 + [-1] * 4 + [0, -1] * 4 + [-1] * 4
@@ -458,6 +457,19 @@ class Params(unittest.TestCase):
         self.assertEqual(mm.model_figures(text), [('bw_mhz', 2.13), ('bw_probe_ps', 1.5), ('jitter_ps', -0.5)])
         with self.assertRaises(ValueError):
             mm.model_figures('model: nothing\n')
+
+
+class AtRun(unittest.TestCase):
+    def test_own_run_and_the_rows_run(self):
+        self.assertFalse(model.at_run("slow", "/runs/spec/model/slow"))
+        self.assertTrue(model.at_run("slow", "/runs/spec/model/slow_temp_125"))
+        self.assertTrue(model.at_run("tt", "/runs/spec/model/tt_temp_125.0"))
+        self.assertFalse(model.at_run("sf_cold", "sf_cold"))
+
+    def test_folder_of_another_corner_fails(self):
+        for corner, folder in (("tt", "/runs/spec/model/slow_temp_125"), ("slow", "/runs/slow_"), ("tt", "/runs/ttx")):
+            with self.assertRaises(ValueError, msg=folder):
+                model.at_run(corner, folder)
 
 
 if __name__ == '__main__':

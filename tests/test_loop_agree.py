@@ -7,7 +7,7 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'bench'))
-import model  # noqa: E402
+import loop  # noqa: E402
 import model_measure as mm  # noqa: E402
 import plot_agree  # noqa: E402
 
@@ -40,29 +40,29 @@ def trace_row(k, error):
 
 class ModelFigures(unittest.TestCase):
     def test_settled(self):
-        figures = model.model_settling(mm.model_figures(SETTLE), 71)
+        figures = loop.model_settling(mm.model_figures(SETTLE), 71)
         self.assertEqual(figures, {"lock": 0.68, "phase": 18.7634})
 
     def test_not_settled_has_no_lock(self):
         text = SETTLE.replace("settled = 1", "settled = 0").replace("lock_time_us = 0.68\n", "")
-        self.assertEqual(model.model_settling(mm.model_figures(text), 71), {"lock": None, "phase": 18.7634})
+        self.assertEqual(loop.model_settling(mm.model_figures(text), 71), {"lock": None, "phase": 18.7634})
 
     def test_missing_or_garbled(self):
         for text in (SETTLE.replace("lock_time_us = 0.68\n", ""), SETTLE.replace("phase_err_ps", "phase_rms_ps"),
                      SETTLE.replace("cycles = 71\n", ""), SETTLE.replace("settled = 1", "settled = 2"),
                      SETTLE.replace("settled = 1\n", "")):
             with self.assertRaises(ValueError, msg=text):
-                model.model_settling(mm.model_figures(text), 71)
+                loop.model_settling(mm.model_figures(text), 71)
 
     def test_length_must_match(self):
         with self.assertRaises(ValueError):
-            model.model_settling(mm.model_figures(SETTLE), 70)
+            loop.model_settling(mm.model_figures(SETTLE), 70)
 
 
 class Trace(unittest.TestCase):
     def test_phase_column(self):
         path = temporary("trace.csv", TRACE_HEADER + trace_row(9, 3e-10) + trace_row(10, -2.5e-11))
-        self.assertEqual(model.trace_phase(path), [3e-10, -2.5e-11])
+        self.assertEqual(loop.trace_phase(path), [3e-10, -2.5e-11])
 
     def test_missing_short_or_garbled(self):
         rows = trace_row(9, 3e-10)
@@ -70,54 +70,54 @@ class Trace(unittest.TestCase):
                      TRACE_HEADER + rows.rsplit(",", 1)[0] + "\n", TRACE_HEADER + rows.replace("3e-10", "x"),
                      TRACE_HEADER + rows.replace("3e-10", "nan")):
             with self.assertRaises(ValueError, msg=text):
-                model.trace_phase(temporary("trace.csv", text))
+                loop.trace_phase(temporary("trace.csv", text))
         with self.assertRaises(ValueError):
-            model.trace_phase("/nonexistent/trace.csv")
+            loop.trace_phase("/nonexistent/trace.csv")
 
 
 class Start(unittest.TestCase):
     def test_side_of_the_first_error(self):
-        self.assertEqual(model.start_phase(2.93e-10, 300e-12), 300e-12)
-        self.assertEqual(model.start_phase(-3.07e-10, 300e-12), -300e-12)
+        self.assertEqual(loop.start_phase(2.93e-10, 300e-12), 300e-12)
+        self.assertEqual(loop.start_phase(-3.07e-10, 300e-12), -300e-12)
 
     def test_no_first_error(self):
         for first in (0.0, float("nan"), float("inf")):
             with self.assertRaises(ValueError, msg=first):
-                model.start_phase(first, 300e-12)
+                loop.start_phase(first, 300e-12)
 
     def test_offset_taken_off(self):
-        ps = model.model_phase([300e-12, 1e-12, -2e-12], -0.31e-12)
+        ps = loop.model_phase([300e-12, 1e-12, -2e-12], -0.31e-12)
         for value, expected in zip(ps, [300.31, 1.31, -1.69]):
             self.assertAlmostEqual(value, expected, places=9)
 
 
 class Comparison(unittest.TestCase):
     def test_percent_of_the_transistor_figure(self):
-        self.assertAlmostEqual(model.percent_error(0.68, 0.80), 15.0)
-        self.assertAlmostEqual(model.percent_error(1.6, 0.8), 100.0)
-        self.assertAlmostEqual(model.percent_error(0.8, 1.6), 50.0)
-        self.assertAlmostEqual(model.percent_error(12.0, 12.0), 0.0)
+        self.assertAlmostEqual(loop.percent_error(0.68, 0.80), 15.0)
+        self.assertAlmostEqual(loop.percent_error(1.6, 0.8), 100.0)
+        self.assertAlmostEqual(loop.percent_error(0.8, 1.6), 50.0)
+        self.assertAlmostEqual(loop.percent_error(12.0, 12.0), 0.0)
 
     def test_unusable_pairs(self):
         for pair in ((None, 0.8), (0.8, None), (0.8, 0.0), (0.8, -1.0), (-0.1, 0.8), (float("nan"), 0.8),
                      (0.8, float("inf"))):
             with self.assertRaises(ValueError, msg=pair):
-                model.percent_error(*pair)
+                loop.percent_error(*pair)
 
     def test_larger_in_either_order(self):
-        errors, missing = model.agreement({"lock": 1.1, "phase": 13.0}, {"lock": 1.0, "phase": 10.0})
+        errors, missing = loop.agreement({"lock": 1.1, "phase": 13.0}, {"lock": 1.0, "phase": 10.0})
         self.assertEqual(missing, [])
         self.assertAlmostEqual(errors["lock_err_pct"], 10.0)
         self.assertAlmostEqual(errors["phase_err_pct"], 30.0)
         self.assertAlmostEqual(errors["settle_err_pct"], 30.0)
-        errors, _ = model.agreement({"lock": 1.3, "phase": 11.0}, {"lock": 1.0, "phase": 10.0})
+        errors, _ = loop.agreement({"lock": 1.3, "phase": 11.0}, {"lock": 1.0, "phase": 10.0})
         self.assertAlmostEqual(errors["lock_err_pct"], 30.0)
         self.assertAlmostEqual(errors["phase_err_pct"], 10.0)
         self.assertAlmostEqual(errors["settle_err_pct"], 30.0)
 
     def test_no_lock_in_one_run(self):
         for model_lock, spice_lock in ((None, 1.0), (1.0, None)):
-            errors, missing = model.agreement({"lock": model_lock, "phase": 11.0}, {"lock": spice_lock, "phase": 10.0})
+            errors, missing = loop.agreement({"lock": model_lock, "phase": 11.0}, {"lock": spice_lock, "phase": 10.0})
             self.assertAlmostEqual(errors["phase_err_pct"], 10.0)
             self.assertNotIn("settle_err_pct", errors)
             self.assertEqual(len(missing), 1)
@@ -126,32 +126,32 @@ class Comparison(unittest.TestCase):
 
 class PhaseFile(unittest.TestCase):
     def test_round_trip(self):
-        path = Path(tempfile.mkdtemp(), model.PHASE_CSV)
-        model.write_phase(path, [300.31, -20.5, 4.0], [-299.8, 18.25, -3.5])
-        cycle, model_ps, spice_ps = model.read_phase(path)
+        path = Path(tempfile.mkdtemp(), loop.PHASE_CSV)
+        loop.write_phase(path, [300.31, -20.5, 4.0], [-299.8, 18.25, -3.5])
+        cycle, model_ps, spice_ps = loop.read_phase(path)
         self.assertEqual(list(cycle), [0, 1, 2])
         self.assertEqual(list(model_ps), [300.31, -20.5, 4.0])
         self.assertEqual(list(spice_ps), [-299.8, 18.25, -3.5])
 
     def test_unequal_runs(self):
         with self.assertRaises(ValueError):
-            model.write_phase(Path(tempfile.mkdtemp(), model.PHASE_CSV), [1.0, 2.0], [1.0])
+            loop.write_phase(Path(tempfile.mkdtemp(), loop.PHASE_CSV), [1.0, 2.0], [1.0])
 
     def test_missing_short_or_garbled(self):
-        header = ",".join(model.PHASE_COLUMNS) + "\n"
+        header = ",".join(loop.PHASE_COLUMNS) + "\n"
         for text in ("", header, "cycle,model,transistor\n0,1,2\n", header + "0,1,2\n1,3\n",
                      header + "0,1,2\n1,x,3\n", header + "0,1,2\n1,inf,3\n", header + "0,1,2,4\n"):
             with self.assertRaises(ValueError, msg=text):
-                model.read_phase(temporary(model.PHASE_CSV, text))
+                loop.read_phase(temporary(loop.PHASE_CSV, text))
         with self.assertRaises(ValueError):
-            model.read_phase("/nonexistent/agree_phase.csv")
+            loop.read_phase("/nonexistent/agree_phase.csv")
 
 
 class Plot(unittest.TestCase):
     def test_small_picture(self):
         folder = Path(tempfile.mkdtemp(), "tt")
         folder.mkdir()
-        model.write_phase(folder / model.PHASE_CSV, [300 * 0.8 ** k for k in range(40)],
+        loop.write_phase(folder / loop.PHASE_CSV, [300 * 0.8 ** k for k in range(40)],
                           [-300 * 0.85 ** k for k in range(40)])
         out = folder / "agree_tt.png"
         with contextlib.redirect_stdout(io.StringIO()):
@@ -161,7 +161,7 @@ class Plot(unittest.TestCase):
     def test_short_column_fails(self):
         folder = Path(tempfile.mkdtemp(), "tt")
         folder.mkdir()
-        (folder / model.PHASE_CSV).write_text(",".join(model.PHASE_COLUMNS) + "\n0,300,-300\n1,200\n")
+        (folder / loop.PHASE_CSV).write_text(",".join(loop.PHASE_COLUMNS) + "\n0,300,-300\n1,200\n")
         out = folder / "agree_tt.png"
         with contextlib.redirect_stderr(io.StringIO()) as message:
             self.assertEqual(plot_agree.main([str(folder), str(out)]), 1)
