@@ -527,6 +527,12 @@ adacl [o_lock] [lock_flag] dacb
             stop = f"stop when v(xcore.j{bit}) {'>' if level else '<'} {self.vdd / 2:g}"
         data = self.loop_deck(so, start, PROBE_REF, PROBE_REF + 2e-9, name, vectors, core, stop_when=stop, klu=klu)
         fdiv = crossings(data[:, 0], data[:, 1], self.vdd / 2)
+        if pause and len(fdiv) < 2:
+            # a count bit that moved before fdiv's second edge (a reset at the start) ends the
+            # pause early: the probe then runs to its end
+            print(f"{name}: paused before fdiv's second edge, run again whole", file=sys.stderr, flush=True)
+            fdiv, e0, _ = self.probe(so, start, core, f"{name}_whole", klu=klu)
+            return fdiv, e0, None
         if len(fdiv) < 2 or fdiv[1] > PROBE_REF:
             fail(f"fdiv did not rise twice before the reference's first edge in {name}")
         e0 = data[0, 3] > self.vdd / 2

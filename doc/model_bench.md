@@ -22,7 +22,7 @@ in diode loads. The pins that move are driven through kit buffers (`sky130_fd_sc
 | dac_step_lsb, dac_step_tau_s | `dac_codes` | fine range from the V_diff of the band nearest 800 MHz: four holds of 0, a de Bruijn sequence of −1, 0, +1 (every run of three codes once) twice, 160 codes as vr_lf makes them from an e that flips with odds 0.45 a cycle (40 at ×16, 40 at ×4, in turns, seed 1), four holds of 0; the code changed every 20 ns |
 | dac_fine_vps, dac_change_lsb, dac_code_step_lsb, irst_residue_v | `dac_changes` | fine range, the code changed every 20 ns: holds of 0, +1, −1 and eight changes each of 0 ↔ +1 and 0 ↔ −1, from V_diff = +0.3 V, then irst, then the same from 0. Each window of changes opens and closes on a hold of one code, so that the integrators lead the RC's capacitors by the same charge at both ends. |
 | dac_leak_vps, dac_leak_slope_per_s | `dac_leak` | fine range, code 0, DAC on, three instances from V_diff −0.4, 0 and +0.4 V, 24 µs, slope over the second half, a line through the three |
-| bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, around the delay at which the two edges cross the pins together, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does. The model bench drives both pins through a kit inv_1 and inv_2, on a shortened reference cycle; the agree bench drives them as run A does, over a whole 50 MHz cycle: ref through the tile's two clkinv_4, fdiv from run A's divider (the tanh of the oscillator's phase at 800 MHz, through 300 Ω). |
+| bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, around the delay at which the two edges cross the pins together, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does. The model bench drives both pins through a kit inv_1 and inv_2, on a shortened reference cycle; for the loop bench (drive `run_a`) they are driven as run A drives them, over a whole 50 MHz cycle: ref through the tile's two clkinv_4, fdiv from run A's divider (the tanh of the oscillator's phase at 800 MHz, through 300 Ω). |
 
 Stand-ins and short cuts, each checked once at tt:
 
@@ -37,7 +37,7 @@ Stand-ins and short cuts, each checked once at tt:
   bench's drive. The full 50 MHz cycle gave +0.43 ps where the short one gives −0.31 ps at tt.
   Runs with other steps and cycles scatter by about ±0.25 ps, the bisection's resolution. Under
   run A's drive the short cycle put the flip 0.5 ps low at tt and 1.8 ps low at slow, so the
-  agree bench keeps the whole cycle.
+  `run_a` drive keeps the whole cycle.
 - `dac_changes` runs with chgtol = 1e-16. At ngspice's default (10 fC) the step control does
   not see the 0.6 fC that a change moves for some 10 ns. The 0 ↔ −1 error then moved from
   0.08 to 0.27 LSB-cycle between time steps of 2 ns and 50 ps. At 1e-16 and 1e-17, steps of
@@ -61,7 +61,7 @@ Stand-ins and short cuts, each checked once at tt:
   errors above cannot see, since it cancels between the two directions. It is k of
   V = v0 + ∫(r0 + lsb·code) + k·lsb·T_ref·Σ Δcode·(1 − e^(−(t − t_i)/τ)), fitted by least squares
   on each of the two sequences for τ of 4 to 30 ns (the least residual kept), and the mean of the
-  two. On the agree bench's tt run (V_diff from +0.3 V and from 0) it gives −2.41 and −2.72.
+  two. On an earlier run at tt (V_diff from +0.3 V and from 0) it gave −2.41 and −2.72.
 - dac_step_lsb and dac_step_tau_s: the charge that a change moves depends on the change before
   it, so the model reads it from the codes at three edges in a row. Each cycle's change of
   V_diff less lsb·code·T_ref is fitted by least squares as the charges of the changes at its
@@ -71,32 +71,3 @@ Stand-ins and short cuts, each checked once at tt:
   sequence that leaves one out fails.
 - dac_leak_vps and dac_leak_slope_per_s are dV_diff/dt itself: the model adds
   leak + slope·V_diff to d·LSB.
-
-### Results
-
-Command: `signoff sim signoff/vanramp.toml agree --corner C --out build/agreedev/final2_C` for
-C = tt, slow and fast on this tree (`python3 bench/model.py agree` under signoff's header, the
-worktree's schematics as the netlist, one thread for each ngspice run), 70 cycles of run A, two
-corners at a time on the shared machine. Both runs start 300 ps late.
-
-| corner | band, V_diff (vr_core) | detector offset | lock time, model / run A | largest \|error\|, last 20 cycles, model / run A | settle_err_pct |
-|---|---|---|---|---|---|
-| tt | 4, +0.0910 V | −4.65 ps | 0.14 / 0.14 µs | 12.19 / 17.76 ps | 31.4 % |
-| slow | 5, −0.1771 V | +0.63 ps | 0.48 / 0.52 µs | 8.56 / 16.77 ps | 49.0 % |
-| fast | 4, −0.0979 V | −3.60 ps | 0.38 / 0.58 µs | 18.29 / 14.95 ps | 34.5 % |
-
-The row asks 20 %. Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8,
-217.9, 176.8 and 135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps), both change gear within a
-cycle of each other, and the prop step at ×16 reads within 1 to 2.5 % of run A's. Fed run A's
-e and codes at tt, the model's DAC and prop path with run A's oscillator leave the phase 7 ps
-behind run A's after the first 10 cycles and 3 ps more over the last 60. After the first few decisions at ×16 the two sequences of e part: the loop
-swings ±45 to 55 ps there, and a decision a few ps from the flip turns the rest of the run.
-The figures then rest on single swings. Started 299 to 301 ps late in steps of 0.1 ps, the
-model met 20 % at none of 21 starts at tt, 8 at slow and none at fast (doc/failures.md, loop
-entries 27 to 29). The transistor run is one draw of the same kind.
-
-Wall time at tt: 499 s of block measurements (ring 249 s, the code history 54 s, the detector
-135 s; no noise estimate), 418 s of preset and 1175 s of run A, two corners running side by
-side. The plot below is of CI's earlier run.
-
-![model against transistors at tt](plots/agree_tt.png)
