@@ -314,11 +314,12 @@ the proportional step at trim 23 is 1.8 times the one at trim 16.
 
 ### Settling, run A's form (`vanramp_model tt.params settle`)
 
-On the agree bench's tt file (run build/agreedev/final_tt, with the code-history table, istv's
-gain along V_diff and the detector offset under run A's drive), from band 4 at run A's preset
-frequency (800.003 MHz, V_diff +0.0906 V in the model) and trim 16, 300 ps late: phase_err_ps
-7.33 over the last 20 cycles, lock_time_us 0.14, gear changes to x4 at cycle 32 and to x1 at
-cycle 64. doc/model_bench.md compares it with run A.
+On an earlier parameter file at tt (run build/agreedev/final_tt, with the code-history table,
+istv's gain along V_diff and the detector offset under run A's drive), from band 4 at run A's
+preset frequency (800.003 MHz, V_diff +0.0906 V in the model) and trim 16, 300 ps late:
+phase_err_ps 7.33 over the last 20 cycles, lock_time_us 0.14, gear changes to x4 at cycle 32
+and to x1 at cycle 64. The loop bench runs this case on its own measurements and compares it
+with run A (doc/loop_bench.md).
 
 ## Tests
 

@@ -9,7 +9,16 @@ C++ loop model reads, writes them with the noise estimate (`bench/ring_noise.py`
 `... jitter`. It prints the model's `name = number` lines and `param_temp_c`, the header's
 `.temp`, which every deck ran at. Nothing is cached or read from another bench's folder. The
 functions that turn waveforms and tables into parameters are in `bench/model_measure.py`, and
-`tests/test_model_bench.py` tests them (`make measure-tests`).
+`tests/test_model_bench.py` tests them (`make measure-tests`). The loop bench makes the same measurements, with the
+detector under run A's drive and without the noise estimate, for its settling comparison
+(doc/loop_bench.md).
+
+The relock row's `at = {temp = 125}` makes signoff run the bench a second time at every corner,
+in a folder named after the corner and the temperature (`slow_temp_125` beside `slow`), with the
+same `$SIGNOFF_CORNER`. Relock needs STANDBY and RELOCK, which are not built, so that run prints
+one line on stderr and exits with 1 before any deck runs, and the relock rows stay pending. The
+folder's name is the one thing that tells it from the corner's own run, since slow's own run is
+at 125 °C too. Slow's own run still measures everything and runs the bw and jitter cases.
 
 The blocks are fed by vr_bias, as in vr_core, with the outputs that a deck does not use ended
 in diode loads. The pins that move are driven through kit buffers (`sky130_fd_sc_hd__buf_2`).
@@ -71,3 +80,34 @@ Stand-ins and short cuts, each checked once at tt:
   sequence that leaves one out fails.
 - dac_leak_vps and dac_leak_slope_per_s are dV_diff/dt itself: the model adds
   leak + slope·V_diff to d·LSB.
+
+## Launches and run time
+
+Each deck ends by printing ngspice's netlist loading and parsing times, and the bench lists
+every launch with its wall time and that load on stderr. `signoff sim signoff/vanramp.toml
+model --corner tt` on commit 457a0ea gave:
+
+| deck | wall time | loading and parsing |
+|---|---|---|
+| ring | 215.8 s | 0.80 s |
+| prop | 10.5 s | 0.71 s |
+| dac_ramps | 10.3 s | 0.63 s |
+| dac_changes | 18.9 s | 0.45 s |
+| dac_leak | 7.3 s | 0.89 s |
+| dac_codes | 72.1 s | 0.47 s |
+| bbpd | 38.2 s | 0.74 s |
+| noise estimate, 4 decks | 151.5 s | |
+
+The seven block decks spend 4.7 s of their 373 s loading the netlist, since signoff's header
+includes the kit's model files without the `.lib` sections. Merging the DAC's four decks into
+one launch would save about 2 s a corner, and the ring's 40 points already run in one deck, so
+the decks stay as they are and every figure is unchanged.
+
+| | before (dc051d4) | after (457a0ea) |
+|---|---|---|
+| runs in CI | 10 (five corners, and each again at 125 °C) | 5, and 5 that exit at once |
+| ngspice launches in CI | 110 (11 a run) | 55 |
+| `signoff sim ... model --corner tt`, wall time | 10.4 min (tt's run; the 125 °C run beside it was stopped) | 9.7 min |
+
+Both tt runs printed the same figures to the last digit (bw_mhz 2.00485, jitter_ps 13.4524),
+on a machine shared with the loop bench and other work.
