@@ -1,21 +1,39 @@
 # The loop bench
 
 bench/loop.py runs the closed loop at N = 16 (800 MHz) once a corner, in the specification's
-two-run form, and prints the loop's figures. `signoff sim signoff/vanramp.toml loop --corner tt`
-runs it at one corner.
+two-run form, and prints the loop's figures. It also measures the blocks that the C++ model
+reads and runs the model's settle case from run A's preset and step, so that the settling
+comparison needs no run A of its own. `signoff sim signoff/vanramp.toml loop --corner tt` runs
+it at one corner.
 
 ## Runs
 
 | Stage | What is simulated | Figures |
 |---|---|---|
 | preset | the ring alone, then vr_core with the logic's outputs held | preset_*, fit_* |
-| detector | the detector's own bench deck, bench/bbpd.sp, at the same corner | bbpd_offset_ps |
 | run A | vr_core with a behavioural oscillator and divider, every other block on transistors, the logic in ACQ at x16, 70 reference cycles from a 300 ps phase error | phase_err_ps, phase_mean_ps, fout_mhz, lock_time_us |
-| run B | vr_core wholly on transistors, the logic in LOCK at x1, ten reference cycles from the reference on fdiv's edge | count_errors, sign_ok, b_held_lock, prop_step_mhz, b_phase_err_ps, power_mw, spur_dbc |
+| run B | vr_core wholly on transistors, the logic in LOCK at x1, eleven reference cycles from the reference on fdiv's edge, on KLU | count_errors, sign_ok, b_held_lock, prop_step_mhz, b_phase_err_ps, b_edges_left, power_mw, spur_dbc |
+| blocks | the model bench's block decks (bench/model.py) in the folder blocks/, the detector under run A's drive, no noise estimate | bbpd_offset_ps |
+| settle | the C++ model's settle case on those blocks, from run A's band, preset frequency and first phase error | agree_cycles, phase0_ps, model_*, spice_*, lock_err_pct, phase_err_pct, settle_err_pct |
 
-The stages run on two workers, one ngspice process each (see Run time). phase_err_ps,
-phase_mean_ps and lock_time_us are taken from the phase error less bbpd_offset_ps. b_held_lock
-is 1 when the logic's lock flag stayed set and its gear at x1 through run B.
+The stages run on two workers, one ngspice process each (see Run time).
+
+The detector's offset is measured once, by bisection on fdiv's delay under run A's own drive
+(ref through the tile's two clkinv_4, fdiv from run A's divider), as doc/model_bench.md
+describes for the drive `run_a`. phase_err_ps, phase_mean_ps and lock_time_us are taken from
+run A's phase error less bbpd_offset_ps, and the model reads the same offset. Before commit
+457a0ea the bench took the offset from the detector's own bench (bench/bbpd.sp, +0.41 ps at
+tt), and the figures of run A read 3 to 5 ps low.
+
+count_errors counts the division cycles of run B that are not 16 ring cycles, and adds those
+missing from ten. The first division cycle follows the start and is not counted. Run B runs
+eleven reference cycles, so a divider that slips once or stops early is seen. Its phase error is
+judged only at the reference edges that have an fdiv edge within half a cycle; b_edges_left
+gives how many had none (at slow a reference edge at the run's end once paired with an fdiv edge
+a cycle away, and b_phase_err_ps read 20009 ps). Run A fails when one of its reference edges has
+no such partner. b_held_lock is 1 when the logic's lock flag stayed set and its gear at x1
+through run B. count_errors, sign_ok and b_held_lock are rows of the project's own at tt, slow
+and fast (run_b_count, run_b_sign and run_b_lock).
 
 Run A carries neither the output buffer nor the ring's loads: they hang on the behavioural
 oscillator's outputs alone, and resolving their 800 MHz edges took most of the run's time. Its
@@ -53,75 +71,125 @@ Over the 70 cycles at 25 ps, phase_err_ps was 12.74 ps against 12.78 ps, and pha
 error at cycle 24 was −54.5 ps, 4.5 ps outside the 50 ps window, and the run without the
 buffer put it at −46.5 ps.
 
+## Run B's solver and probe
+
+Run B and its probe run on KLU. The probe pauses (ngspice's `stop when`) once vr_div's Johnson
+count has taken fdiv's second edge, watching the one count bit that the first edge leaves and the
+second changes. j0 takes not j7 and each other bit the one below, and every one of the 256 start
+states has such a bit. The bit and its start level are read from the probe's start state. A
+probe that pauses before fdiv's second edge runs again to its end.
+
+The paused probe never reaches a reference edge, so the reference drivers' delay (drive) is
+taken from run A's probe, which drives the same vr_core pin through the same kit inverters. On
+CI's probe decks it was 0.21 ps shorter than run B's own at tt, 0.14 ps at slow and 0.31 ps at
+fast.
+
+A change of solver or of the reference edge is judged against the figures' own scatter. On
+SPARSE, run B's deck from CI's run of c7317bb with its reference edge 0.21 ps earlier gave
+spur_dbc −69.1 against −71.4 dBc, b_phase_err_ps 14.1 against 15.8 ps and prop_step_mhz 0.0996
+against 0.1014 MHz, and its phase errors parted from the second cycle on. At x1 over ten cycles
+these figures rest on a few detector decisions. The runs below are `signoff sim
+signoff/vanramp.toml loop --corner tt` on commits dc051d4 (before) and b9f26f4 (after), on a
+machine shared with other simulations (load 6 to 8).
+
+| Run B | Before: SPARSE, probe to 64 ns | After: KLU, probe paused |
+|---|---|---|
+| count_errors | 0 | 0 |
+| sign_ok | 1 | 1 |
+| b_held_lock | 1 | 1 |
+| prop_step_mhz | 0.1014 MHz | 0.0899 MHz |
+| b_phase_err_ps | 15.849 ps | 14.601 ps |
+| power_mw | 2.8831 mW | 2.8823 mW |
+| spur_dbc | −71.383 dBc | −66.751 dBc |
+| probe's end | 64.0 ns | 32.42 ns (fdiv's second edge at 31.95 ns) |
+| start state and probe, wall time | 7.1 min | 2.2 min |
+| run B, wall time | 24.4 min | 12.8 min |
+
+Every division cycle counted 16 in both. The spur moved by 4.6 dB, more than either change
+alone moved it (1.6 dB for KLU, 2.3 dB for the 0.21 ps), and it stays 31.8 dB inside the
+ref_spur row's −35 dBc. power_mw moved by 0.03 %.
+
+## Settling comparison
+
+The model's settle case runs on the blocks measured in this run, from run A's band and preset
+frequency, 300 ps late on the side of run A's first phase error, for as many cycles as run A
+has reference edges, with its noise off. lock_err_pct and phase_err_pct compare the model's
+lock time and largest phase error over the last 20 cycles with run A's, and settle_err_pct is
+the larger. The row agree_settle asks 20 % at tt, slow and fast. Each cycle's phase error of
+both is written to agree_phase.csv in the run folder, which bench/plot_agree.py draws.
+
+| corner | band, V_diff (vr_core) | detector offset | lock time, model / run A | largest \|error\|, last 20 cycles, model / run A | settle_err_pct |
+|---|---|---|---|---|---|
+| tt | 4, +0.0910 V | −4.65 ps | 0.14 / 0.14 µs | 12.19 / 17.76 ps | 31.4 % |
+
+From `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` on commit
+b9f26f4. The same run A and model at tt gave 12.19 against 17.76 ps in the agree bench before
+it was removed, so moving the comparison changed no figure.
+
+Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8, 217.9, 176.8 and
+135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps in an earlier run), both change gear within a
+cycle of each other, and the prop step at ×16 reads within 1 to 2.5 % of run A's. After the
+first few decisions at ×16 the two sequences of e part: the loop swings ±45 to 55 ps there, and a
+decision a few ps from the flip turns the rest of the run. The figures then rest on single
+swings. Started 299 to 301 ps late in steps of 0.1 ps, the model met 20 % at none of 21 starts
+at tt, 8 at slow and none at fast (doc/failures.md, loop entries 27 to 29). The transistor run
+is one draw of the same kind.
+
+![model against transistors at tt](plots/agree_tt.png)
+
 ## Run time
 
 ### Stages
 
-A free worker takes the first stage in the table whose inputs are done. Run B's chain, the
-longest, therefore goes first, the detector's bench takes the other worker from the start, and
-the ring's istv fit and the logic builds run off run B's path. The stages write the same decks
-as the bench did when the whole preset ran before both runs. Each prints its wall time and
-start to the log (`stage core: 285.3 s wall from 65.6 s`).
+A free worker takes the first stage in the table whose inputs are done. Run B's chain therefore
+goes first, and the model's block decks fill the second worker while the preset finishes in
+vr_core. Run B needs run A's probe for its reference delay, which is ready well before its own
+paused probe. Each stage prints its wall time and start to the log (`stage core: 324.6 s wall
+from 83.8 s`), and the bench lists every ngspice launch with its wall time.
 
 | Stage | Inputs | What it runs |
 |---|---|---|
 | ring | | the band search and the secant on V_diff in the ring-only deck |
 | core | ring | the steps in vr_core that finish the preset |
 | logic_lock | ring | the logic Verilated in LOCK at x1 |
-| probe_b | core, logic_lock | run B's start state and probe |
-| run_b | probe_b | run B |
+| probe_b | ring, core, logic_lock | run B's start state and paused probe |
 | logic | ring | the logic Verilated in ACQ at x16 |
 | istv | ring | the ring's gain to istv's current and istv's resistance, ring-only deck |
 | probe_a | ring, istv, core, logic | run A's behavioural core, start state and probe |
-| run_a | probe_a | run A |
-| detector | | bench/bbpd.sp |
+| run_b | logic_lock, probe_b, probe_a | run B |
+| run_a | logic, probe_a | run A |
+| blocks_ring | | the model's ring deck: 8 bands, 5 V_diff, istv's gain, restart |
+| blocks_prop | blocks_ring | vr_prop's DC sweeps |
+| blocks_ramps, blocks_changes, blocks_leak | | the DAC's decks |
+| blocks_history | blocks_ring, blocks_changes | the DAC's code history |
+| blocks_detector | | the detector under run A's drive |
+| settle | ring, core, run_a, every blocks stage | model.params, the model's settle case, the comparison |
 
 ### Times at tt
 
-Minutes from the bench's start in CI's run of c7317bb (from its files' times, eight signoff
-threads and the loop bench's extra processes on eight cores) and in `signoff sim
-signoff/vanramp.toml loop --corner tt --out build/citime/loop_tt_final` with the stages (a
-machine shared with other work, load 4 to 5). Every printed figure and every run's data file
-of the second run equal CI's.
+Minutes from the bench's start, from the stage lines of the two runs in the table of Run B's
+solver and probe. The second started a minute before the first ended, and both ran beside
+other simulations, so the columns compare only roughly.
 
-| Stage | Before, CI's run of c7317bb | With the stages |
+| Stage | Before (dc051d4) | After (b9f26f4) |
 |---|---|---|
-| ring | 0 to 1.5 | 0 to 1.1 |
-| istv | 1.5 to 2.4 | 6.8 to 7.6 |
-| core | 2.4 to 9.2 | 1.1 to 5.8 |
-| detector | 0 to 8.0 | 0 to 6.3 |
-| logic builds, ACQ and LOCK | 9.2 to 10.0 | 6.3 to 6.8 and 5.8 to 6.4 |
-| run B's start state and probe | 10.0 to 20.1 | 6.4 to 14.1 |
-| run B | 20.2 to 49.4 | 14.1 to 35.1 |
-| run A's start state and probe | 10.0 to 12.0 | 7.6 to 9.0 |
-| run A | 12.0 to 40.5 | 9.0 to 27.3 |
-| whole bench | 49.4 | 35.1 |
+| ring | 0 to 1.5 | 0 to 1.4 |
+| core | 1.5 to 6.9 | 1.4 to 6.8 |
+| detector (bench/bbpd.sp) | 0 to 8.4 | |
+| model's block decks, detector apart | | 0 to 3.4 and 4.8 to 6.8, beside the preset |
+| logic builds, LOCK and ACQ | 6.9 to 7.3 and 8.4 to 8.9 | 3.4 to 3.8 and 3.8 to 4.2 |
+| istv | 8.9 to 9.4 | 4.2 to 4.8 |
+| run B's start state and probe | 7.3 to 14.5 | 6.8 to 9.0 |
+| run B | 14.5 to 38.9 | 9.0 to 21.8 |
+| run A's start state and probe | 9.4 to 10.6 | 6.8 to 7.7 |
+| run A | 10.6 to 32.9 | 7.7 to 24.0 |
+| detector under run A's drive | | 21.8 to 24.1 |
+| settle (the model, about 1 s) | | 24.1 |
+| whole bench | 38.9 | 24.1 |
 
-The machines' loads differ, so the two columns compare only in their order. At the second
-run's pace the new order takes the istv fit (0.8 min) and one logic build (0.5 min) off run B's
-path, 1.3 of its 35.1 minutes. Run B's chain (preset, probe, run) sets the bench's time, and
-within it the probe (64 ns of vr_core on transistors, after its start state) and run B (234 ns)
-take 82 %.
-
-### Run B's probe
-
-The probe has to reach its reference edge at 62 ns to measure the reference drivers' delay
-(drive), though fdiv's second edge comes at 31.9 ns at tt and 6.8 ns at fast. ngspice's `stop
-when` can pause the probe once vr_div's Johnson count has taken that edge, watching the one
-count bit that the first edge leaves and the second changes (j0 takes not j7, each other bit the
-one below, and every one of the 256 states has such a bit). On CI's probe deck at tt the paused
-probe ended at 32.5 ns, and its 2062 time points equal the whole probe's. The drive then has to
-come from elsewhere, and every other measure of it differs. Run A's probe, which drives the
-same vr_core pin, measured it 0.21 ps shorter at tt, 0.14 ps at slow and 0.31 ps at fast in
-CI's run, and run B's deck with the reference edge at 34 ns in place of 62 ns gave 0.19 ps
-more at tt.
-Run B's deck from CI's run, rerun by ngspice with signoff's init file and its reference edge
-0.21 ps earlier (11.8266 ns against 11.8264 ns, the delay from run A's probe), kept
-count_errors 0, sign_ok 1 and b_held_lock 1, but its phase errors parted from the second cycle
-on. It gave spur_dbc −69.1 against −71.4 dBc, b_phase_err_ps 14.1 against 15.8 ps,
-prop_step_mhz 0.0996 against 0.1014 MHz and power_mw 2.8820 against 2.8831 mW, a change of the
-size that kept KLU out. The probe therefore still runs to 64 ns. Paused, it would save 32 ns of
-its 64 at tt and up to 57 ns at fast, about 4.5 and up to 8 minutes at CI's pace.
+Run A's chain (preset in vr_core, probe, run A) now sets the bench's time. Run B ends some
+2 minutes before it, and the detector's deck under run A's drive fills that gap on the first
+worker.
 
 ### Earlier runs
 
@@ -142,36 +210,38 @@ three ran on a machine shared with other simulations, the last two at a load of 
 probe's edge moved from 42 to 62 ns when, at slow, the divider's first fdiv edge came at
 33 ns and the second after the reference edge (CI on commit 5f36cc1).
 
-ngspice's KLU solver was tried on every deck. Over the whole of run B it kept count_errors 0,
-sign_ok 1, b_held_lock 1 and power_mw within 0.04 % (2.8812 against 2.8824 mW on SPARSE, the
-same deck) in 14.1 minutes against 24.0, but it moved spur_dbc by 1.6 dB (−74.5 against
-−72.9 dBc), prop_step_mhz from 0.106 to 0.109 MHz and b_phase_err_ps from 15.4 to 13.8 ps. The
-bench therefore stays on SPARSE. On run A's first eight cycles KLU changed no phase error by
-0.01 ps and saved no time, since loading the transistor models takes most of that run.
+ngspice's KLU solver was first tried on every deck. Over the whole of run B it kept
+count_errors 0, sign_ok 1, b_held_lock 1 and power_mw within 0.04 % (2.8812 against 2.8824 mW
+on SPARSE, the same deck) in 14.1 minutes against 24.0, and moved spur_dbc by 1.6 dB (−74.5
+against −72.9 dBc), prop_step_mhz from 0.106 to 0.109 MHz and b_phase_err_ps from 15.4 to
+13.8 ps. On run A's first eight cycles KLU changed no phase error by 0.01 ps and saved no time,
+so run A stays on SPARSE.
 
 ## Figures at tt
 
-From CI's run of c7317bb, which `signoff sim signoff/vanramp.toml loop --corner tt` on the
-stages repeats exactly.
+From `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` on commit
+b9f26f4.
 
 | Figure | Run | Value |
 |---|---|---|
-| bbpd_offset_ps | detector | 0.41 ps |
-| phase_err_ps | A | 12.71 ps |
-| phase_mean_ps | A | +0.63 ps |
+| preset_band, preset_vdiff_v, preset_fout_mhz | preset | 4, +0.09099 V, 800.0030 MHz |
+| bbpd_offset_ps | blocks | −4.645 ps |
+| phase_err_ps | A | 17.76 ps |
+| phase_mean_ps | A | +5.69 ps |
 | fout_mhz | A | 800.002 MHz |
-| lock_time_us | A | 0.12 µs |
+| lock_time_us | A | 0.14 µs |
 | count_errors | B | 0 |
 | sign_ok | B | 1 |
 | b_held_lock | B | 1 |
-| prop_step_mhz | B | 0.101 MHz |
-| b_phase_err_ps | B | 15.8 ps |
+| prop_step_mhz | B | 0.0899 MHz |
+| b_phase_err_ps | B | 14.6 ps |
+| b_edges_left | B | 0 |
 | power_mw | B | 2.88 mW |
-| spur_dbc | B | −71.4 dBc |
+| spur_dbc | B | −66.8 dBc |
+| settle_err_pct | settle | 31.4 % (lock 0.001 %, phase 31.4 %) |
 
-The run on KLU gave 12.74 ps, −5.36 ps and 0.46 µs in run A from a preset 0.3 % apart in its
-fitted slope, which shows how far run A's figures move with a few picoseconds. At x1 the
-proportional step is about 1/16 of the 1.62 MHz that run B showed at x16 in the earlier run.
-Over ten cycles e was 1 after only two reference edges in the run on KLU, so sign_ok rests on
-few samples at x1, though clearly apart (799.88 and 799.89 MHz against 800.06 to 800.13 MHz).
-The spur fell from −42.6 dBc at x16 to about −72 dBc at x1.
+With the detector's own bench offset (+0.41 ps) the same run A gave 12.71 ps, +0.63 ps and
+0.12 µs (the run before, on dc051d4). At x1 the proportional step is about 1/16 of the 1.62 MHz
+that run B showed at x16 in an earlier run. Over ten cycles e was 1 after only two reference
+edges in an earlier run on KLU, so sign_ok rests on few samples at x1. The spur fell from
+−42.6 dBc at x16 to about −67 to −74 dBc at x1.
