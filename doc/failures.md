@@ -259,6 +259,21 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     and its decks run on one thread through signoff's file. Run: `signoff sim
     signoff/vanramp.toml loop --corner tt --out build/citime/loop_tt_final_flawed`, against CI's
     run of c7317bb, whose figures the bench without the file repeats exactly.
+31. **Run B's count could not fail.** count_errors counted only the division cycles between
+    the fdiv edges found, so a divider that stopped after its third edge read 0, and no row read
+    count_errors, sign_ok or b_held_lock. Fix: count_errors adds the division cycles missing from
+    ten, and the three are rows of the project's own at tt, slow and fast (run_b_count,
+    run_b_sign, run_b_lock); tests plant a divider counting 15, one that stops after its third
+    edge and a missing vector.
+32. **Run B's phase error at slow read 20009 ps.** In CI on a fresh machine a reference edge at
+    the run's start or end had no fdiv edge within half a cycle and was paired with one a whole
+    cycle away. Fix: only edges with an fdiv edge within half a cycle are judged, b_edges_left
+    prints how many were left out, and run A fails on any such edge.
+33. **The loop figures took the detector's offset from another drive.** The loop bench took
+    +0.41 ps from bench/bbpd.sp while under run A's drive the detector flips at −4.65 ps, so
+    phase_err_ps read 12.71 against 17.76 ps from the same waveform at tt. Fix: one offset,
+    measured under run A's drive in the loop bench's block stages, for the loop figures and the
+    model (`signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt`).
 
 ## vr_ring and vr_buf
 
