@@ -144,6 +144,19 @@ ajdac [{" ".join(f"jq{i}" for i in range(8))}] [{" ".join(f"j{i}" for i in range
 """
 
 
+def first_reference(fdiv, e0, drive, phase0):
+    """The reference source's first edge: ref at vr_core's pin phase0 away from fdiv's second
+    rising edge, on the side that the detector's power-up bit already reports (e = 1: ring fast,
+    fdiv early), so the logic's first sample of e, taken before the detector has sampled once,
+    is no false reversal. It moves a cycle earlier at a time while fdiv's first edge still meets
+    it: at slow vr_div's first edge comes at 33 ns, and a reference edge before it found no fdiv
+    edge and gave the detector a false first decision."""
+    delay = fdiv[1] - (-1 if e0 else 1) * phase0 - drive
+    while delay > T_REF + 2e-9 and delay - T_REF > fdiv[0] - drive - T_REF / 2:
+        delay -= T_REF
+    return delay
+
+
 def pause_bit(levels):
     """The Johnson count bit that fdiv's first edge leaves and its second changes, and the
     level it takes, from the count's bits j0..j7 at the start: j0 takes not j7, each other bit
@@ -555,12 +568,7 @@ adacl [o_lock] [lock_flag] dacb
         return self.run_from(so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors)
 
     def run_from(self, so, start, fdiv, e0, drive, core, name, cycles, phase0, vectors, klu=False):
-        # ref at vr_core's pin phase0 away from fdiv's second rising edge, on the side that the
-        # detector's power-up bit already reports (e = 1: ring fast, fdiv early), so the logic's
-        # first sample of e, taken before the detector has sampled once, is no false reversal.
-        delay = fdiv[1] - (-1 if e0 else 1) * phase0 - drive
-        while delay > T_REF + 2e-9:
-            delay -= T_REF
+        delay = first_reference(fdiv, e0, drive, phase0)
         data = self.loop_deck(so, start, delay, delay + cycles * T_REF + 2e-9, name, vectors, core, klu=klu)
         return {key: data[:, 2 * k + 1] for k, key in enumerate(vectors.split())} | {"t": data[:, 0]}, delay
 

@@ -78,5 +78,24 @@ class Johnson(unittest.TestCase):
             loop.start_levels(start, ["xcore.fdiv"], 1.8)
 
 
+class FirstReference(unittest.TestCase):
+    DRIVE = 0.1e-9
+
+    def test_a_cycle_earlier_where_fdiv_has_an_edge(self):
+        # run B at tt: fdiv at 11.95 and 31.95 ns, the reference on the first
+        delay = loop.first_reference([11.95e-9, 31.95e-9], True, self.DRIVE, 0.0)
+        self.assertAlmostEqual(delay, 11.85e-9, delta=1e-15)
+
+    def test_not_before_fdiv_s_first_edge(self):
+        # run B at slow: fdiv's first edge at 33.3 ns; 13.3 ns would meet no fdiv edge
+        delay = loop.first_reference([33.32e-9, 53.32e-9], False, self.DRIVE, 0.0)
+        self.assertAlmostEqual(delay, 33.22e-9, delta=1e-15)
+
+    def test_step_on_the_side_of_the_power_up_bit(self):
+        fdiv = [0.28e-9, 20.24e-9]
+        self.assertAlmostEqual(loop.first_reference(fdiv, False, self.DRIVE, 300e-12), 19.84e-9, delta=1e-15)
+        self.assertAlmostEqual(loop.first_reference(fdiv, True, self.DRIVE, 300e-12), 20.44e-9, delta=1e-15)
+
+
 if __name__ == '__main__':
     unittest.main()
