@@ -121,10 +121,12 @@ both is written to agree_phase.csv in the run folder, which bench/plot_agree.py 
 | corner | band, V_diff (vr_core) | detector offset | lock time, model / run A | largest \|error\|, last 20 cycles, model / run A | settle_err_pct |
 |---|---|---|---|---|---|
 | tt | 4, +0.0910 V | −4.65 ps | 0.14 / 0.14 µs | 12.19 / 17.76 ps | 31.4 % |
+| slow | 5, −0.1771 V | +0.63 ps | 0.48 / 0.52 µs | 8.56 / 16.77 ps | 49.0 % |
 
-From `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` on commit
-b9f26f4. The same run A and model at tt gave 12.19 against 17.76 ps in the agree bench before
-it was removed, so moving the comparison changed no figure.
+From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C` on commit
+b9f26f4 (tt, slow). The same run A and model gave 12.19 against 17.76 ps at tt and 8.56
+against 16.77 ps at slow in the agree bench before it was removed, so moving the comparison
+changed no figure.
 
 Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8, 217.9, 176.8 and
 135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps in an earlier run), both change gear within a
