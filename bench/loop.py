@@ -18,11 +18,11 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
     left out: they hang on the oscillator's outputs alone and carry no figure of this run. It
     gives phase_err_ps, fout_mhz (from the oscillator's phase) and lock_time_us.
   run B, transistors: vr_core wholly on transistors with the logic, started in lock (the logic
-    in LOCK at x1, the analog preset, the reference on fdiv's edge), for ten reference cycles.
+    in LOCK at x1, the analog preset, the reference on fdiv's edge), for eleven reference cycles.
     It shows the right count (count_errors: division cycles that are not 16 ring cycles, plus
     those missing from ten), a correction of the right sign (sign_ok: the ring runs slower in
     the half cycles after e = 1, ring fast, than after e = 0) and a held lock, and gives
-    power_mw and spur_dbc over those ten cycles.
+    power_mw and spur_dbc over them.
 
 The blocks that the C++ model reads are measured here as the model bench measures them
 (bench/model.py, no noise estimate), with the detector under run A's own drive. That offset is
