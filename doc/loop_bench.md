@@ -27,13 +27,21 @@ tt), and the figures of run A read 3 to 5 ps low.
 
 count_errors counts the division cycles of run B that are not 16 ring cycles, and adds those
 missing from ten. The first division cycle follows the start and is not counted. Run B runs
-eleven reference cycles, so a divider that slips once or stops early is seen. Its phase error is
-judged only at the reference edges that have an fdiv edge within half a cycle; b_edges_left
-gives how many had none (at slow a reference edge at the run's end once paired with an fdiv edge
-a cycle away, and b_phase_err_ps read 20009 ps). Run A fails when one of its reference edges has
-no such partner. b_held_lock is 1 when the logic's lock flag stayed set and its gear at x1
-through run B. count_errors, sign_ok and b_held_lock are rows of the project's own at tt, slow
-and fast (run_b_count, run_b_sign and run_b_lock).
+eleven reference cycles, so a divider that slips once or stops early is seen. The reference's
+first edge is moved back a whole cycle at a time towards the run's start, but never before
+fdiv's first edge. Run B's phase error is judged only at the reference edges that have an fdiv
+edge within half a cycle, and b_edges_left gives how many had none. Run A fails when one of its
+reference edges has no such partner. b_held_lock is 1 when the logic's lock flag stayed set and
+its gear at x1 through run B. count_errors, sign_ok and b_held_lock are rows of the project's
+own at tt, slow and fast (run_b_count, run_b_sign and run_b_lock).
+
+At slow vr_div's first fdiv edge comes at 33 ns, and the reference used to start at 13 ns,
+with no fdiv edge near it. In CI on a fresh machine that edge was paired with an fdiv edge a
+cycle away and b_phase_err_ps read 20009 ps. With the pairing fixed (commit b9f26f4) the same
+run left it out (b_edges_left = 1) but counted nine division cycles, so count_errors read 1 with
+every cycle at 16, and b_phase_err_ps read 46.7 ps, the error drifting by about 4 ps a cycle
+after the detector's false first decision. The reference now starts at fdiv's first edge
+(commit 5dd9b5f).
 
 Run A carries neither the output buffer nor the ring's loads: they hang on the behavioural
 oscillator's outputs alone, and resolving their 800 MHz edges took most of the run's time. Its
