@@ -39,9 +39,8 @@ At slow vr_div's first fdiv edge comes at 33 ns, and the reference used to start
 with no fdiv edge near it. In CI on a fresh machine that edge was paired with an fdiv edge a
 cycle away and b_phase_err_ps read 20009 ps. With the pairing fixed (commit b9f26f4) the same
 run left it out (b_edges_left = 1) but counted nine division cycles, so count_errors read 1 with
-every cycle at 16, and b_phase_err_ps read 46.7 ps, the error drifting by about 4 ps a cycle
-after the detector's false first decision. The reference now starts at fdiv's first edge
-(commit 5dd9b5f).
+every cycle at 16. The reference now starts at fdiv's first edge (commit 5dd9b5f), and run B
+at slow counts ten division cycles of 16 with no edge left out.
 
 Run A carries neither the output buffer nor the ring's loads: they hang on the behavioural
 oscillator's outputs alone, and resolving their 800 MHz edges took most of the run's time. Its
@@ -249,6 +248,36 @@ b9f26f4.
 | power_mw | B | 2.88 mW |
 | spur_dbc | B | −66.8 dBc |
 | settle_err_pct | settle | 31.4 % (lock 0.001 %, phase 31.4 %) |
+
+## Figures at slow and fast
+
+From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C`, slow on commit
+cae6366 (with the reference's start at fdiv's first edge; run A and the blocks gave the same
+figures as on b9f26f4) and fast on b9f26f4, one corner at a time beside other simulations.
+
+| Figure | slow | fast |
+|---|---|---|
+| preset_band, preset_vdiff_v | 5, −0.17713 V | 4, −0.09785 V |
+| bbpd_offset_ps | +0.625 ps | −3.605 ps |
+| phase_err_ps | 16.77 ps | 14.95 ps |
+| phase_mean_ps | −4.46 ps | −3.82 ps |
+| fout_mhz | 799.982 MHz | 799.973 MHz |
+| lock_time_us | 0.52 µs | 0.58 µs |
+| count_errors | 0 | 0 |
+| sign_ok | 1 | 1 |
+| b_held_lock | 1 | 1 |
+| prop_step_mhz | 0.108 MHz | 0.132 MHz |
+| b_phase_err_ps | 56.3 ps | 43.5 ps |
+| b_edges_left | 0 | 0 |
+| power_mw | 2.57 mW | 3.04 mW |
+| spur_dbc | −77.7 dBc | −72.1 dBc |
+| settle_err_pct | 49.0 % | 34.5 % |
+| whole bench | 21.6 min | 24.6 min |
+
+Run B's phase error at slow moves from +7.2 ps at the first reference edge to −56.3 ps at the
+last, a steady 5 to 10 ps a cycle, with the lock flag and x1 held. It is no row, and over
+eleven cycles at x1 the integral path has not yet pulled it back. At fast the first division
+cycle after the start counts 5 ring cycles, and the ten judged count 16.
 
 With the detector's own bench offset (+0.41 ps) the same run A gave 12.71 ps, +0.63 ps and
 0.12 µs (the run before, on dc051d4). At x1 the proportional step is about 1/16 of the 1.62 MHz
