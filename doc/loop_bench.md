@@ -275,9 +275,9 @@ figures as on b9f26f4) and fast on b9f26f4, one corner at a time beside other si
 | whole bench | 21.6 min | 24.6 min |
 
 Run B's phase error at slow moves from +7.2 ps at the first reference edge to −56.3 ps at the
-last, a steady 5 to 10 ps a cycle, with the lock flag and x1 held. It is no row, and over
+last, 3 to 10 ps a cycle, with the lock flag and x1 held. It is no row, and over
 eleven cycles at x1 the integral path has not yet pulled it back. At fast the first division
-cycle after the start counts 5 ring cycles, and the ten judged count 16.
+cycle after the start counts 5 ring cycles, and the eleven after it count 16.
 
 With the detector's own bench offset (+0.41 ps) the same run A gave 12.71 ps, +0.63 ps and
 0.12 µs (the run before, on dc051d4). At x1 the proportional step is about 1/16 of the 1.62 MHz
