@@ -267,8 +267,10 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     edge and a missing vector.
 32. **Run B's phase error at slow read 20009 ps.** In CI on a fresh machine a reference edge at
     the run's start or end had no fdiv edge within half a cycle and was paired with one a whole
-    cycle away. Fix: only edges with an fdiv edge within half a cycle are judged, b_edges_left
-    prints how many were left out, and run A fails on any such edge.
+    cycle away. It was the reference's first edge, at 13 ns, before vr_div's first fdiv edge at
+    33 ns. Fix: only edges with an fdiv edge within half a cycle are judged, b_edges_left prints
+    how many were left out, run A fails on any such edge, and the reference starts no earlier
+    than fdiv's first edge.
 33. **The loop figures took the detector's offset from another drive.** The loop bench took
     +0.41 ps from bench/bbpd.sp while under run A's drive the detector flips at −4.65 ps, so
     phase_err_ps read 12.71 against 17.76 ps from the same waveform at tt. Fix: one offset,

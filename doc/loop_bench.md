@@ -37,7 +37,7 @@ own at tt, slow and fast (run_b_count, run_b_sign and run_b_lock).
 
 At slow vr_div's first fdiv edge comes at 33 ns, and the reference used to start at 13 ns,
 with no fdiv edge near it. In CI on a fresh machine that edge was paired with an fdiv edge a
-cycle away and b_phase_err_ps read 20009 ps. With the pairing fixed (commit b9f26f4) the same
+cycle away and b_phase_err_ps read 20009 ps. With the pairing fixed (commit 457a0ea) the same
 run left it out (b_edges_left = 1) but counted nine division cycles, so count_errors read 1 with
 every cycle at 16. The reference now starts at fdiv's first edge (commit 5dd9b5f), and run B
 at slow counts ten division cycles of 16 with no edge left out.
@@ -96,7 +96,7 @@ SPARSE, run B's deck from CI's run of c7317bb with its reference edge 0.21 ps ea
 spur_dbc −69.1 against −71.4 dBc, b_phase_err_ps 14.1 against 15.8 ps and prop_step_mhz 0.0996
 against 0.1014 MHz, and its phase errors parted from the second cycle on. At x1 over ten cycles
 these figures rest on a few detector decisions. The runs below are `signoff sim
-signoff/vanramp.toml loop --corner tt` on commits dc051d4 (before) and b9f26f4 (after), on a
+signoff/vanramp.toml loop --corner tt` on commits dc051d4 (before) and 7611fb9 (after), on a
 machine shared with other simulations (load 6 to 8).
 
 | Run B | Before: SPARSE, probe to 64 ns | After: KLU, probe paused |
@@ -132,7 +132,7 @@ both is written to agree_phase.csv in the run folder, which bench/plot_agree.py 
 | fast | 4, −0.0979 V | −3.60 ps | 0.38 / 0.58 µs | 18.29 / 14.95 ps | 34.5 % |
 
 From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C` on commit
-b9f26f4 (tt, slow and fast). The agree bench gave the same figures at the three corners before
+7611fb9 (tt), b9f26f4 (slow) and 324c47a (fast), whose bench code is the same. The agree bench gave the same figures at the three corners before
 it was removed, so moving the comparison changed none.
 
 Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8, 217.9, 176.8 and
@@ -180,7 +180,7 @@ Minutes from the bench's start, from the stage lines of the two runs in the tabl
 solver and probe. The second started a minute before the first ended, and both ran beside
 other simulations, so the columns compare only roughly.
 
-| Stage | Before (dc051d4) | After (b9f26f4) |
+| Stage | Before (dc051d4) | After (7611fb9) |
 |---|---|---|
 | ring | 0 to 1.5 | 0 to 1.4 |
 | core | 1.5 to 6.9 | 1.4 to 6.8 |
@@ -229,7 +229,7 @@ so run A stays on SPARSE.
 ## Figures at tt
 
 From `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` on commit
-b9f26f4.
+7611fb9.
 
 | Figure | Run | Value |
 |---|---|---|
@@ -253,7 +253,7 @@ b9f26f4.
 
 From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C`, slow on commit
 cae6366 (with the reference's start at fdiv's first edge; run A and the blocks gave the same
-figures as on b9f26f4) and fast on b9f26f4, one corner at a time beside other simulations.
+figures as on b9f26f4) and fast on 324c47a, one corner at a time beside other simulations.
 
 | Figure | slow | fast |
 |---|---|---|
