@@ -131,9 +131,10 @@ both is written to agree_phase.csv in the run folder, which bench/plot_agree.py 
 | slow | 5, −0.1771 V | +0.63 ps | 0.48 / 0.52 µs | 8.56 / 16.77 ps | 49.0 % |
 | fast | 4, −0.0979 V | −3.60 ps | 0.38 / 0.58 µs | 18.29 / 14.95 ps | 34.5 % |
 
-From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C` on commit
-7611fb9 (tt), b9f26f4 (slow) and 324c47a (fast), whose bench code is the same. The agree bench gave the same figures at the three corners before
-it was removed, so moving the comparison changed none.
+From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C` on commits
+7611fb9 (tt), b9f26f4 (slow) and 324c47a (fast), whose bench code is the same. The agree bench
+gave the same figures at the three corners before it was removed, so moving the comparison
+changed none.
 
 Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8, 217.9, 176.8 and
 135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps in an earlier run), both change gear within a
