@@ -476,7 +476,8 @@ LATCH_NOISE_V = 1e-3            # a bound on the latch's input-referred rms nois
 def measure_edges(folder, header, netlist, vdd, report):
     start = time.perf_counter()
     (folder / "ring_noise_kit.spice").write_text(kit_cells(["sky130_fd_sc_hd__clkinv_4", "sky130_fd_sc_hd__buf_1"]))
-    lines = [f"vdd vdd 0 {vdd}", "iib vdd ib 10u",
+    loads = [f"xd{n} {n} {n} 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58" for n in ("ib_prop", "ib_dac", "ib_ring")]
+    lines = [f"vdd vdd 0 {vdd}", "xbias vdd 0 0 ib ib_prop ib_dac ib_ring vr_bias", *loads,
              "xrd1 refsrc 0 0 vdd vdd refb sky130_fd_sc_hd__clkinv_4",
              "xrd2 refb 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_4",
              "xir ref 0 0 vdd vdd ref_l sky130_fd_sc_hd__buf_1",
