@@ -20,9 +20,10 @@ sensitivity function (ISF), not a transient noise simulation of the loop.
 | noise_source_ring_stages_above_bw_s | s | the same from the ring stages' own devices alone |
 | noise_source_share_GROUP_KIND | 1 | each group's share of L(1 MHz) (groups below) |
 
-Groups: `stage` is the devices of the six ring nodes (switches, starving sources, couplers,
-band switches); `bias` is the ring's V-to-I and mirrors (master diode on istv, PMOS bias, tails,
-pair, its resistor) and vr_bias; `control` is the two 16 kΩ resistors that feed vcp and vcn.
+Groups: `stage` is the devices of the six ring nodes (switches, starving sources and their
+degeneration resistors, couplers, band switches); `bias` is the ring's V-to-I and mirrors
+(master diode on istv and its resistor, PMOS bias, the pair and its source resistors, I0 and its
+replica) and vr_bias; `control` is the two 16 kΩ resistors that feed vcp and vcn.
 KIND is `white` or `flicker`.
 
 ## Method
@@ -101,57 +102,72 @@ At slow the total was 145 s. Each part's time is printed.
 
 ## Results
 
-Runs: a small driver set `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` to the header and cells that
-`signoff sim signoff/vanramp.toml loop --corner CORNER` writes, and called the function at tt
-and at slow. tt used band 4 at V_diff +0.13 V, the loop bench's preset. At slow, the driver found
-band 4 at +0.304 V by a secant search with short free runs.
+Run: `signoff sim signoff/vanramp.toml model --corner tt`, which calls the function at the band
+and V_diff that its own ring measurement puts nearest 800 MHz (band 6 at −0.167 V). The
+figures are from its noise/ring_noise.txt.
 
-| figure | tt (27 °C, 1.80 V) | slow (125 °C, 1.71 V) |
-|---|---|---|
-| f0 (MHz) | 800.8 | 799.9 |
-| ring_white_c_s | 9.55e-14 | 6.84e-14 |
-| ring_flicker_corner_hz | 649 k | 448 k |
-| L(1 MHz), free-running (dBc/Hz) | −70.0 | −72.0 |
-| ring above the bandwidth (ps rms) | 49.6 | 41.1 |
-| the same, ring stages alone (ps rms) | 2.7 | 2.2 |
-| ref_jitter_s | 26 fs | 49 fs |
-| bbpd_sigma_s | 41 fs | 62 fs |
-| linearity (halved kicks) | 1.6 % | 0.7 % |
-| Γ_rms, Γ_dc (composite) | 0.77, −0.057 | 0.75, −0.020 |
-| Γ_rms over the six nodes | 0.69 to 0.86 | 0.68 to 0.82 |
-| q_max (fC) | 127 to 142 | 130 to 146 |
+| figure | tt (27 °C, 1.80 V) |
+|---|---|
+| f0 (MHz) | 801.9 |
+| ring_white_c_s | 1.35e-15 |
+| ring_flicker_corner_hz | 224 k |
+| L(1 MHz), free-running (dBc/Hz) | −89.8 |
+| ring above the bandwidth (ps rms) | 5.61 |
+| the same, ring stages alone (ps rms) | 2.10 |
+| df/dI into istv from the ISF (MHz/µA) | 4.54 |
+| ref_jitter_s | 26 fs |
+| bbpd_sigma_s | 41 fs |
+| linearity (halved kicks) | 2.4 % |
+| Γ_rms, Γ_dc (composite) | 1.02, −0.048 |
+| Γ_rms over the six nodes | 0.95 to 1.13 |
+| q_max (fC) | 113 to 125 |
 
-Share of L(1 MHz):
+Share of L(1 MHz) at tt:
 
-| group | tt | slow |
-|---|---|---|
-| bias, white | 60.5 % | 68.9 % |
-| bias, 1/f | 39.0 % | 30.6 % |
-| stages, 1/f | 0.40 % | 0.31 % |
-| stages, white | 0.10 % | 0.14 % |
-| control resistors, white | 0.04 % | 0.03 % |
+| group | share |
+|---|---|
+| bias, white | 56.2 % |
+| control resistors, white | 15.4 % |
+| bias, 1/f | 10.5 % |
+| stages, white | 10.2 % |
+| stages, 1/f | 7.7 % |
 
-The largest single devices at tt, as rad²/s²/Hz at 1 MHz: vr_bias's MN1 (1.8e6), the ring's
-master diode MN0 (1.4e6, nearly all 1/f), the ring's ib diode MIB (1.1e6) and tail MT1 (1.0e6),
-vr_bias's MN2 and MP4 (0.66e6 each) and its resistor (0.47e6). The stage devices total 8.0e3
-white.
+The largest single devices at tt, as rad²/s²/Hz at 1 MHz (the same estimate run again on the
+same header and cells): the ring's master diode MN0 (8.2e3), its degeneration resistor (6.9e3
+with its head), the PMOS diode MPB (6.8e3, two thirds 1/f), the control resistors (6.7e3 and
+6.0e3), the pair's PMOS mirror MPO and MPD1 (5.0e3 and 4.8e3), I0's resistor RQ (3.9e3 with its
+head) and the ib diode MIB (3.1e3). The stage devices total 8.5e3 white.
 
 ### Against the budget
 
 The architecture budgets the ring above the loop bandwidth at 9 ps and everything at 12 ps rms
 (10 kHz to 25 MHz). With the loop taken as an ideal high-pass at 2.1 MHz, the ring alone gives
-about 50 ps at tt and 41 ps at slow, four to five times over its line and over the whole. Nearly
-all of it is the bias. The whole starving current is a ×10 copy of vr_bias's 10 µA, passed
-through the tails, the pair and the PMOS mirror with no filtering, and f follows I_ring at 0.82.
-Each 10 µA device's relative noise (about 1e-7 /√Hz) reaches f in full. The stage devices alone
-give 2.7 ps, well inside 9 ps. The reference drivers and the detector, at tens of fs, are far
-inside their 4 ps line.
+5.6 ps at tt. The reference drivers and the detector, at tens of fs, are far inside their 4 ps
+line.
 
 The model computes model.jitter_ps from these parameters with the loop's real transfer, and
-that figure decides the row. The estimate here says that the row will not be met until the
-ring's bias is quieter.
+that figure decides the row. The same run gives:
+
+| figure | tt |
+|---|---|
+| jitter_ps | 10.69 |
+| jitter_ring_ps (white, 1/f) | 10.74 (9.74, 3.62) |
+| jitter_ref_ps, jitter_det_ps | 3.39, 3.38 |
+| jitter_quiet_ps | 3.36 |
+| jitter_rss_ps | 12.23 |
+| bw_mhz (four seeds) | 2.43 (2.33 to 2.61) |
+| trim | 29 |
+
+The reference and detector terms are almost all the loop's own limit cycle (jitter_quiet_ps,
+with no noise at all), which grows with the proportional step. In the model BWCAL lands
+between trims 26 and 30 over a wide range of ring noise, so the bandwidth follows the ring's
+df/dI into istv and its gain over V_diff as well as its noise. The ring's design keeps both
+(vr_ring and vr_buf, section Noise).
 
 ## Cross-checks (tt, run once, not part of the timed function)
+
+These were made on an earlier netlist (band 4 at +0.13 V, a 10 µA bench source in place of
+vr_bias).
 
 `estimate(..., cross_check=True)`, called by the same driver at tt, took 318 s:
 
