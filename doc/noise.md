@@ -166,23 +166,22 @@ df/dI into istv and its gain over V_diff as well as its noise. The ring's design
 
 ## Cross-checks (tt, run once, not part of the timed function)
 
-These were made on an earlier netlist (band 4 at +0.13 V, a 10 µA bench source in place of
-vr_bias).
-
-`estimate(..., cross_check=True)`, called by the same driver at tt, took 318 s:
+`estimate(..., cross_check=True)` on the header and cells of the tt run of the section
+Results, in band 6 at −0.167 V, took 330 s:
 
 | check | from the ISF | transient | |
 |---|---|---|---|
-| df/dI into istv (MHz/µA) | 5.85 | 5.72 (±1 µA, 20 ns each) | 2 % apart |
-| c with a known white current into p1 (s) | 7.2e-17 (composite h), 6.9e-17 (p1's own five kicks) | 5.0e-17 (161 periods) | 30 % apart |
+| df/dI into istv (MHz/µA) | 4.50 | 4.55 (±1 µA, 20 ns each) | 1 % apart |
+| c with a known white current into p1 (s) | 7.2e-17 (composite h), 7.4e-17 (p1's own five kicks) | 7.1e-17 (161 periods) | 1 % apart |
 
 The current-gain check tests the ISF's scale and sign and the bias-point transconductances
-together. The loop bench's own fit gave 5.71 MHz/µA in band 4. The white-noise check used a
-seeded PWL current (10 ps samples, single-sided density chosen for about 0.3 ps of period
-jitter) instead of trnoise, which cannot be seeded. c is read from the periods' variance plus
-their covariances at lags 1 and 2, since a step lands over two periods (the plain variance reads
-13 % low). With 161 periods this estimate has a standard error of about 20 %, so the 30 % gap is
-about 1.5 standard errors. A run long enough to settle it was not made.
+together. The ring bench gave 4.54 MHz/µA at its own point nearest 800 MHz. The white-noise
+check used a seeded PWL current (10 ps samples, single-sided density chosen for about 0.3 ps of
+period jitter) instead of trnoise, which cannot be seeded. c is read from the periods' variance
+plus their covariances at lags 1 and 2, since a step lands over two periods. With 161 periods
+this estimate has a standard error of about 20 %, so the 1 % agreement is partly luck. On an
+earlier netlist (band 4 at +0.13 V, a 10 µA bench source in place of vr_bias) the same checks
+gave 5.85 against 5.72 MHz/µA and 7.2e-17 against 5.0e-17 s.
 
 Not cross-checked: the .noise levels at the pinned points against a transient with the devices'
 own noise, the bias chain's noise against a transient, and the edge-jitter bounds against a
