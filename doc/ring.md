@@ -169,12 +169,12 @@ Buf bench, `signoff sim signoff/vanramp.toml buf --corner C -j 1`:
 
 | corner | duty_pct | power_mw | runt_pct | stop_v |
 |---|---|---|---|---|
-| tt | 50.09 | 0.632 | 49.1 | 0 |
-| slow | 50.56 | 0.586 | 49.9 | 7e-6 |
-| sf_cold | 49.08 | 0.555 | 47.9 | 1.2e-5 |
+| tt | 50.10 | 0.633 | 48.8 | 0 |
+| slow | 50.56 | 0.584 | 49.8 | 6e-6 |
+| sf_cold, earlier netlist | 49.08 | 0.555 | 47.9 | 1.2e-5 |
 
-These were run on the netlist before the bias chain of the section Noise, and fast and fs_cold
-were not run.
+sf_cold was run on the netlist before the bias chain of the section Noise and not again, and
+fast and fs_cold were not run.
 
 ## Duty at 800 MHz
 
