@@ -40,8 +40,8 @@ XMBY1 dq by vq1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMBY2 vq1 by vqf vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * master diode and PMOS bias
-XMN0 istv istv rn0 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.3 ad=4.176 as=4.176 pd=29.38 ps=29.38 nf=1 $ the sources copy 1.5 and 0.5 of I_ring: with the whole bias chain at twice the stages' share, its relative noise and df/dI into istv both halve
-XRN0 rn0 vss vss sky130_fd_pr__res_high_po_1p41 l=1.72 $ 0.1 V at 156 uA, and the same drop under every NMOS source: the mirror then passes about a third of the diode's noise current
+XMN0 istv istv rn0 vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.3 ad=4.176 as=4.176 pd=29.38 ps=29.38 nf=1 $ the sources copy 1.5 and 0.5 of I_ring: with the whole bias chain at twice the stages' share, its relative noise power and df/dI into istv both halve
+XRN0 rn0 vss vss sky130_fd_pr__res_high_po_1p41 l=1.72 $ 0.1 V at 156 uA, and the same drop under every NMOS source: the mirror then passes about two fifths of the diode's noise current
 XMNB vbp istv rnb vss sky130_fd_pr__nfet_01v8_lvt w=14.4 l=0.3 ad=4.176 as=4.176 pd=29.38 ps=29.38 nf=1 $ copies I_ring into the PMOS diode
 XRNB rnb vss vss sky130_fd_pr__res_high_po_1p41 l=1.72
 XMPB vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 nf=1 $ lvt diode, W/L 69, L the lvt minimum

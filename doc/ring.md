@@ -24,7 +24,7 @@ I_ring, the current in the master diode on istv, is the sum of three parts:
 
 The master diode carries twice the stages' share: the stage sources copy 1.5 and the couplers
 0.5 of I_ring. The master diode, its copy MNB and every NMOS source have 0.1 V of degeneration
-(high_po resistors scaled to each device's current), so the mirror passes about a third of the
+(high_po resistors scaled to each device's current), so the mirror passes about two fifths of the
 master diode's noise current. A larger share lowers the bias chain's relative noise and
 df/dI into istv together, which the loop needs (section Noise).
 
@@ -145,7 +145,7 @@ goes from 0.3 to 1.2 µm at W = 7.2 µm, so it is lowered by current and by dege
 instead. A larger share of I_ring in the master diode lowers the chain's relative noise and df/dI into istv together. The loop
 needs both: in the model, BWCAL's trim stays within 26 to 30, so a quieter ring with the old
 df/dI runs over the bandwidth row's 3 MHz (section vr_ring and vr_buf of Design failures met,
-entry 14). The 0.1 V under the master diode and every NMOS source leaves about a third of the
+entry 14). The 0.1 V under the master diode and every NMOS source leaves about two fifths of the
 diode's noise current in the stage sources. 0.15 V gave no more, because the PMOS diode, the
 control resistors and the degeneration resistor itself then dominate.
 
