@@ -444,6 +444,25 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    vr_buf, sections Tuning and Duty at 800 MHz). The ring's own power at tt rose from 1.63 to
    2.09 mW. Runs: bench/ring_noise.py's estimate on each candidate at tt, then `signoff sim
    signoff/vanramp.toml model --corner tt` on the second attempt and on the fix.
+15. **Bandwidth under its row at slow with the quieter ring (open).** After entry 14's fix,
+   `signoff sim signoff/vanramp.toml model --corner slow` gives bw_mhz 1.27 (four seeds 1.24 to
+   1.34) against the row's 1.5 MHz, at trim 24, where the netlist before entry 14 gave 1.84 MHz
+   at trim 26. jitter_ps there is 14.36. At fast the same netlist gives 2.61 MHz at trim 31 (the
+   trim's top) and 10.58 ps. Cause: df/dI into istv is half of what it was at every corner
+   (3.84 against 7.51 MHz/µA at slow, from the noise estimate's ISF), and BWCAL lands lower at
+   slow (24 against 26) while it lands higher at tt (29 against 27). At slow the loop leaves gear
+   x1 in every one of BWCAL's eight measurements (the model's bwcal case at trims 24 and 27,
+   `held = 8`), so the proportional step is too small there to follow the ring. With the trim
+   forced, the model gives 1.71 MHz at trim 27 and 2.58 MHz at trim 29 at slow. Scaling df/dI in
+   the tt and slow parameter files shows no single ring that holds both ends: 1.2 times today's
+   df/dI gives 3.12 MHz at tt and 1.47 MHz at slow, and the gain over V_diff moves both the same
+   way. The second attempt of entry 14 (chain at 1.8 times the stages' share) gave 1.39 MHz at
+   slow and 2.94 MHz at tt. Left for the loop: BWCAL's landing at slow (its measurements are all
+   held) or the proportional path's range at slow; the ring alone cannot narrow the spread
+   between its tt and slow bandwidths. Runs: `signoff sim signoff/vanramp.toml model --corner
+   slow` and `--corner fast` on the netlist, the same at slow on the netlist before entry 14 and
+   on its second attempt, and `vanramp_model model.params bw --trim T` and `bwcal --trim T` on
+   the slow run's parameter file.
 
 ## vr_div23 and vr_div
 

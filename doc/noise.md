@@ -102,22 +102,26 @@ At slow the total was 145 s. Each part's time is printed.
 
 ## Results
 
-Run: `signoff sim signoff/vanramp.toml model --corner tt`, which calls the function at the band
-and V_diff that its own ring measurement puts nearest 800 MHz (band 6 at −0.167 V). The
-figures are from its noise/ring_noise.txt.
+Runs: `signoff sim signoff/vanramp.toml model --corner C` at tt, slow and fast, each of which
+calls the function at the band and V_diff that its own ring measurement puts nearest 800 MHz.
+The figures are from its noise/ring_noise.txt.
 
-| figure | tt (27 °C, 1.80 V) |
-|---|---|
-| f0 (MHz) | 801.9 |
-| ring_white_c_s | 1.35e-15 |
-| ring_flicker_corner_hz | 224 k |
-| L(1 MHz), free-running (dBc/Hz) | −89.8 |
-| ring above the bandwidth (ps rms) | 5.61 |
-| the same, ring stages alone (ps rms) | 2.10 |
-| df/dI into istv from the ISF (MHz/µA) | 4.54 |
-| ref_jitter_s | 26 fs |
-| bbpd_sigma_s | 41 fs |
-| linearity (halved kicks) | 2.4 % |
+| figure | tt (27 °C, 1.80 V) | slow (125 °C, 1.71 V) | fast (−40 °C, 1.89 V) |
+|---|---|---|---|
+| band, V_diff | 6, −0.167 V | 6, −0.151 V | 5, +0.039 V |
+| f0 (MHz) | 801.9 | 802.2 | 801.7 |
+| ring_white_c_s | 1.35e-15 | 1.07e-15 | 9.1e-16 |
+| ring_flicker_corner_hz | 224 k | 185 k | 367 k |
+| L(1 MHz), free-running (dBc/Hz) | −89.8 | −90.9 | −91.0 |
+| ring above the bandwidth (ps rms) | 5.61 | 4.97 | 4.68 |
+| the same, ring stages alone (ps rms) | 2.10 | 2.04 | 1.74 |
+| df/dI into istv from the ISF (MHz/µA) | 4.54 | 3.84 | 3.61 |
+| ref_jitter_s | 26 fs | | |
+| bbpd_sigma_s | 41 fs | | |
+| linearity (halved kicks) | 2.4 % | 0.8 % | 1.5 % |
+
+The rest of this section is at tt.
+
 | Γ_rms, Γ_dc (composite) | 1.02, −0.048 |
 | Γ_rms over the six nodes | 0.95 to 1.13 |
 | q_max (fC) | 113 to 125 |
@@ -148,15 +152,20 @@ line.
 The model computes model.jitter_ps from these parameters with the loop's real transfer, and
 that figure decides the row. The same run gives:
 
-| figure | tt |
-|---|---|
-| jitter_ps | 10.69 |
-| jitter_ring_ps (white, 1/f) | 10.74 (9.74, 3.62) |
-| jitter_ref_ps, jitter_det_ps | 3.39, 3.38 |
-| jitter_quiet_ps | 3.36 |
-| jitter_rss_ps | 12.23 |
-| bw_mhz (four seeds) | 2.43 (2.33 to 2.61) |
-| trim | 29 |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter_ps | 10.69 | 14.36 | 10.58 |
+| jitter_ring_ps (white, 1/f) | 10.74 (9.74, 3.62) | 14.57 (12.96, 2.36) | 10.74 (9.79, 4.59) |
+| jitter_ref_ps, jitter_det_ps | 3.39, 3.38 | 1.90, 1.89 | 3.68, 3.70 |
+| jitter_quiet_ps | 3.36 | 1.88 | 3.65 |
+| jitter_rss_ps | 12.23 | 14.94 | 12.49 |
+| bw_mhz (four seeds) | 2.43 (2.33 to 2.61) | 1.27 (1.24 to 1.34) | 2.61 (2.51 to 2.72) |
+| trim | 29 | 24 | 31 |
+
+The jitter row is held at tt only. The bandwidth row (1.5 to 3 MHz) is missed at slow, where
+BWCAL lands two trims lower than on the netlist before the quieter bias chain and the loop
+leaves gear x1 during its measurements (Design failures met, section vr_ring and vr_buf,
+entry 15). sf_cold and fs_cold were not run.
 
 The reference and detector terms are almost all the loop's own limit cycle (jitter_quiet_ps,
 with no noise at all), which grows with the proportional step. In the model BWCAL lands
