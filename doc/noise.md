@@ -116,8 +116,8 @@ The figures are from its noise/ring_noise.txt.
 | ring above the bandwidth (ps rms) | 5.61 | 4.97 | 4.68 |
 | the same, ring stages alone (ps rms) | 2.10 | 2.04 | 1.74 |
 | df/dI into istv from the ISF (MHz/µA) | 4.54 | 3.84 | 3.61 |
-| ref_jitter_s | 26 fs | | |
-| bbpd_sigma_s | 41 fs | | |
+| ref_jitter_s | 26 fs | 49 fs | 16 fs |
+| bbpd_sigma_s | 41 fs | 62 fs | 36 fs |
 | linearity (halved kicks) | 2.4 % | 0.8 % | 1.5 % |
 
 The rest of this section is at tt.
