@@ -10,11 +10,11 @@ input and 100 fF.
 
 I_ring, the current in the master diode on istv, is the sum of three parts:
 
-- I0, about 182 µA at ib = 9.6 µA (operating point at tt), from a degenerated PMOS that copies a replica fed from ib
-  at 1:8. A two-section RC on its gate (about 190 kOhm with 2.6 pF, then 48 kOhm with 10.8 pF)
-  keeps the noise of vr_bias and of the replica out of I_ring. A timer shorts the filter's
-  resistors for 3 to 6 µs after ib comes up, so that I_ring settles in about 3 µs and not in
-  19 µs.
+- I0, about 182 µA at ib = 9.6 µA (operating point at tt), from a degenerated PMOS that copies a
+  replica fed from ib at 1:8. A two-section RC on its gate (about 190 kOhm with 2.6 pF, then 48
+  kOhm with 10.8 pF) keeps the noise of vr_bias and of the replica out of I_ring. A timer shorts
+  the filter's resistors for 3 to 6 µs after ib comes up, so that I_ring settles in about 3 µs
+  and not in 19 µs.
 - i(M1) − i(M2) from an lvt pair whose sources each go to ground through about 4.1 kOhm, so
   that the pair has no current tails and vr_bias plays no part in it. Its gain is 173 µS at tt
   (a deck of the pair alone, section Noise). M1's drain current comes in through a 1:1 PMOS mirror (L = 2 µm) and M2 sinks from istv. Over
