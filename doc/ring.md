@@ -15,11 +15,11 @@ I_ring, the current in the master diode on istv, is the sum of three parts:
   kOhm with 10.8 pF) keeps the noise of vr_bias and of the replica out of I_ring. A timer shorts
   the filter's resistors for 3 to 6 µs after ib comes up, so that I_ring settles in about 3 µs
   and not in 19 µs.
-- i(M1) − i(M2) from an lvt pair whose sources each go to ground through about 4.1 kOhm, so
-  that the pair has no current tails and vr_bias plays no part in it. Its gain is 173 µS at tt
-  (a deck of the pair alone, section Noise). M1's drain current comes in through a 1:1 PMOS mirror (L = 2 µm) and M2 sinks from istv. Over
-  V_diff = v(vcp) − v(vcn) = ±0.4 V each band spans about −26/+20 % at slow and −34/+29 % at
-  tt.
+- i(M1) − i(M2) from an lvt pair whose sources each go to ground through about 4.1 kOhm, so that
+  the pair has no current tails and vr_bias plays no part in it. Its gain is 173 µS at tt (a
+  deck of the pair alone, section Noise). M1's drain current comes in through a 1:1 PMOS mirror
+  (L = 2 µm) and M2 sinks from istv. Over V_diff = v(vcp) − v(vcn) = ±0.4 V each band spans
+  about −26/+20 % at slow and −34/+29 % at tt.
 - vr_prop's proportional current, into or out of istv.
 
 The master diode carries twice the stages' share: the stage sources copy 1.5 and the couplers
@@ -74,10 +74,10 @@ corners, and the project's rows range_low_hot_low and range_high_cold hold at th
 Band centres at tt are 293, 319, 366, 408, 566, 674, 928 and 1261 MHz, so 800 MHz lies in band 6
 at V_diff = −0.16 V. The steps between centres are 8 to 10 %, 14 to 15 % and 10 to 13 % in the
 lower half, 38 to 39 % from band 3 to 4, and 17 to 21 %, 34 to 38 % and 29 to 40 % in the upper
-half. Each band spans about −26/+20 % over ±0.4 V at slow and at ff, 1.71 V, 125 °C (bands 6
-and 7 at slow −25/+18 and −23/+16 %), −34/+29 % at tt and up to −44/+39 % at sf_cold, because
-the pair's gain is set by its resistors while I0 follows vr_bias. The least overlap, 9.8 % at
-slow, lies between bands 6 and 7, whose step there is 40 %.
+half. Each band spans about −26/+20 % over ±0.4 V at slow and at ff, 1.71 V, 125 °C (bands 6 and
+7 at slow −25/+18 and −23/+16 %), −34/+29 % at tt and up to −44/+39 % at sf_cold, because the
+pair's gain is set by its resistors while I0 follows vr_bias. The least overlap, 9.8 % at slow,
+lies between bands 6 and 7, whose step there is 40 %.
 
 ## The range's two ends
 
