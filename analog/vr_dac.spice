@@ -14,122 +14,158 @@ XMRFC a vref rfc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1
 XMRF1 rfc ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; 0.15 uA = 32 units of 4.7 nA (fine); W/L of MNB's unit, 4x its area: the 1:8 ratio under mismatch
 XMRF7 rf7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 m=21 mult=21 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 ; +1.05 uA: 32 units of 37.5 nA (full)
 XMSRF rfc fineb rf7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; on in full range; 1 uA x ~5 kOhm is a few mV
-* cascode bias
-XMBD y2 y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; a bus cascode at its code-0 current (1.2 uA, full range)
-XRB y2 pcas vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 ; ~208 kOhm x 1.2 uA = 0.25 V: the unit sources' Vds
+* cascode bias and the switches' on level
+* lvt diodes and bus cascodes leave room for the unit sources and the switches at 1.71 V, -40 C
+XMBD y2 y2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; a bus cascode at its code-0 current (1.2 uA, full range)
+XRB y2 pcas vss sky130_fd_pr__res_xhigh_po_0p35 l=56.5 ; ~417 kOhm x 1.2 uA = 0.5 V: room for unit sources and switches
 XMNBB pcas ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 1.2 uA, fixed in both ranges
-XMPBB ncas y2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; mirrors XMBD: 1.2 uA into the NMOS cascode bias
+XMPBB ncas y2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; mirrors XMBD: 1.2 uA into the NMOS cascode bias
 XRN ncas zn vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 ; ~208 kOhm x 1.2 uA = 0.25 V: the sinks' Vds
 XMNCB zn zn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; same density as a full-range sink cascode
+* on level vswl = v(y3) - 0.1 V, 0.4 V above pcas: a switch at cell 0's current then sits
+* about 0.15 V above its bus
+XMBS y3 y3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; copy of XMBD
+XRS y3 rt vss sky130_fd_pr__res_xhigh_po_0p35 l=11.4 ; ~84 kOhm x 1.2 uA
+XSY rt r r rt sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; level shift down, undone by XPF at the same density
+XMNBS r ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 1.2 uA
+XPU vswl y3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 19 uA pull-up
+XPF vss r vswl vswl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 ; follower, 16 x XSY at 16 x its current: vswl = v(rt); it takes the drivers' edge charge
+XCW vswl vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF: a code change's ~40 fC of gate charge moves vswl ~20 mV
 
 * PMOS reference leg, gate line a
 XMPR xr a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 32 units; W=2 L=8: sigma(I) ~ 4 % a unit
-XMPRC a pcas xr vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; as a bus cascode: same Vds on reference and units
+XSR xs vswl xr vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=2 mult=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; two on-switches: the units' Vds
+XMPRC a pcas xs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; as a bus cascode
 
-* dac cells, s_k = nand(ien, d_k)
-* s_k reaches its switch through an always-on transmission gate, so that both switches of a
-* cell move together: driven straight from the nand, each code change left up to 2.5 fine
-* LSB-cycles whatever its direction.
+* dac cells, s_k = nand(ien, d_k) on the low-swing rails vswl..vdd
+* the switches run saturated with their sources on the unit drains, so a unit drain never
+* hangs on a bus and a switch's channel charge stays on its own cell; the gates stop at vswl,
+* about 0.5 V below the bus: swung to vss, the switches sat in triode and a 0 -> +1 change
+* moved ~0.2 fC from ip to in.
+* each bus carries a dummy of half width gated as the other side's switch, so every gate
+* edge's overlap charge on a bus is returned by an opposite edge.
 * ien = 0 steers every cell to code 0 and keeps it running: a cell switched off would swing its
 * node to a rail and kick the integrators.
 * cell 0: 1 unit
-XMS0 x0 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 x the unit source
-XSP0 cpb ds0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN0 cnb sb0 x0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XNA0 s0 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s0 = not(ien and d0), minimum
-XNB0 s0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNC0 s0 ien t0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
-XND0 t0 d0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
+XMS0 x0 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 x the unit source
+XSP0 cpb ds0 x0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; saturated switch to the ip bus
+XSN0 cnb sb0 x0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; saturated switch to the in bus
+XYP0 cpb sb0 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; overlap dummy on ip's bus, gated as XSN
+XYN0 cnb ds0 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; overlap dummy on in's bus, gated as XSP
+XNA0 s0 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 on vswl..vdd
+XNB0 s0 d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNC0 s0 ien t0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XND0 t0 d0 vswl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XNE0 sb0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
-XNF0 sb0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
-XTN0 s0 vdd ds0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
-XTP0 s0 vss ds0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
+XNF0 sb0 s0 vswl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTN0 s0 vdd ds0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; always-on transmission gate: ds moves with sb
+XTP0 s0 vss ds0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * cell 1: 2 units
 XMS1 x1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 2 x the unit source
-XSP1 cpb ds1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN1 cnb sb1 x1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XNA1 s1 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s1 = not(ien and d1), minimum
-XNB1 s1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNC1 s1 ien t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
-XND1 t1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNE1 sb1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
-XNF1 sb1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
-XTN1 s1 vdd ds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
-XTP1 s1 vss ds1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
+XSP1 cpb ds1 x1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN1 cnb sb1 x1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP1 cpb sb1 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN1 cnb ds1 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XNA1 s1 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNB1 s1 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNC1 s1 ien t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XND1 t1 d1 vswl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNE1 sb1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNF1 sb1 s1 vswl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTN1 s1 vdd ds1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTP1 s1 vss ds1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * cell 2: 4 units
 XMS2 x2 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 4 x the unit source
-XSP2 cpb ds2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN2 cnb sb2 x2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XNA2 s2 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s2 = not(ien and d2), minimum
-XNB2 s2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNC2 s2 ien t2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
-XND2 t2 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNE2 sb2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
-XNF2 sb2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
-XTN2 s2 vdd ds2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
-XTP2 s2 vss ds2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
+XSP2 cpb ds2 x2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN2 cnb sb2 x2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP2 cpb sb2 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN2 cnb ds2 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XNA2 s2 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNB2 s2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNC2 s2 ien t2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XND2 t2 d2 vswl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNE2 sb2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNF2 sb2 s2 vswl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTN2 s2 vdd ds2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTP2 s2 vss ds2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * cell 3: 8 units
 XMS3 x3 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 8 x the unit source
-XSP3 cpb ds3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN3 cnb sb3 x3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XNA3 s3 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s3 = not(ien and d3), minimum
-XNB3 s3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNC3 s3 ien t3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
-XND3 t3 d3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNE3 sb3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
-XNF3 sb3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
-XTN3 s3 vdd ds3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
-XTP3 s3 vss ds3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
+XSP3 cpb ds3 x3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN3 cnb sb3 x3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP3 cpb sb3 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN3 cnb ds3 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XNA3 s3 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNB3 s3 d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNC3 s3 ien t3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XND3 t3 d3 vswl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNE3 sb3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNF3 sb3 s3 vswl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTN3 s3 vdd ds3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTP3 s3 vss ds3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * cell 4: 16 units
 XMS4 x4 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 16 x the unit source
-XSP4 cpb ds4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN4 cnb sb4 x4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XNA4 s4 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s4 = not(ien and d4), minimum
-XNB4 s4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNC4 s4 ien t4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
-XND4 t4 d4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNE4 sb4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
-XNF4 sb4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
-XTN4 s4 vdd ds4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
-XTP4 s4 vss ds4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
+XSP4 cpb ds4 x4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN4 cnb sb4 x4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP4 cpb sb4 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN4 cnb ds4 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XNA4 s4 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNB4 s4 d4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNC4 s4 ien t4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XND4 t4 d4 vswl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNE4 sb4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNF4 sb4 s4 vswl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTN4 s4 vdd ds4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTP4 s4 vss ds4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * sign cell, 32 units, steered by not d5
-* a copy of cells 0-4 and the extra unit, so that at code 0 ip and in draw on the same junctions
-* and leakage
-XMS5a x5a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
-XSP5a cpb sb5 x5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN5a cnb ds5 x5a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XMS5b x5b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 2 units of the sign cell
-XSP5b cpb sb5 x5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN5b cnb ds5 x5b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XMS5c x5c a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 4 units of the sign cell
-XSP5c cpb sb5 x5c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN5c cnb ds5 x5c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XMS5d x5d a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 8 units of the sign cell
-XSP5d cpb sb5 x5d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN5d cnb ds5 x5d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XMS5e x5e a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 16 units of the sign cell
-XSP5e cpb sb5 x5e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN5e cnb ds5 x5e vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XMS5f x5f a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
-XSP5f cpb sb5 x5f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the ip bus
-XSN5f cnb ds5 x5f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; minimum switch to the in bus
-XNA5 s5 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2 s5 = not(ien and d5), minimum
-XNB5 s5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNC5 s5 ien t5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2, series pair 2x
-XND5 t5 d5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; nand2
-XNE5 sb5 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; inverter
-XNF5 sb5 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; inverter
-XTN5 s5 vdd ds5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; delay of about one inverter: both switches move together
-XTP5 s5 vss ds5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; transmission gate, always on
+XMS5a x5a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
+XSP5a cpb sb5 x5a vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN5a cnb ds5 x5a vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP5a cpb ds5 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN5a cnb sb5 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMS5b x5b a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XSP5b cpb sb5 x5b vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN5b cnb ds5 x5b vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP5b cpb ds5 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN5b cnb sb5 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMS5c x5c a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XSP5c cpb sb5 x5c vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN5c cnb ds5 x5c vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP5c cpb ds5 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN5c cnb sb5 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMS5d x5d a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XSP5d cpb sb5 x5d vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN5d cnb ds5 x5d vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP5d cpb ds5 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN5d cnb sb5 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMS5e x5e a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XSP5e cpb sb5 x5e vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN5e cnb ds5 x5e vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP5e cpb ds5 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN5e cnb sb5 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMS5f x5f a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XSP5f cpb sb5 x5f vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XSN5f cnb ds5 x5f vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XYP5f cpb ds5 cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XYN5f cnb sb5 cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XNA5 s5 ien vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNB5 s5 d5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNC5 s5 ien t5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XND5 t5 d5 vswl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNE5 sb5 s5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XNF5 sb5 s5 vswl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTN5 s5 vdd ds5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XTP5 s5 vss ds5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 * extra unit, always to in: code 0 gives 32 units to each side
 XMSX xX a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit
-XSPX cpb vdd xX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummy, always off: both buses see the same devices
-XSNX cnb vss xX vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; always on
+XSPX cpb vdd xX vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; always off: both buses see the same devices
+XSNX cnb vswl xX vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; always on
+XYPX cpb vswl cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; dummies, held
+XYNX cnb vdd cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * bus cascodes
 * short L keeps the bus node small and fast
-XCPB ip pcas cpb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; ip bus: V_diff reaches the switches divided by its gain
-XCNB in pcas cnb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; in bus, matched
+XCPB ip pcas cpb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; ip bus: V_diff reaches the switches divided by its gain
+XCNB in pcas cnb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; in bus, matched
 
 * integrators, 2 pF a side
 XCIP ip vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47 ; 2 pF: +31 full range = 0.78 V/us

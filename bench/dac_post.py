@@ -24,6 +24,7 @@ Run by signoff after the deck, in the project's root, with the run's folder in $
                        the same run; change_err_max_lsb is the largest |.| of them all.
                        The sequence starts at 1.4 us (p, z) or 4.5 us (m)
 """
+import bisect
 import os
 import sys
 
@@ -71,51 +72,148 @@ def lsb_dnl(s):
     return lsb, mono, dnl
 
 
-# run 6: the deck's code sequence (20 ns a code from STEP_T0), which must equal its `compose seq`
-STEP_SEQ = ([0] * 6 + [1] * 6 + [0, 1] * 12 + [-1] * 6 + [0, -1] * 12 + [-1, 1] * 12 + [4] * 6 + [-4] * 6
-            + [4, -4] * 12 + [1, -2, 2, -4, -3, 4, -3, 1, -4, 4, -1, -4, -3, 2, 2, -3, -1, -3, 4, 2, -4, -3,
-                                 -1, -4, 2, -4, -1, -4, 4, -2] + [0] * 2)
+# the steps runs' code sequence, 20 ns a code from STEP_T0; it must equal the deck's compose list
+STEP_RAND = [1, -2, 2, -4, -3, 4, -3, 1, -4, 4, -1, -4, -3, 2, 2, -3, -1, -3, 4, 2, -4, -3, -1, -4, 2,
+             -4, -1, -4, 4, -2, 0, 2, -2, 4, -3, 0, 4, -2, -3, -1]
+STEP_SEQ = ([0] * 6 + [1] * 6 + [-1] * 6 + [4] * 6 + [-4] * 6 + [0, 0, 1, 1] * 8 + [0, 0, -1, -1] * 8
+            + [4, 4, -4, -4] * 8 + STEP_RAND + [0] * 2)
 STEP_T0, STEP_TC = 1.4e-6, 20e-9
-STEP_HOLDS = {0: 0, 1: 6, -1: 36, 4: 90, -4: 96}
-STEP_PAIRS = {'z_p1': 12, 'z_m1': 42, 'm1p1': 66, 'm4p4': 102}
-STEP_RAND = (126, 156)
+STEP_HOLDS = {0: 0, 1: 6, -1: 12, 4: 18, -4: 24}
+STEP_PAIRS = {(0, 1): 30, (0, -1): 62, (4, -4): 94}
+STEP_PAIR_LEN = 32
+STEP_RAND_AT = 126
+STEP_DIRECTIONS = {(0, 1): 'z_p1', (1, 0): 'p1_z', (0, -1): 'z_m1', (-1, 0): 'm1_z', (4, -4): 'p4_m4',
+                   (-4, 4): 'm4_p4'}
+SETTLE_LSB = 0.1
 
 
-def change_errors(t, vd, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC):
-    """Net error of V_diff per code change, in LSB-cycles, for each pair and the random part.
+def pin_delay(t, pin, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC, edge=0.05e-9):
+    """Mean time from the source's edge (the middle of its 0.1 ns ramp) to the DAC pin's crossing
+    of half its swing, over the pin's toggles in the sequence: bit 0 of each code."""
+    lo, hi = min(pin), max(pin)
+    if hi - lo < 0.5:
+        raise ValueError('the pin never toggles (%.3g V swing)' % (hi - lo))
+    half = (lo + hi) / 2
+    delays = []
+    for i in range(1, len(seq)):
+        if (seq[i] & 1) == (seq[i - 1] & 1):
+            continue
+        ts = t0 + i * tc + edge
+        k = max(1, bisect.bisect_right(t, ts))
+        while k < len(t) and t[k] <= ts + tc / 2 and not ((pin[k] - half) * (pin[k - 1] - half) <= 0
+                                                         and pin[k] != pin[k - 1]):
+            k += 1
+        if k >= len(t) or t[k] > ts + tc / 2:
+            raise ValueError('no crossing of the pin within half a cycle of %.6g s' % ts)
+        tx = t[k - 1] + (half - pin[k - 1]) * (t[k] - t[k - 1]) / (pin[k] - pin[k - 1])
+        delays.append(tx - ts)
+    if not delays:
+        raise ValueError('the sequence never toggles bit 0')
+    return edge + sum(delays) / len(delays)
 
-    Rates of the holds (cycles 1.5 to 5.5 of each) give the ideal: the hold rate of each code
-    for a pair, and the straight line through the five holds for the random part. V_diff is
-    read 50 ps before a change, where the previous code has acted for a whole cycle."""
-    def v(i):
-        return at(t, vd, t0 + i * tc - 50e-12)
-    if t[-1] < t0 + len(seq) * tc - tc:
-        raise ValueError('the steps run ended at %.4g s, before its sequence' % t[-1])
+
+def hold_rates(t, vd, seq, t0, tc, delay):
+    """Rate of V_diff in each hold (cycles 1.5 to 5.5 of it) and the line through them (lsb per
+    code, rate at code 0)."""
+    def v(x):
+        return at(t, vd, t0 + x * tc + delay)
     rate = {c: (v(i + 5.5) - v(i + 1.5)) / (4 * tc) for c, i in STEP_HOLDS.items()}
+    for c, i in STEP_HOLDS.items():
+        if any(seq[j] != c for j in range(i, i + 6)):
+            raise ValueError('the hold of %d at cycle %d does not hold it' % (c, i))
     codes = sorted(rate)
     mc = sum(codes) / len(codes)
     mr = sum(rate[c] for c in codes) / len(codes)
     lsb = sum((c - mc) * (rate[c] - mr) for c in codes) / sum((c - mc) ** 2 for c in codes)
     if lsb <= 0:
         raise ValueError('the holds give no rising slope per code (%.4g V/s)' % lsb)
+    return rate, lsb, mr - lsb * mc
+
+
+def step_changes(t, vd, delay, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC):
+    """Each code change's error and settling time.
+
+    A change at cycle i acts from t_i = t0 + i*tc + delay (the pin's crossing). Its error is what
+    V_diff gains from t_i to the next change, less the new code's rate over that time, in fine
+    LSB-cycles (lsb * tc). Its settling time is the last moment in that span at which the error so
+    far, V(t) - V(t_i) - rate*(t - t_i), lies more than SETTLE_LSB from its final value.
+    Returns [(cycle, old code, new code, error, settling time)] and the LSB (V/s)."""
+    if t[-1] < t0 + len(seq) * tc + delay:
+        raise ValueError('the steps run ended at %.4g s, before its sequence' % t[-1])
+    rate, lsb, offset = hold_rates(t, vd, seq, t0, tc, delay)
     unit = lsb * tc
-    out = {}
-    for key, i in STEP_PAIRS.items():
-        a, b = seq[i], seq[i + 1]
-        got = v(i + 24) - v(i + 4)
-        ideal = 10 * tc * (rate[a] + rate[b])
-        out[key] = (got - ideal) / 20 / unit
-    i0, i1 = STEP_RAND
-    changes = sum(1 for i in range(i0, i1) if seq[i] != seq[i - 1])
-    ideal = sum((mr + lsb * (seq[i] - mc)) * tc for i in range(i0, i1))
-    out['rand'] = (v(i1) - v(i0) - ideal) / changes / unit
+    changes = [i for i in range(1, len(seq)) if seq[i] != seq[i - 1]]
+    out = []
+    for n, i in enumerate(changes):
+        j = changes[n + 1] if n + 1 < len(changes) else len(seq)
+        ta, tb = t0 + i * tc + delay, t0 + j * tc + delay
+        r = rate.get(seq[i], offset + lsb * seq[i])
+        va = at(t, vd, ta)
+        final = (at(t, vd, tb) - va - r * (tb - ta)) / unit
+        last = ta
+        for k in range(bisect.bisect_right(t, ta), bisect.bisect_left(t, tb)):
+            e = (vd[k] - va - r * (t[k] - ta)) / unit
+            if abs(e - final) > SETTLE_LSB:
+                last = t[k]
+        out.append((i, seq[i - 1], seq[i], final, last - ta))
     return out, lsb
 
 
-def largest_magnitude(values):
+def direction_figures(changes):
+    """Mean error and longest settling for each direction of the pairs (the first two changes of
+    each pair's block left out as warm-up), and the worst of the random part: the error of
+    largest magnitude and the longest settling."""
+    out = {}
+    for (a, b), start in STEP_PAIRS.items():
+        inside = [c for c in changes if start + 2 < c[0] < start + STEP_PAIR_LEN]
+        for x, y in ((a, b), (b, a)):
+            sel = [c for c in inside if (c[1], c[2]) == (x, y)]
+            if len(sel) < 4:
+                raise ValueError('only %d changes %+d -> %+d in the sequence' % (len(sel), x, y))
+            name = STEP_DIRECTIONS[(x, y)]
+            out[name] = (sum(c[3] for c in sel) / len(sel), max(c[4] for c in sel))
+    rand = [c for c in changes if STEP_RAND_AT < c[0] < STEP_RAND_AT + len(STEP_RAND)]
+    if not rand:
+        raise ValueError('no changes in the random part')
+    worst = largest_magnitude([c[3] for c in rand], signed=True)
+    out['rand'] = (worst, max(c[4] for c in rand))
+    return out
+
+
+def largest_magnitude(values, signed=False):
+    """The largest |x|; with signed, that x itself."""
     if not values:
         raise ValueError('no values to pick the largest from')
-    return max(abs(x) for x in values)
+    x = max(values, key=abs)
+    return x if signed else abs(x)
+
+
+def ring_gains(path):
+    """Gains (MHz/V) of each band's two halves, V_diff -0.4..0 and 0..+0.4 V, from the lines
+    "band k f_mhz" (k = 0, 1, 2 for -0.4, 0, +0.4 V) that the deck appends; every band needs all
+    three points, and a gain that is not positive fails."""
+    freq = {}
+    with open(path) as f:
+        for n, line in enumerate(f, 1):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != 3:
+                raise ValueError('%s line %d: %r is not "band point frequency"' % (path, n, line.strip()))
+            band, k, mhz = int(parts[0]), int(parts[1]), float(parts[2])
+            if k not in (0, 1, 2) or not 0 <= band < 8 or not mhz > 0:
+                raise ValueError('%s line %d: %r out of range' % (path, n, line.strip()))
+            freq[(band, k)] = mhz
+    gains = []
+    for band in range(8):
+        if any((band, k) not in freq for k in (0, 1, 2)):
+            raise ValueError('%s: band %d lacks a point' % (path, band))
+        for k in (0, 1):
+            g = (freq[(band, k + 1)] - freq[(band, k)]) / 0.4
+            if g <= 0:
+                raise ValueError('%s: band %d gains %.4g MHz/V' % (path, band, g))
+            gains.append(g)
+    return gains
 
 
 def main():
@@ -199,17 +297,28 @@ def main():
         fig['%s_mv_100us' % pre] = max(abs(x) for x in drifts.values())
 
     # code changes every 20 ns
-    errors = []
+    errors, settles = [], []
     for start, tag, t0 in (('0', 'p', STEP_T0), ('1', 'z', STEP_T0), ('2', 'm', STEP_T0 + 3.1e-6)):
         d = load(p('dac_steps_%s' % start))
+        t = d['time']
         vd = [a - b for a, b in zip(d['v(xdut.ip)'], d['v(xdut.in)'])]
-        errs, lsb = change_errors(d['time'], vd, t0=t0)
-        fig['steps_vdiff_%s_v' % tag] = at(d['time'], vd, t0)
+        delay = pin_delay(t, d['v(d0)'], t0=t0)
+        changes, lsb = step_changes(t, vd, delay, t0=t0)
+        fig['steps_vdiff_%s_v' % tag] = at(t, vd, t0)
         fig['steps_lsb_%s_mv_per_us' % tag] = lsb * 1e-3
-        for key, e in errs.items():
-            fig['change_err_%s_%s' % (key, tag)] = e
-            errors.append(e)
+        fig['steps_pin_delay_%s_ps' % tag] = delay * 1e12
+        for name, (err, settle) in direction_figures(changes).items():
+            fig['change_err_%s_%s' % (name, tag)] = err
+            fig['settle_ns_%s_%s' % (name, tag)] = settle * 1e9
+            errors.append(err)
+            settles.append(settle * 1e9)
     fig['change_err_max_lsb'] = largest_magnitude(errors)
+    fig['settle_max_ns'] = max(settles)
+
+    # band gains of the ring and the full scale in the weakest band
+    gains = ring_gains(p('dac_ring.txt'))
+    fig['ring_gain_min_mhz_per_v'] = min(gains)
+    fig['full_scale_mhz_us'] = min(abs(fig['fs_v_per_us']), abs(fig['fs_neg_v_per_us'])) * min(gains)
 
     for k, v in fig.items():
         print('%s = %.6g' % (k, v))

@@ -15,59 +15,173 @@ LSB = 3.1e3          # V/s per code, about the fine LSB
 OFFSET = 0.02e3      # V/s at code 0
 
 
-def synthetic(error_per_change, step=50e-12, end_cycles=None):
-    """V_diff of an ideal DAC driven by the deck's sequence, plus a step of error_per_change(i)
-    fine LSB-cycles at each change i."""
+def synthetic(error=lambda i, a, b: 0.0, tau=0.5e-9, delay=0.15e-9, step=50e-12, end_cycles=None, t0=None):
+    """V_diff of an ideal DAC on the deck's sequence, each change acting from t0 + i*tc + delay,
+    plus error(i, old, new) fine LSB-cycles a change, landing through a pole of tau; and the
+    d0 pin, crossing half its swing at the same instant with an edge of 0.1 ns."""
     seq = dp.STEP_SEQ
-    t0, tc = dp.STEP_T0, dp.STEP_TC
-    stop = t0 + (end_cycles if end_cycles is not None else len(seq)) * tc
-    t, vd = [], []
-    v, now = 0.0, 0.0
+    t0 = dp.STEP_T0 if t0 is None else t0
+    tc = dp.STEP_TC
+    stop = t0 + ((end_cycles if end_cycles is not None else len(seq)) + 1) * tc
+    t = np.arange(0.0, stop, step)
+    # the ideal ramp is linear between the changes
+    knots, values, pin_t, pin_v = [0.0], [0.0], [0.0], [0.0]
+    vd = np.zeros(len(t))
     code = 0
-    jumps = {i: error_per_change(i) * LSB * tc for i in range(1, len(seq)) if seq[i] != seq[i - 1]}
-    k = 0
-    while now <= stop:
-        i = int((now - t0) // tc) if now >= t0 else -1
-        if i >= 0 and i < len(seq):
-            if seq[i] != code and i in jumps:
-                v += jumps.pop(i)
-            code = seq[i]
-        t.append(now)
-        vd.append(v)
-        v += (OFFSET + LSB * code) * step
-        k += 1
-        now = k * step
-    return t, vd
+    for i, c in enumerate(seq):
+        at_i = t0 + i * tc + delay
+        if at_i > stop:
+            break
+        values.append(values[-1] + (OFFSET + LSB * code) * (at_i - knots[-1]))
+        knots.append(at_i)
+        pin_t += [at_i - 0.05e-9, at_i + 0.05e-9]
+        pin_v += [(code & 1) * VDD, (c & 1) * VDD]
+        if i and c != code:
+            q = error(i, code, c) * LSB * tc
+            vd += np.where(t > at_i, q * (1 - np.exp(-np.clip(t - at_i, 0.0, None) / tau)), 0.0)
+        code = c
+    values.append(values[-1] + (OFFSET + LSB * code) * (stop - knots[-1]))
+    knots.append(stop)
+    pin_t.append(stop)
+    pin_v.append(pin_v[-1])
+    return t, vd + np.interp(t, knots, values), np.interp(t, pin_t, pin_v)
 
 
-class ChangeErrors(unittest.TestCase):
+def changes_of(error=lambda i, a, b: 0.0, **kw):
+    t, vd, pin = synthetic(error, **kw)
+    delay = dp.pin_delay(t, pin)
+    changes, lsb = dp.step_changes(t, vd, delay)
+    return changes, lsb, delay
+
+
+PAIR_AT = {key: start for key, start in dp.STEP_PAIRS.items()}
+
+
+def in_pair(i, key):
+    return PAIR_AT[key] <= i < PAIR_AT[key] + dp.STEP_PAIR_LEN
+
+
+class StepChanges(unittest.TestCase):
     def test_no_error(self):
-        errs, lsb = dp.change_errors(*synthetic(lambda i: 0.0))
-        self.assertAlmostEqual(lsb / LSB, 1.0, places=2)
-        for key, e in errs.items():
-            self.assertLess(abs(e), 0.01, key)
+        changes, lsb, delay = changes_of()
+        self.assertAlmostEqual(lsb / LSB, 1.0, places=3)
+        self.assertAlmostEqual(delay, 0.15e-9, delta=5e-12)
+        figs = dp.direction_figures(changes)
+        for name, (err, settle) in figs.items():
+            self.assertLess(abs(err), 0.01, name)
+            self.assertLess(settle, 0.5e-9, name)
 
-    def test_one_pair(self):
-        lo, hi = dp.STEP_PAIRS['z_p1'], dp.STEP_PAIRS['z_p1'] + 24
-        errs, _ = dp.change_errors(*synthetic(lambda i: 0.3 if lo <= i < hi else 0.0))
-        self.assertAlmostEqual(errs['z_p1'], 0.3, delta=0.01)
-        for key in ('z_m1', 'm1p1', 'm4p4', 'rand'):
-            self.assertLess(abs(errs[key]), 0.01, key)
+    def test_each_direction_its_own(self):
+        want = {(0, 1): 0.30, (1, 0): -0.12, (0, -1): 0.05, (-1, 0): 0.61, (4, -4): -0.44, (-4, 4): 0.9}
+        changes, _, _ = changes_of(lambda i, a, b: want.get((a, b), 0.0))
+        figs = dp.direction_figures(changes)
+        for (a, b), value in want.items():
+            self.assertAlmostEqual(figs[dp.STEP_DIRECTIONS[(a, b)]][0], value, delta=0.01, msg=(a, b))
 
-    def test_every_change_negative(self):
-        errs, _ = dp.change_errors(*synthetic(lambda i: -0.5))
-        for key, e in errs.items():
-            self.assertAlmostEqual(e, -0.5, delta=0.02, msg=key)
+    def test_one_direction_only(self):
+        changes, _, _ = changes_of(lambda i, a, b: 0.4 if (a, b) == (0, 1) else 0.0)
+        figs = dp.direction_figures(changes)
+        self.assertAlmostEqual(figs['z_p1'][0], 0.4, delta=0.01)
+        self.assertLess(abs(figs['p1_z'][0]), 0.01)
+        changes, _, _ = changes_of(lambda i, a, b: 0.4 if (a, b) == (1, 0) else 0.0)
+        figs = dp.direction_figures(changes)
+        self.assertAlmostEqual(figs['p1_z'][0], 0.4, delta=0.01)
+        self.assertLess(abs(figs['z_p1'][0]), 0.01)
+
+    def test_delay_counts_against_the_pin(self):
+        # a change acting 0.5 ns after the pin's crossing is a charge of -(new - old) * 0.5/20
+        t, vd, pin = synthetic(delay=0.65e-9)
+        _, _, pin0 = synthetic(delay=0.15e-9)
+        changes, lsb = dp.step_changes(t, vd, dp.pin_delay(t, pin0))
+        figs = dp.direction_figures(changes)
+        self.assertAlmostEqual(figs['z_p1'][0], -0.025, delta=0.004)
+        self.assertAlmostEqual(figs['p1_z'][0], 0.025, delta=0.004)
+        self.assertAlmostEqual(figs['p4_m4'][0], 0.2, delta=0.01)
+        self.assertAlmostEqual(figs['m4_p4'][0], -0.2, delta=0.01)
+
+    def test_settling_time(self):
+        # a change of 1 LSB-cycle through tau is within 0.1 of its end after tau * ln 10
+        for tau in (1e-9, 2e-9):
+            changes, _, _ = changes_of(lambda i, a, b: 1.0 if (a, b) == (4, -4) else 0.0, tau=tau)
+            figs = dp.direction_figures(changes)
+            self.assertAlmostEqual(figs['p4_m4'][1], tau * np.log(10), delta=0.1e-9, msg=tau)
+            self.assertLess(figs['m4_p4'][1], 0.3e-9)
+
+    def test_random_worst_both_orders(self):
+        lo, hi = dp.STEP_RAND_AT + 3, dp.STEP_RAND_AT + 20
+        for first, second in ((0.5, -0.7), (-0.7, 0.5)):
+            changes, _, _ = changes_of(lambda i, a, b: first if i == lo else second if i == hi else 0.0)
+            self.assertAlmostEqual(dp.direction_figures(changes)['rand'][0], -0.7, delta=0.01)
 
     def test_short_run_fails(self):
+        t, vd, pin = synthetic(end_cycles=100)
         with self.assertRaises(ValueError):
-            dp.change_errors(*synthetic(lambda i: 0.0, end_cycles=100))
+            dp.step_changes(t, vd, dp.pin_delay(t, pin))
+
+    def test_pin_that_never_moves_fails(self):
+        t, vd, pin = synthetic()
+        with self.assertRaises(ValueError):
+            dp.pin_delay(t, np.zeros(len(t)))
 
     def test_largest_magnitude_both_orders(self):
         self.assertEqual(dp.largest_magnitude([0.2, -0.7]), 0.7)
         self.assertEqual(dp.largest_magnitude([-0.7, 0.2]), 0.7)
+        self.assertEqual(dp.largest_magnitude([0.2, -0.7], signed=True), -0.7)
+        self.assertEqual(dp.largest_magnitude([-0.7, 0.9], signed=True), 0.9)
         with self.assertRaises(ValueError):
             dp.largest_magnitude([])
+
+
+def ring_lines(freq):
+    return ''.join('%d %d %.6f\n' % (band, k, f) for (band, k), f in sorted(freq.items()))
+
+
+def ring_table(gain_low=500.0, weak=None):
+    """Frequencies of eight bands at -0.4, 0 and +0.4 V: band b centred at 400 * 1.3**b MHz with
+    gains gain_low * 1.3**b (lower half) and 1.2 times that (upper half); weak = (band, half, gain)
+    overrides one."""
+    freq = {}
+    for band in range(8):
+        centre = 400 * 1.3 ** band
+        g = [gain_low * 1.3 ** band, 1.2 * gain_low * 1.3 ** band]
+        if weak and weak[0] == band:
+            g[weak[1]] = weak[2]
+        freq[(band, 0)] = centre - 0.4 * g[0]
+        freq[(band, 1)] = centre
+        freq[(band, 2)] = centre + 0.4 * g[1]
+    return freq
+
+
+class RingGains(unittest.TestCase):
+    def write(self, text):
+        f = tempfile.NamedTemporaryFile('w', suffix='.txt', delete=False)
+        f.write(text)
+        f.close()
+        self.addCleanup(os.unlink, f.name)
+        return f.name
+
+    def test_weakest_half_of_weakest_band(self):
+        self.assertAlmostEqual(min(dp.ring_gains(self.write(ring_lines(ring_table())))), 500.0, places=3)
+        for band, half in ((5, 1), (2, 0)):
+            g = dp.ring_gains(self.write(ring_lines(ring_table(weak=(band, half, 240.0)))))
+            self.assertAlmostEqual(min(g), 240.0, places=3, msg=(band, half))
+
+    def test_missing_point_fails(self):
+        freq = ring_table()
+        del freq[(6, 2)]
+        with self.assertRaises(ValueError):
+            dp.ring_gains(self.write(ring_lines(freq)))
+
+    def test_falling_band_fails(self):
+        with self.assertRaises(ValueError):
+            dp.ring_gains(self.write(ring_lines(ring_table(weak=(3, 0, -50.0)))))
+
+    def test_garbled_line_fails(self):
+        text = ring_lines(ring_table()) + '7 2\n'
+        with self.assertRaises(ValueError):
+            dp.ring_gains(self.write(text))
+        with self.assertRaises(ValueError):
+            dp.ring_gains(self.write(ring_lines(ring_table()).replace('3 1 ', '3 1 x')))
 
 
 class Load(unittest.TestCase):
@@ -156,6 +270,7 @@ class Bench:
         self.starts = {'p': 0.4, 'z': 0.0, 'm': -0.35}
         self.cm = {'p': 0.8913, 'z': 0.8926, 'm': 0.8909}
         self.supply = 8.4e-6
+        self.ring = ring_table()
 
     def write(self, folder):
         # fine and full code counts
@@ -187,6 +302,8 @@ class Bench:
 
         for name in STEP_FILES:
             shutil.copy(os.path.join(step_runs(), name), folder)
+        with open(os.path.join(folder, 'dac_ring.txt'), 'w') as f:
+            f.write(ring_lines(self.ring))
 
 
 STEP_FILES = ('dac_steps_0', 'dac_steps_1', 'dac_steps_2')
@@ -198,13 +315,10 @@ def step_runs():
     if not STEP_RUNS:
         folder = tempfile.mkdtemp()
         unittest.addModuleCleanup(shutil.rmtree, folder)
-        t, vd = synthetic(lambda i: 0.0, step=200e-12)
-        t, vd = np.array(t), np.array(vd)
-        # the third run starts 3.1 us later
-        for name, start, shift in zip(STEP_FILES, (0.4, 0.0, -0.4), (0.0, 0.0, 3.1e-6)):
-            ts = np.concatenate([[0.0], t + shift]) if shift else t
-            vs = np.concatenate([[vd[0]], vd]) if shift else vd
-            write(folder, name, ts, {'v(xdut.ip)': 0.9 + (vs + start) / 2, 'v(xdut.in)': 0.9 - (vs + start) / 2})
+        for name, start, t0 in zip(STEP_FILES, (0.4, 0.0, -0.4), (dp.STEP_T0, dp.STEP_T0, dp.STEP_T0 + 3.1e-6)):
+            t, vd, pin = synthetic(t0=t0)
+            write(folder, name, t, {'v(xdut.ip)': 0.9 + (vd + start) / 2, 'v(xdut.in)': 0.9 - (vd + start) / 2,
+                                    'v(d0)': pin})
         STEP_RUNS.append(folder)
     return STEP_RUNS[0]
 
@@ -277,7 +391,20 @@ class Figures(unittest.TestCase):
         self.close(fig, 'cm_m_v', 0.8909, 1e-6)
         self.close(fig, 'power_mw', 8.4e-6 * VDD * 1e3, 1e-6)
         self.close(fig, 'steps_lsb_z_mv_per_us', LSB * 1e-3, 0.01 * LSB * 1e-3)
-        self.assertLess(fig['change_err_max_lsb'], 0.1)
+        self.close(fig, 'steps_pin_delay_m_ps', 150.0, 5.0)
+        self.assertLess(fig['change_err_max_lsb'], 0.02)
+        self.assertLess(fig['settle_max_ns'], 0.5)
+
+    def test_full_scale(self):
+        fig = self.run_bench(Bench())
+        self.close(fig, 'ring_gain_min_mhz_per_v', 500.0, 1e-3)
+        self.close(fig, 'full_scale_mhz_us', 31 * 0.025 * 500.0, 0.01)
+        bench = Bench()
+        bench.ring = ring_table(weak=(4, 1, 180.0))
+        bench.full = {-31: 0.5}
+        fig = self.run_bench(bench)
+        self.close(fig, 'ring_gain_min_mhz_per_v', 180.0, 1e-3)
+        self.close(fig, 'full_scale_mhz_us', 30.5 * 0.025 * 180.0, 0.01)
 
 
 class BadFiles(unittest.TestCase):
@@ -322,6 +449,12 @@ class BadFiles(unittest.TestCase):
     def test_missing_run_fails(self):
         folder = self.copy()
         os.unlink(os.path.join(folder, 'dac_comp.txt'))
+        with self.assertRaises(OSError):
+            figures(folder)
+
+    def test_ring_file_missing_fails(self):
+        folder = self.copy()
+        os.unlink(os.path.join(folder, 'dac_ring.txt'))
         with self.assertRaises(OSError):
             figures(folder)
 
