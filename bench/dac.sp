@@ -202,7 +202,7 @@ foreach start 0 1 2
   end
   let tstop = tp + (nseq + 1) * tc
   tran 20p $&tstop 0 50p
-  wrdata dac_steps_$start v(xdut.ip) v(xdut.in) v(d0)
+  wrdata dac_steps_$start v(xdut.ip) v(xdut.in) v(vcp) v(vcn) v(d0)
 end
 
 * ring: each band at V_diff -0.4, 0 and +0.4 V, run released at 1 ns

@@ -1,32 +1,10 @@
-"""Figures of the vr_dac bench (bench/dac.sp) from the files its runs wrote.
-
-Run by signoff after the deck, in the project's root, with the run's folder in $SIGNOFF_DIR
-(or given as the first argument). Prints `name = number` lines:
-  lsb_fine_mv_per_us, lsb_full_mv_per_us  slope of V_diff per code, end points -31..+31
-  fs_v_per_us          slope at code +31, full range
-  monotonic            1 if the fine-range slope rises at every code from -31 to +31
-  dnl_max_lsb          largest |step/LSB - 1| over -31..+31, fine range (full: dnl_full_max_lsb)
-  compliance_v         largest |V_diff| up to which the slope at +31 and at -31 (full) stays
-                       within 10 % of its value at V_diff = 0
-  irst_mv              |vcp - vcn| 1 ns after irst crosses vdd/2, from V_diff = 0.4 V
-  cm_v                 (vcp + vcn)/2 at code 0 after 110 us (fine, from V_diff = 0)
-  drift_mv_100us       largest |V_diff change| from 10 to 110 us at code 0 (fine, DAC on) over
-                       the three starts (+0.4 V, 0, about -0.35 V); each start's as drift_p_mv,
-                       drift_z_mv, drift_m_mv; run with gmin = 1e-15 (the same at ngspice's
-                       default gmin as drift_gmin_*: that gmin alone adds ~20 pA at 0.4 V)
-  hold_mv_per_us       slope with ien = 0 while the code is +31 (full)
-  power_mw             supply power of the DAC at code 0 (fine), mean over 10..110 us
-  change_err_K_S       net charge error per code change, in fine LSB-cycles (one fine LSB
-                       held for 20 ns), on V_diff = v(ip) - v(in): K is the pair changed
-                       every 20 ns (z_p1: 0/+1, z_m1: 0/-1, m1p1: -1/+1, m4p4: +4/-4) or
-                       rand (30 codes in -4..4), S the start (p: +0.4 V, z: 0, m: -0.4 V).
-                       Ten pairs after two warm-up pairs, against the rates of the holds of
-                       the same run; change_err_max_lsb is the largest |.| of them all.
-                       The sequence starts at 1.4 us (p, z) or 4.5 us (m)
-"""
+"""Figures of the vr_dac bench from the files its runs wrote, in the run's folder ($SIGNOFF_DIR
+or the first argument); the vr_dac design notes define them."""
 import bisect
 import os
 import sys
+
+import numpy as np
 
 from wrdata import load
 
@@ -110,6 +88,32 @@ def pin_delay(t, pin, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC, edge=0.05e-9):
     if not delays:
         raise ValueError('the sequence never toggles bit 0')
     return edge + sum(delays) / len(delays)
+
+
+def rc_share(t, v_int, v_out, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC, delay=0.0):
+    """Share of the ramp's capacitance behind the RC, alpha = C_rc / (C_int + C_rc), fitted on the
+    holds. After a change the integrators first ramp faster and the RC catches up (about 11 ns),
+    while v_int - alpha * (v_int - v_out), which counts every side's charge, ramps straight: alpha is
+    the value that makes it straight in every hold, fitted with one line a hold (least squares)."""
+    rows, rhs = [], []
+    holds = sorted(STEP_HOLDS.values())
+    for n, i in enumerate(holds):
+        ta, tb = t0 + (i + 0.05) * tc + delay, t0 + (i + 5.9) * tc + delay
+        k0, k1 = bisect.bisect_left(t, ta), bisect.bisect_right(t, tb)
+        if k1 - k0 < 10:
+            raise ValueError('the hold at cycle %d holds %d points' % (i, k1 - k0))
+        for k in range(k0, k1):
+            row = [0.0] * (1 + 2 * len(holds))
+            row[0] = -(v_int[k] - v_out[k])
+            row[1 + 2 * n] = 1.0
+            row[2 + 2 * n] = (t[k] - ta) / tc
+            rows.append(row)
+            rhs.append(-v_int[k])
+    sol = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)[0]
+    alpha = sol[0]
+    if not 0.05 < alpha < 0.8:
+        raise ValueError('the RC share fits as %.4g, no plausible value' % alpha)
+    return alpha
 
 
 def hold_rates(t, vd, seq, t0, tc, delay):
@@ -301,10 +305,14 @@ def main():
     for start, tag, t0 in (('0', 'p', STEP_T0), ('1', 'z', STEP_T0), ('2', 'm', STEP_T0 + 3.1e-6)):
         d = load(p('dac_steps_%s' % start))
         t = d['time']
-        vd = [a - b for a, b in zip(d['v(xdut.ip)'], d['v(xdut.in)'])]
+        v_int = [a - b for a, b in zip(d['v(xdut.ip)'], d['v(xdut.in)'])]
+        v_out = [a - b for a, b in zip(d['v(vcp)'], d['v(vcn)'])]
         delay = pin_delay(t, d['v(d0)'], t0=t0)
+        alpha = rc_share(t, v_int, v_out, t0=t0, delay=delay)
+        vd = [a - alpha * (a - b) for a, b in zip(v_int, v_out)]
         changes, lsb = step_changes(t, vd, delay, t0=t0)
-        fig['steps_vdiff_%s_v' % tag] = at(t, vd, t0)
+        fig['steps_vdiff_%s_v' % tag] = at(t, v_int, t0)
+        fig['steps_rc_share_%s' % tag] = alpha
         fig['steps_lsb_%s_mv_per_us' % tag] = lsb * 1e-3
         fig['steps_pin_delay_%s_ps' % tag] = delay * 1e12
         for name, (err, settle) in direction_figures(changes).items():

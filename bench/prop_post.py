@@ -1,24 +1,5 @@
-"""Figures of the vr_prop bench (bench/prop.sp) from the files its runs wrote.
-
-Run by signoff after the deck, in the project's root, with the run's folder in $SIGNOFF_DIR
-(or given as the first argument). Currents are the static means over the last 0.5 us of each
-half window (up = 1: source, up = 0: sink). Prints `name = number` lines:
-  ip_min_na, ip_max_na   source current at trim 0 and trim 31, x1
-  step_max_pct           largest step between adjacent trim codes, x1, source and sink (%);
-                         step_min_pct the smallest; monotonic 1 if every step is > 0
-  boost4, boost16        mean over the 32 codes of I(x4)/I(x1), I(x16)/I(x1), source and sink;
-                         boost4_worst, boost16_worst: the ratio farthest from 4 or 16
-  mismatch_pct           largest |I_source - I_sink| / mean over every code and boost (%)
-  off_na                 largest |current| into istv with pen = 0 (x16, trim 31, up toggling)
-  dyn_src_err_pct, dyn_snk_err_pct   charge per 20 ns half cycle with up toggling against the
-                         static current x 20 ns, trim 0 (the worst) and trim 31; the larger
-  pump_t0_na, kick_t0_fc net current that toggling adds (accumulates) and the charge that an
-                         up edge adds and the next down edge takes back (does not), trim 0
-  comp_err_pct           largest change of Ip (trim 31 x16, trim 0 x1, both signs) with the
-                         stand-in at 1 uA or 800 uA against 100 uA; istv_lo_v, istv_hi_v,
-                         istv_v the voltages reached
-  power_mw               supply power of the block at trim 31, x16, up (the most it draws)
-"""
+"""Figures of the vr_prop bench from the files its runs wrote, in the run's folder ($SIGNOFF_DIR
+or the first argument); the vr_prop design notes define them."""
 import os
 import sys
 

@@ -47,6 +47,20 @@ def synthetic(error=lambda i, a, b: 0.0, tau=0.5e-9, delay=0.15e-9, step=50e-12,
     return t, vd + np.interp(t, knots, values), np.interp(t, pin_t, pin_v)
 
 
+def rc_split(t, vd, alpha=0.35, tau=17e-9):
+    """v(ip) - v(in) and v(vcp) - v(vcn) of a ramp vd of the whole charge: a share alpha of the
+    capacitance behind an RC whose own time constant (R * C_rc) is tau."""
+    d = np.zeros(len(t))
+    for k in range(1, len(t)):
+        dt = t[k] - t[k - 1]
+        rate = (vd[k] - vd[k - 1]) / dt
+        # (1 - alpha) dD/dt = rate - D / tau, exact for a constant rate over the step
+        tk = (1 - alpha) * tau
+        target = rate * tau
+        d[k] = target + (d[k - 1] - target) * np.exp(-dt / tk)
+    return vd + alpha * d, vd - (1 - alpha) * d
+
+
 def changes_of(error=lambda i, a, b: 0.0, **kw):
     t, vd, pin = synthetic(error, **kw)
     delay = dp.pin_delay(t, pin)
@@ -59,6 +73,32 @@ PAIR_AT = {key: start for key, start in dp.STEP_PAIRS.items()}
 
 def in_pair(i, key):
     return PAIR_AT[key] <= i < PAIR_AT[key] + dp.STEP_PAIR_LEN
+
+
+class RcShare(unittest.TestCase):
+    def test_known_share(self):
+        t, vd, pin = synthetic()
+        for alpha in (0.35, 0.2):
+            v_int, v_out = rc_split(t, vd, alpha)
+            self.assertAlmostEqual(dp.rc_share(t, v_int, v_out, delay=0.15e-9), alpha, delta=0.003, msg=alpha)
+
+    def test_share_undoes_the_lag(self):
+        t, vd, pin = synthetic()
+        v_int, v_out = rc_split(t, vd)
+        delay = dp.pin_delay(t, pin)
+        alpha = dp.rc_share(t, v_int, v_out, delay=delay)
+        changes, _ = dp.step_changes(t, v_int - alpha * (v_int - v_out), delay)
+        self.assertLess(max(abs(c[3]) for c in changes), 0.01)
+        # the integrators alone lead the RC: an error of the change's own sign
+        changes, _ = dp.step_changes(t, v_int, delay)
+        figs = dp.direction_figures(changes)
+        self.assertLess(figs['p4_m4'][0], -1.0)
+        self.assertGreater(figs['m4_p4'][0], 1.0)
+
+    def test_no_lag_fails(self):
+        t, vd, pin = synthetic()
+        with self.assertRaises(Exception):
+            dp.rc_share(t, vd, vd, delay=0.15e-9)
 
 
 class StepChanges(unittest.TestCase):
@@ -317,8 +357,9 @@ def step_runs():
         unittest.addModuleCleanup(shutil.rmtree, folder)
         for name, start, t0 in zip(STEP_FILES, (0.4, 0.0, -0.4), (dp.STEP_T0, dp.STEP_T0, dp.STEP_T0 + 3.1e-6)):
             t, vd, pin = synthetic(t0=t0)
-            write(folder, name, t, {'v(xdut.ip)': 0.9 + (vd + start) / 2, 'v(xdut.in)': 0.9 - (vd + start) / 2,
-                                    'v(d0)': pin})
+            v_int, v_out = rc_split(t, vd + start)
+            write(folder, name, t, {'v(xdut.ip)': 0.9 + v_int / 2, 'v(xdut.in)': 0.9 - v_int / 2,
+                                    'v(vcp)': 0.9 + v_out / 2, 'v(vcn)': 0.9 - v_out / 2, 'v(d0)': pin})
         STEP_RUNS.append(folder)
     return STEP_RUNS[0]
 
@@ -392,6 +433,7 @@ class Figures(unittest.TestCase):
         self.close(fig, 'power_mw', 8.4e-6 * VDD * 1e3, 1e-6)
         self.close(fig, 'steps_lsb_z_mv_per_us', LSB * 1e-3, 0.01 * LSB * 1e-3)
         self.close(fig, 'steps_pin_delay_m_ps', 150.0, 5.0)
+        self.close(fig, 'steps_rc_share_p', 0.35, 0.003)
         self.assertLess(fig['change_err_max_lsb'], 0.02)
         self.assertLess(fig['settle_max_ns'], 0.5)
 
