@@ -29,8 +29,8 @@ XRS y3 rt vss sky130_fd_pr__res_xhigh_po_0p35 l=11.4 ; ~84 kOhm x 1.2 uA
 XSY rt r r rt sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; level shift down, undone by XPF at the same density
 XMNBS r ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 m=24 mult=24 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 ; 1.2 uA
 XPU vswl y3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 m=64 mult=64 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 77 uA pull-up
-XPF vss r vswl vswl sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; follower, 64 x XSY at 64 x its current: vswl = v(rt); it takes the drivers' edge charge
-XCW vswl vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF
+XPF vss r vswl vswl sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 ; follower, 64 x XSY at 64 x its current: vswl = v(rt); it sinks the gates' edge charge
+XCW vswl vss sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 ; 4 pF: a code change's ~15 fC of gate charge moves vswl ~4 mV
 
 * PMOS reference leg, gate line a
 XMPR xr a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=32 mult=32 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 32 units; W=2 L=8: sigma(I) ~ 4 % a unit
@@ -39,9 +39,11 @@ XMPRC a pcas xs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 
 * dac cells, s_k = nand(ien, d_k)
 * the switches run saturated with their sources on the unit drains, so a unit drain never
-* hangs on a bus and a switch's channel charge stays on its own cell; the gates stop at vswl,
-* about 0.5 V below the bus: swung to vss, the switches sat in triode and a 0 -> +1 change
-* moved ~0.2 fC from ip to in.
+* hangs on a bus; their gates swing from vdd down to vswl only, where an lvt switch at cell 0's
+* current sits about 0.15 V above its bus. Swung to vss, the switches sat in triode and a code
+* change moved about 0.2 fC from ip to in.
+* s_k and sb_k are full swing; PMOS-only level drivers move gp_k (the ip switch) and gn_k
+* between vswl and vdd, a PMOS pulling down to vswl because vswl sits above 1 V.
 * each bus carries a dummy of half width gated as the other side's switch, so every gate
 * edge's overlap charge on a bus is returned by an opposite edge.
 * ien = 0 steers every cell to code 0 and keeps it running: a cell switched off would swing its
@@ -60,8 +62,8 @@ XNE0 sb0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XNF0 sb0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XTN0 s0 vdd ds0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 ; always-on transmission gate: ds moves with sb
 XTP0 s0 vss ds0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XGP0 gp0 sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; level drivers: gp follows ds, gn follows sb, each between vswl and vdd
-XHP0 vswl ds0 gp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; PMOS pull-down to vswl: on with its gate at vss, for any vswl above ~0.9 V
+XGP0 gp0 sb0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; level drivers: gp follows ds, gn follows sb
+XHP0 vswl ds0 gp0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; pull-down to vswl, on with its gate at vss
 XGN0 gn0 ds0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XHN0 vswl sb0 gn0 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * cell 1: 2 units
@@ -137,6 +139,8 @@ XHP4 vswl ds4 gp4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XGN4 gn4 ds4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XHN4 vswl sb4 gn4 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * sign cell, 32 units, steered by not d5
+* a copy of cells 0-4 and the extra unit, so that at code 0 ip and in draw on the same
+* junctions; its driver is six times cell 0's for its six switch pairs
 XMS5a x5a a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit of the sign cell
 XSP5a cpb gn5 x5a vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XSN5a cnb gp5 x5a vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
@@ -187,7 +191,7 @@ XYPX cpb vswl cpb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 
 XYNX cnb vdd cnb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * bus cascodes
-* short L keeps the bus node small and fast
+* lvt for headroom; short L keeps the bus node small
 XCPB ip pcas cpb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; ip bus: V_diff reaches the switches divided by its gain
 XCNB in pcas cnb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; in bus, matched
 

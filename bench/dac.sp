@@ -62,6 +62,10 @@ xdivin vdb 0 ckp vr_div_ckload
 cwp ckp 0 3f
 cwn ckn 0 3f
 
+* calibration current into the RC's outputs, off but in the steps runs
+iqp 0 vcp pwl(0 0 1 0)
+iqn vcn 0 pwl(0 0 1 0)
+
 .ic v(xdut.ip)={vdd/2+0.2} v(xdut.in)={vdd/2-0.2}
 
 .control
@@ -188,6 +192,21 @@ foreach start 0 1 2
     end
     let bits$b = pts
   end
+  * 50 nA into the RC from 220 to 140 ns before the sequence: the RC's share of the capacitance
+  let qa = tp - 0.22e-6
+  let qb = tp - 0.14e-6
+  let qpts = vector(10)
+  let qpts[2] = qa
+  let qpts[4] = qa + 0.1e-9
+  let qpts[5] = 50e-9
+  let qpts[6] = qb
+  let qpts[7] = 50e-9
+  let qpts[8] = qb + 0.1e-9
+  let qpts[9] = 0
+  let qpts[1] = 0
+  let qpts[3] = 0
+  alter @iqp[pwl] = qpts
+  alter @iqn[pwl] = qpts
   alter @vs0[pwl] = bits0
   alter @vs1[pwl] = bits1
   alter @vs2[pwl] = bits2

@@ -90,25 +90,29 @@ def pin_delay(t, pin, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC, edge=0.05e-9):
     return edge + sum(delays) / len(delays)
 
 
-def rc_share(t, v_int, v_out, seq=STEP_SEQ, t0=STEP_T0, tc=STEP_TC, delay=0.0):
-    """Share of the ramp's capacitance behind the RC, alpha = C_rc / (C_int + C_rc), fitted on the
-    holds. After a change the integrators first ramp faster and the RC catches up (about 11 ns),
-    while v_int - alpha * (v_int - v_out), which counts every side's charge, ramps straight: alpha is
-    the value that makes it straight in every hold, fitted with one line a hold (least squares)."""
+CAL_WINDOWS = ((-0.22e-6, -0.14e-6), (-0.14e-6, -0.02e-6))
+
+
+def rc_share(t, v_int, v_out, t0=STEP_T0, windows=CAL_WINDOWS):
+    """Share of the ramp's capacitance behind the RC, alpha = C_rc / (C_int + C_rc), from the
+    calibration current that the deck drives into the RC's outputs before the sequence, on and
+    then off (windows relative to t0). The integrators and the RC's outputs ramp apart while the
+    RC's current settles (about 11 ns), but v_int - alpha * (v_int - v_out) counts every side's
+    charge and ramps straight: alpha is fitted so that it does, with one line a window, from 1 ns
+    after each edge."""
     rows, rhs = [], []
-    holds = sorted(STEP_HOLDS.values())
-    for n, i in enumerate(holds):
-        ta, tb = t0 + (i + 0.05) * tc + delay, t0 + (i + 5.9) * tc + delay
+    for n, (wa, wb) in enumerate(windows):
+        ta, tb = t0 + wa + 1e-9, t0 + wb
         k0, k1 = bisect.bisect_left(t, ta), bisect.bisect_right(t, tb)
         if k1 - k0 < 10:
-            raise ValueError('the hold at cycle %d holds %d points' % (i, k1 - k0))
+            raise ValueError('the calibration window at %.6g s holds %d points' % (ta, k1 - k0))
         for k in range(k0, k1):
-            row = [0.0] * (1 + 2 * len(holds))
-            row[0] = -(v_int[k] - v_out[k])
+            row = [0.0] * (1 + 2 * len(windows))
+            row[0] = v_int[k] - v_out[k]
             row[1 + 2 * n] = 1.0
-            row[2 + 2 * n] = (t[k] - ta) / tc
+            row[2 + 2 * n] = (t[k] - ta) * 1e6
             rows.append(row)
-            rhs.append(-v_int[k])
+            rhs.append(v_int[k])
     sol = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)[0]
     alpha = sol[0]
     if not 0.05 < alpha < 0.8:
@@ -308,7 +312,7 @@ def main():
         v_int = [a - b for a, b in zip(d['v(xdut.ip)'], d['v(xdut.in)'])]
         v_out = [a - b for a, b in zip(d['v(vcp)'], d['v(vcn)'])]
         delay = pin_delay(t, d['v(d0)'], t0=t0)
-        alpha = rc_share(t, v_int, v_out, t0=t0, delay=delay)
+        alpha = rc_share(t, v_int, v_out, t0=t0)
         vd = [a - alpha * (a - b) for a, b in zip(v_int, v_out)]
         changes, lsb = step_changes(t, vd, delay, t0=t0)
         fig['steps_vdiff_%s_v' % tag] = at(t, v_int, t0)

@@ -42,6 +42,9 @@ def synthetic(error=lambda i, a, b: 0.0, tau=0.5e-9, delay=0.15e-9, step=50e-12,
         code = c
     values.append(values[-1] + (OFFSET + LSB * code) * (stop - knots[-1]))
     knots.append(stop)
+    # the deck's calibration current before the sequence, ten LSB's worth
+    (ca, cb), _ = dp.CAL_WINDOWS
+    vd += 10 * LSB * np.clip(t - (t0 + ca), 0.0, cb - ca)
     pin_t.append(stop)
     pin_v.append(pin_v[-1])
     return t, vd + np.interp(t, knots, values), np.interp(t, pin_t, pin_v)
@@ -80,13 +83,13 @@ class RcShare(unittest.TestCase):
         t, vd, pin = synthetic()
         for alpha in (0.35, 0.2):
             v_int, v_out = rc_split(t, vd, alpha)
-            self.assertAlmostEqual(dp.rc_share(t, v_int, v_out, delay=0.15e-9), alpha, delta=0.003, msg=alpha)
+            self.assertAlmostEqual(dp.rc_share(t, v_int, v_out), alpha, delta=0.002, msg=alpha)
 
     def test_share_undoes_the_lag(self):
         t, vd, pin = synthetic()
         v_int, v_out = rc_split(t, vd)
         delay = dp.pin_delay(t, pin)
-        alpha = dp.rc_share(t, v_int, v_out, delay=delay)
+        alpha = dp.rc_share(t, v_int, v_out)
         changes, _ = dp.step_changes(t, v_int - alpha * (v_int - v_out), delay)
         self.assertLess(max(abs(c[3]) for c in changes), 0.01)
         # the integrators alone lead the RC: an error of the change's own sign
@@ -95,10 +98,18 @@ class RcShare(unittest.TestCase):
         self.assertLess(figs['p4_m4'][0], -1.0)
         self.assertGreater(figs['m4_p4'][0], 1.0)
 
+    def test_no_calibration_fails(self):
+        t, vd, pin = synthetic()
+        (ca, cb), _ = dp.CAL_WINDOWS
+        vd = vd - 10 * LSB * np.clip(t - (dp.STEP_T0 + ca), 0.0, cb - ca)
+        v_int, v_out = rc_split(t, vd)
+        with self.assertRaises(Exception):
+            dp.rc_share(t, v_int, v_out)
+
     def test_no_lag_fails(self):
         t, vd, pin = synthetic()
         with self.assertRaises(Exception):
-            dp.rc_share(t, vd, vd, delay=0.15e-9)
+            dp.rc_share(t, vd, vd)
 
 
 class StepChanges(unittest.TestCase):
