@@ -225,8 +225,10 @@ foreach start 0 1 2
 end
 
 * ring: each band at V_diff -0.4, 0 and +0.4 V, run released at 1 ns
-* frequency from ckp's rises 3 to 9
+* frequency over ckp's rises 2 to 5; the run's length and step follow the band, from 150 MHz
+* at band 0 upwards by 1.2 a band
 alter @vrun[pwl] = [ 0 0 1n 0 1.05n $&vh ]
+setplot const
 let vmid = vh / 2
 foreach band 0 1 2 3 4 5 6 7
   let g0v = vh * ($band - 2 * floor($band / 2))
@@ -235,16 +237,18 @@ foreach band 0 1 2 3 4 5 6 7
   alter vg0 dc = $&g0v
   alter vg1 dc = $&g1v
   alter vg2 dc = $&g2v
+  let rstop = 1e-9 + 5.5 / (150e6 * 1.2^$band)
+  let rstep = 12e-12 * 1.25^(7 - $band)
   foreach k 0 1 2
     let vd = 0.4 * ($k - 1)
     let vp = vmid + vd / 2
     let vn = vmid - vd / 2
     alter vrp dc = $&vp
     alter vrn dc = $&vn
-    tran 10p 45n 0 12p
-    meas tran tra when v(ckp)=$&vmid rise=3
-    meas tran trb when v(ckp)=$&vmid rise=9
-    let f = 6 / (trb - tra) / 1e6
+    tran $&rstep $&rstop 0 $&rstep
+    meas tran ring_ta when v(ckp)=$&vmid rise=2
+    meas tran ring_tb when v(ckp)=$&vmid rise=5
+    let f = 3 / (ring_tb - ring_ta) / 1e6
     echo $band $k $&f >> dac_ring.txt
   end
 end

@@ -2,9 +2,11 @@
 
 Both blocks are schematics of kit devices, not yet drawn or extracted. Their benches are
 bench/dac.sp and bench/prop.sp; signoff/vanramp.toml runs bench/dac_post.py and
-bench/prop_post.py after them to print the figures. Every figure below names the run that made
-it; all runs are `signoff sim` from the project root, one bench and one corner at a time,
-unless said otherwise. The pins are in doc/blocks.md.
+bench/prop_post.py after them to print the figures. Both benches take `ib` from vr_bias, whose
+other outputs end in diode loads, and put vr_bias on the buffers' supply, so that `vdd` carries
+the block alone. Every figure below names the run that made it; all runs are `signoff sim` from
+the project root, one bench and one corner at a time, unless said otherwise. The pins are in
+doc/blocks.md.
 
 ## vr_dac
 
@@ -18,41 +20,64 @@ units a side, I(ip) − I(in) = 2·d·I_u, so
 dV_diff/dt = 2·d·I_u / C, with V_diff = v(ip) − v(in),
 
 where C is everything that a side's ramp charges: the 2 pF integrator, the RC's 1 pF and the
-ring's gates, about 3.07 pF. I_u is 37.5 nA in the full range (fine = 0) and 4.7 nA in the fine
-range (fine = 1), which gives an LSB of about 25 mV/µs full and 3.1 mV/µs fine at tt.
+ring's gates, about 3.07 pF. I_u is 1/200 of `ib` in the full range (fine = 0) and 1/1600 in the
+fine range (fine = 1), 37.5 nA and 4.7 nA at 10 µA.
 
 ### Cells and switches
 
 Each cell's two PMOS switches steer its units to one of two bus nodes, cpb and cnb, and one
-cascode per side (W=2 L=0.5) carries each bus into its integrator. The switches never sit on the
-integrators: there, each cell's switched node sat at v(ip) and v(in) by turns, and every code
-change carried that node's charge, C_node·V_diff, from one integrator to the other. That was
-1.6 % of V_diff a change, a switched-capacitor resistor across the integrators that broke the
-loop's lock (doc/failures.md, loop entries 10 and 11). The bus cascodes carry 32 ± d units and
-never turn off, so the buses stay within a few mV of each other at any V_diff.
+lvt cascode per side (W=2 L=0.5) carries each bus into its integrator. The bus cascodes carry
+32 ± d units and never turn off, so V_diff reaches the buses divided by their gain, and no
+switched node sees V_diff.
 
-The steering logic of cell k is s_k = nand(ien, d_k) and sb_k = not s_k; a switch is on with its
-gate low. s_k reaches its switch through an always-on transmission gate, about one inverter's
-delay, so that both switches of a cell move together. Driven straight from the NAND, one switch
-of every cell always moved first, and each code change left +0.4 to +2.5 fine LSB-cycles
-whatever its direction (dac bench run 6), enough to turn the integral path round. ien = 0 gives
-s_k = 1 in every cell, offset binary 100000, which is code 0 with every cell still running:
-switching the cells off would swing their nodes to a rail and kick the integrators.
+The switches are lvt PMOS (W=0.84 L=0.35) run in saturation, with their sources on the unit
+drains. A switch that is on holds its cell's node x_k at v(vswl) plus its own gate-source
+voltage, whichever bus it feeds, so a unit drain never hangs on a bus and the bus nodes carry
+only switch drains. The gates swing between vdd (off) and the low rail vswl (on), which puts a
+switch at cell 0's current about 0.15 V above its bus, and the unit sources 0.2 to 0.35 V
+below vdd. With the gates swung rail to rail, the switches sat in triode, their channel and
+overlap charge (about 0.3 fC a switch) moved from one bus to the other at each change, and the
+unit drains hung on the buses through them (about 46 fF behind a cascode at 150 nA).
 
-The sign cell is a copy of cells 0 to 4 plus one unit, so that at code 0 the two buses draw on
-mirror images of each other, with the same devices, junctions and junction leakage (failure 5
-below). Every multi-unit device carries mult= equal to m=, because the kit scales its mismatch
-by the subcircuit's mult (failure 14).
+Each bus carries, for every switch on it, a dummy of regular Vt (W=0.42 L=0.35, drain and source
+on the bus) gated as the same cell's other switch. Every gate edge that couples into a bus then
+meets an opposite edge on the same bus. Regular Vt keeps the dummies off over the whole swing.
+lvt dummies of the same size, weakly on at vswl, made every error two to three times larger
+(failures below).
 
-### Bias and common mode
+The steering logic of cell k is s_k = nand(ien, d_k) and sb_k = not s_k, rail to rail; s_k
+reaches the drivers through an always-on transmission gate (ds_k), about one inverter's delay,
+so that ds_k and sb_k move together. Two PMOS-only level drivers make the switch gates: gp_k
+(the ip switch) is pulled up by sb_k and pulled down to vswl by ds_k, gn_k the other way round.
+Since vswl sits above 1 V, a PMOS pulls down to it fully with its gate at vss, where an NMOS
+with its source there would not turn on. ien = 0 gives s_k = 1 in every cell, offset binary
+100000, which is code 0 with every cell still running.
+
+The sign cell is a copy of cells 0 to 4 plus one unit, six switch pairs, so that at code 0 the
+two buses draw on mirror images of each other (failure 5 below). Its driver is six times cell
+0's. Every multi-unit device carries mult= equal to m=, because the kit scales its mismatch by
+the subcircuit's mult (failure 14).
+
+### Bias, on level and common mode
 
 ib ends in a diode of 200 units of 50 nA. The reference for 32 DAC units takes 0.15 µA always
-and 1.05 µA more in the full range, under one cascode whose gate is vref. Its source node then
-sits where the common-mode pairs' sources sit (vref less the Vgs of the same lvt device at the
-same density), so the reference legs and the common-mode tails see the same Vds and their ratio
-holds over corners; the loop's accuracy rests on that ratio. The cascode bias is a PMOS diode
-sized as a bus cascode at 1.2 µA, followed by 208 kΩ, which leaves 0.25 V across the unit
-sources.
+and 1.05 µA more in the full range. Its leg is a copy of a cell: the reference units, two
+on-switches at vswl and a bus cascode, so that the units' Vds is the reference's. A cascode from
+vref puts its NMOS side where the common-mode pairs' sources sit, so the reference and the
+common-mode tails see the same Vds and their ratio holds over corners.
+
+The bus cascodes' gate pcas comes from an lvt diode at 1.2 µA followed by 417 kΩ (0.5 V), which
+leaves about 0.4 V (full range) and 0.5 V (fine range) between vdd and the buses at tt. The on
+level vswl comes from a second lvt diode and 84 kΩ, so it lies about 0.4 V above pcas. An lvt
+PMOS diode at 1.2 µA shifts that node down and an lvt PMOS follower of 64 times its size at
+64 times its current (77 µA) shifts it back up, so vswl equals the tap without an offset of its
+own and tracks the bus cascodes over corners. The follower sinks the charge that the falling
+gates dump into vswl at each code change, and 4 pF holds vswl within a few mV of it.
+
+| node (op at code 0) | tt | slow | fast | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| switch above its bus, cell 0, fine | {op_dsw0} |
+| unit Vds, cell 4, full | {op_du4} |
 
 The common-mode loop senses with two lvt NMOS pairs, ip against vref and in against vref, each
 degenerated by 500 kΩ between split 0.6 µA tails and linear over ±0.3 V. The drains of the ip
@@ -65,6 +90,53 @@ pole at DC; its unity gain is about 90 kHz in the full range and 11 kHz in the f
 The RC to the ring is 16 kΩ into 1 pF plus the ring's gates, about 10 MHz. irst closes lvt
 transmission gates across ip–in and across vcp–vcn, lvt for a low on-resistance at mid-rail
 and at 1.71 V.
+
+### Bench
+
+The dac bench drives every control pin from a source through a kit buffer (sky130_fd_sc_hd__buf_2)
+and loads vcp and vcn with the gates of two lvt W=8 L=1 devices, the ring's input pair. Its
+runs, in order:
+
+| run | what it does | file |
+|---|---|---|
+| irst | irst rises at 20 ns from V_diff = +0.4 V | dac_irst.txt |
+| fine | fine range, 10 µs at code 0, then each code for 1 µs (0..31, −32..−1), irst for the first 60 ns of each | dac_fine.txt |
+| full | the same in the full range, 2 µs lead-in, 0.25 µs a code | dac_full.txt |
+| comp | full range, −31, +31, −31, then ien = 0 at +31 | dac_comp.txt |
+| drift | fine range, code 0, 110 µs from +0.4 V, 0 and about −0.35 V; at ngspice's default gmin and at 1e-15 | dac_drift_*.txt |
+| steps | fine range, the code changed every 20 ns from +0.4 V, 0 and −0.4 V, chgtol 1e-16 | dac_steps_0, _1, _2 |
+| ring | vr_ring on the same vr_bias, each band at V_diff −0.4, 0 and +0.4 V through the RC's 16 kΩ, with vr_buf, the tile's clkbuf_16 and 100 fF, and vr_div's input stage as loads | dac_ring.txt |
+
+The steps runs hold 0, +1, −1, +4 and −4 for six cycles each; then 0/+1, 0/−1 and +4/−4, each
+code held two cycles, eight times over; then 40 codes in −4..4 (Python's random.seed(7),
+randint(−4, 4)) one cycle each; then 0. Before the sequence, 50 nA is driven into vcp and out of
+vcn for 80 ns, a known charge for the RC's share of the capacitance.
+
+| figure | definition |
+|---|---|
+| lsb_fine_mv_per_us, lsb_full_mv_per_us | slope of V_diff per code, through the end points −31 and +31 (the slope of each code's window from 0.2 to 0.95 µs, fine; 0.1 to 0.24 µs, full) |
+| monotonic, monotonic_full | 1 if the slope rises at every code from −31 to +31 |
+| dnl_max_lsb, dnl_full_max_lsb | largest \|step/LSB − 1\| over −31..+31 |
+| offset_fine_lsb | slope at code 0 in fine LSBs |
+| fs_v_per_us, fs_neg_v_per_us | slope at +31 and −31, full range |
+| compliance_v | largest \|V_diff\| up to which the full-range slope at ±31 stays within 10 % of its value at V_diff = 0 (compliance_swept_v: how far the run went) |
+| hold_mv_per_us | slope with ien = 0 while the code is +31 |
+| irst_mv | \|vcp − vcn\| 1 ns after irst crosses vdd/2 at the pin, from V_diff = 0.4 V |
+| drift_mv_100us | largest \|change of V_diff\| from 10 to 110 µs at code 0 over the three starts (drift_p_mv, drift_z_mv, drift_m_mv), gmin 1e-15; drift_gmin_* the same at ngspice's default gmin |
+| cm_v | (vcp + vcn)/2 after 110 µs at code 0, from V_diff = 0 |
+| power_mw | mean supply power of the block over 10..110 µs at code 0, fine range (ib's current is vr_bias's) |
+| steps_rc_share_S | α = C_rc/(C_int + C_rc), fitted so that v_int − α·(v_int − v_rc) ramps straight through the calibration current, v_int = v(ip) − v(in), v_rc = vcp − vcn |
+| change_err_K_S | the charge error of a code change, in fine LSB-cycles (one fine LSB held 20 ns), on the whole charge v_int − α·(v_int − v_rc): what it gains from the change to the next change less the new code's rate over that time. The change acts from the moment the DAC's d0 pin crosses half its swing (steps_pin_delay_S_ps after the source's edge). K is the direction: z_p1 (0 → +1), p1_z, z_m1, m1_z, p4_m4 (+4 → −4), m4_p4, each the mean of its pairs' changes less the first two, and rand, the random part's change of largest \|error\| (signed). S is the start: p (+0.4 V), z (0), m (−0.4 V). Rates: each hold's from its cycles 1.5 to 5.5, the line through them for other codes |
+| settle_ns_K_S | the longest time, over the changes of K, after which the error so far stays within 0.1 LSB-cycle of its final value |
+| change_err_max_lsb, settle_max_ns | the largest \|change_err\| and settle_ns of them all |
+| ring_gain_min_mhz_per_v | the least of each band's two half gains, (f(0) − f(−0.4 V))/0.4 V and (f(+0.4 V) − f(0))/0.4 V, from the ring run's frequencies over ckp's rises 2 to 5 |
+| full_scale_mhz_us | the smaller of \|fs_v_per_us\| and \|fs_neg_v_per_us\| times ring_gain_min_mhz_per_v |
+
+The RC's share is needed because v(ip) − v(in) alone is not the DAC's charge: after a change the
+integrators ramp at the new rate over 2 pF until the RC's 1 pF catches up (about 11 ns), so the
+integrators alone show an error of the change's own sign, about 0.27 LSB-cycle a code, that no
+charge carries. An error per direction also holds a pure delay: a change acting t late reads
+−(new − old)·t/20 ns.
 
 ## vr_prop
 
@@ -123,6 +195,29 @@ Two simpler forms were rejected. Switching a leg off leaves charge on its node t
 istv for microseconds after each turn-off. Full-swing steering with the switches in triode
 splits each switch's channel charge between istv and the leg's node and leaves about 0.2 fC in
 istv at each toggle. Both are many times Ip·T_ref = 0.1 fC at trim 0.
+
+### Bench
+
+The prop bench drives every control pin through a kit buffer and loads istv with an ammeter (a
+0 V source) and a stand-in for the ring's master diode, a diode-connected nfet W=20 L=0.5 fed
+100 µA from its own supply (about 0.75 V). Its runs: the trim count 0..31 in windows of 4 µs at
+×1, ×4 and ×16, up = 1 for the first half of each window; pen = 0 at ×16, trim 31, with up
+toggling every 20 ns; ×1 with up toggling every 20 ns at trim 0 and then trim 31; and the
+static currents at trim 31 ×16 and trim 0 ×1 with the stand-in fed 100 µA, 1 µA and 800 µA.
+Currents are means over the simulator's own steps in the last 0.5 µs of each half window
+(up = 1: source, up = 0: sink).
+
+| figure | definition |
+|---|---|
+| ip_min_na, ip_max_na | source current at trim 0 and trim 31, ×1 |
+| step_max_pct, step_min_pct | largest and smallest step between adjacent trim codes, ×1, source and sink; monotonic 1 if every step is above 0 |
+| boost4, boost16 | mean over the 32 codes of I(×4)/I(×1) and I(×16)/I(×1), source and sink; boost4_worst, boost16_worst the ratio farthest from 4 or 16 |
+| mismatch_pct | largest \|I_source − I_sink\| / mean over every code and boost |
+| off_na | largest \|current\| into istv with pen = 0 |
+| dyn_src_err_pct, dyn_snk_err_pct | charge per 20 ns half cycle with up toggling against the static current times 20 ns, the larger of trim 0 and trim 31 |
+| pump_t0_na, kick_t0_fc | the net current that toggling adds, and the charge that an up edge adds and the next down edge takes back, trim 0 |
+| comp_err_pct | largest change of Ip (trim 31 ×16 and trim 0 ×1, both signs) with the stand-in at 1 µA or 800 µA against 100 µA; istv_lo_v, istv_hi_v the voltages reached |
+| power_mw | supply power of the block at trim 31, ×16, up |
 
 ## Measured figures with the bus cascodes (schematic, nominal, no mismatch)
 
