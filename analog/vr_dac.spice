@@ -180,9 +180,9 @@ XNF5 sb5 s5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=6 mult=6 ad=0.1218 a
 XTN5 s5 vdd ds5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XTP5 s5 vss ds5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XGP5 gp5 sb5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XHP5 vswl ds5 gp5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XHP5 vswl ds5 gp5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 XGN5 gn5 ds5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
-XHN5 vswl sb5 gn5 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
+XHN5 vswl sb5 gn5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=6 mult=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1
 * extra unit, always to in: code 0 gives 32 units to each side
 XMSX xX a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 m=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 ; 1 unit
 XSPX cpb vdd xX vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nf=1 ; always off: both buses see the same devices
