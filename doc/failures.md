@@ -436,6 +436,51 @@ From the blocks' design notes (doc/dac.md), where each entry names its run.
 15. Moving the reference legs to W=1 L=8 (not MNB's W=0.5 L=4) raised their current ~7 % over
     the CM tails' and the common mode 24 mV. The tails took the same geometry: CM back within
     7 mV of vdd/2.
+16. **vr_dac's switches in triode moved charge with the code's direction (R23).** The dac
+    bench with each direction of change apart (steps runs at V_diff 0, on the whole charge,
+    scratch deck of the bench's steps run at tt, vr_bias feeding `ib`) gave the netlist with
+    rail-to-rail switch gates −2.71 (0 → +1), +3.41 (+1 → 0), +3.12 (0 → −1), −3.18 (−1 → 0),
+    +9.57 (+4 → −4) and −10.13 (−4 → +4) fine LSB-cycles, none settled 32 ns after the change.
+    The bench's earlier figure averaged both directions, where this part cancels. Cause: the
+    switches sat in triode, their channel and overlap charge crossed between the buses, and
+    the unit drains hung on the buses through them. Fix: saturated lvt switches with gates
+    swung from vdd to a low rail vswl, and overlap dummies on both buses (entries 17 to 21).
+17. **Logic on the low rail could not switch (attempt 1 of the saturated switches).** With lvt
+    switches the on level vswl sits 1.2 V above vss at tt, so NANDs and inverters running
+    between vswl and vdd had 0.6 V of supply, and their NMOS, with sources at vswl, never turned
+    on: no cell switched (scratch transient at tt). Fix: the logic runs rail to rail and two
+    PMOS-only level drivers a cell make the gates, an lvt PMOS pulling down to vswl with its
+    gate at vss.
+18. **The on level left the unit sources without headroom at sf_cold.** vswl first came from a
+    resistor tap under pcas through a PMOS follower, whose own gate-source drop (1.0 V regular,
+    0.7 V lvt at −40 °C) pushed the tap below vss at sf_cold and starved the units (op at five
+    corners). Fix: vswl is a tap of a second lvt diode chain, shifted down by an lvt diode and
+    back up by a follower at the same density, so it carries no drop of its own; the switch
+    above its bus is then 0.10 to 0.19 V and the full-range unit Vds 0.12 to 0.21 V at the five
+    corners.
+19. **v(ip) − v(in) alone showed a change error that no charge carries.** After a change the
+    integrators ramp over their own 2 pF until the RC's 1 pF catches up (about 11 ns), so the
+    integrators alone read about 0.27 LSB-cycle a code of the change's own sign. Fix: the bench
+    drives a known current into the RC's outputs before the sequence, fits the RC's share of
+    the capacitance (0.350 at tt) and measures the change on the whole charge.
+20. **The ±4 changes lag (attempts 2 to 4 of the code-change budget).** All at tt, V_diff 0,
+    scratch deck of the steps run, fine LSB-cycles:
+
+    | attempt | 0 → +1 / +1 → 0 | 0 → −1 / −1 → 0 | +4 → −4 / −4 → +4 | random worst | settling |
+    |---|---|---|---|---|---|
+    | 2: switches lvt W=0.84 L=0.35, regular dummies, vswl on 4 pF and 77 µA | −0.008 / +0.009 | +0.100 / +0.032 | +0.707 / −0.674 | −0.733 | 6.3 to 9.2 ns |
+    | 3: switches L=1 | −0.032 / +0.036 | +0.128 / −0.062 | +1.019 / −0.983 | −1.012 | 6.4 to 7.1 ns |
+    | 4: dummies lvt | −0.225 / +0.227 | +0.318 / −0.188 | +1.554 / −1.525 | −1.499 | up to 10.9 ns |
+
+    Attempt 2 is kept. Read across the changes, its error is a lag of about 0.15 LSB-cycle a
+    code (a pole near 3 ns, the bus node's 13 fF or so behind a cascode at 150 nA) and a charge
+    of about 0.13 LSB-cycle a switch pair of the opposite sign, odd in direction. In 0 ↔ +1
+    (one pair, one code) they cancel; in +4 ↔ −4 (four pairs more on one side, eight codes)
+    they add. Longer switches carry more channel charge and made it worse; lvt dummies, weakly
+    on at vswl, moved the pair charge past zero. Not met: the budget of 0.1 needs the bus pole
+    under 0.3 ns in the fine range (a standing current of about 1 µA through each bus
+    cascode, taken out again by the sinks, at the cost of a larger code-0 offset under
+    mismatch) and the pair charge nulled; neither was tried.
 
 ## vanramp_logic
 
