@@ -444,7 +444,7 @@ From the blocks' design notes (doc/dac.md), where each entry names its run.
     The bench's earlier figure averaged both directions, where this part cancels. Cause: the
     switches sat in triode, their channel and overlap charge crossed between the buses, and
     the unit drains hung on the buses through them. Fix: saturated lvt switches with gates
-    swung from vdd to a low rail vswl, and overlap dummies on both buses (entries 17 to 21).
+    swung from vdd to a low rail vswl, and overlap dummies on both buses (entries 17 to 20).
 17. **Logic on the low rail could not switch (attempt 1 of the saturated switches).** With lvt
     switches the on level vswl sits 1.2 V above vss at tt, so NANDs and inverters running
     between vswl and vdd had 0.6 V of supply, and their NMOS, with sources at vswl, never turned
