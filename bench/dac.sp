@@ -62,7 +62,7 @@ xdivin vdb 0 ckp vr_div_ckload
 cwp ckp 0 3f
 cwn ckn 0 3f
 
-* calibration current into the RC's outputs, off but in the steps runs
+* calibration current into the RC's outputs, off except in the steps runs
 iqp 0 vcp pwl(0 0 1 0)
 iqn vcn 0 pwl(0 0 1 0)
 
@@ -150,9 +150,7 @@ tran 50n 110u 0 50n
 wrdata dac_drift_m1.txt v(vcp) v(vcn) i(vdd) v(vdd)
 
 * code changes every 20 ns, fine range, from +0.4 V, 0 and -0.4 V
-* holds of 0, +1, -1, +4, -4; 0/+1, 0/-1 and +4/-4 held two cycles each, eight times; 40
-* codes in -4..4 (Python's random.seed(7), randint(-4, 4)); then 0. The list holds code + 4,
-* since compose reads "1 -1" as one difference.
+* the post script's sequence, held as code + 4 because compose reads "1 -1" as one difference
 * chgtol 1e-16: at ngspice's 10 fC the step control never sees a change's charge
 option chgtol=1e-16
 setplot const
