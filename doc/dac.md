@@ -246,6 +246,18 @@ same measurement at tt and V_diff 0, −2.71 (0 → +1), +3.41 (+1 → 0), +3.12
 (−1 → 0), +9.57 (+4 → −4) and −10.13 (−4 → +4) fine LSB-cycles, none settled within 32 ns
 (scratch deck of the steps run; Design failures, vr_dac and vr_prop, entry 16).
 
+### vr_dac in the loop
+
+`signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` with this netlist
+(about 38 minutes, two ngspice processes): run A, 70 cycles from the preset (band 4, V_diff
++0.0910 V) and 300 ps, locks with phase_err_ps = 11.59 (the last 20 cycles, less the
+detector's offset of 0.41 ps), fout_mhz = 799.98 and lock_time_us = 0.34. Run B, started in
+LOCK at ×1: count_errors = 0, sign_ok = 1, b_held_lock = 1, spur_dbc = −71.0, and the loop's
+power_mw = 3.05. The same bench on the netlist before gave 12.26 ps at tt and the review's
+−71.4 dBc.
+
+{model_note}
+
 ### vr_prop
 
 `signoff sim signoff/vanramp.toml prop --corner tt|slow|fast` (about 11 minutes a corner):
