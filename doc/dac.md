@@ -253,10 +253,17 @@ same measurement at tt and V_diff 0, −2.71 (0 → +1), +3.41 (+1 → 0), +3.12
 +0.0910 V) and 300 ps, locks with phase_err_ps = 11.59 (the last 20 cycles, less the
 detector's offset of 0.41 ps), fout_mhz = 799.98 and lock_time_us = 0.34. Run B, started in
 LOCK at ×1: count_errors = 0, sign_ok = 1, b_held_lock = 1, spur_dbc = −71.0, and the loop's
-power_mw = 3.05. The same bench on the netlist before gave 12.26 ps at tt and the review's
-−71.4 dBc.
+power_mw = 3.05. The netlist before gave 12.26 ps with the same command, and −71.4 dBc in
+CI's run of the loop bench.
 
-{model_note}
+`signoff sim signoff/vanramp.toml model --corner tt --out build/sim_model_tt` on this netlist
+measured the blocks (the DAC's fine LSB 3.469 mV/µs, dac_code_step_lsb +0.24 against −2.56
+on the netlist before, its code-history table within ±0.8 against ±6.7 before) and then
+stopped in the model's bandwidth case: "coarse pass: the transfer never falls 3 dB within the
+tones (x1 for 100 % of it, 0 gear changes)", so it printed no bw_mhz or jitter_ps. The same
+command on the netlist before (a scratch configuration holding it) gave bw_mhz = 2.00 and
+jitter_ps = 13.45. Its 125 °C point was stopped by hand here, to keep to two simulations at a
+time.
 
 ### vr_prop
 
@@ -376,6 +383,21 @@ steering switches, and draws no DC current from it.
     under 0.3 ns in the fine range (a standing current of about 1 µA through each bus
     cascode, taken out again by the sinks, at the cost of a larger code-0 offset under
     mismatch) and the pair charge nulled; neither was tried.
+21. **Changes of the sign cell lose charge at V_diff ±0.4 V.** The dac bench at tt
+    (`signoff sim signoff/vanramp.toml dac --corner tt`) gives, from V_diff +0.4 V, −0.71
+    (0 → −1) and −0.83 (−1 → 0) fine LSB-cycles, the same sign in both directions, against
+    +0.03 and +0.10 at V_diff 0, and these changes settle in 22 to 26 ns. Cause, as read from
+    the figures: the lvt bus cascodes (L=0.5) pass part of V_diff to cpb and cnb, a switch's
+    source x_k then sits at a slightly different voltage on either side, and each change of
+    the sign cell carries C_x·Δx of 63 units across and back through the switches at about
+    4.7 nA a unit (τ of some 10 ns); 0 ↔ +1 moves one unit and shows none of it. Not fixed:
+    longer bus cascodes (more gain, a slower bus) or cascoded unit drains are the candidates.
+22. **The model bench stops on this DAC's parameters.** `signoff sim signoff/vanramp.toml model
+    --corner tt` measured the new DAC (dac_code_step_lsb +0.24 against −2.56 before) and then
+    stopped in the bandwidth case ("coarse pass: the transfer never falls 3 dB within the
+    tones"), while the same command on the netlist before gave 2.00 MHz and 13.45 ps. The
+    transistor loop locks on the new DAC (11.59 ps at tt). Cause not traced; the model's
+    bandwidth case and its DAC terms are where to look.
 
 ## Left undone, open
 - vr_dac's error per code change meets 0.1 LSB-cycle for 0 ↔ ±1 at V_diff 0 but not for

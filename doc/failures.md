@@ -481,6 +481,21 @@ From the blocks' design notes (doc/dac.md), where each entry names its run.
     under 0.3 ns in the fine range (a standing current of about 1 µA through each bus
     cascode, taken out again by the sinks, at the cost of a larger code-0 offset under
     mismatch) and the pair charge nulled; neither was tried.
+21. **Changes of the sign cell lose charge at V_diff ±0.4 V.** The dac bench at tt
+    (`signoff sim signoff/vanramp.toml dac --corner tt`) gives, from V_diff +0.4 V, −0.71
+    (0 → −1) and −0.83 (−1 → 0) fine LSB-cycles, the same sign in both directions, against
+    +0.03 and +0.10 at V_diff 0, and these changes settle in 22 to 26 ns. Cause, as read from
+    the figures: the lvt bus cascodes (L=0.5) pass part of V_diff to cpb and cnb, a switch's
+    source x_k then sits at a slightly different voltage on either side, and each change of
+    the sign cell carries C_x·Δx of 63 units across and back through the switches at about
+    4.7 nA a unit (τ of some 10 ns); 0 ↔ +1 moves one unit and shows none of it. Not fixed:
+    longer bus cascodes (more gain, a slower bus) or cascoded unit drains are the candidates.
+22. **The model bench stops on this DAC's parameters.** `signoff sim signoff/vanramp.toml model
+    --corner tt` measured the new DAC (dac_code_step_lsb +0.24 against −2.56 before) and then
+    stopped in the bandwidth case ("coarse pass: the transfer never falls 3 dB within the
+    tones"), while the same command on the netlist before gave 2.00 MHz and 13.45 ps. The
+    transistor loop locks on the new DAC (11.59 ps at tt). Cause not traced; the model's
+    bandwidth case and its DAC terms are where to look.
 
 ## vanramp_logic
 
