@@ -400,10 +400,12 @@ steering switches, and draws no DC current from it.
     bandwidth case and its DAC terms are where to look.
 
 ## Left undone, open
-- vr_dac's error per code change meets 0.1 LSB-cycle for 0 ↔ ±1 at V_diff 0 but not for
-  +4 ↔ −4 nor for the random sequence's worst, and the +4 ↔ −4 changes settle in 6 to 9 ns,
-  not 2 ns (Design failures, entry 20). A standing current through the bus cascodes in the
-  fine range and a null of the switch pairs' charge are the next steps; neither was tried.
+- vr_dac's error per code change meets 0.1 LSB-cycle for 0 ↔ ±1 at V_diff 0 only: +4 ↔ −4
+  and the random sequence miss it at every V_diff, 0 ↔ −1 misses it at ±0.4 V, and the
+  changes settle in 6 to 26 ns, not 2 ns (Design failures, entries 20 and 21). A standing
+  current through the bus cascodes in the fine range, a null of the switch pairs' charge and
+  more gain in the bus cascodes are the next steps; none was tried.
+- The model bench stops in its bandwidth case on this netlist's DAC parameters (entry 22).
 - vr_dac's dac bench ran at tt only; slow, fast and the crossings were not run with this
   netlist, so the full scale against R35 is known at tt only.
 - vr_prop's residual kick (+0.04 fC at tt, against Ip x T_ref = 0.1 fC at trim 0) and net
