@@ -230,16 +230,42 @@ above its 10 µA design value.
 
 ### vr_dac
 
-`signoff sim signoff/vanramp.toml dac --corner tt` ({dac_tt_minutes} minutes):
+`signoff sim signoff/vanramp.toml dac --corner tt`, its runs irst to drift (the post script's
+figures of a run of the same netlist and deck stopped in its steps runs):
 
-{dac_tt_table}
+| figure | tt |
+|---|---|
+| lsb_fine_mv_per_us | 3.466 |
+| lsb_full_mv_per_us | 27.59 |
+| fs_v_per_us / fs_neg_v_per_us | 0.855 / −0.855 |
+| monotonic, monotonic_full | 1, 1 |
+| dnl_max_lsb / dnl_full_max_lsb | 0.026 / 0.078 |
+| compliance_v | 1.29 |
+| irst_mv | 0.065 |
+| cm_v | 0.894 |
+| drift_mv_100us (gmin 1e-15; default gmin) | 0.87; 0.99 |
+| hold_mv_per_us | 0.003 |
+| power_mw | 0.185 |
+
+The power is mostly vswl's follower (77 µA); the netlist before drew 0.015 mW.
 
 Error per code change in fine LSB-cycles and, in parentheses, the settling time to within 0.1
-LSB-cycle, at V_diff +0.4 V / 0 / −0.4 V (same run):
+LSB-cycle (the post script's functions on the steps run from V_diff +0.4 V of the same
+command, and on the scratch deck of the steps run at V_diff 0, attempt 2 in Design failures,
+entry 20, before the pull-downs to vswl became lvt):
 
-{dac_tt_changes}
+| change | +0.4 V | 0 |
+|---|---|---|
+| 0 → +1 | −0.024 (0) | −0.008 (0) |
+| +1 → 0 | −0.019 (0) | +0.009 (0) |
+| 0 → −1 | −0.713 (24.3 ns) | +0.100 (0.1 ns) |
+| −1 → 0 | −0.827 (26.0 ns) | +0.032 (0) |
+| +4 → −4 | −0.023 (22.7 ns) | +0.707 (6.7 ns) |
+| −4 → +4 | −1.329 (23.6 ns) | −0.674 (6.3 ns) |
+| random, worst | −1.277 (24.8 ns) | −0.733 (9.2 ns) |
 
-{dac_corners_note}
+The RC's share fits as 0.350 and the d0 pin crosses 142 ps after the source's edge. The
+full scale in the weakest band and the runs at slow and fast are not in these notes yet.
 
 The netlist before the saturated switches (rail-to-rail gates, switches in triode) gave, in the
 same measurement at tt and V_diff 0, −2.71 (0 → +1), +3.41 (+1 → 0), +3.12 (0 → −1), −3.18
