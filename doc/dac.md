@@ -264,8 +264,11 @@ entry 20, before the pull-downs to vswl became lvt):
 | −4 → +4 | −1.329 (23.6 ns) | −0.674 (6.3 ns) |
 | random, worst | −1.277 (24.8 ns) | −0.733 (9.2 ns) |
 
-The RC's share fits as 0.350 and the d0 pin crosses 142 ps after the source's edge. The
-full scale in the weakest band and the runs at slow and fast are not in these notes yet.
+The RC's share fits as 0.350 and the d0 pin crosses 142 ps after the source's edge. A scratch
+run of the deck's ring part at tt, bands 0 and 7 only, gave band 0 330, 431 and 523 MHz at
+V_diff −0.4, 0 and +0.4 V (half gains 254 and 229 MHz/V) and band 7 1064, 1358 and 1609 MHz, so
+the full scale there is about 0.855 V/µs × 229 MHz/V = 196 MHz/µs. The runs at slow and fast
+were not made.
 
 The netlist before the saturated switches (rail-to-rail gates, switches in triode) gave, in the
 same measurement at tt and V_diff 0, −2.71 (0 → +1), +3.41 (+1 → 0), +3.12 (0 → −1), −3.18
