@@ -230,8 +230,12 @@ above its 10 µA design value.
 
 ### vr_dac
 
-`signoff sim signoff/vanramp.toml dac --corner tt`, its runs irst to drift (the post script's
-figures of a run of the same netlist and deck stopped in its steps runs):
+The dac bench did not finish at tt: `signoff sim signoff/vanramp.toml dac --corner tt` was
+stopped at signoff's 30-minute limit (tripled) during its second steps run, after 60 minutes
+with the model bench beside it, and a first run of the same netlist and deck was stopped by
+hand in its steps runs. The steps runs carry the stopped ring in their netlist and take 15
+minutes or more each; the bench's limit is now 150 minutes. Its runs irst to drift, from the
+run stopped by hand (the post script's functions on its files):
 
 | figure | tt |
 |---|---|
