@@ -30,7 +30,7 @@ ZERO = VDIFF.index(0.0)
 RUN_AT = 0.1e-9
 SKIP, COUNT = 3, 3
 ISTV_STEP = 2e-6
-BAND0_HZ = (180e6, 500e6)
+BAND0_HZ = (100e6, 500e6)     # band 0 at -0.4 V: 131 MHz at sf_cold
 PROP_ISTV_LOAD = 0.17e-12
 BOOST_CODES = (3, 10, 17, 24, 31)
 

@@ -8,12 +8,23 @@
 
 namespace vanramp {
 
-double probe_window(double g, double tau_over_t, double code_step, int first_sample, int span) {
-    if (!(g >= 0 && g < 2) || !(tau_over_t >= 0) || !std::isfinite(code_step) || first_sample < 1 || span < 1)
-        throw std::invalid_argument("probe_window: gain in [0, 2), tau >= 0, a finite code step, first sample >= 1, span >= 1");
+double probe_window(double g, double tau_over_t, double code_step, double step_tau_over_t, int first_sample, int span) {
+    if (!(g >= 0 && g < 2) || !(tau_over_t >= 0) || !std::isfinite(code_step) || !(step_tau_over_t >= 0) ||
+        first_sample < 1 || span < 1)
+        throw std::invalid_argument(
+            "probe_window: gain in [0, 2), tau >= 0, a finite code step, its tau >= 0, first sample >= 1, span >= 1");
+
+    // the code's own steps (+1, -2, +1 times code_step at t = 0, 1, 2), landed by time t
+    auto landed = [&](double t) {
+        double sum = 0;
+        const double edge[3] = {0, 1, 2}, weight[3] = {1, -2, 1};
+        for (int j = 0; j < 3; ++j)
+            if (t > edge[j]) sum += weight[j] * (step_tau_over_t > 0 ? -std::expm1(-(t - edge[j]) / step_tau_over_t) : 1.0);
+        return code_step * sum;
+    };
 
     // phase step at each sample, in parts of the whole: the triangle of V_diff and the code's own
-    // step (code_step times the code, in the triangle's height) through the RC
+    // steps through the RC
     const int steps = 4000;
     const double dt = 1.0 / steps;
     int last = first_sample + span;
@@ -22,7 +33,7 @@ double probe_window(double g, double tau_over_t, double code_step, int first_sam
     for (int k = 2; k < last; ++k) {
         for (int i = 0; i < steps; ++i) {
             double t = (k - 2) + (i + 0.5) * dt;
-            double v = t < 1 ? t + code_step : t < 2 ? 2 - t - code_step : 0;
+            double v = (t < 1 ? t : t < 2 ? 2 - t : 0) + landed(t);
             double next = tau_over_t > 0 ? v + (v_ring - v) * std::exp(-dt / tau_over_t) : v;
             area += 0.5 * (v_ring + next) * dt;
             v_ring = next;
@@ -58,10 +69,12 @@ BwcalGoal bwcal_goal(const Params& p, int band, int n, double step_s) {
     BwcalGoal r;
     r.loop_gain = 2 * M_PI * 2.1e6 * t_ref;
     double code_step = p.has("dac_code_step_lsb") ? p.get("dac_code_step_lsb") : 0.0;
-    r.window = probe_window(r.loop_gain, p.get("rc_tau_s") / t_ref, code_step, 5, 2);
+    double step_tau = p.has("dac_step_tau_s") ? p.get("dac_step_tau_s") / t_ref : 0.0;
+    r.window = probe_window(r.loop_gain, p.get("rc_tau_s") / t_ref, code_step, step_tau, BWCAL_FIRST_SAMPLE, BWCAL_SPAN);
     r.beta = i_unit * kistv / f_out;
     r.rho_ohm = kistv / gain;
-    r.goal_lsb = CORRELATION_READ * r.loop_gain * 4 * 2048 * r.window / (r.beta * 4096);
+    r.gain_code = 4 / (t_ref * gain * v_lsb);
+    r.goal_lsb = CORRELATION_READ * r.loop_gain * 4 * BWCAL_DOUBLETS * r.window * BWCAL_K_READ / (r.beta * r.gain_code * 4096);
     r.trim_goal = std::ldexp(step_s / t_ref * v_lsb / (4 * r.rho_ohm * i_unit), 20);
     return r;
 }

@@ -6,26 +6,34 @@ namespace vanramp {
 
 // Share of a doublet's phase step left at the detector, summed over the samples that vr_bwcal
 // correlates. The doublet's code acts over the two cycles after its flop, through the RC pole
-// of tau_over_t reference periods, and each of its changes first moves V_diff by code_step
-// fine LSB-cycles a code (the DAC's code step, negative); each decision moves the phase by g
-// times the error, half of it by the next sample (up = eb from the falling edge), the rest by
-// the one after.
-double probe_window(double g, double tau_over_t, double code_step, int first_sample, int span);
+// of tau_over_t reference periods. Each of its changes also moves V_diff by code_step fine
+// LSB-cycles a code, landing through its own pole of step_tau_over_t (0: at once). Each
+// decision moves the phase by g times the error, half of it by the next sample (up = eb from
+// the falling edge), the rest by the one after.
+double probe_window(double g, double tau_over_t, double code_step, double step_tau_over_t, int first_sample, int span);
 
-// vr_bwcal's reading in the calibrated start against the linear reckoning, at the tt set's 2.1 to
-// 2.4 MHz point: the bang-bang detector's gain over the doublet's 11 ps is not its small-signal one
+// vr_bwcal's correlated samples (its LAG - 1 and LAG), doublets a measurement, and the gain
+// code that scales its reading in place of the band's own
+constexpr int BWCAL_FIRST_SAMPLE = 3;
+constexpr int BWCAL_SPAN = 2;
+constexpr int BWCAL_DOUBLETS = 2048;
+constexpr double BWCAL_K_READ = 8192;
+
+// vr_bwcal's reading in the calibrated start against the linear reckoning, at the tt set's 2.1 MHz
+// point: the bang-bang detector's gain over the doublet's step is not its small-signal one
 constexpr double CORRELATION_READ = 0.634;
 
 struct BwcalGoal {
     double loop_gain;     // K_BB * delta at 2.1 MHz
-    double window;        // probe_window at that gain, samples 5 and 6
+    double window;        // probe_window at that gain, vr_bwcal's samples
     double beta;          // Ip(0)/64 * K_istv / (N * f_ref): the step a cycle per Ip code, in T_ref
     double rho_ohm;       // K_istv / G_b at the band's V_diff for N * f_ref
+    double gain_code;     // 4 * f_ref / (G_b * V_lsb), the band's gain code as SEARCH measures it
     double goal_lsb;      // vr_bwcal's GOAL_LSB: acc * Ip code * N * k / 2^12 at 2.1 MHz, per probe LSB
     double trim_goal;     // vr_bwcal's TRIM_GOAL for a proportional step of step_s
 };
 
-// the goals of vr_bwcal from a corner's blocks, for band and N, 2048 doublets a measurement
+// the goals of vr_bwcal from a corner's blocks, for band and N
 BwcalGoal bwcal_goal(const Params& p, int band, int n, double step_s = 3.2e-12);
 
 }

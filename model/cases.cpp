@@ -530,9 +530,25 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
     NoiseSources noise = noise_from(o.noise.empty() ? "all" : o.noise);
     Choice choice = startup_choice(p, o, noise);
     note = choice.note;
+
+    // A manual start has no band table, so vr_search gives vr_bwcal its nominal gain code.
+    // The band's own code is read where the calibrated start first reaches ACQ, and written
+    // before every edge of the measurement.
+    long k_band = -1;
+    {
+        Loop start(p, o.seed);
+        start.set_noise(noise);
+        start.reset();
+        for (long i = 0; i < o.start_cycles && start.state_name() != "ACQ"; ++i) start.run(1);
+        if (start.state_name() != "ACQ" || start.outputs().band != choice.band)
+            throw std::runtime_error("the calibrated start reached no ACQ in band " + std::to_string(choice.band) +
+                                     " in " + std::to_string(o.start_cycles) + " cycles, so the band's gain code is unknown");
+        k_band = start.logic().signal("u_search.k_cur");
+    }
+
     Loop loop(p, o.seed);
     loop.set_noise(noise);
-    Figures fig = {{"trim_source", choice.source}};
+    Figures fig = {{"trim_source", choice.source}, {"gain_code", double(k_band)}};
     locked_loop(loop, o, choice.band, choice.trim, fig);
     Logic& logic = loop.logic();
 
@@ -543,11 +559,13 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
         loop.run(1);
         logic.force("u_ctl.cal_go", 1);
         logic.force("u_ctl.cal_on", 1);
+        logic.force("u_search.k_cur", k_band);
         bool left_x1 = false;
         long steps = 0;
         do {
             loop.run(1);
             logic.force("u_ctl.cal_on", 1);
+            logic.force("u_search.k_cur", k_band);
             left_x1 = left_x1 || loop.outputs().bst != 0;
             if (++steps > 100000) throw std::runtime_error("vr_bwcal did not finish a measurement in 100000 cycles");
         } while (logic.signal("u_bwcal.step") != decide);

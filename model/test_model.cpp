@@ -380,48 +380,61 @@ void test_bwcal() {
     // at the next, so samples 3 and 4 leave 1 - g/4 and 1 - g + g^2/8
     double g = 0.264;
     double hand = 2 - 1.25 * g + 0.125 * g * g;
-    check("probe_window_no_rc", std::fabs(probe_window(g, 0, 0, 3, 2) - hand) < 1e-3, num(probe_window(g, 0, 0, 3, 2)));
-    check("probe_window_open", std::fabs(probe_window(0, 0, 0, 3, 2) - 2) < 1e-3 && std::fabs(probe_window(0, 0, 0, 2, 1) - 0.5) < 1e-3);
-    double slow = probe_window(g, 0.9, 0, 3, 2), fast = probe_window(2 * g, 0.9, 0, 3, 2);
+    check("probe_window_no_rc", std::fabs(probe_window(g, 0, 0, 0, 3, 2) - hand) < 1e-3, num(probe_window(g, 0, 0, 0, 3, 2)));
+    check("probe_window_open", std::fabs(probe_window(0, 0, 0, 0, 3, 2) - 2) < 1e-3 && std::fabs(probe_window(0, 0, 0, 0, 2, 1) - 0.5) < 1e-3);
+    double slow = probe_window(g, 0.9, 0, 0, 3, 2), fast = probe_window(2 * g, 0.9, 0, 0, 3, 2);
     check("probe_window_gain_order", slow > fast && fast > 0.5 * slow, num(slow) + " " + num(fast));
-    check("probe_window_rc_delays", probe_window(g, 0.9, 0, 3, 2) < hand, num(probe_window(g, 0.9, 0, 3, 2)));
+    check("probe_window_rc_delays", probe_window(g, 0.9, 0, 0, 3, 2) < hand, num(probe_window(g, 0.9, 0, 0, 3, 2)));
 
     // the code step k moves the phase by k in the first cycle and back in the second: with no
     // loop and no RC, sample 2 holds 0.5 + k and sample 3 the whole step
-    check("probe_window_code_step", std::fabs(probe_window(0, 0, -2.5, 2, 1) + 2) < 1e-3 &&
-                                        std::fabs(probe_window(0, 0, -2.5, 3, 1) - 1) < 1e-3,
-          num(probe_window(0, 0, -2.5, 2, 1)) + " " + num(probe_window(0, 0, -2.5, 3, 1)));
-    double early = probe_window(g, 0.9, -2.5, 3, 2), late = probe_window(g, 0.9, -2.5, 5, 2);
-    check("probe_window_code_step_order", early < 0.5 * probe_window(g, 0.9, 0, 3, 2) && late > probe_window(g, 0.9, 0, 5, 2),
+    check("probe_window_code_step", std::fabs(probe_window(0, 0, -2.5, 0, 2, 1) + 2) < 1e-3 &&
+                                        std::fabs(probe_window(0, 0, -2.5, 0, 3, 1) - 1) < 1e-3,
+          num(probe_window(0, 0, -2.5, 0, 2, 1)) + " " + num(probe_window(0, 0, -2.5, 0, 3, 1)));
+    double early = probe_window(g, 0.9, -2.5, 0, 3, 2), late = probe_window(g, 0.9, -2.5, 0, 5, 2);
+    check("probe_window_code_step_order", early < 0.5 * probe_window(g, 0.9, 0, 0, 3, 2) && late > probe_window(g, 0.9, 0, 0, 5, 2),
           num(early) + " " + num(late));
-    check("probe_window_bad", throws([] { probe_window(-0.1, 0.9, 0, 3, 2); }) && throws([] { probe_window(0.2, -1, 0, 3, 2); }) &&
-                                  throws([] { probe_window(std::nan(""), 0.9, 0, 3, 2); }) && throws([] { probe_window(0.2, 0.9, 0, 0, 2); }) &&
-                                  throws([] { probe_window(0.2, 0.9, 0, 3, 0); }) && throws([] { probe_window(0.2, 0.9, std::nan(""), 3, 2); }));
 
-    // the test set: beta = 78.125 pA * 6e12 / 800 MHz, rho = 6e12 / 400e6
+    // the same step landing through a pole of half a cycle: sample 2 holds
+    // 0.5 + k*(1 - s*(1 - e^(-1/s))) and sample 3 1 + k*s*(2*(1 - e^(-1/s)) - (1 - e^(-2/s))), s = 0.5
+    double s_hand = 0.5 - 2.5 * (1 - 0.5 * (1 - std::exp(-2.0)));
+    double t_hand = 1 - 2.5 * 0.5 * (2 * (1 - std::exp(-2.0)) - (1 - std::exp(-4.0)));
+    check("probe_window_step_lands", std::fabs(probe_window(0, 0, -2.5, 0.5, 2, 1) - s_hand) < 1e-3 &&
+                                         std::fabs(probe_window(0, 0, -2.5, 0.5, 3, 1) - t_hand) < 1e-3,
+          num(probe_window(0, 0, -2.5, 0.5, 2, 1)) + " " + num(probe_window(0, 0, -2.5, 0.5, 3, 1)));
+    check("probe_window_bad", throws([] { probe_window(-0.1, 0.9, 0, 0, 3, 2); }) && throws([] { probe_window(0.2, -1, 0, 0, 3, 2); }) &&
+                                  throws([] { probe_window(std::nan(""), 0.9, 0, 0, 3, 2); }) && throws([] { probe_window(0.2, 0.9, 0, 0, 0, 2); }) &&
+                                  throws([] { probe_window(0.2, 0.9, 0, 0, 3, 0); }) && throws([] { probe_window(0.2, 0.9, std::nan(""), 0, 3, 2); }) &&
+                                  throws([] { probe_window(0.2, 0.9, 0.3, -0.5, 3, 2); }));
+
+    // the test set: beta = 78.125 pA * 6e12 / 800 MHz, rho = 6e12 / 400e6, gain code
+    // 4 * 50 MHz / (400 MHz/V * 62.5 uV) = 8000
     Params p = Params::parse(corner_text(), "t");
-    double code_step = -2.5;
+    double code_step = 0.3;
     p.set("dac_code_step_lsb", code_step);
+    p.set("dac_step_tau_s", 10e-9);
     BwcalGoal goal = bwcal_goal(p, 4, 16);
     double g_star = 2 * M_PI * 2.1e6 * 20e-9, beta = 78.125e-12 * 6e12 / 800e6;
-    double expect = CORRELATION_READ * g_star * 4 * 2048 * probe_window(g_star, 0.8, code_step, 5, 2) / (beta * 4096);
+    double expect = CORRELATION_READ * g_star * 4 * 2048 * probe_window(g_star, 0.8, code_step, 0.5, 3, 2) * 8192 / (beta * 8000 * 4096);
     check("bwcal_goal_known", std::fabs(goal.rho_ohm - 15e3) < 1 && std::fabs(goal.beta / beta - 1) < 1e-9 &&
-                                  std::fabs(goal.goal_lsb / expect - 1) < 1e-9, num(goal.goal_lsb));
+                                  std::fabs(goal.gain_code - 8000) < 1e-6 && std::fabs(goal.goal_lsb / expect - 1) < 1e-9,
+          num(goal.goal_lsb));
     double trim_expect = std::ldexp(3.2e-12 / 20e-9 * 62.5e-6 / (4 * 15e3 * 78.125e-12), 20);
     check("bwcal_trim_goal_known", std::fabs(goal.trim_goal / trim_expect - 1) < 1e-9, num(goal.trim_goal));
     check("bwcal_goal_bad", throws([&] { bwcal_goal(p, 8, 16); }) && throws([&] { bwcal_goal(p, 4, 16, 0); }));
 
-    // the logic's constants against the ones derived from the committed tt set
+    // the logic's constants against the ones derived from the committed tt set, in its band for 800 MHz
     bool ran = false;
     std::string info;
     try {
-        Params tt = Params::load("tests/cases/model_tt.params");
-        BwcalGoal at = bwcal_goal(tt, 4, 16);
+        Params tt = Params::load("tests/cases/model_tt_bench.params");
         Loop loop(tt, 1);
+        int band = nearest_band(loop.ring(), 16 * tt.get("f_ref_hz"));
+        BwcalGoal at = bwcal_goal(tt, band, 16);
         const int probe = 16;   // vanramp_logic's PROBE
         double logic_goal = double(loop.logic().signal("u_bwcal.goal")) / probe;
         ran = std::fabs(logic_goal / at.goal_lsb - 1) < 0.01;
-        info = num(logic_goal) + " against " + num(at.goal_lsb);
+        info = num(logic_goal) + " against " + num(at.goal_lsb) + " in band " + std::to_string(band);
     } catch (const std::exception& e) {
         info = e.what();
     }

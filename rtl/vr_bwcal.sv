@@ -1,10 +1,11 @@
 module vr_bwcal #(
     parameter int TRIM_GOAL = 2315,        // Ip code * 2^20 / (N * k): a step of 3.2 ps
     parameter int PROBE     = 2,           // doublet, fine LSB (vr_lf's)
-    parameter int GOAL_LSB  = 1000000,     // correlation * Ip code * N * k / 2^12 at 2.1 MHz, a probe LSB
+    parameter int GOAL_LSB  = 1222960,     // correlation * Ip code * N * K_READ / 2^12 at 2.1 MHz, a probe LSB
     parameter int MEASURE   = 4096,
     parameter int SETTLE    = 64,          // quiet cycles at x1 before measuring
-    parameter int LAG       = 6,           // edges from the doublet's flop to its first e, past the DAC's code step
+    parameter int LAG       = 4,           // edges from the doublet's flop to its first e
+    parameter int K_READ    = 8192,        // gain code that scales the reading, vr_search's nominal one
     parameter int SPAN      = 2,           // e samples summed after each doublet
     parameter int COARSE    = 2,           // trim step until the first reversal
     parameter int BURN      = 4,           // unit steps after it, not averaged
@@ -83,7 +84,10 @@ module vr_bwcal #(
             qnk <= '0;
         end else begin
             q   <= product;
-            nk  <= 21'(n) * 21'(k);
+            // The reading takes a fixed gain code, not the band's: the doublet moves the phase by
+            // about the detector's own jitter, so e saturates and the correlation no longer grows
+            // with the band's step.
+            nk  <= 21'(n) * 21'(K_READ);
             qnk <= 34'((46'(q) * 46'(nk)) >> 12);
         end
     end

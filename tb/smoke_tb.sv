@@ -12,7 +12,7 @@ module smoke_tb;
     parameter  real OFS_LSB = 0.1;                  // DAC offset, fine LSB
     // charge a code change moves at once, fine LSB-cycles a code step against its direction
     // (the tt DAC's dac_code_step_lsb)
-    parameter  real CODE_STEP = -2.56;
+    parameter  real CODE_STEP = 0.24;
     parameter  int  SEED    = 12345;
 
     // ---- DUT ----
