@@ -277,6 +277,12 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     measured under run A's drive in the loop bench's block stages, for the loop figures and the
     model (`signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt`).
 
+34. **The model bench stopped in its ring step at sf_cold and fs_cold.** The first point of band
+    0 (V_diff −0.4 V) ran for a time set by an assumed lower bound of 180 MHz, and this tree's
+    ring runs there at 131 MHz at sf_cold, so the run held 5 edges of the 7 needed. Fix: the
+    bound is 100 MHz. Runs: `signoff sim signoff/vanramp.toml model --corner sf_cold` and
+    `--corner fs_cold`, which then measured every block.
+
 ## vr_bias
 
 The attempts on the spread of vr_bias's output over the five corners and four crossings. Each
@@ -562,8 +568,16 @@ From the blocks' design notes (doc/dac.md), where each entry names its run.
     --corner tt` measured the new DAC (dac_code_step_lsb +0.24 against −2.56 before) and then
     stopped in the bandwidth case ("coarse pass: the transfer never falls 3 dB within the
     tones"), while the same command on the netlist before gave 2.00 MHz and 13.45 ps. The
-    transistor loop locks on the new DAC (11.59 ps at tt). Cause not traced; the model's
-    bandwidth case and its DAC terms are where to look.
+    transistor loop locks on the new DAC (11.59 ps at tt). Cause: BWCAL, not the DAC model. On
+    this tree's ring the same command gave BWCAL's trim 31 (trim_end) and 7.17 MHz, and at fast
+    the fine pass's tones went past 25 MHz. BWCAL's window and goal had been fitted to the old
+    DAC's code step (vanramp_logic 24 has the fix). The model's DAC terms are sound for a DAC
+    whose change lands at once. The +0.24 and the table's pole of 11.5 ns are the integrators'
+    lead over the RC's capacitors, about R·C_out·C_out/(C_int + C_out) ≈ 0.3 LSB-cycle a code
+    through R·C_int·C_out/(C_int + C_out) ≈ 11.6 ns at tt, which the model's RC pole behind
+    V_diff turns back into the right V_ring. The table's fit leaves 0.011 fine LSB-cycles rms a
+    cycle at tt. At slow its best pole lies just past the 20 ns end of its grid (0.0270 rms at
+    20 ns against about 0.026 at 22 ns), which was left as it is.
 
 ## vanramp_logic
 
@@ -801,3 +815,27 @@ The block is described in doc/rtl.md; each entry names its run.
       gains and BWCAL are unchanged: 24 of the 27 cold starts lock at the same cycle as before,
       and three with the ring's noise at its budget 128 to 395 cycles earlier, since the count
       window no longer restarts at a change of state.
+24. **BWCAL on the saturated-switch DAC (bandwidth, attempt four).** With the DAC's change
+    landing at once, the doublet's dip at samples 3 and 4 is gone, and samples 5 and 6 (LAG 6)
+    read a phase step that the loop has mostly corrected. The calibrated start then never
+    reached the goal and ended at trim 31 (7.17 MHz at tt, 5.45 MHz at slow, 6.51 MHz at sf_cold;
+    the run stopped at fast with a tone past 25 MHz). Runs: the model bench at each corner
+    (`signoff sim signoff/vanramp.toml model --corner C`) on commit 94e6c8e, and the model's
+    bw (at fixed, calibrated trims), bwcal and start cases on those parameter files, seed 1.
+    - The bwcal case read with vr_search's nominal gain code (8192) because a manual start has
+      no band table, while the calibrated start uses the band's own (4898 at tt). Fix: the case
+      reads the band's code from the calibrated start and writes it before every edge.
+    - Samples 3 and 4 with the goal from the linear reckoning and the reading scaled by k_b, as
+      before: BWCAL ended at trim 28 at tt, slow, fast and sf_cold (27 at slow). At the trim that
+      gives 2.1 MHz the reading was 1.18·10^7 (tt), 1.74·10^7 (slow) and 0.96·10^7 (fast), a
+      spread of 1.8 against the 1.6 that the 1.5 to 3.0 MHz window allows. Not kept.
+    - A goal of √1.25 times the loop gain for 2.1 MHz, for the tones' added jitter: the tones
+      at a quarter of the jitter gave 2.12 MHz against 1.83 MHz at half (tt, trim 23). It was
+      derived against the bwcal case's nominal code and is not kept.
+    - Kept: samples 3 and 4 (LAG 4), the reading scaled by a fixed gain code K_READ = 8192, and
+      GOAL_LSB = 1,222,960 from the tt bench set of this tree by the same reckoning with
+      c = 0.634. The 17 ps doublet is as large as the detector's input jitter, so e saturates
+      and the correlation no longer grows with the band's step. With K_READ the reading at
+      2.1 MHz is 1.94, 1.87 and 1.92·10^7 at tt, slow and fast and 2.27·10^7 at sf_cold.
+      BWCAL's trim (seeds 1, 2, 3): 24, 23, 23 at tt, 27 at slow, 23 at fast, 24 at sf_cold
+      and fs_cold. The bandwidth at each corner is in doc/model_bench.md.

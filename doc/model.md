@@ -149,8 +149,9 @@ interface for benches.
 | `logic()` | the Verilated logic: `signal("u_bwcal.q")` reads an inner signal by its instance path, `force(path, value)` writes a flop between edges |
 
 bwcal.h holds the derivation of vr_bwcal's constants (doc/rtl.md, BWCAL). `probe_window(g, τ/T_ref,
-first, span)` is the share of a doublet's phase step that the correlated samples see, and
-`bwcal_goal(params, band, N)` gives the loop gain for 2.1 MHz, that window, β, ρ, GOAL_LSB and
+k, τ_s/T_ref, first, span)` is the share of a doublet's phase step that the correlated samples
+see, with the DAC's code step k landing through its pole τ_s, and `bwcal_goal(params, band, N)`
+gives the loop gain for 2.1 MHz, that window, β, ρ, the band's gain code k_b, GOAL_LSB and
 TRIM_GOAL from a corner's parameter file.
 
 ## Driver
@@ -179,7 +180,7 @@ marks the trim as calibrated, so the loop runs with the integral gain that it ha
 | start | reset, then the calibrated start as the logic has it, every noise source on, up to 250,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_goal_lsb and bwcal_trim_goal, the corner's own GOAL_LSB and TRIM_GOAL for the band of the first ACQ |
 | bw | per seed: manual start and preset, 5,000 cycles, 16,384 cycles to measure the detector's input jitter, then the tones | bw_mhz, bw_seed_min_mhz, bw_seed_max_mhz, bw_spread_pct, bw_h0, bw_peak_db, bw_coarse_mhz, bw_probe_ps, bw_input_jitter_ps, lock_fraction, x1_fraction, gear_changes |
 | jitter | manual start and preset, 5,000 cycles, then 65,536 cycles sampled 8 times a cycle; seven runs: all sources, ring, ring white, ring flicker, reference, detector, none | jitter_ps, jitter_ring_ps, jitter_ring_white_ps, jitter_ring_flicker_ps, jitter_ref_ps, jitter_det_ps, jitter_quiet_ps, jitter_rss_ps, lock_fraction, x1_fraction |
-| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, held |
+| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | gain_code, bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, held |
 | speed | the settle case over 5,000 cycles, timed | wall_s_per_us, speed_ratio against the transistor loop's minute per 20 ns |
 
 Settling figures follow the loop bench: the phase error of a reference cycle is the nearest
@@ -217,8 +218,12 @@ loop in manual mode at the trim and starts vr_bwcal by writing the two sequencer
 drive it (cal_go for one edge, cal_on before every edge). vr_bwcal's own doublets then reach
 the DAC through vr_lf and its own correlator runs, while the sequencer keeps the trim. At the
 end of each measurement the case reads qnk, the figure that vr_bwcal compares with
-PROBE·GOAL_LSB (the correlation times Ip's code, N and k_b, over 2^12), and restarts it at the
-same trim. vr_bwcal holds its count while the gear is above x1, as in the logic, and held
+PROBE·GOAL_LSB (the correlation times Ip's code, N and vr_bwcal's fixed gain code, over 2^12),
+and restarts it at the same trim. A manual start has no band table, so the case first runs the
+calibrated start to its first ACQ, reads the band's gain code there (gain_code) and writes it
+into vr_search's output before every edge of the measurement. Before this, the case read with
+the nominal code 8192 against the band's 4898 at tt, 1.67 times high, which is why it read
+above the calibrated start (doc/failures.md, vanramp_logic 16). vr_bwcal holds its count while the gear is above x1, as in the logic, and held
 counts the measurements during which that happened.
 
 ## Figures with the measured parameter files
@@ -323,7 +328,7 @@ with run A (doc/loop_bench.md).
 
 ## Tests
 
-`make model-test` builds build/model/test_model and runs 102 checks: the parameter file
+`make model-test` builds build/model/test_model and runs 107 checks: the parameter file
 (missing, unknown, repeated and garbled names, wrong counts, a missing file), each block
 against a known answer (tuning curve and its inverse, fine and full LSB, RC pole, irst residue,
 compliance time, charge per code change, the code-history table's order and the entries that
@@ -337,10 +342,12 @@ the restart delay, the sign of the correction from +300 ps and −300 ps, freque
 settling), the logic's inner signals (the state read two ways, an unknown name, vr_bwcal
 started through its two inputs and held when released), BWCAL's goals and the measurements.
 The goals are the probe window without an RC pole against its hand value (1 − g/4 and
-1 − g + g²/8 at samples 3 and 4), the open loop, a gain twice as high that must read lower
+1 − g + g²/8 at samples 3 and 4), the code step landing through a pole of half a cycle against
+its hand values at samples 2 and 3, the open loop, a gain twice as high that must read lower
 but not half, the RC's delay, five bad arguments that must fail, GOAL_LSB and TRIM_GOAL of the
 round-figure test set worked by hand, a bad band and step, and the logic's GOAL_LSB against
-the one derived from tests/cases/model_tt.params, within 1 % (a missing file fails). Those are the settling
+the one derived from tests/cases/model_tt_bench.params in its band for 800 MHz, within 1 % (a
+missing file fails). Those are the settling
 figures with the worst first and last, offset, a missing edge; a tone in and out of band and
 white noise through the jitter integral; two tones on a sloped line read back in amplitude
 (a factor of 2 fails) and in phase (a swapped sign fails), a tone off the record's periods and

@@ -111,3 +111,39 @@ the decks stay as they are and every figure is unchanged.
 
 Both tt runs printed the same figures to the last digit (bw_mhz 2.00485, jitter_ps 13.4524),
 on a machine shared with the loop bench and other work.
+
+## Figures on the saturated-switch DAC
+
+With vr_dac's saturated low-swing switches the bench measures dac_code_step_lsb +0.24 at tt (the
+integrators' lead over the RC, not a charge error) and a code-history table whose pole is
+11.5 ns at tt and 20 ns at slow. With BWCAL on samples 3 and 4 and its reading scaled by a
+fixed gain code (doc/rtl.md, BWCAL), `signoff sim signoff/vanramp.toml model --corner C --out
+build/final_C` on commit ea85f5e gives:
+
+| corner | band, BWCAL's trim | bw_mhz (seeds) | jitter_ps |
+|---|---|---|---|
+| tt | 6, 24 | 2.324 (2.27 to 2.61) | 17.41 |
+| slow | 6, 27 | 2.666 (2.33 to 2.89) | 15.42 |
+| fast | 5, FAST_TRIM | FAST_BW | FAST_JIT |
+| fs_cold | 6, 24 | 2.027 (1.68 to 2.29) | 14.86 |
+| sf_cold | 7, SFC_TRIM | SFC_BW | SFC_JIT |
+
+The fs_cold row is from the run that measured its blocks on commit 94e6c8e with band 0's
+bound lowered (build/base_fs_cold), whose bw and jitter cases ran the model built from the
+sources of ea85f5e. On 94e6c8e itself BWCAL ended at trim 31 at every corner that finished:
+7.17 MHz and 14.06 ps at tt, 5.45 MHz at slow, 6.51 MHz at sf_cold, and at fast the fine pass
+stopped with a tone past the 25 MHz Nyquist frequency.
+
+Bandwidth against the trim on the parameter files of commit 94e6c8e's runs, from `vanramp_model
+P bw --trim T --band B` of a scratch copy of the model in which a given trim is taken as
+calibrated (Ki = 3/16, as on BWCAL's trim; the driver itself runs a given trim at 1/16):
+
+| corner | 18 | 20 | 22 | 24 | 26 | 28 |
+|---|---|---|---|---|---|---|
+| tt | 0.96 | 1.30 | 1.62 | 2.32 | 3.05 | |
+| slow | 0.80 | 0.94 | 1.25 | 1.58 | 2.03 | 3.19 |
+| fast | 1.32 | 1.57 | 1.97 | | | |
+| sf_cold | 0.77 | | 1.26 | 1.74 | | |
+
+At tt, trim 23 gives 1.83 MHz with the tones at half the detector's input jitter and 2.12 MHz
+with them at a quarter, so the figure depends on the tones' own share of the jitter.

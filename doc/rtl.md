@@ -187,33 +187,45 @@ frequency over its starving current, K_istv = f/I_ring, with Ip and I_ring from 
 
 δ/p = ip_code·β·N·k_b/(4·PROBE).
 
-The correlator sums e against the doublet's sign at the detector's samples 5 and 6 after the
+The correlator sums e against the doublet's sign at the detector's samples 3 and 4 after the
 doublet's flop, over D = MEASURE/2 doublets. Each sample's mean is K_BB times the part of p
 still uncorrected there, so E[acc] = D·K_BB·p·W, where W is the sum of those parts. The DAC
-first moves V_diff by k fine LSB-cycles against each code change (k = dac_code_step_lsb, −2.0
-to −3.4 over the corners), so the doublet's triangle carries a step of k·PROBE·V_lsb for its
-first cycle and −k·PROBE·V_lsb for its second. That shape reaches the detector through the RC
-pole, and each decision corrects g times the error, half by the next sample and the rest by the
-one after:
+moves V_diff by k fine LSB-cycles a code at each change (k = dac_code_step_lsb), landing
+through the pole τ_s (dac_step_tau_s). On the saturated low-swing switches k is +0.22 to +0.44
+over the corners, with τ_s of 8 to 20 ns, which is the integrators' lead over the RC's
+capacitors and not a charge error. That shape reaches the detector through the RC pole, and
+each decision corrects g times the error, half by the next sample and the rest by the one
+after:
 
-r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_5 + r_6,
+r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_3 + r_4,
 
-with S_k the share of the step done by sample k. Samples 3 and 4 sit in the code step's dip
-(W = 0.53 at tt against 1.38 without it), which is why a window there read a low gain and
-ended at trim 31. At g*, τ = 0.89 T_ref and k = −2.56 (tt), W = 1.95; over the corners' own τ
-and k it runs from 1.69 (slow) to 2.29 (fast). Then K_BB·δ = acc·ip_code·N·k_b·β/(4·PROBE·D·W),
-and vr_bwcal compares acc·ip_code·N·k_b/2^12 against
+with S_k the share of the step done by sample k. At g*, τ = 0.89 T_ref, k = +0.24 and
+τ_s = 0.575 T_ref (tt), W = 1.52 at samples 3 and 4 against 1.10 at samples 5 and 6. Samples
+5 and 6 were used while the DAC's code step (k = −2.56) put a dip at samples 3 and 4. On the
+new DAC the reading at samples 5 and 6 flattens above 2 MHz (1.37·10^7 to 1.50·10^7 from
+trim 24 to 26 at tt, read with the nominal gain code), and the calibrated start ended at trim
+31 with 7.17 MHz, so the window is back at samples 3 and 4.
 
-PROBE·GOAL_LSB, GOAL_LSB = c·4·g*·D·W/(2^12·β).
+The reading is acc·ip_code·N·K_READ/2^12 with a fixed K_READ = 8192, vr_search's nominal gain
+code, and not the band's own k_b. The doublet steps the phase by about 17 ps at tt (band 6),
+as large as the detector's input jitter of 14 to 19 ps, so e saturates and acc no longer grows
+with the band's step p. Scaled by k_b (which goes as 1/p), the reading at the trim that gives
+2.1 MHz was 1.18·10^7 at tt, 1.74·10^7 at slow and 0.96·10^7 at fast, a spread that no single
+goal fits into the 1.5 to 3.0 MHz window. With K_READ it is 1.94, 1.87 and 1.92·10^7, and
+2.27·10^7 at sf_cold (the model's bwcal and bw cases at fixed trims, on the model bench's
+parameter files of this DAC). The linear reckoning is kept for the goal's form:
 
-c = 0.634 is the reading in the calibrated start against that linear reckoning, taken at the
-tt set: there the reading crosses 1.6·10^7 (GOAL_LSB = 1,000,000) between trims 23 and 24,
-where the tones give 1.67 and 2.42 MHz. With the tt blocks (I_u = Ip(0)/64 = 88.9 pA,
-K_istv = 5.88 THz/A in band 4, f = 800 MHz, β = 6.5·10^-7) the reckoning alone gives
-1,577,560. The model computes the same figures from a corner's parameter file
-(model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB to the tt set
-within 1 %. TRIM_GOAL, the seed, is set for δ = 3.2 ps from the same tt blocks with
-ρ = K_istv/G_b = 14.3 kΩ: 2^20·δ·f_ref·V_lsb/(4·ρ·I_u) = 2315.
+PROBE·GOAL_LSB, GOAL_LSB = c·4·g*·D·W·K_READ/(2^12·β·k_b), k_b = 4·f_ref/(G_b·V_lsb),
+
+with c = 0.634, the reading in the calibrated start against the reckoning. From the model
+bench's tt set of this tree (band 6 at 800 MHz, β = 7.47·10^-7, k_b = 4552, W = 1.52) it gives
+GOAL_LSB = 1,222,960. The corners' own values of the reckoning run from 828,972 (slow) to
+1,558,270 (fast), while the reading at 2.1 MHz moves by under 20 %, so the goal holds the
+tt set's value at every corner. The model computes the same figures from a corner's parameter
+file (model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB to the tt
+set (tests/cases/model_tt_bench.params) within 1 %. TRIM_GOAL, the seed, is still the one for
+δ = 3.2 ps from the earlier tt blocks (2315). The new tt set's own value is 3086, since band 6
+has a lower ρ = K_istv/G_b (10.6 kΩ).
 
 The products take a cycle each (acc·ip_code, then by N·k_b). Each measurement settles 64
 cycles, then counts MEASURE = 4096 cycles. The trim moves by 2 a measurement toward the goal
@@ -223,8 +235,6 @@ count runs only while the gear is at x1, the sequencer is in BWCAL and 64 quiet 
 passed since either last changed, so a run of 48 costs the measurement only the cycles away
 from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same measurement.
 
-The goal holds β at its tt value, and c at the tt set's reading.
-
 The doublet is large on purpose. It steps the phase by about 11 ps at tt (0.7 ps a fine LSB
 in band 4), which is close to the rms of the tones by which the bandwidth is defined (half the
 detector's input jitter, 13 to 26 ps at the trims of interest). The correlator then averages
@@ -233,22 +243,16 @@ the detector's gain over the same part of its characteristic as the tones do. A 
 flicker stands well above the average, and it scattered 33 % (tt) to 55 % (slow) from one
 measurement to the next. With 16 LSB the scatter is 3 to 5 % a measurement.
 
-The reading in the calibrated start at each corner's parameter file from CI's run of commit
-c7317bb (the model's start case, seed 1, the qnk of each measurement), and what the model
-bench's bw case gives at the trim where BWCAL ends:
+BWCAL's trim in the model bench at each corner (`signoff sim signoff/vanramp.toml model
+--corner C`, commit ea85f5e, seed 1), with the bandwidth there:
 
-| corner, band | reading (10^7) by trim | BWCAL's trim | bw_mhz there |
-|---|---|---|---|
-| tt, 4 | 1.23 at 22, 1.68 at 24, 1.83 to 1.94 at 25, 1.92 to 2.14 at 26 | 24 | 2.42 |
-| slow, 5 | 1.30 at 22, 1.70 to 1.94 at 24, 2.00 to 2.20 at 25 | 23 | 0.69 (x1 83 % of the run) |
-| fast, 4 | 1.54 at 28, 1.82 to 1.95 at 30, 2.10 to 2.20 at 31 | 29 | 5.69 |
-| fs_cold, 6 | 1.30 at 26, 1.68 to 1.71 at 28, 1.83 to 2.00 at 29 | 28 | 3.38 |
-| sf_cold, 6 | 1.10 at 23, 1.77 at 25, 1.82 to 1.89 at 26 | | no figure (x1 79 %) |
-
-Against the loop's own bandwidth the reading is 2.3 times lower at fast than at tt, and higher
-at slow, so one goal cannot hold all five corners in the 1.5 to 3.0 MHz window; at slow and
-sf_cold the trims that the window needs also leave x1 for runs of 48 in 10 to 20 % of the run
-(doc/failures.md, vanramp_logic 16).
+| corner, band | BWCAL's trim (start seeds 1, 2, 3) | bw_mhz there |
+|---|---|---|
+| tt, 6 | 24, 23, 23 | 2.324 |
+| slow, 6 | 27, 27, 27 | see doc/model_bench.md |
+| fast, 5 | 23, 23, 23 | see doc/model_bench.md |
+| fs_cold, 6 | 24, 24, 24 | 2.027 |
+| sf_cold, 7 | 24, 24, 24 | see doc/model_bench.md |
 
 ## Loss of lock
 
