@@ -83,10 +83,20 @@ FAIL in the ring ×1.5 set, where FAIL is reached.
 
 ## Results
 
-Run at tt with the logic of rtl/ and the model of model/ as they stand (BWCAL on samples 5 and
-6, Ki = 3/16 at x1 on a calibrated trim, LOCK raising its gear in place) and
-tests/cases/model_tt.params from CI's run of commit c7317bb, which carries the DAC's code
-step, by `bash tb/logic_bench.sh`.
+Run at tt with the logic of rtl/ and the model of model/ as they stand (BWCAL on samples 3 and
+4 with its reading scaled by a fixed gain code, Ki = 3/16 at x1 on a calibrated trim, LOCK
+raising its gear in place) and tests/cases/model_tt.params from CI's run of commit c7317bb,
+which carries the earlier DAC's code step, by `bash tb/logic_bench.sh`. The smoke bench's
+behavioural DAC moves V_diff by +0.24 fine LSB-cycles a code step, the saturated-switch DAC's
+dac_code_step_lsb at tt.
+
+The set still describes the earlier DAC and ring. With its DAC lines (dac_*, rc_tau_s,
+irst_residue_v) taken from the model bench's tt run of commit 94e6c8e, the bench gave 16
+failures against 4: the four uncovered cases' low_end (V_diff −0.3186 V in FAIL, since EDGE
+is counted in the smaller fine LSB of 61.0 µV), eight acq cases at trim 16 in band 4 that did
+not lock within 1000 cycles, and the same two locked_1e5 and two smoke failures. The whole tt
+set of that run (band 6 for 800 MHz) broke the band 4 presets and the ring ×1.5 case as well.
+Neither is committed.
 
 | figure | value |
 |---|---|
