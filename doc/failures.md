@@ -838,7 +838,8 @@ The block is described in doc/rtl.md; each entry names its run.
       and the correlation no longer grows with the band's step. With K_READ the reading at
       2.1 MHz is 1.94, 1.87 and 1.92·10^7 at tt, slow and fast and 2.27·10^7 at sf_cold.
       BWCAL's trim (seeds 1, 2, 3): 24, 23, 23 at tt, 27 at slow, 23 at fast, 24 at sf_cold
-      and fs_cold. The bandwidth at each corner is in doc/model_bench.md.
+      and fs_cold. The model bench then gives 2.324 MHz at tt, 2.666 at slow, 2.349 at fast,
+      2.027 at fs_cold and 1.740 at sf_cold (doc/model_bench.md).
     - The smoke bench's behavioural DAC now steps by +0.24 a code: its BWCAL lands at trim 21
       against the window of 14 to 18 and ph_p300ps_gears sees four gear changes before lock,
       both still listed misses (`bash tb/logic_bench.sh`, 4 failures as before). The logic

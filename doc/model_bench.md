@@ -124,9 +124,9 @@ build/final_C` on commit ea85f5e gives:
 |---|---|---|---|
 | tt | 6, 24 | 2.324 (2.27 to 2.61) | 17.41 |
 | slow | 6, 27 | 2.666 (2.33 to 2.89) | 15.42 |
-| fast | 5, FAST_TRIM | FAST_BW | FAST_JIT |
+| fast | 5, 23 | 2.349 (2.26 to 2.41) | 14.76 |
 | fs_cold | 6, 24 | 2.027 (1.68 to 2.29) | 14.86 |
-| sf_cold | 7, SFC_TRIM | SFC_BW | SFC_JIT |
+| sf_cold | 7, 24 | 1.740 (1.60 to 1.83) | 20.89 |
 
 The fs_cold row is from the run that measured its blocks on commit 94e6c8e with band 0's
 bound lowered (build/base_fs_cold), whose bw and jitter cases ran the model built from the

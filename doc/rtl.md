@@ -249,10 +249,10 @@ BWCAL's trim in the model bench at each corner (`signoff sim signoff/vanramp.tom
 | corner, band | BWCAL's trim (start seeds 1, 2, 3) | bw_mhz there |
 |---|---|---|
 | tt, 6 | 24, 23, 23 | 2.324 |
-| slow, 6 | 27, 27, 27 | see doc/model_bench.md |
-| fast, 5 | 23, 23, 23 | see doc/model_bench.md |
+| slow, 6 | 27, 27, 27 | 2.666 |
+| fast, 5 | 23, 23, 23 | 2.349 |
 | fs_cold, 6 | 24, 24, 24 | 2.027 |
-| sf_cold, 7 | 24, 24, 24 | see doc/model_bench.md |
+| sf_cold, 7 | 24, 24, 24 | 1.740 |
 
 ## Loss of lock
 
