@@ -2,9 +2,11 @@
 
 Both blocks are schematics of kit devices, not yet drawn or extracted. Their benches are
 bench/dac.sp and bench/prop.sp; signoff/vanramp.toml runs bench/dac_post.py and
-bench/prop_post.py after them to print the figures. Every figure below names the run that made
-it; all runs are `signoff sim` from the project root, one bench and one corner at a time,
-unless said otherwise. The pins are in doc/blocks.md.
+bench/prop_post.py after them to print the figures. Both benches take `ib` from vr_bias, whose
+other outputs end in diode loads, and put vr_bias on the buffers' supply, so that `vdd` carries
+the block alone. Every figure below names the run that made it; all runs are `signoff sim` from
+the project root, one bench and one corner at a time, unless said otherwise. The pins are in
+the block interfaces.
 
 ## vr_dac
 
@@ -18,41 +20,67 @@ units a side, I(ip) − I(in) = 2·d·I_u, so
 dV_diff/dt = 2·d·I_u / C, with V_diff = v(ip) − v(in),
 
 where C is everything that a side's ramp charges: the 2 pF integrator, the RC's 1 pF and the
-ring's gates, about 3.07 pF. I_u is 37.5 nA in the full range (fine = 0) and 4.7 nA in the fine
-range (fine = 1), which gives an LSB of about 25 mV/µs full and 3.1 mV/µs fine at tt.
+ring's gates, about 3.07 pF. I_u is 1/200 of `ib` in the full range (fine = 0) and 1/1600 in the
+fine range (fine = 1), 37.5 nA and 4.7 nA at 10 µA.
 
 ### Cells and switches
 
 Each cell's two PMOS switches steer its units to one of two bus nodes, cpb and cnb, and one
-cascode per side (W=2 L=0.5) carries each bus into its integrator. The switches never sit on the
-integrators: there, each cell's switched node sat at v(ip) and v(in) by turns, and every code
-change carried that node's charge, C_node·V_diff, from one integrator to the other. That was
-1.6 % of V_diff a change, a switched-capacitor resistor across the integrators that broke the
-loop's lock (doc/failures.md, loop entries 10 and 11). The bus cascodes carry 32 ± d units and
-never turn off, so the buses stay within a few mV of each other at any V_diff.
+lvt cascode per side (W=2 L=0.5) carries each bus into its integrator. The bus cascodes carry
+32 ± d units and never turn off, so V_diff reaches the buses divided by their gain, and no
+switched node sees V_diff.
 
-The steering logic of cell k is s_k = nand(ien, d_k) and sb_k = not s_k; a switch is on with its
-gate low. s_k reaches its switch through an always-on transmission gate, about one inverter's
-delay, so that both switches of a cell move together. Driven straight from the NAND, one switch
-of every cell always moved first, and each code change left +0.4 to +2.5 fine LSB-cycles
-whatever its direction (dac bench run 6), enough to turn the integral path round. ien = 0 gives
-s_k = 1 in every cell, offset binary 100000, which is code 0 with every cell still running:
-switching the cells off would swing their nodes to a rail and kick the integrators.
+The switches are lvt PMOS (W=0.84 L=0.35) run in saturation, with their sources on the unit
+drains. A switch that is on holds its cell's node x_k at v(vswl) plus its own gate-source
+voltage, whichever bus it feeds, so a unit drain never hangs on a bus and the bus nodes carry
+only switch drains. The gates swing between vdd (off) and the low rail vswl (on), which puts a
+switch at cell 0's current about 0.15 V above its bus, and the unit sources 0.2 to 0.35 V
+below vdd. With the gates swung rail to rail, the switches sat in triode, their channel and
+overlap charge (about 0.3 fC a switch) moved from one bus to the other at each change, and the
+unit drains hung on the buses through them (about 46 fF behind a cascode at 150 nA).
 
-The sign cell is a copy of cells 0 to 4 plus one unit, so that at code 0 the two buses draw on
-mirror images of each other, with the same devices, junctions and junction leakage (failure 5
-below). Every multi-unit device carries mult= equal to m=, because the kit scales its mismatch
-by the subcircuit's mult (failure 14).
+Each bus carries, for every switch on it, a dummy of regular Vt (W=0.42 L=0.35, drain and source
+on the bus) gated as the same cell's other switch. Every gate edge that couples into a bus then
+meets an opposite edge on the same bus. Regular Vt keeps the dummies off over the whole swing.
+lvt dummies of the same size, weakly on at vswl, made every error two to three times larger
+(failures below).
 
-### Bias and common mode
+The steering logic of cell k is s_k = nand(ien, d_k) and sb_k = not s_k, rail to rail; s_k
+reaches the drivers through an always-on transmission gate (ds_k), about one inverter's delay,
+so that ds_k and sb_k move together. Two PMOS-only level drivers make the switch gates: gp_k
+(the ip switch) is pulled up by sb_k and pulled down to vswl by ds_k, gn_k the other way round.
+Since vswl sits above 1 V, a PMOS pulls down to it fully with its gate at vss, where an NMOS
+with its source there would not turn on. ien = 0 gives s_k = 1 in every cell, offset binary
+100000, which is code 0 with every cell still running.
+
+The sign cell is a copy of cells 0 to 4 plus one unit, six switch pairs, so that at code 0 the
+two buses draw on mirror images of each other (failure 5 below). Its driver is six times cell
+0's. Every multi-unit device carries mult= equal to m=, because the kit scales its mismatch by
+the subcircuit's mult (failure 14).
+
+### Bias, on level and common mode
 
 ib ends in a diode of 200 units of 50 nA. The reference for 32 DAC units takes 0.15 µA always
-and 1.05 µA more in the full range, under one cascode whose gate is vref. Its source node then
-sits where the common-mode pairs' sources sit (vref less the Vgs of the same lvt device at the
-same density), so the reference legs and the common-mode tails see the same Vds and their ratio
-holds over corners; the loop's accuracy rests on that ratio. The cascode bias is a PMOS diode
-sized as a bus cascode at 1.2 µA, followed by 208 kΩ, which leaves 0.25 V across the unit
-sources.
+and 1.05 µA more in the full range. Its leg is a copy of a cell: the reference units, two
+on-switches at vswl and a bus cascode, so that the units' Vds is the reference's. A cascode from
+vref puts its NMOS side where the common-mode pairs' sources sit, so the reference and the
+common-mode tails see the same Vds and their ratio holds over corners.
+
+The bus cascodes' gate pcas comes from an lvt diode at 1.2 µA followed by 417 kΩ (0.5 V), which
+leaves about 0.4 V (full range) and 0.5 V (fine range) between vdd and the buses at tt. The on
+level vswl comes from a second lvt diode and 84 kΩ, so it lies about 0.4 V above pcas. An lvt
+PMOS diode at 1.2 µA shifts that node down and an lvt PMOS follower of 64 times its size at
+64 times its current (77 µA) shifts it back up, so vswl equals the tap without an offset of its
+own and tracks the bus cascodes over corners. The follower sinks the charge that the falling
+gates dump into vswl at each code change, and 4 pF holds vswl within a few mV of it.
+
+| op at code +17, V | tt | slow | fast | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| vswl | 1.214 | 1.139 | 1.312 | 0.917 | 1.220 |
+| switch above its bus, cell 0, fine range | 0.151 | 0.193 | 0.117 | 0.122 | 0.105 |
+| unit Vds, cell 4, full range | 0.177 | 0.211 | 0.165 | 0.116 | 0.134 |
+
+(op of the block alone on vr_bias in a scratch deck, not a signoff bench.)
 
 The common-mode loop senses with two lvt NMOS pairs, ip against vref and in against vref, each
 degenerated by 500 kΩ between split 0.6 µA tails and linear over ±0.3 V. The drains of the ip
@@ -65,6 +93,53 @@ pole at DC; its unity gain is about 90 kHz in the full range and 11 kHz in the f
 The RC to the ring is 16 kΩ into 1 pF plus the ring's gates, about 10 MHz. irst closes lvt
 transmission gates across ip–in and across vcp–vcn, lvt for a low on-resistance at mid-rail
 and at 1.71 V.
+
+### Bench
+
+The dac bench drives every control pin from a source through a kit buffer (sky130_fd_sc_hd__buf_2)
+and loads vcp and vcn with the gates of two lvt W=8 L=1 devices, the ring's input pair. Its
+runs, in order:
+
+| run | what it does | file |
+|---|---|---|
+| irst | irst rises at 20 ns from V_diff = +0.4 V | dac_irst.txt |
+| fine | fine range, 10 µs at code 0, then each code for 1 µs (0..31, −32..−1), irst for the first 60 ns of each | dac_fine.txt |
+| full | the same in the full range, 2 µs lead-in, 0.25 µs a code | dac_full.txt |
+| comp | full range, −31, +31, −31, then ien = 0 at +31 | dac_comp.txt |
+| drift | fine range, code 0, 110 µs from +0.4 V, 0 and about −0.35 V; at ngspice's default gmin and at 1e-15 | dac_drift_*.txt |
+| steps | fine range, the code changed every 20 ns from +0.4 V, 0 and −0.4 V, chgtol 1e-16 | dac_steps_0, _1, _2 |
+| ring | vr_ring on the same vr_bias, each band at V_diff −0.4, 0 and +0.4 V through the RC's 16 kΩ, with vr_buf, the tile's clkbuf_16 and 100 fF, and vr_div's input stage as loads | dac_ring.txt |
+
+The steps runs hold 0, +1, −1, +4 and −4 for six cycles each; then 0/+1, 0/−1 and +4/−4, each
+code held two cycles, eight times over; then 40 codes in −4..4 (Python's random.seed(7),
+randint(−4, 4)) one cycle each; then 0. Before the sequence, 50 nA is driven into vcp and out of
+vcn for 80 ns, a known charge for the RC's share of the capacitance.
+
+| figure | definition |
+|---|---|
+| lsb_fine_mv_per_us, lsb_full_mv_per_us | slope of V_diff per code, through the end points −31 and +31 (the slope of each code's window from 0.2 to 0.95 µs, fine; 0.1 to 0.24 µs, full) |
+| monotonic, monotonic_full | 1 if the slope rises at every code from −31 to +31 |
+| dnl_max_lsb, dnl_full_max_lsb | largest \|step/LSB − 1\| over −31..+31 |
+| offset_fine_lsb | slope at code 0 in fine LSBs |
+| fs_v_per_us, fs_neg_v_per_us | slope at +31 and −31, full range |
+| compliance_v | largest \|V_diff\| up to which the full-range slope at ±31 stays within 10 % of its value at V_diff = 0 (compliance_swept_v: how far the run went) |
+| hold_mv_per_us | slope with ien = 0 while the code is +31 |
+| irst_mv | \|vcp − vcn\| 1 ns after irst crosses vdd/2 at the pin, from V_diff = 0.4 V |
+| drift_mv_100us | largest \|change of V_diff\| from 10 to 110 µs at code 0 over the three starts (drift_p_mv, drift_z_mv, drift_m_mv), gmin 1e-15; drift_gmin_* the same at ngspice's default gmin |
+| cm_v | (vcp + vcn)/2 after 110 µs at code 0, from V_diff = 0 |
+| power_mw | mean supply power of the block over 10..110 µs at code 0, fine range (ib's current is vr_bias's) |
+| steps_rc_share_S | α = C_rc/(C_int + C_rc), fitted so that v_int − α·(v_int − v_rc) ramps straight through the calibration current, v_int = v(ip) − v(in), v_rc = vcp − vcn |
+| change_err_K_S | the charge error of a code change, in fine LSB-cycles (one fine LSB held 20 ns), on the whole charge v_int − α·(v_int − v_rc): what it gains from the change to the next change less the new code's rate over that time. The change acts from the moment the DAC's d0 pin crosses half its swing (steps_pin_delay_S_ps after the source's edge). K is the direction: z_p1 (0 → +1), p1_z, z_m1, m1_z, p4_m4 (+4 → −4), m4_p4, each the mean of its pairs' changes less the first two, and rand, the random part's change of largest \|error\| (signed). S is the start: p (+0.4 V), z (0), m (−0.4 V). Rates: each hold's from its cycles 1.5 to 5.5, the line through them for other codes |
+| settle_ns_K_S | the longest time, over the changes of K, after which the error so far stays within 0.1 LSB-cycle of its final value |
+| change_err_max_lsb, settle_max_ns | the largest \|change_err\| and settle_ns of them all |
+| ring_gain_min_mhz_per_v | the least of each band's two half gains, (f(0) − f(−0.4 V))/0.4 V and (f(+0.4 V) − f(0))/0.4 V, from the ring run's frequencies over ckp's rises 2 to 5 |
+| full_scale_mhz_us | the smaller of \|fs_v_per_us\| and \|fs_neg_v_per_us\| times ring_gain_min_mhz_per_v |
+
+The RC's share is needed because v(ip) − v(in) alone is not the DAC's charge: after a change the
+integrators ramp at the new rate over 2 pF until the RC's 1 pF catches up (about 11 ns), so the
+integrators alone show an error of the change's own sign, about 0.27 LSB-cycle a code, that no
+charge carries. An error per direction also holds a pure delay: a change acting t late reads
+−(new − old)·t/20 ns.
 
 ## vr_prop
 
@@ -124,108 +199,132 @@ istv for microseconds after each turn-off. Full-swing steering with the switches
 splits each switch's channel charge between istv and the leg's node and leaves about 0.2 fC in
 istv at each toggle. Both are many times Ip·T_ref = 0.1 fC at trim 0.
 
-## Measured figures with the bus cascodes (schematic, nominal, no mismatch)
+### Bench
 
-These figures are those of the netlist before the transmission gates went into the switch
-drivers; the netlist with them has no figures in these notes yet.
+The prop bench drives every control pin through a kit buffer and loads istv with an ammeter (a
+0 V source) and a stand-in for the ring's master diode, a diode-connected nfet W=20 L=0.5 fed
+100 µA from its own supply (about 0.75 V). Its runs: the trim count 0..31 in windows of 4 µs at
+×1, ×4 and ×16, up = 1 for the first half of each window; pen = 0 at ×16, trim 31, with up
+toggling every 20 ns; ×1 with up toggling every 20 ns at trim 0 and then trim 31; and the
+static currents at trim 31 ×16 and trim 0 ×1 with the stand-in fed 100 µA, 1 µA and 800 µA.
+Currents are means over the simulator's own steps in the last 0.5 µs of each half window
+(up = 1: source, up = 0: sink).
 
-`signoff sim signoff/vanramp.toml dac --corner tt|slow|fast` (17 minutes a corner, most of
-it run 6):
+| figure | definition |
+|---|---|
+| ip_min_na, ip_max_na | source current at trim 0 and trim 31, ×1 |
+| step_max_pct, step_min_pct | largest and smallest step between adjacent trim codes, ×1, source and sink; monotonic 1 if every step is above 0 |
+| boost4, boost16 | mean over the 32 codes of I(×4)/I(×1) and I(×16)/I(×1), source and sink; boost4_worst, boost16_worst the ratio farthest from 4 or 16 |
+| mismatch_pct | largest \|I_source − I_sink\| / mean over every code and boost |
+| off_na | largest \|current\| into istv with pen = 0 |
+| dyn_src_err_pct, dyn_snk_err_pct | charge per 20 ns half cycle with up toggling against the static current times 20 ns, the larger of trim 0 and trim 31 |
+| pump_t0_na, kick_t0_fc | the net current that toggling adds, and the charge that an up edge adds and the next down edge takes back, trim 0 |
+| comp_err_pct | largest change of Ip (trim 31 ×16 and trim 0 ×1, both signs) with the stand-in at 1 µA or 800 µA against 100 µA; istv_lo_v, istv_hi_v the voltages reached |
+| power_mw | supply power of the block at trim 31, ×16, up |
+
+## Measured figures
+
+Schematic, nominal devices, `ib` from vr_bias (10.90 µA at tt, 11.65 µA at slow, 10.86 µA at
+fast, from the bias bench in the datasheet), so every current and slope below is that much
+above its 10 µA design value.
+
+### vr_dac
+
+The dac bench did not finish at tt: `signoff sim signoff/vanramp.toml dac --corner tt` was
+stopped at signoff's 30-minute limit (tripled) during its second steps run, after 60 minutes
+with the model bench beside it, and a first run of the same netlist and deck was stopped by
+hand in its steps runs. The steps runs carry the stopped ring in their netlist and take 15
+minutes or more each; the bench's limit is now 150 minutes. Its runs irst to drift, from the
+run stopped by hand (the post script's functions on its files):
+
+| figure | tt |
+|---|---|
+| lsb_fine_mv_per_us | 3.466 |
+| lsb_full_mv_per_us | 27.59 |
+| fs_v_per_us / fs_neg_v_per_us | 0.855 / −0.855 |
+| monotonic, monotonic_full | 1, 1 |
+| dnl_max_lsb / dnl_full_max_lsb | 0.026 / 0.078 |
+| compliance_v | 1.29 |
+| irst_mv | 0.065 |
+| cm_v | 0.894 |
+| drift_mv_100us (gmin 1e-15; default gmin) | 0.87; 0.99 |
+| hold_mv_per_us | 0.003 |
+| power_mw | 0.185 |
+
+The power is mostly vswl's follower (77 µA); the netlist before drew 0.015 mW.
+
+Error per code change in fine LSB-cycles and, in parentheses, the settling time to within 0.1
+LSB-cycle (the post script's functions on the steps run from V_diff +0.4 V of the same
+command, and on the scratch deck of the steps run at V_diff 0, attempt 2 in Design failures,
+entry 20, before the pull-downs to vswl became lvt):
+
+| change | +0.4 V | 0 |
+|---|---|---|
+| 0 → +1 | −0.024 (0) | −0.008 (0) |
+| +1 → 0 | −0.019 (0) | +0.009 (0) |
+| 0 → −1 | −0.713 (24.3 ns) | +0.100 (0.1 ns) |
+| −1 → 0 | −0.827 (26.0 ns) | +0.032 (0) |
+| +4 → −4 | −0.023 (22.7 ns) | +0.707 (6.7 ns) |
+| −4 → +4 | −1.329 (23.6 ns) | −0.674 (6.3 ns) |
+| random, worst | −1.277 (24.8 ns) | −0.733 (9.2 ns) |
+
+The RC's share fits as 0.350 and the d0 pin crosses 142 ps after the source's edge. A scratch
+run of the deck's ring part at tt, bands 0 and 7 only, gave band 0 330, 431 and 523 MHz at
+V_diff −0.4, 0 and +0.4 V (half gains 254 and 229 MHz/V) and band 7 1064, 1358 and 1609 MHz, so
+the full scale there is about 0.855 V/µs × 229 MHz/V = 196 MHz/µs. The runs at slow and fast
+were not made.
+
+The netlist before the saturated switches (rail-to-rail gates, switches in triode) gave, in the
+same measurement at tt and V_diff 0, −2.71 (0 → +1), +3.41 (+1 → 0), +3.12 (0 → −1), −3.18
+(−1 → 0), +9.57 (+4 → −4) and −10.13 (−4 → +4) fine LSB-cycles, none settled within 32 ns
+(scratch deck of the steps run; Design failures, vr_dac and vr_prop, entry 16).
+
+### vr_dac in the loop
+
+`signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` with this netlist
+(about 38 minutes, two ngspice processes): run A, 70 cycles from the preset (band 4, V_diff
++0.0910 V) and 300 ps, locks with phase_err_ps = 11.59 (the last 20 cycles, less the
+detector's offset of 0.41 ps), fout_mhz = 799.98 and lock_time_us = 0.34. Run B, started in
+LOCK at ×1: count_errors = 0, sign_ok = 1, b_held_lock = 1, spur_dbc = −71.0, and the loop's
+power_mw = 3.05. The netlist before gave 12.26 ps with the same command, and −71.4 dBc in
+CI's run of the loop bench.
+
+`signoff sim signoff/vanramp.toml model --corner tt --out build/sim_model_tt` on this netlist
+measured the blocks (the DAC's fine LSB 3.469 mV/µs, dac_code_step_lsb +0.24 against −2.56
+on the netlist before, its code-history table within ±0.8 against ±6.7 before) and then
+stopped in the model's bandwidth case: "coarse pass: the transfer never falls 3 dB within the
+tones (x1 for 100 % of it, 0 gear changes)", so it printed no bw_mhz or jitter_ps. The same
+command on the netlist before (a scratch configuration holding it) gave bw_mhz = 2.00 and
+jitter_ps = 13.45. Its 125 °C point was stopped by hand here, to keep to two simulations at a
+time.
+
+### vr_prop
+
+`signoff sim signoff/vanramp.toml prop --corner tt|slow|fast` (about 11 minutes a corner):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lsb_fine_mv_per_us | 3.160 | 2.765 | 3.484 |
-| lsb_full_mv_per_us | 24.94 | 21.77 | 27.48 |
-| fs_v_per_us (+31, full) | 0.772 | 0.674 | 0.851 |
-| dnl_max_lsb (fine) | 0.0016 | 0.0104 | 0.0014 |
-| compliance_v | 1.20 | 1.05 | 1.33 |
-| irst_mv | 0.065 | 0.844 | 0.0014 |
-| drift_mv_100us (gmin 1e-15, worst start) | 0.80 | 0.62 | 1.17 |
-| hold_mv_per_us | −0.044 | −0.008 | −0.013 |
-| change_err_max_lsb (run 6) | 2.18 | 1.95 | 2.46 |
-
-Error per code change (run 6), in fine LSB-cycles, at V_diff +0.4 V / 0 / −0.4 V:
-
-| pair | tt | slow | fast |
-|---|---|---|---|
-| 0 ↔ +1 | 0.40 / 0.43 / 0.46 | 0.32 / 0.36 / 0.40 | 0.53 / 0.55 / 0.58 |
-| 0 ↔ −1 | 0.75 / 1.46 / 2.18 | 0.40 / 1.23 / 1.95 | 1.14 / 1.77 / 2.46 |
-| −1 ↔ +1 | −0.02 / 0.68 / 1.39 | −0.32 / 0.49 / 1.20 | 0.24 / 0.86 / 1.54 |
-| +4 ↔ −4 | −0.78 / −0.14 / 0.51 | −0.82 / −0.07 / 0.58 | −0.83 / −0.28 / 0.34 |
-| random, −4..4 | 0.57 / 1.08 / 1.60 | 0.28 / 0.90 / 1.44 | 0.78 / 1.21 / 1.69 |
-
-The part that follows V_diff is about −1.7 LSB-cycles per volt for −1 ↔ +1, fifty times
-less than with the switches on the integrators (−82 LSB-cycles at +0.4 V, scratch bench at
-tt). What is left does not depend on V_diff and changes sign with the polarity of a cell's
-steering: the cells whose ip switch is driven by the NAND gain about +0.4 a change and the sign
-cell loses, so the switches' gate edges, which reach the two switches of a cell through
-different paths, are the likely cause; the transmission gates in the drivers were added for
-it. The review's budget is 0.1 LSB-cycle a change, not met by the figures above.
-
-## Measured figures of the first netlist (switches on the integrators)
-
-`signoff sim signoff/vanramp.toml dac --corner tt|slow|fast` (about 70 s a corner):
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| lsb_fine_mv_per_us | 3.126 | 2.737 | 3.444 |
-| lsb_full_mv_per_us | 24.88 | 21.71 | 27.41 |
-| fs_v_per_us (+31, full) | 0.771 | 0.673 | 0.850 |
-| full_over_fine | 7.960 | 7.934 | 7.959 |
-| monotonic (fine; full too) | 1 | 1 | 1 |
-| dnl_max_lsb (fine) | 0.0036 | 0.0131 | 0.0039 |
-| compliance_v | 1.16 | 0.98 | 1.33 |
-| irst_mv | 0.068 | 0.850 | 0.0021 |
-| cm_v (vref = vdd/2) | 0.893 | 0.847 | 0.938 |
-| drift_mv_100us (gmin 1e-15; worst of starts +0.4, 0, -0.35 V) | 0.490 | 0.362 | 0.778 |
-| drift_z_mv (from V_diff = 0) | -0.0001 | -0.0001 | -0.0002 |
-| drift_gmin_mv_100us (ngspice's default gmin) | 1.30 | 1.02 | 1.61 |
-| hold_mv_per_us (ien = 0 at code +31) | 0.025 | 0.021 | 0.017 |
-| power_mw (code 0, fine; ib's 10 uA not included) | 0.0149 | 0.0138 | 0.0165 |
-
-`signoff sim signoff/vanramp.toml dac --corner tt --samples 3` (mismatch, 3 samples):
-lsb_fine 3.06..3.15 mV/us, monotonic 1 in all three, dnl_max_lsb 0.15..0.44,
-offset_fine_lsb (code 0) -0.23..-0.02, full_over_fine 7.83..8.16, cm_v 0.889..0.899,
-drift_z_mv -71..-7 (the code-0 offset integrating: the logic's learned leakage term has to
-carry it, R8), hold_mv_per_us -4.5..-1.0.
-
-V(ib): 0.58 / 0.54 / 0.60 V at tt / slow / fast (0.59 sf_cold, 0.67 fs_cold), from an op
-of the block alone in a scratch folder (not a signoff run).
-
-`signoff sim signoff/vanramp.toml prop --corner tt|slow|fast` (about 3.5 min a corner):
-
-| figure | tt | slow | fast |
-|---|---|---|---|
-| ip_min_na (trim 0, source; sink) | 5.11; 5.36 | 5.15; 5.50 | 5.10; 5.34 |
-| ip_max_na (trim 31, source; sink) | 50.4; 51.1 | 50.7; 51.5 | 50.4; 51.0 |
-| step_max_pct / step_min_pct | 8.54 / 7.43 | 9.20 / 7.09 | 8.52 / 7.44 |
+| ip_min_na (trim 0, source; sink) | 5.57; 5.85 | 5.99; 6.37 | 5.54; 5.81 |
+| ip_max_na (trim 31, source; sink) | 55.1; 55.8 | 59.0; 59.9 | 54.8; 55.5 |
+| step_max_pct / step_min_pct | 8.52 / 7.44 | 9.08 / 7.15 | 8.50 / 7.44 |
 | monotonic | 1 | 1 | 1 |
-| boost4 (mean; worst) | 3.993; 3.987 | 3.992; 3.970 | 3.993; 3.986 |
-| boost16 (mean; worst) | 15.91; 15.82 | 15.90; 15.72 | 15.90; 15.81 |
-| mismatch_pct (source vs sink, every code and boost) | 4.85 | 6.52 | 4.71 |
-| comp_err_pct (v(istv) 0.51..1.02 / 0.44..1.07 / 0.56..0.99 V) | 4.43 | 4.53 | 4.16 |
-| off_na (pen = 0) | 0.069 | 0.113 | 0.060 |
-| pump_t0_na (net current that toggling adds, trim 0) | 0.20 | 0.22 | 0.20 |
-| kick_t0_fc (charge an up edge adds, the down edge takes back) | 0.040 | 0.014 | 0.057 |
-| power_mw (trim 31, x16) | 0.079 | 0.075 | 0.083 |
+| boost4 (mean; worst) | 3.994; 3.988 | 3.993; 3.974 | 3.993; 3.987 |
+| boost16 (mean; worst) | 15.91; 15.83 | 15.91; 15.76 | 15.91; 15.82 |
+| mismatch_pct | 4.78 | 6.16 | 4.70 |
+| comp_err_pct (v(istv) 0.51..1.02 / 0.44..1.07 / 0.56..0.99 V) | 4.42 | 4.46 | 4.15 |
+| off_na | 0.068 | 0.116 | 0.059 |
+| pump_t0_na | 0.23 | 0.34 | 0.22 |
+| kick_t0_fc | 0.039 | 0.008 | 0.056 |
+| power_mw (trim 31, ×16) | 0.086 | 0.087 | 0.090 |
 
-The fast-corner kick figures above come from the post script rerun on that run's own files
-after a sign fix in kick_*_fc (`python3 bench/prop_post.py build/signoff/vanramp.sim.prop/spec/prop/fast`);
-tt and slow were rerun whole with the fixed script. Adding mult= (below) left the tt
-figures unchanged to the last digit (rerun).
+`signoff sim signoff/vanramp.toml prop --corner tt --samples 3`, run with a 10 µA bench
+current before vr_bias fed the bench (mismatch, 3 samples): ip_min 4.73..5.32 nA, ip_max
+47.6..51.8 nA, steps 6.9..9.8 %, monotonic 1 in all three, boost4 3.90..4.15 (worst
+3.87..4.21), boost16 15.6..16.3 (worst 15.4..17.3), mismatch_pct 5.8..12.5 (one sample over
+10 %), pump_t0_na 0.14..0.58, kick_t0_fc 0.03..0.05.
 
-`signoff sim signoff/vanramp.toml prop --corner tt --samples 3` (mismatch, 3 samples):
-ip_min 4.73..5.32 nA, ip_max 47.6..51.8 nA, steps 6.9..9.8 %, monotonic 1 in all three,
-boost4 3.90..4.15 (worst 3.87..4.21), boost16 15.6..16.3 (worst 15.4..17.3),
-mismatch_pct 5.8..12.5 (one sample over 10 %), pump_t0_na 0.14..0.58, kick_t0_fc 0.03..0.05.
-
-V(ib) of vr_prop: 0.64 / 0.62 / 0.65 V at tt / slow / fast; vsw - v(istv) 0.50 / 0.47 /
-0.49 V and v(istv) - vswl 0.48 / 0.47 / 0.44 V (op of the block alone in a scratch folder).
-
-For the ring and the loop: vr_prop loads istv with the gate of its OTA input (lvt
-PMOS W=20 L=1, ~0.17 pF) and the steering switches; no DC current. The stand-in for the
-ring's master diode is an nfet W=20 L=0.5 at 100 uA (0.74 V at tt); vr_ring's draft diode
-(W=4 L=0.5) sits at 0.94 V, inside the tested 0.5..1.0 V.
+vr_prop loads istv with the gate of its OTA input (lvt PMOS W=20 L=1, about 0.17 pF) and the
+steering switches, and draws no DC current from it.
 
 ## Design failures (cause, fix)
 1. vr_dac, first DC point had both integrators at the rail: the CM pairs' source nodes were
@@ -272,8 +371,76 @@ ring's master diode is an nfet W=20 L=0.5 at 100 uA (0.74 V at tt); vr_ring's dr
 15. Moving the reference legs to W=1 L=8 (not MNB's W=0.5 L=4) raised their current ~7 % over
     the CM tails' and the common mode 24 mV. The tails took the same geometry: CM back within
     7 mV of vdd/2.
+16. **vr_dac's switches in triode moved charge with the code's direction (R23).** The dac
+    bench with each direction of change apart (steps runs at V_diff 0, on the whole charge,
+    scratch deck of the bench's steps run at tt, vr_bias feeding `ib`) gave the netlist with
+    rail-to-rail switch gates −2.71 (0 → +1), +3.41 (+1 → 0), +3.12 (0 → −1), −3.18 (−1 → 0),
+    +9.57 (+4 → −4) and −10.13 (−4 → +4) fine LSB-cycles, none settled 32 ns after the change.
+    The bench's earlier figure averaged both directions, where this part cancels. Cause: the
+    switches sat in triode, their channel and overlap charge crossed between the buses, and
+    the unit drains hung on the buses through them. Fix: saturated lvt switches with gates
+    swung from vdd to a low rail vswl, and overlap dummies on both buses (entries 17 to 20).
+17. **Logic on the low rail could not switch (attempt 1 of the saturated switches).** With lvt
+    switches the on level vswl sits 1.2 V above vss at tt, so NANDs and inverters running
+    between vswl and vdd had 0.6 V of supply, and their NMOS, with sources at vswl, never turned
+    on: no cell switched (scratch transient at tt). Fix: the logic runs rail to rail and two
+    PMOS-only level drivers a cell make the gates, an lvt PMOS pulling down to vswl with its
+    gate at vss.
+18. **The on level left the unit sources without headroom at sf_cold.** vswl first came from a
+    resistor tap under pcas through a PMOS follower, whose own gate-source drop (1.0 V regular,
+    0.7 V lvt at −40 °C) pushed the tap below vss at sf_cold and starved the units (op at five
+    corners). Fix: vswl is a tap of a second lvt diode chain, shifted down by an lvt diode and
+    back up by a follower at the same density, so it carries no drop of its own; the switch
+    above its bus is then 0.10 to 0.19 V and the full-range unit Vds 0.12 to 0.21 V at the five
+    corners.
+19. **v(ip) − v(in) alone showed a change error that no charge carries.** After a change the
+    integrators ramp over their own 2 pF until the RC's 1 pF catches up (about 11 ns), so the
+    integrators alone read about 0.27 LSB-cycle a code of the change's own sign. Fix: the bench
+    drives a known current into the RC's outputs before the sequence, fits the RC's share of
+    the capacitance (0.350 at tt) and measures the change on the whole charge.
+20. **The ±4 changes lag (attempts 2 to 4 of the code-change budget).** All at tt, V_diff 0,
+    scratch deck of the steps run, fine LSB-cycles:
+
+    | attempt | 0 → +1 / +1 → 0 | 0 → −1 / −1 → 0 | +4 → −4 / −4 → +4 | random worst | settling |
+    |---|---|---|---|---|---|
+    | 2: switches lvt W=0.84 L=0.35, regular dummies, vswl on 4 pF and 77 µA | −0.008 / +0.009 | +0.100 / +0.032 | +0.707 / −0.674 | −0.733 | 6.3 to 9.2 ns |
+    | 3: switches L=1 | −0.032 / +0.036 | +0.128 / −0.062 | +1.019 / −0.983 | −1.012 | 6.4 to 7.1 ns |
+    | 4: dummies lvt | −0.225 / +0.227 | +0.318 / −0.188 | +1.554 / −1.525 | −1.499 | up to 10.9 ns |
+
+    Attempt 2 is kept. Read across the changes, its error is a lag of about 0.15 LSB-cycle a
+    code (a pole near 3 ns, the bus node's 13 fF or so behind a cascode at 150 nA) and a charge
+    of about 0.13 LSB-cycle a switch pair of the opposite sign, odd in direction. In 0 ↔ +1
+    (one pair, one code) they cancel; in +4 ↔ −4 (four pairs more on one side, eight codes)
+    they add. Longer switches carry more channel charge and made it worse; lvt dummies, weakly
+    on at vswl, moved the pair charge past zero. Not met: the budget of 0.1 needs the bus pole
+    under 0.3 ns in the fine range (a standing current of about 1 µA through each bus
+    cascode, taken out again by the sinks, at the cost of a larger code-0 offset under
+    mismatch) and the pair charge nulled; neither was tried.
+21. **Changes of the sign cell lose charge at V_diff ±0.4 V.** The dac bench at tt
+    (`signoff sim signoff/vanramp.toml dac --corner tt`) gives, from V_diff +0.4 V, −0.71
+    (0 → −1) and −0.83 (−1 → 0) fine LSB-cycles, the same sign in both directions, against
+    +0.03 and +0.10 at V_diff 0, and these changes settle in 22 to 26 ns. Cause, as read from
+    the figures: the lvt bus cascodes (L=0.5) pass part of V_diff to cpb and cnb, a switch's
+    source x_k then sits at a slightly different voltage on either side, and each change of
+    the sign cell carries C_x·Δx of 63 units across and back through the switches at about
+    4.7 nA a unit (τ of some 10 ns); 0 ↔ +1 moves one unit and shows none of it. Not fixed:
+    longer bus cascodes (more gain, a slower bus) or cascoded unit drains are the candidates.
+22. **The model bench stops on this DAC's parameters.** `signoff sim signoff/vanramp.toml model
+    --corner tt` measured the new DAC (dac_code_step_lsb +0.24 against −2.56 before) and then
+    stopped in the bandwidth case ("coarse pass: the transfer never falls 3 dB within the
+    tones"), while the same command on the netlist before gave 2.00 MHz and 13.45 ps. The
+    transistor loop locks on the new DAC (11.59 ps at tt). Cause not traced; the model's
+    bandwidth case and its DAC terms are where to look.
 
 ## Left undone, open
+- vr_dac's error per code change meets 0.1 LSB-cycle for 0 ↔ ±1 at V_diff 0 only: +4 ↔ −4
+  and the random sequence miss it at every V_diff, 0 ↔ −1 misses it at ±0.4 V, and the
+  changes settle in 6 to 26 ns, not 2 ns (Design failures, entries 20 and 21). A standing
+  current through the bus cascodes in the fine range, a null of the switch pairs' charge and
+  more gain in the bus cascodes are the next steps; none was tried.
+- The model bench stops in its bandwidth case on this netlist's DAC parameters (entry 22).
+- vr_dac's dac bench ran at tt only; slow, fast and the crossings were not run with this
+  netlist, so the full scale against R35 is known at tt only.
 - vr_prop's residual kick (+0.04 fC at tt, against Ip x T_ref = 0.1 fC at trim 0) and net
   toggling current (~0.2 nA) are measured but not nulled over corners; the loop model
   should carry them (kick_t0_fc, pump_t0_na).
@@ -281,8 +448,7 @@ ring's master diode is an nfet W=20 L=0.5 at 100 uA (0.74 V at tt); vr_ring's dr
   6.5 %). The x1 legs are single W=0.5 L=4 devices; W=1 L=8 output units (and F, G with
   them) would halve it, at 4x the diode F's settling time (~0.6 us at trim 0), which the
   bench's 2 us half windows would then have to follow. Not done.
-- vr_dac with the transmission-gate switch drivers has no recorded dac bench figures here.
-- Mismatch runs are 3 samples at tt only.
+- Mismatch runs of vr_dac were not repeated with the saturated switches; those of vr_prop
+  are 3 samples at tt with the 10 µA bench current.
 - Neither block is drawn; no wire-load estimates were added (no C elements in either block).
-- vr_dac's power excludes the 10 uA ib (spent in vr_bias); vr_prop's likewise.
-- Both benches use bench current sources on ib (fixtures until vr_bias is wired in).
+- vr_dac's power excludes `ib` (spent in vr_bias); vr_prop's likewise.

@@ -277,6 +277,12 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     measured under run A's drive in the loop bench's block stages, for the loop figures and the
     model (`signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt`).
 
+34. **The model bench stopped in its ring step at sf_cold and fs_cold.** The first point of band
+    0 (V_diff −0.4 V) ran for a time set by an assumed lower bound of 180 MHz, and this tree's
+    ring runs there at 131 MHz at sf_cold, so the run held 5 edges of the 7 needed. Fix: the
+    bound is 100 MHz. Runs: `signoff sim signoff/vanramp.toml model --corner sf_cold` and
+    `--corner fs_cold`, which then measured every block.
+
 ## vr_bias
 
 The attempts on the spread of vr_bias's output over the five corners and four crossings. Each
@@ -557,6 +563,74 @@ From the blocks' design notes (doc/dac.md), where each entry names its run.
 15. Moving the reference legs to W=1 L=8 (not MNB's W=0.5 L=4) raised their current ~7 % over
     the CM tails' and the common mode 24 mV. The tails took the same geometry: CM back within
     7 mV of vdd/2.
+16. **vr_dac's switches in triode moved charge with the code's direction (R23).** The dac
+    bench with each direction of change apart (steps runs at V_diff 0, on the whole charge,
+    scratch deck of the bench's steps run at tt, vr_bias feeding `ib`) gave the netlist with
+    rail-to-rail switch gates −2.71 (0 → +1), +3.41 (+1 → 0), +3.12 (0 → −1), −3.18 (−1 → 0),
+    +9.57 (+4 → −4) and −10.13 (−4 → +4) fine LSB-cycles, none settled 32 ns after the change.
+    The bench's earlier figure averaged both directions, where this part cancels. Cause: the
+    switches sat in triode, their channel and overlap charge crossed between the buses, and
+    the unit drains hung on the buses through them. Fix: saturated lvt switches with gates
+    swung from vdd to a low rail vswl, and overlap dummies on both buses (entries 17 to 20).
+17. **Logic on the low rail could not switch (attempt 1 of the saturated switches).** With lvt
+    switches the on level vswl sits 1.2 V above vss at tt, so NANDs and inverters running
+    between vswl and vdd had 0.6 V of supply, and their NMOS, with sources at vswl, never turned
+    on: no cell switched (scratch transient at tt). Fix: the logic runs rail to rail and two
+    PMOS-only level drivers a cell make the gates, an lvt PMOS pulling down to vswl with its
+    gate at vss.
+18. **The on level left the unit sources without headroom at sf_cold.** vswl first came from a
+    resistor tap under pcas through a PMOS follower, whose own gate-source drop (1.0 V regular,
+    0.7 V lvt at −40 °C) pushed the tap below vss at sf_cold and starved the units (op at five
+    corners). Fix: vswl is a tap of a second lvt diode chain, shifted down by an lvt diode and
+    back up by a follower at the same density, so it carries no drop of its own; the switch
+    above its bus is then 0.10 to 0.19 V and the full-range unit Vds 0.12 to 0.21 V at the five
+    corners.
+19. **v(ip) − v(in) alone showed a change error that no charge carries.** After a change the
+    integrators ramp over their own 2 pF until the RC's 1 pF catches up (about 11 ns), so the
+    integrators alone read about 0.27 LSB-cycle a code of the change's own sign. Fix: the bench
+    drives a known current into the RC's outputs before the sequence, fits the RC's share of
+    the capacitance (0.350 at tt) and measures the change on the whole charge.
+20. **The ±4 changes lag (attempts 2 to 4 of the code-change budget).** All at tt, V_diff 0,
+    scratch deck of the steps run, fine LSB-cycles:
+
+    | attempt | 0 → +1 / +1 → 0 | 0 → −1 / −1 → 0 | +4 → −4 / −4 → +4 | random worst | settling |
+    |---|---|---|---|---|---|
+    | 2: switches lvt W=0.84 L=0.35, regular dummies, vswl on 4 pF and 77 µA | −0.008 / +0.009 | +0.100 / +0.032 | +0.707 / −0.674 | −0.733 | 6.3 to 9.2 ns |
+    | 3: switches L=1 | −0.032 / +0.036 | +0.128 / −0.062 | +1.019 / −0.983 | −1.012 | 6.4 to 7.1 ns |
+    | 4: dummies lvt | −0.225 / +0.227 | +0.318 / −0.188 | +1.554 / −1.525 | −1.499 | up to 10.9 ns |
+
+    Attempt 2 is kept. Read across the changes, its error is a lag of about 0.15 LSB-cycle a
+    code (a pole near 3 ns, the bus node's 13 fF or so behind a cascode at 150 nA) and a charge
+    of about 0.13 LSB-cycle a switch pair of the opposite sign, odd in direction. In 0 ↔ +1
+    (one pair, one code) they cancel; in +4 ↔ −4 (four pairs more on one side, eight codes)
+    they add. Longer switches carry more channel charge and made it worse; lvt dummies, weakly
+    on at vswl, moved the pair charge past zero. Not met: the budget of 0.1 needs the bus pole
+    under 0.3 ns in the fine range (a standing current of about 1 µA through each bus
+    cascode, taken out again by the sinks, at the cost of a larger code-0 offset under
+    mismatch) and the pair charge nulled; neither was tried.
+21. **Changes of the sign cell lose charge at V_diff ±0.4 V.** The dac bench at tt
+    (`signoff sim signoff/vanramp.toml dac --corner tt`) gives, from V_diff +0.4 V, −0.71
+    (0 → −1) and −0.83 (−1 → 0) fine LSB-cycles, the same sign in both directions, against
+    +0.03 and +0.10 at V_diff 0, and these changes settle in 22 to 26 ns. Cause, as read from
+    the figures: the lvt bus cascodes (L=0.5) pass part of V_diff to cpb and cnb, a switch's
+    source x_k then sits at a slightly different voltage on either side, and each change of
+    the sign cell carries C_x·Δx of 63 units across and back through the switches at about
+    4.7 nA a unit (τ of some 10 ns); 0 ↔ +1 moves one unit and shows none of it. Not fixed:
+    longer bus cascodes (more gain, a slower bus) or cascoded unit drains are the candidates.
+22. **The model bench stops on this DAC's parameters.** `signoff sim signoff/vanramp.toml model
+    --corner tt` measured the new DAC (dac_code_step_lsb +0.24 against −2.56 before) and then
+    stopped in the bandwidth case ("coarse pass: the transfer never falls 3 dB within the
+    tones"), while the same command on the netlist before gave 2.00 MHz and 13.45 ps. The
+    transistor loop locks on the new DAC (11.59 ps at tt). Cause: BWCAL, not the DAC model. On
+    this tree's ring the same command gave BWCAL's trim 31 (trim_end) and 7.17 MHz, and at fast
+    the fine pass's tones went past 25 MHz. BWCAL's window and goal had been fitted to the old
+    DAC's code step (vanramp_logic 24 has the fix). The model's DAC terms are sound for a DAC
+    whose change lands at once. The +0.24 and the table's pole of 11.5 ns are the integrators'
+    lead over the RC's capacitors, about R·C_out·C_out/(C_int + C_out) ≈ 0.3 LSB-cycle a code
+    through R·C_int·C_out/(C_int + C_out) ≈ 11.6 ns at tt, which the model's RC pole behind
+    V_diff turns back into the right V_ring. The table's fit leaves 0.011 fine LSB-cycles rms a
+    cycle at tt. At slow its best pole lies just past the 20 ns end of its grid (0.0270 rms at
+    20 ns against about 0.026 at 22 ns), which was left as it is.
 
 ## vanramp_logic
 
@@ -794,3 +868,32 @@ The block is described in doc/rtl.md; each entry names its run.
       gains and BWCAL are unchanged: 24 of the 27 cold starts lock at the same cycle as before,
       and three with the ring's noise at its budget 128 to 395 cycles earlier, since the count
       window no longer restarts at a change of state.
+24. **BWCAL on the saturated-switch DAC (bandwidth, attempt four).** With the DAC's change
+    landing at once, the doublet's dip at samples 3 and 4 is gone, and samples 5 and 6 (LAG 6)
+    read a phase step that the loop has mostly corrected. The calibrated start then never
+    reached the goal and ended at trim 31 (7.17 MHz at tt, 5.45 MHz at slow, 6.51 MHz at sf_cold;
+    the run stopped at fast with a tone past 25 MHz). Runs: the model bench at each corner
+    (`signoff sim signoff/vanramp.toml model --corner C`) on commit 94e6c8e, and the model's
+    bw (at fixed, calibrated trims), bwcal and start cases on those parameter files, seed 1.
+    - The bwcal case read with vr_search's nominal gain code (8192) because a manual start has
+      no band table, while the calibrated start uses the band's own (4898 at tt). Fix: the case
+      reads the band's code from the calibrated start and writes it before every edge.
+    - Samples 3 and 4 with the goal from the linear reckoning and the reading scaled by k_b, as
+      before: BWCAL ended at trim 28 at tt, slow, fast and sf_cold (27 at slow). At the trim that
+      gives 2.1 MHz the reading was 1.18·10^7 (tt), 1.74·10^7 (slow) and 0.96·10^7 (fast), a
+      spread of 1.8 against the 1.6 that the 1.5 to 3.0 MHz window allows. Not kept.
+    - A goal of √1.25 times the loop gain for 2.1 MHz, for the tones' added jitter: the tones
+      at a quarter of the jitter gave 2.12 MHz against 1.83 MHz at half (tt, trim 23). It was
+      derived against the bwcal case's nominal code and is not kept.
+    - Kept: samples 3 and 4 (LAG 4), the reading scaled by a fixed gain code K_READ = 8192, and
+      GOAL_LSB = 1,222,960 from the tt bench set of this tree by the same reckoning with
+      c = 0.634. The 17 ps doublet is as large as the detector's input jitter, so e saturates
+      and the correlation no longer grows with the band's step. With K_READ the reading at
+      2.1 MHz is 1.94, 1.87 and 1.92·10^7 at tt, slow and fast and 2.27·10^7 at sf_cold.
+      BWCAL's trim (seeds 1, 2, 3): 24, 23, 23 at tt, 27 at slow, 23 at fast, 24 at sf_cold
+      and fs_cold. The model bench then gives 2.324 MHz at tt, 2.666 at slow, 2.349 at fast,
+      2.027 at fs_cold and 1.740 at sf_cold (doc/model_bench.md).
+    - The smoke bench's behavioural DAC now steps by +0.24 a code: its BWCAL lands at trim 21
+      against the window of 14 to 18 and ph_p300ps_gears sees four gear changes before lock,
+      both still listed misses (`bash tb/logic_bench.sh`, 4 failures as before). The logic
+      bench's parameter set keeps the earlier DAC (doc/logic_bench.md, Results).
