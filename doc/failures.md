@@ -412,57 +412,57 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    ss, 1.71 V, −40 °C).
 14. **Jitter over its row after entry 12.** With the capacitors and the pair's gain of entry 12,
    `signoff sim signoff/vanramp.toml model --corner tt` gave jitter_ps 16.87 against the row's
-   15 ps (13.45 before): ring 16.60 (white 15.33, 1/f 5.56), reference 5.19 and detector
-   5.20 ps, bandwidth 2.72 MHz at trim 27. The reference and detector terms are the loop's own
-   limit cycle (jitter_quiet_ps 5.22), not their noise (26 and 41 fs).
-   Cause: the ring's bias chain gave 89 % of L(1 MHz) in the noise estimate. Fed by vr_bias at
-   tt, the netlist before entry 12 put 800 MHz in band 5 at −0.005 V with df/dI into istv of
-   7.28 MHz/µA and c = 2.80e-15 s. After entry 12 it lies in band 6 at −0.148 V, where I_ring is
-   lower, with 8.58 MHz/µA and c = 4.12e-15 s. Source by source (white FM at 1 MHz, rad²/s²/Hz,
-   before and after): master diode MN0 6.05e4 and 7.77e4, tails MT1 and MT2 together 2.88e4 and
-   5.11e4 (a third more current and the higher df/dI), the control resistors 0.55e4 and 1.14e4,
-   R1 0.44e4 and 0.78e4, MNB and MPB 1.07e4 and 1.30e4, the ring stages 1.03e4 and 1.30e4. The
-   higher df/dI also raised the proportional step, and with it the limit cycle.
-   A study on the model alone (the tt run's model.params with the noise constant and df/dI
-   scaled through --set) showed that BWCAL lands between trims 26 and 30 whatever the noise:
-   half the white constant alone gave 11.0 ps but 4.26 MHz, over the bandwidth row's 3 MHz. The
-   noise and df/dI into istv must therefore fall together, with the band gain over V_diff kept.
-   First attempt: the pair's current tails replaced by a resistor from each source to ground,
-   and the whole bias chain (master diode and its copy, the PMOS diode, I0 and the pair's gain)
-   at 1.5 times the stages' share. Noise estimate at tt: c = 2.28e-15 s, 5.74 MHz/µA, 7.30 ps
-   above the bandwidth. The model with these figures gave 13.5 ps at 2.35 MHz, met but with a
-   thin margin (no model bench run). Second attempt: also 0.1 V of degeneration under the master
-   diode, MNB and every NMOS source, and the chain at 1.8 times the stages' share: c = 1.38e-15 s,
-   4.95 MHz/µA, and in the model bench at tt 10.18 ps, but 2.94 MHz (2.85 to 3.10 over its four
-   seeds), too near the row's top. With 0.15 V of degeneration instead, c was 1.59e-15 s, since
-   the control resistors, the PMOS mirrors and the degeneration resistor then dominate.
-   Fix: the chain at twice the stages' share (stage sources 1.5 and couplers 0.5 of I_ring) and
-   the pair at 173 µS, so that the gain over V_diff stays where it was. Model bench at tt:
-   jitter_ps 10.69, ring 10.74, reference and detector 3.39 and 3.38, bandwidth 2.43 MHz at
-   trim 29. Noise estimate: c = 1.35e-15 s, 1/f³ corner 224 kHz, 5.61 ps above the bandwidth,
-   4.54 MHz/µA. Ring rows at the seven points and duty at tt, slow and fast are met (vr_ring and
-   vr_buf, sections Tuning and Duty at 800 MHz). The ring's own power at tt rose from 1.63 to
-   2.09 mW. Runs: bench/ring_noise.py's estimate on each candidate at tt, then `signoff sim
-   signoff/vanramp.toml model --corner tt` on the second attempt and on the fix.
+   15 ps (13.45 before): ring 16.60 (white 15.33, 1/f 5.56), reference 5.19 and detector 5.20
+   ps, bandwidth 2.72 MHz at trim 27. The reference and detector terms are the loop's own limit
+   cycle (jitter_quiet_ps 5.22), not their noise (26 and 41 fs). Cause: the ring's bias chain
+   gave 89 % of L(1 MHz) in the noise estimate. Fed by vr_bias at tt, the netlist before entry
+   12 put 800 MHz in band 5 at −0.005 V with df/dI into istv of 7.28 MHz/µA and c = 2.80e-15 s.
+   After entry 12 it lies in band 6 at −0.148 V, where I_ring is lower, with 8.58 MHz/µA and c =
+   4.12e-15 s. Source by source (white FM at 1 MHz, rad²/s²/Hz, before and after): master diode
+   MN0 6.05e4 and 7.77e4, tails MT1 and MT2 together 2.88e4 and 5.11e4 (a third more current and
+   the higher df/dI), the control resistors 0.55e4 and 1.14e4, R1 0.44e4 and 0.78e4, MNB and MPB
+   1.07e4 and 1.30e4, the ring stages 1.03e4 and 1.30e4. The higher df/dI also raised the
+   proportional step, and with it the limit cycle. A study on the model alone (the tt run's
+   model.params with the noise constant and df/dI scaled through --set) showed that BWCAL lands
+   between trims 26 and 30 whatever the noise: half the white constant alone gave 11.0 ps but
+   4.26 MHz, over the bandwidth row's 3 MHz. The noise and df/dI into istv must therefore fall
+   together, with the band gain over V_diff kept. First attempt: the pair's current tails
+   replaced by a resistor from each source to ground, and the whole bias chain (master diode and
+   its copy, the PMOS diode, I0 and the pair's gain) at 1.5 times the stages' share. Noise
+   estimate at tt: c = 2.28e-15 s, 5.74 MHz/µA, 7.30 ps above the bandwidth. The model bench at
+   tt gave 13.56 ps at 2.31 MHz (trim 28), met but with a thin margin. Second attempt: also 0.1
+   V of degeneration under the master diode, MNB and every NMOS source, and the chain at 1.8
+   times the stages' share: c = 1.38e-15 s, 4.95 MHz/µA, and in the model bench at tt 10.18 ps,
+   but 2.94 MHz (2.85 to 3.10 over its four seeds), too near the row's top. With 0.15 V of
+   degeneration instead, c was 1.59e-15 s, since the control resistors, the PMOS mirrors and the
+   degeneration resistor then dominate. Fix: the chain at twice the stages' share (stage sources
+   1.5 and couplers 0.5 of I_ring) and the pair at 173 µS, so that the gain over V_diff stays
+   where it was. Model bench at tt: jitter_ps 10.69, ring 10.74, reference and detector 3.39 and
+   3.38, bandwidth 2.43 MHz at trim 29. Noise estimate: c = 1.35e-15 s, 1/f³ corner 224 kHz,
+   5.61 ps above the bandwidth, 4.54 MHz/µA. Ring rows at the seven points and duty at tt, slow
+   and fast are met (vr_ring and vr_buf, sections Tuning and Duty at 800 MHz). The ring's own
+   power at tt rose from 1.63 to 2.09 mW. Runs: bench/ring_noise.py's estimate on each candidate
+   at tt, then `signoff sim signoff/vanramp.toml model --corner tt` on both attempts and on the
+   fix.
 15. **Bandwidth under its row at slow with the quieter ring (open).** After entry 14's fix,
    `signoff sim signoff/vanramp.toml model --corner slow` gives bw_mhz 1.27 (four seeds 1.24 to
    1.34) against the row's 1.5 MHz, at trim 24, where the netlist before entry 14 gave 1.84 MHz
    at trim 26. jitter_ps there is 14.36. At fast the same netlist gives 2.61 MHz at trim 31 (the
-   trim's top) and 10.58 ps. Cause: df/dI into istv is half of what it was at every corner
-   (3.84 against 7.51 MHz/µA at slow, from the noise estimate's ISF), and BWCAL lands lower at
-   slow (24 against 26) while it lands higher at tt (29 against 27). At slow the loop leaves gear
-   x1 in every one of BWCAL's eight measurements (the model's bwcal case at trims 24 and 27,
-   `held = 8`), so the proportional step is too small there to follow the ring. With the trim
-   forced, the model gives 1.71 MHz at trim 27 and 2.58 MHz at trim 29 at slow. Scaling df/dI in
-   the tt and slow parameter files shows no single ring that holds both ends: 1.2 times today's
-   df/dI gives 3.12 MHz at tt and 1.47 MHz at slow, and the gain over V_diff moves both the same
-   way. The second attempt of entry 14 (chain at 1.8 times the stages' share) gave 1.39 MHz at
-   slow and 2.94 MHz at tt. Left for the loop: BWCAL's landing at slow (its measurements are all
-   held) or the proportional path's range at slow; the ring alone cannot narrow the spread
-   between its tt and slow bandwidths. Runs: `signoff sim signoff/vanramp.toml model --corner
-   slow` and `--corner fast` on the netlist, the same at slow on the netlist before entry 14 and
-   on its second attempt, and `vanramp_model model.params bw --trim T` and `bwcal --trim T` on
-   the slow run's parameter file.
+   trim's top) and 10.58 ps. Cause: df/dI into istv is half of what it was at every corner (3.84
+   against 7.51 MHz/µA at slow, from the noise estimate's ISF), and BWCAL lands lower at slow
+   (24 against 26) while it lands higher at tt (29 against 27). At slow the loop leaves gear x1
+   in every one of BWCAL's eight measurements (the model's bwcal case at trims 24 and 27, `held
+   = 8`), so the proportional step is too small there to follow the ring. With the trim forced,
+   the model gives 1.71 MHz at trim 27 and 2.58 MHz at trim 29 at slow. Scaling df/dI in the tt
+   and slow parameter files shows no single ring that holds both ends: 1.2 times today's df/dI
+   gives 3.12 MHz at tt and 1.47 MHz at slow, and the gain over V_diff moves both the same way.
+   Entry 14's first attempt gave 1.28 MHz at slow (trim 24, 17.18 ps) and its second 1.39 MHz
+   (trim 24), so BWCAL lands at 24 at slow for each of them. Left for the loop: BWCAL's landing
+   at slow (its measurements are all held) or the proportional path's range at slow; the ring
+   alone cannot narrow the spread between its tt and slow bandwidths. Runs: `signoff sim
+   signoff/vanramp.toml model --corner slow` and `--corner fast` on the netlist, the same at
+   slow on the netlist before entry 14 and on its two attempts, and `vanramp_model model.params
+   bw --trim T` and `bwcal --trim T` on the slow run's parameter file.
 
 ## vr_div23 and vr_div
 
