@@ -1,5 +1,5 @@
 module vr_bwcal #(
-    parameter int TRIM_GOAL = 2315,        // Ip code * 2^20 / (N * k): a step of 3.2 ps
+    parameter int TRIM_GOAL = 5927,        // Ip code * 2^20 / (N * k): a step of 3.2 ps, the tt bench set
     parameter int PROBE     = 2,           // doublet, fine LSB (vr_lf's)
     parameter int GOAL_LSB  = 1222960,     // correlation * Ip code * N * K_READ / 2^12 at 2.1 MHz, a probe LSB
     parameter int MEASURE   = 4096,

@@ -897,3 +897,21 @@ The block is described in doc/rtl.md; each entry names its run.
       against the window of 14 to 18 and ph_p300ps_gears sees four gear changes before lock,
       both still listed misses (`bash tb/logic_bench.sh`, 4 failures as before). The logic
       bench's parameter set keeps the earlier DAC (doc/logic_bench.md, Results).
+25. **BWCAL did not end at fast and fs_cold on the quieter ring.** The model bench on the
+    merged tree (quieter ring, saturated-switch DAC, BWCAL of entry 24; `signoff sim
+    signoff/vanramp.toml model --corner C`, commit b2e9bac) met bandwidth and jitter at tt
+    (2.131 MHz, 10.43 ps), slow (1.736 MHz) and sf_cold (1.537 MHz), but gave 0.672 MHz and
+    21.70 ps at fast and 0.619 MHz and 21.43 ps at fs_cold: the calibrated start had not ended
+    BWCAL in the bench's 250,000 cycles, so the runs used TRIM's seed (10 and 11).
+    - Cause: TRIM_GOAL was still the value for a 3.2 ps step on the earlier ring (2315). The
+      quieter bias chain halved the ring's gain into istv against its gain along V_diff, so the
+      seed fell 10 to 13 trims below where BWCAL lands. At x1 on the seed the phase error was
+      69 to 77 ps rms, the gear left x1 often and BWCAL's measurement paused; at fs_cold it
+      ended at cycle 256,824 (trim 25).
+    - Fix: TRIM_GOAL = 5927, the model's reckoning (bwcal_trim_goal) on the tt parameter file
+      of that run. Seeds: 25 at tt, 31 at slow, 23 at fast, 26 at sf_cold, 24 at fs_cold;
+      BWCAL ends at 24 or 25 at every corner and start seed (1, 2, 3) by cycle 163,231. The
+      model's bw and jitter cases on the same five parameter files then give 2.131, 1.736,
+      2.829, 1.537 and 2.492 MHz (tt, slow, fast, sf_cold, fs_cold) and 10.43, 9.53, 8.34,
+      13.29 and 8.21 ps. sf_cold's bandwidth is 2.5 % above the row's floor (seeds 1.43 to
+      1.88 MHz) and fast's 6 % under its top.

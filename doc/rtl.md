@@ -223,9 +223,12 @@ GOAL_LSB = 1,222,960. The corners' own values of the reckoning run from 828,972 
 1,558,270 (fast), while the reading at 2.1 MHz moves by under 20 %, so the goal holds the
 tt set's value at every corner. The model computes the same figures from a corner's parameter
 file (model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB to the tt
-set (tests/cases/model_tt_bench.params) within 1 %. TRIM_GOAL, the seed, is still the one for
-δ = 3.2 ps from the earlier tt blocks (2315). The new tt set's own value is 3086, since band 6
-has a lower ρ = K_istv/G_b (10.6 kΩ).
+set (tests/cases/model_tt_bench.params) within 1 %. TRIM_GOAL, the seed, is the one for δ = 3.2 ps
+from the tt set of the present ring and DAC: 5927, as the model's start case prints it
+(bwcal_trim_goal) from the tt model bench's parameter file. The quieter ring's bias chain
+halved its gain into istv against its gain along V_diff, so the value of the earlier blocks
+(2315) seeded 10 to 13 trims low, and at fast and fs_cold BWCAL did not end within the model
+bench's 250,000 start cycles. The corners' own values run from 4676 (slow) to 6963 (fs_cold).
 
 The products take a cycle each (acc·ip_code, then by N·k_b). Each measurement settles 64
 cycles, then counts MEASURE = 4096 cycles. The trim moves by 2 a measurement toward the goal
