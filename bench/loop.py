@@ -77,7 +77,7 @@ PROBE_REF = 62e-9                                     # the probes' first refere
 LOCK_PS = 50.0
 TMAX = 25e-12                                         # >= 50 steps a ring cycle
 TMAX_A = 20e-12                                       # run A: its DAC's code changes want finer steps than 25 ps without the ring's edges
-TRIM = 16
+TRIM = 24                                             # where BWCAL lands: 24 or 25 at the five corners (model bench)
 FORM = os.environ.get("LOOP_FORM", "two-run")
 BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"  # development deck only (bench/dev/)
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkbuf_16",

@@ -4,8 +4,9 @@ Design review table
 Each row is a fault found in the plan or in the first loop, with its failing case, its
 severity, the fix (or the reason for none) and the test or run that covers it. R1 to R10 come
 from the review of the first-cut plan, R11 to R15 from the review of the first closed loop,
-R16 to R20 from the review of the plan's changes, and S1 to S3 from a second review of the
-plan. "Schematic" means the blocks' SPICE with estimated wire loads. A row whose part is not
+R16 to R20 from the review of the plan's changes, R21 to R37 from the review of the second
+landing, S1 to S3 from a second review of the plan, and S4 is a departure of the logic from the
+plan, recorded here. "Schematic" means the blocks' SPICE with estimated wire loads. A row whose part is not
 built names that part, and the part stands in signoff/pending.
 
 .. list-table::
@@ -211,3 +212,152 @@ built names that part, and the part stands in signoff/pending.
      - One hand-over point in RAMP and LOCK, with a margin in LOCK.
      - model ramp that ends near a band edge
      - not built (RAMP, LOCK hand-over)
+   * - R21
+     - `.ci/run` on a clean clone on a fresh machine stopped in make test: two tests import
+       matplotlib, which it never installed.
+     - high
+     - .ci/run installs every package that make test imports (numpy, matplotlib, g++, make,
+       patch) and checks every tool before the build.
+     - .ci/run on a clean clone with an empty HOME
+     - @CI@
+   * - R22
+     - bench/ring.sp and bench/duty.sp fed vr_ring from an ideal 10 µA source, and vr_bias
+       gave 7.06 to 19.3 µA over the crossings.
+     - high
+     - vr_bias a beta multiplier in moderate inversion with an n+ diffusion resistor
+       (MN1 16/2, K = 8); every bench takes its bias from vr_bias.
+     - bias bench at five corners and four crossings; ring and duty benches with vr_bias
+     - bias: 9.59 µA at tt, 7.74 to 12.10 µA over the five corners and the four crossings
+       (doc/corners.md, bias bench runs); range_low, range_high, band_overlap and duty on
+       vr_bias: @CI@
+   * - R23
+     - vr_dac's minimum triode switches with full-swing gates moved about 2 fine LSB-cycles
+       a code change and settled in about 50 ns; the dac bench averaged both directions.
+     - high
+     - Saturated lvt switches (0.84/0.35) driven low-swing from a vswl rail, overlap dummies
+       on both buses; the dac bench prints each direction, the settling and the full scale.
+     - dac bench at tt, slow, fast; loop run A
+     - budget not met: at tt, up to −1.33 fine LSB-cycle (−4 → +4 at +0.4 V) and settling in
+       6 to 26 ns, against −10.13 and over 32 ns before (dac bench at tt, doc/dac.md); the
+       dac bench runs over 90 minutes a corner and did not finish a whole run at slow or
+       fast, so it is outside CI (signoff/pending review-R11); run A locks on the new DAC:
+       @CI@
+   * - R24
+     - No row read run B's count, sign or held lock; a divider that stopped after its third
+       edge counted 0.
+     - high
+     - Rows run_b_count (max 0), run_b_sign (min 1) and run_b_lock (min 1) at tt, slow and
+       fast; count_errors adds the division cycles missing from ten.
+     - loop bench rows; tests/test_loop_measure.py (a divider that counts 15, one that stops
+       after its third edge, a missing vector)
+     - @CI@; the planted divider slip is not built (signoff/pending fault-divider)
+   * - R25
+     - The loop bench subtracted the detector bench's offset (+0.41 ps at tt), not the
+       offset under run A's drive.
+     - medium
+     - One offset, measured in the loop bench under run A's drive, taken off
+       loop.phase_err_ps and written into the model's parameters.
+     - loop bench at tt
+     - @CI@
+   * - R26
+     - BWCAL's trim was lost at every return to TRIM.
+     - high
+     - BWCAL's result kept as an offset from the seed and applied to every later seed;
+       calibrated clears only in RESET.
+     - logic bench calibration_kept
+     - @LOGIC@
+   * - R27
+     - A covered target or a standby written in ACQ, BWCAL or LOCK went to a dead state.
+     - high
+     - No dead state: until RAMP and STANDBY exist a covered target goes through TRIM, FLL
+       and ACQ, and standby is held.
+     - logic bench write_in_STATE_WRITE cases
+     - @LOGIC@
+   * - R28
+     - The count window restarted at every state and modulus change: LOL blind in a ramp, the
+       lock flag dropped at each LOCK → ACQ exit.
+     - high
+     - The expected count is the number of division cycles issued in the window; it
+       restarts only when counting starts.
+     - logic bench: 10⁵ locked cycles with the flag's low cycles counted; LOL in a ramp
+     - built; the flag's low cycles are counted in locked_1e5 and handover_long_lock
+       (@LOGIC@); LOL in a ramp waits for RAMP (signoff/pending logic-ramp)
+   * - R29
+     - Yosys's own reader refused rtl/vr_bwcal.sv and rtl/vr_lf.sv.
+     - medium
+     - Both files written so that both readers take them; make rtl-read reads all of rtl/
+       with read_verilog -sv.
+     - make rtl-read (in make test); the flow's synthesis log
+     - make rtl-read passes in CI (@CI@); the flow is not built (signoff/pending flow)
+   * - R30
+     - CI took 115 of its 120 minutes on a loaded machine and 72 minutes on a quiet one.
+     - high
+     - One run A a corner: the loop bench measures the model's blocks and runs its settling
+       case; the agree bench is gone until RAMP; the model bench's 125 °C run fails at once
+       until RELOCK; run B on KLU with its probe paused; 55 ngspice launches for the model
+       bench in CI against 110.
+     - .ci/run's wall time; doc/ci_time.md
+     - @CI@
+   * - R31
+     - The schematic's top at ss, 1.71 V, −40 °C with vr_bias falls near 950 to 990 MHz, so a
+       drawn ring at 0.45 to 0.8 of it misses 800 MHz.
+     - high
+     - As R34: the range widened through the band step, both ends rows of their own.
+     - ring bench at slow and −40 °C with vr_bias (row range_high_cold); drawn_top
+     - schematic top 1074.0 MHz there (doc/ring.md); the drawn ring keeps 800 MHz only at
+       0.745 of it or more; drawn_top not built (signoff/pending ring-layout)
+   * - R32
+     - The model settled faster than the transistors at every corner.
+     - medium
+     - Open-loop responses compared first: the DAC's code change with its own pole and the
+       charge by the last three codes, istv's gain along V_diff, the detector's offset under
+       run A's drive.
+     - loop bench settle_err_pct (row agree_settle) at tt, slow, fast
+     - @CI@
+   * - R33
+     - The smoke bench's failures were left out of logic.failures.
+     - medium
+     - logic.failures adds the smoke bench's failed checks.
+     - logic bench
+     - built; @LOGIC@
+   * - R34
+     - Speeding up the whole ring for the cold top moves the hot bottom past 400 MHz.
+     - high
+     - Band capacitors 12, 28 and 66 fF (a wider band step) and a quarter more pair gain;
+       the two ends are rows of the project's own, range_low_hot_low (ff, 1.71 V, 125 °C)
+       and range_high_cold (ss, −40 °C).
+     - ring bench at the two crossings in CI
+     - 347.6 MHz (≤ 400) and 1074.0 MHz (≥ 800) on the schematic (doc/ring.md); @CI@
+   * - R35
+     - The DAC's full scale was budgeted at slow; cold it falls to about 90 MHz/µs.
+     - high
+     - Full scale ≥ 150 MHz/µs in the weakest band at every corner, printed by the dac bench.
+     - dac bench full_scale at five corners
+     - about 196 MHz/µs at tt only (scratch run of the dac deck's ring part, doc/dac.md); the
+       other corners not run (signoff/pending cross-dac)
+   * - R36
+     - KLU was kept out of run B on a spur change smaller than the spur's own scatter.
+     - high
+     - A change of solver or tolerance judged against the figure's scatter: run B and its
+       probe on KLU, the probe paused at fdiv's second edge; reltol 1e-3 tried on the ring
+       and duty decks and not taken (their figures moved past their scatter).
+     - CI's wall time and the budget table (doc/ci_time.md)
+     - run B's spur at tt moved −71.4 → −66.8 dBc (4.6 dB, more than the 2.3 dB scatter;
+       doc/loop_bench.md), still 31.8 dB inside its row; @CI@
+   * - R37
+     - An expected count of the moduli's sum fires LOL in lock; a window that never restarts
+       sees a divider fault in standby.
+     - high
+     - The expected count is the division cycles issued; the monitor is suspended in RESET,
+       BIAS, TRIM and FAIL (and STANDBY once built).
+     - logic bench: LOL in a ramp; standby of 100 µs with no divider fault
+     - built for the states that exist; the ramp and standby cases wait for RAMP and
+       STANDBY (signoff/pending logic-ramp, logic-standby)
+   * - S4
+     - A run of 48 in LOCK left for ACQ, dropping the lock flag and re-declaring a lock that
+       the count never lost (the hand-over case's long lock left LOCK at cycle 255,525).
+     - medium
+     - A departure from the plan's Control section: LOCK raises its gear in place on a run
+       of 48, as BWCAL does; only the count window, a new target or a hand-over end LOCK.
+     - logic bench handover_long_lock, locked_1e5
+     - @LOGIC@
