@@ -429,8 +429,10 @@ steering switches, and draws no DC current from it.
     --corner tt` measured the new DAC (dac_code_step_lsb +0.24 against −2.56 before) and then
     stopped in the bandwidth case ("coarse pass: the transfer never falls 3 dB within the
     tones"), while the same command on the netlist before gave 2.00 MHz and 13.45 ps. The
-    transistor loop locks on the new DAC (11.59 ps at tt). Cause not traced; the model's
-    bandwidth case and its DAC terms are where to look.
+    transistor loop locks on the new DAC (11.59 ps at tt). Cause: BWCAL's window at samples 5
+    and 6 read a phase step that the loop had mostly corrected once the DAC's change landed
+    at once, so the calibrated start ended at trim 31. Fix: BWCAL reads samples 3 and 4 with
+    a fixed gain code (Design failures, vanramp_logic entries 24 and 25).
 
 ## Left undone, open
 - vr_dac's error per code change meets 0.1 LSB-cycle for 0 ↔ ±1 at V_diff 0 only: +4 ↔ −4
@@ -438,7 +440,6 @@ steering switches, and draws no DC current from it.
   changes settle in 6 to 26 ns, not 2 ns (Design failures, entries 20 and 21). A standing
   current through the bus cascodes in the fine range, a null of the switch pairs' charge and
   more gain in the bus cascodes are the next steps; none was tried.
-- The model bench stops in its bandwidth case on this netlist's DAC parameters (entry 22).
 - vr_dac's dac bench ran at tt only; slow, fast and the crossings were not run with this
   netlist, so the full scale against R35 is known at tt only.
 - vr_prop's residual kick (+0.04 fC at tt, against Ip x T_ref = 0.1 fC at trim 0) and net
