@@ -175,18 +175,27 @@ def pause_bit(levels):
     raise ValueError("no count bit changes at fdiv's second edge alone")
 
 
-def start_levels(start, names, vdd):
-    """Logic levels of the named nodes in a start state's .ic lines; a node between 10 % and
-    90 % of vdd, or missing, fails."""
+def start_levels(start, names, vdd, inverses=None):
+    """Logic levels of the named nodes in a start state's .ic lines. A node between 10 % and 90 %
+    of vdd takes the opposite of its inverse's level (the inverter that the latch drives), when
+    one is named and sits at a logic level; a node missing, or with neither at a level, fails."""
     found = dict(re.findall(r"v\(([^)]+)\)=(\S+)", start))
-    levels = []
-    for name in names:
+
+    def level(name):
         if name not in found:
             raise ValueError(f"the start state has no {name}")
         value = float(found[name])
-        if 0.1 * vdd < value < 0.9 * vdd:
+        return None if 0.1 * vdd < value < 0.9 * vdd else value > vdd / 2, value
+
+    levels = []
+    for k, name in enumerate(names):
+        bit, value = level(name)
+        if bit is None and inverses:
+            inverse, _ = level(inverses[k])
+            bit = None if inverse is None else not inverse
+        if bit is None:
             raise ValueError(f"{name} starts at {value:.3g} V, no logic level")
-        levels.append(value > vdd / 2)
+        levels.append(bit)
     return levels
 
 
@@ -535,7 +544,10 @@ adacl [o_lock] [lock_flag] dacb
         vectors = "v(xcore.fdiv) v(e_l) v(ref)"
         stop = ""
         if pause:
-            bit, level = pause_bit(start_levels(start, [f"xcore.j{k}" for k in range(8)], self.vdd))
+            # a latch's output can sit at a weak level in the start state (1.50 V at tt, trim 24)
+            # while the inverter that it drives is at a rail
+            bit, level = pause_bit(start_levels(start, [f"xcore.j{k}" for k in range(8)], self.vdd,
+                                                [f"xcore.xdiv.jn{k}" for k in range(8)]))
             vectors += f" v(xcore.j{bit})"
             stop = f"stop when v(xcore.j{bit}) {'>' if level else '<'} {self.vdd / 2:g}"
         data = self.loop_deck(so, start, PROBE_REF, PROBE_REF + 2e-9, name, vectors, core, stop_when=stop, klu=klu)

@@ -77,6 +77,19 @@ class Johnson(unittest.TestCase):
         with self.assertRaises(ValueError):
             loop.start_levels(start, ["xcore.fdiv"], 1.8)
 
+    def test_weak_level_read_through_its_inverter(self):
+        start = (".ic v(xcore.j4)=1.49688\n.ic v(xcore.xdiv.jn4)=1.03e-05\n"
+                 ".ic v(xcore.j5)=0.3\n.ic v(xcore.xdiv.jn5)=1.8\n"
+                 ".ic v(xcore.j6)=0.9\n.ic v(xcore.xdiv.jn6)=0.9\n.ic v(xcore.j7)=0.9")
+        self.assertEqual(loop.start_levels(start, ["xcore.j4", "xcore.j5"], 1.8,
+                                           ["xcore.xdiv.jn4", "xcore.xdiv.jn5"]), [True, False])
+        with self.assertRaises(ValueError):
+            loop.start_levels(start, ["xcore.j4"], 1.8)
+        with self.assertRaises(ValueError):
+            loop.start_levels(start, ["xcore.j6"], 1.8, ["xcore.xdiv.jn6"])
+        with self.assertRaises(ValueError):
+            loop.start_levels(start, ["xcore.j7"], 1.8, ["xcore.xdiv.jn7"])
+
 
 class FirstReference(unittest.TestCase):
     DRIVE = 0.1e-9
