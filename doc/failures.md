@@ -899,7 +899,7 @@ The block is described in doc/rtl.md; each entry names its run.
       bench's parameter set keeps the earlier DAC (doc/logic_bench.md, Results).
 25. **BWCAL did not end at fast and fs_cold on the quieter ring.** The model bench on the
     merged tree (quieter ring, saturated-switch DAC, BWCAL of entry 24; `signoff sim
-    signoff/vanramp.toml model --corner C`, commit b2e9bac) met bandwidth and jitter at tt
+    signoff/vanramp.toml model --corner C`, commit d7cc9c0) met bandwidth and jitter at tt
     (2.131 MHz, 10.43 ps), slow (1.736 MHz) and sf_cold (1.537 MHz), but gave 0.672 MHz and
     21.70 ps at fast and 0.619 MHz and 21.43 ps at fs_cold: the calibrated start had not ended
     BWCAL in the bench's 250,000 cycles, so the runs used TRIM's seed (10 and 11).

@@ -22,7 +22,7 @@ Both runs use trim 24, where BWCAL lands at every corner (24 or 25 in the model 
 calibrated starts), with the gain that the logic gives a manual trim (Ki = 1/16 at x1). Until
 the quieter ring the bench used trim 16. On the quieter ring, whose gain into istv is half of
 the earlier ring's, trim 16 left run A at tt 47.29 ps from lock over its last 20 cycles
-(phase_mean_ps −40.0, `signoff sim signoff/vanramp.toml loop --corner tt` on commit 39d750d),
+(phase_mean_ps −40.0, `signoff sim signoff/vanramp.toml loop --corner tt` on commit d7cc9c0),
 and the model's settle case gave 49.9 ps there against 17.3 ps at trim 24.
 
 The detector's offset is measured once, by bisection on fdiv's delay under run A's own drive
