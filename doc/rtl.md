@@ -246,16 +246,17 @@ the detector's gain over the same part of its characteristic as the tones do. A 
 flicker stands well above the average, and it scattered 33 % (tt) to 55 % (slow) from one
 measurement to the next. With 16 LSB the scatter is 3 to 5 % a measurement.
 
-BWCAL's trim in the model bench at each corner (`signoff sim signoff/vanramp.toml model
---corner C`, commit ea85f5e, seed 1), with the bandwidth there:
+BWCAL's trim at each corner, from the model's start case (start seeds 1, 2, 3) and its bw
+case on the parameter files that `signoff sim signoff/vanramp.toml model --corner C` wrote on
+commit d7cc9c0, with the logic of commit 39d750d:
 
-| corner, band | BWCAL's trim (start seeds 1, 2, 3) | bw_mhz there |
-|---|---|---|
-| tt, 6 | 24, 23, 23 | 2.324 |
-| slow, 6 | 27, 27, 27 | 2.666 |
-| fast, 5 | 23, 23, 23 | 2.349 |
-| fs_cold, 6 | 24, 24, 24 | 2.027 |
-| sf_cold, 7 | 24, 24, 24 | 1.740 |
+| corner, band | TRIM's seed | BWCAL's trim (start seeds 1, 2, 3) | bw_mhz there |
+|---|---|---|---|
+| tt, 6 | 25 | 24, 24, 24 | 2.131 |
+| slow, 6 | 31 | 25, 25, 25 | 1.736 |
+| fast, 5 | 23 | 25, 25, 24 | 2.829 |
+| fs_cold, 6 | 24 | 25, 25, 25 | 2.492 |
+| sf_cold, 7 | 26 | 24, 24, 24 | 1.537 |
 
 ## Loss of lock
 
