@@ -10,12 +10,15 @@ namespace logic_tb {
 namespace {
 
 const uint64_t seed = 7;
-const int band = 4;             // the tt band for 800 MHz
 const long acq_bound = 1000;    // cycles from a step to LOCK
 const char* gear_name[] = {"x1", "x4", "x16", "x4+x16"};
 
+// the set's band for 800 MHz, nearest at V_diff = 0
+int band_800(const Loop& loop) { return vanramp::nearest_band(loop.ring(), 800e6); }
+
 // manual bring-up at N = 16, the integrators preset where the band gives 800 MHz
 void manual_lock_start(Loop& loop) {
+    int band = band_800(loop);
     double v = loop.ring().solve_vdiff(band, 800e6);
     vanramp::manual_start(loop, 16, band, 16);
     loop.preset(v, 0.0);
@@ -23,6 +26,7 @@ void manual_lock_start(Loop& loop) {
 
 double vdiff_step(const Loop& loop, double ratio) {
     double f = 800e6;
+    int band = band_800(loop);
     return loop.ring().solve_vdiff(band, f * (1 + ratio)) - loop.ring().solve_vdiff(band, f);
 }
 
@@ -168,7 +172,7 @@ void calibrated_long_lock(Bench& bench, const Params& tt) {
 // lived, so no two Loops here ever live at once.
 double band_vdiff(const Params& tt) {
     Loop probe(tt, seed);
-    return probe.ring().solve_vdiff(band, 800e6);
+    return probe.ring().solve_vdiff(band_800(probe), 800e6);
 }
 
 // R20: 30 ms of calibrated lock with the DAC's drift at its budget (10 V/s, 1 mV in 100 us) at

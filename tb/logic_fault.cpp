@@ -114,7 +114,7 @@ void dead_ring_case(Bench& bench, const Params& tt) {
 void ring_x3(Bench& bench, const Params& tt, int n, bool manual) {
     std::string name = "ring_x3_n" + std::to_string(n) + (manual ? "_manual" : "");
     bench.run_case(name, [&](const std::string& c) {
-        Params p = ring_scaled(tt, 3.0);
+        Params p = ring_scaled(tt, too_fast_scale(tt));
         Loop loop(p, seed);
         loop.set_noise(sources(RingNoise::measured));
         if (manual) {

@@ -142,8 +142,8 @@ void reset_cases(Bench& bench, const Params& tt) {
     // LOCK, and LOCK with a standby request held
     group(bench, {tt, RingNoise::off, 16}, 140000, {"LOCK", "LOCK_standby"});
 
-    // FAIL: a ring 1.5 times fast and target 8, covered by no band
-    group(bench, {ring_scaled(tt, 1.5), RingNoise::measured, 8}, 70000, {"FAIL"});
+    // FAIL: the fast ring and target 8, covered by no band
+    group(bench, {ring_scaled(tt, fast_scale(tt)), RingNoise::measured, 8}, 70000, {"FAIL"});
 }
 
 }

@@ -133,8 +133,11 @@ void uncovered(Bench& bench, const Params& tt, const std::string& base, double s
             }
         }
         bench.check(c + "/hold", held, held ? "FAIL, band 0, cal_fail over 20000 cycles" : "left: " + where);
-        bench.check(c + "/low_end", w.loop.v_diff() < -0.35,
-                    "V_diff " + fmt(w.loop.v_diff()) + " V, ring " + fmt(w.loop.ring_frequency() * 1e-6, 5) + " MHz");
+        // FAIL seeks -EDGE; the check asks for 97 % of it (0.35 V of 0.361 V on the earlier DAC)
+        double edge = edge_v(p);
+        bench.check(c + "/low_end", w.loop.v_diff() < -0.97 * edge,
+                    "V_diff " + fmt(w.loop.v_diff()) + " V against -EDGE " + fmt(-edge) + " V, ring " +
+                        fmt(w.loop.ring_frequency() * 1e-6, 5) + " MHz");
         bench.check(c + "/range", w.vdiff_peak <= vdiff_range && w.illegal.empty(),
                     "largest |V_diff| " + fmt(w.vdiff_peak) + " V at cycle " + std::to_string(w.vdiff_peak_cycle) +
                         (w.illegal.empty() ? ", every output legal" : ", " + w.illegal));
@@ -161,11 +164,11 @@ void start_cases(Bench& bench, const Params& tt) {
     for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off})
         for (int n = 8; n <= 16; ++n) cold_start(bench, tt, n, noise);
 
-    // 1.5 times fast: the slowest band reaches 492 MHz at -0.4 V, no band covers 400 MHz;
-    // half speed: the fastest band reaches 788 MHz at +0.4 V, no band covers 800 MHz
+    // fast: band 0 at its range end still runs at 440 MHz, no band covers 400 MHz; slow: band 7
+    // reaches 720 MHz, no band covers 800 MHz
     for (RingNoise noise : {RingNoise::measured, RingNoise::off}) {
-        uncovered(bench, tt, "uncovered_n08_ring_x1.5", 1.5, 8, 16, noise);
-        uncovered(bench, tt, "uncovered_n16_ring_x0.5", 0.5, 16, 8, noise);
+        uncovered(bench, tt, "uncovered_n08_ring_fast", fast_scale(tt), 8, 16, noise);
+        uncovered(bench, tt, "uncovered_n16_ring_slow", slow_scale(tt), 16, 8, noise);
     }
 }
 
@@ -201,7 +204,7 @@ void refusal_cases(Bench& bench, const Params& tt) {
     bench.run_case("refuse_in_manual_lock", [&](const std::string& c) {
         Loop loop(tt, seed);
         loop.set_noise(sources(RingNoise::measured));
-        int band = 4;
+        int band = vanramp::nearest_band(loop.ring(), 800e6);
         double v = loop.ring().solve_vdiff(band, 800e6);
         vanramp::manual_start(loop, 16, band, 16);
         loop.preset(v, 0.0);

@@ -7,14 +7,13 @@ namespace logic_tb {
 
 namespace {
 
-const int band = 4;
-
 // seeded register writes from a manual lock, one chance in eight a cycle; then the bring-up
 // writes, after which the loop must lock again at 800 MHz
 void storm(Bench& bench, const Params& tt, uint64_t seed, long cycles) {
     bench.run_case("storm_seed" + std::to_string(seed), [&](const std::string& c) {
         Loop loop(tt, seed);
         loop.set_noise(sources(RingNoise::measured));
+        int band = vanramp::nearest_band(loop.ring(), 800e6);
         double v = loop.ring().solve_vdiff(band, 800e6);
         vanramp::manual_start(loop, 16, band, 16);
         loop.preset(v, 0.0);

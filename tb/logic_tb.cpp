@@ -7,6 +7,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "ring.h"
+
 namespace logic_tb {
 
 // ---- report
@@ -77,8 +79,39 @@ Params ring_scaled(const Params& base, double factor) {
     std::vector<double> k = p.list("ring_kistv_hz_per_a");
     for (double& x : k) x *= factor;
     p.set("ring_kistv_hz_per_a", k);
+    for (int b = 0; b < 8; ++b) {
+        std::string name = "ring_kistv_hz_per_a_" + std::to_string(b);
+        if (!p.has(name)) continue;
+        std::vector<double> curve = p.list(name);
+        for (double& x : curve) x *= factor;
+        p.set(name, curve);
+    }
     return p;
 }
+
+namespace {
+
+double band_at(const Params& p, int band, double v) {
+    vanramp::TuningCurve curve;
+    curve.fit(p.list("ring_vdiff_v"), p.list("ring_f_hz_" + std::to_string(band)));
+    double f = curve.value(v);
+    if (!(f > 0)) throw std::runtime_error("band " + std::to_string(band) + " has no frequency at " + fmt(v) + " V");
+    return f;
+}
+
+}
+
+double edge_v(const Params& p) { return edge_units * p.get("dac_full_vps") / p.get("f_ref_hz") / 8; }
+
+// Band 0 at -EDGE on 440 MHz, so that FLL cannot reach 400 MHz. A wider margin would push band 7
+// past SEARCH's count of 64 f_ref (3.2 GHz) on this ring, whose bands span 8:1.
+double fast_scale(const Params& p) { return 1.1 * 400e6 / band_at(p, 0, -edge_v(p)); }
+
+// band 7 at +EDGE on 720 MHz
+double slow_scale(const Params& p) { return 0.9 * 800e6 / band_at(p, 7, edge_v(p)); }
+
+// R6's ring at three times the target at N = 8: band 0 at V_diff = 0 on 1.2 GHz
+double too_fast_scale(const Params& p) { return 3 * 400e6 / band_at(p, 0, 0); }
 
 // the first ring edge would come a second after run rises: no edge within any run here
 Params dead_ring(const Params& base) {
@@ -291,6 +324,13 @@ int main(int argc, char** argv) {
         return 1;
     }
     std::cout << "# logic bench around the loop model, corner " << tt.corner() << std::endl;
+    try {
+        std::cout << "# ring scales: fast " << fmt(fast_scale(tt)) << ", slow " << fmt(slow_scale(tt)) << ", x3 "
+                  << fmt(too_fast_scale(tt)) << "; EDGE " << fmt(edge_v(tt)) << " V" << std::endl;
+    } catch (const std::exception& error) {
+        std::cerr << error.what() << "\n";
+        return 1;
+    }
 
     Bench bench;
     struct Group {

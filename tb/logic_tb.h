@@ -33,6 +33,10 @@ vanramp::NoiseSources sources(RingNoise noise);
 
 // hostile sets, derived from the tt set
 Params ring_scaled(const Params& base, double factor);
+double edge_v(const Params& base);
+double fast_scale(const Params& base);
+double slow_scale(const Params& base);
+double too_fast_scale(const Params& base);
 Params dead_ring(const Params& base);
 Params leaky_dac(const Params& base, double factor);
 
@@ -98,5 +102,8 @@ void write_cases(Bench& bench, const Params& tt);
 const long start_bound = 250000;
 const double fout_tolerance = 1e-3;
 const double vdiff_range = 0.405;
+
+// vr_ctl's EDGE, the integrator's range end in mirror units (a full LSB-cycle is 8 of them)
+const int edge_units = 5300;
 
 }

@@ -114,8 +114,8 @@ void write_cases(Bench& bench, const Params& tt) {
         for (const auto& [write, end] : writes) write_in(bench, tt, 16, place, write, end);
     }
 
-    // FAIL: the ring 1.5 times fast, target 8 covered by no band
-    Params fast = ring_scaled(tt, 1.5);
+    // FAIL: the fast ring, target 8 covered by no band
+    Params fast = ring_scaled(tt, fast_scale(tt));
     std::vector<std::pair<Write, End>> writes = {
         {{"target_16", 0, 16}, End::lock},  {{"target_7", 0, 7}, End::fail},
         {{"rate", 1, 200}, End::fail},      {{"standby", 2, 0x01}, End::fail},

@@ -1,18 +1,14 @@
 `timescale 1ns / 1ps
 module smoke_tb;
 
-    // loop numbers at tt, band 4, 800 MHz
+    // loop numbers at tt, from the logic bench's parameter set
     localparam real T       = 20.0e-9;
-    localparam real LSB_F   = 6.25e-9 / 2.0e-12;    // fine code, V/s into the integrator
-    localparam real TAU_RC  = 1.0 / (6.2831853 * 10.0e6);
-    localparam real F_BAND4 = 752.0e6;              // band 4 at V_diff = 0
-    localparam real STEP    = 1.22;                 // band to band
-    localparam real GAIN    = 368.0e6 / 752.0e6;    // ring gain per volt over band centre
-    localparam real GM      = 64.0e-6;              // ring current per volt of V_diff
+    localparam real LSB_F   = 2816.8;               // fine code, V/s into the integrator (dac_fine_vps)
+    localparam real TAU_RC  = 17.9e-9;              // rc_tau_s
     parameter  real OFS_LSB = 0.1;                  // DAC offset, fine LSB
     // charge a code change moves at once, fine LSB-cycles a code step against its direction
     // (the tt DAC's dac_code_step_lsb)
-    parameter  real CODE_STEP = 0.24;
+    parameter  real CODE_STEP = 0.35;
     parameter  int  SEED    = 12345;
 
     // ---- DUT ----
@@ -40,14 +36,66 @@ module smoke_tb;
     integer seed = SEED;
     integer npass = 0, nfail = 0;
     integer cyc = 0;
+    integer band_800;
 
-    function automatic real band_centre(input integer b);
-        return scale * F_BAND4 * (STEP ** (real'(b) - 4.0)) * (1.0 + 0.01 * real'(b % 3));
+    // ring_f_hz_b at V_diff = 0, Hz
+    function automatic real f_zero(input integer b);
+        case (b)
+            0: return 292.59e6;
+            1: return 318.73e6;
+            2: return 366.19e6;
+            3: return 408.26e6;
+            4: return 565.79e6;
+            5: return 674.11e6;
+            6: return 927.44e6;
+            default: return 1260.83e6;
+        endcase
     endfunction
 
-    // gain per volt, a few percent apart from band to band
+    // ring_f_hz_b's slope between -0.2 V and +0.2 V, Hz/V
+    function automatic real g_zero(input integer b);
+        case (b)
+            0: return 235.60e6;
+            1: return 256.87e6;
+            2: return 294.74e6;
+            3: return 329.02e6;
+            4: return 452.68e6;
+            5: return 538.60e6;
+            6: return 724.80e6;
+            default: return 945.99e6;
+        endcase
+    endfunction
+
+    // ring_kistv_hz_per_a, Hz/A into istv
+    function automatic real k_istv(input integer b);
+        case (b)
+            0: return 1.3752e12;
+            1: return 1.4929e12;
+            2: return 1.6691e12;
+            3: return 1.8913e12;
+            4: return 2.6062e12;
+            5: return 3.0874e12;
+            6: return 3.9422e12;
+            default: return 4.3434e12;
+        endcase
+    endfunction
+
+    function automatic real band_centre(input integer b);
+        return scale * f_zero(b);
+    endfunction
+
     function automatic real band_gain(input integer b);
-        return scale * GAIN * F_BAND4 * (STEP ** (real'(b) - 4.0)) * (1.0 - 0.02 * real'(b % 4));
+        return scale * g_zero(b);
+    endfunction
+
+    // TRIM's choice: the smallest |V_diff| for f
+    function automatic integer band_for(input real f);
+        integer b, best;
+        best = 0;
+        for (b = 1; b < 8; b++)
+            if (absr(f - band_centre(b)) / band_gain(b) < absr(f - band_centre(best)) / band_gain(best))
+                best = b;
+        return best;
     endfunction
 
     function automatic real ip(input integer t);
@@ -61,7 +109,7 @@ module smoke_tb;
     function automatic real fring();
         real f;
         f = band_centre(band) + band_gain(band) * vrc + fshift;
-        if (pen) f = f + (e ? -1.0 : 1.0) * ip(trim) * boostf() * band_gain(band) / GM;
+        if (pen) f = f + (e ? -1.0 : 1.0) * ip(trim) * boostf() * scale * k_istv(band);
         return f;
     endfunction
 
@@ -152,7 +200,7 @@ module smoke_tb;
         integer c, c4, c1, clock, ndrop, nchange, bprev, bcur, w;
         real    win [4], tmax, tend;
         string  s;
-        write(2'd3, {3'd4, 5'd16});
+        write(2'd3, {3'(band_800), 5'd16});
         place(800.0e6 * (1.0 + dfrac), th0);
         c4 = -1; c1 = -1; clock = -1; ndrop = 0; nchange = 0; bprev = 16;
         tmax = 0.0; tend = 0.0;
@@ -196,6 +244,29 @@ module smoke_tb;
         end
     endtask
 
+    // ---- TRIM's seed and BWCAL's goal, reckoned with this model's gains ----
+    function automatic real step_ps(input integer t, input integer n, input integer b);
+        return ip(t) * scale * k_istv(b) * T / (real'(n) * 50.0e6) * 1.0e12;
+    endfunction
+
+    // the smallest trim within half a step of TRIM_GOAL * N * k_b / 2^20 codes of Ip(0) / 64,
+    // k_b = 4 f_ref / (G_b * LSB_F * T) being what SEARCH measures here
+    function automatic integer seed_for(input integer n, input integer b);
+        real    goal;
+        integer t;
+        goal = real'(dut.u_bwcal.TRIM_GOAL) * real'(n) * 4.0 * 50.0e6 / (band_gain(b) * LSB_F * T) / 1048576.0;
+        t = 0;
+        while (t < 31 && 27.0 * 64.0 * (10.0 ** (real'(t) / 31.0)) < 26.0 * goal) t++;
+        return t;
+    endfunction
+
+    // the trim at which K_BB * delta gives bw, with K_BB = sqrt(2 / pi) / sigma
+    function automatic integer trim_for_bw(input real bw, input real sig, input integer n, input integer b);
+        real delta;
+        delta = 6.2831853 * bw * T * sig / $sqrt(2.0 / 3.1415927);
+        return int'($floor(31.0 * $log10(delta * real'(n) * 50.0e6 / (T * scale * k_istv(b)) / 5.0e-9) + 0.5));
+    endfunction
+
     // ---- a calibrated start from the present state, target n written ----
     integer t_bias, t_search, t_trim, t_fll, t_acq, t_bwcal, t_lock;
     real    worst_c, worst_g;
@@ -220,7 +291,7 @@ module smoke_tb;
         worst_c = 0.0; worst_g = 0.0;
         for (b = 0; b < 8; b++) begin
             f_meas = real'(dut.u_search.centre[b]) / 1024.0 * 50.0e6;
-            g_meas = (50.0e6 / 1024.0) / (real'(dut.u_search.gain_k[b]) / 4096.0 * 62.5e-6);
+            g_meas = (50.0e6 / 1024.0) / (real'(dut.u_search.gain_k[b]) / 4096.0 * LSB_F * T);
             err_c  = (f_meas - band_centre(b)) / band_centre(b);
             err_g  = (g_meas - band_gain(b)) / band_gain(b);
             $display("- band %0d: f_b %0.2f MHz (model %0.2f), G_b %0.1f MHz/V (model %0.1f)",
@@ -234,13 +305,15 @@ module smoke_tb;
     endtask
 
     task automatic to_lock(input string name, input integer band_want);
-        real   f_meas, v_est, ratio;
-        string s;
+        real    f_meas, v_est, ratio;
+        integer seed;
+        string  s;
         run_until_state(4'd4, 400);
         t_fll = cyc;
-        $sformat(s, "band %0d, trim seed %0d", band, trim);
-        // TRIM_GOAL's 3.2 ps at the tt blocks is 3.45 ps with this model's gains: trim 21
-        check({name, "_trim_seed"}, band == 3'(band_want) && trim >= 5'd20 && trim <= 5'd22, s);
+        seed = seed_for(int'(dut.u_ctl.n_active), band_want);
+        $sformat(s, "band %0d (%0d expected), trim seed %0d (%0d expected, %0.2f ps)", band, band_want, trim, seed,
+                 step_ps(seed, int'(dut.u_ctl.n_active), band_want));
+        check({name, "_trim_seed"}, band == 3'(band_want) && int'(trim) >= seed - 1 && int'(trim) <= seed + 1, s);
         run_until_state(4'd5, 40000);
         t_acq = cyc;
         f_meas = band_centre(band) + band_gain(band) * vrc;
@@ -257,7 +330,7 @@ module smoke_tb;
                  t_bwcal - t_acq, t_lock - t_bwcal, trim, trim_end);
         check({name, "_lock"}, lock && !cal_fail && !lol && dut.u_ctl.calibrated, s);
         step();
-        v_est = real'(dut.u_lf.mirror) * 62.5e-6;
+        v_est = real'(dut.u_lf.mirror) * LSB_F * T;
         $sformat(s, "mirror %0.4f V at lock, model V_diff %0.4f V", v_est, vdiff);
         check({name, "_mirror"}, absr(v_est - vdiff) < 0.01, s);
         $display("- %s: BIAS at %0d, SEARCH %0d, TRIM %0d, FLL %0d, ACQ %0d, BWCAL %0d, LOCK %0d",
@@ -301,12 +374,13 @@ module smoke_tb;
     endtask
 
     initial begin : main
-        integer i, sum, mn, mx, nbad, dmax_after, n16, c, g4, nb;
+        integer i, sum, mn, mx, nbad, dmax_after, n16, c, g4, nb, bw_trim;
         real    mean;
         string  s;
 
         vdiff = 0.0; vrc = 0.0; rc = 0.0; jpos = 0; dead = 1'b0; sigma = 2.0e-12;
         scale = 1.0; fshift = 0.0;
+        band_800 = band_for(800.0e6);
 
         // reset
         rst_n = 1'b0;
@@ -329,9 +403,10 @@ module smoke_tb;
         dead  = 1'b0;
         sigma = 7.25e-12;
         calibrated("cal_tt", 8'd16);
-        to_lock("cal_tt", 4);
-        check("cal_tt_bwcal", trim >= 5'd14 && trim <= 5'd18 && !trim_end,
-              $sformatf("BWCAL trim %0d for the 2.1 MHz goal, set at trim 16 and 7.25 ps", trim));
+        to_lock("cal_tt", band_800);
+        bw_trim = trim_for_bw(2.1e6, sigma, 16, band_800);
+        check("cal_tt_bwcal", int'(trim) >= bw_trim - 2 && int'(trim) <= bw_trim + 2 && !trim_end,
+              $sformatf("BWCAL trim %0d for the 2.1 MHz goal, set at trim %0d and 7.25 ps", trim, bw_trim));
         write(2'd0, 8'd17);
         repeat (20) step();
         check("cal_target_17", cal_fail && lock, "refused: cal_fail 1, lock kept");
@@ -347,8 +422,9 @@ module smoke_tb;
               $sformatf("LOCK at m %0d after %0d cycles, band %0d, trim %0d (seed %0d, offset %0d), %0d cycles in BWCAL",
                         m, c, band, trim, dut.u_ctl.seed, dut.u_ctl.trim_off, nb));
 
-        // a ring 1.5 times fast: no band reaches 400 MHz, so target 8 fails
-        scale = 1.5;
+        // a ring fast enough that no band reaches 400 MHz, so target 8 fails: band 0 at -EDGE on
+        // 440 MHz, which keeps band 7 within SEARCH's count of 64 f_ref
+        scale = 1.1 * 400.0e6 / (f_zero(0) - real'(dut.u_ctl.EDGE) * LSB_F * T * g_zero(0));
         rst_n = 1'b0;
         repeat (3) step();
         rst_n = 1'b1;
@@ -356,28 +432,28 @@ module smoke_tb;
         run_until_state(4'd11, 400);
         repeat (200) step();
         check("cal_fast_fail_8", dut.u_ctl.state == 4'd11 && cal_fail && band == 3'd0 && run &&
-              absr(vdiff + real'(dut.u_ctl.EDGE) * 62.5e-6) < 5.0e-3,
+              absr(vdiff + real'(dut.u_ctl.EDGE) * LSB_F * T) < 5.0e-3,
               $sformatf("FAIL: band %0d, V_diff %0.3f V, cal_fail %0d", band, vdiff, cal_fail));
         write(2'd0, 8'd16);
-        to_lock("cal_fast", 2);
+        to_lock("cal_fast", band_for(800.0e6));
         write(2'd0, 8'd8);
         repeat (20) step();
         check("cal_fast_target_8", cal_fail && lock && m == 5'd16,
               "outside every band: refused, cal_fail 1, lock kept");
 
-        // manual bring-up: band 4, trim 16, target 16
+        // manual bring-up: the band for 800 MHz, trim 16, target 16
         scale = 1.0;
         sigma = 2.0e-12;
         rst_n = 1'b0;
         repeat (3) step();
         rst_n = 1'b1;
         write(2'd0, 8'd16);
-        write(2'd3, {3'd4, 5'd16});
+        write(2'd3, {3'(band_800), 5'd16});
         write(2'd2, 8'h02);
         repeat (3) step();
-        check("bringup_acq", run && ien && !irst && pen && fine && band == 3'd4 &&
+        check("bringup_acq", run && ien && !irst && pen && fine && band == 3'(band_800) &&
               trim == 5'd16 && m == 5'd16 && !cal_fail && dut.u_ctl.state == 4'd5,
-              "manual: ACQ, band 4, trim 16, m 16, run, ien, pen, fine");
+              $sformatf("manual: ACQ, band %0d, trim 16, m 16, run, ien, pen, fine", band_800));
 
         acq_case("ph_p300ps", 300.0e-12, 0.0, 3000);
         acq_case("ph_m300ps", -300.0e-12, 0.0, 3000);
@@ -418,7 +494,7 @@ module smoke_tb;
         check("lol_3x", lol && !lock && dut.u_ctl.state == 4'd4,
               $sformatf("lol after %0d cycles, FLL", c));
         scale = 1.0;
-        write(2'd3, {3'd4, 5'd16});
+        write(2'd3, {3'(band_800), 5'd16});
         place(800.0e6, 0.0);
         run_until_state(4'd7, 3000);
 
