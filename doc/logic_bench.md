@@ -22,20 +22,35 @@ runs on one thread.
 
 ## Parameter sets
 
-tests/cases/model_tt.params is the parameter file that bench/model.py wrote at tt, kept with
-its comment lines. The hostile sets are derived from it in code (tb/logic_tb.cpp):
+tests/cases/model_tt.params is the parameter file that bench/model.py wrote at tt in the run
+of `signoff sim signoff/vanramp.toml model --corner tt` on commit b2e9bac, kept with its
+comment lines. It describes the quieter ring and the saturated-switch DAC, with the DAC's
+code-history table (dac_step_lsb) and istv's gain along V_diff (ring_kistv_hz_per_a_b). No case
+holds a number of the blocks. What a case needs is taken from the set in code
+(tb/logic_tb.cpp), with these values on the present set:
 
-| set | derivation |
-|---|---|
-| ring ×1.5, ×0.5, ×3 | every band's ring_f_hz_b points and ring_kistv_hz_per_a scaled |
-| dead ring | ring_restart_s = 1 s: no ring edge ever follows run |
-| drift at budget | dac_leak_vps and dac_leak_slope_per_s scaled so that the drift at band 4's V_diff for 800 MHz is 10 V/s (the DAC's budget of 1 mV in 100 µs) |
+| quantity | derivation | tt set |
+|---|---|---|
+| band for 800 MHz | the band nearest 800 MHz at V_diff = 0 (the model's nearest_band), used by the manual starts, the storm's bring-up and the drift at budget | band 6, 800 MHz at −0.167 V |
+| EDGE in volts | vr_ctl's EDGE, 5300 mirror units of dac_full_vps·T_ref/8 | 0.318 V |
+| ring fast | every band scaled so that band 0 at −EDGE runs at 440 MHz, 1.1 times 400 MHz | ×2.061 |
+| ring slow | band 7 at +EDGE on 720 MHz, 0.9 times 800 MHz | ×0.4715 |
+| ring ×3 | band 0 at V_diff = 0 on 1.2 GHz, three times the target at N = 8 (R6) | ×4.101 |
+| dead ring | ring_restart_s = 1 s: no ring edge ever follows run | |
+| drift at budget | dac_leak_vps and dac_leak_slope_per_s scaled so that the drift at the band's V_diff for 800 MHz is 10 V/s (the DAC's budget of 1 mV in 100 µs) | |
 
-The set is from the ring with the quiet bias, whose noise at tt is 7.0 ps above the
-bandwidth against a budget of 9 ps. Every case with the ring's noise also runs as two more:
-`_ring_budget` scales ring_white_c_s by (9 ps / noise_source_ring_above_bw_s)², 1.64 with this
-set, with the flicker corner kept, and `_ring_off` turns the ring's white and flicker noise
-off. The reference and detector noise stay on in every case.
+A scaled ring scales ring_f_hz_b, ring_kistv_hz_per_a and every ring_kistv_hz_per_a_b. The
+bench prints the three scales and EDGE in its first lines. On the earlier ring the fast and
+slow sets were ×1.5 and ×0.5, and band 0 ran 27 % above 400 MHz at −EDGE. The present ring's
+bands span 8:1 over ±0.4 V (192 MHz to 1.59 GHz), so a margin that wide would put band 7's
+upper gain point past SEARCH's count of 64·f_ref (3.2 GHz). The fast set therefore keeps a 10 %
+margin, and band 7's gain point stays at about 3.1 GHz.
+
+The ring's noise at tt is 5.6 ps above the bandwidth (noise_source_ring_above_bw_s) against a
+budget of 9 ps. Every case with the ring's noise also runs as two more: `_ring_budget` scales
+ring_white_c_s by (9 ps / noise_source_ring_above_bw_s)², 2.58 with this set, with the flicker
+corner kept, and `_ring_off` turns the ring's white and flicker noise off. The reference and
+detector noise stay on in every case.
 
 ## Cases
 
@@ -43,13 +58,13 @@ off. The reference and detector noise stay on in every case.
 |---|---|---|
 | measure | the bench's own measurements on made-up ring phases | mean frequency, worst 128-cycle window first and last, a factor of 2, the window count, six missing or garbled inputs refused |
 | cold_start_nNN | reset, target N (8..16) written in BIAS, calibrated start | reset values; BIAS, SEARCH, TRIM, FLL, ACQ in order; LOCK within 250,000 cycles; every 128-cycle mean frequency within 0.1 % of N·50 MHz over 2048 cycles after lock; cal_fail never raised |
-| uncovered_n08_ring_x1.5, uncovered_n16_ring_x0.5 | the target outside every band: 400 MHz below band 0 at −0.4 V (492 MHz), 800 MHz above band 7 at +0.4 V (788 MHz) | FAIL with cal_fail; FAIL, band 0 and cal_fail held 20,000 cycles; V_diff at the low end; \|V_diff\| ≤ 0.405 V and every output legal throughout; a covered target clears cal_fail and locks; in that lock the uncovered target, 7 and 17 are refused with band, m and the state kept |
+| uncovered_n08_ring_fast, uncovered_n16_ring_slow | the target outside every band: 400 MHz below band 0 at −EDGE (440 MHz) in the fast set, 800 MHz above band 7 at +EDGE (720 MHz) in the slow set | FAIL with cal_fail; FAIL, band 0 and cal_fail held 20,000 cycles; V_diff beyond 97 % of −EDGE, where FAIL puts it; \|V_diff\| ≤ 0.405 V and every output legal throughout; a covered target clears cal_fail and locks; in that lock the uncovered target, 7 and 17 are refused with band, m and the state kept |
 | refuse_in_start | 7 written in BIAS, 17 in SEARCH | cal_fail raised, the state kept, the start goes on to ACQ at m 16 |
 | refuse_in_manual_lock | manual lock at 800 MHz, then 7, 17, 0, 31, then 16 | each refused within 100 cycles with band, m and ACQ or LOCK kept 1000 cycles; 16 taken |
 | dead_divider_j00, _j0f | the logic alone, its Johnson input held at 0x00 or 0x0f and e at 0 | three searches with run low in each BIAS, FAIL within 5000 cycles, FAIL at band 0 held 10,000 cycles |
 | dead_ring | the dead-ring set | the same |
-| ring_x3_n8, _n16, _n16_manual | the ring three times fast, calibrated or manual at band 0 | no LOCK, or none off frequency; FAIL or lol within 200,000 cycles; \|V_diff\| ≤ 0.405 V |
-| acq_STEP_at_POINT | manual start at 800 MHz (band 4, trim 16); at the first cycle of ×16, ×4 or ×1 in ACQ, or of LOCK, a step: the reference phase by ±300 ps, or V_diff by the amount that moves the ring ±0.2 % | no lol and no FLL; the gear moves one step at a time; LOCK within 1000 cycles of the step; 128-cycle frequency within 0.1 % over 1024 cycles |
+| ring_x3_n8, _n16, _n16_manual | the ring ×3 set, calibrated or manual at band 0 | no LOCK, or none off frequency; FAIL or lol within 200,000 cycles; \|V_diff\| ≤ 0.405 V |
+| acq_STEP_at_POINT | manual start at 800 MHz (the set's band, trim 16, V_diff preset where the band gives 800 MHz); at the first cycle of ×16, ×4 or ×1 in ACQ, or of LOCK, a step: the reference phase by ±300 ps, or V_diff by the amount that moves the ring ±0.2 % | no lol and no FLL; the gear moves one step at a time; LOCK within 1000 cycles of the step; 128-cycle frequency within 0.1 % over 1024 cycles |
 | locked_1e5 | manual lock (trim 16), then 100,000 cycles with every noise source on | no gear change, no exit from LOCK, the lock flag low in no cycle, no lol |
 | locked_1e5_calibrated | calibrated start from reset with the measured noise, then 100,000 cycles from LOCK at BWCAL's trim | the same |
 | calibration_kept | calibrated start, then from LOCK in turn: a hand-over (the band flop forced two bands away, so that the band in use no longer covers N), target 12, target 16, a divider restart (a count window with no edge, forced) | first lock through BWCAL with the offset equal to BWCAL's trim less the seed; after each event LOCK again through TRIM (SEARCH for the restart), no BWCAL, the trim equal to the new seed plus the offset, marked calibrated, at the right m; back at N = 16 the first band and trim |
@@ -57,7 +72,7 @@ off. The reference and detector noise stay on in every case.
 | lol_window_p3pct, _m3pct | manual lock, then V_diff stepped for ±3 % (count 128 ± 3.8) | the bench's count leaves 128 ± 3; lol within 270 cycles of it; FLL with lol; no irst |
 | lol_window_p0.5pct, _m0.5pct | the same at ±0.5 % (count within 128 ± 1) | no lol, no FLL |
 | storm_seed11, _seed12 | manual lock, then 10,000 cycles with a write in one cycle of eight (address and data random), then the bring-up writes | state in the enum, code within ±31, never both boost legs, m 5 or 8..16; each target outside 8..16 raises cal_fail; LOCK within 20,000 cycles of the bring-up writes at 800 MHz ± 0.1 % |
-| write_in_STATE_WRITE | a start from reset (the ring ×1.5 set with target 8 for FAIL); in RESET, BIAS (100 cycles in), SEARCH (30,000), TRIM (5), FLL (2000), the first ACQ (40), BWCAL (20,000), LOCK (1000) or FAIL (1000), one write: target 12 (16 in FAIL), target 7, the rate, standby, the manual band and trim, or the manual bit | the expected end reached within 250,000 cycles and held 2000 cycles: LOCK, or in the FAIL set FAIL again unless the target is covered, and LOCK or FAIL after the manual bit; a taken target at its m, a refused one with cal_fail within 100 cycles; run never falls after the write, except in the RESET that the manual bit asks for; every output legal |
+| write_in_STATE_WRITE | a start from reset (the fast set with target 8 for FAIL); in RESET, BIAS (100 cycles in), SEARCH (30,000), TRIM (5), FLL (2000), the first ACQ (40), BWCAL (20,000), LOCK (1000) or FAIL (1000), one write: target 12 (16 in FAIL), target 7, the rate, standby, the manual band and trim, or the manual bit | the expected end reached within 250,000 cycles and held 2000 cycles: LOCK, or in the FAIL set FAIL again unless the target is covered, and LOCK or FAIL after the manual bit; a taken target at its m, a refused one with cal_fail within 100 cycles; run never falls after the write, except in the RESET that the manual bit asks for; every output legal |
 | storm_x_seed21, _seed22 | Icarus: 10,000 cycles of random e and writes, the ring at 800 MHz behind the divider | no x or z on any output or on the control state after reset |
 | reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK), reset; LOCK_standby: a standby request written in LOCK, reset 50 cycles later | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and LOCK_standby, 70,000 for FAIL) |
 
@@ -79,83 +94,94 @@ BWCAL pauses its count while the gear is above x1, so a start under noise can ta
 that; measured starts take at most about 160,000 cycles. The model's bw and jitter cases hold
 their calibrated start to the same 250,000 cycles. Verilator is two-state, so the model bench cannot
 see x; the Icarus storm does. LOCK and LOCK_standby are reset with the ring's noise off and
-FAIL in the ring ×1.5 set, where FAIL is reached.
+FAIL in the fast set, where FAIL is reached.
 
 ## Results
 
-Run at tt with the logic of rtl/ and the model of model/ as they stand (BWCAL on samples 3 and
-4 with its reading scaled by a fixed gain code, Ki = 3/16 at x1 on a calibrated trim, LOCK
-raising its gear in place) and tests/cases/model_tt.params from CI's run of commit c7317bb,
-which carries the earlier DAC's code step, by `bash tb/logic_bench.sh`. The smoke bench's
-behavioural DAC moves V_diff by +0.24 fine LSB-cycles a code step, the saturated-switch DAC's
-dac_code_step_lsb at tt.
-
-The set still describes the earlier DAC and ring. With its DAC lines (dac_*, rc_tau_s,
-irst_residue_v) taken from the model bench's tt run of commit 94e6c8e, the bench gave 16
-failures against 4: the four uncovered cases' low_end (V_diff −0.3186 V in FAIL, since EDGE
-is counted in the smaller fine LSB of 61.0 µV), eight acq cases at trim 16 in band 4 that did
-not lock within 1000 cycles, and the same two locked_1e5 and two smoke failures. The whole tt
-set of that run (band 6 for 800 MHz) broke the band 4 presets and the ring ×1.5 case as well.
-Neither is committed.
+Run at tt with the logic of rtl/ (TRIM_GOAL 5927) and the model of model/ as they stand, on
+tests/cases/model_tt.params from the model bench's tt run of commit b2e9bac, by
+`bash tb/logic_bench.sh`:
 
 | figure | value |
 |---|---|
 | reset_unknowns | 0 |
-| checks | 629 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
+| checks | 607 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
-| failures (logic.failures) | 4: 2 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 412 s on one thread (289 s of it the model bench) |
+| failures (logic.failures) | 28: 26 of the model bench, 0 of the storm, 2 of the smoke bench |
+| whole bench run time | 301 s on one thread (233 s of it the model bench) |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
 | measure | 1 | 0 | |
-| cold_start, measured noise | 9 | 0 | LOCK at every N in 139,767 to 156,545 cycles |
-| cold_start_ring_budget | 9 | 0 | LOCK in 145,754 to 157,360 cycles |
-| cold_start_ring_off | 9 | 0 | LOCK in 127,886 to 140,842 cycles |
-| uncovered | 4 | 0 | FAIL at band 0; the covered target locks |
+| cold_start, measured noise | 9 | 0 | LOCK at every N in 136,420 to 149,357 cycles |
+| cold_start_ring_budget | 9 | 0 | LOCK in 83,516 to 156,676 cycles |
+| cold_start_ring_off | 9 | 0 | LOCK in 130,293 to 159,561 cycles |
+| uncovered | 4 | 0 | FAIL at band 0 from TRIM, V_diff −0.316 V; the covered target locks |
 | refuse_in_start, refuse_in_manual_lock | 2 | 0 | |
 | dead_divider, dead_ring | 3 | 0 | FAIL after three searches |
-| ring_x3 | 3 | 0 | no false lock, FAIL in each |
-| acq, every noise set | 48 | 0 | LOCK 119 to 935 cycles after the step, or held through it (12 cases stepped in LOCK), no lol, one gear at a time |
-| locked_1e5 (trim 16) | 3 | 2 | measured noise: 492 gear changes; budget: 826; LOCK and the lock flag held in all three; ring off: no gear change |
-| locked_1e5_calibrated | 1 | 0 | BWCAL's trim 24: no gear change, LOCK and the flag held, no lol |
-| calibration_kept | 1 | 0 | BWCAL's trim 24 (seed 18, offset 6) kept through the hand-over, targets 12 and 16 and the divider restart, each back in LOCK about 3,000 cycles later (66,063 for the restart, SEARCH included) |
-| handover_long_lock | 2 | 0 | LOCK held 1,500,000 cycles in band 4, no hand-over; 40 gear changes in place with the measured noise, none with the ring off |
-| lol_window | 4 | 0 | lol 163 cycles after a 3 % step, none at 0.5 % |
-| storm | 2 + 2 | 0 | |
-| write_in | 54 | 0 | 49 end in LOCK and 5 in FAIL; the manual bit ends in LOCK in the tt set (16,000 to 22,000 cycles later, on the band that FLL finds from band 0) and in FAIL in the ring ×1.5 set |
+| ring_x3 | 3 | 0 | no LOCK; FAIL from TRIM at N = 8, lol at N = 16, FAIL from FLL in the manual start |
+| acq, every noise set | 48 | 20 | no LOCK within 1000 cycles of the step in 7 (measured noise), 5 (budget) and 8 (ring off) cases, 10 of them stepped at x4, 8 at x16 and 2 at x1; the others LOCK 326 to 950 cycles after it or hold LOCK through it (12 stepped in LOCK); no lol, one gear at a time everywhere |
+| locked_1e5 (trim 16) | 3 | 3 | measured noise: 861 gear changes; budget: 1248; ring off: 2; LOCK and the lock flag held in all three |
+| locked_1e5_calibrated | 1 | 1 | BWCAL's trim 24: 14 gear changes; LOCK and the flag held, no lol |
+| calibration_kept | 1 | 0 | BWCAL's trim 24 (seed 25, offset −1) kept through the hand-over (band 4 forced), targets 12 (band 4, seed 28) and 16 and the divider restart |
+| handover_long_lock | 2 | 0 | LOCK held 1,500,000 cycles in band 6, no hand-over; 240 gear changes in place with the measured noise, none with the ring off |
+| lol_window | 4 | 0 | lol 85 and 213 cycles after a 3 % step, none at 0.5 % |
+| storm | 2 + 2 | 2 | both storms stay legal and refuse every target outside 8..16; after the bring-up writes neither locks within 20,000 cycles |
+| write_in | 54 | 0 | 49 end in LOCK and 5 in FAIL; the manual bit ends in LOCK in the tt set (22,000 to 25,600 cycles later, through FLL) and in FAIL in the fast set; the six BWCAL writes land in a BWCAL of about 77,000 cycles |
 | reset_in | 10 | 0 | every restart equals a start from power-up |
 
-The smoke bench (Icarus) passes 51 checks and fails two: its BWCAL lands at trim 20 against
-its window of 14 to 18, and ph_p300ps_gears sees six gear changes before lock at 964 cycles,
-where it asks for two (doc/failures.md, vanramp_logic 22). Under Verilator the same bench
-fails the same two, with four gear changes.
+The smoke bench (Icarus) passes 51 checks and fails two. Its seed is 26 at tt and 27 in its
+fast set, as reckoned from TRIM_GOAL and its gains, and its BWCAL lands at trim 24 against a
+window of 19 to 23. ph_p300ps_gears sees six gear changes before lock at 974 cycles, where it
+asks for two. Under Verilator (`make rtl-smoke-vl`) the same two fail, lock at 900 cycles.
 
-No failure was removed by a change of a check. Three checks follow changes of the design:
-the smoke bench's covered target in LOCK now asks for LOCK at the new N on the kept trim (it
-asked for the seam state before), the cosim smoke deck asks that a run of 48 in LOCK keep the
-lock flag (it asked that the flag fall), and lock_held counts exits from the LOCK state where
-it counted falls of the lock flag, which lock_flag now counts.
+The smoke bench's loop takes the set's numbers: each band's ring_f_hz_b at V_diff = 0 and its
+slope between −0.2 and +0.2 V, each band's ring_kistv_hz_per_a into istv, the fine LSB of
+2.817 mV/µs (dac_fine_vps), the RC of 17.9 ns (rc_tau_s) and the code step of +0.35 fine
+LSB-cycles (dac_code_step_lsb). Its expected seed is the smallest trim whose Ip(trim) reaches
+TRIM_GOAL·N·k_b/2^20 codes of Ip(0)/64 within half a step, with k_b = 4·f_ref/(G_b·LSB·T_ref),
+the value that SEARCH measures there. The check allows one code either side, as before. The
+window of cal_tt_bwcal is two codes either side of the trim at which K_BB·δ gives 2.1 MHz with
+the detector's 7.25 ps alone, K_BB = √(2/π)/σ and δ = Ip·K_istv·T_ref/f: trim 21 with these
+gains, where the earlier gains gave trim 16 and the window 14 to 18. Its fast set puts band 0 at
+−EDGE on 440 MHz (×1.980). A set with band 0 at −0.4 V on 492 MHz (×2.48) put band 7's upper
+gain point at 3.76 GHz, and cal_fast_table read its gain 15.5 % low.
+
+No check was changed in its pass condition or its cycle counts. Four numbers that came from
+the earlier blocks are now derived from the set as shown above: the band for 800 MHz (4 before),
+the hostile ring scales, the low end of V_diff in FAIL (−0.35 V, 97 % of the earlier EDGE of
+0.361 V) and the smoke bench's expected seed and BWCAL window. The uncovered cases are renamed
+for their sets (uncovered_n08_ring_fast, uncovered_n16_ring_slow).
 
 ## Misses
 
-Each miss below is a finding for the logic; the bench's output gives the cycle, state and pins.
+Each miss below is a finding for the logic on the present blocks; the bench's output gives the
+cycle, state and pins.
 
-- **No gear change in 10^5 locked cycles (R16) fails at the manual trim 16**, 492 gear changes
-  with the measured noise and 826 at the ring's budget. There the loop's bandwidth is about
-  0.5 MHz under the quiet ring, and a run of 48 at x1 means that the ring's flicker has moved
-  its frequency past the proportional step for 48 cycles, faster than Ki = 1/16 follows. On
-  BWCAL's trim the logic runs Ki = 3/16 at x1 (doc/rtl.md, ACQ gears and lock), and the
-  calibrated lock holds 10^5 cycles with no gear change. At trim 16 a manual loop keeps 1/16,
-  since the higher gain would put Kp/Ki under 32 at the low trims (11 at the fast corner's seed
-  trim 12), and a model driver at trim 16 gave 130 gear changes even at Ki = 1/4. The runs are
-  not noise to be filtered out: with the run rule off in BWCAL and LOCK, the model at fast
-  (trims 20 to 26) stayed at x1 and no longer followed the ring. LOCK now raises its gear in
-  place, so these gear changes no longer leave LOCK or drop the lock flag (doc/failures.md,
-  vanramp_logic 13, 14, 17 and 23).
-- **The smoke bench's BWCAL lands at trim 20**, above its 14 to 18. Its DAC now carries the
-  code step, which moved the landing from 31. The window's premise counts only the 7.25 ps of
-  detector noise, while the loop's own phase error in BWCAL is 16.5 to 19 ps rms.
+- **Acquisition within 1000 cycles (20 acq cases).** After the step the loop goes back and
+  forth between x4 and x16, or stays at x4, and does not reach x1 and LOCK within 1000 cycles.
+  With the ring's noise off 8 cases miss. The cause is the DAC's code-history table (dac_step_lsb):
+  in the fine range each code change moves up to 1.3 fine LSB-cycles, against R11's 0.1.
+  `build/logic_tb_work/logic_tb SET --only acquisition` on a copy of the set without the
+  dac_step_lsb line gave 5 misses, and without the table and with dac_code_step_lsb = 0 gave 3,
+  all but one at the ring's budget. A scratch build of the bench with the manual trim at 21
+  and at 25 (the seed's step of 3.2 ps) gave 20 and 18 misses, so the trim is not the cause.
+- **No gear change in 10^5 locked cycles (R16).** At the manual trim 16, 861 gear changes with
+  the measured noise and 1248 at the ring's budget, as before (doc/failures.md, vanramp_logic 14
+  and 23), and now also 2 with the ring off. The calibrated lock at BWCAL's trim 24 makes 14.
+  Without the code-history table the calibrated lock and the ring-off lock make none, and trim
+  16 makes 400 and 1054 (`--only lock` on the copy without dac_step_lsb). LOCK and the lock
+  flag hold in every case.
+- **The storm's bring-up writes do not lock within 20,000 cycles.** The manual restart leaves
+  the integrator at 0 V, where band 6 runs at 927 MHz, so the loop goes through FLL. In manual
+  mode FLL scales its step by K_NOM = 8192, near band 4's k_b on the earlier ring (about 7,200).
+  Band 6's k_b is about 4,600, so each step is 1.8 times too large and the error only falls to
+  0.78 of itself a step, with its sign reversed. With K_NOM = 4600 in a scratch copy of rtl/ (model and
+  bench built from it, same set, `--only storm`) both storms lock 9,140 and 9,298 cycles after
+  the writes.
+- **The smoke bench's BWCAL lands at trim 24**, above its 19 to 23. The window's premise counts
+  only the 7.25 ps of detector noise, while the loop's own phase error in BWCAL adds to what the
+  detector sees.
 - **ph_p300ps_gears in the smoke bench** sees six gear changes before lock rather than two.
   x1 cannot hold the smoke model's DAC offset of 0.1 fine LSB (Ki = 1/16) until the slope
   (Ks = 1/4096) has learned it, so x1 returns to x4 before it has.
