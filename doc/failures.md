@@ -915,3 +915,56 @@ The block is described in doc/rtl.md; each entry names its run.
       2.829, 1.537 and 2.492 MHz (tt, slow, fast, sf_cold, fs_cold) and 10.43, 9.53, 8.34,
       13.29 and 8.21 ps. sf_cold's bandwidth is 2.5 % above the row's floor (seeds 1.43 to
       1.88 MHz) and fast's 6 % under its top.
+26. **The logic bench still ran the earlier blocks' set.** With TRIM_GOAL at 5927 (entry 25),
+    `bash tb/logic_bench.sh` gave failures = 12 against 4. On tests/cases/model_tt.params of
+    commit c7317bb (band 4 for 800 MHz, code step −2.56) the seed landed at 31, BWCAL ended at
+    once with trim_end, so the six write_in_BWCAL cases found no BWCAL to write in, and the
+    smoke bench's cal_tt_trim_seed and cal_fast_trim_seed read 31.
+    - Fix: the set is the model bench's tt parameter file of commit b2e9bac (band 6 for
+      800 MHz at −0.167 V, code step +0.35, the code-history table and istv's gain along
+      V_diff). The manual starts, the storm's bring-up and the drift at budget take the band
+      for 800 MHz from the set (the model's nearest_band), and a scaled ring scales the
+      ring_kistv_hz_per_a_b curves with the bands. The seed is 25 and BWCAL's trim 24, and the
+      write_in_BWCAL cases write into a BWCAL of about 77,000 cycles.
+    - Run: `bash tb/logic_bench.sh`, failures = 28 (doc/logic_bench.md, Results and Misses).
+27. **The hostile rings covered their targets on the present ring.** Band 0 reaches 192 MHz at
+    −0.4 V (330 MHz on the earlier ring), so the ring ×1.5 covered 400 MHz: uncovered_n08 locked
+    in band 0 at trim 31, and the six write_in_FAIL cases and reset_in_FAIL never reached FAIL.
+    The ring ×3 covered 800 MHz and ring_x3_n16 locked at cycle 234,058. The uncovered cases'
+    low_end asked for V_diff below −0.35 V, 97 % of EDGE on the earlier DAC, where the present
+    DAC puts EDGE at 0.318 V and FAIL held −0.316 V.
+    - Fix: the scales come from the set. The fast set puts band 0 at −EDGE on 440 MHz (×2.061),
+      the slow set band 7 at +EDGE on 720 MHz (×0.4715) and the ×3 set band 0 at V_diff = 0 on
+      1.2 GHz, three times the target at N = 8 (×4.101). low_end asks for 97 % of EDGE in the
+      set's mirror units (dac_full_vps·T_ref/8).
+    - A fast set with the earlier margin (band 0 at −0.4 V on 492 MHz, ×2.48 in the smoke
+      bench) put band 7's upper gain point at 3.76 GHz, past SEARCH's count of 64·f_ref, and
+      the smoke bench's cal_fast_table read band 7's gain 15.5 % low. The margin is 10 % for
+      that reason.
+28. **The smoke bench's loop was the earlier ring's.** With band 4 at 752 MHz, 368 MHz/V and
+    64 µA/V into istv, the new TRIM_GOAL gave an 8.8 ps step at the seed, so the seed read 31.
+    - Fix: the loop takes the set's bands (ring_f_hz_b at 0 V and the slope over ±0.2 V), gains
+      into istv, fine LSB, RC and code step. The expected seed is reckoned from TRIM_GOAL and
+      these gains: 26 at tt (band 6, 3.40 ps) and 27 in the fast set (band 3), and both read so.
+    - cal_tt_bwcal's window of 14 to 18 was the trim at which the detector's 7.25 ps alone puts
+      2.1 MHz (trim 16 with the earlier gains), two codes either side. The same reckoning on the
+      set's gains gives trim 21 and the window 19 to 23. BWCAL lands at trim 24, a listed miss.
+    - Run: `bash tb/logic_bench.sh`, smoke_failures = 2 (cal_tt_bwcal, ph_p300ps_gears).
+29. **Acquisition and R16 on the DAC's code history.** On the present set 20 of the 48 acq cases
+    do not lock within 1000 cycles of their step (8 of them with the ring's noise off), the
+    calibrated lock makes 14 gear changes in 10^5 cycles at BWCAL's trim 24, and the manual lock
+    at trim 16 makes 2 with the ring off.
+    - Cause: the model's DAC takes each fine-range code change from the code-history table
+      (dac_step_lsb), up to 1.3 fine LSB-cycles a change against R11's 0.1. Without the table
+      (a copy of the set) 5 acq cases miss, the calibrated and ring-off locks make no gear
+      change, and without the code step as well 3 acq cases miss. At manual trims 21 and 25,
+      20 and 18 acq cases miss, so the trim is not the cause.
+    - Not fixed: the DAC's charge per change is R11's open item. The cases stay as listed misses.
+30. **The storm's bring-up writes no longer lock within 20,000 cycles.** After the writes the
+    manual restart starts from V_diff = 0, where band 6 runs at 927 MHz, and FLL without a
+    table scales its steps by K_NOM = 8192 (rtl/vr_search.sv). Band 6's k_b is about 4,600, so
+    each step is 1.8 times too large and the error falls to only 0.78 of itself a step.
+    - With K_NOM = 4600 in a scratch copy of rtl/ (model and bench built from it, same set,
+      `logic_tb tests/cases/model_tt.params --only storm`) both storms lock 9,140 and 9,298
+      cycles after the writes. rtl/ is unchanged here, and storm_seed11 and storm_seed12
+      recover stay listed misses.

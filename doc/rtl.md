@@ -106,7 +106,7 @@ window with no count at all is a divider fault.
 
 TRIM selects the band with the smallest |V_diff| estimate for N and seeds the trim with the
 smallest code whose Ip(trim) reaches TRIM_GOAL·N·k_b/2^20 within half a step. TRIM_GOAL is
-set for a proportional step δ of 3.2 ps (see BWCAL below), which is trim 18 in band 4 at tt.
+set for a proportional step δ of 3.2 ps (see BWCAL below), which is trim 25 in band 6 at tt.
 
 FLL starts from the table's V_diff estimate, after irst. Each iteration seeks the goal with
 the DAC, holds with the DAC off, counts 2560 cycles at modulus 5 and moves the goal by the
@@ -339,13 +339,14 @@ over-width input.
 
 ## Benches and results
 
-The smoke bench (tb/smoke_tb.sv) closes the loop around a behavioural model: eight bands
-22 % apart (band 4 at 752 MHz, 368 MHz/V, the gains a few percent apart from band to band),
-the proportional step Ip(trim)·G_b/64 µA/V, the DAC at 3.125 mV/µs a fine LSB with an offset
-of 0.1 LSB and the tt DAC's step of −2.56 fine LSB-cycles per code against each code change, a
-10 MHz RC, a divider with a Johnson count that can be stopped, and a ring scale factor. The
-detector noise is 2 ps rms in the manual cases and 7.25 ps in the calibrated ones, which
-would put 2.1 MHz at trim 16 if the detector saw that noise alone.
+The smoke bench (tb/smoke_tb.sv) closes the loop around a behavioural model on the logic
+bench's tt set (doc/logic_bench.md): eight linear bands with the set's frequency at V_diff = 0
+and slope over ±0.2 V (band 6 at 927 MHz and 725 MHz/V), the proportional step
+Ip(trim)·K_istv,b with the set's gains into istv, the DAC at 2.817 mV/µs a fine LSB with an
+offset of 0.1 LSB and the tt DAC's step of +0.35 fine LSB-cycles per code against each code
+change, an RC of 17.9 ns, a divider with a Johnson count that can be stopped, and a ring scale
+factor. The detector noise is 2 ps rms in the manual cases and 7.25 ps in the calibrated ones,
+which would put 2.1 MHz at trim 21 if the detector saw that noise alone.
 
 | command | result |
 |---|---|
@@ -353,33 +354,34 @@ would put 2.1 MHz at trim 16 if the detector saw that noise alone.
 | make rtl-synth | no latch, check passes, 16384 cells |
 | make rtl-read | Yosys's own reader takes every file and elaborates vanramp_logic (warnings only for arrays turned into registers) |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
-| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 20 against 14 to 18; ph_p300ps_gears: six gear changes before lock at 964 cycles) |
-| make rtl-smoke-vl (Verilator) | 51 passed, 2 failed (cal_tt_bwcal: trim 20; ph_p300ps_gears: four gear changes before lock at 933 cycles) |
+| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 24 against 19 to 23; ph_p300ps_gears: six gear changes before lock at 974 cycles) |
+| make rtl-smoke-vl (Verilator) | 51 passed, 2 failed (cal_tt_bwcal: trim 24; ph_p300ps_gears: six gear changes before lock at 900 cycles) |
 | make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of 48 that raises LOCK's gear to x4 at sample 271 with the lock flag kept, never x16 |
 
-Acquisition from the manual bring-up at x16 (band 4, trim 16, 800 MHz, Icarus, seed 12345),
+Acquisition from the manual bring-up at x16 (band 6, trim 16, 800 MHz, Icarus, seed 12345),
 with the cycles counted from ACQ entry and the phase taken at each reference edge:
 
 | case | x4 at | x1 at | lock at | max \|phase\| 30..50 | 40..60 | 50..70 | 60..80 |
 |---|---|---|---|---|---|---|---|
-| +300 ps | 35 | 67 | 196 | 37.9 ps | 10.4 ps | 11.1 ps | 11.1 ps |
-| −300 ps | 32 | 71 | 136 | 18.4 ps | 10.3 ps | 10.3 ps | 9.6 ps |
-| +0.05 % | 42 | 108 | 173 | 31.2 ps | 31.2 ps | 15.0 ps | 15.1 ps |
-| −0.05 % | 49 | 112 | 177 | 37.1 ps | 36.8 ps | 13.8 ps | 15.0 ps |
+| +300 ps | 32 | 64 | 974 | 17.3 ps | 10.6 ps | 10.5 ps | 10.5 ps |
+| −300 ps | 32 | 84 | 149 | 15.8 ps | 12.4 ps | 8.7 ps | 9.2 ps |
+| +0.05 % | 44 | 76 | 141 | 28.4 ps | 17.1 ps | 14.5 ps | 7.4 ps |
+| −0.05 % | 37 | 74 | 139 | 27.5 ps | 9.7 ps | 9.7 ps | 5.8 ps |
 
 With this model the loop bench's settling run would meet 50 ps over its last 20 cycles at 50
-cycles, with 12 ps to spare from +300 ps. From 70 cycles on the figure no longer includes x16.
+cycles, with 22 ps to spare from +0.05 %. From 70 cycles on the figure no longer includes x16.
 That run has no detector noise and its DAC carries the code-change error of the dac bench,
 so 70 cycles is the safer length.
 
 Calibrated start (Icarus, target 16): BIAS 500 cycles, SEARCH 62,458 cycles with every f_b
-within 0.003 % and every G_b within 0.18 % of the model, trim seed 21 in band 4, one FLL
-iteration leaving 0.003 % from 800 MHz, and lock 59,461 cycles after ACQ, most of it BWCAL,
-which ends at trim 20. The mirror at lock equals the model's V_diff within 0.1 mV. Target 12
-written in LOCK then locks in band 3 on trim 20 (its seed 21 and BWCAL's offset −1) 3073
-cycles later, without BWCAL. With the ring 1.5 times fast, target 8 is covered by no band and
-ends in FAIL at band 0 with V_diff at −0.329 V (EDGE at this model's 62.5 µV a unit). Target
-16 then locks in band 2, and target 8 written in LOCK is refused with the lock kept.
+within 0.009 % and every G_b within 0.13 % of the model, trim seed 26 in band 6, one FLL
+iteration leaving 0.013 % from 800 MHz, and lock 78,377 cycles after ACQ, most of it BWCAL,
+which ends at trim 24. The mirror at lock equals the model's V_diff within 0.1 mV. Target 12
+written in LOCK then locks in band 4 on trim 27 (its seed 29 and BWCAL's offset −2) 2917
+cycles later, without BWCAL. With the ring 1.98 times fast (band 0 at −EDGE on 440 MHz),
+target 8 is covered by no band and ends in FAIL at band 0 with V_diff at −0.297 V (EDGE at this
+model's 56.3 µV a unit). Target 16 then locks in band 3 from seed 27, and target 8 written in
+LOCK is refused with the lock kept.
 
 ## Known weaknesses
 
