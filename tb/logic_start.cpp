@@ -133,7 +133,7 @@ void uncovered(Bench& bench, const Params& tt, const std::string& base, double s
             }
         }
         bench.check(c + "/hold", held, held ? "FAIL, band 0, cal_fail over 20000 cycles" : "left: " + where);
-        // FAIL seeks -EDGE; the check asks for 97 % of it (0.35 V of 0.361 V on the earlier DAC)
+        // FAIL seeks -EDGE, and the check asks for 97 % of it (0.35 V of 0.361 V on the earlier DAC)
         double edge = edge_v(p);
         bench.check(c + "/low_end", w.loop.v_diff() < -0.97 * edge,
                     "V_diff " + fmt(w.loop.v_diff()) + " V against -EDGE " + fmt(-edge) + " V, ring " +

@@ -101,7 +101,12 @@ double band_at(const Params& p, int band, double v) {
 
 }
 
-double edge_v(const Params& p) { return edge_units * p.get("dac_full_vps") / p.get("f_ref_hz") / 8; }
+int edge_units = 0;
+
+double edge_v(const Params& p) {
+    if (edge_units <= 0) throw std::runtime_error("EDGE not read from the logic");
+    return edge_units * p.get("dac_full_vps") / p.get("f_ref_hz") / 8;
+}
 
 // Band 0 at -EDGE on 440 MHz, so that FLL cannot reach 400 MHz. A wider margin would push band 7
 // past SEARCH's count of 64 f_ref (3.2 GHz) on this ring, whose bands span 8:1.
@@ -325,8 +330,13 @@ int main(int argc, char** argv) {
     }
     std::cout << "# logic bench around the loop model, corner " << tt.corner() << std::endl;
     try {
+        {
+            Loop probe(tt, 1);
+            edge_units = int(probe.logic().signal("u_ctl.EDGE"));
+        }
         std::cout << "# ring scales: fast " << fmt(fast_scale(tt)) << ", slow " << fmt(slow_scale(tt)) << ", x3 "
-                  << fmt(too_fast_scale(tt)) << "; EDGE " << fmt(edge_v(tt)) << " V" << std::endl;
+                  << fmt(too_fast_scale(tt)) << "; EDGE " << edge_units << " units, " << fmt(edge_v(tt)) << " V"
+                  << std::endl;
     } catch (const std::exception& error) {
         std::cerr << error.what() << "\n";
         return 1;

@@ -103,7 +103,8 @@ const long start_bound = 250000;
 const double fout_tolerance = 1e-3;
 const double vdiff_range = 0.405;
 
-// vr_ctl's EDGE, the integrator's range end in mirror units (a full LSB-cycle is 8 of them)
-const int edge_units = 5300;
+// vr_ctl's EDGE, the integrator's range end in mirror units (a full LSB-cycle is 8 of them),
+// read from the logic at start-up
+extern int edge_units;
 
 }

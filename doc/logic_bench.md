@@ -32,7 +32,7 @@ holds a number of the blocks. What a case needs is taken from the set in code
 | quantity | derivation | tt set |
 |---|---|---|
 | band for 800 MHz | the band nearest 800 MHz at V_diff = 0 (the model's nearest_band), used by the manual starts, the storm's bring-up and the drift at budget | band 6, 800 MHz at −0.167 V |
-| EDGE in volts | vr_ctl's EDGE, 5300 mirror units of dac_full_vps·T_ref/8 | 0.318 V |
+| EDGE in volts | vr_ctl's EDGE (5300 mirror units, read from the logic) in units of dac_full_vps·T_ref/8 | 0.318 V |
 | ring fast | every band scaled so that band 0 at −EDGE runs at 440 MHz, 1.1 times 400 MHz | ×2.061 |
 | ring slow | band 7 at +EDGE on 720 MHz, 0.9 times 800 MHz | ×0.4715 |
 | ring ×3 | band 0 at V_diff = 0 on 1.2 GHz, three times the target at N = 8 (R6) | ×4.101 |
