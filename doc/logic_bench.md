@@ -108,7 +108,7 @@ tests/cases/model_tt.params from the model bench's tt run of commit b2e9bac, by
 | checks | 607 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
 | failures (logic.failures) | 28: 26 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 301 s on one thread (233 s of it the model bench) |
+| whole bench run time | 323 s on one thread (245 s of it the model bench) |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
