@@ -5,7 +5,7 @@ module vr_bwcal #(
     parameter int MEASURE   = 4096,
     parameter int SETTLE    = 64,          // quiet cycles at x1 before measuring
     parameter int LAG       = 4,           // edges from the doublet's flop to its first e
-    parameter int K_READ    = 8192,        // gain code that scales the reading, vr_search's nominal one
+    parameter int K_READ    = 8192,        // fixed gain code that scales the reading
     parameter int SPAN      = 2,           // e samples summed after each doublet
     parameter int COARSE    = 2,           // trim step until the first reversal
     parameter int BURN      = 4,           // unit steps after it, not averaged

@@ -4,7 +4,7 @@ module vr_search #(
     parameter int FLL_LEN    = 2560,       // Q.9
     parameter int SETTLE     = 8,          // RC and divider settling before a count
     parameter int POINT      = 4800,       // gain points at +-0.3 V, fine LSB-cycles
-    parameter int K_NOM      = 8192        // mirror per Q.10 count, Q.12, with no table
+    parameter int K_NOM      = 4623        // mirror per Q.10 count, Q.12, with no table: band 6 at tt
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -966,5 +966,8 @@ The block is described in doc/rtl.md; each entry names its run.
     each step is 1.8 times too large and the error falls to only 0.78 of itself a step.
     - With K_NOM = 4600 in a scratch copy of rtl/ (model and bench built from it, same set,
       `logic_tb tests/cases/model_tt.params --only storm`) both storms lock 9,140 and 9,298
-      cycles after the writes. rtl/ is unchanged here, and storm_seed11 and storm_seed12
-      recover stay listed misses.
+      cycles after the writes.
+    - Fix: K_NOM = 4623, band 6's gain code at tt as the model's bwcal case reads it from the
+      set. K_READ, BWCAL's fixed reading code, stays 8192, since GOAL_LSB was reckoned with it.
+      `bash tb/logic_bench.sh`: both storms recover, failures = 26 (24 of the model bench, 2
+      of the smoke bench).

@@ -98,7 +98,7 @@ FAIL in the fast set, where FAIL is reached.
 
 ## Results
 
-Run at tt with the logic of rtl/ (TRIM_GOAL 5927) and the model of model/ as they stand, on
+Run at tt with the logic of rtl/ (TRIM_GOAL 5927, K_NOM 4623) and the model of model/ as they stand, on
 tests/cases/model_tt.params from the model bench's tt run of commit d7cc9c0, by
 `bash tb/logic_bench.sh`:
 
@@ -107,8 +107,8 @@ tests/cases/model_tt.params from the model bench's tt run of commit d7cc9c0, by
 | reset_unknowns | 0 |
 | checks | 607 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
-| failures (logic.failures) | 28: 26 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 323 s on one thread (245 s of it the model bench) |
+| failures (logic.failures) | 26: 24 of the model bench, 0 of the storm, 2 of the smoke bench |
+| whole bench run time | 341 s on one thread |
 
 | group | cases | failed checks | what fails |
 |---|---|---|---|
@@ -126,8 +126,8 @@ tests/cases/model_tt.params from the model bench's tt run of commit d7cc9c0, by
 | calibration_kept | 1 | 0 | BWCAL's trim 24 (seed 25, offset −1) kept through the hand-over (band 4 forced), targets 12 (band 4, seed 28) and 16 and the divider restart |
 | handover_long_lock | 2 | 0 | LOCK held 1,500,000 cycles in band 6, no hand-over; 240 gear changes in place with the measured noise, none with the ring off |
 | lol_window | 4 | 0 | lol 85 and 213 cycles after a 3 % step, none at 0.5 % |
-| storm | 2 + 2 | 2 | both storms stay legal and refuse every target outside 8..16; after the bring-up writes neither locks within 20,000 cycles |
-| write_in | 54 | 0 | 49 end in LOCK and 5 in FAIL; the manual bit ends in LOCK in the tt set (22,000 to 25,600 cycles later, through FLL) and in FAIL in the fast set; the six BWCAL writes land in a BWCAL of about 77,000 cycles |
+| storm | 2 + 2 | 0 | both storms stay legal, refuse every target outside 8..16 and LOCK 9,372 and 9,588 cycles after the bring-up writes |
+| write_in | 54 | 0 | 49 end in LOCK and 5 in FAIL; the manual bit ends in LOCK in the tt set (22,087 to 30,488 cycles later, through FLL) and in FAIL in the fast set; the six BWCAL writes land in a BWCAL of about 77,000 cycles |
 | reset_in | 10 | 0 | every restart equals a start from power-up |
 
 The smoke bench (Icarus) passes 51 checks and fails two. Its seed is 26 at tt and 27 in its
@@ -172,13 +172,6 @@ cycle, state and pins.
   Without the code-history table the calibrated lock and the ring-off lock make none, and trim
   16 makes 400 and 1054 (`--only lock` on the copy without dac_step_lsb). LOCK and the lock
   flag hold in every case.
-- **The storm's bring-up writes do not lock within 20,000 cycles.** The manual restart leaves
-  the integrator at 0 V, where band 6 runs at 927 MHz, so the loop goes through FLL. In manual
-  mode FLL scales its step by K_NOM = 8192, near band 4's k_b on the earlier ring (about 7,200).
-  Band 6's k_b is about 4,600, so each step is 1.8 times too large and the error only falls to
-  0.78 of itself a step, with its sign reversed. With K_NOM = 4600 in a scratch copy of rtl/ (model and
-  bench built from it, same set, `--only storm`) both storms lock 9,140 and 9,298 cycles after
-  the writes.
 - **The smoke bench's BWCAL lands at trim 24**, above its 19 to 23. The window's premise counts
   only the 7.25 ps of detector noise, while the loop's own phase error in BWCAL adds to what the
   detector sees.
