@@ -124,8 +124,9 @@ corners and is nowhere past 0.4 V:
 | fast | 596 µV | 74.5 µV | 0.395 V |
 | fs_cold | 552 µV | 69.0 µV | 0.366 V |
 | sf_cold | not measured: the model bench stops in its ring step there | | |
-Without a table (manual mode) k_b is the parameter K_NOM. In the smoke bench one iteration
-suffices from the table.
+Without a table (manual mode) k_b is the parameter K_NOM, 4623, band 6's gain code at tt,
+where 800 MHz lies on the present ring. In the smoke bench one iteration suffices from the
+table.
 
 ## ACQ gears and lock
 
