@@ -120,6 +120,22 @@ ones. The vr_bias and vr_ring benches at ff_highrc are bias_ff_highrc and ring_f
 The scratch run is not a rule of bench/crossings.mk. Its cycles were read with the functions of
 bench/div_post.py, 16 cycles at each frequency, as the bench reads its speed tries.
 
+## Runs on the present vr_bias
+
+The runs above fed the blocks from the first-cut vr_bias (7.06 to 19.3 µA over the crossings).
+On the present vr_bias (7.74 to 12.10 µA, section vr_bias), vr_bbpd and vr_prop were run again
+at the two temperature crossings, each with its bench alone:
+
+| run | command | figures |
+|---|---|---|
+| bbpd_slow_cold | `signoff sim signoff/vanramp.toml bbpd --corner slow --at temp=-40 -j 1` | offset −5.56 ps, 3 sign errors, clk_to_e 426 ps, 0.029 mW |
+| bbpd_fast_hot_low | `signoff sim signoff/vanramp.toml bbpd --corner fast --at vdd=1.71 --at temp=125 -j 1` | offset +8.56 ps, 3 sign errors, clk_to_e 278 ps, 0.039 mW |
+| prop_slow_cold | `signoff sim signoff/vanramp.toml prop --corner slow --at temp=-40 -j 1` | Ip 3.83 to 37.9 nA, steps 7.46 to 8.42 %, boost 3.99 and 15.9, 0.056 mW |
+| prop_fast_hot_low | `signoff sim signoff/vanramp.toml prop --corner fast --at vdd=1.71 --at temp=125 -j 1` | Ip 6.73 to 60.8 nA, steps 2.94 to 18.9 %, boost 3.99 and 15.9, 0.091 mW |
+
+vr_bbpd's offset does not follow the bias: it is the same to 0.01 ps as on the first-cut
+vr_bias. vr_prop's widest step falls from 21.0 to 18.9 %, still over the 8 % asked.
+
 ## Misses
 
 | block | crossing | figure | limit | likely cause |
