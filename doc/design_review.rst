@@ -123,7 +123,7 @@ built names that part, and the part stands in signoff/pending.
      - ACQ steps the boost down at each reversal, with the integrator still carrying the
        boost-16 overshoot.
      - medium
-     - At least 32 cycles a gear; step down on |Σed| ≤ 4 over 32 cycles; Kp/Ki ≥ 32.
+     - At least 32 cycles a gear; step down on \|Σed\| ≤ 4 over 32 cycles; Kp/Ki ≥ 32.
      - logic bench acquisition cases; model lock time
      - built (vr_gear, Ki 1/16); the logic bench's 48 steps from ±300 ps and ±0.2 % lock
        118 to 875 cycles after the step, never lose lock and move one gear at a time
@@ -156,7 +156,7 @@ built names that part, and the part stands in signoff/pending.
    * - R16
      - A run-of-16 rule sends a locked, noisy loop back to ACQ every 5 to 12 µs.
      - high
-     - A run of 48 steps up one gear; lock on |Σed| ≤ 16 and no run over 32 in 64 cycles.
+     - A run of 48 steps up one gear; lock on \|Σed\| ≤ 16 and no run over 32 in 64 cycles.
      - model: no gear change in 10⁵ locked cycles with noise
      - built; met on BWCAL's trim with Ki = 3/16 there (no gear change in 10⁵ cycles, logic
        bench); not met at the manual trim 16 (492 gear changes) nor over the hand-over case's
@@ -181,9 +181,9 @@ built names that part, and the part stands in signoff/pending.
        not met: the runs fall alike over the first cycles and part on single decisions near
        the detector's flip (doc/failures.md, loop entries 17, 18 and 22 to 29)
    * - R19
-     - Stepping down on |Σed| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
+     - Stepping down on \|Σed\| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
      - medium
-     - Step down on |Σed| ≤ 4 over the last 32 cycles.
+     - Step down on \|Σed\| ≤ 4 over the last 32 cycles.
      - logic bench acquisition after a ramp; model gear trace
      - built (vr_gear); the after-a-ramp case waits for RAMP
    * - R20
@@ -219,7 +219,7 @@ built names that part, and the part stands in signoff/pending.
      - .ci/run installs every package that make test imports (numpy, matplotlib, g++, make,
        patch) and checks every tool before the build.
      - .ci/run on a clean clone with an empty HOME
-     - @CI@
+     - met: CI's run of commit 3412c1e on a clean clone with an empty HOME, exit 0 (this machine, whose packages were present; a fresh machine not tried here)
    * - R22
      - bench/ring.sp and bench/duty.sp fed vr_ring from an ideal 10 µA source, and vr_bias
        gave 7.06 to 19.3 µA over the crossings.
@@ -229,7 +229,7 @@ built names that part, and the part stands in signoff/pending.
      - bias bench at five corners and four crossings; ring and duty benches with vr_bias
      - bias: 9.59 µA at tt, 7.74 to 12.10 µA over the five corners and the four crossings
        (doc/corners.md, bias bench runs); range_low, range_high, band_overlap and duty on
-       vr_bias: @CI@
+       vr_bias: all met at five corners in CI's run of commit 3412c1e (duty 48.04 to 51.34 % over 50 samples)
    * - R23
      - vr_dac's minimum triode switches with full-swing gates moved about 2 fine LSB-cycles
        a code change and settled in about 50 ns; the dac bench averaged both directions.
@@ -241,7 +241,7 @@ built names that part, and the part stands in signoff/pending.
        6 to 26 ns, against −10.13 and over 32 ns before (dac bench at tt, doc/dac.md); the
        dac bench runs over 90 minutes a corner and did not finish a whole run at slow or
        fast, so it is outside CI (signoff/pending review-R11); run A locks on the new DAC:
-       @CI@
+       26.54 / 23.11 / 11.63 ps at tt / slow / fast in CI's run of commit 3412c1e
    * - R24
      - No row read run B's count, sign or held lock; a divider that stopped after its third
        edge counted 0.
@@ -250,7 +250,7 @@ built names that part, and the part stands in signoff/pending.
        fast; count_errors adds the division cycles missing from ten.
      - loop bench rows; tests/test_loop_measure.py (a divider that counts 15, one that stops
        after its third edge, a missing vector)
-     - @CI@; the planted divider slip is not built (signoff/pending fault-divider)
+     - met at tt, slow and fast in CI's run of commit 3412c1e (count_errors 0, sign_ok 1, b_held_lock 1); the planted divider slip is not built (signoff/pending fault-divider)
    * - R25
      - The loop bench subtracted the detector bench's offset (+0.41 ps at tt), not the
        offset under run A's drive.
@@ -258,21 +258,21 @@ built names that part, and the part stands in signoff/pending.
      - One offset, measured in the loop bench under run A's drive, taken off
        loop.phase_err_ps and written into the model's parameters.
      - loop bench at tt
-     - @CI@
+     - built: −4.65 / +0.63 / −3.60 ps at tt / slow / fast in CI's run of commit 3412c1e
    * - R26
      - BWCAL's trim was lost at every return to TRIM.
      - high
      - BWCAL's result kept as an offset from the seed and applied to every later seed;
        calibrated clears only in RESET.
      - logic bench calibration_kept
-     - @LOGIC@
+     - met: BWCAL's trim 24 (seed 25, offset −1) kept through the hand-over, targets 12 and 16 and the divider restart (logic bench in CI's run of commit 3412c1e)
    * - R27
      - A covered target or a standby written in ACQ, BWCAL or LOCK went to a dead state.
      - high
      - No dead state: until RAMP and STANDBY exist a covered target goes through TRIM, FLL
        and ACQ, and standby is held.
      - logic bench write_in_STATE_WRITE cases
-     - @LOGIC@
+     - met: the 54 write_in cases end in LOCK (49) or FAIL (5) (logic bench in CI's run of commit 3412c1e)
    * - R28
      - The count window restarted at every state and modulus change: LOL blind in a ramp, the
        lock flag dropped at each LOCK → ACQ exit.
@@ -281,14 +281,14 @@ built names that part, and the part stands in signoff/pending.
        restarts only when counting starts.
      - logic bench: 10⁵ locked cycles with the flag's low cycles counted; LOL in a ramp
      - built; the flag's low cycles are counted in locked_1e5 and handover_long_lock
-       (@LOGIC@); LOL in a ramp waits for RAMP (signoff/pending logic-ramp)
+       (logic bench in CI's run of commit 3412c1e); LOL in a ramp waits for RAMP (signoff/pending logic-ramp)
    * - R29
      - Yosys's own reader refused rtl/vr_bwcal.sv and rtl/vr_lf.sv.
      - medium
      - Both files written so that both readers take them; make rtl-read reads all of rtl/
        with read_verilog -sv.
      - make rtl-read (in make test); the flow's synthesis log
-     - make rtl-read passes in CI (@CI@); the flow is not built (signoff/pending flow)
+     - make rtl-read passes in CI's run of commit 3412c1e; the flow is not built (signoff/pending flow)
    * - R30
      - CI took 115 of its 120 minutes on a loaded machine and 72 minutes on a quiet one.
      - high
@@ -297,7 +297,7 @@ built names that part, and the part stands in signoff/pending.
        until RELOCK; run B on KLU with its probe paused; 55 ngspice launches for the model
        bench in CI against 110.
      - .ci/run's wall time; doc/ci_time.md
-     - @CI@
+     - CI took 69 minutes beside two other ngspice runs; the aim of 60 minutes was not shown on a quiet machine (doc/ci_time.md)
    * - R31
      - The schematic's top at ss, 1.71 V, −40 °C with vr_bias falls near 950 to 990 MHz, so a
        drawn ring at 0.45 to 0.8 of it misses 800 MHz.
@@ -313,13 +313,13 @@ built names that part, and the part stands in signoff/pending.
        charge by the last three codes, istv's gain along V_diff, the detector's offset under
        run A's drive.
      - loop bench settle_err_pct (row agree_settle) at tt, slow, fast
-     - @CI@
+     - not met: settle_err_pct 41.4 / 50.7 / 19.3 % at tt / slow / fast in CI's run of commit 3412c1e, the model faster at tt and slow (signoff/pending)
    * - R33
      - The smoke bench's failures were left out of logic.failures.
      - medium
      - logic.failures adds the smoke bench's failed checks.
      - logic bench
-     - built; @LOGIC@
+     - built; logic.failures 26 counts the smoke bench's 2 (logic bench in CI's run of commit 3412c1e)
    * - R34
      - Speeding up the whole ring for the cold top moves the hot bottom past 400 MHz.
      - high
@@ -327,7 +327,7 @@ built names that part, and the part stands in signoff/pending.
        the two ends are rows of the project's own, range_low_hot_low (ff, 1.71 V, 125 °C)
        and range_high_cold (ss, −40 °C).
      - ring bench at the two crossings in CI
-     - 347.6 MHz (≤ 400) and 1074.0 MHz (≥ 800) on the schematic (doc/ring.md); @CI@
+     - 347.6 MHz (≤ 400) and 1074.0 MHz (≥ 800) on the schematic, both rows met in CI's run of commit 3412c1e
    * - R35
      - The DAC's full scale was budgeted at slow; cold it falls to about 90 MHz/µs.
      - high
@@ -342,8 +342,10 @@ built names that part, and the part stands in signoff/pending.
        probe on KLU, the probe paused at fdiv's second edge; reltol 1e-3 tried on the ring
        and duty decks and not taken (their figures moved past their scatter).
      - CI's wall time and the budget table (doc/ci_time.md)
-     - run B's spur at tt moved −71.4 → −66.8 dBc (4.6 dB, more than the 2.3 dB scatter;
-       doc/loop_bench.md), still 31.8 dB inside its row; @CI@
+     - built; on KLU with the paused probe run B's spur at tt moved −71.4 → −66.8 dBc on the
+       earlier blocks (4.6 dB, more than the 2.3 dB scatter; doc/loop_bench.md); in CI's run of
+       commit 3412c1e −67.8 / −81.0 / −85.2 dBc at tt / slow / fast, at least 32.8 dB inside
+       the row
    * - R37
      - An expected count of the moduli's sum fires LOL in lock; a window that never restarts
        sees a divider fault in standby.
@@ -360,4 +362,4 @@ built names that part, and the part stands in signoff/pending.
      - A departure from the plan's Control section: LOCK raises its gear in place on a run
        of 48, as BWCAL does; only the count window, a new target or a hand-over end LOCK.
      - logic bench handover_long_lock, locked_1e5
-     - @LOGIC@
+     - built: handover_long_lock holds LOCK 1,500,000 cycles with 240 gear changes in place and the flag never low (logic bench in CI's run of commit 3412c1e)

@@ -36,54 +36,56 @@ specification.
 
 ## Results
 
-Every figure names the run that made it; "schematic" means the blocks' SPICE with estimated
-wire loads (nothing is drawn yet), and "model" the C++ loop model on block parameters measured
-at the corner. The locked limits are signoff/vanramp.limits.toml; the project's own rows
-(bias_current, agree_settle) are in signoff/vanramp.toml; rows not met stand in
-signoff/pending.
+Every figure below is from CI's run of commit 3412c1e on a clean clone (`HOME= bash .ci/run`,
+its `signoff run signoff/vanramp.toml`, read from the run folders), unless the run column names
+another. "Schematic" means the blocks' SPICE with estimated wire loads (nothing is drawn yet),
+and "model" the C++ loop model on block parameters that the model bench measured at the
+corner. The locked limits are signoff/vanramp.limits.toml; the project's own rows are in
+signoff/vanramp.toml; rows not met stand in signoff/pending. Corners are given in the order
+tt / slow / fast / sf_cold / fs_cold.
 
 | row (limit) | figure | status | run |
 |---|---|---|---|
-| range_low: ring.fmin_mhz ≤ 400 | 232 to 325 MHz over five corners | met, schematic | `signoff sim signoff/vanramp.toml ring --corner C`, C = tt, slow, fast, sf_cold, fs_cold (doc/ring.md) |
-| range_high: ring.fmax_mhz ≥ 800 | 1294 to 1709 MHz | met, schematic | same |
-| band_overlap: ring.overlap_pct ≥ 5 | 9.8 to 37.5 % (worst at slow) | met, schematic | same |
-| duty: duty.duty_pct 46..54 | 48.85 to 50.88 %, two mismatch samples a corner, each within 0.12 % of 800 MHz | met, schematic | `signoff sim signoff/vanramp.toml duty --samples 2 --corner C` at five corners (doc/corners.md) |
-| lock_tt, lock_all: loop.phase_err_ps ≤ 50 | 12.71 / 19.62 / 19.15 ps at tt / slow / fast (run A, 70 cycles from 300 ps, less the detector's offset) | met, schematic, noiseless | the loop bench in CI's `signoff run` of commit c7317bb, read from its run folders (12.26 ps at tt in `signoff sim signoff/vanramp.toml loop --corner tt`, doc/loop_bench.md) |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 800.002 / 799.982 / 799.973 MHz | met, schematic | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −71.4 / −74.6 / −68.1 dBc (run B, ten cycles in LOCK at ×1) | met, schematic | same |
-| power: loop.power_mw ≤ 20 at tt | 2.88 mW (run B, the whole of vr_core; 2.57 at slow, 3.04 at fast) | met, schematic | same |
-| bias_current (own): bias.i_ring_ua 7.5..12.5 | 8.57 to 11.65 µA over five corners | met, schematic | `signoff sim signoff/vanramp.toml bias --corner C` |
-| logic_reset: logic.reset_unknowns = 0 | 0 | met | `signoff sim signoff/vanramp.toml logic --corner tt` |
-| jitter: model.jitter_ps ≤ 15 at tt | 13.45 ps (ring 13.34, reference 3.27, detector 3.27 ps; an estimate), BWCAL's trim 24 | met, schematic | the model bench in CI's `signoff run` of commit 88d6f02, and `signoff sim signoff/vanramp.toml model --corner tt` (doc/model.md) |
-| bandwidth: model.bw_mhz 1.5..3 | 2.00 / 1.84 / 4.06 / 2.69 / 1.70 MHz at tt / slow / fast / fs_cold / sf_cold (BWCAL's trims 24, 23, 28, 27, 25) | met at four corners; pending at fast | the model bench in CI's `signoff run` of commit 88d6f02, read from its run folders (doc/failures.md, vanramp_logic 16) |
-| logic_bench: logic.failures = 0 | 5 of 455 checks (locked_1e5 at the manual trim 16 and the long hand-over case; the calibrated lock holds 10⁵ cycles) | not met, pending | `bash tb/logic_bench.sh` (doc/logic_bench.md) |
-| agree_settle (own): agree.settle_err_pct ≤ 20 | 31.4 % at tt (12.19 against 17.76 ps, equal lock times), 49.0 % at slow, 34.5 % at fast; the runs fall alike over the first cycles and part on single decisions near the detector's flip | not met, pending | `signoff sim signoff/vanramp.toml agree --corner C` (doc/model_bench.md, doc/failures.md loop entries 22 to 29) |
+| range_low: ring.fmin_mhz ≤ 400 | 192.5 / 195.8 / 205.1 / 120.2 / 161.6 MHz | met, schematic | ring bench, five corners, with vr_bias |
+| range_high: ring.fmax_mhz ≥ 800 | 1587.6 / 1419.7 / 1887.9 / 1233.1 / 1399.5 MHz | met, schematic | same |
+| band_overlap: ring.overlap_pct ≥ 5 | 41.5 / 9.8 / 68.1 / 73.2 / 55.0 % | met, schematic | same |
+| range_low_hot_low (own): ring.fmin_mhz ≤ 400 at ff, 1.71 V, 125 °C | 347.6 MHz | met, schematic | ring bench at fast with vdd 1.71 V, 125 °C |
+| range_high_cold (own): ring.fmax_mhz ≥ 800 at ss, 1.71 V, −40 °C | 1074.0 MHz | met, schematic | ring bench at slow with −40 °C |
+| duty: duty.duty_pct 46..54 | 48.04 to 51.34 % over 10 mismatch samples at each of five corners (tt 49.15 to 50.86 %) | met, schematic | duty bench, 50 samples |
+| bias_current (own): bias.i_ring_ua 7.5..12.5 | 9.59 / 9.65 / 9.89 / 8.50 / 8.71 µA | met, schematic | bias bench |
+| lock_tt, lock_all: loop.phase_err_ps ≤ 50 | 26.54 / 23.11 / 11.63 ps (run A, 70 cycles from 300 ps at trim 24, less the detector's offset under run A's drive) | met, schematic, noiseless | loop bench at tt, slow, fast |
+| lock_freq: loop.fout_mhz 799.2..800.8 | 799.995 / 800.015 / 800.016 MHz | met, schematic | same |
+| lock_time (reported) | 0.62 / 0.12 / 0.46 µs | reported | same |
+| ref_spur: loop.spur_dbc ≤ −35 | −67.8 / −81.0 / −85.2 dBc (run B, ten cycles in LOCK at ×1) | met, schematic | same |
+| power: loop.power_mw ≤ 20 at tt | 3.08 mW (run B, the whole of vr_core; 2.88 at slow, 3.79 at fast) | met, schematic | same |
+| run_b_count, run_b_sign, run_b_lock (own) | count_errors 0, sign_ok 1, b_held_lock 1 at tt, slow and fast | met, schematic | same |
+| agree_settle (own): loop.settle_err_pct ≤ 20 | 41.4 / 50.7 / 19.3 % (model 15.55 against run A's 26.54 ps at tt, 11.40 against 23.11 ps at slow) | met at fast only, pending | same |
+| jitter: model.jitter_ps ≤ 15 at tt | 10.43 ps (ring 10.43, reference 2.27, detector 2.26 ps; an estimate), BWCAL's trim 24 | met, model | model bench at tt |
+| bandwidth: model.bw_mhz 1.5..3 | 2.13 / 1.74 / 2.83 / 1.54 / 2.49 MHz (BWCAL's trims 24, 25, 25, 24, 25) | met, model | model bench, five corners |
+| logic_reset: logic.reset_unknowns = 0 | 0 | met | logic bench |
+| logic_bench: logic.failures = 0 | 26 (24 of the model-based bench: 20 acquisition cases and four of R16, from the DAC's code history; 2 of the smoke bench) | not met, pending | logic bench (doc/logic_bench.md) |
 | ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |
 | flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
 
-In the same runs, run B, the whole of vr_core on transistors for ten reference cycles started
-in LOCK, counts 16 ring cycles in every division cycle (count_errors 0), corrects with the
-right sign (sign_ok 1) and holds the lock flag at ×1 (b_held_lock 1) at tt, slow and fast. The transient runs carry no device noise, so the
-lock rows hold for the noiseless loop; the noise is in the model (doc/datasheet.md, section
-"Noise and the loop model"). Ring tuning curves: doc/plots/ring_tuning.png; lock transient:
-doc/plots/lock_tt.png; model against transistors: doc/plots/agree_tt.png.
+The three planted faults (tests/faults/) are caught in the same run: the logic's reset, vr_bias's
+mirror and vr_ring's unfiltered I0 gate. The transient runs carry no device noise, so the lock
+rows hold for the noiseless loop; the noise is in the model (doc/datasheet.md, section "Noise
+and the loop model"). Ring tuning curves: doc/plots/ring_tuning.png; lock transient:
+doc/plots/lock_tt.png; model against transistors: doc/plots/agree_tt.png; phase noise by
+source: doc/plots/phase_noise.png, each drawn from the run folders of that CI run.
 
-The DAC's error per code change (review R11) is up to 1.03 fine LSB-cycles against a budget of
-0.1 (dac bench run 7 at tt; doc/dac.md), and each change first moves V_diff the other way by
-about 2.4 fine LSB-cycles a code, which the model now carries (doc/failures.md, loop entry 18).
+The DAC's error per code change (review R11) is up to −1.33 fine LSB-cycle against a budget of
+0.1, and a change settles in 6 to 26 ns against 2 ns (dac bench at tt, doc/dac.md). The dac
+bench is outside CI (over 90 minutes a corner).
 
-The C++ loop model runs the settling case 3.2·10⁶ times faster than the transistor loop
-(`build/model/vanramp_model tests/cases/model_tt.params speed`: 0.93 ms a simulated µs, against
-a minute per 20 ns in ngspice).
+The C++ loop model runs the settling case 8.9·10⁶ times faster than the transistor loop
+(`build/model/vanramp_model tests/cases/model_tt.params speed` on the present set: 0.34 ms a
+simulated µs, against ngspice's minute per 20 ns; doc/model.md).
 
-CI on a clean clone of commit 88d6f02 (`HOME= bash .ci/run`) ran its spec stage in 5940 s (99
-minutes), on this 8-core machine shared for its first 40 minutes with two other transistor runs:
-exit 0 after 6894 s (115 minutes), SIGNOFF OPEN, 12 of 22 spec items passed with every failing
-row on the open list, and the three planted faults caught (558 s). The aim of 60
-minutes is not met: the loop bench takes 24 to 31 minutes a corner, the model bench grew to 20
-to 30 minutes under that load, and the agree bench starts only after the 50 duty samples. The
-same run's agree bench gave settle_err_pct 31.4 % at tt, 49.0 % at slow and 34.5 % at fast.
-The run of commit c7317bb took 79 minutes in all.
+CI's run of commit 3412c1e on a clean clone took 69 minutes (exit 0, SIGNOFF OPEN, 18 of 27
+spec items passed with every failing row on the pending list, the three planted faults caught in
+523 s), on this 8-core machine beside two other ngspice runs for its whole length. The aim of 60
+minutes was not shown; doc/ci_time.md has the budget by bench and the run's schedule.
 
 ## Two commands
 

@@ -1,121 +1,110 @@
-# vanramp datasheet (first cut)
+# vanramp datasheet
 
-Status: the closed loop locks on transistors and starts by itself in the model; ramps,
-standby, the logic's flow and the drawn ring are not built. Every block is a schematic of kit
-devices with estimated wire loads; nothing is drawn or extracted yet. Every figure names the run that made
-it; the specification's rows and their status are in README.md, and what is not met or not
-built is in signoff/pending.
+vanramp is a per-tile clock generator for a many-tile accelerator in SKY130 at 1.8 V: a
+mixed-mode bang-bang PLL that makes 400 to 800 MHz in 50 MHz points from a 50 MHz reference.
+The closed loop locks on transistors at tt, slow and fast and calibrates itself from reset in
+the C++ loop model at five corners. Ramps, standby and relock, the logic's flow and the drawn
+ring are not built yet. Every block is a schematic of kit devices with estimated wire loads.
+
+Unless a row names another run, every figure below is from CI's run of commit 3412c1e on a
+clean clone (`HOME= bash .ci/run`), read from the run folders of its `signoff run
+signoff/vanramp.toml`. The specification's rows and their status are in README.md, and what is
+not met or not built is in signoff/pending. The ports of each block are in doc/blocks.md.
 
 ## The IP
 
-| item | value | source |
-|---|---|---|
-| reference | 50 MHz | specification |
-| output | 400 to 800 MHz in 50 MHz points, N = 8..16 (5..20 while the MASH dithers) | specification |
-| supply | 1.8 V ± 5 %, −40 to 125 °C | specification |
-| loop | bang-bang, type III: proportional (1-bit current into the ring's starving node), integral (6-bit differential DAC into MIM integrators, RC to the ring), slope estimator with switchable polarity (logic) | architecture |
+| item | value |
+|---|---|
+| reference | 50 MHz |
+| output | 400 to 800 MHz in 50 MHz points, N = 8..16 (5..20 while the MASH dithers) |
+| supply, temperature | 1.8 V ± 5 %, −40 to 125 °C |
+| loop | bang-bang, type III: proportional (a switched current into the ring's starving node), integral (a 6-bit differential DAC into MIM integrators, RC to the ring), slope estimator with switchable polarity (logic) |
+| start | calibrated from reset: BIAS, SEARCH over the eight bands, TRIM, FLL, ACQ, BWCAL, LOCK |
+| power at tt, 800 MHz | 3.08 mW (vr_core on transistors, run B of the loop bench) |
 
-## Blocks at a glance (schematic)
+## Blocks at a glance (schematic, tt)
 
-| block | what it is | key figures (tt) | run |
+| block | what it is | key figures at tt | run |
 |---|---|---|---|
-| vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands, stop latch; I_ring = I0 + gm·V_diff + i(istv) | 301 to 1533 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 23.5 %; 513 MHz/V and 7.20 MHz/µA near 800 MHz; 1.63 mW; ring noise 7.0 ps above a 2.1 MHz bandwidth (estimate) | `signoff sim signoff/vanramp.toml ring --corner tt` (doc/ring.md) |
-| vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` |
-| vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension counting half-cycles, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right at 1800 and 2200 MHz (the bench's tries); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (doc/div.md) |
-| vr_dac | 6-bit two's-complement differential PMOS DAC (64 units steered to two bus cascodes; each cell's first-moving switch gate driven through a transmission gate so that both switches move together), 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.16 mV/µs a fine LSB, 24.9 mV/µs a full LSB, ±0.77 V/µs full scale; monotonic, DNL 0.002 LSB; compliance 1.20 V; irst leaves 0.065 mV after 1 ns; drift 0.80 mV in 100 µs (worst start); error per code change up to 1.03 fine LSB-cycles (budget 0.1, not met) | `signoff sim signoff/vanramp.toml dac --corner tt`, dac bench run 7 (doc/dac.md) |
-| vr_prop | switched current into istv: trim 5 bits, 5.1 to 50.4 nA in 7.4 to 8.5 % steps; boost ×4, ×16; current steering to a followed dump node | source/sink 4.8 %; boost 3.99 and 15.9; 0.079 mW | `signoff sim signoff/vanramp.toml prop --corner tt` (doc/dac.md) |
-| vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early), offset 0.14 ps, no sign error from ±1 ps to ±8 ns, ref↓ to e 338 ps, 0.024 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md) |
-| vr_bias | beta multiplier with start-up, four 10 µA outputs | 10.90 µA each (slow 11.65, fast 10.86), starts on a 10 µs ramp at tt, slow and fast, 0.12 mW, 1.7 % over its output range | `signoff sim signoff/vanramp.toml bias --corner tt,slow,fast` |
-| vanramp_logic | calibrated start (BIAS, SEARCH over every band, TRIM, FLL), ACQ gears ×16, ×4, ×1 by the review's rule, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral Ki 1/16 with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, gain 1/4096, mirror); MASH 1-1-1; registers | Yosys: 16,314 cells, no latch; reset test 0 unknown outputs; smoke bench 52 passed, 1 failed (BWCAL); logic bench 7 of 455 checks failed | `make logic`; `signoff sim signoff/vanramp.toml logic --corner tt` (doc/rtl.md, doc/logic_bench.md) |
+| vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands (12, 28, 66 fF a node), stop latch; I_ring = I0 + gm·V_diff + i(istv) | 192.5 to 1587.6 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 41.5 %; 800 MHz in band 6 at −0.162 V, 791 MHz/V and 4.54 MHz/µA there; 2.09 mW | ring bench (doc/ring.md) |
+| vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` (doc/ring.md) |
+| vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right at 1800 and 2200 MHz (the bench's tries); duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` (doc/div.md) |
+| vr_dac | 6-bit two's-complement differential PMOS DAC, saturated lvt switches driven low-swing from a vswl rail with overlap dummies, 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.47 mV/µs a fine LSB, 27.6 mV/µs a full LSB, ±0.855 V/µs full scale; monotonic, DNL 0.026 LSB; irst leaves 0.065 mV after 1 ns; drift 0.87 mV in 100 µs; error per code change up to −1.33 fine LSB-cycle, settling 6 to 26 ns (budget 0.1 and 2 ns, not met); 0.185 mW | dac bench's runs at tt (doc/dac.md) |
+| vr_prop | switched current into istv: trim 5 bits, boost ×4 and ×16, current steering to a followed dump node | Ip 4.92 to 48.5 nA in 7.4 to 8.5 % steps; boost 3.99 and 15.9; source/sink 4.9 %; 0.076 mW | `signoff sim signoff/vanramp.toml prop --corner tt` on commit 3412c1e |
+| vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early); offset 0.41 ps on its own bench, −4.65 ps under the loop's drive; ref↓ to e 308 ps; 0.034 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md); the loop bench |
+| vr_bias | beta multiplier in moderate inversion on an n+ diffusion resistor, with start-up, four outputs | 9.59 µA each; 8.50 to 9.89 µA over five corners and 7.74 to 12.10 µA over the four crossings; 0.105 mW | bias bench; crossings in doc/corners.md |
+| vanramp_logic | calibrated start, ACQ gears ×16, ×4, ×1, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 13,708 cells, no latch; reset test 0 unknown outputs; smoke bench 51 passed, 2 failed; logic bench 26 failed checks | logic bench (doc/rtl.md, doc/logic_bench.md) |
 
 ## Ring across corners
 
-`signoff sim signoff/vanramp.toml ring --corner C`, the ring loaded by vr_buf into its load and
-by a copy of vr_div's input stage (bench/div_ckload.spice); run again with that load at all five
-corners (`signoff sim signoff/vanramp.toml ring --corner slow,fast,sf_cold,fs_cold`), which gave the
-same figures as the notes' runs with a kit inv_2 standing in:
+The ring bench loads the ring with vr_buf into its load and a copy of vr_div's input stage, and
+takes its bias from vr_bias.
 
-| corner | fmin MHz | fmax MHz | least overlap % | fmid MHz (band 3, V_diff 0) | band for 800 MHz |
-|---|---|---|---|---|---|
-| tt | 301 | 1533 | 23.5 | 539 | 5 |
-| slow | 291 | 1423 | 9.8 | 501 | 5 |
-| fast | 325 | 1709 | 37.5 | 606 | 4 |
-| sf_cold | 232 | 1294 | 31.5 | 435 | 6 |
-| fs_cold | 285 | 1445 | 25.8 | 514 | 5 |
+| corner | fmin MHz | fmax MHz | least overlap % | band for 800 MHz |
+|---|---|---|---|---|
+| tt | 192.5 | 1587.6 | 41.5 | 6 |
+| slow | 195.8 | 1419.7 | 9.8 | 6 |
+| fast | 205.1 | 1887.9 | 68.1 | 5 |
+| sf_cold | 120.2 | 1233.1 | 73.2 | 7 |
+| fs_cold | 161.6 | 1399.5 | 55.0 | 6 |
+| ff, 1.71 V, 125 °C | 347.6 | 2074.5 | 18.4 | 4 |
+| ss, 1.71 V, −40 °C | 102.1 | 1074.0 | 58.8 | 7 |
 
-Fast/slow speed ratio (fmid): 606/501 = 1.21 (R3). The div bench tries 1800 and 2200 MHz,
-above 1.2 × the ring's top at every corner and crossing, and divides right at tt, slow, fast,
-ss with low passives and ff with high passives; at ss, 1.71 V and −40 °C both tries fail and
-the bench has none between 800 and 1800 MHz (a scratch run divides right at 1450 and 1650 MHz;
-doc/corners.md).
-
-Tuning curves: doc/plots/ring_tuning.png (generated by bench/plot_ring.py from the tt run).
+The last two lines are the project's rows range_low_hot_low and range_high_cold. A drawn ring
+keeps 800 MHz at ss, 1.71 V, −40 °C only if its top band runs at 0.745 of the schematic or more
+(doc/ring.md). Tuning curves: doc/plots/ring_tuning.png.
 
 ## Duty under mismatch
 
-The duty bench sets the ring to 800 MHz ± 0.5 % and fails when it cannot.
-`signoff sim signoff/vanramp.toml duty --samples 2 --corner C` at the five corners: each sample
-within 0.12 % of 800 MHz, duty 48.85 to 50.88 % (doc/corners.md). The row's 10 samples at five
-corners run in CI.
+The duty bench sets the ring to 800 MHz within 0.3 % in each mismatch sample and measures
+clk_out into its load: 48.04 to 51.34 % over 10 samples at each of the five corners (tt 49.15
+to 50.86 %).
 
 ## The loop
 
-The loop bench (bench/loop.py, doc/loop_bench.md) runs in the specification's two-run form.
-Run A: every block on transistors but the oscillator and divider, which are behavioural and
-fitted at the corner, 70 cycles from a 300 ps step in ACQ. Run B: the whole of vr_core on
-transistors, ten cycles started in LOCK at ×1. `signoff sim signoff/vanramp.toml loop --corner tt`:
+The loop bench (doc/loop_bench.md) runs in the specification's two-run form at trim 24, where
+BWCAL lands. Run A: every block on transistors but the oscillator and divider, which are
+behavioural and fitted at the corner, 70 cycles from a 300 ps step in ACQ. Run B: the whole of
+vr_core on transistors, ten cycles started in LOCK at ×1.
 
-| figure | tt |
-|---|---|
-| preset band, V_diff | 4, +0.091 V |
-| run A: largest phase error over the last 20 cycles, less the detector's offset (0.41 ps) | 12.26 ps |
-| run A: mean fout over the last 20 cycles | 799.977 MHz |
-| run A: lock time into ±50 ps | 0.12 µs |
-| run B: count errors, sign_ok, lock held at ×1 | 0, 1, 1 |
-| run B: proportional step | 0.101 MHz |
-| run B: power | 2.88 mW |
-| run B: spur at ±50 MHz | −71.4 dBc |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| preset band | 6 | 6 | 5 |
+| run A: largest phase error over the last 20 cycles, less the detector's offset under its drive | 26.54 ps | 23.11 ps | 11.63 ps |
+| detector's offset under run A's drive | −4.65 ps | +0.63 ps | −3.60 ps |
+| run A: mean fout over the last 20 cycles | 799.995 MHz | 800.015 MHz | 800.016 MHz |
+| run A: lock time into ±50 ps | 0.62 µs | 0.12 µs | 0.46 µs |
+| run B: count errors, sign_ok, lock held at ×1 | 0, 1, 1 | 0, 1, 1 | 0, 1, 1 |
+| run B: proportional step | 0.142 MHz | 0.105 MHz | 0.177 MHz |
+| run B: power | 3.08 mW | 2.88 mW | 3.79 mW |
+| run B: spur at ±50 MHz | −67.8 dBc | −81.0 dBc | −85.2 dBc |
+| model against run A (settle_err_pct) | 41.4 % | 50.7 % | 19.3 % |
 
-The bench took 36.7 minutes at tt on a shared machine. The transient runs carry no device
-noise. doc/plots/lock_tt.png shows run A at tt. In CI's `signoff run` of commit c7317bb (read
-from its run folders) run A gave 12.71 / 19.62 / 19.15 ps and 800.002 / 799.982 / 799.973 MHz
-at tt / slow / fast, and run B count errors 0, sign_ok 1, held lock 1, 2.88 / 2.57 / 3.04 mW
-and −71.4 / −74.6 / −68.1 dBc.
+The transient runs carry no device noise. doc/plots/lock_tt.png shows run A at tt and
+doc/plots/agree_tt.png the model's settling beside it.
 
 ## Noise and the loop model
 
-The ring's noise is an estimate from .noise at points of its cycle and its impulse sensitivity
-function (bench/ring_noise.py, called by the model bench; doc/noise.md). With the quiet bias at
-tt, band 4 near 800 MHz: white-FM constant c = 2.0·10⁻¹⁵ s, 1/f³ corner 409 kHz, L(1 MHz)
-−87.4 dBc/Hz free running, 7.0 ps rms above a 2.1 MHz bandwidth against the 9 ps budget
-(doc/ring.md). doc/plots/phase_noise.png shows the estimate by source group, drawn by
-bench/plot_noise.py from `signoff sim signoff/vanramp.toml model --corner tt` on the present
-netlists (L(1 MHz) −88 dBc/Hz; the bias chain's 1/f noise leads below about 500 kHz and its white
-noise above).
+The ring's noise is an estimate from .noise at points of its cycle and its impulse
+sensitivity function (bench/ring_noise.py, called by the model bench; doc/noise.md). The C++
+loop model (doc/model.md) runs on the parameters that the model bench measures at its corner,
+calibrates itself from reset, and gives the bandwidth and the integrated jitter from 10 kHz to
+25 MHz (an estimate):
 
-The C++ loop model (model/, doc/model.md) runs on the parameters that the model bench measures
-at its corner. With BWCAL on samples 5 and 6 (past the DAC's code step) and Ki = 3/16 at x1 on
-its trim, `signoff sim signoff/vanramp.toml model --corner tt` gives:
-
-| corner | BWCAL trim | bandwidth (bw_mhz) | integrated jitter, 10 kHz to 25 MHz (estimate) |
+| corner | band, BWCAL's trim | bandwidth (four seeds) | jitter (ring, reference, detector) |
 |---|---|---|---|
-| tt | 24 | 2.00 MHz (seeds 1.87 to 2.14) | 13.45 ps (ring 13.34, reference 3.27, detector 3.27) |
-| tt, 125 °C | 21 (band 3, TRIM's seed: BWCAL did not finish in 250,000 cycles) | 1.26 MHz | 16.6 ps |
+| tt | 6, 24 | 2.13 MHz (2.08 to 2.22) | 10.43 ps (10.43, 2.27, 2.26) |
+| slow | 6, 25 | 1.74 MHz (1.48 to 1.93) | 9.53 ps |
+| fast | 5, 25 | 2.83 MHz (2.75 to 2.90) | 8.34 ps |
+| sf_cold | 7, 24 | 1.54 MHz (1.43 to 1.88) | 13.29 ps |
+| fs_cold | 6, 25 | 2.49 MHz (2.32 to 2.57) | 8.21 ps |
 
-These figures are from the model with the DAC's charge by the last three codes and istv's gain
-along V_diff (doc/model.md); before those, the same bench gave 2.31 MHz and 12.18 ps at tt.
-
-The model bench at the other corners in CI's `signoff run` of commit 88d6f02: slow at trim 23,
-1.84 MHz (15.4 ps); fast at trim 28, 4.06 MHz, over the 3 MHz limit; fs_cold at trim 27,
-2.69 MHz; sf_cold at trim 25, 1.70 MHz. BWCAL's one goal reads the fast corner's loop gain low
-(doc/failures.md, vanramp_logic 16). `build/model/vanramp_model tests/cases/model_tt.params
-speed` runs the loop bench's settling case at 0.93 ms a simulated microsecond, 3.2·10⁶ times the
-transistor run's minute per 20 ns.
+The reference and detector terms are the loop's own limit cycle, not their device noise (tens
+of fs). doc/plots/phase_noise.png shows the estimate by source at tt. The model runs the loop
+bench's settling case 8.9·10⁶ times faster than ngspice (`build/model/vanramp_model
+tests/cases/model_tt.params speed`).
 
 ## Not yet measured
 
 Ramps, standby and relock, the logic's flow, and everything of a drawn layout: see
-signoff/pending. The agree bench runs in CI at tt, slow and fast; `signoff sim
-signoff/vanramp.toml agree --corner C` on the present model gives settle_err_pct 31.4 % at tt
-(equal lock times, 12.19 against 17.76 ps), 49.0 % at slow and 34.5 % at fast, against the
-project's 20 % (doc/model_bench.md; plot doc/plots/agree_tt.png).
+signoff/pending.
