@@ -147,3 +147,19 @@ calibrated (Ki = 3/16, as on BWCAL's trim; the driver itself runs a given trim a
 
 At tt, trim 23 gives 1.83 MHz with the tones at half the detector's input jitter and 2.12 MHz
 with them at a quarter, so the figure depends on the tones' own share of the jitter.
+
+## Figures on the present blocks
+
+On the quieter ring, with BWCAL's seed re-fitted to it (TRIM_GOAL 5927, doc/rtl.md), CI's run of
+commit 3412c1e gives:
+
+| corner | band, BWCAL's trim | bw_mhz (seeds) | jitter_ps |
+|---|---|---|---|
+| tt | 6, 24 | 2.131 (2.08 to 2.22) | 10.43 |
+| slow | 6, 25 | 1.736 (1.48 to 1.93) | 9.53 |
+| fast | 5, 25 | 2.829 (2.75 to 2.90) | 8.34 |
+| sf_cold | 7, 24 | 1.537 (1.43 to 1.88) | 13.29 |
+| fs_cold | 6, 25 | 2.492 (2.32 to 2.57) | 8.21 |
+
+The run at sf_cold stands 2.5 % above the row's 1.5 MHz and the one at fast 6 % under its 3 MHz.
+Each model bench took 8 to 11 minutes of measurement on a loaded machine (doc/ci_time.md).

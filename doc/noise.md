@@ -173,6 +173,22 @@ between trims 26 and 30 over a wide range of ring noise, so the bandwidth follow
 df/dI into istv and its gain over V_diff as well as its noise. The ring's design keeps both
 (vr_ring and vr_buf, section Noise).
 
+With BWCAL's seed re-fitted to this ring (TRIM_GOAL 5927, doc/rtl.md), the model bench in CI's
+run of commit 3412c1e gives:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter_ps | 10.43 | 9.53 | 8.34 |
+| jitter_ring_ps (white, 1/f) | 10.43 (8.96, 2.61) | 9.49 (8.13, 2.12) | 8.36 (7.30, 2.38) |
+| jitter_ref_ps | 2.27 | 1.87 | 1.98 |
+| jitter_quiet_ps | 2.27 | 1.86 | 1.97 |
+| jitter_rss_ps | 11.14 | 10.03 | 9.03 |
+| bw_mhz (four seeds) | 2.13 (2.08 to 2.22) | 1.74 (1.48 to 1.93) | 2.83 (2.75 to 2.90) |
+| trim | 24 | 25 | 25 |
+
+sf_cold gives 13.29 ps at 1.54 MHz (trim 24) and fs_cold 8.21 ps at 2.49 MHz (trim 25). The
+bandwidth row now holds at all five corners.
+
 ## Cross-checks (tt, run once, not part of the timed function)
 
 `estimate(..., cross_check=True)` on the header and cells of the tt run of the section
