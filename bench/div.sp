@@ -96,7 +96,7 @@ set wr_singlescale
 set wr_vecnames
 
 * one run a frequency
-foreach f 800e6 300e6 1800e6 2200e6
+foreach f 800e6 300e6 1400e6 1800e6 2200e6 2500e6
   alterparam fin=$f
   reset
   if $f = 800e6

@@ -13,7 +13,7 @@ import numpy as np
 TABLE = [16, 15, 17, 20, 5, 19, 8, 7, 12, 6, 18, 9, 14, 10, 13, 11, 16]
 SPEED = 16                        # cycles checked at the other frequencies (every N once)
 FULL, FMIN = 800e6, 300e6
-TRIES = [1800e6, 2200e6]          # speed tries, as in the deck
+TRIES = [1400e6, 1800e6, 2200e6, 2500e6]   # speed tries, as in the deck: 1.2 x the ring's top from the cold slow crossing to the hot fast one
 
 
 def load(folder, f):

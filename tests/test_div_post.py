@@ -139,7 +139,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(fig['ratio_errors'], 0)
         self.assertEqual(fig['dyn_errors'], 0)
         self.assertAlmostEqual(fig['duty16_pct'], 100 * 8 / 16, delta=0.01)
-        self.assertEqual(fig['fmax_mhz'], 2200)
+        self.assertEqual(fig['fmax_mhz'], 2500)
         self.assertEqual(fig['fmin_ok'], 1)
         self.assertEqual(fig['johnson_errors'], 0)
         self.assertAlmostEqual(fig['power_mw'], POWER_MW, delta=0.005 * POWER_MW)
@@ -173,16 +173,23 @@ class Figures(unittest.TestCase):
 
     def test_try_above_a_failing_one_does_not_count(self):
         runs = self.runs()
-        runs[1800e6].lengths[7] = 8
+        runs[1400e6].lengths[7] = 8
         self.assertEqual(figures(self.folder(runs.values()))['fmax_mhz'], 800)
+
+        runs = self.runs()
+        runs[1800e6].lengths[7] = 8
+        self.assertEqual(figures(self.folder(runs.values()))['fmax_mhz'], 1400)
 
         runs = self.runs()
         runs[2200e6].lengths[7] = 8
         self.assertEqual(figures(self.folder(runs.values()))['fmax_mhz'], 1800)
 
     def test_tries_cover_the_ring(self):
-        # 1.2 x the ring bench's highest top band over the corners and crossings (1793 MHz)
-        self.assertGreaterEqual(max(div_post.TRIES), 1.2 * 1793e6)
+        # 1.2 x the ring bench's highest top band over the corners and crossings (2074.5 MHz at
+        # ff, 1.71 V, 125 C), and a try between 800 MHz and 1.2 x the lowest (1074.0 MHz at ss,
+        # 1.71 V, -40 C)
+        self.assertGreaterEqual(max(div_post.TRIES), 1.2 * 2074.5e6)
+        self.assertTrue(any(1.2 * 1074.0e6 <= f < 1800e6 for f in div_post.TRIES))
 
     def test_duty_not_its_complement(self):
         runs = self.runs()
@@ -241,7 +248,7 @@ class BadInput(unittest.TestCase):
             f.writelines(change(lines))
 
     def test_missing_run_fails(self):
-        for name in ('div_800e6', 'div_300e6', 'div_1800e6', 'div_2200e6'):
+        for name in ('div_800e6', 'div_300e6', 'div_1400e6', 'div_1800e6', 'div_2200e6', 'div_2500e6'):
             path = self.copy()
             os.unlink(os.path.join(path, name))
             with self.assertRaises(OSError, msg=name):
