@@ -238,9 +238,10 @@ built names that part, and the part stands in signoff/pending.
        on both buses; the dac bench prints each direction, the settling and the full scale.
      - dac bench at tt, slow, fast; loop run A
      - budget not met: at tt, up to −1.33 fine LSB-cycle (−4 → +4 at +0.4 V) and settling in
-       6 to 26 ns, against −10.13 and over 32 ns before (dac bench at tt, doc/dac.md); the
-       dac bench runs over 90 minutes a corner and did not finish a whole run at slow or
-       fast, so it is outside CI (signoff/pending review-R11); run A locks on the new DAC:
+       6 to 26 ns, against −10.13 and over 32 ns before (dac bench at tt, doc/dac.md); 2.18
+       and 33 ns at slow, 1.28 and 28 ns at fast (dac bench on commit 3412c1e); the bench
+       takes about 2 hours a corner, so it is outside CI (signoff/pending review-R11); run A
+       locks on the new DAC:
        26.54 / 23.11 / 11.63 ps at tt / slow / fast in CI's run of commit 3412c1e
    * - R24
      - No row read run B's count, sign or held lock; a divider that stopped after its third
@@ -333,8 +334,9 @@ built names that part, and the part stands in signoff/pending.
      - high
      - Full scale ≥ 150 MHz/µs in the weakest band at every corner, printed by the dac bench.
      - dac bench full_scale at five corners
-     - about 196 MHz/µs at tt only (scratch run of the dac deck's ring part, doc/dac.md); the
-       other corners not run (signoff/pending cross-dac)
+     - not met at slow: 89.5 MHz/µs (band 0 at 135.5 MHz/V, the DAC at 0.66 V/µs); 280.2 at
+       fast and about 196 at tt (dac bench at slow and fast on commit 3412c1e, doc/dac.md);
+       the cold corners not run (signoff/pending cross-dac)
    * - R36
      - KLU was kept out of run B on a spur change smaller than the spur's own scatter.
      - high

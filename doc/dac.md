@@ -279,6 +279,34 @@ same measurement at tt and V_diff 0, −2.71 (0 → +1), +3.41 (+1 → 0), +3.12
 (−1 → 0), +9.57 (+4 → −4) and −10.13 (−4 → +4) fine LSB-cycles, none settled within 32 ns
 (scratch deck of the steps run; Design failures, vr_dac and vr_prop, entry 16).
 
+### vr_dac at slow and fast
+
+`signoff sim signoff/vanramp.toml dac --corner C`, C = slow and fast, on commit 3412c1e's
+netlists, each ran whole in about 2 hours beside other runs. Error per code change in fine
+LSB-cycles, the worst of each direction over V_diff +0.4, 0 and −0.4 V (at slow −0.34 V, the
+integrators' reach there), and the longest settling:
+
+| figure | slow | fast |
+|---|---|---|
+| lsb_fine_mv_per_us, lsb_full_mv_per_us | 2.684, 21.30 | 3.465, 27.59 |
+| fs_v_per_us | 0.660 | 0.855 |
+| ring_gain_min_mhz_per_v (band 0) | 135.5 | 327.7 |
+| full_scale_mhz_us | 89.5 | 280.2 |
+| 0 ↔ ±1 at V_diff 0 | −0.086 to +0.206 | −0.022 to +0.102 |
+| 0 ↔ −1 at ±0.4 V | −1.46 to +1.11 | −0.79 to +1.08 |
+| +4 ↔ −4, worst | −2.18 (−4 → +4 at +0.4 V) | +1.28 (+4 → −4 at −0.4 V) |
+| random sequence, worst | −1.95 | −1.15 |
+| change_err_max_lsb, settle_max_ns | 2.18, 33.1 | 1.28, 27.9 |
+| irst_mv | 0.845 | 0.0015 |
+| drift_mv_100us | 0.64 | 1.09 |
+| power_mw | 0.158 | 0.177 |
+
+The change budget of 0.1 fine LSB-cycle and 2 ns is missed at both, as at tt, and by most at
+slow, where the bus pole is slowest. The full scale misses R35's 150 MHz/µs at slow: there the
+ring's band 0 gains only 135.5 MHz/V at its flattest point, against about 229 MHz/V at tt, while
+the DAC's full scale falls with vr_bias's current to 0.66 V/µs. A ramp at 100 MHz/µs in band 0
+at slow is therefore out of the DAC's reach.
+
 ### vr_dac in the loop
 
 `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` with this netlist
@@ -440,8 +468,8 @@ steering switches, and draws no DC current from it.
   changes settle in 6 to 26 ns, not 2 ns (Design failures, entries 20 and 21). A standing
   current through the bus cascodes in the fine range, a null of the switch pairs' charge and
   more gain in the bus cascodes are the next steps; none was tried.
-- vr_dac's dac bench ran at tt only; slow, fast and the crossings were not run with this
-  netlist, so the full scale against R35 is known at tt only.
+- vr_dac's full scale misses R35 at slow (89.5 MHz/µs in band 0); the cold corners and the
+  crossings, where R35 expects the weakest full scale, were not run with this netlist.
 - vr_prop's residual kick (+0.04 fC at tt, against Ip x T_ref = 0.1 fC at trim 0) and net
   toggling current (~0.2 nA) are measured but not nulled over corners; the loop model
   should carry them (kick_t0_fc, pump_t0_na).
