@@ -74,9 +74,11 @@ and the loop model"). Ring tuning curves: doc/plots/ring_tuning.png; lock transi
 doc/plots/lock_tt.png; model against transistors: doc/plots/agree_tt.png; phase noise by
 source: doc/plots/phase_noise.png, each drawn from the run folders of that CI run.
 
-The DAC's error per code change (review R11) is up to −1.33 fine LSB-cycle against a budget of
-0.1, and a change settles in 6 to 26 ns against 2 ns (dac bench at tt, doc/dac.md). The dac
-bench is outside CI (over 90 minutes a corner).
+The DAC's error per code change (review R11) is up to −1.33 / 2.18 / 1.28 fine LSB-cycles at
+tt / slow / fast against a budget of 0.1, and a change settles in up to 26 / 33 / 28 ns against
+2 ns. Its full scale in the ring's weakest band is 89.5 MHz/µs at slow, under R35's 150 (dac
+bench; slow and fast on commit 3412c1e; doc/dac.md). The dac bench takes about 2 hours a corner
+and is outside CI.
 
 The C++ loop model runs the settling case 8.9·10⁶ times faster than the transistor loop
 (`build/model/vanramp_model tests/cases/model_tt.params speed` on the present set: 0.34 ms a
