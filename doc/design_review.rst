@@ -63,9 +63,10 @@ built names that part, and the part stands in signoff/pending.
      - Johnson count through synchronisers; divider faults handled in every state; divider
        works to 1.2× the ring's maximum.
      - div bench at that frequency; logic bench stuck divider and ring at 3×
-     - div bench now tries 1800 and 2200 MHz, over 1.2× the ring bench's top at every corner
-       and crossing: right at tt, slow, fast, ss with low passives and ff with high passives,
-       not at ss, 1.71 V, −40 °C, where it has no try between 800 and 1800 MHz (doc/corners.md); logic
+     - div bench tries 1400, 1800, 2200 and 2500 MHz: with the present ring it counts right to
+       1.2× the ring's top at fast (2500 MHz against 2265), ff, 1.71 V, 125 °C (2500 against
+       2489) and ss, 1.71 V, −40 °C (1400 against 1289) on commit 3412c1e's netlists; tt and
+       slow passed 2200 and 1800 MHz on the earlier ring (doc/div.md); logic
        bench: dead divider, dead ring and ring ×3 end in FAIL after three tries with no false
        lock, FAIL holds V_diff at −0.357 V, inside the range (doc/logic_bench.md)
    * - R7

@@ -93,7 +93,7 @@ buf_1 inputs on j0..j7 stand for the logic's synchronisers.
 
 At 800 MHz the bench runs the 17-cycle sequence 16 15 17 20 5 19 8 7 12 6 18 9 14 10 13 11 16,
 which holds every N in 5..20 and changes m every cycle. At 300 MHz and at each speed try
-(1800 and 2200 MHz) it runs the first 16 cycles of that sequence, every N once. The ratio is
+(1400, 1800, 2200 and 2500 MHz) it runs the first 16 cycles of that sequence, every N once. The ratio is
 reprogrammed in full in every cycle, so a cycle is the same whether its N is new or repeated.
 Each frequency is one transient with at least 50 time steps an input period, which ends two or
 three input periods after the rising edge of fdiv that closes the last cycle checked. The speed
@@ -117,7 +117,7 @@ the deck writes:
 | ratio_errors | the number of distinct N among the wrong cycles of the sequence at 800 MHz |
 | dyn_errors | the wrong cycles of the sequence at 800 MHz |
 | duty16_pct | fdiv's high time over its period in the last cycle of the sequence (N = 16), 800 MHz |
-| fmax_mhz | the last of 800, 1800 and 2200 MHz before the first at which the first 16 cycles do not all divide right (0 when 800 MHz fails) |
+| fmax_mhz | the last of 800, 1400, 1800, 2200 and 2500 MHz before the first at which the first 16 cycles do not all divide right (0 when 800 MHz fails) |
 | fmin_ok | 1 when the first 16 cycles divide right at 300 MHz |
 | johnson_errors | the Johnson states, read at the 17 falling edges of fdiv in the 800 MHz run, that are not the next state of the state before (the reset state 00000000 before the first); a missing edge counts as one |
 | power_mw | the divider's supply power averaged over the last cycle of the sequence (N = 16), 800 MHz |
@@ -133,6 +133,23 @@ ring bench's highest top band over the five corners and the four crossings, 1792
 both tries give one fdiv edge and then none, so fmax_mhz is 800 against 1.2 × the ring's top of
 1424 MHz, while a scratch run of the same deck at 1450 and 1650 MHz divides all 16 cycles right
 (doc/corners.md, runs added later). The bench has no try between 800 and 1800 MHz.
+
+With the present ring fed by vr_bias the ring's top reaches 2074.5 MHz at ff, 1.71 V and
+125 °C and 1887.9 MHz at fast, and falls to 1074.0 MHz at ss, 1.71 V and −40 °C (doc/ring.md),
+so the bench now also tries 1400 and 2500 MHz. On commit 3412c1e's netlists with those tries:
+
+| corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| fast | 2265 | 0 | 0 | 50.590 | 2500 | 1 | 0 | 0.2521 | 0.533 |
+| fast_hot_low (ff, 1.71 V, 125 °C) | 2489 | 0 | 0 | 50.678 | 2500 | **0** | 0 | 0.2384 | 0.476 |
+| slow_cold (ss, 1.71 V, −40 °C) | 1289 | 0 | 0 | 51.061 | 1400 | 1 | 0 | 0.1989 | 0.324 |
+
+Commands: `signoff sim signoff/vanramp.toml div --corner fast -j 1`, `--corner fast --at
+vdd=1.71 --at temp=125 -j 1` and `--corner slow --at temp=-40 -j 1`, three at a time beside
+other runs. R6 holds at these three: the divider counts right up to 1.2 × the ring's top. At
+fast_hot_low the miss at 300 MHz stands (doc/corners.md). The table below is from the earlier
+bias and ring, with the tries at 1800 and 2200 MHz alone; tt and slow were not run again (1.2 ×
+their ring tops, 1905 and 1704 MHz, lie under the 2200 and 1800 MHz that they passed).
 
 | corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
 |---|---|---|---|---|---|---|---|---|---|---|
