@@ -140,16 +140,17 @@ so the bench now also tries 1400 and 2500 MHz. On commit 3412c1e's netlists with
 
 | corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns |
 |---|---|---|---|---|---|---|---|---|---|
+| tt | 1905 | 0 | 0 | 50.754 | 2500 | 1 | 0 | 0.2321 | 0.451 |
 | fast | 2265 | 0 | 0 | 50.590 | 2500 | 1 | 0 | 0.2521 | 0.533 |
 | fast_hot_low (ff, 1.71 V, 125 °C) | 2489 | 0 | 0 | 50.678 | 2500 | **0** | 0 | 0.2384 | 0.476 |
 | slow_cold (ss, 1.71 V, −40 °C) | 1289 | 0 | 0 | 51.061 | 1400 | 1 | 0 | 0.1989 | 0.324 |
 
-Commands: `signoff sim signoff/vanramp.toml div --corner fast -j 1`, `--corner fast --at
+Commands: `signoff sim signoff/vanramp.toml div --corner C -j 1` for tt and fast, `--corner fast --at
 vdd=1.71 --at temp=125 -j 1` and `--corner slow --at temp=-40 -j 1`, three at a time beside
 other runs. R6 holds at these three: the divider counts right up to 1.2 × the ring's top. At
 fast_hot_low the miss at 300 MHz stands (doc/corners.md). The table below is from the earlier
-bias and ring, with the tries at 1800 and 2200 MHz alone; tt and slow were not run again (1.2 ×
-their ring tops, 1905 and 1704 MHz, lie under the 2200 and 1800 MHz that they passed).
+bias and ring, with the tries at 1800 and 2200 MHz alone; slow was not run again (1.2 × its ring
+top, 1704 MHz, lies under the 1800 MHz that it passed).
 
 | corner | 1.2 × ring top (MHz) | ratio_errors | dyn_errors | duty16_pct | fmax_mhz | fmin_ok | johnson_errors | power_mw | m_lag_min_ns | run time |
 |---|---|---|---|---|---|---|---|---|---|---|
