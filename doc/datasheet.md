@@ -28,9 +28,9 @@ not met or not built is in signoff/pending. The ports of each block are in doc/b
 |---|---|---|---|
 | vr_ring | 3-stage pseudo-differential current-starved ring, 8 switched MIM bands (12, 28, 66 fF a node), stop latch; I_ring = I0 + gm·V_diff + i(istv) | 192.5 to 1587.6 MHz over bands 0..7 and V_diff ±0.4 V; least band overlap 41.5 %; 800 MHz in band 6 at −0.162 V, 791 MHz/V and 4.54 MHz/µA there; 2.09 mW | ring bench (doc/ring.md) |
 | vr_buf | differential to single-ended output buffer into clkbuf_16 + 100 fF | duty 50.10 % alone, 0.63 mW; narrowest pulse at stop and start 48.8 % of a period | `signoff sim signoff/vanramp.toml buf --corner tt` (doc/ring.md) |
-| vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right at each of the bench's tries up to 2500 MHz; duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt` on commit 3412c1e with the tries of the present bench (doc/div.md) |
+| vr_div23, vr_div | Vaucher chain of three TSPC 2/3(/4) cells with range extension, SR-latched fdiv, 8-bit Johnson count | every N in 5..20 right with m changing every cycle at 800 MHz; divides right at each of the bench's tries up to 2500 MHz; duty 50.75 % at N = 16; 0.23 mW | `signoff sim signoff/vanramp.toml div --corner tt`, the netlists of commit 3412c1e with the present tries (doc/div.md) |
 | vr_dac | 6-bit two's-complement differential PMOS DAC, saturated lvt switches driven low-swing from a vswl rail with overlap dummies, 2 pF MIM integrators, CM loop, 16 kΩ/1 pF RC, irst at both ends of the RC | 3.47 mV/µs a fine LSB, 27.6 mV/µs a full LSB, ±0.855 V/µs full scale; monotonic, DNL 0.026 LSB; irst leaves 0.065 mV after 1 ns; drift 0.87 mV in 100 µs; error per code change up to −1.33 fine LSB-cycle, settling 6 to 26 ns (budget 0.1 and 2 ns, not met); 0.185 mW | dac bench's runs at tt (doc/dac.md) |
-| vr_prop | switched current into istv: trim 5 bits, boost ×4 and ×16, current steering to a followed dump node | Ip 4.92 to 48.5 nA in 7.4 to 8.5 % steps; boost 3.99 and 15.9; source/sink 4.9 %; 0.076 mW | `signoff sim signoff/vanramp.toml prop --corner tt` on commit 3412c1e |
+| vr_prop | switched current into istv: trim 5 bits, boost ×4 and ×16, current steering to a followed dump node | Ip 4.92 to 48.5 nA in 7.4 to 8.5 % steps; boost 3.99 and 15.9; source/sink 4.9 %; 0.076 mW | `signoff sim signoff/vanramp.toml prop --corner tt` on the netlists of commit 3412c1e |
 | vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early); offset 0.41 ps on its own bench, −4.65 ps under the loop's drive; ref↓ to e 308 ps; 0.034 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md); the loop bench |
 | vr_bias | beta multiplier in moderate inversion on an n+ diffusion resistor, with start-up, four outputs | 9.59 µA each; 8.50 to 9.89 µA over five corners and 7.74 to 12.10 µA over the four crossings; 0.105 mW | bias bench; crossings in doc/corners.md |
 | vanramp_logic | calibrated start, ACQ gears ×16, ×4, ×1, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 13,708 cells, no latch; reset test 0 unknown outputs; smoke bench 51 passed, 2 failed; logic bench 26 failed checks | logic bench (doc/rtl.md, doc/logic_bench.md) |
