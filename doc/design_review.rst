@@ -151,9 +151,9 @@ built names that part, and the part stands in signoff/pending.
      - Short tests on signals with a known answer, garbled and missing inputs.
      - make measure-tests (tests/)
      - the post scripts of the prop, div and dac benches, the model bench's measurements, the
-       agree bench's comparison and the loop bench's phase error (less the detector's offset),
-       frequency, lock time, power, spur and run B checks are tested (make measure-tests,
-       149 tests)
+       settling comparison and the loop bench's phase error (less the detector's offset),
+       frequency, lock time, power, spur, run B checks and start state are tested (make
+       measure-tests, 206 tests in CI's run of commit 3412c1e)
    * - R16
      - A run-of-16 rule sends a locked, noisy loop back to ACQ every 5 to 12 µs.
      - high
@@ -175,12 +175,12 @@ built names that part, and the part stands in signoff/pending.
      - medium
      - The model carries the measured charge per change; the agree bench compares lock time
        and final phase error.
-     - agree bench at tt, slow, fast
+     - loop bench settle_err_pct (row agree_settle) at tt, slow, fast
      - the model carries each change's charge by the codes at three edges in a row, landing
-       through its own pole, fitted on the model bench's dac_codes run; agree bench built
-       (`python3 bench/model.py agree`): 31.4 % at tt, 49.0 % at slow and 34.5 % at fast,
-       not met: the runs fall alike over the first cycles and part on single decisions near
-       the detector's flip (doc/failures.md, loop entries 17, 18 and 22 to 29)
+       through its own pole, fitted on the model bench's dac_codes run; the comparison runs in
+       the loop bench since R30 (the agree bench is gone until RAMP): 41.4 / 50.7 / 19.3 % at
+       tt / slow / fast in CI's run of commit 3412c1e, met at fast only (doc/failures.md, loop
+       entries 17, 18 and 22 to 29; R32)
    * - R19
      - Stepping down on \|Σed\| ≤ 4 over 16 cycles can leave 125 % of the next gear's range.
      - medium
