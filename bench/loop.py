@@ -73,10 +73,13 @@ CYCLES_B = 11                                         # the transistor run's len
 DIVISIONS_B = 10                                      # division cycles that run B must count after the first
 LAST = 20                                             # cycles the settling figures are taken over
 PHASE0 = 300e-12                                      # preset phase error, at vr_core's pins
+RING_RUN = 40e-9                                      # the ring-only frequency decks' length, from 300 MHz up
+CORE_RUN = 26e-9                                      # vr_core's frequency decks near 800 MHz: 8 ns to start, then 14 cycles
 PROBE_REF = 62e-9                                     # the probes' first reference edge: at slow the divider's first fdiv edge comes at 33 ns
 LOCK_PS = 50.0
 TMAX = 25e-12                                         # >= 50 steps a ring cycle
-TMAX_A = 20e-12                                       # run A: its DAC's code changes want finer steps than 25 ps without the ring's edges
+TMAX_A = 50e-12                                       # run A, no ring edges: 50 ps kept every decision of 25 ps's run (doc/loop_bench.md)
+RELTOL_B = 2e-3                                       # run B and its probe, on KLU: within run B's own scatter (doc/loop_bench.md)
 TRIM = 24                                             # where BWCAL lands: 24 or 25 at the five corners (model bench)
 FORM = os.environ.get("LOOP_FORM", "two-run")
 BEHAVIOURAL = os.environ.get("LOOP_CORE") == "behav"  # development deck only (bench/dev/)
@@ -200,11 +203,12 @@ def start_levels(start, names, vdd, inverses=None):
 
 
 class Plan:
-    """Stages run by two workers. Each worker takes the first stage in the plan's order whose
-    inputs are done; a stage that fails stops the other worker's ngspice and the plan."""
+    """Stages run by workers, two unless told. Each worker takes the first stage in the plan's
+    order whose inputs are done; a stage that fails stops the other workers' ngspice and the plan."""
 
-    def __init__(self, bench):
+    def __init__(self, bench, workers=2):
         self.bench = bench
+        self.workers = workers
         self.stages = []
         self.results = {}
         self.taken = set()
@@ -254,7 +258,7 @@ class Plan:
                 self.condition.notify_all()
 
     def run(self):
-        workers = [threading.Thread(target=self.worker) for _ in range(2)]
+        workers = [threading.Thread(target=self.worker) for _ in range(self.workers)]
         for worker in workers:
             worker.start()
         for worker in workers:
@@ -285,8 +289,8 @@ class Bench:
     def ngspice(self, name, body, core="full", data=True, klu=False):
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", ROOT / "bench/div_ckload.spice", self.core[core]]
         # reltol 1e-3 (ngspice's default): 1e-4 tripled the run time; the step stays under TMAX.
-        # KLU takes 40 % off run B, and what it moves lies within run B's own scatter.
-        options = ".options reltol=1e-3" + (" klu" if klu else "") + "\n"
+        # KLU and reltol 2e-3 take 60 % off run B, and what they move lies within its own scatter.
+        options = (f".options reltol={RELTOL_B:g} klu" if klu else ".options reltol=1e-3") + "\n"
         self.spice.run(name, spice.deck_text(f"loop bench: {name} at {self.corner}", includes, options, body))
         return np.loadtxt(self.dir / f"{name}.txt") if data else None
 
@@ -417,7 +421,7 @@ xdivin vdd 0 ckp vr_div_ckload
             body, ck, istv, ic = self.ring_only(band, trim, vdiff, istv_ua), "ckp", "v(istv)", ""
         if BEHAVIOURAL:
             istv = "v(xcore.vd)"
-        data = self.tran(name, body, f"v({ck}) {istv}", 40e-9, ic=ic)
+        data = self.tran(name, body, f"v({ck}) {istv}", CORE_RUN if core else RING_RUN, ic=ic)
         t = data[:, 0]
         rises = crossings(t, data[:, 1], self.vdd / 2)
         rises = rises[rises > 8e-9]
@@ -852,8 +856,10 @@ def two_runs(bench):
     plan.add("probe_a", probe_a, "ring", "istv", "core", "logic")
     plan.add("run_b", run_b, "logic_lock", "probe_b", "probe_a")
     plan.add("run_a", run_a, "logic", "probe_a")
-    # the model's blocks fill the workers' gaps: the ring first, while the preset runs
-    plan.add("blocks_ring", blocks.ring)
+    # the model's blocks fill the workers' gaps: the ring's two decks first, while the preset runs
+    plan.add("blocks_ring_low", lambda: blocks.ring_bands(model.RING_HALVES[0]))
+    plan.add("blocks_ring_high", lambda: blocks.ring_bands(model.RING_HALVES[1]))
+    plan.add("blocks_ring", blocks.ring_join, "blocks_ring_low", "blocks_ring_high")
     plan.add("blocks_prop", lambda ring: blocks.prop(ring["vistv"][ring["band"]]), "blocks_ring")
     plan.add("blocks_ramps", blocks.dac_ramps)
     plan.add("blocks_changes", blocks.dac_changes)

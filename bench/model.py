@@ -30,7 +30,10 @@ ZERO = VDIFF.index(0.0)
 RUN_AT = 0.1e-9
 SKIP, COUNT = 3, 3
 ISTV_STEP = 2e-6
-BAND0_HZ = (100e6, 500e6)     # band 0 at -0.4 V: 131 MHz at sf_cold
+# the ring's decks: bands 0 to 3 and 4 to 7, each half's first point (-0.4 V) within these bounds
+RING_HALVES = (range(0, 4), range(4, 8))
+FIRST_HZ = {0: (100e6, 500e6),   # band 0 at -0.4 V: 131 MHz at sf_cold
+            4: (180e6, 800e6)}   # band 4 at -0.4 V: 201 MHz at ss, -40 C; 654 MHz at ff, 1.71 V, 125 C (ring bench)
 PROP_ISTV_LOAD = 0.17e-12
 BOOST_CODES = (3, 10, 17, 24, 31)
 
@@ -148,6 +151,9 @@ class Bench:
         (self.dir / "kit_cells.spice").write_text("* kit cells used by the model bench's decks\n" + cells)
         (self.dir / "ring_input.spice").write_text("* vr_ring's control input stage, copied from the netlist: the DAC decks' load\n" + stage)
 
+    def stop(self):
+        self.spice.stop()
+
     def ngspice(self, name, body, options=""):
         includes = [self.header, self.netlist, self.dir / "kit_cells.spice", self.dir / "ring_input.spice",
                     ROOT / "bench/div_ckload.spice"]
@@ -168,7 +174,14 @@ xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib_ring vr_bias
 
     # ring: bands, istv's gain, restart
     def ring(self):
+        """Every band's curve, istv's gain and restart, in two decks run one after the other."""
+        return self.ring_join(self.ring_bands(RING_HALVES[0]), self.ring_bands(RING_HALVES[1]))
+
+    def ring_bands(self, bands):
+        """The ring's decks for the bands in bands (ascending, consecutive): each band's
+        frequency and istv's gain at every V_diff point, and its restart delay."""
         vdd = self.vdd
+        first = bands[0]
         circuit = self.supplies() + self.ib_loads(["ib_bbpd", "ib_prop", "ib_dac"]) + f"""
 * band bits held: they do not move in a run
 vb0 band0 0 0
@@ -193,7 +206,7 @@ cload clk_out 0 100f
 xdivin vdd 0 ckp vr_div_ckload
 """
         lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        for b in range(8):
+        for b in bands:
             lines += [f"alter vb{k} dc = {vdd * ((b >> k) & 1):g}" for k in range(3)]
             for k, vd in enumerate(VDIFF):
                 # a lower bound of this point's frequency (bands and V_diff points ascend) sets
@@ -202,10 +215,10 @@ xdivin vdd 0 ckp vr_div_ckload
                 # under the limit: aimed at it, sf_cold came out at 49.2 steps a cycle at 292.6 MHz
                 if k > 0:
                     low, high, delay = f"$f_{b}_{k - 1}", f"1.2*$f_{b}_{k - 1}", f"$r_{b}_{k - 1}"
-                elif b > 0:
+                elif b > first:
                     low, high, delay = f"$f_{b - 1}_0", f"1.45*$f_{b - 1}_0", f"$r_{b - 1}_0"
                 else:
-                    low, high, delay = f"{BAND0_HZ[0]:g}", f"{BAND0_HZ[1]:g}", "2e-9"
+                    low, high, delay = f"{FIRST_HZ[b][0]:g}", f"{FIRST_HZ[b][1]:g}", "2e-9"
                 lines += [f"* band {b}, V_diff {vd:+.1f} V",
                           f"alter vcp dc = {self.half + vd / 2:.6g}",
                           f"alter vcn dc = {self.half - vd / 2:.6g}",
@@ -230,11 +243,12 @@ xdivin vdd 0 ckp vr_div_ckload
                           f"set f_{b}_{k} = \"$&fm\"", f"set r_{b}_{k} = \"$&rs\"", "destroy all"]
         lines += [".endc"]
         # reltol 1e-3: the frequency needs no more, and 1e-4 doubles the run time
-        log = self.ngspice("ring", circuit + "\n".join(lines), options=".options reltol=1e-3\n")
-        steps = mm.logged_values(log, [f"step_{b}_{k}" for b in range(8) for k in range(len(VDIFF))])
+        name = f"ring_{bands[0]}{bands[-1]}"
+        log = self.ngspice(name, circuit + "\n".join(lines), options=".options reltol=1e-3\n")
+        steps = mm.logged_values(log, [f"step_{b}_{k}" for b in bands for k in range(len(VDIFF))])
 
         curves, gains, restarts, vistv = [], [], [], []
-        for b in range(8):
+        for b in bands:
             curve, gain = [], []
             for k in range(len(VDIFF)):
                 d = mm.load_table(self.dir / f"ring_{b}_{k}.txt")
@@ -259,9 +273,18 @@ xdivin vdd 0 ckp vr_div_ckload
                 gain.append((f1 - f) / ISTV_STEP)
             curves.append(curve)
             gains.append(gain)
+        return {"bands": list(bands), "curves": curves, "gains": gains, "restarts": restarts, "vistv": vistv}
+
+    @staticmethod
+    def ring_join(*parts):
+        """The halves' results as one, every band in order; the band for 800 MHz among all eight."""
+        joined = {key: [x for part in parts for x in part[key]] for key in ("bands", "curves", "gains", "restarts", "vistv")}
+        if joined["bands"] != list(range(8)):
+            raise ValueError(f"the ring decks measured bands {joined['bands']}, not 0 to 7")
+        curves, gains = joined["curves"], joined["gains"]
         band = mm.band_for(mm.TARGET_HZ, VDIFF, curves)
-        return {"curves": curves, "kistv": [g[ZERO] for g in gains], "gains": gains, "restarts": restarts,
-                "vistv": vistv, "band": band, "vdiff800": mm.vdiff_for(mm.TARGET_HZ, VDIFF, curves[band])}
+        return {"curves": curves, "kistv": [g[ZERO] for g in gains], "gains": gains, "restarts": joined["restarts"],
+                "vistv": joined["vistv"], "band": band, "vdiff800": mm.vdiff_for(mm.TARGET_HZ, VDIFF, curves[band])}
 
     # proportional path
     def prop(self, vistv):
@@ -651,24 +674,48 @@ def main():
              "so the model has no relock case")
     bench = Bench()
     clock = {}
-    ring = timed("ring bands", bench.ring, clock)
-    prop = timed("proportional path", lambda: bench.prop(ring["vistv"][ring["band"]]), clock)
-    ramps = timed("dac ramps", bench.dac_ramps, clock)
-    changes = timed("dac code changes", bench.dac_changes, clock)
-    leak = timed("dac leakage", bench.dac_leak, clock)
-    history = timed("dac code history", lambda: bench.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]), clock)
-    detector = timed("detector offset", lambda: bench.bbpd("bench"), clock)
-    print(f"block measurements: {sum(clock.values()):.1f} s wall")
+    start = time.monotonic()
+    # the block decks and the noise estimate on three ngspice processes: the ring's two halves
+    # and the DAC's and detector's decks first, then the noise, the code history and vr_prop,
+    # which need the band for 800 MHz
+    import loop
+    plan = loop.Plan(bench, workers=3)
 
-    values, comments = parameters(bench, ring, prop, ramps, changes, leak, history, detector, "bench")
+    def stage(label, work):
+        def run(*inputs):
+            try:
+                return work(*inputs)
+            except (ValueError, RuntimeError) as error:
+                raise ValueError(f"{label}: {error}") from error
+        return run
+
+    plan.add("ring_low", stage("ring bands 0 to 3", lambda: bench.ring_bands(RING_HALVES[0])))
+    plan.add("ring_high", stage("ring bands 4 to 7", lambda: bench.ring_bands(RING_HALVES[1])))
+    plan.add("ring", stage("ring bands", bench.ring_join), "ring_low", "ring_high")
+    plan.add("ramps", stage("dac ramps", bench.dac_ramps))
+    plan.add("changes", stage("dac code changes", bench.dac_changes))
+    plan.add("leak", stage("dac leakage", bench.dac_leak))
+    plan.add("detector", stage("detector offset", lambda: bench.bbpd("bench")))
+    plan.add("noise", stage("noise estimate", lambda ring: bench.noise(ring["band"], ring["vdiff800"])), "ring")
+    plan.add("prop", stage("proportional path", lambda ring: bench.prop(ring["vistv"][ring["band"]])), "ring")
+    plan.add("history", stage("dac code history", lambda ring, changes: bench.dac_codes(ring["vdiff800"], changes["zero"]["lsb"])),
+             "ring", "changes")
+    try:
+        r = plan.run()
+    except (ValueError, RuntimeError) as error:
+        fail(str(error))
+    clock["measurement"] = time.monotonic() - start
+    print(f"measurement: {clock['measurement']:.1f} s wall, on three processes")
+
+    values, comments = parameters(bench, r["ring"], r["prop"], r["ramps"], r["changes"], r["leak"], r["history"],
+                                  r["detector"], "bench")
     write_blocks(bench.dir, values, comments)
-    values |= timed("noise estimate", lambda: bench.noise(ring["band"], ring["vdiff800"]), clock)
+    values |= r["noise"]
     try:
         text = mm.params_text(values, comments)
     except ValueError as error:
         fail(f"model.params: {error}")
     (bench.dir / "model.params").write_text(text)
-    print(f"measurement: {sum(clock.values()):.1f} s wall")
     for line in bench.spice.report():
         print(line, file=sys.stderr)
     print(f"noise estimate: {len(list((bench.dir / 'noise').glob('*.sp')))} ngspice launches", file=sys.stderr)

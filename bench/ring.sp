@@ -81,7 +81,7 @@ while bnd < 8
     if flo < 100e6
       let flo = flot
     end
-    let tst = 1.5e-9 + 13.5/flo
+    let tst = 1.5e-9 + 9.5/flo
     let tmx = 1/(80*flo)
     set tstop = "$&tst"
     set tmax = "$&tmx"
@@ -95,36 +95,36 @@ while bnd < 8
     set again = 1
     while $again = 1
       tran $tmax $tstop 0 $tmax
-      * fewer than 13 rises: the ring is below flo, so run again for a frequency 0.6 x lower
+      * fewer than 9 rises: the ring is below flo, so run again for a frequency 0.6 x lower
       let above = v(ckp) gt $vh
       let last = length(above) - 1
       let rises = mean(above[1,$&last] gt above[0,$&last - 1])*last
       set again = 0
-      if rises < 13
+      if rises < 9
         let flo2 = 0.6*$flos
         if flo2 > 50e6
           set again = 1
           set flos = "$&flo2"
-          let tst = 1.5e-9 + 13.5/flo2
+          let tst = 1.5e-9 + 9.5/flo2
           let tmx = 1/(80*flo2)
           set tstop = "$&tst"
           set tmax = "$&tmx"
         end
       end
     end
-    let t4 = 0
-    let t14 = 0
-    meas tran t4 when v(ckp)=$vh rise=3
-    meas tran t14 when v(ckp)=$vh rise=13
+    let t3 = 0
+    let t9 = 0
+    meas tran t3 when v(ckp)=$vh rise=3
+    meas tran t9 when v(ckp)=$vh rise=9
     let f = 0
-    if t14 > t4
-      let f = 10/(t14 - t4)
+    if t9 > t3
+      let f = 6/(t9 - t3)
     end
     let pw = -i(vddr)*v(vddr)
     let pav = 0
-    meas tran pav avg pw from=t4 to=t14
+    meas tran pav avg pw from=t3 to=t9
     let vav = 0
-    meas tran vav avg v(istv) from=t4 to=t14
+    meas tran vav avg v(istv) from=t3 to=t9
     set fv = "$&f"
     set pv = "$&pav"
     set vv = "$&vav"
@@ -230,14 +230,14 @@ if b8 >= 0
   let fi = vector(2)
   foreach ii 2e-6 -2e-6
     alter iinj dc = $ii
-    tran $tmax 20n 0 $tmax
-    let t4 = 0
-    let t14 = 0
-    meas tran t4 when v(ckp)=$vh rise=3
-    meas tran t14 when v(ckp)=$vh rise=13
+    tran $tmax 14n 0 $tmax
+    let t3 = 0
+    let t9 = 0
+    meas tran t3 when v(ckp)=$vh rise=3
+    meas tran t9 when v(ckp)=$vh rise=9
     let f = 0
-    if t14 > t4
-      let f = 10/(t14 - t4)
+    if t9 > t3
+      let f = 6/(t9 - t3)
     end
     set fv = "$&f"
     setplot $res

@@ -54,6 +54,17 @@ class Plan(unittest.TestCase):
         self.assertLess(self.log.index(("end", "b")), self.log.index(("start", "c", (1, 2))))
         self.assertEqual(self.most, 2)
 
+    def test_three_workers(self):
+        self.log, self.lock, self.busy, self.most = [], threading.Lock(), 0, 0
+        plan = loop.Plan(FakeBench(), workers=3)
+        for name in "abcd":
+            plan.add(name, self.stage(name, 0.1, name))
+        plan.add("e", self.stage("e", 0.01, "e"), "a", "b", "c")
+        self.assertEqual(plan.run(), {n: n for n in "abcde"})
+        starts = [entry[1] for entry in self.log if entry[0] == "start"]
+        self.assertEqual(sorted(starts[:3]), ["a", "b", "c"])
+        self.assertEqual(self.most, 3)
+
     def test_failure_stops_the_plan(self):
         plan = self.plan()
 

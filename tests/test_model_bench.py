@@ -137,6 +137,38 @@ class Ring(unittest.TestCase):
             mm.vdiff_for(850e6, vd, [600e6, 700e6, 650e6, 900e6, 1000e6])
 
 
+class RingHalves(unittest.TestCase):
+    """The ring's two decks joined: every band in order, the band for 800 MHz among all eight."""
+
+    @staticmethod
+    def half(bands, scale):
+        curves = [[scale * (1 + 0.15 * b) * f for f in (0.7e9, 0.85e9, 1.0e9, 1.12e9, 1.22e9)] for b in bands]
+        return {"bands": list(bands), "curves": curves, "gains": [[1e12 * (b + 1)] * 5 for b in bands],
+                "restarts": [(1e-9 / (b + 1), 0.01 * b) for b in bands], "vistv": [0.8 + 0.001 * b for b in bands]}
+
+    def test_join_in_order(self):
+        low, high = self.half(range(0, 4), 0.3), self.half(range(4, 8), 0.5)
+        joined = model.Bench.ring_join(low, high)
+        self.assertEqual(len(joined["curves"]), 8)
+        self.assertEqual(joined["kistv"], [1e12 * (b + 1) for b in range(8)])
+        self.assertEqual(joined["restarts"][5], (1e-9 / 6, 0.05))
+        self.assertAlmostEqual(joined["vistv"][7], 0.807)
+        # band 4's centre is 0.5 * 1.6 GHz = 800 MHz exactly; band 3's is 0.3 * 1.45 GHz
+        self.assertEqual(joined["band"], 4)
+        self.assertAlmostEqual(joined["vdiff800"], 0.0, places=9)
+
+    def test_halves_swapped_or_missing_fail(self):
+        low, high = self.half(range(0, 4), 0.3), self.half(range(4, 8), 0.5)
+        with self.assertRaises(ValueError):
+            model.Bench.ring_join(high, low)
+        with self.assertRaises(ValueError):
+            model.Bench.ring_join(low)
+
+    def test_halves_cover_every_band(self):
+        self.assertEqual([b for half in model.RING_HALVES for b in half], list(range(8)))
+        self.assertEqual(sorted(model.FIRST_HZ), [half[0] for half in model.RING_HALVES])
+
+
 class Prop(unittest.TestCase):
     CODES = [3, 10, 17, 24, 31]
 

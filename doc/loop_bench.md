@@ -85,6 +85,28 @@ Over the 70 cycles at 25 ps, phase_err_ps was 12.74 ps against 12.78 ps, and pha
 error at cycle 24 was −54.5 ps, 4.5 ps outside the 50 ps window, and the run without the
 buffer put it at −46.5 ps.
 
+### Run A's step, for CI's time
+
+Run A takes 90 % of its steps at its largest step (its ring is a behavioural oscillator, so no
+ring edge shortens the step), so its run time goes as 1/TMAX_A. Run A's deck from
+`signoff sim signoff/vanramp.toml loop --corner tt` on the tree of commit 444bf9c with TMAX_A
+at 25 ps was run again alone with 40 and 50 ps (three other ngspice runs beside it). At 50 ps
+every one of the 71 detector decisions was the same as at 25 ps; each phase error sat 2 to 3 ps
+lower (−2.6 ps at the last cycle), and the figures were:
+
+| figure | 25 ps | 50 ps |
+|---|---|---|
+| phase_err_ps | 10.33 | 12.94 |
+| phase_mean_ps | −2.95 | −5.17 |
+| fout_mhz | 800.0003 | 800.0005 |
+| lock_time_us | 0.52 | 0.52 |
+| wall time | 21.6 min (the whole loop bench beside it) | 8.8 min |
+
+The shift is inside the figures' own scatter: the same bench gave phase_err_ps 26.54 ps at tt in
+CI's run of commit 3412c1e (20 ps steps) and 10.33 ps here, and the table above records that
+the reference run moved its first phase error by 4.8 ps for a step of 24 against 25 ps. Run A
+therefore runs at 50 ps (TMAX_A); its probe and start state use the same step.
+
 ## Run B's solver and probe
 
 Run B and its probe run on KLU. The probe pauses (ngspice's `stop when`) once vr_div's Johnson
@@ -122,6 +144,29 @@ machine shared with other simulations (load 6 to 8).
 Every division cycle counted 16 in both. The spur moved by 4.6 dB, more than either change
 alone moved it (1.6 dB for KLU, 2.3 dB for the 0.21 ps), and it stays 31.8 dB inside the
 ref_spur row's −35 dBc. power_mw moved by 0.03 %.
+
+### Run B's tolerance, for CI's time
+
+Run B is set by the ring's edges, not by its largest step: three quarters of its steps are
+shorter than 25 ps. Its deck from the same tt run was run again with reltol 2e-3 in place of
+1e-3, and with a largest step of 50 ps in place of 25 ps, side by side:
+
+| Run B | reltol 1e-3, 25 ps (the run) | reltol 2e-3, 25 ps | reltol 1e-3, 50 ps |
+|---|---|---|---|
+| count_errors | 0 | 0 | 0 |
+| sign_ok | 1 | 1 | 0 |
+| b_held_lock | 1 | 1 | 1 |
+| prop_step_mhz | 0.1352 | 0.1298 | none (e never changed) |
+| b_phase_err_ps | 20.48 | 15.22 | 54.16 |
+| power_mw | 3.0774 | 3.0778 | 3.0732 |
+| spur_dbc | −69.06 | −72.46 | −67.95 |
+| wall time | 15.8 min (beside run A and the blocks) | 9.9 min | 12.7 min |
+
+At 50 ps the ring takes 25 steps a cycle and its phase walks 48 ps in ten cycles, so that step
+is not kept. At reltol 2e-3 the spur moves 3.4 dB and the proportional step 4 %, within what a
+0.21 ps move of the reference edge (2.3 dB) and KLU with the paused probe (4.6 dB, 11 %) moved
+them above; power moves 0.01 %. Run B and its probe therefore run at reltol 2e-3 on KLU
+(RELTOL_B); every other deck stays at 1e-3.
 
 ## Settling comparison
 
@@ -175,7 +220,8 @@ from 83.8 s`), and the bench lists every ngspice launch with its wall time.
 | probe_a | ring, istv, core, logic | run A's behavioural core, start state and probe |
 | run_b | logic_lock, probe_b, probe_a | run B |
 | run_a | logic, probe_a | run A |
-| blocks_ring | | the model's ring deck: 8 bands, 5 V_diff, istv's gain, restart |
+| blocks_ring_low, blocks_ring_high | | the model's two ring decks, bands 0 to 3 and 4 to 7: 5 V_diff, istv's gain, restart |
+| blocks_ring | blocks_ring_low, blocks_ring_high | the two joined, the band for 800 MHz |
 | blocks_prop | blocks_ring | vr_prop's DC sweeps |
 | blocks_ramps, blocks_changes, blocks_leak | | the DAC's decks |
 | blocks_history | blocks_ring, blocks_changes | the DAC's code history |
@@ -207,6 +253,26 @@ other simulations, so the columns compare only roughly.
 Run A's chain (preset in vr_core, probe, run A) now sets the bench's time. Run B ends some
 2 minutes before it, and the detector's deck under run A's drive fills that gap on the first
 worker.
+
+### With run A at 50 ps and run B at reltol 2e-3
+
+`signoff sim signoff/vanramp.toml loop --corner tt` with the steps and tolerance above, alone
+on an otherwise idle machine, took 21.5 minutes (42.0 CPU-minutes), against 31.6 minutes the
+same day with run A at 25 ps, run B at reltol 1e-3 and the model bench beside it. From its
+stage lines (seconds from the bench's start):
+
+| Stage | Worker's span |
+|---|---|
+| ring, then core (two vr_core decks of 26 ns) | 0 to 96, 96 to 284 |
+| blocks_ring_low, logic builds, istv, blocks_ring_high | 0 to 347 |
+| probe_b, run B | 284 to 400, 400 to 1141 |
+| probe_a, run A | 347 to 387, 387 to 1091 |
+| the DAC's decks, the code history, the detector | 1091 to 1288 |
+
+Its figures: phase_err_ps 28.74, fout_mhz 800.0024, lock_time_us 0.52, count_errors 0, sign_ok
+1, b_held_lock 1, power_mw 3.079, spur_dbc −68.08, settle_err_pct 80.8. The run of the same day
+at 25 ps gave phase_err_ps 10.33, lock_time_us 0.52 and spur_dbc −68.81: with the new probe's
+start the decisions part after the first few cycles at x16 (see Run A's step).
 
 ### Earlier runs
 

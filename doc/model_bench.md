@@ -112,6 +112,31 @@ the decks stay as they are and every figure is unchanged.
 Both tt runs printed the same figures to the last digit (bw_mhz 2.00485, jitter_ps 13.4524),
 on a machine shared with the loop bench and other work.
 
+### Three processes
+
+The bench now runs its decks as stages on three ngspice processes (bench/loop.py's Plan), and
+the ring's 40 points run as two decks, bands 0 to 3 and 4 to 7, each half's first point (−0.4 V)
+inside fixed bounds (100 to 500 MHz for band 0, 180 to 800 MHz for band 4). The DAC's decks and
+the detector fill the third process while the ring runs; the noise estimate, vr_prop and the
+code history, which need the band for 800 MHz, follow. `signoff sim signoff/vanramp.toml model
+--corner tt`, beside the loop bench at tt (two processes) on an otherwise idle machine:
+
+| | two processes, the ring in one deck | three processes, the ring in two |
+|---|---|---|
+| ring decks | 291.6 s | 199.2 s (bands 0 to 3) and 166.0 s (4 to 7) at once |
+| measurement, wall | 407.2 s | 373.1 s |
+| whole bench, `time` | 7 min 55 s | 7 min 27 s |
+| bw_mhz, jitter_ps | 2.1314, 10.4267 | 2.0376, 10.4646 |
+
+In CI's run of commit 3412c1e, on one process, the measurement took 926.9 s at tt on a loaded
+machine. The two runs overlapped the loop bench differently, so the wall times compare roughly. Band 4's
+first point now runs at a time step set by its bound of 800 MHz (22.7 ps) rather than by 1.45
+times band 3's point (46.8 ps, 57 steps a cycle): its frequency moved from 371.77 to
+372.11 MHz (+0.09 %) and istv's gain in bands 4 and 5 by up to 0.8 %; band 6, where the loop runs
+at tt, moved by under 0.0001 %. The bandwidth moved by 4 %, inside the bw case's own scatter
+(2.19 to 2.57 MHz over its four seeds, doc/failures.md, vanramp_logic 18), and BWCAL landed at
+trim 24 in both.
+
 ## Figures on the saturated-switch DAC
 
 With vr_dac's saturated low-swing switches the bench measures dac_code_step_lsb +0.24 at tt (the

@@ -49,8 +49,8 @@ below).
 
 Ring bench at the five corners and at the two crossings that hold the range's ends, all in one
 run: `signoff sim signoff/vanramp.toml ring -j 2` (each row at its own corners, 23 minutes on a
-shared machine). Each frequency is taken from ckp's rising crossings of vdd/2, over 10 cycles
-after 2, in a transient from the stopped ring with run rising at 1 ns. The bench prints
+shared machine). Each frequency is taken from ckp's rising crossings of vdd/2, over 6 cycles
+after 2 (10 cycles in the runs of this table; see The ring bench's window), in a transient from the stopped ring with run rising at 1 ns. The bench prints
 f_bK_lo_mhz, f_bK_mid_mhz and f_bK_hi_mhz for each band K at V_diff = −0.4, 0 and +0.4 V.
 fmin is band 0 at −0.4 V, fmax band 7 at +0.4 V and fmid band 3 at 0 V. overlap_pct is the
 least over the seven adjacent pairs of 100 (f(K, +0.4 V) − f(K+1, −0.4 V)) / f(K+1, −0.4 V).
@@ -244,9 +244,33 @@ before (duty_pct, fout_mhz, band and vdiff_v, six samples at tt, slow and fast, 
 | slow | 1 m 38 s | 43 s |
 | fast | 2 m 26 s | 1 m 30 s |
 
-The ring bench's window holds band 0 at every corner: a run that counts fewer than 13 rises of
+The ring bench's window holds band 0 at every corner: a run that counts fewer than 9 rises of
 ckp runs again with a window for a frequency 0.6 times lower, which happened once at sf_cold,
 fs_cold and ss, 1.71 V, −40 °C (band 0 at −0.4 V is 131, 169 and 109 MHz there).
+
+### The ring bench's window, for CI's time
+
+The ring bench measured each point over ten cycles after three (rises 3 to 13 of ckp) and now
+over six (rises 3 to 9); istv's gain runs likewise. The frequency in a window is itself a figure
+with a scatter: at band 6, V_diff 0, tt, one 80 ns run gave 927.986, 927.956 and 927.941 MHz
+over rises 3 to 13, 4 to 14 and 5 to 15, and 927.94 to 927.95 MHz further on, so the first
+windows still carry a few parts in 10^5 of the start. `signoff sim signoff/vanramp.toml ring
+--corner tt` on this bench against CI's run of commit 3412c1e:
+
+| figure, tt | rises 3 to 13 | rises 3 to 9 |
+|---|---|---|
+| fmin_mhz | 192.491 | 192.491 |
+| fmax_mhz | 1587.63 | 1588.45 (+0.05 %) |
+| overlap_pct | 41.5058 | 41.5073 |
+| gain_mhz_v | 790.51 | 790.74 |
+| kistv_mhz_ua | 4.5433 | 4.5458 |
+| power_mw | 2.0919 | 2.0917 |
+| ngspice steps, 27 runs | 49,815 | 35,467 |
+
+Bands 0 to 4 moved by under 0.004 %; the top bands, whose three starting cycles are the
+shortest, by up to 0.05 %, the part of the start that the longer window averaged in. No row is
+near these figures' margins (fmin 400 MHz at most, fmax 800 MHz at least, overlap 5 % at
+least), and the runs take 29 % fewer steps.
 
 ## Design failures
 
