@@ -271,8 +271,9 @@ stage lines (seconds from the bench's start):
 
 Its figures: phase_err_ps 28.74, fout_mhz 800.0024, lock_time_us 0.52, count_errors 0, sign_ok
 1, b_held_lock 1, power_mw 3.079, spur_dbc −68.08, settle_err_pct 80.8. The run of the same day
-at 25 ps gave phase_err_ps 10.33, lock_time_us 0.52 and spur_dbc −68.81: with the new probe's
-start the decisions part after the first few cycles at x16 (see Run A's step).
+at 25 ps gave phase_err_ps 10.33, lock_time_us 0.52 and spur_dbc −68.81: against the 50 ps rerun of
+that run's decks (Run A's step) this run's phase errors agree within 2 ps through cycle 43 and
+part at x4 from cycle 44, where this run's error swings to −33 ps.
 
 ### Earlier runs
 
