@@ -84,10 +84,9 @@ The C++ loop model runs the settling case 8.9·10⁶ times faster than the trans
 (`build/model/vanramp_model tests/cases/model_tt.params speed` on the present set: 0.34 ms a
 simulated µs, against ngspice's minute per 20 ns; doc/model.md).
 
-CI's run of commit 3412c1e on a clean clone took 69 minutes (exit 0, SIGNOFF OPEN, 18 of 27
-spec items passed with every failing row on the pending list, the three planted faults caught in
-523 s), on this 8-core machine beside two other ngspice runs for its whole length. The aim of 60
-minutes was not shown; doc/ci_time.md has the budget by bench and the run's schedule.
+CI's run of commit 8158737 on a clean clone, `HOME= bash .ci/run` on
+this 8-core machine with nothing else running, took 3356 s (56 minutes): exit 0, SIGNOFF OPEN,
+18 of 27 spec items (2415 s), 3 of 3 faults (524 s). doc/ci_time.md has the budget by bench.
 
 ## Two commands
 

@@ -32,6 +32,14 @@ Room is left for what is not built yet, as the plan gives it:
 
 ## A whole run
 
+CI's run of commit 8158737 (run A at 50 ps, run B at reltol 2e-3, the ring bench
+over six cycles, the model bench on three processes; doc/loop_bench.md, doc/ring.md,
+doc/model_bench.md) on a clean clone, `HOME= bash .ci/run` with nothing else running, took
+3356 s (56 minutes): exit 0, SIGNOFF OPEN, 18 of 27 spec items in 2415 s and 3 of 3 faults in
+524 s. The figures and minutes in the rest of this file are from the earlier run below.
+
+### The run of commit 3412c1e
+
 CI's run of commit 3412c1e on a clean clone (`HOME= bash .ci/run`, exit 0, SIGNOFF OPEN with
 every failing row on the pending list) took 4148 s (69 minutes): 5.4 minutes to install, build
 and test, 3301 s (55 minutes) for the spec stage and 523 s for the three faults. It ran on this
