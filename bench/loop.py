@@ -857,9 +857,7 @@ def two_runs(bench):
     plan.add("run_b", run_b, "logic_lock", "probe_b", "probe_a")
     plan.add("run_a", run_a, "logic", "probe_a")
     # the model's blocks fill the workers' gaps: the ring's two decks first, while the preset runs
-    plan.add("blocks_ring_low", lambda: blocks.ring_bands(model.RING_HALVES[0]))
-    plan.add("blocks_ring_high", lambda: blocks.ring_bands(model.RING_HALVES[1]))
-    plan.add("blocks_ring", blocks.ring_join, "blocks_ring_low", "blocks_ring_high")
+    blocks.add_ring_stages(plan, "blocks_")
     plan.add("blocks_prop", lambda ring: blocks.prop(ring["vistv"][ring["band"]]), "blocks_ring")
     plan.add("blocks_ramps", blocks.dac_ramps)
     plan.add("blocks_changes", blocks.dac_changes)

@@ -173,9 +173,12 @@ xbias vdd 0 0 ib_bbpd ib_prop ib_dac ib_ring vr_bias
                        for n in names)
 
     # ring: bands, istv's gain, restart
-    def ring(self):
-        """Every band's curve, istv's gain and restart, in two decks run one after the other."""
-        return self.ring_join(self.ring_bands(RING_HALVES[0]), self.ring_bands(RING_HALVES[1]))
+    def add_ring_stages(self, plan, prefix="", wrap=lambda label, work: work):
+        """The ring's two decks as stages PREFIXring_low and PREFIXring_high of a plan, and
+        PREFIXring, which joins them; wrap(label, work) may label a stage's errors."""
+        plan.add(f"{prefix}ring_low", wrap("ring bands 0 to 3", lambda: self.ring_bands(RING_HALVES[0])))
+        plan.add(f"{prefix}ring_high", wrap("ring bands 4 to 7", lambda: self.ring_bands(RING_HALVES[1])))
+        plan.add(f"{prefix}ring", wrap("ring bands", self.ring_join), f"{prefix}ring_low", f"{prefix}ring_high")
 
     def ring_bands(self, bands):
         """The ring's decks for the bands in bands (ascending, consecutive): each band's
@@ -689,9 +692,7 @@ def main():
                 raise ValueError(f"{label}: {error}") from error
         return run
 
-    plan.add("ring_low", stage("ring bands 0 to 3", lambda: bench.ring_bands(RING_HALVES[0])))
-    plan.add("ring_high", stage("ring bands 4 to 7", lambda: bench.ring_bands(RING_HALVES[1])))
-    plan.add("ring", stage("ring bands", bench.ring_join), "ring_low", "ring_high")
+    bench.add_ring_stages(plan, wrap=stage)
     plan.add("ramps", stage("dac ramps", bench.dac_ramps))
     plan.add("changes", stage("dac code changes", bench.dac_changes))
     plan.add("leak", stage("dac leakage", bench.dac_leak))
@@ -705,7 +706,7 @@ def main():
     except (ValueError, RuntimeError) as error:
         fail(str(error))
     clock["measurement"] = time.monotonic() - start
-    print(f"measurement: {clock['measurement']:.1f} s wall, on three processes")
+    print(f"measurement: {clock['measurement']:.1f} s wall, on {plan.workers} processes")
 
     values, comments = parameters(bench, r["ring"], r["prop"], r["ramps"], r["changes"], r["leak"], r["history"],
                                   r["detector"], "bench")

@@ -164,6 +164,26 @@ class RingHalves(unittest.TestCase):
         with self.assertRaises(ValueError):
             model.Bench.ring_join(low)
 
+    def test_ring_stages_in_a_plan(self):
+        import loop
+
+        class Halves(model.Bench):
+            def __init__(self):
+                pass
+
+            def ring_bands(self, bands):
+                return RingHalves.half(bands, 0.3 if bands[0] == 0 else 0.5)
+
+        class Quiet:
+            def stop(self):
+                pass
+        plan = loop.Plan(Quiet())
+        Halves().add_ring_stages(plan, "blocks_")
+        self.assertEqual([(n, needs) for n, _, needs in plan.stages],
+                         [("blocks_ring_low", ()), ("blocks_ring_high", ()),
+                          ("blocks_ring", ("blocks_ring_low", "blocks_ring_high"))])
+        self.assertEqual(plan.run()["blocks_ring"]["band"], 4)
+
     def test_halves_cover_every_band(self):
         self.assertEqual([b for half in model.RING_HALVES for b in half], list(range(8)))
         self.assertEqual(sorted(model.FIRST_HZ), [half[0] for half in model.RING_HALVES])
