@@ -5,7 +5,7 @@ Each row is a fault found in the plan or in the first loop, with its failing cas
 severity, the fix (or the reason for none) and the test or run that covers it. R1 to R10 come
 from the review of the first-cut plan, R11 to R15 from the review of the first closed loop,
 R16 to R20 from the review of the plan's changes, R21 to R37 from the review of the second
-landing, S1 to S3 from a second review of the plan, and S4 is a departure of the logic from the
+landing, R38 to R59 from the review of the third landing, S1 to S3 from a second review of the plan, and S4 is a departure of the logic from the
 plan, recorded here. "Schematic" means the blocks' SPICE with estimated wire loads. A row whose part is not
 built names that part, and the part stands in signoff/pending.
 
@@ -358,6 +358,174 @@ built names that part, and the part stands in signoff/pending.
      - logic bench: LOL in a ramp; standby of 100 µs with no divider fault
      - built for the states that exist; the ramp and standby cases wait for RAMP and
        STANDBY (signoff/pending logic-ramp, logic-standby)
+   * - R38
+     - Run B at slow is not started in lock: its phase walks to −50 ps in eleven edges, because
+       the preset is found with pen and ien off on another solver and tolerance; run_b_lock
+       cannot fail in eleven cycles.
+     - high
+     - The preset's last step runs in run B's own state and solver; run B prints its drift a
+       cycle, bounded below half the ×1 step by a row of the project's own.
+     - loop bench run B at tt, slow, fast
+     - not built; signoff/pending review-R38
+   * - R39
+     - CI's trades (run A at 50 ps, run B at reltol 2e-3, 26 ns frequency decks) were judged at
+       tt alone on one deck.
+     - high
+     - Each trade side by side with the finer setting at tt, slow and fast on every figure it
+       moves; the finer setting stays unless all stay inside a tolerance written down first.
+     - loop bench, both settings, three corners
+     - not built; signoff/pending review-R39
+   * - R40
+     - Run A's divider is a fixed function of the oscillator's phase fitted to nothing, and the
+       detector offset is measured under that edge.
+     - medium
+     - The divider's delay and edge fitted to vr_div's fdiv in the preset's vr_core decks at
+       the corner.
+     - loop bench at three corners
+     - not built; signoff/pending review-R40
+   * - R41
+     - README and pending quoted figures of runs that the tree no longer makes.
+     - medium
+     - The results table comes from one CI run's values.csv through a committed generator.
+     - bench/results.py and tests/test_results.py; README against values.csv
+     - built for README's and the datasheet's results table; pending's figures still written by
+       hand (signoff/pending review-R41)
+   * - R42
+     - `make loop` on a fresh machine fails after about 20 minutes: its settle stage needs the
+       model binary, which the target never builds.
+     - medium
+     - The target builds what it runs; a failing stage lets the other stages' figures print.
+     - make loop on a fresh clone
+     - not built; signoff/pending review-R42
+   * - R43
+     - The logic bench's R16 misses come from noise-driven runs of 48 at trim 16, not from the
+       DAC's table.
+     - high
+     - LOCK raises its gear on \|Σed\| over a window of at least 64 cycles (R55); the
+       calibrated lock gets a ring-budget case.
+     - logic bench R16 group; model bench bandwidth at five corners
+     - see doc/logic_bench.md and the R16 group row
+   * - R44
+     - Acquisition within 1000 cycles fails above about 0.08 fine LSB a cycle of DAC offset:
+       the slope term learns only at ×4 and ×1 with a 1024-cycle time constant.
+     - high
+     - The slope term learns at every gear of ACQ and LOCK, Ks scaled with the gear as Ki is;
+       the offset that the bound allows is stated.
+     - logic bench acquisition group, smoke bench
+     - see doc/rtl.md and the acquisition group row
+   * - R45
+     - The settling comparison's figure is set by where limit-cycle peaks meet 50 ps; the model
+       applies the logic's outputs at once and leaves out the ring's V-to-I pole.
+     - high
+     - The model takes the logic's output delays and the V-to-I pole from the blocks; the row
+       reads the slew at ×16, the rms at each gear and over the last 20 cycles.
+     - loop bench settling comparison at tt, slow, fast (row agree_settle)
+     - see doc/loop_bench.md and signoff/pending agree_settle
+   * - R46
+     - No planted logic slip can be caught while logic.failures already reads 26.
+     - high
+     - logic.failures printed per group, each a row of the project's own; a planted slip caught
+       by a group that passes.
+     - logic bench groups; the logic [[fault]] entry
+     - see the logic group rows in signoff/vanramp.toml
+   * - R47
+     - BWCAL's one-cycle done can be lost to a loss of lock in its last measurement, and BWCAL
+       never finishes.
+     - medium
+     - done is a level held until the next start.
+     - logic bench, calibration group
+     - see doc/rtl.md
+   * - R48
+     - FLL changes band on the measured V_diff while LOCK hands over on the table's estimate;
+       with the table 0.15 V stale they can alternate without end.
+     - medium
+     - One hand-over test on the measured V_diff with hysteresis for FLL, LOCK and RAMP.
+     - logic bench with a stale table
+     - see doc/rtl.md
+   * - R49
+     - vr_dac's code-change error has two causes: bus cascodes at about 150 nA (τ 3 to 4 ns)
+       and the offset-binary carry at 0 ↔ −1 recharging 63 unit drains.
+     - high
+     - After the whole specification is built: regulated bus cascodes, a cascode per cell,
+       thermometer coding of −4..+4, or an active integrator.
+     - dac bench at tt, slow, fast
+     - not met after four attempts (signoff/pending review-R11); taken up again first once
+       every part is built
+   * - R50
+     - The divider miscounts at 300 MHz at ff, 1.71 V, 125 °C, and the open item reasoned on
+       the earlier ring's bottom.
+     - medium
+     - Probe the front cell at 300 MHz, sharpen its clock edge, set the bench's low try at the
+       ring's bottom there.
+     - div bench at the crossing
+     - not built; signoff/pending cross-div-low
+   * - R51
+     - vr_bbpd's offset is −5.56 ps at slow and −40 °C and +8.56 ps at fast, 1.71 V, 125 °C
+       against 5 ps.
+     - medium
+     - A symmetric arbiter, chopped inputs, or an offset trim, after the brief is built.
+     - bbpd bench at the crossings
+     - not built; signoff/pending cross-bbpd
+   * - R52
+     - vr_dac, vr_prop, vr_bias, vr_bbpd and vr_core carry no wire load.
+     - high
+     - Estimated wire loads on every block's long nodes and vr_core's routes, each with its
+       basis.
+     - every bench, loop
+     - not built; signoff/pending review-R52
+   * - R53
+     - vr_ring's V-to-I pair cannot be turned off, so standby power is unbounded and
+       unreported.
+     - medium
+     - A matched power-down device in each tail driven by STANDBY; standby draw printed by the
+       loop bench.
+     - loop bench in standby; ring bench with the devices on
+     - not built; signoff/pending ring-powerdown
+   * - R54
+     - vr_dac has no operating point at the two temperature crossings; vswl is not referred to
+       a unit's saturation voltage.
+     - medium
+     - vswl from a replica unit at its Vdsat plus a margin, with the DAC redesign of R49.
+     - dac bench op at the crossings
+     - not built; signoff/pending cross-dac
+   * - R55
+     - A trim floor at the ring's per-cycle jitter would push the bandwidth to 6 to 13 MHz.
+     - high
+     - No floor; LOCK's gear rule on \|Σed\| over a window (R43).
+     - logic bench R16 group, model bench bandwidth at five corners
+     - as R43
+   * - R56
+     - In a 70-cycle run A the ×1 gear gets six cycles or none, and per-gear rms can agree
+       while one side steps down 13 cycles later.
+     - high
+     - Run A runs until both sides have had 32 cycles at ×1; the comparison adds each step-
+       down's cycle and Σed per gear and fails on a missing gear.
+     - loop bench settling comparison
+     - as R45
+   * - R57
+     - R38's drift bound has no margin: the detector offset and one visit of the code to −1
+       each add about half the bound.
+     - medium
+     - Drift = (φ10 − φ0)/10 + δ·mean(ed); the truncation residue and slope term preset with
+       the analog state; run B prints its code changes.
+     - loop bench run B at three corners
+     - as R38
+   * - R58
+     - If s also learned in RAMP, s and p·m would split a learned correction and s would keep
+       its half with the wrong sign at a reversal.
+     - low
+     - s learns in ACQ and LOCK only; m's own learner carries the ramp.
+     - logic bench ramp cases
+     - the ACQ and LOCK part as R44; the ramp cases wait for RAMP (signoff/pending logic-ramp)
+   * - R59
+     - Power-down devices take headroom and route loads belong on the ring bench too; a held
+       BWCAL done could carry a result measured across a loss of lock.
+     - medium
+     - The ring bench carries the power-down devices and route loads; a loss of lock during a
+       BWCAL measurement restarts it, and the forced case checks the trim.
+     - ring bench at five corners and both crossings; logic bench calibration group
+     - the ring part not built (signoff/pending ring-powerdown, review-R52); the BWCAL part as
+       R47
    * - S4
      - A run of 48 in LOCK left for ACQ, dropping the lock flag and re-declaring a lock that
        the count never lost (the hand-over case's long lock left LOCK at cycle 255,525).

@@ -1,0 +1,80 @@
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+import results  # noqa: E402
+
+HEAD = "row,where,value,unit,netlist\n"
+ROWS = [{"name": "lock_all", "figure": "loop.phase_err_ps", "max": 50},
+        {"name": "bandwidth", "figure": "model.bw_mhz", "min": 1.5, "max": 3},
+        {"name": "lock_time", "figure": "loop.lock_time_us", "stretch": True}]
+
+
+class Results(unittest.TestCase):
+    def setUp(self):
+        self.dir = pathlib.Path(tempfile.mkdtemp())
+        (self.dir / "spec").mkdir()
+
+    def run_values(self, text):
+        (self.dir / "spec" / "values.csv").write_text(text)
+        return results.values(self.dir)
+
+    def test_corners_in_order_whatever_the_file_order(self):
+        for lines in (["lock_all,fast,11.63,ps,schematic", "lock_all,tt,26.54,ps,schematic"],
+                      ["lock_all,tt,26.54,ps,schematic", "lock_all,fast,11.63,ps,schematic"]):
+            found = self.run_values(HEAD + "\n".join(lines) + "\nbandwidth,tt,2.13,MHz,schematic\n")
+            text = results.table(ROWS, found, set(), "abc1234")
+            line = next(l for l in text.splitlines() if l.startswith("| lock_all"))
+            self.assertIn("tt 26.54, fast 11.63 ps", line)
+            self.assertTrue(line.endswith("| met |"))
+
+    def test_status_from_pending_and_stretch(self):
+        found = self.run_values(HEAD + "lock_all,tt,61,ps,schematic\nbandwidth,tt,2.13,MHz,schematic\n"
+                                "lock_time,tt,0.52,us,schematic\n")
+        text = results.table(ROWS, found, {"lock_all"}, "abc1234")
+        self.assertIn("| lock_all | loop.phase_err_ps | ≤ 50 | tt 61 ps | schematic | pending |", text)
+        self.assertIn("| bandwidth | model.bw_mhz | 1.5 to 3 | tt 2.13 MHz | schematic | met |", text)
+        self.assertIn("| lock_time | loop.lock_time_us | reported | tt 0.52 us | schematic | reported |", text)
+        self.assertIn("commit abc1234", text)
+
+    def test_row_without_figure_and_not_pending_fails(self):
+        found = self.run_values(HEAD + "lock_all,tt,26.54,ps,schematic\n")
+        with self.assertRaises(SystemExit):
+            results.table(ROWS, found, set(), "abc1234")
+        text = results.table(ROWS, found, {"bandwidth"}, "abc1234")
+        self.assertIn("| bandwidth | model.bw_mhz | 1.5 to 3 | no figure |  | pending |", text)
+
+    def test_missing_or_garbled_values_fail(self):
+        with self.assertRaises(SystemExit):
+            results.values(self.dir)
+        for text in (HEAD, "row,value\nlock_all,26.54\n", HEAD + "lock_all,tt,nan?,ps,schematic\n"):
+            with self.assertRaises(SystemExit):
+                self.run_values(text)
+
+    def test_markers(self):
+        page = self.dir / "page.md"
+        page.write_text(f"intro\n{results.BEGIN}\nold\n{results.END}\nafter\n")
+        results.write(page, f"{results.BEGIN}\nnew\n{results.END}")
+        self.assertEqual(page.read_text(), f"intro\n{results.BEGIN}\nnew\n{results.END}\nafter\n")
+        for body in ("no markers\n", f"{results.END}\n{results.BEGIN}\n", f"{results.BEGIN}\n{results.BEGIN}\n{results.END}\n"):
+            page.write_text(body)
+            with self.assertRaises(SystemExit):
+                results.write(page, "x")
+
+    def test_pending_rows(self):
+        pending = self.dir / "pending"
+        pending.write_text("# note\nvanramp:spec:agree_settle   80 % at tt\nring-layout   not built\n"
+                           "vanramp:spec:logic_bench  26 failures\n")
+        self.assertEqual(results.pending_rows(pending), {"agree_settle", "logic_bench"})
+
+    def test_configuration_rows_include_the_locked_file(self):
+        names = [row["name"] for row in results.rows_of(results.CONFIG)]
+        self.assertIn("lock_tt", names)
+        self.assertIn("agree_settle", names)
+        self.assertLess(names.index("lock_tt"), names.index("agree_settle"))
+
+
+if __name__ == "__main__":
+    unittest.main()
