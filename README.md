@@ -36,41 +36,20 @@ specification.
 
 ## Results
 
-Every figure below is from CI's run of commit 3412c1e on a clean clone (`HOME= bash .ci/run`,
-its `signoff run signoff/vanramp.toml`, read from the run folders), unless the run column names
-another. "Schematic" means the blocks' SPICE with estimated wire loads (nothing is drawn yet),
-and "model" the C++ loop model on block parameters that the model bench measured at the
-corner. The locked limits are signoff/vanramp.limits.toml; the project's own rows are in
-signoff/vanramp.toml; rows not met stand in signoff/pending. Corners are given in the order
-tt / slow / fast / sf_cold / fs_cold.
+The table below is written by bench/results.py from one CI run's spec/values.csv and names that
+run. "schematic" means the blocks' SPICE with estimated wire loads (no block of vanramp.toml
+is drawn yet), and the model rows come from the C++ loop model on block parameters that the
+model bench measured at the corner. The locked limits are in signoff/vanramp.limits.toml, the
+project's own rows in signoff/vanramp.toml, and every row not met stands in signoff/pending
+with its best figure and reason. The transient runs carry no device noise, so the lock rows
+hold for the noiseless loop; the noise is in the model, and its jitter is an estimate.
 
-| row (limit) | figure | status | run |
-|---|---|---|---|
-| range_low: ring.fmin_mhz ≤ 400 | 192.5 / 195.8 / 205.1 / 120.2 / 161.6 MHz | met, schematic | ring bench, five corners, with vr_bias |
-| range_high: ring.fmax_mhz ≥ 800 | 1587.6 / 1419.7 / 1887.9 / 1233.1 / 1399.5 MHz | met, schematic | same |
-| band_overlap: ring.overlap_pct ≥ 5 | 41.5 / 9.8 / 68.1 / 73.2 / 55.0 % | met, schematic | same |
-| range_low_hot_low (own): ring.fmin_mhz ≤ 400 at ff, 1.71 V, 125 °C | 347.6 MHz | met, schematic | ring bench at fast with vdd 1.71 V, 125 °C |
-| range_high_cold (own): ring.fmax_mhz ≥ 800 at ss, 1.71 V, −40 °C | 1074.0 MHz | met, schematic | ring bench at slow with −40 °C |
-| duty: duty.duty_pct 46..54 | 48.04 to 51.34 % over 10 mismatch samples at each of five corners (tt 49.15 to 50.86 %) | met, schematic | duty bench, 50 samples |
-| bias_current (own): bias.i_ring_ua 7.5..12.5 | 9.59 / 9.65 / 9.89 / 8.50 / 8.71 µA | met, schematic | bias bench |
-| lock_tt, lock_all: loop.phase_err_ps ≤ 50 | 26.54 / 23.11 / 11.63 ps (run A, 70 cycles from 300 ps at trim 24, less the detector's offset under run A's drive) | met, schematic, noiseless | loop bench at tt, slow, fast |
-| lock_freq: loop.fout_mhz 799.2..800.8 | 799.995 / 800.015 / 800.016 MHz | met, schematic | same |
-| lock_time (reported) | 0.62 / 0.12 / 0.46 µs | reported | same |
-| ref_spur: loop.spur_dbc ≤ −35 | −67.8 / −81.0 / −85.2 dBc (run B, ten cycles in LOCK at ×1) | met, schematic | same |
-| power: loop.power_mw ≤ 20 at tt | 3.08 mW (run B, the whole of vr_core; 2.88 at slow, 3.79 at fast) | met, schematic | same |
-| run_b_count, run_b_sign, run_b_lock (own) | count_errors 0, sign_ok 1, b_held_lock 1 at tt, slow and fast | met, schematic | same |
-| agree_settle (own): loop.settle_err_pct ≤ 20 | 41.4 / 50.7 / 19.3 % (model 15.55 against run A's 26.54 ps at tt, 11.40 against 23.11 ps at slow) | met at fast only, pending | same |
-| jitter: model.jitter_ps ≤ 15 at tt | 10.43 ps (ring 10.43, reference 2.27, detector 2.26 ps; an estimate), BWCAL's trim 24 | met, model | model bench at tt |
-| bandwidth: model.bw_mhz 1.5..3 | 2.13 / 1.74 / 2.83 / 1.54 / 2.49 MHz (BWCAL's trims 24, 25, 25, 24, 25) | met, model | model bench, five corners |
-| logic_reset: logic.reset_unknowns = 0 | 0 | met | logic bench |
-| logic_bench: logic.failures = 0 | 26 (24 of the model-based bench: 20 acquisition cases and four of R16, from the DAC's code history; 2 of the smoke bench) | not met, pending | logic bench (doc/logic_bench.md) |
-| ramp_settle, ramp_overshoot, relock, agreement | RAMP, STANDBY and RELOCK are not built | pending | signoff/pending |
-| flow_violations, flow_setup, flow_hold | the logic's OpenROAD flow script is not built | pending | signoff/pending |
+<!-- results table: written by bench/results.py, do not edit by hand -->
+<!-- end of results table -->
 
 The three planted faults (tests/faults/) are caught in the same run: the logic's reset, vr_bias's
-mirror and vr_ring's unfiltered I0 gate. The transient runs carry no device noise, so the lock
-rows hold for the noiseless loop; the noise is in the model (doc/datasheet.md, section "Noise
-and the loop model"). Ring tuning curves: doc/plots/ring_tuning.png; lock transient:
+mirror and vr_ring's unfiltered I0 gate. The noise estimate is described in doc/datasheet.md,
+section "Noise and the loop model". Ring tuning curves: doc/plots/ring_tuning.png; lock transient:
 doc/plots/lock_tt.png; model against transistors: doc/plots/agree_tt.png; phase noise by
 source: doc/plots/phase_noise.png, each drawn from the run folders of that CI run.
 

@@ -22,6 +22,11 @@ not met or not built is in signoff/pending. The ports of each block are in doc/b
 | start | calibrated from reset: BIAS, SEARCH over the eight bands, TRIM, FLL, ACQ, BWCAL, LOCK |
 | power at tt, 800 MHz | 3.08 mW (vr_core on transistors, run B of the loop bench) |
 
+## Results
+
+<!-- results table: written by bench/results.py, do not edit by hand -->
+<!-- end of results table -->
+
 ## Blocks at a glance (schematic, tt)
 
 | block | what it is | key figures at tt | run |
