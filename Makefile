@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow fast sf_cold fs_cold
 BUILD := build
 
-.PHONY: all loop loop-full test logic measure-tests signoff pending ring-corners plots benches dev-loop clean
+.PHONY: all layout loop loop-full test logic measure-tests signoff pending ring-corners plots benches dev-loop clean
 
 all: logic model
 
@@ -16,6 +16,9 @@ include model/Makefile.frag
 # corner crossings, outside CI
 include bench/crossings.mk
 
+# the drawn ring
+include layout/Makefile.frag
+
 logic: rtl-check
 
 # the main job
@@ -27,7 +30,7 @@ loop-full:
 	LOOP_FORM=full signoff sim signoff/vanramp.toml loop --corner tt
 
 # the tests: what CI runs
-test: logic model model-test measure-tests signoff pending
+test: logic model model-test measure-tests layout signoff pending
 
 # the project's own measurement code: known signals, garbled and missing inputs
 measure-tests:
