@@ -28,7 +28,7 @@ proc stack {x y from to} {
         switch $i {
             0 { cbox $x $y 0.26 0.26; sky130::via1_draw; cbox $x $y 0.36 0.36; paint m1; paint m2 }
             1 { cbox $x $y 0.28 0.28; sky130::via2_draw; cbox $x $y 0.40 0.40; paint m2; paint m3 }
-            2 { cbox $x $y 0.32 0.32; sky130::via3_draw; cbox $x $y 0.44 0.44; paint m3; paint m4 }
+            2 { cbox $x $y 0.32 0.32; sky130::via3_draw; cbox $x $y 0.5 0.5; paint m3; paint m4 }
         }
     }
 }
@@ -101,7 +101,7 @@ proc mim {name w} {
     set kind($name) [list sky130_fd_pr__cap_mim_m3_1 [list w $w l $w] c]
     set pin($name,T) [list -0.73 0 m4]
     set pin($name,B) [list [expr {$w / 2.0 + 0.67}] 0 m4]
-    set ext($name) [list [expr {-$w / 2.0 - 0.95}] [expr {$w / 2.0 + 0.95}] [expr {-$w / 2.0 - 0.25}] [expr {$w / 2.0 + 0.25}]]
+    set ext($name) [list [expr {-$w / 2.0 - 1.8}] [expr {$w / 2.0 + 1.8}] [expr {-$w / 2.0 - 1.7}] [expr {$w / 2.0 + 1.7}]]
 }
 
 proc tap {name type} {
@@ -368,6 +368,7 @@ foreach k {0 1 2} w {1.64 2.26 4.24} c {2.3 3.58 5.58} {
 }
 tap TN n
 tap TP p
+foreach t {TPA TPB TPC TPL} { tap $t p }
 foreach t {TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9} { tap $t n }
 foreach t {TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9} { tap $t p }
 
@@ -426,6 +427,7 @@ set outer {
     MPS  {G vbp@o o E vdd@o o O vp_X i}
     MPCS {G vbp@o o E vdd@o o O cp_X i}
     TN   {T vdd@o o}
+    TPA  {T vss@o o}
     MNS  {G istv@o o E rns_X i O vn_X i}
     RNS  {T rns_X i B vss@o o}
     MNCS {G istv@o o E rncs_X i O cn_X i}
@@ -439,10 +441,12 @@ set inner {
     MPW {G IN i O X i E vp_X o}
     MPC {G C i O X i E cp_X o}
     TN1 {T vdd o}
+    TPB {T vss o}
     MNC {G C i O X i E cn_X o}
     MNW {G IN i O X i E vn_X o}
     MY0 {G band0 o O X i E b0_X i}
     MS0 {G bb0 o O b0_X i E vss o}
+    TPC {T vss o}
     MY1 {G band1 o O X i E b1_X i}
     MS1 {G bb1 o O b1_X i E vss o}
     MY2 {G band2 o O X i E b2_X i}
@@ -466,6 +470,7 @@ set innerp [pack 0 $gap $inner]
 set pitch [expr {max([rowwidth $outerp], [rowwidth $innerp]) + 1.0}]
 
 set left {
+    TPL {T vss o}
     MSP {G stop o O p1 i E vss o}
     MDP {G vdd o O p1 i E vdd o}
     TN2 {T vdd o}
@@ -474,6 +479,7 @@ set left {
     TP2 {T vss o}
 }
 set leftn {
+    TPL {T vss o}
     MSP {G vss o O n1 i E vss o}
     MDP {G stopb o O n1 i E vdd o}
     TN2 {T vdd o}
@@ -534,7 +540,9 @@ set misc {
     MPD1 {G d1 d E vdd d O d1 d}
     MPO  {G d1 d E vdd d O istv d}
     MPQD {G dq d E sqd d O dq d}
+    TN5  {T vdd d}
     MPQ  {G vqf u E sq d O istv d}
+    TN6  {T vdd d}
     MPU  {G ib d E tmr u O vdd d}
     MXP  {G tmr u E byn d O vdd d}
     MYP  {G byn d E by d O vdd d}
@@ -601,11 +609,32 @@ set caps {
     CF2f {T vqf@o d B vdd d}
     CT   {T tmr@o d B vdd d}
 }
+# a tap between every few devices, for latch-up
+proc sprinkle {items every} {
+    global kind
+    set out {}
+    set k 0
+    set t 0
+    foreach {name pins} $items {
+        if {$k % $every == 0 && ![string match T* $name]} {
+            set type [expr {[lindex $kind($name) 2] in {p pl} ? "n" : "p"}]
+            set net [expr {$type eq "n" ? "vdd" : "vss"}]
+            tap TS$t $type
+            lappend out TS$t [list T $net d]
+            incr t
+        }
+        lappend out $name $pins
+        incr k
+    }
+    return $out
+}
+set misc [sprinkle $misc 2]
 set miscp [pack $x0 $gap $misc]
 set capsp [pack $x0 1.5 $caps]
 
 # ---- rows and channels, from the ring's own channel outwards ----
-set ch0 {b0_p* b1_p* b2_p* p3 p2 p1 n1 n2 n3 b2_n* b1_n* b0_n*}
+# node tracks two slots apart, so that neighbouring nodes couple little
+set ch0 {b2_p* b1_p* b0_p* - p3 - - p2 - - p1 - - n1 - - n2 - - n3 - b0_n* b1_n* b2_n*}
 set ch1 {rns_p* rncs_p* vp_p* cp_p* vn_p* cn_p* vdd vss band0 band1 band2 bb0 bb1 bb2 stop clk ckn}
 set ch2 {}
 foreach s [lreverse $ch1] {
@@ -648,7 +677,12 @@ half R2 R3 1 -1 $y2 $y3 CHa CH1 CH1 CH0 $io_p p 0.0
 half R5 R4 -1 1 [expr {-$y2}] [expr {-$y3}] CH2 CHb CH0 CH2 $io_n n $shift
 row 1 $y1 CHc CHa $miscp
 row 1 $y0 CHc CHc $capsp
-well [list MPD1 MPO MPQD MPQ MPU MXP MYP MPB MBP0 MBP1 MBP2 MRP MT1P MT2P MT3P MT4P MTKP MQP MG1P MG2P MH1P MH2P TN4]
+set pgroup {}
+foreach {name x pins} $miscp {
+    lassign $kind($name) gen params type
+    if {($gen ne "tap" && $type in {p pl}) || ($gen eq "tap" && $type eq "n")} { lappend pgroup $name }
+}
+well $pgroup
 
 # every ring node on a track of the same length
 foreach n {p1 p2 p3 n1 n2 n3} { lappend seg(CH0,$n) $x0 [expr {$core2 + abs($shift)}] }
