@@ -469,6 +469,24 @@ From the block's design notes (doc/ring.md), where each entry names its run.
    signoff/vanramp.toml model --corner slow` and `--corner fast` on the netlist, the same at
    slow on the netlist before entry 14 and on its two attempts, and `vanramp_model model.params
    bw --trim T` and `bwcal --trim T` on the slow run's parameter file.
+16. **The drawn ring's top band misses 800 MHz at every corner (open, R14).** The ring
+   configuration's row drawn_top asks 800 MHz of band 7 at V_diff = +0.4 V on the extracted
+   ring. The schematic gives 1588.6 MHz at tt in the same bench (ring configuration, bench ring,
+   `--schematic`). Attempts, each drawn by layout/vr_ring.tcl and extracted by signoff:
+   - A first drawing with every stage's devices in one row and the six node tracks 0.5 µm apart
+     across the core put 59 to 69 fF of wiring on each stage node, 13 fF of it coupling to each
+     neighbouring node track, and gave 452.9 MHz at tt (commit a7d09a4).
+   - Node tracks three slots apart, the MIM plates spaced for their metal3 rules and taps for
+     latch-up (commit 487ab0d) gave 55.6 to 64.9 fF a node (p1 and n1 carry the stop forcing
+     devices) and 9.8 to 13.4 fF on the band switch nodes. drawn_top: 484.6 MHz at tt, 450.6 at
+     slow, 548.0 at fast, 383.2 at sf_cold and 341.7 at slow_cold, 0.31 of the schematic at tt.
+     Most of each node's load is its 190 µm track, which every node carries so that the six see
+     the same wiring, and the metal3 drops of its 14 pins.
+   - Cause: a stage's devices in one row make the slice 54 µm wide and the ring's tracks three
+     slices long. The sizing study of a lumped load (14 fF a node allowed at slow_cold) says
+     the drawing must hold each stage's node within a few µm, or the ring must be resized.
+   - Runs: `signoff sim signoff/ring.toml ring --corner C` for the five corners, and
+     `signoff run signoff/ring.toml`, on commit 487ab0d.
 
 ## vr_div23 and vr_div
 
