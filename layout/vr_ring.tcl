@@ -1,6 +1,4 @@
-# vr_ring drawn from the kit's device generators: magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/vr_ring.tcl
-# Every pin is lifted to metal3 and dropped on a metal2 track of the channel above or below its
-# row; nets that use more than one channel join on metal4 spines at the left edge.
+# magic -dnull -noconsole -rcfile <sky130A.magicrc> layout/vr_ring.tcl (make layout)
 
 drc off
 snap internal
@@ -248,7 +246,8 @@ proc well {names} {
     rect nwell $x1 $y1 $x2 $y2
 }
 
-# the wiring: metal3 (metal4 from capacitors) from each pin to its track, tracks on metal2
+# the wiring: metal3 (metal4 from capacitors) from each pin to its track, tracks on metal2.
+# Nets in more than one channel join on metal4 spines at the left edge.
 array set seg {}
 set verticals {}
 proc wire {chans spines} {
@@ -297,7 +296,7 @@ proc wire {chans spines} {
         lappend spans [list $ty $x1 $x2 $net]
     }
 
-    # shorts that the scheme cannot see for itself
+    # drops and tracks of different nets that would touch
     set bad 0
     foreach a $verticals {
         foreach b $verticals {
@@ -349,7 +348,6 @@ proc rename {items suffix} {
     return $out
 }
 
-# ---- devices ----
 # stage: sources, switches, couplers and band switches (sizes as the schematic's)
 mos MPS pl 36 0.35 6
 mos MPCS pl 12 0.35 2
@@ -369,8 +367,8 @@ foreach k {0 1 2} w {1.64 2.26 4.24} c {2.3 3.58 5.58} {
 tap TN n
 tap TP p
 foreach t {TPA TPB TPC TPL} { tap $t p }
-foreach t {TN1 TN2 TN3 TN4 TN5 TN6 TN7 TN8 TN9} { tap $t n }
-foreach t {TP1 TP2 TP3 TP4 TP5 TP6 TP7 TP8 TP9} { tap $t p }
+foreach t {TN1 TN2 TN3 TN4 TN5 TN6} { tap $t n }
+foreach t {TP1 TP2 TP3 TP4 TP5} { tap $t p }
 
 # stop forcing, clock taps and outputs
 mos MSP n 4 0.15 1
@@ -419,7 +417,6 @@ foreach d {MG1P MG2P} { mos $d p 2 0.15 1 }
 foreach d {MH1N MH2N} { mos $d n 2 0.15 1 }
 foreach {d w} {CF1a 30 CF1b 20 CF2a 30 CF2b 30 CF2c 30 CF2d 30 CF2e 30 CF2f 30 CT 32} { mim $d $w }
 
-# ---- placement ----
 set gap 0.4
 
 # one stage: X its node, IN the node before it, C the node it is coupled to
@@ -632,8 +629,8 @@ set misc [sprinkle $misc 2]
 set miscp [pack $x0 $gap $misc]
 set capsp [pack $x0 1.5 $caps]
 
-# ---- rows and channels, from the ring's own channel outwards ----
-# node tracks two slots apart, so that neighbouring nodes couple little
+# rows and channels, from the ring's own channel outwards
+# node tracks three slots apart, so that neighbouring nodes couple little
 set ch0 {b2_p* b1_p* b0_p* - p3 - - p2 - - p1 - - n1 - - n2 - - n3 - b0_n* b1_n* b2_n*}
 set ch1 {rns_p* rncs_p* vp_p* cp_p* vn_p* cn_p* vdd vss band0 band1 band2 bb0 bb1 bb2 stop clk ckn}
 set ch2 {}
