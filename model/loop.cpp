@@ -37,6 +37,11 @@ void Loop::configure() {
     det_.configure(params_);
     prop_.configure(params_);
     div_.reset();
+
+    auto delay = [&](const char* name) { return params_.has(name) ? params_.get(name) : 0.0; };
+    pin_delay_ = delay("logic_pin_delay_s");
+    gear_delay_ = delay("logic_gear_delay_s");
+    sign_delay_ = delay("prop_sign_delay_s");
 }
 
 // ---- reset and the host port
@@ -48,6 +53,7 @@ void Loop::reset(int cycles) {
     next_fall_ = 0.5 * t_ref_period_;
     next_grid_ = 0;
     restart_pending_ = false;
+    pins_at_ = gear_at_ = sign_at_ = inf;
     have_rise_ = have_previous_ = false;
     i_prop_ = 0;
     cycle_open_ = false;
@@ -60,8 +66,11 @@ void Loop::reset(int cycles) {
 
     logic_.set_write(false, 0, 0);
     logic_.set_reset(true);
-    out_ = LogicOutputs{};
-    apply_outputs();
+    out_ = pins_ = gear_ = LogicOutputs{};
+    up_ = !det_.e;
+    m_pending_ = out_.m;
+    apply_pins();
+    apply_gear();
     div_.latch(out_.m);
     run(cycles);
     logic_.set_reset(false);
@@ -87,16 +96,19 @@ void Loop::run(long cycles) {
 // ---- a preset start: the loop bench's run A form
 
 void Loop::preset(double v_diff, double phase_error) {
+    flush_outputs();
     restart_pending_ = false;
     ring_.force_running();
     dac_.preset(v_diff);
+    ring_.v_ctl = v_diff;
 
     det_.q = det_.e = phase_error < det_.offset();
+    up_ = !det_.e;
     update_prop();
 
     // the fdiv edge of the coming reference edge, ahead (phase_error > 0) or just gone
     double to_edge = next_ref_edge_ + phase_error - t_;
-    double f = ring_.frequency(dac_.v_ring, i_prop_);
+    double f = ring_.frequency(ring_.v_ctl, i_prop_);
     int m = div_.modulus();
     double edge = std::ceil(ring_.phase) + 2 * m;
     ring_.phase = edge - f * to_edge;
@@ -123,15 +135,17 @@ void Loop::advance_to(double t_end) {
         consider(next_detect_, DETECT);
         if (grid_on()) consider(next_grid_, GRID);
         if (restart_pending_) consider(restart_at_, RESTART);
+        consider(pins_at_, PINS);
+        consider(gear_at_, GEAR);
+        consider(sign_at_, SIGN);
         consider(t_ + dac_.time_to_limit(), LIMIT);
         te = std::max(te, t_);
 
         double target = 0;
         if (ring_.running()) {
             target = div_.next_edge();
-            double dt = te - t_;
-            Dac::Step s = dac_.predict(dt);
-            double step = ring_.phase_step(dt, dac_.v_ring, s.v_ring, s.v_ring_integral, i_prop_);
+            double dt = te - t_, v_ctl;
+            double step = ring_step(dt, v_ctl);
             if (ring_.phase + step >= target) {
                 te = t_ + solve_edge(dt, target);
                 ev = DIVIDER;
@@ -164,6 +178,19 @@ void Loop::advance_to(double t_end) {
             break;
         case LIMIT:
             break;
+        case PINS:
+            pins_at_ = inf;
+            apply_pins();
+            break;
+        case GEAR:
+            gear_at_ = inf;
+            apply_gear();
+            break;
+        case SIGN:
+            sign_at_ = inf;
+            up_ = !det_.e;
+            update_prop();
+            break;
         }
     }
 }
@@ -171,27 +198,50 @@ void Loop::advance_to(double t_end) {
 // time within dt_max at which the ring's phase reaches target: Newton, kept inside a bracket
 double Loop::solve_edge(double dt_max, double target) {
     double lo = 0, hi = dt_max;
-    double f0 = std::max(ring_.frequency(dac_.v_ring, i_prop_), 1e6);
+    double f0 = std::max(ring_.frequency(ring_.v_ctl, i_prop_), 1e6);
     double s = std::clamp((target - ring_.phase) / f0, lo, hi);
     for (int i = 0; i < 60; ++i) {
-        Dac::Step st = dac_.predict(s);
-        double g = ring_.phase + ring_.phase_step(s, dac_.v_ring, st.v_ring, st.v_ring_integral, i_prop_) - target;
+        double v_ctl;
+        double g = ring_.phase + ring_step(s, v_ctl) - target;
         if (std::fabs(g) < 1e-12) return s;
         if (g < 0) lo = s;
         else hi = s;
         if (hi - lo < 1e-18) break;
-        double f = std::max(ring_.frequency(st.v_ring, i_prop_), 1e6);
+        double f = std::max(ring_.frequency(v_ctl, i_prop_), 1e6);
         double next = s - g / f;
         s = (next > lo && next < hi) ? next : 0.5 * (lo + hi);
     }
     return hi;
 }
 
+// the ring's phase over dt: V_ring from the DAC's closed form, through the V-to-I pole in
+// pieces of a quarter of its time constant, V_ring straight within a piece
+double Loop::ring_step(double dt, double& v_ctl_end) const {
+    if (ring_.pole() <= 0) {
+        Dac::Step s = dac_.predict(dt);
+        v_ctl_end = s.v_ring;
+        return ring_.phase_step(dt, dac_.v_ring, s.v_ring, s.v_ring_integral, i_prop_);
+    }
+    int pieces = std::clamp(int(std::ceil(dt / (0.25 * ring_.pole()))), 1, 64);
+    double h = dt / pieces, x0 = dac_.v_ring, v = ring_.v_ctl, step = 0;
+    for (int j = 1; j <= pieces; ++j) {
+        double x1 = dac_.predict(h * j).v_ring;
+        double integral;
+        double v1 = ring_.follow(h, v, x0, x1, integral);
+        step += ring_.phase_step(h, v, v1, integral, i_prop_);
+        v = v1;
+        x0 = x1;
+    }
+    v_ctl_end = v;
+    return step;
+}
+
 void Loop::commit(double dt) {
     if (dt <= 0) return;
-    Dac::Step s = dac_.predict(dt);
-    ring_.phase += ring_.phase_step(dt, dac_.v_ring, s.v_ring, s.v_ring_integral, i_prop_);
-    dac_.commit(s);
+    double v_ctl;
+    ring_.phase += ring_step(dt, v_ctl);
+    dac_.commit(dac_.predict(dt));
+    ring_.v_ctl = v_ctl;
     t_ += dt;
 }
 
@@ -209,7 +259,7 @@ void Loop::on_rise() {
 
     bool e = det_.e;
     logic_.rise(e, div_.johnson);
-    apply_outputs();
+    take_outputs();
 
     ref_edge_ = next_ref_edge_;
     ref_shift_ = next_ref_shift_;
@@ -224,7 +274,12 @@ void Loop::on_rise() {
 void Loop::on_fall() {
     logic_.fall();
     det_.retime();
-    update_prop();
+    if (sign_delay_ > 0) {
+        sign_at_ = t_ + sign_delay_;
+    } else {
+        up_ = !det_.e;
+        update_prop();
+    }
     div_.latch(m_pending_);
 
     if (cycle_open_ && have_rise_) {
@@ -242,20 +297,50 @@ void Loop::on_fall() {
     next_fall_ = (double(k_) + 0.5) * t_ref_period_;
 }
 
-// The logic's outputs act at once (no clock-to-output delay); m waits for the divider's latch.
-void Loop::apply_outputs() {
-    LogicOutputs before = out_;
+// the logic's pins change at its clock edge and reach the blocks after their delays; m waits
+// for the divider's latch
+void Loop::take_outputs() {
     out_ = logic_.outputs();
-    ring_.band = out_.band;
-    dac_.set_pins(out_.code, out_.fine, out_.ien, out_.irst);
     m_pending_ = out_.m;
-    update_prop();
+    if (pin_delay_ > 0) pins_at_ = t_ + pin_delay_;
+    else apply_pins();
+    if (gear_delay_ > 0) gear_at_ = t_ + gear_delay_;
+    else apply_gear();
+}
 
-    if (out_.run && !before.run) {
+void Loop::flush_outputs() {
+    if (pins_at_ < inf) {
+        pins_at_ = inf;
+        apply_pins();
+    }
+    if (gear_at_ < inf) {
+        gear_at_ = inf;
+        apply_gear();
+    }
+    if (sign_at_ < inf) {
+        sign_at_ = inf;
+        up_ = !det_.e;
+        update_prop();
+    }
+}
+
+void Loop::apply_gear() {
+    gear_ = out_;
+    update_prop();
+}
+
+// called once a reference edge: the DAC keeps the code two edges back
+void Loop::apply_pins() {
+    LogicOutputs before = pins_;
+    pins_ = out_;
+    ring_.band = pins_.band;
+    dac_.set_pins(pins_.code, pins_.fine, pins_.ien, pins_.irst);
+
+    if (pins_.run && !before.run) {
         restart_pending_ = true;
         restart_at_ = t_ + ring_.restart_delay();
     }
-    if (!out_.run && before.run) {
+    if (!pins_.run && before.run) {
         restart_pending_ = false;
         ring_.stop();
         div_.reset();
@@ -286,7 +371,7 @@ void Loop::on_grid() {
     int per_cycle = std::max(grid_per_cycle, samples_per_cycle_);
     double h = t_ref_period_ / per_cycle;
     if (samples_per_cycle_ > 0) samples_.push_back({t_, ring_.phase});
-    ring_.draw_noise(h, ring_.band_frequency(ring_.band, dac_.v_ring), noise_.ring_white ? &white_ : nullptr,
+    ring_.draw_noise(h, ring_.band_frequency(ring_.band, ring_.v_ctl), noise_.ring_white ? &white_ : nullptr,
                      noise_.ring_flicker ? &flicker_ : nullptr);
     long index = std::lround(t_ / h) + 1;
     next_grid_ = double(index) * h;

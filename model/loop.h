@@ -63,7 +63,8 @@ public:
     double v_diff() const { return dac_.v; }
     double v_ring() const { return dac_.v_ring; }
     double ring_phase() const { return ring_.phase; }
-    double ring_frequency() const { return ring_.frequency(dac_.v_ring, i_prop_); }
+    double ring_frequency() const { return ring_.frequency(ring_.v_ctl, i_prop_); }
+    double v_ctl() const { return ring_.v_ctl; }
     double prop_current() const { return i_prop_; }
     int dac_code_changes() const { return dac_.code_changes; }
     bool e() const { return det_.e; }
@@ -78,11 +79,12 @@ public:
     void keep_history(bool on) { keep_history_ = on; }
 
 private:
-    enum Event { NONE, RISE, FALL, DETECT, GRID, RESTART, DIVIDER, LIMIT };
+    enum Event { NONE, RISE, FALL, DETECT, GRID, RESTART, DIVIDER, LIMIT, PINS, GEAR, SIGN };
 
     void configure();
     void advance_to(double t_end);
     double solve_edge(double dt_max, double target);
+    double ring_step(double dt, double& v_ctl_end) const;
     void commit(double dt);
     void on_rise();
     void on_fall();
@@ -90,8 +92,11 @@ private:
     void on_divider();
     void on_grid();
     void fdiv_rose();
-    void apply_outputs();
-    void update_prop() { i_prop_ = prop_.current(out_.pen, !det_.e, out_.trim, out_.bst); }
+    void take_outputs();
+    void apply_pins();
+    void apply_gear();
+    void flush_outputs();
+    void update_prop() { i_prop_ = prop_.current(gear_.pen, up_, gear_.trim, gear_.bst); }
     bool grid_on() const { return noise_.ring_white || noise_.ring_flicker || samples_per_cycle_ > 0; }
 
     Params params_;
@@ -100,7 +105,12 @@ private:
     Gauss white_, flicker_, ref_noise_, det_noise_;
 
     Logic logic_;
-    LogicOutputs out_;
+    LogicOutputs out_;       // at the logic's pins
+    LogicOutputs pins_;      // band, code, fine, ien, irst and run as the blocks have them
+    LogicOutputs gear_;      // pen, trim and bst as vr_prop has them
+    bool up_ = true;         // vr_prop's up, eb after the retiming and its delay
+    double pin_delay_ = 0, gear_delay_ = 0, sign_delay_ = 0;
+    double pins_at_ = 0, gear_at_ = 0, sign_at_ = 0;
     Ring ring_;
     Divider div_;
     Detector det_;

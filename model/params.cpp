@@ -20,7 +20,8 @@ const std::vector<std::string> scalar_names = {
 // a file without one of these leaves its term out; the noise figures are refused only by a
 // case that switches their source on
 const std::vector<std::string> optional_names = {"dac_code_step_lsb", "dac_step_tau_s", "bbpd_sigma_s", "ref_jitter_s",
-                                                 "ring_white_c_s", "ring_flicker_corner_hz"};
+                                                 "ring_white_c_s", "ring_flicker_corner_hz", "ring_vtoi_tau_s",
+                                                 "logic_pin_delay_s", "logic_gear_delay_s", "prop_sign_delay_s"};
 
 bool is_report_only(const std::string& name) { return name.rfind("noise_source_", 0) == 0; }
 
@@ -144,8 +145,13 @@ void Params::check() const {
     for (const char* name : {"f_ref_hz", "rc_tau_s", "dac_fine_vps", "dac_full_vps", "dac_vdiff_max_v"})
         if (!(get(name) > 0)) throw ParamError(std::string(name) + " must be > 0");
     if (get("ring_restart_s") < 0) throw ParamError("ring_restart_s must be >= 0");
-    for (const char* name : {"bbpd_sigma_s", "ref_jitter_s", "ring_white_c_s", "ring_flicker_corner_hz", "dac_step_tau_s"})
+    for (const char* name : {"bbpd_sigma_s", "ref_jitter_s", "ring_white_c_s", "ring_flicker_corner_hz", "dac_step_tau_s",
+                             "ring_vtoi_tau_s"})
         if (has(name) && get(name) < 0) throw ParamError(std::string(name) + " must be >= 0");
+    // a delay of half a cycle or more would let an output act after the next edge's
+    for (const char* name : {"logic_pin_delay_s", "logic_gear_delay_s", "prop_sign_delay_s"})
+        if (has(name) && !(get(name) >= 0 && get(name) < 0.5 / get("f_ref_hz")))
+            throw ParamError(std::string(name) + " must lie in 0..T_ref/2");
     for (int b = 0; b < 8; ++b) {
         std::string name = "ring_kistv_hz_per_a_" + std::to_string(b);
         if (has(name))

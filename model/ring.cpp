@@ -69,6 +69,7 @@ void Ring::configure(const Params& p, double grid_s, Gauss& gauss) {
     }
     restart_s_ = p.get("ring_restart_s");
     restart_phase_ = p.get("ring_restart_phase");
+    tau_vtoi_ = p.has("ring_vtoi_tau_s") ? p.get("ring_vtoi_tau_s") : 0.0;
 
     // a file without the ring's noise serves the noiseless cases; Loop refuses the noise then
     white_c_ = p.has("ring_white_c_s") ? p.get("ring_white_c_s") : 0.0;
@@ -79,6 +80,7 @@ void Ring::configure(const Params& p, double grid_s, Gauss& gauss) {
     excess_ = 0;
     running_ = false;
     phase = 0;
+    v_ctl = 0;
 }
 
 // K_istv,b at V_ring: straight between the measured points, held beyond the ends; the one
@@ -93,8 +95,21 @@ double Ring::istv_gain(int b, double v) const {
     return k[i] + s * (k[i + 1] - k[i]);
 }
 
-double Ring::frequency(double v_ring, double i_prop) const {
-    return curve_[band].value(v_ring) + istv_gain(band, v_ring) * i_prop + excess_;
+double Ring::frequency(double v, double i_prop) const {
+    return curve_[band].value(v) + istv_gain(band, v) * i_prop + excess_;
+}
+
+// dv/dt = (x - v)/tau with x = x0 + s*t: v = x0 + s*(t - tau) + c*e^(-t/tau), c = v0 - x0 + s*tau
+double Ring::follow(double h, double v0, double x0, double x1, double& integral) const {
+    if (tau_vtoi_ <= 0) {
+        integral = 0.5 * (x0 + x1) * h;
+        return x1;
+    }
+    double s = (x1 - x0) / h;
+    double c = v0 - x0 + s * tau_vtoi_;
+    double decay = std::exp(-h / tau_vtoi_);
+    integral = x0 * h + s * (0.5 * h * h - tau_vtoi_ * h) + c * tau_vtoi_ * (1 - decay);
+    return x0 + s * (h - tau_vtoi_) + c * decay;
 }
 
 // f = f_b(V_ring) + K_istv*i_prop + noise, integrated over dt with f_b taken along its
