@@ -36,6 +36,17 @@ FIRST_HZ = {0: (100e6, 500e6),   # band 0 at -0.4 V: 131 MHz at sf_cold
             4: (180e6, 800e6)}   # band 4 at -0.4 V: 201 MHz at ss, -40 C; 654 MHz at ff, 1.71 V, 125 C (ring bench)
 PROP_ISTV_LOAD = 0.17e-12
 BOOST_CODES = (3, 10, 17, 24, 31)
+# the V-to-I pole: V_diff at the ring's pins stepped up and back, 30 ns apart
+POLE_STEP_V = 0.02
+POLE_TIMES = (20e-9, 50e-9, 80e-9)
+
+# the logic's outputs into the blocks: a 20 ns reference cycle from 5 ns, fdiv's level flipped
+# every cycle so that e changes at every falling edge, the gear and a code bit stepped after
+# rising edges as the logic steps them
+DELAY_TRIM = 24
+DELAY_RISES = (5e-9, 25e-9, 45e-9, 65e-9)
+DELAY_STOP = 80e-9
+DELAY_SETTLE = 4e-9
 
 # integral path
 CODE_EDGE = 0.1e-9
@@ -288,6 +299,98 @@ xdivin vdd 0 ckp vr_div_ckload
         band = mm.band_for(mm.TARGET_HZ, VDIFF, curves)
         return {"curves": curves, "kistv": [g[ZERO] for g in gains], "gains": gains, "restarts": joined["restarts"],
                 "vistv": joined["vistv"], "band": band, "vdiff800": mm.vdiff_for(mm.TARGET_HZ, VDIFF, curves[band])}
+
+    def ring_pole(self, band, vdiff):
+        """The ring's V-to-I pole: V_diff driven at vcp and vcn with 100 ps edges, POLE_STEP_V up
+        at the first of POLE_TIMES and back at the second (mm.pole_fit on each)."""
+        vdd, half = self.vdd, self.half
+        up, down, stop = POLE_TIMES
+        bits = "".join(f"vb{k} band{k} 0 {vdd * ((band >> k) & 1):g}\n" for k in range(3))
+
+        def pin(sign):
+            v0, v1 = half + sign * vdiff / 2, half + sign * (vdiff + POLE_STEP_V) / 2
+            return pwl([(0, v0), (up, v0), (up + 0.1e-9, v1), (down, v1), (down + 0.1e-9, v0), (stop, v0)])
+
+        body = self.supplies() + self.ib_loads(["ib_bbpd", "ib_prop", "ib_dac"]) + bits + f"""vrun runi 0 pwl(0 0 {RUN_AT:g} 0 {RUN_AT + 50e-12:g} {vdd})
+xbr runi 0 0 vdd vdd run sky130_fd_sc_hd__buf_2
+* V_diff straight at the ring's pins: the RC filter is a pole of its own in the model
+vcp vcp 0 {pin(1)}
+vcn vcn 0 {pin(-1)}
+cprop istv 0 {PROP_ISTV_LOAD:g}
+xring vdd 0 vcp vcn istv band0 band1 band2 run ib_ring ckp ckn vr_ring
+xbuf vdd 0 ckp ckn clk_out vr_buf
+cload clk_out 0 100f
+xdivin vdd 0 ckp vr_div_ckload
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:g} 0 {1 / (mm.STEPS_PER_CYCLE * 1.2 * mm.TARGET_HZ * 1.3):.4g}
+wrdata ring_pole.txt v(ckp)
+.endc"""
+        self.ngspice("ring_pole", body, options=".options reltol=1e-3\n")
+        d = mm.load_table(self.dir / "ring_pole.txt")
+        edges = mm.rising_edges(d["time"], d["v(ckp)"], half)
+        rise = mm.pole_fit(edges, up + 0.05e-9, down)
+        fall = mm.pole_fit(edges, down + 0.05e-9, stop)
+        return {"tau": (rise[0] + fall[0]) / 2, "taus": (rise[0], fall[0]), "df": (rise[1], fall[1]), "f0": rise[2]}
+
+    def delays(self, vistv):
+        """The logic's outputs to the blocks in vr_core's own wiring: a kit buf_2 into each pin,
+        ref into vr_bbpd, whose eb drives vr_prop's up. The pin delay is l_d0 to vr_dac's d0, the
+        gear's l_bst1 to vr_prop's current into istv, the sign's ref falling at vr_bbpd to that
+        current, each the mean of a rise and a fall."""
+        vdd, half = self.vdd, self.half
+        r = DELAY_RISES
+        period = r[1] - r[0]
+        refs = [(0, 0)]
+        for k, edge in enumerate(r):
+            refs += [(edge, 0), (edge + 0.1e-9, vdd), (edge + period / 2, vdd), (edge + period / 2 + 0.1e-9, 0)]
+        # fdiv's level at each rising edge: 1, 0, 1, 0, changed 5 ns after each falling edge
+        fdiv, level = [(0, vdd)], vdd
+        for edge in r[:-1]:
+            when = edge + period / 2 + 5e-9
+            fdiv += [(when, level), (when + 0.1e-9, vdd - level)]
+            level = vdd - level
+        # x16 through the two falling edges whose sign change is measured, so that the steps are large
+        gear = [(0, 0), (r[1] + 2e-9, 0), (r[1] + 2.1e-9, vdd), (r[3] + 2e-9, vdd), (r[3] + 2.1e-9, 0)]
+        code = [(0, 0), (r[1] + 1e-9, 0), (r[1] + 1.1e-9, vdd), (r[2] + 1e-9, vdd), (r[2] + 1.1e-9, 0)]
+        bits = [code] + [[(0, 0)]] * 5
+        trims = "".join(f"vlt{k} lt{k} 0 {vdd * ((DELAY_TRIM >> k) & 1):g}\n"
+                        f"xlt{k} lt{k} 0 0 vdd vdd trim{k} sky130_fd_sc_hd__buf_2\n" for k in range(5))
+        body = self.supplies() + f"""vrs ref 0 {pwl(refs)}
+vfs fdiv 0 {pwl(fdiv)}
+xbbpd vdd 0 ref fdiv ib_bbpd e eb vr_bbpd
+* e into the logic's input buffer, as in vr_core
+xie e 0 0 vdd vdd e_l sky130_fd_sc_hd__buf_1
+{trims}vlpe lpe 0 {vdd}
+xlpe lpe 0 0 vdd vdd pen sky130_fd_sc_hd__buf_2
+vls0 ls0 0 0
+xls0 ls0 0 0 vdd vdd bst0 sky130_fd_sc_hd__buf_2
+vls1 l_bst1 0 {pwl(gear)}
+xls1 l_bst1 0 0 vdd vdd bst1 sky130_fd_sc_hd__buf_2
+xprop vdd 0 eb pen trim0 trim1 trim2 trim3 trim4 bst0 bst1 ib_prop istv vr_prop
+* istv held at the ring's operating voltage; its current is what vr_prop gives the ring
+vistv istv 0 {vistv:.6g}
+""" + self.dac_circuit("", 0.0, bits, 1, 1, 0) + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {DELAY_STOP:g} 0 10p
+wrdata delays.txt v(ref) v(l_bst1) i(vistv) v(sd0) v(d0)
+.endc"""
+        self.ngspice("delays", body)
+        d = mm.load_table(self.dir / "delays.txt")
+        t, current = d["time"], d["i(vistv)"]
+        pin = [mm.step_delay(t, d["v(sd0)"], half, d["v(d0)"], when - 0.5e-9, when + 1e-9, 1e-9)
+               for when in (code[2][0], code[4][0])]
+        gears = [mm.step_delay(t, d["v(l_bst1)"], half, current, when - 0.5e-9, when + 1e-9, DELAY_SETTLE)
+                 for when in (gear[2][0], gear[4][0])]
+        signs = [mm.step_delay(t, d["v(ref)"], half, current, edge + period / 2 - 0.5e-9, edge + period / 2 + 1e-9,
+                               DELAY_SETTLE) for edge in r[1:3]]
+        return {"pin": float(np.mean(pin)), "gear": float(np.mean(gears)), "sign": float(np.mean(signs)),
+                "pins": pin, "gears": gears, "signs": signs}
 
     # proportional path
     def prop(self, vistv):
@@ -607,7 +710,7 @@ def timed(label, work, clock):
     return result
 
 
-def parameters(bench, ring, prop, ramps, changes, leak, history, detector, drive):
+def parameters(bench, ring, prop, ramps, changes, leak, history, detector, drive, pole, delays):
     """The block parameters and the comment lines of model.params from the measurements."""
     band = ring["band"]
     offset, flips = detector
@@ -626,7 +729,9 @@ def parameters(bench, ring, prop, ramps, changes, leak, history, detector, drive
               "dac_change_lsb": [at_zero - c1 * zero["vdiff"], c1], "dac_vdiff_max_v": ramps["limit"],
               "rc_tau_s": ramps["tau"], "irst_residue_v": changes["residue"],
               "dac_code_step_lsb": (changes["from"]["step"] + changes["zero"]["step"]) / 2, "bbpd_offset_s": offset,
-              "dac_step_lsb": history["table"], "dac_step_tau_s": history["tau"]}
+              "dac_step_lsb": history["table"], "dac_step_tau_s": history["tau"],
+              "ring_vtoi_tau_s": pole["tau"], "logic_pin_delay_s": delays["pin"],
+              "logic_gear_delay_s": delays["gear"], "prop_sign_delay_s": delays["sign"]}
     values |= {f"ring_f_hz_{b}": ring["curves"][b] for b in range(8)}
     values |= {f"ring_kistv_hz_per_a_{b}": ring["gains"][b] for b in range(8)}
     comments = [f"measured by bench/model.py at {bench.corner}, {bench.temp:g} C, vdd {bench.vdd:g} V",
@@ -640,7 +745,12 @@ def parameters(bench, ring, prop, ramps, changes, leak, history, detector, drive
                 + f"; largest residual of the line {leak['residual']:.3g} V/s",
                 f"RC lag on the rising and falling ramps: {ramps['taus'][0]:.4g} s, {ramps['taus'][1]:.4g} s",
                 f"code history from V_diff {ring['vdiff800']:+.4f} V: rms residual {history['rms']:.3f} fine LSB-cycles a cycle",
-                f"detector flip ({drive} drive) after a 1: {flips['flip_1']:.4g} s, after a 0: {flips['flip_0']:.4g} s"]
+                f"detector flip ({drive} drive) after a 1: {flips['flip_1']:.4g} s, after a 0: {flips['flip_0']:.4g} s",
+                f"V-to-I pole in band {band} from V_diff {ring['vdiff800']:+.4f} V, {POLE_STEP_V * 1e3:g} mV up and down: "
+                f"{pole['taus'][0]:.4g} s, {pole['taus'][1]:.4g} s; frequency steps {pole['df'][0]:.4g} Hz, {pole['df'][1]:.4g} Hz",
+                "delays, rise and fall (s): pin " + ", ".join(f"{x:.4g}" for x in delays["pins"])
+                + "; gear " + ", ".join(f"{x:.4g}" for x in delays["gears"])
+                + f"; sign " + ", ".join(f"{x:.4g}" for x in delays["signs"]) + f" (trim {DELAY_TRIM})"]
     return values, comments
 
 
@@ -701,6 +811,8 @@ def main():
     plan.add("prop", stage("proportional path", lambda ring: bench.prop(ring["vistv"][ring["band"]])), "ring")
     plan.add("history", stage("dac code history", lambda ring, changes: bench.dac_codes(ring["vdiff800"], changes["zero"]["lsb"])),
              "ring", "changes")
+    plan.add("pole", stage("V-to-I pole", lambda ring: bench.ring_pole(ring["band"], ring["vdiff800"])), "ring")
+    plan.add("delays", stage("logic delays", lambda ring: bench.delays(ring["vistv"][ring["band"]])), "ring")
     try:
         r = plan.run()
     except (ValueError, RuntimeError) as error:
@@ -709,7 +821,7 @@ def main():
     print(f"measurement: {clock['measurement']:.1f} s wall, on {plan.workers} processes")
 
     values, comments = parameters(bench, r["ring"], r["prop"], r["ramps"], r["changes"], r["leak"], r["history"],
-                                  r["detector"], "bench")
+                                  r["detector"], "bench", r["pole"], r["delays"])
     write_blocks(bench.dir, values, comments)
     values |= r["noise"]
     try:

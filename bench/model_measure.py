@@ -15,7 +15,8 @@ TARGET_HZ = 800e6
 NOISE_NAMES = ("ring_white_c_s", "ring_flicker_corner_hz", "bbpd_sigma_s", "ref_jitter_s")
 SCALARS = ("temp_c", "vdd_v", "f_ref_hz", "ring_restart_s", "ring_restart_phase", "prop_mismatch",
            "dac_fine_vps", "dac_full_vps", "dac_leak_vps", "dac_leak_slope_per_s", "dac_vdiff_max_v",
-           "rc_tau_s", "irst_residue_v", "dac_code_step_lsb", "bbpd_offset_s", "dac_step_tau_s") + NOISE_NAMES
+           "rc_tau_s", "irst_residue_v", "dac_code_step_lsb", "bbpd_offset_s", "dac_step_tau_s") + NOISE_NAMES + (
+           "ring_vtoi_tau_s", "logic_pin_delay_s", "logic_gear_delay_s", "prop_sign_delay_s")
 LISTS = {"ring_kistv_hz_per_a": 8, "prop_ip_a": 32, "prop_boost": 3, "dac_change_lsb": 2, "dac_step_lsb": 18}
 ORDER = (["temp_c", "vdd_v", "f_ref_hz", "ring_vdiff_v"] + [f"ring_f_hz_{b}" for b in range(8)]
          + ["ring_kistv_hz_per_a", "ring_restart_s", "ring_restart_phase", "prop_ip_a", "prop_boost",
@@ -24,7 +25,9 @@ ORDER = (["temp_c", "vdd_v", "f_ref_hz", "ring_vdiff_v"] + [f"ring_f_hz_{b}" for
             "bbpd_offset_s"]
          + list(NOISE_NAMES))
 # written when measured; the model leaves their terms out without them
-OPTIONAL = ("dac_step_lsb", "dac_step_tau_s") + tuple(f"ring_kistv_hz_per_a_{b}" for b in range(8))
+OPTIONAL = (("dac_step_lsb", "dac_step_tau_s") + tuple(f"ring_kistv_hz_per_a_{b}" for b in range(8))
+            + ("ring_vtoi_tau_s", "logic_pin_delay_s", "logic_gear_delay_s", "prop_sign_delay_s"))
+POLE_TAUS = np.exp(np.linspace(np.log(0.05e-9), np.log(30e-9), 400))
 
 
 # files
@@ -414,6 +417,56 @@ def history_steps(t, vdiff, codes, start, period, lsb, taus=tuple(np.arange(3e-9
         if best is None or rms < best[2]:
             best = ([float(v) for v in x[:-1]], float(tau), rms)
     return best
+
+
+def pole_fit(edges, step, end, baseline=8e-9, taus=POLE_TAUS):
+    """The ring's V-to-I pole from its rising edges around a V_diff step at time step: a line
+    through the edges of the baseline before it gives the old frequency, and the phase gained
+    after it, up to end, is fitted as df*(u - tau*(1 - exp(-u/tau))), u = t - step, by least
+    squares in df for each tau of the grid. The tau with the least residual and its df; a tau
+    at either end of the grid fails."""
+    edges = np.asarray(edges, float)
+    before = edges[(edges > step - baseline) & (edges < step)]
+    after = edges[(edges >= step) & (edges < end)]
+    if len(before) < 4 or len(after) < 8:
+        raise ValueError(f"{len(before)} edges before the step and {len(after)} after it: too few")
+    f0, phase0 = np.polyfit(before, np.arange(len(before)), 1)
+    gained = np.arange(len(before), len(before) + len(after)) - (phase0 + f0 * after)
+    u = after - step
+    best = None
+    for tau in taus:
+        shape = u - tau * (1 - np.exp(-u / tau))
+        df = float(shape @ gained / (shape @ shape))
+        residual = float(np.sum((gained - df * shape) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(tau), df)
+    residual, tau, df = best
+    if tau in (float(taus[0]), float(taus[-1])):
+        raise ValueError(f"the pole's best fit lies at the grid's end ({tau:.3g} s)")
+    return tau, df, f0
+
+
+def crossing_after(t, v, level, start, stop):
+    """The first crossing of level, either way, within [start, stop], by linear interpolation."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    window = np.nonzero((t >= start) & (t <= stop))[0]
+    if len(window) < 2:
+        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
+    for i, j in zip(window[:-1], window[1:]):
+        if (v[i] - level) * (v[j] - level) <= 0 and v[i] != v[j]:
+            return float(t[i] + (level - v[i]) * (t[j] - t[i]) / (v[j] - v[i]))
+    raise ValueError(f"no crossing of {level:.4g} between {start:.4g} and {stop:.4g} s")
+
+
+def step_delay(t, cause, level, response, start, stop, settle):
+    """From cause's crossing of level within [start, stop] to the response's crossing of the
+    midpoint between its values settle before and settle after the cause; a response that
+    moves by less than a tenth of its value before fails."""
+    when = crossing_after(t, cause, level, start, stop)
+    old, new = value_at(t, response, when - settle), value_at(t, response, when + settle)
+    if not abs(new - old) > 0.1 * abs(old):
+        raise ValueError(f"the response hardly moves after {when:.4g} s ({old:.4g} to {new:.4g})")
+    return crossing_after(t, response, (old + new) / 2, when - settle, when + settle) - when
 
 
 def line(x, y):
