@@ -68,7 +68,7 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 N_DIV = 16
 F_TARGET = N_DIV * F_REF
-CYCLES = int(os.environ.get("LOOP_CYCLES", "70"))   # reference cycles of the settling run
+CYCLES = int(os.environ.get("LOOP_CYCLES", "110"))  # reference cycles of the settling run: 32 at x1 on both sides
 CYCLES_B = 11                                         # the transistor run's length in reference cycles
 DIVISIONS_B = 10                                      # division cycles that run B must count after the first
 LAST = 20                                             # cycles the settling figures are taken over
@@ -96,9 +96,16 @@ LOGIC_OUT = (["band2", "band1", "band0", "trim4", "trim3", "trim2", "trim1", "tr
 LOGIC_IN = (["d_ref", "d_rstn", "d_e"] + [f"d_j{i}" for i in range(7, -1, -1)] + ["d_wr", "d_a1", "d_a0"]
             + [f"d_w{i}" for i in range(7, -1, -1)])
 
-VECTORS_A = "v(ref) v(xcore.fdiv) v(xcore.bph) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0)"
+VECTORS_A = "v(ref) v(xcore.fdiv) v(xcore.bph) i(vdd) v(xcore.vcp)-v(xcore.vcn) v(l_pen) v(l_bst1) v(l_bst0) v(e_l)"
 VECTORS_B = "v(ref) v(xcore.fdiv) v(clk_out) i(vdd) v(xcore.ckp) v(e_l) v(lock_flag) v(l_bst1) v(l_bst0)"
 PHASE_CSV = "agree_phase.csv"
+
+# the settling comparison, fixed before the runs (doc/loop_bench.md)
+STEP_APART = 8          # cycles a step-down may come apart: a quarter of a gear's 32-cycle hold
+SLEW_CYCLES = 5         # cycles 0 to 4 at x16, before the first zero crossing
+MIN_GEAR = 16           # cycles a gear's rms and sum need
+MIN_X1 = 32             # cycles at x1 that both sides must have had
+GEARS = (16, 4, 1)
 PHASE_COLUMNS = ("cycle", "model_phase_error_ps", "transistor_phase_error_ps")
 
 
@@ -637,6 +644,18 @@ adacl [o_lock] [lock_flag] dacb
         return {"phase_err_ps": float(np.max(np.abs(err[-LAST:])) * 1e12), "fout_mhz": fout / 1e6,
                 "lock_time_us": (r[settled[0]] - r[0]) * 1e6 if settled else None, "phase_mean_ps": float(np.mean(err[-LAST:]) * 1e12)}
 
+    def gear_trace(self, d, r):
+        """Run A's gear (16, 4 or 1) and e (0 or 1) at each reference edge in r: the logic's
+        boost pins 2 ns after the edge, when its outputs have changed, and e_l 1 ns before it,
+        the level that the logic takes."""
+        self.need(d, ["t", "v(l_bst1)", "v(l_bst0)", "v(e_l)"], "run A")
+        t = d["t"]
+        high = self.vdd / 2
+        bst1 = np.interp(r + 2e-9, t, d["v(l_bst1)"]) > high
+        bst0 = np.interp(r + 2e-9, t, d["v(l_bst0)"]) > high
+        e = np.interp(r - 1e-9, t, d["v(e_l)"]) > high
+        return [16 if b1 else 4 if b0 else 1 for b1, b0 in zip(bst1, bst0)], [int(x) for x in e]
+
     def power_spur(self, d, t0, t1):
         t = d["t"]
         window = (t >= t0) & (t <= t1)
@@ -706,6 +725,101 @@ def trace_phase(path):
     return errors
 
 
+def trace_gears(path):
+    """The gear (16, 4 or 1, from bst) and e of each cycle in the model's settle trace."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise ValueError(f"no model trace: {error}") from None
+    if len(rows) < 2 or not {"bst", "e"} <= set(rows[0]):
+        raise ValueError(f"{path} holds no bst and e columns")
+    columns = [rows[0].index("bst"), rows[0].index("e")]
+    gears, es = [], []
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(rows[0]):
+            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(rows[0])}")
+        bst, e = (row[c] for c in columns)
+        if bst not in ("0", "1", "2", "3") or e not in ("0", "1"):
+            raise ValueError(f"{path}, line {line}: bst '{bst}' and e '{e}' are no gear and decision")
+        gears.append(16 if int(bst) & 2 else 4 if int(bst) & 1 else 1)
+        es.append(int(e))
+    return gears, es
+
+
+def side_figures(errors_ps, gears, es):
+    """One side's settling figures from its phase error (ps), gear and e at each cycle: the slew
+    toward zero over cycles 0 to 4 (ps a cycle), the rms error and the sum of ed (+1 for e = 1,
+    -1 for e = 0) at each gear over its cycles (x16's from the error's first change of sign on),
+    the rms over the last LAST cycles, each step-down as (cycle, from, to), and each gear's
+    cycle count."""
+    errors = np.asarray(errors_ps, float)
+    n = len(errors)
+    if n < LAST + SLEW_CYCLES or len(gears) != n or len(es) != n:
+        raise ValueError(f"{n} phase errors, {len(gears)} gears and {len(es)} decisions: unequal or too few")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a phase error that is not finite")
+    if any(g not in GEARS for g in gears) or any(e not in (0, 1) for e in es):
+        raise ValueError("a gear outside 16, 4, 1 or a decision outside 0, 1")
+    side = np.sign(errors[0])
+    if side == 0 or any(np.sign(x) != side for x in errors[:SLEW_CYCLES]) or any(g != 16 for g in gears[:SLEW_CYCLES]):
+        raise ValueError(f"cycles 0 to {SLEW_CYCLES - 1} are not all at x16 on the first error's side")
+    slew = -side * np.polyfit(np.arange(SLEW_CYCLES), errors[:SLEW_CYCLES], 1)[0]
+    crossed = next((k for k in range(n) if np.sign(errors[k]) != side), n)
+    ed = 2 * np.asarray(es) - 1
+    figures = {"slew": float(slew), "rms_last": float(np.sqrt(np.mean(errors[-LAST:] ** 2))),
+               "step_downs": [(k, gears[k - 1], gears[k]) for k in range(1, n) if gears[k] < gears[k - 1]]}
+    for gear in GEARS:
+        cycles = [k for k in range(n) if gears[k] == gear and (gear != 16 or k >= crossed)]
+        figures[f"cycles_x{gear}"] = len(cycles)
+        if cycles:
+            figures[f"rms_x{gear}"] = float(np.sqrt(np.mean(errors[cycles] ** 2)))
+            figures[f"sum_ed_x{gear}"] = int(np.sum(ed[cycles]))
+    return figures
+
+
+def relative_pct(model, transistor, floor=0.0):
+    """|model - transistor| over |transistor| (at least floor), in %."""
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise ValueError(f"model {model:g}, transistors {transistor:g}: not a pair to compare")
+    scale = max(abs(transistor), floor)
+    if scale == 0:
+        raise ValueError("the transistor figure is 0")
+    return 100 * abs(model - transistor) / scale
+
+
+def compare_settling(model, transistor):
+    """The parts of settle_err_pct, model against run A, and the reasons that void the figure:
+    a gear on one side only or with too few cycles, step-downs that differ in number or order
+    or come more than STEP_APART cycles apart. The sum of ed is an integer count, so its error
+    is taken against at least one decision."""
+    voids = []
+    for gear in GEARS:
+        least = MIN_X1 if gear == 1 else MIN_GEAR
+        counts = {"model": model[f"cycles_x{gear}"], "run A": transistor[f"cycles_x{gear}"]}
+        if bool(counts["model"]) != bool(counts["run A"]):
+            voids.append(f"x{gear} missing on one side ({counts['model']} cycles in the model, {counts['run A']} in run A)")
+        elif min(counts.values()) < least:
+            voids.append(f"x{gear} has too few cycles ({counts['model']} in the model, {counts['run A']} in run A, "
+                         f"{least} needed)")
+    downs_m, downs_s = model["step_downs"], transistor["step_downs"]
+    if [d[1:] for d in downs_m] != [d[1:] for d in downs_s]:
+        voids.append(f"the step-downs differ: model {downs_m}, run A {downs_s}")
+    else:
+        for (km, a, b), (ks, _, _) in zip(downs_m, downs_s):
+            if abs(km - ks) > STEP_APART:
+                voids.append(f"x{a} to x{b} at cycle {km} in the model and {ks} in run A, over {STEP_APART} apart")
+    parts = {"slew_err_pct": relative_pct(model["slew"], transistor["slew"]),
+             "rms_last_err_pct": relative_pct(model["rms_last"], transistor["rms_last"])}
+    for gear in GEARS:
+        if f"rms_x{gear}" in model and f"rms_x{gear}" in transistor:
+            parts[f"rms_x{gear}_err_pct"] = relative_pct(model[f"rms_x{gear}"], transistor[f"rms_x{gear}"])
+            parts[f"sum_ed_x{gear}_err_pct"] = relative_pct(model[f"sum_ed_x{gear}"], transistor[f"sum_ed_x{gear}"], 1)
+    if not voids:
+        parts["settle_err_pct"] = max(parts.values())
+    return parts, voids
+
+
 def model_settling(figures, cycles):
     """Lock time (None when the run never settles) and phase error from the settle case's lines."""
     found = dict(figures)
@@ -732,29 +846,6 @@ def start_phase(first_error, size):
 def model_phase(errors, offset):
     """The model's phase errors (s) in ps, less the detector offset, as the model takes them."""
     return [(e - offset) * 1e12 for e in errors]
-
-
-def percent_error(model, transistor):
-    missing = [side for side, value in (("model", model), ("transistor", transistor)) if value is None]
-    if missing:
-        raise ValueError(f"no figure from the {' and the '.join(missing)} run")
-    if not (math.isfinite(model) and math.isfinite(transistor)) or model < 0 or transistor <= 0:
-        raise ValueError(f"model {model:g}, transistors {transistor:g}: not a pair to compare")
-    return 100 * abs(model - transistor) / transistor
-
-
-def agreement(model, transistor):
-    """lock_err_pct and phase_err_pct where both runs give the figure, and settle_err_pct, the
-    larger, when both do; the reasons for those that are missing."""
-    errors, missing = {}, []
-    for name in ("lock", "phase"):
-        try:
-            errors[f"{name}_err_pct"] = percent_error(model[name], transistor[name])
-        except ValueError as error:
-            missing.append(f"{name}: {error}")
-    if not missing:
-        errors["settle_err_pct"] = max(errors["lock_err_pct"], errors["phase_err_pct"])
-    return errors, missing
 
 
 def write_phase(path, model_ps, transistor_ps):
@@ -805,9 +896,10 @@ def settle_comparison(blocks, band, freq, offset, errors, parameters):
     options = ["--band", str(band), "--trim", str(TRIM), "--fpreset", f"{freq:.1f}", "--phase0",
                f"{phase0 * 1e12:g}", "--cycles", str(cycles), "--noise", "none", "--trace", "settle_trace.csv"]
     found = model_settling(blocks.model("settle", options), cycles)
-    write_phase(blocks.dir.parent / PHASE_CSV, model_phase(trace_phase(blocks.dir / "settle_trace.csv"), offset),
-                errors * 1e12)
-    return {"cycles": cycles, "phase0": phase0, "model": found}
+    model_ps = model_phase(trace_phase(blocks.dir / "settle_trace.csv"), offset)
+    write_phase(blocks.dir.parent / PHASE_CSV, model_ps, errors * 1e12)
+    return {"cycles": cycles, "phase0": phase0, "model": found, "model_ps": model_ps,
+            "model_trace": trace_gears(blocks.dir / "settle_trace.csv"), "spice_ps": list(errors * 1e12)}
 
 
 def two_runs(bench):
@@ -839,12 +931,14 @@ def two_runs(bench):
         start, (fdiv, e0, drive) = probe
         return bench.run_from(so, start, fdiv, e0, drive, "a", "run_a", CYCLES, PHASE0, VECTORS_A)
 
-    def settle(ring, core, run, block_ring, prop, ramps, changes, leak, history, detector):
+    def settle(ring, core, run, block_ring, prop, ramps, changes, leak, history, detector, pole, delays):
         d, _ = run
         offset = detector[0]
-        parameters = model.parameters(blocks, block_ring, prop, ramps, changes, leak, history, detector, "run_a")
-        _, errors, _ = bench.phase_errors(d)
-        return settle_comparison(blocks, ring[0], core[1], offset, errors - offset, parameters)
+        parameters = model.parameters(blocks, block_ring, prop, ramps, changes, leak, history, detector, "run_a",
+                                      pole, delays)
+        r, errors, _ = bench.phase_errors(d)
+        return settle_comparison(blocks, ring[0], core[1], offset, errors - offset, parameters) | {
+            "spice_trace": bench.gear_trace(d, r)}
 
     plan = Plan(bench)
     plan.add("ring", lambda: bench.ring_search(TRIM))
@@ -865,8 +959,10 @@ def two_runs(bench):
     plan.add("blocks_history", lambda ring, changes: blocks.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]),
              "blocks_ring", "blocks_changes")
     plan.add("blocks_detector", lambda: blocks.bbpd("run_a"))
+    plan.add("blocks_pole", lambda ring: blocks.ring_pole(ring["band"], ring["vdiff800"]), "blocks_ring")
+    plan.add("blocks_delays", lambda ring: blocks.delays(ring["vistv"][ring["band"]]), "blocks_ring")
     plan.add("settle", settle, "ring", "core", "run_a", "blocks_ring", "blocks_prop", "blocks_ramps", "blocks_changes",
-             "blocks_leak", "blocks_history", "blocks_detector")
+             "blocks_leak", "blocks_history", "blocks_detector", "blocks_pole", "blocks_delays")
     r = plan.run()
     ring, core = r["ring"], r["core"]
     preset = (ring[0], core[0], core[1], ring[3], fit(ring, r["istv"], core))
@@ -884,18 +980,38 @@ def print_preset(band, vdiff, freq, found, fit):
 
 
 def print_comparison(settle, transistor):
-    """settle_err_pct and its parts, as lock and phase of the model and of run A."""
+    """settle_err_pct and its parts for the model and run A; lock time and the largest error
+    over the last LAST cycles beside them, as reported figures."""
     print(f"agree_cycles = {settle['cycles']}")
     print(f"phase0_ps = {settle['phase0'] * 1e12:g}")
+    print(f"agree_step_apart = {STEP_APART}")
     for name, unit in (("lock", "us"), ("phase", "ps")):
         for side, figures in (("model", settle["model"]), ("spice", transistor)):
             if figures[name] is not None:
                 print(f"{side}_{name}_{unit} = {figures[name]:.4f}")
-    errors, missing = agreement(settle["model"], transistor)
-    for name, value in errors.items():
+    try:
+        sides = {"model": side_figures(settle["model_ps"], *settle["model_trace"]),
+                 "spice": side_figures(settle["spice_ps"], *settle["spice_trace"])}
+        parts, voids = compare_settling(sides["model"], sides["spice"])
+    except ValueError as error:
+        print(f"loop bench: no settle_err_pct: {error}", file=sys.stderr)
+        return
+    for side, figures in sides.items():
+        print(f"{side}_slew_ps = {figures['slew']:.3f}")
+        print(f"{side}_rms_last_ps = {figures['rms_last']:.3f}")
+        for gear in GEARS:
+            print(f"{side}_cycles_x{gear} = {figures[f'cycles_x{gear}']}")
+            if f"rms_x{gear}" in figures:
+                print(f"{side}_rms_x{gear}_ps = {figures[f'rms_x{gear}']:.3f}")
+                print(f"{side}_sum_ed_x{gear} = {figures[f'sum_ed_x{gear}']}")
+        for k, (cycle, a, b) in enumerate(figures["step_downs"], 1):
+            print(f"{side}_step_down_{k}_cycle = {cycle}")
+        print(f"{side} step-downs: " + (", ".join(f"x{a} to x{b} at cycle {c}" for c, a, b in figures["step_downs"])
+                                       or "none"), file=sys.stderr)
+    for name, value in parts.items():
         print(f"{name} = {value:.3f}")
-    if missing:
-        print("loop bench: no settle_err_pct: " + "; ".join(missing), file=sys.stderr)
+    if voids:
+        print("loop bench: no settle_err_pct: " + "; ".join(voids), file=sys.stderr)
 
 
 def single_run(bench, vectors):

@@ -91,39 +91,6 @@ class Start(unittest.TestCase):
             self.assertAlmostEqual(value, expected, places=9)
 
 
-class Comparison(unittest.TestCase):
-    def test_percent_of_the_transistor_figure(self):
-        self.assertAlmostEqual(loop.percent_error(0.68, 0.80), 15.0)
-        self.assertAlmostEqual(loop.percent_error(1.6, 0.8), 100.0)
-        self.assertAlmostEqual(loop.percent_error(0.8, 1.6), 50.0)
-        self.assertAlmostEqual(loop.percent_error(12.0, 12.0), 0.0)
-
-    def test_unusable_pairs(self):
-        for pair in ((None, 0.8), (0.8, None), (0.8, 0.0), (0.8, -1.0), (-0.1, 0.8), (float("nan"), 0.8),
-                     (0.8, float("inf"))):
-            with self.assertRaises(ValueError, msg=pair):
-                loop.percent_error(*pair)
-
-    def test_larger_in_either_order(self):
-        errors, missing = loop.agreement({"lock": 1.1, "phase": 13.0}, {"lock": 1.0, "phase": 10.0})
-        self.assertEqual(missing, [])
-        self.assertAlmostEqual(errors["lock_err_pct"], 10.0)
-        self.assertAlmostEqual(errors["phase_err_pct"], 30.0)
-        self.assertAlmostEqual(errors["settle_err_pct"], 30.0)
-        errors, _ = loop.agreement({"lock": 1.3, "phase": 11.0}, {"lock": 1.0, "phase": 10.0})
-        self.assertAlmostEqual(errors["lock_err_pct"], 30.0)
-        self.assertAlmostEqual(errors["phase_err_pct"], 10.0)
-        self.assertAlmostEqual(errors["settle_err_pct"], 30.0)
-
-    def test_no_lock_in_one_run(self):
-        for model_lock, spice_lock in ((None, 1.0), (1.0, None)):
-            errors, missing = loop.agreement({"lock": model_lock, "phase": 11.0}, {"lock": spice_lock, "phase": 10.0})
-            self.assertAlmostEqual(errors["phase_err_pct"], 10.0)
-            self.assertNotIn("settle_err_pct", errors)
-            self.assertEqual(len(missing), 1)
-            self.assertTrue(missing[0].startswith("lock"))
-
-
 class PhaseFile(unittest.TestCase):
     def test_round_trip(self):
         path = Path(tempfile.mkdtemp(), loop.PHASE_CSV)
