@@ -375,6 +375,52 @@ void test_loop() {
     check("manual_plain_trim", loop.outputs().trim == 24 && loop.logic().signal("u_ctl.trim_cal") == 0);
 }
 
+void test_delay_and_pole() {
+    // the V-to-I pole: a step of 0.1 V after one time constant, and a ramp's lag of tau
+    Params p = Params::parse(corner_text() + "ring_vtoi_tau_s = 3e-9\n", "t");
+    Gauss g(1);
+    Ring ring;
+    ring.configure(p, 2.5e-9, g);
+    double integral;
+    double v = ring.follow(3e-9, 0.0, 0.1, 0.1, integral);
+    double held = 0.1 * (3e-9 - 3e-9 * (1 - std::exp(-1.0)));
+    check("vtoi_pole_step", std::fabs(v - 0.1 * (1 - std::exp(-1.0))) < 1e-12 && std::fabs(integral - held) < 1e-21,
+          num(v) + " " + num(integral));
+    v = ring.follow(30e-9, 0.0, 0.0, 0.3, integral);
+    check("vtoi_pole_ramp_lag", std::fabs(v - (0.27 + 0.03 * std::exp(-10.0))) < 1e-12, num(v));
+    Ring plain;
+    plain.configure(Params::parse(corner_text(), "t"), 2.5e-9, g);
+    v = plain.follow(3e-9, 0.0, 0.1, 0.1, integral);
+    check("vtoi_pole_absent", v == 0.1 && std::fabs(integral - 0.3e-9) < 1e-21, num(v));
+    check("vtoi_pole_negative", throws([&] { p.set("ring_vtoi_tau_s", {-1e-9}); }));
+    check("delay_past_half_cycle", throws([&] { p.set("prop_sign_delay_s", {10e-9}); }) &&
+                                       throws([&] { p.set("logic_gear_delay_s", {-1e-12}); }) &&
+                                       !throws([&] { p.set("logic_pin_delay_s", {9e-9}); }));
+
+    // the sign's delay: from 300 ps late, the run with up changing 2 ns after the retiming
+    // keeps sourcing 2 ns longer, so its error at the edge after e's first flip is lower by
+    // 2*Ip*B16*K_istv*2 ns/f and equal before it
+    Loop loop(Params::parse(corner_text(), "t"), 1);
+    std::vector<std::vector<Cycle>> runs;
+    for (double delay : {0.0, 2e-9}) {
+        loop.set("prop_sign_delay_s", {delay});
+        manual_start(loop, 16, 4, 16);
+        loop.preset(0.0, 300e-12);
+        loop.history().clear();
+        loop.run(12);
+        runs.push_back(loop.history());
+    }
+    size_t flip = 1;
+    while (flip < runs[0].size() && runs[0][flip].e == runs[0][0].e) ++flip;
+    bool equal_before = flip < runs[0].size() && runs[1].size() == runs[0].size();
+    for (size_t k = 0; equal_before && k < flip; ++k) equal_before = std::fabs(runs[0][k].phase_error - runs[1][k].phase_error) < 1e-16;
+    double ip = 5e-9 * std::pow(10.0, 16 / 31.0) * 16;
+    double expect = -2 * ip * 6e12 * 2e-9 / 800e6;
+    double moved = flip < runs[0].size() ? runs[1][flip].phase_error - runs[0][flip].phase_error : 0;
+    check("prop_sign_delay", equal_before && std::fabs(moved / expect - 1) < 0.03,
+          "flip at " + num(double(flip)) + ", " + num(moved) + " against " + num(expect));
+}
+
 void test_bwcal() {
     // no RC: the step is half done at the first sample after the doublet's first cycle and whole
     // at the next, so samples 3 and 4 leave 1 - g/4 and 1 - g + g^2/8
@@ -544,6 +590,7 @@ int main() {
     test_blocks();
     test_ring_noise();
     test_loop();
+    test_delay_and_pole();
     test_bwcal();
     test_measure();
     std::printf("%d passed, %d failed\n", passed, failed);
