@@ -428,6 +428,53 @@ class CodeStep(unittest.TestCase):
         with self.assertRaises(ValueError):
             mm.code_step(t, v, [1] * len(seq), start, period)
 
+def pole_edges(f0, df, tau, step, stop):
+    """Rising edges of a ring whose frequency moves from f0 by df at step through one pole."""
+    t = np.arange(0.0, stop, 1e-13)
+    u = np.clip(t - step, 0, None)
+    phase = f0 * t + df * (u - tau * (1 - np.exp(-u / tau)))
+    k = np.nonzero(np.diff(np.floor(phase)) > 0)[0]
+    return t[k + 1]
+
+
+class VtoIPole(unittest.TestCase):
+    def test_known_pole_both_ways(self):
+        for df in (16e6, -16e6):
+            for tau in (1.5e-9, 3e-9, 6e-9):
+                found, step, f0 = mm.pole_fit(pole_edges(800e6, df, tau, 20e-9, 50e-9), 20e-9, 50e-9)
+                self.assertAlmostEqual(found / tau, 1, delta=0.03, msg=(df, tau))
+                self.assertAlmostEqual(step / df, 1, delta=0.01)
+                self.assertAlmostEqual(f0 / 800e6, 1, delta=1e-4)
+
+    def test_too_few_edges(self):
+        edges = pole_edges(800e6, 16e6, 3e-9, 20e-9, 50e-9)
+        with self.assertRaises(ValueError):
+            mm.pole_fit(edges[edges > 18e-9], 20e-9, 50e-9)
+        with self.assertRaises(ValueError):
+            mm.pole_fit(edges, 20e-9, 24e-9)
+
+    def test_pole_off_the_grid(self):
+        with self.assertRaises(ValueError):
+            mm.pole_fit(pole_edges(800e6, 16e6, 60e-9, 20e-9, 50e-9), 20e-9, 50e-9)
+
+
+class Delays(unittest.TestCase):
+    def test_known_delay_both_directions(self):
+        t = np.arange(0.0, 40e-9, 1e-12)
+        cause = np.where(t < 10e-9, 0.0, VDD) * (t < 30e-9)
+        response = np.where((t >= 10.3e-9) & (t < 30.5e-9), 5e-7, 1e-7)
+        self.assertAlmostEqual(mm.step_delay(t, cause, VDD / 2, response, 9e-9, 11e-9, 2e-9), 0.3e-9, delta=2e-12)
+        self.assertAlmostEqual(mm.step_delay(t, cause, VDD / 2, response, 29e-9, 31e-9, 2e-9), 0.5e-9, delta=2e-12)
+
+    def test_no_step_or_no_cause(self):
+        t = np.arange(0.0, 40e-9, 1e-12)
+        cause = np.where(t < 10e-9, 0.0, VDD)
+        with self.assertRaises(ValueError):
+            mm.step_delay(t, cause, VDD / 2, np.full_like(t, 1e-7), 9e-9, 11e-9, 2e-9)
+        with self.assertRaises(ValueError):
+            mm.step_delay(t, cause, VDD / 2, np.where(t < 10.3e-9, 1e-7, 5e-7), 20e-9, 22e-9, 2e-9)
+
+
 class InputStage(unittest.TestCase):
     def test_ring_control_inputs(self):
         text, ports = mm.input_stage(RING, 'ring', ['vcp', 'vcn'], 'ring_input')
