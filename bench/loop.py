@@ -11,7 +11,7 @@ loop time a minute here, so settling from the preset over 50 reference cycles ta
 
   run A, settling: vr_core with its oscillator and divider behavioural, fitted at this corner
     to the ring measured here (frequency, its slope against V_diff and against the current into
-    istv, istv's voltage and resistance), and every other block that the loop's phase passes
+    istv, istv's voltage and resistance, the V-to-I pole), and every other block that the loop's phase passes
     through (bias, detector, proportional path, DAC with integrators, CM loop and RC, the kit
     drivers) on transistors, the logic co-simulated; from the preset codes and voltages with a
     300 ps phase error, for CYCLES reference cycles. The output buffer and the ring's loads are
@@ -506,13 +506,18 @@ xdivin vdd 0 ckp vr_div_ckload
         from the phase, v(bph)."""
         text = self.core["full"].read_text()
         ring = f"""* run A (settling run of the two-run form): behavioural oscillator fitted at this corner
-*   f = run * (f0 + kv*(V_diff - V_diff0) + ki*i_prop), i_prop the current vr_prop pushes into istv
+*   f = run * (f0 + kv*(V_vtoi - V_diff0) + ki*i_prop), V_vtoi the V_diff at the ring through its V-to-I pole,
+*   i_prop the current vr_prop pushes into istv
 *   istv: the ring's master diode as its voltage at the preset and its measured resistance
 *   f0 {fit['f0_hz']:.6g} Hz, kv {fit['kv_hz_v']:.6g} Hz/V, ki {fit['ki_hz_a']:.6g} Hz/A, V_diff0 {fit['vdiff0_v']:.6g} V,
 *   v(istv) {fit['vistv_v']:.6g} V, r(istv) {fit['ristv_ohm']:.6g} Ohm (ring-only and vr_core decks of this run)
+*   V_diff through the ring's V-to-I pole, {fit['vtoi_tau_s']:.4g} s (the model's pole deck of this run)
 ristv istv istv_b {max(fit['ristv_ohm'], 1.0):.6g}
 vistv istv_b vss {fit['vistv_v']:.6g}
-bph vss bph i = {{(v(run) > {self.vdd / 2}) * ({fit['f0_hz']:.9g} + {fit['kv_hz_v']:.9g}*(v(vcp) - v(vcn) - {fit['vdiff0_v']:.9g}) + {fit['ki_hz_a']:.9g}*i(vistv))}}
+bvtoi vtoi_in vss v = {{v(vcp) - v(vcn)}}
+rvtoi vtoi_in vtoi 1k
+cvtoi vtoi vss {fit['vtoi_tau_s'] / 1e3:.6g}
+bph vss bph i = {{(v(run) > {self.vdd / 2}) * ({fit['f0_hz']:.9g} + {fit['kv_hz_v']:.9g}*(v(vtoi) - {fit['vdiff0_v']:.9g}) + {fit['ki_hz_a']:.9g}*i(vistv))}}
 cph bph vss 1
 * the ring's ib diode (its size in vr_ring) and the gate load of its V-to-I on vcp, vcn
 xibr ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -908,15 +913,16 @@ def two_runs(bench):
     blocks_dir.mkdir(exist_ok=True)
     bench.blocks = blocks = model.Bench(blocks_dir)
 
-    def fit(ring, istv, core):
-        return {"kv_hz_v": ring[2]} | istv | {"f0_hz": core[1], "vdiff0_v": core[0], "vistv_v": core[2]}
+    def fit(ring, istv, core, pole):
+        return ({"kv_hz_v": ring[2]} | istv | {"f0_hz": core[1], "vdiff0_v": core[0], "vistv_v": core[2]}
+                | {"vtoi_tau_s": pole["tau"]})
 
     def probe_b(ring, core, so):
         start = bench.initial(ring[0], TRIM, core[0], "full", locked=True)
         return start, bench.probe(so, start, "full", "probe_run_b", pause=True, klu=True)
 
-    def probe_a(ring, istv, core, so):
-        bench.behavioural_core(fit(ring, istv, core))
+    def probe_a(ring, istv, core, so, pole):
+        bench.behavioural_core(fit(ring, istv, core, pole))
         start = bench.initial(ring[0], TRIM, core[0], "a")
         return start, bench.probe(so, start, "a", "probe_run_a")
 
@@ -947,7 +953,9 @@ def two_runs(bench):
     plan.add("probe_b", probe_b, "ring", "core", "logic_lock")
     plan.add("logic", lambda ring: bench.build_logic(ring[0], TRIM), "ring")
     plan.add("istv", lambda ring: bench.istv_fit(ring[0], TRIM, ring[1]), "ring")
-    plan.add("probe_a", probe_a, "ring", "istv", "core", "logic")
+    # run A's oscillator carries the ring's V-to-I pole, the one that the model's blocks measure
+    plan.add("blocks_pole", lambda ring: blocks.ring_pole(ring["band"], ring["vdiff800"]), "blocks_ring")
+    plan.add("probe_a", probe_a, "ring", "istv", "core", "logic", "blocks_pole")
     plan.add("run_b", run_b, "logic_lock", "probe_b", "probe_a")
     plan.add("run_a", run_a, "logic", "probe_a")
     # the model's blocks fill the workers' gaps: the ring's two decks first, while the preset runs
@@ -959,13 +967,12 @@ def two_runs(bench):
     plan.add("blocks_history", lambda ring, changes: blocks.dac_codes(ring["vdiff800"], changes["zero"]["lsb"]),
              "blocks_ring", "blocks_changes")
     plan.add("blocks_detector", lambda: blocks.bbpd("run_a"))
-    plan.add("blocks_pole", lambda ring: blocks.ring_pole(ring["band"], ring["vdiff800"]), "blocks_ring")
     plan.add("blocks_delays", lambda ring: blocks.delays(ring["vistv"][ring["band"]]), "blocks_ring")
     plan.add("settle", settle, "ring", "core", "run_a", "blocks_ring", "blocks_prop", "blocks_ramps", "blocks_changes",
              "blocks_leak", "blocks_history", "blocks_detector", "blocks_pole", "blocks_delays")
     r = plan.run()
     ring, core = r["ring"], r["core"]
-    preset = (ring[0], core[0], core[1], ring[3], fit(ring, r["istv"], core))
+    preset = (ring[0], core[0], core[1], ring[3], fit(ring, r["istv"], core, r["blocks_pole"]))
     return preset, r["blocks_detector"][0], r["run_a"], r["run_b"], r["settle"]
 
 
