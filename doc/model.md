@@ -10,9 +10,12 @@ stated below.
 
 | event | time | what happens |
 |---|---|---|
-| reference rising | k·T_ref | the logic is clocked with e and the Johnson count; its outputs act at once |
+| reference rising | k·T_ref | the logic is clocked with e and the Johnson count; its outputs change at its pins |
+| pins | logic_pin_delay_s after the rising edge | band, code, fine, ien, irst and run reach the ring, the DAC and the divider's run |
+| gear | logic_gear_delay_s after the rising edge | pen, trim and the boost act on vr_prop's current |
 | detector sample | t_ref,k + offset − noise | q takes fdiv's level |
-| reference falling | k·T_ref + T_ref/2 | e = q (retiming), so up = eb changes the proportional sign; the divider latches m; the next reference edge is drawn |
+| reference falling | k·T_ref + T_ref/2 | e = q (retiming); the divider latches m; the next reference edge is drawn |
+| sign | prop_sign_delay_s after the falling edge | up = eb changes the proportional sign at vr_prop |
 | divider edge | when the ring phase reaches the next count | fdiv rises (a new division cycle, one Johnson step) or falls |
 | ring restart | restart delay after run rises | the first ckp edge starts division cycle 0 |
 | compliance | when V_diff reaches its limit | the integrator stops at the rail |
@@ -25,14 +28,20 @@ The logic's clock is the ideal k·T_ref.
 
 **Ring** (ring.cpp). The phase φ counts ring cycles, and ckp rises at whole values of φ.
 
-dφ/dt = f_b(V_ring) + K_istv,b · i_prop + f_n(t)
+dφ/dt = f_b(V_c) + K_istv,b · i_prop + f_n(t),   dV_c/dt = (V_ring − V_c)/τ_vi
+
+V_c is the V-to-I's own input, V_ring through the ring's V-to-I pole τ_vi (ring_vtoi_tau_s);
+the proportional current acts without it, as in run A's oscillator. Over an interval V_ring
+is taken at steps of at most τ_vi/4 from the DAC's closed form and as a straight line between
+them, through which V_c and its integral are exact. A file without ring_vtoi_tau_s gives V_c =
+V_ring.
 
 f_b is a monotone cubic (Fritsch–Carlson) through the band's measured points, extended by
 straight lines beyond them, so its gain never turns negative between points. K_istv,b is the
-band's gain for the current into istv. With ring_kistv_hz_per_a_b in the file it follows V_ring,
+band's gain for the current into istv. With ring_kistv_hz_per_a_b in the file it follows V_c,
 straight between the measured points and held beyond them; it changes by some 10 % over 0.2 V.
-Without it, the one figure at V_diff = 0 serves. Over an interval f_b is taken along its secant between
-the interval's end voltages, and the integral of V_ring is exact, so the phase is exact for
+Without it, the one figure at V_diff = 0 serves. Over an interval (or a step of it) f_b is taken along its secant
+between the end voltages, and the integral of V_c is exact, so the phase is exact for
 straight pieces and second order otherwise. run = 0 stops the ring at once. When run rises,
 the first ckp edge comes ring_restart_s later, with the phase at ring_restart_phase into its
 cycle.
@@ -61,7 +70,9 @@ rose first and the ring is fast. The level of fdiv is sampled, as the sense ampl
 the sign is right for errors up to half a T_ref.
 
 **Proportional path** (prop.h). i_prop = +Ip(trim)·B·(1 + μ) while up = 1 and
-−Ip(trim)·B·(1 − μ) while up = 0, with pen = 1. B is 1, B4 with bst0, B16 with bst1, and
+−Ip(trim)·B·(1 − μ) while up = 0, with pen = 1. up follows e prop_sign_delay_s after the
+reference's falling edge, and pen, trim and the boost follow the logic's pins
+logic_gear_delay_s after its rising edge. B is 1, B4 with bst0, B16 with bst1, and
 B4 + B16 − 1 with both. μ is prop_mismatch.
 
 **DAC, integrators and RC** (dac.cpp).
@@ -91,7 +102,9 @@ One text file, `model.params`, is written by the model bench at each corner. Lin
 `name = value [value ...]` in SI units, and `#` starts a comment. A missing, unknown, repeated
 or unparsable name, a wrong number of values, a descending V_diff axis or a value out of its
 range stops the model with an error. The four noise figures may be left out of a file written
-for noiseless runs; a case that switches a noise source on then stops with an error.
+for noiseless runs; a case that switches a noise source on then stops with an error. A file
+without the pole or a delay leaves it out, and a delay must lie in 0 to T_ref/2, so that an
+output never acts after the next edge's.
 
 | name | values | use |
 |---|---|---|
@@ -116,6 +129,10 @@ for noiseless runs; a case that switches a noise source on then stops with an er
 | dac_step_tau_s | 1, optional | τ_s, the pole through which s lands |
 | dac_vdiff_max_v | 1 | compliance limit of \|V_diff\| |
 | rc_tau_s | 1 | RC time constant to vcp − vcn |
+| ring_vtoi_tau_s | 1, optional | τ_vi, the ring's V-to-I pole between V_ring and the tuning curve |
+| logic_pin_delay_s | 1, optional | the logic's pin to the block's pin (a kit buf_2), for band, code, fine, ien, irst and run |
+| logic_gear_delay_s | 1, optional | the logic's boost pin to vr_prop's current into istv |
+| prop_sign_delay_s | 1, optional | the reference's falling edge at vr_bbpd to vr_prop's current changing sign |
 | irst_residue_v | 1 | vcp − vcn 1 ns after irst rises from 0.3 V |
 | bbpd_offset_s | 1 | detector offset |
 | bbpd_sigma_s | 1, optional | detector's rms input noise |
@@ -317,18 +334,27 @@ at 14 is the earlier logic.
 Without noise the loop's own limit cycle gives 2.94 ps, larger than the earlier 1.6 ps since
 the proportional step at trim 23 is 1.8 times the one at trim 16.
 
-### Settling, run A's form (`vanramp_model tt.params settle`)
+### Settling, run A's form (`vanramp_model tests/cases/model_tt.params settle --trim 24`)
 
-On an earlier parameter file at tt (run build/agreedev/final_tt, with the code-history table,
-istv's gain along V_diff and the detector offset under run A's drive), from band 4 at run A's
-preset frequency (800.003 MHz, V_diff +0.0906 V in the model) and trim 16, 300 ps late:
-phase_err_ps 7.33 over the last 20 cycles, lock_time_us 0.14, gear changes to x4 at cycle 32
-and to x1 at cycle 64. The loop bench runs this case on its own measurements and compares it
-with run A (doc/loop_bench.md).
+On the committed tt set with its pole and delays, from band 6 at 800 MHz and trim 24, 300 ps
+late, noise off: the boost steps from x16 to x4 at cycle 31 after the start and stays at x4
+through 1,200 cycles (`--cycles 1200`), with phase_err_ps 18.80 over the last 20 cycles and
+lock_time_us 0.42. On the loop bench's blocks of commit d02cb9b at tt it steps to x1 at cycle
+941. The slope term learns at x4 with a 1024-cycle time constant (R44), so x4 outlasts any
+settling run. The loop bench runs this case on its own measurements and compares it with run
+A (doc/loop_bench.md).
+
+### The pole and the delays at tt
+
+`signoff sim signoff/vanramp.toml model --corner tt` on commit 5300de7 measured the V-to-I
+pole at 2.665 ns for a 20 mV step up and down from V_diff −0.167 V in band 6 (15.66 MHz of
+frequency step), the pin delay at 0.092 ns, the gear's at 0.118 ns and the sign's at 0.376 ns
+(trim 24). With them the same run gave bw_mhz 2.028 (seeds 1.80 to 2.15) at BWCAL's trim 24
+in band 6, and jitter_ps 10.59 (ring 10.48, of which white 9.04 and flicker 2.64).
 
 ## Tests
 
-`make model-test` builds build/model/test_model and runs 107 checks: the parameter file
+`make model-test` builds build/model/test_model and runs 113 checks: the parameter file
 (missing, unknown, repeated and garbled names, wrong counts, a missing file), each block
 against a known answer (tuning curve and its inverse, fine and full LSB, RC pole, irst residue,
 compliance time, charge per code change, the code-history table's order and the entries that
@@ -347,7 +373,12 @@ its hand values at samples 2 and 3, the open loop, a gain twice as high that mus
 but not half, the RC's delay, five bad arguments that must fail, GOAL_LSB and TRIM_GOAL of the
 round-figure test set worked by hand, a bad band and step, and the logic's GOAL_LSB against
 the one derived from tests/cases/model_tt_bench.params in its band for 800 MHz, within 1 % (a
-missing file fails). Those are the settling
+missing file fails). The pole and the delays have
+their own checks: a 0.1 V step through a 3 ns pole reads 0.1·(1 − e⁻¹) after 3 ns with its
+integral, a ramp lags by τ, a file without the pole follows V_ring at once, a negative pole and
+a delay past T_ref/2 are refused, and from 300 ps late a sign delay of 2 ns lowers the error at
+the edge after e's first flip by 2·Ip·B16·K_istv·2 ns/f (7.88 against 7.89 ps), equal before it.
+Those are the settling
 figures with the worst first and last, offset, a missing edge; a tone in and out of band and
 white noise through the jitter integral; two tones on a sloped line read back in amplitude
 (a factor of 2 fails) and in phase (a swapped sign fails), a tone off the record's periods and
