@@ -31,6 +31,8 @@ in diode loads. The pins that move are driven through kit buffers (`sky130_fd_sc
 | dac_step_lsb, dac_step_tau_s | `dac_codes` | fine range from the V_diff of the band nearest 800 MHz: four holds of 0, a de Bruijn sequence of −1, 0, +1 (every run of three codes once) twice, 160 codes as vr_lf makes them from an e that flips with odds 0.45 a cycle (40 at ×16, 40 at ×4, in turns, seed 1), four holds of 0; the code changed every 20 ns |
 | dac_fine_vps, dac_change_lsb, dac_code_step_lsb, irst_residue_v | `dac_changes` | fine range, the code changed every 20 ns: holds of 0, +1, −1 and eight changes each of 0 ↔ +1 and 0 ↔ −1, from V_diff = +0.3 V, then irst, then the same from 0. Each window of changes opens and closes on a hold of one code, so that the integrators lead the RC's capacitors by the same charge at both ends. |
 | dac_leak_vps, dac_leak_slope_per_s | `dac_leak` | fine range, code 0, DAC on, three instances from V_diff −0.4, 0 and +0.4 V, 24 µs, slope over the second half, a line through the three |
+| ring_vtoi_tau_s | `ring_pole` | vr_ring with its loads as in `ring`, in the band for 800 MHz at its V_diff, vcp and vcn driven straight with 100 ps edges: V_diff up 20 mV at 20 ns and back at 50 ns. A line through the edges of the 8 ns before each step gives the old frequency, and the phase gained after it is fitted as Δf·(u − τ(1 − e^(−u/τ))) over 30 ns, τ on a log grid of 0.05 to 30 ns (an end of the grid fails). τ is the mean of the two steps. |
+| logic_pin_delay_s, logic_gear_delay_s, prop_sign_delay_s | `delays` | vr_bbpd, vr_prop and vr_dac wired as in vr_core, each logic pin through a kit buf_2, e into a buf_1, istv held at the ring's v(istv) there, trim 24. A 20 ns reference flips e at every falling edge (fdiv's level changes every cycle); bst1 steps at 2 ns after a rising edge and d0 at 1 ns. Pin: l_d0 at vdd/2 to d0 at vdd/2. Gear: l_bst1 to i(vistv) at the middle of its values 4 ns either side. Sign: ref's falling edge at vr_bbpd to that middle, at x16. Each the mean of a rise and a fall. |
 | bbpd_offset_s | `bbpd` | bisection (6 halvings of ±8 ps, wider if the flip lies outside) on fdiv's delay at the pins, around the delay at which the two edges cross the pins together, after a previous decision of 1 and of 0, as `bench/bbpd.sp` does. The model bench drives both pins through a kit inv_1 and inv_2, on a shortened reference cycle; for the loop bench (drive `run_a`) they are driven as run A drives them, over a whole 50 MHz cycle: ref through the tile's two clkinv_4, fdiv from run A's divider (the tanh of the oscillator's phase at 800 MHz, through 300 Ω). |
 
 Stand-ins and short cuts, each checked once at tt:
