@@ -11,10 +11,10 @@ it at one corner.
 | Stage | What is simulated | Figures |
 |---|---|---|
 | preset | the ring alone, then vr_core with the logic's outputs held | preset_*, fit_* |
-| run A | vr_core with a behavioural oscillator and divider, every other block on transistors, the logic in ACQ at x16, 70 reference cycles from a 300 ps phase error | phase_err_ps, phase_mean_ps, fout_mhz, lock_time_us |
+| run A | vr_core with a behavioural oscillator (with the ring's V-to-I pole) and divider, every other block on transistors, the logic in ACQ at x16, 110 reference cycles from a 300 ps phase error | phase_err_ps, phase_mean_ps, fout_mhz, lock_time_us |
 | run B | vr_core wholly on transistors, the logic in LOCK at x1, eleven reference cycles from the reference on fdiv's edge, on KLU | count_errors, sign_ok, b_held_lock, prop_step_mhz, b_phase_err_ps, b_edges_left, power_mw, spur_dbc |
-| blocks | the model bench's block decks (bench/model.py) in the folder blocks/, the detector under run A's drive, no noise estimate | bbpd_offset_ps |
-| settle | the C++ model's settle case on those blocks, from run A's band, preset frequency and first phase error | agree_cycles, phase0_ps, model_*, spice_*, lock_err_pct, phase_err_pct, settle_err_pct |
+| blocks | the model bench's block decks (bench/model.py) in the folder blocks/, the detector under run A's drive, the V-to-I pole and the logic's delays, no noise estimate | bbpd_offset_ps, fit_vtoi_tau_s |
+| settle | the C++ model's settle case on those blocks, from run A's band, preset frequency and first phase error | agree_cycles, phase0_ps, agree_step_apart, model_*, spice_*, the parts' *_err_pct, settle_err_pct |
 
 The stages run on two workers, one ngspice process each (see Run time).
 
@@ -217,7 +217,8 @@ from 83.8 s`), and the bench lists every ngspice launch with its wall time.
 | probe_b | ring, core, logic_lock | run B's start state and paused probe |
 | logic | ring | the logic Verilated in ACQ at x16 |
 | istv | ring | the ring's gain to istv's current and istv's resistance, ring-only deck |
-| probe_a | ring, istv, core, logic | run A's behavioural core, start state and probe |
+| blocks_pole | blocks_ring | the ring's V-to-I pole, for run A's oscillator and the model |
+| probe_a | ring, istv, core, logic, blocks_pole | run A's behavioural core, start state and probe |
 | run_b | logic_lock, probe_b, probe_a | run B |
 | run_a | logic, probe_a | run A |
 | blocks_ring_low, blocks_ring_high | | the model's two ring decks, bands 0 to 3 and 4 to 7: 5 V_diff, istv's gain, restart |
@@ -226,7 +227,11 @@ from 83.8 s`), and the bench lists every ngspice launch with its wall time.
 | blocks_ramps, blocks_changes, blocks_leak | | the DAC's decks |
 | blocks_history | blocks_ring, blocks_changes | the DAC's code history |
 | blocks_detector | | the detector under run A's drive |
+| blocks_delays | blocks_ring | the logic's pin, gear and sign delays |
 | settle | ring, core, run_a, every blocks stage | model.params, the model's settle case, the comparison |
+
+The ring's decks (blocks_ring_low and blocks_ring_high) now precede run A's probe, because its
+oscillator takes the pole that blocks_pole measures in the band for 800 MHz.
 
 ### Times at tt
 
