@@ -282,6 +282,30 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     ring runs there at 131 MHz at sf_cold, so the run held 5 edges of the 7 needed. Fix: the
     bound is 100 MHz. Runs: `signoff sim signoff/vanramp.toml model --corner sf_cold` and
     `--corner fs_cold`, which then measured every block.
+35. **The settling comparison has no x1 on either side.** Over run A's 110 cycles both the
+    model and run A step from x16 to x4 at cycle 31 or 32 and stay at x4 at tt and slow, so
+    agree_settle's figure is voided there ("x1 has too few cycles"); at fast it reads 100 %.
+    - Cause: the slope term learns at x4 with a 1024-cycle time constant (R44), and x4 holds
+      while \|Σed\| over 32 cycles exceeds 4 (Σed at x4 reads 38 to 58 over 80 cycles). The
+      model on the tt run's blocks steps to x1 at cycle 941, and on the committed tt set not
+      within 1,200 cycles. Run A at that length would take about 45 minutes a corner.
+    - First attempt, the model with its pole and delays against run A without a pole (`signoff
+      sim signoff/vanramp.toml loop --corner tt` on commit d02cb9b): slew 3.1 %, rms x16 10.4 %,
+      rms x4 43.7 %, Σed x4 45.0 %, rms over the last 20 cycles 51.0 %. On the same blocks the
+      model without the pole gives 2.9, 8.1, 16.0, 10.0 and 23.6 %, and without the pole and the
+      delays 2.9, 29.0, 45.3, 45.0 and 68.6 %. The sign's 0.38 ns delay closes R45's gap at x16
+      (rms 25.3 against 35.7 ps without it, 32.8 with it), and the pole, which run A's
+      behavioural oscillator did not have, widened the model's limit cycle at x4.
+    - Second attempt, run A's oscillator given the same measured pole (commit 1a797a6): slew
+      2.9 / 6.8 / 1.3 %, rms x16 9.3 / 21.1 / 12.2 %, rms x4 25.0 / 32.7 / 21.8 %, Σed x4
+      52.6 / 25.0 / 100 %, last 20 cycles 29.0 / 8.6 / 2.2 % at tt / slow / fast; the
+      step-downs to x4 lie at most one cycle apart. At tt and slow x1 is still reached on
+      neither side. At fast both step to x1 at cycle 63 and hold it 48 cycles (rms 2.20 against
+      1.87 ps, 17.9 %), and settle_err_pct reads 100 % from the sums of ed, which are small
+      counts (4 against 2 at x16, 0 against 6 at x4, 8 against 6 at x1).
+    - Not fixed: at tt and slow the figure needs the slope learner at every gear (R44), after
+      which x1 comes within the run; at fast the sums of ed differ by a few decisions. Pending
+      row agree_settle.
 
 ## vr_bias
 

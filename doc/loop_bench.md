@@ -170,32 +170,55 @@ them above; power moves 0.01 %. Run B and its probe therefore run at reltol 2e-3
 
 ## Settling comparison
 
-The model's settle case runs on the blocks measured in this run, from run A's band and preset
-frequency, 300 ps late on the side of run A's first phase error, for as many cycles as run A
-has reference edges, with its noise off. lock_err_pct and phase_err_pct compare the model's
-lock time and largest phase error over the last 20 cycles with run A's, and settle_err_pct is
-the larger. The row agree_settle asks 20 % at tt, slow and fast. Each cycle's phase error of
-both is written to agree_phase.csv in the run folder, which bench/plot_agree.py draws.
+The model's settle case runs on the blocks measured in this run (with the ring's V-to-I pole
+and the logic's delays, doc/model.md), from run A's band and preset frequency, 300 ps late on
+the side of run A's first phase error, for as many cycles as run A has reference edges, with
+its noise off. Each side gives these figures from its phase error (less the detector offset),
+its gear (run A's l_bst1 and l_bst0 2 ns after each reference edge, the model's bst) and its e
+(run A's e_l 1 ns before each edge):
 
-| corner | band, V_diff (vr_core) | detector offset | lock time, model / run A | largest \|error\|, last 20 cycles, model / run A | settle_err_pct |
-|---|---|---|---|---|---|
-| tt | 4, +0.0910 V | −4.65 ps | 0.14 / 0.14 µs | 12.19 / 17.76 ps | 31.4 % |
-| slow | 5, −0.1771 V | +0.63 ps | 0.48 / 0.52 µs | 8.56 / 16.77 ps | 49.0 % |
-| fast | 4, −0.0979 V | −3.60 ps | 0.38 / 0.58 µs | 18.29 / 14.95 ps | 34.5 % |
+| figure | definition |
+|---|---|
+| slew_ps | the slope of a straight line through the errors of cycles 0 to 4, toward zero, in ps a cycle; those cycles must be at x16 on the first error's side |
+| rms_x16_ps, rms_x4_ps, rms_x1_ps | the rms error over the gear's cycles, x16's from the error's first change of sign on |
+| sum_ed_x16, sum_ed_x4, sum_ed_x1 | the sum of ed (+1 for e = 1, −1 for e = 0) over the same cycles |
+| rms_last_ps | the rms error over the last 20 cycles |
+| step_down_k_cycle | the cycle of each step-down |
 
-From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C` on commits
-7611fb9 (tt), b9f26f4 (slow) and 324c47a (fast), whose bench code is the same. The agree bench
-gave the same figures at the three corners before it was removed, so moving the comparison
-changed none.
+settle_err_pct, read by the row agree_settle (20 % at tt, slow and fast), is the largest of
+the relative errors of the model against run A: slew_err_pct, rms_x*_err_pct, sum_ed_x*_err_pct
+and rms_last_err_pct. A sum of ed is a count of decisions, so its error is taken against at
+least one decision. The figure is voided, with the reason on stderr, when the step-downs differ
+in number or order or one comes more than 8 cycles apart (agree_step_apart), when a gear has
+cycles on one side only, when a gear has fewer than 16 cycles on a side, or when x1 has fewer
+than 32. The 8 cycles were fixed before any run: a gear holds at least 32 cycles and steps down
+on \|Σed\| over its last 32, so a step-down a quarter of that window later means that the two
+loops' decisions have parted. Run A runs 110 cycles, where the logic with trim 16 gave x1 from
+cycle 64 and so 46 cycles at x1. Lock time and the largest error over the last 20 cycles are
+printed beside the figure (model_lock_us, spice_lock_us, model_phase_ps, spice_phase_ps); they
+fall where limit-cycle peaks meet the 50 ps line and are not part of it. Each cycle's phase
+error of both is written to agree_phase.csv in the run folder, which bench/plot_agree.py draws.
 
-Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8, 217.9, 176.8 and
-135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps in an earlier run), both change gear within a
-cycle of each other, and the prop step at ×16 reads within 1 to 2.5 % of run A's. After the
-first few decisions at ×16 the two sequences of e part: the loop swings ±45 to 55 ps there, and a
-decision a few ps from the flip turns the rest of the run. The figures then rest on single
-swings. Started 299 to 301 ps late in steps of 0.1 ps, the model met 20 % at none of 21 starts
-at tt, 8 at slow and none at fast (doc/failures.md, loop entries 27 to 29). The transistor run
-is one draw of the same kind.
+Run A's oscillator follows V_diff through the ring's V-to-I pole that the model's pole deck
+measures in the same run (fit_vtoi_tau_s), so that both sides carry it.
+
+| corner | slew, model / run A | rms x16 | rms x4 | Σed x16 | Σed x4 | rms last 20 | step-down to x4 | x1 | settle_err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 52.04 / 53.59 ps (2.9 %) | 31.96 / 35.22 ps (9.3 %) | 12.99 / 10.39 ps (25.0 %) | 3 / 3 | 58 / 38 (52.6 %) | 8.55 / 12.04 ps (29.0 %) | 31 / 31 | none on either side | voided |
+| slow | 39.66 / 42.55 ps (6.8 %) | 23.01 / 29.17 ps (21.1 %) | 9.28 / 6.99 ps (32.7 %) | 2 / 2 | 55 / 44 (25.0 %) | 6.74 / 6.21 ps (8.6 %) | 32 / 31 | none on either side | voided |
+| fast | 45.63 / 46.22 ps (1.3 %) | 27.86 / 31.75 ps (12.2 %) | 11.43 / 9.39 ps (21.8 %) | 4 / 2 (100 %) | 0 / 6 (100 %) | 1.80 / 1.76 ps (2.2 %) | 31 / 31 | from cycle 63 on both, rms 2.20 / 1.87 ps (17.9 %), Σed 8 / 6 (33.3 %) | 100 % |
+
+At tt and slow neither side reaches x1 within the 110 cycles: the slope term learns at x4
+with a 1024-cycle time constant (R44), and x4 then lasts some 900 cycles (the model on the tt
+run's blocks steps to x1 at cycle 941), so the figure is voided there. At fast both sides step
+down at the same cycles, every rms part lies within 22 %, and the sums of ed, a few decisions
+apart, set the figure (doc/failures.md, loop entry 35).
+
+The tt row is from `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt2`
+on commit 1a797a6, and the slow and fast rows from the same command with `--corner slow` and
+`--corner fast` on that commit (the bench's code is unchanged since). Lock time, model against
+run A, read 0.56 / 0.52 µs at tt, 0.14 / 0.34 µs at slow and 0.40 / 0.54 µs at fast, and the
+largest error over the last 20 cycles 16.26 / 25.25, 13.13 / 12.95 and 2.79 / 3.38 ps.
 
 ![model against transistors at tt](plots/agree_tt.png)
 
