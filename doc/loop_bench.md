@@ -329,57 +329,34 @@ against −72.9 dBc), prop_step_mhz from 0.106 to 0.109 MHz and b_phase_err_ps f
 13.8 ps. On run A's first eight cycles KLU changed no phase error by 0.01 ps and saved no time,
 so run A stays on SPARSE.
 
-## Figures at tt
+## Figures at tt, slow and fast
 
-From `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` on commit
-7611fb9.
+From `signoff sim signoff/vanramp.toml loop --corner C` on commit 1a797a6, one corner at a
+time on an otherwise quiet machine (8.4, 7.7 and 9.2 minutes to the settle stage).
 
-| Figure | Run | Value |
-|---|---|---|
-| preset_band, preset_vdiff_v, preset_fout_mhz | preset | 4, +0.09099 V, 800.0030 MHz |
-| bbpd_offset_ps | blocks | −4.645 ps |
-| phase_err_ps | A | 17.76 ps |
-| phase_mean_ps | A | +5.69 ps |
-| fout_mhz | A | 800.002 MHz |
-| lock_time_us | A | 0.14 µs |
-| count_errors | B | 0 |
-| sign_ok | B | 1 |
-| b_held_lock | B | 1 |
-| prop_step_mhz | B | 0.0899 MHz |
-| b_phase_err_ps | B | 14.6 ps |
-| b_edges_left | B | 0 |
-| power_mw | B | 2.88 mW |
-| spur_dbc | B | −66.8 dBc |
-| settle_err_pct | settle | 31.4 % (lock 0.001 %, phase 31.4 %) |
+| Figure | Run | tt | slow | fast |
+|---|---|---|---|---|
+| preset_band, preset_vdiff_v | preset | 6, −0.16791 V | 6, −0.15248 V | 5, +0.03805 V |
+| preset_fout_mhz | preset | 799.9852 MHz | 799.9958 MHz | 799.9637 MHz |
+| fit_vtoi_tau_s | blocks | 2.665 ns | 3.283 ns | 2.062 ns |
+| bbpd_offset_ps | blocks | −4.645 ps | +0.625 ps | −3.605 ps |
+| phase_err_ps | A | 25.25 ps | 12.95 ps | 3.38 ps |
+| phase_mean_ps | A | −7.09 ps | −4.18 ps | −0.32 ps |
+| fout_mhz | A | 800.0164 MHz | 800.0086 MHz | 800.0025 MHz |
+| lock_time_us | A | 0.52 µs | 0.34 µs | 0.54 µs |
+| count_errors | B | 0 | 0 | 0 |
+| sign_ok | B | 1 | 1 | 1 |
+| b_held_lock | B | 1 | 1 | 1 |
+| prop_step_mhz | B | 0.1364 MHz | 0.1142 MHz | 0.1206 MHz |
+| b_phase_err_ps | B | 15.39 ps | 49.99 ps | 9.54 ps |
+| b_edges_left | B | 0 | 0 | 0 |
+| power_mw | B | 3.079 mW | 2.885 mW | 3.796 mW |
+| spur_dbc | B | −68.08 dBc | −73.67 dBc | −68.12 dBc |
+| settle_err_pct | settle | voided (no x1) | voided (no x1) | 100 % |
 
-## Figures at slow and fast
-
-From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C`, slow on commit
-cae6366 (with the reference's start at fdiv's first edge; run A and the blocks gave the same
-figures as on b9f26f4) and fast on 324c47a, one corner at a time beside other simulations.
-
-| Figure | slow | fast |
-|---|---|---|
-| preset_band, preset_vdiff_v | 5, −0.17713 V | 4, −0.09785 V |
-| bbpd_offset_ps | +0.625 ps | −3.605 ps |
-| phase_err_ps | 16.77 ps | 14.95 ps |
-| phase_mean_ps | −4.46 ps | −3.82 ps |
-| fout_mhz | 799.982 MHz | 799.973 MHz |
-| lock_time_us | 0.52 µs | 0.58 µs |
-| count_errors | 0 | 0 |
-| sign_ok | 1 | 1 |
-| b_held_lock | 1 | 1 |
-| prop_step_mhz | 0.108 MHz | 0.132 MHz |
-| b_phase_err_ps | 56.3 ps | 43.5 ps |
-| b_edges_left | 0 | 0 |
-| power_mw | 2.57 mW | 3.04 mW |
-| spur_dbc | −77.7 dBc | −72.1 dBc |
-| settle_err_pct | 49.0 % | 34.5 % |
-| whole bench | 21.6 min | 24.6 min |
-
-Run B's phase error at slow moves from +7.2 ps at the first reference edge to −56.3 ps at the
-last, 3 to 10 ps a cycle, with the lock flag and x1 held. It is no row, and over
-eleven cycles at x1 the integral path has not yet pulled it back. At fast the first division
+Run B's phase error at slow walks to 49.99 ps over its eleven cycles with the lock flag and
+x1 held, as R38 describes. It is no row, and over eleven cycles at x1 the integral path has not
+yet pulled it back. At fast the first division
 cycle after the start counts 5 ring cycles, and the eleven after it count 16.
 
 With the detector's own bench offset (+0.41 ps) the same run A gave 12.71 ps, +0.63 ps and
