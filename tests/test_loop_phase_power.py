@@ -308,8 +308,12 @@ class PhaseDivider(unittest.TestCase):
         b, folder = bench()
         self.addCleanup(shutil.rmtree, folder)
         b.behavioural_core({'f0_hz': 800e6, 'kv_hz_v': 1e9, 'ki_hz_a': 1e12, 'vdiff0_v': 0.1,
-                            'vistv_v': 0.75, 'ristv_ohm': 2e3})
+                            'vistv_v': 0.75, 'ristv_ohm': 2e3, 'vtoi_tau_s': 3e-9})
         text = b.core['a'].read_text()
+        # the V-to-I pole: 1 kOhm into 3 pF, and the oscillator reads its output
+        self.assertIn('rvtoi vtoi_in vtoi 1k', text.splitlines())
+        self.assertIn('cvtoi vtoi vss 3e-12', text.splitlines())
+        self.assertIn('1000000000*(v(vtoi) - 0.1)', text)
         self.assertFalse([x for x in text.splitlines() if x.startswith(('xring ', 'xdiv ', 'xbuf ', 'bckp ', 'xdivin '))])
         self.assertIn('rclk clk_out vss 1k', text.splitlines())
 
