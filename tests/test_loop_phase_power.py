@@ -313,7 +313,7 @@ class PhaseDivider(unittest.TestCase):
         # the V-to-I pole: 1 kOhm into 3 pF, and the oscillator reads its output
         self.assertIn('rvtoi vtoi_in vtoi 1k', text.splitlines())
         self.assertIn('cvtoi vtoi vss 3e-12', text.splitlines())
-        self.assertIn('1000000000*(v(vtoi) - 0.1)', text)
+        self.assertIn('1e+09*(v(vtoi) - 0.1)', text)
         self.assertFalse([x for x in text.splitlines() if x.startswith(('xring ', 'xdiv ', 'xbuf ', 'bckp ', 'xdivin '))])
         self.assertIn('rclk clk_out vss 1k', text.splitlines())
 
