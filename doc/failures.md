@@ -303,6 +303,9 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
       neither side. At fast both step to x1 at cycle 63 and hold it 48 cycles (rms 2.20 against
       1.87 ps, 17.9 %), and settle_err_pct reads 100 % from the sums of ed, which are small
       counts (4 against 2 at x16, 0 against 6 at x4, 8 against 6 at x1).
+    - The parts rest on single decisions: the model's settle case run again on the same blocks
+      with the preset frequency rounded to 100 Hz moved rms x1 at fast from 17.9 to 2.4 % and
+      rms x4 at slow from 32.7 to 37.9 %.
     - Not fixed: at tt and slow the figure needs the slope learner at every gear (R44), after
       which x1 comes within the run; at fast the sums of ed differ by a few decisions. Pending
       row agree_settle.

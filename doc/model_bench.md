@@ -190,3 +190,16 @@ commit 3412c1e gives:
 
 The run at sf_cold stands 2.5 % above the row's 1.5 MHz and the one at fast 6 % under its 3 MHz.
 Each model bench took 8 to 11 minutes of measurement on a loaded machine (doc/ci_time.md).
+
+## Figures with the V-to-I pole and the logic's delays
+
+`signoff sim signoff/vanramp.toml model --corner C`, with the model carrying the measured pole
+and delays, on commits 5300de7 (tt), a85a2ee (slow), 6a074ec (fast) and 1f8b85b (sf_cold,
+fs_cold). Their model bench and model sources are the same.
+
+| corner | pole | pin, gear, sign delay | band, BWCAL's trim | bw_mhz (seeds) | jitter_ps |
+|---|---|---|---|---|---|
+| tt | 2.665 ns | 0.092, 0.118, 0.376 ns | 6, 24 | 2.028 (1.80 to 2.15) | 10.59 |
+| slow | 3.283 ns | 0.116, 0.152, 0.497 ns | 6, 26 | 2.066 (1.75 to 2.29) | 9.05 |
+| fast | 2.062 ns | 0.073, 0.091, 0.293 ns | 5, 24 | 2.585 (2.46 to 2.68) | 8.66 |
+COLD_ROWS
