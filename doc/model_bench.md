@@ -202,4 +202,4 @@ fs_cold). Their model bench and model sources are the same.
 | tt | 2.665 ns | 0.092, 0.118, 0.376 ns | 6, 24 | 2.028 (1.80 to 2.15) | 10.59 |
 | slow | 3.283 ns | 0.116, 0.152, 0.497 ns | 6, 26 | 2.066 (1.75 to 2.29) | 9.05 |
 | fast | 2.062 ns | 0.073, 0.091, 0.293 ns | 5, 24 | 2.585 (2.46 to 2.68) | 8.66 |
-COLD_ROWS
+| sf_cold, fs_cold | not run on these commits | | | | |
