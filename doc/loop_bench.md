@@ -11,10 +11,10 @@ it at one corner.
 | Stage | What is simulated | Figures |
 |---|---|---|
 | preset | the ring alone, then vr_core with the logic's outputs held | preset_*, fit_* |
-| run A | vr_core with a behavioural oscillator and divider, every other block on transistors, the logic in ACQ at x16, 70 reference cycles from a 300 ps phase error | phase_err_ps, phase_mean_ps, fout_mhz, lock_time_us |
+| run A | vr_core with a behavioural oscillator (with the ring's V-to-I pole) and divider, every other block on transistors, the logic in ACQ at x16, 110 reference cycles from a 300 ps phase error | phase_err_ps, phase_mean_ps, fout_mhz, lock_time_us |
 | run B | vr_core wholly on transistors, the logic in LOCK at x1, eleven reference cycles from the reference on fdiv's edge, on KLU | count_errors, sign_ok, b_held_lock, prop_step_mhz, b_phase_err_ps, b_edges_left, power_mw, spur_dbc |
-| blocks | the model bench's block decks (bench/model.py) in the folder blocks/, the detector under run A's drive, no noise estimate | bbpd_offset_ps |
-| settle | the C++ model's settle case on those blocks, from run A's band, preset frequency and first phase error | agree_cycles, phase0_ps, model_*, spice_*, lock_err_pct, phase_err_pct, settle_err_pct |
+| blocks | the model bench's block decks (bench/model.py) in the folder blocks/, the detector under run A's drive, the V-to-I pole and the logic's delays, no noise estimate | bbpd_offset_ps, fit_vtoi_tau_s |
+| settle | the C++ model's settle case on those blocks, from run A's band, preset frequency and first phase error | agree_cycles, phase0_ps, agree_step_apart, model_*, spice_*, the parts' *_err_pct, settle_err_pct |
 
 The stages run on two workers, one ngspice process each (see Run time).
 
@@ -170,32 +170,55 @@ them above; power moves 0.01 %. Run B and its probe therefore run at reltol 2e-3
 
 ## Settling comparison
 
-The model's settle case runs on the blocks measured in this run, from run A's band and preset
-frequency, 300 ps late on the side of run A's first phase error, for as many cycles as run A
-has reference edges, with its noise off. lock_err_pct and phase_err_pct compare the model's
-lock time and largest phase error over the last 20 cycles with run A's, and settle_err_pct is
-the larger. The row agree_settle asks 20 % at tt, slow and fast. Each cycle's phase error of
-both is written to agree_phase.csv in the run folder, which bench/plot_agree.py draws.
+The model's settle case runs on the blocks measured in this run (with the ring's V-to-I pole
+and the logic's delays, doc/model.md), from run A's band and preset frequency, 300 ps late on
+the side of run A's first phase error, for as many cycles as run A has reference edges, with
+its noise off. Each side gives these figures from its phase error (less the detector offset),
+its gear (run A's l_bst1 and l_bst0 2 ns after each reference edge, the model's bst) and its e
+(run A's e_l 1 ns before each edge):
 
-| corner | band, V_diff (vr_core) | detector offset | lock time, model / run A | largest \|error\|, last 20 cycles, model / run A | settle_err_pct |
-|---|---|---|---|---|---|
-| tt | 4, +0.0910 V | −4.65 ps | 0.14 / 0.14 µs | 12.19 / 17.76 ps | 31.4 % |
-| slow | 5, −0.1771 V | +0.63 ps | 0.48 / 0.52 µs | 8.56 / 16.77 ps | 49.0 % |
-| fast | 4, −0.0979 V | −3.60 ps | 0.38 / 0.58 µs | 18.29 / 14.95 ps | 34.5 % |
+| figure | definition |
+|---|---|
+| slew_ps | the slope of a straight line through the errors of cycles 0 to 4, toward zero, in ps a cycle; those cycles must be at x16 on the first error's side |
+| rms_x16_ps, rms_x4_ps, rms_x1_ps | the rms error over the gear's cycles, x16's from the error's first change of sign on |
+| sum_ed_x16, sum_ed_x4, sum_ed_x1 | the sum of ed (+1 for e = 1, −1 for e = 0) over the same cycles |
+| rms_last_ps | the rms error over the last 20 cycles |
+| step_down_k_cycle | the cycle of each step-down |
 
-From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C` on commits
-7611fb9 (tt), b9f26f4 (slow) and 324c47a (fast), whose bench code is the same. The agree bench
-gave the same figures at the three corners before it was removed, so moving the comparison
-changed none.
+settle_err_pct, read by the row agree_settle (20 % at tt, slow and fast), is the largest of
+the relative errors of the model against run A: slew_err_pct, rms_x*_err_pct, sum_ed_x*_err_pct
+and rms_last_err_pct. A sum of ed is a count of decisions, so its error is taken against at
+least one decision. The figure is voided, with the reason on stderr, when the step-downs differ
+in number or order or one comes more than 8 cycles apart (agree_step_apart), when a gear has
+cycles on one side only, when a gear has fewer than 16 cycles on a side, or when x1 has fewer
+than 32. The 8 cycles were fixed before any run: a gear holds at least 32 cycles and steps down
+on \|Σed\| over its last 32, so a step-down a quarter of that window later means that the two
+loops' decisions have parted. Run A runs 110 cycles, where the logic with trim 16 gave x1 from
+cycle 64 and so 46 cycles at x1. Lock time and the largest error over the last 20 cycles are
+printed beside the figure (model_lock_us, spice_lock_us, model_phase_ps, spice_phase_ps); they
+fall where limit-cycle peaks meet the 50 ps line and are not part of it. Each cycle's phase
+error of both is written to agree_phase.csv in the run folder, which bench/plot_agree.py draws.
 
-Over the first eight cycles at ×16 the two runs fall alike (at tt 258.8, 217.9, 176.8 and
-135.2 ps against 257.5, 216.3, 175.0 and 133.2 ps in an earlier run), both change gear within a
-cycle of each other, and the prop step at ×16 reads within 1 to 2.5 % of run A's. After the
-first few decisions at ×16 the two sequences of e part: the loop swings ±45 to 55 ps there, and a
-decision a few ps from the flip turns the rest of the run. The figures then rest on single
-swings. Started 299 to 301 ps late in steps of 0.1 ps, the model met 20 % at none of 21 starts
-at tt, 8 at slow and none at fast (doc/failures.md, loop entries 27 to 29). The transistor run
-is one draw of the same kind.
+Run A's oscillator follows V_diff through the ring's V-to-I pole that the model's pole deck
+measures in the same run (fit_vtoi_tau_s), so that both sides carry it.
+
+| corner | slew, model / run A | rms x16 | rms x4 | Σed x16 | Σed x4 | rms last 20 | step-down to x4 | x1 | settle_err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 52.04 / 53.59 ps (2.9 %) | 31.96 / 35.22 ps (9.3 %) | 12.99 / 10.39 ps (25.0 %) | 3 / 3 | 58 / 38 (52.6 %) | 8.55 / 12.04 ps (29.0 %) | 31 / 31 | none on either side | voided |
+| slow | 39.66 / 42.55 ps (6.8 %) | 23.01 / 29.17 ps (21.1 %) | 9.28 / 6.99 ps (32.7 %) | 2 / 2 | 55 / 44 (25.0 %) | 6.74 / 6.21 ps (8.6 %) | 32 / 31 | none on either side | voided |
+| fast | 45.63 / 46.22 ps (1.3 %) | 27.86 / 31.75 ps (12.2 %) | 11.43 / 9.39 ps (21.8 %) | 4 / 2 (100 %) | 0 / 6 (100 %) | 1.80 / 1.76 ps (2.2 %) | 31 / 31 | from cycle 63 on both, rms 2.20 / 1.87 ps (17.9 %), Σed 8 / 6 (33.3 %) | 100 % |
+
+At tt and slow neither side reaches x1 within the 110 cycles: the slope term learns at x4
+with a 1024-cycle time constant (R44), and x4 then lasts some 900 cycles (the model on the tt
+run's blocks steps to x1 at cycle 941), so the figure is voided there. At fast both sides step
+down at the same cycles, every rms part lies within 22 %, and the sums of ed, a few decisions
+apart, set the figure (doc/failures.md, loop entry 35).
+
+The tt row is from `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt2`
+on commit 1a797a6, and the slow and fast rows from the same command with `--corner slow` and
+`--corner fast` on that commit (the bench's code is unchanged since). Lock time, model against
+run A, read 0.56 / 0.52 µs at tt, 0.14 / 0.34 µs at slow and 0.40 / 0.54 µs at fast, and the
+largest error over the last 20 cycles 16.26 / 25.25, 13.13 / 12.95 and 2.79 / 3.38 ps.
 
 ![model against transistors at tt](plots/agree_tt.png)
 
@@ -217,7 +240,8 @@ from 83.8 s`), and the bench lists every ngspice launch with its wall time.
 | probe_b | ring, core, logic_lock | run B's start state and paused probe |
 | logic | ring | the logic Verilated in ACQ at x16 |
 | istv | ring | the ring's gain to istv's current and istv's resistance, ring-only deck |
-| probe_a | ring, istv, core, logic | run A's behavioural core, start state and probe |
+| blocks_pole | blocks_ring | the ring's V-to-I pole, for run A's oscillator and the model |
+| probe_a | ring, istv, core, logic, blocks_pole | run A's behavioural core, start state and probe |
 | run_b | logic_lock, probe_b, probe_a | run B |
 | run_a | logic, probe_a | run A |
 | blocks_ring_low, blocks_ring_high | | the model's two ring decks, bands 0 to 3 and 4 to 7: 5 V_diff, istv's gain, restart |
@@ -226,7 +250,11 @@ from 83.8 s`), and the bench lists every ngspice launch with its wall time.
 | blocks_ramps, blocks_changes, blocks_leak | | the DAC's decks |
 | blocks_history | blocks_ring, blocks_changes | the DAC's code history |
 | blocks_detector | | the detector under run A's drive |
+| blocks_delays | blocks_ring | the logic's pin, gear and sign delays |
 | settle | ring, core, run_a, every blocks stage | model.params, the model's settle case, the comparison |
+
+The ring's decks (blocks_ring_low and blocks_ring_high) now precede run A's probe, because its
+oscillator takes the pole that blocks_pole measures in the band for 800 MHz.
 
 ### Times at tt
 
@@ -301,57 +329,34 @@ against −72.9 dBc), prop_step_mhz from 0.106 to 0.109 MHz and b_phase_err_ps f
 13.8 ps. On run A's first eight cycles KLU changed no phase error by 0.01 ps and saved no time,
 so run A stays on SPARSE.
 
-## Figures at tt
+## Figures at tt, slow and fast
 
-From `signoff sim signoff/vanramp.toml loop --corner tt --out build/sim_loop_tt` on commit
-7611fb9.
+From `signoff sim signoff/vanramp.toml loop --corner C` on commit 1a797a6, one corner at a
+time on an otherwise quiet machine (8.4, 7.7 and 9.2 minutes to the settle stage).
 
-| Figure | Run | Value |
-|---|---|---|
-| preset_band, preset_vdiff_v, preset_fout_mhz | preset | 4, +0.09099 V, 800.0030 MHz |
-| bbpd_offset_ps | blocks | −4.645 ps |
-| phase_err_ps | A | 17.76 ps |
-| phase_mean_ps | A | +5.69 ps |
-| fout_mhz | A | 800.002 MHz |
-| lock_time_us | A | 0.14 µs |
-| count_errors | B | 0 |
-| sign_ok | B | 1 |
-| b_held_lock | B | 1 |
-| prop_step_mhz | B | 0.0899 MHz |
-| b_phase_err_ps | B | 14.6 ps |
-| b_edges_left | B | 0 |
-| power_mw | B | 2.88 mW |
-| spur_dbc | B | −66.8 dBc |
-| settle_err_pct | settle | 31.4 % (lock 0.001 %, phase 31.4 %) |
+| Figure | Run | tt | slow | fast |
+|---|---|---|---|---|
+| preset_band, preset_vdiff_v | preset | 6, −0.16791 V | 6, −0.15248 V | 5, +0.03805 V |
+| preset_fout_mhz | preset | 799.9852 MHz | 799.9958 MHz | 799.9637 MHz |
+| fit_vtoi_tau_s | blocks | 2.665 ns | 3.283 ns | 2.062 ns |
+| bbpd_offset_ps | blocks | −4.645 ps | +0.625 ps | −3.605 ps |
+| phase_err_ps | A | 25.25 ps | 12.95 ps | 3.38 ps |
+| phase_mean_ps | A | −7.09 ps | −4.18 ps | −0.32 ps |
+| fout_mhz | A | 800.0164 MHz | 800.0086 MHz | 800.0025 MHz |
+| lock_time_us | A | 0.52 µs | 0.34 µs | 0.54 µs |
+| count_errors | B | 0 | 0 | 0 |
+| sign_ok | B | 1 | 1 | 1 |
+| b_held_lock | B | 1 | 1 | 1 |
+| prop_step_mhz | B | 0.1364 MHz | 0.1142 MHz | 0.1206 MHz |
+| b_phase_err_ps | B | 15.39 ps | 49.99 ps | 9.54 ps |
+| b_edges_left | B | 0 | 0 | 0 |
+| power_mw | B | 3.079 mW | 2.885 mW | 3.796 mW |
+| spur_dbc | B | −68.08 dBc | −73.67 dBc | −68.12 dBc |
+| settle_err_pct | settle | voided (no x1) | voided (no x1) | 100 % |
 
-## Figures at slow and fast
-
-From `signoff sim signoff/vanramp.toml loop --corner C --out build/sim_loop_C`, slow on commit
-cae6366 (with the reference's start at fdiv's first edge; run A and the blocks gave the same
-figures as on b9f26f4) and fast on 324c47a, one corner at a time beside other simulations.
-
-| Figure | slow | fast |
-|---|---|---|
-| preset_band, preset_vdiff_v | 5, −0.17713 V | 4, −0.09785 V |
-| bbpd_offset_ps | +0.625 ps | −3.605 ps |
-| phase_err_ps | 16.77 ps | 14.95 ps |
-| phase_mean_ps | −4.46 ps | −3.82 ps |
-| fout_mhz | 799.982 MHz | 799.973 MHz |
-| lock_time_us | 0.52 µs | 0.58 µs |
-| count_errors | 0 | 0 |
-| sign_ok | 1 | 1 |
-| b_held_lock | 1 | 1 |
-| prop_step_mhz | 0.108 MHz | 0.132 MHz |
-| b_phase_err_ps | 56.3 ps | 43.5 ps |
-| b_edges_left | 0 | 0 |
-| power_mw | 2.57 mW | 3.04 mW |
-| spur_dbc | −77.7 dBc | −72.1 dBc |
-| settle_err_pct | 49.0 % | 34.5 % |
-| whole bench | 21.6 min | 24.6 min |
-
-Run B's phase error at slow moves from +7.2 ps at the first reference edge to −56.3 ps at the
-last, 3 to 10 ps a cycle, with the lock flag and x1 held. It is no row, and over
-eleven cycles at x1 the integral path has not yet pulled it back. At fast the first division
+Run B's phase error at slow walks to 49.99 ps over its eleven cycles with the lock flag and
+x1 held, as R38 describes. It is no row, and over eleven cycles at x1 the integral path has not
+yet pulled it back. At fast the first division
 cycle after the start counts 5 ring cycles, and the eleven after it count 16.
 
 With the detector's own bench offset (+0.41 ps) the same run A gave 12.71 ps, +0.63 ps and
