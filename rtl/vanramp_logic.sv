@@ -58,10 +58,10 @@ module vanramp_logic #(
     );
 
     // gear and lock detector
-    logic gear_active, gear_start, lock_ok, run_up;
+    logic gear_active, gear_start, gear_by_sum, lock_ok, run_up;
 
     vr_gear u_gear (
-        .clk(refclk), .rst_n, .e, .active(gear_active), .start(gear_start),
+        .clk(refclk), .rst_n, .e, .active(gear_active), .start(gear_start), .by_sum(gear_by_sum),
         .start_gear(2'b10), .gear(bst), .lock_ok, .run_up
     );
 
@@ -96,22 +96,22 @@ module vanramp_logic #(
     );
 
     // sequencer
-    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_seek, lf_zld, trim_cal;
-    logic signed [15:0] lf_goal, lf_zval;
+    logic               lf_fine, lf_eon, lf_sen, lf_tclr, lf_seek, trim_cal;
+    logic signed [15:0] lf_goal;
     logic [4:0]         modulus;
 
     vr_ctl u_ctl (
         .clk(refclk), .rst_n,
         .tgt_p, .tgt_new, .stby_p, .man_p, .mcal_p, .ctl_new, .band_p, .trim_p, .man_new,
         .rate_p, .rate_new,
-        .gear(bst), .lock_ok, .gear_active, .gear_start,
+        .lock_ok, .gear_active, .gear_start, .gear_by_sum,
         .lol_hit, .dead_hit, .in_bound, .lol_restart, .lol_live, .lol_expect,
-        .count, .count_done, .sel_done, .sel_ok, .sel_band, .sel_est, .est, .est_in, .k_cur,
+        .count, .count_done, .sel_done, .sel_ok, .sel_band, .sel_est, .k_cur,
         .s_busy, .s_valid, .s_fault, .s_band, .s_irst, .s_ien, .s_seek, .s_goal,
         .s_start, .s_on, .fll_go, .sel_go, .sel_n,
         .seed_done, .cal_done, .bw_trim, .seed_go, .cal_go, .cal_on,
         .d(d_s), .mirror,
-        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_seek, .lf_goal, .lf_zld, .lf_zval,
+        .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_seek, .lf_goal,
         .band, .trim, .pen, .ien, .irst, .run, .modulus, .n_active,
         .trim_cal, .lock, .lol, .cal_fail
     );
@@ -124,7 +124,7 @@ module vanramp_logic #(
         .clk(refclk), .rst_n, .e,
         .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr), .kup(trim_cal),
         .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),
-        .seek(lf_seek), .goal(lf_goal), .probe, .zld(lf_zld), .zval(lf_zval),
+        .seek(lf_seek), .goal(lf_goal), .probe, .zld(1'b0), .zval('0),
         .d(d_s), .fine_o(fine), .mirror, .s(lf_s), .mff(lf_mff)
     );
 
@@ -138,7 +138,7 @@ module vanramp_logic #(
 
     /* verilator lint_off UNUSEDSIGNAL */
     logic unused;
-    assign unused = ^{jpos, lf_s, lf_mff, run_up};
+    assign unused = ^{jpos, lf_s, lf_mff, run_up, est, est_in};
     /* verilator lint_on UNUSEDSIGNAL */
 
 endmodule

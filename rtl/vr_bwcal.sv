@@ -101,8 +101,8 @@ module vr_bwcal #(
         if (trim_down[5])     trim_down = '0;
     end
 
-    // a gear above x1, or the sequencer out of BWCAL, pauses the measurement; it resumes after
-    // SETTLE quiet cycles, so that a run of 48 costs the measurement nothing
+    // a gear above x1 pauses the measurement, which resumes after SETTLE quiet cycles, so that a
+    // run of 48 costs it nothing; the sequencer out of BWCAL (loss of lock) restarts it
     assign live = cal_on && !hold && quiet == 7'(SETTLE);
 
     // correlation of e with the doublets sent LAG .. LAG + SPAN - 1 edges earlier; e drives
@@ -149,7 +149,6 @@ module vr_bwcal #(
             trim_end   <= 1'b0;
         end else begin
             seed_done <= 1'b0;
-            cal_done  <= 1'b0;
             seed_q    <= seed_high;
 
             // a new seed drops a calibration in progress: its band and trim are gone
@@ -188,7 +187,11 @@ module vr_bwcal #(
             if (!cal_on || hold)          quiet <= '0;
             else if (quiet != 7'(SETTLE)) quiet <= quiet + 7'd1;
 
-            case (step)
+            // done is a level, held until the next start, so a loss of lock at the last step
+            // loses no result; a measurement that a loss of lock cut into is taken again
+            if (!cal_on && (step == MEASURING || step == PRODUCT || step == SCALE || step == DECIDE))
+                step <= SETTLING;
+            else case (step)
                 IDLE: ;
                 SETTLING: if (live) begin
                     step  <= MEASURING;
@@ -234,8 +237,12 @@ module vr_bwcal #(
                 end
             endcase
 
-            if (seed_go) step <= IDLE;
+            if (seed_go) begin
+                step     <= IDLE;
+                cal_done <= 1'b0;
+            end
             if (cal_go) begin
+                cal_done   <= 1'b0;
                 step       <= SETTLING;
                 quiet      <= '0;
                 trim       <= trim_in;

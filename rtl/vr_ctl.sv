@@ -25,10 +25,10 @@ module vr_ctl #(
     input  logic               rate_new,   // RAMP, not built
     /* verilator lint_on UNUSEDSIGNAL */
     // gear and lock detector
-    input  logic [1:0]         gear,
     input  logic               lock_ok,
     output logic               gear_active,
     output logic               gear_start,
+    output logic               gear_by_sum,
     // count monitor
     input  logic               lol_hit,
     input  logic               dead_hit,
@@ -43,8 +43,6 @@ module vr_ctl #(
     input  logic               sel_ok,
     input  logic [2:0]         sel_band,
     input  logic signed [15:0] sel_est,
-    input  logic signed [15:0] est,
-    input  logic               est_in,
     input  logic [15:0]        k_cur,
     input  logic               s_busy,
     input  logic               s_valid,
@@ -75,8 +73,6 @@ module vr_ctl #(
     output logic               lf_tclr,
     output logic               lf_seek,
     output logic signed [15:0] lf_goal,
-    output logic               lf_zld,
-    output logic signed [15:0] lf_zval,
     // analog controls and status, each from a flop
     output logic [2:0]         band,
     output logic [4:0]         trim,
@@ -128,7 +124,9 @@ module vr_ctl #(
     logic signed [15:0] goal, goal_d;
     logic [2:0]         band_d;
     logic [4:0]         trim_d, mod_d;
-    logic               lol_d, irst_force, zld_d;
+    logic               lol_d, irst_force;
+    logic               hop, hop_d;
+    logic signed [1:0]  side;
     logic               s_start_d, fll_go_d, sel_go_d, seed_go_d, cal_go_d;
     logic               start_acq;
     logic               tgt_ok;
@@ -139,6 +137,15 @@ module vr_ctl #(
     logic signed [34:0] fstep_prod, fprod_q;
     logic signed [24:0] fgoal;
     logic               fsmall;
+
+    // the one hand-over test: a measured V_diff past a range end, FLL's next goal or the mirror in
+    // LOCK. A band is chosen from the table within +-4800 and left past +-EDGE, and every
+    // hand-over enters the adjacent band at its centre, so the test cannot send it back.
+    function automatic logic signed [1:0] past_edge(input logic signed [24:0] v);
+        if (v > 25'(EDGE))       past_edge = 2'sd1;
+        else if (v < -25'(EDGE)) past_edge = -2'sd1;
+        else                     past_edge = 2'sd0;
+    endfunction
 
     // BWCAL's result as an offset from the seed, applied to every later seed
     always_comb begin
@@ -195,7 +202,8 @@ module vr_ctl #(
         mod_d        = modulus;
         lol_d        = lol;
         irst_force   = 1'b0;
-        zld_d        = 1'b0;
+        hop_d        = hop;
+        side         = 2'sd0;
         s_start_d    = 1'b0;
         fll_go_d     = 1'b0;
         sel_go_d     = 1'b0;
@@ -271,7 +279,8 @@ module vr_ctl #(
                         trim_cal_d = calibrated;
                         st_d    = S_FLL;
                         fstep_d = F_IRST;
-                        fiter_d = '0;
+                        if (!hop) fiter_d = '0;
+                        hop_d   = 1'b0;
                         timer_d = '0;
                     end
                 endcase
@@ -302,15 +311,9 @@ module vr_ctl #(
                             start_acq = 1'b1;
                         end else if (fiter == 5'(FLL_MAX - 1)) begin
                             st_d = S_FAIL;
-                        end else if (fgoal > 25'(EDGE) || fgoal < -25'(EDGE)) begin
-                            // past a range end: the adjacent band, from its centre
-                            if ((fgoal > 0 && band == 3'd7) || (fgoal < 0 && band == 3'd0)) begin
-                                st_d = S_FAIL;
-                            end else begin
-                                band_d  = (fgoal > 0) ? band + 3'd1 : band - 3'd1;
-                                goal_d  = '0;
-                                fstep_d = F_IRST;
-                            end
+                        end else if (past_edge(fgoal) != 2'sd0) begin
+                            side = past_edge(fgoal);
+                            if ((side > 0 && band == 3'd7) || (side < 0 && band == 3'd0)) st_d = S_FAIL;
                         end else begin
                             goal_d  = 16'(fgoal);
                             fstep_d = F_SEEK;
@@ -330,7 +333,6 @@ module vr_ctl #(
                         st_d    = S_LOCK;
                         lol_d   = 1'b0;
                         tries_d = '0;
-                        zld_d   = s_valid;
                     end
                 end
             end
@@ -338,7 +340,7 @@ module vr_ctl #(
             // a run of 48 raises the gear here as in ACQ, and vr_bwcal holds its measurement
             S_BWCAL: begin
                 if (!cal_go) trim_d = bw_trim;
-                if (cal_done) begin
+                if (cal_done && !cal_go) begin
                     calibrated_d = 1'b1;
                     trim_cal_d   = 1'b1;
                     trim_off_d   = $signed({1'b0, bw_trim}) - $signed({1'b0, seed});
@@ -346,13 +348,13 @@ module vr_ctl #(
                 end
             end
 
-            // a run of 48 raises the gear here as in BWCAL, and only the count window ends the
-            // lock; a standby request stays pending until STANDBY is built
+            // the gear rises here on the window's sum, and only the count window ends the lock; a
+            // standby request stays pending until STANDBY is built
             S_LOCK: begin
-                if (s_valid && !man && !est_in) begin
-                    // hand-over: the band in use no longer covers N within +-0.3 V
-                    st_d  = S_TRIM;
-                    sub_d = '0;
+                if (s_valid && !man) begin
+                    side = past_edge(25'(mirror));
+                    if ((side > 0 && band == 3'd7) || (side < 0 && band == 3'd0)) side = 2'sd0;
+                    fiter_d = '0;
                 end
             end
 
@@ -364,6 +366,16 @@ module vr_ctl #(
             default: st_d = S_FAIL;
         endcase
 
+        // hand-over: the adjacent band's seed (plus BWCAL's offset), then FLL from its centre
+        if (side != 2'sd0 && st_d != S_FAIL) begin
+            st_d    = S_TRIM;
+            sub_d   = 3'd2;
+            timer_d = '0;
+            band_d  = (side > 0) ? band + 3'd1 : band - 3'd1;
+            goal_d  = '0;
+            hop_d   = 1'b1;
+        end
+
         // loss of lock: FLL, without irst, from where the integrator is
         if ((state == S_ACQ || state == S_BWCAL || state == S_LOCK) && lol_hit) begin
             st_d      = S_FLL;
@@ -371,6 +383,8 @@ module vr_ctl #(
             fiter_d   = '0;
             timer_d   = '0;
             goal_d    = mirror;
+            band_d    = band;
+            hop_d     = 1'b0;
             lol_d     = 1'b1;
             start_acq = 1'b0;
         end
@@ -382,6 +396,7 @@ module vr_ctl #(
             else               st_d = S_BIAS;
             timer_d   = '0;
             band_d    = '0;
+            hop_d     = 1'b0;
             start_acq = 1'b0;
         end
 
@@ -407,7 +422,10 @@ module vr_ctl #(
         end else if (check && sel_done) begin
             // the check's sweep took the one TRIM was waiting for
             check_d = 1'b0;
-            if (state == S_TRIM) sub_d = '0;
+            if (state == S_TRIM) begin
+                sub_d = '0;
+                hop_d = 1'b0;
+            end
             if (!sel_ok) begin
                 cft_d = 1'b1;
             end else begin
@@ -417,6 +435,7 @@ module vr_ctl #(
                     state == S_BWCAL || state == S_LOCK) begin
                     st_d  = S_TRIM;
                     sub_d = '0;
+                    hop_d = 1'b0;
                 end
             end
         end
@@ -456,6 +475,7 @@ module vr_ctl #(
     end
 
     assign gear_start  = start_acq;
+    assign gear_by_sum = state == S_LOCK;
     assign gear_active = st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -473,6 +493,7 @@ module vr_ctl #(
             trim_cal    <= 1'b0;
             seed        <= 5'd16;
             trim_off    <= '0;
+            hop         <= 1'b0;
             cal_started <= 1'b0;
             check       <= 1'b0;
             check_n     <= '0;
@@ -493,8 +514,6 @@ module vr_ctl #(
             lf_tclr     <= 1'b1;
             lf_seek     <= 1'b0;
             lf_goal     <= '0;
-            lf_zld      <= 1'b0;
-            lf_zval     <= '0;
             lol_restart <= 1'b1;
             lol_live    <= 1'b0;
             lol_expect  <= 1'b0;
@@ -520,6 +539,7 @@ module vr_ctl #(
             trim_cal   <= trim_cal_d;
             seed       <= seed_d;
             trim_off   <= trim_off_d;
+            hop        <= hop_d;
             cal_started <= cal_started_d;
             check      <= check_d;
             check_n    <= check_n_d;
@@ -537,13 +557,12 @@ module vr_ctl #(
                     (st_d == S_SEARCH && s_ien) || (st_d == S_FLL && fstep_d == F_SEEK);
             lf_fine <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
             lf_eon  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
-            lf_sen  <= st_d == S_BWCAL || ((st_d == S_ACQ || st_d == S_LOCK) && gear != 2'b10);
+            // the slope learns at every gear; RAMP, once built, leaves it off and m carries the ramp
+            lf_sen  <= st_d == S_ACQ || st_d == S_BWCAL || st_d == S_LOCK;
             lf_tclr <= st_d == S_RESET;
             lf_seek <= st_d == S_FAIL || (st_d == S_SEARCH && s_seek) ||
                        (st_d == S_FLL && fstep_d == F_SEEK);
             lf_goal <= (st_d == S_SEARCH) ? s_goal : goal_d;
-            lf_zld  <= zld_d;
-            lf_zval <= est;
 
             lock     <= st_d == S_LOCK;
             lol      <= lol_d;

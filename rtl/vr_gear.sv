@@ -1,7 +1,11 @@
 module vr_gear #(
     parameter int HOLD      = 32,          // cycles a gear holds before any change
     parameter int STEP_SUM  = 4,           // step down when |sum ed| <= this over HOLD cycles
-    parameter int RUN_UP    = 48,          // run of equal e that steps up one gear
+    parameter int RUN_UP    = 48,          // run of equal e that steps up one gear, ACQ and BWCAL
+    // in LOCK: |sum ed| over a 64-cycle window, three times its spread at the ring's budget on
+    // BWCAL's trim (8 w / delta = 18)
+    parameter int UP_WIN    = 64,
+    parameter int UP_SUM    = 54,
     parameter int LOCK_WIN  = 64,
     parameter int LOCK_RUN  = 32,
     parameter int LOCK_SUM  = 16
@@ -11,6 +15,7 @@ module vr_gear #(
     input  logic       e,
     input  logic       active,
     input  logic       start,
+    input  logic       by_sum,
     input  logic [1:0] start_gear,
     output logic [1:0] gear,
     output logic       lock_ok,
@@ -29,6 +34,8 @@ module vr_gear #(
     logic signed [7:0] wsum;
     logic              wbad;
     logic [4:0]        ones;
+    logic [6:0]        ucount;
+    logic signed [7:0] usum;
 
     // ones among the last 31 samples
     always_comb begin
@@ -37,11 +44,13 @@ module vr_gear #(
     end
 
     // next state for e = 0 and e = 1; e drives only the final multiplexer
-    localparam int NW = 2 + 6 + 6 + 7 + 8 + 1 + 1 + 1;
+    localparam int NW = 2 + 6 + 6 + 7 + 8 + 1 + 1 + 1 + 7 + 8;
     logic [NW-1:0] next [2];
 
     for (genvar g = 0; g < 2; g++) begin : cand
-        logic              eg, steady, down, up, w_end;
+        logic              eg, steady, down, up, w_end, u_end, u_far;
+        logic [6:0]        c_ucount;
+        logic signed [7:0] c_usum;
         logic [1:0]        c_gear;
         logic [5:0]        c_hold, c_run;
         logic [6:0]        c_wcount;
@@ -56,7 +65,17 @@ module vr_gear #(
             c_run  = (eg == e_q) ? ((run == 6'd63) ? run : run + 6'd1) : 6'd1;
             steady = hold >= 6'(HOLD - 1);
             down   = steady && gear != X1 && sum32 <= 8'(STEP_SUM) && sum32 >= -8'(STEP_SUM);
-            up     = steady && gear != X16 && c_run >= 6'(RUN_UP);
+
+            // the window of the sum rule runs whatever the gear, and restarts at each change
+            c_ucount = ucount + 7'd1;
+            c_usum   = usum + (eg ? -8'sd1 : 8'sd1);
+            u_end    = c_ucount == 7'(UP_WIN);
+            u_far    = u_end && (c_usum >= 8'(UP_SUM) || c_usum <= -8'(UP_SUM));
+            if (u_end) begin
+                c_ucount = '0;
+                c_usum   = '0;
+            end
+            up = steady && gear != X16 && (by_sum ? u_far : c_run >= 6'(RUN_UP));
 
             c_gear    = gear;
             c_hold    = (hold == 6'd63) ? hold : hold + 6'd1;
@@ -70,6 +89,10 @@ module vr_gear #(
                 c_hold   = '0;
                 c_run    = '0;
                 c_run_up = 1'b1;
+            end
+            if (down || up) begin
+                c_ucount = '0;
+                c_usum   = '0;
             end
 
             // lock window, at x1 only
@@ -91,6 +114,8 @@ module vr_gear #(
             end
 
             if (start) begin
+                c_ucount  = '0;
+                c_usum    = '0;
                 c_gear    = start_gear;
                 c_hold    = '0;
                 c_run     = 6'd1;
@@ -101,6 +126,8 @@ module vr_gear #(
                 c_run_up  = 1'b0;
             end
             if (!active) begin
+                c_ucount  = '0;
+                c_usum    = '0;
                 c_gear    = X1;
                 c_hold    = '0;
                 c_wcount  = '0;
@@ -111,7 +138,7 @@ module vr_gear #(
             end
         end
 
-        assign next[g] = {c_gear, c_hold, c_run, c_wcount, c_wsum, c_wbad, c_lock_ok, c_run_up};
+        assign next[g] = {c_gear, c_hold, c_run, c_wcount, c_wsum, c_wbad, c_lock_ok, c_run_up, c_ucount, c_usum};
     end
 
     logic [1:0]        gear_d;
@@ -119,8 +146,10 @@ module vr_gear #(
     logic [6:0]        wcount_d;
     logic signed [7:0] wsum_d;
     logic              wbad_d, lock_ok_d, run_up_d;
+    logic [6:0]        ucount_d;
+    logic signed [7:0] usum_d;
 
-    assign {gear_d, hold_d, run_d, wcount_d, wsum_d, wbad_d, lock_ok_d, run_up_d} =
+    assign {gear_d, hold_d, run_d, wcount_d, wsum_d, wbad_d, lock_ok_d, run_up_d, ucount_d, usum_d} =
         e ? next[1] : next[0];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -135,6 +164,8 @@ module vr_gear #(
             wbad    <= 1'b0;
             lock_ok <= 1'b0;
             run_up  <= 1'b0;
+            ucount  <= '0;
+            usum    <= '0;
         end else begin
             gear    <= gear_d;
             hold    <= hold_d;
@@ -146,6 +177,8 @@ module vr_gear #(
             wbad    <= wbad_d;
             lock_ok <= lock_ok_d;
             run_up  <= run_up_d;
+            ucount  <= ucount_d;
+            usum    <= usum_d;
         end
     end
 

@@ -3,7 +3,7 @@ module vr_lf #(
     parameter int KI    = 1 << (F - 4),     // integral gain at x1: 1/16 fine LSB
     parameter int KI_CAL = 3 << (F - 4),    // at x1 on BWCAL's trim: 3/16, Kp/Ki 33 or more there
     parameter int SF    = 4,                // fraction bits of the slope beyond F
-    parameter int KS    = 1 << (F + SF - 12), // slope gain: 1/4096 fine LSB
+    parameter int KS    = 1 << (F + SF - 12), // slope gain at x1: 1/4096 fine LSB, zeros real to trim 31
     parameter int KM    = 1 << (F - 8),     // ramp feed-forward gain: 1/256 fine LSB
     parameter int PROBE = 2,                // calibration doublet, fine LSB
     parameter int SW    = F + SF + 7,       // s: +-64 fine LSB
@@ -45,6 +45,10 @@ module vr_lf #(
 
     logic signed [UW-1:0]  r;
     logic signed [UW-1:0]  ki1, kig, ke, m_w, m_x, base;
+    logic signed [SW:0]    ksg;
+    logic signed [SW+1:0]  mf_sum;
+    logic [F+SF-1:0]       mf_d, mfrac;
+    logic                  mf_on;
     logic                  s_on, m_on;
     logic signed [SW-1:0]  s_d;
     logic signed [MW-1:0]  m_d, m_u;
@@ -62,6 +66,13 @@ module vr_lf #(
             2'b10:   kig = ki1 <<< 4;
             2'b01:   kig = ki1 <<< 2;
             default: kig = ki1;
+        endcase
+
+        // the slope's gain follows the gear as Ki does, so Ki/Ks and the zeros' damping stay put
+        case (gear)
+            2'b10:   ksg = (SW+1)'(KS) <<< 4;
+            2'b01:   ksg = (SW+1)'(KS) <<< 2;
+            default: ksg = (SW+1)'(KS);
         endcase
         s_on = en && eon && sen && !tclr;
         m_on = en && eon && (p != 0) && !mld && !tclr;
@@ -97,7 +108,7 @@ module vr_lf #(
 
         always_comb begin
             // slope estimator
-            s_sum = {s[SW-1], s} + (eg ? -(SW+1)'(KS) : (SW+1)'(KS));
+            s_sum = {s[SW-1], s} + (eg ? -ksg : ksg);
             if (s_sum > (SW+1)'(SMAX))       c_s = SMAX;
             else if (s_sum < -(SW+1)'(SMAX)) c_s = -SMAX;
             else                              c_s = s_sum[SW-1:0];
@@ -148,14 +159,20 @@ module vr_lf #(
 
     assign {s_d, m_d, r_d, d_d} = e ? nxt[1] : nxt[0];
 
-    // mirror: the code of the cycle just ended, in its range
+    // mirror: the code of the cycle just ended, in its range, less the slope term while the
+    // loop runs; s carries the DAC's leakage and offset, so the mirror stays on V_diff in lock
     always_comb begin
-        mr_sum = {mirror[MRW-1], mirror} + (fine_o ? (MRW+1)'(d) : ((MRW+1)'(d) <<< 3));
+        mf_on  = en && eon && !seek && !tclr;
+        mf_sum = $signed((SW+2)'({1'b0, mfrac})) - (mf_on ? (SW+2)'(s) : '0);
+        mf_d   = mf_sum[F+SF-1:0];
+        mr_sum = {mirror[MRW-1], mirror} + (fine_o ? (MRW+1)'(d) : ((MRW+1)'(d) <<< 3))
+               + (MRW+1)'(mf_sum >>> (F + SF));
         if (mr_sum > (MRW+1)'(RMMAX))       mr_d = RMMAX;
         else if (mr_sum < -(MRW+1)'(RMMAX)) mr_d = -RMMAX;
         else                                 mr_d = mr_sum[MRW-1:0];
         if (zld)         mr_d = zval;
         if (clr || tclr) mr_d = '0;
+        if (zld || clr || tclr) mf_d = '0;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -165,6 +182,7 @@ module vr_lf #(
             r      <= '0;
             d      <= '0;
             mirror <= '0;
+            mfrac  <= '0;
             fine_o <= 1'b0;
         end else begin
             s      <= s_d;
@@ -172,6 +190,7 @@ module vr_lf #(
             r      <= r_d;
             d      <= d_d;
             mirror <= mr_d;
+            mfrac  <= mf_d;
             fine_o <= fine;
         end
     end
