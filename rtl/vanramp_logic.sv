@@ -58,11 +58,11 @@ module vanramp_logic #(
     );
 
     // gear and lock detector
-    logic gear_active, gear_start, gear_by_sum, lock_ok, run_up;
+    logic gear_active, gear_start, gear_by_sum, lock_ok, run_up, slewing;
 
     vr_gear u_gear (
         .clk(refclk), .rst_n, .e, .active(gear_active), .start(gear_start), .by_sum(gear_by_sum),
-        .start_gear(2'b10), .gear(bst), .lock_ok, .run_up
+        .start_gear(2'b10), .gear(bst), .lock_ok, .run_up, .slewing
     );
 
     // band table, counts, search
@@ -122,7 +122,7 @@ module vanramp_logic #(
 
     vr_lf #(.F(F), .KI(KI), .KS(KS), .PROBE(PROBE)) u_lf (
         .clk(refclk), .rst_n, .e,
-        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .clr(irst), .tclr(lf_tclr), .kup(trim_cal),
+        .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .slew(slewing), .clr(irst), .tclr(lf_tclr), .kup(trim_cal),
         .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),
         .seek(lf_seek), .goal(lf_goal), .probe, .zld(1'b0), .zval('0),
         .d(d_s), .fine_o(fine), .mirror, .s(lf_s), .mff(lf_mff)

@@ -4,8 +4,9 @@ module vr_gear #(
     parameter int RUN_UP    = 48,          // run of equal e that steps up one gear, ACQ and BWCAL
     // in LOCK: |sum ed| over a 64-cycle window, three times its spread at the ring's budget on
     // BWCAL's trim (8 w / delta = 18)
-    parameter int UP_WIN    = 64,
-    parameter int UP_SUM    = 54,
+    parameter int UP_WIN    = 128,
+    parameter int UP_SUM    = 96,
+    parameter int SLEW_RUN  = 16,          // a run this long is a slew: the slope stops learning
     parameter int LOCK_WIN  = 64,
     parameter int LOCK_RUN  = 32,
     parameter int LOCK_SUM  = 16
@@ -19,7 +20,8 @@ module vr_gear #(
     input  logic [1:0] start_gear,
     output logic [1:0] gear,
     output logic       lock_ok,
-    output logic       run_up
+    output logic       run_up,
+    output logic       slewing
 );
 
     localparam logic [1:0] X16 = 2'b10;
@@ -34,8 +36,10 @@ module vr_gear #(
     logic signed [7:0] wsum;
     logic              wbad;
     logic [4:0]        ones;
-    logic [6:0]        ucount;
-    logic signed [7:0] usum;
+    logic [7:0]        ucount;
+    logic signed [8:0] usum;
+
+    assign slewing = run >= 6'(SLEW_RUN);
 
     // ones among the last 31 samples
     always_comb begin
@@ -44,13 +48,13 @@ module vr_gear #(
     end
 
     // next state for e = 0 and e = 1; e drives only the final multiplexer
-    localparam int NW = 2 + 6 + 6 + 7 + 8 + 1 + 1 + 1 + 7 + 8;
+    localparam int NW = 2 + 6 + 6 + 7 + 8 + 1 + 1 + 1 + 8 + 9;
     logic [NW-1:0] next [2];
 
     for (genvar g = 0; g < 2; g++) begin : cand
         logic              eg, steady, down, up, w_end, u_end, u_far;
-        logic [6:0]        c_ucount;
-        logic signed [7:0] c_usum;
+        logic [7:0]        c_ucount;
+        logic signed [8:0] c_usum;
         logic [1:0]        c_gear;
         logic [5:0]        c_hold, c_run;
         logic [6:0]        c_wcount;
@@ -67,10 +71,10 @@ module vr_gear #(
             down   = steady && gear != X1 && sum32 <= 8'(STEP_SUM) && sum32 >= -8'(STEP_SUM);
 
             // the window of the sum rule runs whatever the gear, and restarts at each change
-            c_ucount = ucount + 7'd1;
-            c_usum   = usum + (eg ? -8'sd1 : 8'sd1);
-            u_end    = c_ucount == 7'(UP_WIN);
-            u_far    = u_end && (c_usum >= 8'(UP_SUM) || c_usum <= -8'(UP_SUM));
+            c_ucount = ucount + 8'd1;
+            c_usum   = usum + (eg ? -9'sd1 : 9'sd1);
+            u_end    = c_ucount == 8'(UP_WIN);
+            u_far    = u_end && (c_usum >= 9'(UP_SUM) || c_usum <= -9'(UP_SUM));
             if (u_end) begin
                 c_ucount = '0;
                 c_usum   = '0;
@@ -146,8 +150,8 @@ module vr_gear #(
     logic [6:0]        wcount_d;
     logic signed [7:0] wsum_d;
     logic              wbad_d, lock_ok_d, run_up_d;
-    logic [6:0]        ucount_d;
-    logic signed [7:0] usum_d;
+    logic [7:0]        ucount_d;
+    logic signed [8:0] usum_d;
 
     assign {gear_d, hold_d, run_d, wcount_d, wsum_d, wbad_d, lock_ok_d, run_up_d, ucount_d, usum_d} =
         e ? next[1] : next[0];

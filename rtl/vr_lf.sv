@@ -17,6 +17,7 @@ module vr_lf #(
     input  logic                  fine,
     input  logic                  eon,
     input  logic                  sen,
+    input  logic                  slew,
     input  logic                  clr,
     input  logic                  tclr,
     input  logic                  kup,
@@ -74,7 +75,8 @@ module vr_lf #(
             2'b01:   ksg = (SW+1)'(KS) <<< 2;
             default: ksg = (SW+1)'(KS);
         endcase
-        s_on = en && eon && sen && !tclr;
+        // no learning in a slew, where e saturates and s would wind up
+        s_on = en && eon && sen && !slew && !tclr;
         m_on = en && eon && (p != 0) && !mld && !tclr;
         ke   = (eon ? kig : '0) + (m_on ? UW'(KM) : '0);
         m_u  = mld ? mff_in : mff;

@@ -61,7 +61,7 @@ module vr_cosim #(
             u.u_ctl.cft        = 1'b0;
             u.u_ctl.lf_fine    = 1'b1;
             u.u_ctl.lf_eon     = 1'b1;
-            u.u_ctl.lf_sen     = P_LOCKED;
+            u.u_ctl.lf_sen     = 1'b1;
             u.u_ctl.lf_tclr    = 1'b0;
             u.u_ctl.lol_restart = !P_LOCKED;
             u.u_ctl.lol_live   = 1'b1;
