@@ -82,14 +82,15 @@ LogicOutputs Logic::outputs() const {
     return o;
 }
 
-const VerilatedVar* Logic::find(const std::string& path) const {
+const VerilatedVar* Logic::find(const std::string& path, int dims) const {
     auto dot = path.rfind('.');
     std::string scope_name = "vanramp_logic.vanramp_logic";
     if (dot != std::string::npos) scope_name += "." + path.substr(0, dot);
     const VerilatedScope* scope = context_->scopeFind(scope_name.c_str());
     std::string name = dot == std::string::npos ? path : path.substr(dot + 1);
     const VerilatedVar* var = scope ? scope->varFind(name.c_str()) : nullptr;
-    if (!var || var->udims() != 0 || var->entBits() > 64) throw std::runtime_error("the logic has no scalar signal " + path);
+    if (!var || var->udims() != dims || var->entBits() > 64)
+        throw std::runtime_error(std::string("the logic has no ") + (dims ? "array " : "scalar signal ") + path);
     return var;
 }
 
@@ -120,6 +121,41 @@ void Logic::force(const std::string& path, long value) {
     case VLVT_UINT32: *static_cast<uint32_t*>(var->datap()) = uint32_t(raw); break;
     case VLVT_UINT64: *static_cast<uint64_t*>(var->datap()) = raw; break;
     default: throw std::runtime_error("signal " + path + " has a type the model cannot write");
+    }
+}
+
+long Logic::signal(const std::string& path, int index) const {
+    const VerilatedVar* var = find(path, 1);
+    if (index < var->low(1) || index > var->high(1))
+        throw std::runtime_error("index " + std::to_string(index) + " is outside " + path);
+    int at = index - var->low(1);
+    uint64_t raw;
+    switch (var->vltype()) {
+    case VLVT_UINT8: raw = static_cast<const uint8_t*>(var->datap())[at]; break;
+    case VLVT_UINT16: raw = static_cast<const uint16_t*>(var->datap())[at]; break;
+    case VLVT_UINT32: raw = static_cast<const uint32_t*>(var->datap())[at]; break;
+    case VLVT_UINT64: raw = static_cast<const uint64_t*>(var->datap())[at]; break;
+    default: throw std::runtime_error("array " + path + " has a type the model cannot read");
+    }
+    int bits = int(var->entBits());
+    if (bits < 64) raw &= (uint64_t(1) << bits) - 1;
+    return long(raw);
+}
+
+void Logic::force(const std::string& path, int index, long value) {
+    const VerilatedVar* var = find(path, 1);
+    if (index < var->low(1) || index > var->high(1))
+        throw std::runtime_error("index " + std::to_string(index) + " is outside " + path);
+    int bits = int(var->entBits());
+    uint64_t raw = uint64_t(value);
+    if (bits < 64) raw &= (uint64_t(1) << bits) - 1;
+    int at = index - var->low(1);
+    switch (var->vltype()) {
+    case VLVT_UINT8: static_cast<uint8_t*>(var->datap())[at] = uint8_t(raw); break;
+    case VLVT_UINT16: static_cast<uint16_t*>(var->datap())[at] = uint16_t(raw); break;
+    case VLVT_UINT32: static_cast<uint32_t*>(var->datap())[at] = uint32_t(raw); break;
+    case VLVT_UINT64: static_cast<uint64_t*>(var->datap())[at] = raw; break;
+    default: throw std::runtime_error("array " + path + " has a type the model cannot write");
     }
 }
 

@@ -33,13 +33,17 @@ public:
     // an internal signal by its instance path below the top, e.g. "u_bwcal.q"; sign-extended
     // when the signal is declared signed
     long signal(const std::string& path) const;
+    // one element of an unpacked array, unsigned
+    long signal(const std::string& path, int index) const;
     // writes a flop's stored value between clock edges; the next edge reads it
     void force(const std::string& path, long value);
+    // the same for one element of an unpacked array of flops, e.g. "u_search.centre"
+    void force(const std::string& path, int index, long value);
 
 private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vvanramp_logic> top_;
-    const VerilatedVar* find(const std::string& path) const;
+    const VerilatedVar* find(const std::string& path, int dims = 0) const;
     const uint8_t* state_ = nullptr;
 };
 

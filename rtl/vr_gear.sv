@@ -5,7 +5,7 @@ module vr_gear #(
     // in LOCK: |sum ed| over a 64-cycle window, three times its spread at the ring's budget on
     // BWCAL's trim (8 w / delta = 18)
     parameter int UP_WIN    = 128,
-    parameter int UP_SUM    = 96,
+    parameter int UP_SUM    = 112,
     parameter int SLEW_RUN  = 16,          // a run this long is a slew: the slope stops learning
     parameter int LOCK_WIN  = 64,
     parameter int LOCK_RUN  = 32,

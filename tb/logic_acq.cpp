@@ -101,7 +101,40 @@ void acquisition(Bench& bench, const Params& tt, const Step& step, const std::st
 
 }
 
+// R44: the manual start at x16 against a DAC offset of x fine LSB a cycle (a leakage of
+// x * dac_fine_vps, with no slope in V_diff); LOCK within the bound of the start
+void offset(Bench& bench, const Params& tt, double lsb) {
+    char name[48];
+    std::snprintf(name, sizeof name, "acq_offset_%s%glsb", lsb > 0 ? "p" : "m", std::fabs(lsb));
+    bench.run_case(name, [&](const std::string& c) {
+        Params p = tt;
+        p.set("dac_leak_vps", -lsb * tt.get("dac_fine_vps"));
+        p.set("dac_leak_slope_per_s", 0.0);
+        Loop loop(p, seed);
+        loop.set_noise(sources(RingNoise::measured));
+        manual_lock_start(loop);
+        Watch w(loop);
+        long at = loop.cycle();
+        bool locked = w.run_until(acq_bound, [&] { return w.loop.outputs().lock; });
+        bool lol = w.first_lol >= 0 || w.visited("FLL");
+        bench.check(c + "/lock", locked && !lol,
+                    (locked ? "LOCK " + std::to_string(w.since(at)) + " cycles after the start"
+                            : "no LOCK in " + std::to_string(acq_bound) + " cycles") +
+                        ", s " + fmt(loop.logic().signal("u_lf.s") / 16384.0) + " fine LSB; " + w.path(6) + "; " +
+                        w.snapshot());
+        if (!locked) return;
+        w.phases.clear();
+        w.recording = true;
+        w.run(1025);
+        double worst = worst_window_error(w.phases, loop.t_ref(), 128, 800e6);
+        bench.check(c + "/fout", worst <= fout_tolerance,
+                    "largest 128-cycle error " + fmt(worst * 100, 3) + " % over 1024 cycles");
+    });
+}
+
 void acquisition_cases(Bench& bench, const Params& tt) {
+    // the offset that acquisition within 1000 cycles allows, and twice it (doc/rtl.md)
+    for (double lsb : {0.5, -0.5, 1.0, -1.0}) offset(bench, tt, lsb);
     std::vector<Step> steps = {{"p300ps", 300e-12, 0}, {"m300ps", -300e-12, 0}, {"p0.2pct", 0, 2e-3}, {"m0.2pct", 0, -2e-3}};
     for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off})
         for (const auto& s : steps)
@@ -154,10 +187,10 @@ void long_lock(Bench& bench, const Params& tt, RingNoise noise) {
 
 // R16 on the calibrated loop: the start from reset with every noise source on, BWCAL's trim,
 // then 1e5 cycles from LOCK
-void calibrated_long_lock(Bench& bench, const Params& tt) {
-    bench.run_case("locked_1e5_calibrated", [&](const std::string& c) {
-        Loop loop(tt, seed);
-        loop.set_noise(sources(RingNoise::measured));
+void calibrated_long_lock(Bench& bench, const Params& tt, RingNoise noise) {
+    bench.run_case("locked_1e5_calibrated" + suffix(noise), [&](const std::string& c) {
+        Loop loop(with_ring_noise(tt, noise), seed);
+        loop.set_noise(sources(noise));
         loop.reset();
         Watch w(loop);
         if (!w.run_until(start_bound, [&] { return w.loop.outputs().lock; })) {
@@ -325,7 +358,7 @@ void lol_window(Bench& bench, const Params& tt, double ratio, RingNoise noise) {
 
 void lock_cases(Bench& bench, const Params& tt) {
     for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off}) long_lock(bench, tt, noise);
-    calibrated_long_lock(bench, tt);
+    for (RingNoise noise : {RingNoise::measured, RingNoise::budget}) calibrated_long_lock(bench, tt, noise);
     calibration_kept(bench, tt);
     for (RingNoise noise : {RingNoise::measured, RingNoise::off}) handover(bench, tt, noise);
     for (double ratio : {0.03, -0.03, 0.005, -0.005}) lol_window(bench, tt, ratio, RingNoise::measured);

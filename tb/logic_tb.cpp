@@ -354,6 +354,7 @@ int main(int argc, char** argv) {
         {"fault", [&] { fault_cases(bench, tt); }},
         {"acquisition", [&] { acquisition_cases(bench, tt); }},
         {"lock", [&] { lock_cases(bench, tt); }},
+        {"calibration", [&] { calibration_cases(bench, tt); }},
         {"storm", [&] { storm_cases(bench, tt); }},
         {"writes", [&] { write_cases(bench, tt); }},
         {"reset", [&] { reset_cases(bench, tt); }},

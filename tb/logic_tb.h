@@ -97,6 +97,7 @@ void lock_cases(Bench& bench, const Params& tt);
 void fault_cases(Bench& bench, const Params& tt);
 void storm_cases(Bench& bench, const Params& tt);
 void write_cases(Bench& bench, const Params& tt);
+void calibration_cases(Bench& bench, const Params& tt);
 
 // limits by cycles
 const long start_bound = 250000;
