@@ -2,8 +2,8 @@ module vr_gear #(
     parameter int HOLD      = 32,          // cycles a gear holds before any change
     parameter int STEP_SUM  = 4,           // step down when |sum ed| <= this over HOLD cycles
     parameter int RUN_UP    = 48,          // run of equal e that steps up one gear, ACQ and BWCAL
-    // in LOCK: |sum ed| over a 64-cycle window, three times its spread at the ring's budget on
-    // BWCAL's trim (8 w / delta = 18)
+    // in LOCK: |sum ed| over a 128-cycle window, four times its spread of 28 at the ring's budget
+    // on BWCAL's trim; three times it (96) still rose twice in 1e5 calibrated cycles
     parameter int UP_WIN    = 128,
     parameter int UP_SUM    = 112,
     parameter int SLEW_RUN  = 16,          // a run this long is a slew: the slope stops learning

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # Bench logic (signoff command bench, no analog corner). It prints one line a check of the
 # self-checking bench around the C++ loop model (build/logic_tb_work/logic_tb) and of the
-# Icarus storm (tb/storm_tb.sv), then reset_unknowns from the Icarus reset test,
-# smoke_failures from the Icarus smoke bench, failures (the failed checks of all three benches,
-# read as logic.failures) and the run time.
+# Icarus storm (tb/storm_tb.sv), the failed checks of each group of cases, then reset_unknowns
+# from the Icarus reset test, smoke_failures from the Icarus smoke bench, failures (the failed
+# checks of all three benches, read as logic.failures) and the run time.
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic_tb_work}
 mkdir -p "$out"
@@ -45,6 +45,23 @@ for seed in 21 22; do
     echo "$check"
     case "$check" in *": FAIL"*) storm=$((storm + 1)) ;; esac
 done
+
+# failed checks per group of cases; a group with no check at all cannot pass
+group() {
+    local name=$1 pattern=$2 seen failed
+    seen=$(cat "$out/logic_tb.log" "$out"/storm_*.log | grep -cE "^($pattern)[^ ]*/[^ ]+: (PASS|FAIL)") || true
+    [ "$seen" -gt 0 ] || { echo "group $name has no check" >&2; exit 1; }
+    failed=$(cat "$out/logic_tb.log" "$out"/storm_*.log | grep -cE "^($pattern)[^ ]*/[^ ]+: FAIL") || true
+    echo "$name = $failed"
+}
+group lol_window 'lol_window_'
+group calibration_kept 'calibration_kept|bwcal_lol_|stale_table_|handover_long_lock'
+group writes 'write_in_'
+group reset_states 'reset_in_'
+group storm 'storm_seed|storm_x_seed'
+group targets 'uncovered_|refuse_in_'
+group acquisition 'acq_'
+group r16 'locked_1e5'
 
 echo "$unknowns"
 echo "smoke_failures = $smoke"
