@@ -134,7 +134,7 @@ void offset(Bench& bench, const Params& tt, double lsb) {
 
 void acquisition_cases(Bench& bench, const Params& tt) {
     // the offset that acquisition within 1000 cycles allows, and twice it (doc/rtl.md)
-    for (double lsb : {0.5, -0.5, 1.0, -1.0}) offset(bench, tt, lsb);
+    for (double lsb : {0.25, -0.25, 0.5, -0.5}) offset(bench, tt, lsb);
     std::vector<Step> steps = {{"p300ps", 300e-12, 0}, {"m300ps", -300e-12, 0}, {"p0.2pct", 0, 2e-3}, {"m0.2pct", 0, -2e-3}};
     for (RingNoise noise : {RingNoise::measured, RingNoise::budget, RingNoise::off})
         for (const auto& s : steps)
