@@ -87,10 +87,10 @@ BWCAL's trim this way. Writing the manual bit to a new value restarts at RESET.
 | BIAS | all off, irst, band 0, ring and divider stopped | after 500 cycles (10 µs): SEARCH (manual after a divider fault: ACQ) |
 | SEARCH | run, modulus 5, DAC in the full range | table filled: TRIM |
 | TRIM | run, DAC off | band and trim set (the seed, plus BWCAL's offset once calibrated): FLL; no band covers N: FAIL |
-| FLL | run, modulus 5, DAC bursts in the full range | \|Δf\|/f below 1e-3: ACQ; 24 iterations or a band end: FAIL |
+| FLL | run, modulus 5, DAC bursts in the full range | \|Δf\|/f below 1e-3: ACQ; the goal past ±EDGE: TRIM in the adjacent band; 24 iterations or a band end: FAIL |
 | ACQ | loop on, fine range, modulus N | lock detector passes: BWCAL the first time after start-up, else LOCK |
-| BWCAL | as LOCK, with probe doublets; a run of 48 raises the gear in place | trim settled or at an end: ACQ |
-| LOCK | loop on, slope learning; a run of 48 raises the gear in place | new target, loss of lock, hand-over |
+| BWCAL | loop on, slope learning, probe doublets; a run of 48 raises the gear in place | trim settled or at an end: ACQ |
+| LOCK | loop on, slope learning; the gear rises in place on the sum of ed over 128 cycles | new target, loss of lock, the mirror past ±EDGE (hand-over) |
 | FAIL | run, band 0, integrator held at the range end, −EDGE, cal_fail | a target that is taken |
 
 RAMP, STANDBY and RELOCK are not built and have no state code yet. The unused codes of the
@@ -110,7 +110,8 @@ set for a proportional step δ of 3.2 ps (see BWCAL below), which is trim 25 in 
 
 FLL starts from the table's V_diff estimate, after irst. Each iteration seeks the goal with
 the DAC, holds with the DAC off, counts 2560 cycles at modulus 5 and moves the goal by the
-count error times k_b. When the goal passes ±EDGE the next band is taken from its centre.
+count error times k_b. When the goal passes ±EDGE the adjacent band is handed over to (see
+Hand-over below).
 
 EDGE, the integrator's range end, is 5300 mirror units. The mirror counts fine LSB-cycles,
 and a full LSB is taken as 8 of them, so a unit is one eighth of the DAC's full LSB-cycle.
@@ -131,37 +132,105 @@ table.
 ## ACQ gears and lock
 
 vr_gear holds the gear. Each gear holds at least 32 cycles. It steps down when |Σed| ≤ 4 over
-its last 32 cycles (ed = +1 for e = 0). A run of 48 equal e steps up one gear, after the same
-32-cycle hold, and never straight to x16. In LOCK and BWCAL a run of 48 raises the gear in
-place, without a change of state, so LOCK and the lock flag are left only on loss of lock (the
-count window), a new target or a hand-over. A run of 48 at x1 means an error beyond x1's hold
-range of about 95 kHz, and x4 holds four times that with a step of 9.6 ps. Jumping to x16 would
-throw away the integral state and add 38 ps steps, and a second run of 48 at x4 still reaches
-x16.
+its last 32 cycles (ed = +1 for e = 0). In ACQ and BWCAL a run of 48 equal e steps up one
+gear, after the same 32-cycle hold, and never straight to x16. In LOCK the gear rises on the
+sum of ed instead (see below), in place, without a change of state, so LOCK and the lock flag
+are left only on loss of lock (the count window), a new target or a hand-over. Jumping to x16
+would throw away the integral state, and a second rise at x4 still reaches x16.
 
 The integral gain follows the gear: Ki = 1/16 fine LSB at x1, 1/4 at x4 and 1 at x16, so Kp/Ki
 is the same at every gear. On a calibrated trim it is three times that, 3/16 at x1 (vr_ctl's
 trim_cal). A calibrated trim is BWCAL's own, every later seed plus BWCAL's offset (see BWCAL
-below), or a manual trim written with bit 2 of the control register. At 1/16 the calibrated
-loop at tt left x1 on runs of 48 some 16 to 40 times in 10^5 cycles under the ring's flicker,
-and at 3/16 the logic bench's calibrated lock holds 10^5 cycles with no gear change. Kp/Ki on
-BWCAL's trims is then 33 to 46 at the five corners (36 at tt's trim 24, 33 at fs_cold's 28); at
-the seed trims it would fall to 11 (fast, trim 12), so the higher gain waits for BWCAL. With
-the quiet ring's sets at Ki = 1/16, Kp/Ki is 70 at tt's seed trim 18 in band 4 (a 125 kHz step
-against 28.5 kHz for a fine LSB held a cycle) and 101 at its calibrated trim 23. The lowest is
-at the seed trims of fast (34, trim 12) and fs_cold (36, trim 14), where Ki = 1/8 would give 17
-and 18. The slope estimator (Ks = 1/4096) learns in BWCAL at every gear, and in ACQ and LOCK at
-x4 and x1. At x4 an unlearned DAC offset of 0.1 fine LSB takes a mean ed of 0.4, which keeps
-|Σed| above 4 and the gear from stepping down.
+below), or a manual trim written with bit 2 of the control register.
 
-In BWCAL a run of 48 raises the gear in place, without a change of state, and vr_bwcal holds
-its measurement until the gear is back at x1 (see BWCAL below).
+The gains on the logic bench's tt set (tests/cases/model_tt.params), in band 6 at 800 MHz
+(V_diff −0.167 V, 762 MHz/V, 4.42 MHz/µA into istv):
+
+| quantity | trim 16 (manual), Ki = 1/16 | trim 24 (BWCAL's), Ki = 3/16 |
+|---|---|---|
+| Ip | 16.4 nA | 29.5 nA |
+| proportional step Δf_p at x1, the hold range | 72.6 kHz | 130 kHz |
+| δ = Δf_p·T_ref/f | 1.81 ps | 3.26 ps |
+| a fine LSB held a cycle | 42.9 kHz (A = 1.07 ps a cycle) | 42.9 kHz |
+| Kp/Ki | 27 | 16 |
+
+x4 and x16 hold 3.99 and 15.9 times the x1 range (prop_boost). Kp/Ki is below the 32 that the
+plan asks for at both trims. At Ki = 1/16 the calibrated trim would give 49, but the
+calibrated lock then left x1 under the ring's flicker (doc/failures.md, vanramp_logic 14).
+
+### Slope learner
+
+s learns in ACQ, BWCAL and LOCK at every gear, with Ks = 1/4096 fine LSB at x1, 1/1024 at x4
+and 1/256 at x16, scaled with the gear as Ki is. RAMP, when it is built, leaves it off, since
+m's own learner carries a ramp. s stops learning while the present run of equal e is 16 or
+longer: e is then saturated by a slew, and s would wind up. A 0.2 % step at x16 without that
+rule left s 0.15 fine LSB off, which x1 cannot hold.
+
+In a cycle of the loop the phase error moves by δ·ed from the proportional path, and by A
+times the integrator's V_diff, which integrates Ki·ed + s. With ed taken as linear, the open
+loop is (δ·z² + A·Ki·z + A·Ks)/z³ in z = 1 − 1/q (q the cycle delay), and its two zeros are
+real when
+
+Ks ≤ Ki²·A/(4δ).
+
+Because δ, Ki and Ks all scale with the gear G (δ·G, Ki·G, Ks·G), both sides scale as G and
+the bound holds at every gear if it holds at x1. At trim 16 with Ki = 1/16 the bound is
+1/1730 (Ks = 1/4096 is 2.4 times under it), and at trim 24 with Ki = 3/16 it is 1/345. A
+larger Ks was tried before and failed under the ring's white FM, which lowers K_BB until the
+crossover meets the zeros (doc/failures.md, vanramp_logic 10), so Ks at x1 is unchanged.
+
+While the gear's integral holds a DAC offset x (fine LSB a cycle), the mean of ed is
+x_r/(Ki·G) for the part x_r that s has not learned, and s moves by Ks·G times that mean. So
+x_r decays as exp(−n·Ks/Ki), with the time constant Ki/Ks = 256 cycles at every gear (768 on
+a calibrated trim). Lock needs |Σed| ≤ 16 over a 64-cycle window at x1, that is
+x_r ≤ Ki/4 = 1/64 fine LSB. Acquisition from x then takes about 256·ln(64·x) + 64 cycles, so
+1000 cycles allow 0.6 fine LSB a cycle by the reckoning. The allowed offset is stated as
+**0.25 fine LSB a cycle** (about 774 cycles by the reckoning), since the noise and the
+32-cycle holds add to it. The logic bench runs ±0.25 and ±0.5 (acq_offset cases). The DAC's
+leakage at tt is 4·10^-5 fine LSB a cycle (dac_leak_vps).
+
+### Gear rule in LOCK
+
+At x1 in lock the phase error φ moves each cycle by −δ·ed plus the ring's own random walk, of
+rms w a cycle. Over a window of W cycles, Σed = (φ_0 − φ_W + Σnoise)/δ, and for a window far
+longer than the loop's time constant (about 4 cycles at 2 MHz) the noise term dominates, so
+Σed's spread is √W·w/δ. With w = 8.3 ps at the ring's budget (5.2 ps measured), it is 8w/δ =
+20 for W = 64 and 29 for W = 128 at trim 24, and 37 and 52 at trim 16.
+
+LOCK raises its gear when |Σed| ≥ 112 over a window of 128 cycles, about four times the
+spread at BWCAL's trim. A frequency error beyond x1's hold range saturates e and gives
+|Σed| = 128, so it is caught within two windows. Runs were made on the logic bench's lock
+cases (locked_1e5 and the calibrated lock, 10^5 cycles each):
+
+| window, threshold | trim 16, measured | trim 16, budget | trim 16, ring off | BWCAL's trim, measured | BWCAL's trim, budget |
+|---|---|---|---|---|---|
+| 64, 54 | 656 | 928 | 4 | 8 | not run |
+| 64, 60 | 506 | 834 | 4 | 2 | 16 |
+| 128, 96 | 320 | 634 | 6 | 2 | not run |
+| 128, 112 (kept) | 124 | 590 | 4 | 0 | see doc/logic_bench.md |
+
+At trim 16 δ is a fifth of w at the budget, so no threshold within W catches a real error
+and stays quiet there. A trim floor would fix it but would put the bandwidth at 6 to 13 MHz.
+The manual trim is a bring-up setting, and R16 is held on the calibrated trim. The cost of
+the long window is a slower rise after a large step in LOCK: a 0.2 % step taken in LOCK now
+leaves a 128-cycle frequency error of 0.3 to 0.8 % in the next 1024 cycles (doc/logic_bench.md).
 
 Lock is declared when a 64-cycle window at x1 has |Σed| ≤ 16 and no run over 32, and the
-last count window of vr_lol is in bound. At lock the mirror is loaded with the V_diff
-estimate of the band in use. In LOCK, when the estimate leaves ±0.3 V, the band is handed
-over through TRIM and FLL. In LOCK at fixed N this can only happen at entry, since f is
-held at N·f_ref.
+last count window of vr_lol is in bound. At lock the mirror is not reloaded: it holds V_diff
+as FLL measured it, updated by every code since (see Loop filter).
+
+### Hand-over
+
+One test serves FLL and LOCK (and RAMP once it is built): a measured V_diff past ±EDGE. In
+FLL it is the next goal, the mirror plus the count error times k_b. In LOCK it is the mirror.
+Past +EDGE the band above is taken, past −EDGE the band below, through TRIM (its seed plus
+BWCAL's offset) and FLL from that band's centre. TRIM's own selection takes a band whose
+table estimate lies within ±4800 mirror units (±0.3 V), and a band is left only past ±5300,
+so a band is never left at the point where it was chosen. Once in FLL the table is not
+consulted again, so a stale table can choose a poor first band but cannot make LOCK and TRIM
+alternate (R48). At the top and bottom bands there is no band to hand over to: LOCK stays, and
+FLL goes to FAIL. The FLL iterations are counted across hand-overs, so 24 iterations still
+end a search that finds no band.
 
 ## BWCAL
 
@@ -237,7 +306,12 @@ until the comparison first reverses, then by 1 a measurement for 12 more, and en
 mean of the last 8 trims, rounded. A trim pushed past 0 or 31 ends BWCAL with trim_end. The
 count runs only while the gear is at x1, the sequencer is in BWCAL and 64 quiet cycles have
 passed since either last changed, so a run of 48 costs the measurement only the cycles away
-from x1. Loss of lock leaves BWCAL for FLL, and the next lock resumes the same measurement.
+from x1. Loss of lock leaves BWCAL for FLL, and the measurement it cut into (its count, or the
+three cycles of products and decision after it) is taken again from its settling at the next
+lock, so no result carries a loss of lock. cal_done is a level, set with BWCAL's result and
+held until the next start (cal_go) or a new seed, so a loss of lock at the last step loses no
+result: the next lock in BWCAL reads it at once. vr_ctl reads it only while cal_go is low, so a
+level left from before a RESET is never taken.
 
 The doublet is large on purpose. It steps the phase by about 11 ps at tt (0.7 ps a fine LSB
 in band 4), which is close to the rms of the tones by which the bandwidth is defined (half the
@@ -281,11 +355,11 @@ Each reference cycle n:
 
 | term | equation |
 |---|---|
-| slope | s[n] = s[n−1] + Ks·ed[n], Ks = 1/4096 |
+| slope | s[n] = s[n−1] + Ks·G·ed[n], Ks = 1/4096, held while the run of equal e is 16 or more |
 | DAC input | u[n] = Ki·G·ed[n] + s[n−1] + p·mff[n] + probe[n]·PROBE, G = 1, 4, 16 |
 | code | d[n] = sat31(floor(v[n]/L)), v[n] = u[n] + r[n−1], L = 1 (fine) or 8 |
 | residue | r[n] = v[n] − L·d[n], saturated at ±8 fine LSB |
-| mirror | M[n] = M[n−1] + L·d[n−1] |
+| mirror | M[n] = M[n−1] + L·d[n−1] − s[n−1] while the loop runs (ACQ, BWCAL, LOCK), else M[n−1] + L·d[n−1] |
 
 Every term is held in fine LSB with 10 fraction bits in both ranges, so a range change loses
 no charge. The slope has four more fraction bits, and the DAC input takes it truncated to 10.
@@ -301,8 +375,10 @@ Ks = 1/4096 it held at trims 14, 18, 22, 26 and 30. Both were development runs o
 parameter. The slope takes 16 times longer than at 1/256 to learn the DAC's drift.
 
 In seek mode the code is the full-range code that brings M + L·d to a goal,
-rounded to one full LSB. The mirror also counts the slope estimator's leakage correction, so
-it drifts in lock; it is reloaded from the count-based estimate when lock is declared.
+rounded to one full LSB. The slope term carries the DAC's leakage and offset, so V_diff moves
+by the codes less s, and the mirror subtracts s (with its 14 fraction bits kept) while the
+loop runs. It then stays on V_diff through a long lock with the DAC's drift at its budget
+(handover_long_lock), and LOCK's hand-over can act on it.
 
 ## Timing
 
@@ -399,3 +475,7 @@ LOCK is refused with the lock kept.
   through TRIM, FLL and ACQ.
 - The band-table multiplier path is the slowest in the rough check and has not been through
   the kit's flow.
+- R16 holds on BWCAL's trim but not at the manual trim 16, where δ is a fifth of the ring's
+  random walk at its budget, and a 0.2 % step taken in LOCK is corrected slowly, since the
+  gear rises only at the end of a 128-cycle window.
+- Kp/Ki is 27 at trim 16 and 16 on BWCAL's trim 24 at tt, under the plan's 32.
