@@ -1,7 +1,7 @@
 module vanramp_logic #(
     parameter int F  = 10,                 // loop filter: fraction bits of a fine LSB
     parameter int KI = 1 << (F - 4),       // integral gain at x1: 1/16 fine LSB
-    parameter int KS = 4                   // slope gain in 2^-(F+4) fine LSB: 1/4096
+    parameter int KS = 4                   // slope gain at x1 in 2^-(F+4) fine LSB: 1/4096
 ) (
     input  logic       refclk,             // ref (a reserved word of SystemVerilog)
     input  logic       rst_n,
@@ -27,8 +27,8 @@ module vanramp_logic #(
     output logic       trim_end
 );
 
-    // BWCAL's doublet, fine LSB: a phase step near 11 ps, about the rms of the tones by which the
-    // bandwidth is defined, so that the correlation sees the detector's gain that the loop sees
+    // BWCAL's doublet, fine LSB: a phase step near 17 ps at tt (band 6), about the detector's input
+    // jitter, so that the correlation sees the detector's gain that the loop sees
     localparam int PROBE = 16;
 
     // registers

@@ -1,14 +1,14 @@
 module vr_lf #(
     parameter int F     = 10,               // fraction bits of a fine LSB
-    parameter int KI    = 1 << (F - 4),     // integral gain at x1: 1/16 fine LSB
-    parameter int KI_CAL = 3 << (F - 4),    // at x1 on BWCAL's trim: 3/16, Kp/Ki 33 or more there
+    parameter int KI    = 1 << (F - 4),     // integral gain at x1: 1/16 fine LSB, Kp/Ki 27 at trim 16
+    parameter int KI_CAL = 3 << (F - 4),    // at x1 on BWCAL's trim: 3/16, Kp/Ki 16 at tt's trim 24
     parameter int SF    = 4,                // fraction bits of the slope beyond F
-    parameter int KS    = 1 << (F + SF - 12), // slope gain at x1: 1/4096 fine LSB, zeros real to trim 31
+    parameter int KS    = 1 << (F + SF - 12), // slope gain at x1: 1/4096 fine LSB, 2.4 times under the real-zero bound at trim 16
     parameter int KM    = 1 << (F - 8),     // ramp feed-forward gain: 1/256 fine LSB
     parameter int PROBE = 2,                // calibration doublet, fine LSB
     parameter int SW    = F + SF + 7,       // s: +-64 fine LSB
     parameter int MW    = F + 9,            // mff: +-256 fine LSB, a full-scale ramp
-    parameter int MRW   = 16                // mirror: +-2 V at 62.5 uV a fine LSB-cycle
+    parameter int MRW   = 16                // mirror: +-1.8 V at tt's 56 uV a fine LSB-cycle
 ) (
     input  logic                  clk,
     input  logic                  rst_n,
