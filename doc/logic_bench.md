@@ -11,8 +11,8 @@ register storms and reset. It is the signoff command bench
 | command | does |
 |---|---|
 | `make logic-tb` | builds build/logic_tb_work/logic_tb from tb/logic_*.cpp, linked with the model's library (MODEL_CXXFLAGS, MODEL_LIBS) |
-| `build/logic_tb_work/logic_tb tests/cases/model_tt.params [--only GROUP]` | runs the cases (groups: measure, start, refusal, fault, acquisition, lock, storm, writes, reset) |
-| `bash tb/logic_bench.sh` | the Icarus reset test and smoke bench, `make logic-tb`, the model bench, the Icarus storm (tb/storm_tb.sv, seeds 21 and 22); prints every check of the model bench and the storm, then reset_unknowns, smoke_failures, failures (the failed checks of the model bench, the storm and the smoke bench) and run_time_s |
+| `build/logic_tb_work/logic_tb tests/cases/model_tt.params [--only GROUP]` | runs the cases (groups: measure, start, refusal, fault, acquisition, lock, calibration, storm, writes, reset) |
+| `bash tb/logic_bench.sh` | the Icarus reset test and smoke bench, `make logic-tb`, the model bench, the Icarus storm (tb/storm_tb.sv, seeds 21 and 22); prints every check of the model bench and the storm, the failed checks of each row group (below), then reset_unknowns, smoke_failures, failures (the failed checks of the model bench, the storm and the smoke bench) and run_time_s |
 
 Each check prints one line, `case/check: PASS|FAIL detail`. A failing check names the cycle,
 the control state and the pins (band, trim, boost, code, modulus, run, irst, lock, lol,
@@ -65,15 +65,18 @@ detector noise stay on in every case.
 | dead_ring | the dead-ring set | the same |
 | ring_x3_n8, _n16, _n16_manual | the ring ×3 set, calibrated or manual at band 0 | no LOCK, or none off frequency; FAIL or lol within 200,000 cycles; \|V_diff\| ≤ 0.405 V |
 | acq_STEP_at_POINT | manual start at 800 MHz (the set's band, trim 16, V_diff preset where the band gives 800 MHz); at the first cycle of ×16, ×4 or ×1 in ACQ, or of LOCK, a step: the reference phase by ±300 ps, or V_diff by the amount that moves the ring ±0.2 % | no lol and no FLL; the gear moves one step at a time; LOCK within 1000 cycles of the step; 128-cycle frequency within 0.1 % over 1024 cycles |
+| acq_offset_p0.25lsb, _m0.25lsb, _p0.5lsb, _m0.5lsb | manual start at x16 as above, the DAC's leakage set to ±0.25 or ±0.5 fine LSB a cycle (dac_leak_vps, no slope in V_diff); 0.25 is the offset that doc/rtl.md allows | no lol; LOCK within 1000 cycles of the start; 128-cycle frequency within 0.1 % over 1024 cycles |
 | locked_1e5 | manual lock (trim 16), then 100,000 cycles with every noise source on | no gear change, no exit from LOCK, the lock flag low in no cycle, no lol |
-| locked_1e5_calibrated | calibrated start from reset with the measured noise, then 100,000 cycles from LOCK at BWCAL's trim | the same |
-| calibration_kept | calibrated start, then from LOCK in turn: a hand-over (the band flop forced two bands away, so that the band in use no longer covers N), target 12, target 16, a divider restart (a count window with no edge, forced) | first lock through BWCAL with the offset equal to BWCAL's trim less the seed; after each event LOCK again through TRIM (SEARCH for the restart), no BWCAL, the trim equal to the new seed plus the offset, marked calibrated, at the right m; back at N = 16 the first band and trim |
+| locked_1e5_calibrated, _ring_budget | calibrated start from reset with the measured noise or the ring's at its budget, then 100,000 cycles from LOCK at BWCAL's trim | the same |
+| calibration_kept | calibrated start, then from LOCK in turn: a hand-over (the band flop forced two bands away, so that the count window sees loss of lock and FLL hands over band by band), target 12, target 16, a divider restart (a count window with no edge, forced) | first lock through BWCAL with the offset equal to BWCAL's trim less the seed; after each event LOCK again through TRIM (SEARCH for the restart), no BWCAL, the trim equal to the new seed plus the offset, marked calibrated, at the right m; back at N = 16 the first band and trim |
 | handover_long_lock | calibrated start with the drift at budget, then 1,500,000 cycles (30 ms) in LOCK, long enough for the mirror's count of the slope's corrections to pass 0.3 V | LOCK reached; LOCK held in its band with no TRIM; the lock flag never falls; frequency within 0.1 % |
 | lol_window_p3pct, _m3pct | manual lock, then V_diff stepped for ±3 % (count 128 ± 3.8) | the bench's count leaves 128 ± 3; lol within 270 cycles of it; FLL with lol; no irst |
 | lol_window_p0.5pct, _m0.5pct | the same at ±0.5 % (count within 128 ± 1) | no lol, no FLL |
 | storm_seed11, _seed12 | manual lock, then 10,000 cycles with a write in one cycle of eight (address and data random), then the bring-up writes | state in the enum, code within ±31, never both boost legs, m 5 or 8..16; each target outside 8..16 raises cal_fail; LOCK within 20,000 cycles of the bring-up writes at 800 MHz ± 0.1 % |
 | write_in_STATE_WRITE | a start from reset (the fast set with target 8 for FAIL); in RESET, BIAS (100 cycles in), SEARCH (30,000), TRIM (5), FLL (2000), the first ACQ (40), BWCAL (20,000), LOCK (1000) or FAIL (1000), one write: target 12 (16 in FAIL), target 7, the rate, standby, the manual band and trim, or the manual bit | the expected end reached within 250,000 cycles and held 2000 cycles: LOCK, or in the FAIL set FAIL again unless the target is covered, and LOCK or FAIL after the manual bit; a taken target at its m, a refused one with cal_fail within 100 cycles; run never falls after the write, except in the RESET that the manual bit asks for; every output legal |
 | storm_x_seed21, _seed22 | Icarus: 10,000 cycles of random e and writes, the ring at 800 MHz behind the divider | no x or z on any output or on the control state after reset |
+| bwcal_lol_last_product | calibrated start; at PRODUCT of BWCAL's last measurement the count window's loss of lock is forced (u_lol.lol_hit); the same start undisturbed, run before it | LOCK again through FLL and BWCAL; the trim equal to the undisturbed start's and marked calibrated |
+| stale_table_p150mv, _m150mv | calibrated start; every centre of the band table moved by its band's gain times ±0.15 V (u_search.centre), then targets 12 and 16 | each target ends in LOCK and holds it 20,000 cycles with no other state, at 800 MHz or 600 MHz ± 0.1 % |
 | reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK), reset; LOCK_standby: a standby request written in LOCK, reset 50 cycles later | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and LOCK_standby, 70,000 for FAIL) |
 
 The lock bound of the cold start is 250,000 cycles (5 ms), the sequence's longest path to
@@ -98,91 +101,80 @@ FAIL in the fast set, where FAIL is reached.
 
 ## Results
 
-Run at tt with the logic of rtl/ (TRIM_GOAL 5927, K_NOM 4623) and the model of model/ as they stand, on
-tests/cases/model_tt.params from the model bench's tt run of commit d7cc9c0, by
-`bash tb/logic_bench.sh`:
+Run at tt on commit 61bf5c9 (the logic, the model and this bench; the commits after it change
+comments and documents only), on tests/cases/model_tt.params from the model bench's tt run of
+commit d7cc9c0, by `bash tb/logic_bench.sh`:
 
 | figure | value |
 |---|---|
 | reset_unknowns | 0 |
-| checks | 607 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
+| checks | 644 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
-| failures (logic.failures) | 26: 24 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 341 s on one thread |
+| failures (logic.failures) | 16: 14 of the model bench, 0 of the storm, 2 of the smoke bench |
+| whole bench run time | 184 s on one thread |
 
-| group | cases | failed checks | what fails |
+Each group below is a row of the project's own (logic.NAME, at most 0, tt). The remaining
+cases (measure, cold_start, dead_divider, dead_ring, ring_x3) and the smoke bench count only in
+failures.
+
+| row group (figure) | cases | failed checks | what fails |
 |---|---|---|---|
-| measure | 1 | 0 | |
-| cold_start, measured noise | 9 | 0 | LOCK at every N in 136,420 to 149,357 cycles |
-| cold_start_ring_budget | 9 | 0 | LOCK in 83,516 to 156,676 cycles |
-| cold_start_ring_off | 9 | 0 | LOCK in 130,293 to 159,561 cycles |
-| uncovered | 4 | 0 | FAIL at band 0 from TRIM, V_diff −0.316 V; the covered target locks |
-| refuse_in_start, refuse_in_manual_lock | 2 | 0 | |
-| dead_divider, dead_ring | 3 | 0 | FAIL after three searches |
-| ring_x3 | 3 | 0 | no LOCK; FAIL from TRIM at N = 8, lol at N = 16, FAIL from FLL in the manual start |
-| acq, every noise set | 48 | 20 | no LOCK within 1000 cycles of the step in 7 (measured noise), 5 (budget) and 8 (ring off) cases, 10 of them stepped at x4, 8 at x16 and 2 at x1; the others LOCK 326 to 950 cycles after it or hold LOCK through it (12 stepped in LOCK); no lol, one gear at a time everywhere |
-| locked_1e5 (trim 16) | 3 | 3 | measured noise: 861 gear changes; budget: 1248; ring off: 2; LOCK and the lock flag held in all three |
-| locked_1e5_calibrated | 1 | 1 | BWCAL's trim 24: 14 gear changes; LOCK and the flag held, no lol |
-| calibration_kept | 1 | 0 | BWCAL's trim 24 (seed 25, offset −1) kept through the hand-over (band 4 forced), targets 12 (band 4, seed 28) and 16 and the divider restart |
-| handover_long_lock | 2 | 0 | LOCK held 1,500,000 cycles in band 6, no hand-over; 240 gear changes in place with the measured noise, none with the ring off |
-| lol_window | 4 | 0 | lol 85 and 213 cycles after a 3 % step, none at 0.5 % |
-| storm | 2 + 2 | 0 | both storms stay legal, refuse every target outside 8..16 and LOCK 9,372 and 9,588 cycles after the bring-up writes |
-| write_in | 54 | 0 | 49 end in LOCK and 5 in FAIL; the manual bit ends in LOCK in the tt set (22,087 to 30,488 cycles later, through FLL) and in FAIL in the fast set; the six BWCAL writes land in a BWCAL of about 77,000 cycles |
-| reset_in | 10 | 0 | every restart equals a start from power-up |
+| lol_window | lol_window_* | 0 | lol 212 cycles after a 3 % step, none at 0.5 % |
+| calibration_kept | calibration_kept, bwcal_lol_last_product, stale_table_*, handover_long_lock* | 0 | |
+| writes | write_in_* | 0 | |
+| reset_states | reset_in_* | 0 | |
+| storm | storm_seed*, storm_x_seed* | 0 | |
+| targets | uncovered_*, refuse_in_* | 0 | |
+| acquisition | acq_* | 11 | see Misses |
+| r16 | locked_1e5* | 3 | the manual trim 16; see Misses |
 
-The smoke bench (Icarus) passes 51 checks and fails two. Its seed is 26 at tt and 27 in its
-fast set, as reckoned from TRIM_GOAL and its gains, and its BWCAL lands at trim 24 against a
-window of 19 to 23. ph_p300ps_gears sees six gear changes before lock at 974 cycles, where it
-asks for two. Under Verilator (`make rtl-smoke-vl`) the same two fail, lock at 900 cycles.
+The calibrated start locks at cycle 142,626 on BWCAL's trim 24 (seed 25, offset −1), and the
+cold starts lock at every N. The calibrated lock makes no gear change in 10^5 cycles with the
+measured noise (trim 24) or at the ring's budget (trim 26). The long lock with the DAC's drift
+at its budget holds 1,500,000 cycles in band 6 with no gear change. With BWCAL's loss of lock
+forced at its last PRODUCT, the start goes through FLL and ACQ back to BWCAL, takes that
+measurement again and locks 8,889 cycles later on trim 24, the undisturbed start's. With the
+table stale by +0.15 V, target 12 locks in band 5 and target 16 in band 6, and by −0.15 V in
+bands 4 and 5, each held 20,000 cycles. The acquisition offset cases lock 999 and 860 cycles
+after the start at ±0.25 fine LSB a cycle.
+
+The planted fault tests/faults/lol_tolerance_widened.patch, applied to a copy of the tree,
+was run by `bash tb/logic_bench.sh` in that copy: see doc/failures.md, vanramp_logic 33.
 
 The smoke bench's loop takes the set's numbers: each band's ring_f_hz_b at V_diff = 0 and its
 slope between −0.2 and +0.2 V, each band's ring_kistv_hz_per_a into istv, the fine LSB of
 2.817 mV/µs (dac_fine_vps), the RC of 17.9 ns (rc_tau_s) and the code step of +0.35 fine
 LSB-cycles (dac_code_step_lsb). Its expected seed is the smallest trim whose Ip(trim) reaches
 TRIM_GOAL·N·k_b/2^20 codes of Ip(0)/64 within half a step, with k_b = 4·f_ref/(G_b·LSB·T_ref),
-the value that SEARCH measures there. The check allows one code either side, as before. The
-window of cal_tt_bwcal is two codes either side of the trim at which K_BB·δ gives 2.1 MHz with
-the detector's 7.25 ps alone, K_BB = √(2/π)/σ and δ = Ip·K_istv·T_ref/f: trim 21 with these
-gains, where the earlier gains gave trim 16 and the window 14 to 18. Its fast set puts band 0 at
-−EDGE on 440 MHz (×1.980). A set with band 0 at −0.4 V on 492 MHz (×2.48) put band 7's upper
-gain point at 3.76 GHz, and cal_fast_table read its gain 15.5 % low.
-
-No check was changed in its pass condition or its cycle counts. Four numbers that came from
-the earlier blocks are now derived from the set as shown above: the band for 800 MHz (4 before),
-the hostile ring scales, the low end of V_diff in FAIL (−0.35 V, 97 % of the earlier EDGE of
-0.361 V) and the smoke bench's expected seed and BWCAL window. The uncovered cases are renamed
-for their sets (uncovered_n08_ring_fast, uncovered_n16_ring_slow).
+the value that SEARCH measures there. The check allows one code either side. The window of
+cal_tt_bwcal is two codes either side of the trim at which K_BB·δ gives 2.1 MHz with the
+detector's 7.25 ps alone, K_BB = √(2/π)/σ and δ = Ip·K_istv·T_ref/f: trim 21 with these gains.
+Its fast set puts band 0 at −EDGE on 440 MHz (×1.980).
 
 ## Misses
 
 Each miss below is a finding for the logic on the present blocks; the bench's output gives the
 cycle, state and pins.
 
-- **Acquisition within 1000 cycles (20 acq cases).** After the step the loop goes back and
-  forth between x4 and x16, or stays at x4, and does not reach x1 and LOCK within 1000 cycles.
-  With the ring's noise off 8 cases miss. The cause is the DAC's code-history table (dac_step_lsb):
-  in the fine range each code change moves up to 1.3 fine LSB-cycles, against R11's 0.1.
-  `build/logic_tb_work/logic_tb SET --only acquisition` on a copy of the set without the
-  dac_step_lsb line gave 5 misses, and without the table and with dac_code_step_lsb = 0 gave 3,
-  all but one at the ring's budget. A scratch build of the bench with the manual trim at 21
-  and at 25 (the seed's step of 3.2 ps) gave 20 and 18 misses, so the trim is not the cause.
-- **No gear change in 10^5 locked cycles (R16).** At the manual trim 16, 861 gear changes with
-  the measured noise and 1248 at the ring's budget, as before (doc/failures.md, vanramp_logic 14
-  and 23), and now also 2 with the ring off. The calibrated lock at BWCAL's trim 24 makes 14.
-  Without the code-history table the calibrated lock and the ring-off lock make none, and trim
-  16 makes 400 and 1054 (`--only lock` on the copy without dac_step_lsb). LOCK and the lock
-  flag hold in every case.
-- **The smoke bench's BWCAL lands at trim 24**, above its 19 to 23. The window's premise counts
-  only the 7.25 ps of detector noise, while the loop's own phase error in BWCAL adds to what the
-  detector sees.
-- **ph_p300ps_gears in the smoke bench** sees six gear changes before lock rather than two.
-  x1 cannot hold the smoke model's DAC offset of 0.1 fine LSB (Ki = 1/16) until the slope
-  (Ks = 1/4096) has learned it, so x1 returns to x4 before it has.
+- **A 0.2 % step taken in LOCK (6 checks, acq_*0.2pct_at_lock*/fout).** LOCK holds through the
+  step with no lol, but the largest 128-cycle error over the next 1024 cycles is 0.31 to
+  0.77 %. LOCK raises its gear only at the end of a 128-cycle window with |Σed| ≥ 112, so x1
+  and then x4 slew for up to two windows where a run of 48 took 48 cycles.
+- **Acquisition at the ring's budget (3 checks).** acq_p300ps_at_x4, acq_m300ps_at_x1 and
+  acq_p0.2pct_at_x4 reach x1 but not LOCK within 1000 cycles of the step.
+- **The offset at twice the allowed (2 checks).** acq_offset_p0.5lsb reaches no LOCK within
+  1000 cycles (s has learned 0.42 of 0.5), and acq_offset_m0.5lsb locks at 868 cycles with
+  0.129 % in a later window.
+- **R16 at the manual trim 16 (3 checks).** 124 gear changes in 10^5 cycles with the measured
+  noise, 590 at the ring's budget and 4 with the ring off; LOCK and the lock flag hold. δ is
+  1.81 ps there, a fifth of the ring's random walk at its budget (doc/rtl.md, Gear rule in LOCK).
+- **The smoke bench's BWCAL lands at trim 24**, above its 19 to 23, whose premise counts only
+  the detector's 7.25 ps. **ph_p300ps_gears** sees four gear changes before lock at 590 cycles,
+  where it asks for two.
 
 Not covered: RAMP, STANDBY and RELOCK are not built, so ramps, a reversal mid-ramp, a rate
-too high, standby mid-ramp, loss of lock in a ramp (a ring that stops mid-ramp), a standby of
-100 µs with no divider fault and a hand-over that the estimate reaches by itself in LOCK (at
-fixed N it cannot leave ±0.3 V, so calibration_kept forces the band) have no case. SEARCH's
-table is not compared with the ring's bands (R5): the model's Loop does not expose it. The
-bench runs the tt set alone, so BWCAL's landing at the other corners is shown only by the
-model bench (doc/model.md).
+too high, standby mid-ramp, loss of lock in a ramp and a standby of 100 µs have no case. A
+hand-over that LOCK's own test makes at fixed N has no case either: at fixed N the mirror stays
+near the band's V_diff, so calibration_kept forces the band. SEARCH's table is not compared
+with the ring's bands (R5). The bench runs the tt set alone, so BWCAL's landing at the other
+corners is shown only by the model bench (doc/model.md).
