@@ -971,3 +971,40 @@ The block is described in doc/rtl.md; each entry names its run.
       set. K_READ, BWCAL's fixed reading code, stays 8192, since GOAL_LSB was reckoned with it.
       `bash tb/logic_bench.sh`: both storms recover, failures = 26 (24 of the model bench, 2
       of the smoke bench).
+31. **The slope learned only at x4 and x1 (R44).** With Ks = 1/4096 at x4 (Ki = 1/4) the
+    offset's time constant there was 1024 cycles, so an acquisition against more than about
+    0.08 fine LSB a cycle did not finish within 1000 cycles, and 20 acq cases missed.
+    - Fix: s learns at every gear of ACQ, BWCAL and LOCK with Ks scaled by the gear as Ki is,
+      so the time constant is Ki/Ks = 256 cycles at every gear, and the bound that keeps the
+      zeros real holds at every gear (doc/rtl.md, Slope learner).
+    - Found on the way: with s learning at x16, a 0.2 % step taken in LOCK wound s up by about
+      0.15 fine LSB while e was saturated, the gear then swung between x4 and x16, and the
+      frequency ran 1.4 % off (acq_m0.2pct_at_lock) and two lol_window cases at 0.5 % lost
+      lock. s now stops learning while the run of equal e is 16 or longer.
+    - Run: `build/logic_tb_work/logic_tb tests/cases/model_tt.params --only acquisition`, 20
+      failed checks before, 13 after (the offset cases at ±0.5 and ±1 fine LSB among them).
+32. **R16 from noise-driven runs of 48 (R43, R55).** A run of 48 is routine at the manual trim
+    16, where δ is 1.81 ps against the ring's random walk of 5.2 ps, and the calibrated lock
+    saw 14 gear changes in 10^5 cycles. A trim floor was not tried, since it would put the
+    bandwidth at 6 to 13 MHz.
+    - Fix: LOCK raises its gear on |Σed| ≥ 112 over a 128-cycle window. Windows of 64 with 54
+      and 60, and 128 with 96, left 8, 2 and 2 gear changes on the calibrated lock (doc/rtl.md,
+      Gear rule in LOCK). The calibrated lock now makes none with the measured noise or at the
+      ring's budget. Trim 16 still makes 124 and 590, a listed miss, and a 0.2 % step taken in
+      LOCK is corrected more slowly (doc/logic_bench.md, Misses).
+    - Run: `bash tb/logic_bench.sh` on commit 61bf5c9.
+33. **BWCAL's done could be lost, and the hand-over could alternate (R47, R48, R59).** vr_bwcal
+    pulsed cal_done for one cycle and finished PRODUCT, SCALE and DECIDE whatever cal_on was,
+    so a loss of lock in its last cycles lost the pulse and BWCAL never ended. LOCK handed over
+    on the table's estimate while FLL stepped bands on the measured V_diff, so a stale table
+    could send LOCK and TRIM round without end.
+    - Fix: cal_done is a level held until the next start, and a measurement that a loss of lock
+      cuts into is taken again. FLL and LOCK hand over on one test, a measured V_diff past
+      ±EDGE, LOCK's being the mirror, which now subtracts the slope term and is no longer
+      reloaded from the table at lock; every hand-over goes through TRIM in the adjacent band.
+    - Run: `bash tb/logic_bench.sh` on commit 61bf5c9, cases bwcal_lol_last_product (trim 24,
+      as undisturbed) and stale_table_p150mv and _m150mv (LOCK at both targets).
+    - The planted fault tests/faults/lol_tolerance_widened.patch (the count window's tolerance
+      from 2 to 4) was applied to a copy of the tree and `bash tb/logic_bench.sh` run there:
+      lol_window = 4 against 0 on the clean tree (no lol after +3 %, lol 1620 cycles after
+      −3 %), the other groups as on the clean tree.
