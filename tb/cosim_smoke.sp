@@ -48,10 +48,10 @@ adac [band2 band1 band0 trim4 trim3 trim2 trim1 trim0 pen bst1 bst0
 
 .control
 set num_threads=1
-tran 0.1n 6.0u
+tran 0.1n 10.0u
 linearize
 * sample each output 5 ns after ref rising (the logic's outputs leave just after it)
-let ncyc = 299
+let ncyc = 499
 let k = 0
 let bad_on = 0
 let bad_set = 0
@@ -139,8 +139,9 @@ echo "cycle_unlock = $&lockoff"
 echo "cycle_reacq4 = $&relock16"
 echo "boost16_after_lock = $&late16"
 * expected: x16 for the first 32 edges (sample k follows edge k + 1), x4 for 32 at least;
-* e is 1 from the fall before sample 225 (and was 1 at 224), so the run reaches 48 at
-* sample 271, and the lock flag stays high through it
+* e is 1 from the fall before sample 225; LOCK's 128-cycle windows run from x1's entry at
+* sample 63, so the one ending at 319 holds 95 of the run (under 112) and the one ending at 447
+* all 128: x4 at sample 447, with the lock flag high through it
 let npass = 0
 let nfail = 0
 if bad_on = 0
@@ -168,7 +169,7 @@ if lockc gt to1 & lockc lt 225
 else
   let nfail = nfail + 1
 end
-if relock16 ge 271 & relock16 le 272 & lockoff lt 0 & late16 = 0
+if relock16 ge 447 & relock16 le 448 & lockoff lt 0 & late16 = 0
   let npass = npass + 1
 else
   let nfail = nfail + 1
