@@ -460,19 +460,20 @@ module smoke_tb;
         acq_case("fr_p0p05pct", 0.0, 5.0e-4, 3000);
         acq_case("fr_m0p05pct", 0.0, -5.0e-4, 3000);
 
-        // a run of 48 in LOCK: one gear up in place, no loss of lock
-        fshift = 240.0e3;
+        // a shift that x1's integral cannot take up within LOCK's 128-cycle window: one gear up
+        // in place, no loss of lock
+        fshift = 500.0e3;
         n16 = 0; g4 = -1;
         for (c = 0; c < 600; c++) begin
             step();
             if (bst == 2'b10) n16++;
             if (g4 < 0 && bst == 2'b01) g4 = c;
         end
-        check("run48_gear_up", g4 > 40 && n16 == 0 && !lol,
+        check("lock_gear_up", g4 > 40 && n16 == 0 && !lol,
               $sformatf("x4 at %0d, cycles at x16 %0d, lol %0d", g4, n16, lol));
         fshift = 0.0;
         run_until_state(4'd7, 3000);
-        check("run48_relock", lock && !lol, $sformatf("LOCK %0d cycles after the shift ends", waited));
+        check("lock_relock", lock && !lol, $sformatf("LOCK %0d cycles after the shift ends", waited));
 
         // targets outside 8..16
         write(2'd0, 8'd7);
