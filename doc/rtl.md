@@ -321,17 +321,19 @@ the detector's gain over the same part of its characteristic as the tones do. A 
 flicker stands well above the average, and it scattered 33 % (tt) to 55 % (slow) from one
 measurement to the next. With 16 LSB the scatter is 3 to 5 % a measurement.
 
-BWCAL's trim at each corner, from the model's start case (start seeds 1, 2, 3) and its bw
-case on the parameter files that `signoff sim signoff/vanramp.toml model --corner C` wrote on
-commit d7cc9c0, with the logic of commit 39d750d:
+BWCAL's trim, the bandwidth and the jitter at each corner, from the model bench's calibrated
+start and its bw and jitter cases (`signoff sim signoff/vanramp.toml model --corner C` on commit
+61bf5c9's logic; the later commits change no logic):
 
-| corner, band | TRIM's seed | BWCAL's trim (start seeds 1, 2, 3) | bw_mhz there |
+| corner, band | BWCAL's trim | bw_mhz | jitter_ps |
 |---|---|---|---|
-| tt, 6 | 25 | 24, 24, 24 | 2.131 |
-| slow, 6 | 31 | 25, 25, 25 | 1.736 |
-| fast, 5 | 23 | 25, 25, 24 | 2.829 |
-| fs_cold, 6 | 24 | 25, 25, 25 | 2.492 |
-| sf_cold, 7 | 26 | 24, 24, 24 | 1.537 |
+| tt, 6 | 24 | 2.001 | 10.32 |
+| slow, 6 | 25 | 1.733 | 9.52 |
+| fast, 5 | 24 | 2.509 | 8.59 |
+| fs_cold, 6 | 25 | 2.371 | 8.23 |
+| sf_cold, 7 | 24 | 1.444 (seeds 1.354 to 1.540) | 13.71 |
+
+sf_cold misses the bandwidth row's 1.5 MHz (doc/failures.md, vanramp_logic 34).
 
 ## Loss of lock
 
