@@ -1008,3 +1008,14 @@ The block is described in doc/rtl.md; each entry names its run.
       from 2 to 4) was applied to a copy of the tree and `bash tb/logic_bench.sh` run there:
       lol_window = 4 against 0 on the clean tree (no lol after +3 %, lol 1620 cycles after
       −3 %), the other groups as on the clean tree.
+34. **The bandwidth at sf_cold fell under 1.5 MHz.** The model bench on this logic gave
+    1.444 MHz at sf_cold (seeds 1.354 to 1.540) on BWCAL's trim 24, against the row's 1.5 MHz;
+    tt, slow, fast and fs_cold met it (2.001, 1.733, 2.509 and 2.371 MHz) and every corner met
+    the jitter row. On the same parameter file (`signoff sim signoff/vanramp.toml model --corner
+    sf_cold`), `vanramp_model model.params bw` with the logic before this work gave 1.534 MHz
+    (seeds 1.441 to 1.669), also on trim 24, so the margin of 2 % there was lost.
+    - Attempts, the same command on the same file: the slope's slew rule at runs of 32 gave
+      1.473 MHz (seeds 1.155 to 1.620) and with no slew rule 1.435 MHz. The loop was at x1 with
+      no gear change in every run, so the scatter between seeds is as large as the change.
+    - Not mended: BWCAL's goal at sf_cold, where its reading runs high against the tones
+      (vanramp_logic 16 and 24), is where a fix would go.

@@ -101,8 +101,7 @@ FAIL in the fast set, where FAIL is reached.
 
 ## Results
 
-Run at tt on commit 61bf5c9 (the logic, the model and this bench; the commits after it change
-comments and documents only), on tests/cases/model_tt.params from the model bench's tt run of
+Run at tt on commit 7f53132, on tests/cases/model_tt.params from the model bench's tt run of
 commit d7cc9c0, by `bash tb/logic_bench.sh`:
 
 | figure | value |
@@ -111,7 +110,7 @@ commit d7cc9c0, by `bash tb/logic_bench.sh`:
 | checks | 644 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
 | failures (logic.failures) | 16: 14 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 184 s on one thread |
+| whole bench run time | 214 s on one thread |
 
 Each group below is a row of the project's own (logic.NAME, at most 0, tt). The remaining
 cases (measure, cold_start, dead_divider, dead_ring, ring_x3) and the smoke bench count only in
