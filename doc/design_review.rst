@@ -315,7 +315,8 @@ built names that part, and the part stands in signoff/pending.
        charge by the last three codes, istv's gain along V_diff, the detector's offset under
        run A's drive.
      - loop bench settle_err_pct (row agree_settle) at tt, slow, fast
-     - not met: settle_err_pct 41.4 / 50.7 / 19.3 % at tt / slow / fast in CI's run of commit 3412c1e, the model faster at tt and slow (signoff/pending)
+     - open: the model now carries the logic's delays and the ring's V-to-I pole; see R45 for
+       the comparison's figures (signoff/pending agree_settle)
    * - R33
      - The smoke bench's failures were left out of logic.failures.
      - medium
@@ -404,7 +405,12 @@ built names that part, and the part stands in signoff/pending.
      - LOCK raises its gear on \|Σed\| over a window of at least 64 cycles (R55); the
        calibrated lock gets a ring-budget case.
      - logic bench R16 group; model bench bandwidth at five corners
-     - see doc/logic_bench.md and the R16 group row
+     - built: LOCK raises its gear in place when \|Σed\| ≥ 112 over a 128-cycle window, about
+       four times Σed's spread at the ring's budget (three times left 2 to 16 gear changes on
+       the calibrated lock; doc/rtl.md, a departure from the plan's three times); the
+       calibrated lock holds 10^5 cycles with no gear change with the measured noise and at the
+       ring's budget (`bash tb/logic_bench.sh` on commit 7f53132); at the manual trim 16 the
+       R16 group still fails (124, 590 and 4 gear changes; signoff/pending logic_r16)
    * - R44
      - Acquisition within 1000 cycles fails above about 0.08 fine LSB a cycle of DAC offset:
        the slope term learns only at ×4 and ×1 with a 1024-cycle time constant.
@@ -412,7 +418,10 @@ built names that part, and the part stands in signoff/pending.
      - The slope term learns at every gear of ACQ and LOCK, Ks scaled with the gear as Ki is;
        the offset that the bound allows is stated.
      - logic bench acquisition group, smoke bench
-     - see doc/rtl.md and the acquisition group row
+     - built: s learns at every gear of ACQ, BWCAL and LOCK with Ks 1/4096, 1/1024, 1/256, and
+       stops while a run of equal e is 16 or longer; the bound and the allowed offset (0.25
+       fine LSB a cycle) are in doc/rtl.md; the acquisition group fails 11 checks
+       (signoff/pending logic_acquisition)
    * - R45
      - The settling comparison's figure is set by where limit-cycle peaks meet 50 ps; the model
        applies the logic's outputs at once and leaves out the ring's V-to-I pole.
@@ -420,28 +429,40 @@ built names that part, and the part stands in signoff/pending.
      - The model takes the logic's output delays and the V-to-I pole from the blocks; the row
        reads the slew at ×16, the rms at each gear and over the last 20 cycles.
      - loop bench settling comparison at tt, slow, fast (row agree_settle)
-     - see doc/loop_bench.md and signoff/pending agree_settle
+     - built: the model applies the logic's outputs after their measured pin, gear and sign
+       delays and carries the ring's V-to-I pole (2.1 to 3.3 ns), and run A's oscillator
+       carries the same measured pole; the slew at ×16 agrees within 2.9 / 6.8 / 1.3 % and the
+       rms at ×16 within 9.3 / 21.1 / 12.2 % at tt / slow / fast, but agree_settle is voided at
+       tt and slow, where neither side reached ×1 in 110 cycles, and reads 100 % at fast from
+       the sums of ed (`signoff sim signoff/vanramp.toml loop --corner C` on commit 1a797a6,
+       before the logic's slope learner at every gear; signoff/pending agree_settle)
    * - R46
      - No planted logic slip can be caught while logic.failures already reads 26.
      - high
      - logic.failures printed per group, each a row of the project's own; a planted slip caught
        by a group that passes.
      - logic bench groups; the logic [[fault]] entry
-     - see the logic group rows in signoff/vanramp.toml
+     - built: eight group rows (logic_lol_window, _calibration_kept, _writes, _reset_states,
+       _storm, _targets, _acquisition, _r16) and the planted fault
+       tests/faults/lol_tolerance_widened.patch, caught by logic_lol_window (4 against 0)
    * - R47
      - BWCAL's one-cycle done can be lost to a loss of lock in its last measurement, and BWCAL
        never finishes.
      - medium
      - done is a level held until the next start.
      - logic bench, calibration group
-     - see doc/rtl.md
+     - built: cal_done is a level cleared at the next start; a loss of lock during a
+       measurement retakes it; bwcal_lol_last_product locks on the undisturbed run's trim 24
+       (logic bench, calibration group)
    * - R48
      - FLL changes band on the measured V_diff while LOCK hands over on the table's estimate;
        with the table 0.15 V stale they can alternate without end.
      - medium
      - One hand-over test on the measured V_diff with hysteresis for FLL, LOCK and RAMP.
      - logic bench with a stale table
-     - see doc/rtl.md
+     - built: FLL and LOCK hand over on the measured V_diff past ±EDGE through TRIM, with
+       hysteresis from TRIM's ±4800 against ±5300; both stale-table cases (±150 mV) end in LOCK
+       (logic bench); RAMP not built
    * - R49
      - vr_dac's code-change error has two causes: bus cascodes at about 150 nA (τ 3 to 4 ns)
        and the offset-binary carry at 0 ↔ −1 recharging 63 unit drains.
@@ -493,7 +514,7 @@ built names that part, and the part stands in signoff/pending.
      - high
      - No floor; LOCK's gear rule on \|Σed\| over a window (R43).
      - logic bench R16 group, model bench bandwidth at five corners
-     - as R43
+     - built as R43, with no trim floor
    * - R56
      - In a 70-cycle run A the ×1 gear gets six cycles or none, and per-gear rms can agree
        while one side steps down 13 cycles later.
@@ -501,7 +522,9 @@ built names that part, and the part stands in signoff/pending.
      - Run A runs until both sides have had 32 cycles at ×1; the comparison adds each step-
        down's cycle and Σed per gear and fails on a missing gear.
      - loop bench settling comparison
-     - as R45
+     - built: run A runs 110 cycles, the comparison adds each step-down (at most 8 cycles
+       apart, stated before the runs) and Σed per gear, and is voided when a gear is missing or
+       has fewer than 32 cycles at ×1; see R45 for the figures
    * - R57
      - R38's drift bound has no margin: the detector offset and one visit of the code to −1
        each add about half the bound.
@@ -516,7 +539,8 @@ built names that part, and the part stands in signoff/pending.
      - low
      - s learns in ACQ and LOCK only; m's own learner carries the ramp.
      - logic bench ramp cases
-     - the ACQ and LOCK part as R44; the ramp cases wait for RAMP (signoff/pending logic-ramp)
+     - the ACQ and LOCK part built (R44; s learns in ACQ, BWCAL and LOCK); the ramp cases wait
+       for RAMP (signoff/pending logic-ramp)
    * - R59
      - Power-down devices take headroom and route loads belong on the ring bench too; a held
        BWCAL done could carry a result measured across a loss of lock.
@@ -524,8 +548,8 @@ built names that part, and the part stands in signoff/pending.
      - The ring bench carries the power-down devices and route loads; a loss of lock during a
        BWCAL measurement restarts it, and the forced case checks the trim.
      - ring bench at five corners and both crossings; logic bench calibration group
-     - the ring part not built (signoff/pending ring-powerdown, review-R52); the BWCAL part as
-       R47
+     - the BWCAL part built (R47); the ring part not built (signoff/pending ring-powerdown,
+       review-R52)
    * - S4
      - A run of 48 in LOCK left for ACQ, dropping the lock flag and re-declaring a lock that
        the count never lost (the hand-over case's long lock left LOCK at cycle 255,525).
