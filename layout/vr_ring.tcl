@@ -430,9 +430,6 @@ set outer {
     MNCS {G istv@o o E rncs_X i O cn_X i}
     RNCS {T rncs_X i B vss@o o}
     TP   {T vss@o o}
-    C0   {T X r B b0_X r}
-    C1   {T X r B b1_X r}
-    C2   {T X r B b2_X r}
 }
 set inner {
     MPW {G IN i O X i E vp_X o}
@@ -441,11 +438,14 @@ set inner {
     TPB {T vss o}
     MNC {G C i O X i E cn_X o}
     MNW {G IN i O X i E vn_X o}
+    C0  {T X r B b0_X r}
     MY0 {G band0 o O X i E b0_X i}
     MS0 {G bb0 o O b0_X i E vss o}
     TPC {T vss o}
+    C1  {T X r B b1_X r}
     MY1 {G band1 o O X i E b1_X i}
     MS1 {G bb1 o O b1_X i E vss o}
+    C2  {T X r B b2_X r}
     MY2 {G band2 o O X i E b2_X i}
     MS2 {G bb2 o O b2_X i E vss o}
     TP1 {T vss o}
@@ -680,9 +680,6 @@ foreach {name x pins} $miscp {
     if {($gen ne "tap" && $type in {p pl}) || ($gen eq "tap" && $type eq "n")} { lappend pgroup $name }
 }
 well $pgroup
-
-# every ring node on a track of the same length
-foreach n {p1 p2 p3 n1 n2 n3} { lappend seg(CH0,$n) $x0 [expr {$core2 + abs($shift)}] }
 
 set spines {}
 set sx -1.0
