@@ -630,8 +630,8 @@ set miscp [pack $x0 $gap $misc]
 set capsp [pack $x0 1.5 $caps]
 
 # rows and channels, from the ring's own channel outwards
-# node tracks three slots apart, so that neighbouring nodes couple little
-set ch0 {b2_p* b1_p* b0_p* - p3 - - p2 - - p1 - - n1 - - n2 - - n3 - b0_n* b1_n* b2_n*}
+# a free slot between node tracks, so that neighbouring nodes couple less
+set ch0 {b2_p* b1_p* b0_p* p3 - p2 - p1 - n1 - n2 - n3 b0_n* b1_n* b2_n*}
 set ch1 {rns_p* rncs_p* vp_p* cp_p* vn_p* cn_p* vdd vss band0 band1 band2 bb0 bb1 bb2 stop clk ckn}
 set ch2 {}
 foreach s [lreverse $ch1] {
