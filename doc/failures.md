@@ -487,6 +487,21 @@ From the block's design notes (doc/ring.md), where each entry names its run.
      the drawing must hold each stage's node within a few µm, or the ring must be resized.
    - Runs: `signoff sim signoff/ring.toml ring --corner C` for the five corners, and
      `signoff run signoff/ring.toml`, on commit 487ab0d.
+   - Second attempt (commit 49ec115): the band capacitors moved into the inner row beside
+     their switches, each node track cut to the span of its own pins, and one free slot
+     between node tracks. Wiring fell to 37.0 to 48.7 fF a node and 5.9 to 9.3 fF on the band
+     switch nodes. drawn_top: 579.8 MHz at tt, 537.8 at slow, 659.6 at fast, 457.9 at sf_cold
+     and 406.7 at slow_cold. Tried and dropped: the band switches in the outer row with their
+     nodes' tracks in CH1 (slice 51.2 µm) cut the node wiring to 31.8 to 41.3 fF but gave
+     404.1 MHz at slow_cold, because the longer band switch tracks load the node in band 7.
+     Interleaving the node tracks by phase (p1 n2 p3 n1 p2 n3) gave 401.2 MHz at slow_cold.
+   - Cause of the remaining miss: in band 7 every bypass device ties its capacitor's bottom
+     plate, band switch drain and their wiring to the node, so a node and its three band
+     switch nodes carry 41.3 to 51.3 fF of wiring together, three times the 14 fF allowed.
+     Each slice is still 62 µm of one row and p3 and n3 close the ring across all three
+     slices. Left: a stage drawn in two dimensions around one short node wire, or a resized
+     ring. Runs: `signoff sim signoff/ring.toml ring --corner C` for the five corners and
+     `signoff run signoff/ring.toml` on commit 49ec115, and slow_cold on the two variants.
 
 ## vr_div23 and vr_div
 

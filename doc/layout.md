@@ -10,15 +10,15 @@ make target), since the extraction takes their place.
 ![vr_ring layout](plots/ring_layout.png)
 
 The plot is made by `$PYTHON_EXE bench/plot_layout.py build/layout/vr_ring.gds
-doc/plots/ring_layout.png` from the GDS of commit 487ab0d.
+doc/plots/ring_layout.png` from the GDS of commit 49ec115.
 
 ## Placement
 
-The ring core is the lower part of the cell. Each of the six stages is a slice 54.1 µm wide
-with two rows. The outer row holds the stage's sources (MPS, MPCS, MNS, MNCS), their
-degeneration resistors and the three band capacitors. The inner row holds the switches MPW and
-MNW, the couplers MPC and MNC, and the band switches MS0 to MS2 with their bypass devices MY0
-to MY2. The p ring's slices lie above the ring's own channel and the n ring's below it,
+The ring core is the lower part of the cell. Each of the six stages is a slice 62.3 µm wide
+with two rows. The outer row holds the stage's sources (MPS, MPCS, MNS, MNCS) and their
+degeneration resistors. The inner row, next to the ring's own channel, holds every device on
+the stage node: the switches MPW and MNW, the couplers MPC and MNC, and each band capacitor
+beside its bypass device (MY0 to MY2) and band switch (MS0 to MS2). The p ring's slices lie above the ring's own channel and the n ring's below it,
 mirrored about the channel. The n ring is 0.8 µm to the right of the p ring's mirror image, so
 that the couplers' metal3 drops miss each other. The stop forcing devices and clock taps (MSP,
 MDP, MKP, MKN and their n-side partners) stand at the left end of the inner rows, and the
@@ -44,8 +44,10 @@ The channels are:
 | CH1, CH2 | between each half's outer and inner rows | the stages' source nodes, degeneration, band bits, supplies, stop, clk, ckn (ckp on CH2) |
 | CH0 | between the p and n inner rows | the six ring nodes and the band switch nodes |
 
-Each ring node has a track of the same length (190 µm) in CH0, three slots from the next
-node's. Nets in more than one channel (the supplies, vbp, istv, the band bits and their
+Each ring node has a track in CH0 that reaches only its own pins, with a free slot between
+neighbouring node tracks. Each band switch node has a short track in the slot next to its
+row. The p3 and n3 tracks are the longest (192 µm), since they close the ring back to the
+first slice and feed the output inverters at the right end. Nets in more than one channel (the supplies, vbp, istv, the band bits and their
 inverses, stop, stopb, clk and the filter nodes) join on metal4 spines at the cell's left edge.
 The script checks its own metal3 and metal4 drops and tracks for nets of different names that
 would touch, and the make target fails unless it reports none. Every port is labelled on its
@@ -53,19 +55,23 @@ metal2 track in the top cell.
 
 ## Figures
 
-From `signoff run signoff/ring.toml` on commit 487ab0d: DRC clean in Magic's full rules and the
+From `signoff run signoff/ring.toml` on commit 49ec115: DRC clean in Magic's full rules and the
 kit's KLayout deck, LVS matched, the planted fault caught.
 
 | figure | value |
 |---|---|
-| area (bounding box) | 65,654 µm² (334.2 × 196.4 µm) |
-| wiring capacitance, whole cell (vr_ring.wiring_fF) | 3,491 fF |
-| wiring on each stage node, p2, p3, n2, n3 | 55.6 to 56.5 fF |
-| wiring on p1 and n1 (stop forcing devices) | 64.9 fF |
-| wiring on the band switch nodes | 9.8 to 13.4 fF |
+| area (bounding box) | 63,782 µm² (334.2 × 190.9 µm) |
+| wiring capacitance, whole cell (vr_ring.wiring_fF) | 3,423 fF |
+| wiring on p2 and n2 | 37.0 fF |
+| wiring on p1 and n1 (stop forcing devices) | 46.9 fF |
+| wiring on p3 and n3 (ring closure, output inverters) | 48.7 fF |
+| wiring on the band switch nodes | 5.9 to 9.3 fF |
+| wiring on a stage node and its three band switch nodes together | 41.3 to 51.3 fF |
 
 The node figures sum the extracted capacitors on each node of build/extracted/vr_ring.spice
-(`signoff extract signoff/ring.toml vr_ring`).
+(`signoff extract signoff/ring.toml vr_ring`). The last row counts only the capacitors that
+leave the group of a node and its band switch nodes. It is the load that matters in band 7,
+where every bypass device ties its capacitor's bottom plate to the node.
 
 The ring configuration's bench (bench/ring_alone.sp) runs vr_ring alone at band 7 and V_diff =
 +0.4 V, with vr_bias feeding ib and copies of vr_buf's first two levels and vr_div's input stage
@@ -73,12 +79,12 @@ on ckp and ckn. fmax is taken from ckp's rises 3 to 9 after run rises.
 
 | corner | extracted fmax (MHz) | ring power (mW) |
 |---|---|---|
-| tt | 484.6 | 2.62 |
-| slow | 450.6 | 2.24 |
-| fast | 548.0 | 3.16 |
-| sf_cold | 383.2 | 1.99 |
-| slow_cold | 341.7 | 1.79 |
+| tt | 579.8 | 2.64 |
+| slow | 537.8 | 2.27 |
+| fast | 659.6 | 3.14 |
+| sf_cold | 457.9 | 1.98 |
+| slow_cold | 406.7 | 1.77 |
 
-Runs: `signoff sim signoff/ring.toml ring --corner C`. The schematic in the same bench gives
-1588.6 MHz at tt (`--schematic`). Row drawn_top (800 MHz) is missed at every corner, and
-doc/failures.md (vr_ring and vr_buf, entry 16) has the attempts.
+Runs: `signoff sim signoff/ring.toml ring --corner C` on commit 49ec115. The schematic in the
+same bench gives 1767.9 MHz at tt (`--schematic`). Row drawn_top (800 MHz) is missed at every
+corner, and doc/failures.md (vr_ring and vr_buf, entry 16) has the attempts.
