@@ -47,8 +47,9 @@ The channels are:
 Each ring node has a track in CH0 that reaches only its own pins, with a free slot between
 neighbouring node tracks. Each band switch node has a short track in the slot next to its
 row. The p3 and n3 tracks are the longest (192 µm), since they close the ring back to the
-first slice and feed the output inverters at the right end. Nets in more than one channel (the supplies, vbp, istv, the band bits and their
-inverses, stop, stopb, clk and the filter nodes) join on metal4 spines at the cell's left edge.
+first slice and feed the output inverters at the right end. Nets in more than one channel (the
+supplies, vbp, istv, the band bits and their inverses, stop, stopb, clk and the filter nodes)
+join on metal4 spines at the cell's left edge.
 The script checks its own metal3 and metal4 drops and tracks for nets of different names that
 would touch, and the make target fails unless it reports none. Every port is labelled on its
 metal2 track in the top cell.
