@@ -381,10 +381,11 @@ Figures case_bw(const Params& p, const CaseOptions& o, std::string& note) {
     for (int i = 0; i < 6; ++i) targets.push_back(rough.f_3db / 64 * std::pow(2.0, i / 2.0));
     for (int i = -6; i <= 6; ++i) targets.push_back(rough.f_3db * std::pow(2.0, i / 4.0));
 
-    // a low coarse crossing takes a longer record, up to 2^22 cycles, so that its reference
-    // tones stay whole periods apart
+    // 2^20 cycles a seed: with the slope learning at every gear, 2^19 left the seeds 43 % apart
+    // at slow. A low coarse crossing takes a longer record, up to 2^22 cycles, so that its
+    // reference tones stay whole periods apart.
     const long longest = 1L << 22;
-    long cycles = o.cycles > 0 ? o.cycles : 1 << 19;
+    long cycles = o.cycles > 0 ? o.cycles : 1 << 20;
     auto tones = snap_tones(targets, size_t(cycles), f_ref);
     while (o.cycles <= 0 && cycles < longest && (tones.size() != targets.size() || tones[5] > rough.f_3db / 8)) {
         cycles *= 2;

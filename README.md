@@ -47,8 +47,16 @@ hold for the noiseless loop; the noise is in the model, and its jitter is an est
 <!-- results table: written by bench/results.py, do not edit by hand -->
 <!-- end of results table -->
 
-The three planted faults (tests/faults/) are caught in the same run: the logic's reset, vr_bias's
-mirror and vr_ring's unfiltered I0 gate. The noise estimate is described in doc/datasheet.md,
+The drawn ring has a configuration of its own, signoff/ring.toml (doc/layout.md). Its
+drawing is DRC clean and LVS matched, 63,782 µm², and its extracted top band reaches 579.8 /
+537.8 / 659.6 / 457.9 / 406.7 MHz at tt / slow / fast / sf_cold / ss, 1.71 V, −40 °C against
+drawn_top's 800 MHz (`signoff sim signoff/ring.toml ring --corner C` on commit 49ec115's
+drawing), so every figure of the table above still comes from the schematic ring and drawn_top
+stands in signoff/pending.
+
+The planted faults (tests/faults/) are caught in the same run: the logic's reset, the count
+window's widened tolerance, vr_bias's mirror, vr_ring's unfiltered I0 gate and, in the ring's
+configuration, a band capacitor's plate on the wrong switch node. The noise estimate is described in doc/datasheet.md,
 section "Noise and the loop model". Ring tuning curves: doc/plots/ring_tuning.png; lock transient:
 doc/plots/lock_tt.png; model against transistors: doc/plots/agree_tt.png; phase noise by
 source: doc/plots/phase_noise.png, each drawn from the run folders of that CI run.

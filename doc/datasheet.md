@@ -59,10 +59,10 @@ The last two lines are the project's rows range_low_hot_low and range_high_cold.
 keeps 800 MHz at ss, 1.71 V, −40 °C only if its top band runs at 0.745 of the schematic or more
 (doc/ring.md). Tuning curves: doc/plots/ring_tuning.png.
 
-The drawn ring (layout/vr_ring.tcl, doc/layout.md) is DRC clean and LVS matched, 65,654 µm²
-(334.2 × 196.4 µm) with 3,491 fF of wiring by signoff's extraction (`signoff run
-signoff/ring.toml` on commit 487ab0d's drawing). Extracted, its top band reaches 484.6 / 450.6 /
-548.0 / 383.2 / 341.7 MHz at tt / slow / fast / sf_cold / ss, 1.71 V, −40 °C against 800 MHz
+The drawn ring (layout/vr_ring.tcl, doc/layout.md) is DRC clean and LVS matched, 63,782 µm²
+(334.2 × 190.9 µm) with 3,423 fF of wiring by signoff's extraction (`signoff run
+signoff/ring.toml` on commit 49ec115's drawing). Extracted, its top band reaches 579.8 / 537.8 /
+659.6 / 457.9 / 406.7 MHz at tt / slow / fast / sf_cold / ss, 1.71 V, −40 °C against 800 MHz
 (`signoff sim signoff/ring.toml ring --corner C`), so the benches of vanramp.toml still simulate
 the schematic and the drawn ring stands in signoff/pending. Layout: doc/plots/ring_layout.png.
 

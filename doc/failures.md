@@ -310,6 +310,13 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
       which x1 comes within the run; at fast the sums of ed differ by a few decisions. Pending
       row agree_settle.
 
+36. **The bandwidth's seeds parted at slow.** With the slope learning at every gear, the model
+    bench at slow stopped on its own guard: the four seeds' −3 dB points lay 43 % apart (1.51 to
+    2.34 MHz) over 2^19 cycles a seed. The slope term adds a slow random walk to each record, so a
+    record of that length holds too few of its periods. Fix: 2^20 cycles a seed; on the same
+    parameter file the seeds then lie 14 % apart and the figure is 2.04 MHz (the model's bw case
+    at slow, run by hand on the model bench's parameter file), and the 40 % guard stands.
+
 ## vr_bias
 
 The attempts on the spread of vr_bias's output over the five corners and four crossings. Each
