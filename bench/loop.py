@@ -900,7 +900,11 @@ def settle_comparison(blocks, band, freq, offset, errors, parameters):
     # oscillator differ by some 0.01 % at one V_diff, an offset that is no part of the settling
     options = ["--band", str(band), "--trim", str(TRIM), "--fpreset", f"{freq:.1f}", "--phase0",
                f"{phase0 * 1e12:g}", "--cycles", str(cycles), "--noise", "none", "--trace", "settle_trace.csv"]
-    found = model_settling(blocks.model("settle", options), cycles)
+    try:
+        output = blocks.model("settle", options)
+    except model.NoFigure as error:
+        fail(f"the model (settle) gave no figure: {error}")
+    found = model_settling(output, cycles)
     model_ps = model_phase(trace_phase(blocks.dir / "settle_trace.csv"), offset)
     write_phase(blocks.dir.parent / PHASE_CSV, model_ps, errors * 1e12)
     return {"cycles": cycles, "phase0": phase0, "model": found, "model_ps": model_ps,

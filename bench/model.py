@@ -693,9 +693,18 @@ xlb eb 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2
             fail(f"{MODEL.relative_to(ROOT)} is missing: build it with make model")
         done = subprocess.run([str(MODEL), "model.params", mode, *options], cwd=self.dir, capture_output=True, text=True)
         (self.dir / f"model_{mode}.log").write_text(done.stdout + done.stderr)
+        if done.returncode == NO_FIGURE:
+            raise NoFigure((done.stderr or done.stdout).strip()[-300:])
         if done.returncode != 0:
             fail(f"the model ({mode}) exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
         return mm.model_figures(done.stdout)
+
+
+NO_FIGURE = 3
+
+
+class NoFigure(Exception):
+    """The model ran, but its case could not give a figure (vanramp_model's exit 3)."""
 
 
 def timed(label, work, clock):
@@ -833,8 +842,15 @@ def main():
         print(line, file=sys.stderr)
     print(f"noise estimate: {len(list((bench.dir / 'noise').glob('*.sp')))} ngspice launches", file=sys.stderr)
     print(f"param_temp_c = {bench.temp:g}")
+    # each case prints what it gives: a case with no figure leaves its rows unmeasured, which
+    # fails them, and the other case's figures still print
     for case in ("bw", "jitter"):
-        for name, value in timed(f"model {case}", lambda: bench.model(case), clock):
+        try:
+            figures = timed(f"model {case}", lambda: bench.model(case), clock)
+        except NoFigure as error:
+            print(f"model bench: the {case} case gave no figure: {error}", file=sys.stderr)
+            continue
+        for name, value in figures:
             print(f"{name} = {value:.6g}")
 
 

@@ -82,6 +82,24 @@ def order(point):
     return (CORNERS.index(base) if base in CORNERS else len(CORNERS), where)
 
 
+def point_text(points):
+    """One entry a point; mismatch samples at a corner ("tt sample 3") as their range."""
+    samples = {}
+    for where, value, _, _ in points:
+        m = re.fullmatch(r"(\S+) sample \d+", where)
+        if m:
+            samples.setdefault(m.group(1), []).append(value)
+    entries = []
+    for where, value, _, _ in points:
+        m = re.fullmatch(r"(\S+) sample \d+", where)
+        if not m:
+            entries.append(f"{where} {value:.6g}")
+        elif m.group(1) in samples:
+            got = samples.pop(m.group(1))
+            entries.append(f"{m.group(1)} {min(got):.6g} to {max(got):.6g} ({len(got)} samples)")
+    return entries
+
+
 def table(rows, found, pending, commit):
     lines = [BEGIN, "",
              f"Every figure in this table is from CI's run of commit {commit} (`signoff run "
@@ -93,7 +111,7 @@ def table(rows, found, pending, commit):
         points = sorted(found.get(name, []), key=order)
         if points:
             unit = points[0][2]
-            text = ", ".join(f"{where} {value:.4g}" for where, value, _, _ in points)
+            text = ", ".join(point_text(points))
             if unit:
                 text += f" {unit}"
             source = ", ".join(sorted({NETLIST.get(p[3], p[3]) for p in points}))

@@ -1,3 +1,4 @@
+#include "measure.h"
 #include <cstdio>
 #include <cstdlib>
 #include <cstring>
@@ -99,6 +100,10 @@ int main(int argc, char** argv) {
             std::printf("# random jitter: an estimate from the parameter file's noise figures\n");
         if (!note.empty()) std::printf("# %s\n", note.c_str());
         for (const auto& [key, value] : fig) std::printf("%s = %.6g\n", key.c_str(), value);
+    } catch (const MeasureError& e) {
+        // a figure the run could not give, told apart from a bad input or a crash
+        std::fprintf(stderr, "vanramp_model: no figure: %s\n", e.what());
+        return 3;
     } catch (const std::exception& e) {
         fail(e.what());
     }

@@ -75,6 +75,18 @@ class Results(unittest.TestCase):
         self.assertIn("agree_settle", names)
         self.assertLess(names.index("lock_tt"), names.index("agree_settle"))
 
+    def test_samples_as_their_range(self):
+        rows = [{"name": "duty", "figure": "duty.duty_pct", "min": 46, "max": 54}]
+        for lines in (["duty,tt sample 2,48.5,%,schematic", "duty,tt sample 1,50.9,%,schematic"],
+                      ["duty,tt sample 1,50.9,%,schematic", "duty,tt sample 2,48.5,%,schematic"]):
+            found = self.run_values(HEAD + "\n".join(lines) + "\nduty,slow sample 1,51.3,%,schematic\n")
+            text = results.table(rows, found, set(), "abc1234")
+            self.assertIn("| tt 48.5 to 50.9 (2 samples), slow 51.3 to 51.3 (1 samples) % |", text)
+
+    def test_six_digits(self):
+        found = self.run_values(HEAD + "lock_all,tt,799.982,MHz,schematic\nbandwidth,tt,2.13,MHz,schematic\n")
+        self.assertIn("tt 799.982 MHz", results.table(ROWS, found, set(), "abc1234"))
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -25,6 +25,52 @@ not met or not built is in signoff/pending. The ports of each block are in doc/b
 ## Results
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
+
+Every figure in this table is from CI's run of commit 08728d6 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+
+| row | figure | limit | values | source | status |
+|---|---|---|---|---|---|
+| range_low | ring.fmin_mhz | ≤ 400 | tt 192.491, slow 195.823, fast 205.102, sf_cold 120.238, fs_cold 161.596 MHz | schematic | met |
+| range_high | ring.fmax_mhz | ≥ 800 | tt 1588.45, slow 1420.18, fast 1889.27, sf_cold 1233.13, fs_cold 1399.82 MHz | schematic | met |
+| band_overlap | ring.overlap_pct | ≥ 5 | tt 41.5073, slow 9.73723, fast 68.1232, sf_cold 73.2227, fs_cold 54.9543 % | schematic | met |
+| jitter | model.jitter_ps | ≤ 15 | tt 10.4325 ps | schematic | met |
+| power | loop.power_mw | ≤ 20 | tt 3.0793 mW | schematic | met |
+| ref_spur | loop.spur_dbc | ≤ -35 | tt -68.082, slow -73.67, fast -68.124 dBc | schematic | met |
+| bandwidth | model.bw_mhz | 1.5 to 3 | tt 2.02028, slow 2.04189, fast 2.82013, sf_cold 1.72528, fs_cold 2.71458 MHz | schematic | met |
+| ramp_settle | model.ramp_settle_pct | ≤ 0.5 | no figure |  | pending |
+| ramp_overshoot | model.ramp_overshoot_pct | ≤ 1 | no figure |  | pending |
+| relock | model.relock_us | ≤ 2 | no figure |  | pending |
+| duty | duty.duty_pct | 46 to 54 | tt 49.1494 to 50.8608 (10 samples), slow 49.469 to 51.342 (10 samples), fast 48.3911 to 50.1597 (10 samples), sf_cold 48.0357 to 50.0222 (10 samples), fs_cold 48.9274 to 50.6918 (10 samples) % | schematic | met |
+| lock_tt | loop.phase_err_ps | ≤ 50 | tt 15.7601 ps | schematic | met |
+| lock_all | loop.phase_err_ps | ≤ 50 | tt 15.7601, slow 13.3797, fast 3.1575 ps | schematic | met |
+| lock_freq | loop.fout_mhz | 799.2 to 800.8 | tt 799.982, slow 799.99, fast 800 MHz | schematic | met |
+| agreement | agree.step_err_pct | ≤ 20 | no figure |  | pending |
+| logic_bench | logic.failures | ≤ 0 | tt 21 | configured | pending |
+| logic_reset | logic.reset_unknowns | ≤ 0 | tt 0 | configured | met |
+| flow_violations | flow.violations | ≤ 0 | no figure |  | pending |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | no figure |  | pending |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | no figure |  | pending |
+| jitter_stretch | model.jitter_ps | ≤ 12 | tt 10.4325 ps | schematic | reported |
+| relock_stretch | model.relock_us | ≤ 1 | no figure |  | reported |
+| lock_time | loop.lock_time_us | reported | tt 0.52, slow 0.34, fast 0.54 us | schematic | reported |
+| ring_area | vr_ring.area_um2 | reported | no figure |  | reported |
+| logic_area | flow.core_area_um2 | reported | no figure |  | reported |
+| bias_current | bias.i_ring_ua | 7.5 to 12.5 | tt 9.59042, slow 9.64682, fast 9.88812, sf_cold 8.4971, fs_cold 8.71023 uA | schematic | met |
+| agree_settle | loop.settle_err_pct | ≤ 20 | no figure |  | pending |
+| run_b_count | loop.count_errors | ≤ 0 | tt 0, slow 0, fast 0 | schematic | met |
+| run_b_sign | loop.sign_ok | ≥ 1 | tt 1, slow 1, fast 1 | schematic | met |
+| run_b_lock | loop.b_held_lock | ≥ 1 | tt 1, slow 1, fast 1 | schematic | met |
+| range_low_hot_low | ring.fmin_mhz | ≤ 400 | fast temp=125 vdd=1.71 347.56 MHz | schematic | met |
+| range_high_cold | ring.fmax_mhz | ≥ 800 | slow temp=-40 1074.02 MHz | schematic | met |
+| logic_lol_window | logic.lol_window | ≤ 0 | tt 0 | configured | met |
+| logic_calibration_kept | logic.calibration_kept | ≤ 0 | tt 1 | configured | pending |
+| logic_writes | logic.writes | ≤ 0 | tt 0 | configured | met |
+| logic_reset_states | logic.reset_states | ≤ 0 | tt 0 | configured | met |
+| logic_storm | logic.storm | ≤ 0 | tt 0 | configured | met |
+| logic_targets | logic.targets | ≤ 0 | tt 0 | configured | met |
+| logic_acquisition | logic.acquisition | ≤ 0 | tt 14 | configured | pending |
+| logic_r16 | logic.r16 | ≤ 0 | tt 3 | configured | pending |
+
 <!-- end of results table -->
 
 ## Blocks at a glance (schematic, tt)

@@ -317,6 +317,14 @@ from the blocks' design notes (doc/dac.md, doc/div.md, doc/rtl.md and doc/ring.m
     parameter file the seeds then lie 14 % apart and the figure is 2.04 MHz (the model's bw case
     at slow, run by hand on the model bench's parameter file), and the 40 % guard stands.
 
+37. **The jitter fault stopped the model bench before its jitter.** With vr_ring's I0 gate
+    unfiltered, the bw case's coarse pass finds the transfer under −3 dB at its first tone (1007
+    gear changes under the new gear rule), and the bench, which ran the bw case first and exited
+    on any failure, printed no jitter, so the fault was not caught (CI's run of commit 08728d6).
+    Fix: vanramp_model exits with 3 when a case gives no figure, and the model bench then prints
+    the other case's figures and leaves that case's rows unmeasured, which fails them; any other
+    failure still stops the bench.
+
 ## vr_bias
 
 The attempts on the spread of vr_bias's output over the five corners and four crossings. Each
