@@ -46,7 +46,7 @@ hold for the noiseless loop; the noise is in the model, and its jitter is an est
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit 08728d6 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+Every figure in this table is from CI's run of commit 5092e60 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
 
 | row | figure | limit | values | source | status |
 |---|---|---|---|---|---|
@@ -117,9 +117,10 @@ The C++ loop model runs the settling case 8.9·10⁶ times faster than the trans
 (`build/model/vanramp_model tests/cases/model_tt.params speed` on the present set: 0.34 ms a
 simulated µs, against ngspice's minute per 20 ns; doc/model.md).
 
-CI's run of commit 8158737 on a clean clone, `HOME= bash .ci/run` on
-this 8-core machine with nothing else running, took 3356 s (56 minutes): exit 0, SIGNOFF OPEN,
-18 of 27 spec items (2415 s), 3 of 3 faults (524 s). doc/ci_time.md has the budget by bench.
+CI's run of commit 5092e60 on a clean clone, `HOME= bash .ci/run` on this 8-core machine
+with nothing else running, took 2057 s (34 minutes): exit 0, SIGNOFF OPEN on both
+configurations, 23 of 35 spec items of vanramp.toml, 4 of 4 faults of vanramp.toml and the
+layout fault of ring.toml caught. doc/ci_time.md has the budget by bench.
 
 ## Two commands
 

@@ -3,13 +3,13 @@
 vanramp is a per-tile clock generator for a many-tile accelerator in SKY130 at 1.8 V: a
 mixed-mode bang-bang PLL that makes 400 to 800 MHz in 50 MHz points from a 50 MHz reference.
 The closed loop locks on transistors at tt, slow and fast and calibrates itself from reset in
-the C++ loop model at five corners. Ramps, standby and relock, the logic's flow and the drawn
-ring are not built yet. Every block is a schematic of kit devices with estimated wire loads.
+the C++ loop model at five corners. Ramps, standby and relock and the logic's flow are not built
+yet. The ring is drawn, but its extracted top band misses 800 MHz, so every bench of the loop
+simulates the blocks' schematics with estimated wire loads.
 
-Unless a row names another run, every figure below is from CI's run of commit 3412c1e on a
-clean clone (`HOME= bash .ci/run`), read from the run folders of its `signoff run
-signoff/vanramp.toml`. The specification's rows and their status are in README.md, and what is
-not met or not built is in signoff/pending. The ports of each block are in doc/blocks.md.
+The results table is written by bench/results.py from one CI run and names it. Elsewhere, a
+figure that names no run is from CI's run of commit 3412c1e on a clean clone. What is not met
+or not built is in signoff/pending. The ports of each block are in doc/blocks.md.
 
 ## The IP
 
@@ -26,7 +26,7 @@ not met or not built is in signoff/pending. The ports of each block are in doc/b
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit 08728d6 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+Every figure in this table is from CI's run of commit 5092e60 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
 
 | row | figure | limit | values | source | status |
 |---|---|---|---|---|---|
