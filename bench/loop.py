@@ -706,24 +706,30 @@ adacl [o_lock] [lock_flag] dacb
                         and np.all(d["v(l_bst0)"][after] < low)))
 
 
-def trace_phase(path):
-    """phase_error_s of each cycle in the model's settle trace."""
+def trace_columns(path, names):
+    """(line, values) of the named columns in each row of the model's settle trace."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
     except OSError as error:
         raise ValueError(f"no model trace: {error}") from None
-    if len(rows) < 2 or "phase_error_s" not in rows[0]:
-        raise ValueError(f"{path} holds no phase_error_s column")
-    column = rows[0].index("phase_error_s")
-    errors = []
+    if len(rows) < 2 or not set(names) <= set(rows[0]):
+        raise ValueError(f"{path} holds no {' and '.join(names)} column")
+    columns = [rows[0].index(name) for name in names]
     for line, row in enumerate(rows[1:], 2):
         if len(row) != len(rows[0]):
             raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(rows[0])}")
+        yield line, [row[c] for c in columns]
+
+
+def trace_phase(path):
+    """phase_error_s of each cycle in the model's settle trace."""
+    errors = []
+    for line, (text,) in trace_columns(path, ["phase_error_s"]):
         try:
-            value = float(row[column])
+            value = float(text)
         except ValueError:
-            raise ValueError(f"{path}, line {line}: '{row[column]}' is not a number") from None
+            raise ValueError(f"{path}, line {line}: '{text}' is not a number") from None
         if not math.isfinite(value):
             raise ValueError(f"{path}, line {line}: a cycle without an fdiv edge")
         errors.append(value)
@@ -732,19 +738,8 @@ def trace_phase(path):
 
 def trace_gears(path):
     """The gear (16, 4 or 1, from bst) and e of each cycle in the model's settle trace."""
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise ValueError(f"no model trace: {error}") from None
-    if len(rows) < 2 or not {"bst", "e"} <= set(rows[0]):
-        raise ValueError(f"{path} holds no bst and e columns")
-    columns = [rows[0].index("bst"), rows[0].index("e")]
     gears, es = [], []
-    for line, row in enumerate(rows[1:], 2):
-        if len(row) != len(rows[0]):
-            raise ValueError(f"{path}, line {line}: {len(row)} fields, not {len(rows[0])}")
-        bst, e = (row[c] for c in columns)
+    for line, (bst, e) in trace_columns(path, ["bst", "e"]):
         if bst not in ("0", "1", "2", "3") or e not in ("0", "1"):
             raise ValueError(f"{path}, line {line}: bst '{bst}' and e '{e}' are no gear and decision")
         gears.append(16 if int(bst) & 2 else 4 if int(bst) & 1 else 1)
