@@ -37,6 +37,16 @@ struct Step {
 };
 
 // a step at the first cycle of a gear (or of LOCK); then no loss of lock, one gear at a time,
+// the largest 128-cycle frequency error over the next 1024 cycles at 800 MHz
+void check_fout_after(Bench& bench, const std::string& c, Watch& w) {
+    w.phases.clear();
+    w.recording = true;
+    w.run(1025);
+    double worst = worst_window_error(w.phases, w.loop.t_ref(), 128, 800e6);
+    bench.check(c + "/fout", worst <= fout_tolerance,
+                "largest 128-cycle error " + fmt(worst * 100, 3) + " % over 1024 cycles");
+}
+
 // LOCK within the bound, and the frequency right after it
 void acquisition(Bench& bench, const Params& tt, const Step& step, const std::string& point, RingNoise noise) {
     bench.run_case("acq_" + step.name + "_at_" + point + suffix(noise), [&](const std::string& c) {
@@ -90,12 +100,7 @@ void acquisition(Bench& bench, const Params& tt, const Step& step, const std::st
                                    : "no LOCK in " + std::to_string(acq_bound) + " cycles") +
                         "; at the end " + after.snapshot());
         if (!locked) return;
-        after.phases.clear();
-        after.recording = true;
-        after.run(1025);
-        double worst = worst_window_error(after.phases, loop.t_ref(), 128, 800e6);
-        bench.check(c + "/fout", worst <= fout_tolerance,
-                    "largest 128-cycle error " + fmt(worst * 100, 3) + " % over 1024 cycles");
+        check_fout_after(bench, c, after);
     });
 }
 
@@ -123,12 +128,7 @@ void offset(Bench& bench, const Params& tt, double lsb) {
                         ", s " + fmt(loop.logic().signal("u_lf.s") / 16384.0) + " fine LSB; " + w.path(6) + "; " +
                         w.snapshot());
         if (!locked) return;
-        w.phases.clear();
-        w.recording = true;
-        w.run(1025);
-        double worst = worst_window_error(w.phases, loop.t_ref(), 128, 800e6);
-        bench.check(c + "/fout", worst <= fout_tolerance,
-                    "largest 128-cycle error " + fmt(worst * 100, 3) + " % over 1024 cycles");
+        check_fout_after(bench, c, w);
     });
 }
 
