@@ -899,6 +899,8 @@ def settle_comparison(blocks, band, freq, offset, errors, parameters):
         output = blocks.model("settle", options)
     except model.NoFigure as error:
         fail(f"the model (settle) gave no figure: {error}")
+    except RuntimeError as error:
+        raise ValueError(str(error)) from error
     found = model_settling(output, cycles)
     model_ps = model_phase(trace_phase(blocks.dir / "settle_trace.csv"), offset)
     write_phase(blocks.dir.parent / PHASE_CSV, model_ps, errors * 1e12)

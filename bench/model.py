@@ -3,6 +3,7 @@
 model.params in $SIGNOFF_DIR, and the C++ loop model run on them (doc/model_bench.md).
 The loop bench runs the same measurements (drive "run_a" for the detector) for its settling
 comparison."""
+import concurrent.futures
 import math
 import os
 import re
@@ -688,35 +689,60 @@ xlb eb 0 0 vdd vdd lb sky130_fd_sc_hd__inv_2
         folder.mkdir(exist_ok=True)
         return mm.check_noise(measure_noise(folder, str(self.header), str(self.netlist), band, vdiff))
 
-    def model(self, mode, options=()):
+    def model(self, mode, options=(), label=None):
+        """One case of the model on model.params, logged as model_LABEL.log; raises NoFigure when
+        the case ran but gave no figure and RuntimeError on any other failure."""
         if not MODEL.is_file():
-            fail(f"{MODEL.relative_to(ROOT)} is missing: build it with make model")
+            raise RuntimeError(f"{MODEL.relative_to(ROOT)} is missing: build it with make model")
         done = subprocess.run([str(MODEL), "model.params", mode, *options], cwd=self.dir, capture_output=True, text=True)
-        (self.dir / f"model_{mode}.log").write_text(done.stdout + done.stderr)
+        (self.dir / f"model_{label or mode}.log").write_text(done.stdout + done.stderr)
         if done.returncode == NO_FIGURE:
             raise NoFigure((done.stderr or done.stdout).strip()[-300:])
         if done.returncode != 0:
-            fail(f"the model ({mode}) exited with {done.returncode}: {(done.stderr or done.stdout).strip()[-300:]}")
-        return mm.model_figures(done.stdout)
+            raise RuntimeError(f"the model ({mode} {' '.join(options)}) exited with {done.returncode}: "
+                               f"{(done.stderr or done.stdout).strip()[-300:]}")
+        try:
+            return mm.model_figures(done.stdout)
+        except ValueError as error:
+            raise RuntimeError(f"the model ({mode} {' '.join(options)}): {error}") from error
 
 
 NO_FIGURE = 3
 
+# the bandwidth row's operating points, (N at reset, N): the calibrated start at every N, then
+# each other N written as a new target in LOCK after the start at 16
+BW_POINTS = [(n, n) for n in range(16, 7, -1)] + [(16, n) for n in range(15, 7, -1)]
+BW_SHOWN = ("band", "trim", "trim_source", "bw_mhz", "bw_seed_min_mhz", "bw_seed_max_mhz", "bw_peak_db", "x1_fraction",
+            "gear_changes")
+MODEL_WORKERS = 3
+
+
+def point_label(start, n):
+    return f"n{n}" if start == n else f"n{start}to{n}"
+
+
+def bw_lines(results):
+    """The printed lines of the bw cases, {label: figures or NoFigure} in BW_POINTS order: each
+    point's own figures under its label, and bw_mhz once a point, which the bandwidth row judges,
+    only when every point gave one. A point with no figure leaves the row unmeasured at this corner."""
+    lines, missing = [], []
+    for start, n in BW_POINTS:
+        label = point_label(start, n)
+        got = results[label]
+        if isinstance(got, NoFigure):
+            missing.append(f"the bw case at {label} gave no figure: {got}")
+            continue
+        figures = dict(got)
+        if "bw_mhz" not in figures:
+            raise ValueError(f"the bw case at {label} printed no bw_mhz")
+        lines += [f"bw_{label}_{key.removeprefix('bw_')} = {figures[key]:.6g}" for key in BW_SHOWN if key in figures]
+    if not missing:
+        lines += [f"bw_mhz = {dict(results[point_label(*point)])['bw_mhz']:.6g}" for point in BW_POINTS]
+    return lines, missing
+
 
 class NoFigure(Exception):
     """The model ran, but its case could not give a figure (vanramp_model's exit 3)."""
-
-
-def timed(label, work, clock):
-    start = time.monotonic()
-    try:
-        result = work()
-    except (ValueError, RuntimeError) as error:
-        fail(f"{label}: {error}")
-    took = time.monotonic() - start
-    clock[label] = took
-    print(f"{label}: {took:.1f} s wall")
-    return result
 
 
 def parameters(bench, ring, prop, ramps, changes, leak, history, detector, drive, pole, delays):
@@ -842,16 +868,44 @@ def main():
         print(line, file=sys.stderr)
     print(f"noise estimate: {len(list((bench.dir / 'noise').glob('*.sp')))} ngspice launches", file=sys.stderr)
     print(f"param_temp_c = {bench.temp:g}")
-    # each case prints what it gives: a case with no figure leaves its rows unmeasured, which
-    # fails them, and the other case's figures still print
-    for case in ("bw", "jitter"):
+
+    # the jitter case and the bw case at every operating point on MODEL_WORKERS processes; a case
+    # with no figure leaves its rows unmeasured, which fails them, and the others still print
+    cases = [("jitter", [], "jitter")] + [("bw", ["--n", str(n), "--start-n", str(start)], "bw_" + point_label(start, n))
+                                          for start, n in BW_POINTS]
+
+    def run(mode, options, label):
+        began = time.monotonic()
         try:
-            figures = timed(f"model {case}", lambda: bench.model(case), clock)
+            return bench.model(mode, options, label)
         except NoFigure as error:
-            print(f"model bench: the {case} case gave no figure: {error}", file=sys.stderr)
-            continue
-        for name, value in figures:
+            return error
+        finally:
+            clock[f"model {label}"] = time.monotonic() - began
+
+    with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
+        futures = {label: pool.submit(run, mode, options, label) for mode, options, label in cases}
+    results = {}
+    for label, future in futures.items():
+        try:
+            results[label] = future.result()
+        except RuntimeError as error:
+            fail(str(error))
+        print(f"model {label}: {clock[f'model {label}']:.1f} s wall")
+
+    if isinstance(results["jitter"], NoFigure):
+        print(f"model bench: the jitter case gave no figure: {results['jitter']}", file=sys.stderr)
+    else:
+        for name, value in results["jitter"]:
             print(f"{name} = {value:.6g}")
+    try:
+        lines, missing = bw_lines({label: got for label, got in results.items() if label != "jitter"})
+    except ValueError as error:
+        fail(str(error))
+    for line in missing:
+        print(f"model bench: {line}; bw_mhz is left unprinted at this corner", file=sys.stderr)
+    for line in lines:
+        print(line)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Results table of one signoff run, written into README.md and doc/datasheet.md.
+"""Results table of one signoff run, written into README.md and doc/datasheet.md, and the
+bandwidth over the operating points, written into doc/rtl.md, doc/model.md and doc/datasheet.md.
 
 usage: python3 bench/results.py RUN_DIR COMMIT [FILE ...]
 
 RUN_DIR is the run folder of `signoff run signoff/vanramp.toml` (build/signoff/vanramp), whose
-spec/values.csv holds every row's figure at every point it ran. The table goes between the
-markers below in each FILE (README.md and doc/datasheet.md by default). A row's status is read
-from signoff/pending, never judged here: the run ended OPEN or PASS, so a row not on the list
-passed at every point.
+spec/values.csv holds every row's figure at every point it ran, and whose spec/model/CORNER/
+command.log holds what the model bench printed at each corner. Each table goes between its
+markers below in each FILE that has them (by default README.md and the three documents). A
+row's status is read from signoff/pending, never judged here: the run ended OPEN or PASS, so a
+row not on the list passed at every point.
 """
 
 import csv
@@ -19,7 +21,10 @@ import tomllib
 BEGIN = "<!-- results table: written by bench/results.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 CORNERS = ["tt", "slow", "fast", "sf_cold", "fs_cold"]
-FILES = ["README.md", "doc/datasheet.md"]
+FILES = ["README.md", "doc/datasheet.md", "doc/rtl.md", "doc/model.md"]
+BW_BEGIN = "<!-- bandwidth table: written by bench/results.py, do not edit by hand -->"
+BW_END = "<!-- end of bandwidth table -->"
+BW_LINE = re.compile(r"^bw_(n(\d+)(?:to(\d+))?)_(mhz|band|trim|seed_min_mhz|seed_max_mhz) = (\S+)$")
 CONFIG = "signoff/vanramp.toml"
 PENDING = "signoff/pending"
 NETLIST = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
@@ -83,20 +88,19 @@ def order(point):
 
 
 def point_text(points):
-    """One entry a point; mismatch samples at a corner ("tt sample 3") as their range."""
-    samples = {}
+    """One entry a point; mismatch samples at a corner ("tt sample 3") and several values at one
+    point (the model's operating points) as their range."""
+    groups = {}
     for where, value, _, _ in points:
         m = re.fullmatch(r"(\S+) sample \d+", where)
-        if m:
-            samples.setdefault(m.group(1), []).append(value)
+        key = (m.group(1), "samples") if m else (where, "values")
+        groups.setdefault(key, []).append(value)
     entries = []
-    for where, value, _, _ in points:
-        m = re.fullmatch(r"(\S+) sample \d+", where)
-        if not m:
-            entries.append(f"{where} {value:.6g}")
-        elif m.group(1) in samples:
-            got = samples.pop(m.group(1))
-            entries.append(f"{m.group(1)} {min(got):.6g} to {max(got):.6g} ({len(got)} samples)")
+    for (where, kind), got in groups.items():
+        if kind == "values" and len(got) == 1:
+            entries.append(f"{where} {got[0]:.6g}")
+        else:
+            entries.append(f"{where} {min(got):.6g} to {max(got):.6g} ({len(got)} {kind})")
     return entries
 
 
@@ -130,12 +134,65 @@ def table(rows, found, pending, commit):
     return "\n".join(lines)
 
 
-def write(path, text):
+def operating_points(run_dir, corners=CORNERS):
+    """{corner: {label: {figure: value}}} from the bw_LABEL_FIGURE lines that the model bench
+    printed at each corner (spec/model/CORNER/command.log)."""
+    found = {}
+    for corner in corners:
+        path = pathlib.Path(run_dir) / "spec" / "model" / corner / "command.log"
+        if not path.is_file():
+            raise SystemExit(f"results: no {path}")
+        points = {}
+        for line in path.read_text().splitlines():
+            m = BW_LINE.match(line.strip())
+            if m:
+                try:
+                    points.setdefault(m.group(1), {})[m.group(4)] = float(m.group(5))
+                except ValueError:
+                    raise SystemExit(f"results: {path}: {line!r}")
+        if not points:
+            raise SystemExit(f"results: {path} holds no operating point's bandwidth")
+        found[corner] = points
+    return found
+
+
+def point_name(label):
+    m = re.fullmatch(r"n(\d+)(?:to(\d+))?", label)
+    return f"N = {m.group(1)}" if not m.group(2) else f"N = {m.group(2)} after {m.group(1)}"
+
+
+def bandwidth_table(found, commit):
+    """The lowest and highest bandwidth at each corner with their operating points, and the
+    figure at 800 MHz; a point without its band, trim or bandwidth fails."""
+    lines = [BW_BEGIN, "",
+             f"Every figure in this table is from CI's run of commit {commit} (`signoff run "
+             f"signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is "
+             f"the calibrated start at N, or N written in LOCK after the start at 16.", "",
+             "| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |",
+             "|---|---|---|---|---|"]
+    for corner, points in found.items():
+        for label, got in points.items():
+            if not {"mhz", "band", "trim"} <= got.keys():
+                raise SystemExit(f"results: {corner} {label} lacks its band, trim or bandwidth")
+        low = min(points, key=lambda label: points[label]["mhz"])
+        high = max(points, key=lambda label: points[label]["mhz"])
+
+        def entry(label):
+            got = points[label]
+            return f"{got['mhz']:.3g} MHz ({point_name(label)}, {got['band']:.0f}, {got['trim']:.0f})"
+
+        top = entry("n16") if "n16" in points else "no figure"
+        lines.append(f"| {corner} | {len(points)} | {entry(low)} | {entry(high)} | {top.replace('N = 16, ', '')} |")
+    lines += ["", BW_END]
+    return "\n".join(lines)
+
+
+def write(path, text, begin=BEGIN, end=END):
     body = pathlib.Path(path).read_text()
-    if body.count(BEGIN) != 1 or body.count(END) != 1 or body.index(BEGIN) > body.index(END):
-        raise SystemExit(f"results: {path} has no single pair of results markers")
-    head, rest = body.split(BEGIN)
-    tail = rest.split(END)[1]
+    if body.count(begin) != 1 or body.count(end) != 1 or body.index(begin) > body.index(end):
+        raise SystemExit(f"results: {path} has no single pair of markers {begin}")
+    head, rest = body.split(begin)
+    tail = rest.split(end)[1]
     pathlib.Path(path).write_text(head + text + tail)
 
 
@@ -146,8 +203,19 @@ def main(argv):
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         raise SystemExit(f"results: {commit!r} is not a commit")
     text = table(rows_of(CONFIG), values(run_dir), pending_rows(), commit)
+    bandwidth = bandwidth_table(operating_points(run_dir), commit)
+    written = 0
     for path in argv[3:] or FILES:
-        write(path, text)
+        body = pathlib.Path(path).read_text()
+        if BEGIN in body:
+            write(path, text)
+            written += 1
+        if BW_BEGIN in body:
+            write(path, bandwidth, BW_BEGIN, BW_END)
+            written += 1
+        if BEGIN not in body and BW_BEGIN not in body:
+            raise SystemExit(f"results: {path} has neither table's markers")
+    print(f"results: {written} tables written")
 
 
 if __name__ == "__main__":

@@ -5,8 +5,8 @@ Each row is a fault found in the plan or in the first loop, with its failing cas
 severity, the fix (or the reason for none) and the test or run that covers it. R1 to R10 come
 from the review of the first-cut plan, R11 to R15 from the review of the first closed loop,
 R16 to R20 from the review of the plan's changes, R21 to R37 from the review of the second
-landing, R38 to R59 from the review of the third landing, S1 to S3 from a second review of the plan, and S4 is a departure of the logic from the
-plan, recorded here. "Schematic" means the blocks' SPICE with estimated wire loads. A row whose part is not
+landing, R38 to R59 from the review of the third landing, S1 to S3 from a second review of the plan, S4 is a departure of the logic from the
+plan, recorded here, and S5 a fault found by the model bench. "Schematic" means the blocks' SPICE with estimated wire loads. A row whose part is not
 built names that part, and the part stands in signoff/pending.
 
 .. list-table::
@@ -452,7 +452,7 @@ built names that part, and the part stands in signoff/pending.
      - done is a level held until the next start.
      - logic bench, calibration group
      - built: cal_done is a level cleared at the next start; a loss of lock during a
-       measurement retakes it; bwcal_lol_last_product locks on the undisturbed run's trim 24
+       measurement retakes it; bwcal_lol_last_decision locks on the undisturbed run's trim 24
        (logic bench, calibration group)
    * - R48
      - FLL changes band on the measured V_diff while LOCK hands over on the table's estimate;
@@ -558,3 +558,9 @@ built names that part, and the part stands in signoff/pending.
        of 48, as BWCAL does; only the count window, a new target or a hand-over end LOCK.
      - logic bench handover_long_lock, locked_1e5
      - built: handover_long_lock holds LOCK 1,500,000 cycles with 240 gear changes in place and the flag never low (logic bench in CI's run of commit 3412c1e)
+   * - S5
+     - BWCAL's reading carried N: a start at N = 10 gave 3.90 MHz at tt.
+     - high
+     - Doublet proportional to the Ip code, correlation alone at samples 4 and 5.
+     - model bench bw at 17 operating points
+     - built; misses pending (bandwidth)

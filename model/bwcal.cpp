@@ -71,10 +71,12 @@ BwcalGoal bwcal_goal(const Params& p, int band, int n, double step_s) {
     double code_step = p.has("dac_code_step_lsb") ? p.get("dac_code_step_lsb") : 0.0;
     double step_tau = p.has("dac_step_tau_s") ? p.get("dac_step_tau_s") / t_ref : 0.0;
     r.window = probe_window(r.loop_gain, p.get("rc_tau_s") / t_ref, code_step, step_tau, BWCAL_FIRST_SAMPLE, BWCAL_SPAN);
-    r.beta = i_unit * kistv / f_out;
     r.rho_ohm = kistv / gain;
     r.gain_code = 4 / (t_ref * gain * v_lsb);
-    r.goal_lsb = CORRELATION_READ * r.loop_gain * 4 * BWCAL_DOUBLETS * r.window * BWCAL_K_READ / (r.beta * r.gain_code * 4096);
+    // the doublet (PROBE_GAIN / 2^14 fine LSB per Ip code) and the proportional step both act on
+    // the ring's starving current, so their ratio holds at every trim, band and N
+    r.probe_ratio = BWCAL_PROBE_GAIN / 16384 * v_lsb / (i_unit * r.rho_ohm);
+    r.acc_goal = CORRELATION_READ * BWCAL_DOUBLETS * r.loop_gain * r.window * r.probe_ratio;
     r.trim_goal = std::ldexp(step_s / t_ref * v_lsb / (4 * r.rho_ohm * i_unit), 20);
     return r;
 }

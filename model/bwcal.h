@@ -12,24 +12,25 @@ namespace vanramp {
 // the falling edge), the rest by the one after.
 double probe_window(double g, double tau_over_t, double code_step, double step_tau_over_t, int first_sample, int span);
 
-// vr_bwcal's correlated samples (its LAG - 1 and LAG), doublets a measurement, and the gain
-// code that scales its reading in place of the band's own
-constexpr int BWCAL_FIRST_SAMPLE = 3;
+// vr_bwcal's correlated samples (its LAG - 1 and LAG), doublets a measurement, and the doublet's
+// size in quarter fine LSB per Ip code, times 2^12
+constexpr int BWCAL_FIRST_SAMPLE = 4;
 constexpr int BWCAL_SPAN = 2;
 constexpr int BWCAL_DOUBLETS = 2048;
-constexpr double BWCAL_K_READ = 8192;
+constexpr double BWCAL_PROBE_GAIN = 400;
 
-// vr_bwcal's reading in the calibrated start against the linear reckoning, at the tt set's 2.1 MHz
-// point: the bang-bang detector's gain over the doublet's step is not its small-signal one
-constexpr double CORRELATION_READ = 0.634;
+// vr_bwcal's ACC_GOAL against the linear reckoning, on the logic bench's tt set in its band for
+// 800 MHz. The goal is the middle of the readings at 2.1 MHz over the corners; the doublet's step
+// is larger than the detector's rms input jitter, so e saturates below the small-signal gain.
+constexpr double CORRELATION_READ = 0.571;
 
 struct BwcalGoal {
     double loop_gain;     // K_BB * delta at 2.1 MHz
     double window;        // probe_window at that gain, vr_bwcal's samples
-    double beta;          // Ip(0)/64 * K_istv / (N * f_ref): the step a cycle per Ip code, in T_ref
     double rho_ohm;       // K_istv / G_b at the band's V_diff for N * f_ref
     double gain_code;     // 4 * f_ref / (G_b * V_lsb), the band's gain code as SEARCH measures it
-    double goal_lsb;      // vr_bwcal's GOAL_LSB: acc * Ip code * N * k / 2^12 at 2.1 MHz, per probe LSB
+    double probe_ratio;   // the doublet's phase step over the proportional step, at every trim
+    double acc_goal;      // vr_bwcal's ACC_GOAL: the correlation at 2.1 MHz
     double trim_goal;     // vr_bwcal's TRIM_GOAL for a proportional step of step_s
 };
 

@@ -50,7 +50,8 @@ double lock_fraction(const std::vector<Cycle>& h) {
 
 struct Choice {
     int band, trim;
-    int source;        // 0 the --trim option, 1 TRIM's seed (BWCAL unfinished), 2 BWCAL's trim
+    int source;        // 0 --trim, 1 TRIM's seed (BWCAL unfinished), 2 BWCAL's trim, 3 --cal-trim
+    bool calibrated() const { return source >= 2; }
     std::string note;
 };
 
@@ -59,18 +60,38 @@ Choice startup_choice(const Params& p, const CaseOptions& o, const NoiseSources&
     if (o.trim_set) {
         Loop loop(p, o.seed);
         Preset ps = preset_for(loop, o);
-        return {ps.band, o.trim, 0, "band " + std::to_string(ps.band) + " and trim " + std::to_string(o.trim) + " as given"};
+        return {ps.band, o.trim, o.trim_calibrated ? 3 : 0,
+                "band " + std::to_string(ps.band) + " and trim " + std::to_string(o.trim) + " as given" +
+                    (o.trim_calibrated ? ", with a calibrated trim's integral gain" : "")};
     }
     Loop loop(p, o.seed);
     loop.set_noise(noise);
-    StartRecord r = calibrated_start(loop, o.start_cycles, true);
-    if (r.bwcal_done && r.lock_cycle >= 0)
+    StartRecord r = calibrated_start(loop, o.start_cycles, true, o.start_n);
+    std::string at = " at N = " + std::to_string(o.start_n);
+    if (r.bwcal_done && r.lock_cycle >= 0 && o.n == o.start_n)
         return {loop.outputs().band, r.bwcal_trim, 2,
                 "band " + std::to_string(loop.outputs().band) + " and trim " + std::to_string(r.bwcal_trim) +
-                    " from the calibrated start (BWCAL done" + (r.trim_end ? ", trim at an end" : "") + ")"};
+                    " from the calibrated start" + at + " (BWCAL done" + (r.trim_end ? ", trim at an end" : "") + ")"};
+    if (r.bwcal_done && r.lock_cycle >= 0) {
+        // TRIM's seed for the new band plus BWCAL's offset, marked calibrated
+        long back = new_target(loop, o.n, o.start_cycles);
+        if (back < 0)
+            throw MeasureError("target " + std::to_string(o.n) + " written in LOCK: " +
+                               (loop.outputs().cal_fail ? "refused with cal_fail"
+                                                        : "no LOCK within " + std::to_string(o.start_cycles) + " cycles") +
+                               " (state " + loop.state_name() + ")");
+        return {loop.outputs().band, loop.outputs().trim, 2,
+                "band " + std::to_string(loop.outputs().band) + " and trim " + std::to_string(loop.outputs().trim) +
+                    " after target " + std::to_string(o.n) + " written in LOCK, " + std::to_string(back) +
+                    " cycles to LOCK, from the calibrated start" + at + " (BWCAL's trim " + std::to_string(r.bwcal_trim) +
+                    " in band " + std::to_string(r.acq_band) + (r.trim_end ? ", at an end" : "") + ")"};
+    }
     if (r.acq_band < 0)
-        throw std::runtime_error("the calibrated start never reached ACQ in " + std::to_string(o.start_cycles) +
-                                 " cycles (" + r.path + ")");
+        throw MeasureError("the calibrated start" + at + " never reached ACQ in " + std::to_string(o.start_cycles) +
+                           " cycles (" + r.path + ")");
+    if (o.n != o.start_n)
+        throw MeasureError("the calibrated start" + at + " did not finish BWCAL in " + std::to_string(o.start_cycles) +
+                           " cycles, so no target was written after it (" + r.path + ")");
     return {r.acq_band, r.acq_trim, 1,
             "band " + std::to_string(r.acq_band) + " and trim " + std::to_string(r.acq_trim) +
                 " from TRIM's seed: the calibrated start did not finish BWCAL in " + std::to_string(o.start_cycles) +
@@ -99,9 +120,10 @@ double gear_share(const std::vector<Cycle>& h, int bst) {
 
 }
 
-StartRecord calibrated_start(Loop& loop, long limit, bool stop_at_lock) {
+StartRecord calibrated_start(Loop& loop, long limit, bool stop_at_lock, int start_n) {
     StartRecord r;
     loop.reset();
+    if (start_n != 16) loop.write(0, start_n);
     loop.keep_history(true);
     loop.history().clear();
     const Logic& logic = loop.logic();
@@ -159,6 +181,16 @@ StartRecord calibrated_start(Loop& loop, long limit, bool stop_at_lock) {
     }
     if (r.x1_cycles) r.x1_phase_rms = std::sqrt(square / double(r.x1_cycles));
     return r;
+}
+
+long new_target(Loop& loop, int n, long limit) {
+    loop.write(0, n);
+    auto refused = [&] { return loop.outputs().cal_fail || loop.state_name() == "FAIL"; };
+    long k = 0;
+    for (; k < limit && loop.state_name() == "LOCK" && !refused(); ++k) loop.run(1);
+    for (; k < limit && !refused() && !(loop.state_name() == "LOCK" && loop.outputs().lock && loop.outputs().m == n); ++k)
+        loop.run(1);
+    return k < limit && !refused() ? k : -1;
 }
 
 NoiseSources noise_from(const std::string& list) {
@@ -256,7 +288,7 @@ Figures case_start(const Params& p, const CaseOptions& o, std::string& note) {
     Loop loop(p, o.seed);
     loop.set_noise(noise_from(o.noise.empty() ? "all" : o.noise));
     long limit = o.cycles > 0 ? o.cycles : 250000;
-    StartRecord r = calibrated_start(loop, limit, true);
+    StartRecord r = calibrated_start(loop, limit, true, o.start_n);
 
     double t_ref = loop.t_ref();
     bool locked = r.lock_cycle >= 0;
@@ -280,8 +312,10 @@ Figures case_start(const Params& p, const CaseOptions& o, std::string& note) {
     fig.push_back({"x1_cycles", double(r.x1_cycles)});
     fig.push_back({"x1_phase_rms_ps", r.x1_phase_rms * 1e12});
     fig.push_back({"x1_longest_run", double(r.longest_run)});
-    BwcalGoal goal = bwcal_goal(p, r.acq_band >= 0 ? r.acq_band : nearest_band(loop.ring(), o.n * p.get("f_ref_hz")), o.n);
-    fig.push_back({"bwcal_goal_lsb", goal.goal_lsb});
+    BwcalGoal goal = bwcal_goal(p, r.acq_band >= 0 ? r.acq_band : nearest_band(loop.ring(), o.start_n * p.get("f_ref_hz")),
+                                o.start_n);
+    fig.push_back({"bwcal_acc_goal", goal.acc_goal});
+    fig.push_back({"bwcal_probe_ratio", goal.probe_ratio});
     fig.push_back({"bwcal_trim_goal", goal.trim_goal});
     fig.push_back({"final_band", loop.outputs().band});
     fig.push_back({"final_trim", loop.outputs().trim});
@@ -308,7 +342,7 @@ ToneRun tone_run(const Params& p, const CaseOptions& o, const Choice& choice, ui
     Loop loop(p, seed);
     loop.set_noise(noise_from(o.noise.empty() ? "all" : o.noise));
     Figures unused;
-    locked_loop(loop, o, choice.band, choice.trim, unused, choice.source == 2);
+    locked_loop(loop, o, choice.band, choice.trim, unused, choice.calibrated());
     double t_ref = loop.t_ref();
 
     // input jitter, the probe's yardstick
@@ -493,7 +527,7 @@ Figures case_jitter(const Params& p, const CaseOptions& o, std::string& note) {
         Loop loop(p, o.seed);
         loop.set_noise(noise_from(o.noise.empty() ? r.sources : o.noise));
         Figures setup;
-        locked_loop(loop, o, choice.band, choice.trim, setup, choice.source == 2);
+        locked_loop(loop, o, choice.band, choice.trim, setup, choice.calibrated());
         loop.samples().clear();
         loop.history().clear();
         loop.sample_every(per_cycle);
@@ -527,7 +561,7 @@ Figures case_jitter(const Params& p, const CaseOptions& o, std::string& note) {
 // loop while the sequencer keeps the trim. vr_bwcal holds its count while the gear is above x1,
 // as it does in the logic; such measurements are counted.
 Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
-    const int decide = 5;   // vr_bwcal's step after SCALE
+    const int decide = 3;   // vr_bwcal's step after MEASURING
     NoiseSources noise = noise_from(o.noise.empty() ? "all" : o.noise);
     Choice choice = startup_choice(p, o, noise);
     note = choice.note;
@@ -540,6 +574,7 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
         Loop start(p, o.seed);
         start.set_noise(noise);
         start.reset();
+        if (o.n != 16) start.write(0, o.n);
         for (long i = 0; i < o.start_cycles && start.state_name() != "ACQ"; ++i) start.run(1);
         if (start.state_name() != "ACQ" || start.outputs().band != choice.band)
             throw std::runtime_error("the calibrated start reached no ACQ in band " + std::to_string(choice.band) +
@@ -555,7 +590,7 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
 
     std::vector<double> q, acc;
     int held = 0;
-    while (int(q.size()) < o.measurements) {
+    while (int(acc.size()) < o.measurements) {
         logic.force("u_ctl.cal_on", 0);
         loop.run(1);
         logic.force("u_ctl.cal_go", 1);
@@ -572,24 +607,25 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
         } while (logic.signal("u_bwcal.step") != decide);
         if (logic.signal("u_bwcal.trim") != choice.trim) throw std::runtime_error("vr_bwcal measured at another trim");
         held += left_x1;
-        q.push_back(double(logic.signal("u_bwcal.qnk")));
         acc.push_back(double(logic.signal("u_bwcal.acc")));
+        q.push_back(double(logic.signal("u_bwcal.amplitude")));
     }
     logic.force("u_ctl.cal_on", 0);
     loop.run(1);
 
-    double mean = 0, spread = 0, acc_mean = 0;
-    for (size_t i = 0; i < q.size(); ++i) {
-        mean += q[i] / double(q.size());
-        acc_mean += acc[i] / double(q.size());
+    double mean = 0, spread = 0, amplitude = 0;
+    for (size_t i = 0; i < acc.size(); ++i) {
+        mean += acc[i] / double(acc.size());
+        amplitude += q[i] / double(acc.size());
     }
-    for (double v : q) spread += (v - mean) * (v - mean) / double(q.size() > 1 ? q.size() - 1 : 1);
-    fig.push_back({"bwcal_q", mean});
-    fig.push_back({"bwcal_q_sd", std::sqrt(spread)});
-    fig.push_back({"bwcal_q_min", *std::min_element(q.begin(), q.end())});
-    fig.push_back({"bwcal_q_max", *std::max_element(q.begin(), q.end())});
-    fig.push_back({"bwcal_acc", acc_mean});
-    fig.push_back({"measurements", double(q.size())});
+    for (double v : acc) spread += (v - mean) * (v - mean) / double(acc.size() > 1 ? acc.size() - 1 : 1);
+    fig.push_back({"bwcal_acc", mean});
+    fig.push_back({"bwcal_acc_sd", std::sqrt(spread)});
+    fig.push_back({"bwcal_acc_min", *std::min_element(acc.begin(), acc.end())});
+    fig.push_back({"bwcal_acc_max", *std::max_element(acc.begin(), acc.end())});
+    fig.push_back({"bwcal_goal", double(logic.signal("u_bwcal.ACC_GOAL"))});
+    fig.push_back({"probe_lsb", amplitude});
+    fig.push_back({"measurements", double(acc.size())});
     fig.push_back({"held", held});
     return fig;
 }

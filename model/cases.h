@@ -15,9 +15,11 @@ struct CaseOptions {
     long cycles = -1;            // -1: the case's own count
     long warmup = 5000;
     int n = 16;
+    int start_n = 16;            // target written at reset, where the calibrated start runs BWCAL
     int band = -1;               // -1: the band nearest N*f_ref at V_diff = 0
     int trim = 16;               // the trim register's reset value
     bool trim_set = false;       // --trim given: bw, jitter and bwcal take it, not the start-up trim
+    bool trim_calibrated = false;  // --cal-trim: that trim, run as BWCAL's (its integral gain)
     long start_cycles = 250000;  // limit of the calibrated start that finds the start-up trim
     int seeds = 4;               // bw: seeds of the fine pass
     int measurements = 8;        // bwcal: correlations averaged
@@ -46,7 +48,11 @@ struct StartRecord {
     double x1_phase_rms = 0;           // phase error at the detector while at x1 in ACQ, BWCAL or LOCK
     long longest_run = 0;              // of equal e at x1
 };
-StartRecord calibrated_start(Loop& loop, long limit, bool stop_at_lock);
+// start_n other than reset's 16 is written on the first cycle after reset, as a host would
+StartRecord calibrated_start(Loop& loop, long limit, bool stop_at_lock, int start_n = 16);
+
+// a new target written in LOCK; returns the cycles until LOCK again, or -1
+long new_target(Loop& loop, int n, long limit);
 
 NoiseSources noise_from(const std::string& list);
 int nearest_band(const Ring& ring, double f);

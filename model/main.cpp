@@ -15,7 +15,7 @@ namespace {
 const char* usage =
     "usage: vanramp_model PARAMS CASE [options]\n"
     "cases: settle start bw jitter bwcal speed\n"
-    "options: --seed N --cycles N --warmup N --n N --band B --trim T --phase0 PS --vdiff V --fpreset HZ\n"
+    "options: --seed N --cycles N --warmup N --n N --start-n N --band B --trim T --cal-trim T --phase0 PS --vdiff V --fpreset HZ\n"
     "         --noise all|none|ring|ring_white|ring_flicker|ref|det[,...] --probe-ratio R\n"
     "         --segment N --start-cycles N --seeds N --measurements N\n"
     "         --set NAME=V[,V...] --trace FILE.csv\n";
@@ -54,10 +54,12 @@ int main(int argc, char** argv) {
         else if (flag == "--cycles") o.cycles = integer(value);
         else if (flag == "--warmup") o.warmup = integer(value);
         else if (flag == "--n") o.n = int(integer(value));
+        else if (flag == "--start-n") o.start_n = int(integer(value));
         else if (flag == "--band") o.band = int(integer(value));
-        else if (flag == "--trim") {
+        else if (flag == "--trim" || flag == "--cal-trim") {
             o.trim = int(integer(value));
             o.trim_set = true;
+            o.trim_calibrated = flag == "--cal-trim";
         }
         else if (flag == "--phase0") o.phase0_s = number(value) * 1e-12;
         else if (flag == "--vdiff") o.vdiff = number(value);
@@ -75,7 +77,7 @@ int main(int argc, char** argv) {
         else if (flag == "--trace") o.trace = value;
         else fail("unknown option " + flag + "\n" + usage);
     }
-    if (o.n < 8 || o.n > 16 || o.band > 7 || o.trim < 0 || o.trim > 31 || o.cycles == 0 || o.warmup < 0 ||
+    if (o.n < 8 || o.n > 16 || o.start_n < 8 || o.start_n > 16 || o.band > 7 || o.trim < 0 || o.trim > 31 || o.cycles == 0 || o.warmup < 0 ||
         o.start_cycles < 1 || o.seeds < 1 || o.measurements < 1 || !(o.probe_ratio > 0 && o.probe_ratio <= 1))
         fail("option out of range");
 

@@ -360,8 +360,9 @@ void test_loop() {
     loop.run(1);
     logic.force("u_ctl.cal_on", 1);
     loop.run(1);
+    // the doublet at trim 16: Ip code 210 * 400 / 2^12 = 20.5 quarter LSB, rounded up
     long probe = logic.signal("probe");
-    check("force_starts_bwcal", logic.signal("u_bwcal.step") == 1 && (probe == 1 || probe == -1), num(probe));
+    check("force_starts_bwcal", logic.signal("u_bwcal.step") == 1 && (probe == 21 || probe == -21), num(probe));
     loop.run(1);
     bool held = logic.signal("u_bwcal.step") == 1;
     loop.run(1);
@@ -453,34 +454,40 @@ void test_bwcal() {
                                   throws([] { probe_window(0.2, 0.9, 0, 0, 3, 0); }) && throws([] { probe_window(0.2, 0.9, std::nan(""), 0, 3, 2); }) &&
                                   throws([] { probe_window(0.2, 0.9, 0.3, -0.5, 3, 2); }));
 
-    // the test set: beta = 78.125 pA * 6e12 / 800 MHz, rho = 6e12 / 400e6, gain code
-    // 4 * 50 MHz / (400 MHz/V * 62.5 uV) = 8000
+    // the test set: rho = 6e12 / 400e6, gain code 4 * 50 MHz / (400 MHz/V * 62.5 uV) = 8000, and
+    // the doublet's step over the proportional one 400 / 16384 * 62.5 uV / (78.125 pA * 15 kOhm)
     Params p = Params::parse(corner_text(), "t");
     double code_step = 0.3;
     p.set("dac_code_step_lsb", code_step);
     p.set("dac_step_tau_s", 10e-9);
     BwcalGoal goal = bwcal_goal(p, 4, 16);
-    double g_star = 2 * M_PI * 2.1e6 * 20e-9, beta = 78.125e-12 * 6e12 / 800e6;
-    double expect = CORRELATION_READ * g_star * 4 * 2048 * probe_window(g_star, 0.8, code_step, 0.5, 3, 2) * 8192 / (beta * 8000 * 4096);
-    check("bwcal_goal_known", std::fabs(goal.rho_ohm - 15e3) < 1 && std::fabs(goal.beta / beta - 1) < 1e-9 &&
-                                  std::fabs(goal.gain_code - 8000) < 1e-6 && std::fabs(goal.goal_lsb / expect - 1) < 1e-9,
-          num(goal.goal_lsb));
+    double g_star = 2 * M_PI * 2.1e6 * 20e-9, ratio = 400.0 / 16384 * 62.5e-6 / (78.125e-12 * 15e3);
+    double expect = CORRELATION_READ * 2048 * g_star * probe_window(g_star, 0.8, code_step, 0.5, 4, 2) * ratio;
+    check("bwcal_goal_known", std::fabs(goal.rho_ohm - 15e3) < 1 && std::fabs(goal.probe_ratio / ratio - 1) < 1e-9 &&
+                                  std::fabs(goal.gain_code - 8000) < 1e-6 && std::fabs(goal.acc_goal / expect - 1) < 1e-9,
+          num(goal.acc_goal));
+    BwcalGoal other = bwcal_goal(p, 4, 8);
+    check("bwcal_goal_n_free", std::fabs(other.probe_ratio / goal.probe_ratio - 1) < 1e-9 &&
+                                   std::fabs(other.acc_goal / goal.acc_goal - 1) < 1e-9,
+          num(other.acc_goal) + " at N = 8 against " + num(goal.acc_goal));
     double trim_expect = std::ldexp(3.2e-12 / 20e-9 * 62.5e-6 / (4 * 15e3 * 78.125e-12), 20);
     check("bwcal_trim_goal_known", std::fabs(goal.trim_goal / trim_expect - 1) < 1e-9, num(goal.trim_goal));
     check("bwcal_goal_bad", throws([&] { bwcal_goal(p, 8, 16); }) && throws([&] { bwcal_goal(p, 4, 16, 0); }));
 
-    // the logic's constants against the ones derived from the committed tt set, in its band for 800 MHz
+    // the logic's constants against the ones derived from the committed tt set, in its band for
+    // 800 MHz, and its doublet at trim 24: Ip code 381 * 400 / 2^12 quarter LSB, rounded
     bool ran = false;
     std::string info;
     try {
-        Params tt = Params::load("tests/cases/model_tt_bench.params");
+        Params tt = Params::load("tests/cases/model_tt.params");
         Loop loop(tt, 1);
         int band = nearest_band(loop.ring(), 16 * tt.get("f_ref_hz"));
         BwcalGoal at = bwcal_goal(tt, band, 16);
-        const int probe = 16;   // vanramp_logic's PROBE
-        double logic_goal = double(loop.logic().signal("u_bwcal.goal")) / probe;
-        ran = std::fabs(logic_goal / at.goal_lsb - 1) < 0.01;
-        info = num(logic_goal) + " against " + num(at.goal_lsb) + " in band " + std::to_string(band);
+        double logic_goal = double(loop.logic().signal("u_bwcal.ACC_GOAL"));
+        double logic_gain = double(loop.logic().signal("u_bwcal.PROBE_GAIN"));
+        ran = std::fabs(logic_goal / at.acc_goal - 1) < 0.01 && logic_gain == BWCAL_PROBE_GAIN;
+        info = num(logic_goal) + " against " + num(at.acc_goal) + " in band " + std::to_string(band) + ", probe gain " +
+               num(logic_gain);
     } catch (const std::exception& e) {
         info = e.what();
     }

@@ -27,10 +27,6 @@ module vanramp_logic #(
     output logic       trim_end
 );
 
-    // BWCAL's doublet, fine LSB: a phase step near 17 ps at tt (band 6), about the detector's input
-    // jitter, so that the correlation sees the detector's gain that the loop sees
-    localparam int PROBE = 16;
-
     // registers
     logic [4:0]  tgt_p, trim_p;
     logic [7:0]  rate_p;
@@ -86,11 +82,12 @@ module vanramp_logic #(
 
     // trim seed and loop-gain calibration
     logic              seed_go, seed_done, cal_go, cal_on, cal_done;
+    logic [5:0]        seed;
     logic [4:0]        bw_trim;
-    logic signed [1:0] probe;
+    logic signed [7:0] probe;
 
-    vr_bwcal #(.PROBE(PROBE)) u_bwcal (
-        .clk(refclk), .rst_n, .e, .seed_go, .k(k_cur), .n(n_active), .seed_done,
+    vr_bwcal u_bwcal (
+        .clk(refclk), .rst_n, .e, .seed_go, .k(k_cur), .n(n_active), .seed_done, .seed,
         .cal_go, .cal_on, .hold(bst != 2'b00), .trim_in(trim), .trim(bw_trim), .probe, .cal_done,
         .trim_end
     );
@@ -109,7 +106,7 @@ module vanramp_logic #(
         .count, .count_done, .sel_done, .sel_ok, .sel_band, .sel_est, .k_cur,
         .s_busy, .s_valid, .s_fault, .s_band, .s_irst, .s_ien, .s_seek, .s_goal,
         .s_start, .s_on, .fll_go, .sel_go, .sel_n,
-        .seed_done, .cal_done, .bw_trim, .seed_go, .cal_go, .cal_on,
+        .seed_done, .seed_in(seed), .cal_done, .bw_trim, .seed_go, .cal_go, .cal_on,
         .d(d_s), .mirror,
         .lf_fine, .lf_eon, .lf_sen, .lf_tclr, .lf_seek, .lf_goal,
         .band, .trim, .pen, .ien, .irst, .run, .modulus, .n_active,
@@ -120,7 +117,7 @@ module vanramp_logic #(
     logic signed [F+10:0] lf_s;
     logic signed [F+8:0] lf_mff;
 
-    vr_lf #(.F(F), .KI(KI), .KS(KS), .PROBE(PROBE)) u_lf (
+    vr_lf #(.F(F), .KI(KI), .KS(KS)) u_lf (
         .clk(refclk), .rst_n, .e,
         .en(ien), .fine(lf_fine), .eon(lf_eon), .sen(lf_sen), .slew(slewing), .clr(irst), .tclr(lf_tclr), .kup(trim_cal),
         .gear(bst), .p(2'sd0), .mld(1'b0), .mff_in('0),

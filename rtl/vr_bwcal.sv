@@ -1,15 +1,14 @@
 module vr_bwcal #(
-    parameter int TRIM_GOAL = 5927,        // Ip code * 2^20 / (N * k): a step of 3.2 ps, the tt bench set
-    parameter int PROBE     = 2,           // doublet, fine LSB (vr_lf's)
-    parameter int GOAL_LSB  = 1222960,     // correlation * Ip code * N * K_READ / 2^12 at 2.1 MHz, a probe LSB
-    parameter int MEASURE   = 4096,
-    parameter int SETTLE    = 64,          // quiet cycles at x1 before measuring
-    parameter int LAG       = 4,           // edges from the doublet's flop to its first e
-    parameter int K_READ    = 8192,        // fixed gain code that scales the reading
-    parameter int SPAN      = 2,           // e samples summed after each doublet
-    parameter int COARSE    = 2,           // trim step until the first reversal
-    parameter int BURN      = 4,           // unit steps after it, not averaged
-    parameter int AVERAGE   = 8            // unit steps after those, averaged
+    parameter int TRIM_GOAL  = 5927,       // Ip code * 2^20 / (N * k): a step of 3.2 ps, the tt bench set
+    parameter int PROBE_GAIN = 400,        // doublet = Ip code * PROBE_GAIN / 2^12 quarter LSB: 9.3 fine LSB at trim 24
+    parameter int ACC_GOAL   = 1565,       // correlation at 2.1 MHz
+    parameter int MEASURE    = 4096,
+    parameter int SETTLE     = 64,         // quiet cycles at x1 before measuring
+    parameter int LAG        = 5,          // edges from the doublet's flop to its first e
+    parameter int SPAN       = 2,          // e samples summed after each doublet
+    parameter int COARSE     = 2,          // trim step until the first reversal
+    parameter int BURN       = 4,          // unit steps after it, not averaged
+    parameter int AVERAGE    = 8           // unit steps after those, averaged
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -18,12 +17,13 @@ module vr_bwcal #(
     input  logic [15:0]       k,
     input  logic [4:0]        n,
     output logic              seed_done,
+    output logic [5:0]        seed,
     input  logic              cal_go,
     input  logic              cal_on,
     input  logic              hold,
     input  logic [4:0]        trim_in,
     output logic [4:0]        trim,
-    output logic signed [1:0] probe,
+    output logic signed [7:0] probe,
     output logic              cal_done,
     output logic              trim_end
 );
@@ -39,9 +39,16 @@ module vr_bwcal #(
         ip_code = IP_TABLE[10 * t +: 10];
     endfunction
 
-    // trim seed: the smallest trim within half a step of Ip = goal * N * k
+    // the table's next decade, where the seed may run past trim 31
+    function automatic logic [12:0] ip_reach(input logic [5:0] t);
+        ip_reach = t[5] ? 13'd10 * 13'(ip_code(5'(t - 6'd31))) : 13'(ip_code(t[4:0]));
+    endfunction
+
+    // trim seed: the smallest trim within half a step of Ip = goal * N * k. It counts on past 31
+    // as if the table went on, and the trim stays at 31, so that BWCAL's offset from a seed is
+    // kept where Ip's range ends (the slow corner's seeds lie there).
     logic        seeding;
-    logic [9:0]  ip_goal;
+    logic [12:0] ip_goal;
     logic [41:0] seed_prod;
     logic [21:0] seed_high, seed_q;
 
@@ -49,12 +56,11 @@ module vr_bwcal #(
     assign seed_high = 22'(seed_prod >> 20);
 
     // calibration
-    typedef enum logic [2:0] {IDLE, SETTLING, MEASURING, PRODUCT, SCALE, DECIDE} step_t;
+    typedef enum logic [1:0] {IDLE, SETTLING, MEASURING, DECIDE} step_t;
 
-    localparam int BW_GOAL = PROBE * GOAL_LSB;
-    localparam int HW      = LAG + SPAN - 1;
-    localparam int AW      = $clog2(AVERAGE);
-    localparam int SW      = $clog2(BURN + AVERAGE);
+    localparam int HW = LAG + SPAN - 1;
+    localparam int AW = $clog2(AVERAGE);
+    localparam int SW = $clog2(BURN + AVERAGE);
 
     step_t              step;
     logic [12:0]        timer;
@@ -67,34 +73,24 @@ module vr_bwcal #(
     logic               first, went_up, fine_steps;
     logic [SW-1:0]      steps_left;
     logic [AW+4:0]      trim_sum;
-    logic [24:0]        q, product;
-    logic [20:0]        nk;
-    logic [33:0]        qnk;
-    logic [33:0]        goal;
+    logic [19:0]        size;
+    logic [5:0]         amplitude;
     logic               below;
     logic [5:0]         trim_up, trim_down;
 
-    assign goal = 34'(BW_GOAL);
+    // The doublet follows the proportional step: both act on the ring's starving current, so
+    // their phase steps keep one ratio in every band and at every N, and the correlation alone
+    // reads the loop gain. The size follows a trim change a cycle later, long before SETTLE ends;
+    // at most 63 quarter LSB (Ip code 640).
+    assign size = 20'(ip_code(trim)) * 20'(PROBE_GAIN) + 20'(1 << 11);
 
-    // each product gets a cycle of its own, for the slow corner
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            q   <= '0;
-            nk  <= '0;
-            qnk <= '0;
-        end else begin
-            q   <= product;
-            // The reading takes a fixed gain code, not the band's: the doublet moves the phase by
-            // about the detector's own jitter, so e saturates and the correlation no longer grows
-            // with the band's step.
-            nk  <= 21'(n) * 21'(K_READ);
-            qnk <= 34'((46'(q) * 46'(nk)) >> 12);
-        end
+        if (!rst_n) amplitude <= '0;
+        else        amplitude <= 6'(size >> 12);
     end
 
     always_comb begin
-        product   = acc[14] ? '0 : 25'(acc) * 25'(ip_code(trim));
-        below     = qnk < goal;
+        below     = acc < 15'(ACC_GOAL);
         trim_up   = {1'b0, trim} + 6'(fine_steps ? 1 : COARSE);
         trim_down = {1'b0, trim} - 6'(fine_steps ? 1 : COARSE);
         if (trim_up > 6'd31)  trim_up = 6'd31;
@@ -129,6 +125,7 @@ module vr_bwcal #(
             seeding    <= 1'b0;
             seed_done  <= 1'b0;
             seed_q     <= '0;
+            seed       <= '0;
             ip_goal    <= '0;
             trim       <= 5'd16;
             step       <= IDLE;
@@ -154,23 +151,25 @@ module vr_bwcal #(
             // a new seed drops a calibration in progress: its band and trim are gone
             if (seed_go) begin
                 seeding <= 1'b1;
+                seed    <= '0;
                 trim    <= '0;
-                ip_goal <= (seed_q > 22'd1023) ? 10'd1023 : seed_q[9:0];
+                ip_goal <= (seed_q > 22'd8191) ? 13'd8191 : seed_q[12:0];
             end else if (seeding) begin
-                if (27 * 32'(ip_code(trim)) >= 26 * 32'(ip_goal) || trim == 5'd31) begin
+                if (27 * 32'(ip_reach(seed)) >= 26 * 32'(ip_goal) || seed == 6'd62) begin
                     seeding   <= 1'b0;
                     seed_done <= 1'b1;
                 end else begin
-                    trim <= trim + 5'd1;
+                    seed <= seed + 6'd1;
+                    if (trim != 5'd31) trim <= trim + 5'd1;
                 end
             end
 
-            // doublets: +-PROBE, then its opposite, the sign from the PRBS
+            // doublets: the amplitude, then its opposite, the sign from the PRBS
             if (step != IDLE && cal_on) begin
                 phase <= !phase;
                 if (!phase) begin
                     prbs  <= {prbs[13:0], prbs[14] ^ prbs[13]};
-                    probe <= prbs[0] ? 2'sd1 : -2'sd1;
+                    probe <= prbs[0] ? 8'(amplitude) : -8'(amplitude);
                 end else begin
                     probe <= -probe;
                 end
@@ -189,7 +188,7 @@ module vr_bwcal #(
 
             // done is a level, held until the next start, so a loss of lock at the last step
             // loses no result; a measurement that a loss of lock cut into is taken again
-            if (!cal_on && (step == MEASURING || step == PRODUCT || step == SCALE || step == DECIDE))
+            if (!cal_on && (step == MEASURING || step == DECIDE))
                 step <= SETTLING;
             else case (step)
                 IDLE: ;
@@ -200,10 +199,8 @@ module vr_bwcal #(
                 end
                 MEASURING: if (live) begin
                     timer <= timer + 13'd1;
-                    if (timer == 13'(MEASURE - 1)) step <= PRODUCT;
+                    if (timer == 13'(MEASURE - 1)) step <= DECIDE;
                 end
-                PRODUCT: step <= SCALE;
-                SCALE:   step <= DECIDE;
                 default: begin
                     first <= 1'b0;
                     step  <= SETTLING;

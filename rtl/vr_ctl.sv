@@ -59,6 +59,7 @@ module vr_ctl #(
     output logic [4:0]         sel_n,
     // trim seed and loop-gain calibration
     input  logic               seed_done,
+    input  logic [5:0]         seed_in,
     input  logic               cal_done,
     input  logic [4:0]         bw_trim,
     output logic               seed_go,
@@ -113,9 +114,9 @@ module vr_ctl #(
     logic [1:0]         tries, tries_d;
     logic               calibrated, calibrated_d;
     logic               trim_cal_d;
-    logic [4:0]         seed, seed_d;
-    logic signed [5:0]  trim_off, trim_off_d;
-    logic signed [6:0]  trim_sum;
+    logic [5:0]         seed, seed_d;
+    logic signed [6:0]  trim_off, trim_off_d;
+    logic signed [7:0]  trim_sum;
     logic [4:0]         trim_kept;
     logic               live_d, expect_d;
     logic               cal_started, cal_started_d;
@@ -149,9 +150,9 @@ module vr_ctl #(
 
     // BWCAL's result as an offset from the seed, applied to every later seed
     always_comb begin
-        trim_sum = $signed({2'b00, bw_trim}) + 7'(trim_off);
-        if (trim_sum < 7'sd0)       trim_kept = '0;
-        else if (trim_sum > 7'sd31) trim_kept = 5'd31;
+        trim_sum = $signed({2'b00, seed_in}) + 8'(trim_off);
+        if (trim_sum < 8'sd0)       trim_kept = '0;
+        else if (trim_sum > 8'sd31) trim_kept = 5'd31;
         else                        trim_kept = trim_sum[4:0];
     end
 
@@ -274,7 +275,7 @@ module vr_ctl #(
                         if (!calibrated) cal_started_d = 1'b0;
                     end
                     default: if (seed_done) begin
-                        seed_d     = bw_trim;
+                        seed_d     = seed_in;
                         trim_d     = calibrated ? trim_kept : bw_trim;
                         trim_cal_d = calibrated;
                         st_d    = S_FLL;
@@ -343,7 +344,7 @@ module vr_ctl #(
                 if (cal_done && !cal_go) begin
                     calibrated_d = 1'b1;
                     trim_cal_d   = 1'b1;
-                    trim_off_d   = $signed({1'b0, bw_trim}) - $signed({1'b0, seed});
+                    trim_off_d   = $signed({2'b00, bw_trim}) - $signed({1'b0, seed});
                     st_d         = S_ACQ;
                 end
             end
@@ -491,7 +492,7 @@ module vr_ctl #(
             tries       <= '0;
             calibrated  <= 1'b0;
             trim_cal    <= 1'b0;
-            seed        <= 5'd16;
+            seed        <= 6'd16;
             trim_off    <= '0;
             hop         <= 1'b0;
             cal_started <= 1'b0;

@@ -5,7 +5,6 @@ module vr_lf #(
     parameter int SF    = 4,                // fraction bits of the slope beyond F
     parameter int KS    = 1 << (F + SF - 12), // slope gain at x1: 1/4096 fine LSB, 2.4 times under the real-zero bound at trim 16
     parameter int KM    = 1 << (F - 8),     // ramp feed-forward gain: 1/256 fine LSB
-    parameter int PROBE = 2,                // calibration doublet, fine LSB
     parameter int SW    = F + SF + 7,       // s: +-64 fine LSB
     parameter int MW    = F + 9,            // mff: +-256 fine LSB, a full-scale ramp
     parameter int MRW   = 16                // mirror: +-1.8 V at tt's 56 uV a fine LSB-cycle
@@ -27,7 +26,7 @@ module vr_lf #(
     input  logic signed [MW-1:0]  mff_in,
     input  logic                  seek,
     input  logic signed [MRW-1:0] goal,
-    input  logic signed [1:0]     probe,
+    input  logic signed [7:0]     probe,      // calibration doublet, quarter fine LSB
     input  logic                  zld,
     input  logic signed [MRW-1:0] zval,
     output logic signed [5:0]     d,
@@ -82,7 +81,7 @@ module vr_lf #(
         m_u  = mld ? mff_in : mff;
         m_w  = UW'(m_u);
         m_x  = (p > 0) ? m_w : (p < 0) ? -m_w : '0;
-        base = tclr ? '0 : (UW'(s >>> SF) + m_x + r + UW'(probe) * UW'(PROBE << F));
+        base = tclr ? '0 : (UW'(s >>> SF) + m_x + r + (UW'(probe) <<< (F - 2)));
     end
 
     // seek: full-range codes that bring the mirror to goal, rounded to a full LSB

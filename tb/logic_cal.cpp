@@ -18,10 +18,10 @@ bool lock_from_reset(Bench& bench, const std::string& c, Watch& w) {
     return locked;
 }
 
-// R47, R59: the calibrated start, and a loss of lock forced at PRODUCT of BWCAL's last measurement;
+// R47, R59: the calibrated start, and a loss of lock forced at the decision of BWCAL's last measurement;
 // LOCK must follow with the trim of the same start left undisturbed
 void bwcal_lol(Bench& bench, const Params& tt) {
-    bench.run_case("bwcal_lol_last_product", [&](const std::string& c) {
+    bench.run_case("bwcal_lol_last_decision", [&](const std::string& c) {
         int undisturbed = -1;
         {
             Loop loop(tt, seed);
@@ -39,11 +39,11 @@ void bwcal_lol(Bench& bench, const Params& tt) {
         const vanramp::Logic& logic = loop.logic();
         bool last = w.run_until(start_bound, [&] {
             return logic.signal("u_bwcal.fine_steps") == 1 && logic.signal("u_bwcal.steps_left") == 0 &&
-                   logic.signal("u_bwcal.step") == 3;
+                   logic.signal("u_bwcal.step") == 3;   // DECIDE
         });
         bench.check(c + "/forced", last,
-                    last ? "loss of lock forced at cycle " + std::to_string(loop.cycle()) + ", BWCAL's last PRODUCT"
-                         : "BWCAL's last PRODUCT never came: " + w.path());
+                    last ? "loss of lock forced at cycle " + std::to_string(loop.cycle()) + ", BWCAL's last decision"
+                         : "BWCAL's last decision never came: " + w.path());
         if (!last) return;
         loop.logic().force("u_lol.lol_hit", 1);
         Watch after(loop);

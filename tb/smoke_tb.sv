@@ -353,7 +353,7 @@ module smoke_tb;
     vr_lf #(.KI(256)) u_lf (
         .clk(lf_clk), .rst_n, .e(lf_e), .en(1'b1), .fine(lf_fine), .eon(1'b1), .sen(1'b0),
         .clr(1'b0), .tclr(1'b0), .kup(1'b0), .gear(lf_gear), .p(lf_p), .mld(lf_mld), .mff_in(lf_mff_in),
-        .seek(lf_seek), .goal(lf_goal), .probe(2'sd0), .zld(1'b0), .zval(16'sd0),
+        .seek(lf_seek), .goal(lf_goal), .probe(8'sd0), .zld(1'b0), .zval(16'sd0),
         .d(lf_d), .fine_o(lf_fine_o), .mirror(lf_mir), .s(lf_s), .mff(lf_mff)
     );
 

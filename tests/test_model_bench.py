@@ -571,5 +571,49 @@ class AtRun(unittest.TestCase):
                 model.at_run(corner, folder)
 
 
+class BandwidthPoints(unittest.TestCase):
+    def results(self):
+        return {model.point_label(start, n): [('band', n % 8), ('trim', 20 + n), ('bw_mhz', n / 8), ('bw_peak_db', 0.5)]
+                for start, n in model.BW_POINTS}
+
+    def test_every_point_once(self):
+        labels = [model.point_label(start, n) for start, n in model.BW_POINTS]
+        self.assertEqual(len(labels), 17)
+        self.assertEqual(len(set(labels)), 17)
+        self.assertEqual(model.point_label(10, 10), 'n10')
+        self.assertEqual(model.point_label(16, 9), 'n16to9')
+        self.assertEqual({n for _, n in model.BW_POINTS}, set(range(8, 17)))
+
+    def test_each_point_printed_under_its_label_and_the_row(self):
+        lines, missing = model.bw_lines(self.results())
+        self.assertEqual(missing, [])
+        self.assertIn('bw_n9_mhz = 1.125', lines)
+        self.assertIn('bw_n16to8_trim = 28', lines)
+        self.assertIn('bw_n16to15_peak_db = 0.5', lines)
+        row = [line for line in lines if line.startswith('bw_mhz = ')]
+        self.assertEqual(len(row), 17)
+        self.assertEqual(row[0], 'bw_mhz = 2')
+        self.assertEqual(row[-1], 'bw_mhz = 1')
+
+    def test_a_point_without_figure_leaves_the_row_unprinted(self):
+        results = self.results()
+        results['n16to15'] = model.NoFigure('no LOCK at N = 15')
+        lines, missing = model.bw_lines(results)
+        self.assertEqual(len(missing), 1)
+        self.assertIn('n16to15', missing[0])
+        self.assertFalse([line for line in lines if line.startswith('bw_mhz = ')])
+        self.assertIn('bw_n12_mhz = 1.5', lines)
+
+    def test_a_point_without_bw_or_absent_fails(self):
+        results = self.results()
+        results['n8'] = [('band', 3), ('trim', 26)]
+        with self.assertRaises(ValueError):
+            model.bw_lines(results)
+        results = self.results()
+        del results['n13']
+        with self.assertRaises(KeyError):
+            model.bw_lines(results)
+
+
 if __name__ == '__main__':
     unittest.main()

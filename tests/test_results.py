@@ -83,6 +83,41 @@ class Results(unittest.TestCase):
             text = results.table(rows, found, set(), "abc1234")
             self.assertIn("| tt 48.5 to 50.9 (2 samples), slow 51.3 to 51.3 (1 samples) % |", text)
 
+    def test_values_at_one_point_as_their_range(self):
+        lines = ["bandwidth,tt,2.02,MHz,model", "bandwidth,slow,2.31,MHz,model", "bandwidth,tt,1.66,MHz,model",
+                 "bandwidth,tt,2.4,MHz,model"]
+        found = self.run_values(HEAD + "lock_all,tt,26.54,ps,schematic\n" + "\n".join(lines) + "\n")
+        line = next(l for l in results.table(ROWS, found, set(), "abc1234").splitlines() if l.startswith("| bandwidth"))
+        self.assertIn("| tt 1.66 to 2.4 (3 values), slow 2.31 MHz |", line)
+
+    def model_log(self, corner, text):
+        folder = self.dir / "spec" / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "command.log").write_text(text)
+
+    def test_operating_points_lowest_highest_and_800(self):
+        self.model_log("tt", "bw_n16_band = 6\nbw_n16_trim = 24\nbw_n16_mhz = 2.02\nbw_mhz = 2.02\n"
+                             "bw_n10_band = 4\nbw_n10_trim = 24\nbw_n10_mhz = 2.41\n"
+                             "bw_n16to15_band = 5\nbw_n16to15_trim = 27\nbw_n16to15_mhz = 1.55\nnoise = 3\n")
+        self.model_log("slow", "bw_n9_band = 4\nbw_n9_trim = 25\nbw_n9_mhz = 2.6\n"
+                               "bw_n16to8_band = 3\nbw_n16to8_trim = 28\nbw_n16to8_mhz = 1.9\n")
+        found = results.operating_points(self.dir, ["tt", "slow"])
+        self.assertEqual(found["tt"]["n16to15"], {"band": 5, "trim": 27, "mhz": 1.55})
+        text = results.bandwidth_table(found, "abc1234")
+        self.assertIn("| tt | 3 | 1.55 MHz (N = 15 after 16, 5, 27) | 2.41 MHz (N = 10, 4, 24) | 2.02 MHz (6, 24) |", text)
+        self.assertIn("| slow | 2 | 1.9 MHz (N = 8 after 16, 3, 28) | 2.6 MHz (N = 9, 4, 25) | no figure |", text)
+        self.assertIn("commit abc1234", text)
+
+    def test_operating_points_missing_or_garbled_fail(self):
+        with self.assertRaises(SystemExit):
+            results.operating_points(self.dir, ["tt"])
+        self.model_log("tt", "jitter_ps = 10\n")
+        with self.assertRaises(SystemExit):
+            results.operating_points(self.dir, ["tt"])
+        self.model_log("tt", "bw_n12_mhz = 1.8\n")
+        with self.assertRaises(SystemExit):
+            results.bandwidth_table(results.operating_points(self.dir, ["tt"]), "abc1234")
+
     def test_six_digits(self):
         found = self.run_values(HEAD + "lock_all,tt,799.982,MHz,schematic\nbandwidth,tt,2.13,MHz,schematic\n")
         self.assertIn("tt 799.982 MHz", results.table(ROWS, found, set(), "abc1234"))

@@ -84,7 +84,7 @@ Every figure in this table is from CI's run of commit 5092e60 (`signoff run sign
 | vr_prop | switched current into istv: trim 5 bits, boost ×4 and ×16, current steering to a followed dump node | Ip 4.92 to 48.5 nA in 7.4 to 8.5 % steps; boost 3.99 and 15.9; source/sink 4.9 %; 0.076 mW | `signoff sim signoff/vanramp.toml prop --corner tt` on the netlists of commit 3412c1e |
 | vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early); offset 0.41 ps on its own bench, −4.65 ps under the loop's drive; ref↓ to e 308 ps; 0.034 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md); the loop bench |
 | vr_bias | beta multiplier in moderate inversion on an n+ diffusion resistor, with start-up, four outputs | 9.59 µA each; 8.50 to 9.89 µA over five corners and 7.74 to 12.10 µA over the four crossings; 0.105 mW | bias bench; crossings in doc/corners.md |
-| vanramp_logic | calibrated start, ACQ gears ×16, ×4, ×1, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 13,708 cells, no latch; reset test 0 unknown outputs; smoke bench 51 passed, 2 failed; logic bench 26 failed checks | logic bench (doc/rtl.md, doc/logic_bench.md) |
+| vanramp_logic | calibrated start, ACQ gears ×16, ×4, ×1, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 13,012 cells, no latch; reset test 0 unknown outputs; smoke bench 51 passed, 2 failed; logic bench 21 failed checks | logic bench (doc/rtl.md, doc/logic_bench.md) |
 
 ## Ring across corners
 
@@ -147,17 +147,15 @@ The ring's noise is an estimate from .noise at points of its cycle and its impul
 sensitivity function (bench/ring_noise.py, called by the model bench; doc/noise.md). The C++
 loop model (doc/model.md) runs on the parameters that the model bench measures at its corner,
 calibrates itself from reset, and gives the bandwidth and the integrated jitter from 10 kHz to
-25 MHz (an estimate):
+25 MHz (an estimate). The bandwidth is measured at 17 operating points a corner: the calibrated
+start at each N from 8 to 16, and each N from 8 to 15 written in LOCK after the start at 16.
+The lowest and highest at each corner, and the figure at 800 MHz:
 
-| corner | band, BWCAL's trim | bandwidth (four seeds) | jitter (ring, reference, detector) |
-|---|---|---|---|
-| tt | 6, 24 | 2.13 MHz (2.08 to 2.22) | 10.43 ps (10.43, 2.27, 2.26) |
-| slow | 6, 25 | 1.74 MHz (1.48 to 1.93) | 9.53 ps |
-| fast | 5, 25 | 2.83 MHz (2.75 to 2.90) | 8.34 ps |
-| sf_cold | 7, 24 | 1.54 MHz (1.43 to 1.88) | 13.29 ps |
-| fs_cold | 6, 25 | 2.49 MHz (2.32 to 2.57) | 8.21 ps |
+<!-- bandwidth table: written by bench/results.py, do not edit by hand -->
+<!-- end of bandwidth table -->
 
-The reference and detector terms are the loop's own limit cycle, not their device noise (tens
+The jitter at 800 MHz is in the results table above, and the model bench prints it by source
+(jitter_ring_ps, jitter_ref_ps, jitter_det_ps). The reference and detector terms are the loop's own limit cycle, not their device noise (tens
 of fs). doc/plots/phase_noise.png shows the estimate by source at tt. The model runs the loop
 bench's settling case 8.9·10⁶ times faster than ngspice (`build/model/vanramp_model
 tests/cases/model_tt.params speed`).

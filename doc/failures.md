@@ -1094,3 +1094,36 @@ The block is described in doc/rtl.md; each entry names its run.
       no gear change in every run, so the scatter between seeds is as large as the change.
     - Not mended: BWCAL's goal at sf_cold, where its reading runs high against the tones
       (vanramp_logic 16 and 24), is where a fix would go.
+
+35. **BWCAL missed the bandwidth at N other than 16.** Every model case started at N = 16, so no
+    bench saw it. The model bench now runs the bw case at 17 operating points a corner (the start
+    with the target written at reset at each N, and each N written in LOCK after the start at
+    16). On the logic before this fix the start at tt gave 3.90 MHz at N = 10 (trim 28), 3.05 MHz
+    at N = 11 and 1.26 MHz at N = 15 (trim 26), against 2.02 MHz at N = 16 (`vanramp_model
+    model.params bw --n N --start-n N` on the tt file of `signoff sim signoff/vanramp.toml model
+    --corner tt`).
+    - Cause: the reading acc·ip_code·N·K_READ carried N. The doublet's and the proportional
+      step's phase steps both scale as 1/f and both act on the starving current, so
+      p/δ = (A/ip_code)·V_lsb/(I_u·ρ) holds no N and no band gain. The factor N alone moved the
+      goal by 2 between N = 8 and 16.
+    - First attempt: the doublet made proportional to the Ip code and the reading to the
+      correlation alone, at samples 3 and 4 (PROBE_GAIN 344, ACC_GOAL 1535). BWCAL's trims over
+      five corners, N = 8 to 16 and three seeds put the bandwidth at 1.47 to 3.57 MHz (each trim
+      read on bw runs at fixed trims). Slow landed at 2.6 to 3.6 MHz. W at samples 3 and 4 follows
+      the RC pole and the DAC's code step, from 1.40 at slow to 1.68 at sf_cold.
+    - Second attempt: samples 4 and 5 (W 1.44 to 1.47 at every corner), PROBE_GAIN 400, ACC_GOAL
+      1565. The bw case at every operating point on the five corners' files gave 1.61 to 2.92 MHz
+      on the starts at N, with these misses. At fast, N = 10 to 12 give no figure, because at
+      BWCAL's trims 20 to 22 the loop leaves x1 257 to 2873 times during the tones, while trims
+      22 (N = 12) and 23 (N = 10) hold x1 at 2.57 and 2.19 MHz. On the new targets after the start
+      at 16, tt at N = 15 gives 1.41 MHz and sf_cold at N = 11 gives 1.36 MHz. The seed there
+      (k_b from the band's points at ±0.3 V) is short of the local gain at the top of the band. At
+      slow every seed clips at trim 31, so the kept offset put trim 27 at every N (1.12 to
+      4.36 MHz).
+    - Third attempt: the seed counts on past 31 as if Ip's table went on, and the trim stays at
+      31, so the offset from a seed holds at slow. The figures of this tree are in CI's run
+      (signoff/pending, bandwidth).
+    - Not mended: fast's N = 10 to 12 need the loop to hold x1 at those trims (the DAC's
+      code-change error, review-R11). The new-target path at the top of a band needs the seed's
+      gain at the operating point. Slow's N = 15 ends in FAIL in TRIM (signoff/pending,
+      logic-slow-target15).

@@ -75,7 +75,7 @@ detector noise stay on in every case.
 | storm_seed11, _seed12 | manual lock, then 10,000 cycles with a write in one cycle of eight (address and data random), then the bring-up writes | state in the enum, code within ±31, never both boost legs, m 5 or 8..16; each target outside 8..16 raises cal_fail; LOCK within 20,000 cycles of the bring-up writes at 800 MHz ± 0.1 % |
 | write_in_STATE_WRITE | a start from reset (the fast set with target 8 for FAIL); in RESET, BIAS (100 cycles in), SEARCH (30,000), TRIM (5), FLL (2000), the first ACQ (40), BWCAL (20,000), LOCK (1000) or FAIL (1000), one write: target 12 (16 in FAIL), target 7, the rate, standby, the manual band and trim, or the manual bit | the expected end reached within 250,000 cycles and held 2000 cycles: LOCK, or in the FAIL set FAIL again unless the target is covered, and LOCK or FAIL after the manual bit; a taken target at its m, a refused one with cal_fail within 100 cycles; run never falls after the write, except in the RESET that the manual bit asks for; every output legal |
 | storm_x_seed21, _seed22 | Icarus: 10,000 cycles of random e and writes, the ring at 800 MHz behind the divider | no x or z on any output or on the control state after reset |
-| bwcal_lol_last_product | calibrated start; at PRODUCT of BWCAL's last measurement the count window's loss of lock is forced (u_lol.lol_hit); the same start undisturbed, run before it | LOCK again through FLL and BWCAL; the trim equal to the undisturbed start's and marked calibrated |
+| bwcal_lol_last_decision | calibrated start; at the decision of BWCAL's last measurement the count window's loss of lock is forced (u_lol.lol_hit); the same start undisturbed, run before it | LOCK again through FLL and BWCAL; the trim equal to the undisturbed start's and marked calibrated |
 | stale_table_p150mv, _m150mv | calibrated start; every centre of the band table moved by its band's gain times ±0.15 V (u_search.centre), then targets 12 and 16 | each target ends in LOCK and holds it 20,000 cycles with no other state, at 800 MHz or 600 MHz ± 0.1 % |
 | reset_in_STATE | reach RESET, BIAS, SEARCH, TRIM, FLL, ACQ, BWCAL, LOCK or FAIL, go halfway into its first stay in a reference run (1000 cycles into LOCK), reset; LOCK_standby: a standby request written in LOCK, reset 50 cycles later | reset values; the restart equals a start from power-up, state and pins, cycle by cycle over 80,000 cycles (140,000 for LOCK and LOCK_standby, 70,000 for FAIL) |
 
@@ -101,41 +101,40 @@ FAIL in the fast set, where FAIL is reached.
 
 ## Results
 
-Run at tt on commit 7f53132, on tests/cases/model_tt.params from the model bench's tt run of
-commit d7cc9c0, by `bash tb/logic_bench.sh`:
+Run at tt on this tree's logic, on tests/cases/model_tt.params, by `bash tb/logic_bench.sh`:
 
 | figure | value |
 |---|---|
 | reset_unknowns | 0 |
-| checks | 644 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
+| checks | 640 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
-| failures (logic.failures) | 16: 14 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 214 s on one thread |
+| failures (logic.failures) | 21: 19 of the model bench, 0 of the storm, 2 of the smoke bench |
+| whole bench run time | 420 s on one thread, on a loaded machine |
 
 Each group below is a row of the project's own (logic.NAME, at most 0, tt). The remaining
 cases (measure, cold_start, dead_divider, dead_ring, ring_x3) and the smoke bench count only in
-failures.
+failures; cold_start_n10_ring_off/fout fails there (1.66 % in a 128-cycle window after lock,
+BWCAL having ended at trim 0 with the ring's noise off).
 
 | row group (figure) | cases | failed checks | what fails |
 |---|---|---|---|
 | lol_window | lol_window_* | 0 | lol 212 cycles after a 3 % step, none at 0.5 % |
-| calibration_kept | calibration_kept, bwcal_lol_last_product, stale_table_*, handover_long_lock* | 0 | |
+| calibration_kept | calibration_kept, bwcal_lol_last_decision, stale_table_*, handover_long_lock* | 0 | |
 | writes | write_in_* | 0 | |
 | reset_states | reset_in_* | 0 | |
 | storm | storm_seed*, storm_x_seed* | 0 | |
 | targets | uncovered_*, refuse_in_* | 0 | |
-| acquisition | acq_* | 11 | see Misses |
-| r16 | locked_1e5* | 3 | the manual trim 16; see Misses |
+| acquisition | acq_* | 14 | see Misses |
+| r16 | locked_1e5* | 4 | see Misses |
 
-The calibrated start locks at cycle 142,626 on BWCAL's trim 24 (seed 25, offset −1), and the
-cold starts lock at every N. The calibrated lock makes no gear change in 10^5 cycles with the
-measured noise (trim 24) or at the ring's budget (trim 26). The long lock with the DAC's drift
-at its budget holds 1,500,000 cycles in band 6 with no gear change. With BWCAL's loss of lock
-forced at its last PRODUCT, the start goes through FLL and ACQ back to BWCAL, takes that
-measurement again and locks 8,889 cycles later on trim 24, the undisturbed start's. With the
-table stale by +0.15 V, target 12 locks in band 5 and target 16 in band 6, and by −0.15 V in
-bands 4 and 5, each held 20,000 cycles. The acquisition offset cases lock 999 and 860 cycles
-after the start at ±0.25 fine LSB a cycle.
+The calibrated start locks at cycle 136,985 on BWCAL's trim 24 (seed 25, offset −1), and the
+cold starts lock at every N. The calibrated lock at the ring's budget (trim 29) makes no gear
+change in 10^5 cycles. The long lock with the DAC's drift at its budget holds 1,500,000 cycles
+in band 6 with no gear change. With BWCAL's loss of lock forced at its last decision, the start
+goes through FLL and ACQ back to BWCAL, takes that measurement again and locks 3,885 cycles
+later on trim 24, the undisturbed start's. With the table stale by +0.15 V, target 12 locks in
+band 5 and target 16 in band 6, and by −0.15 V in bands 4 and 5, each held 20,000 cycles. The
+acquisition offset cases lock 945 and 868 cycles after the start at ±0.25 fine LSB a cycle.
 
 The planted fault tests/faults/lol_tolerance_widened.patch, applied to a copy of the tree,
 was run by `bash tb/logic_bench.sh` in that copy: see doc/failures.md, vanramp_logic 33.
@@ -156,19 +155,19 @@ Each miss below is a finding for the logic on the present blocks; the bench's ou
 cycle, state and pins.
 
 - **A 0.2 % step taken in LOCK (6 checks, acq_*0.2pct_at_lock*/fout).** LOCK holds through the
-  step with no lol, but the largest 128-cycle error over the next 1024 cycles is 0.31 to
-  0.77 %. LOCK raises its gear only at the end of a 128-cycle window with |Σed| ≥ 112, so x1
+  step with no lol, but the largest 128-cycle error over the next 1024 cycles is 0.32 to
+  0.93 %. LOCK raises its gear only at the end of a 128-cycle window with |Σed| ≥ 112, so x1
   and then x4 slew for up to two windows where a run of 48 took 48 cycles.
-- **Acquisition at the ring's budget (3 checks).** acq_p300ps_at_x4, acq_m300ps_at_x1 and
-  acq_p0.2pct_at_x4 reach x1 but not LOCK within 1000 cycles of the step.
-- **The offset at twice the allowed (2 checks).** acq_offset_p0.5lsb reaches no LOCK within
-  1000 cycles (s has learned 0.42 of 0.5), and acq_offset_m0.5lsb locks at 868 cycles with
-  0.129 % in a later window.
-- **R16 at the manual trim 16 (3 checks).** 124 gear changes in 10^5 cycles with the measured
-  noise, 590 at the ring's budget and 4 with the ring off; LOCK and the lock flag hold. δ is
-  1.81 ps there, a fifth of the ring's random walk at its budget (doc/rtl.md, Gear rule in LOCK).
-- **The smoke bench's BWCAL lands at trim 24**, above its 19 to 23, whose premise counts only
-  the detector's 7.25 ps. **ph_p300ps_gears** sees four gear changes before lock at 590 cycles,
+- **Acquisition at the ring's budget and with the ring off (6 checks).** Steps of 300 ps and
+  0.2 % taken at x16, x4 or x1 at the manual trim 16 reach no LOCK within 1000 cycles.
+- **The offset at twice the allowed (2 checks).** acq_offset_p0.5lsb and acq_offset_m0.5lsb
+  reach no LOCK within 1000 cycles (s has learned 0.42 of 0.5 and −0.66 of −0.5).
+- **R16 (4 checks).** At the manual trim 16, 184 gear changes in 10^5 cycles with the measured
+  noise, 638 at the ring's budget and 4 with the ring off; δ is 1.81 ps there, a fifth of the
+  ring's random walk at its budget (doc/rtl.md, Gear rule in LOCK). The calibrated lock on trim
+  24 with the measured noise makes 4. LOCK and the lock flag hold in every case.
+- **The smoke bench's BWCAL lands at trim 25**, above its 19 to 23, whose premise counts only
+  the detector's 7.25 ps. **ph_p300ps_gears** sees six gear changes before lock at 599 cycles,
   where it asks for two.
 
 Not covered: RAMP, STANDBY and RELOCK are not built, so ramps, a reversal mid-ramp, a rate

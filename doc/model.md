@@ -163,19 +163,20 @@ interface for benches.
 | `history()` | per cycle: phase error at the detector, reference shift, ring phase, mean output frequency, V_diff, V_ring, code, gear, band, m, e, lock |
 | `sample_every(n)`, `samples()` | ring phase n times a cycle |
 | `v_diff()`, `v_ring()`, `ring_frequency()`, `prop_current()`, `johnson()`, `e()` | the analog state now |
-| `logic()` | the Verilated logic: `signal("u_bwcal.q")` reads an inner signal by its instance path, `force(path, value)` writes a flop between edges |
+| `logic()` | the Verilated logic: `signal("u_bwcal.acc")` reads an inner signal or parameter by its instance path, `force(path, value)` writes a flop between edges |
 
 bwcal.h holds the derivation of vr_bwcal's constants (doc/rtl.md, BWCAL). `probe_window(g, τ/T_ref,
 k, τ_s/T_ref, first, span)` is the share of a doublet's phase step that the correlated samples
 see, with the DAC's code step k landing through its pole τ_s, and `bwcal_goal(params, band, N)`
-gives the loop gain for 2.1 MHz, that window, β, ρ, the band's gain code k_b, GOAL_LSB and
-TRIM_GOAL from a corner's parameter file.
+gives the loop gain for 2.1 MHz, that window, ρ, the band's gain code k_b, the doublet's step
+over the proportional one, ACC_GOAL and TRIM_GOAL from a corner's parameter file.
 
 ## Driver
 
 `build/model/vanramp_model PARAMS CASE [options]` prints the corner in a comment line and then
 one `name = number` line a figure. The options are `--seed N` (1), `--cycles N`, `--warmup N`
-(5000), `--n N` (16), `--band B` (the band nearest N·f_ref at V_diff = 0), `--trim T`,
+(5000), `--n N` (16), `--start-n N` (16, the target written at reset), `--band B` (the band
+nearest N·f_ref at V_diff = 0), `--trim T`, `--cal-trim T`,
 `--phase0 PS` (300, fdiv late), `--vdiff V` (the V_diff that puts the band at the preset
 frequency), `--fpreset HZ` (that frequency, N·f_ref unless given),
 `--noise LIST` (all, none, ring, ring_white, ring_flicker, ref, det), `--probe-ratio R` (0.5),
@@ -183,10 +184,15 @@ frequency), `--fpreset HZ` (that frequency, N·f_ref unless given),
 `--set NAME=V[,V...]` and `--trace FILE.csv`. Each `--set` is echoed in a comment line.
 
 bw, jitter and bwcal first run the calibrated start from reset with the case's noise, for up
-to `--start-cycles`. If the logic reaches LOCK after BWCAL, they take its band and trim
-(trim_source = 2). If it does not, they take the band and trim of the first ACQ, which are
-TRIM's band and seed (trim_source = 1), and say so in a comment line. `--trim` overrides both
-(trim_source = 0), with the band from `--band`. The measurement itself runs in manual mode at
+to `--start-cycles`, with the target `--start-n` written on the first cycle after reset as a
+host would. If the logic reaches LOCK after BWCAL, they take its band and trim
+(trim_source = 2). When `--n` differs from `--start-n`, N is then written in LOCK and the case
+takes the band and trim of the next LOCK at N, TRIM's seed plus BWCAL's offset. If BWCAL does
+not finish, they take the band and trim of the first ACQ, which are TRIM's band and seed
+(trim_source = 1), and say so in a comment line. A start or a new target that ends without LOCK
+at N (FAIL, or a target refused with cal_fail) gives no figure. `--trim` overrides all of these
+(trim_source = 0), with the band from `--band`, and `--cal-trim` does the same with the integral
+gain of a calibrated trim (trim_source = 3). The measurement itself runs in manual mode at
 that band and trim. On BWCAL's trim the manual start sets bit 2 of the control register, which
 marks the trim as calibrated, so the loop runs with the integral gain that it has in LOCK
 (3/16 at x1).
@@ -194,10 +200,10 @@ marks the trim as calibrated, so the loop runs with the integral gain that it ha
 | case | what it runs | figures |
 |---|---|---|
 | settle | reset, target, band and trim (16) through the register port, manual mode; at the edge that raises run, V_diff preset and the fdiv edge 300 ps from its reference edge; 70 cycles, noise off | phase_err_ps, phase_mean_ps and fout_mhz over the last 20 cycles, lock_time_us, settled, lock_flag_us, gear_changes, dac_code_changes |
-| start | reset, then the calibrated start as the logic has it, every noise source on, up to 250,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_goal_lsb and bwcal_trim_goal, the corner's own GOAL_LSB and TRIM_GOAL for the band of the first ACQ |
+| start | reset, then the calibrated start as the logic has it, every noise source on, up to 250,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_acc_goal, bwcal_probe_ratio and bwcal_trim_goal, the corner's own ACC_GOAL, p/δ and TRIM_GOAL for the band of the first ACQ |
 | bw | per seed: manual start and preset, 5,000 cycles, 16,384 cycles to measure the detector's input jitter, then the tones | bw_mhz, bw_seed_min_mhz, bw_seed_max_mhz, bw_spread_pct, bw_h0, bw_peak_db, bw_coarse_mhz, bw_probe_ps, bw_input_jitter_ps, lock_fraction, x1_fraction, gear_changes |
 | jitter | manual start and preset, 5,000 cycles, then 65,536 cycles sampled 8 times a cycle; seven runs: all sources, ring, ring white, ring flicker, reference, detector, none | jitter_ps, jitter_ring_ps, jitter_ring_white_ps, jitter_ring_flicker_ps, jitter_ref_ps, jitter_det_ps, jitter_quiet_ps, jitter_rss_ps, lock_fraction, x1_fraction |
-| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | gain_code, bwcal_q (mean), bwcal_q_sd, bwcal_q_min, bwcal_q_max, bwcal_acc, measurements, held |
+| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | gain_code, bwcal_acc (mean), bwcal_acc_sd, bwcal_acc_min, bwcal_acc_max, bwcal_goal (ACC_GOAL), probe_lsb (the doublet in quarter fine LSB), measurements, held |
 | speed | the settle case over 5,000 cycles, timed | wall_s_per_us, speed_ratio against the transistor loop's minute per 20 ns |
 
 Settling figures follow the loop bench: the phase error of a reference cycle is the nearest
@@ -234,105 +240,45 @@ BWCAL's correlation. The logic runs BWCAL only in its calibrated start. The bwca
 loop in manual mode at the trim and starts vr_bwcal by writing the two sequencer flops that
 drive it (cal_go for one edge, cal_on before every edge). vr_bwcal's own doublets then reach
 the DAC through vr_lf and its own correlator runs, while the sequencer keeps the trim. At the
-end of each measurement the case reads qnk, the figure that vr_bwcal compares with
-PROBE·GOAL_LSB (the correlation times Ip's code, N and vr_bwcal's fixed gain code, over 2^12),
-and restarts it at the same trim. A manual start has no band table, so the case first runs the
-calibrated start to its first ACQ, reads the band's gain code there (gain_code) and writes it
-into vr_search's output before every edge of the measurement. Before this, the case read with
-the nominal code 8192 against the band's 4898 at tt, 1.67 times high, which is why it read
-above the calibrated start (doc/failures.md, vanramp_logic 16). vr_bwcal holds its count while the gear is above x1, as in the logic, and held
-counts the measurements during which that happened.
+end of each measurement the case reads acc, the correlation that vr_bwcal compares with
+ACC_GOAL, and restarts it at the same trim. A manual start has no band table, so the case first
+runs the calibrated start (target `--n`) to its first ACQ, reads the band's gain code there
+(gain_code) and writes it into vr_search's output before every edge of the measurement.
+vr_bwcal holds its count while the gear is above x1, as in the logic, and held counts the
+measurements during which that happened.
 
 ## Figures with the measured parameter files
 
-The parameter files are those that the model bench wrote from the quiet ring's netlists, each
-at its corner's own temperature (tt 27 °C, slow 125 °C, fast −40 °C, fs_cold −40 °C). The
-logic is rtl/ as it stands: Ki = 1/16 at x1, Ks = 1/4096, BWCAL's derived goals. All runs use
-seed 1. The model bench's figures, each with its run folder under build/logicdev/ (not kept):
+The model bench runs the bw case at 17 operating points a corner: the calibrated start with the
+target written at reset at each N from 8 to 16, and each N from 8 to 15 written in LOCK after the
+start at 16. Each point prints its figures under its label (bw_n10_mhz, bw_n16to10_trim and so
+on) and bw_mhz once, which the bandwidth row judges. A point that gives no figure leaves bw_mhz
+unprinted at that corner, so the row is unmeasured there. The lowest and highest figures at each
+corner:
 
-| corner | run | band, BWCAL's trim | bw_mhz (seeds) | input jitter (ps) | jitter_ps |
-|---|---|---|---|---|---|
-| tt | final_model_tt | 4, 23 | 1.880 (1.78 to 2.09) | 14.1 | 13.32 |
-| slow | final_model_slow | 5, 22 | no figure: the coarse crossing is too low for the fine pass's record | | |
-| fast | final_model_fast | 4, 23 | no figure: one seed's transfer falls below −3 dB at once | | |
-| fs_cold | final_model_fs_cold | 6, 24 | 1.740 (1.20 to 1.76) | 19.1 | 17.85 |
-| sf_cold | model_sf_cold | | no figure: the bench stops in its ring step (49.2 time steps a cycle at 292.6 MHz, under 50) | | |
+<!-- bandwidth table: written by bench/results.py, do not edit by hand -->
+<!-- end of bandwidth table -->
 
-At slow and fast BWCAL stops one to four codes below the trim that the bandwidth needs. The
-best figures on this branch are 2.41 MHz at slow (trim 27, from an earlier state of BWCAL
-whose goal held V_lsb/(I_u·ρ) at its tt value, run model_slow, jitter 17.4 ps) and 2.01 MHz at
-fast with the trim set to 24 (`bw --trim 24 --band 4`). At trim 22 at slow, with tones of a
-fifth of the input jitter, the four seeds read 0.47 to 1.59 MHz.
+### Bandwidth against the proportional step
 
-With BWCAL's doublet at 16 LSB (the logic as it stands), `signoff sim signoff/vanramp.toml
-model --corner C` at the five corners, before the DAC's code step entered the model:
+At each corner the bandwidth follows the proportional step δ = Ip·K_istv·T_ref/f alone, over the
+bands and N, as δ^1.6 to δ^2.0. The bw case at two fixed trims (`--cal-trim`, 23 and 26, at tt 23
+to 29) at N = 8, 12 and 16 (at tt 8, 10, 12, 15 and 16) on the five files of `signoff sim
+signoff/vanramp.toml model --corner C` on the blocks of commit 33d40f2, fitted as a power of δ
+(with K_istv read at the operating point's V_diff), puts every point within 10 % of the fit:
 
-| corner | band, BWCAL's trim | bw_mhz | jitter_ps |
+| corner | δ for 2.1 MHz | exponent | trims for 2.1 MHz (N) |
 |---|---|---|---|
-| tt | 4, 25 | 2.898 (2.79 to 3.25) | 12.04 (ring 11.89, reference 3.42, detector 3.42) |
-| slow | 5, 25 | 1.765 | |
-| fast | 4, 27 | 3.876 | |
-| fs_cold | 6, 28 | 3.854 | |
-| sf_cold | | no figure: the bw case stopped on a seed; at 125 °C the noise estimate's 2 fC kicks were not linear | |
+| tt | 3.33 ps | 1.95 | 26.3 (8), 24.1 (10), 28.4 (12), 29.4 (15), 24.4 (16) |
+| slow | 2.96 ps | 1.99 | 28.4 (8), 26.7 (12), 26.2 (16) |
+| fast | 2.50 ps | 1.65 | 23.0 (8, band 1), 20.2 (12), 22.0 (16) |
+| sf_cold | 3.88 ps | 2.03 | 27.1 (8), 25.8 (12), 26.4 (16) |
+| fs_cold | 2.51 ps | 1.62 | 25.6 (8), 23.9 (16) |
 
-With the code step measured by the model bench (dac_code_step_lsb −2.56 at tt) the same bench
-at tt gives no figure: BWCAL ends at trim 31 (its doublet passes through the DAC's lag of some
-2.4 cycles and reads a low gain), and there the transfer does not fall 3 dB within the tones.
-At a fixed trim 24 the model's bw case on that run's parameters gives 2.47 MHz.
-
-With BWCAL on samples 5 and 6 and Ki = 3/16 on its trim (doc/rtl.md), `signoff sim
-signoff/vanramp.toml model --corner tt` gives band 4, trim 24, bw_mhz 2.305 (seeds 2.11 to
-2.44) and jitter_ps 12.18 (ring 12.13, of which white 9.99 and flicker 3.78; reference 3.14;
-detector 3.13); at 125 °C, band 3, trim 22, 2.196 MHz and 10.48 ps. The model's bw case on
-the other corners' parameter files of CI's run of commit c7317bb: slow at trim 23, seeds
-disagreeing (0.76 to 1.44 MHz); fast at trim 29, 5.27 MHz; fs_cold at trim 28, 3.11 MHz;
-sf_cold at trim 26, seeds 0.77 to 1.64 MHz. With the DAC's charge by the last three codes, istv's gain along V_diff
-and the preset by frequency (below), the same bench at tt gives trim 24, 2.005 MHz (seeds 1.87
-to 2.14) and 13.45 ps (ring 13.34, of which white 11.25 and flicker 3.94); at 125 °C BWCAL did
-not finish within 250,000 cycles, and TRIM's seed 21 in band 3 gives 1.26 MHz and 16.6 ps.
-
-### Calibrated start (`vanramp_model P start`)
-
-| file | band, seed trim | BWCAL's trim, seeds 1, 2, 3 | LOCK (seed 1) | corner's own GOAL_LSB |
-|---|---|---|---|---|
-| tt | 4, 18 | 23, 23, 23 | 136,216 cycles (2.72 ms) | 1,121,140 |
-| slow | 5, 22 | 22, 28, 24 | 135,174 cycles | 1,054,090 |
-| fast | 4, 12 | 23, 22, 22 | 159,972 cycles | 980,172 |
-| fs_cold | 6, 14 | 24, 23, 24 | 155,782 cycles | 1,059,370 |
-
-BWCAL takes 62,000 to 89,000 cycles, most of them in its 12 unit steps. With every noise
-source off but the reference's and the detector's, BWCAL ends at trim 0 with trim_end, since
-the detector then reads a gain far above the goal at every trim.
-
-### Bandwidth against the trim (`vanramp_model P bw --trim T --band B`)
-
-| file | trim | bw_mhz | input jitter (ps) | share at x1 |
-|---|---|---|---|---|
-| tt | 14 | 0.41 (Ks = 1/256) | 59.7 | 0.64 |
-| tt | 22 | 1.65 | 15.3 | 0.99 |
-| tt | 23 | 1.88 (BWCAL's trim) | 14.1 | 0.99 |
-| tt | 26 | 3.83 | 11.7 | 1.00 |
-| fast | 23 | no figure: one seed's transfer falls below −3 dB at once | | |
-| fast | 24 | 2.01 | 23.8 | 0.85 |
-
-Near the goal the bandwidth rises by about 20 % a trim code. The rows at 22 and 26 were run
-with Ks = 1/4096 set as a Verilator parameter before it became the logic's own value; the row
-at 14 is the earlier logic.
-
-### Jitter at tt (`vanramp_model tt.params jitter`, BWCAL's trim 23)
-
-| sources | jitter (ps) |
-|---|---|
-| all (jitter_ps) | 13.32 |
-| ring | 13.32 |
-| ring, white | 10.05 |
-| ring, flicker | 3.90 |
-| reference | 2.93 |
-| detector | 2.94 |
-| none | 2.94 |
-
-Without noise the loop's own limit cycle gives 2.94 ps, larger than the earlier 1.6 ps since
-the proportional step at trim 23 is 1.8 times the one at trim 16.
+The trim that BWCAL has to find therefore moves with the band's K_istv/f, by up to five codes at
+one corner. A trim code moves the bandwidth by about 16 %. Below trim 21 at fast (N = 11 and 12)
+and at trim 22 in band 3 (N = 10) the loop leaves x1 hundreds of times during the tones, and the
+case gives no figure.
 
 ### Settling, run A's form (`vanramp_model tests/cases/model_tt.params settle --trim 24`)
 
@@ -354,7 +300,7 @@ in band 6, and jitter_ps 10.59 (ring 10.48, of which white 9.04 and flicker 2.64
 
 ## Tests
 
-`make model-test` builds build/model/test_model and runs 113 checks: the parameter file
+`make model-test` builds build/model/test_model and runs 114 checks: the parameter file
 (missing, unknown, repeated and garbled names, wrong counts, a missing file), each block
 against a known answer (tuning curve and its inverse, fine and full LSB, RC pole, irst residue,
 compliance time, charge per code change, the code-history table's order and the entries that
@@ -370,10 +316,11 @@ started through its two inputs and held when released), BWCAL's goals and the me
 The goals are the probe window without an RC pole against its hand value (1 − g/4 and
 1 − g + g²/8 at samples 3 and 4), the code step landing through a pole of half a cycle against
 its hand values at samples 2 and 3, the open loop, a gain twice as high that must read lower
-but not half, the RC's delay, five bad arguments that must fail, GOAL_LSB and TRIM_GOAL of the
-round-figure test set worked by hand, a bad band and step, and the logic's GOAL_LSB against
-the one derived from tests/cases/model_tt_bench.params in its band for 800 MHz, within 1 % (a
-missing file fails). The pole and the delays have
+but not half, the RC's delay, five bad arguments that must fail, ρ, the gain code, p/δ, ACC_GOAL
+and TRIM_GOAL of the round-figure test set worked by hand, the same p/δ and ACC_GOAL at N = 8 as
+at 16, a bad band and step, and the logic's ACC_GOAL and PROBE_GAIN against the ones derived
+from tests/cases/model_tt.params in its band for 800 MHz, within 1 % (a missing file fails).
+vr_bwcal started through its inputs at trim 16 must send a doublet of ±21 quarter LSB. The pole and the delays have
 their own checks: a 0.1 V step through a 3 ns pole reads 0.1·(1 − e⁻¹) after 3 ns with its
 integral, a ramp lags by τ, a file without the pole follows V_ring at once, a negative pole and
 a delay past T_ref/2 are refused, and from 300 ps late a sign delay of 2 ns lowers the error at

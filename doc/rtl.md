@@ -107,6 +107,8 @@ window with no count at all is a divider fault.
 TRIM selects the band with the smallest |V_diff| estimate for N and seeds the trim with the
 smallest code whose Ip(trim) reaches TRIM_GOAL·N·k_b/2^20 within half a step. TRIM_GOAL is
 set for a proportional step δ of 3.2 ps (see BWCAL below), which is trim 25 in band 6 at tt.
+The seed counts on past 31 as if Ip's table went on by a decade (seeds up to 62), and the trim
+stays at 31. At slow every seed lies past 31, and BWCAL's offset is kept from the seed itself.
 
 FLL starts from the table's V_diff estimate, after irst. Each iteration seeks the goal with
 the DAC, holds with the DAC off, counts 2560 cycles at modulus 5 and moves the goal by the
@@ -247,93 +249,68 @@ the manual bit), and BWCAL runs again only after RESET. A BWCAL cut short by a n
 divider restart starts again from its first step at the next lock, and loss of lock only
 pauses it.
 
-vr_bwcal adds doublets to the DAC input: PROBE = 16 fine LSB for one cycle and its opposite for
-the next, the sign from a PRBS. A doublet moves V_diff by a triangle of height PROBE·V_lsb over
-two cycles (V_lsb is the fine LSB-cycle), and so steps the output phase by
-p = PROBE·V_lsb·G_b·T_ref/f. The proportional path moves the phase by δ = Ip·K_istv·T_ref/f
-a cycle. SEARCH measures G_b·V_lsb = 4·f_ref/k_b, and the ring's gain for istv is close to its
-frequency over its starving current, K_istv = f/I_ring, with Ip and I_ring from one bias. With
-β = I_u·K_istv/f, where Ip = ip_code·I_u,
+vr_bwcal adds doublets to the DAC input: A for one cycle and −A for the next, the sign from a
+PRBS. The doublet follows the trim, A = ip_code·PROBE_GAIN/2^12 quarter fine LSB with
+PROBE_GAIN = 400, so 9.3 fine LSB at trim 24 (Ip code 381), 5.1 at trim 16 and 15.6 at trim 31.
+A doublet moves V_diff by a triangle of height A·V_lsb over two cycles (V_lsb is the fine
+LSB-cycle) and so steps the output phase by p = A·V_lsb·G_b·T_ref/f. The proportional path
+moves the phase by δ = Ip·K_istv·T_ref/f a cycle, with Ip = ip_code·I_u. V_diff and istv both
+act on the ring's starving current, so K_istv = ρ·G_b with ρ the V-to-I's own ratio, and
 
-δ/p = ip_code·β·N·k_b/(4·PROBE).
+p/δ = (A/ip_code)·V_lsb/(I_u·ρ).
 
-The correlator sums e against the doublet's sign at the detector's samples 3 and 4 after the
-doublet's flop, over D = MEASURE/2 doublets. Each sample's mean is K_BB times the part of p
-still uncorrected there, so E[acc] = D·K_BB·p·W, where W is the sum of those parts. The DAC
+Neither N nor the band's gain enters. On the model bench's parameter files ρ lies within 5 % over
+the nine operating points at each corner, so one goal on the correlation serves every N and
+band. The ratio still moves with the corner, from 2.24 at slow to 3.96 at fs_cold (3.06 at tt),
+since V_lsb comes from the DAC and I_u and ρ from the ring's side. The doublet's step is
+larger than the detector's rms input jitter at the goal, so e saturates, and that compresses the
+corners' spread in the reading.
+
+The correlator sums e against the doublet's sign at the detector's samples 4 and 5 after the
+doublet's flop (LAG = 5), over D = MEASURE/2 doublets. Each sample's mean is K_BB times the part
+of p still uncorrected there, so E[acc] = D·K_BB·p·W, where W is the sum of those parts. The DAC
 moves V_diff by k fine LSB-cycles a code at each change (k = dac_code_step_lsb), landing
-through the pole τ_s (dac_step_tau_s). On the saturated low-swing switches k is +0.22 to +0.44
-over the corners, with τ_s of 8 to 20 ns, which is the integrators' lead over the RC's
-capacitors and not a charge error. That shape reaches the detector through the RC pole, and
-each decision corrects g times the error, half by the next sample and the rest by the one
+through the pole τ_s (dac_step_tau_s). That shape reaches the detector through the RC pole τ,
+and each decision corrects g times the error, half by the next sample and the rest by the one
 after:
 
-r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_3 + r_4,
+r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_4 + r_5,
 
-with S_k the share of the step done by sample k. At g*, τ = 0.89 T_ref, k = +0.24 and
-τ_s = 0.575 T_ref (tt), W = 1.52 at samples 3 and 4 against 1.10 at samples 5 and 6. Samples
-5 and 6 were used while the DAC's code step (k = −2.56) put a dip at samples 3 and 4. On the
-new DAC the reading at samples 5 and 6 flattens above 2 MHz (1.37·10^7 to 1.50·10^7 from
-trim 24 to 26 at tt, read with the nominal gain code), and the calibrated start ended at trim
-31 with 7.17 MHz, so the window is back at samples 3 and 4.
+with S_k the share of the step done by sample k. At g* W is 1.44 to 1.47 over the five corners
+at samples 4 and 5, against 1.40 (slow, τ = 1.16 T_ref) to 1.68 (sf_cold, k = 0.51) at samples
+3 and 4 (`probe_window` in model/bwcal.h on the model bench's files). With K_BB·p = g*·p/δ the
+reading is
 
-The reading is acc·ip_code·N·K_READ/2^12 with a fixed K_READ = 8192, vr_search's nominal gain
-code, and not the band's own k_b. The doublet steps the phase by about 17 ps at tt (band 6),
-as large as the detector's input jitter of 14 to 19 ps, so e saturates and acc no longer grows
-with the band's step p. Scaled by k_b (which goes as 1/p), the reading at the trim that gives
-2.1 MHz was 1.18·10^7 at tt, 1.74·10^7 at slow and 0.96·10^7 at fast, a spread that no single
-goal fits into the 1.5 to 3.0 MHz window. With K_READ it is 1.94, 1.87 and 1.92·10^7, and
-2.27·10^7 at sf_cold (the model's bwcal and bw cases at fixed trims, on the model bench's
-parameter files of this DAC). The linear reckoning is kept for the goal's form:
+E[acc] = D·g*·W·(p/δ),
 
-PROBE·GOAL_LSB, GOAL_LSB = c·4·g*·D·W·K_READ/(2^12·β·k_b), k_b = 4·f_ref/(G_b·V_lsb),
+and vr_bwcal compares acc with ACC_GOAL = 1565. The goal is the middle of the readings at the
+trim that gives 2.1 MHz, taken from the model's bwcal and bw cases at fixed trims at N = 8, 12
+and 16 at each corner and at N = 10 and 15 at tt. The reckoning above, with the logic bench's tt
+set in band 6 (W = 1.47, p/δ = 3.45 with ρ from istv's gain at V_diff = 0), gives
+ACC_GOAL/0.571. The model computes it from a corner's parameter file (model/bwcal.cpp, printed
+by its start case), and a model test holds ACC_GOAL to the tt set within 1 %. TRIM_GOAL, the
+seed, is the one for δ = 3.2 ps from the tt set of the present ring and DAC: 5927, as the
+model's start case prints it (bwcal_trim_goal) from the logic bench's parameter file. The
+corners' own values run from 4676 (slow) to 6963 (fs_cold).
 
-with c = 0.634, the reading in the calibrated start against the reckoning. From the model
-bench's tt set of this tree (band 6 at 800 MHz, β = 7.47·10^-7, k_b = 4552, W = 1.52) it gives
-GOAL_LSB = 1,222,960. The corners' own values of the reckoning run from 828,972 (slow) to
-1,558,270 (fast), while the reading at 2.1 MHz moves by under 20 %, so the goal holds the
-tt set's value at every corner. The model computes the same figures from a corner's parameter
-file (model/bwcal.cpp, printed by its start case), and a model test holds GOAL_LSB to the tt
-set (tests/cases/model_tt_bench.params) within 1 %. TRIM_GOAL, the seed, is the one for δ = 3.2 ps
-from the tt set of the present ring and DAC: 5927, as the model's start case prints it
-(bwcal_trim_goal) from the tt model bench's parameter file. The quieter ring's bias chain
-halved its gain into istv against its gain along V_diff, so the value of the earlier blocks
-(2315) seeded 10 to 13 trims low, and at fast and fs_cold BWCAL did not end within the model
-bench's 250,000 start cycles. The corners' own values run from 4676 (slow) to 6963 (fs_cold).
+Each measurement settles 64 cycles, then counts MEASURE = 4096 cycles, and the decision takes
+the cycle after. The trim moves by 2 a measurement toward the goal until the comparison first
+reverses, then by 1 a measurement for 12 more, and ends at the mean of the last 8 trims,
+rounded. A trim pushed past 0 or 31 ends BWCAL with trim_end. The doublet's size follows the
+trim one cycle later, long before the next count starts. The count runs only while the gear is
+at x1, the sequencer is in BWCAL and 64 quiet cycles have passed since either last changed, so
+a run of 48 costs the measurement only the cycles away from x1. Loss of lock leaves BWCAL for
+FLL, and the measurement it cut into (its count, or its decision) is taken again from its
+settling at the next lock, so no result carries a loss of lock. cal_done is a level, set with
+BWCAL's result and held until the next start (cal_go) or a new seed, so a loss of lock at the
+last step loses no result: the next lock in BWCAL reads it at once. vr_ctl reads it only while
+cal_go is low, so a level left from before a RESET is never taken.
 
-The products take a cycle each (acc·ip_code, then by N·k_b). Each measurement settles 64
-cycles, then counts MEASURE = 4096 cycles. The trim moves by 2 a measurement toward the goal
-until the comparison first reverses, then by 1 a measurement for 12 more, and ends at the
-mean of the last 8 trims, rounded. A trim pushed past 0 or 31 ends BWCAL with trim_end. The
-count runs only while the gear is at x1, the sequencer is in BWCAL and 64 quiet cycles have
-passed since either last changed, so a run of 48 costs the measurement only the cycles away
-from x1. Loss of lock leaves BWCAL for FLL, and the measurement it cut into (its count, or the
-three cycles of products and decision after it) is taken again from its settling at the next
-lock, so no result carries a loss of lock. cal_done is a level, set with BWCAL's result and
-held until the next start (cal_go) or a new seed, so a loss of lock at the last step loses no
-result: the next lock in BWCAL reads it at once. vr_ctl reads it only while cal_go is low, so a
-level left from before a RESET is never taken.
+BWCAL's trim and the bandwidth at each corner, the lowest and highest over the 17 operating
+points and at 800 MHz:
 
-The doublet is large on purpose. It steps the phase by about 11 ps at tt (0.7 ps a fine LSB
-in band 4), which is close to the rms of the tones by which the bandwidth is defined (half the
-detector's input jitter, 13 to 26 ps at the trims of interest). The correlator then averages
-the detector's gain over the same part of its characteristic as the tones do. A doublet of
-2 LSB read the gain at the centre of the phase error's distribution, which under the ring's
-flicker stands well above the average, and it scattered 33 % (tt) to 55 % (slow) from one
-measurement to the next. With 16 LSB the scatter is 3 to 5 % a measurement.
-
-BWCAL's trim, the bandwidth and the jitter at each corner, from the model bench's calibrated
-start and its bw and jitter cases (`signoff sim signoff/vanramp.toml model --corner C` on commit
-61bf5c9's logic; the later commits change no logic):
-
-| corner, band | BWCAL's trim | bw_mhz | jitter_ps |
-|---|---|---|---|
-| tt, 6 | 24 | 2.001 | 10.32 |
-| slow, 6 | 25 | 1.733 | 9.52 |
-| fast, 5 | 24 | 2.509 | 8.59 |
-| fs_cold, 6 | 25 | 2.371 | 8.23 |
-| sf_cold, 7 | 24 | 1.444 (seeds 1.354 to 1.540) | 13.71 |
-
-sf_cold misses the bandwidth row's 1.5 MHz (doc/failures.md, vanramp_logic 34).
+<!-- bandwidth table: written by bench/results.py, do not edit by hand -->
+<!-- end of bandwidth table -->
 
 ## Loss of lock
 
@@ -358,7 +335,7 @@ Each reference cycle n:
 | term | equation |
 |---|---|
 | slope | s[n] = s[n−1] + Ks·G·ed[n], Ks = 1/4096, held while the run of equal e is 16 or more |
-| DAC input | u[n] = Ki·G·ed[n] + s[n−1] + p·mff[n] + probe[n]·PROBE, G = 1, 4, 16 |
+| DAC input | u[n] = Ki·G·ed[n] + s[n−1] + p·mff[n] + probe[n]/4, G = 1, 4, 16, probe in quarter fine LSB |
 | code | d[n] = sat31(floor(v[n]/L)), v[n] = u[n] + r[n−1], L = 1 (fine) or 8 |
 | residue | r[n] = v[n] − L·d[n], saturated at ±8 fine LSB |
 | mirror | M[n] = M[n−1] + L·d[n−1] − s[n−1] while the loop runs (ACQ, BWCAL, LOCK), else M[n−1] + L·d[n−1] |
@@ -389,12 +366,11 @@ their next state for e = 0 and e = 1, and e drives only the final multiplexer. E
 else in the sequencer reacts to registered pulses one edge later. The band table read, each
 multiplier and its compare have a cycle each.
 
-A rough check was run outside the flow: Yosys with abc on sky130_fd_sc_hd__ss_100C_1v60 and
-OpenSTA, with an unsized netlist, an ideal clock, a 20 ns period and 11 ns of input delay on
-e. The path from e to the flops has +4.07 ns of slack and the worst flop-to-flop path
-+0.89 ns (vr_bwcal's trim). That check was not run again after BWCAL's second product (25 by
-21 bits, a cycle of its own) was added, nor after the kept calibration. Yosys' generic
-synthesis now gives 16384 cells and 1211 flops.
+A rough check was run outside the flow on an earlier vr_bwcal: Yosys with abc on
+sky130_fd_sc_hd__ss_100C_1v60 and OpenSTA, with an unsized netlist, an ideal clock, a 20 ns
+period and 11 ns of input delay on e. The path from e to the flops had +4.07 ns of slack and
+the worst flop-to-flop path +0.89 ns (vr_bwcal's trim). It has not been run on the present
+logic. The doublet's size is one 10-by-9-bit product registered a cycle after the trim.
 
 ## d_cosim wrapper
 
@@ -431,10 +407,10 @@ which would put 2.1 MHz at trim 21 if the detector saw that noise alone.
 | command | result |
 |---|---|
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
-| make rtl-synth | no latch, check passes, 14035 cells |
+| make rtl-synth | no latch, check passes, 13012 cells |
 | make rtl-read | Yosys's own reader takes every file and elaborates vanramp_logic (warnings only for arrays turned into registers) |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
-| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 24 against 19 to 23; ph_p300ps_gears: four gear changes before lock at 590 cycles) |
+| make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 25 against 19 to 23; ph_p300ps_gears: six gear changes before lock at 599 cycles) |
 | make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (ph_p300ps_gears: four gear changes before lock at 567 cycles) |
 | make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of e = 1 from sample 225 that raises LOCK's gear to x4 at sample 447, at the end of its second 128-cycle window, with the lock flag kept, never x16 |
 
@@ -455,9 +431,9 @@ so 70 cycles is the safer length.
 
 Calibrated start (Icarus, target 16): BIAS 500 cycles, SEARCH 62,458 cycles with every f_b
 within 0.009 % and every G_b within 0.13 % of the model, trim seed 26 in band 6, one FLL
-iteration leaving 0.013 % from 800 MHz, and lock 78,377 cycles after ACQ, most of it BWCAL,
-which ends at trim 24. The mirror at lock equals the model's V_diff within 0.1 mV. Target 12
-written in LOCK then locks in band 4 on trim 27 (its seed 29 and BWCAL's offset −2) 2917
+iteration leaving 0.013 % from 800 MHz, and lock 60,152 cycles after ACQ, most of it BWCAL,
+which ends at trim 25. The mirror at lock lies 1.3 mV from the model's V_diff. Target 12
+written in LOCK then locks in band 4 on trim 28 (its seed 29 and BWCAL's offset −1) 2907
 cycles later, without BWCAL. With the ring 1.98 times fast (band 0 at −EDGE on 440 MHz),
 target 8 is covered by no band and ends in FAIL at band 0 with V_diff at −0.297 V (EDGE at this
 model's 56.3 µV a unit). Target 16 then locks in band 3 from seed 27, and target 8 written in
@@ -465,12 +441,16 @@ LOCK is refused with the lock kept.
 
 ## Known weaknesses
 
-- BWCAL's one goal holds tt alone: its reading against the loop's bandwidth is 2.3 times lower
-  at fast than at tt and higher at slow, so fast and fs_cold land high and slow low
-  (doc/failures.md, vanramp_logic 16).
-- Under the ring's noise the bandwidth rises by about 20 % a trim code near the goal, and
-  below about trim 23 at fast and fs_cold the loop leaves x1 often, where the goal's linear
-  reckoning no longer holds.
+- BWCAL's goal carries the corner's p/δ (2.24 at slow to 3.96 at fs_cold), compressed by the
+  doublet's saturation. Under the ring's noise the bandwidth rises by about 16 % a trim code, so
+  one code of BWCAL's scatter moves it by that much.
+- At fast, N = 10 to 12, BWCAL's trims 20 to 22 let the loop leave x1 hundreds of times during
+  the model's bandwidth run, where trims 22 and 23 hold it.
+- After BWCAL, a new target at the top of a band (N = 15 at tt, N = 11 at sf_cold) gets a seed
+  from the band's mean gain between its ±0.3 V points, which is above the local gain there, so
+  the bandwidth lands near 1.4 MHz.
+- At slow, 750 MHz lies outside TRIM's ±4800 mirror units in both bands that reach it, so N = 15
+  ends in FAIL.
 - FLL and LOL count at modulus 5 and N only, with the MASH off.
 - RAMP, STANDBY, RELOCK and SEARCH's restart-offset trial are not built, nor is the rate clamp.
   A standby request and the ramp rate are held in their registers, and a new N is reached
