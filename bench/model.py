@@ -717,6 +717,48 @@ BW_SHOWN = ("band", "trim", "trim_source", "bw_mhz", "bw_seed_min_mhz", "bw_seed
 MODEL_WORKERS = 3
 
 
+def model_cases(bench, clock):
+    """The jitter case and the bw case at every operating point on MODEL_WORKERS processes,
+    printed: a case with no figure leaves its rows unmeasured, which fails them, and the others
+    still print. Any other failure of the model stops the bench."""
+    cases = [("jitter", [], "jitter")] + [("bw", ["--n", str(n), "--start-n", str(start)], point_label(start, n))
+                                          for start, n in BW_POINTS]
+
+    def run(mode, options, label):
+        began = time.monotonic()
+        try:
+            return bench.model(mode, options, label if mode == "jitter" else f"bw_{label}")
+        except NoFigure as error:
+            return error
+        finally:
+            clock[f"model {label}"] = time.monotonic() - began
+
+    with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
+        futures = {label: pool.submit(run, mode, options, label) for mode, options, label in cases}
+    results = {}
+    for label, future in futures.items():
+        try:
+            results[label] = future.result()
+        except RuntimeError as error:
+            fail(str(error))
+        print(f"model {label}: {clock[f'model {label}']:.1f} s wall")
+
+    jitter = results.pop("jitter")
+    if isinstance(jitter, NoFigure):
+        print(f"model bench: the jitter case gave no figure: {jitter}", file=sys.stderr)
+    else:
+        for name, value in jitter:
+            print(f"{name} = {value:.6g}")
+    try:
+        lines, missing = bw_lines(results)
+    except ValueError as error:
+        fail(str(error))
+    for line in missing:
+        print(f"model bench: {line}; bw_mhz is left unprinted at this corner", file=sys.stderr)
+    for line in lines:
+        print(line)
+
+
 def point_label(start, n):
     return f"n{n}" if start == n else f"n{start}to{n}"
 
@@ -869,44 +911,7 @@ def main():
     print(f"noise estimate: {len(list((bench.dir / 'noise').glob('*.sp')))} ngspice launches", file=sys.stderr)
     print(f"param_temp_c = {bench.temp:g}")
 
-    # the jitter case and the bw case at every operating point on MODEL_WORKERS processes; a case
-    # with no figure leaves its rows unmeasured, which fails them, and the others still print
-    cases = [("jitter", [], "jitter")] + [("bw", ["--n", str(n), "--start-n", str(start)], "bw_" + point_label(start, n))
-                                          for start, n in BW_POINTS]
-
-    def run(mode, options, label):
-        began = time.monotonic()
-        try:
-            return bench.model(mode, options, label)
-        except NoFigure as error:
-            return error
-        finally:
-            clock[f"model {label}"] = time.monotonic() - began
-
-    with concurrent.futures.ThreadPoolExecutor(MODEL_WORKERS) as pool:
-        futures = {label: pool.submit(run, mode, options, label) for mode, options, label in cases}
-    results = {}
-    for label, future in futures.items():
-        try:
-            results[label] = future.result()
-        except RuntimeError as error:
-            fail(str(error))
-        print(f"model {label}: {clock[f'model {label}']:.1f} s wall")
-
-    if isinstance(results["jitter"], NoFigure):
-        print(f"model bench: the jitter case gave no figure: {results['jitter']}", file=sys.stderr)
-    else:
-        for name, value in results["jitter"]:
-            print(f"{name} = {value:.6g}")
-    try:
-        lines, missing = bw_lines({label: got for label, got in results.items() if label != "jitter"})
-    except ValueError as error:
-        fail(str(error))
-    for line in missing:
-        print(f"model bench: {line}; bw_mhz is left unprinted at this corner", file=sys.stderr)
-    for line in lines:
-        print(line)
-
+    model_cases(bench, clock)
 
 if __name__ == "__main__":
     main()

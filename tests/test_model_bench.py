@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import sys
@@ -603,6 +605,33 @@ class BandwidthPoints(unittest.TestCase):
         self.assertIn('n16to15', missing[0])
         self.assertFalse([line for line in lines if line.startswith('bw_mhz = ')])
         self.assertIn('bw_n12_mhz = 1.5', lines)
+
+    def test_model_cases_print_jitter_and_every_point(self):
+        class Stub:
+            def __init__(self, missing=None):
+                self.calls, self.missing = [], missing
+
+            def model(self, mode, options, label):
+                self.calls.append((mode, tuple(options), label))
+                if mode == 'jitter':
+                    return [('jitter_ps', 10.5), ('band', 6)]
+                n = int(options[1])
+                if label == self.missing:
+                    raise model.NoFigure('no LOCK')
+                return [('band', n % 8), ('trim', 24), ('bw_mhz', n / 8)]
+
+        for missing, rows in ((None, 17), ('bw_n16to15', 0)):
+            stub, out, err = Stub(missing), io.StringIO(), io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                model.model_cases(stub, {})
+            text = out.getvalue()
+            self.assertEqual(len(stub.calls), 18)
+            self.assertIn(('bw', ('--n', '10', '--start-n', '16'), 'bw_n16to10'), stub.calls)
+            self.assertIn(('jitter', (), 'jitter'), stub.calls)
+            self.assertIn('jitter_ps = 10.5\n', text)
+            self.assertIn('bw_n10_mhz = 1.25\n', text)
+            self.assertEqual(text.count('\nbw_mhz = '), rows)
+            self.assertEqual('n16to15' in err.getvalue(), missing is not None)
 
     def test_a_point_without_bw_or_absent_fails(self):
         results = self.results()
