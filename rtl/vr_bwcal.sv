@@ -169,7 +169,7 @@ module vr_bwcal #(
                 phase <= !phase;
                 if (!phase) begin
                     prbs  <= {prbs[13:0], prbs[14] ^ prbs[13]};
-                    probe <= prbs[0] ? 8'(amplitude) : -8'(amplitude);
+                    probe <= prbs[0] ? 8'(amplitude) : -(8'(amplitude));
                 end else begin
                     probe <= -probe;
                 end

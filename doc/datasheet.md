@@ -84,7 +84,7 @@ Every figure in this table is from CI's run of commit 5092e60 (`signoff run sign
 | vr_prop | switched current into istv: trim 5 bits, boost ×4 and ×16, current steering to a followed dump node | Ip 4.92 to 48.5 nA in 7.4 to 8.5 % steps; boost 3.99 and 15.9; source/sink 4.9 %; 0.076 mW | `signoff sim signoff/vanramp.toml prop --corner tt` on the netlists of commit 3412c1e |
 | vr_bbpd | StrongARM sense-amplifier flip-flop on ref↑ and a retiming flop on ref↓ | sign convention right (e = 1 for fdiv early); offset 0.41 ps on its own bench, −4.65 ps under the loop's drive; ref↓ to e 308 ps; 0.034 mW | `signoff sim signoff/vanramp.toml bbpd --corner tt` (doc/bbpd.md); the loop bench |
 | vr_bias | beta multiplier in moderate inversion on an n+ diffusion resistor, with start-up, four outputs | 9.59 µA each; 8.50 to 9.89 µA over five corners and 7.74 to 12.10 µA over the four crossings; 0.105 mW | bias bench; crossings in doc/corners.md |
-| vanramp_logic | calibrated start, ACQ gears ×16, ×4, ×1, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 13,012 cells, no latch; reset test 0 unknown outputs; smoke bench 51 passed, 2 failed; logic bench 21 failed checks | logic bench (doc/rtl.md, doc/logic_bench.md) |
+| vanramp_logic | calibrated start, ACQ gears ×16, ×4, ×1, BWCAL, LOCK with hand-over from the count, loss of lock and divider faults; loop filter (integral with noise-shaped truncation and fine range, slope estimator with polarity and feed-forward, mirror); MASH 1-1-1; registers | Yosys: 12,962 cells, no latch; reset test 0 unknown outputs; smoke bench 51 passed, 2 failed; logic bench 21 failed checks | logic bench (doc/rtl.md, doc/logic_bench.md) |
 
 ## Ring across corners
 

@@ -407,11 +407,11 @@ which would put 2.1 MHz at trim 21 if the detector saw that noise alone.
 | command | result |
 |---|---|
 | make rtl-lint | Verilator -Wall: no warnings, logic and wrapper |
-| make rtl-synth | no latch, check passes, 13012 cells |
+| make rtl-synth | no latch, check passes, 12962 cells |
 | make rtl-read | Yosys's own reader takes every file and elaborates vanramp_logic (warnings only for arrays turned into registers) |
 | make rtl-reset | reset_unknowns = 0; 6 with tests/faults/lf_d_no_reset.patch applied to a copy |
 | make rtl-smoke (Icarus) | 51 passed, 2 failed (cal_tt_bwcal: trim 25 against 19 to 23; ph_p300ps_gears: six gear changes before lock at 599 cycles) |
-| make rtl-smoke-vl (Verilator) | 52 passed, 1 failed (ph_p300ps_gears: four gear changes before lock at 567 cycles) |
+| make rtl-smoke-vl (Verilator) | 51 passed, 2 failed (cal_tt_bwcal: trim 25 against 19 to 23; ph_p300ps_gears: four gear changes before lock at 637 cycles) |
 | make cosim-smoke | 6 passed, 0 failed: x16 for the first 32 edges, x4 at 31, x1 at 63, lock at 192 with a Johnson count of one fdiv edge a cycle, and a run of e = 1 from sample 225 that raises LOCK's gear to x4 at sample 447, at the end of its second 128-cycle window, with the lock flag kept, never x16 |
 
 Acquisition from the manual bring-up at x16 (band 6, trim 16, 800 MHz, Icarus, seed 12345),
