@@ -265,7 +265,8 @@ At each corner the bandwidth follows the proportional step δ = Ip·K_istv·T_re
 bands and N, as δ^1.6 to δ^2.0. The bw case at two fixed trims (`--cal-trim`, 23 and 26, at tt 23
 to 29) at N = 8, 12 and 16 (at tt 8, 10, 12, 15 and 16) on the five files of `signoff sim
 signoff/vanramp.toml model --corner C` on the blocks of commit 33d40f2, fitted as a power of δ
-(with K_istv read at the operating point's V_diff), puts every point within 10 % of the fit:
+(with K_istv read at the operating point's V_diff), puts every point within 12 % of the fit
+(fs_cold at N = 12 and trim 23 gave no figure):
 
 | corner | δ for 2.1 MHz | exponent | trims for 2.1 MHz (N) |
 |---|---|---|---|

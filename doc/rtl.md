@@ -283,12 +283,14 @@ reading is
 
 E[acc] = D·g*·W·(p/δ),
 
-and vr_bwcal compares acc with ACC_GOAL = 1565. The goal is the middle of the readings at the
-trim that gives 2.1 MHz, taken from the model's bwcal and bw cases at fixed trims at N = 8, 12
-and 16 at each corner and at N = 10 and 15 at tt. The reckoning above, with the logic bench's tt
-set in band 6 (W = 1.47, p/δ = 3.45 with ρ from istv's gain at V_diff = 0), gives
-ACC_GOAL/0.571. The model computes it from a corner's parameter file (model/bwcal.cpp, printed
-by its start case), and a model test holds ACC_GOAL to the tt set within 1 %. TRIM_GOAL, the
+and vr_bwcal compares acc with ACC_GOAL = 1565. The goal was set from the model's bwcal and bw
+cases at fixed trims (N = 8, 12 and 16 at each corner, 10 and 15 at tt) with the doublet at
+PROBE_GAIN 344 and 473: the goals that centre the resulting bandwidths in 1.5 to 3 MHz were 1555
+and 1575, and 1565 is taken for 400. The reckoning above gives 2,740 on the logic
+bench's tt set in band 6 (W = 1.47, and p/δ = 3.45 with ρ from istv's gain at V_diff = 0), so
+ACC_GOAL is 0.571 of it. The model computes the goal that way from a corner's parameter file
+(model/bwcal.cpp, printed by its start case), and a model test holds ACC_GOAL to the tt set
+within 1 %. TRIM_GOAL, the
 seed, is the one for δ = 3.2 ps from the tt set of the present ring and DAC: 5927, as the
 model's start case prints it (bwcal_trim_goal) from the logic bench's parameter file. The
 corners' own values run from 4676 (slow) to 6963 (fs_cold).
