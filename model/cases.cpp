@@ -588,7 +588,7 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
     locked_loop(loop, o, choice.band, choice.trim, fig);
     Logic& logic = loop.logic();
 
-    std::vector<double> q, acc;
+    std::vector<double> acc;
     int held = 0;
     while (int(acc.size()) < o.measurements) {
         logic.force("u_ctl.cal_on", 0);
@@ -608,23 +608,19 @@ Figures case_bwcal(const Params& p, const CaseOptions& o, std::string& note) {
         if (logic.signal("u_bwcal.trim") != choice.trim) throw std::runtime_error("vr_bwcal measured at another trim");
         held += left_x1;
         acc.push_back(double(logic.signal("u_bwcal.acc")));
-        q.push_back(double(logic.signal("u_bwcal.amplitude")));
     }
     logic.force("u_ctl.cal_on", 0);
     loop.run(1);
 
-    double mean = 0, spread = 0, amplitude = 0;
-    for (size_t i = 0; i < acc.size(); ++i) {
-        mean += acc[i] / double(acc.size());
-        amplitude += q[i] / double(acc.size());
-    }
+    double mean = 0, spread = 0;
+    for (double v : acc) mean += v / double(acc.size());
     for (double v : acc) spread += (v - mean) * (v - mean) / double(acc.size() > 1 ? acc.size() - 1 : 1);
     fig.push_back({"bwcal_acc", mean});
     fig.push_back({"bwcal_acc_sd", std::sqrt(spread)});
     fig.push_back({"bwcal_acc_min", *std::min_element(acc.begin(), acc.end())});
     fig.push_back({"bwcal_acc_max", *std::max_element(acc.begin(), acc.end())});
     fig.push_back({"bwcal_goal", double(logic.signal("u_bwcal.ACC_GOAL"))});
-    fig.push_back({"probe_lsb", amplitude});
+    fig.push_back({"probe_quarter_lsb", double(logic.signal("u_bwcal.amplitude"))});
     fig.push_back({"measurements", double(acc.size())});
     fig.push_back({"held", held});
     return fig;

@@ -203,7 +203,7 @@ marks the trim as calibrated, so the loop runs with the integral gain that it ha
 | start | reset, then the calibrated start as the logic has it, every noise source on, up to 250,000 cycles | lock_time_us from reset when locked; the states with their cycles; acq_band, seed_trim; bwcal_done, bwcal_trim, trim_end; BWCAL's entries, its exits on a run of equal e or on loss of lock, its longest stay; the rms phase error and the longest run of equal e at x1; bwcal_acc_goal, bwcal_probe_ratio and bwcal_trim_goal, the corner's own ACC_GOAL, p/δ and TRIM_GOAL for the band of the first ACQ |
 | bw | per seed: manual start and preset, 5,000 cycles, 16,384 cycles to measure the detector's input jitter, then the tones | bw_mhz, bw_seed_min_mhz, bw_seed_max_mhz, bw_spread_pct, bw_h0, bw_peak_db, bw_coarse_mhz, bw_probe_ps, bw_input_jitter_ps, lock_fraction, x1_fraction, gear_changes |
 | jitter | manual start and preset, 5,000 cycles, then 65,536 cycles sampled 8 times a cycle; seven runs: all sources, ring, ring white, ring flicker, reference, detector, none | jitter_ps, jitter_ring_ps, jitter_ring_white_ps, jitter_ring_flicker_ps, jitter_ref_ps, jitter_det_ps, jitter_quiet_ps, jitter_rss_ps, lock_fraction, x1_fraction |
-| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | gain_code, bwcal_acc (mean), bwcal_acc_sd, bwcal_acc_min, bwcal_acc_max, bwcal_goal (ACC_GOAL), probe_lsb (the doublet in quarter fine LSB), measurements, held |
+| bwcal | manual start and preset, 5,000 cycles, then 8 of vr_bwcal's measurements at the trim | gain_code, bwcal_acc (mean), bwcal_acc_sd, bwcal_acc_min, bwcal_acc_max, bwcal_goal (ACC_GOAL), probe_quarter_lsb (the doublet at that trim), measurements, held |
 | speed | the settle case over 5,000 cycles, timed | wall_s_per_us, speed_ratio against the transistor loop's minute per 20 ns |
 
 Settling figures follow the loop bench: the phase error of a reference cycle is the nearest
