@@ -42,11 +42,13 @@ is drawn yet), and the model rows come from the C++ loop model on block paramete
 model bench measured at the corner. The locked limits are in signoff/vanramp.limits.toml, the
 project's own rows in signoff/vanramp.toml, and every row not met stands in signoff/pending
 with its best figure and reason. The transient runs carry no device noise, so the lock rows
-hold for the noiseless loop; the noise is in the model, and its jitter is an estimate.
+hold for the noiseless loop; the noise is in the model, and its jitter is an estimate. The
+bandwidth is measured at 17 operating points a corner, and its lowest and highest figures at
+each corner are in doc/datasheet.md (Noise and the loop model).
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit 5092e60 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
 
 | row | figure | limit | values | source | status |
 |---|---|---|---|---|---|
@@ -56,7 +58,7 @@ Every figure in this table is from CI's run of commit 5092e60 (`signoff run sign
 | jitter | model.jitter_ps | ≤ 15 | tt 10.4325 ps | schematic | met |
 | power | loop.power_mw | ≤ 20 | tt 3.0793 mW | schematic | met |
 | ref_spur | loop.spur_dbc | ≤ -35 | tt -68.082, slow -73.67, fast -68.124 dBc | schematic | met |
-| bandwidth | model.bw_mhz | 1.5 to 3 | tt 2.02028, slow 2.04189, fast 2.82013, sf_cold 1.72528, fs_cold 2.71458 MHz | schematic | met |
+| bandwidth | model.bw_mhz | 1.5 to 3 | no figure |  | pending |
 | ramp_settle | model.ramp_settle_pct | ≤ 0.5 | no figure |  | pending |
 | ramp_overshoot | model.ramp_overshoot_pct | ≤ 1 | no figure |  | pending |
 | relock | model.relock_us | ≤ 2 | no figure |  | pending |
@@ -83,13 +85,13 @@ Every figure in this table is from CI's run of commit 5092e60 (`signoff run sign
 | range_low_hot_low | ring.fmin_mhz | ≤ 400 | fast temp=125 vdd=1.71 347.56 MHz | schematic | met |
 | range_high_cold | ring.fmax_mhz | ≥ 800 | slow temp=-40 1074.02 MHz | schematic | met |
 | logic_lol_window | logic.lol_window | ≤ 0 | tt 0 | configured | met |
-| logic_calibration_kept | logic.calibration_kept | ≤ 0 | tt 1 | configured | pending |
+| logic_calibration_kept | logic.calibration_kept | ≤ 0 | tt 0 | configured | met |
 | logic_writes | logic.writes | ≤ 0 | tt 0 | configured | met |
 | logic_reset_states | logic.reset_states | ≤ 0 | tt 0 | configured | met |
 | logic_storm | logic.storm | ≤ 0 | tt 0 | configured | met |
 | logic_targets | logic.targets | ≤ 0 | tt 0 | configured | met |
 | logic_acquisition | logic.acquisition | ≤ 0 | tt 14 | configured | pending |
-| logic_r16 | logic.r16 | ≤ 0 | tt 3 | configured | pending |
+| logic_r16 | logic.r16 | ≤ 0 | tt 4 | configured | pending |
 
 <!-- end of results table -->
 
@@ -117,8 +119,8 @@ The C++ loop model runs the settling case 8.9·10⁶ times faster than the trans
 (`build/model/vanramp_model tests/cases/model_tt.params speed` on the present set: 0.34 ms a
 simulated µs, against ngspice's minute per 20 ns; doc/model.md).
 
-CI's run of commit 5092e60 on a clean clone, `HOME= bash .ci/run` on this 8-core machine
-with nothing else running, took 2057 s (34 minutes): exit 0, SIGNOFF OPEN on both
+CI's run of commit c147716 on a clean clone, `HOME= bash .ci/run` on this 8-core machine
+with nothing else running, took 2680 s (45 minutes): exit 0, SIGNOFF OPEN on both
 configurations, 23 of 35 spec items of vanramp.toml, 4 of 4 faults of vanramp.toml and the
 layout fault of ring.toml caught. doc/ci_time.md has the budget by bench.
 

@@ -13,11 +13,11 @@ runs named in the last column; the loop bench runs two ngspice processes at once
 | ring | 7 (five corners, the two crossing rows) | about 5 | 35 | doc/ring.md |
 | duty | 50 (10 mismatch samples at five corners) | about 1.3 | 65 | doc/corners.md |
 | loop | 3 (tt, slow, fast) | 15 to 20 on two processes, run A over 110 cycles | 30 to 40 a run, about 105 | the run folders of CI's run of commit 5092e60 |
-| model | 5, and 5 at 125 °C that exit at once | 6.5 to 13 on three processes | about 90 | the model bench's log (`measurement: S s wall`, `model bw`, `model jitter`) |
+| model | 5, and 5 at 125 °C that exit at once | 21 to 25 on three processes: the block decks 4 to 8, then the jitter case and the bw case at 17 operating points, 3 to 4 minutes each | about 340 | the run folders of CI's run of commit c147716 (`measurement: S s wall`, `model LABEL: S s wall`) |
 | logic | 1 | 6.6 | 7 | the run folders of CI's run of commit 5092e60 |
-| faults | 4: logic_reset (Icarus), bias_current (five bias runs), jitter (one model bench at tt), logic_lol_window (one logic bench) | 7.2 for the stage | about 15 | the fault stage of CI's run of commit 5092e60 (434 s) |
+| faults | 4: logic_reset (Icarus), bias_current (five bias runs), jitter (one model bench at tt), logic_lol_window (one logic bench) | 5.9 for the stage | about 15 | the fault stage of CI's run of commit c147716 (352 s) |
 | ring.toml: DRC, LVS, pex, the drawn ring's bench at five corners, the layout fault | 1 | 0.7 | about 3 | CI's run of commit 5092e60 |
-| sum | | | about 325 | |
+| sum | | | about 575 | |
 
 Room is left for what is not built yet, as the plan gives it:
 
@@ -28,28 +28,26 @@ Room is left for what is not built yet, as the plan gives it:
 | relock at 125 °C (the model bench's 125 °C runs measuring what relock needs) | 5 | about 45 |
 | the agree bench's 700 to 750 MHz step, at most 60 cycles from a lock state | 3 | about 45 |
 | the logic's flow at slow and fast | 1 | about 20 |
-| sum | | about 140, so about 465 of 480 |
+| sum | | about 140, so about 715, over the 480 |
 
 ## A whole run
 
-CI's run of commit 5092e60 on a clean clone (`HOME= bash .ci/run`, nothing else running on the
-8-core machine) took 2057 s (34 minutes) and exited 0. Both configurations ended SIGNOFF OPEN
+CI's run of commit c147716 on a clean clone (`HOME= bash .ci/run`, nothing else running on the
+8-core machine) took 2680 s (45 minutes) and exited 0. Both configurations ended SIGNOFF OPEN
 with every failing row on the pending list. vanramp.toml passed 23 of 35 spec items and caught
 4 of 4 faults. The run folders date each part, in minutes from CI's start:
 
 | part | started, ended |
 |---|---|
-| install, build and tests (Verilator, Yosys, Icarus, the model and its tests, the measurement tests, the drawn ring) | 0, 3.6 |
-| `signoff run signoff/ring.toml`: DRC, LVS, pex, the ring bench at five corners, the layout fault | 3.6, 4.3 |
-| vanramp.toml: ring at five corners and the two crossings | 4.3, 6.7 |
-| model at five corners (the 125 °C runs exit at once) | 4.3, 10.7 to 17.1 |
-| loop at tt, slow and fast | 4.3, 19.7 to 23.8 |
-| duty, 50 samples | 11.8, 20.4 |
-| bias, five corners | 20.4 |
-| logic | about 20.5, 27.1 |
-| the spec stage | 4.3, 27.3 (1378 s) |
-| faults: logic_reset, bias_current, jitter (one model bench at tt), logic_lol_window (one logic bench) | 27.3, 34.3 (434 s) |
+| install, build and tests (Verilator, Yosys, Icarus, the model and its tests, the measurement tests, the drawn ring) and `signoff run signoff/ring.toml` | 0, 3 |
+| model at five corners (the 125 °C runs exit at once) | 3 to 8, 27 to 34 |
+| loop at tt, slow and fast | 3 to 6, 25 to 32 |
+| duty, 50 samples | before 27, 29 |
+| logic | 33, 38 |
+| the spec stage | 3, 38 (2096 s) |
+| faults: logic_reset, bias_current, jitter (one model bench at tt), logic_lol_window (one logic bench) | 38, 44 (352 s) |
 
-The loop bench, whose run A now runs 110 cycles, is still the critical path, and the logic
-bench, which starts late in row order and takes 6.6 minutes, ends the spec stage. The
-planted logic fault reruns the logic bench, so the fault stage takes 7 minutes.
+The model bench now runs the bandwidth at 17 operating points a corner and is as long as the
+loop bench. With both on three processes at five and three corners the machine is loaded
+through the spec stage, and the logic bench, which starts late in row order, ends it. The whole
+run is over the 30 minutes aimed at and over the budget of 480 core-minutes.

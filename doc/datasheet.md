@@ -26,7 +26,7 @@ or not built is in signoff/pending. The ports of each block are in doc/blocks.md
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit 5092e60 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
 
 | row | figure | limit | values | source | status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure in this table is from CI's run of commit 5092e60 (`signoff run sign
 | jitter | model.jitter_ps | ≤ 15 | tt 10.4325 ps | schematic | met |
 | power | loop.power_mw | ≤ 20 | tt 3.0793 mW | schematic | met |
 | ref_spur | loop.spur_dbc | ≤ -35 | tt -68.082, slow -73.67, fast -68.124 dBc | schematic | met |
-| bandwidth | model.bw_mhz | 1.5 to 3 | tt 2.02028, slow 2.04189, fast 2.82013, sf_cold 1.72528, fs_cold 2.71458 MHz | schematic | met |
+| bandwidth | model.bw_mhz | 1.5 to 3 | no figure |  | pending |
 | ramp_settle | model.ramp_settle_pct | ≤ 0.5 | no figure |  | pending |
 | ramp_overshoot | model.ramp_overshoot_pct | ≤ 1 | no figure |  | pending |
 | relock | model.relock_us | ≤ 2 | no figure |  | pending |
@@ -63,13 +63,13 @@ Every figure in this table is from CI's run of commit 5092e60 (`signoff run sign
 | range_low_hot_low | ring.fmin_mhz | ≤ 400 | fast temp=125 vdd=1.71 347.56 MHz | schematic | met |
 | range_high_cold | ring.fmax_mhz | ≥ 800 | slow temp=-40 1074.02 MHz | schematic | met |
 | logic_lol_window | logic.lol_window | ≤ 0 | tt 0 | configured | met |
-| logic_calibration_kept | logic.calibration_kept | ≤ 0 | tt 1 | configured | pending |
+| logic_calibration_kept | logic.calibration_kept | ≤ 0 | tt 0 | configured | met |
 | logic_writes | logic.writes | ≤ 0 | tt 0 | configured | met |
 | logic_reset_states | logic.reset_states | ≤ 0 | tt 0 | configured | met |
 | logic_storm | logic.storm | ≤ 0 | tt 0 | configured | met |
 | logic_targets | logic.targets | ≤ 0 | tt 0 | configured | met |
 | logic_acquisition | logic.acquisition | ≤ 0 | tt 14 | configured | pending |
-| logic_r16 | logic.r16 | ≤ 0 | tt 3 | configured | pending |
+| logic_r16 | logic.r16 | ≤ 0 | tt 4 | configured | pending |
 
 <!-- end of results table -->
 
@@ -152,6 +152,17 @@ start at each N from 8 to 16, and each N from 8 to 15 written in LOCK after the 
 The lowest and highest at each corner, and the figure at 800 MHz:
 
 <!-- bandwidth table: written by bench/results.py, do not edit by hand -->
+
+Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
+
+| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |
+|---|---|---|---|---|
+| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) |
+| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) |
+| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) |
+| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) |
+| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) |
+
 <!-- end of bandwidth table -->
 
 The jitter at 800 MHz is in the results table above, and the model bench prints it by source

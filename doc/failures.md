@@ -1121,8 +1121,10 @@ The block is described in doc/rtl.md; each entry names its run.
       slow every seed clips at trim 31, so the kept offset put trim 27 at every N (1.12 to
       4.36 MHz).
     - Third attempt: the seed counts on past 31 as if Ip's table went on, and the trim stays at
-      31, so the offset from a seed holds at slow. The figures of this tree are in CI's run
-      (signoff/pending, bandwidth).
+      31, so the offset from a seed holds at slow. In CI's run of commit c147716 slow's new
+      targets then read 1.46 to 2.92 MHz, and the other figures are those of the second attempt:
+      tt 1.41 to 2.20 MHz, sf_cold 1.36 to 2.43, fast 2.08 to 2.46 and fs_cold 1.91 to 2.58 where
+      measured, with N = 10 to 12 giving no figure at fast and N = 11 and 12 at fs_cold.
     - Not mended: fast's N = 10 to 12 need the loop to hold x1 at those trims (the DAC's
       code-change error, review-R11). The new-target path at the top of a band needs the seed's
       gain at the operating point. Slow's N = 15 ends in FAIL in TRIM (signoff/pending,

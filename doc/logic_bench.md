@@ -101,7 +101,8 @@ FAIL in the fast set, where FAIL is reached.
 
 ## Results
 
-Run at tt on this tree's logic, on tests/cases/model_tt.params, by `bash tb/logic_bench.sh`:
+Run at tt on tests/cases/model_tt.params by `bash tb/logic_bench.sh`, as the logic bench of CI's
+run of commit c147716 (the same counts on the working tree before it):
 
 | figure | value |
 |---|---|
@@ -109,7 +110,7 @@ Run at tt on this tree's logic, on tests/cases/model_tt.params, by `bash tb/logi
 | checks | 640 (model bench) + 2 (Icarus storm) + 53 (smoke bench) |
 | smoke_failures | 2 (cal_tt_bwcal and ph_p300ps_gears) |
 | failures (logic.failures) | 21: 19 of the model bench, 0 of the storm, 2 of the smoke bench |
-| whole bench run time | 420 s on one thread, on a loaded machine |
+| whole bench run time | 342 s on one thread, with the model and loop benches running beside it |
 
 Each group below is a row of the project's own (logic.NAME, at most 0, tt). The remaining
 cases (measure, cold_start, dead_divider, dead_ring, ring_x3) and the smoke bench count only in

@@ -257,6 +257,17 @@ unprinted at that corner, so the row is unmeasured there. The lowest and highest
 corner:
 
 <!-- bandwidth table: written by bench/results.py, do not edit by hand -->
+
+Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
+
+| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |
+|---|---|---|---|---|
+| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) |
+| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) |
+| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) |
+| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) |
+| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) |
+
 <!-- end of bandwidth table -->
 
 ### Bandwidth against the proportional step

@@ -312,6 +312,17 @@ BWCAL's trim and the bandwidth at each corner, the lowest and highest over the 1
 points and at 800 MHz:
 
 <!-- bandwidth table: written by bench/results.py, do not edit by hand -->
+
+Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
+
+| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |
+|---|---|---|---|---|
+| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) |
+| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) |
+| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) |
+| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) |
+| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) |
+
 <!-- end of bandwidth table -->
 
 ## Loss of lock
@@ -446,11 +457,12 @@ LOCK is refused with the lock kept.
 - BWCAL's goal carries the corner's p/δ (2.24 at slow to 3.96 at fs_cold), compressed by the
   doublet's saturation. Under the ring's noise the bandwidth rises by about 16 % a trim code, so
   one code of BWCAL's scatter moves it by that much.
-- At fast, N = 10 to 12, BWCAL's trims 20 to 22 let the loop leave x1 hundreds of times during
-  the model's bandwidth run, where trims 22 and 23 hold it.
-- After BWCAL, a new target at the top of a band (N = 15 at tt, N = 11 at sf_cold) gets a seed
-  from the band's mean gain between its ±0.3 V points, which is above the local gain there, so
-  the bandwidth lands near 1.4 MHz.
+- At fast (N = 10 to 12) and fs_cold (N = 11 and 12), BWCAL's trims let the loop leave x1
+  hundreds of times during the model's bandwidth run; at fast, trims 22 and 23 one or two codes
+  higher hold it.
+- After BWCAL, a new target at the top of a band (N = 15 at tt, 11 at sf_cold, 14 at slow) gets
+  a seed from the band's mean gain between its ±0.3 V points, which is above the local gain
+  there, so the bandwidth lands at 1.36 to 1.46 MHz.
 - At slow, 750 MHz lies outside TRIM's ±4800 mirror units in both bands that reach it, so N = 15
   ends in FAIL.
 - FLL and LOL count at modulus 5 and N only, with the MASH off.
