@@ -24,7 +24,7 @@ CORNERS = ["tt", "slow", "fast", "sf_cold", "fs_cold"]
 FILES = ["README.md", "doc/datasheet.md", "doc/rtl.md", "doc/model.md"]
 BW_BEGIN = "<!-- bandwidth table: written by bench/results.py, do not edit by hand -->"
 BW_END = "<!-- end of bandwidth table -->"
-BW_LINE = re.compile(r"^bw_(n(\d+)(?:to(\d+))?)_(mhz|band|trim|seed_min_mhz|seed_max_mhz) = (\S+)$")
+BW_LINE = re.compile(r"^bw_(n\d+(?:to\d+)?)_(mhz|band|trim|seed_min_mhz|seed_max_mhz) = (\S+)$")
 CONFIG = "signoff/vanramp.toml"
 PENDING = "signoff/pending"
 NETLIST = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
@@ -147,7 +147,7 @@ def operating_points(run_dir, corners=CORNERS):
             m = BW_LINE.match(line.strip())
             if m:
                 try:
-                    points.setdefault(m.group(1), {})[m.group(4)] = float(m.group(5))
+                    points.setdefault(m.group(1), {})[m.group(2)] = float(m.group(3))
                 except ValueError:
                     raise SystemExit(f"results: {path}: {line!r}")
         if not points:

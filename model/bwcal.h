@@ -20,8 +20,9 @@ constexpr int BWCAL_DOUBLETS = 2048;
 constexpr double BWCAL_PROBE_GAIN = 400;
 
 // vr_bwcal's ACC_GOAL against the linear reckoning, on the logic bench's tt set in its band for
-// 800 MHz. The goal is the middle of the readings at 2.1 MHz over the corners; the doublet's step
-// is larger than the detector's rms input jitter, so e saturates below the small-signal gain.
+// 800 MHz. The goal was set from the readings at each corner's 2.1 MHz trims (doc/rtl.md, BWCAL);
+// the doublet's step is larger than the detector's rms input jitter, so e saturates below the
+// small-signal gain.
 constexpr double CORRELATION_READ = 0.571;
 
 struct BwcalGoal {

@@ -259,7 +259,8 @@ act on the ring's starving current, so K_istv = ρ·G_b with ρ the V-to-I's own
 
 p/δ = (A/ip_code)·V_lsb/(I_u·ρ).
 
-Neither N nor the band's gain enters. On the model bench's parameter files ρ lies within 5 % over
+Neither N nor the band's gain enters. On the parameter files of `signoff sim
+signoff/vanramp.toml model --corner C` on the blocks of commit 33d40f2, ρ lies within 5 % over
 the nine operating points at each corner, so one goal on the correlation serves every N and
 band. The ratio still moves with the corner, from 2.24 at slow to 3.96 at fs_cold (3.06 at tt),
 since V_lsb comes from the DAC and I_u and ρ from the ring's side. The doublet's step is
@@ -278,7 +279,7 @@ r_k = S_k − g·(r_{k−1}/2 + r_{k−2} + ... + r_0), W = r_4 + r_5,
 
 with S_k the share of the step done by sample k. At g* W is 1.44 to 1.47 over the five corners
 at samples 4 and 5, against 1.40 (slow, τ = 1.16 T_ref) to 1.68 (sf_cold, k = 0.51) at samples
-3 and 4 (`probe_window` in model/bwcal.h on the model bench's files). With K_BB·p = g*·p/δ the
+3 and 4 (`probe_window` in model/bwcal.h on the same files). With K_BB·p = g*·p/δ the
 reading is
 
 E[acc] = D·g*·W·(p/δ),
