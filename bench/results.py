@@ -18,6 +18,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from model import BW_POINTS, point_label  # noqa: E402
+
 BEGIN = "<!-- results table: written by bench/results.py, do not edit by hand -->"
 END = "<!-- end of results table -->"
 CORNERS = ["tt", "slow", "fast", "sf_cold", "fs_cold"]
@@ -28,6 +31,7 @@ BW_LINE = re.compile(r"^bw_(n\d+(?:to\d+)?)_(mhz|band|trim|seed_min_mhz|seed_max
 CONFIG = "signoff/vanramp.toml"
 PENDING = "signoff/pending"
 NETLIST = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
+BW_FIGURE = "model.bw_mhz"
 
 
 def rows_of(config):
@@ -104,7 +108,23 @@ def point_text(points):
     return entries
 
 
-def table(rows, found, pending, commit):
+def operating_text(row, points):
+    """The bandwidth row's text when the run printed no bw_mhz at some corner (a point there gave
+    no figure): the lowest figure at each corner, from the operating points, and whether any
+    point's figure lies outside the row's limit."""
+    outside = [corner for corner, got in points.items()
+               if any(("min" in row and value["mhz"] < row["min"]) or ("max" in row and value["mhz"] > row["max"])
+                      for value in got.values())]
+    lowest = []
+    for corner, got in points.items():
+        low = min(got, key=lambda label: got[label]["mhz"])
+        lowest.append(f"{corner} {got[low]['mhz']:.3g} ({point_name(low)})")
+    head = (f"missed at {', '.join(outside)}" if outside else "within the limit at every point with a figure")
+    return (f"{head}; no bw_mhz, since points gave no figure (bandwidth table); lowest at each corner: "
+            f"{', '.join(lowest)} MHz")
+
+
+def table(rows, found, pending, commit, operating=None):
     lines = [BEGIN, "",
              f"Every figure in this table is from CI's run of commit {commit} (`signoff run "
              f"signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from "
@@ -119,6 +139,8 @@ def table(rows, found, pending, commit):
             if unit:
                 text += f" {unit}"
             source = ", ".join(sorted({NETLIST.get(p[3], p[3]) for p in points}))
+        elif row["figure"] == BW_FIGURE and operating:
+            text, source = operating_text(row, operating), "model"
         else:
             text, source = "no figure", ""
         if row.get("stretch"):
@@ -162,14 +184,15 @@ def point_name(label):
 
 
 def bandwidth_table(found, commit):
-    """The lowest and highest bandwidth at each corner with their operating points, and the
-    figure at 800 MHz; a point without its band, trim or bandwidth fails."""
+    """The lowest and highest bandwidth at each corner with their operating points, the figure at
+    800 MHz and the operating points of the model bench (BW_POINTS) that printed no figure; a
+    point without its band, trim or bandwidth fails."""
     lines = [BW_BEGIN, "",
              f"Every figure in this table is from CI's run of commit {commit} (`signoff run "
              f"signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is "
              f"the calibrated start at N, or N written in LOCK after the start at 16.", "",
-             "| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |",
-             "|---|---|---|---|---|"]
+             "| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) | no figure |",
+             "|---|---|---|---|---|---|"]
     for corner, points in found.items():
         for label, got in points.items():
             if not {"mhz", "band", "trim"} <= got.keys():
@@ -182,7 +205,9 @@ def bandwidth_table(found, commit):
             return f"{got['mhz']:.3g} MHz ({point_name(label)}, {got['band']:.0f}, {got['trim']:.0f})"
 
         top = entry("n16") if "n16" in points else "no figure"
-        lines.append(f"| {corner} | {len(points)} | {entry(low)} | {entry(high)} | {top.replace('N = 16, ', '')} |")
+        absent = [point_name(point_label(*point)) for point in BW_POINTS if point_label(*point) not in points]
+        lines.append(f"| {corner} | {len(points)} | {entry(low)} | {entry(high)} | {top.replace('N = 16, ', '')} "
+                     f"| {', '.join(absent) or 'none'} |")
     lines += ["", BW_END]
     return "\n".join(lines)
 
@@ -202,8 +227,9 @@ def main(argv):
     run_dir, commit = argv[1], argv[2]
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         raise SystemExit(f"results: {commit!r} is not a commit")
-    text = table(rows_of(CONFIG), values(run_dir), pending_rows(), commit)
-    bandwidth = bandwidth_table(operating_points(run_dir), commit)
+    operating = operating_points(run_dir)
+    text = table(rows_of(CONFIG), values(run_dir), pending_rows(), commit, operating)
+    bandwidth = bandwidth_table(operating, commit)
     written = 0
     for path in argv[3:] or FILES:
         body = pathlib.Path(path).read_text()

@@ -104,9 +104,32 @@ class Results(unittest.TestCase):
         found = results.operating_points(self.dir, ["tt", "slow"])
         self.assertEqual(found["tt"]["n16to15"], {"band": 5, "trim": 27, "mhz": 1.55})
         text = results.bandwidth_table(found, "abc1234")
-        self.assertIn("| tt | 3 | 1.55 MHz (N = 15 after 16, 5, 27) | 2.41 MHz (N = 10, 4, 24) | 2.02 MHz (6, 24) |", text)
-        self.assertIn("| slow | 2 | 1.9 MHz (N = 8 after 16, 3, 28) | 2.6 MHz (N = 9, 4, 25) | no figure |", text)
+        tt_absent = ", ".join(results.point_name(results.point_label(*p)) for p in results.BW_POINTS
+                              if results.point_label(*p) not in ("n16", "n10", "n16to15"))
+        self.assertIn("| tt | 3 | 1.55 MHz (N = 15 after 16, 5, 27) | 2.41 MHz (N = 10, 4, 24) | 2.02 MHz (6, 24) | "
+                      f"{tt_absent} |", text)
+        self.assertIn("| slow | 2 | 1.9 MHz (N = 8 after 16, 3, 28) | 2.6 MHz (N = 9, 4, 25) | no figure | N = 16, ", text)
         self.assertIn("commit abc1234", text)
+
+    def test_every_point_printed_leaves_no_absent_point(self):
+        self.model_log("tt", "".join(f"bw_{results.point_label(*p)}_band = 5\nbw_{results.point_label(*p)}_trim = 24\n"
+                                     f"bw_{results.point_label(*p)}_mhz = 2\n" for p in results.BW_POINTS))
+        text = results.bandwidth_table(results.operating_points(self.dir, ["tt"]), "abc1234")
+        self.assertIn(f"| tt | {len(results.BW_POINTS)} | 2 MHz", text)
+        self.assertTrue(next(l for l in text.splitlines() if l.startswith("| tt")).endswith("| none |"))
+
+    def test_bandwidth_row_from_the_operating_points_when_bw_mhz_is_unprinted(self):
+        found = self.run_values(HEAD + "lock_all,tt,26.54,ps,schematic\n")
+        operating = {"tt": {"n16": {"mhz": 2.02}, "n16to15": {"mhz": 1.41}},
+                     "fast": {"n8": {"mhz": 2.46}, "n16to9": {"mhz": 2.08}}}
+        line = next(l for l in results.table(ROWS, found, {"bandwidth"}, "abc1234", operating).splitlines()
+                    if l.startswith("| bandwidth"))
+        self.assertIn("| missed at tt; no bw_mhz, since points gave no figure (bandwidth table); lowest at each "
+                      "corner: tt 1.41 (N = 15 after 16), fast 2.08 (N = 9 after 16) MHz | model | pending |", line)
+        operating["tt"]["n16to15"]["mhz"] = 1.6
+        line = next(l for l in results.table(ROWS, found, {"bandwidth"}, "abc1234", operating).splitlines()
+                    if l.startswith("| bandwidth"))
+        self.assertIn("| within the limit at every point with a figure; ", line)
 
     def test_operating_points_missing_or_garbled_fail(self):
         with self.assertRaises(SystemExit):

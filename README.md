@@ -95,6 +95,8 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 
 <!-- end of results table -->
 
+The bandwidth row has no figure in spec/values.csv because the model bench prints bw_mhz at a corner only when every operating point gives one; it was measured in the same run at 17 operating points a corner and is missed. The lowest figure at each corner: tt 1.41 MHz (N = 15 after 16), slow 1.46 MHz (N = 14 after 16), fast 2.08 MHz (N = 9 after 16), sf_cold 1.36 MHz (N = 11 after 16) and fs_cold 1.91 MHz (N = 13); doc/datasheet.md (Noise and the loop model) gives each corner's range and the points with no figure.
+
 The drawn ring has a configuration of its own, signoff/ring.toml (doc/layout.md). Its
 drawing is DRC clean and LVS matched, 63,782 µm², and its extracted top band reaches 579.8 /
 537.8 / 659.6 / 457.9 / 406.7 MHz at tt / slow / fast / sf_cold / ss, 1.71 V, −40 °C against

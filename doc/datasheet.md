@@ -16,7 +16,7 @@ or not built is in signoff/pending. The ports of each block are in doc/blocks.md
 | item | value |
 |---|---|
 | reference | 50 MHz |
-| output | 400 to 800 MHz in 50 MHz points, N = 8..16 (5..20 while the MASH dithers) |
+| output | 400 to 800 MHz in 50 MHz points, N = 8..16 (5..20 while the MASH dithers); at slow, N = 15 ends in FAIL at the calibrated start and is refused as a new target (signoff/pending, logic-slow-target15) |
 | supply, temperature | 1.8 V ± 5 %, −40 to 125 °C |
 | loop | bang-bang, type III: proportional (a switched current into the ring's starving node), integral (a 6-bit differential DAC into MIM integrators, RC to the ring), slope estimator with switchable polarity (logic) |
 | start | calibrated from reset: BIAS, SEARCH over the eight bands, TRIM, FLL, ACQ, BWCAL, LOCK |
@@ -72,6 +72,8 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 | logic_r16 | logic.r16 | ≤ 0 | tt 4 | configured | pending |
 
 <!-- end of results table -->
+
+The bandwidth row has no figure in spec/values.csv because the model bench prints bw_mhz at a corner only when every operating point gives one; it was measured in the same run at 17 operating points a corner and is missed. The lowest figure at each corner: tt 1.41 MHz (N = 15 after 16), slow 1.46 MHz (N = 14 after 16), fast 2.08 MHz (N = 9 after 16), sf_cold 1.36 MHz (N = 11 after 16) and fs_cold 1.91 MHz (N = 13); the bandwidth table below gives each corner's range and the points with no figure.
 
 ## Blocks at a glance (schematic, tt)
 
@@ -164,6 +166,8 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 | fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) |
 
 <!-- end of bandwidth table -->
+
+No figure: fast N = 10 to 12 and N = 11 and 12 after 16, and fs_cold N = 11 and 12 and N = 11 after 16, where the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the run, with 2873 gear changes); slow N = 15, which ends in FAIL in TRIM, and N = 15 after 16, which is refused with cal_fail (doc/rtl.md, Known weaknesses).
 
 The jitter at 800 MHz is in the results table above, and the model bench prints it by source
 (jitter_ring_ps, jitter_ref_ps, jitter_det_ps). The reference and detector terms are the loop's own limit cycle, not their device noise (tens

@@ -1129,3 +1129,14 @@ The block is described in doc/rtl.md; each entry names its run.
       code-change error, review-R11). The new-target path at the top of a band needs the seed's
       gain at the operating point. Slow's N = 15 ends in FAIL in TRIM (signoff/pending,
       logic-slow-target15).
+36. **The documents claimed more than the runs showed.** The datasheet's output row gave N = 8..16
+    at every corner, though at slow N = 15 ends in FAIL; the bandwidth tables gave each corner's
+    lowest and highest figure without the points that gave none; the results tables gave the
+    bandwidth row as "no figure", though it was measured and missed.
+    - Cause: the results generator wrote "no figure" for any row absent from spec/values.csv, and
+      the model bench prints bw_mhz only when every point gives one; the bandwidth table listed
+      only the points that printed.
+    - Fix: bench/results.py writes the bandwidth row from the operating points when bw_mhz is
+      unprinted (missed or not against the row's limit, and the lowest figure at each corner),
+      and the bandwidth table names the points with no figure; the datasheet's output row states
+      slow's N = 15, and the reasons for the points with no figure stand under each table.

@@ -270,6 +270,8 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 
 <!-- end of bandwidth table -->
 
+No figure: fast N = 10 to 12 and N = 11 and 12 after 16, and fs_cold N = 11 and 12 and N = 11 after 16, where the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the run, with 2873 gear changes); slow N = 15, which ends in FAIL in TRIM, and N = 15 after 16, which is refused with cal_fail (doc/rtl.md, Known weaknesses).
+
 ### Bandwidth against the proportional step
 
 At each corner the bandwidth follows the proportional step δ = Ip·K_istv·T_ref/f alone, over the

@@ -326,6 +326,8 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 
 <!-- end of bandwidth table -->
 
+No figure: fast N = 10 to 12 and N = 11 and 12 after 16, and fs_cold N = 11 and 12 and N = 11 after 16, where the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the run, with 2873 gear changes); slow N = 15, which ends in FAIL in TRIM, and N = 15 after 16, which is refused with cal_fail (Known weaknesses below).
+
 ## Loss of lock
 
 vr_lol sums vr_jsync's fdiv edges per cycle over 128-cycle windows. A count is due while the
@@ -465,7 +467,8 @@ LOCK is refused with the lock kept.
   a seed from the band's mean gain between its ±0.3 V points, which is above the local gain
   there, so the bandwidth lands at 1.36 to 1.46 MHz.
 - At slow, 750 MHz lies outside TRIM's ±4800 mirror units in both bands that reach it, so N = 15
-  ends in FAIL.
+  ends in FAIL at the calibrated start, and written in LOCK after the start at 16 it is refused
+  with cal_fail.
 - FLL and LOL count at modulus 5 and N only, with the MASH off.
 - RAMP, STANDBY, RELOCK and SEARCH's restart-offset trial are not built, nor is the rate clamp.
   A standby request and the ramp rate are held in their registers, and a new N is reached
