@@ -44,11 +44,11 @@ project's own rows in signoff/vanramp.toml, and every row not met stands in sign
 with its best figure and reason. The transient runs carry no device noise, so the lock rows
 hold for the noiseless loop; the noise is in the model, and its jitter is an estimate. The
 bandwidth is measured at 17 operating points a corner, and its lowest and highest figures at
-each corner are in doc/datasheet.md (Noise and the loop model).
+each corner, and the points with no figure, are in doc/datasheet.md (Noise and the loop model).
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+Every figure in this table is from CI's run of commit 753ba18 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
 
 | row | figure | limit | values | source | status |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 | jitter | model.jitter_ps | ≤ 15 | tt 10.4325 ps | schematic | met |
 | power | loop.power_mw | ≤ 20 | tt 3.0793 mW | schematic | met |
 | ref_spur | loop.spur_dbc | ≤ -35 | tt -68.082, slow -73.67, fast -68.124 dBc | schematic | met |
-| bandwidth | model.bw_mhz | 1.5 to 3 | no figure |  | pending |
+| bandwidth | model.bw_mhz | 1.5 to 3 | missed at tt, slow, sf_cold; no bw_mhz, since points gave no figure (bandwidth table); lowest at each corner: tt 1.41 (N = 15 after 16), slow 1.46 (N = 14 after 16), fast 2.08 (N = 9 after 16), sf_cold 1.36 (N = 11 after 16), fs_cold 1.91 (N = 13) MHz | model | pending |
 | ramp_settle | model.ramp_settle_pct | ≤ 0.5 | no figure |  | pending |
 | ramp_overshoot | model.ramp_overshoot_pct | ≤ 1 | no figure |  | pending |
 | relock | model.relock_us | ≤ 2 | no figure |  | pending |
@@ -95,7 +95,10 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 
 <!-- end of results table -->
 
-The bandwidth row has no figure in spec/values.csv because the model bench prints bw_mhz at a corner only when every operating point gives one; it was measured in the same run at 17 operating points a corner and is missed. The lowest figure at each corner: tt 1.41 MHz (N = 15 after 16), slow 1.46 MHz (N = 14 after 16), fast 2.08 MHz (N = 9 after 16), sf_cold 1.36 MHz (N = 11 after 16) and fs_cold 1.91 MHz (N = 13); doc/datasheet.md (Noise and the loop model) gives each corner's range and the points with no figure.
+signoff gives the bandwidth row no value while a corner prints no bw_mhz, and the model bench
+prints none at a corner where a point gives no figure (slow, fast and fs_cold); the row's values
+are the lowest figures of the operating points at each corner, and doc/datasheet.md (Noise and
+the loop model) gives each corner's range, the points with no figure and why.
 
 The drawn ring has a configuration of its own, signoff/ring.toml (doc/layout.md). Its
 drawing is DRC clean and LVS matched, 63,782 µm², and its extracted top band reaches 579.8 /

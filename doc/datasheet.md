@@ -26,7 +26,7 @@ or not built is in signoff/pending. The ports of each block are in doc/blocks.md
 
 <!-- results table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
+Every figure in this table is from CI's run of commit 753ba18 (`signoff run signoff/vanramp.toml`, its spec/values.csv); the status of a row is read from signoff/pending.
 
 | row | figure | limit | values | source | status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 | jitter | model.jitter_ps | ≤ 15 | tt 10.4325 ps | schematic | met |
 | power | loop.power_mw | ≤ 20 | tt 3.0793 mW | schematic | met |
 | ref_spur | loop.spur_dbc | ≤ -35 | tt -68.082, slow -73.67, fast -68.124 dBc | schematic | met |
-| bandwidth | model.bw_mhz | 1.5 to 3 | no figure |  | pending |
+| bandwidth | model.bw_mhz | 1.5 to 3 | missed at tt, slow, sf_cold; no bw_mhz, since points gave no figure (bandwidth table); lowest at each corner: tt 1.41 (N = 15 after 16), slow 1.46 (N = 14 after 16), fast 2.08 (N = 9 after 16), sf_cold 1.36 (N = 11 after 16), fs_cold 1.91 (N = 13) MHz | model | pending |
 | ramp_settle | model.ramp_settle_pct | ≤ 0.5 | no figure |  | pending |
 | ramp_overshoot | model.ramp_overshoot_pct | ≤ 1 | no figure |  | pending |
 | relock | model.relock_us | ≤ 2 | no figure |  | pending |
@@ -73,7 +73,10 @@ Every figure in this table is from CI's run of commit c147716 (`signoff run sign
 
 <!-- end of results table -->
 
-The bandwidth row has no figure in spec/values.csv because the model bench prints bw_mhz at a corner only when every operating point gives one; it was measured in the same run at 17 operating points a corner and is missed. The lowest figure at each corner: tt 1.41 MHz (N = 15 after 16), slow 1.46 MHz (N = 14 after 16), fast 2.08 MHz (N = 9 after 16), sf_cold 1.36 MHz (N = 11 after 16) and fs_cold 1.91 MHz (N = 13); the bandwidth table below gives each corner's range and the points with no figure.
+signoff gives the bandwidth row no value while a corner prints no bw_mhz, and the model bench
+prints none at a corner where a point gives no figure (slow, fast and fs_cold); the row's values
+are the lowest figures of the operating points at each corner, and the bandwidth table below
+gives each corner's range, the points with no figure and why.
 
 ## Blocks at a glance (schematic, tt)
 
@@ -151,23 +154,26 @@ loop model (doc/model.md) runs on the parameters that the model bench measures a
 calibrates itself from reset, and gives the bandwidth and the integrated jitter from 10 kHz to
 25 MHz (an estimate). The bandwidth is measured at 17 operating points a corner: the calibrated
 start at each N from 8 to 16, and each N from 8 to 15 written in LOCK after the start at 16.
-The lowest and highest at each corner, and the figure at 800 MHz:
+The lowest and highest at each corner, the figure at 800 MHz and the points with no figure:
 
 <!-- bandwidth table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
+Every figure in this table is from CI's run of commit 753ba18 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
 
-| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |
-|---|---|---|---|---|
-| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) |
-| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) |
-| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) |
-| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) |
-| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) |
+| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) | no figure |
+|---|---|---|---|---|---|
+| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) | none |
+| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) | N = 15, N = 15 after 16 |
+| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) | N = 12, N = 11, N = 10, N = 12 after 16, N = 11 after 16 |
+| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) | none |
+| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) | N = 12, N = 11, N = 11 after 16 |
 
 <!-- end of bandwidth table -->
 
-No figure: fast N = 10 to 12 and N = 11 and 12 after 16, and fs_cold N = 11 and 12 and N = 11 after 16, where the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the run, with 2873 gear changes); slow N = 15, which ends in FAIL in TRIM, and N = 15 after 16, which is refused with cal_fail (doc/rtl.md, Known weaknesses).
+Why the points in the last column give no figure, in CI's run of commit 753ba18: at fast
+and fs_cold the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the
+run, with 2873 gear changes); at slow, N = 15 ends in FAIL in TRIM and N = 15 after 16 is
+refused with cal_fail (doc/rtl.md, Known weaknesses).
 
 The jitter at 800 MHz is in the results table above, and the model bench prints it by source
 (jitter_ring_ps, jitter_ref_ps, jitter_det_ps). The reference and detector terms are the loop's own limit cycle, not their device noise (tens

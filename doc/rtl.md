@@ -310,23 +310,26 @@ last step loses no result: the next lock in BWCAL reads it at once. vr_ctl reads
 cal_go is low, so a level left from before a RESET is never taken.
 
 BWCAL's trim and the bandwidth at each corner, the lowest and highest over the 17 operating
-points and at 800 MHz:
+points and at 800 MHz, and the points with no figure:
 
 <!-- bandwidth table: written by bench/results.py, do not edit by hand -->
 
-Every figure in this table is from CI's run of commit c147716 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
+Every figure in this table is from CI's run of commit 753ba18 (`signoff run signoff/vanramp.toml`, the model bench's lines at each corner). An operating point is the calibrated start at N, or N written in LOCK after the start at 16.
 
-| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) |
-|---|---|---|---|---|
-| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) |
-| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) |
-| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) |
-| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) |
-| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) |
+| corner | points | lowest (point, band, trim) | highest (point, band, trim) | 800 MHz (band, trim) | no figure |
+|---|---|---|---|---|---|
+| tt | 17 | 1.41 MHz (N = 15 after 16, 5, 27) | 2.2 MHz (N = 11 after 16, 4, 26) | 2.02 MHz (6, 24) | none |
+| slow | 15 | 1.46 MHz (N = 14 after 16, 5, 29) | 2.92 MHz (N = 9, 4, 25) | 2.29 MHz (6, 27) | N = 15, N = 15 after 16 |
+| fast | 12 | 2.08 MHz (N = 9 after 16, 3, 21) | 2.46 MHz (N = 8, 2, 22) | 2.33 MHz (5, 23) | N = 12, N = 11, N = 10, N = 12 after 16, N = 11 after 16 |
+| sf_cold | 17 | 1.36 MHz (N = 11 after 16, 5, 28) | 2.43 MHz (N = 9, 5, 27) | 1.98 MHz (7, 26) | none |
+| fs_cold | 14 | 1.91 MHz (N = 13, 5, 25) | 2.58 MHz (N = 9 after 16, 4, 23) | 2.15 MHz (6, 24) | N = 12, N = 11, N = 11 after 16 |
 
 <!-- end of bandwidth table -->
 
-No figure: fast N = 10 to 12 and N = 11 and 12 after 16, and fs_cold N = 11 and 12 and N = 11 after 16, where the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the run, with 2873 gear changes); slow N = 15, which ends in FAIL in TRIM, and N = 15 after 16, which is refused with cal_fail (Known weaknesses below).
+Why the points in the last column give no figure, in CI's run of commit 753ba18: at fast
+and fs_cold the loop leaves x1 during the tones (at fast N = 10 it is at x1 for 81 % of the
+run, with 2873 gear changes); at slow, N = 15 ends in FAIL in TRIM and N = 15 after 16 is
+refused with cal_fail (Known weaknesses below).
 
 ## Loss of lock
 
