@@ -766,7 +766,8 @@ def point_label(start, n):
 def bw_lines(results):
     """The printed lines of the bw cases, {label: figures or NoFigure} in BW_POINTS order: each
     point's own figures under its label, and bw_mhz once a point, which the bandwidth row judges,
-    only when every point gave one. A point with no figure leaves the row unmeasured at this corner."""
+    only when every point gave one. A point with no figure leaves bw_mhz unprinted at this corner,
+    so signoff gives the bandwidth row no value."""
     lines, missing = [], []
     for start, n in BW_POINTS:
         label = point_label(start, n)

@@ -32,6 +32,7 @@ CONFIG = "signoff/vanramp.toml"
 PENDING = "signoff/pending"
 NETLIST = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
 BW_FIGURE = "model.bw_mhz"
+BW_LABELS = [point_label(*point) for point in BW_POINTS]  # the model bench's operating points, in its order
 
 
 def rows_of(config):
@@ -205,7 +206,7 @@ def bandwidth_table(found, commit):
             return f"{got['mhz']:.3g} MHz ({point_name(label)}, {got['band']:.0f}, {got['trim']:.0f})"
 
         top = entry("n16") if "n16" in points else "no figure"
-        absent = [point_name(point_label(*point)) for point in BW_POINTS if point_label(*point) not in points]
+        absent = [point_name(label) for label in BW_LABELS if label not in points]
         lines.append(f"| {corner} | {len(points)} | {entry(low)} | {entry(high)} | {top.replace('N = 16, ', '')} "
                      f"| {', '.join(absent) or 'none'} |")
     lines += ["", BW_END]
