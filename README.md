@@ -149,7 +149,9 @@ signoff/, and prints signoff/pending.
   only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the
   pending list (signoff/pending), which CI prints.
 - ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys (read_slang), a C++17
-  compiler, the sky130A kit under $PDK_ROOT, Python 3 with NumPy (matplotlib for the plots).
+  compiler, the sky130A kit under $PDK_ROOT, Python 3 with NumPy (matplotlib for the plots),
+  and $PYTHON_EXE, a Python with KLayout's module (klayout) for the layout plot and its test;
+  .ci/run installs klayout there with pip when it is missing.
 
 ## Layout of the repository
 
